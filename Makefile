@@ -1,0 +1,59 @@
+# sortedge-clock
+SHELL := /bin/bash
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all venv sim check test signoff line blocks clean
+
+all: sim
+
+# Python environment
+$(VENV)/.ready: requirements.txt
+	@echo "make: creating $(VENV)"
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.ready
+
+# Main job: the whole loop at typical
+sim: venv
+	@echo "make: loop bench at tt"
+	$(PY) benches/dll.py loop --plot
+
+# Tests, then sign-off of every configuration
+check: test signoff
+
+test: venv
+	@echo "make: measurement tests"
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "make: signoff run $$config"; \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	  code=$${PIPESTATUS[0]}; \
+	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	  case "$$last" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "make: pending items (signoff/pending)"; \
+	cat signoff/pending; \
+	exit $$status
+
+# Design sweeps by hand
+line: venv
+	$(PY) benches/line.py --plot
+
+blocks: venv
+	$(PY) benches/pfd_block.py
+	$(PY) benches/cp_block.py
+	$(PY) benches/comb_block.py
+	$(PY) benches/fld_block.py
+
+clean:
+	rm -rf build

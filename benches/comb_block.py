@@ -1,0 +1,243 @@
+"""Combiner block bench
+
+Runs the combiner with its output buffer and spine from eight ideal tap phases at 1.0 and
+0.75 GHz, and the logic-clock divider from the reference. Prints `name = value` figures.
+
+Run by hand with `--corner tt`, `ss`, `ff` or `all`. Under signoff the corner comes from its
+environment and `--corner` is ignored.
+"""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+import spice  # noqa: E402
+from model import measure  # noqa: E402
+
+CELLS = ["comb_pulse", "comb_merge", "div2", "outbuf", "div8"]
+LEVELS = ["comb"]
+CORNERS = {
+    "tt": {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0},
+    "ss": {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
+    "ff": {"name": "ff", "process": "ff", "vdd": 0.735, "temp": -40, "rfac": 0.85, "cfac": 0.85, "wfac": 1.0},
+}
+REFERENCES = [("1000mhz", 1.0e9), ("750mhz", 0.75e9)]
+TAP_EDGE = 85e-12         # linear ramp, about 68 ps from 10 to 90 %
+REF_EDGE = 20e-12
+SOURCE_OHMS = 50
+SETTLE_CYCLES = 3         # reference cycles left out of the figures
+MEASURE_CYCLES = 8
+DIV8_CYCLES = 3           # logic-clock cycles measured
+MAX_STEP = "1p"
+
+
+def log(message):
+    print(f"[comb_block] {message}", file=sys.stderr, flush=True)
+
+
+def figure(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def control(probes, stop, data_file):
+    return (".options method=trap\n.control\n"
+            f"tran 0.5p {stop:.4e} 0 {MAX_STEP}\n"
+            "set wr_singlescale\nset wr_vecnames\n"
+            f"wrdata {data_file} {' '.join(probes)}\n"
+            "echo run_complete_marker\n.endc\n.end\n")
+
+
+# Decks
+
+def combiner_deck(settings, freq):
+    period = 1.0 / freq
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) * period
+    start = 0.2e-9
+    lines = [f"* combiner block bench {freq / 1e6:.0f} MHz\n", spice.header_lines(settings),
+             spice.netlist_lines(CELLS), spice.level_lines(LEVELS), "vdd vdd 0 {vdd}\n"]
+
+    # Tap phases
+    lines.append("* Ideal line phases through 50 ohm, wire load as in the line level\n")
+    high = period / 2 - TAP_EDGE
+    for tap in range(9):
+        delay = start + tap * period / 8
+        lines.append(f"Vsource{tap} source{tap} 0 PULSE(0 {{vdd}} {delay:.5e} {TAP_EDGE:.3e} {TAP_EDGE:.3e} "
+                     f"{high:.5e} {period:.5e})\n")
+        lines.append(f"Rsource{tap} source{tap} tap{tap} {SOURCE_OHMS}\n")
+        lines.append(f"Cwire{tap} tap{tap} 0 {{1f*cfac*wfac}}\n")
+        lines.append(f"Vsense{tap} tap{tap} pin{tap} 0\n")
+
+    # Combiner, buffer and spine
+    pins = " ".join(f"pin{tap}" for tap in range(9))
+    lines.append(f"Xcomb {pins} q qb vdd 0 comb\n")
+    lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
+    lines.append("* The divider latch can stop the operating point from converging, so its state is set.\n")
+    lines.append(".nodeset v(xcomb.xdivider.s)=0\n")
+    lines.append("Xbuffer q clk_out vdd 0 outbuf\nCspine clk_out 0 {20f*cfac}\n")
+    lines.append("* Dummy buffer on qb, as placed in the top level\n")
+    lines.append("Xbuffer_dummy qb clk_dummy vdd 0 outbuf\nCspine_dummy clk_dummy 0 {20f*cfac}\n")
+    probes = ["v(clk_out)", "v(q)", "v(xcomb.merged)", "v(xcomb.p0)", "v(xcomb.p1)", "v(tap0)",
+              "i(vsense0)", "i(vsense4)"]
+    lines.append(control(probes, stop, "waves.txt"))
+    return "".join(lines), probes, stop, start
+
+
+def divider_deck(settings, freq):
+    period = 1.0 / freq
+    stop = (8 * (DIV8_CYCLES + 2) + 0.5) * period
+    high = period / 2 - REF_EDGE
+    lines = [f"* logic-clock divider bench {freq / 1e6:.0f} MHz\n", spice.header_lines(settings),
+             spice.netlist_lines(["div8"]), "vdd vdd 0 {vdd}\n",
+             f"Vref source 0 PULSE(0 {{vdd}} 0.2n {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.5e} {period:.5e})\n",
+             f"Rref source ref {SOURCE_OHMS}\n", "Cref ref 0 {1f*cfac}\n",
+             "Xdivider ref clk_logic vdd 0 div8\n",
+             ".nodeset v(xdivider.s0)=0 v(xdivider.s1)=0 v(xdivider.s2)=0\n",
+             "* Logic input load\nCload clk_logic 0 {2f*cfac}\n"]
+    probes = ["v(clk_logic)", "v(ref)"]
+    lines.append(control(probes, stop, "waves.txt"))
+    return "".join(lines), probes, stop
+
+
+# Measurements
+
+def pulse_widths(time_axis, voltage, level, after):
+    rise = measure.edge_times(time_axis, voltage, level, rising=True)
+    fall = measure.edge_times(time_axis, voltage, level, rising=False)
+    rise = rise[rise > after]
+    widths = []
+    for edge in rise:
+        later = fall[fall > edge]
+        if len(later):
+            widths.append(later[0] - edge)
+    if not widths:
+        raise measure.MeasurementError("no complete pulse after the settling time")
+    return np.array(widths)
+
+
+def run_combiner(settings, label, freq):
+    folder = spice.work_folder(f"comb_block_{settings['name']}_{label}")
+    deck, probes, stop, start = combiner_deck(settings, freq)
+    began = time.time()
+    spice.run(deck, folder, "comb")
+    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+    period = 1.0 / freq
+    level = settings["vdd"] / 2
+    after = start + SETTLE_CYCLES * period
+    t = waves["time"]
+
+    # Output periods on both edges
+    result = {"wall_s": time.time() - began}
+    for edge, rising in (("rise", True), ("fall", False)):
+        edges = measure.edge_times(t, waves["v(clk_out)"], level, rising=rising)
+        edges = edges[edges > after]
+        spans = measure.periods(edges)
+        expected = int(round(MEASURE_CYCLES * 4)) - 2
+        if len(spans) < expected:
+            raise measure.MeasurementError(f"{label}: {len(spans)} output periods on the {edge} edge, "
+                                           f"at least {expected} expected")
+        result[f"{edge}_mean"] = spans.mean()
+        result[f"{edge}_min"] = spans.min()
+        result[f"{edge}_max"] = spans.max()
+        result[f"{edge}_pp"] = measure.peak_to_peak(spans)
+
+    # Pulse widths
+    result["pulse_width"] = pulse_widths(t, waves["v(xcomb.p0)"], level, after).mean()
+    result["merged_width"] = pulse_widths(t, waves["v(xcomb.merged)"], level, after).mean()
+    merged = measure.edge_times(t, waves["v(xcomb.merged)"], level, rising=True)
+    merged = merged[merged > after]
+    result["merged_spacing_pp"] = measure.peak_to_peak(measure.periods(merged))
+    low_after = waves["v(xcomb.merged)"][(t > after)]
+    result["merged_low_min"] = low_after.min()
+
+    # Tap input charge over one rising edge, two taps
+    for tap in (0, 4):
+        edge_start = start + tap * period / 8 + (SETTLE_CYCLES) * period
+        window = (t >= edge_start - 5e-12) & (t <= edge_start + TAP_EDGE + 60e-12)
+        charge = np.trapezoid(waves[f"i(vsense{tap})"][window], t[window])
+        result[f"cin_tap{tap}"] = abs(charge) / settings["vdd"]
+    return result
+
+
+def run_divider(settings, label, freq):
+    folder = spice.work_folder(f"comb_block_{settings['name']}_div8_{label}")
+    deck, probes, stop = divider_deck(settings, freq)
+    began = time.time()
+    spice.run(deck, folder, "div8")
+    wall = time.time() - began
+    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+    edges = measure.edge_times(waves["time"], waves["v(clk_logic)"], settings["vdd"] / 2, rising=True)
+    spans = measure.periods(edges)
+    if len(spans) < DIV8_CYCLES:
+        raise measure.MeasurementError(f"div8 {label}: {len(spans)} logic-clock periods, "
+                                       f"{DIV8_CYCLES} expected")
+    return {"mean": spans.mean(), "min": spans.min(), "max": spans.max(), "wall_s": wall,
+            "expected": 8.0 / freq}
+
+
+def run_corner(settings):
+    log(f"corner {settings['name']}: {settings['process']} {settings['vdd']} V {settings['temp']} C")
+    jobs = [("comb", label, freq) for label, freq in REFERENCES] + [("div8", "1000mhz", 1.0e9)]
+    results = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {}
+        for kind, label, freq in jobs:
+            log(f"starting {kind} at {label}")
+            runner = run_combiner if kind == "comb" else run_divider
+            futures[(kind, label)] = pool.submit(runner, settings, label, freq)
+        for key, future in futures.items():
+            results[key] = future.result()
+            log(f"finished {key[0]} at {key[1]}")
+
+    # Figures
+    for label, _ in REFERENCES:
+        result = results[("comb", label)]
+        for edge in ("rise", "fall"):
+            for stat in ("mean", "min", "max", "pp"):
+                figure(f"period_{label}_{edge}_{stat}_ps", result[f"{edge}_{stat}"] * 1e12)
+        figure(f"pulse_width_{label}_ps", result["pulse_width"] * 1e12, 2)
+        figure(f"merged_width_{label}_ps", result["merged_width"] * 1e12, 2)
+        figure(f"merged_spacing_pp_{label}_ps", result["merged_spacing_pp"] * 1e12)
+        figure(f"merged_low_min_{label}_v", result["merged_low_min"])
+        figure(f"tap0_cin_{label}_ff", result["cin_tap0"] * 1e15)
+        figure(f"tap4_cin_{label}_ff", result["cin_tap4"] * 1e15)
+        figure(f"wall_{label}_s", result["wall_s"], 1)
+    divider = results[("div8", "1000mhz")]
+    figure("clk_logic_period_mean_ns", divider["mean"] * 1e9, 4)
+    figure("clk_logic_period_min_ns", divider["min"] * 1e9, 4)
+    figure("clk_logic_period_max_ns", divider["max"] * 1e9, 4)
+    figure("clk_logic_ok", float(abs(divider["min"] - divider["expected"]) < 0.01 * divider["expected"]
+                                 and abs(divider["max"] - divider["expected"]) < 0.01 * divider["expected"]), 0)
+    figure("wall_div8_s", divider["wall_s"], 1)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "all"])
+    arguments = parser.parse_args()
+    if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_CORNER"):
+        corners = [spice.corner()]
+    elif arguments.corner == "all":
+        corners = [CORNERS[name] for name in ("tt", "ss", "ff")]
+    else:
+        corners = [CORNERS[arguments.corner]]
+    try:
+        for settings in corners:
+            run_corner(settings)
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        log(f"failed: {error}")
+        return 1
+    log("done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

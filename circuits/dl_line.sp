@@ -1,0 +1,50 @@
+* delay line
+.subckt dl_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3
++ vdd_line vdd vss
+
+* band complements
+Nbp0 bb0 band0 vdd vdd pmos_rvt nfin=2 l=20n $ drives 20 band switch gates
+Nbn0 bb0 band0 vss vss nmos_rvt nfin=2 l=20n
+Nbp1 bb1 band1 vdd vdd pmos_rvt nfin=2 l=20n
+Nbn1 bb1 band1 vss vss nmos_rvt nfin=2 l=20n
+Nbp2 bb2 band2 vdd vdd pmos_rvt nfin=2 l=20n
+Nbn2 bb2 band2 vss vss nmos_rvt nfin=2 l=20n
+Nbp3 bb3 band3 vdd vdd pmos_rvt nfin=2 l=20n
+Nbn3 bb3 band3 vss vss nmos_rvt nfin=2 l=20n
+
+* replica input stage
+x0 ref tap0 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+
+* timing stages
+x1 tap0 tap1 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x2 tap1 tap2 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x3 tap2 tap3 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x4 tap3 tap4 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x5 tap4 tap5 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x6 tap5 tap6 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x7 tap6 tap7 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x8 tap7 tap8 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+
+* dummy stages
+* Stage 9 gives tap8 the same next-stage load as every other tap. Stage 10 loads stage 9
+* like a real next stage, so the input capacitance of stage 9 matches that of the others.
+x9 tap8 dummy9 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x10 dummy9 dummy10 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+
+* tap wires
+cw0 tap0 vss {1f*cfac*wfac}
+cw1 tap1 vss {1f*cfac*wfac}
+cw2 tap2 vss {1f*cfac*wfac}
+cw3 tap3 vss {1f*cfac*wfac}
+cw4 tap4 vss {1f*cfac*wfac}
+cw5 tap5 vss {1f*cfac*wfac}
+cw6 tap6 vss {1f*cfac*wfac}
+cw7 tap7 vss {1f*cfac*wfac}
+cw8 tap8 vss {1f*cfac*wfac}
+cw9 dummy9 vss {1f*cfac*wfac}
+cw10 dummy10 vss {0.15f*cfac*wfac}
+cwb0 bb0 vss {0.15f*cfac*wfac}
+cwb1 bb1 vss {0.15f*cfac*wfac}
+cwb2 bb2 vss {0.15f*cfac*wfac}
+cwb3 bb3 vss {0.15f*cfac*wfac}
+.ends dl_line

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan in sortedge-clock architecture was reviewed before design by reviewers who had only the Specification and the
+plan. Findings 1 to 10 are kept in Design review of the architecture. A second reading added cases A1 to A5.
+
+Cases
+-----
+
+Each row gives a case, its severity, the change to the plan and the test or run that covers it. The status tells you
+whether that bench exists yet. T stands for one reference period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 7 30 19 8
+
+   * - No.
+     - Case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - 1
+     - The band search decided one logic cycle after setting a trial code, so through the two-flop synchroniser it
+       read the word of an earlier code. From band 0 with band 5 right, it ended at band 8 or 12 and raised no flag.
+     - high
+     - Each step waits one logic cycle for the line and two for the synchroniser and decides on the third, 12 logic
+       cycles in all (128 ns at 0.75 GHz). A second failed PFD start reruns the search.
+     - Logic bench from band 0 and 15, right band 3, 5 or 10, both reference ends. It must pick the model's band.
+     - pending: logic bench
+   * - 2
+     - With the mask on the reference input only, a line longer than one period paired the wrong edges. From 1.5 T the
+       loop went to 2 T or to the slow rail. The ends bench preset the fast end first and never started at a rail.
+     - high
+     - The same mask gate sits on both PFD inputs, in mode short or long as the word with tap 8 selects. The ends runs
+       start at each rail with the band set and no preset.
+     - Loop bench started at 0.98 T and 1.02 T.
+     - bench exists
+   * - 3
+     - The fast preset can leave the line near 0.5 T, which reads as no delay for several logic cycles. Taken as a
+       false lock, it restarted the start without end.
+     - high
+     - The lock and false-lock checks arm 16 logic cycles after PFD enable. After that, any word other than one period
+       for two logic cycles is a failed start.
+     - Logic bench starting the line at 0.3 T and 0.5 T. It must lock with no restart.
+     - pending: logic bench
+   * - 4
+     - With taps 1, 3, 5 and 7 a line of 2.86 to 3.2 T at 50 % duty gave the one-period word, so a lock at three
+       periods (375 ps a stage at 1.0 GHz) kept the lock flag.
+     - high
+     - The detector samples taps 1, 2, 3, 5, 6 and 7. One period is taps 1, 2, 6 and 7 at 0, 0, 1, 1 with taps 3 and 5
+       not at 1, 0, which rejects 1.15 to 8.5 T. The bias keeps the slow rail below 8 T.
+     - Decoder test, 0.3 to 8 T in 0.01 T steps at 40, 50, 60 % duty. Model held at 2, 3, 5, 7 T must not lock.
+     - pending: model bench and decoder test
+   * - 5
+     - At lock taps 3 and 5 sit 2.5 % of a period (25 ps at 1.0 GHz) from the falling reference edge at 40 and 60 %
+       duty. About 5 ps of fall and rise mismatch a stage from NMOS band switches turned the word to 0111.
+     - high
+     - Taps 3 and 5 only reject two periods. Each stage keeps its fall minus rise delay below 5 ps at every band.
+     - Line bench prints each stage's fall minus rise delay and the duty of taps 3, 5 and 8. Loop bench at 1.0 GHz
+       with 40 % duty and 0.75 GHz with 60 % duty at every corner.
+     - bench exists
+   * - 6
+     - A stopped reference stops the logic clock. Lock stays set, the pump drives the control to a rail, the APB slave
+       cannot answer, and the loop may return at a harmonic.
+     - high
+     - Registers run on pclk and watch a toggle from the logic clock. After 64 pclk cycles without it, pd_en clears,
+       the logic is held in reset, lock clears and the sticky flag sets. The full start runs on return.
+     - Logic bench stops the reference high or low for 2 µs. Lock must fall, up and down stay low, relock within 1 µs.
+     - pending: logic bench
+   * - 7
+     - A mask gate on tap 0 alone delayed it by 28 to 34 ps at the slow corner, five to seven times the static phase
+       error limit. The detector clock load on tap 0 moved stage 1's delay by 2 to 6 ps.
+     - high
+     - Identical mask gates and reset paths on both PFD inputs. The detector is clocked from a buffer on tap 0, with
+       the same buffer as a dummy on taps 1 to 8.
+     - Loop bench phase error at every corner. Line bench prints stage 1 against stages 2 to 8 and tap 0 and 8 slopes.
+     - bench exists
+   * - 8
+     - The jitter budget left out the threshold spread of the gate each tap drives, 1 to 1.5 ps a tap at 4.0 GHz with
+       3-fin inputs. The worst of 16 seeds came to 11.6 to 14 ps against 12 ps.
+     - high
+     - The worst of 16 counts as 5.7 to 6.9 per-tap sigmas. Spacing stays below 1.5 ps, stage sigma below 0.8 %, and
+       pulse generator and merge below 0.7 % with inputs of about 24 fins.
+     - Dj bench at typical with 16 seeds on both edges of the divided clock.
+     - pending: dj bench
+   * - 9
+     - A gain band of 0.04 to 0.25 cannot hold over the whole control window, where the spread is about 14. At the
+       fast corner the bandwidth at the bottom of the window would reach 52 to 70 MHz.
+     - medium
+     - The gain band applies at the lock points only. A degenerated bias input device bounds the spread of Kdl/D.
+     - Line bench prints Kdl/D for every band across the window at each corner.
+     - bench exists
+   * - 10
+     - At 15 minutes a loop run, one corner took 30 minutes before the model script. A full landing cost 350 to 380
+       CPU minutes, over the 30-minute aim on 8 cores.
+     - high
+     - The cost per step is measured first on a 10 ns transient of the top. Where a corner's loop passes 30 minutes,
+       the two-run form of the specification serves.
+     - Line and loop benches print their CPU time.
+     - bench exists
+   * - A1
+     - The search keeps the last code that reads short, not the closest band. With bands of 1000 to 1200 ps and 1150
+       to 1350 ps and a 1240 ps reference, it keeps the first band, which ends at 1200 ps.
+     - high
+     - Bands are sized so each reaches the next band's mid-window delay inside the control window at every corner.
+     - Line bench prints that margin for each band at each corner.
+     - bench exists
+   * - A2
+     - Taps 1, 2, 6 and 7 read 0, 0, 1, 1 for lines of 0.67 to 1.14 T at 50 % duty (0.53 T at 60 %). A temperature
+       drift to the control's end leaves the line at 1.1 T with periods of 275, 275, 275 and 175 ps, still locked.
+     - high
+     - The logic also watches for PFD up or down pulses longer than about 5 % of a period. If they last 16 logic
+       cycles, lock clears and the band search runs again.
+     - Logic bench with the control at its end and the line at 1.1 T. Lock must clear and the search run again.
+     - pending: logic bench
+   * - A3
+     - At 0.8 GHz the logic clock is 100 MHz and a toggle every logic cycle has a 20 ns period. A pclk of 50 or 25 MHz
+       samples it at the same phase each time and reports a running reference as lost.
+     - high
+     - The toggle changes once every eight logic cycles, so each level lasts at least 64 ns.
+     - Logic bench at 0.8 GHz with pclk at 25 and 50 MHz. No loss may be reported.
+     - pending: logic bench
+   * - A4
+     - A mask that opens while its input is high makes a false edge and drives the line towards zero delay. At 1.0 GHz
+       and 60 % duty a 520 ps fast preset line opens the tap 0 gate while tap 0 is high until 600 ps.
+     - high
+     - Masks open only while their input is low. The fast preset line stays below 0.95 T in any band the search picks.
+     - Line bench prints the fast preset line per band. Loop bench starts there at 1.0 GHz and 60 % duty.
+     - bench exists
+   * - A5
+     - The calibration-failure flag sets for a reference the line can lock to. At ss band 0 spans 980 to 1120 ps, and
+       at 1.0 GHz the search ends at code 0 reading long though lock at 1000 ps is possible.
+     - medium
+     - The flag sets only when the search ends at code 0 or 15 and the PFD starts in that band also fail.
+     - Logic bench at ss with a 1.0 GHz reference. The flag must stay clear and the loop must lock.
+     - pending: logic bench
+
+Runs that findings 2, 9 and 10 also name are not built yet. They are the model sweep from 0.3 to 3.5 T, the ends bench
+at both rails, the model's bandwidth and lock-time rows and the datasheet's cost per step.
+
+Cases found sound
+-----------------
+
+The reviewers found the following parts of the plan sound. The 20 fF output spine costs about 40 µW at 4 GHz. The
+supply sensitivity budget gives 4.3 to 4.5 ps for S = 0.4. Gate leakage on the control node is about 0.5 pA a fin at
+100 °C. The combiner's pulse width suits the TSPC divider from the slow to the fast corner, and the control window has
+enough range. The loop also rides through a single missing or extra reference edge and a reference step from 0.75 to
+1.0 GHz while locked.
