@@ -38,6 +38,10 @@ SETTLE_CYCLES = 3         # reference cycles left out of the figures
 MEASURE_CYCLES = 8
 DIV8_CYCLES = 3           # logic-clock cycles measured
 MAX_STEP = "1p"
+MISMATCH_SIGMA = 0.020    # threshold offset of one fin, volts
+MISMATCH_SEEDS = 8
+MISMATCH_BASE_SEED = 7100
+MISMATCH_FREQ = 1.0e9
 
 
 def log(message):
@@ -48,9 +52,13 @@ def figure(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
+SUPPLY = "* Supply ramp. The operating point of these cells fails on ASAP7, so the run starts from zero.\n" \
+         "vdd vdd 0 PWL(0 0 100p {vdd})\n"
+
+
 def control(probes, stop, data_file):
     return (".options method=trap\n.control\n"
-            f"tran 0.5p {stop:.4e} 0 {MAX_STEP}\n"
+            f"tran 0.5p {stop:.4e} 0 {MAX_STEP} uic\n"
             "set wr_singlescale\nset wr_vecnames\n"
             f"wrdata {data_file} {' '.join(probes)}\n"
             "echo run_complete_marker\n.endc\n.end\n")
@@ -63,7 +71,7 @@ def combiner_deck(settings, freq):
     stop = (SETTLE_CYCLES + MEASURE_CYCLES + 0.5) * period
     start = 0.2e-9
     lines = [f"* combiner block bench {freq / 1e6:.0f} MHz\n", spice.header_lines(settings),
-             spice.netlist_lines(CELLS), spice.level_lines(LEVELS), "vdd vdd 0 {vdd}\n"]
+             spice.netlist_lines(CELLS), spice.level_lines(LEVELS), SUPPLY]
 
     # Tap phases
     lines.append("* Ideal line phases through 50 ohm, wire load as in the line level\n")
@@ -80,8 +88,6 @@ def combiner_deck(settings, freq):
     pins = " ".join(f"pin{tap}" for tap in range(9))
     lines.append(f"Xcomb {pins} q qb vdd 0 comb\n")
     lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
-    lines.append("* The divider latch can stop the operating point from converging, so its state is set.\n")
-    lines.append(".nodeset v(xcomb.xdivider.s)=0\n")
     lines.append("Xbuffer q clk_out vdd 0 outbuf\nCspine clk_out 0 {20f*cfac}\n")
     lines.append("* Dummy buffer on qb, as placed in the top level\n")
     lines.append("Xbuffer_dummy qb clk_dummy vdd 0 outbuf\nCspine_dummy clk_dummy 0 {20f*cfac}\n")
@@ -96,15 +102,123 @@ def divider_deck(settings, freq):
     stop = (8 * (DIV8_CYCLES + 2) + 0.5) * period
     high = period / 2 - REF_EDGE
     lines = [f"* logic-clock divider bench {freq / 1e6:.0f} MHz\n", spice.header_lines(settings),
-             spice.netlist_lines(["div8"]), "vdd vdd 0 {vdd}\n",
+             spice.netlist_lines(["div8"]), SUPPLY,
              f"Vref source 0 PULSE(0 {{vdd}} 0.2n {REF_EDGE:.3e} {REF_EDGE:.3e} {high:.5e} {period:.5e})\n",
              f"Rref source ref {SOURCE_OHMS}\n", "Cref ref 0 {1f*cfac}\n",
              "Xdivider ref clk_logic vdd 0 div8\n",
-             ".nodeset v(xdivider.s0)=0 v(xdivider.s1)=0 v(xdivider.s2)=0\n",
              "* Logic input load\nCload clk_logic 0 {2f*cfac}\n"]
     probes = ["v(clk_logic)", "v(ref)"]
     lines.append(control(probes, stop, "waves.txt"))
     return "".join(lines), probes, stop
+
+
+def subcircuits(include_text):
+    """Subcircuit ports and bodies of every file named in .include lines."""
+    cells = {}
+    for line in include_text.splitlines():
+        if not line.lower().startswith(".include"):
+            continue
+        path = Path(line.split(None, 1)[1].strip().strip('"'))
+        name, body = None, []
+        for raw in path.read_text().splitlines():
+            text = raw.split("$")[0].strip()
+            if not text or text.startswith("*"):
+                continue
+            words = text.split()
+            if words[0].lower() == ".subckt":
+                name, ports, body = words[1].lower(), [word.lower() for word in words[2:]], []
+            elif words[0].lower() == ".ends":
+                cells[name] = (ports, body)
+                name = None
+            elif name is None or words[0].startswith("."):
+                continue
+            elif words[0].startswith("+"):
+                body[-1].extend(word for word in [words[0][1:]] + words[1:] if word)
+            else:
+                body.append(words)
+    return cells
+
+
+def flatten(cells, cell, prefix, nodes, rng, out):
+    """Devices of one instance with hierarchical names and a drawn threshold offset on each transistor."""
+    ports, body = cells[cell]
+    mapping = dict(zip(ports, nodes))
+
+    def node(name):
+        name = name.lower()
+        if name in ("0", "gnd"):
+            return "0"
+        return mapping.get(name, f"{prefix}.{name}")
+
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            child = words[-1].lower()
+            flatten(cells, child, f"{prefix}.{words[0].lower()}", [node(word) for word in words[1:-1]], rng, out)
+        elif kind == "n":
+            fins = next(int(word.split("=")[1]) for word in words if word.lower().startswith("nfin="))
+            offset = rng.normal(0.0, MISMATCH_SIGMA / np.sqrt(fins)) if rng is not None else 0.0
+            terminals = " ".join(node(word) for word in words[1:5])
+            out.append(f"{words[0]}_{prefix.replace('.', '_')} {terminals} {' '.join(words[5:])} "
+                       f"delvtrand={offset:.6e}\n")
+        elif kind in ("c", "r"):
+            out.append(f"{words[0]}_{prefix.replace('.', '_')} {node(words[1])} {node(words[2])} {words[3]}\n")
+        else:
+            raise ValueError(f"{cell}: element {words[0]} not handled by the mismatch netlist")
+
+
+def mismatch_deck(settings):
+    """Copies of the combiner, the first with nominal devices, the rest with drawn offsets."""
+    period = 1.0 / MISMATCH_FREQ
+    start = 0.2e-9
+    stop = start + 2.3 * period
+    cells = subcircuits(spice.netlist_lines(CELLS) + spice.level_lines(LEVELS))
+    lines = [f"* combiner mismatch bench {MISMATCH_FREQ / 1e6:.0f} MHz\n", spice.header_lines(settings), SUPPLY]
+    high = period / 2 - TAP_EDGE
+    for tap in range(9):
+        delay = start + tap * period / 8
+        lines.append(f"Vsource{tap} source{tap} 0 PULSE(0 {{vdd}} {delay:.5e} {TAP_EDGE:.3e} {TAP_EDGE:.3e} "
+                     f"{high:.5e} {period:.5e})\n")
+    probes = []
+    for copy in range(MISMATCH_SEEDS + 1):
+        rng = None if copy == 0 else np.random.default_rng(MISMATCH_BASE_SEED + copy)
+        for tap in range(9):
+            lines.append(f"Rsource{copy}_{tap} source{tap} tap{copy}_{tap} {SOURCE_OHMS}\n")
+            lines.append(f"Cwire{copy}_{tap} tap{copy}_{tap} 0 {{1f*cfac*wfac}}\n")
+        body = []
+        flatten(cells, "comb", f"copy{copy}", [f"tap{copy}_{tap}" for tap in range(9)]
+                + [f"q{copy}", f"qb{copy}", "vdd", "0"], rng, body)
+        lines.extend(body)
+        lines.append(f"Cq{copy} q{copy} 0 {{3f*cfac}}\nCqb{copy} qb{copy} 0 {{3f*cfac}}\n")
+        probes.append(f"v(copy{copy}.merged)")
+    lines.append(control(probes, stop, "waves.txt"))
+    return "".join(lines), probes, stop, start
+
+
+def run_mismatch(settings):
+    folder = spice.work_folder(f"comb_block_{settings['name']}_mismatch")
+    deck, probes, stop, start = mismatch_deck(settings)
+    began = time.time()
+    spice.run(deck, folder, "mismatch")
+    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+    period = 1.0 / MISMATCH_FREQ
+    level = settings["vdd"] / 2
+    window = (start + period, start + 2 * period)
+
+    # Merged edges of the second round of taps
+    rounds = []
+    for probe in probes:
+        edges = measure.edge_times(waves["time"], waves[probe], level, rising=True)
+        edges = edges[(edges > window[0]) & (edges <= window[1])]
+        if len(edges) != 8:
+            raise measure.MeasurementError(f"{probe}: {len(edges)} merged edges in one period, 8 expected")
+        rounds.append(edges)
+    nominal = rounds[0]
+    errors = np.array([edges - nominal for edges in rounds[1:]])
+    errors -= errors.mean(axis=1, keepdims=True)
+    spacing = np.diff(np.concatenate([errors, errors[:, :1]], axis=1), axis=1)
+    return {"sigma": errors.std(ddof=1), "spacing_pp": spacing.max() - spacing.min(),
+            "wall_s": time.time() - began}
 
 
 # Measurements
@@ -175,6 +289,8 @@ def run_divider(settings, label, freq):
     wall = time.time() - began
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
     edges = measure.edge_times(waves["time"], waves["v(clk_logic)"], settings["vdd"] / 2, rising=True)
+    # The first logic cycle after power-up depends on the start-up states of the three stages.
+    edges = edges[edges > 0.2e-9 + 8 / freq]
     spans = measure.periods(edges)
     if len(spans) < DIV8_CYCLES:
         raise measure.MeasurementError(f"div8 {label}: {len(spans)} logic-clock periods, "
@@ -186,13 +302,18 @@ def run_divider(settings, label, freq):
 def run_corner(settings):
     log(f"corner {settings['name']}: {settings['process']} {settings['vdd']} V {settings['temp']} C")
     jobs = [("comb", label, freq) for label, freq in REFERENCES] + [("div8", "1000mhz", 1.0e9)]
+    if settings["name"] == "tt":
+        jobs.append(("mismatch", "1000mhz", MISMATCH_FREQ))
     results = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {}
         for kind, label, freq in jobs:
             log(f"starting {kind} at {label}")
-            runner = run_combiner if kind == "comb" else run_divider
-            futures[(kind, label)] = pool.submit(runner, settings, label, freq)
+            if kind == "mismatch":
+                futures[(kind, label)] = pool.submit(run_mismatch, settings)
+            else:
+                runner = run_combiner if kind == "comb" else run_divider
+                futures[(kind, label)] = pool.submit(runner, settings, label, freq)
         for key, future in futures.items():
             results[key] = future.result()
             log(f"finished {key[0]} at {key[1]}")
@@ -217,6 +338,14 @@ def run_corner(settings):
     figure("clk_logic_ok", float(abs(divider["min"] - divider["expected"]) < 0.01 * divider["expected"]
                                  and abs(divider["max"] - divider["expected"]) < 0.01 * divider["expected"]), 0)
     figure("wall_div8_s", divider["wall_s"], 1)
+    if ("mismatch", "1000mhz") in results:
+        mismatch = results[("mismatch", "1000mhz")]
+        stage = 1.0 / MISMATCH_FREQ / 8
+        figure("mismatch_seeds", MISMATCH_SEEDS, 0)
+        figure("mismatch_sigma_ps", mismatch["sigma"] * 1e12)
+        figure("mismatch_sigma_pct", mismatch["sigma"] / stage * 100)
+        figure("mismatch_spacing_pp_ps", mismatch["spacing_pp"] * 1e12)
+        figure("wall_mismatch_s", mismatch["wall_s"], 1)
 
 
 def main():

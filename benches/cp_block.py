@@ -17,7 +17,7 @@ CORNERS = {
            "SIGNOFF_RFAC": "0.85", "SIGNOFF_CFAC": "0.85"},
 }
 
-# Slowest reference, for the leakage phase error
+# Use the slowest reference for the leakage phase error
 REFERENCE_PERIOD = 1.0 / 0.75e9
 PULSE_WIDTH = 30e-12
 PRESET_TOLERANCE = 5e-3
@@ -43,7 +43,7 @@ def static_deck(settings):
              spice.netlist_lines(["cp"]).rstrip(), ".options method=trap",
              "Vsupply vdd 0 {vdd}", "Vcontrol vc 0 0.35"]
 
-    # up held on, down held on, both off
+    # hold up on, down on, both off
     cases = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
     for name, (up, upb, dn, dnb) in cases.items():
         for port, level in (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb)):
@@ -63,7 +63,7 @@ def pulse_deck(settings):
     vdd = settings["vdd"]
     levels = [0.2, vdd / 2, vdd - 0.2]
     period = 1e-9
-    # 50 % width is rise/2 + flat + fall/2 with 20 ps edges
+    # set the 50 % width from 20 ps edges
     flat = PULSE_WIDTH - 20e-12
     start = 2e-9
     lines = ["* equal up and down pulses", spice.header_lines(settings).rstrip(),
@@ -100,7 +100,7 @@ def preset_deck(settings):
         lines.append(f"Vpreset_{name} preset_{name}_source 0 PULSE(0 {vdd} 1n 20p 20p 30n 60n)")
         lines.append(f"Rpreset_{name} preset_{name}_source preset_{name} 50")
         lines.append(f"X{name} up_{name} upb_{name} dn_{name} dnb_{name} vctrl_{name} {mid} {fast} vdd 0 cp")
-        # wire of the control net in the top level
+        # add the control net wire of the top level
         lines.append(f"Cwire_{name} vctrl_{name} 0 1f")
         lines.append(f".ic v(vctrl_{name})={initial}")
     lines += [".control", "tran 2p 31n 0 2p",
@@ -111,7 +111,7 @@ def preset_deck(settings):
 
 def load(path, columns):
     data = np.loadtxt(path)
-    # wrdata writes x and y for every vector
+    # take y columns, wrdata writes x and y for every vector
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
 
@@ -138,12 +138,12 @@ def main():
     progress(f"corner {settings['name']}, vdd {vdd} V, {settings['temp']} C")
     cpu = 0.0
 
-    # static currents
+    # measure static currents
     progress("running the static sweep")
     spice.run(static_deck(settings), folder, "static")
     cpu += spice.run.last_cpu_seconds
     control, (up, down, off) = load(folder / "static.txt", 3)
-    # current into the pump from the source is negative for up
+    # turn source currents into pump currents
     up_current = -up
     down_current = down
     mismatch = (up_current - down_current) / ((up_current + down_current) / 2) * 100
@@ -161,7 +161,7 @@ def main():
     icp = down_current[middle]
     figure("leakage_phase_ps", leakage * REFERENCE_PERIOD / icp * 1e12, "ps")
 
-    # pulses
+    # measure pulse charge
     progress("running equal 30 ps pulses")
     deck, levels, start, period = pulse_deck(settings)
     spice.run(deck, folder, "pulse")
@@ -169,7 +169,7 @@ def main():
     time, currents = load(folder / "pulse.txt", len(levels))
     worst = 0.0
     for level, current in zip(levels, currents):
-        # charge of the third pulse, against the current just before it
+        # integrate the third pulse against the current just before it
         begin = start + 2 * period - 0.1e-9
         end = begin + period
         window = (time >= begin) & (time <= end)
@@ -182,7 +182,7 @@ def main():
         figure(f"pulse_charge_{label}_ac", charge * 1e18, "aC")
     figure("pulse_offset_max_ps", worst, "ps")
 
-    # presets
+    # measure presets
     progress("running the presets")
     spice.run(preset_deck(settings), folder, "preset")
     cpu += spice.run.last_cpu_seconds

@@ -1,7 +1,7 @@
 """False-lock detector block bench
 
 Feeds the detector the nine taps of an ideal line of 0.98, 1.0, 1.5 and 2 reference periods at
-40, 50 and 60 % duty, 1.0 GHz, and prints the sampled word and early bit of each case with the
+40, 50 and 60 % duty, 1.0 GHz, and of 1.02 periods to show where early changes, and prints the sampled word and early bit of each case with the
 value that an ideal sampler gives. Prints `name = value` figures.
 
 Run by hand with `--corner tt`, `ss`, `ff` or `all`. Under signoff the corner comes from its
@@ -30,14 +30,14 @@ CORNERS = {
     "ff": {"name": "ff", "process": "ff", "vdd": 0.735, "temp": -40, "rfac": 0.85, "cfac": 0.85, "wfac": 1.0},
 }
 FREQ = 1.0e9
-LINES = [0.98, 1.0, 1.5, 2.0]     # line delay in reference periods
+LINES = [0.98, 1.0, 1.02, 1.5, 2.0]     # line delay in reference periods
 DUTIES = [0.4, 0.5, 0.6]
 TAP_EDGE = 85e-12                 # linear ramp, about 68 ps from 10 to 90 %
 SOURCE_OHMS = 50
 START = 0.2e-9
-CYCLES = 6
-SAMPLED_CYCLES = [3, 4, 5]        # clock edges whose word is read, after tap 8 has started at 2 T
-MARGIN = 30e-12                   # an ideal tap closer than this to the clock edge may read either way
+CYCLES = 3
+SAMPLED_CYCLES = [1, 2]           # clock edges whose word is read, after every tap has had its first edge
+MARGIN = 15e-12                   # an ideal tap closer than this to the clock edge may read either way
 WORD_TAPS = [1, 2, 3, 5, 6, 7]
 OUTPUTS = ["word0", "word1", "word2", "word3", "word4", "word5", "early"]
 
@@ -64,12 +64,15 @@ def deck(settings, duty):
     stop = START + CYCLES * period + 0.3e-9
     high = duty * period - TAP_EDGE
     lines = [f"* detector block bench, duty {duty:.2f}\n", spice.header_lines(settings),
-             spice.netlist_lines(["fld"]), "vdd vdd 0 {vdd}\n"]
+             spice.netlist_lines(["fld"]),
+             "* Supply ramp. The operating point fails on ASAP7 at some corners, so the run starts from zero.\n",
+             "vdd vdd 0 PWL(0 0 100p {vdd})\n"]
     probes = []
     for index, line in enumerate(LINES):
         lines.append(f"* Ideal line of {line} periods\n")
         for tap in range(9):
-            delay = START + tap * line * period / 8
+            # Each tap starts inside the first period, so the line is in its steady state from then on.
+            delay = START + (tap * line * period / 8) % period
             node = f"tap{index}_{tap}"
             lines.append(f"Vsource{index}_{tap} source{index}_{tap} 0 PULSE(0 {{vdd}} {delay:.5e} {TAP_EDGE:.3e} "
                          f"{TAP_EDGE:.3e} {high:.5e} {period:.5e})\n")
@@ -85,7 +88,7 @@ def deck(settings, duty):
         probes.append(f"v(tap{index}_0)")
     probes.append("i(vsense0_1)")
     lines.append(".options method=trap\n.control\n"
-                 f"tran 0.5p {stop:.4e} 0 1p\n"
+                 f"tran 0.5p {stop:.4e} 0 1p uic\n"
                  "set wr_singlescale\nset wr_vecnames\n"
                  f"wrdata waves.txt {' '.join(probes)}\n"
                  "echo run_complete_marker\n.endc\n.end\n")
@@ -114,7 +117,7 @@ def run_duty(settings, duty):
         results[line] = {"bits": samples[-1], "stable": stable}
 
     # Tap input charge over one rising edge of tap 1
-    edge_start = START + 3 * period + LINES[0] * period / 8
+    edge_start = START + period + LINES[0] * period / 8
     window = (t >= edge_start - 5e-12) & (t <= edge_start + TAP_EDGE + 60e-12)
     charge = np.trapezoid(waves["i(vsense0_1)"][window], t[window])
     return {"cases": results, "wall_s": wall, "cin": abs(charge) / settings["vdd"]}

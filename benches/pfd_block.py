@@ -42,7 +42,7 @@ MASK_CASES = [
 
 
 def figure(name, value, unit=""):
-    print(f"pfd.{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
+    print(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
 
 
 def progress(text):
@@ -65,7 +65,7 @@ def enable(name, rise, vdd, fall=None):
 
 
 def detector(name, mode, vdd):
-    """One phase detector with its pump as load, vctrl held at mid supply."""
+    """One phase detector with its pump as load, vctrl held by a source."""
     return (f"V{name}_mode {name}_mode_source 0 {mode * vdd}\n"
             f"R{name}_mode {name}_mode_source {name}_mode 50\n"
             f"X{name}_pfd {name}_tap0 {name}_tap8 {name}_pd_en {name}_mode "
@@ -76,8 +76,10 @@ def detector(name, mode, vdd):
 
 
 def deck(title, body, probes, stop, settings):
+    # Add 10 G from every node to ground, because at ff and -40 C the operating point of many
+    # detectors in one deck fails to converge without it. It costs 70 pA a node.
     lines = [f"* {title}", spice.header_lines(settings).rstrip(),
-             spice.netlist_lines(["pfd", "cp"]).rstrip(), ".options method=trap",
+             spice.netlist_lines(["pfd", "cp"]).rstrip(), ".options method=trap rshunt=1e10",
              "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(),
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 1p",
              f"wrdata waves.txt {' '.join(probes)}".lower(), "echo run_complete_marker", ".endc", ".end"]
@@ -126,12 +128,21 @@ def sweep(settings, folder):
         if step == 0:
             probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v(x{name}_pfd.refclock)",
                        f"v(x{name}_pfd.lineclock)", f"v(x{name}_pfd.refreset)", f"v(x{name}_pfd.linereset)"]
+    # add zero phase at both ends of the control window
+    for label, hold in (("low", 0.2), ("high", vdd - 0.2)):
+        name = f"z{label}"
+        body += clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd)
+        body += clock(f"{name}_tap8", SWEEP_FIRST_EDGE, 0.5, vdd)
+        body += enable(f"{name}_pd_en", 0.2e-9, vdd)
+        body += detector(name, 1, vdd)
+        body += f"V{name}_holdsource {name}_hold 0 {hold:.4f}\n"
+        probes.append(f"i(v{name}_sense)")
     spice.run(deck("phase sweep", body, probes, SWEEP_STOP, settings), folder, "sweep")
     cpu = spice.run.last_cpu_seconds
     waves = measure.read_wrdata(folder / "waves.txt", [p for p in probes], stop=SWEEP_STOP)
     time = waves["time"]
 
-    # widths and charge per step
+    # measure widths and charge per step
     differences, charges, up_widths, down_widths = [], [], [], []
     for step in SWEEP_STEPS_PS:
         name = f"s{step + 100}"
@@ -154,7 +165,7 @@ def sweep(settings, folder):
     differences = np.array(differences)
     charges = np.array(charges)
 
-    # linearity and dead zone
+    # check linearity and dead zone
     slope, intercept = np.polyfit(steps, differences, 1)
     residual = differences - (slope * steps + intercept)
     small = np.abs(steps) <= 5e-12
@@ -170,12 +181,19 @@ def sweep(settings, folder):
     figure("up_width_at_zero_ps", up_widths[zero] * 1e12, "ps")
     figure("dn_width_at_zero_ps", down_widths[zero] * 1e12, "ps")
 
-    # pump charge null
+    # find pump charge null
     charge_slope, charge_intercept = np.polyfit(steps[small], charges[small], 1)
     figure("charge_gain_ua", charge_slope * 1e6, "uA")
     figure("null_offset_ps", -charge_intercept / charge_slope * 1e12, "ps")
+    for label in ("low", "high"):
+        charge_list = []
+        for cycle in SWEEP_CYCLES:
+            edge = SWEEP_FIRST_EDGE + cycle * PERIOD
+            window = (time >= edge - 0.4 * PERIOD) & (time <= edge + 0.6 * PERIOD)
+            charge_list.append(-np.trapezoid(waves[f"i(vz{label}_sense)"][window], time[window]))
+        figure(f"null_offset_{label}_ps", -np.mean(charge_list) / charge_slope * 1e12, "ps")
 
-    # input path match
+    # compare input paths
     name = f"s{100}"
     tap0 = rising(waves, f"v({name}_tap0)", level)
     tap8 = rising(waves, f"v({name}_tap8)", level)
@@ -192,7 +210,7 @@ def sweep(settings, folder):
     figure("line_path_delay_ps", np.mean(line_delays) * 1e12, "ps")
     figure("path_mismatch_ps", (np.mean(ref_delays) - np.mean(line_delays)) * 1e12, "ps")
 
-    # reset pulse
+    # measure reset pulse
     resets = []
     for node in ("refreset", "linereset"):
         starts = rising(waves, f"v(x{name}_pfd.{node})", level)
@@ -233,7 +251,7 @@ def mask(settings, folder):
         up_rises, up_falls = rising(waves, f"v({name}_up)", level), falling(waves, f"v({name}_up)", level)
         dn_rises, dn_falls = rising(waves, f"v({name}_dn)", level), falling(waves, f"v({name}_dn)", level)
 
-        # every output edge must follow its own input edge
+        # check that every output edge follows its own input edge
         for edges, inputs in ((up_rises, tap0), (dn_rises, tap8)):
             for edge in edges:
                 earlier = inputs[inputs < edge]
@@ -241,7 +259,7 @@ def mask(settings, folder):
                     false_edges += 1
                     progress(f"{name}: output edge at {edge * 1e9:.3f} ns without an input edge before it")
 
-        # pairing of the last full cycle before pd_en falls
+        # check pairing in the last full cycle before pd_en falls
         edge = LAST_CYCLE
         up_width = pulse_width(up_rises, up_falls, edge - 0.1e-9, edge + 0.9e-9)
         dn_width = pulse_width(dn_rises, dn_falls, edge - 0.1e-9 + (offset if expected < 0 else 0.0),
@@ -249,7 +267,7 @@ def mask(settings, folder):
         error = (up_width - dn_width) - expected
         worst_pairing = max(worst_pairing, abs(error))
 
-        # outputs held low once pd_en falls
+        # check outputs stay low once pd_en falls
         after = time > PD_OFF_TIME + 0.15e-9
         high = max(waves[f"v({name}_up)"][after].max(), waves[f"v({name}_dn)"][after].max())
         worst_off = max(worst_off, high)

@@ -71,8 +71,8 @@ def work_folder(name):
     return folder
 
 
-def run(deck, folder, name="deck", timeout=3600):
-    """Runs one deck in batch mode and returns its log text.
+def run_timed(deck, folder, name="deck"):
+    """Runs one deck in batch mode and returns its log text and the CPU seconds of that ngspice run.
 
     The deck's control block must end with `echo run_complete_marker`, so a run that stopped
     early is caught even when ngspice exits with code 0.
@@ -81,34 +81,42 @@ def run(deck, folder, name="deck", timeout=3600):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    before = _child_cpu()
     wall = time.time()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice passed its time limit of {timeout} s") from error
-    log = result.stdout + result.stderr
-    log_path.write_text(log)
-    cpu = _child_cpu() - before
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with code {result.returncode}, see {log_path}")
-    lowered = log.lower()
-    for mark in FAILURE_MARKS:
-        for line in lowered.splitlines():
-            if mark in line and "warning" not in line and DONE_MARK not in line:
-                raise SimulationError(f"{name}: ngspice reported '{line.strip()}', see {log_path}")
-    if DONE_MARK not in lowered:
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    log = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        reason = _first_failure(log) or f"exit code {process.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}), see {log_path}")
+    reason = _first_failure(log)
+    if reason:
+        raise SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}")
+    if DONE_MARK not in log.lower():
         raise SimulationError(f"{name}: the analysis did not reach its end, see {log_path}")
     run.last_cpu_seconds = cpu
     run.last_wall_seconds = time.time() - wall
-    return log
+    return log, cpu
+
+
+def _first_failure(log):
+    for line in log.lower().splitlines():
+        if "warning" in line or DONE_MARK in line:
+            continue
+        for mark in FAILURE_MARKS:
+            if mark in line:
+                return line.strip()
+    return None
+
+
+def run(deck, folder, name="deck"):
+    """Runs one deck and returns its log text (see run_timed)."""
+    return run_timed(deck, folder, name)[0]
 
 
 run.last_cpu_seconds = 0.0
 run.last_wall_seconds = 0.0
-
-
-def _child_cpu():
-    times = os.times()
-    return times.children_user + times.children_system

@@ -1,33 +1,37 @@
 * Charge pump with replica amplifier
 .subckt cp up upb dn dnb vctrl preset_mid preset_fast vdd vss
 
-* pump current reference
-* Icp is about 20 uA, set by this resistor against the diode's 0.36 V; the loop gain G scales with it.
+* set pump current
+* Icp is about 20 uA, set by this resistor against the diode's 0.36 V. The loop gain G scales with it.
 Rref vdd vbn {17k*rfac}
 Nref vbn vbn nref vss nmos_lvt nfin=8 l=40n $ same device as the down source
-Nrefsw nref vdd vss vss nmos_rvt nfin=8 l=20n $ copy of the down switch, held on
+Nrefsw nref vdd vss vss nmos_rvt nfin=4 l=20n $ copy of the down switch, held on
 Cvbn vbn vss {50f*cfac} $ holds vbn through switch edges
 
-* down branch
+* sink down current
+* The up switch node swings further than the down switch node, so it dumps more charge into vctrl
+* after each pulse. Cdntrim balances the two dumps. Its value comes from the PFD block bench at zero
+* phase, and it must be rechecked when a switch or source changes size.
 Ndnsrc vctrl vbn dnsrc vss nmos_lvt nfin=8 l=40n $ 20 uA with 0.15 V headroom
-Ndnsw dnsrc dn vss vss nmos_rvt nfin=8 l=20n $ low on resistance at vctrl 0.2 V
+Ndnsw dnsrc dn vss vss nmos_rvt nfin=4 l=20n $ low on resistance at vctrl 0.2 V
+Cdntrim dnsrc vss {0.95f*cfac} $ 0.1 fF moves the null by about 0.6 ps
 
-* up branch
+* source up current
 Nupsw upsrc upb vdd vdd pmos_rvt nfin=8 l=20n $ low on resistance at vctrl vdd-0.2 V
-Nupsrc vctrl vbp upsrc vdd pmos_lvt nfin=8 l=40n $ wide, so vbp sits near mid supply where the amplifier has gain
+Nupsrc vctrl vbp upsrc vdd pmos_lvt nfin=12 l=40n $ wide, so vbp sits near mid supply where the amplifier has gain
 
-* switch load balance
+* balance switch loads
 * The PFD drives up and dnb too, so each of its four outputs sees one switch gate.
-Nupdummy vss up vss vss nmos_rvt nfin=8 l=20n $ matches the down switch gate
+Nupdummy vss up vss vss nmos_rvt nfin=4 l=20n $ matches the down switch gate
 Ndnbdummy vdd dnb vdd vdd pmos_rvt nfin=8 l=20n $ matches the up switch gate
 
-* replica branch
+* copy pump branches
 Nrepupsw repup vss vdd vdd pmos_rvt nfin=8 l=20n $ up switch held on
-Nrepupsrc rep vbp repup vdd pmos_lvt nfin=8 l=40n
+Nrepupsrc rep vbp repup vdd pmos_lvt nfin=12 l=40n
 Nrepdnsrc rep vbn repdn vss nmos_lvt nfin=8 l=40n
-Nrepdnsw repdn vdd vss vss nmos_rvt nfin=8 l=20n $ down switch held on
+Nrepdnsw repdn vdd vss vss nmos_rvt nfin=4 l=20n $ down switch held on
 
-* replica amplifier, n input half
+* amplify replica error, n half
 * Two 5-transistor halves in parallel cover the whole control window. Each half is cut off near
 * one end of the window and then adds no current to vbp.
 Nntail ntail vbn vss vss nmos_lvt nfin=2 l=40n $ about 5 uA
@@ -36,7 +40,7 @@ Nnin2 vbp vctrl ntail vss nmos_slvt nfin=2 l=40n
 Nnload1 nmirror nmirror vdd vdd pmos_slvt nfin=2 l=40n
 Nnload2 vbp nmirror vdd vdd pmos_slvt nfin=2 l=40n
 
-* replica amplifier, p input half
+* amplify replica error, p half
 Nptailbias vbt vbn vss vss nmos_lvt nfin=2 l=40n $ about 5 uA
 Nptaildiode vbt vbt vdd vdd pmos_lvt nfin=1 l=40n
 Nptail ptail vbt vdd vdd pmos_lvt nfin=1 l=40n
@@ -45,30 +49,30 @@ Npin2 vbp vctrl ptail vdd pmos_slvt nfin=2 l=40n
 Npload1 pmirror pmirror vss vss nmos_slvt nfin=2 l=40n
 Npload2 vbp pmirror vss vss nmos_slvt nfin=2 l=40n
 
-* amplifier compensation
+* compensate amplifier
 Cvbp vbp vdd {100f*cfac} $ dominant pole of the replica loop
 
-* loop capacitor
-* Cloop is about 200 fF for G = Kdl*Icp/C inside 0.04 to 0.25; tune it with Rref at loop integration.
+* hold control voltage
+* Cloop is about 200 fF for G = Kdl*Icp/C inside 0.04 to 0.25. Tune it with Rref at loop integration.
 Cloop vctrl vss {200f*cfac}
 
-* mid preset
+* preset mid window
 Rmidtop vdd midlevel {12k*rfac}
 Rmidbottom midlevel vss {12k*rfac}
 Nmidinvn midb preset_mid vss vss nmos_lvt nfin=1 l=20n
 Nmidinvp midb preset_mid vdd vdd pmos_lvt nfin=1 l=20n
-Nmidswn vctrl preset_mid midlevel vss nmos_lvt nfin=4 l=20n
-Nmidswp vctrl midb midlevel vdd pmos_lvt nfin=4 l=20n
+Nmidswn vctrl preset_mid midlevel vss nmos_lvt nfin=8 l=20n $ settles 200 fF to 5 mV in 8.3 ns at ss
+Nmidswp vctrl midb midlevel vdd pmos_lvt nfin=8 l=20n
 
-* fast preset
+* preset fast end
 Rfasttop vdd fastlevel {7.5k*rfac} $ 0.7 vdd stays inside the window at the lowest supply
 Rfastbottom fastlevel vss {17.5k*rfac}
 Nfastinvn fastb preset_fast vss vss nmos_lvt nfin=1 l=20n
 Nfastinvp fastb preset_fast vdd vdd pmos_lvt nfin=1 l=20n
-Nfastswn vctrl preset_fast fastlevel vss nmos_lvt nfin=4 l=20n
-Nfastswp vctrl fastb fastlevel vdd pmos_lvt nfin=4 l=20n
+Nfastswn vctrl preset_fast fastlevel vss nmos_lvt nfin=8 l=20n $ lvt, both presets leak under 0.1 nA off at ss, 100 C
+Nfastswp vctrl fastb fastlevel vdd pmos_lvt nfin=8 l=20n
 
-* wire loads
+* add wire loads
 Cwvbn vbn vss {0.15f*cfac}
 Cwvbp vbp vss {0.15f*cfac}
 Cwnref nref vss {0.15f*cfac}

@@ -27,6 +27,9 @@ xfld tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 word0 word1 word2 word3 word4 
 xcomb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 q qb vdd vss comb
 xout q clk_out vdd vss outbuf
 cspine clk_out vss {20f*cfac}
+* qb carries an equal buffer and spine, so the divider's two outputs see the same load
+xout_dummy qb clk_dummy vdd vss outbuf
+cspine_dummy clk_dummy vss {20f*cfac}
 
 * logic clock
 xdiv8 ref clk_logic vdd vss div8
@@ -40,6 +43,7 @@ cw_upb upb vss {1f*cfac}
 cw_dn dn vss {1f*cfac}
 cw_dnb dnb vss {1f*cfac}
 cw_q q vss {1f*cfac*wfac}
+cw_qb qb vss {1f*cfac*wfac}
 cw_ref ref vss {1f*cfac}
 cw_logic clk_logic vss {1f*cfac}
 cw_word0 word0 vss {1f*cfac}

@@ -1,18 +1,18 @@
 * Masked TSPC phase detector
 .subckt pfd tap0 tap8 pd_en mode up upb dn dnb vdd vss
 
-* mode complement
+* invert mode
 Nmodeinvn modeb mode vss vss nmos_lvt nfin=1 l=20n
 Nmodeinvp modeb mode vdd vdd pmos_lvt nfin=1 l=20n
 
-* reference input buffer
+* buffer reference input
 Nrefinvn refinb tap0 vss vss nmos_lvt nfin=2 l=20n
 Nrefinvp refinb tap0 vdd vdd pmos_lvt nfin=3 l=20n
 
-* reference mask latch
+* latch reference mask
 * The latch sets only while tap0 is low (refinb high), so a mask that opens while tap0 is high
-* cannot make a false rising edge. Armed by mode (long) or by dn, which stays high from the first
-* tap8 edge until the reference side fires (short).
+* cannot make a false rising edge. Mode long arms it at once. Mode short arms it from dn, which
+* stays high from the first tap8 edge until the reference side fires.
 Nreflatchn1 refopenb refopen reflatchm vss nmos_lvt nfin=1 l=20n
 Nreflatchn2 refopenb refinb reflatchk vss nmos_lvt nfin=1 l=20n
 Nreflatchn3 reflatchk mode reflatchm vss nmos_lvt nfin=1 l=20n
@@ -26,13 +26,13 @@ Nreflatchp5 refopenb dn reflatchh vdd pmos_lvt nfin=1 l=20n
 Nrefopeninvn refopen refopenb vss vss nmos_lvt nfin=1 l=20n
 Nrefopeninvp refopen refopenb vdd vdd pmos_lvt nfin=1 l=20n
 
-* reference mask gate
+* gate reference input
 Nrefgatep1 refgatep refopenb vdd vdd pmos_lvt nfin=3 l=20n
 Nrefgatep2 refclock refinb refgatep vdd pmos_lvt nfin=3 l=20n $ input next to the output, for the rising clock edge
 Nrefgaten1 refclock refinb vss vss nmos_lvt nfin=2 l=20n
 Nrefgaten2 refclock refopenb vss vss nmos_lvt nfin=2 l=20n
 
-* reference flop
+* clock reference flop
 Nrefflopp1 refflopa refreset vdd vdd pmos_lvt nfin=2 l=20n
 Nrefflopp2 refx refclock refflopa vdd pmos_lvt nfin=2 l=20n
 Nrefflopn1 refx refreset vss vss nmos_lvt nfin=2 l=20n
@@ -42,13 +42,13 @@ Nrefflopn3 refflopb refclock vss vss nmos_lvt nfin=2 l=20n
 Nrefkeepp refqb up vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper on the dynamic node
 Nrefkeepn refqb up vss vss nmos_rvt nfin=1 l=40n
 
-* up outputs
+* drive up outputs
 Nupinvn up refqb vss vss nmos_lvt nfin=4 l=20n
 Nupinvp up refqb vdd vdd pmos_lvt nfin=4 l=20n
 Nupbinvn upb up vss vss nmos_lvt nfin=4 l=20n
 Nupbinvp upb up vdd vdd pmos_lvt nfin=4 l=20n
 
-* reference reset path
+* reset reference flop
 Nrefnandp1 refnand up vdd vdd pmos_lvt nfin=1 l=20n
 Nrefnandp2 refnand dn vdd vdd pmos_lvt nfin=1 l=20n
 Nrefnandn1 refnand up refnandm vss nmos_lvt nfin=2 l=20n
@@ -62,11 +62,11 @@ Nrefresetp2 refreset pd_en vdd vdd pmos_lvt nfin=2 l=20n
 Nrefresetn1 refreset refdelay2 refresetm vss nmos_lvt nfin=3 l=20n
 Nrefresetn2 refresetm pd_en vss vss nmos_lvt nfin=3 l=20n
 
-* line input buffer
+* buffer line input
 Nlineinvn lineinb tap8 vss vss nmos_lvt nfin=2 l=20n
 Nlineinvp lineinb tap8 vdd vdd pmos_lvt nfin=3 l=20n
 
-* line mask latch
+* latch line mask
 Nlinelatchn1 lineopenb lineopen linelatchm vss nmos_lvt nfin=1 l=20n
 Nlinelatchn2 lineopenb lineinb linelatchk vss nmos_lvt nfin=1 l=20n
 Nlinelatchn3 linelatchk modeb linelatchm vss nmos_lvt nfin=1 l=20n
@@ -80,13 +80,13 @@ Nlinelatchp5 lineopenb up linelatchh vdd pmos_lvt nfin=1 l=20n
 Nlineopeninvn lineopen lineopenb vss vss nmos_lvt nfin=1 l=20n
 Nlineopeninvp lineopen lineopenb vdd vdd pmos_lvt nfin=1 l=20n
 
-* line mask gate
+* gate line input
 Nlinegatep1 linegatep lineopenb vdd vdd pmos_lvt nfin=3 l=20n
 Nlinegatep2 lineclock lineinb linegatep vdd pmos_lvt nfin=3 l=20n
 Nlinegaten1 lineclock lineinb vss vss nmos_lvt nfin=2 l=20n
 Nlinegaten2 lineclock lineopenb vss vss nmos_lvt nfin=2 l=20n
 
-* line flop
+* clock line flop
 Nlineflopp1 lineflopa linereset vdd vdd pmos_lvt nfin=2 l=20n
 Nlineflopp2 linex lineclock lineflopa vdd pmos_lvt nfin=2 l=20n
 Nlineflopn1 linex linereset vss vss nmos_lvt nfin=2 l=20n
@@ -96,13 +96,13 @@ Nlineflopn3 lineflopb lineclock vss vss nmos_lvt nfin=2 l=20n
 Nlinekeepp lineqb dn vdd vdd pmos_rvt nfin=1 l=40n
 Nlinekeepn lineqb dn vss vss nmos_rvt nfin=1 l=40n
 
-* down outputs
+* drive down outputs
 Ndninvn dn lineqb vss vss nmos_lvt nfin=4 l=20n
 Ndninvp dn lineqb vdd vdd pmos_lvt nfin=4 l=20n
 Ndnbinvn dnb dn vss vss nmos_lvt nfin=4 l=20n
 Ndnbinvp dnb dn vdd vdd pmos_lvt nfin=4 l=20n
 
-* line reset path
+* reset line flop
 * The NAND inputs are swapped against the reference path, so up and dn see the same stack position.
 Nlinenandp1 linenand dn vdd vdd pmos_lvt nfin=1 l=20n
 Nlinenandp2 linenand up vdd vdd pmos_lvt nfin=1 l=20n
@@ -117,7 +117,7 @@ Nlineresetp2 linereset pd_en vdd vdd pmos_lvt nfin=2 l=20n
 Nlineresetn1 linereset linedelay2 lineresetm vss nmos_lvt nfin=3 l=20n
 Nlineresetn2 lineresetm pd_en vss vss nmos_lvt nfin=3 l=20n
 
-* wire loads
+* add wire loads
 Cwmodeb modeb vss {0.15f*cfac}
 Cwrefinb refinb vss {0.15f*cfac}
 Cwrefopenb refopenb vss {0.15f*cfac}

@@ -1,0 +1,33 @@
+* Delay line bias
+.subckt bias vctrl vbn vbp vdd_line vss
+
+* control input
+Nin n1 vctrl deg vss nmos_slvt nfin=4 l=40n $ low threshold, so the current rises from the bottom of the window
+Rdeg deg vss {8k*rfac} $ degeneration, keeps the line gain Kdl/D nearly flat over the window
+
+* supply leg
+* This leg also sets the minimum current, so the line keeps running with vctrl at 0 V.
+Rsup n1 vss {30k*rfac} $ current grows with vdd_line and cancels the delay's rise with swing
+
+* input mirror
+Np1 n1 n1 vdd_line vdd_line pmos_slvt nfin=24 l=40n $ wide, so the copies keep headroom at 0.665 V
+Np2 vbn n1 vdd_line vdd_line pmos_slvt nfin=48 l=40n $ twice the input current
+Np3 n3 n1 vdd_line vdd_line pmos_slvt nfin=48 l=40n $ twice the input current
+
+* N starving reference
+Nnd vbn vbn snd vss nmos_slvt nfin=8 l=40n $ half a stage's starving device, so vbn settles in under 1 ns
+Rnd snd vss {2k*rfac} $ twice the stage degeneration
+
+* P starving reference
+Nx n3 n3 vss vss nmos_slvt nfin=48 l=40n
+Nn3 vbp n3 vss vss nmos_slvt nfin=48 l=40n $ no degeneration, leaves headroom for the P diode
+Npd vbp vbp spd vdd_line pmos_slvt nfin=24 l=40n $ half a stage's starving device, so vbp settles in about 1 ns
+Rpd vdd_line spd {2k*rfac} $ twice the stage degeneration
+
+* local wires
+Cwdeg deg vss {0.15f*cfac}
+Cwn1 n1 vss {0.15f*cfac}
+Cwn3 n3 vss {0.15f*cfac}
+Cwsnd snd vss {0.15f*cfac}
+Cwspd spd vss {0.15f*cfac}
+.ends bias

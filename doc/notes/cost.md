@@ -1,0 +1,30 @@
+# Cost of the whole transistor loop
+
+## Measurement
+
+A 10 ns transient of `dll_top` at typical was timed before the loop bench was written. The top held
+1018 transistors (first-cut netlists of every block), the reference ran at 1.0 GHz through 50 Ω with
+20 ps edges, and the largest time step was 1 ps. The operating point of the top did not converge, so the
+run started from `uic` (see the note on the combiner operating point).
+
+| Largest step | Simulated time | CPU time | Time points | CPU per point | CPU per simulated ns |
+|---|---|---|---|---|---|
+| 1 ps | 10 ns | 331 s | 10137 | 32.7 ms | 33 s |
+| 1 ps | 3 ns | 97 s | 3053 | 32 ms | 32 s |
+| 2 ps | 3 ns | 56 s | 1555 | 36 ms | 19 s |
+| 3 ps | 3 ns | 39 s | 1061 | 36 ms | 13 s |
+
+The cost per point is about 32 µs a transistor. The number of points follows the largest step, so the
+step sets the cost. At a 3 ps step the whole top stopped with a time step too small on the reference node
+in one of three runs, and a 4 ps step stopped the same way within 20 ps. The loop bench therefore uses
+2 ps (125 points an output cycle at 4 GHz) and repeats a run at 1 ps if it stops on its time step.
+
+## Consequence for the loop bench
+
+The phase error must settle until it moves by less than 0.5 ps over 20 reference cycles. With a loop
+gain near 0.17 a cycle and a start 2 % from one period, that takes about 55 reference cycles after the
+PFD is enabled, 60 ns at 1.0 GHz and 80 ns at 0.75 GHz. At a 2 ps step the two ends cost about
+19 + 25 = 44 CPU minutes at one corner, before the line sweeps that find the preset band. That is over
+the 30 minutes a corner past which the specification's two-run form serves, so the loop bench uses the
+two-run form at every corner (see the README). The whole transistor loop is kept as a run by hand
+(`make loop-whole`), and its recorded results are given in the README.

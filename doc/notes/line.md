@@ -1,0 +1,53 @@
+# Delay line and bias
+
+## Design
+
+The line is nine equal current-starved stages (`dl_stage`) in series, fed from the reference through a replica stage 0, with two dummy stages after tap 8 so that tap 8 sees the same next-stage load as every other tap. Each stage is two starved inverters, so its output is in phase with its input, and a rising stage edge always passes one falling and one rising internal node. The two nodes carry the same band capacitors, so the rise and fall delays of a stage stay equal even when the N and P currents differ.
+
+Each inverter has its starving devices on both sides (48-fin P, 16-fin N, slvt, 40 nm), each with a 1 kΩ source resistor. The resistor cuts the effect of the starving device's threshold spread on its current about two times. The switching devices are 16-fin slvt, strong enough that the starving devices set the current through the whole input transition.
+
+The band is a 4-bit binary set of capacitors on both nodes of every stage (0.7, 1.4, 2.8 and 5.6 fF a node). Each capacitor hangs from its node through a transmission gate, and a small NMOS holds an unused capacitor at vss, so no node floats. Code 0 is the fastest and code 15 the slowest. One band step adds about 5 % to the band 0 delay.
+
+The bias (`bias`) turns vctrl into the starving gate voltages vbn and vbp on vdd_line. A source-degenerated slvt input device (8 kΩ) feeds a plain PMOS diode. A 30 kΩ resistor from that diode to vss draws a current that grows with vdd_line, which offsets the rise of the stage delay with supply swing and keeps the line running with vctrl at 0 V. Two copies of the diode current, each twice the input, make vbn across a degenerated N diode and vbp across a degenerated P diode. Both diodes are half a stage device with twice its resistor, so the stage current is twice the diode current.
+
+## Ports
+
+| Cell | Ports, in order | Notes |
+|---|---|---|
+| `dl_stage` | in out vbn vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd_line vss | bK high adds the capacitor of bit K, bbK is its complement |
+| `dl_line` | ref tap0 … tap8 vbn vbp band0 band1 band2 band3 vdd_line vdd vss | level file, the band inverters run on vdd |
+| `bias` | vctrl vbn vbp vdd_line vss | higher vctrl gives more current and a shorter delay |
+
+`dl_line` places 1 fF on each tap because the taps cross blocks. The bench or the top places 1 fF on vbn and vbp.
+
+## Bench
+
+You run the bench from the project root.
+
+```
+build/venv/bin/python benches/line.py           # corner from SIGNOFF_CORNER etc., typical when unset
+build/venv/bin/python benches/line.py --plot    # also writes doc/plots/tuning_curves.png
+```
+
+Each band is one transient of the line with its bias and the real tap loads. Those are the detector on all nine taps, the combiner level on taps 0 to 8 with its divide-by-two loaded by the output buffer and the 20 fF spine, the PFD on taps 0 and 8 with pd_en low, and tap_dummy on taps 1 to 7. The reference enters through 50 Ω with 20 ps edges. vctrl steps through the fast end, the middle and the slow end of the window (0.2 V to vdd - 0.2 V), and one reference pulse is launched at each level after the bias has settled. Band 15 also runs at vctrl = 0 V. A last run steps vdd_line by ±5 mV on the band nearest 1.0 ns.
+
+The deck starts from zero node voltages (`uic`) because the combiner's divider has no reliable operating point. Bands 0 and 15 run first with generous hold times, and the other bands then hold each level for 1.1 times the delay interpolated from them. A band whose edge outlasts its level runs once more with longer holds. Any failed simulation or measurement ends the bench with a non-zero exit code.
+
+The bench writes `line_table.csv` (band, vctrl, delay_ns at the three levels of every band) to `$SIGNOFF_DIR`, or to `build/runs/line/` when you run it by hand.
+
+| Figure | Meaning |
+|---|---|
+| f_low_ghz, f_high_ghz | 4 / line delay at the slowest and fastest point over all bands and the window |
+| overlap_min_pct | smallest overlap of adjacent bands, as a share of the narrower band's span |
+| kdl_ns_per_v_bandN | -dD/dvctrl at the middle of the window, from the parabola through the three levels |
+| kdl_over_d_bandN, kdl_over_d_spread | Kdl divided by the mid-window delay, and its largest over smallest value |
+| delay_lo/mid/hi_bandN_ns | line delay, tap 0 rising to tap 8 rising |
+| fall_minus_rise_max_ps | worst falling minus rising delay of stages 1 to 8, middle of the window, every band |
+| stage1_minus_mean_ps | worst stage 1 delay minus the mean of stages 2 to 8 |
+| duty_tapN_pct | duty of tap N for a 50 % reference whose period equals the line delay, worst over bands |
+| band_reach_margin_min_mv | smallest distance, inside the window, from the control voltage at which a band reaches a neighbour's mid-window delay to the nearer window end (negative when it lies outside) |
+| fast_preset_ratio_max | line delay at the fast end over one period, for the band whose mid-window delay is nearest that period, worst over 1.0 to 1.333 ns |
+| supply_sensitivity | (ΔD/D)/(Δv/v) for ±5 mV on vdd_line, middle of the window, band nearest 1.0 ns |
+| delay_vctrl0_band15_ns | line delay of the slowest band with vctrl at 0 V, must stay below 8 ns |
+| line_power_uw | line and bias power at a 1.0 GHz reference, from the charge of one pulse |
+| cpu_seconds | CPU time of every ngspice run of the bench |
