@@ -25,11 +25,7 @@ from model import measure  # noqa: E402
 
 CELLS = ["comb_pulse", "comb_merge", "div2", "outbuf", "div8"]
 LEVELS = ["comb"]
-CORNERS = {
-    "tt": {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0},
-    "ss": {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
-    "ff": {"name": "ff", "process": "ff", "vdd": 0.735, "temp": -40, "rfac": 0.85, "cfac": 0.85, "wfac": 1.0},
-}
+CORNERS = spice.CORNERS
 REFERENCES = [("1000mhz", 1.0e9), ("750mhz", 0.75e9)]
 TAP_EDGE = 85e-12         # linear ramp, about 68 ps from 10 to 90 %
 REF_EDGE = 20e-12

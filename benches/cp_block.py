@@ -1,21 +1,12 @@
 """Charge pump block bench"""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 import spice
 
-CORNERS = {
-    "tt": {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
-           "SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0"},
-    "ss": {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "100",
-           "SIGNOFF_RFAC": "1.15", "SIGNOFF_CFAC": "1.15"},
-    "ff": {"SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "0.735", "SIGNOFF_TEMP": "-40",
-           "SIGNOFF_RFAC": "0.85", "SIGNOFF_CFAC": "0.85"},
-}
 
 # Use the slowest reference for the leakage phase error
 REFERENCE_PERIOD = 1.0 / 0.75e9
@@ -127,11 +118,10 @@ def settle_time(time, wave, start, final):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="corner for a run by hand")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner for a run by hand")
     arguments = parser.parse_args()
-    if arguments.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ.update(CORNERS[arguments.corner])
-        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    if arguments.corner:
+        spice.use_corner(arguments.corner)
     settings = spice.corner()
     vdd = settings["vdd"]
     folder = spice.work_folder(f"cp_block_{settings['name']}")

@@ -217,7 +217,9 @@ def line_delays(settings, end, segments, behavioural, tag):
     bands = [(index * hold, band) for index, (band, _) in enumerate(segments)]
     levels = [(index * hold, level) for index, (_, level) in enumerate(segments)]
     stop = hold * len(segments)
-    body = sources(settings, end, bands, 0, None, vctrl_drive=levels)
+    # A 50 % reference here: at the slow corner a slow band swallows the 400 ps pulse of a 40 % duty
+    # reference at 1.0 GHz, and the delay of a band does not depend on the duty.
+    body = sources(settings, {**end, "duty": 0.5}, bands, 0, None, vctrl_drive=levels)
     folder = spice.work_folder(f"line_{end['name']}_{tag}")
     probes = [f"xtop.tap{k}" for k in range(9)] + ["xtop.vbn"]
     cpu = simulate(f"line delay {tag}", settings, body, stop, behavioural, probes, "", folder, "line")

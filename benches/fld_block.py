@@ -24,11 +24,7 @@ import numpy as np  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
 
-CORNERS = {
-    "tt": {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0},
-    "ss": {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
-    "ff": {"name": "ff", "process": "ff", "vdd": 0.735, "temp": -40, "rfac": 0.85, "cfac": 0.85, "wfac": 1.0},
-}
+CORNERS = spice.CORNERS
 FREQ = 1.0e9
 LINES = [0.98, 1.0, 1.02, 1.5, 2.0]     # line delay in reference periods
 DUTIES = [0.4, 0.5, 0.6]

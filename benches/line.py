@@ -328,11 +328,12 @@ def write_plot(settings, table):
 
     levels = window(settings)
     names = ("lo", "mid", "hi")
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=80)
     for band in range(BANDS):
         voltages = [levels[name] for name in names]
         frequency = [4e-9 / table[band][name]["delay"] for name in names]
-        axes.plot(voltages, frequency, marker=".", linewidth=1, label=str(band) if band % 5 == 0 else None)
+        axes.plot(voltages, frequency, marker=".", linewidth=1, color=plt.cm.viridis(band / (BANDS - 1)),
+                  label=str(band) if band % 5 == 0 else None)
     axes.axhline(3.0, color="grey", linestyle=":")
     axes.axhline(4.0, color="grey", linestyle=":")
     axes.set_xlabel("vctrl (V)")

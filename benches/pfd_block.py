@@ -1,7 +1,6 @@
 """Phase detector block bench"""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,14 +11,6 @@ import spice
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
 
-CORNERS = {
-    "tt": {"SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "0.7", "SIGNOFF_TEMP": "25",
-           "SIGNOFF_RFAC": "1.0", "SIGNOFF_CFAC": "1.0"},
-    "ss": {"SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "0.665", "SIGNOFF_TEMP": "100",
-           "SIGNOFF_RFAC": "1.15", "SIGNOFF_CFAC": "1.15"},
-    "ff": {"SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "0.735", "SIGNOFF_TEMP": "-40",
-           "SIGNOFF_RFAC": "0.85", "SIGNOFF_CFAC": "0.85"},
-}
 
 PERIOD = 1e-9
 EDGE = 20e-12
@@ -281,11 +272,10 @@ def mask(settings, folder):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(CORNERS), help="corner for a run by hand")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner for a run by hand")
     arguments = parser.parse_args()
-    if arguments.corner and not os.environ.get("SIGNOFF_HEADER"):
-        os.environ.update(CORNERS[arguments.corner])
-        os.environ["SIGNOFF_CORNER"] = arguments.corner
+    if arguments.corner:
+        spice.use_corner(arguments.corner)
     settings = spice.corner()
     progress(f"corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     progress("running the phase sweep")

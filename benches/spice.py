@@ -22,8 +22,24 @@ FAILURE_MARKS = ("error", "aborted", "timestep too small", "singular matrix", "n
 DONE_MARK = "run_complete_marker"
 
 
+# Corners of the specification, for runs by hand
+CORNERS = {
+    "tt": {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0},
+    "ss": {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
+    "ff": {"name": "ff", "process": "ff", "vdd": 0.735, "temp": -40, "rfac": 0.85, "cfac": 0.85, "wfac": 1.0},
+}
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def use_corner(name):
+    """Sets a corner's environment for a run by hand, as signoff does. Under signoff it does nothing."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return
+    for key, value in CORNERS[name].items():
+        os.environ[f"SIGNOFF_{'CORNER' if key == 'name' else key.upper()}"] = str(value)
 
 
 def corner():

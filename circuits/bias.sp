@@ -7,7 +7,7 @@ Rdeg deg vss {8k*rfac} $ degeneration, keeps the line gain Kdl/D nearly flat ove
 
 * supply leg
 * This leg also sets the minimum current, so the line keeps running with vctrl at 0 V.
-Rsup n1 vss {30k*rfac} $ current grows with vdd_line and cancels the delay's rise with swing
+Rsup n1 vss {33k*rfac} $ current grows with vdd_line, sets the supply sensitivity near -0.35
 
 * input mirror
 Np1 n1 n1 vdd_line vdd_line pmos_slvt nfin=24 l=40n $ wide, so the copies keep headroom at 0.665 V

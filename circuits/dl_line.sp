@@ -1,9 +1,9 @@
-* delay line
+* Delay line
 .subckt dl_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3
 + vdd_line vdd vss
 
 * band complements
-Nbp0 bb0 band0 vdd vdd pmos_rvt nfin=2 l=20n $ drives 20 band switch gates
+Nbp0 bb0 band0 vdd vdd pmos_rvt nfin=2 l=20n $ static, drives 44 switch gates of its bit
 Nbn0 bb0 band0 vss vss nmos_rvt nfin=2 l=20n
 Nbp1 bb1 band1 vdd vdd pmos_rvt nfin=2 l=20n
 Nbn1 bb1 band1 vss vss nmos_rvt nfin=2 l=20n

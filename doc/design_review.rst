@@ -34,8 +34,8 @@ whether that bench exists yet. T stands for one reference period.
      - high
      - The same mask gate sits on both PFD inputs, in mode short or long as the word with tap 8 selects. The ends runs
        start at each rail with the band set and no preset.
-     - Loop bench started at 0.98 T and 1.02 T.
-     - bench exists
+     - Loop bench started at 0.98 T and 1.02 T. The model sweep and the ends bench are not built.
+     - loop bench exists, model and ends pending
    * - 3
      - The fast preset can leave the line near 0.5 T, which reads as no delay for several logic cycles. Taken as a
        false lock, it restarted the start without end.
@@ -59,7 +59,7 @@ whether that bench exists yet. T stands for one reference period.
      - Taps 3 and 5 only reject two periods. Each stage keeps its fall minus rise delay below 5 ps at every band.
      - Line bench prints each stage's fall minus rise delay and the duty of taps 3, 5 and 8. Loop bench at 1.0 GHz
        with 40 % duty and 0.75 GHz with 60 % duty at every corner.
-     - bench exists
+     - covered by the line and loop benches
    * - 6
      - A stopped reference stops the logic clock. Lock stays set, the pump drives the control to a rail, the APB slave
        cannot answer, and the loop may return at a harmonic.
@@ -74,8 +74,9 @@ whether that bench exists yet. T stands for one reference period.
      - high
      - Identical mask gates and reset paths on both PFD inputs. The detector is clocked from a buffer on tap 0, with
        the same buffer as a dummy on taps 1 to 8.
-     - Loop bench phase error at every corner. Line bench prints stage 1 against stages 2 to 8 and tap 0 and 8 slopes.
-     - bench exists
+     - Loop bench phase error at every corner. Line bench prints stage 1 against stages 2 to 8. PFD bench prints the
+       tap 0 and tap 8 path mismatch.
+     - covered by the loop, line and PFD benches
    * - 8
      - The jitter budget left out the threshold spread of the gate each tap drives, 1 to 1.5 ps a tap at 4.0 GHz with
        3-fin inputs. The worst of 16 seeds came to 11.6 to 14 ps against 12 ps.
@@ -89,23 +90,24 @@ whether that bench exists yet. T stands for one reference period.
        fast corner the bandwidth at the bottom of the window would reach 52 to 70 MHz.
      - medium
      - The gain band applies at the lock points only. A degenerated bias input device bounds the spread of Kdl/D.
-     - Line bench prints Kdl/D for every band across the window at each corner.
-     - bench exists
+     - Line bench prints Kdl/D for every band across the window at each corner. The model's rows are not built.
+     - printed by the line bench, model pending
    * - 10
      - At 15 minutes a loop run, one corner took 30 minutes before the model script. A full landing cost 350 to 380
        CPU minutes, over the 30-minute aim on 8 cores.
      - high
      - The cost per step is measured first on a 10 ns transient of the top. Where a corner's loop passes 30 minutes,
-       the two-run form of the specification serves.
-     - Line and loop benches print their CPU time.
-     - bench exists
+       the two-run form of the specification serves. Its settling run stopped on time-step failures, so the whole
+       transistor loop runs at every corner in its place, at 45 to 75 CPU minutes a corner.
+     - The cost note gives 32 ms a time point for 1018 transistors. The loop bench prints its CPU time.
+     - covered by the loop bench, two-run form pending
    * - A1
      - The search keeps the last code that reads short, not the closest band. With bands of 1000 to 1200 ps and 1150
        to 1350 ps and a 1240 ps reference, it keeps the first band, which ends at 1200 ps.
      - high
      - Bands are sized so each reaches the next band's mid-window delay inside the control window at every corner.
      - Line bench prints that margin for each band at each corner.
-     - bench exists
+     - printed by the line bench
    * - A2
      - Taps 1, 2, 6 and 7 read 0, 0, 1, 1 for lines of 0.67 to 1.14 T at 50 % duty (0.53 T at 60 %). A temperature
        drift to the control's end leaves the line at 1.1 T with periods of 275, 275, 275 and 175 ps, still locked.
@@ -126,8 +128,9 @@ whether that bench exists yet. T stands for one reference period.
        and 60 % duty a 520 ps fast preset line opens the tap 0 gate while tap 0 is high until 600 ps.
      - high
      - Masks open only while their input is low. The fast preset line stays below 0.95 T in any band the search picks.
-     - Line bench prints the fast preset line per band. Loop bench starts there at 1.0 GHz and 60 % duty.
-     - bench exists
+     - PFD bench at 60 % duty with tap 8 at 0.52 T in both modes and several enable times, row mask_false_edges.
+       Line bench prints the fast preset line per band.
+     - covered by the PFD and line benches
    * - A5
      - The calibration-failure flag sets for a reference the line can lock to. At ss band 0 spans 980 to 1120 ps, and
        at 1.0 GHz the search ends at code 0 reading long though lock at 1000 ps is possible.
@@ -137,7 +140,13 @@ whether that bench exists yet. T stands for one reference period.
      - pending: logic bench
 
 Runs that findings 2, 9 and 10 also name are not built yet. They are the model sweep from 0.3 to 3.5 T, the ends bench
-at both rails, the model's bandwidth and lock-time rows and the datasheet's cost per step.
+at both rails and the model's bandwidth and lock-time rows. The cost per step is in the design notes, and there is no
+datasheet yet.
+
+Simulation of the design added one more case. Each PFD mask is armed by the other input's first edge and opens only
+while its own input is low, so a start within the arming time (about 25 ps at typical) of one period misses one edge
+and the pump runs for most of a period. The loop bench shows the resulting 130 to 180 ps excursion at 0.98 T and
+1.02 T, and the loop still locks. The normal start from the fast preset is clear of it. The design notes describe it.
 
 Cases found sound
 -----------------

@@ -20,7 +20,23 @@ per reference cycle. The design is pre-layout on the ASAP7 predictive FinFET mod
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout).
+Each names the run that made it. Rows that are not met or not built yet are listed in `signoff/pending`.
+
+| Figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Whole transistor loop locked at 1.0 and 0.75 GHz | both | yes | no, 2.5 ps movement at 0.75 GHz after 55 cycles | not run, no band reaches 1.02 periods at 0.75 GHz | loop bench, `signoff sim` |
+| Static phase error | 5 ps | 0.44 ps | | | loop bench |
+| Loop bandwidth | 50 MHz | 35.9 MHz | | | loop bench |
+| Supply power at 4.0 GHz out, locked | 20 mW | 0.65 mW | | | loop bench, no interpolator |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 2.18 to 6.16 GHz | | | full line bench by hand |
+| Smallest overlap of adjacent bands | 10 % | 90 % | | | full line bench by hand |
+| False edges of the PFD masks | 0 | 0 | 0 | 0 | PFD block bench |
+| Transistors simulated in the loop | | 1026 | 1026 | 1026 | loop bench |
+
+The tt loop figures come from `signoff sim signoff/dll.toml loop --corner tt`, which took 75 CPU minutes
+(45 minutes of wall time) on this machine. Deterministic jitter, random jitter, lock time from reset, the
+interpolator, the logic and the phase-domain model are not built yet.
 
 ## How the loop is verified
 

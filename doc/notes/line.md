@@ -8,7 +8,7 @@ Each inverter has its starving devices on both sides (48-fin P, 16-fin N, slvt, 
 
 The band is a 4-bit binary set of capacitors on both nodes of every stage (0.7, 1.4, 2.8 and 5.6 fF a node). Each capacitor hangs from its node through a transmission gate, and a small NMOS holds an unused capacitor at vss, so no node floats. Code 0 is the fastest and code 15 the slowest. One band step adds about 5 % to the band 0 delay.
 
-The bias (`bias`) turns vctrl into the starving gate voltages vbn and vbp on vdd_line. A source-degenerated slvt input device (8 kΩ) feeds a plain PMOS diode. A 30 kΩ resistor from that diode to vss draws a current that grows with vdd_line, which offsets the rise of the stage delay with supply swing and keeps the line running with vctrl at 0 V. Two copies of the diode current, each twice the input, make vbn across a degenerated N diode and vbp across a degenerated P diode. Both diodes are half a stage device with twice its resistor, so the stage current is twice the diode current.
+The bias (`bias`) turns vctrl into the starving gate voltages vbn and vbp on vdd_line. A source-degenerated slvt input device (8 kΩ) feeds a plain PMOS diode. A 33 kΩ resistor from that diode to vss draws a current that grows with vdd_line, which offsets the rise of the stage delay with supply swing and keeps the line running with vctrl at 0 V. Two copies of the diode current, each twice the input, make vbn across a degenerated N diode and vbp across a degenerated P diode. Both diodes are half a stage device with twice its resistor, so the stage current is twice the diode current.
 
 ## Ports
 
@@ -51,3 +51,34 @@ The bench writes `line_table.csv` (band, vctrl, delay_ns at the three levels of 
 | delay_vctrl0_band15_ns | line delay of the slowest band with vctrl at 0 V, must stay below 8 ns |
 | line_power_uw | line and bias power at a 1.0 GHz reference, from the charge of one pulse |
 | cpu_seconds | CPU time of every ngspice run of the bench |
+
+## Results
+
+The full bench ran at typical with the supply leg at 30 kΩ. The supply leg was then raised to 33 kΩ (see the note on supply sensitivity), and only the supply step at typical and the two end bands at the slow and fast corners were run again. The slow and fast corners have not had a full run of all 16 bands.
+
+| Figure | Typical, full run, 30 kΩ | Limit or budget |
+|---|---|---|
+| f_low_ghz | 2.178 | at most 3.0 |
+| f_high_ghz | 6.155 | at least 4.0 |
+| overlap_min_pct | 90.0 | at least 10, design 25 |
+| kdl_over_d, band 0 / band 15 (1/V) | 1.63 / 1.70 | |
+| kdl_over_d_spread | 1.05 | |
+| kdl_ns_per_v, band 0 / band 15 | 1.25 / 2.31 | |
+| fall_minus_rise_max_ps | 2.36 | below 5 |
+| stage1_minus_mean_ps | 0.64 | |
+| duty_tap3/5/8_pct | 49.2 / 49.3 / 49.4 | |
+| band_reach_margin_min_mv | 96.6 | positive |
+| fast_preset_ratio_max | 0.862 | below 0.95 |
+| supply_sensitivity (band 6) | -0.409, and -0.346 with 33 kΩ | \|S\| below 0.4 |
+| delay_vctrl0_band15_ns | 2.01 | below 8 |
+| line_power_uw (1.0 GHz reference) | 351 | well under 1000 |
+| cpu_seconds | 5788 | |
+
+| Corner, bands 0 and 15 only (`--ends`) | f_low_ghz | f_high_ghz | band 0 delay, fast / mid / slow end (ns) | band 15 delay, fast / mid / slow end (ns) |
+|---|---|---|---|---|
+| slow, 30 kΩ | 1.797 | 4.426 | 0.904 / 1.019 / 1.234 | 1.608 / 1.826 / 2.226 |
+| fast, 30 kΩ | 2.702 | 8.706 | 0.459 / 0.572 / 0.838 | 0.798 / 0.997 / 1.480 |
+
+## Cost
+
+Every band is one transient of about 950 transistors at a 1 ps step, which costs about 27 CPU seconds a simulated nanosecond. A full corner is 17 transients and took 5788 CPU seconds at typical, about 48 minutes with two runs at once.
