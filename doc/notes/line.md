@@ -27,7 +27,10 @@ You run the bench from the project root.
 ```
 build/venv/bin/python benches/line.py           # corner from SIGNOFF_CORNER etc., typical when unset
 build/venv/bin/python benches/line.py --plot    # also writes doc/plots/tuning_curves.png
+build/venv/bin/python benches/line.py --ends    # quick check by hand, bands 0 and 15 only
 ```
+
+With `--ends` the bench prints only the range, delay and gain figures of the two end bands. Sign-off never uses it.
 
 Each band is one transient of the line with its bias and the real tap loads. Those are the detector on all nine taps, the combiner level on taps 0 to 8 with its divide-by-two loaded by the output buffer and the 20 fF spine, the PFD on taps 0 and 8 with pd_en low, and tap_dummy on taps 1 to 7. The reference enters through 50 Ω with 20 ps edges. vctrl steps through the fast end, the middle and the slow end of the window (0.2 V to vdd - 0.2 V), and one reference pulse is launched at each level after the bias has settled. Band 15 also runs at vctrl = 0 V. A last run steps vdd_line by ±5 mV on the band nearest 1.0 ns.
 
@@ -54,7 +57,7 @@ The bench writes `line_table.csv` (band, vctrl, delay_ns at the three levels of 
 
 ## Results
 
-The full bench ran at typical with the supply leg at 30 kΩ. The supply leg was then raised to 33 kΩ (see the note on supply sensitivity), and only the supply step at typical and the two end bands at the slow and fast corners were run again. The slow and fast corners have not had a full run of all 16 bands.
+The full bench ran at typical with the supply leg at 30 kΩ. The supply leg was then raised to 33 kΩ (see the note on supply sensitivity), and only the supply step at typical and band 0 at the slow and fast corners were run again. Band 15 at 33 kΩ was stopped from outside the bench at both corners and has not been rerun. The slow and fast corners have not had a full run of all 16 bands.
 
 | Figure | Typical, full run, 30 kΩ | Limit or budget |
 |---|---|---|
@@ -78,6 +81,8 @@ The full bench ran at typical with the supply leg at 30 kΩ. The supply leg was 
 |---|---|---|---|---|
 | slow, 30 kΩ | 1.797 | 4.426 | 0.904 / 1.019 / 1.234 | 1.608 / 1.826 / 2.226 |
 | fast, 30 kΩ | 2.702 | 8.706 | 0.459 / 0.572 / 0.838 | 0.798 / 0.997 / 1.480 |
+| slow, 33 kΩ, band 0 only | | 4.375 | 0.914 / 1.046 / 1.302 | not run |
+| fast, 33 kΩ, band 0 only | | 8.596 | 0.465 / 0.592 / 0.904 | not run |
 
 ## Cost
 
