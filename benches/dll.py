@@ -2,10 +2,9 @@
 
 import argparse
 import os
-import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -448,8 +447,15 @@ def main():
             f"gain {result['gain']:.3f}, movement {result['movement'] * 1e12:.2f} ps")
         return result
 
+    # A failed end stops the other at once, so a corner that cannot run does not hold CI for its full time.
     with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
-        results = list(pool.map(one_end, ENDS))
+        futures = [pool.submit(one_end, end) for end in ENDS]
+        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+        failed = [future for future in done if future.exception() is not None]
+        if failed:
+            spice.stop_all()
+            raise failed[0].exception()
+        results = [future.result() for future in futures]
     report(results, devices)
     log(f"done in {time.time() - begun:.0f} s of wall time")
     if args.plot:

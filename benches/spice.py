@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -32,6 +33,20 @@ CORNERS = {
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ngspice runs under way, so a bench can stop the others once one has failed
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPED = threading.Event()
+
+
+def stop_all():
+    """Ends every ngspice run of this process that is still going, and refuses new ones."""
+    with RUNNING_LOCK:
+        STOPPED.set()
+        for process in RUNNING:
+            process.terminate()
 
 
 def use_corner(name):
@@ -99,11 +114,17 @@ def run_timed(deck, folder, name="deck"):
     deck_path.write_text(deck)
     wall = time.time()
     with open(log_path, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+        with RUNNING_LOCK:
+            if STOPPED.is_set():
+                raise SimulationError(f"{name}: not started, the bench is stopping after a failure")
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
+            RUNNING.add(process)
         # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
     cpu = usage.ru_utime + usage.ru_stime
     log = log_path.read_text(errors="replace")
     if process.returncode != 0:

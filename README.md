@@ -25,18 +25,23 @@ Each names the run that made it. Rows that are not met or not built yet are list
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Whole transistor loop locked at 1.0 and 0.75 GHz | both | yes | no, 2.5 ps movement at 0.75 GHz after 55 cycles | not run, no band reaches 1.02 periods at 0.75 GHz | loop bench, `signoff sim` |
-| Static phase error | 5 ps | 0.44 ps | | | loop bench |
-| Loop bandwidth | 50 MHz | 35.9 MHz | | | loop bench |
-| Supply power at 4.0 GHz out, locked | 20 mW | 0.65 mW | | | loop bench, no interpolator |
-| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 2.18 to 6.16 GHz | | | full line bench by hand |
-| Smallest overlap of adjacent bands | 10 % | 90 % | | | full line bench by hand |
-| False edges of the PFD masks | 0 | 0 | 0 | 0 | PFD block bench |
+| Whole transistor loop locked at 1.0 and 0.75 GHz | both ends | yes | no, the phase error still moves 2.3 ps after 55 cycles | stops, no swept band reaches 1.02 periods at 0.75 GHz | loop bench, CI run |
+| Static phase error, last 20 cycles | 5 ps | 0.41 ps | 2.6 ps, not settled | not measured | loop bench, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 42.3 MHz (G = 0.27 at 1.0 GHz) | 16.4 MHz | not measured | loop bench, CI run |
+| Supply power at 4.0 GHz out, locked | 20 mW | 0.64 mW | 0.54 mW | | loop bench, CI run, no interpolator |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 2.18 to 6.16 GHz | 1.70 to 4.38 GHz | 2.50 to 8.60 GHz | line bench (tt full by hand, ss and ff bands 0 and 15) |
+| Smallest overlap of adjacent bands | 10 % | 90 % | not run | not run | full line bench by hand at tt |
+| Fall minus rise delay of a stage | 5 ps | 2.4 ps | | | full line bench by hand at tt |
+| Supply sensitivity S of the line delay | 0.4 | -0.35 | | | line bench supply step at tt |
+| False edges of the PFD masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Transistors simulated in the loop | | 1026 | 1026 | 1026 | loop bench |
 
-The tt loop figures come from `signoff sim signoff/dll.toml loop --corner tt`, which took 75 CPU minutes
-(45 minutes of wall time) on this machine. Deterministic jitter, random jitter, lock time from reset, the
-interpolator, the logic and the phase-domain model are not built yet.
+The tt and ss loop figures come from one `.ci/run` on a clean clone (68 and 66 CPU minutes, about 50
+minutes of wall time with every bench running at once on 8 cores). The full line bench at tt ran by hand
+with the bias's earlier 30 kΩ supply leg, which made the line 3.8 % faster than the present 33 kΩ. The ss
+and ff range figures come from `signoff sim signoff/dll.toml line` with the present netlists.
+Deterministic jitter, random jitter, lock time from reset, the interpolator, the logic and the
+phase-domain model are not built yet.
 
 ## How the loop is verified
 

@@ -19,6 +19,14 @@ step sets the cost. At a 3 ps step the whole top stopped with a time step too sm
 in one of three runs, and a 4 ps step stopped the same way within 20 ps. The loop bench therefore uses
 2 ps (125 points an output cycle at 4 GHz) and repeats a run at 1 ps if it stops on its time step.
 
+## Measured in CI
+
+In one `.ci/run` on 8 cores, with the line, loop and PFD benches of all three corners running at once,
+the loop bench took 68 CPU minutes at tt and 66 at ss (line sweeps about 17 and 17, loop runs 50 and 49),
+and the whole CI took 57 minutes of wall time. At ff one loop run stopped on its time step and was
+repeated at 1 ps, which roughly doubles its cost. Since then a failed reference end stops the other end
+at once, so a corner that cannot run ends early.
+
 ## Consequence for the loop bench
 
 The phase error must settle until it moves by less than 0.5 ps over 20 reference cycles. With a loop
