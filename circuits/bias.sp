@@ -19,7 +19,7 @@ Nnd vbn vbn snd vss nmos_slvt nfin=8 l=40n $ half a stage's starving device, so 
 Rnd snd vss {2k*rfac} $ twice the stage degeneration
 
 * P starving reference
-Nx n3 n3 vss vss nmos_slvt nfin=48 l=40n
+Nx n3 n3 vss vss nmos_slvt nfin=48 l=40n $ diode for Nn3, copied one to one
 Nn3 vbp n3 vss vss nmos_slvt nfin=48 l=40n $ no degeneration, leaves headroom for the P diode
 Npd vbp vbp spd vdd_line pmos_slvt nfin=24 l=40n $ half a stage's starving device, so vbp settles in about 1 ns
 Rpd vdd_line spd {2k*rfac} $ twice the stage degeneration

@@ -4,13 +4,13 @@
 
 * band complements
 Nbp0 bb0 band0 vdd vdd pmos_rvt nfin=2 l=20n $ static, drives 44 switch gates of its bit
-Nbn0 bb0 band0 vss vss nmos_rvt nfin=2 l=20n
-Nbp1 bb1 band1 vdd vdd pmos_rvt nfin=2 l=20n
-Nbn1 bb1 band1 vss vss nmos_rvt nfin=2 l=20n
-Nbp2 bb2 band2 vdd vdd pmos_rvt nfin=2 l=20n
-Nbn2 bb2 band2 vss vss nmos_rvt nfin=2 l=20n
-Nbp3 bb3 band3 vdd vdd pmos_rvt nfin=2 l=20n
-Nbn3 bb3 band3 vss vss nmos_rvt nfin=2 l=20n
+Nbn0 bb0 band0 vss vss nmos_rvt nfin=2 l=20n $ same as Nbp0, other half of the inverter
+Nbp1 bb1 band1 vdd vdd pmos_rvt nfin=2 l=20n $ same as Nbp0, one bit each
+Nbn1 bb1 band1 vss vss nmos_rvt nfin=2 l=20n $ same as Nbn0, one bit each
+Nbp2 bb2 band2 vdd vdd pmos_rvt nfin=2 l=20n $ same as Nbp0, one bit each
+Nbn2 bb2 band2 vss vss nmos_rvt nfin=2 l=20n $ same as Nbn0, one bit each
+Nbp3 bb3 band3 vdd vdd pmos_rvt nfin=2 l=20n $ same as Nbp0, one bit each
+Nbn3 bb3 band3 vss vss nmos_rvt nfin=2 l=20n $ same as Nbn0, one bit each
 
 * replica input stage
 x0 ref tap0 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage

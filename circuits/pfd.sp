@@ -2,120 +2,120 @@
 .subckt pfd tap0 tap8 pd_en mode up upb dn dnb vdd vss
 
 * invert mode
-Nmodeinvn modeb mode vss vss nmos_lvt nfin=1 l=20n
-Nmodeinvp modeb mode vdd vdd pmos_lvt nfin=1 l=20n
+Nmodeinvn modeb mode vss vss nmos_lvt nfin=1 l=20n $ 1 fin, static mode signal
+Nmodeinvp modeb mode vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, static mode signal
 
 * buffer reference input
-Nrefinvn refinb tap0 vss vss nmos_lvt nfin=2 l=20n
-Nrefinvp refinb tap0 vdd vdd pmos_lvt nfin=3 l=20n
+Nrefinvn refinb tap0 vss vss nmos_lvt nfin=2 l=20n $ 2 fins, drives latch and gate loads
+Nrefinvp refinb tap0 vdd vdd pmos_lvt nfin=3 l=20n $ 3 fins, balances the weaker pmos
 
 * latch reference mask
 * The latch sets only while tap0 is low (refinb high), so a mask that opens while tap0 is high
 * cannot make a false rising edge. Mode long arms it at once. Mode short arms it from dn, which
 * stays high from the first tap8 edge until the reference side fires.
-Nreflatchn1 refopenb refopen reflatchm vss nmos_lvt nfin=1 l=20n
-Nreflatchn2 refopenb refinb reflatchk vss nmos_lvt nfin=1 l=20n
-Nreflatchn3 reflatchk mode reflatchm vss nmos_lvt nfin=1 l=20n
-Nreflatchn4 reflatchk dn reflatchm vss nmos_lvt nfin=1 l=20n
-Nreflatchn5 reflatchm pd_en vss vss nmos_lvt nfin=1 l=20n
-Nreflatchp1 refopenb pd_en vdd vdd pmos_lvt nfin=1 l=20n
-Nreflatchp2 reflatchj refopen vdd vdd pmos_lvt nfin=1 l=20n
-Nreflatchp3 refopenb refinb reflatchj vdd pmos_lvt nfin=1 l=20n
-Nreflatchp4 reflatchh mode reflatchj vdd pmos_lvt nfin=1 l=20n
-Nreflatchp5 refopenb dn reflatchh vdd pmos_lvt nfin=1 l=20n
-Nrefopeninvn refopen refopenb vss vss nmos_lvt nfin=1 l=20n
-Nrefopeninvp refopen refopenb vdd vdd pmos_lvt nfin=1 l=20n
+Nreflatchn1 refopenb refopen reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, latch only holds state
+Nreflatchn2 refopenb refinb reflatchk vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
+Nreflatchn3 reflatchk mode reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
+Nreflatchn4 reflatchk dn reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
+Nreflatchn5 reflatchm pd_en vss vss nmos_lvt nfin=1 l=20n $ 1 fin, enable foot, slow signal
+Nreflatchp1 refopenb pd_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, enable pull-up, slow signal
+Nreflatchp2 reflatchj refopen vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, latch only holds state
+Nreflatchp3 refopenb refinb reflatchj vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchp2
+Nreflatchp4 reflatchh mode reflatchj vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchp2
+Nreflatchp5 refopenb dn reflatchh vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchp2
+Nrefopeninvn refopen refopenb vss vss nmos_lvt nfin=1 l=20n $ 1 fin, latch feedback only
+Nrefopeninvp refopen refopenb vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, latch feedback only
 
 * gate reference input
-Nrefgatep1 refgatep refopenb vdd vdd pmos_lvt nfin=3 l=20n
+Nrefgatep1 refgatep refopenb vdd vdd pmos_lvt nfin=3 l=20n $ 3 fins, series pmos stack
 Nrefgatep2 refclock refinb refgatep vdd pmos_lvt nfin=3 l=20n $ input next to the output, for the rising clock edge
-Nrefgaten1 refclock refinb vss vss nmos_lvt nfin=2 l=20n
-Nrefgaten2 refclock refopenb vss vss nmos_lvt nfin=2 l=20n
+Nrefgaten1 refclock refinb vss vss nmos_lvt nfin=2 l=20n $ 2 fins, parallel nmos pull-down
+Nrefgaten2 refclock refopenb vss vss nmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefgaten1
 
 * clock reference flop
-Nrefflopp1 refflopa refreset vdd vdd pmos_lvt nfin=2 l=20n
-Nrefflopp2 refx refclock refflopa vdd pmos_lvt nfin=2 l=20n
-Nrefflopn1 refx refreset vss vss nmos_lvt nfin=2 l=20n
-Nrefflopp3 refqb refx vdd vdd pmos_lvt nfin=2 l=20n
-Nrefflopn2 refqb refx refflopb vss nmos_lvt nfin=2 l=20n
-Nrefflopn3 refflopb refclock vss vss nmos_lvt nfin=2 l=20n
+Nrefflopp1 refflopa refreset vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, flop stage drive
+Nrefflopp2 refx refclock refflopa vdd pmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefflopp1
+Nrefflopn1 refx refreset vss vss nmos_lvt nfin=2 l=20n $ 2 fins, flop stage drive
+Nrefflopp3 refqb refx vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, flop stage drive
+Nrefflopn2 refqb refx refflopb vss nmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefflopn3
+Nrefflopn3 refflopb refclock vss vss nmos_lvt nfin=2 l=20n $ 2 fins, clocked foot of the stack
 Nrefkeepp refqb up vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper on the dynamic node
-Nrefkeepn refqb up vss vss nmos_rvt nfin=1 l=40n
+Nrefkeepn refqb up vss vss nmos_rvt nfin=1 l=40n $ weak keeper, same as Nrefkeepp
 
 * drive up outputs
-Nupinvn up refqb vss vss nmos_lvt nfin=4 l=20n
-Nupinvp up refqb vdd vdd pmos_lvt nfin=4 l=20n
-Nupbinvn upb up vss vss nmos_lvt nfin=4 l=20n
-Nupbinvp upb up vdd vdd pmos_lvt nfin=4 l=20n
+Nupinvn up refqb vss vss nmos_lvt nfin=4 l=20n $ 4 fins, drives the up output load
+Nupinvp up refqb vdd vdd pmos_lvt nfin=4 l=20n $ 4 fins, same as Nupinvn
+Nupbinvn upb up vss vss nmos_lvt nfin=4 l=20n $ 4 fins, drives the upb output load
+Nupbinvp upb up vdd vdd pmos_lvt nfin=4 l=20n $ 4 fins, same as Nupbinvn
 
 * reset reference flop
-Nrefnandp1 refnand up vdd vdd pmos_lvt nfin=1 l=20n
-Nrefnandp2 refnand dn vdd vdd pmos_lvt nfin=1 l=20n
-Nrefnandn1 refnand up refnandm vss nmos_lvt nfin=2 l=20n
-Nrefnandn2 refnandm dn vss vss nmos_lvt nfin=2 l=20n
-Nrefdelay1n refdelay1 refnand vss vss nmos_lvt nfin=1 l=40n
-Nrefdelay1p refdelay1 refnand vdd vdd pmos_lvt nfin=1 l=40n
-Nrefdelay2n refdelay2 refdelay1 vss vss nmos_lvt nfin=1 l=40n
-Nrefdelay2p refdelay2 refdelay1 vdd vdd pmos_lvt nfin=1 l=40n
-Nrefresetp1 refreset refdelay2 vdd vdd pmos_lvt nfin=2 l=20n
-Nrefresetp2 refreset pd_en vdd vdd pmos_lvt nfin=2 l=20n
-Nrefresetn1 refreset refdelay2 refresetm vss nmos_lvt nfin=3 l=20n
-Nrefresetn2 refresetm pd_en vss vss nmos_lvt nfin=3 l=20n
+Nrefnandp1 refnand up vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, parallel pull-up
+Nrefnandp2 refnand dn vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nrefnandp1
+Nrefnandn1 refnand up refnandm vss nmos_lvt nfin=2 l=20n $ 2 fins, series stack of two
+Nrefnandn2 refnandm dn vss vss nmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefnandn1
+Nrefdelay1n refdelay1 refnand vss vss nmos_lvt nfin=1 l=40n $ long length sets the reset delay
+Nrefdelay1p refdelay1 refnand vdd vdd pmos_lvt nfin=1 l=40n $ long length sets the reset delay
+Nrefdelay2n refdelay2 refdelay1 vss vss nmos_lvt nfin=1 l=40n $ same as Nrefdelay1n, reset delay
+Nrefdelay2p refdelay2 refdelay1 vdd vdd pmos_lvt nfin=1 l=40n $ same as Nrefdelay1p, reset delay
+Nrefresetp1 refreset refdelay2 vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, parallel pull-up
+Nrefresetp2 refreset pd_en vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefresetp1
+Nrefresetn1 refreset refdelay2 refresetm vss nmos_lvt nfin=3 l=20n $ 3 fins, series stack drives flop reset
+Nrefresetn2 refresetm pd_en vss vss nmos_lvt nfin=3 l=20n $ 3 fins, same as Nrefresetn1
 
 * buffer line input
-Nlineinvn lineinb tap8 vss vss nmos_lvt nfin=2 l=20n
-Nlineinvp lineinb tap8 vdd vdd pmos_lvt nfin=3 l=20n
+Nlineinvn lineinb tap8 vss vss nmos_lvt nfin=2 l=20n $ same as Nrefinvn, matched path
+Nlineinvp lineinb tap8 vdd vdd pmos_lvt nfin=3 l=20n $ same as Nrefinvp, matched path
 
 * latch line mask
-Nlinelatchn1 lineopenb lineopen linelatchm vss nmos_lvt nfin=1 l=20n
-Nlinelatchn2 lineopenb lineinb linelatchk vss nmos_lvt nfin=1 l=20n
-Nlinelatchn3 linelatchk modeb linelatchm vss nmos_lvt nfin=1 l=20n
-Nlinelatchn4 linelatchk up linelatchm vss nmos_lvt nfin=1 l=20n
-Nlinelatchn5 linelatchm pd_en vss vss nmos_lvt nfin=1 l=20n
-Nlinelatchp1 lineopenb pd_en vdd vdd pmos_lvt nfin=1 l=20n
-Nlinelatchp2 linelatchj lineopen vdd vdd pmos_lvt nfin=1 l=20n
-Nlinelatchp3 lineopenb lineinb linelatchj vdd pmos_lvt nfin=1 l=20n
-Nlinelatchp4 linelatchh modeb linelatchj vdd pmos_lvt nfin=1 l=20n
-Nlinelatchp5 lineopenb up linelatchh vdd pmos_lvt nfin=1 l=20n
-Nlineopeninvn lineopen lineopenb vss vss nmos_lvt nfin=1 l=20n
-Nlineopeninvp lineopen lineopenb vdd vdd pmos_lvt nfin=1 l=20n
+Nlinelatchn1 lineopenb lineopen linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn1, matched path
+Nlinelatchn2 lineopenb lineinb linelatchk vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn2, matched path
+Nlinelatchn3 linelatchk modeb linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn3, matched path
+Nlinelatchn4 linelatchk up linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn4, matched path
+Nlinelatchn5 linelatchm pd_en vss vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn5, matched path
+Nlinelatchp1 lineopenb pd_en vdd vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp1, matched path
+Nlinelatchp2 linelatchj lineopen vdd vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp2, matched path
+Nlinelatchp3 lineopenb lineinb linelatchj vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp3, matched path
+Nlinelatchp4 linelatchh modeb linelatchj vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp4, matched path
+Nlinelatchp5 lineopenb up linelatchh vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp5, matched path
+Nlineopeninvn lineopen lineopenb vss vss nmos_lvt nfin=1 l=20n $ same as Nrefopeninvn, matched path
+Nlineopeninvp lineopen lineopenb vdd vdd pmos_lvt nfin=1 l=20n $ same as Nrefopeninvp, matched path
 
 * gate line input
-Nlinegatep1 linegatep lineopenb vdd vdd pmos_lvt nfin=3 l=20n
-Nlinegatep2 lineclock lineinb linegatep vdd pmos_lvt nfin=3 l=20n
-Nlinegaten1 lineclock lineinb vss vss nmos_lvt nfin=2 l=20n
-Nlinegaten2 lineclock lineopenb vss vss nmos_lvt nfin=2 l=20n
+Nlinegatep1 linegatep lineopenb vdd vdd pmos_lvt nfin=3 l=20n $ same as Nrefgatep1, matched path
+Nlinegatep2 lineclock lineinb linegatep vdd pmos_lvt nfin=3 l=20n $ same as Nrefgatep2, matched path
+Nlinegaten1 lineclock lineinb vss vss nmos_lvt nfin=2 l=20n $ same as Nrefgaten1, matched path
+Nlinegaten2 lineclock lineopenb vss vss nmos_lvt nfin=2 l=20n $ same as Nrefgaten2, matched path
 
 * clock line flop
-Nlineflopp1 lineflopa linereset vdd vdd pmos_lvt nfin=2 l=20n
-Nlineflopp2 linex lineclock lineflopa vdd pmos_lvt nfin=2 l=20n
-Nlineflopn1 linex linereset vss vss nmos_lvt nfin=2 l=20n
-Nlineflopp3 lineqb linex vdd vdd pmos_lvt nfin=2 l=20n
-Nlineflopn2 lineqb linex lineflopb vss nmos_lvt nfin=2 l=20n
-Nlineflopn3 lineflopb lineclock vss vss nmos_lvt nfin=2 l=20n
-Nlinekeepp lineqb dn vdd vdd pmos_rvt nfin=1 l=40n
-Nlinekeepn lineqb dn vss vss nmos_rvt nfin=1 l=40n
+Nlineflopp1 lineflopa linereset vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefflopp1, matched path
+Nlineflopp2 linex lineclock lineflopa vdd pmos_lvt nfin=2 l=20n $ same as Nrefflopp2, matched path
+Nlineflopn1 linex linereset vss vss nmos_lvt nfin=2 l=20n $ same as Nrefflopn1, matched path
+Nlineflopp3 lineqb linex vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefflopp3, matched path
+Nlineflopn2 lineqb linex lineflopb vss nmos_lvt nfin=2 l=20n $ same as Nrefflopn2, matched path
+Nlineflopn3 lineflopb lineclock vss vss nmos_lvt nfin=2 l=20n $ same as Nrefflopn3, matched path
+Nlinekeepp lineqb dn vdd vdd pmos_rvt nfin=1 l=40n $ same as Nrefkeepp, matched path
+Nlinekeepn lineqb dn vss vss nmos_rvt nfin=1 l=40n $ same as Nrefkeepn, matched path
 
 * drive down outputs
-Ndninvn dn lineqb vss vss nmos_lvt nfin=4 l=20n
-Ndninvp dn lineqb vdd vdd pmos_lvt nfin=4 l=20n
-Ndnbinvn dnb dn vss vss nmos_lvt nfin=4 l=20n
-Ndnbinvp dnb dn vdd vdd pmos_lvt nfin=4 l=20n
+Ndninvn dn lineqb vss vss nmos_lvt nfin=4 l=20n $ same as Nupinvn, matched output
+Ndninvp dn lineqb vdd vdd pmos_lvt nfin=4 l=20n $ same as Nupinvp, matched output
+Ndnbinvn dnb dn vss vss nmos_lvt nfin=4 l=20n $ same as Nupbinvn, matched output
+Ndnbinvp dnb dn vdd vdd pmos_lvt nfin=4 l=20n $ same as Nupbinvp, matched output
 
 * reset line flop
 * The NAND inputs are swapped against the reference path, so up and dn see the same stack position.
-Nlinenandp1 linenand dn vdd vdd pmos_lvt nfin=1 l=20n
-Nlinenandp2 linenand up vdd vdd pmos_lvt nfin=1 l=20n
-Nlinenandn1 linenand dn linenandm vss nmos_lvt nfin=2 l=20n
-Nlinenandn2 linenandm up vss vss nmos_lvt nfin=2 l=20n
-Nlinedelay1n linedelay1 linenand vss vss nmos_lvt nfin=1 l=40n
-Nlinedelay1p linedelay1 linenand vdd vdd pmos_lvt nfin=1 l=40n
-Nlinedelay2n linedelay2 linedelay1 vss vss nmos_lvt nfin=1 l=40n
-Nlinedelay2p linedelay2 linedelay1 vdd vdd pmos_lvt nfin=1 l=40n
-Nlineresetp1 linereset linedelay2 vdd vdd pmos_lvt nfin=2 l=20n
-Nlineresetp2 linereset pd_en vdd vdd pmos_lvt nfin=2 l=20n
-Nlineresetn1 linereset linedelay2 lineresetm vss nmos_lvt nfin=3 l=20n
-Nlineresetn2 lineresetm pd_en vss vss nmos_lvt nfin=3 l=20n
+Nlinenandp1 linenand dn vdd vdd pmos_lvt nfin=1 l=20n $ same as Nrefnandp1, matched path
+Nlinenandp2 linenand up vdd vdd pmos_lvt nfin=1 l=20n $ same as Nrefnandp2, matched path
+Nlinenandn1 linenand dn linenandm vss nmos_lvt nfin=2 l=20n $ same as Nrefnandn1, matched path
+Nlinenandn2 linenandm up vss vss nmos_lvt nfin=2 l=20n $ same as Nrefnandn2, matched path
+Nlinedelay1n linedelay1 linenand vss vss nmos_lvt nfin=1 l=40n $ same as Nrefdelay1n, matched path
+Nlinedelay1p linedelay1 linenand vdd vdd pmos_lvt nfin=1 l=40n $ same as Nrefdelay1p, matched path
+Nlinedelay2n linedelay2 linedelay1 vss vss nmos_lvt nfin=1 l=40n $ same as Nrefdelay2n, matched path
+Nlinedelay2p linedelay2 linedelay1 vdd vdd pmos_lvt nfin=1 l=40n $ same as Nrefdelay2p, matched path
+Nlineresetp1 linereset linedelay2 vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefresetp1, matched path
+Nlineresetp2 linereset pd_en vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefresetp2, matched path
+Nlineresetn1 linereset linedelay2 lineresetm vss nmos_lvt nfin=3 l=20n $ same as Nrefresetn1, matched path
+Nlineresetn2 lineresetm pd_en vss vss nmos_lvt nfin=3 l=20n $ same as Nrefresetn2, matched path
 
 * add wire loads
 Cwmodeb modeb vss {0.15f*cfac}
