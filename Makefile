@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim check test signoff line blocks loop-whole clean
+.PHONY: all venv sim check test signoff line blocks clean
 
 all: sim
 
@@ -48,10 +48,6 @@ signoff: venv
 # Design sweeps by hand
 line: venv
 	$(PY) benches/line.py --plot
-
-loop-whole: venv
-	@echo "make: whole transistor loop at tt, both reference ends (about 45 CPU minutes)"
-	$(PY) benches/dll.py loop --whole
 
 blocks: venv
 	$(PY) benches/pfd_block.py

@@ -30,9 +30,9 @@ at once, so a corner that cannot run ends early.
 ## Consequence for the loop bench
 
 The phase error must settle until it moves by less than 0.5 ps over 20 reference cycles. With a loop
-gain near 0.17 a cycle and a start 2 % from one period, that takes about 55 reference cycles after the
-PFD is enabled, 60 ns at 1.0 GHz and 80 ns at 0.75 GHz. At a 2 ps step the two ends cost about
-19 + 25 = 44 CPU minutes at one corner, before the line sweeps that find the preset band. That is over
-the 30 minutes a corner past which the specification's two-run form serves, so the loop bench uses the
-two-run form at every corner (see the README). The whole transistor loop is kept as a run by hand
-(`make loop-whole`), and its recorded results are given in the README.
+gain near 0.17 to 0.27 a cycle and a start 2 % from one period, that takes about 55 reference cycles
+after the PFD is enabled, 60 ns at 1.0 GHz and 80 ns at 0.75 GHz, about 50 CPU minutes for the two ends
+at a 2 ps step. That is over the 30 minutes a corner past which the specification's two-run form serves.
+The two-run form stopped on time-step failures (see its note), so the loop bench settles the whole
+transistor loop at every corner, with the two reference ends run in parallel, and `make sim` runs the
+same bench at typical.
