@@ -122,7 +122,7 @@ def count_devices(behavioural):
     return total("dll_top")
 
 
-def stepped(points, vdd=None):
+def stepped(points):
     """PWL text of a level held between steps, each step a 20 ps edge."""
     text = []
     previous = None
