@@ -2,6 +2,8 @@
 
 import argparse
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import measure  # noqa: E402
 
 
+CELLS = ["pfd", "tap_dummy", "bias", "cp"]
+WORKERS = 2
 PERIOD = 1e-9
 EDGE = 20e-12
 SWEEP_STEPS_PS = [-50, -20, -5, -2, 0, 2, 5, 20, 50]
@@ -31,21 +35,91 @@ MASK_CASES = [
     ("long40", 1, 0.4, 0.30e-9, 0.30e-9, [1.30e-9]),
 ]
 
+# Enable cases: each reference end and line runs one deck, one detector enabled 16 times in turn.
+ENABLE_ENDS = [
+    # name, period (s), duty
+    ("1000mhz", 1.0e-9, 0.40),
+    ("750mhz", 4.0e-9 / 3, 0.60),
+]
+ENABLE_LINES = (0.97, 1.00, 1.03)
+ENABLE_PHASES = 16
+ENABLE_FIRST_EDGE = 0.4e-9
+PRESET_RELEASE = 0.2e-9
+# pd_en stays high for four periods and a sixteenth. Trials start 4 5/16 periods apart, so the 16
+# enables take every sixteenth of the period once.
+ENABLE_HOLD = 4 + 1 / ENABLE_PHASES
+ENABLE_SLOT = 4 + 5 / ENABLE_PHASES
+# A pair counts when its later edge comes this share of a period before pd_en falls.
+PAIR_MARGIN = 0.125
+# The first enable rises 2 ps before tap 4 of the one-period line, inside the retiming flop's setup time.
+ENABLE_LEAD = 2e-12
+# Largest time step of the enable and disable decks, whose figures are read against limits of 10 ps
+# and more. At 5 ps and 10 ps ngspice stopped on its time step, so a deck that stops runs again at 1 ps.
+ENABLE_STEP = 3e-12
+RETRY_STEP = 1e-12
+# A pair with less pump time than this counts as not yet released.
+IDLE_TIME = 1e-12
+
+# Disable cases: the taps stop while up or dn is high, then pd_en falls with no tap edge.
+DISABLE_CASES = [
+    # name, level the taps stop at, output left high
+    ("high_dn", 1, "dn"),
+    ("high_up", 1, "up"),
+    ("low_dn", 0, "dn"),
+    ("low_up", 0, "up"),
+]
+DISABLE_LINE = 0.5
+DISABLE_FALL = 4.5e-9
+DISABLE_CHECK = 200e-12
+DISABLE_STOP = 4.9e-9
+
+PRINT_LOCK = threading.Lock()
+
 
 def figure(name, value, unit=""):
     print(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
 
 
 def progress(text):
-    print(f"pfd_block: {text}", flush=True)
+    with PRINT_LOCK:
+        print(f"pfd_block: {text}", flush=True)
 
 
-def clock(name, first_edge, duty, vdd):
-    """Clock through 50 ohm with 20 ps edges, first rise centred on first_edge."""
+def picoseconds(seconds):
+    return int(round(seconds * 1e12))
+
+
+def clock(name, first_edge, duty, vdd, sense=False):
+    """Clock through 50 ohm with 20 ps edges, first rise centred on first_edge, its current sensed if asked."""
     flat = duty * PERIOD - EDGE
     delay = first_edge - EDGE / 2
-    return (f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.6e} {EDGE} {EDGE} {flat:.6e} {PERIOD})\n"
-            f"R{name} {name}_source {name} 50\n")
+    text = f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.6e} {EDGE} {EDGE} {flat:.6e} {PERIOD})\n"
+    if sense:
+        return text + f"V{name}_sense {name}_source {name}_sensed 0\nR{name} {name}_sensed {name} 50\n"
+    return text + f"R{name} {name}_source {name} 50\n"
+
+
+def steps(name, edges, vdd, initial=0):
+    """Ideal source with 20 ps ramps centred on each (time, level) edge, on the 1 ps grid."""
+    level = initial
+    points = [f"0 {level * vdd:.4f}"]
+    for time, new in edges:
+        centre = picoseconds(time)
+        points.append(f"{centre - 10}p {level * vdd:.4f}")
+        points.append(f"{centre + 10}p {new * vdd:.4f}")
+        level = new
+    return f"V{name} {name} 0 PWL({' '.join(points)})\n"
+
+
+def pulse_edges(rises, high, stop, hold=None):
+    """Edges of pulses of width high at each rise. The last pulse stays high when hold is 1."""
+    edges = []
+    for index, rise in enumerate(rises):
+        edges.append((rise, 1))
+        last = index == len(rises) - 1
+        if rise + high < stop and not (last and hold == 1):
+            edges.append((rise + high, 0))
+    return edges
 
 
 def enable(name, rise, vdd, fall=None):
@@ -55,26 +129,45 @@ def enable(name, rise, vdd, fall=None):
     return f"V{name} {name}_source 0 PWL({points})\nR{name} {name}_source {name} 50\n"
 
 
-def detector(name, mode, vdd):
-    """One phase detector with its pump as load, vctrl held by a source."""
+def detector(name, mode, vdd, preset="0"):
+    """One phase detector driving its pump, the pump referenced by its own bias held at mid-window."""
     return (f"V{name}_mode {name}_mode_source 0 {mode * vdd}\n"
             f"R{name}_mode {name}_mode_source {name}_mode 50\n"
-            f"X{name}_pfd {name}_tap0 {name}_tap8 {name}_pd_en {name}_mode "
+            f"X{name}_pfd {name}_tap0 {name}_tap4 {name}_tap8 {name}_pd_en {name}_mode "
             f"{name}_up {name}_upb {name}_dn {name}_dnb vdd 0 pfd\n"
             + "".join(f"C{name}_{port} {name}_{port} 0 1f\n" for port in ("up", "upb", "dn", "dnb"))
-            + f"V{name}_sense {name}_hold {name}_vctrl 0\n"
-            f"X{name}_cp {name}_up {name}_upb {name}_dn {name}_dnb {name}_vctrl 0 0 vdd 0 cp\n")
+            + f"X{name}_bias hold {name}_vbn {name}_vbp {name}_icp vdd 0 bias\n"
+            + "".join(f"C{name}_{port} {name}_{port} 0 1f\n" for port in ("vbn", "vbp", "icp", "vctrl"))
+            + f"X{name}_cp {name}_up {name}_upb {name}_dn {name}_dnb {name}_vctrl {name}_icp {preset} 0 "
+            f"vdd 0 cp\n")
 
 
-def deck(title, body, probes, stop, settings):
+def held_control(name):
+    """Pump output held at the bench's hold level through a current sense."""
+    return f"V{name}_sense {name}_hold {name}_vctrl 0\n"
+
+
+def deck(title, body, probes, stop, settings, step=1e-12):
     # Add 10 G from every node to ground, because at ff and -40 C the operating point of many
     # detectors in one deck fails to converge without it. It costs 70 pA a node.
     lines = [f"* {title}", spice.header_lines(settings).rstrip(),
-             spice.netlist_lines(["pfd", "cp"]).rstrip(), ".options method=trap rshunt=1e10",
+             spice.netlist_lines(CELLS).rstrip(), ".options method=trap rshunt=1e10",
              "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(),
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 1p",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 {step:.0e}",
              f"wrdata waves.txt {' '.join(probes)}".lower(), "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_stepped(title, body, probes, stop, settings, folder, name):
+    """Runs a deck at the enable step, and again at the retry step if ngspice stops on its time step.
+    Returns the CPU seconds of the run that completed."""
+    try:
+        return spice.run_timed(deck(title, body, probes, stop, settings, ENABLE_STEP), folder, name)[1]
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        progress(f"{title}: stopped on its time step, running it again at {RETRY_STEP * 1e12:.0f} ps")
+    return spice.run_timed(deck(title, body, probes, stop, settings, RETRY_STEP), folder, name)[1]
 
 
 def rising(waves, name, level):
@@ -103,6 +196,32 @@ def pulse_width(rises, falls, after, before):
     return ends[0] - start
 
 
+def high_time(waves, name, level, start, stop):
+    """Time that a signal spends above level inside [start, stop]."""
+    time, voltage = waves["time"], waves[name]
+    high = np.interp(start, time, voltage) > level
+    edges = sorted([(edge, True) for edge in rising(waves, name, level) if start < edge < stop]
+                   + [(edge, False) for edge in falling(waves, name, level) if start < edge < stop])
+    total, since = 0.0, start
+    for edge, up in edges:
+        if high and not up:
+            total += edge - since
+        if up:
+            since = edge
+        high = up
+    if high:
+        total += stop - since
+    return total
+
+
+def after(edges, time):
+    """First edge later than time."""
+    later = edges[edges > time]
+    if len(later) == 0:
+        raise measure.MeasurementError(f"no edge after {time:.4e} s")
+    return later[0]
+
+
 def sweep(settings, folder):
     vdd = settings["vdd"]
     level = vdd / 2
@@ -110,28 +229,40 @@ def sweep(settings, folder):
     probes = []
     for step in SWEEP_STEPS_PS:
         name = f"s{step + 100}"
-        body += clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd)
-        body += clock(f"{name}_tap8", SWEEP_FIRST_EDGE + step * 1e-12, 0.5, vdd)
+        sense = step == 0
+        body += clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd, sense)
+        body += clock(f"{name}_tap4", picoseconds(SWEEP_FIRST_EDGE + (PERIOD + step * 1e-12) / 2) * 1e-12, 0.5, vdd,
+                      sense)
+        body += clock(f"{name}_tap8", SWEEP_FIRST_EDGE + step * 1e-12, 0.5, vdd, sense)
         body += enable(f"{name}_pd_en", 0.2e-9, vdd)
-        body += detector(name, 1, vdd)
+        body += detector(name, 1, vdd) + held_control(name)
         body += f"V{name}_holdsource {name}_hold hold 0\n"
         probes += [f"v({name}_up)", f"v({name}_dn)", f"i(v{name}_sense)"]
         if step == 0:
             probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v(x{name}_pfd.refclock)",
-                       f"v(x{name}_pfd.lineclock)", f"v(x{name}_pfd.refreset)", f"v(x{name}_pfd.linereset)"]
+                       f"v(x{name}_pfd.lineclock)", f"v(x{name}_pfd.refreset)", f"v(x{name}_pfd.linereset)",
+                       f"v({name}_tap4)", f"v(x{name}_pfd.retimeclock)", f"v(x{name}_pfd.enable)",
+                       "v(dummy_tap)"]
     # add zero phase at both ends of the control window
     for label, hold in (("low", 0.2), ("high", vdd - 0.2)):
         name = f"z{label}"
         body += clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd)
+        body += clock(f"{name}_tap4", SWEEP_FIRST_EDGE + PERIOD / 2, 0.5, vdd)
         body += clock(f"{name}_tap8", SWEEP_FIRST_EDGE, 0.5, vdd)
         body += enable(f"{name}_pd_en", 0.2e-9, vdd)
-        body += detector(name, 1, vdd)
+        body += detector(name, 1, vdd) + held_control(name)
         body += f"V{name}_holdsource {name}_hold 0 {hold:.4f}\n"
         probes.append(f"i(v{name}_sense)")
-    spice.run(deck("phase sweep", body, probes, SWEEP_STOP, settings), folder, "sweep")
-    cpu = spice.run.last_cpu_seconds
+    # add a tap dummy for the load comparison
+    body += clock("dummy_tap", SWEEP_FIRST_EDGE, 0.5, vdd, sense=True)
+    body += "Xdummy dummy_tap vdd 0 tap_dummy\n"
+    sensed = ["s100_tap0", "s100_tap4", "s100_tap8", "dummy_tap"]
+    probes += [f"i(v{name}_sense)" for name in sensed]
+    # Runs share this process, so each takes its CPU time from run_timed.
+    cpu = spice.run_timed(deck("phase sweep", body, probes, SWEEP_STOP, settings), folder, "sweep")[1]
     waves = measure.read_wrdata(folder / "waves.txt", [p for p in probes], stop=SWEEP_STOP)
     time = waves["time"]
+    results = []
 
     # measure widths and charge per step
     differences, charges, up_widths, down_widths = [], [], [], []
@@ -152,37 +283,37 @@ def sweep(settings, folder):
         charges.append(np.mean(charge_list))
         progress(f"step {step:+d} ps: up {up_widths[-1] * 1e12:.1f} ps, dn {down_widths[-1] * 1e12:.1f} ps, "
                  f"charge {charges[-1] * 1e18:.1f} aC")
-    steps = np.array(SWEEP_STEPS_PS) * 1e-12
+    steps_s = np.array(SWEEP_STEPS_PS) * 1e-12
     differences = np.array(differences)
     charges = np.array(charges)
 
     # check linearity and dead zone
-    slope, intercept = np.polyfit(steps, differences, 1)
-    residual = differences - (slope * steps + intercept)
-    small = np.abs(steps) <= 5e-12
-    small_slope = np.polyfit(steps[small], differences[small], 1)[0]
-    signs = np.sign(differences[steps != 0]) == np.sign(steps[steps != 0])
-    figure("width_gain", slope)
-    figure("width_gain_small", small_slope)
-    figure("width_offset_ps", intercept * 1e12, "ps")
-    figure("width_linearity_ps", np.max(np.abs(residual)) * 1e12, "ps")
-    figure("sign_correct", float(np.all(signs)))
+    slope, intercept = np.polyfit(steps_s, differences, 1)
+    residual = differences - (slope * steps_s + intercept)
+    small = np.abs(steps_s) <= 5e-12
+    small_slope = np.polyfit(steps_s[small], differences[small], 1)[0]
+    signs = np.sign(differences[steps_s != 0]) == np.sign(steps_s[steps_s != 0])
+    results.append(("width_gain", slope, ""))
+    results.append(("width_gain_small", small_slope, ""))
+    results.append(("width_offset_ps", intercept * 1e12, "ps"))
+    results.append(("width_linearity_ps", np.max(np.abs(residual)) * 1e12, "ps"))
+    results.append(("sign_correct", float(np.all(signs)), ""))
     zero = SWEEP_STEPS_PS.index(0)
-    figure("reset_width_ps", (up_widths[zero] + down_widths[zero]) / 2 * 1e12, "ps")
-    figure("up_width_at_zero_ps", up_widths[zero] * 1e12, "ps")
-    figure("dn_width_at_zero_ps", down_widths[zero] * 1e12, "ps")
+    results.append(("reset_width_ps", (up_widths[zero] + down_widths[zero]) / 2 * 1e12, "ps"))
+    results.append(("up_width_at_zero_ps", up_widths[zero] * 1e12, "ps"))
+    results.append(("dn_width_at_zero_ps", down_widths[zero] * 1e12, "ps"))
 
     # find pump charge null
-    charge_slope, charge_intercept = np.polyfit(steps[small], charges[small], 1)
-    figure("charge_gain_ua", charge_slope * 1e6, "uA")
-    figure("null_offset_ps", -charge_intercept / charge_slope * 1e12, "ps")
+    charge_slope, charge_intercept = np.polyfit(steps_s[small], charges[small], 1)
+    results.append(("charge_gain_ua", charge_slope * 1e6, "uA"))
+    results.append(("null_offset_ps", -charge_intercept / charge_slope * 1e12, "ps"))
     for label in ("low", "high"):
         charge_list = []
         for cycle in SWEEP_CYCLES:
             edge = SWEEP_FIRST_EDGE + cycle * PERIOD
             window = (time >= edge - 0.4 * PERIOD) & (time <= edge + 0.6 * PERIOD)
             charge_list.append(-np.trapezoid(waves[f"i(vz{label}_sense)"][window], time[window]))
-        figure(f"null_offset_{label}_ps", -np.mean(charge_list) / charge_slope * 1e12, "ps")
+        results.append((f"null_offset_{label}_ps", -np.mean(charge_list) / charge_slope * 1e12, "ps"))
 
     # compare input paths
     name = f"s{100}"
@@ -197,9 +328,9 @@ def sweep(settings, folder):
         line_in = tap8[np.argmin(np.abs(tap8 - edge))]
         ref_delays.append(ref_clock[ref_clock > ref_in][0] - ref_in)
         line_delays.append(line_clock[line_clock > line_in][0] - line_in)
-    figure("ref_path_delay_ps", np.mean(ref_delays) * 1e12, "ps")
-    figure("line_path_delay_ps", np.mean(line_delays) * 1e12, "ps")
-    figure("path_mismatch_ps", (np.mean(ref_delays) - np.mean(line_delays)) * 1e12, "ps")
+    results.append(("ref_path_delay_ps", np.mean(ref_delays) * 1e12, "ps"))
+    results.append(("line_path_delay_ps", np.mean(line_delays) * 1e12, "ps"))
+    results.append(("path_mismatch_ps", (np.mean(ref_delays) - np.mean(line_delays)) * 1e12, "ps"))
 
     # measure reset pulse
     resets = []
@@ -208,8 +339,33 @@ def sweep(settings, folder):
         ends = falling(waves, f"v(x{name}_pfd.{node})", level)
         edge = SWEEP_FIRST_EDGE + SWEEP_CYCLES[-1] * PERIOD
         resets.append(pulse_width(starts, ends, edge, edge + 0.4 * PERIOD))
-    figure("reset_signal_width_ps", np.mean(resets) * 1e12, "ps")
-    return cpu
+    results.append(("reset_signal_width_ps", np.mean(resets) * 1e12, "ps"))
+
+    # time the retimed enable
+    enable_rise = rising(waves, f"v(x{name}_pfd.enable)", level)
+    if len(enable_rise) != 1:
+        raise measure.MeasurementError(f"retimed enable rose {len(enable_rise)} times, once expected")
+    tap4 = rising(waves, f"v({name}_tap4)", level)
+    retime_clock = rising(waves, f"v(x{name}_pfd.retimeclock)", level)
+    results.append(("retime_delay_ps", (enable_rise[0] - tap4[tap4 < enable_rise[0]][-1]) * 1e12, "ps"))
+    results.append(("retime_clock_to_output_ps",
+                    (enable_rise[0] - retime_clock[retime_clock < enable_rise[0]][-1]) * 1e12, "ps"))
+
+    # compare tap input charge
+    tap_charges = []
+    for sense in sensed:
+        edges = rising(waves, f"v({sense})", level)
+        per_edge = []
+        for edge in edges[-3:]:
+            window = (time >= edge - 40e-12) & (time <= edge + 150e-12)
+            per_edge.append(np.trapezoid(waves[f"i(v{sense}_sense)"][window], time[window]))
+        tap_charges.append(abs(np.mean(per_edge)))
+    for sense, charge in zip(sensed, tap_charges):
+        label = "dummy" if sense == "dummy_tap" else sense.split("_")[1]
+        results.append((f"{label}_input_charge_ac", charge * 1e18, "aC"))
+    results.append(("tap_charge_spread_pct",
+                    (max(tap_charges) - min(tap_charges)) / np.mean(tap_charges) * 100, "%"))
+    return cpu, results
 
 
 def mask(settings, folder):
@@ -219,17 +375,19 @@ def mask(settings, folder):
     probes = []
     instances = []
     for case, mode, duty, offset, expected, enables in MASK_CASES:
+        line = offset if expected < 0 else PERIOD + offset
+        tap4_first = (1.0e-9 + line / 2) % PERIOD
         for index, rise in enumerate(enables):
             name = f"{case}_{index}"
             instances.append((name, case, offset, expected, rise))
             body += clock(f"{name}_tap0", 1.0e-9, duty, vdd)
+            body += clock(f"{name}_tap4", picoseconds(tap4_first) * 1e-12, duty, vdd)
             body += clock(f"{name}_tap8", offset, duty, vdd)
             body += enable(f"{name}_pd_en", rise, vdd, PD_OFF_TIME)
-            body += detector(name, mode, vdd)
+            body += detector(name, mode, vdd) + held_control(name)
             body += f"V{name}_holdsource {name}_hold hold 0\n"
             probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v({name}_up)", f"v({name}_dn)"]
-    spice.run(deck("mask modes", body, probes, MASK_STOP, settings), folder, "mask")
-    cpu = spice.run.last_cpu_seconds
+    cpu = spice.run_timed(deck("mask modes", body, probes, MASK_STOP, settings), folder, "mask")[1]
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=MASK_STOP)
     time = waves["time"]
 
@@ -259,15 +417,160 @@ def mask(settings, folder):
         worst_pairing = max(worst_pairing, abs(error))
 
         # check outputs stay low once pd_en falls
-        after = time > PD_OFF_TIME + 0.15e-9
-        high = max(waves[f"v({name}_up)"][after].max(), waves[f"v({name}_dn)"][after].max())
+        later = time > PD_OFF_TIME + 0.15e-9
+        high = max(waves[f"v({name}_up)"][later].max(), waves[f"v({name}_dn)"][later].max())
         worst_off = max(worst_off, high)
         progress(f"{name}: pd_en at {rise * 1e9:.2f} ns, up {up_width * 1e12:.0f} ps, dn {dn_width * 1e12:.0f} ps, "
                  f"pairing error {error * 1e12:.1f} ps, highest output after pd_en falls {high:.3f} V")
-    figure("mask_false_edges", false_edges)
-    figure("mask_pairing_error_ps", worst_pairing * 1e12, "ps")
-    figure("disabled_output_max_v", worst_off, "V")
-    return cpu
+    results = [("mask_false_edges", false_edges, ""), ("mask_pairing_error_ps", worst_pairing * 1e12, "ps"),
+               ("disabled_output_max_v", worst_off, "V")]
+    return cpu, results
+
+
+def enable_trials(period):
+    """Rise and fall times of pd_en for the 16 trials of one reference end."""
+    first_tap4 = ENABLE_FIRST_EDGE + period + period / 2
+    trials = []
+    for index in range(ENABLE_PHASES):
+        rise = picoseconds(first_tap4 - ENABLE_LEAD + index * ENABLE_SLOT * period) * 1e-12
+        fall = picoseconds(rise + ENABLE_HOLD * period) * 1e-12
+        trials.append((rise, fall))
+    return trials
+
+
+def enable_deck(settings, folder, end, line):
+    """One detector enabled 16 times in turn across the period, the line a share of a period long."""
+    label, period, duty = end
+    vdd = settings["vdd"]
+    level = vdd / 2
+    trials = enable_trials(period)
+    stop = picoseconds(trials[-1][1] + 0.3 * period) * 1e-12
+    count = int(stop / period) + 2
+    high = duty * period
+    name = f"line{round(line * 100)}"
+
+    # drive taps, enable and preset
+    tap0_rises = [ENABLE_FIRST_EDGE + cycle * period for cycle in range(count)]
+    body = steps(f"{name}_tap0_clock", pulse_edges(tap0_rises, high, stop), vdd)
+    delay = line * period
+    for tap, shift in (("tap4", delay / 2), ("tap8", delay)):
+        rises = [rise + shift - period * np.floor((ENABLE_FIRST_EDGE + shift) / period) for rise in tap0_rises]
+        body += steps(f"{name}_{tap}_clock", pulse_edges(rises, high, stop), vdd)
+    body += steps(f"{name}_pd_en_clock", [edge for rise, fall in trials for edge in ((rise, 1), (fall, 0))], vdd)
+    body += steps(f"{name}_preset_clock", [(PRESET_RELEASE, 0)], vdd, initial=1)
+    for node in ("tap0", "tap4", "tap8", "pd_en", "preset"):
+        body += f"R{name}_{node} {name}_{node}_clock {name}_{node} 50\n"
+    body += detector(name, 0, vdd, preset=f"{name}_preset")
+    probes = [f"v({name}_{node})" for node in ("tap0", "tap4", "tap8", "pd_en", "up", "dn")]
+    probes.append(f"v(x{name}_pfd.enable)")
+    cpu = run_stepped(f"enable at {label}, line {line:.2f} periods", body, probes, stop, settings, folder, "enable")
+    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+
+    # find edges
+    tap0 = rising(waves, f"v({name}_tap0)", level)
+    tap4 = rising(waves, f"v({name}_tap4)", level)
+    tap8 = rising(waves, f"v({name}_tap8)", level)
+    pd_rises = rising(waves, f"v({name}_pd_en)", level)
+    pd_falls = falling(waves, f"v({name}_pd_en)", level)
+    enables = rising(waves, f"v(x{name}_pfd.enable)", level)
+    if len(pd_rises) != len(trials) or len(pd_falls) != len(trials):
+        raise measure.MeasurementError(f"{label} {name}: {len(pd_rises)} pd_en rises, {len(trials)} expected")
+    starts = [(rise, fall, after(tap4, rise)) for rise, fall in zip(pd_rises, pd_falls)]
+
+    # check output edges against their causes
+    false_edges = 0
+    for output, inputs in (("up", tap0), ("dn", tap8)):
+        for edge in rising(waves, f"v({name}_{output})", level):
+            earlier = inputs[inputs < edge]
+            trial = [start for start in starts if start[0] < edge <= start[1] + CAUSE_WINDOW]
+            if (len(earlier) == 0 or edge - earlier[-1] > CAUSE_WINDOW or not trial
+                    or earlier[-1] < trial[0][2]):
+                false_edges += 1
+                progress(f"{label} {name}: false {output} edge at {edge * 1e9:.3f} ns")
+
+    # compare net pump time with the pairing the loop should see
+    cases = []
+    for index, (rise, fall, tap4_edge) in enumerate(starts):
+        phase = (rise - tap0[tap0 < rise][-1]) / period
+        worst, late, evaluated = 0.0, 0, 0
+        while tap4_edge < fall:
+            line_edge = after(tap8, tap4_edge)
+            reference_edge = after(tap0, tap4_edge)
+            if max(line_edge, reference_edge) > fall - PAIR_MARGIN * period:
+                break
+            centre = (line_edge + reference_edge) / 2
+            start, stop_time = centre - period / 2, min(centre + period / 2, fall)
+            up_time = high_time(waves, f"v({name}_up)", level, start, stop_time)
+            dn_time = high_time(waves, f"v({name}_dn)", level, start, stop_time)
+            tap4_edge = after(tap4, tap4_edge)
+            if evaluated == 0 and up_time + dn_time < IDLE_TIME:
+                late += 1
+                continue
+            evaluated += 1
+            worst = max(worst, abs((up_time - dn_time) - (line_edge - reference_edge)))
+        if late:
+            progress(f"{label} {name}: enable {index}, {phase:.3f} of a period after tap 0, released on the "
+                     f"tap 4 edge after the first")
+        if evaluated < 2:
+            worst = period
+            progress(f"{label} {name}: enable {index} compared {evaluated} pairs, at least 2 needed")
+        released = enables[(enables > rise) & (enables < fall)]
+        retime = released[0] - tap4[tap4 < released[0]][-1] if len(released) else np.nan
+        cases.append({"end": label, "line": line, "phase": phase, "excursion": worst, "late": late,
+                      "pairs": evaluated, "retime": retime})
+    progress(f"{label}, line {line:.2f} periods: largest excursion "
+             f"{max(case['excursion'] for case in cases) * 1e12:.2f} ps, pairs per enable "
+             f"{min(case['pairs'] for case in cases)} to {max(case['pairs'] for case in cases)}, "
+             f"{sum(case['late'] for case in cases)} enables released one tap 4 edge late, "
+             f"{false_edges} false edges")
+    return cpu, cases, false_edges
+
+
+def disable_deck(settings, folder):
+    """pd_en falls with the taps stopped high or low and up or dn left high."""
+    vdd = settings["vdd"]
+    level = vdd / 2
+    high = 0.5 * PERIOD
+    tap0_rises = [0.5e-9 + cycle * PERIOD for cycle in range(3)]
+    tap8_rises = [rise + DISABLE_LINE * PERIOD for rise in tap0_rises]
+    tap4_rises = [rise + DISABLE_LINE * PERIOD / 2 for rise in tap0_rises]
+    body = steps("pd_en_clock", [(0.3e-9, 1), (DISABLE_FALL, 0)], vdd)
+    body += steps("preset_clock", [(PRESET_RELEASE, 0)], vdd, initial=1)
+    probes = []
+    for name, hold, output in DISABLE_CASES:
+        if output == "dn":
+            rises = {"tap0": tap0_rises, "tap4": tap4_rises, "tap8": tap8_rises}
+        else:
+            rises = {"tap0": tap0_rises + [tap0_rises[-1] + PERIOD], "tap4": tap4_rises, "tap8": tap8_rises[:-1]}
+        for tap, times in rises.items():
+            body += steps(f"{name}_{tap}_clock", pulse_edges(times, high, DISABLE_STOP, hold), vdd)
+            body += f"R{name}_{tap} {name}_{tap}_clock {name}_{tap} 50\n"
+        body += f"R{name}_pd_en pd_en_clock {name}_pd_en 50\nR{name}_preset preset_clock {name}_preset 50\n"
+        body += detector(name, 0, vdd, preset=f"{name}_preset")
+        probes += [f"v({name}_pd_en)", f"v({name}_up)", f"v({name}_dn)"]
+    cpu = run_stepped("disable with no tap edge", body, probes, DISABLE_STOP, settings, folder, "disable")
+    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=DISABLE_STOP)
+    time = waves["time"]
+
+    stuck, clear = 0, 0.0
+    for name, hold, output in DISABLE_CASES:
+        fall = falling(waves, f"v({name}_pd_en)", level)
+        if len(fall) != 1:
+            raise measure.MeasurementError(f"{name}: pd_en fell {len(fall)} times, once expected")
+        fall = fall[0]
+        before = np.interp(fall - 20e-12, time, waves[f"v({name}_{output})"])
+        if before < level:
+            raise measure.MeasurementError(f"{name}: {output} is not high before pd_en falls, the case did not set up")
+        left = [port for port in ("up", "dn")
+                if np.interp(fall + DISABLE_CHECK, time, waves[f"v({name}_{port})"]) > level]
+        stuck += len(left)
+        ends = falling(waves, f"v({name}_{output})", level)
+        ends = ends[ends > fall]
+        cleared = ends[0] - fall if len(ends) else np.inf
+        clear = max(clear, cleared)
+        progress(f"{name}: taps stopped {'high' if hold else 'low'}, {output} cleared {cleared * 1e12:.1f} ps after "
+                 f"pd_en fell, {len(left)} outputs high {DISABLE_CHECK * 1e12:.0f} ps later")
+    return cpu, [("disable_stuck", stuck, ""), ("disable_clear_ps", clear * 1e12, "ps")]
 
 
 def main():
@@ -277,12 +580,57 @@ def main():
     if arguments.corner:
         spice.use_corner(arguments.corner)
     settings = spice.corner()
-    progress(f"corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
-    progress("running the phase sweep")
-    cpu = sweep(settings, spice.work_folder(f"pfd_block_{settings['name']}/sweep"))
-    progress("running the mask cases")
-    cpu += mask(settings, spice.work_folder(f"pfd_block_{settings['name']}/mask"))
-    figure("cpu_s", cpu, "s")
+    corner = settings["name"]
+    progress(f"corner {corner}, vdd {settings['vdd']} V, {settings['temp']} C, {WORKERS} runs at a time")
+
+    def task(label, function, *extra):
+        progress(f"running {label}")
+        try:
+            outcome = function(settings, spice.work_folder(f"pfd_block_{corner}/{label}"), *extra)
+            progress(f"{label} done in {outcome[0]:.0f} CPU seconds")
+            return outcome
+        except Exception:
+            spice.stop_all()
+            raise
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {"sweep": pool.submit(task, "sweep", sweep), "mask": pool.submit(task, "mask", mask)}
+        for end in ENABLE_ENDS:
+            for line in ENABLE_LINES:
+                label = f"enable_{end[0]}_line{round(line * 100)}"
+                jobs[label] = pool.submit(task, label, enable_deck, end, line)
+        jobs["disable"] = pool.submit(task, "disable", disable_deck)
+        outcome = {key: job.result() for key, job in jobs.items()}
+
+    # print figures
+    cpu = 0.0
+    for key in ("sweep", "mask", "disable"):
+        seconds, results = outcome[key]
+        cpu += seconds
+        for name, value, unit in results:
+            figure(name, value, unit)
+    cases, false_edges = [], 0
+    for key in outcome:
+        if key.startswith("enable_"):
+            seconds, deck_cases, deck_false = outcome[key]
+            cpu += seconds
+            cases += deck_cases
+            false_edges += deck_false
+    worst = max(cases, key=lambda case: case["excursion"])
+    figure("enable_excursion_ps", worst["excursion"] * 1e12, "ps")
+    figure("enable_worst_phase", worst["phase"])
+    figure("enable_worst_line_periods", worst["line"])
+    figure("enable_worst_reference_ghz", [end[1] for end in ENABLE_ENDS if end[0] == worst["end"]][0] ** -1 * 1e-9)
+    progress(f"largest excursion at {worst['end']}, line {worst['line']:.2f} periods, pd_en "
+             f"{worst['phase']:.3f} of a period after tap 0")
+    figure("enable_false_edges", false_edges)
+    figure("enable_late_starts", sum(case["late"] for case in cases))
+    figure("enable_cases", len(cases))
+    delays = [case["retime"] for case in cases]
+    if np.any(np.isnan(delays)):
+        raise measure.MeasurementError("a retimed enable did not rise during its trial")
+    figure("retime_delay_max_ps", max(delays) * 1e12, "ps")
+    figure("cpu_seconds", cpu)
     progress("done")
     return 0
 

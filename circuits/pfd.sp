@@ -1,28 +1,56 @@
 * Masked TSPC phase detector
-.subckt pfd tap0 tap8 pd_en mode up upb dn dnb vdd vss
+.subckt pfd tap0 tap4 tap8 pd_en mode up upb dn dnb vdd vss
+* Mode has no effect since the enable is retimed on tap 4. It stays a port so the top keeps its interface.
 
-* invert mode
-Nmodeinvn modeb mode vss vss nmos_lvt nfin=1 l=20n $ 1 fin, static mode signal
-Nmodeinvp modeb mode vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, static mode signal
+* invert enable
+Nenableinvn enableb pd_en vss vss nmos_lvt nfin=1 l=20n $ 1 fin, drives the clear of one flop
+Nenableinvp enableb pd_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nenableinvn
+
+* buffer tap 4 input
+* Tap 4 sees the same inverter, latch, gate and flop clock loads as tap 0 and tap 8, so no tap needs
+* a second dummy for the retiming flop.
+Nretimeinvn retimeinb tap4 vss vss nmos_lvt nfin=2 l=20n $ same as Nrefinvn, equal tap load
+Nretimeinvp retimeinb tap4 vdd vdd pmos_lvt nfin=3 l=20n $ same as Nrefinvp, equal tap load
+
+* load with latch gates
+Nretimelatchn vss retimeinb vss vss nmos_lvt nfin=1 l=20n $ copies the latch gate load of Nreflatchn2
+Nretimelatchp vss retimeinb vss vdd pmos_lvt nfin=1 l=20n $ copies the latch gate load of Nreflatchp3
+
+* gate tap 4 input, always open
+Nretimegatep1 retimegatep vss vdd vdd pmos_lvt nfin=3 l=20n $ same as Nrefgatep1, held on
+Nretimegatep2 retimeclock retimeinb retimegatep vdd pmos_lvt nfin=3 l=20n $ same as Nrefgatep2
+Nretimegaten1 retimeclock retimeinb vss vss nmos_lvt nfin=2 l=20n $ same as Nrefgaten1
+Nretimegaten2 retimeclock vss vss vss nmos_lvt nfin=2 l=20n $ same as Nrefgaten2, held off
+
+* retime enable on tap 4
+* A set flop like the phase flops, cleared by pd_en low with no clock. It sets on the first tap 4
+* rising edge with pd_en high, so the detector starts half a line away from the edges it compares.
+Nretimeflopp1 retimeflopa enableb vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefflopp1
+Nretimeflopp2 retimex retimeclock retimeflopa vdd pmos_lvt nfin=2 l=20n $ same as Nrefflopp2, equal clock load
+Nretimeflopn1 retimex enableb vss vss nmos_lvt nfin=2 l=20n $ same as Nrefflopn1, clears with no clock
+Nretimeflopp3 retimeqb retimex vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefflopp3
+Nretimeflopn2 retimeqb retimex retimeflopb vss nmos_lvt nfin=2 l=20n $ same as Nrefflopn2
+Nretimeflopn3 retimeflopb retimeclock vss vss nmos_lvt nfin=2 l=20n $ same as Nrefflopn3, equal clock load
+Nretimekeepp retimeqb enable vdd vdd pmos_rvt nfin=1 l=40n $ weak keeper, same as Nrefkeepp
+Nretimekeepn retimeqb enable vss vss nmos_rvt nfin=1 l=40n $ weak keeper, same as Nrefkeepn
+
+* drive retimed enable
+Nretimeoutn enable retimeqb vss vss nmos_lvt nfin=2 l=20n $ 2 fins, drives 16 fins of latch and reset gates
+Nretimeoutp enable retimeqb vdd vdd pmos_lvt nfin=3 l=20n $ 3 fins, fast rise sets the clock-to-output time
 
 * buffer reference input
 Nrefinvn refinb tap0 vss vss nmos_lvt nfin=2 l=20n $ 2 fins, drives latch and gate loads
 Nrefinvp refinb tap0 vdd vdd pmos_lvt nfin=3 l=20n $ 3 fins, balances the weaker pmos
 
 * latch reference mask
-* The latch sets only while tap0 is low (refinb high), so a mask that opens while tap0 is high
-* cannot make a false rising edge. Mode long arms it at once. Mode short arms it from dn, which
-* stays high from the first tap8 edge until the reference side fires.
+* The retimed enable arms the latch, which then opens only while tap0 is low (refinb high). A mask
+* that opened while tap0 is high would pass the rest of the high level as a false rising edge.
 Nreflatchn1 refopenb refopen reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, latch only holds state
-Nreflatchn2 refopenb refinb reflatchk vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
-Nreflatchn3 reflatchk mode reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
-Nreflatchn4 reflatchk dn reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
-Nreflatchn5 reflatchm pd_en vss vss nmos_lvt nfin=1 l=20n $ 1 fin, enable foot, slow signal
-Nreflatchp1 refopenb pd_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, enable pull-up, slow signal
+Nreflatchn2 refopenb refinb reflatchm vss nmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchn1
+Nreflatchn3 reflatchm enable vss vss nmos_lvt nfin=1 l=20n $ 1 fin, enable foot, slow signal
+Nreflatchp1 refopenb enable vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, enable pull-up, slow signal
 Nreflatchp2 reflatchj refopen vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, latch only holds state
 Nreflatchp3 refopenb refinb reflatchj vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchp2
-Nreflatchp4 reflatchh mode reflatchj vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchp2
-Nreflatchp5 refopenb dn reflatchh vdd pmos_lvt nfin=1 l=20n $ 1 fin, same as Nreflatchp2
 Nrefopeninvn refopen refopenb vss vss nmos_lvt nfin=1 l=20n $ 1 fin, latch feedback only
 Nrefopeninvp refopen refopenb vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin, latch feedback only
 
@@ -58,9 +86,9 @@ Nrefdelay1p refdelay1 refnand vdd vdd pmos_lvt nfin=1 l=40n $ long length sets t
 Nrefdelay2n refdelay2 refdelay1 vss vss nmos_lvt nfin=1 l=40n $ same as Nrefdelay1n, reset delay
 Nrefdelay2p refdelay2 refdelay1 vdd vdd pmos_lvt nfin=1 l=40n $ same as Nrefdelay1p, reset delay
 Nrefresetp1 refreset refdelay2 vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, parallel pull-up
-Nrefresetp2 refreset pd_en vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefresetp1
+Nrefresetp2 refreset enable vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins, same as Nrefresetp1
 Nrefresetn1 refreset refdelay2 refresetm vss nmos_lvt nfin=3 l=20n $ 3 fins, series stack drives flop reset
-Nrefresetn2 refresetm pd_en vss vss nmos_lvt nfin=3 l=20n $ 3 fins, same as Nrefresetn1
+Nrefresetn2 refresetm enable vss vss nmos_lvt nfin=3 l=20n $ 3 fins, same as Nrefresetn1
 
 * buffer line input
 Nlineinvn lineinb tap8 vss vss nmos_lvt nfin=2 l=20n $ same as Nrefinvn, matched path
@@ -68,15 +96,11 @@ Nlineinvp lineinb tap8 vdd vdd pmos_lvt nfin=3 l=20n $ same as Nrefinvp, matched
 
 * latch line mask
 Nlinelatchn1 lineopenb lineopen linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn1, matched path
-Nlinelatchn2 lineopenb lineinb linelatchk vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn2, matched path
-Nlinelatchn3 linelatchk modeb linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn3, matched path
-Nlinelatchn4 linelatchk up linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn4, matched path
-Nlinelatchn5 linelatchm pd_en vss vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn5, matched path
-Nlinelatchp1 lineopenb pd_en vdd vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp1, matched path
+Nlinelatchn2 lineopenb lineinb linelatchm vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn2, matched path
+Nlinelatchn3 linelatchm enable vss vss nmos_lvt nfin=1 l=20n $ same as Nreflatchn3, matched path
+Nlinelatchp1 lineopenb enable vdd vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp1, matched path
 Nlinelatchp2 linelatchj lineopen vdd vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp2, matched path
 Nlinelatchp3 lineopenb lineinb linelatchj vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp3, matched path
-Nlinelatchp4 linelatchh modeb linelatchj vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp4, matched path
-Nlinelatchp5 lineopenb up linelatchh vdd pmos_lvt nfin=1 l=20n $ same as Nreflatchp5, matched path
 Nlineopeninvn lineopen lineopenb vss vss nmos_lvt nfin=1 l=20n $ same as Nrefopeninvn, matched path
 Nlineopeninvp lineopen lineopenb vdd vdd pmos_lvt nfin=1 l=20n $ same as Nrefopeninvp, matched path
 
@@ -113,12 +137,17 @@ Nlinedelay1p linedelay1 linenand vdd vdd pmos_lvt nfin=1 l=40n $ same as Nrefdel
 Nlinedelay2n linedelay2 linedelay1 vss vss nmos_lvt nfin=1 l=40n $ same as Nrefdelay2n, matched path
 Nlinedelay2p linedelay2 linedelay1 vdd vdd pmos_lvt nfin=1 l=40n $ same as Nrefdelay2p, matched path
 Nlineresetp1 linereset linedelay2 vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefresetp1, matched path
-Nlineresetp2 linereset pd_en vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefresetp2, matched path
+Nlineresetp2 linereset enable vdd vdd pmos_lvt nfin=2 l=20n $ same as Nrefresetp2, matched path
 Nlineresetn1 linereset linedelay2 lineresetm vss nmos_lvt nfin=3 l=20n $ same as Nrefresetn1, matched path
-Nlineresetn2 lineresetm pd_en vss vss nmos_lvt nfin=3 l=20n $ same as Nrefresetn2, matched path
+Nlineresetn2 lineresetm enable vss vss nmos_lvt nfin=3 l=20n $ same as Nrefresetn2, matched path
 
 * add wire loads
-Cwmodeb modeb vss {0.15f*cfac}
+Cwenableb enableb vss {0.15f*cfac}
+Cwretimeinb retimeinb vss {0.15f*cfac}
+Cwretimeclock retimeclock vss {0.15f*cfac}
+Cwretimex retimex vss {0.15f*cfac}
+Cwretimeqb retimeqb vss {0.15f*cfac}
+Cwenable enable vss {0.15f*cfac}
 Cwrefinb refinb vss {0.15f*cfac}
 Cwrefopenb refopenb vss {0.15f*cfac}
 Cwrefopen refopen vss {0.15f*cfac}

@@ -20,43 +20,67 @@ and dn sit at the same stack position.
 | Port | Direction | Function |
 |---|---|---|
 | tap0 | input | reference edge, through replica stage 0 |
+| tap4 | input | clock of the enable retiming flop |
 | tap8 | input | line edge |
-| pd_en | input | high enables the detector and arms the masks |
-| mode | input | 0 selects mode short, 1 selects mode long |
+| pd_en | input | high enables the detector from the next tap 4 rising edge, low clears it at once |
+| mode | input | no effect, kept so the top keeps its interface |
 | up, upb | output | pump up switch and its complement |
 | dn, dnb | output | pump down switch and its complement |
 | vdd, vss | supply | logic supply |
 
-## Mask modes
+## Enable
 
-The masks decide which edges are paired when the detector starts. Each mask opens once it is armed and its
-own input is low. A mask that is armed while its input is high waits for the input to fall, so it can never
-pass the rest of a high level as a false rising edge.
+The rise of pd_en is retimed by a set flop on the rising edge of tap 4. Its output, the internal enable,
+arms both mask latches and releases the resets of both phase flops. Tap 4 edge n lies after tap 0 edge n
+and tap 8 edge n-1, and before tap 8 edge n and tap 0 edge n+1, for any line shorter than two periods. The
+detector therefore starts half a line away from the edges it compares, and the first pair it sees is line
+edge n against reference edge n+1. The design notes on the mask arming race give the failure that this
+replaces.
 
-| mode | tap 0 mask | tap 8 mask | Use |
-|---|---|---|---|
-| 0 (short) | opens after the first tap 8 rising edge | open from the start | line shorter than one period |
-| 1 (long) | open from the start | opens after the first tap 0 rising edge | line between one and two periods |
+Each mask opens once the enable is high and its own input is low. A mask that is armed while its input is
+high waits for the input to fall, so it can never pass the rest of a high level as a false rising edge.
 
-When pd_en is low, both flops are held in reset, up and dn are low, and both masks are closed and disarmed.
-Mode is read only while the masks arm, so a change of mode while both masks are open has no effect.
+When pd_en falls, it resets the retiming flop directly, with no clock. The enable then falls and holds both
+phase flops in reset, so up and dn fall and both masks close and disarm. This works with the taps stopped
+high or low, which is what the start-up logic relies on after a lost reference.
+
+| pd_en | Retimed enable | Detector |
+|---|---|---|
+| low | low | up and dn low, masks closed |
+| rises | rises on the next tap 4 rising edge | masks arm, flops leave reset |
+| falls | falls at once, with no clock | up and dn fall within 42 to 72 ps over the corners |
+
+The retiming flop is a copy of the phase flops, and tap 4 drives it through the same inverter, latch gate
+load and open mask gate as tap 0 and tap 8. Tap 4 therefore carries the same load as taps 0 and 8, and the
+`tap_dummy` on taps 1 to 3 and 5 to 7 still matches. The top level carries no dummy on tap 4.
 
 ## Tap dummy
 
-Taps 1 to 7 each carry a `tap_dummy`. It contains the inverter that one detector input presents to its tap,
-with the mask latch, mask gate and flop clock gates as its load. The devices of the load are copies of the
-detector devices, with their sources and drains tied where they sit once the mask is open.
+Taps 1 to 3 and 5 to 7 each carry a `tap_dummy`. It contains the inverter that one detector input presents
+to its tap, with the mask latch, mask gate and flop clock gates as its load. The devices of the load are
+copies of the detector devices, with their sources and drains tied where they sit once the mask is open.
 
 ## Block bench
 
 You run the block bench with `build/venv/bin/python benches/pfd_block.py --corner tt` (or `ss`, `ff`).
-Under signoff the corner comes from the environment and the option is not needed. The bench drives tap 0
-and tap 8 at 1.0 GHz through 50 ohm with 20 ps edges. Each detector drives the real pump with vctrl held at
-a fixed level, and every output carries the 1 fF wire of a net that crosses blocks.
+Under signoff the corner comes from the environment and the option is not needed. The bench needs the
+cells `pfd`, `tap_dummy`, `bias` and `cp`. Each detector drives the real pump, and each pump takes its
+current from its own `bias`, whose vctrl input is held at mid-window so the pump current stays fixed.
+Every output carries the 1 fF wire of a net that crosses blocks. The taps are driven through 50 ohm with
+20 ps edges, with tap 4 half a line after tap 0.
 
-The bench runs two decks. The phase sweep steps tap 8 from 50 ps before to 50 ps after tap 0 in mode long.
-It also holds vctrl at both ends of the control window at zero phase. The mask deck runs both modes at 60 %
-and 40 % duty with several pd_en times, then drops pd_en.
+The bench runs its decks two at a time, each in its own run folder.
+
+| Deck | What it runs |
+|---|---|
+| sweep | tap 8 from 50 ps before to 50 ps after tap 0, and zero phase with vctrl at both ends of the window, vctrl held by a source. A tap dummy beside the detector for the load comparison |
+| mask | 60 % and 40 % duty with lines of 0.52, 0.70, 1.30 and 1.48 periods and several pd_en times, then pd_en falls |
+| enable | one deck for each reference end and line of 0.97, 1.00 and 1.03 periods. One detector is enabled 16 times in turn, each time a sixteenth of a period later, for four periods and a sixteenth. The pump runs free on its loop capacitor |
+| disable | the taps stop high or stop low while up or dn is high, then pd_en falls with no tap edge |
+
+The reference ends of the enable deck are 1.0 GHz with 40 % duty and 0.75 GHz with 60 % duty. The first
+enable of each deck rises 2 ps before tap 4 of the one-period line, inside the setup time of the retiming
+flop.
 
 | Figure | Meaning |
 |---|---|
@@ -67,39 +91,79 @@ and 40 % duty with several pd_en times, then drops pd_en.
 | pfd.null_offset_ps | phase at which the pump's net charge is zero, vctrl at mid window |
 | pfd.null_offset_low_ps, pfd.null_offset_high_ps | the same at vctrl 0.2 V and vdd-0.2 V, from the mid-window charge gain |
 | pfd.path_mismatch_ps | tap 0 to flop clock delay minus tap 8 to flop clock delay |
-| pfd.mask_false_edges | up or dn edges not caused by their own input edge |
+| pfd.retime_delay_ps, pfd.retime_clock_to_output_ps | tap 4 to the retimed enable, and the retiming flop's clock to the enable |
+| pfd.tap0_input_charge_ac and the same for tap4, tap8, dummy | charge drawn by each input on a rising edge |
+| pfd.tap_charge_spread_pct | largest difference of those charges, in % of their mean |
+| pfd.mask_false_edges | up or dn edges not caused by their own input edge, mask deck |
 | pfd.mask_pairing_error_ps | error of up width minus dn width against the expected pairing |
-| pfd.disabled_output_max_v | highest up or dn level after pd_en falls |
+| pfd.disabled_output_max_v | highest up or dn level after pd_en falls, mask deck |
+| pfd.enable_excursion_ps | largest difference, over the pairs in the four periods after each enable, between the net pump time (up time minus dn time) and the true phase error of tap 8 edge n against tap 0 edge n+1 |
+| pfd.enable_worst_phase, pfd.enable_worst_line_periods, pfd.enable_worst_reference_ghz | pd_en time after tap 0 as a share of a period, line and reference end of that case |
+| pfd.enable_false_edges | up or dn edges in the enable decks not caused by their own input edge within 150 ps, or caused by an edge before the tap 4 edge that released the detector, or outside an enable |
+| pfd.enable_late_starts | enables that the retiming flop took on the second tap 4 edge |
+| pfd.enable_cases | enables run, 96 at each corner |
+| pfd.retime_delay_max_ps | largest tap 4 to enable delay over all enables |
+| pfd.disable_stuck | up or dn outputs still high 200 ps after pd_en falls with no tap edge |
+| pfd.disable_clear_ps | longest time from pd_en falling to the stuck output falling |
 
-The mask deck includes the hazard case of a short line at 60 % duty. There tap 8 rises at 0.52 ns while
-tap 0 stays high until 0.6 ns, and mode short must pair tap 8 with the next tap 0 edge at 1.0 ns.
+The excursion is in picoseconds of pump time. It bounds the phase excursion of the loop from above, since
+the loop corrects less than the whole error in one cycle. An enable that falls inside the retiming flop's
+setup time is taken on the next tap 4 edge. The detector then simply starts a period later, so pairs
+before its first pump pulse are not counted as excursions. They are counted in `pfd.enable_late_starts`.
 
 ## Results
 
-The figures below come from `benches/pfd_block.py` at each corner, with the pump of `cp` as the load.
+The figures below come from `build/venv/bin/python benches/pfd_block.py --corner tt` (and `ss`, `ff`),
+with the pump of `cp` as the load.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Width gain over 50 ps | 0.990 | 0.985 | 0.992 |
-| Width gain over 5 ps | 0.904 | 0.903 | 0.905 |
-| Linearity error (ps) | 0.42 | 0.43 | 0.42 |
+| Width gain over 50 ps | 0.989 | 0.984 | 0.991 |
+| Width gain over 5 ps | 0.899 | 0.898 | 0.908 |
+| Linearity error (ps) | 0.45 | 0.45 | 0.41 |
 | Sign correct | 1 | 1 | 1 |
-| Up and dn width at zero phase (ps) | 47.3 | 66.4 | 34.8 |
-| Charge gain near zero phase (uA) | 18.6 | 14.6 | 23.9 |
-| Pump null, vctrl at mid window (ps) | 0.18 | 1.01 | -0.72 |
-| Pump null, vctrl at 0.2 V (ps) | -1.16 | -2.76 | -1.04 |
-| Pump null, vctrl at vdd-0.2 V (ps) | 1.29 | 3.49 | -0.47 |
-| Tap 0 path delay to flop clock (ps) | 10.70 | 13.71 | 8.44 |
-| Tap 0 minus tap 8 path delay (ps) | 0.025 | 0.030 | 0.022 |
+| Up and dn width at zero phase (ps) | 47.7 | 66.9 | 35.1 |
+| Charge gain near zero phase (uA) | 17.7 | 14.8 | 22.2 |
+| Pump null, vctrl at mid window (ps) | -0.13 | 0.04 | -0.59 |
+| Pump null, vctrl at 0.2 V (ps) | -1.08 | -2.80 | -0.77 |
+| Pump null, vctrl at vdd-0.2 V (ps) | 1.06 | 2.65 | -0.27 |
+| Tap 0 path delay to flop clock (ps) | 10.68 | 13.67 | 8.41 |
+| Tap 0 minus tap 8 path delay (ps) | 0.000 | 0.000 | 0.000 |
+| Tap 4 to retimed enable (ps) | 26.1 | 33.4 | 21.1 |
+| Retiming flop clock to enable (ps) | 15.2 | 19.6 | 12.5 |
+| Spread of the tap input charges (%) | 0.001 | 0.000 | 0.003 |
 | False mask edges | 0 | 0 | 0 |
-| Largest pairing error (ps) | 0.33 | 0.48 | 0.27 |
-| Highest output with pd_en low (V) | 0.001 | 0.001 | 0.001 |
-| CPU time of one run (s) | 415 | 406 | 311 |
+| Largest pairing error (ps) | 0.39 | 0.55 | 0.31 |
+| Highest output with pd_en low (V) | 0.000 | 0.000 | 0.000 |
+| Largest excursion after enable (ps) | 0.64 | 0.73 | 0.38 |
+| False edges at enable | 0 | 0 | 0 |
+| Enables taken one tap 4 edge late | 2 of 96 | 2 of 96 | 2 of 96 |
+| Outputs still high 200 ps after pd_en falls | 0 | 0 | 0 |
+| Clear time after pd_en falls (ps) | 54.3 | 71.9 | 41.8 |
+| CPU time of one run (s) | 868 | 725 | 1387 |
+
+All three runs finished on 20 December 2026 with the pump and bias netlists of that hour, while the pump
+was still being resized, so the pump figures may move a little. The tap input charges agree to 0.003 %,
+which shows that tap 4 and the tap dummy carry the same load as taps 0 and 8. Both late enables of each
+corner are the first enable of the one-period line, which rises 2 ps before tap 4. The largest excursion
+comes from the 1.03-period line at 1.0 GHz, with pd_en 0.498 of a period after tap 0, 17 ps before tap 4.
 
 The width gain over 5 ps is below 1 because the output that loses still widens by up to 0.5 ps next to
 zero phase. The net pump charge stays linear through zero phase, so there is no dead zone.
 
 ## Known issues
+
+The tap 4 to enable delay is the input path of about 11 ps at typical plus the flop. The retiming is sound
+for lines of 0.3 to 1.9 periods only while the enable comes less than about 25 ps after its flop is
+clocked. The enable rows cover lines of 0.97 to 1.03 periods, where tap 4 lies half a period from the
+edges it must let through.
+
+The bench costs 12 to 23 CPU minutes a corner, 7 to 13 minutes of wall time with two runs at a time on a
+loaded machine. In a second tt run the six enable decks took 423 CPU seconds, the disable deck 25, the
+sweep 236 and the mask deck 198. The bench prints the CPU time of each deck as it finishes.
+
+The enable and disable decks run with a largest time step of 3 ps. At 5 ps and 10 ps ngspice stopped on
+its time step, so a deck that stops is run again at 1 ps.
 
 The pump null moves with vctrl at the slow corner, by up to 3.5 ps at the ends of the control window. The
 cause lies in the pump and is described in the charge pump guide, under Known issues.
