@@ -2,16 +2,32 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 import spice
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure  # noqa: E402
 
-# Use the slowest reference for the leakage phase error
-REFERENCE_PERIOD = 1.0 / 0.75e9
-PULSE_WIDTH = 30e-12
+
+REFERENCES_GHZ = (1.0, 0.75)
+SWEEP_STEP = 0.005
+CAPACITANCE_FREQUENCY = 100e6
+WINDOW_MARGIN = 0.2
+# The lock point lies inside this share of the control window, centred
+MIDDLE_SHARE = 0.6
+WINDOW_POINTS = 7
 PRESET_TOLERANCE = 5e-3
+
+# Null deck, driven by the real detector
+PERIOD = 1e-9
+EDGE = 20e-12
+FIRST_EDGE = 0.5e-9
+NULL_STEP = 4e-12
+NULL_CYCLES = (2, 3)
+NULL_STOP = 4.2e-9
 
 
 def figure(name, value, unit=""):
@@ -22,17 +38,34 @@ def progress(text):
     print(f"cp_block: {text}", flush=True)
 
 
+def window(vdd):
+    """Control window and its middle share."""
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    edge = (1 - MIDDLE_SHARE) / 2 * (high - low)
+    return low, high, low + edge, high - edge
+
+
 def drive(node, level, vdd):
     """Static logic input through 50 ohm."""
     return f"V{node} {node}_source 0 {level * vdd}\nR{node} {node}_source {node} 50\n"
 
 
+def pump(name, control, up, upb, dn, dnb, mid="0", fast="0"):
+    """Bias and pump as in the top level, the bias reference on a 1 fF wire."""
+    return (f"Xbias_{name} {control} vbn_{name} vbp_{name} icp_{name} vdd 0 bias\n"
+            f"Cvbn_{name} vbn_{name} 0 1f\nCvbp_{name} vbp_{name} 0 1f\nCicp_{name} icp_{name} 0 1f\n"
+            f"Xcp_{name} {up} {upb} {dn} {dnb} {control} icp_{name} {mid} {fast} vdd 0 cp\n")
+
+
 def static_deck(settings):
-    """Up and down currents, and the leakage with the pump off, against vctrl."""
+    """Up, down and off currents and the bias input current against vctrl, rail to rail."""
     vdd = settings["vdd"]
+    # Add 10 G from every node to ground, because the sweep's first point at vctrl 0 V does not
+    # converge at ss and -40 C without it. The shunts add about 0.6 nA to the off current, so the
+    # leakage comes from a deck of its own with far weaker shunts.
     lines = ["* pump currents against vctrl", spice.header_lines(settings).rstrip(),
-             spice.netlist_lines(["cp"]).rstrip(), ".options method=trap",
-             "Vsupply vdd 0 {vdd}", "Vcontrol vc 0 0.35"]
+             spice.netlist_lines(["bias", "cp"]).rstrip(), ".options method=trap rshunt=1e10",
+             "Vsupply vdd 0 {vdd}", f"Vcontrol vc 0 dc {vdd / 2:.4f} ac 1"]
 
     # hold up on, down on, both off
     cases = {"up": (1, 0, 0, 1), "down": (0, 1, 1, 0), "off": (0, 1, 0, 1)}
@@ -40,47 +73,87 @@ def static_deck(settings):
         for port, level in (("up", up), ("upb", upb), ("dn", dn), ("dnb", dnb)):
             lines.append(drive(f"{port}_{name}", level, vdd).rstrip())
         lines.append(f"Vsense_{name} vc vctrl_{name} 0")
-        lines.append(f"X{name} up_{name} upb_{name} dn_{name} dnb_{name} vctrl_{name} 0 0 vdd 0 cp")
+        lines.append(pump(name, f"vctrl_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}",
+                          f"dnb_{name}").rstrip())
 
-    stop = vdd - 0.2
-    lines += [".control", f"dc Vcontrol 0.2 {stop:.4f} 0.01",
-              "wrdata static.txt i(Vsense_up) i(Vsense_down) i(Vsense_off)",
+    # The input mirror current is the sum of the input and supply legs, read from their resistors.
+    lines += [".control", "save all @r.xbias_off.rdeg[i] @r.xbias_off.rsup[i]",
+              f"dc Vcontrol 0 {vdd:.4f} {SWEEP_STEP}",
+              "wrdata static.txt i(Vsense_up) i(Vsense_down) i(Vsense_off) "
+              "@r.xbias_off.rdeg[i] @r.xbias_off.rsup[i]",
+              # take the loop capacitance from the off pump's admittance at mid window
+              f"ac lin 1 {CAPACITANCE_FREQUENCY:.0f} {CAPACITANCE_FREQUENCY:.0f}",
+              f"let capacitance = imag(i(Vsense_off)) / (2 * pi * {CAPACITANCE_FREQUENCY:.0f})",
+              "wrdata capacitance.txt capacitance",
               "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def pulse_deck(settings):
-    """Equal 30 ps up and down pulses, vctrl held at three levels."""
+def leakage_deck(settings):
+    """Current into vctrl with the pump off, over the control window."""
     vdd = settings["vdd"]
-    levels = [0.2, vdd / 2, vdd - 0.2]
-    period = 1e-9
-    # set the 50 % width from 20 ps edges
-    flat = PULSE_WIDTH - 20e-12
-    start = 2e-9
-    lines = ["* equal up and down pulses", spice.header_lines(settings).rstrip(),
-             spice.netlist_lines(["cp"]).rstrip(), ".options method=trap",
-             "Vsupply vdd 0 {vdd}",
-             f"Vup up_source 0 PULSE(0 {vdd} {start} 20p 20p {flat} {period})",
-             f"Vupb upb_source 0 PULSE({vdd} 0 {start} 20p 20p {flat} {period})",
-             f"Vdn dn_source 0 PULSE(0 {vdd} {start} 20p 20p {flat} {period})",
-             f"Vdnb dnb_source 0 PULSE({vdd} 0 {start} 20p 20p {flat} {period})"]
-    for index, level in enumerate(levels):
-        for port in ("up", "upb", "dn", "dnb"):
-            lines.append(f"R{port}{index} {port}_source {port}{index} 50")
-        lines.append(f"Vlevel{index} level{index} 0 {level:.4f}")
-        lines.append(f"Vsense{index} level{index} vctrl{index} 0")
-        lines.append(f"X{index} up{index} upb{index} dn{index} dnb{index} vctrl{index} 0 0 vdd 0 cp")
-    probes = " ".join(f"i(Vsense{index})" for index in range(len(levels)))
-    lines += [".control", "tran 0.5p 6n 0 0.5p", f"wrdata pulse.txt {probes}",
+    low, high, _, _ = window(vdd)
+    # Shunts of 1 T from every node still let the first point converge at ss and -40 C, and add
+    # only a few pA to the off current.
+    lines = ["* pump leakage over the window", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(["bias", "cp"]).rstrip(), ".options method=trap rshunt=1e12",
+             "Vsupply vdd 0 {vdd}", f"Vcontrol vc 0 {low:.4f}"]
+    for port, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)):
+        lines.append(drive(f"{port}_off", level, vdd).rstrip())
+    lines.append("Vsense_off vc vctrl_off 0")
+    lines.append(pump("off", "vctrl_off", "up_off", "upb_off", "dn_off", "dnb_off").rstrip())
+    lines += [".control", f"dc Vcontrol {low:.4f} {high:.4f} {SWEEP_STEP}", "wrdata leakage.txt i(Vsense_off)",
               "echo run_complete_marker", ".endc", ".end"]
-    return "\n".join(lines) + "\n", levels, start, period
+    return "\n".join(lines) + "\n"
+
+
+def clock(name, first_edge, vdd):
+    """50 % clock through 50 ohm with 20 ps edges, first rise centred on first_edge."""
+    flat = PERIOD / 2 - EDGE
+    delay = first_edge - EDGE / 2
+    return (f"V{name} {name}_source 0 PULSE(0 {vdd} {delay:.6e} {EDGE} {EDGE} {flat:.6e} {PERIOD})\n"
+            f"R{name} {name}_source {name} 50\n")
+
+
+def null_deck(settings, levels):
+    """Detector and pump at each level, tap 8 just before and just after tap 0."""
+    vdd = settings["vdd"]
+    body, probes, names = [], [], []
+    for index, level in enumerate(levels):
+        for sign, step in (("early", -NULL_STEP), ("late", NULL_STEP)):
+            name = f"n{index}{sign}"
+            names.append((index, step, name))
+            body.append(clock(f"tap0_{name}", FIRST_EDGE, vdd).rstrip())
+            body.append(clock(f"tap8_{name}", FIRST_EDGE + step, vdd).rstrip())
+            # place tap 4 half a period after tap 0, as on a locked line
+            body.append(clock(f"tap4_{name}", FIRST_EDGE + PERIOD / 2, vdd).rstrip())
+            body.append(f"Xpfd_{name} tap0_{name} tap4_{name} tap8_{name} pd_en mode up_{name} upb_{name} "
+                        f"dn_{name} dnb_{name} vdd 0 pfd")
+            body += [f"Cw{port}_{name} {port}_{name} 0 1f" for port in ("up", "upb", "dn", "dnb")]
+            body.append(f"Vhold_{name} hold_{name} 0 {level:.4f}")
+            body.append(f"Vsense_{name} hold_{name} vctrl_{name} 0")
+            body.append(pump(name, f"vctrl_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}",
+                             f"dnb_{name}").rstrip())
+            probes.append(f"i(vsense_{name})")
+
+    # Add 10 G from every node to ground, because at ff and -40 C the operating point of many
+    # detectors in one deck fails to converge without it. Do not go lower, because 1 G discharges
+    # the detector's dynamic nodes and moved the null by 0.2 ps at tt.
+    lines = ["* pump null with the real detector", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(["pfd", "bias", "cp"]).rstrip(), ".options method=trap rshunt=1e10",
+             "Vsupply vdd 0 {vdd}", drive("mode", 1, vdd).rstrip(),
+             f"Vpd_en pd_en_source 0 PWL(0 0 190p 0 210p {vdd})", "Rpd_en pd_en_source pd_en 50"]
+    lines += body
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {NULL_STOP:.4e} 0 1p",
+              f"wrdata null.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n", names, probes
 
 
 def preset_deck(settings):
     """Mid and fast presets from the far rail into the loop capacitor."""
     vdd = settings["vdd"]
     lines = ["* presets into the loop capacitor", spice.header_lines(settings).rstrip(),
-             spice.netlist_lines(["cp"]).rstrip(), ".options method=trap",
+             spice.netlist_lines(["bias", "cp"]).rstrip(), ".options method=trap rshunt=1e10",
              "Vsupply vdd 0 {vdd}"]
     cases = {"mid": ("preset_mid", 0.0), "fast": ("preset_fast", 0.0), "midhigh": ("preset_mid", vdd)}
     for name, (which, initial) in cases.items():
@@ -90,7 +163,8 @@ def preset_deck(settings):
         fast = f"preset_{name}" if which == "preset_fast" else "0"
         lines.append(f"Vpreset_{name} preset_{name}_source 0 PULSE(0 {vdd} 1n 20p 20p 30n 60n)")
         lines.append(f"Rpreset_{name} preset_{name}_source preset_{name} 50")
-        lines.append(f"X{name} up_{name} upb_{name} dn_{name} dnb_{name} vctrl_{name} {mid} {fast} vdd 0 cp")
+        lines.append(pump(name, f"vctrl_{name}", f"up_{name}", f"upb_{name}", f"dn_{name}", f"dnb_{name}",
+                          mid, fast).rstrip())
         # add the control net wire of the top level
         lines.append(f"Cwire_{name} vctrl_{name} 0 1f")
         lines.append(f".ic v(vctrl_{name})={initial}")
@@ -102,6 +176,8 @@ def preset_deck(settings):
 
 def load(path, columns):
     data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise ValueError(f"{path} has {data.shape} values, expected {2 * columns} columns")
     # take y columns, wrdata writes x and y for every vector
     return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
 
@@ -114,6 +190,95 @@ def settle_time(time, wave, start, final):
     if last >= len(time) - 2:
         raise RuntimeError("preset did not settle inside the run")
     return time[last + 1] - start
+
+
+def at(control, values, level):
+    return float(np.interp(level, control, values))
+
+
+def static_figures(settings, folder):
+    vdd = settings["vdd"]
+    low, high, middle_low, middle_high = window(vdd)
+    control, (up, down, _, input_leg, supply_leg) = load(folder / "static.txt", 5)
+
+    # turn source currents into pump currents
+    up_current = -up
+    down_current = down
+    bias_current = np.abs(input_leg) + np.abs(supply_leg)
+    gm = np.gradient(bias_current, control)
+    ratio = down_current / bias_current
+    mismatch = (up_current - down_current) / ((up_current + down_current) / 2) * 100
+    capacitance = float(np.atleast_2d(np.loadtxt(folder / "capacitance.txt"))[0, 1])
+    if not 10e-15 < capacitance < 10e-12:
+        raise ValueError(f"loop capacitance {capacitance:.3e} F is not plausible")
+    bandwidth = ratio * gm / (2 * np.pi * capacitance)
+
+    # tabulate across the window
+    progress(f"loop capacitor {capacitance * 1e15:.1f} fF, middle window {middle_low:.3f} to {middle_high:.3f} V")
+    progress("  vctrl V   bias uA   gm uS     up uA   down uA  mismatch %   k      bandwidth MHz")
+    for level in np.linspace(low, high, WINDOW_POINTS):
+        progress(f"  {level:6.3f}  {at(control, bias_current, level) * 1e6:8.2f}  "
+                 f"{at(control, gm, level) * 1e6:7.1f}  {at(control, up_current, level) * 1e6:8.2f}  "
+                 f"{at(control, down_current, level) * 1e6:8.2f}  {at(control, mismatch, level):9.2f}  "
+                 f"{at(control, ratio, level):6.3f}  {at(control, bandwidth, level) / 1e6:8.1f}")
+
+    # report window and rails
+    inside = (control >= low - 1e-9) & (control <= high + 1e-9)
+    middle = (control >= middle_low - 1e-9) & (control <= middle_high + 1e-9)
+    figure("icp_up_mid_ua", at(control, up_current, vdd / 2) * 1e6, "uA")
+    figure("icp_down_mid_ua", at(control, down_current, vdd / 2) * 1e6, "uA")
+    figure("icp_min_ua", min(up_current[inside].min(), down_current[inside].min()) * 1e6, "uA")
+    figure("icp_max_ua", max(up_current[inside].max(), down_current[inside].max()) * 1e6, "uA")
+    figure("mismatch_max_pct", np.max(np.abs(mismatch[inside])), "%")
+    figure("mismatch_middle_max_pct", np.max(np.abs(mismatch[middle])), "%")
+    figure("up_slow_rail_ua", up_current[0] * 1e6, "uA")
+    figure("down_fast_rail_ua", down_current[-1] * 1e6, "uA")
+    figure("bias_slow_rail_ua", bias_current[0] * 1e6, "uA")
+    figure("loop_capacitor_ff", capacitance * 1e15, "fF")
+    figure("k_min", ratio[middle].min())
+    figure("k_max", ratio[middle].max())
+    for label, level in (("middle_low", middle_low), ("middle_high", middle_high)):
+        figure(f"gm_{label}_us", at(control, gm, level) * 1e6, "uS")
+        figure(f"bandwidth_{label}_mhz", at(control, bandwidth, level) / 1e6, "MHz")
+        for reference in REFERENCES_GHZ:
+            gain = 2 * np.pi * at(control, bandwidth, level) / (reference * 1e9)
+            figure(f"gain_{label}_{int(reference * 1000)}mhz", gain)
+    figure("gm_middle_spread", gm[middle].max() / gm[middle].min())
+    edges = [at(control, bandwidth, level) for level in (middle_low, middle_high)]
+    figure("bandwidth_min_mhz", min(bandwidth[middle].min(), *edges) / 1e6, "MHz")
+    figure("bandwidth_max_mhz", max(bandwidth[middle].max(), *edges) / 1e6, "MHz")
+
+    _, (leakage_current,) = load(folder / "leakage.txt", 1)
+    leakage = np.max(np.abs(leakage_current))
+    icp = at(control, down_current, middle_low)
+    figure("leakage_max_na", leakage * 1e9, "nA")
+    figure("leakage_phase_ps", leakage / (REFERENCES_GHZ[-1] * 1e9) / icp * 1e12, "ps")
+
+
+def null_figures(settings, folder, levels, names, probes):
+    waves = measure.read_wrdata(folder / "null.txt", probes, stop=NULL_STOP)
+    time = waves["time"]
+    charges = {}
+    for index, step, name in names:
+        total = []
+        for cycle in NULL_CYCLES:
+            edge = FIRST_EDGE + cycle * PERIOD
+            span = (time >= edge - 0.4 * PERIOD) & (time <= edge + 0.6 * PERIOD)
+            total.append(-np.trapezoid(waves[f"i(vsense_{name})"][span], time[span]))
+        charges[(index, step)] = np.mean(total)
+
+    # interpolate zero charge between the two phases
+    nulls = []
+    for index, level in enumerate(levels):
+        early, late = charges[(index, -NULL_STEP)], charges[(index, NULL_STEP)]
+        gain = (late - early) / (2 * NULL_STEP)
+        if gain <= 0:
+            raise RuntimeError(f"charge does not rise with phase at vctrl {level:.3f} V")
+        null = -(early + late) / 2 / gain
+        nulls.append(null)
+        progress(f"vctrl {level:.3f} V: charge {early * 1e18:.1f} and {late * 1e18:.1f} aC at "
+                 f"-/+{NULL_STEP * 1e12:.0f} ps, gain {gain * 1e6:.2f} uA, null {null * 1e12:+.2f} ps")
+    return nulls
 
 
 def main():
@@ -129,48 +294,25 @@ def main():
     cpu = 0.0
 
     # measure static currents
-    progress("running the static sweep")
+    progress("running the static sweep with the bias as reference")
     spice.run(static_deck(settings), folder, "static")
     cpu += spice.run.last_cpu_seconds
-    control, (up, down, off) = load(folder / "static.txt", 3)
-    # turn source currents into pump currents
-    up_current = -up
-    down_current = down
-    mismatch = (up_current - down_current) / ((up_current + down_current) / 2) * 100
-    middle = np.argmin(np.abs(control - vdd / 2))
-    figure("icp_up_mid_ua", up_current[middle] * 1e6, "uA")
-    figure("icp_down_mid_ua", down_current[middle] * 1e6, "uA")
-    figure("icp_up_min_ua", up_current.min() * 1e6, "uA")
-    figure("icp_up_max_ua", up_current.max() * 1e6, "uA")
-    figure("icp_down_min_ua", down_current.min() * 1e6, "uA")
-    figure("icp_down_max_ua", down_current.max() * 1e6, "uA")
-    figure("mismatch_max_pct", np.max(np.abs(mismatch)), "%")
-    figure("mismatch_mid_pct", mismatch[middle], "%")
-    leakage = np.max(np.abs(off))
-    figure("leakage_max_na", leakage * 1e9, "nA")
-    icp = down_current[middle]
-    figure("leakage_phase_ps", leakage * REFERENCE_PERIOD / icp * 1e12, "ps")
-
-    # measure pulse charge
-    progress("running equal 30 ps pulses")
-    deck, levels, start, period = pulse_deck(settings)
-    spice.run(deck, folder, "pulse")
+    progress("running the leakage sweep")
+    spice.run(leakage_deck(settings), folder, "leakage")
     cpu += spice.run.last_cpu_seconds
-    time, currents = load(folder / "pulse.txt", len(levels))
-    worst = 0.0
-    for level, current in zip(levels, currents):
-        # integrate the third pulse against the current just before it
-        begin = start + 2 * period - 0.1e-9
-        end = begin + period
-        window = (time >= begin) & (time <= end)
-        baseline = np.mean(current[(time >= begin - 0.1e-9) & (time < begin)])
-        charge = -np.trapezoid(current[window] - baseline, time[window])
-        offset = charge / icp * 1e12
-        progress(f"vctrl {level:.3f} V: net charge {charge * 1e18:.2f} aC")
-        worst = max(worst, abs(offset))
-        label = {0: "low", 1: "mid", 2: "high"}[levels.index(level)]
-        figure(f"pulse_charge_{label}_ac", charge * 1e18, "aC")
-    figure("pulse_offset_max_ps", worst, "ps")
+    static_figures(settings, folder)
+
+    # measure null with the detector
+    low, high, middle_low, middle_high = window(vdd)
+    levels = [low, middle_low, vdd / 2, middle_high, high]
+    progress("running the null with the real detector")
+    deck, names, probes = null_deck(settings, levels)
+    spice.run(deck, folder, "null")
+    cpu += spice.run.last_cpu_seconds
+    nulls = null_figures(settings, folder, levels, names, probes)
+    for label, null in zip(("low", "middle_low", "mid", "middle_high", "high"), nulls):
+        figure(f"null_{label}_ps", null * 1e12, "ps")
+    figure("null_middle_max_ps", max(abs(null) for null in nulls[1:4]) * 1e12, "ps")
 
     # measure presets
     progress("running the presets")
@@ -195,6 +337,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, RuntimeError, OSError, ValueError) as error:
+    except (spice.SimulationError, measure.MeasurementError, RuntimeError, OSError, ValueError) as error:
         print(f"cp_block: failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -1,5 +1,5 @@
 * Delay line bias
-.subckt bias vctrl vbn vbp vdd_line vss
+.subckt bias vctrl vbn vbp icp vdd_line vss
 
 * control input
 Nin n1 vctrl deg vss nmos_slvt nfin=4 l=40n $ low threshold, so the current rises from the bottom of the window
@@ -13,6 +13,11 @@ Rsup n1 vss {33k*rfac} $ current grows with vdd_line, sets the supply sensitivit
 Np1 n1 n1 vdd_line vdd_line pmos_slvt nfin=24 l=40n $ wide, so the copies keep headroom at 0.665 V
 Np2 vbn n1 vdd_line vdd_line pmos_slvt nfin=48 l=40n $ twice the input current
 Np3 n3 n1 vdd_line vdd_line pmos_slvt nfin=48 l=40n $ twice the input current
+
+* pump reference
+* The pump copies the total input current, minimum-current leg included, so the line current cancels
+* from the loop gain and the pump still runs at the slow rail.
+Np4 icp n1 vdd_line vdd_line pmos_slvt nfin=18 l=40n $ k near 0.78, so the pump carries about 20 uA at mid window
 
 * N starving reference
 Nnd vbn vbn snd vss nmos_slvt nfin=8 l=40n $ half a stage's starving device, so vbn settles in under 1 ns

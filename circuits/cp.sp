@@ -1,20 +1,22 @@
 * Charge pump with replica amplifier
-.subckt cp up upb dn dnb vctrl preset_mid preset_fast vdd vss
+.subckt cp up upb dn dnb vctrl icp preset_mid preset_fast vdd vss
 
 * set pump current
-* Icp is about 20 uA, set by this resistor against the diode's 0.36 V. The loop gain G scales with it.
-Rref vdd vbn {17k*rfac} $ sets Icp near 20 uA against the 0.36 V diode
-Nref vbn vbn nref vss nmos_lvt nfin=8 l=40n $ same device as the down source
-Nrefsw nref vdd vss vss nmos_rvt nfin=4 l=20n $ copy of the down switch, held on
-Cvbn vbn vss {50f*cfac} $ holds vbn through switch edges
+* The bias sources its reference current into icp, so Icp follows the line's bias current.
+Nref icp icp nref vss nmos_lvt nfin=8 l=40n $ same device as the down source
+Nrefsw nref vdd vss vss nmos_rvt nfin=7 l=20n $ copy of the down switch, held on
+Cicp icp vss {50f*cfac} $ holds icp through switch edges
 
 * sink down current
-* The up switch node swings further than the down switch node, so it dumps more charge into vctrl
-* after each pulse. Cdntrim balances the two dumps. Its value comes from the PFD block bench at zero
-* phase, and it must be rechecked when a switch or source changes size.
-Ndnsrc vctrl vbn dnsrc vss nmos_lvt nfin=8 l=40n $ 20 uA with 0.15 V headroom
-Ndnsw dnsrc dn vss vss nmos_rvt nfin=4 l=20n $ low on resistance at vctrl 0.2 V
-Cdntrim dnsrc vss {0.95f*cfac} $ 0.1 fF moves the null by about 0.6 ps
+* Each switch node dumps charge into vctrl after a pulse, and the pump current now changes twofold
+* over the window. The null therefore has a part that falls as 1/Icp, set by the dumps and trimmed by
+* Ndntrim, and a constant part set by each switch node's capacitance times its switch resistance,
+* trimmed by the width of Ndnsw. Recheck both with the pump bench null after any size change here.
+* The trim is a gate capacitance, so it tracks the device capacitance of the up node. An ideal
+* capacitor here moved with cfac and shifted the null by up to 2 ps at ss with low passives.
+Ndnsrc vctrl icp dnsrc vss nmos_lvt nfin=8 l=40n $ 20 uA with 0.15 V headroom
+Ndnsw dnsrc dn vss vss nmos_rvt nfin=7 l=20n $ 7 fins centre the constant part of the null
+Ndntrim vss dnsrc vss vss nmos_lvt nfin=19 l=20n $ balances the switch node dumps, one fin moves the null about 0.2 ps
 
 * source up current
 Nupsw upsrc upb vdd vdd pmos_rvt nfin=8 l=20n $ low on resistance at vctrl vdd-0.2 V
@@ -22,28 +24,28 @@ Nupsrc vctrl vbp upsrc vdd pmos_lvt nfin=12 l=40n $ wide, so vbp sits near mid s
 
 * balance switch loads
 * The PFD drives up and dnb too, so each of its four outputs sees one switch gate.
-Nupdummy vss up vss vss nmos_rvt nfin=4 l=20n $ matches the down switch gate
+Nupdummy vss up vss vss nmos_rvt nfin=7 l=20n $ matches the down switch gate
 Ndnbdummy vdd dnb vdd vdd pmos_rvt nfin=8 l=20n $ matches the up switch gate
 
 * copy pump branches
 Nrepupsw repup vss vdd vdd pmos_rvt nfin=8 l=20n $ up switch held on
 Nrepupsrc rep vbp repup vdd pmos_lvt nfin=12 l=40n $ same as Nupsrc, copies the up source
-Nrepdnsrc rep vbn repdn vss nmos_lvt nfin=8 l=40n $ same as Ndnsrc, copies the down source
-Nrepdnsw repdn vdd vss vss nmos_rvt nfin=4 l=20n $ down switch held on
+Nrepdnsrc rep icp repdn vss nmos_lvt nfin=8 l=40n $ same as Ndnsrc, copies the down source
+Nrepdnsw repdn vdd vss vss nmos_rvt nfin=7 l=20n $ down switch held on
 
 * amplify replica error, n half
 * Two 5-transistor halves in parallel cover the whole control window. Each half is cut off near
 * one end of the window and then adds no current to vbp.
-Nntail ntail vbn vss vss nmos_lvt nfin=2 l=40n $ about 5 uA
+Nntail ntail icp vss vss nmos_lvt nfin=2 l=40n $ a quarter of Icp, 3 to 9 uA over the window
 Nnin1 nmirror rep ntail vss nmos_slvt nfin=2 l=40n $ 2 fins, matched to Nnin2
 Nnin2 vbp vctrl ntail vss nmos_slvt nfin=2 l=40n $ same as Nnin1
 Nnload1 nmirror nmirror vdd vdd pmos_slvt nfin=2 l=40n $ 2 fins, mirror diode of the n half
 Nnload2 vbp nmirror vdd vdd pmos_slvt nfin=2 l=40n $ same as Nnload1
 
 * amplify replica error, p half
-Nptailbias vbt vbn vss vss nmos_lvt nfin=2 l=40n $ about 5 uA
+Nptailbias vbt icp vss vss nmos_lvt nfin=2 l=40n $ a quarter of Icp, 3 to 9 uA over the window
 Nptaildiode vbt vbt vdd vdd pmos_lvt nfin=1 l=40n $ 1 fin, diode for the p tail mirror
-Nptail ptail vbt vdd vdd pmos_lvt nfin=1 l=40n $ same as Nptaildiode, copies 5 uA one to one
+Nptail ptail vbt vdd vdd pmos_lvt nfin=1 l=40n $ same as Nptaildiode, copies its tail one to one
 Npin1 pmirror rep ptail vdd pmos_slvt nfin=2 l=40n $ 2 fins, matched to Npin2
 Npin2 vbp vctrl ptail vdd pmos_slvt nfin=2 l=40n $ same as Npin1
 Npload1 pmirror pmirror vss vss nmos_slvt nfin=2 l=40n $ 2 fins, mirror diode of the p half
@@ -53,8 +55,9 @@ Npload2 vbp pmirror vss vss nmos_slvt nfin=2 l=40n $ same as Npload1
 Cvbp vbp vdd {100f*cfac} $ dominant pole of the replica loop
 
 * hold control voltage
-* Cloop is about 200 fF for G = Kdl*Icp/C inside 0.04 to 0.25. Tune it with Rref at loop integration.
-Cloop vctrl vss {200f*cfac} $ keeps G inside 0.04 to 0.25 at 20 uA
+* The bandwidth is k*gm/(2*pi*C) with gm of the bias input, so Cloop and the copy ratio of Np4 in the
+* bias set it together. Both must change together.
+Cloop vctrl vss {400f*cfac} $ 12 to 36 MHz over the middle 60 % of the window at tt, ss and ff
 
 * preset mid window
 Rmidtop vdd midlevel {12k*rfac} $ equal pair sets mid supply, 24k total
@@ -73,7 +76,7 @@ Nfastswn vctrl preset_fast fastlevel vss nmos_lvt nfin=8 l=20n $ lvt, both prese
 Nfastswp vctrl fastb fastlevel vdd pmos_lvt nfin=8 l=20n $ same as Nfastswn, passes the high side
 
 * add wire loads
-Cwvbn vbn vss {0.15f*cfac}
+Cwicp icp vss {0.15f*cfac}
 Cwvbp vbp vss {0.15f*cfac}
 Cwnref nref vss {0.15f*cfac}
 Cwdnsrc dnsrc vss {0.15f*cfac}
