@@ -324,3 +324,76 @@ def cycles_per_reference(out_edges, ref_edges):
     if len(out) > 1:
         _increasing(out, "output edges")
     return np.searchsorted(out, ref[1:], side="left") - np.searchsorted(out, ref[:-1], side="left")
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII raw file as a dict of real arrays, names in lower case without v()."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: raw file not found")
+    text = path.read_text(errors="replace").splitlines()
+    try:
+        points = int(next(line for line in text if line.startswith("No. Points:")).split(":")[1])
+        count = int(next(line for line in text if line.startswith("No. Variables:")).split(":")[1])
+        start = text.index("Variables:") + 1
+        values_at = text.index("Values:")
+    except (StopIteration, ValueError) as error:
+        raise MeasurementError(f"{path}: garbled raw file header") from error
+    if values_at - start != count:
+        raise MeasurementError(f"{path}: {values_at - start} variable lines for {count} variables")
+    names = []
+    for line in text[start:values_at]:
+        words = line.split()
+        if len(words) < 2:
+            raise MeasurementError(f"{path}: garbled variable line '{line}'")
+        name = words[1].lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        names.append(name)
+
+    # Each point begins with its index beside the first value
+    numbers = []
+    for line in text[values_at + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        if len(numbers) % (count + 1) == 0:
+            if len(words) != 2 or _number(words[0]) != len(numbers) // (count + 1):
+                raise MeasurementError(f"{path}: point {len(numbers) // (count + 1)} does not start with its index")
+        for word in words:
+            value = _number(word.split(",")[0])
+            if value is None:
+                raise MeasurementError(f"{path}: '{word}' is not a number")
+            numbers.append(value)
+    if len(numbers) != points * (count + 1):
+        raise MeasurementError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors, "
+                               f"truncated or garbled")
+    data = np.array(numbers).reshape(points, count + 1)[:, 1:]
+    return {name: data[:, column] for column, name in reversed(list(enumerate(names)))}
+
+
+def noise_by_instance(raw, groups):
+    """Output noise power density of each group of instances, and the total, from a noise result.
+
+    raw holds the density vectors of an ngspice noise run (V/√Hz). Each device's total is the
+    vector onoise_<type>.<path>; its parts carry a further suffix (_id, _1overf, ...) and are left
+    out. groups maps a name to an instance prefix, for example {"bias": "xbias"}.
+    """
+    frequency = raw.get("frequency")
+    if frequency is None or "onoise_spectrum" not in raw:
+        raise MeasurementError("noise result has no frequency or onoise_spectrum vector")
+    devices = {name for name in raw if name.startswith("onoise_") and "." in name}
+    totals = [name for name in devices
+              if not any(name[:cut] in devices for cut in range(len(name)) if name[cut] == "_")]
+    powers = {group: np.zeros_like(frequency) for group in groups}
+    matched = 0
+    for name in totals:
+        instance = name.split(".")[1]
+        for group, prefix in groups.items():
+            if instance.startswith(prefix):
+                powers[group] = powers[group] + raw[name] ** 2
+                matched += 1
+    if matched == 0:
+        raise MeasurementError(f"no device of {sorted(groups.values())} in the noise result")
+    powers["total"] = raw["onoise_spectrum"] ** 2
+    return frequency, powers

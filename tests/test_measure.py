@@ -399,3 +399,50 @@ def test_cycles_edge_on_reference():
 def test_cycles_need_reference_cycle():
     with pytest.raises(MeasurementError, match="1 reference edges"):
         measure.cycles_per_reference([1e-9], [0.0])
+
+
+# Noise results
+
+NOISE_CASE = CASES / "noise_small.raw"
+
+
+def test_ascii_raw_reads_every_vector():
+    raw = measure.read_ascii_raw(NOISE_CASE)
+    assert list(raw["frequency"]) == [1e5, 1e7, 1e9]
+    assert raw["onoise_n.xbias.nin"] == pytest.approx([3e-12, 2e-12, 1e-12])
+    assert raw["onoise_spectrum"][2] == pytest.approx(1.05e-11)
+
+
+def test_noise_by_instance_sums_device_totals():
+    raw = measure.read_ascii_raw(NOISE_CASE)
+    frequency, powers = measure.noise_by_instance(raw, {"bias": "xbias", "stage": "xstage"})
+    # Device totals only, so parts such as _id and _1overf are not counted twice.
+    assert powers["bias"] == pytest.approx([(3e-12) ** 2 + (4e-12) ** 2, (2e-12) ** 2 + (4e-12) ** 2,
+                                            (1e-12) ** 2 + (4e-12) ** 2])
+    # The prefix xstage also takes the instance xstage_copy.
+    assert powers["stage"] == pytest.approx([(6e-12) ** 2 + (8e-12) ** 2] * 3)
+    assert powers["total"][0] == pytest.approx((1.1e-11) ** 2)
+
+
+def test_noise_by_instance_needs_a_device():
+    raw = measure.read_ascii_raw(NOISE_CASE)
+    with pytest.raises(MeasurementError):
+        measure.noise_by_instance(raw, {"pump": "xcp"})
+    with pytest.raises(MeasurementError):
+        measure.noise_by_instance({"frequency": raw["frequency"]}, {"bias": "xbias"})
+
+
+def test_ascii_raw_truncated_fails(tmp_path):
+    lines = NOISE_CASE.read_text().splitlines()
+    (tmp_path / "cut.raw").write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(MeasurementError):
+        measure.read_ascii_raw(tmp_path / "cut.raw")
+
+
+def test_ascii_raw_garbled_fails(tmp_path):
+    text = NOISE_CASE.read_text().replace("4.000000000000000e-12", "4.0x0e-12", 1)
+    (tmp_path / "garbled.raw").write_text(text)
+    with pytest.raises(MeasurementError):
+        measure.read_ascii_raw(tmp_path / "garbled.raw")
+    with pytest.raises(MeasurementError):
+        measure.read_ascii_raw(tmp_path / "missing.raw")

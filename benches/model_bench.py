@@ -1,0 +1,763 @@
+"""Model bench"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+import spice  # noqa: E402
+from model import measure as measurements  # noqa: E402
+from model import phase_domain  # noqa: E402
+from model.phase_domain import BANDS, Noise, Parameters, Plant, Sequence  # noqa: E402
+
+WORKERS = 2
+EDGE = 20e-12
+SOURCE_OHMS = 50
+LINE_STEP = 5e-12
+KICK_STEP = 2e-12
+# Steps of further tries after a run stops on its time step, as the 5 ps step did at ff
+RETRY_STEPS = (2e-12, 1e-12)
+SETTLE = 1.0e-9
+BAND_LEAD = 60e-12
+SLOT_MARGIN = 100e-12
+# Stage delay guess at the middle of the window and band 0, widened for every band and control below.
+STAGE_GUESS = {"tt": 95e-12, "ss": 125e-12, "ff": 70e-12}
+GUESS_MARGIN = 1.25
+
+# Impulse sensitivity: charge of one kick, and kicks a node
+KICK_CHARGE = 0.1e-15
+KICK_WIDTH = 10e-12
+KICKS_PER_NODE = 14
+# Kick times after the reference edge, in stage delays, for stage 1's internal node and output
+KICK_SPANS = {"mid": (-0.2, 2.2), "out": (0.3, 2.7)}
+NOISE_START = 1e5
+NOISE_STOP = 1e10
+NOISE_POINTS_PER_DECADE = 5
+AC_FREQUENCY = 10e6
+VCTRL_WIRE = 1e-15
+
+# Model runs
+SEARCH_FREQUENCIES = np.linspace(0.75e9, 1.0e9, 26)
+REFERENCE_ENDS = (0.75e9, 1.0e9)
+DUTIES = (0.4, 0.5, 0.6)
+ENDS_CYCLES = 600
+SETTLED_PS = 5.0
+LOCK_TICKS = 200
+RJ_LOW = 1e5
+RJ_HIGH = 2e9
+
+LINE_CELLS = ["dl_stage", "bias", "fld", "tap_dummy", "comb_pulse"]
+# Add 10 Gohm from every node to ground, because at ff and -40 C with vctrl at vdd the operating
+# point of the short line did not converge without it. It costs 70 pA a node.
+OPTIONS = ".options method=trap rshunt=1e10"
+PUMP_CELLS = ["bias", "cp"]
+
+
+def default_log(message):
+    print(f"[model] {message}", file=sys.stderr, flush=True)
+
+
+def ps(seconds):
+    """Source time on the whole-picosecond grid, which keeps ngspice off 1e-24 s steps."""
+    return f"{round(seconds * 1e12):d}p"
+
+
+def window(settings):
+    return phase_domain.WINDOW_MARGIN, settings["vdd"] - phase_domain.WINDOW_MARGIN
+
+
+def control_points(settings):
+    """Rails, window ends, quarter points and middle of the window."""
+    low, high = window(settings)
+    inside = np.linspace(low, high, 5)
+    return np.concatenate([[0.0], inside, [settings["vdd"]]])
+
+
+# Short line deck
+
+def band_levels(band, vdd):
+    bits = [(band >> bit) & 1 for bit in range(4)]
+    return [bit * vdd for bit in bits], [(1 - bit) * vdd for bit in bits]
+
+
+def short_line():
+    """Stage 0 from the reference, stage 1 measured, stages 2 and 3 as its loads.
+
+    Taps 0 and 1 carry the real tap loads: detector input, pulse generator, PFD dummy and wire.
+    """
+    bands = "b0 b1 b2 b3 bb0 bb1 bb2 bb3"
+    lines = [f"Rref ref_source ref {SOURCE_OHMS}", "Cwref ref 0 {1f*cfac}",
+             "Vline vdd_line 0 {vdd}", "Vlogic vdd 0 {vdd}",
+             "Xbias vctrl vbn vbp icp vdd_line 0 bias", "Vicp icp 0 0",
+             "Cvbn vbn 0 {1f*cfac*wfac}", "Cvbp vbp 0 {1f*cfac*wfac}",
+             f"X0 ref tap0 vbn vbp {bands} vdd_line 0 dl_stage",
+             f"X1 tap0 tap1 vbn vbp {bands} vdd_line 0 dl_stage",
+             f"X2 tap1 tap2 vbn vbp {bands} vdd_line 0 dl_stage",
+             f"X3 tap2 tap3 vbn vbp {bands} vdd_line 0 dl_stage",
+             "Cw0 tap0 0 {1f*cfac*wfac}", "Cw1 tap1 0 {1f*cfac*wfac}", "Cw2 tap2 0 {1f*cfac*wfac}",
+             "Cw3 tap3 0 {0.15f*cfac*wfac}",
+             "Xfld tap0 tap1 0 0 0 0 0 0 0 word0 word1 word2 word3 word4 word5 early vdd 0 fld"]
+    for tap in (0, 1):
+        lines += [f"Xpulse{tap} tap{tap} pulse{tap} vdd 0 comb_pulse", f"Cpulse{tap} pulse{tap} 0 {{1f*cfac*wfac}}",
+                  f"Xdummy{tap} tap{tap} vdd 0 tap_dummy"]
+    for name in ("word0", "word1", "word2", "word3", "word4", "word5", "early"):
+        lines.append(f"C{name} {name} 0 {{1f*cfac}}")
+    return lines
+
+
+def delay_deck(settings, vctrl, slots, step=LINE_STEP):
+    """One control voltage, every band stepped in its own slot: band set, rise, fall."""
+    vdd = settings["vdd"]
+    lines = [f"* model bench short line at vctrl {vctrl:.4f} V", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
+    lines += short_line()
+    lines.append(f"Vctrl vctrl 0 {vctrl:.5f}")
+
+    # Bands and reference by slot
+    start = SETTLE
+    bit_points = [[(0.0, None)] for _ in range(8)]
+    reference = [(0.0, 0.0)]
+    timing = []
+    for band, high, low in slots:
+        levels, complements = band_levels(band, vdd)
+        for index, level in enumerate(levels + complements):
+            bit_points[index].append((start, level))
+        rise = start + BAND_LEAD
+        fall = rise + high
+        end = fall + low
+        reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+        timing.append({"band": band, "rise": rise, "fall": fall, "end": end})
+        start = round(end * 1e12) * 1e-12
+    stop = start
+    for index, name in enumerate(("b0", "b1", "b2", "b3", "bb0", "bb1", "bb2", "bb3")):
+        lines.append(f"V{name} {name} 0 PWL({held(bit_points[index], stop)})")
+    reference.append((stop + 1e-9, 0.0))
+    lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
+
+    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"]
+    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n", timing, stop
+
+
+def run_with_retry(text, folder, name, log, smaller):
+    """Runs a deck, and again at smaller steps while it stops on its time step.
+
+    smaller(step) gives the deck at that step. Returns the log and the CPU seconds of the last run.
+    The whole bench counts every run, the stopped ones too, from the CPU time of its finished child
+    processes.
+    """
+    for step in (None,) + RETRY_STEPS:
+        try:
+            return spice.run_timed(text if step is None else smaller(step), folder, name)
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error) or step == RETRY_STEPS[-1]:
+                raise
+            following = RETRY_STEPS[0] if step is None else RETRY_STEPS[-1]
+            log(f"{folder.name}: stopped on its time step, running it again at a {following * 1e12:.0f} ps step")
+    raise spice.SimulationError(f"{name}: no run")
+
+
+def held(points, stop):
+    """PWL text of levels held from each time, with 10 ps ramps. The first level starts at zero."""
+    first = points[1][1]
+    words = [f"0 {first:.4f}"]
+    previous = first
+    for when, level in points[2:]:
+        words.append(f"{ps(when)} {previous:.4f} {ps(when + 10e-12)} {level:.4f}")
+        previous = level
+    words.append(f"{ps(stop + 1e-9)} {previous:.4f}")
+    return " ".join(words)
+
+
+def stage_guess(settings, band, vctrl):
+    """Generous stage delay guess from the nominal figures of the corner, for slot lengths only."""
+    nominal = Parameters.nominal(settings["name"] if settings["name"] in STAGE_GUESS else "ss")
+    scale = STAGE_GUESS.get(settings["name"], STAGE_GUESS["ss"]) / (nominal.line_delay(0, nominal.vdd / 2) / 8)
+    return GUESS_MARGIN * scale * nominal.line_delay(band, vctrl) / 8
+
+
+def slot_times(stage):
+    span = 2.5 * stage + SLOT_MARGIN
+    return round(span * 1e12) * 1e-12
+
+
+def measure_delays(settings, vctrl, log, stretch=1.0):
+    """Stage delay of every band at one control voltage (s), from tap 0 to tap 1 rising."""
+    # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
+    # cycle of band 0 goes first and is not measured.
+    slots = []
+    for band in [0] + list(range(BANDS)):
+        span = slot_times(stretch * stage_guess(settings, band, vctrl))
+        slots.append((band, span, span))
+    name = f"line_{vctrl * 1000:.0f}mv"
+    folder = spice.work_folder(f"model/{settings['name']}/{name}")
+    text, timing, stop = delay_deck(settings, vctrl, slots)
+    timing = timing[1:]
+    log(f"short line at vctrl {vctrl:.3f} V, 16 bands, {stop * 1e9:.1f} ns")
+    _, cpu = run_with_retry(text, folder, "deck", log, lambda step: delay_deck(settings, vctrl, slots, step)[0])
+    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"], stop=stop)
+    level = settings["vdd"] / 2
+    rises = {name: measurements.edge_times(waves["time"], waves[name], level, rising=True)
+             for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
+    falls = {name: measurements.edge_times(waves["time"], waves[name], level, rising=False)
+             for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
+    delays = []
+    for slot in timing:
+        found = {}
+        for name in ("v(tap0)", "v(tap1)", "v(tap2)"):
+            inside = rises[name][(rises[name] > slot["rise"]) & (rises[name] < slot["fall"])]
+            after = falls[name][(falls[name] > slot["fall"]) & (falls[name] < slot["end"])]
+            if len(inside) != 1 or len(after) != 1:
+                return None, cpu, f"band {slot['band']}: {name} has {len(inside)} rising and {len(after)} " \
+                                  f"falling edges in its slot"
+            found[name] = inside[0]
+        delays.append(found["v(tap1)"] - found["v(tap0)"])
+    return np.array(delays), cpu, None
+
+
+def delay_table(settings, log):
+    """Line delay of every band at every control point, eight times the measured stage."""
+    controls = control_points(settings)
+
+    def one(vctrl):
+        spent = 0.0
+        for stretch in (1.0, 2.0):
+            delays, used, problem = measure_delays(settings, vctrl, log, stretch)
+            spent += used
+            if delays is not None:
+                return delays, spent
+            log(f"vctrl {vctrl:.3f} V: {problem}, running it again with longer slots")
+        raise measurements.MeasurementError(f"short line at vctrl {vctrl:.3f} V: {problem}")
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, controls))
+    table = np.column_stack([phase_domain.STAGES * delays for delays, _ in results])
+    cpu = sum(spent for _, spent in results)
+    if np.any(np.diff(table, axis=1) >= 0):
+        raise measurements.MeasurementError("line delay does not fall as vctrl rises in every band")
+    return controls, table, cpu
+
+
+# Pump decks
+
+def pump_pair(name, up, dn, vdd):
+    """Bias and pump with static switch levels through 50 ohm, vctrl held by a sense source."""
+    levels = {"up": up, "upb": 1 - up, "dn": dn, "dnb": 1 - dn}
+    lines = []
+    for port, level in levels.items():
+        lines += [f"V{port}_{name} {port}_{name}_source 0 {level * vdd:.4f}",
+                  f"R{port}_{name} {port}_{name}_source {port}_{name} {SOURCE_OHMS}"]
+    lines += [f"Xbias_{name} vctrl_{name} vbn_{name} vbp_{name} icp_{name} vdd 0 bias",
+              f"Cvbn_{name} vbn_{name} 0 {{1f*cfac*wfac}}", f"Cvbp_{name} vbp_{name} 0 {{1f*cfac*wfac}}",
+              f"Cicp_{name} icp_{name} 0 {{1f*cfac}}",
+              f"Xcp_{name} up_{name} upb_{name} dn_{name} dnb_{name} vctrl_{name} icp_{name} 0 0 vdd 0 cp"]
+    return lines
+
+
+def pump_deck(settings, lock_vctrl):
+    """Up and down currents over the control range, then their noise at the lock point."""
+    vdd = settings["vdd"]
+    lines = ["* model bench pump currents and noise", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(PUMP_CELLS).rstrip(), ".options method=trap",
+             "Vsupply vdd 0 {vdd}", f"Vcontrol vc 0 dc {lock_vctrl:.5f} ac 1"]
+    for name, up, dn in (("up", 1, 0), ("down", 0, 1)):
+        lines += pump_pair(name, up, dn, vdd)
+        lines += [f"Vsense_{name} vc vctrl_{name} 0", f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
+    lines += [".control", "set filetype=ascii", f"dc Vcontrol 0 {vdd:.4f} 0.01",
+              "wrdata pump_dc.txt i(Vsense_up) i(Vsense_down)",
+              f"noise v(sense_up) Vcontrol dec {NOISE_POINTS_PER_DECADE} {NOISE_START:.0e} {NOISE_STOP:.0e} 1",
+              "setplot noise1", "write noise_up.raw", "setplot dc1",
+              f"noise v(sense_down) Vcontrol dec {NOISE_POINTS_PER_DECADE} {NOISE_START:.0e} {NOISE_STOP:.0e} 1",
+              "setplot noise3", "write noise_down.raw", "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capacitance_deck(settings):
+    """Loop capacitance at mid-window: a 1 A AC current into vctrl with the pump off."""
+    vdd = settings["vdd"]
+    lines = ["* model bench loop capacitance", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(PUMP_CELLS).rstrip(), "Vsupply vdd 0 {vdd}"]
+    lines += pump_pair("off", 0, 0, vdd)
+    # A 1 Gohm hold sets the operating point and adds nothing at 10 MHz.
+    lines += [f"Vhold hold 0 {vdd / 2:.4f}", "Rhold hold vctrl_off 1e9", f"Cwire vctrl_off 0 {VCTRL_WIRE:.3e}",
+              "Iinject 0 vctrl_off dc 0 ac 1", ".control", f"ac lin 1 {AC_FREQUENCY:.3e} {AC_FREQUENCY:.3e}",
+              "let magnitude = mag(v(vctrl_off))", "print magnitude", "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measure_pump(settings, lock_vctrl, log):
+    folder = spice.work_folder(f"model/{settings['name']}/pump")
+    log(f"pump currents over 0 to {settings['vdd']} V and noise at {lock_vctrl:.3f} V")
+    _, cpu = spice.run_timed(pump_deck(settings, lock_vctrl), folder, "pump")
+    data = np.loadtxt(folder / "pump_dc.txt")
+    if data.ndim != 2 or data.shape[1] < 4 or len(data) < 10:
+        raise measurements.MeasurementError("pump sweep is missing or short")
+    controls = data[:, 0]
+    up = -data[:, 1]
+    down = data[:, 3]
+    spectra = {}
+    for name in ("up", "down"):
+        raw = measurements.read_ascii_raw(folder / f"noise_{name}.raw")
+        frequency, powers = measurements.noise_by_instance(raw, {"bias": "xbias", "pump": "xcp"})
+        spectra[name] = powers["total"]
+
+    log("loop capacitance at mid-window")
+    log_text, used = spice.run_timed(capacitance_deck(settings), folder, "capacitance")
+    cpu += used
+    found = re.search(r"magnitude\s*=\s*([0-9.eE+-]+)", log_text)
+    if not found:
+        raise measurements.MeasurementError("loop capacitance: no AC result in the log")
+    capacitance = 1.0 / (2 * math.pi * AC_FREQUENCY * float(found.group(1)))
+    return {"controls": controls, "up": up, "down": down, "frequency": frequency, "noise_up": spectra["up"],
+            "noise_down": spectra["down"], "capacitance": capacitance, "cpu": cpu}
+
+
+# Stage noise and impulse sensitivity
+
+def stage_noise_deck(settings, band, vctrl, weights):
+    """Noise current of a stage's N and P paths with the output held at mid-swing.
+
+    The P path charges a rising node and the N path discharges a falling node, which are the
+    points of the cycle where device noise moves an edge. Both stages share the bias, loaded by
+    nine more stages as in the line. A third output weighs the two currents by the sensitivity
+    areas of the internal node and the output (s/A), so its bias part is one stage's delay noise
+    with the correlation of the two paths kept. More sunk current on the falling node and more
+    sourced current on the rising node both speed the stage, hence the minus sign.
+    """
+    vdd = settings["vdd"]
+    levels, complements = band_levels(band, vdd)
+    lines = ["* model bench stage noise", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(["dl_stage", "bias"]).rstrip(),
+             "Vline vdd_line 0 {vdd}", f"Vcontrol vctrl 0 dc {vctrl:.5f} ac 1",
+             "Xbias vctrl vbn vbp icp vdd_line 0 bias", "Vicp icp 0 0",
+             "Cvbn vbn 0 {1f*cfac*wfac}", "Cvbp vbp 0 {1f*cfac*wfac}"]
+    for index, name in enumerate(("b0", "b1", "b2", "b3")):
+        lines.append(f"V{name} {name} 0 {levels[index]:.4f}")
+        lines.append(f"Vb{name} b{name} 0 {complements[index]:.4f}")
+    bands = "b0 b1 b2 b3 bb0 bb1 bb2 bb3"
+    lines += ["Vhigh in_high 0 {vdd}", f"Vmid held 0 {vdd / 2:.4f}",
+              f"Xrise in_high out_rise vbn vbp {bands} vdd_line 0 dl_stage",
+              f"Xfall 0 out_fall vbn vbp {bands} vdd_line 0 dl_stage",
+              "Vsense_rise held out_rise 0", "Hsense_rise sense_rise 0 Vsense_rise 1",
+              "Vsense_fall held out_fall 0", "Hsense_fall sense_fall 0 Vsense_fall 1",
+              f"Eweigh_fall weighed_fall 0 sense_fall 0 {abs(weights['mid']):.6e}",
+              f"Eweigh_sum weighed weighed_fall sense_rise 0 {-abs(weights['out']):.6e}"]
+    for index in range(9):
+        lines.append(f"Xload{index} 0 load{index} vbn vbp {bands} vdd_line 0 dl_stage")
+    sweep = f"dec {NOISE_POINTS_PER_DECADE} {NOISE_START:.0e} {NOISE_STOP:.0e} 1"
+    lines += [".control", "set filetype=ascii", "op", "print i(Vsense_rise) i(Vsense_fall)",
+              f"noise v(sense_rise) Vcontrol {sweep}", "setplot noise1", "write noise_rise.raw",
+              f"noise v(sense_fall) Vcontrol {sweep}", "setplot noise3", "write noise_fall.raw",
+              f"noise v(weighed) Vcontrol {sweep}", "setplot noise5", "write noise_weighed.raw",
+              "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
+    """Short line at a lock point with single charge kicks on stage 1's two nodes, one kick a cycle."""
+    vdd = settings["vdd"]
+    stage = period / phase_domain.STAGES
+    span = round((2.5 * stage + SLOT_MARGIN) * 1e12) * 1e-12
+    # The first cycle after the operating point runs about 6 ps apart from the rest, so it is skipped.
+    plan = [("first", 0.0, 0.0)] + [("none", 0.0, 0.0)] * 2
+    offsets = {}
+    for node, (first, last) in KICK_SPANS.items():
+        offsets[node] = np.linspace(first * stage, last * stage, KICKS_PER_NODE)
+        plan += [(node, offset, KICK_CHARGE) for offset in offsets[node]]
+    # Twice the charge near the output's peak checks that the kicks are small enough to be linear.
+    plan += [("out", offsets["out"][KICKS_PER_NODE // 2 - 1], 2 * KICK_CHARGE), ("none", 0.0, 0.0)]
+
+    lines = [f"* model bench impulse sensitivity, band {band}", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
+    lines += short_line()
+    lines.append(f"Vctrl vctrl 0 {vctrl:.5f}")
+    levels, complements = band_levels(band, vdd)
+    for index, name in enumerate(("b0", "b1", "b2", "b3")):
+        lines.append(f"V{name} {name} 0 {levels[index]:.4f}")
+        lines.append(f"Vb{name} b{name} 0 {complements[index]:.4f}")
+
+    # Slots and kicks
+    start = SETTLE
+    reference = [(0.0, 0.0)]
+    kicks = {"mid": [], "out": []}
+    timing = []
+    for node, offset, charge in plan:
+        rise = start + BAND_LEAD
+        fall = rise + span
+        end = fall + span
+        reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+        centre = round((rise + offset) * 1e12) * 1e-12
+        if node in kicks:
+            kicks[node].append((centre, charge))
+        timing.append({"node": node, "centre": centre, "charge": charge, "rise": rise, "fall": fall, "end": end})
+        start = round(end * 1e12) * 1e-12
+    stop = start
+    reference.append((stop + 1e-9, 0.0))
+    lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
+    for node, target in (("mid", "x1.mid"), ("out", "tap1")):
+        words = ["0 0"]
+        for centre, charge in kicks[node]:
+            peak = 2 * charge / KICK_WIDTH
+            words.append(f"{ps(centre - KICK_WIDTH / 2)} 0 {ps(centre)} {peak:.5e} {ps(centre + KICK_WIDTH / 2)} 0")
+        words.append(f"{ps(stop + 1e-9)} 0")
+        lines.append(f"Ikick_{node} 0 {target} PWL({' '.join(words)})")
+
+    probes = ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"]
+    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n", timing, stop
+
+
+def measure_sensitivity(settings, band, vctrl, period, log):
+    """Tap 2 edge shift per unit charge against the kick time on each node (s/C)."""
+    text, timing, stop = kick_deck(settings, band, vctrl, period)
+    folder = spice.work_folder(f"model/{settings['name']}/kicks")
+    log(f"impulse sensitivity, band {band} at {vctrl:.3f} V, {len(timing)} cycles, "
+        f"{sum(slot['node'] in ('mid', 'out') for slot in timing)} kicks")
+    _, cpu = run_with_retry(text, folder, "kicks", log,
+                            lambda step: kick_deck(settings, band, vctrl, period, step)[0])
+    names = ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"]
+    waves = measurements.read_wrdata(folder / "waves.txt", names, stop=stop)
+    level = settings["vdd"] / 2
+
+    def edge_in(name, slot, rising):
+        edges = measurements.edge_times(waves["time"], waves[name], level, rising=rising)
+        found = edges[(edges > slot["rise"]) & (edges < slot["fall"])]
+        if len(found) != 1:
+            raise measurements.MeasurementError(f"kick run: {name} has {len(found)} edges in a cycle")
+        return found[0]
+
+    # Baseline crossings from the quiet cycles
+    quiet = [slot for slot in timing if slot["node"] == "none"]
+    reference = {name: np.array([edge_in(name, slot, name != "v(x1.mid)") - slot["rise"] for slot in quiet])
+                 for name in names}
+    drift = np.ptp(reference["v(tap2)"])
+    if drift > 0.05e-12:
+        raise measurements.MeasurementError(f"kick run: quiet cycles differ by {drift * 1e12:.3f} ps at tap 2")
+    crossing = {"mid": reference["v(x1.mid)"].mean(), "out": reference["v(tap1)"].mean()}
+    base = reference["v(tap2)"].mean()
+
+    # Edge shift per charge
+    curves = {"mid": [], "out": []}
+    double = None
+    for slot in timing:
+        if slot["node"] not in curves:
+            continue
+        shift = edge_in("v(tap2)", slot, True) - slot["rise"] - base
+        offset = slot["centre"] - slot["rise"] - crossing[slot["node"]]
+        if slot["charge"] > KICK_CHARGE:
+            double = (offset, shift / slot["charge"])
+        else:
+            curves[slot["node"]].append((offset, shift / slot["charge"]))
+    result = {node: np.array(points) for node, points in curves.items()}
+    nearest = np.argmin(np.abs(result["out"][:, 0] - double[0]))
+    if abs(result["out"][nearest, 0] - double[0]) > 1e-12:
+        raise measurements.MeasurementError("kick run: the double kick has no single kick at its time")
+    linearity = double[1] / result["out"][nearest, 1]
+    for node, points in result.items():
+        peak = np.abs(points[:, 1]).max()
+        log(f"sensitivity of node {node}: peak {peak * 1e-3:.3f} ps/fC, first and last kicks at "
+            f"{abs(points[0, 1]) / peak:.0%} and {abs(points[-1, 1]) / peak:.0%} of the peak")
+    return result, linearity, cpu
+
+
+def stage_noise(settings, band, vctrl, weights, log):
+    folder = spice.work_folder(f"model/{settings['name']}/stage_noise")
+    log(f"stage and bias noise at band {band}, {vctrl:.3f} V")
+    text, cpu = spice.run_timed(stage_noise_deck(settings, band, vctrl, weights), folder, "noise")
+    spectra = {}
+    for edge in ("rise", "fall", "weighed"):
+        frequency, powers = measurements.noise_by_instance(measurements.read_ascii_raw(folder / f"noise_{edge}.raw"),
+                                        {"stage": f"x{edge}", "bias": "xbias", "load": "xload"})
+        spectra[edge] = powers
+    found = re.search(r"i\(vsense_rise\)\s*=\s*([0-9.eE+-]+).*?i\(vsense_fall\)\s*=\s*([0-9.eE+-]+)", text,
+                      re.IGNORECASE | re.DOTALL)
+    if not found:
+        raise measurements.MeasurementError("stage noise: no operating currents in the log")
+    currents = {"rise": abs(float(found.group(1))), "fall": abs(float(found.group(2)))}
+    return frequency, spectra, currents, cpu
+
+
+# Whole measurement
+
+RESET_WIDTH = {"tt": 47e-12, "ss": 66e-12, "ff": 35e-12}
+
+
+def measure(settings, log=default_log):
+    """Parameters of the corner measured through the corner's header and netlists."""
+    log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
+    children_before = children_cpu()
+    nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
+    controls, table, cpu_line = delay_table(settings, log)
+    cpu = cpu_line
+    provisional = nominal.copy(vdd=settings["vdd"], controls=controls, delays=table,
+                               preset_mid_level=None, preset_fast_level=None)
+
+    # Noise at the slow end's lock point, where the line is longest
+    frequency = min(REFERENCE_ENDS)
+    band, vctrl = provisional.lock_points(frequency)
+    if vctrl is None:
+        vctrl = settings["vdd"] / 2
+        log(f"no lock point in band {band} at {frequency / 1e9:.2f} GHz, noise taken at mid-window")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        kicks = pool.submit(measure_sensitivity, settings, band, vctrl, 1.0 / frequency, log)
+        pump = measure_pump(settings, vctrl, log)
+        sensitivity, linearity, kick_cpu = kicks.result()
+    if not 0.9 < linearity < 1.1:
+        raise measurements.MeasurementError(f"kick run: twice the charge moved the edge {linearity:.3f} times as far")
+    areas = {node: phase_domain.sensitivity_integrals(points)[0] for node, points in sensitivity.items()}
+    noise_frequency, spectra, currents, used = stage_noise(settings, band, vctrl, areas, log)
+    cpu += pump["cpu"] + used + kick_cpu
+    stage_white, line_flicker, bias_line, weights = phase_domain.noise_from_sensitivity(
+        noise_frequency, spectra, sensitivity, bias_stage=spectra["weighed"]["bias"])
+    bound = phase_domain.noise_from_sensitivity(noise_frequency, spectra, sensitivity)[2]
+    log(f"bias noise with both paths weighed together is {np.sqrt(bias_line / bound).mean():.2f} of the "
+        f"fully correlated bound")
+    pump_up = np.interp(noise_frequency, pump["frequency"], pump["noise_up"])
+    pump_down = np.interp(noise_frequency, pump["frequency"], pump["noise_down"])
+    noise = Noise(frequencies=noise_frequency, stage_white_s=stage_white, line_flicker_s2=line_flicker,
+                  bias_line_s2=bias_line, pump_up_a2=pump_up, pump_down_a2=pump_down, source="measured")
+    name = settings["name"]
+    params = provisional.copy(pump_controls=pump["controls"], pump_up_current=pump["up"],
+                              pump_down_current=pump["down"], capacitance=pump["capacitance"],
+                              reset_width=RESET_WIDTH.get(name, max(RESET_WIDTH.values())), noise=noise,
+                              source="measured")
+    # Every finished ngspice run of this process since the start, failed tries included
+    spent = children_cpu() - children_before
+    params.notes = {"cpu_seconds": max(cpu, spent), "cpu_line_seconds": cpu_line, "cpu_pump_seconds": pump["cpu"],
+                    "cpu_noise_seconds": used, "cpu_kick_seconds": kick_cpu, "noise_frequency": frequency, "noise_band": band, "noise_vctrl": vctrl,
+                    "kick_linearity": linearity, "stage_current_rise": currents["rise"],
+                    "stage_current_fall": currents["fall"],
+                    "sensitivity_area_mid": weights["mid"]["area"], "sensitivity_area_out": weights["out"]["area"]}
+    log(f"block benches done in {params.notes['cpu_seconds']:.0f} CPU seconds")
+    return params
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# Model rows
+
+def figure(name, value):
+    if isinstance(value, (int, np.integer)):
+        print(f"{name} = {value}", flush=True)
+    else:
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def lock_table(params):
+    """Band, control, gain and bandwidth of every lock point over the reference range."""
+    rows = []
+    for frequency in SEARCH_FREQUENCIES:
+        band, vctrl = params.lock_points(frequency)
+        row = {"frequency": frequency, "band": band, "vctrl": vctrl}
+        if vctrl is not None:
+            row["gain"] = params.gain(frequency, band, vctrl)
+            row["bandwidth"] = params.bandwidth_hz(frequency, band, vctrl)
+        rows.append(row)
+    return rows
+
+
+def ends_case(params, frequency, duty, band, start):
+    """Band set, PFD enabled, control at a rail: does the line settle at one period?"""
+    plant = Plant(params, frequency, duty, start)
+    plant.band = band
+    plant.pd_en = 1
+    errors = []
+    for _ in range(ENDS_CYCLES):
+        plant.step()
+        errors.append(plant.phase_error)
+    ratio = plant.delay * frequency
+    settled = max(abs(error) for error in errors[-20:]) < SETTLED_PS * 1e-12
+    return abs(ratio - 1) < 0.005 and settled, ratio
+
+
+def lock_run(params, frequency, duty, start, failed_start):
+    plant = Plant(params, frequency, duty, start)
+    sequence = Sequence(plant)
+    forced = 0
+    for _ in range(LOCK_TICKS):
+        wrong = failed_start and sequence.state == "checking" and forced < Sequence.WRONG_CYCLES \
+            and not sequence.events_failed()
+        if wrong:
+            forced += 1
+        sequence.tick(wrong_word=wrong)
+        if sequence.locked and sequence.settled_time(SETTLED_PS * 1e-12) is not None:
+            flag = sequence.lock_cycle * Sequence.REFERENCE_PER_LOGIC / frequency
+            settled = sequence.settled_time(SETTLED_PS * 1e-12)
+            return max(flag, settled), sequence
+    return None, sequence
+
+
+def report(params, log=default_log):
+    """Runs the model at the corner, prints its rows as name = value and returns them."""
+    started = time.process_time()
+    rows = {}
+    log(f"model rows from {params.source} parameters of corner {params.corner}")
+
+    # Block figures
+    low, high = params.window
+    inside = np.linspace(low, high, 31)
+    null = [params.reset_width * (params.pump_up(v) - params.pump_down(v)) / params.pump_current(v) for v in inside]
+    figure("capacitance_ff", params.capacitance * 1e15)
+    figure("pump_mid_ua", params.pump_current(params.vdd / 2) * 1e6)
+    figure("pump_null_worst_ps", max(null, key=abs) * 1e12)
+    figure("reset_width_ps", params.reset_width * 1e12)
+    for band in range(BANDS):
+        figure(f"kdl_ns_per_v_band{band}", params.kdl(band, params.vdd / 2) * 1e9)
+
+    # Lock points and bandwidth
+    table = lock_table(params)
+    missing = [row for row in table if row["vctrl"] is None]
+    for row in table[::5] + [table[-1]]:
+        if row["vctrl"] is None:
+            log(f"{row['frequency'] / 1e9:.2f} GHz: band {row['band']} cannot span one period")
+        else:
+            log(f"{row['frequency'] / 1e9:.2f} GHz: band {row['band']}, vctrl {row['vctrl']:.3f} V, "
+                f"G {row['gain']:.3f}, {row['bandwidth'] / 1e6:.1f} MHz")
+    reached = [row for row in table if row["vctrl"] is not None]
+    figure("lock_points_out_of_reach", len(missing))
+    outside = [row for row in reached if not low + 0.2 * (high - low) <= row["vctrl"] <= high - 0.2 * (high - low)]
+    figure("lock_points_outside_middle", len(outside))
+    if reached:
+        figure("gain_min", min(row["gain"] for row in reached))
+        figure("gain_max", max(row["gain"] for row in reached))
+    rows["bandwidth_mhz"] = max(row["bandwidth"] for row in reached) / 1e6 if reached else float("nan")
+
+    # Ends: each band the search can choose, both ends of its frequency span, both rails
+    spans = {}
+    for row in table:
+        spans.setdefault(row["band"], []).append(row["frequency"])
+    rails_passed = 0
+    for rail in (0.0, params.vdd):
+        failures = []
+        for band, frequencies in sorted(spans.items()):
+            for frequency in sorted({min(frequencies), max(frequencies)}):
+                for duty in (0.4, 0.6):
+                    passed, ratio = ends_case(params, frequency, duty, band, rail)
+                    if not passed:
+                        failures.append(f"band {band} at {frequency / 1e9:.2f} GHz, {duty:.0%} duty: "
+                                        f"line {ratio:.3f} periods")
+        log(f"start from {rail:.3f} V: {'every case locks to one period' if not failures else 'fails'}")
+        for failure in failures:
+            log(f"  {failure}")
+        rails_passed += not failures and not missing
+    rows["ends_locked"] = rails_passed
+
+    # Random jitter at the lock point of the noise runs
+    frequency = params.notes.get("noise_frequency", min(REFERENCE_ENDS))
+    band, vctrl = params.lock_points(frequency)
+    if vctrl is None:
+        rows["rj_ps"] = float("nan")
+        log("random jitter not estimated: no lock point at the noise frequency")
+    else:
+        parts = phase_domain.random_jitter(params, frequency, band, vctrl, RJ_LOW, RJ_HIGH)
+        print(f"random jitter at {frequency / 1e9:.2f} GHz, band {band}, vctrl {vctrl:.3f} V, tap 7, "
+              f"{RJ_LOW:.0e} to {RJ_HIGH:.0e} Hz: estimate from simulated sensitivities and device noise",
+              flush=True)
+        for name, value in parts.items():
+            if name != "total":
+                print(f"  source {name}: {value * 1e12:.3f} ps rms", flush=True)
+        print("  not counted: combiner, divider and output buffer noise, reference jitter", flush=True)
+        rows["rj_ps"] = parts["total"] * 1e12
+        for name, value in parts.items():
+            if name != "total":
+                figure(f"rj_{name.replace(' ', '_')}_ps", value * 1e12)
+
+    # Lock time, worst over bands, ends, duties and starting control
+    worst = {False: 0.0, True: 0.0}
+    for failed_start in (False, True):
+        for frequency in SEARCH_FREQUENCIES[::5]:
+            for duty in DUTIES:
+                for start in (0.0, params.vdd):
+                    spent, sequence = lock_run(params, frequency, duty, start, failed_start)
+                    if spent is None:
+                        log(f"no lock in {LOCK_TICKS} logic cycles at {frequency / 1e9:.2f} GHz, {duty:.0%} duty, "
+                            f"from {start:.2f} V ({'one failed start' if failed_start else 'normal start'})")
+                        spent = LOCK_TICKS * Sequence.REFERENCE_PER_LOGIC / frequency
+                    worst[failed_start] = max(worst[failed_start], spent)
+    rows["lock_ns"] = worst[False] * 1e9
+    figure("lock_failed_start_ns", worst[True] * 1e9)
+
+    for name in ("line", "kick", "pump", "noise"):
+        if f"cpu_{name}_seconds" in params.notes:
+            figure(f"cpu_{name}_seconds", params.notes[f"cpu_{name}_seconds"])
+    rows["cpu_seconds"] = params.notes.get("cpu_seconds", 0.0) + time.process_time() - started
+    for name in ("ends_locked", "rj_ps", "lock_ns", "bandwidth_mhz", "cpu_seconds"):
+        figure(name, rows[name])
+    return rows
+
+
+def write_plot(params, path, log=default_log):
+    """Phase noise of the output clock by source at the noise lock point, labelled as an estimate."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequency = params.notes.get("noise_frequency", min(REFERENCE_ENDS))
+    band, vctrl = params.lock_points(frequency)
+    if vctrl is None:
+        raise measurements.MeasurementError("no lock point for the phase noise plot")
+    offsets = np.logspace(math.log10(RJ_LOW), math.log10(RJ_HIGH), 400)
+    spectra = phase_domain.jitter_spectra(params, frequency, band, vctrl, offsets)
+    output = 4 * frequency
+    figure_, axes = plt.subplots(figsize=(5.5, 3.8), dpi=80)
+    total = np.zeros_like(offsets)
+    for name, density in spectra.items():
+        total += density
+        shown = np.where(density > 0, density, np.nan)
+        axes.semilogx(offsets, 10 * np.log10((2 * math.pi * output) ** 2 * shown / 2), label=name, linewidth=1)
+    axes.semilogx(offsets, 10 * np.log10((2 * math.pi * output) ** 2 * total / 2), label="total", color="black")
+    axes.set_xlabel("offset frequency (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.set_title(f"Output at {output / 1e9:.1f} GHz, corner {params.corner}, band {band}\n"
+                   "estimate from simulated sensitivities and device noise", fontsize=9)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure_.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure_.savefig(path)
+    log(f"wrote {path}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner for a run by hand")
+    parser.add_argument("--nominal", action="store_true", help="typed-in parameters, no simulation, by hand only")
+    parser.add_argument("--plot", action="store_true", help="write doc/plots/phase_noise.png, by hand only")
+    arguments = parser.parse_args()
+    if arguments.corner:
+        spice.use_corner(arguments.corner)
+    settings = spice.corner()
+    if arguments.nominal:
+        if "SIGNOFF_HEADER" in os.environ:
+            raise SystemExit("typed-in parameters are for runs by hand only")
+        params = Parameters.nominal(settings["name"])
+    else:
+        params = measure(settings)
+    report(params)
+    if arguments.plot:
+        write_plot(params, ROOT / "doc" / "plots" / "phase_noise.png")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measurements.MeasurementError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,129 @@
+# Phase-domain model
+
+The phase-domain model (`model/phase_domain.py`) describes the loop one reference cycle at a time. It takes its figures from block simulations of the corner, so it can run cold starts, band searches and lock times that would cost hours on transistors. The model bench, the loop bench and the logic bench all use the same module.
+
+## Detector word
+
+The detector samples taps 1, 2, 3, 5, 6 and 7, and tap 8 as the early bit, at the rising edge of buffered tap 0. With a line delay D, a reference of period T and duty d, tap k at that moment shows the reference level k·D/8 earlier:
+
+    bit(k) = 1 when frac(-k·D / (8·T)) < d
+
+The line reads one period when taps 1, 2, 6 and 7 read 0, 0, 1, 1 and taps 3 and 5 do not read 1, 0. You can check the rule against these lines.
+
+| Duty | One period read from | to | Never read from |
+|---|---|---|---|
+| 40 % | 0.80 T | 1.14 T | 1.15 T to 8.5 T |
+| 50 % | 0.67 T | 1.14 T | 1.15 T to 8.5 T |
+| 60 % | 0.54 T | 1.14 T | 1.15 T to 8.5 T |
+
+A line from 1 - d to one period gives a thermometer code on taps 1 to 8 (zeros, then ones) with tap 8 high, and no line from just above one to two periods does, which is how `reads_short` tells short from long. A still shorter line reads all zeros (no delay), which the band search takes as long. A stage slower than half the narrower reference pulse (`swallow_ratio` = 0.5) swallows the pulse. The model then returns the word 111111 with early 0, which reads long. On transistors tap 0 keeps toggling while the later taps stick at one level, so the flops read all zeros (40 % duty) or all ones (60 % duty), and neither reads short.
+
+## Loop recursion
+
+The line delay of band b at control v is D(b, v), interpolated in log delay between the measured points. The phase error of cycle n is the time from tap 8 to the next tap 0:
+
+    e(n) = T - D(n)
+
+A positive error means a short line. The pump moves the control by the up time minus the down time, each times its own current, over the loop capacitance C. Linearised at a lock point this gives
+
+    e(n+1) = (1 - G)·e(n),   G = Kdl·Icp / C
+
+where Kdl = -dD/dv and Icp is the mean of the up and down currents. G is the share of the error corrected in one cycle, and the bandwidth is G·fref/2π. G does not depend on the reference frequency.
+
+## Phase detector and pump
+
+The plant runs the PFD as events inside each cycle. The tap 0 edge sets up, the tap 8 edge sets dn, and when both are high they clear together after the reset width, so both carry the reset pulse. An edge that arrives during the reset pulse is lost. The delay of an edge is taken when it passes tap 4, the middle of the line.
+
+After pd_en rises, the first tap 4 edge releases the PFD, so the first pair is line edge n against reference edge n+1. A low pd_en clears the PFD at once. While the reference is stopped no edge enters the line, edges already inside still arrive, and the pump keeps the outputs that the PFD left until pd_en falls. The presets pull the control to vdd/2 and 0.7·vdd with a first-order time constant.
+
+| Plant input | Meaning |
+|---|---|
+| band | Band code, 0 is the fastest |
+| pd_en | Enables the PFD, clears it at once when low |
+| mode | Accepted and kept. The model pairs edges as the retimed enable does in either mode |
+| preset_mid, preset_fast | Pull the control voltage to mid-window or to the fast end |
+
+| Plant output | Meaning |
+|---|---|
+| vctrl, delay | Control voltage and line delay after the step |
+| phase_error | e(n) of the latest edge whose delay is known, in seconds |
+| bits, early, silent | Detector word sampled at the start of the step, and the swallowed-pulse flag |
+| outside | Control outside the window from 0.2 V to vdd - 0.2 V |
+| up_long | Up time minus down time longer than a sixteenth of a period in the step |
+| up, dn, reference_running | PFD outputs at the end of the step, and the reference state |
+
+## Start-up sequence
+
+`Sequence` drives the plant as the logic does, one logic cycle (eight reference cycles) a call. The word reaches it two logic cycles late, through the synchroniser.
+
+| Phase | Logic cycles |
+|---|---|
+| Mid preset after reset release | 3 |
+| Band search, four steps of set, settle, synchronise and decide | 12 |
+| Fast preset, PFD off | 2 |
+| Arming after PFD enable | 16 |
+| One-period word before the lock flag | 16 |
+
+After arming, any other word for two logic cycles is a failed start, which repeats the fast preset and the PFD start. A second failed start reruns the band search. Sixteen cycles with the control outside the window or with long up pulses also rerun it. The search keeps the slowest band whose line reads short at the mid preset.
+
+## Random jitter
+
+Random jitter is an estimate from simulated sensitivities and device noise, because ngspice transients are noiseless. The model counts four sources at the edge of tap 7, the latest output tap.
+
+| Source | How it reaches the edge |
+|---|---|
+| Stage white noise | Each stage adds σ² = ∫Γ(t)²·S/2 dt on its falling internal node and its rising output, with Γ the edge shift per charge from the kick run and S the white current noise of the stage's own N or P path. Eight stages add in power |
+| Stage flicker noise | Moves every stage's delay, (∫Γ dt)²·K/f a stage, eight stages in power, high-passed by the loop |
+| Bias noise | Moves all stages at once, so the amplitudes of the eight stages add. One noise run weighs the N and P path currents by their sensitivity areas, which keeps the correlation of the two paths. High-passed by the loop |
+| Pump noise | Charge noise during the reset pulse, ΔL(z) = -Kdl·Q(z) / (C·(z - 1 + G)) |
+
+The loop leaves a line disturbance with the high pass |(z - 1)/(z - 1 + G)|², with z = exp(j2πf/fref). An edge that reaches tap 7 averages line noise over 7/8 of a period, which adds the weight sinc²(f·7T/8). Each density is integrated from 100 kHz to 2 GHz. Line noise above 2 GHz is still counted, because every edge samples it and folds it down. Noise of the combiner, divider and output buffer is not counted, and neither is the reference's own jitter.
+
+## Block benches
+
+`benches/model_bench.py` measures the parameters at the corner through the sign-off header and netlists. You run it by hand with `build/venv/bin/python benches/model_bench.py --corner tt`, and with `--nominal` for the typed-in figures without simulation.
+
+| Bench | What it runs | Gives |
+|---|---|---|
+| Short line | Stage 0 from the reference through 50 Ω, stage 1 measured, stages 2 and 3 as its load, with the detector, pulse generator, PFD dummy and wires on taps 0 and 1. All 16 bands in one transient at each of 7 control points (both rails, both window ends, the middle and the quarter points) | Line delay table, eight times stage 1's delay |
+| Pump | Bias and pump with the control held, up or down switched on, swept from 0 V to vdd, then `.noise` at the lock point | Up and down currents, pump noise |
+| Loop capacitance | AC current into vctrl at 10 MHz with the pump off, plus the 1 fF wire of the top | C |
+| Stage noise | `.noise` of a stage's N and P paths with the output held at mid-swing, bias at the lock point and loaded by nine more stages, then of both currents weighed by the sensitivity areas | Stage and bias current noise, split by device |
+| Kicks | The short line at the 0.75 GHz lock point with 28 charge kicks of 0.1 fC on stage 1's internal node and output, one a cycle, and one kick of 0.2 fC that checks linearity | Impulse sensitivity Γ |
+
+A deck that stops on its time step runs again at 2 ps and then 1 ps. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge.
+
+The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the first loop), the preset levels and time constants, and the swallow ratio are typed in. The noise figures are measured at the 0.75 GHz lock point only, where the line is longest.
+
+## Rows
+
+| Row | Meaning |
+|---|---|
+| ends_locked | Rails (0 V and vdd) from which every band the search can choose, at both ends of its frequency span and at 40 and 60 % duty, locks to one period with the PFD enabled and no preset. 2 when both pass everywhere |
+| rj_ps | Added random jitter at the 0.75 GHz lock point, 100 kHz to 2 GHz, an estimate |
+| lock_ns | Reset release until the lock flag and a phase error that stays within 5 ps, worst over the reference range, duties of 40 to 60 % and both starting rails. lock_failed_start_ns is the same with one failed start |
+| bandwidth_mhz | Largest G·fref/2π over the lock points of 0.75 to 1.0 GHz |
+| cpu_seconds | CPU time of the block benches and the model |
+
+## Results
+
+The figures below come from `build/venv/bin/python benches/model_bench.py --corner tt` (with `--plot`), `--corner ss` and `--corner ff`, run by hand on the netlists of the tree at the time, not through `signoff`. Every figure is from the model with parameters measured on the schematic.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ends_locked | 2 | 2 | 2 | 1, every start from 0 V stays silent (see the note on slow-rail swallowing) |
+| rj_ps, estimate | 4 | 3.88 | 4.48 | 3.42 |
+| Bias share of rj_ps | | 3.78 | 4.35 | 3.35 |
+| lock_ns | 1000 | 523 | 523 | 523 |
+| lock_failed_start_ns | | 736 | 736 | 736 |
+| bandwidth_mhz | 50 | 17.0 | 9.3 | 27.6 |
+| G over the lock points | | 0.096 to 0.140 | 0.051 to 0.076 | 0.166 to 0.225 |
+| Loop capacitance (fF) | | 402 | 463 | 342 |
+| Pump current at mid-window (µA) | | 19.5 | 16.4 | 24.2 |
+| Worst pump null over the window (ps) | | -0.48 | -1.14 | -0.25 |
+| Band at 0.75 / 1.0 GHz | | 9 / 4 | 4 / 0 | 15 / 9 |
+| cpu_seconds | | 650 | 666 | 682 |
+
+The random jitter misses the limit at ss and is set by the bias (see the note on bias noise). Lock time is set by the sequence's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner.
+
+![Phase noise at tt, an estimate](plots/phase_noise.png)
