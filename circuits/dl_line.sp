@@ -26,10 +26,17 @@ x7 tap6 tap7 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_sta
 x8 tap7 tap8 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
 
 * dummy stages
-* Stage 9 gives tap8 the same next-stage load as every other tap. Stage 10 loads stage 9
-* like a real next stage, so the input capacitance of stage 9 matches that of the others.
+* Stage 9 gives tap8 the same next-stage load as every other tap. Stages 10 to 15 make the stages on
+* vbn and vbp sixteen, two line periods, so at lock two rising and two falling edges are under way at
+* every moment. Each switching stage kicks vbn and vbp through its starving devices, and with eleven
+* stages the kicks crowded on a few stages of the cycle and spread the tap spacing by 2.8 ps at tt.
 x9 tap8 dummy9 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
 x10 dummy9 dummy10 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x11 dummy10 dummy11 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x12 dummy11 dummy12 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x13 dummy12 dummy13 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x14 dummy13 dummy14 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
+x15 dummy14 dummy15 vbn vbp band0 band1 band2 band3 bb0 bb1 bb2 bb3 vdd_line vss dl_stage
 
 * tap wires
 cw0 tap0 vss {1f*cfac*wfac}
@@ -41,8 +48,16 @@ cw5 tap5 vss {1f*cfac*wfac}
 cw6 tap6 vss {1f*cfac*wfac}
 cw7 tap7 vss {1f*cfac*wfac}
 cw8 tap8 vss {1f*cfac*wfac}
-cw9 dummy9 vss {1f*cfac*wfac}
-cw10 dummy10 vss {0.15f*cfac*wfac}
+* Dummy outputs carry the tap load (1 fF wire and about 1.8 fF of combiner, detector and phase
+* detector gates), so each dummy stage takes one stage delay. Stage 15 also makes up the shorter
+* delay of stage 0, whose input edge is sharp, so the sixteen stages span two periods.
+cw9 dummy9 vss {(1f*wfac+1.8f)*cfac}
+cw10 dummy10 vss {(1f*wfac+1.8f)*cfac}
+cw11 dummy11 vss {(1f*wfac+1.8f)*cfac}
+cw12 dummy12 vss {(1f*wfac+1.8f)*cfac}
+cw13 dummy13 vss {(1f*wfac+1.8f)*cfac}
+cw14 dummy14 vss {(1f*wfac+1.8f)*cfac}
+cw15 dummy15 vss {(1f*wfac+7f)*cfac}
 cwb0 bb0 vss {0.15f*cfac*wfac}
 cwb1 bb1 vss {0.15f*cfac*wfac}
 cwb2 bb2 vss {0.15f*cfac*wfac}
