@@ -21,7 +21,7 @@ venv: $(VENV)/.ready
 # Main job: the whole loop at typical
 sim: venv
 	@echo "make: loop bench at tt"
-	$(PY) benches/dll.py loop --plot
+	$(PY) benches/dll.py whole --plot
 
 # Tests, then sign-off of every configuration
 check: test signoff

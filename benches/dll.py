@@ -1,8 +1,13 @@
 """DLL loop bench"""
 
 import argparse
+import contextlib
+import importlib
+import io
+import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
@@ -23,6 +28,11 @@ BEHAVIOURAL = ["pfd", "tap_dummy", "cp", "fld", "comb", "div8", "outbuf"]
 # Leaf cells that a behavioural level replaces with itself
 REPLACED_BY_LEVEL = {"comb": ["comb_pulse", "comb_merge", "div2"]}
 
+# Blocks of the top swapped in the settling run, and the files that define the swaps
+SETTLING_SWAPS = {"dl_line": "dl_line_smooth", "div8": "div8_smooth", "comb": "comb_load", "outbuf": "outbuf_idle",
+                  "tap_dummy": "tap_load"}
+SETTLING_FILES = ["dl_line_smooth", "div8_smooth", "settling_loads"]
+
 # Reference ends of the loop runs: frequency, duty and the starting line as a share of one period.
 ENDS = [
     {"name": "1000mhz", "freq": 1.0e9, "duty": 0.40, "start": 0.98},
@@ -37,8 +47,27 @@ RETRY_STEP = 1e-12        # step of a second try after a time-step failure
 EDGE = 20e-12
 SOURCE_OHMS = 50
 
+# Two-run form
+# At most three ngspice runs at once. Set LOOP_WORKERS=1 or 2 to share the machine with another corner.
+RUN_SLOTS = threading.BoundedSemaphore(max(1, min(3, int(os.environ.get("LOOP_WORKERS", "3")))))
+SETTLING_CYCLES = 64      # reference cycles after enable in the settling run
+SETTLING_LONGEST = 160    # cycles of a second settling run where the first did not settle
+TEN_CYCLES = 10           # reference cycles after enable in each transistor run
+OFFSET_SHARE = 0.02       # line offset of the transistor runs, a share of one period
+FIT_BUDGET = 0.02         # largest fit error of the behavioural line
+FIT_TARGET = 0.01         # fit error at which the fit stops refining
+FIT_RUNS = 3              # behavioural line runs at most in one fit
+BIAS_SETTLE = 1.6e-9      # vbp settles to 0.5 ps of line delay 1.8 ns after a 0.15 V step
+LINE_LEAD = 0.8e-9        # extra settling of the first segment of a line run
+SWEEP_VOLTS = 0.08        # control levels each side of mid-window in a line run
+TAIL_CYCLES = 4           # locked cycles at the end of a transistor run for spacing, spread and power
+
 PROBES = ["ref", "clk_out", "vctrl", "early", "word0", "word1", "word2", "word3", "word4", "word5",
           "xtop.tap0", "xtop.tap7", "xtop.tap8"]
+TAPS = [f"xtop.tap{k}" for k in range(9)]
+TEN_PROBES = ["ref", "clk_out", "vctrl", "early"] + [f"word{k}" for k in range(6)] + TAPS + ["xtop.xcomb.merged"]
+SETTLING_PROBES = ["ref", "vctrl", "early"] + [f"word{k}" for k in range(6)] + TAPS + ["xtop.vbn", "xtop.vbp"]
+LINE_PROBES = TAPS + ["xtop.vbn", "xtop.vbp"]
 
 
 def grid(seconds):
@@ -83,22 +112,53 @@ def circuit_text(behavioural):
     return spice.netlist_lines(LEAF_CELLS) + spice.level_lines(LEVELS)
 
 
-def count_devices(behavioural):
-    """Transistors simulated in one dll_top, counted through the hierarchy."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        files = [Path(os.environ["SIGNOFF_NETLIST"])] + [ROOT / "circuits" / (level + ".sp") for level in LEVELS]
-    else:
-        files = circuit_files(behavioural)
+def logical_lines(text):
+    """Netlist lines with their continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def swapped_top(swaps):
+    """Text of dll_top as it stands, with the named instances taking other subcircuits.
+
+    The top is read at run time, so the bench follows the ports that the blocks have today.
+    """
+    lines = []
+    found = set()
+    for line in logical_lines((ROOT / "circuits" / "dll_top.sp").read_text()):
+        body, _, comment = line.partition("$")
+        words = body.split()
+        if words and words[0].lower().startswith("x"):
+            names = [index for index, word in enumerate(words) if "=" not in word]
+            last = names[-1]
+            if words[last].lower() in swaps:
+                found.add(words[last].lower())
+                words[last] = swaps[words[last].lower()]
+                line = " ".join(words) + (f" ${comment}" if comment else "")
+        lines.append(line)
+    missing = set(swaps) - found
+    if missing:
+        raise RuntimeError(f"dll_top has no instance of {', '.join(sorted(missing))} to swap")
+    return "\n".join(lines) + "\n"
+
+
+def settling_text():
+    """Transistor leaf cells, the smooth behavioural blocks and the top with the swaps in place."""
+    files = "".join(f".include {ROOT / 'circuits' / 'behavioural' / (name + '.sp')}\n" for name in SETTLING_FILES)
+    return (spice.netlist_lines(LEAF_CELLS) + spice.level_lines([level for level in LEVELS if level != "dll_top"])
+            + files + swapped_top(SETTLING_SWAPS))
+
+
+def subcircuit_devices(texts):
+    """Own transistors and child subcircuits of each subcircuit in the texts."""
     own, children, current = {}, {}, None
-    for path in files:
-        lines = path.read_text().splitlines()
-        joined = []
-        for line in lines:
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
+    for text in texts:
+        for line in logical_lines(text):
             words = line.split("$")[0].split()
             if not words:
                 continue
@@ -113,6 +173,20 @@ def count_devices(behavioural):
             elif current and head.startswith("x"):
                 names = [w for w in words[1:] if "=" not in w]
                 children[current].append(names[-1].lower())
+    return own, children
+
+
+def count_devices(behavioural, swaps=None):
+    """Transistors simulated in one dll_top, counted through the hierarchy."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        files = [Path(os.environ["SIGNOFF_NETLIST"])] + [ROOT / "circuits" / (level + ".sp") for level in LEVELS]
+    else:
+        files = circuit_files(behavioural)
+    texts = [path.read_text() for path in files]
+    if swaps:
+        texts = texts[:-1] + [(ROOT / "circuits" / "behavioural" / (name + ".sp")).read_text()
+                              for name in SETTLING_FILES] + [swapped_top(swaps)]
+    own, children = subcircuit_devices(texts)
 
     def total(name):
         if name not in own:
@@ -172,9 +246,9 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, settings, body, stop, behavioural, probes, initial, step):
+def deck(title, settings, body, stop, circuits, probes, initial, step):
     saves = " ".join(f"v({name})" for name in probes)
-    return (f"* {title}\n" + spice.header_lines(settings) + circuit_text(behavioural) + body + initial
+    return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
             + ".options method=trap\n"
             # The operating point of the whole top does not converge (gmin and source stepping fail), so
             # every run starts from uic with the supplies up and the control node preset by .ic.
@@ -186,20 +260,25 @@ def deck(title, settings, body, stop, behavioural, probes, initial, step):
             + "echo run_complete_marker\n.endc\n.end\n")
 
 
-def simulate(title, settings, body, stop, behavioural, probes, initial, folder, name):
-    """One transient, tried again at a 1 ps step where ngspice stops on a time step that became too small.
+def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
+             retry=RETRY_STEP):
+    """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
+    At most three ngspice runs of the bench go at once.
     """
-    try:
-        return spice.run_timed(deck(title, settings, body, stop, behavioural, probes, initial, LOOP_STEP),
-                               folder, name)[1]
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error):
-            raise
-        log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {RETRY_STEP * 1e12:.0f} ps")
-        return spice.run_timed(deck(title, settings, body, stop, behavioural, probes, initial, RETRY_STEP),
-                               folder, name)[1]
+    if not isinstance(circuits, str):
+        circuits = circuit_text(circuits)
+    with RUN_SLOTS:
+        try:
+            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),
+                                   folder, name)[1]
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error):
+                raise
+            log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:.0f} ps")
+            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, retry),
+                                   folder, f"{name}_retry")[1]
 
 
 def read_waves(folder, probes, stop):
@@ -418,19 +497,566 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description="DLL loop bench")
-    parser.add_argument("stage", choices=["loop"])
-    parser.add_argument("--behavioural", default="", help="blocks to swap for behavioural models, by hand only")
-    parser.add_argument("--plot", action="store_true", help="write doc/plots/lock_transient.png")
-    args = parser.parse_args()
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    for name in behavioural:
-        if name not in BEHAVIOURAL:
-            raise SystemExit(f"no behavioural model of {name}")
-    if behavioural and "SIGNOFF_NETLIST" in os.environ:
-        raise SystemExit("behavioural bring-up runs are by hand only")
-    settings = spice.corner()
+# Two-run form: transistor line at the corner
+
+def hold_of(period, periods):
+    """Hold of one segment in a line run, the bias settling and some reference periods."""
+    return grid(BIAS_SETTLE + periods * period + 100e-12)
+
+
+def rise_time(time_axis, voltage, edge, vdd):
+    """20 to 80 % rise time of the rising edge that crosses half supply at the given time."""
+    low = measure.edge_times(time_axis, voltage, 0.2 * vdd)
+    high = measure.edge_times(time_axis, voltage, 0.8 * vdd)
+    before, after = low[low <= edge], high[high >= edge]
+    if len(before) == 0 or len(after) == 0:
+        raise measure.MeasurementError(f"no 20 to 80 % crossings around the edge at {edge:.4g} s")
+    return float(after[0] - before[-1])
+
+
+def line_run(settings, period, segments, circuits, parameters, folder_name, title, periods=1.5):
+    """Delay, tap 4 rise time and bias of the line in each (band, control) segment of one transient, PFD off.
+
+    The reference runs at 50 % duty, where no band swallows its pulse.
+    """
+    hold = hold_of(period, periods)
+    end = {"name": folder_name, "freq": 1.0 / period, "duty": 0.5}
+    # The first segment starts LINE_LEAD early, because the bias comes up from uic more slowly than it
+    # follows a control step.
+    bands = [(LINE_LEAD + index * hold if index else 0, band) for index, (band, _) in enumerate(segments)]
+    levels = [(LINE_LEAD + index * hold if index else 0, level) for index, (_, level) in enumerate(segments)]
+    stop = LINE_LEAD + hold * len(segments)
+    body = parameters + sources(settings, end, bands, 0, None, vctrl_drive=levels)
+    folder = spice.work_folder(folder_name)
+    cpu = simulate(title, settings, body, stop, circuits, LINE_PROBES, "", folder, "line")
+    waves = read_waves(folder, LINE_PROBES, stop)
+    time_axis = waves["time"]
+    vdd = settings["vdd"]
+    edges = [measure.edge_times(time_axis, waves[f"v(xtop.tap{k})"], vdd / 2) for k in range(9)]
+    results = []
+    for index, (band, level) in enumerate(segments):
+        # Each stage's delay from the last rising edge at its output in the segment back to the edge at
+        # its input, which must come after the bias has settled. A band step slows the edges in flight,
+        # so the hold leaves room for one more period than the line needs in steady state.
+        begin, finish = LINE_LEAD + index * hold + BIAS_SETTLE, LINE_LEAD + (index + 1) * hold
+        stages = []
+        fourth = None
+        for k in range(1, 9):
+            outputs = edges[k][edges[k] < finish]
+            inputs = edges[k - 1][edges[k - 1] < outputs[-1]] if len(outputs) else []
+            if len(inputs) == 0 or inputs[-1] < begin:
+                raise measure.MeasurementError(f"{title}: no edge pair at tap {k} inside the segment of band "
+                                               f"{band} at {level:.3f} V")
+            stages.append(outputs[-1] - inputs[-1])
+            if k == 4:
+                fourth = outputs[-1]
+        inside = (time_axis >= begin) & (time_axis <= finish)
+        results.append({
+            "band": band, "vctrl": level, "delay": float(np.sum(stages)),
+            "rise": rise_time(time_axis, waves["v(xtop.tap4)"], fourth, vdd),
+            "vbn": float(np.mean(waves["v(xtop.vbn)"][inside])),
+            "vbp": float(np.mean(waves["v(xtop.vbp)"][inside])),
+        })
+    return results, cpu
+
+
+def sweep_levels(settings):
+    low, high = window(settings)
+    middle = 0.5 * (low + high)
+    return [middle - SWEEP_VOLTS, middle, middle + SWEEP_VOLTS]
+
+
+def as_sweep(points):
+    """Segments of one band as arrays in rising control order."""
+    points = sorted(points, key=lambda point: point["vctrl"])
+    sweep = {key: np.array([point[key] for point in points]) for key in ("vctrl", "delay", "rise", "vbn", "vbp")}
+    sweep["band"] = points[0]["band"]
+    return sweep
+
+
+def at_delay(sweep, target, name):
+    """Control, vbn and vbp at which the swept line delay equals the target."""
+    vctrl = control_for(sweep, target, name)
+    order = np.argsort(sweep["vctrl"])
+    return {"vctrl": vctrl, "vbn": float(np.interp(vctrl, sweep["vctrl"][order], sweep["vbn"][order])),
+            "vbp": float(np.interp(vctrl, sweep["vctrl"][order], sweep["vbp"][order]))}
+
+
+def line_ends(settings, cost):
+    """Delay of bands 0 and 15 at mid-window, for a linear estimate of each end's band."""
+    middle = sweep_levels(settings)[1]
+    slow_period = max(period_of(end) for end in ENDS)
+    # Band 15 runs first, from the uic start, so no band step slows the edges in flight.
+    ends, seconds = line_run(settings, slow_period, [(15, middle), (0, middle)], [], "",
+                             "loop_line_ends", "transistor line, bands 15 and 0", periods=2)
+    cost["line_ends"] = seconds
+    first, last = ends[1]["delay"], ends[0]["delay"]
+    log(f"transistor line at mid-window: band 0 {first * 1e12:.1f} ps, band 15 {last * 1e12:.1f} ps")
+    return first, (last - first) / 15
+
+
+def transistor_line(settings, end, first, slope, cost):
+    """Band nearest one period at mid-window for one reference end, its control sweep and lock point.
+
+    The band comes from the linear estimate, and the neighbour is swept once where the sweep shows it
+    nearer one period.
+    """
+    period = period_of(end)
+    band = int(np.clip(np.rint((period - first) / slope), 0, 15))
+    sweeps = {}
+    for _ in range(2):
+        points, seconds = line_run(settings, period, [(band, level) for level in sweep_levels(settings)], [],
+                                   "", f"loop_line_{end['name']}_band{band}",
+                                   f"transistor line, band {band} at {end['name']}")
+        cost[f"line_{end['name']}_band{band}"] = seconds
+        sweeps[band] = as_sweep(points)
+        mid_delay = sweeps[band]["delay"][1]
+        log(f"{end['name']}: transistor band {band} from {sweeps[band]['delay'].min() * 1e12:.1f} to "
+            f"{sweeps[band]['delay'].max() * 1e12:.1f} ps, {mid_delay * 1e12:.1f} ps at mid-window")
+        step = 1 if mid_delay < period else -1
+        neighbour = band + step
+        if not 0 <= neighbour <= 15 or neighbour in sweeps:
+            break
+        if abs(mid_delay + step * slope - period) >= abs(mid_delay - period):
+            break
+        band = neighbour
+    band = min(sweeps, key=lambda code: abs(sweeps[code]["delay"][1] - period))
+    sweep = sweeps[band]
+    lock = at_delay(sweep, period, end["name"])
+    log(f"{end['name']}: band {band}, the transistor line spans one period at {lock['vctrl']:.4f} V "
+        f"(vbn {lock['vbn']:.4f} V, vbp {lock['vbp']:.4f} V)")
+    return sweep, lock
+
+
+# Two-run form: behavioural line fit
+
+def smooth_parameters(fit):
+    return ".param " + " ".join(f"smooth_{key}={value:.8g}" for key, value in fit.items()) + "\n"
+
+
+def fit_line(settings, end, sweep, cost):
+    """Smooth behavioural line fitted to the transistor sweep of one band, checked in the settling top.
+
+    The pull-down current follows exp of a quadratic in vbn and the pull-up current exp of a quadratic in
+    vdd - vbp, each through the three swept points, so the currents stand in the ratio of the transistor
+    line's speeds. The current scale and the mid-node capacitance then set the line delay and the tap 4
+    rise time, from runs of the behavioural line in the settling top.
+    """
+    vdd = settings["vdd"]
+    speed = np.log(1.0 / sweep["delay"])
+    n_ref, p_ref = float(sweep["vbn"][1]), float(vdd - sweep["vbp"][1])
+    n2, n1, n0 = np.polyfit(sweep["vbn"] - n_ref, speed, 2)
+    p2, p1, p0 = np.polyfit(vdd - sweep["vbp"] - p_ref, speed, 2)
+    fit = {"n0": n0, "n1": n1, "n2": n2, "nref": n_ref, "p0": p0, "p1": p1, "p2": p2, "pref": p_ref,
+           "width": 0.05, "rail": 0.05, "cmid": 10e-15, "cout": 10e-15}
+    # first guess: sixteen half stages, each slewing half the supply on 11.5 fF
+    fit["q"] = 16 * 11.5e-15 * vdd / 2
+    segments = [(sweep["band"], level) for level in sweep["vctrl"]]
+    circuits = settling_text()
+    for attempt in range(1, FIT_RUNS + 1):
+        points, seconds = line_run(settings, period_of(end), segments, circuits, smooth_parameters(fit),
+                                   f"loop_fit_{end['name']}_{attempt}",
+                                   f"behavioural line, fit {attempt} at {end['name']}")
+        cost[f"fit_{end['name']}_{attempt}"] = seconds
+        behavioural = as_sweep(points)
+        ratio = behavioural["delay"] / sweep["delay"]
+        error = float(np.max(np.abs(ratio - 1)))
+        rise_ratio = float(np.mean(behavioural["rise"] / sweep["rise"]))
+        log(f"{end['name']}: behavioural line fit {attempt}, delay against the transistor line "
+            + ", ".join(f"{(value - 1) * 100:+.2f} %" for value in ratio)
+            + f", tap 4 rise {np.mean(behavioural['rise']) * 1e12:.1f} ps against {np.mean(sweep['rise']) * 1e12:.1f} ps")
+        if error < FIT_TARGET or attempt == FIT_RUNS:
+            break
+        # Refit on the first pass: the current scale sets the tap rise, the mid node takes the rest of the
+        # delay, with the two half stages taken as equal shares. Later passes only scale the current.
+        delay_ratio = float(np.mean(ratio))
+        if attempt == 1:
+            share = 2.0 / delay_ratio * rise_ratio - 1.0
+            if share >= 0.2:
+                fit["q"] *= rise_ratio
+                fit["cmid"] *= share
+            else:
+                fit["q"] *= delay_ratio
+        else:
+            fit["q"] *= delay_ratio
+    return fit, behavioural, error
+
+
+# Two-run form: settling run
+
+def sample_word(waves, moment, half):
+    index = min(np.searchsorted(waves["time"], moment), len(waves["time"]) - 1)
+    return [int(waves[f"v(word{k})"][index] > half) for k in range(6)], int(waves["v(early)"][index] > half)
+
+
+def enable_time(period):
+    """Rise of pd_en a quarter period after the third launch leaves tap 0.
+
+    The bias comes up from uic during the first launch, so the first launch is short and the second fills
+    the line at its settled delay. The time lies between the edges that the PFD pairs, and a PFD that
+    retimes pd_en on tap 4 is released by the next tap 4 edge.
+    """
+    return grid(period / 4 + 2 * period + period / 8 + period / 4)
+
+
+def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
+    """Loop settling with the smooth line and dividers, the PFD, pump, bias and detector on transistors."""
+    period = period_of(end)
+    half = settings["vdd"] / 2
+    start = at_delay(behavioural, end["start"] * period, end["name"])
+    mode = 0 if end["start"] < 1.0 else 1
+    enable_at = enable_time(period)
+    stop = enable_at + cycles * period + period / 2
+    body = smooth_parameters(fit) + sources(settings, end, [(0, sweep["band"])], mode, enable_at)
+    initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
+    folder = spice.work_folder(f"loop_settling_{end['name']}")
+    log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
+        f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, {cycles} cycles")
+    seconds = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(), SETTLING_PROBES,
+                       initial, folder, "settling")
+    cost[f"settling_{end['name']}_{cycles}"] = seconds
+    waves = read_waves(folder, SETTLING_PROBES, stop)
+    tap0 = measure.edge_times(waves["time"], waves["v(xtop.tap0)"], half)
+    tap8 = measure.edge_times(waves["time"], waves["v(xtop.tap8)"], half)
+    errors = measure.phase_errors(tap0, tap8[tap8 > enable_at])
+    if len(errors) < LOCK_WINDOW + 10:
+        raise measure.MeasurementError(f"{end['name']}: only {len(errors)} phase comparisons in the settling run")
+    launches = tap0[(tap0 > stop - LOCK_WINDOW * period - period / 2) & (tap0 < stop - period / 2)]
+    words = [sample_word(waves, launch + period / 2, half)[0] for launch in launches]
+    word_ok = len(words) >= LOCK_WINDOW - 1 and all(one_period_word(bits) for bits in words)
+    movement = measure.window_movement(errors, LOCK_WINDOW)
+    spe = measure.static_phase_error(errors, LOCK_WINDOW)
+    try:
+        decay = measure.settling(errors, start=int(np.argmax(np.abs(errors))))
+        gain, amplitude, first = decay["gain"], decay["a"], decay["first"]
+    except measure.MeasurementError as error:
+        log(f"{end['name']}: settling fit failed ({error})")
+        gain, amplitude, first = float("nan"), float("nan"), 0
+    settled = bool(word_ok and movement < MOVEMENT_LIMIT_PS * 1e-12 and np.isfinite(gain))
+    log(f"{end['name']}: settling run {'settled' if settled else 'did not settle'}, word "
+        f"{'one period' if word_ok else 'not one period'} over the last {LOCK_WINDOW} cycles, movement "
+        f"{movement * 1e12:.2f} ps, static phase error {spe * 1e12:.2f} ps, G {gain:.4f}, "
+        f"vctrl {waves['v(vctrl)'][-1]:.4f} V")
+    return {"settled": settled, "word_ok": word_ok, "movement": movement, "spe": spe, "gain": gain,
+            "amplitude": amplitude, "first": first, "errors": errors, "vctrl_end": float(waves["v(vctrl)"][-1]),
+            "cycles": cycles}
+
+
+def cycles_to_settle(result):
+    """Cycles after enable at which the fitted decay moves less than 0.4 ps over the lock window."""
+    gain, amplitude = result["gain"], abs(result["amplitude"])
+    if not (np.isfinite(gain) and 0 < gain < 1 and amplitude > 0):
+        return None
+    decay = math.log(0.4e-12 / amplitude) / math.log(1 - gain)
+    return result["first"] + int(math.ceil(max(decay, 0))) + LOCK_WINDOW + 4
+
+
+# Two-run form: ten cycles on transistors
+
+def ten_cycle_run(settings, end, sweep, sign, cost):
+    """Whole top on transistors from the line at one period plus a known offset, the PFD enabled once filled."""
+    period = period_of(end)
+    vdd = settings["vdd"]
+    half = vdd / 2
+    start = at_delay(sweep, (1 + sign * OFFSET_SHARE) * period, end["name"])
+    # A short line puts tap 8 ahead of tap 0, which is the short mask mode.
+    mode = 0 if sign < 0 else 1
+    enable_at = enable_time(period)
+    stop = enable_at + (TEN_CYCLES + 1) * period
+    body = sources(settings, end, [(0, sweep["band"])], mode, enable_at)
+    initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
+    label = f"{end['name']}{'+' if sign > 0 else '-'}"
+    folder = spice.work_folder(f"loop_ten_{end['name']}_{'long' if sign > 0 else 'short'}")
+    log(f"{label}: ten-cycle transistor run from {start['vctrl']:.4f} V, line at "
+        f"{1 + sign * OFFSET_SHARE:.2f} of a period, mode {mode}")
+    seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten")
+    cost[f"ten_{end['name']}_{'long' if sign > 0 else 'short'}"] = seconds
+    waves = read_waves(folder, TEN_PROBES, stop)
+    time_axis = waves["time"]
+    taps = [measure.edge_times(time_axis, waves[f"v(xtop.tap{k})"], half) for k in range(9)]
+    out = measure.edge_times(time_axis, waves["v(clk_out)"], half)
+
+    # Cycle by cycle after enable
+    errors = measure.phase_errors(taps[0], taps[8][taps[8] > enable_at])[:TEN_CYCLES]
+    launches = taps[0][taps[0] > enable_at][:TEN_CYCLES + 1]
+    if len(errors) < TEN_CYCLES or len(launches) < TEN_CYCLES + 1:
+        raise measure.MeasurementError(f"{label}: {len(errors)} phase comparisons and {len(launches)} launches "
+                                       f"after enable, {TEN_CYCLES} cycles needed")
+    counts = measure.cycles_per_reference(out, launches)
+    words = [sample_word(waves, launch + period / 2, half) for launch in launches[:-1]]
+    log(f"{label}: cycle, phase error, output cycles, word (taps 1 2 3 5 6 7), tap 8 early")
+    for cycle in range(TEN_CYCLES):
+        bits, early = words[cycle]
+        log(f"{label}: {cycle:2d} {errors[cycle] * 1e12:+8.2f} ps {counts[cycle]} "
+            f"{''.join(str(bit) for bit in bits)} {early}")
+    count_ok = bool(np.all(counts == 4))
+    word_ok = all(one_period_word(bits) for bits, _ in words)
+    # A short line gives a positive error, and the correction must pull it toward zero.
+    expected = -sign
+    sign_ok = bool(np.sign(errors[0]) == expected and (errors[-1] - errors[0]) * expected < 0
+                   and abs(errors[-1]) < abs(errors[0]))
+    log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, "
+        f"correction of the right sign {sign_ok}")
+
+    # Locked tail: spacings, combiner delays, output spread, power
+    tail_start = launches[-1] - TAIL_CYCLES * period - period / 4
+    tail = [edges[(edges > tail_start) & (edges < stop - period / 4)] for edges in taps]
+    spacings = measure.tap_spacings(tail)
+    merged = measure.edge_times(time_axis, waves["v(xtop.xcomb.merged)"], half)
+    combiner = []
+    for k in range(8):
+        delays = []
+        for edge in tail[k]:
+            later = merged[merged > edge]
+            if len(later):
+                delays.append(later[0] - edge)
+        if not delays:
+            raise measure.MeasurementError(f"{label}: no merged pulse follows tap {k}")
+        combiner.append(float(np.mean(delays)))
+    mask = time_axis > tail_start
+    periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
+    current = -(waves["i(vsupply)"][mask] + waves["i(vline)"][mask])
+    span = time_axis[mask][-1] - time_axis[mask][0]
+    power = float(np.trapezoid(current * vdd, time_axis[mask]) / span)
+    return {"sign": sign, "errors": errors, "counts": counts, "count_ok": count_ok, "word_ok": word_ok,
+            "sign_ok": sign_ok, "spacings": np.mean(spacings, axis=0), "combiner": np.array(combiner),
+            "spread_rise": measure.peak_to_peak(periods["rise"]), "spread_fall": measure.peak_to_peak(periods["fall"]),
+            "power": power, "start": start}
+
+
+def joint_settling(runs):
+    """Fit of e_n = e_s + A (1 - G)^n over both offset signs, with e_s and G shared.
+
+    Returns G and e_s. A grid over r = 1 - G with e_s and each A solved linearly, then a fine search.
+    The first pairing is left out. At tt both signs moved by the same 5 to 7 ps between the first and
+    second pairings, a start-up step common to both signs and not a correction.
+    """
+    series = [np.asarray(run["errors"], dtype=float)[1:] for run in runs]
+    scale = max(float(np.max(np.abs(values))) for values in series)
+    if not scale > 0:
+        raise measure.MeasurementError("phase errors are all zero, nothing to fit")
+
+    def solve(r):
+        rows, values = [], []
+        for index, errors in enumerate(series):
+            steps = np.arange(len(errors), dtype=float)
+            for step, error in zip(steps, errors):
+                row = [1.0] + [0.0] * len(series)
+                row[1 + index] = r ** step
+                rows.append(row)
+                values.append(error / scale)
+        rows, values = np.array(rows), np.array(values)
+        solution = np.linalg.lstsq(rows, values, rcond=None)[0]
+        return float(np.sum((rows @ solution - values) ** 2)), solution
+
+    candidates = np.linspace(0.01, 0.995, 198)
+    best = float(candidates[int(np.argmin([solve(r)[0] for r in candidates]))])
+    for width in (0.005, 0.0005, 0.00005):
+        fine = np.linspace(max(best - width, 0.001), min(best + width, 0.9999), 21)
+        best = float(fine[int(np.argmin([solve(r)[0] for r in fine]))])
+    residual, solution = solve(best)
+    rms = math.sqrt(residual / sum(len(values) for values in series)) * scale
+    return {"gain": 1.0 - best, "spe": float(solution[0] * scale), "rms": rms}
+
+
+# Model comparison
+
+def load_model_bench():
+    """The model's block measurements, or None where that module is not in the project yet."""
+    try:
+        return importlib.import_module("model_bench")
+    except ModuleNotFoundError as error:
+        if error.name != "model_bench":
+            raise
+        return None
+
+
+def model_gains(settings, model_bench, cost):
+    """Model parameters at this corner, with the model's rows logged and kept off the figures."""
+    params = model_bench.measure(settings, log)
+    notes = getattr(params, "notes", None) or {}
+    if "cpu_seconds" in notes:
+        cost["model_blocks"] = float(notes["cpu_seconds"])
+    # The model's rows would be judged as loop figures here, bandwidth_mhz among them, so each is logged
+    # with "is" in place of "=".
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed):
+        model_bench.report(params, log)
+    for line in printed.getvalue().splitlines():
+        log(f"model: {line.replace(' = ', ' is ')}")
+    return params
+
+
+def settling_chain(settings, end, sweep, cost):
+    fit, behavioural, error = fit_line(settings, end, sweep, cost)
+    fit_ok = error <= FIT_BUDGET
+    low, high = sweep["vctrl"].min(), sweep["vctrl"].max()
+    log(f"{end['name']}: fit error of the behavioural line against the transistor line in band {sweep['band']}, "
+        f"{low:.3f} to {high:.3f} V: {error * 100:.2f} % (budget {FIT_BUDGET * 100:.0f} %)")
+    result = settling_run(settings, end, sweep, fit, behavioural, SETTLING_CYCLES, cost)
+    # A slow loop gets one longer run, its length taken from the decay of the first.
+    needed = cycles_to_settle(result)
+    if not result["settled"] and needed is not None and SETTLING_CYCLES < needed:
+        cycles = min(needed, SETTLING_LONGEST)
+        log(f"{end['name']}: the settling run needs about {needed} cycles at G {result['gain']:.4f}, running {cycles}")
+        result = settling_run(settings, end, sweep, fit, behavioural, cycles, cost)
+    result.update(fit_error=error, fit_ok=fit_ok)
+    return result
+
+
+def run_all(tasks):
+    """Runs the tasks in threads, and stops every ngspice run at the first failure."""
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        futures = {key: pool.submit(*task) for key, task in tasks.items()}
+        done, _ = wait(futures.values(), return_when=FIRST_EXCEPTION)
+        failed = [future for future in done if future.exception() is not None]
+        if failed:
+            spice.stop_all()
+            raise failed[0].exception()
+        return {key: future.result() for key, future in futures.items()}
+
+
+def loop_stage(settings):
+    """The specification's two runs at both reference ends, then the model comparison."""
+    begun = time.time()
+    cost = {}
+    devices = count_devices([])
+    settling_devices = count_devices([], SETTLING_SWAPS)
+    log(f"corner {settings['name']}, {devices} transistors in the top, {settling_devices} in the settling run")
+
+    # Model rows first
+    model_bench = load_model_bench()
+    params, model_failure = None, None
+    if model_bench is None:
+        log("model: benches/model_bench.py is not in the project, so model_error_pct cannot be given")
+    else:
+        log("model: block measurements at this corner")
+        # A failed model leaves model_error_pct out and fails the bench at the end, after the two runs.
+        try:
+            params = model_gains(settings, model_bench, cost)
+        except Exception as error:  # noqa: BLE001
+            model_failure = error
+            log(f"model: failed ({type(error).__name__}: {error}), model_error_pct cannot be given")
+
+    # Transistor line, then both runs at each end as soon as its line is known
+    first, slope = line_ends(settings, cost)
+
+    def one_end(end):
+        sweep, lock = transistor_line(settings, end, first, slope, cost)
+        tasks = {"settling": (settling_chain, settings, end, sweep, cost)}
+        for sign in (1, -1):
+            tasks[sign] = (ten_cycle_run, settings, end, sweep, sign, cost)
+        return sweep, lock, run_all(tasks)
+
+    outcome = run_all({end["name"]: (one_end, end) for end in ENDS})
+
+    # Judge each end
+    ends = []
+    for end in ENDS:
+        name = end["name"]
+        sweep, lock, results = outcome[name]
+        settle = results["settling"]
+        runs = [results[1], results[-1]]
+        joint = joint_settling(runs)
+        ten_ok = all(run["count_ok"] and run["word_ok"] and run["sign_ok"] for run in runs)
+        passed = bool(settle["settled"] and settle["fit_ok"] and ten_ok)
+        log(f"{name}: settling run {'passes' if settle['settled'] and settle['fit_ok'] else 'fails'}, "
+            f"ten-cycle runs {'pass' if ten_ok else 'fail'}, G {joint['gain']:.4f} and static phase error "
+            f"{joint['spe'] * 1e12:.2f} ps from the ten-cycle fit ({joint['rms'] * 1e12:.2f} ps rms)")
+        model_gain = None
+        if params is not None:
+            try:
+                model_gain = float(params.gain(end["freq"], sweep["band"], lock["vctrl"]))
+            except Exception as error:  # noqa: BLE001
+                model_failure = error
+                log(f"model: G at {name} failed ({type(error).__name__}: {error})")
+        ends.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "runs": runs, "joint": joint,
+                     "ten_ok": ten_ok, "passed": passed, "model_gain": model_gain})
+
+    report_two_runs(ends, cost, devices, settling_devices)
+    log(f"done in {time.time() - begun:.0f} s of wall time")
+    if model_failure is not None:
+        raise SystemExit(f"the model comparison failed: {model_failure}")
+
+
+def report_two_runs(ends, cost, devices, settling_devices):
+    """Row figures with the run each comes from, then the design figures of each end."""
+    locked = int(all(item["passed"] for item in ends))
+    log("locked comes from both runs at both reference ends (settling run settled with the fit in budget, "
+        "ten-cycle runs with four output cycles, the one-period word and a correction of the right sign)")
+    print(f"locked = {locked}")
+
+    worst = max(ends, key=lambda item: abs(item["settle"]["spe"]))
+    log(f"spe_ps comes from the settling run, largest magnitude at {worst['end']['name']}")
+    print(f"spe_ps = {abs(worst['settle']['spe']) * 1e12:.3f}")
+
+    gains = [item["settle"]["gain"] for item in ends]
+    if all(np.isfinite(gain) and gain > 0 for gain in gains):
+        bandwidth = max(measure.bandwidth_hz(item["settle"]["gain"], item["end"]["freq"]) for item in ends)
+        log("bandwidth_mhz comes from the settling run, G fref / 2 pi, largest over the ends")
+        print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
+    else:
+        log("bandwidth_mhz cannot be given, the settling of a settling run could not be fitted")
+
+    if all(item["model_gain"] is not None for item in ends):
+        errors = [100 * abs(item["model_gain"] - item["joint"]["gain"]) / item["joint"]["gain"] for item in ends]
+        for item, error in zip(ends, errors):
+            log(f"{item['end']['name']}: G of the model {item['model_gain']:.4f}, G of the ten-cycle transistor "
+                f"runs {item['joint']['gain']:.4f}, {error:.1f} %")
+        log("model_error_pct compares the model with the ten-cycle transistor runs, largest over the ends")
+        print(f"model_error_pct = {max(errors):.2f}")
+
+    first = ends[0]
+    power = np.mean([run["power"] for run in first["runs"]])
+    log(f"power_mw comes from the last {TAIL_CYCLES} cycles of the ten-cycle transistor runs at "
+        f"{first['end']['freq'] / 1e9:.1f} GHz (4.0 GHz out), without the interpolator, which is not built yet")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"devices = {devices}")
+    print(f"settling_devices = {settling_devices}")
+
+    for item in ends:
+        tag = item["end"]["name"]
+        settle, joint = item["settle"], item["joint"]
+        print(f"locked_{tag} = {int(item['passed'])}")
+        print(f"band_{tag} = {item['sweep']['band']}")
+        print(f"vctrl_lock_{tag} = {item['lock']['vctrl']:.4f}")
+        print(f"fit_error_{tag}_pct = {settle['fit_error'] * 100:.3f}")
+        print(f"settled_{tag} = {int(settle['settled'])}")
+        print(f"spe_settling_{tag}_ps = {settle['spe'] * 1e12:.3f}")
+        print(f"movement_{tag}_ps = {settle['movement'] * 1e12:.3f}")
+        print(f"gain_settling_{tag} = {settle['gain']:.4f}")
+        print(f"gain_transistor_{tag} = {joint['gain']:.4f}")
+        print(f"spe_transistor_{tag}_ps = {joint['spe'] * 1e12:.3f}")
+        if item["model_gain"] is not None:
+            print(f"gain_model_{tag} = {item['model_gain']:.4f}")
+        print(f"ten_cycles_ok_{tag} = {int(item['ten_ok'])}")
+        for run in item["runs"]:
+            side = "long" if run["sign"] > 0 else "short"
+            log(f"{tag} {side}: tap spacings "
+                + " ".join(f"{value * 1e12:.1f}" for value in run["spacings"]) + " ps, combiner delay from taps 0 to 7 "
+                + " ".join(f"{value * 1e12:.1f}" for value in run["combiner"]) + " ps, output period spread "
+                f"{run['spread_rise'] * 1e12:.2f} ps on rising and {run['spread_fall'] * 1e12:.2f} ps on falling edges, "
+                f"with {run['errors'][-1] * 1e12:.2f} ps of phase error left in the last cycle")
+            print(f"spacing_spread_{tag}_{side}_ps = {np.ptp(run['spacings']) * 1e12:.3f}")
+            print(f"combiner_spread_{tag}_{side}_ps = {np.ptp(run['combiner']) * 1e12:.3f}")
+            print(f"period_pp_rise_{tag}_{side}_ps = {run['spread_rise'] * 1e12:.3f}")
+            print(f"period_pp_fall_{tag}_{side}_ps = {run['spread_fall'] * 1e12:.3f}")
+            print(f"error_left_{tag}_{side}_ps = {run['errors'][-1] * 1e12:.3f}")
+    for key, seconds in cost.items():
+        print(f"cpu_{key}_s = {seconds:.1f}")
+    print(f"cpu_seconds = {sum(cost.values()):.1f}")
+
+
+def model_stage(settings):
+    model_bench = load_model_bench()
+    if model_bench is None:
+        raise SystemExit("benches/model_bench.py is not in the project")
+    params = model_bench.measure(settings, log)
+    model_bench.report(params, log)
+
+
+def whole_stage(settings, behavioural, plot_wanted):
+    """The whole transistor loop settled at both reference ends."""
     begun = time.time()
     log(f"corner {settings['name']}, behavioural blocks: {', '.join(behavioural) or 'none'}")
     devices = count_devices(behavioural)
@@ -448,18 +1074,38 @@ def main():
         return result
 
     # A failed end stops the other at once, so a corner that cannot run does not hold CI for its full time.
-    with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
-        futures = [pool.submit(one_end, end) for end in ENDS]
-        done, _ = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in done if future.exception() is not None]
-        if failed:
-            spice.stop_all()
-            raise failed[0].exception()
-        results = [future.result() for future in futures]
+    outcome = run_all({end["name"]: (one_end, end) for end in ENDS})
+    results = [outcome[end["name"]] for end in ENDS]
     report(results, devices)
     log(f"done in {time.time() - begun:.0f} s of wall time")
-    if args.plot:
+    if plot_wanted:
         plot(results)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="DLL loop bench")
+    parser.add_argument("stage", choices=["loop", "whole", "model"],
+                        help="loop: the two-run form with the model comparison; whole: the whole transistor "
+                             "loop; model: the model's block measurements and rows")
+    parser.add_argument("--behavioural", default="", help="blocks to swap for behavioural models in whole, by hand only")
+    parser.add_argument("--plot", action="store_true", help="write doc/plots/lock_transient.png after whole")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner of a run by hand")
+    args = parser.parse_args()
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    for name in behavioural:
+        if name not in BEHAVIOURAL:
+            raise SystemExit(f"no behavioural model of {name}")
+    if behavioural and ("SIGNOFF_NETLIST" in os.environ or args.stage != "whole"):
+        raise SystemExit("behavioural bring-up runs are by hand only, in whole")
+    if args.corner:
+        spice.use_corner(args.corner)
+    settings = spice.corner()
+    if args.stage == "loop":
+        loop_stage(settings)
+    elif args.stage == "model":
+        model_stage(settings)
+    else:
+        whole_stage(settings, behavioural, args.plot)
 
 
 def report(results, devices):

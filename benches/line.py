@@ -3,6 +3,7 @@
 import argparse
 import csv
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
 
 import spice  # noqa: E402
 from model import measure  # noqa: E402
@@ -21,7 +23,12 @@ LEVELS = ["dl_line", "comb"]
 BANDS = 16
 # At most two ngspice runs at once. Set LINE_WORKERS=1 to run two corners side by side.
 WORKERS = max(1, min(2, int(os.environ.get("LINE_WORKERS", "2"))))
-MAX_STEP = 1e-12
+# Largest time step. At 2 ps the line delays at typical came within 0.1 ps of a 1 ps run at 62 %
+# of its CPU time, once every source time was put on the 2 ps grid. A 3 ps step stopped on its
+# time step in most runs, and at ff the 2 ps step still does. A run that stops on its time step
+# is repeated at 1 ps.
+MAX_STEP = 2e-12
+FALLBACK_STEP = 1e-12
 SOURCE_OHMS = 50
 EDGE = 20e-12
 WINDOW_MARGIN = 0.2
@@ -30,6 +37,9 @@ SUPPLY_STEP = 5e-3
 # The deck starts from zero node voltages (uic) because the divide-by-two in the combiner has
 # no reliable operating point, so the first point waits for the supplies and bias to come up.
 LEAD = 1.5e-9
+# The supplies ramp up over the first 100 ps. Supplies at full value at time zero stopped runs at
+# ff on their first time step.
+RAMP_UP = 100e-12
 # Time for vbp to settle after a control step of 0.15 V, so the delay is within 0.5 ps of its
 # final value. A step of 1.0 ns left 3.6 ps at typical.
 SETTLE = 1.8e-9
@@ -41,118 +51,161 @@ HOLD_MARGIN = 0.1e-9
 # time step too small.
 TAIL = 1e-9
 
+# Band steps ramp over 100 ps. A band capacitor that connects to a high stage node shares its
+# charge with it, and a slow ramp lets the starving current hold the node above the switching level.
+BAND_RAMP = 100e-12
+BAND_SETTLE = 0.25e-9
+# A slow band at the slow corner swallows a short pulse, so a stepped sweep's pulse lasts about
+# two and a half stage delays. A pulse of 1.8 stage delays died before tap 8.
+PULSE_SHARE = 0.3
+MIN_PULSE = 0.3e-9
+
 # Control points in run order. Falling edges are launched on FALLING points only.
 ORDER = ("hi", "mid", "lo")
 FALLING = ("mid",)
 MEASURED_ORDER = ("lo", "mid", "hi")
+# Bands 0 to 9 and 10 to 15 at mid-window take about equal times.
+SPLIT = 10
+# Control points, as a share of the window from its bottom
+PLACES = {"lo": 0.0, "mid": 0.5, "hi": 1.0}
 
-# Line delay guess in ns at typical for band 0 and band 15, used for the two end bands only.
-GUESS = {"hi": (0.62, 1.10), "mid": (0.72, 1.30), "lo": (0.95, 1.75), "zero": (1.0, 1.9)}
-GUESS_SCALE = {"tt": 1.0, "ss": 1.4, "ff": 0.9}
+# Line delay guess in ns at typical for band 0 and band 15, used to size hold times.
+GUESS = {"hi": (0.62, 1.57), "mid": (0.72, 1.82), "lo": (0.93, 2.35), "zero": (1.05, 2.7)}
+GUESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.75}
+# Margin on the window-end guesses. At ff the bottom of the window is about 1.5 times the mid-window
+# delay, against 1.3 at typical, and a margin of 1.1 cost a second run.
+MARGIN = {"lo": 1.3, "hi": 1.1}
+
+# Reference ends, one line delay equals one period
+PERIODS = {"1000mhz": 1.0e-9, "750mhz": 4e-9 / 3}
+# Lock points must lie in the middle 60 % of the window.
+LOCK_PLACE_LOW, LOCK_PLACE_HIGH = 0.2, 0.8
 SEARCH_PERIODS = np.linspace(1.0, 4.0 / 3.0, 200)
 CPU_SECONDS = []
 
 
 def window(settings):
     vdd = settings["vdd"]
-    middle = vdd / 2
-    return {"lo": WINDOW_MARGIN, "mid": middle, "hi": vdd - WINDOW_MARGIN, "zero": 0.0}
+    low, high = WINDOW_MARGIN, vdd - WINDOW_MARGIN
+    levels = {name: low + place * (high - low) for name, place in PLACES.items()}
+    levels["zero"] = 0.0
+    return levels
+
+
+def pump_copy_ratio():
+    """Ratio of the bias's pump copy (Np4) to its input diode (Np1), read from the bias netlist."""
+    text = (ROOT / "circuits" / "bias.sp").read_text()
+    fins = {}
+    for name in ("Np1", "Np4"):
+        found = re.search(rf"^{name}\s.*?\bnfin=(\d+)", text, re.MULTILINE)
+        if not found:
+            raise measure.MeasurementError(f"bias.sp: no fin count for {name}, so i(Vicp) cannot be scaled")
+        fins[name] = int(found.group(1))
+    return fins["Np4"] / fins["Np1"]
 
 
 # Deck
 
-def deck(settings, band, points, supply=None):
-    """One band with the control stepped through points, a list of (name, vctrl, hold)."""
+def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP):
+    """The line with its bias and loads, stepped through points.
+
+    Each point is a dict with the control level name and voltage, the band, the hold, the settling
+    time before its reference edge, and the pulse width (None holds the reference high to the end).
+    """
     vdd = settings["vdd"]
-    bits = [(band >> bit) & 1 for bit in range(4)]
-    lines = [f"* delay line bench band {band}\n", spice.header_lines(settings), spice.netlist_lines(CELLS),
-             spice.level_lines(LEVELS)]
+    lines = [f"* {title}\n", spice.header_lines(settings), spice.netlist_lines(CELLS), spice.level_lines(LEVELS)]
 
     # Point timing
     starts, launches, ends = [], [], []
     time = LEAD
-    for index, (name, _, hold) in enumerate(points):
+    for point in points:
         starts.append(time)
-        launches.append(time + (SETTLE if index else FIRST_SETTLE))
-        time += hold
+        launches.append(time + point["settle"])
+        time += point["hold"]
         ends.append(time)
     stop = time
 
     # Supplies and band
-    lines.append("Vvdd vdd 0 {vdd}\n")
+    lines.append(f"Vvdd vdd 0 PWL(0 0 {ps(RAMP_UP, step)} {vdd})\n")
     if supply is None:
-        lines.append("Vline vdd_line 0 {vdd}\n")
+        lines.append(f"Vline vdd_line 0 PWL(0 0 {ps(RAMP_UP, step)} {vdd})\n")
     else:
         levels = [vdd + step for step in supply]
-        lines.append(f"Vline vdd_line 0 PWL({pwl(starts, levels, stop)})\n")
+        lines.append(f"Vline vdd_line 0 PWL({pwl(starts, levels, stop, step)})\n")
     for bit in range(4):
-        lines.append(f"Vband{bit} band{bit} 0 {bits[bit] * vdd}\n")
+        levels = [((point["band"] >> bit) & 1) * vdd for point in points]
+        if len(set(levels)) == 1:
+            lines.append(f"Vband{bit} band{bit} 0 {levels[0]}\n")
+        else:
+            lines.append(f"Vband{bit} band{bit} 0 PWL({pwl(starts, levels, stop, step, BAND_RAMP)})\n")
 
     # Control and reference
-    lines.append(f"Vctrl vctrl 0 PWL({pwl(starts, [point[1] for point in points], stop)})\n")
+    lines.append(f"Vctrl vctrl 0 PWL({pwl(starts, [point['vctrl'] for point in points], stop, step)})\n")
     reference = [(0.0, 0.0)]
-    for index, (name, _, _) in enumerate(points):
-        fall = launches[index] + PULSE if name in FALLING else ends[index]
+    for index, point in enumerate(points):
+        fall = launches[index] + point["pulse"] if point["pulse"] else ends[index]
         reference += [(launches[index], 0.0), (launches[index] + EDGE, vdd)]
         if fall + EDGE < stop:
             reference += [(fall, vdd), (fall + EDGE, 0.0)]
     reference.append((stop + TAIL, reference[-1][1]))
-    lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")\n")
+    lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t, step)} {v:.4f}" for t, v in reference) + ")\n")
     lines.append(f"Rref ref_source ref {SOURCE_OHMS}\n")
 
     # Line and bias
     taps = " ".join(f"tap{tap}" for tap in range(9))
     lines.append(f"Xline ref {taps} vbn vbp band0 band1 band2 band3 vdd_line vdd 0 dl_line\n")
-    lines.append("Xbias vctrl vbn vbp vdd_line 0 bias\n")
+    lines.append("Xbias vctrl vbn vbp icp vdd_line 0 bias\nVicp icp 0 0\n")
     lines.append("Cvbn vbn 0 {1f*cfac*wfac}\nCvbp vbp 0 {1f*cfac*wfac}\nCvctrl vctrl 0 {1f*cfac}\n")
 
     # Tap loads
     lines.append(f"Xfld {taps} word0 word1 word2 word3 word4 word5 early vdd 0 fld\n")
     for name in ("word0", "word1", "word2", "word3", "word4", "word5", "early"):
         lines.append(f"C{name} {name} 0 {{1f*cfac}}\n")
-    lines.append("Xpfd tap0 tap8 pd_enable 0 up upb dn dnb vdd 0 pfd\nVpd pd_enable 0 0\n")
+    lines.append("Xpfd tap0 tap4 tap8 pd_enable 0 up upb dn dnb vdd 0 pfd\nVpd pd_enable 0 0\n")
     for name in ("up", "upb", "dn", "dnb"):
         lines.append(f"C{name} {name} 0 {{1f*cfac}}\n")
-    for tap in range(1, 8):
+    for tap in (1, 2, 3, 5, 6, 7):
         lines.append(f"Xdummy{tap} tap{tap} vdd 0 tap_dummy\n")
     lines.append(f"Xcomb {taps} q qb vdd 0 comb\n")
     lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
     lines.append("Xbuffer q clk_out vdd 0 outbuf\nCspine clk_out 0 {20f*cfac}\n")
 
     # Analysis
-    probes = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)] + ["i(vline)"]
+    probes = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)] + ["i(vline)", "i(vicp)"]
     lines.append(".options method=trap\n.control\n"
-                 f"tran 1p {ps(stop)} 0 {MAX_STEP:.0e} uic\n"
+                 f"tran 1p {ps(stop, step)} 0 {step:.0e} uic\n"
                  "set wr_singlescale\nset wr_vecnames\n"
                  f"wrdata waves.txt {' '.join(probes)}\n"
                  "echo run_complete_marker\n.endc\n.end\n")
-    return "".join(lines), {"launches": launches, "ends": ends, "stop": stop}
+    return "".join(lines), {"starts": starts, "launches": launches, "ends": ends, "stop": stop}
 
 
-def pwl(starts, levels, stop):
-    """Levels held from each start, with 10 ps ramps, the first from time zero."""
+def pwl(starts, levels, stop, step, ramp=12e-12):
+    """Levels held from each start, with ramps, the first from time zero."""
     words = [f"0 {levels[0]:.5f}"]
     for index in range(1, len(starts)):
-        words.append(f"{ps(starts[index])} {levels[index - 1]:.5f} {ps(starts[index] + 10e-12)} {levels[index]:.5f}")
-    words.append(f"{ps(stop + TAIL)} {levels[-1]:.5f}")
+        words.append(f"{ps(starts[index], step)} {levels[index - 1]:.5f} "
+                     f"{ps(starts[index] + ramp, step)} {levels[index]:.5f}")
+    words.append(f"{ps(stop + TAIL, step)} {levels[-1]:.5f}")
     return " ".join(words)
 
 
-def ps(time):
-    """Time on a whole-picosecond grid. Breakpoints half a picosecond off that grid ended runs with
-    a time step of 1e-24 s."""
-    return f"{round(time * 1e12):d}p"
+def ps(time, step):
+    """Time on the grid of the largest step. Breakpoints off that grid ended runs with a time step
+    of 1e-24 s."""
+    grid = round(step * 1e12)
+    return f"{grid * round(time * 1e12 / grid):d}p"
 
 
 # Measurement
 
 def measure_run(folder, settings, points, timing):
-    """Edge times of every tap for each point, and the line power at 1 GHz on FALLING points."""
+    """Edge times of every tap, the bias current, and on pulsed points the falling edges."""
     names = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)]
-    waves = measure.read_wrdata(folder / "waves.txt", names + ["i(vline)"], stop=timing["stop"])
+    waves = measure.read_wrdata(folder / "waves.txt", names + ["i(vline)", "i(vicp)"], stop=timing["stop"])
     time = waves["time"]
     level = settings["vdd"] / 2
-    launches, ends = timing["launches"], timing["ends"]
+    starts, launches, ends = timing["starts"], timing["launches"], timing["ends"]
 
     # Edges after start-up, one rising edge per point on every node
     rising, falling = {}, {}
@@ -166,95 +219,249 @@ def measure_run(folder, settings, points, timing):
         rising[name] = up
         falling[name] = [down[down > edge][0] if np.any(down > edge) else np.inf for edge in up]
 
-    results = {}
-    for index, (point, _, _) in enumerate(points):
+    results = []
+    for index, point in enumerate(points):
         rise = np.array([rising[f"v(tap{tap})"][index] for tap in range(9)])
         fall = np.array([falling[f"v(tap{tap})"][index] for tap in range(9)])
-        last = fall[8] if point in FALLING else rise[8]
+        last = fall[8] if point["pulse"] else rise[8]
         if not last < ends[index]:
-            raise measure.MeasurementError(f"{folder.name}: the edge of point {point} reaches tap 8 after "
-                                           f"the control step")
-        result = {"rise": rise, "delay": rise[8] - rise[0]}
-        if point in FALLING:
-            result.update(fall=fall, ref_rise=rising["v(ref)"][index], ref_fall=falling["v(ref)"][index])
+            raise measure.MeasurementError(f"{folder.name}: the edge of point {point['name']} band "
+                                           f"{point['band']} reaches tap 8 after the control step")
 
+        # Bias current just before the reference edge
+        quiet = (time > max(starts[index], launches[index] - 0.2e-9)) & (time < launches[index] - 0.01e-9)
+        current = float(waves["i(vicp)"][quiet].mean())
+        if not current > 0:
+            raise measure.MeasurementError(f"{folder.name}: i(Vicp) is {current:.3g} A at point "
+                                           f"{point['name']}, the pump copy carries no current")
+        result = {"rise": rise, "delay": rise[8] - rise[0], "icp": current}
+        if point["pulse"]:
+            result.update(fall=fall, ref_rise=rising["v(ref)"][index], ref_fall=falling["v(ref)"][index])
+        if point.get("power"):
             # Power at 1 GHz from the charge of one pulse and the quiet current before it
-            current = -waves["i(vline)"]
+            supply = -waves["i(vline)"]
             quiet = (time > launches[index] - 0.3e-9) & (time < launches[index] - 0.02e-9)
             busy = (time >= launches[index] - 0.02e-9) & (time <= fall[8] + 0.2e-9)
-            static = float(current[quiet].mean())
-            charge = float(np.trapezoid(current[busy] - static, time[busy]))
+            static = float(supply[quiet].mean())
+            charge = float(np.trapezoid(supply[busy] - static, time[busy]))
             result["power_1ghz"] = settings["vdd"] * (static + charge * 1e9)
-        results[point] = result
+        results.append(result)
     return results
 
 
-def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None):
-    """Runs one band, once more with longer holds when an edge outlasts its point."""
-    name = tag or f"band{band:02d}"
-    levels = window(settings)
-    order = list(guesses) if supply is not None else list(ORDER) + (["zero"] if with_zero else [])
+def simulate(settings, name, plan, supply=None):
+    """Runs a plan of points, once more with longer holds when an edge outlasts its point or a
+    pulse is lost. plan(stretch) gives the points."""
     for attempt, stretch in enumerate((1.0, 1.5)):
-        points = []
-        for point in order:
-            settle = SETTLE if points else FIRST_SETTLE
-            hold = settle + 1.1 * stretch * guesses[point] + HOLD_MARGIN
-            if point in FALLING:
-                hold += PULSE
-            points.append((point, levels.get(point, levels["mid"]), np.ceil(hold * 1e12) * 1e-12))
-        text, timing = deck(settings, band, points, supply)
+        points = plan(stretch)
         folder = spice.work_folder(f"line/{settings['name']}/{name}")
-        print(f"running {name}, {len(points)} points, {timing['stop'] * 1e9:.1f} ns", flush=True)
-        _, cpu = spice.run_timed(text, folder, "deck")
-        CPU_SECONDS.append(cpu)
+        for step in (MAX_STEP, FALLBACK_STEP):
+            text, timing = deck(settings, points, supply, f"delay line bench {name}", step)
+            print(f"running {name}, {len(points)} points, {timing['stop'] * 1e9:.1f} ns, "
+                  f"step {step * 1e12:.0f} ps", flush=True)
+            try:
+                _, cpu = spice.run_timed(text, folder, f"deck_{step * 1e12:.0f}ps")
+                CPU_SECONDS.append(cpu)
+                break
+            except spice.SimulationError as error:
+                if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+                    raise
+                print(f"{name} stopped on its time step, running it again at "
+                      f"{FALLBACK_STEP * 1e12:.0f} ps", flush=True)
         try:
             results = measure_run(folder, settings, points, timing)
         except measure.MeasurementError as error:
-            if attempt == 0 and "after the control step" in str(error):
-                print(f"{name} needs longer holds, running it again", flush=True)
+            if attempt == 0 and ("after the control step" in str(error) or "lost or extra" in str(error)):
+                print(f"{name}: {error}, running it again with longer holds", flush=True)
                 continue
             raise
         print(f"finished {name} in {cpu:.0f} CPU seconds", flush=True)
-        return band, results
+        return points, results
     raise measure.MeasurementError(f"{name}: no result")
+
+
+def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None):
+    """One band with the control stepped through the window (full form)."""
+    levels = window(settings)
+    order = list(guesses) if supply is not None else list(ORDER) + (["zero"] if with_zero else [])
+
+    def plan(stretch):
+        points = []
+        for name in order:
+            settle = SETTLE if points else FIRST_SETTLE
+            hold = settle + 1.1 * stretch * guesses[name] + HOLD_MARGIN
+            pulse = PULSE if name in FALLING else None
+            if pulse:
+                hold += pulse
+            points.append({"name": name, "vctrl": levels.get(name, levels["mid"]), "band": band,
+                           "hold": np.ceil(hold * 1e12) * 1e-12, "settle": settle, "pulse": pulse,
+                           "power": name == "mid"})
+        return points
+
+    points, results = simulate(settings, tag or f"band{band:02d}", plan, supply)
+    return band, {point["name"]: result for point, result in zip(points, results)}
+
+
+def run_sweep(settings, name, entries, guess):
+    """Bands stepped at each control level in one transient (fast form). entries lists
+    (level, band) in run order, and guess(level, band) gives the expected delay."""
+    levels = window(settings)
+
+    def plan(stretch):
+        points = []
+        for level, band in entries:
+            if not points:
+                settle = FIRST_SETTLE
+            elif points[-1]["name"] != level:
+                settle = SETTLE
+            else:
+                settle = BAND_SETTLE
+            delay = stretch * guess(level, band)
+            pulse = max(MIN_PULSE, PULSE_SHARE * delay)
+            hold = settle + pulse + 1.1 * delay + HOLD_MARGIN
+            points.append({"name": level, "vctrl": levels[level], "band": band,
+                           "hold": np.ceil(hold * 1e12) * 1e-12, "settle": settle,
+                           "pulse": np.ceil(pulse * 1e12) * 1e-12})
+        return points
+
+    points, results = simulate(settings, name, plan)
+    table = {}
+    for point, result in zip(points, results):
+        table.setdefault(point["band"], {})[point["name"]] = result
+    return table
+
+
+def merge(table, part):
+    for band, curve in part.items():
+        table.setdefault(band, {}).update(curve)
 
 
 # Figures
 
-def crossing(curve, levels, target):
-    """Control voltage at which a band's delay equals target, extended linearly past the window."""
-    voltages = np.array([levels[name] for name in MEASURED_ORDER])
-    delays = np.array([curve[name]["delay"] for name in MEASURED_ORDER])
+def tuning(settings, curve):
+    """Control voltages, delays and pump copy currents of one band's measured levels, in control order."""
+    levels = window(settings)
+    names = [name for name in PLACES if name in curve]
+    if len(names) != len(PLACES):
+        raise measure.MeasurementError(f"{len(names)} control levels measured, {len(PLACES)} needed for a curve")
+    voltages = np.array([levels[name] for name in names])
+    delays = np.array([curve[name]["delay"] for name in names])
+    currents = np.array([curve[name]["icp"] for name in names])
     if np.any(np.diff(delays) >= 0):
         raise measure.MeasurementError("delay does not fall as vctrl rises")
-    for index in range(len(voltages) - 1):
-        upper, lower = delays[index], delays[index + 1]
-        if lower <= target <= upper:
-            return voltages[index] + (upper - target) / (upper - lower) * (voltages[index + 1] - voltages[index])
-    end = 0 if target > delays[0] else len(voltages) - 2
-    slope = (delays[end + 1] - delays[end]) / (voltages[end + 1] - voltages[end])
-    anchor = end if target > delays[0] else end + 1
-    return voltages[anchor] + (target - delays[anchor]) / slope
+    return voltages, delays, currents
+
+
+def fit(voltages, values):
+    """Parabola through the three control levels."""
+    return np.polynomial.Polynomial.fit(voltages, values, 2)
+
+
+def crossing(settings, curve, target):
+    """Control voltage at which a band's delay equals target, and -dD/dvctrl there. The curve is
+    fitted through the measured levels and extended linearly past them."""
+    voltages, delays, _ = tuning(settings, curve)
+    spline = fit(voltages, delays)
+    slopes = spline.deriv()(np.linspace(voltages[0], voltages[-1], 50))
+    if np.any(slopes >= 0):
+        raise measure.MeasurementError("the fitted delay does not fall across the window")
+    if delays[-1] <= target <= delays[0]:
+        voltage = brentq(lambda value: float(spline(value)) - target, voltages[0], voltages[-1])
+        return voltage, -float(spline.deriv()(voltage))
+    anchor = 0 if target > delays[0] else len(voltages) - 1
+    slope = float(spline.deriv()(voltages[anchor]))
+    return voltages[anchor] + (target - delays[anchor]) / slope, -slope
+
+
+def overlaps(table):
+    """Overlap of each adjacent pair with both bands measured at both window ends, in %."""
+    result = {}
+    for band in range(BANDS - 1):
+        pair = (table.get(band, {}), table.get(band + 1, {}))
+        if not all("lo" in curve and "hi" in curve for curve in pair):
+            continue
+        low_a, high_a = pair[0]["hi"]["delay"], pair[0]["lo"]["delay"]
+        low_b, high_b = pair[1]["hi"]["delay"], pair[1]["lo"]["delay"]
+        common = min(high_a, high_b) - max(low_a, low_b)
+        result[band] = 100 * common / min(high_a - low_a, high_b - low_b)
+    return result
+
+
+def reach_margin(settings, table, bands):
+    """Smallest distance, in V inside the window, from the control at which a band reaches an
+    adjacent band's mid-window delay to the nearer window end (negative when it lies outside)."""
+    levels = window(settings)
+    margins = []
+    for band in bands:
+        for other in (band - 1, band + 1):
+            if other in bands:
+                voltage, _ = crossing(settings, table[band], table[other]["mid"]["delay"])
+                margins.append(min(voltage - levels["lo"], levels["hi"] - voltage))
+    return min(margins)
+
+
+def chosen_band(table, period):
+    """Band whose mid-window delay is nearest one period, as the band search chooses."""
+    return min(range(BANDS), key=lambda band: abs(table[band]["mid"]["delay"] - period))
+
+
+def lock_figures(settings, table):
+    """Band, control, place in the window, gain and reach margin at each reference end."""
+    levels = window(settings)
+    ratio = pump_copy_ratio()
+    results, margins = {}, []
+    for end, period in PERIODS.items():
+        band = chosen_band(table, period)
+        voltage, kdl = crossing(settings, table[band], period)
+        place = (voltage - levels["lo"]) / (levels["hi"] - levels["lo"])
+        voltages, _, currents = tuning(settings, table[band])
+        current = float(fit(voltages, currents)(voltage)) / ratio
+        neighbours = [other for other in (band - 1, band, band + 1) if 0 <= other < BANDS]
+        margin = reach_margin(settings, table, neighbours)
+        margins.append(margin)
+        results[f"lock_band_{end}"] = band
+        results[f"lock_vctrl_{end}_v"] = voltage
+        results[f"lock_place_{end}"] = place
+        results[f"lock_in_middle_{end}"] = int(LOCK_PLACE_LOW <= place <= LOCK_PLACE_HIGH)
+        results[f"kdl_ns_per_v_{end}"] = kdl * 1e9
+        results[f"bias_current_{end}_ua"] = current * 1e6
+        results[f"kdl_i_over_t_{end}"] = kdl * current / period
+        results[f"reach_margin_{end}_mv"] = margin * 1e3
+        print(f"{end}: band {band}, lock at {voltage:.4f} V, place {place:.3f} in the window", flush=True)
+    results["reach_margin_mv"] = min(margins) * 1e3
+    results["lock_points_in_middle"] = sum(results[f"lock_in_middle_{end}"] for end in PERIODS)
+    return results
+
+
+def edge_figures(table, bands):
+    """Fall minus rise of stages 1 to 8, stage 1 against the rest, and tap duty, on pulsed points."""
+    skew, stage1, duty = [], [], {3: [], 5: [], 8: []}
+    for band in bands:
+        point = table[band]["mid"]
+        stage_rise, stage_fall = np.diff(point["rise"]), np.diff(point["fall"])
+        skew.extend(stage_fall[1:] - stage_rise[1:])
+        stage1.append(stage_rise[0] - stage_rise[1:].mean())
+        reference_high = point["ref_fall"] - point["ref_rise"]
+        for tap in duty:
+            tap_high = point["fall"][tap] - point["rise"][tap]
+            duty[tap].append(50 + 100 * (tap_high - reference_high) / point["delay"])
+    results = {"fall_minus_rise_max_ps": measure.worst(skew) * 1e12,
+               "stage1_minus_mean_ps": measure.worst(stage1) * 1e12}
+    for tap, values in duty.items():
+        results[f"duty_tap{tap}_pct"] = measure.worst(values, key=lambda value: abs(value - 50))
+    return results
 
 
 def figures(settings, table):
+    """Figures of the full form, every band at three control levels."""
     levels = window(settings)
     results = {}
     every = [table[band][name]["delay"] for band in table for name in MEASURED_ORDER]
     results["f_low_ghz"] = 4e-9 / max(every)
     results["f_high_ghz"] = 4e-9 / min(every)
+    results["overlap_min_pct"] = min(overlaps(table).values())
 
-    # Overlap of adjacent bands
-    overlaps = []
-    for band in range(BANDS - 1):
-        low_a, high_a = table[band]["hi"]["delay"], table[band]["lo"]["delay"]
-        low_b, high_b = table[band + 1]["hi"]["delay"], table[band + 1]["lo"]["delay"]
-        common = min(high_a, high_b) - max(low_a, low_b)
-        overlaps.append(100 * common / min(high_a - low_a, high_b - low_b))
-    results["overlap_min_pct"] = min(overlaps)
-
-    # Gain at the middle of the window, from the parabola through the three points, as a positive
-    # number (the delay falls as vctrl rises)
+    # Gain across the window, as a positive number (the delay falls as vctrl rises)
     ratios = []
     for band in range(BANDS):
         curve = table[band]
@@ -267,44 +474,91 @@ def figures(settings, table):
         for name in ("lo", "mid", "hi"):
             results[f"delay_{name}_band{band}_ns"] = table[band][name]["delay"] * 1e9
 
-    # Edge shape per stage, at the middle of the window
-    skew, stage1, duty = [], [], {3: [], 5: [], 8: []}
-    for band in range(BANDS):
-        for name in FALLING:
-            point = table[band][name]
-            stage_rise, stage_fall = np.diff(point["rise"]), np.diff(point["fall"])
-            skew.extend(stage_fall[1:] - stage_rise[1:])
-            stage1.append(stage_rise[0] - stage_rise[1:].mean())
-            reference_high = point["ref_fall"] - point["ref_rise"]
-            for tap in duty:
-                tap_high = point["fall"][tap] - point["rise"][tap]
-                duty[tap].append(50 + 100 * (tap_high - reference_high) / point["delay"])
-    results["fall_minus_rise_max_ps"] = measure.worst(skew) * 1e12
-    results["stage1_minus_mean_ps"] = measure.worst(stage1) * 1e12
-    for tap, values in duty.items():
-        results[f"duty_tap{tap}_pct"] = measure.worst(values, key=lambda value: abs(value - 50))
-
-    # Reach of each neighbour's mid-window delay, in mV inside the window (negative when outside)
-    margins = []
-    for band in range(BANDS):
-        for other in (band - 1, band + 1):
-            if 0 <= other < BANDS:
-                voltage = crossing(table[band], levels, table[other]["mid"]["delay"])
-                margins.append(min(voltage - levels["lo"], levels["hi"] - voltage))
-    results["band_reach_margin_min_mv"] = min(margins) * 1e3
+    results.update(edge_figures(table, range(BANDS)))
+    results["band_reach_margin_min_mv"] = reach_margin(settings, table, range(BANDS)) * 1e3
+    results.update(lock_figures(settings, table))
 
     # Fast preset against one period, for the band whose mid-window delay is nearest the period
     preset = []
     for period in SEARCH_PERIODS * 1e-9:
-        chosen = min(range(BANDS), key=lambda band: abs(table[band]["mid"]["delay"] - period))
-        preset.append(table[chosen]["hi"]["delay"] / period)
+        preset.append(table[chosen_band(table, period)]["hi"]["delay"] / period)
     results["fast_preset_ratio_max"] = max(preset)
     return results
 
 
 def first_guess(settings, band):
-    scale = 1.5 * GUESS_SCALE.get(settings["name"], 1.4)
+    scale = 1.5 * GUESS_SCALE.get(settings["process"], 1.4)
     return {name: scale * (low + (high - low) * band / 15) * 1e-9 for name, (low, high) in GUESS.items()}
+
+
+# Fast form
+
+def fast_form(settings):
+    """Every band at mid-window, then the bands the search chooses and their neighbours, with bands
+    0 and 15, at the window ends."""
+    scale = 1.1 * GUESS_SCALE.get(settings["process"], 1.4)
+
+    def start_guess(level, band):
+        low, high = GUESS[level]
+        return scale * (low + (high - low) * band / 15) * 1e-9
+
+    # Mid-window sweep, in two parts of about equal length side by side
+    table = {}
+    halves = [("mid_low", range(0, SPLIT)), ("mid_high", range(SPLIT, BANDS))]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_sweep, settings, name, [("mid", band) for band in bands], start_guess)
+                for name, bands in halves]
+        for job in jobs:
+            merge(table, job.result())
+
+    # Bands the search chooses, with their neighbours
+    chosen = sorted({chosen_band(table, period) for period in PERIODS.values()})
+    lock_bands = sorted({0, 15} | {other for band in chosen for other in (band - 1, band, band + 1)
+                                   if 0 <= other < BANDS})
+    print(f"chosen bands {chosen}, window ends for bands {lock_bands}", flush=True)
+
+    def measured_guess(level, band):
+        low, high = GUESS[level]
+        mid_low, mid_high = GUESS["mid"]
+        return MARGIN[level] * table[band]["mid"]["delay"] * (low + high) / (mid_low + mid_high)
+
+    # Window ends side by side
+    halves = [("lock_low", [("lo", band) for band in lock_bands]),
+              ("lock_high", [("hi", band) for band in lock_bands])]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_sweep, settings, name, entries, measured_guess) for name, entries in halves]
+        for job in jobs:
+            merge(table, job.result())
+    return table
+
+
+def fast_figures(settings, table):
+    levels = window(settings)
+    results = {}
+    every = [curve[name]["delay"] for curve in table.values() for name in PLACES if name in curve]
+    results["f_low_ghz"] = 4e-9 / max(every)
+    results["f_high_ghz"] = 4e-9 / min(every)
+
+    # Overlap over the pairs measured at both window ends
+    pairs = overlaps(table)
+    if not pairs:
+        raise measure.MeasurementError("no adjacent pair of bands was measured at both window ends")
+    results["overlap_min_pct"] = min(pairs.values())
+    results["overlap_pairs_measured"] = len(pairs)
+    print(f"overlap measured for {len(pairs)} of {BANDS - 1} adjacent pairs, the others need the "
+          f"full form (make line)", flush=True)
+
+    results.update(lock_figures(settings, table))
+    results.update(edge_figures(table, range(BANDS)))
+    for band in (0, 15):
+        kdl = (table[band]["lo"]["delay"] - table[band]["hi"]["delay"]) / (levels["hi"] - levels["lo"])
+        results[f"kdl_over_d_band{band}"] = kdl / table[band]["mid"]["delay"]
+    for band in range(BANDS):
+        for name in PLACES:
+            if name in table[band]:
+                results[f"delay_{name}_band{band}_ns"] = table[band][name]["delay"] * 1e9
+    results["band_ratio_mid"] = table[15]["mid"]["delay"] / table[0]["mid"]["delay"]
+    return results
 
 
 # Outputs
@@ -314,10 +568,14 @@ def write_table(table, settings, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl", "delay_ns"])
-        for band in range(BANDS):
-            for name in ("lo", "mid", "hi"):
-                writer.writerow([band, f"{levels[name]:.4f}", f"{table[band][name]['delay'] * 1e9:.5f}"])
+        writer.writerow(["band", "vctrl", "delay_ns", "bias_current_ua"])
+        ratio = pump_copy_ratio()
+        for band in sorted(table):
+            for name in list(PLACES) + ["zero"]:
+                if name in table[band]:
+                    point = table[band][name]
+                    writer.writerow([band, f"{levels[name]:.4f}", f"{point['delay'] * 1e9:.5f}",
+                                     f"{point['icp'] / ratio * 1e6:.4f}"])
     print(f"wrote {path}", flush=True)
 
 
@@ -347,39 +605,44 @@ def write_plot(settings, table):
     print(f"wrote {path}", flush=True)
 
 
+def report(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", action="store_true", help="write doc/plots/tuning_curves.png")
     parser.add_argument("--ends", action="store_true",
-                        help="quick check by hand: bands 0 and 15 only, range and gain figures only")
+                        help="fast form for CI: lock points at both reference ends, every band at mid-window")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
+                        help="corner of a run by hand, typical when unset (signoff sets its own)")
     arguments = parser.parse_args()
 
+    if arguments.corner:
+        spice.use_corner(arguments.corner)
     settings = spice.corner()
     print(f"line bench at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C", flush=True)
-    table = {}
+    if "SIGNOFF_DIR" in os.environ:
+        table_path = Path(os.environ["SIGNOFF_DIR"]) / "line_table.csv"
+    else:
+        table_path = ROOT / "build" / "runs" / "line" / f"line_table_{settings['name']}.csv"
+
+    if arguments.ends:
+        table = fast_form(settings)
+        results = fast_figures(settings, table)
+        results["cpu_seconds"] = sum(CPU_SECONDS)
+        write_table(table, settings, table_path)
+        report(results)
+        return 0
 
     # End bands from a generous guess, band 15 also at vctrl 0
+    table = {}
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(run_band, settings, band, first_guess(settings, band), band == 15) for band in (0, 15)]
         for job in jobs:
             band, curve = job.result()
             table[band] = curve
-
-    if arguments.ends:
-        print("bands 0 and 15 only, figures that need every band are not printed", flush=True)
-        levels = window(settings)
-        every = [table[band][name]["delay"] for band in table for name in MEASURED_ORDER]
-        results = {"f_low_ghz": 4e-9 / max(every), "f_high_ghz": 4e-9 / min(every)}
-        for band in table:
-            kdl = (table[band]["lo"]["delay"] - table[band]["hi"]["delay"]) / (levels["hi"] - levels["lo"])
-            results[f"kdl_over_d_band{band}"] = kdl / table[band]["mid"]["delay"]
-            for name in ("lo", "mid", "hi"):
-                results[f"delay_{name}_band{band}_ns"] = table[band][name]["delay"] * 1e9
-        results["delay_vctrl0_band15_ns"] = table[15]["zero"]["delay"] * 1e9
-        results["cpu_seconds"] = sum(CPU_SECONDS)
-        for name, value in results.items():
-            print(f"{name} = {value:.6g}", flush=True)
-        return 0
 
     # Other bands with holds from the measured ends
     def guess(band):
@@ -395,7 +658,7 @@ def main():
     results = figures(settings, table)
 
     # Supply steps on the band nearest 1.0 ns, at the middle of the window
-    chosen = min(range(BANDS), key=lambda band: abs(table[band]["mid"]["delay"] - 1e-9))
+    chosen = chosen_band(table, 1e-9)
     delay = table[chosen]["mid"]["delay"]
     _, steps = run_band(settings, chosen, {"minus": delay, "plus": delay}, supply=[-SUPPLY_STEP, SUPPLY_STEP],
                         tag="supply")
@@ -406,17 +669,13 @@ def main():
     results["line_power_uw"] = table[chosen]["mid"]["power_1ghz"] * 1e6
     results["cpu_seconds"] = sum(CPU_SECONDS)
 
-    if "SIGNOFF_DIR" in os.environ:
-        write_table(table, settings, Path(os.environ["SIGNOFF_DIR"]) / "line_table.csv")
-    else:
+    write_table(table, settings, table_path)
+    if "SIGNOFF_DIR" not in os.environ:
         # By hand, the table of the last corner run also goes to the name the loop bench reads.
-        folder = ROOT / "build" / "runs" / "line"
-        write_table(table, settings, folder / f"line_table_{settings['name']}.csv")
-        write_table(table, settings, folder / "line_table.csv")
+        write_table(table, settings, table_path.parent / "line_table.csv")
     if arguments.plot:
         write_plot(settings, table)
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    report(results)
     return 0
 
 
@@ -424,5 +683,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, measure.MeasurementError) as error:
+        spice.stop_all()
         print(f"line bench failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -8,25 +8,25 @@ Npi0 mid in pa0 vdd_line pmos_slvt nfin=16 l=20n $ strong switch so the starving
 Nni0 mid in na0 vss nmos_slvt nfin=16 l=20n $ strong switch so the starving device sets the current
 Nna0 na0 vbn sn0 vss nmos_slvt nfin=16 l=40n $ mirror of the bias N diode, 2 times, long for flicker noise
 Rn0 sn0 vss {1k*rfac} $ degeneration, cuts the starving device's mismatch about two times
-Cf0 mid vss {10.5f*cfac} $ fixed load, 3 fF more than out to stand in for the tap loads
+Cf0 mid vss {9.1f*cfac} $ fixed load, 3 fF more than out to stand in for the tap loads
 
 * band capacitors on mid
 Nsn00 mid b0 c00 vss nmos_rvt nfin=1 l=20n $ transmission gate, equal on both edges
 Nsp00 mid bb0 c00 vdd_line pmos_rvt nfin=1 l=20n $ same as Nsn00, other half of the gate
 Nsr00 c00 bb0 vss vss nmos_rvt nfin=1 l=20n $ holds an unused capacitor at vss, so it never floats
-Cb00 c00 vss {0.7f*cfac} $ band step 0.7 fF a node, about 5 % of the band 0 delay
-Nsn01 mid b1 c01 vss nmos_rvt nfin=2 l=20n $ 2 fins, twice the bit 0 capacitor
+Cb00 c00 vss {1.3f*cfac} $ band step 1.3 fF a node, about 10 % of the band 0 delay
+Nsn01 mid b1 c01 vss nmos_rvt nfin=2 l=20n $ 2 fins for twice the bit 0 capacitor
 Nsp01 mid bb1 c01 vdd_line pmos_rvt nfin=2 l=20n $ same as Nsn01
 Nsr01 c01 bb1 vss vss nmos_rvt nfin=1 l=20n $ same as Nsr00
-Cb01 c01 vss {1.4f*cfac} $ 2 times Cb00, binary weight
-Nsn02 mid b2 c02 vss nmos_rvt nfin=2 l=20n $ 2 fins, fast enough for 2.8 fF
-Nsp02 mid bb2 c02 vdd_line pmos_rvt nfin=2 l=20n $ same as Nsn02
+Cb01 c01 vss {2.6f*cfac} $ 2 times Cb00, binary weight
+Nsn02 mid b2 c02 vss nmos_rvt nfin=3 l=20n $ 3 fins, fast enough for 5.2 fF
+Nsp02 mid bb2 c02 vdd_line pmos_rvt nfin=3 l=20n $ same as Nsn02
 Nsr02 c02 bb2 vss vss nmos_rvt nfin=1 l=20n $ same as Nsr00
-Cb02 c02 vss {2.8f*cfac} $ 4 times Cb00, binary weight
-Nsn03 mid b3 c03 vss nmos_rvt nfin=4 l=20n $ 4 fins, fast enough for 5.6 fF
-Nsp03 mid bb3 c03 vdd_line pmos_rvt nfin=4 l=20n $ same as Nsn03
+Cb02 c02 vss {5.2f*cfac} $ 4 times Cb00, binary weight
+Nsn03 mid b3 c03 vss nmos_rvt nfin=6 l=20n $ 6 fins, fast enough for 10.4 fF
+Nsp03 mid bb3 c03 vdd_line pmos_rvt nfin=6 l=20n $ same as Nsn03
 Nsr03 c03 bb3 vss vss nmos_rvt nfin=1 l=20n $ same as Nsr00
-Cb03 c03 vss {5.6f*cfac} $ 8 times Cb00, binary weight
+Cb03 c03 vss {10.4f*cfac} $ 8 times Cb00, binary weight
 
 * inverter 2
 Rp1 vdd_line sp1 {1k*rfac} $ degeneration, cuts the starving device's mismatch about two times
@@ -35,25 +35,25 @@ Npi1 out mid pa1 vdd_line pmos_slvt nfin=16 l=20n $ strong switch so the starvin
 Nni1 out mid na1 vss nmos_slvt nfin=16 l=20n $ strong switch so the starving device sets the current
 Nna1 na1 vbn sn1 vss nmos_slvt nfin=16 l=40n $ mirror of the bias N diode, 2 times, long for flicker noise
 Rn1 sn1 vss {1k*rfac} $ degeneration, cuts the starving device's mismatch about two times
-Cf1 out vss {7.5f*cfac} $ fixed load, sets the delay of band 0
+Cf1 out vss {6.1f*cfac} $ fixed load, puts band 0 at mid-window near 0.93 ns at ss
 
 * band capacitors on out
 Nsn10 out b0 c10 vss nmos_rvt nfin=1 l=20n $ transmission gate, equal on both edges
 Nsp10 out bb0 c10 vdd_line pmos_rvt nfin=1 l=20n $ same as Nsp00
 Nsr10 c10 bb0 vss vss nmos_rvt nfin=1 l=20n $ holds an unused capacitor at vss, so it never floats
-Cb10 c10 vss {0.7f*cfac} $ band step 0.7 fF a node, about 5 % of the band 0 delay
+Cb10 c10 vss {1.3f*cfac} $ same as Cb00
 Nsn11 out b1 c11 vss nmos_rvt nfin=2 l=20n $ same as Nsn01
 Nsp11 out bb1 c11 vdd_line pmos_rvt nfin=2 l=20n $ same as Nsp01
 Nsr11 c11 bb1 vss vss nmos_rvt nfin=1 l=20n $ same as Nsr10
-Cb11 c11 vss {1.4f*cfac} $ same as Cb01
-Nsn12 out b2 c12 vss nmos_rvt nfin=2 l=20n $ same as Nsn02
-Nsp12 out bb2 c12 vdd_line pmos_rvt nfin=2 l=20n $ same as Nsp02
+Cb11 c11 vss {2.6f*cfac} $ same as Cb01
+Nsn12 out b2 c12 vss nmos_rvt nfin=3 l=20n $ same as Nsn02
+Nsp12 out bb2 c12 vdd_line pmos_rvt nfin=3 l=20n $ same as Nsp02
 Nsr12 c12 bb2 vss vss nmos_rvt nfin=1 l=20n $ same as Nsr10
-Cb12 c12 vss {2.8f*cfac} $ same as Cb02
-Nsn13 out b3 c13 vss nmos_rvt nfin=4 l=20n $ same as Nsn03
-Nsp13 out bb3 c13 vdd_line pmos_rvt nfin=4 l=20n $ same as Nsp03
+Cb12 c12 vss {5.2f*cfac} $ same as Cb02
+Nsn13 out b3 c13 vss nmos_rvt nfin=6 l=20n $ same as Nsn03
+Nsp13 out bb3 c13 vdd_line pmos_rvt nfin=6 l=20n $ same as Nsp03
 Nsr13 c13 bb3 vss vss nmos_rvt nfin=1 l=20n $ same as Nsr10
-Cb13 c13 vss {5.6f*cfac} $ same as Cb03
+Cb13 c13 vss {10.4f*cfac} $ same as Cb03
 
 * local wires
 Cwsp0 sp0 vss {0.15f*cfac*wfac}

@@ -5,17 +5,16 @@
 * delay line and bias
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd_line vdd vss
 + dl_line
-xbias vctrl vbn vbp vdd_line vss bias
+xbias vctrl vbn vbp icp vdd_line vss bias
 
 * phase detector and pump
-xpfd tap0 tap8 pd_en mode up upb dn dnb vdd vss pfd
-xcp up upb dn dnb vctrl preset_mid preset_fast vdd vss cp
+xpfd tap0 tap4 tap8 pd_en mode up upb dn dnb vdd vss pfd
+xcp up upb dn dnb vctrl icp preset_mid preset_fast vdd vss cp
 
 * equal PFD loads on the other taps
 xdummy1 tap1 vdd vss tap_dummy
 xdummy2 tap2 vdd vss tap_dummy
 xdummy3 tap3 vdd vss tap_dummy
-xdummy4 tap4 vdd vss tap_dummy
 xdummy5 tap5 vdd vss tap_dummy
 xdummy6 tap6 vdd vss tap_dummy
 xdummy7 tap7 vdd vss tap_dummy
@@ -36,6 +35,7 @@ xdiv8 ref clk_logic vdd vss div8
 
 * wires between blocks
 cw_vctrl vctrl vss {1f*cfac}
+cw_icp icp vss {1f*cfac}
 cw_vbn vbn vss {1f*cfac*wfac}
 cw_vbp vbp vss {1f*cfac*wfac}
 cw_up up vss {1f*cfac}

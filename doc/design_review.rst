@@ -138,6 +138,100 @@ whether that bench exists yet. T stands for one reference period.
      - The flag sets only when the search ends at code 0 or 15 and the PFD starts in that band also fail.
      - Logic bench at ss with a 1.0 GHz reference. The flag must stay clear and the loop must lock.
      - pending: logic bench
+   * - 11
+     - At ss the fixed 20 µA pump gave G = 0.10 a cycle (16 MHz) against 0.27 at tt (42.3 MHz). After 55 cycles the
+       ss phase error still moved 2.3 ps over the last 20, and ff would come closer to 50 MHz than tt.
+     - high
+     - The pump current is a fixed fraction k of the current that sets the line's bias, so the bandwidth is
+       k·gm/(2π·C) and the line current cancels. The budget is 10 to 40 MHz at every lock point.
+     - Loop bench rows at tt, ss and ff. Pump bench prints gm and the predicted bandwidth. Model bench prints the
+       largest bandwidth over every lock point.
+     - STATUS11
+   * - 12
+     - The bands did not cover the corner spread. Band 0 and band 15 measured 809 and 1413 ps at mid-window at tt,
+       1056 and 1851 ps at ss, 602 and 1043 ps at ff, a ratio of 1.75 against the 2.35 needed.
+     - high
+     - Every lock point lies in the middle 60 % of the control window at every corner and both reference ends. The
+       band capacitors and fixed loads cover a ratio of about 2.5.
+     - Line bench prints each lock point's band, control and place in the window at every corner. Loop bench at ff.
+     - STATUS12
+   * - 13
+     - An enable with tap 8 within about 25 ps of the next tap 0 armed the first-edge mask too late. The PFD missed
+       an edge and the pump ran one way for a whole period, a 130 to 180 ps excursion.
+     - high
+     - The rise of pd_en is retimed on the rising edge of tap 4, which lies between the edges that must pass for any
+       line shorter than two periods.
+     - PFD bench row enable_excursion, at least 16 enable phases of a line from 0.97 to 1.03 periods, at most
+       10 ps at every corner.
+     - STATUS13
+   * - 14
+     - The whole transistor loop costs 45 to 75 CPU minutes a corner, and CI took 57 minutes on 8 cores before the
+       model, logic, jitter, rail-start and interpolator benches existed.
+     - high
+     - The two-run form of the specification serves at every corner. The whole transistor loop at typical is a make
+       target with recorded results.
+     - CI prints its wall time and each bench's CPU minutes, under 200 in all.
+     - STATUS14
+   * - 15
+     - The settling run of the two-run form stopped on its time step where sharp behavioural comparator sources met
+       the kit's transistors.
+     - medium
+     - Each behavioural stage is smooth. A current set by the bias and limited by a tanh of its input drives a node
+       capacitance, so no source switches in a step.
+     - Loop bench prints the fit error of the behavioural line at the chosen band, within 2 %.
+     - STATUS15
+   * - 16
+     - With the pump current copied from the bias input device alone, the pump carries only leakage at the slow rail,
+       so a start from there never pulls in.
+     - high
+     - The pump copies the total current that sets the bias, the minimum-current leg included.
+     - Model runs from the slow rail at both reference ends with no preset. The ends bench is not built yet.
+     - STATUS16
+   * - 17
+     - After a reference loss the toggle counter sat in the held logic and the tap 4 flop could not clear without a
+       clock. The pump ran the control to a rail and the DLL stayed off until rst_n.
+     - high
+     - pd_en low clears the tap 4 flop and the PFD at once. The toggle counter is outside the hold and reset by rst_n
+       only. The hold is released after two toggle changes.
+     - Logic bench with the reference stopped high and low for 2 µs. PFD bench row disable_stuck.
+     - STATUS17
+   * - 18
+     - A ten-cycle transistor run that starts with the PFD enabled sees tap 0's first edge with no tap 8 edge before
+       it and corrects in the wrong direction. A start from the behavioural fit is also 20 to 27 ps from lock.
+     - high
+     - The run starts with pd_en low, from the control at which the transistor line spans one period plus a known
+       offset in each direction, and enables the PFD once the line has filled.
+     - Loop bench prints the correction's sign, the count of output cycles and the word in each of the ten cycles.
+     - STATUS18
+   * - 19
+     - The line current cancels from the bandwidth only where gm of the bias is flat. With a weakly degenerated input
+       G_tt/G_ss came near 3.8 at one frequency.
+     - medium
+     - The budget is set in bandwidth, 10 to 40 MHz, and Kdl·I/T is measured at every lock point before k is chosen.
+     - Line bench and model bench figures per lock point.
+     - STATUS19
+   * - 20
+     - A 20 % window on the ratio of successive phase errors passes any G from 0 to 0.26 when G = 0.08.
+     - medium
+     - The agreement compares G, the share of the error corrected in a cycle.
+     - Row model_agreement. The planted pump fault moves a model row.
+     - STATUS20
+   * - 21
+     - With nominal devices at lock, the output period spread by 6.3 ps pk-pk at tt, 6.1 ps at 0.75 GHz and 7.8 ps at
+       ss, against 1.5 ps of systematic spacing in the plan.
+     - high
+     - The source is found from the eight tap spacings and the combiner's delay from each input, and the systematic
+       spread is cut below 2 ps at every corner.
+     - Ten-cycle transistor runs print the tap spacings, the combiner's delay from each input and the spread.
+     - STATUS21
+   * - 22
+     - The PFD's reset pulse at zero phase error is 47 ps at tt, 66 ps at ss and 35 ps at ff. A detector of up or down
+       pulses longer than a sixteenth of a period would clear lock at ss while locked.
+     - medium
+     - A long-pulse detector measures the difference between up and down, or a detector of the control outside its
+       window serves instead.
+     - Logic bench with the loop locked at ss, where lock must hold, and the line held at 1.1 and 0.85 periods.
+     - STATUS22
 
 Runs that findings 2, 9 and 10 also name are not built yet. They are the model sweep from 0.3 to 3.5 T, the ends bench
 at both rails and the model's bandwidth and lock-time rows. The cost per step is in the design notes, and there is no

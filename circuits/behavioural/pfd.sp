@@ -1,7 +1,7 @@
 * Behavioural PFD
 * Bring-up only. XSPICE gates with explicit 5 ps delays (their default is 1 ns), the same two-mode
 * masks as the transistor PFD, and a 30 ps reset.
-.subckt pfd tap0 tap8 pd_en mode up upb dn dnb vdd vss
+.subckt pfd tap0 tap4 tap8 pd_en mode up upb dn dnb vdd vss
 aadc [tap0 tap8 pd_en mode] [d_tap0 d_tap8 d_en d_mode] adc_in
 ahigh d_one pullup
 aneg_en d_en d_reset_masks inverter
@@ -31,6 +31,7 @@ adn d_one d_gated8 null d_reset d_dn d_dnb flop
 aboth [d_up d_dn] d_both and2_slow
 areset [d_both d_reset_masks] d_reset or2
 adac [d_up d_upb d_dn d_dnb] [up upb dn dnb] dac_out
+ctap4 tap4 vss 0.5f $ tap 4 only loads the model, which does not retime the enable
 
 .model adc_in adc_bridge(in_low=0.3 in_high=0.4 rise_delay=1p fall_delay=1p)
 .model dac_out dac_bridge(out_low=0 out_high=0.7 t_rise=15p t_fall=15p)

@@ -1,4 +1,4 @@
-# Cost of the whole transistor loop
+# Cost of the loop bench
 
 ## Measurement
 
@@ -29,10 +29,33 @@ at once, so a corner that cannot run ends early.
 
 ## Consequence for the loop bench
 
-The phase error must settle until it moves by less than 0.5 ps over 20 reference cycles. With a loop
-gain near 0.17 to 0.27 a cycle and a start 2 % from one period, that takes about 55 reference cycles
-after the PFD is enabled, 60 ns at 1.0 GHz and 80 ns at 0.75 GHz, about 50 CPU minutes for the two ends
-at a 2 ps step. That is over the 30 minutes a corner past which the specification's two-run form serves.
-The two-run form stopped on time-step failures (see its note), so the loop bench settles the whole
-transistor loop at every corner, with the two reference ends run in parallel, and `make sim` runs the
-same bench at typical.
+The phase error must settle until it moves by less than 0.5 ps over 20 reference cycles. With the pump
+current copied from the bias, G is 0.09 to 0.14 a cycle at typical, so a start 2 % from one period takes
+about 60 reference cycles. On the whole top at a 2 ps step that is over the 30 minutes a corner past which
+the specification's two-run form serves, so the loop bench runs the two-run form at every corner (see
+the note on the two-run loop form). The whole transistor loop stays as `benches/dll.py whole` and
+`make sim` at typical.
+
+## Two-run form measured
+
+One run of `signoff sim signoff/dll.toml loop --corner tt`, with the line, PFD, pump and model benches of
+other corners running on the same 8 cores (load near 11), gave these CPU times. Each ngspice run's own CPU
+time is given, and three ran at once.
+
+| Run | Transistors | Simulated time | CPU time |
+|---|---|---|---|
+| Line, bands 15 and 0 at mid-window | 1187 | 9.5 ns | 174 s |
+| Line, one band at three controls (three runs) | 1187 | 10 to 12 ns | 210 to 229 s each, 649 s in all |
+| Smooth line fit in the settling top (four runs) | 339 | 10 to 12 ns | 39 to 66 s each, 210 s in all |
+| Settling run, 64 cycles at 1.0 GHz | 339 | 67 ns | 306 s |
+| Settling run, 64 cycles at 0.75 GHz | 339 | 89 ns | 457 s |
+| Ten-cycle runs at 1.0 GHz (two) | 1187 | 13.6 ns | 277 and 269 s |
+| Ten-cycle runs at 0.75 GHz (two) | 1187 | 18.1 ns | 355 and 359 s |
+| Model block benches (model bench) | | | 644 s |
+
+The two runs and the line fit took 3056 CPU seconds (51 minutes), and with the model's block benches
+3700 seconds (62 minutes). The bench took 42 minutes of wall time on the loaded machine. The ten-cycle
+runs are 41 % of the two-run cost and the transistor line sweeps 27 %, because both simulate the whole
+top. This is over the 20 to 25 CPU minutes a corner that the plan expected, which counted one transistor
+run for each reference end and no line sweep. The settling run needs a 2 ps step (see the note on the
+settling run step), which costs 2.5 times a 5 ps step.

@@ -1,25 +1,83 @@
-# Two-run loop form stopped on its time step
+# Two-run loop form
 
-## What was seen
+## Design
 
-The whole transistor loop costs more than 30 CPU minutes at one corner (see the note on the cost of
-the whole transistor loop), so the specification's two-run form was built first. Its settling run used
-a fitted behavioural line, each stage a B source that slews a node at a rate set by vbn and a sharp
-comparator on the tap, with the XSPICE combiner and divide-by-eight, and the PFD, pump, bias and detector
-on transistors. The fit matched the swept transistor line within 1 %.
+The loop bench (`benches/dll.py loop`) checks lock at each corner with the specification's two runs in
+place of the whole transistor loop, which costs more than 30 CPU minutes a corner. Both runs are made at
+each reference end, 1.0 GHz with 40 % duty and 0.75 GHz with 60 % duty. You run the whole transistor
+loop at typical with `benches/dll.py whole` (`make sim`).
 
-At typical the settling run stopped with a time step too small, first on the branch of the comparator
-source of tap 8 at the moment pd_en rose, and, once that source was made a Norton source of 200 Ω, on the
-branch of the preset_fast source 26 ns into the run. A 1 ps step did not cure it. The runs with only
-transistor blocks at a 2 ps step never stopped this way.
+| Step | Circuit | What it gives |
+|---|---|---|
+| Line fit | Whole top on transistors, PFD off, the control stepped at three levels around mid-window | Band nearest one period at mid-window, the control where the line spans one period, the smooth line's parameters and its fit error |
+| Settling run | Smooth behavioural line and divide-by-eight, combiner, output buffers and tap dummies as their tap loads, PFD, pump, bias and detector on transistors | locked (settling part), spe_ps, bandwidth_mhz |
+| Ten-cycle runs | Whole top on transistors, started 2 % of a period long and 2 % short | locked (transistor part), G of the transistor loop, tap spacings, combiner delays, output period spread, power_mw |
 
-## Cause
+The smooth line has two inverting halves a stage. Each half is a B source current into a node
+capacitance. The pull-down current is exp of a quadratic in vbn, and the pull-up current exp of a
+quadratic in vdd_line - vbp, fitted through the three swept points of the transistor line. A tanh of the
+input chooses the direction, and a tanh of the node's distance to its rail ends the swing, so no source
+switches within a time step. The current scale and the mid-node capacitance are then set from one or two
+runs of the smooth line in the settling top, so that the line delay and the tap 4 rise time match the
+transistor line. The fit error must stay within 2 % over the swept controls.
 
-The stops came only where behavioural B sources and XSPICE bridges shared nodes with the kit's
-transistors. The exact cause was not isolated.
+The settling run starts 2 % of a period from lock and runs 64 reference cycles after enable. Where its
+decay shows that 64 cycles are too few, it runs once more with enough cycles, at most 160. Each ten-cycle
+run starts with pd_en low from the transistor line's control for 1.02 or 0.98 of a period, and pd_en
+rises a quarter period after the third launch leaves tap 0 (see the note on the first launch). The PFD
+retimes the enable on tap 4. G and the static phase error of the transistor loop come from one fit of
+e_n = e_s + A (1 - G)^n over both signs, from the second pairing on.
 
-## Fix
+## What stopped before
 
-The loop bench settles the whole transistor loop at every corner in place of the two-run form, which is
-a stronger test and costs about 45 to 65 CPU minutes a corner with the two reference ends run in
-parallel. The two-run form stays open in the pending list.
+The first settling run used a B source that slewed each stage node at a rate set by vbn and a sharp
+comparator on each tap, with the XSPICE combiner and divide-by-eight. At typical it stopped with a time
+step too small, first on the comparator source of tap 8 when pd_en rose, and, with that source made a
+200 Ω Norton source, on the preset_fast source 26 ns into the run. A 1 ps step did not cure it. The stops
+came only where sharp behavioural sources and XSPICE bridges shared nodes with the kit's transistors.
+
+## What the smooth line fixed
+
+With every behavioural stage smooth and no XSPICE bridge in the settling top, no settling run at typical
+stopped at a 2 ps step. Larger steps stopped at the PFD's retiming latch (see the note on the settling run step),
+not at the smooth line. The results below name their run.
+
+## Results at typical
+
+These figures come from `signoff sim signoff/dll.toml loop --corner tt` with the schematic netlists
+(1187 transistors in the top, 339 in the settling run). G of the transistor runs is the joint fit of
+both signs from the second pairing on, recomputed from the printed cycle table after that run. The run
+itself still fitted from the first pairing and gave 0.0886 and 0.1159, and a model error of 8.9 %.
+
+| Figure | 1.0 GHz | 0.75 GHz | Run |
+|---|---|---|---|
+| Band, control where the transistor line spans one period | 4, 0.337 V | 9, 0.353 V | line fit |
+| Fit error of the smooth line over 0.27 to 0.43 V | 0.80 % | 0.71 % | line fit |
+| Settled, movement over the last 20 cycles | yes, 0.34 ps | yes, 0.08 ps | settling run, 64 cycles |
+| Static phase error | 0.25 ps | 0.00 ps | settling run |
+| G, bandwidth | 0.094, 15.0 MHz | 0.141, 16.8 MHz | settling run |
+| Four output cycles, one-period word, right sign, both offsets | yes | yes | ten-cycle runs |
+| G, static phase error | 0.092, 0.42 ps | 0.123, 0.62 ps | ten-cycle runs |
+| G of the model at the same lock point | 0.097 (5.3 %) | 0.121 (2.1 %) | model |
+| Tap spacing spread, combiner delay spread | 0.35 ps, 0.25 ps | 0.74 ps, 0.20 ps | ten-cycle runs |
+| Supply power, 4.0 GHz out, no interpolator | 0.74 mW | | ten-cycle runs |
+
+The output period spread of the ten-cycle runs (8 to 19 ps on both edges of the divided clock) follows
+the phase error still left after ten cycles (6 to 12 ps), which lands on the period that closes each
+reference cycle. The tap spacings and combiner delays show no systematic spread above 0.8 ps, so the
+spread at lock must be read from a run that has settled on transistors.
+
+## Slow corner, partial
+
+One run of `signoff sim signoff/dll.toml loop --corner ss` was stopped before its end, because the
+settling runs needed more cycles than at typical. At 1.0 GHz it chose band 1 (lock at 0.356 V) with a fit
+error of 0.68 %, and both ten-cycle runs showed four output cycles, the one-period word and a correction
+of the right sign. G of the transistor runs was 0.047 (static phase error 0.77 ps), and the first
+settling run of 64 cycles gave the same G of 0.047 but had not settled (1.95 ps over the last 20
+cycles), so the bench started a second one of 112 cycles, which settled (0.21 ps over the last 20
+cycles, static phase error 0.68 ps, G 0.047). At 0.75 GHz it chose band 5 (lock at 0.359 V) with a fit
+error of 0.68 % after three fit runs, and both ten-cycle runs passed with G 0.065 (static phase error
+1.02 ps). Its first settling run of 64 cycles had not settled (0.81 ps over the last 20 cycles, G 0.089
+from the settling against 0.065 from the transistor runs), and the run was stopped during the second.
+G at 1.0 GHz is half that at typical, so the settling run at ss costs about twice the CPU time of tt.
+The fast corner was not run.
