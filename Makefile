@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim check test signoff line blocks clean
+.PHONY: all venv sim loop logic check test signoff line blocks clean
 
 all: sim
 
@@ -20,8 +20,18 @@ venv: $(VENV)/.ready
 
 # Main job: the whole loop at typical
 sim: venv
-	@echo "make: loop bench at tt"
+	@echo "make: whole transistor loop at tt"
 	$(PY) benches/dll.py whole --plot
+
+# Two-run form at typical
+loop: venv
+	@echo "make: two-run loop form at tt"
+	$(PY) benches/dll.py loop --corner tt
+
+# Logic bench
+logic: venv
+	@echo "make: logic bench"
+	$(PY) benches/logic.py
 
 # Tests, then sign-off of every configuration
 check: test signoff
@@ -54,6 +64,7 @@ blocks: venv
 	$(PY) benches/cp_block.py
 	$(PY) benches/comb_block.py
 	$(PY) benches/fld_block.py
+	$(PY) benches/spacing.py
 
 clean:
 	rm -rf build

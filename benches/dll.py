@@ -48,8 +48,8 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 
 # Two-run form
-# At most three ngspice runs at once. Set LOOP_WORKERS=1 or 2 to share the machine with another corner.
-RUN_SLOTS = threading.BoundedSemaphore(max(1, min(3, int(os.environ.get("LOOP_WORKERS", "3")))))
+# At most four ngspice runs at once by default. Set LOOP_WORKERS=1 or 2 to share the machine with another corner.
+RUN_SLOTS = threading.BoundedSemaphore(max(1, min(6, int(os.environ.get("LOOP_WORKERS", "4")))))
 SETTLING_CYCLES = 64      # reference cycles after enable in the settling run
 SETTLING_LONGEST = 160    # cycles of a second settling run where the first did not settle
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
@@ -269,6 +269,9 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
     """
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
+    # The whole top at the fast process stopped on its 2 ps step in every run, so it starts at the retry step.
+    if settings["process"] == "ff" and step == LOOP_STEP and "dll_top" in circuits:
+        step = retry
     with RUN_SLOTS:
         try:
             return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),

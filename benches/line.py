@@ -543,7 +543,12 @@ def fast_figures(settings, table):
     pairs = overlaps(table)
     if not pairs:
         raise measure.MeasurementError("no adjacent pair of bands was measured at both window ends")
-    results["overlap_min_pct"] = min(pairs.values())
+    # The overlap row is judged only when every adjacent pair was measured, so a subset is printed under
+    # its own name and the row stays open.
+    if len(pairs) == BANDS - 1:
+        results["overlap_min_pct"] = min(pairs.values())
+    else:
+        results["overlap_measured_min_pct"] = min(pairs.values())
     results["overlap_pairs_measured"] = len(pairs)
     print(f"overlap measured for {len(pairs)} of {BANDS - 1} adjacent pairs, the others need the "
           f"full form (make line)", flush=True)

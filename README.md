@@ -5,83 +5,101 @@ sortedge-clock is a DLL clock multiplier for the fabric clock of a network-on-ch
 locked to one reference period by a PFD, a charge pump and one loop capacitor. A combiner turns the eight
 rising edges of each period into pulses, merges them and divides by two, which gives four output cycles
 per reference cycle. The design is pre-layout on the ASAP7 predictive FinFET models at 0.7 V ±5 % from
--40 to 100 °C. Circuits are hand-written ngspice netlists and the benches and measurements are Python.
+-40 to 100 °C. Circuits are hand-written ngspice netlists, the control logic is SystemVerilog, and the
+benches, measurements and phase-domain model are Python.
 
 ```
- ref ──┬──────────────────────────────► div8 (TSPC ÷8) ──► clk_logic
-       │
-       └► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─┐
+ ref ──┬──────────────────────────────► div8 (TSPC ÷8) ──► clk_logic ──► logic (SV) ◄── APB on pclk
+       │                                                                │ band, presets, pd_en
+       └► stage0 ─tap0─► stage1 ─tap1─► … ─► stage8 ─tap8─► seven loaded dummy stages
           (replica)  │         │                 │        │
                      │         ├─► fld (flops on taps 1,2,3,5,6,7,8, clocked by buffered tap0) ─► word, early
                      ├─────────┴── taps 0..7 ──► comb: pulse per tap ► merge ► TSPC ÷2 ► outbuf ► clk_out (20 fF)
                      │
-                     └► pfd (masked tap0 vs masked tap8) ► cp (replica amp) ► vctrl ► bias ► vbn, vbp ─► all stages
+                     └► pfd (tap0 vs tap8, enable retimed on tap4) ► cp (Icp = k·Ibias) ► vctrl ► bias ► vbn, vbp
 ```
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout).
-Each names the run that made it. Rows that are not met or not built yet are listed in `signoff/pending`.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
+from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
+with an empty HOME at the commit before the last bench edits of this landing (three corners of
+`signoff run signoff/dll.toml`). Rows that are not met or not built yet are listed in `signoff/pending`.
 
-| Figure | Limit | tt | ss | ff | Run |
+| Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Whole transistor loop locked at 1.0 and 0.75 GHz | both ends | yes | no, the phase error still moves 2.3 ps after 55 cycles | stops, no swept band reaches 1.02 periods at 0.75 GHz | loop bench, CI run |
-| Static phase error, last 20 cycles | 5 ps | 0.41 ps | 2.6 ps, not settled | not measured | loop bench, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 42.3 MHz (G = 0.27 at 1.0 GHz) | 16.4 MHz | not measured | loop bench, CI run |
-| Supply power at 4.0 GHz out, locked | 20 mW | 0.64 mW | 0.54 mW | | loop bench, CI run, no interpolator |
-| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 2.18 to 6.16 GHz | 1.70 to 4.38 GHz | 2.50 to 8.60 GHz | line bench (tt full by hand, ss and ff bands 0 and 15) |
-| Smallest overlap of adjacent bands | 10 % | 90 % | not run | not run | full line bench by hand at tt |
-| Fall minus rise delay of a stage | 5 ps | 2.4 ps | | | full line bench by hand at tt |
-| Supply sensitivity S of the line delay | 0.4 | -0.35 | | | line bench supply step at tt |
-| False edges of the PFD masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
-| Transistors simulated in the loop | | 1026 | 1026 | 1026 | loop bench |
+| Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | no, the 0.75 GHz settling run still moved 0.59 ps over its last 20 of 69 cycles | yes | two-run form, CI run |
+| Static phase error | 5 ps | 0.16 ps | 0.68 ps | 0.15 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 16.9 MHz | 10.4 MHz | 27.2 MHz | settling run of the two-run form, CI run |
+| Model against transistors, G | 20 % | 5.6 % | 3.1 % | 5.0 % | model and ten-cycle transistor runs, CI run |
+| Supply power at 4.0 GHz out, locked | 20 mW | 0.74 mW, no interpolator | | | ten-cycle transistor run, CI run |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.56 to 6.78 GHz | 1.30 to 4.91 GHz | 1.94 to 9.50 GHz | line bench, CI run |
+| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.7 %, 4 pairs | 77.9 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run (every pair only in `make line`, not run) |
+| Lock points in the middle 60 % of the window | both ends | 0.45, 0.50 | 0.57, 0.58 | 0.49, 0.50 | line bench, CI run |
+| Starts from either rail that lock to one period | 2 | 2 | 2 | 1 | model, CI run |
+| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 3.88 ps | 4.48 ps | 3.42 ps | model estimate from simulated sensitivities and device noise, CI run |
+| Lock from reset release, band search included | 1 µs | 523 ns | 523 ns | 523 ns | model, CI run (736 ns with one failed start) |
+| Largest model bandwidth over every lock point | 50 MHz | 17.0 MHz | 9.3 MHz | 27.6 MHz | model, CI run |
+| Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.37 ps | PFD bench, CI run |
+| False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
+| Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
+| Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
+| Output period spread, nominal devices at lock | 2 ps (plan) | 0.23 to 0.55 ps | 0.49 to 0.51 ps | 0.29 to 0.77 ps | tap spacing bench by hand, control held at the PFD's null |
+| Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench |
 
-The tt and ss loop figures come from one `.ci/run` on a clean clone (68 and 66 CPU minutes, about 50
-minutes of wall time with every bench running at once on 8 cores). The full line bench at tt ran by hand
-with the bias's earlier 30 kΩ supply leg, which made the line 3.8 % faster than the present 33 kΩ. The ss
-and ff range figures come from `signoff sim signoff/dll.toml line` with the present netlists.
-Deterministic jitter, random jitter, lock time from reset, the interpolator, the logic and the
-phase-domain model are not built yet.
+The whole transistor loop at typical ran once by hand (`make sim`, 75 CPU minutes, 45 minutes of wall
+time beside the CI run). At 0.75 GHz it locked with a static phase error of -0.20 ps, G = 0.121, the phase
+error moving 0.16 ps over the last 20 of 55 cycles, and an output period spread of 0.65 ps pk-pk. At
+1.0 GHz the phase error still moved 0.91 ps over the last 20 of 55 cycles (G = 0.085, static phase error
+0.49 ps, period spread 1.12 ps), so that end is not counted as locked by the 0.5 ps rule. Supply power
+at 1.0 GHz was 0.74 mW. `doc/plots/lock_transient.png` comes from this run. The deterministic jitter,
+rail-start, interpolator and flow benches are not built yet, and the crossings of the specification's
+ranges have not been run with the present design.
 
 ## How the loop is verified
 
-The loop bench (`benches/dll.py`) runs once at each corner. For each reference end it first sweeps the
-transistor line inside the whole top with the PFD off, to find the band whose delay at mid-window is
-nearest one period and the control voltage that starts the line short of or past one period. It then
-runs the whole top on transistors from that band and control voltage, reads the word with tap 8 before
-the PFD is enabled to choose the mask mode, enables the PFD and runs 55 reference cycles.
+The whole transistor loop costs more than 30 CPU minutes a corner (see the design notes on cost), so the
+loop bench (`benches/dll.py loop`) runs the specification's two-run form at every corner, at 1.0 GHz with
+40 % duty and at 0.75 GHz with 60 % duty.
 
-| Reference end | Duty | Start | Mask mode the word selects |
-|---|---|---|---|
-| 1.0 GHz | 40 % | line at 0.98 of a period | short |
-| 0.75 GHz | 60 % | line at 1.02 of a period | long |
+| Step | Circuit | What it gives |
+|---|---|---|
+| Model | Block benches at the corner, then the phase-domain model | The model's G at the lock point |
+| Line fit | Whole top on transistors with the PFD off | Band nearest one period at mid-window, the control where the line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
+| Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 2 % of a period from lock | Lock of the settling, static phase error and G from the settling |
+| Ten-cycle runs | Whole top on transistors, pd_en raised once the line has filled, started 2 % long and 2 % short | Four output cycles and the one-period word in every cycle, a correction of the right sign, G of the transistor loop, tap spacings, combiner delays and power |
 
-The loop counts as locked when, over the last 20 reference cycles at both ends, every reference cycle
-holds four output cycles, the detector reads the one-period word, and the phase error moves by less than
-0.5 ps. The static phase error is the mean over those cycles, the bandwidth comes from the settling of
-the phase error (G·fref/2π), and the power is the supply power over the same cycles at 1.0 GHz.
+The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
+with the phase error moving by less than 0.5 ps over its last 20 reference cycles. The row
+`model_agreement` compares the model's G with the G of the ten-cycle runs on the same offsets. You run the
+whole transistor loop at typical with `make sim`.
 
-The whole transistor loop costs more than 30 CPU minutes a corner (see the design notes on cost), which is
-where the specification allows its two-run form. That form was built first and its behavioural settling
-run stopped on time-step failures, so the bench settles the whole transistor loop at every corner in its
-place, with the two reference ends run in parallel. The two-run form stays on the pending list.
+The model bench (`benches/dll.py model`) measures the stage delay of every band over the control window,
+the pump's currents and null, the `.noise` densities of the stage, bias and pump, and the line's impulse
+sensitivity at the corner, and then runs the phase-domain model (`model/phase_domain.py`, equations in
+`doc/model.md`). Its random jitter is an estimate from simulated sensitivities and device noise, because
+ngspice has no periodic noise analysis and its devices are silent in a transient.
 
 ## Using it
 
-You need the ngspice 45 simulator with its OSDI support, the ASAP7 models under `$PDK_ROOT/asap7`, GNU
-Make, Python 3.11 and the project's sign-off command `signoff`, which must be installed on the machine. The
-Makefile makes a Python environment in `build/venv` with NumPy, SciPy, matplotlib and pytest.
+You need the ngspice 45 simulator with its OSDI support, the ASAP7 models under `$PDK_ROOT/asap7`, Icarus
+Verilog 13, Yosys with `read_slang`, GNU Make, Python 3.11 and the project's sign-off command `signoff`,
+which must be installed on the machine. The Makefile makes a Python environment in `build/venv` with NumPy,
+SciPy, matplotlib, pytest and cocotb.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the whole transistor loop at typical at both reference ends, prints its figures and writes `doc/plots/lock_transient.png` |
-| `make check` | Runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
-| `make line` | Runs the line bench at typical by hand and writes `doc/plots/tuning_curves.png` |
-| `make blocks` | Runs the block benches of the PFD, pump, combiner and detector |
+| `make check` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make sim` | Runs the whole transistor loop at typical at both reference ends and writes `doc/plots/lock_transient.png` |
+| `make loop` | Runs the two-run loop form at typical |
+| `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
+| `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
+| `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
-`make check` is the test command, and `.ci/run` calls it. Only a last line of SIGNOFF PASS from `signoff`
-means the design is signed off. SIGNOFF OPEN means that every failing item is on the pending list, and the
-items of `signoff/pending` are the parts and figures that are not met or not built yet.
+`make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
+wall time. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
+means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
+figures that are not met or not built yet.
 
 ## Ports
 
@@ -89,8 +107,8 @@ items of `signoff/pending` are the parts and figures that are not met or not bui
 |---|---|---|
 | ref | in | Reference clock, 0.75 to 1.0 GHz, 40 to 60 % duty |
 | band0..band3 | in | Delay band, code 0 is the fastest |
-| pd_en | in | Enables the PFD and pump, resets them when low |
-| mode | in | PFD mask mode, 0 opens tap 0 after the first tap 8 edge, 1 opens tap 8 after the first tap 0 edge |
+| pd_en | in | Enables the PFD and pump. Its rise is retimed on tap 4, and its fall clears the PFD at once |
+| mode | in | Mask mode of the first PFD, kept as a port. The retimed enable arms both masks, so it has no effect |
 | preset_mid, preset_fast | in | Pull the control voltage to mid-window or to the fast end |
 | vctrl | analog | Control voltage on the loop capacitor |
 | clk_out | out | 3.0 to 4.0 GHz output on the 20 fF spine |
@@ -98,14 +116,46 @@ items of `signoff/pending` are the parts and figures that are not met or not bui
 | word0..word5, early | out | Detector flops on taps 1, 2, 3, 5, 6, 7 and 8 |
 | vdd, vdd_line, vss | supply | Logic, combiner and pump supply, line and bias supply, ground |
 
+## Logic
+
+The control logic (`rtl/`, top module `dll_logic`) starts the DLL, searches the band, watches the lock
+and restarts the loop when it fails. The sequencer runs on clk_logic and the register block is an APB
+slave on pclk. `doc/logic.md` describes the sequence, the word decode and the reference-loss watch.
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| clk_logic | in | | Reference divided by eight |
+| pclk | in | | Configuration clock, 25 to 200 MHz, always running |
+| rst_n | in | async | Reset, low active |
+| word[5:0], early | in | async | Detector word (bit 0 is tap 1) and tap 8, through two-flop synchronisers |
+| outside, up_long | in | async | Control outside its window, up-minus-down pulse longer than a sixteenth of a period |
+| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | pclk | APB request |
+| prdata[31:0], pready, pslverr | out | pclk | APB answer, always ready, error on an unmapped address |
+| band[3:0], pd_en, mode, preset_mid, preset_fast | out | clk_logic | Controls of the analog part. A lost reference clears pd_en at once with no clock |
+| lock, calibration_failure, lock_lost | out | pclk | Status |
+
+| Address | Name | Bits | Access | Reset | Function |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 enable | read, write | 1 | Runs the start sequence. Low holds the PFD off and the control at mid-window |
+| 0x00 | CONTROL | 7:4 start_band | read, write | 0 | Band held while the mid preset settles, before the search |
+| 0x04 | STATUS | 0 lock | read | 0 | Lock |
+| 0x04 | STATUS | 1 calibration_failure | read | 0 | Search and PFD starts failed at code 0 or 15 |
+| 0x04 | STATUS | 2 lock_lost | read, write one to clear | 0 | Set by every loss of lock and every reference loss |
+| 0x04 | STATUS | 3 reference_lost | read | 0 | The reference is lost and the logic is held in reset |
+| 0x08 | BAND | 3:0 band | read | 0 | Band in use |
+| 0x08 | BAND | 4 mode | read | 0 | Mask mode in use |
+| 0x08 | BAND | 10:8 state | read | 0 | Sequencer state (0 idle, 1 mid preset, 2 search, 3 fast preset, 4 run, 5 failed) |
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One block a file, `dll_top.sp`, `dl_line.sp` and `comb.sp` as the levels above the leaf cells |
-| `circuits/behavioural/` | Behavioural blocks used only for bring-up, by `benches/dll.py --behavioural` |
-| `benches/` | The line and loop benches and the block benches |
-| `model/` | Waveform measurements |
-| `tests/` | pytest tests of the measurements, with inputs in `tests/cases/` |
+| `circuits/behavioural/` | The smooth behavioural line and dividers of the settling run, and bring-up blocks for `benches/dll.py whole --behavioural` |
+| `rtl/`, `tb/` | The control logic and its cocotb bench and reset test |
+| `benches/` | The line, loop, model, logic and block benches |
+| `model/` | The phase-domain model and the waveform measurements |
+| `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `scripts/` | CI helpers that print CPU time |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, design notes and plots |
+| `doc/` | Design review table, model equations, logic guide, design notes and plots |

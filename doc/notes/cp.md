@@ -6,17 +6,19 @@ The charge pump (`cp`) pushes an up current into vctrl while up is asserted and 
 while dn is asserted. Both currents come from source-switched branches. A switch at the supply side of
 each current source turns its branch on, so no switch sits on vctrl itself.
 
-The down current is a mirror of a reference set by a resistor from vdd into a diode, about 20 uA at
-typical. The up current is set by a replica branch, which is a copy of both pump branches with their
+The down current is a mirror of a reference current that the bias sources into the port icp. That current
+is a fixed fraction of the bias's total input current, minimum-current leg included, so the pump current
+follows the line current and the loop bandwidth depends only on gm of the bias and on the loop capacitor
+(see the note on pump tracking). It is about 20 uA at mid-window at typical. The up current is set by a replica branch, which is a copy of both pump branches with their
 switches held on. The replica amplifier drives the gate of the up sources (vbp) until the replica node sits
 at vctrl. The up source then carries the same current as the down source at the present vctrl, over the
 whole control window from 0.2 V to vdd-0.2 V. The amplifier is made of two 5-transistor halves in parallel,
 one with an n input pair and one with a p input pair, so one half always has gain at either end of the
 window.
 
-The loop capacitor is a plain 200 fF capacitor from vctrl to vss. The loop gain per reference cycle is
-G = Kdl*Icp/C and must stay between 0.04 and 0.25. You tune it at loop integration with Rref (Icp) and
-Cloop, which sit on their own commented lines in the netlist.
+The loop capacitor is a plain 400 fF capacitor from vctrl to vss. The loop gain per reference cycle is
+G = Kdl*Icp/C, and with the tracking pump the bandwidth G·fref/2π is k·gm/(2π·C). You tune it with the
+size of the pump copy Np4 in the bias (k) and with Cloop.
 
 Two presets pull vctrl to fixed levels through lvt transmission gates from resistor dividers of vdd. The
 mid preset gives vdd/2. The fast preset gives 0.7 vdd, which is vdd-0.2 V at the slow corner supply and
@@ -29,6 +31,7 @@ stays inside the window at the other corners.
 | up, upb | input | up switch (upb drives the switch, up drives a matching gate load) |
 | dn, dnb | input | down switch (dn drives the switch, dnb drives a matching gate load) |
 | vctrl | output | control voltage on the loop capacitor |
+| icp | input | reference current from the bias, into the pump's diode |
 | preset_mid | input | high pulls vctrl to vdd/2 |
 | preset_fast | input | high pulls vctrl to 0.7 vdd |
 | vdd, vss | supply | pump supply |
@@ -48,7 +51,7 @@ presets vctrl from the far rail.
 | cp.leakage_phase_ps | that leakage as a phase error at 0.75 GHz, I*T/Icp |
 | cp.pulse_charge_low_ac, _mid_ac, _high_ac | net charge of equal pulses driven with simultaneous edges |
 | cp.preset_mid_v, cp.preset_fast_v | preset levels |
-| cp.preset_*_settle_ns | time to settle within 5 mV from the far rail, 200 fF plus 1 fF wire |
+| cp.preset_*_settle_ns | time to settle within 5 mV from the far rail, 400 fF plus 1 fF wire |
 
 Note that the equal-pulse charge uses simultaneous ideal edges. Cdntrim is set for the edges of the real
 detector, so the phase error that the loop sees is `pfd.null_offset_ps` of the detector block bench.
@@ -104,7 +107,8 @@ Driven by the real detector, the pump gave 50 to 70 aC of net up charge at zero 
 its idle level through the source and into vctrl. The up node swings further than the down node, so it
 dumps more charge. Equal fin counts in the two branches did not remove it. A 0.95 fF capacitor on the down
 switch node (Cdntrim) balances the two dumps, and the charge at zero phase is now within 20 aC at tt, ss and
-ff. You must recheck `pfd.null_offset_ps` when a pump switch or source changes size.
+ff. The trim is now the gate of a 19-fin device (Ndntrim), see the note on the pump trim capacitor. You
+must recheck the null when a pump switch or source changes size.
 
 ### Preset settling
 

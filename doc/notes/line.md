@@ -2,11 +2,11 @@
 
 ## Design
 
-The line is nine equal current-starved stages (`dl_stage`) in series, fed from the reference through a replica stage 0, with two dummy stages after tap 8 so that tap 8 sees the same next-stage load as every other tap. Each stage is two starved inverters, so its output is in phase with its input, and a rising stage edge always passes one falling and one rising internal node. The two nodes carry the same band capacitors, so the rise and fall delays of a stage stay equal even when the N and P currents differ.
+The line is nine equal current-starved stages (`dl_stage`) in series, fed from the reference through a replica stage 0, with seven loaded dummy stages after tap 8, so that tap 8 sees the same next-stage load as every other tap and the sixteen stages on the bias span two periods (see the note on the period spread). Each stage is two starved inverters, so its output is in phase with its input, and a rising stage edge always passes one falling and one rising internal node. The two nodes carry the same band capacitors, so the rise and fall delays of a stage stay equal even when the N and P currents differ.
 
 Each inverter has its starving devices on both sides (48-fin P, 16-fin N, slvt, 40 nm), each with a 1 kΩ source resistor. The resistor cuts the effect of the starving device's threshold spread on its current about two times. The switching devices are 16-fin slvt, strong enough that the starving devices set the current through the whole input transition.
 
-The band is a 4-bit binary set of capacitors on both nodes of every stage (0.7, 1.4, 2.8 and 5.6 fF a node). Each capacitor hangs from its node through a transmission gate, and a small NMOS holds an unused capacitor at vss, so no node floats. Code 0 is the fastest and code 15 the slowest. One band step adds about 5 % to the band 0 delay.
+The band is a 4-bit binary set of capacitors on both nodes of every stage (1.3, 2.6, 5.2 and 10.4 fF a node since the band plan of the note on the band plan, first 0.7, 1.4, 2.8 and 5.6 fF). Each capacitor hangs from its node through a transmission gate, and a small NMOS holds an unused capacitor at vss, so no node floats. Code 0 is the fastest and code 15 the slowest. One band step adds about 10 % to the band 0 delay.
 
 The bias (`bias`) turns vctrl into the starving gate voltages vbn and vbp on vdd_line. A source-degenerated slvt input device (8 kΩ) feeds a plain PMOS diode. A 33 kΩ resistor from that diode to vss draws a current that grows with vdd_line, which offsets the rise of the stage delay with supply swing and keeps the line running with vctrl at 0 V. Two copies of the diode current, each twice the input, make vbn across a degenerated N diode and vbp across a degenerated P diode. Both diodes are half a stage device with twice its resistor, so the stage current is twice the diode current.
 
