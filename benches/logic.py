@@ -4,6 +4,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -214,6 +215,11 @@ def main():
     figure("cases", cases)
     figure("reset_wrong_values", wrong)
     figure("failures", failures + wrong)
+
+    # CPU time of the bench and its tools
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    tools = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_seconds", round(own.ru_utime + own.ru_stime + tools.ru_utime + tools.ru_stime, 1))
     return 0
 
 

@@ -97,7 +97,8 @@ SciPy, matplotlib, pytest and cocotb.
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
 `make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
-wall time. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
+wall time. On 8 cores the CI run took 89 minutes and 531 CPU minutes, over the aim of 30 minutes and 200
+CPU minutes (see the design note on cost). Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
 figures that are not met or not built yet.
 

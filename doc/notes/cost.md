@@ -59,3 +59,23 @@ runs are 41 % of the two-run cost and the transistor line sweeps 27 %, because b
 top. This is over the 20 to 25 CPU minutes a corner that the plan expected, which counted one transistor
 run for each reference end and no line sweep. The settling run needs a 2 ps step (see the note on the
 settling run step), which costs 2.5 times a 5 ps step.
+
+## Measured in CI with the two-run form
+
+One `.ci/run` on a clean clone with an empty HOME, on 8 cores, took 89 minutes of wall time and 531 CPU
+minutes in all, with the benches of the three corners running side by side. The CPU minutes of each bench
+run, as each bench printed them, were these.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| line | 27.2 | 29.8 | 41.4 |
+| loop | 74.3 | 97.1 | 106.6 |
+| model | 10.8 | 12.1 | 11.0 |
+| pfd | 15.9 | 20.0 | 32.3 |
+
+The two planted faults took 568 s of wall time after the benches, and the logic bench about half a
+minute. This is far over the aim of 30 minutes of wall time and 200 CPU minutes. The loop bench is the
+largest share: its whole-top line sweeps and ten-cycle runs simulate 1188 transistors, the settling run at
+ss needs up to 69 cycles at G near 0.05 to 0.09, and every whole-top run at ff stopped on its 2 ps step
+and ran again at 1 ps (the bench now starts those at 1 ps). Its model block measurements repeat those of
+the model bench, because benches share no results.
