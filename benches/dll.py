@@ -270,7 +270,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
     # The whole top at the fast process stopped on its 2 ps step in every run, so it starts at the retry step.
-    if settings["process"] == "ff" and step == LOOP_STEP and "dll_top" in circuits:
+    if settings["process"] == "ff" and step == LOOP_STEP and "dll_top.sp" in circuits:
         step = retry
     with RUN_SLOTS:
         try:
