@@ -21,7 +21,8 @@ from model import measure as measurements  # noqa: E402
 from model import phase_domain  # noqa: E402
 from model.phase_domain import BANDS, Noise, Parameters, Plant, Sequence  # noqa: E402
 
-WORKERS = 2
+# Parallel ngspice runs, two unless MODEL_WORKERS says otherwise
+WORKERS = max(1, int(os.environ.get("MODEL_WORKERS", "2")))
 EDGE = 20e-12
 SOURCE_OHMS = 50
 LINE_STEP = 5e-12
@@ -57,7 +58,15 @@ LOCK_TICKS = 200
 RJ_LOW = 1e5
 RJ_HIGH = 2e9
 
-LINE_CELLS = ["dl_stage", "bias", "fld", "tap_dummy", "comb_pulse"]
+# Swallow run: pulse widths as shares of the narrowest pulse of a band's rail starts, widest first
+SWALLOW_SCALES = (1.15, 1.0, 0.85)
+SWALLOW_CONTROL = 0.0
+SWALLOW_STEP = 10e-12
+SWALLOW_SETTLE = 300e-12
+SWALLOW_STAGES = 10
+RAIL_DUTIES = (0.4, 0.6)
+
+LINE_CELLS = ["dl_stage", "bias", "tap_dummy", "comb_pulse"]
 # Add 10 Gohm from every node to ground, because at ff and -40 C with vctrl at vdd the operating
 # point of the short line did not converge without it. It costs 70 pA a node.
 OPTIONS = ".options method=trap rshunt=1e10"
@@ -106,13 +115,55 @@ def short_line():
              f"X2 tap1 tap2 vbn vbp {bands} vdd_line 0 dl_stage",
              f"X3 tap2 tap3 vbn vbp {bands} vdd_line 0 dl_stage",
              "Cw0 tap0 0 {1f*cfac*wfac}", "Cw1 tap1 0 {1f*cfac*wfac}", "Cw2 tap2 0 {1f*cfac*wfac}",
-             "Cw3 tap3 0 {0.15f*cfac*wfac}",
-             "Xfld tap0 tap1 0 0 0 0 0 0 0 word0 word1 word2 word3 word4 word5 early vdd 0 fld"]
+             "Cw3 tap3 0 {0.15f*cfac*wfac}"]
+    lines += detector_inputs()
     for tap in (0, 1):
-        lines += [f"Xpulse{tap} tap{tap} pulse{tap} vdd 0 comb_pulse", f"Cpulse{tap} pulse{tap} 0 {{1f*cfac*wfac}}",
+        lines += [f"Xdetector{tap} tap{tap} vdd 0 detector_input{tap}",
+                  f"Xpulse{tap} tap{tap} pulse{tap} vdd 0 comb_pulse", f"Cpulse{tap} pulse{tap} 0 {{1f*cfac*wfac}}",
                   f"Xdummy{tap} tap{tap} vdd 0 tap_dummy"]
-    for name in ("word0", "word1", "word2", "word3", "word4", "word5", "early"):
-        lines.append(f"C{name} {name} 0 {{1f*cfac}}")
+    return lines
+
+
+def detector_inputs():
+    """The detector's own buffers on taps 0 and 1, taken from its netlist, as those taps' detector load.
+
+    Each buffered tap keeps the gates and pass devices that it drives in the detector, copied with
+    their other terminals at their bulk, so they load it as in the detector but switch nothing.
+    The flops behind them are left out. They were half the devices of the short line and half its
+    cost, and they changed no line delay by more than 0.1 %. A buffered tap with only its wire on it
+    switched so fast that runs at ff stopped on their time step.
+    """
+    source = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "circuits" / "fld.sp"
+    body, inside = [], False
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt":
+            inside = words[1].lower() == "fld"
+        elif inside and words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and not words[0].startswith("*"):
+            body.append(line)
+    lines = []
+    for tap in (0, 1):
+        pattern = re.compile(rf"^(nfirst{tap}[pn]|nsecond{tap}[pn]|cfirst{tap}|cbuffered{tap})\s", re.IGNORECASE)
+        found = [line for line in body if pattern.match(line)]
+        if len(found) != 6:
+            raise measurements.MeasurementError(f"detector netlist in {source}: {len(found)} devices of the tap {tap} "
+                                                f"buffer found, 6 expected")
+        buffered = f"buffered{tap}"
+        loads = []
+        for line in body:
+            words = line.split("$")[0].split()
+            if pattern.match(line) or not words[0].lower().startswith("n") or len(words) < 6:
+                continue
+            name, drain, gate, source_node, bulk = words[:5]
+            if gate.lower() == buffered:
+                loads.append(" ".join([f"{name}load", bulk, gate, bulk, bulk] + words[5:]))
+            elif buffered in (drain.lower(), source_node.lower()):
+                loads.append(" ".join([f"{name}load", buffered, bulk, bulk, bulk] + words[5:]))
+        if not loads:
+            raise measurements.MeasurementError(f"detector netlist in {source}: nothing is driven by {buffered}")
+        lines += [f".subckt detector_input{tap} tap{tap} vdd vss"] + found + loads + [".ends"]
     return lines
 
 
@@ -160,7 +211,9 @@ def run_with_retry(text, folder, name, log, smaller):
     """
     for step in (None,) + RETRY_STEPS:
         try:
-            return spice.run_timed(text if step is None else smaller(step), folder, name)
+            # A retry keeps its own deck and log, so the stopped run can still be read.
+            tried = name if step is None else f"{name}_{step * 1e12:.0f}ps"
+            return spice.run_timed(text if step is None else smaller(step), folder, tried)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error) or step == RETRY_STEPS[-1]:
                 raise
@@ -193,19 +246,19 @@ def slot_times(stage):
     return round(span * 1e12) * 1e-12
 
 
-def measure_delays(settings, vctrl, log, stretch=1.0):
-    """Stage delay of every band at one control voltage (s), from tap 0 to tap 1 rising."""
+def measure_delays(settings, vctrl, log, bands, stretch=1.0):
+    """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising."""
     # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
-    # cycle of band 0 goes first and is not measured.
+    # cycle of the first band goes first and is not measured.
     slots = []
-    for band in [0] + list(range(BANDS)):
+    for band in [bands[0]] + list(bands):
         span = slot_times(stretch * stage_guess(settings, band, vctrl))
         slots.append((band, span, span))
     name = f"line_{vctrl * 1000:.0f}mv"
     folder = spice.work_folder(f"model/{settings['name']}/{name}")
     text, timing, stop = delay_deck(settings, vctrl, slots)
     timing = timing[1:]
-    log(f"short line at vctrl {vctrl:.3f} V, 16 bands, {stop * 1e9:.1f} ns")
+    log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
     _, cpu = run_with_retry(text, folder, "deck", log, lambda step: delay_deck(settings, vctrl, slots, step)[0])
     waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"], stop=stop)
     level = settings["vdd"] / 2
@@ -227,27 +280,216 @@ def measure_delays(settings, vctrl, log, stretch=1.0):
     return np.array(delays), cpu, None
 
 
-def delay_table(settings, log):
-    """Line delay of every band at every control point, eight times the measured stage."""
+def delays_at(settings, vctrl, log, bands):
+    """Stage delays of the bands at one control, with longer slots when an edge leaves its slot."""
+    spent = 0.0
+    for stretch in (1.0, 2.0):
+        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch)
+        spent += used
+        if delays is not None:
+            return delays, spent
+        log(f"vctrl {vctrl:.3f} V: {problem}, running it again with longer slots")
+    raise measurements.MeasurementError(f"short line at vctrl {vctrl:.3f} V: {problem}")
+
+
+def searched_bands(settings, middle_delays, swallow_ratio):
+    """Bands the search keeps over the reference range and duties, from the line at the mid preset."""
+    chosen = set()
+    for frequency in SEARCH_FREQUENCIES:
+        for duty in DUTIES:
+            code = 0
+            for bit in (8, 4, 2, 1):
+                trial = code | bit
+                word = phase_domain.detector_word(middle_delays[trial], 1.0 / frequency, duty, swallow_ratio)
+                if phase_domain.reads_short(*word):
+                    code = trial
+            chosen.add(code)
+    return sorted(chosen)
+
+
+def delay_table(settings, log, swallow_ratio):
+    """Line delay at every control point, eight times the measured stage.
+
+    Every band runs at the mid preset, where the search reads the line. Only the bands that the
+    search can keep, and one band on each side of them, run at the other controls, and each other
+    band takes the control shape of the nearest band that ran.
+    """
     controls = control_points(settings)
+    middle = int(np.argmin(np.abs(controls - settings["vdd"] / 2)))
+    if not math.isclose(controls[middle], settings["vdd"] / 2, abs_tol=1e-9):
+        raise measurements.MeasurementError("the control points do not hold the mid preset")
+    every = list(range(BANDS))
+    middle_delays, cpu = delays_at(settings, controls[middle], log, every)
+    middle_delays = phase_domain.STAGES * middle_delays
+    log(f"line delay of every band at the mid preset: {' '.join(f'{delay * 1e9:.4f}' for delay in middle_delays)} ns")
+    chosen = searched_bands(settings, middle_delays, swallow_ratio)
+    measured = sorted({band + step for band in chosen for step in (-1, 0, 1)} & set(every))
+    log(f"search keeps bands {', '.join(map(str, chosen))}, so bands {measured[0]} to {measured[-1]} run at every control")
 
-    def one(vctrl):
-        spent = 0.0
-        for stretch in (1.0, 2.0):
-            delays, used, problem = measure_delays(settings, vctrl, log, stretch)
-            spent += used
-            if delays is not None:
-                return delays, spent
-            log(f"vctrl {vctrl:.3f} V: {problem}, running it again with longer slots")
-        raise measurements.MeasurementError(f"short line at vctrl {vctrl:.3f} V: {problem}")
-
+    others = [index for index in range(len(controls)) if index != middle]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(one, controls))
-    table = np.column_stack([phase_domain.STAGES * delays for delays, _ in results])
-    cpu = sum(spent for _, spent in results)
-    if np.any(np.diff(table, axis=1) >= 0):
+        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured), others))
+    table = np.zeros((BANDS, len(controls)))
+    table[:, middle] = middle_delays
+    for index, (delays, spent) in zip(others, results):
+        table[measured, index] = phase_domain.STAGES * delays
+        cpu += spent
+    if np.any(np.diff(table[measured], axis=1) >= 0):
         raise measurements.MeasurementError("line delay does not fall as vctrl rises in every band")
-    return controls, table, cpu
+    for band in measured:
+        log(f"band {band} line delay over the control points: {' '.join(f'{delay * 1e9:.4f}' for delay in table[band])} ns")
+    for band in every:
+        if band not in measured:
+            nearest = min(measured, key=lambda near: abs(near - band))
+            table[band] = middle_delays[band] * table[nearest] / table[nearest, middle]
+    return controls, table, cpu, measured
+
+
+# Swallow run
+
+def swallow_deck(settings, plans, step=SWALLOW_STEP):
+    """Ten stages at the slow rail, each chosen band with trains of narrowing high and low pulses.
+
+    Stage 0 takes the reference through 50 ohm and stage 9 loads tap 8. Each tap carries the wire
+    and the gates of the combiner, detector and phase detector as the line's dummy stages do.
+    plans holds (band, narrowest pulse, expected tap 0 to tap 8 delay). A band's high train runs from
+    a low reference and its low train from a high one. Each pulse rests 1.5 widths before the next,
+    as in a reference of 40 or 60 % duty. The band changes once the last pulse has reached tap 8.
+    """
+    vdd = settings["vdd"]
+    bands = "b0 b1 b2 b3 bb0 bb1 bb2 bb3"
+    lines = ["* model bench pulse swallowing at the slow rail", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(["dl_stage", "bias"]).rstrip(), OPTIONS,
+             f"Rref ref_source ref {SOURCE_OHMS}", "Cwref ref 0 {1f*cfac}",
+             "Vline vdd_line 0 {vdd}", "Xbias vctrl vbn vbp icp vdd_line 0 bias", "Vicp icp 0 0",
+             "Cvbn vbn 0 {1f*cfac*wfac}", "Cvbp vbp 0 {1f*cfac*wfac}", f"Vctrl vctrl 0 {SWALLOW_CONTROL:.4f}",
+             f"X0 ref tap0 vbn vbp {bands} vdd_line 0 dl_stage"]
+    for stage in range(1, SWALLOW_STAGES):
+        lines.append(f"X{stage} tap{stage - 1} tap{stage} vbn vbp {bands} vdd_line 0 dl_stage")
+    for tap in range(SWALLOW_STAGES):
+        lines.append(f"Cload{tap} tap{tap} 0 {{(1f*wfac+1.8f)*cfac}}")
+
+    # Reference and bands by slot
+    start = SETTLE
+    bit_points = [[(0.0, None)] for _ in range(8)]
+    reference = [(0.0, 0.0)]
+    trains = []
+    rested = start
+    for band, narrowest, delay in plans:
+        levels, complements = band_levels(band, vdd)
+        for index, level in enumerate(levels + complements):
+            bit_points[index].append((start, level))
+        now = round(max(start + SWALLOW_SETTLE, rested + 1.5 * max(SWALLOW_SCALES) * narrowest) * 1e12) * 1e-12
+        for polarity, idle in (("high", 0.0), ("low", vdd)):
+            active = vdd - idle
+            if polarity == "low":
+                reference += [(now - EDGE / 2, 0.0), (now + EDGE / 2, vdd)]
+                now += max(SWALLOW_SETTLE, 2.5 * narrowest)
+            pulses = []
+            for scale in SWALLOW_SCALES:
+                width = round(scale * narrowest * 1e12) * 1e-12
+                lead, trail = now, now + width
+                reference += [(lead - EDGE / 2, idle), (lead + EDGE / 2, active),
+                              (trail - EDGE / 2, active), (trail + EDGE / 2, idle)]
+                pulses.append({"scale": scale, "width": width, "lead": lead, "trail": trail})
+                now = round((trail + 1.5 * width) * 1e12) * 1e-12
+            trains.append({"band": band, "polarity": polarity, "delay": delay, "pulses": pulses})
+        # Rest low, and change the band once the last pulse is past tap 8
+        last = trains[-1]["pulses"][-1]
+        reference += [(now - EDGE / 2, vdd), (now + EDGE / 2, 0.0)]
+        rested = now
+        start = round(max(now, last["trail"] + 1.1 * delay + last["width"]) * 1e12) * 1e-12
+    stop = start
+    for index, name in enumerate(("b0", "b1", "b2", "b3", "bb0", "bb1", "bb2", "bb3")):
+        lines.append(f"V{name} {name} 0 PWL({held(bit_points[index], stop)})")
+    reference.append((stop + 1e-9, 0.0))
+    lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
+
+    probes = ["v(ref)", "v(tap0)", "v(tap8)"]
+    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    return "\n".join(lines) + "\n", trains, stop
+
+
+def pulses_passed(rising, falling, train):
+    """Which pulses of a train reach tap 8 as a whole pulse, leading and trailing edge both.
+
+    The expected delay is that of the first pulse, or the given delay when that pulse is lost. Each edge is looked for within three quarters of a pulse width of its expected time,
+    which leaves room for a pulse that shrinks on its way and stays below half the spacing of edges
+    of one direction.
+    """
+    leading, trailing = (rising, falling) if train["polarity"] == "high" else (falling, rising)
+    first = train["pulses"][0]
+    guess = first["lead"] + train["delay"]
+    near = leading[np.abs(leading - guess) < 0.3 * train["delay"]]
+    delay = train["delay"]
+    if len(near):
+        # Take the first pulse's delay only where its trailing edge follows one width later.
+        candidate = near[np.argmin(np.abs(near - guess))] - first["lead"]
+        if np.any(np.abs(trailing - (first["trail"] + candidate)) < 0.25 * first["width"]):
+            delay = candidate
+    passed = []
+    for pulse in train["pulses"]:
+        window = 0.75 * pulse["width"]
+        lead_found = np.any(np.abs(leading - (pulse["lead"] + delay)) < window)
+        trail_found = np.any(np.abs(trailing - (pulse["trail"] + delay)) < window)
+        passed.append(bool(lead_found and trail_found))
+    return passed, delay
+
+
+def shortest_passed(train, passed):
+    """Narrowest pulse passed with every wider one, or None when the widest is lost."""
+    shortest = None
+    for pulse, through in zip(train["pulses"], passed):
+        if not through:
+            break
+        shortest = pulse["width"]
+    return shortest
+
+
+def measure_swallow(settings, table, controls, spans, log):
+    """Shortest high and low pulse that each chosen band passes to tap 8 at the slow rail.
+
+    Returns the swallow ratios [band, high or low], NaN for bands not run, and the printed rows.
+    A band that loses even its widest pulse gets the ratio of that pulse, so the model finds it
+    silent for every pulse narrower than that.
+    """
+    rail = int(np.argmin(np.abs(controls - SWALLOW_CONTROL)))
+    plans = []
+    for band, frequencies in sorted(spans.items()):
+        narrowest = min(RAIL_DUTIES) / max(frequencies)
+        delay = table[band, rail] * (phase_domain.STAGES + 1) / phase_domain.STAGES
+        plans.append((band, narrowest, delay))
+    folder = spice.work_folder(f"model/{settings['name']}/swallow")
+    text, trains, stop = swallow_deck(settings, plans)
+    log(f"pulse swallowing at {SWALLOW_CONTROL:.2f} V, bands {', '.join(str(plan[0]) for plan in plans)}, "
+        f"{stop * 1e9:.1f} ns")
+    _, cpu = run_with_retry(text, folder, "swallow", log, lambda step: swallow_deck(settings, plans, step)[0])
+    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap8)"], stop=stop)
+    level = settings["vdd"] / 2
+    rising = measurements.edge_times(waves["time"], waves["v(tap8)"], level, rising=True)
+    falling = measurements.edge_times(waves["time"], waves["v(tap8)"], level, rising=False)
+    ratios = np.full((BANDS, 2), np.nan)
+    rows = []
+    for train in trains:
+        passed, delay = pulses_passed(rising, falling, train)
+        shortest = shortest_passed(train, passed)
+        widest = train["pulses"][0]["width"]
+        stage = table[train["band"], rail] / phase_domain.STAGES
+        threshold = shortest if shortest is not None else widest * 1.001
+        column = 0 if train["polarity"] == "high" else 1
+        ratios[train["band"], column] = stage / threshold
+        narrowest = train["pulses"][SWALLOW_SCALES.index(1.0)]["width"]
+        rows.append({"band": train["band"], "polarity": train["polarity"], "shortest": shortest,
+                     "narrowest": narrowest, "ratio": stage / threshold, "delay": delay,
+                     "passed": passed})
+        shown = "none" if shortest is None else f"{shortest * 1e12:.0f} ps"
+        widths = ", ".join(f"{pulse['width'] * 1e12:.0f}" for pulse in train["pulses"])
+        log(f"band {train['band']} {train['polarity']} pulse at {SWALLOW_CONTROL:.2f} V: shortest passed {shown}, "
+            f"narrowest of its rail starts {narrowest * 1e12:.0f} ps, stage {stage * 1e12:.0f} ps, "
+            f"passed {''.join('1' if through else '0' for through in passed)} of widths "
+            f"{widths} ps")
+    return ratios, rows, cpu
 
 
 # Pump decks
@@ -500,10 +742,11 @@ def measure(settings, log=default_log):
     log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     children_before = children_cpu()
     nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
-    controls, table, cpu_line = delay_table(settings, log)
+    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio)
     cpu = cpu_line
     provisional = nominal.copy(vdd=settings["vdd"], controls=controls, delays=table,
                                preset_mid_level=None, preset_fast_level=None)
+    spans = band_spans(lock_table(provisional))
 
     # Noise at the slow end's lock point, where the line is longest
     frequency = min(REFERENCE_ENDS)
@@ -513,13 +756,15 @@ def measure(settings, log=default_log):
         log(f"no lock point in band {band} at {frequency / 1e9:.2f} GHz, noise taken at mid-window")
     with ThreadPoolExecutor(WORKERS) as pool:
         kicks = pool.submit(measure_sensitivity, settings, band, vctrl, 1.0 / frequency, log)
+        swallow = pool.submit(measure_swallow, settings, table, controls, spans, log)
         pump = measure_pump(settings, vctrl, log)
         sensitivity, linearity, kick_cpu = kicks.result()
+        swallow_table, swallow_rows, swallow_cpu = swallow.result()
     if not 0.9 < linearity < 1.1:
         raise measurements.MeasurementError(f"kick run: twice the charge moved the edge {linearity:.3f} times as far")
     areas = {node: phase_domain.sensitivity_integrals(points)[0] for node, points in sensitivity.items()}
     noise_frequency, spectra, currents, used = stage_noise(settings, band, vctrl, areas, log)
-    cpu += pump["cpu"] + used + kick_cpu
+    cpu += pump["cpu"] + used + kick_cpu + swallow_cpu
     stage_white, line_flicker, bias_line, weights = phase_domain.noise_from_sensitivity(
         noise_frequency, spectra, sensitivity, bias_stage=spectra["weighed"]["bias"])
     bound = phase_domain.noise_from_sensitivity(noise_frequency, spectra, sensitivity)[2]
@@ -533,11 +778,12 @@ def measure(settings, log=default_log):
     params = provisional.copy(pump_controls=pump["controls"], pump_up_current=pump["up"],
                               pump_down_current=pump["down"], capacitance=pump["capacitance"],
                               reset_width=RESET_WIDTH.get(name, max(RESET_WIDTH.values())), noise=noise,
-                              source="measured")
+                              swallow_table=swallow_table, source="measured")
     # Every finished ngspice run of this process since the start, failed tries included
     spent = children_cpu() - children_before
     params.notes = {"cpu_seconds": max(cpu, spent), "cpu_line_seconds": cpu_line, "cpu_pump_seconds": pump["cpu"],
-                    "cpu_noise_seconds": used, "cpu_kick_seconds": kick_cpu, "noise_frequency": frequency, "noise_band": band, "noise_vctrl": vctrl,
+                    "cpu_noise_seconds": used, "cpu_kick_seconds": kick_cpu,
+                    "cpu_swallow_seconds": swallow_cpu, "swallow_rows": swallow_rows, "measured_bands": measured, "noise_frequency": frequency, "noise_band": band, "noise_vctrl": vctrl,
                     "kick_linearity": linearity, "stage_current_rise": currents["rise"],
                     "stage_current_fall": currents["fall"],
                     "sensitivity_area_mid": weights["mid"]["area"], "sensitivity_area_out": weights["out"]["area"]}
@@ -572,6 +818,14 @@ def lock_table(params):
     return rows
 
 
+def band_spans(table):
+    """Reference frequencies at which the search keeps each band."""
+    spans = {}
+    for row in table:
+        spans.setdefault(row["band"], []).append(row["frequency"])
+    return spans
+
+
 def ends_case(params, frequency, duty, band, start):
     """Band set, PFD enabled, control at a rail: does the line settle at one period?"""
     plant = Plant(params, frequency, duty, start)
@@ -587,19 +841,22 @@ def ends_case(params, frequency, duty, band, start):
 
 
 def lock_run(params, frequency, duty, start, failed_start):
+    """Reset release until the lock port and a settled phase error, with the logic's latencies.
+
+    With failed_start the first two armed logic cycles see a wrong word, so the first PFD start
+    fails and the second one locks.
+    """
     plant = Plant(params, frequency, duty, start)
     sequence = Sequence(plant)
     forced = 0
     for _ in range(LOCK_TICKS):
-        wrong = failed_start and sequence.state == "checking" and forced < Sequence.WRONG_CYCLES \
-            and not sequence.events_failed()
-        if wrong:
-            forced += 1
+        wrong = failed_start and sequence.state == "run" and sequence.armed and not sequence.events_failed() \
+            and forced < Sequence.WRONG_CYCLES
+        forced += wrong
         sequence.tick(wrong_word=wrong)
-        if sequence.locked and sequence.settled_time(SETTLED_PS * 1e-12) is not None:
-            flag = sequence.lock_cycle * Sequence.REFERENCE_PER_LOGIC / frequency
-            settled = sequence.settled_time(SETTLED_PS * 1e-12)
-            return max(flag, settled), sequence
+        settled = sequence.settled_time(SETTLED_PS * 1e-12)
+        if sequence.locked and settled is not None:
+            return max(sequence.lock_time(), settled), sequence
     return None, sequence
 
 
@@ -617,8 +874,19 @@ def report(params, log=default_log):
     figure("pump_mid_ua", params.pump_current(params.vdd / 2) * 1e6)
     figure("pump_null_worst_ps", max(null, key=abs) * 1e12)
     figure("reset_width_ps", params.reset_width * 1e12)
-    for band in range(BANDS):
+    for band in params.notes.get("measured_bands", range(BANDS)):
         figure(f"kdl_ns_per_v_band{band}", params.kdl(band, params.vdd / 2) * 1e9)
+
+    # Swallow margin at the slow rail, the narrowest rail-start pulse over the shortest pulse passed
+    swallow_rows = params.notes.get("swallow_rows")
+    if swallow_rows:
+        margins = [row["narrowest"] / row["shortest"] if row["shortest"] else 0.0 for row in swallow_rows]
+        figure("swallow_bands_lost", sum(row["shortest"] is None or row["shortest"] > row["narrowest"]
+                                         for row in swallow_rows))
+        figure("swallow_margin_min", min(margins))
+        figure("swallow_ratio_max", max(row["ratio"] for row in swallow_rows))
+    else:
+        log(f"swallow ratio typed in at {params.swallow_ratio}, not measured")
 
     # Lock points and bandwidth
     table = lock_table(params)
@@ -639,9 +907,7 @@ def report(params, log=default_log):
     rows["bandwidth_mhz"] = max(row["bandwidth"] for row in reached) / 1e6 if reached else float("nan")
 
     # Ends: each band the search can choose, both ends of its frequency span, both rails
-    spans = {}
-    for row in table:
-        spans.setdefault(row["band"], []).append(row["frequency"])
+    spans = band_spans(table)
     rails_passed = 0
     for rail in (0.0, params.vdd):
         failures = []
@@ -678,22 +944,30 @@ def report(params, log=default_log):
             if name != "total":
                 figure(f"rj_{name.replace(' ', '_')}_ps", value * 1e12)
 
-    # Lock time, worst over bands, ends, duties and starting control
-    worst = {False: 0.0, True: 0.0}
+    # Lock time, worst over chosen bands, both ends of their spans, duties and starting rails
+    worst = {False: (0.0, None), True: (0.0, None)}
+    cases = 0
     for failed_start in (False, True):
-        for frequency in SEARCH_FREQUENCIES[::5]:
-            for duty in DUTIES:
-                for start in (0.0, params.vdd):
-                    spent, sequence = lock_run(params, frequency, duty, start, failed_start)
-                    if spent is None:
-                        log(f"no lock in {LOCK_TICKS} logic cycles at {frequency / 1e9:.2f} GHz, {duty:.0%} duty, "
-                            f"from {start:.2f} V ({'one failed start' if failed_start else 'normal start'})")
-                        spent = LOCK_TICKS * Sequence.REFERENCE_PER_LOGIC / frequency
-                    worst[failed_start] = max(worst[failed_start], spent)
-    rows["lock_ns"] = worst[False] * 1e9
-    figure("lock_failed_start_ns", worst[True] * 1e9)
+        for band, frequencies in sorted(spans.items()):
+            for frequency in sorted({min(frequencies), max(frequencies)}):
+                for duty in DUTIES:
+                    for start in (0.0, params.vdd):
+                        spent, sequence = lock_run(params, frequency, duty, start, failed_start)
+                        cases += 1
+                        case = f"band {band} at {frequency / 1e9:.2f} GHz, {duty:.0%} duty, from {start:.3f} V"
+                        if spent is None:
+                            log(f"no lock in {LOCK_TICKS} logic cycles, {case}, "
+                                f"{'one failed start' if failed_start else 'normal start'}")
+                            spent = LOCK_TICKS * Sequence.REFERENCE_PER_LOGIC / frequency
+                        if spent > worst[failed_start][0]:
+                            worst[failed_start] = (spent, f"{case}, lock at logic cycle {sequence.lock_cycle}")
+    for failed_start, (spent, case) in worst.items():
+        log(f"lock time {'with one failed start' if failed_start else 'of a normal start'}: "
+            f"{spent * 1e9:.0f} ns, worst of {cases // 2} cases at {case}")
+    rows["lock_ns"] = worst[False][0] * 1e9
+    figure("lock_failed_start_ns", worst[True][0] * 1e9)
 
-    for name in ("line", "kick", "pump", "noise"):
+    for name in ("line", "kick", "pump", "noise", "swallow"):
         if f"cpu_{name}_seconds" in params.notes:
             figure(f"cpu_{name}_seconds", params.notes[f"cpu_{name}_seconds"])
     rows["cpu_seconds"] = params.notes.get("cpu_seconds", 0.0) + time.process_time() - started

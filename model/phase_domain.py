@@ -21,11 +21,19 @@ SILENT_WORD = ((1, 1, 1, 1, 1, 1), 0)
 # Detector
 
 def line_silent(delay, period, duty, swallow_ratio):
-    """True when a stage is too slow to pass the narrower reference pulse."""
+    """True when a stage is too slow to pass the high or the low reference pulse.
+
+    swallow_ratio is the largest stage delay, as a share of the pulse, that still passes. It is one
+    figure for both pulses, or a pair for the high and the low pulse.
+    """
     if swallow_ratio is None:
         return False
-    narrower = min(duty, 1.0 - duty) * period
-    return delay / STAGES > swallow_ratio * narrower
+    if np.ndim(swallow_ratio) == 0:
+        high_ratio = low_ratio = float(swallow_ratio)
+    else:
+        high_ratio, low_ratio = (float(value) for value in swallow_ratio)
+    stage = delay / STAGES
+    return stage > high_ratio * duty * period or stage > low_ratio * (1.0 - duty) * period
 
 
 def detector_word(delay, period, duty, swallow_ratio=None):
@@ -33,7 +41,7 @@ def detector_word(delay, period, duty, swallow_ratio=None):
 
     Tap k is the reference delayed by k eighths of the line, so at a rising edge of tap 0 it shows
     the reference level k·delay/8 earlier. The reference is high for the first duty·period of each
-    cycle. With swallow_ratio set, a line that cannot pass the narrower pulse returns SILENT_WORD.
+    cycle. With swallow_ratio set, a line that cannot pass the high or the low pulse returns SILENT_WORD.
     """
     if not delay > 0 or not period > 0 or not 0 < duty < 1:
         raise ValueError(f"delay {delay}, period {period} and duty {duty} must be positive, duty below 1")
@@ -134,6 +142,7 @@ class Parameters:
     preset_fast_level: float = None
     preset_time_constant: float = 1.5e-9
     swallow_ratio: float = 0.5
+    swallow_table: np.ndarray = None  # measured ratios [band, high or low pulse], NaN where not run
     source: str = "typed-in"
     notes: dict = field(default_factory=dict)
 
@@ -154,6 +163,12 @@ class Parameters:
             raise ValueError("pump currents need one value per pump control point")
         if not self.capacitance > 0 or not self.reset_width >= 0:
             raise ValueError("loop capacitance must be positive and reset width not negative")
+        if self.swallow_table is not None:
+            self.swallow_table = np.asarray(self.swallow_table, dtype=float)
+            if self.swallow_table.shape != (BANDS, 2):
+                raise ValueError(f"swallow table has shape {self.swallow_table.shape}, expected ({BANDS}, 2)")
+            if np.any(self.swallow_table[np.isfinite(self.swallow_table)] <= 0):
+                raise ValueError("swallow ratios must be positive")
         if self.preset_mid_level is None:
             self.preset_mid_level = self.vdd / 2
         if self.preset_fast_level is None:
@@ -231,6 +246,12 @@ class Parameters:
         """Line delay gain -dD/dvctrl, positive (s/V)."""
         return -float(self._slopes[self._band(band)](self._clip(vctrl))) * self.line_delay(band, vctrl)
 
+    def swallow(self, band):
+        """Swallow ratios of a band for the high and low pulse, measured where the table has them."""
+        if self.swallow_table is not None and np.all(np.isfinite(self.swallow_table[self._band(band)])):
+            return tuple(self.swallow_table[self._band(band)])
+        return self.swallow_ratio
+
     # Pump
 
     def pump_up(self, vctrl):
@@ -261,7 +282,7 @@ class Parameters:
         code = 0
         for bit in (8, 4, 2, 1):
             trial = code | bit
-            bits, early = detector_word(self.line_delay(trial, level), period, duty, self.swallow_ratio)
+            bits, early = detector_word(self.line_delay(trial, level), period, duty, self.swallow(trial))
             if reads_short(bits, early):
                 code = trial
         return code
@@ -336,8 +357,9 @@ class Plant:
         self._last_delay = self.delay
         self._armed = False
         self.phase_error = self.period - self.delay
-        self.silent = line_silent(self.delay, self.period, self.duty, params.swallow_ratio)
-        self.bits, self.early = detector_word(self.delay, self.period, self.duty, params.swallow_ratio)
+        swallow = params.swallow(self.band)
+        self.silent = line_silent(self.delay, self.period, self.duty, swallow)
+        self.bits, self.early = detector_word(self.delay, self.period, self.duty, swallow)
         self.outside = self._outside()
         self.up_long = False
 
@@ -367,8 +389,9 @@ class Plant:
         # Sample the detector
         if self.reference_running:
             delay_now = params.line_delay(self.band, self.vctrl)
-            self.silent = line_silent(delay_now, self.period, self.duty, params.swallow_ratio)
-            self.bits, self.early = detector_word(delay_now, self.period, self.duty, params.swallow_ratio)
+            swallow = params.swallow(self.band)
+            self.silent = line_silent(delay_now, self.period, self.duty, swallow)
+            self.bits, self.early = detector_word(delay_now, self.period, self.duty, swallow)
 
         # Apply inputs
         if not self.pd_en:
@@ -581,39 +604,81 @@ def random_jitter(params, freq_hz, band, vctrl, low=1e5, high=2e9, tap=STAGES - 
 
 # Start-up sequence
 
-class Sequence:
-    """The logic's start-up, lock and restart rules, one logic cycle (eight reference cycles) a call.
+def logic_reads_short(bits, early):
+    """Short line as the logic decodes it: taps 1 to 3 read 0 and taps 5 to 8 rise to a 1."""
+    tap1, tap2, tap3, tap5, tap6, tap7 = bits
+    return not (tap1 or tap2 or tap3) and early == 1 and (not tap5 or tap6) and (not tap6 or tap7)
 
-    The word reaches the logic through a two-flop synchroniser, so the word used at logic cycle k is
-    the one sampled at cycle k - 2. Latencies are in logic cycles.
+
+class Sequence:
+    """The logic's start-up, lock and restart rules, one logic clock edge a call.
+
+    Each call runs eight reference cycles and then one rising edge of the logic clock, with the
+    register updates of the logic's sequencer at that edge. Reset is released at the start, so the
+    first edge comes a whole logic cycle later, which is the latest it can come. The logic leaves
+    reset on the second edge and sees the enable register two edges after that. The word reaches
+    the sequencer through a two-flop synchroniser, so the word used at edge k is the one sampled at
+    edge k - 2. Latencies are in logic cycles.
     """
 
-    PRESET_MID_CYCLES = 3
+    RESET_SYNC_CYCLES = 2
+    ENABLE_SYNC_CYCLES = 2
+    MID_PRESET_CYCLES = 3
     SEARCH_STEP_CYCLES = 3
-    PRESET_FAST_CYCLES = 2
+    FAST_PRESET_CYCLES = 4
     ARM_CYCLES = 16
     LOCK_CYCLES = 16
     WRONG_CYCLES = 2
     RAIL_CYCLES = 16
     SYNC_CYCLES = 2
     REFERENCE_PER_LOGIC = 8
+    # The lock port crosses to pclk through two flops, two cycles of the slowest pclk at most.
+    PCLK_SLOWEST_HZ = 25e6
+    LOCK_SYNC_PCLK_CYCLES = 2
 
-    def __init__(self, plant):
+    def __init__(self, plant, start_band=0):
         self.plant = plant
+        self.start_band = start_band
         self.start_time = plant.time
         self.logic_cycle = 0
+        self.state = "reset"
+        self.counter = 0
+        self.bit_index = 0
+        self.step_wait = 0
+        self.confirm = False
+        self.outward = False
+        self.armed = False
+        self.failed_start = False
+        self.good_count = 0
+        self.wrong_count = 0
+        self.outside_count = 0
+        self.long_count = 0
         self.locked = False
+        self.calibration_failure = False
         self.lock_cycle = None
+        self.pd_enable_cycle = None
         self.failed_starts = 0
         self.searches = 0
-        self.restarts = 0
         self.events = []
         self.history = []
-        self._history = []
-        self._begin_presets()
+        self._flags = []
+
+        # Reset values of the outputs
+        plant.band = 0
+        plant.pd_en = 0
+        plant.mode = 0
+        plant.preset_mid = 1
+        plant.preset_fast = 0
 
     def events_failed(self):
         return any(reason == "failed start" for _, reason in self.events)
+
+    def lock_time(self):
+        """Reset release until the lock port rises, None before lock."""
+        if self.lock_cycle is None:
+            return None
+        logic = self.lock_cycle * self.REFERENCE_PER_LOGIC * self.plant.period
+        return logic + self.LOCK_SYNC_PCLK_CYCLES / self.PCLK_SLOWEST_HZ
 
     def settled_time(self, limit):
         """Time after which the PFD stays enabled and the phase error within limit, None if never."""
@@ -625,102 +690,178 @@ class Sequence:
                 settled = when
         return settled
 
-    # Phases
-
-    def _begin_presets(self):
-        self.state = "preset_mid"
-        self.count = 0
-        plant = self.plant
-        plant.pd_en, plant.preset_fast, plant.preset_mid = 0, 0, 1
-
-    def _begin_search(self):
-        self.state = "search"
-        self.searches += 1
-        self.code = 0
-        self.bit = 8
-        self.count = 0
-        self.plant.band = self.code | self.bit
-        self.plant.preset_mid = 1
-
-    def _begin_start(self):
-        self.state = "preset_fast"
-        self.count = 0
-        plant = self.plant
-        plant.pd_en, plant.preset_mid, plant.preset_fast = 0, 0, 1
-
-    def _fail(self, reason):
-        self.events.append((self.logic_cycle, reason))
-        self.locked = False
-        self.failed_starts += 1
-        if self.failed_starts >= 2:
-            self.failed_starts = 0
-            self.plant.pd_en = 0
-            self._begin_presets()
-        else:
-            self._begin_start()
-
     # Logic cycle
 
     def tick(self, wrong_word=False):
-        """Runs eight reference cycles, then one logic clock edge. wrong_word forces a failed word."""
+        """Runs eight reference cycles, then one logic clock edge. wrong_word forces a wrong word."""
         plant = self.plant
         for _ in range(self.REFERENCE_PER_LOGIC):
             plant.step()
             self.history.append((plant.time, plant.phase_error, plant.pd_en))
-        word = (plant.bits, plant.early)
-        self._history.append((word, plant.outside, plant.up_long))
         self.logic_cycle += 1
-        if len(self._history) <= self.SYNC_CYCLES:
-            seen, outside, long_pulse = (SILENT_WORD, False, False)
-        else:
-            seen, outside, long_pulse = self._history[-1 - self.SYNC_CYCLES]
-        bits, early = seen
-        one = reads_one_period(bits) and not wrong_word
-        self.count += 1
+        edge = self.logic_cycle
 
-        if self.state == "preset_mid":
-            if self.count >= self.PRESET_MID_CYCLES:
-                self._begin_search()
-        elif self.state == "search":
-            if self.count >= self.SEARCH_STEP_CYCLES:
-                if reads_short(bits, early):
-                    self.code |= self.bit
-                self.bit >>= 1
-                self.count = 0
-                if self.bit:
-                    plant.band = self.code | self.bit
-                else:
-                    plant.band = self.code
-                    self.events.append((self.logic_cycle, f"band {self.code}"))
-                    self._begin_start()
-        elif self.state == "preset_fast":
-            if self.count >= self.PRESET_FAST_CYCLES:
-                plant.preset_fast = 0
-                plant.pd_en = 1
-                self.state = "arming"
-                self.count = 0
-        elif self.state == "arming":
-            if self.count >= self.ARM_CYCLES:
-                self.state = "checking"
-                self.count = 0
-                self.good = 0
-                self.wrong = 0
-                self.rail = 0
-        elif self.state == "checking":
-            self.good = self.good + 1 if one else 0
-            self.wrong = 0 if one else self.wrong + 1
-            self.rail = self.rail + 1 if (outside or long_pulse) else 0
-            if self.rail >= self.RAIL_CYCLES:
-                self.events.append((self.logic_cycle, "control outside the window or long pulses"))
-                self.locked = False
-                self.failed_starts = 0
-                plant.pd_en = 0
-                self._begin_presets()
-            elif self.wrong >= self.WRONG_CYCLES:
-                self._fail("loss of lock" if self.locked else "failed start")
-            elif not self.locked and self.good >= self.LOCK_CYCLES:
-                self.locked = True
-                self.failed_starts = 0
-                self.lock_cycle = self.logic_cycle
-                self.events.append((self.logic_cycle, "lock"))
+        # Reset synchroniser
+        if edge <= self.RESET_SYNC_CYCLES:
+            return self
+
+        # Flag synchroniser, cleared while in reset
+        self._flags.append(((plant.bits, plant.early), plant.outside, plant.up_long))
+        if len(self._flags) <= self.SYNC_CYCLES:
+            seen = (((0, 0, 0, 0, 0, 0), 0), False, False)
+        else:
+            seen = self._flags[-1 - self.SYNC_CYCLES]
+        (bits, early), outside, long_pulse = seen
+        enable = edge > self.RESET_SYNC_CYCLES + self.ENABLE_SYNC_CYCLES
+        self._edge(bits, early, outside, long_pulse, enable, wrong_word)
         return self
+
+    def _edge(self, bits, early, outside, long_pulse, enable, wrong_word):
+        plant = self.plant
+
+        # Word decode
+        one_period = reads_one_period(bits) and not wrong_word
+        short_line = logic_reads_short(bits, early)
+        no_delay = not any(bits) and not early
+        reads_long = not short_line
+        long_line = not short_line and not no_delay
+
+        # Counters of the running loop
+        good_next = min(self.good_count + 1, self.LOCK_CYCLES) if (one_period and not outside and not long_pulse) else 0
+        wrong_next = 0 if one_period else min(self.wrong_count + 1, self.WRONG_CYCLES)
+        outside_next = min(self.outside_count + 1, self.RAIL_CYCLES) if outside else 0
+        long_next = min(self.long_count + 1, self.RAIL_CYCLES) if long_pulse else 0
+        rail_failure = outside_next == self.RAIL_CYCLES or long_next == self.RAIL_CYCLES
+
+        if not enable:
+            self.state = "idle"
+            self.counter = 0
+            self.armed = False
+            self.failed_start = False
+            plant.band = self.start_band
+            plant.pd_en, plant.preset_mid, plant.preset_fast = 0, 1, 0
+            self.locked = False
+            self.calibration_failure = False
+            return
+
+        if self.state in ("idle", "reset"):
+            self.state = "preset_mid"
+            self.counter = 0
+            plant.band = self.start_band
+            plant.preset_mid = 1
+
+        elif self.state == "preset_mid":
+            self.counter += 1
+            if self.counter == self.MID_PRESET_CYCLES:
+                self.state = "search"
+                self.searches += 1
+                plant.band = 8
+                self.bit_index = 3
+                self.step_wait = 0
+                self.confirm = False
+
+        elif self.state == "search":
+            # One cycle for the line and two for the synchroniser, then decide
+            self.step_wait += 1
+            if self.step_wait == self.SEARCH_STEP_CYCLES:
+                self.step_wait = 0
+                following = plant.band
+                if reads_long:
+                    following &= ~(1 << self.bit_index)
+                if self.bit_index:
+                    following |= 1 << (self.bit_index - 1)
+                if self.confirm:
+                    self.outward = reads_long
+                    self._begin_fast_preset()
+                else:
+                    plant.band = following
+                    if self.bit_index:
+                        self.bit_index -= 1
+                    elif following == 0:
+                        # Code 0 itself has not been tried yet
+                        self.confirm = True
+                    else:
+                        self.outward = following == BANDS - 1
+                        self._begin_fast_preset()
+                    if self.state == "preset_fast" or self.confirm:
+                        self.events.append((self.logic_cycle, f"band {following}"))
+
+        elif self.state == "preset_fast":
+            self.counter += 1
+            if self.counter == self.FAST_PRESET_CYCLES:
+                # Mask mode from the settled word, then start the PFD
+                self.state = "run"
+                plant.mode = int(long_line)
+                plant.pd_en = 1
+                plant.preset_fast = 0
+                self.pd_enable_cycle = self.logic_cycle
+                self.counter = 0
+                self.armed = False
+                self.good_count = self.wrong_count = self.outside_count = self.long_count = 0
+
+        elif self.state == "run":
+            self.good_count = good_next
+            if not self.armed:
+                self.counter += 1
+                if self.counter == self.ARM_CYCLES:
+                    self.armed = True
+            else:
+                self.wrong_count = wrong_next
+                self.outside_count = outside_next
+                self.long_count = long_next
+                if self.locked and wrong_next == self.WRONG_CYCLES:
+                    self.events.append((self.logic_cycle, "loss of lock"))
+                    self.locked = False
+                    self.failed_start = True
+                    self._stop_pfd()
+                    self._begin_fast_preset(keep_mid=True)
+                elif self.locked and rail_failure:
+                    self.events.append((self.logic_cycle, "control outside the window or long pulses"))
+                    self.locked = False
+                    self.failed_start = False
+                    self._stop_pfd()
+                    self._begin_mid_preset()
+                elif not self.locked and (wrong_next == self.WRONG_CYCLES or rail_failure):
+                    self.events.append((self.logic_cycle, "failed start"))
+                    self.failed_starts += 1
+                    self._stop_pfd()
+                    if not self.failed_start:
+                        self.failed_start = True
+                        self._begin_fast_preset(keep_mid=True)
+                    elif self.outward:
+                        self.state = "failed"
+                        self.calibration_failure = True
+                        plant.preset_mid = 1
+                        self.events.append((self.logic_cycle, "calibration failure"))
+                    else:
+                        self.failed_start = False
+                        self._begin_mid_preset()
+                elif not self.locked and good_next == self.LOCK_CYCLES:
+                    self.locked = True
+                    self.failed_start = False
+                    self.lock_cycle = self.logic_cycle
+                    self.events.append((self.logic_cycle, "lock"))
+
+        elif self.state == "failed":
+            plant.pd_en = 0
+            plant.preset_mid = 1
+
+    # Phases
+
+    def _stop_pfd(self):
+        self.plant.pd_en = 0
+        self.armed = False
+        self.counter = 0
+
+    def _begin_mid_preset(self):
+        self.state = "preset_mid"
+        self.counter = 0
+        self.plant.preset_mid = 1
+
+    def _begin_fast_preset(self, keep_mid=False):
+        """Fast preset. From the search the mid preset ends here, after a failed start it is already off."""
+        self.state = "preset_fast"
+        self.counter = 0
+        if not keep_mid:
+            self.plant.preset_mid = 0
+        self.plant.preset_fast = 1

@@ -106,6 +106,38 @@ def test_silent_line_reads_long():
     assert not reads_one_period(word[0])
 
 
+def test_swallow_pair_tells_high_from_low_pulse():
+    print("a 250 ps stage against a 400 ps high pulse and a 600 ps low pulse")
+    # Only the high pulse is too narrow at 40 % duty, only the low pulse at 60 % duty.
+    assert phase_domain.line_silent(2.0 * NS, NS, 0.4, (0.6, 0.9))
+    assert not phase_domain.line_silent(2.0 * NS, NS, 0.4, (0.7, 0.6))
+    assert not phase_domain.line_silent(2.0 * NS, NS, 0.6, (0.6, 0.7))
+    assert phase_domain.line_silent(2.0 * NS, NS, 0.6, (0.7, 0.6))
+    # One figure for both pulses keeps the narrower-pulse rule
+    assert phase_domain.line_silent(2.0 * NS, NS, 0.6, 0.6) == phase_domain.line_silent(2.0 * NS, NS, 0.4, 0.6)
+
+
+def test_measured_swallow_table_per_band():
+    params = held_line(1.7)
+    table = np.full((BANDS, 2), np.nan)
+    table[3] = (0.7, 0.7)
+    params = params.copy(swallow_table=table, swallow_ratio=0.5)
+    assert params.swallow(3) == (0.7, 0.7)
+    assert params.swallow(4) == 0.5
+    # A stage of 0.2125 periods passes a 0.4 period pulse at 0.7, not at the typed-in 0.5.
+    plant = Plant(params, 1.0e9, 0.4, 0.0)
+    plant.band = 3
+    plant.step()
+    assert not plant.silent
+    plant.band = 4
+    plant.step()
+    assert plant.silent
+    with pytest.raises(ValueError):
+        params.copy(swallow_table=np.zeros((BANDS, 3)))
+    with pytest.raises(ValueError):
+        params.copy(swallow_table=-np.ones((BANDS, 2)))
+
+
 @pytest.mark.parametrize("delay, period, duty", [(0, NS, 0.5), (NS, 0, 0.5), (NS, NS, 0.0), (NS, NS, 1.0),
                                                  (float("nan"), NS, 0.5)])
 def test_word_rejects_bad_input(delay, period, duty):
@@ -319,28 +351,78 @@ def test_held_line_at_one_period_locks(duty):
 
 
 def test_sequence_latency():
-    params = Parameters.nominal("tt")
-    sequence = run_sequence(params, 1.0e9, 0.5, 0.0, 60)
-    expected = (Sequence.PRESET_MID_CYCLES + 4 * Sequence.SEARCH_STEP_CYCLES + Sequence.PRESET_FAST_CYCLES
-                + Sequence.ARM_CYCLES + Sequence.LOCK_CYCLES)
-    assert sequence.lock_cycle == expected
-    assert sequence.plant.band == params.search_band(1.0e9)
+    # The logic's latencies, counted in logic clock edges from reset release: two for the reset
+    # synchroniser, two for the enable synchroniser, one to leave idle, three of mid preset, four
+    # search steps of three, four of fast preset, then lock 17 edges after the PFD enable at the
+    # earliest, because the lock count runs from the enable and arming ends after 16.
+    params = Parameters.nominal("ff")
+    sequence = run_sequence(params, 0.75e9, 0.5, 0.0, 60)
+    print(f"events {sequence.events}")
+    assert sequence.pd_enable_cycle == 2 + 2 + 1 + 3 + 12 + 4
+    assert sequence.lock_cycle == sequence.pd_enable_cycle + 17
+    assert sequence.plant.band == params.search_band(0.75e9)
+    assert sequence.lock_time() == pytest.approx(41 * 8 / 0.75e9 + 2 / 25e6)
+
+
+def test_search_ending_at_code_zero_confirms():
+    params = held_line(1.5)
+    sequence = run_sequence(params, 1.0e9, 0.5, 0.35, 30)
+    print(f"events {sequence.events}")
+    assert sequence.plant.band == 0
+    assert sequence.pd_enable_cycle == 2 + 2 + 1 + 3 + 15 + 4
+    assert sequence.outward
+
+
+def armed_run(params, freq=1.0e9):
+    plant = Plant(params, freq, 0.5, 0.0)
+    sequence = Sequence(plant)
+    while not (sequence.state == "run" and sequence.armed):
+        sequence.tick()
+    return plant, sequence
 
 
 def test_failed_start_repeats_start():
     params = Parameters.nominal("tt")
-    plant = Plant(params, 1.0e9, 0.5, 0.0)
-    sequence = Sequence(plant)
-    while sequence.state != "checking":
-        sequence.tick()
+    plant, sequence = armed_run(params)
     sequence.tick(wrong_word=True)
+    assert sequence.state == "run"
     sequence.tick(wrong_word=True)
     assert sequence.state == "preset_fast"
     assert sequence.events[-1][1] == "failed start"
+    assert plant.pd_en == 0 and plant.preset_fast == 1
     for _ in range(60):
         sequence.tick()
     assert sequence.locked
     assert math.isclose(plant.delay, 1 * NS, rel_tol=0.005)
+
+
+def test_second_failed_start_searches_again():
+    params = Parameters.nominal("tt")
+    plant, sequence = armed_run(params)
+    for _ in range(2):
+        sequence.tick(wrong_word=True)
+        sequence.tick(wrong_word=True)
+        while not (sequence.state == "run" and sequence.armed) and sequence.state != "preset_mid":
+            sequence.tick()
+    print(f"events {sequence.events}")
+    assert sequence.state == "preset_mid"
+    assert sequence.failed_starts == 2 and sequence.searches == 1
+    assert plant.preset_mid == 1 and plant.pd_en == 0
+
+
+def test_lock_count_needs_the_window():
+    # A line held at one period with the control outside the window never locks.
+    params = held_line(1.0)
+    plant = Plant(params, 1.0e9, 0.5, 0.0)
+    sequence = Sequence(plant)
+    for _ in range(120):
+        sequence.tick()
+        if sequence.state == "run":
+            plant.preset_mid = 0
+            plant.vctrl = 0.05
+    print(f"events {sequence.events}")
+    assert sequence.lock_cycle is None
+    assert any("outside" in reason or reason == "failed start" for _, reason in sequence.events)
 
 
 # Noise

@@ -16,7 +16,7 @@ The line reads one period when taps 1, 2, 6 and 7 read 0, 0, 1, 1 and taps 3 and
 | 50 % | 0.67 T | 1.14 T | 1.15 T to 8.5 T |
 | 60 % | 0.54 T | 1.14 T | 1.15 T to 8.5 T |
 
-A line from 1 - d to one period gives a thermometer code on taps 1 to 8 (zeros, then ones) with tap 8 high, and no line from just above one to two periods does, which is how `reads_short` tells short from long. A still shorter line reads all zeros (no delay), which the band search takes as long. A stage slower than half the narrower reference pulse (`swallow_ratio` = 0.5) swallows the pulse. The model then returns the word 111111 with early 0, which reads long. On transistors tap 0 keeps toggling while the later taps stick at one level, so the flops read all zeros (40 % duty) or all ones (60 % duty), and neither reads short.
+A line from 1 - d to one period gives a thermometer code on taps 1 to 8 (zeros, then ones) with tap 8 high, and no line from just above one to two periods does, which is how `reads_short` tells short from long. A still shorter line reads all zeros (no delay), which the band search takes as long. A line whose stage delay is too large a share of the high or the low reference pulse swallows that pulse. The model bench measures the largest share that passes (the swallow ratio) for each band the search can keep, at the slow rail and for each pulse, and the model applies it at every control. Other bands use the typed-in share of 0.5. A swallowing line returns the word 111111 with early 0, which reads long. On transistors tap 0 keeps toggling while the later taps stick at one level, so the flops read all zeros (40 % duty) or all ones (60 % duty), and neither reads short.
 
 ## Loop recursion
 
@@ -54,17 +54,21 @@ After pd_en rises, the first tap 4 edge releases the PFD, so the first pair is l
 
 ## Start-up sequence
 
-`Sequence` drives the plant as the logic does, one logic cycle (eight reference cycles) a call. The word reaches it two logic cycles late, through the synchroniser.
+`Sequence` drives the plant as the logic's sequencer does, one logic clock edge (eight reference cycles) a call, with the register updates of the sequencer at each edge. Reset is released when the run starts, and the first logic edge comes one whole logic cycle later, which is the latest it can come. The word reaches the sequencer through the two-flop synchroniser, so the word used at edge k is the one sampled at edge k - 2. The latencies below are those of the logic, counted in logic clock edges from reset release.
 
-| Phase | Logic cycles |
-|---|---|
-| Mid preset after reset release | 3 |
-| Band search, four steps of set, settle, synchronise and decide | 12 |
-| Fast preset, PFD off | 2 |
-| Arming after PFD enable | 16 |
-| One-period word before the lock flag | 16 |
+| Phase | Logic cycles | Ends at edge |
+|---|---|---|
+| Reset synchroniser | 2 | 2 |
+| Enable synchroniser, then idle to mid preset | 3 | 5 |
+| Mid preset | 3 | 8 |
+| Band search, four steps of set, settle, synchronise and decide | 12, or 15 when it ends at code 0 | 20 |
+| Fast preset, PFD off | 4 | 24 |
+| Arming after PFD enable | 16 | 40 |
+| Lock flag, at the earliest | 1 | 41 |
 
-After arming, any other word for two logic cycles is a failed start, which repeats the fast preset and the PFD start. A second failed start reruns the band search. Sixteen cycles with the control outside the window or with long up pulses also rerun it. The search keeps the slowest band whose line reads short at the mid preset.
+The lock count runs from the PFD enable, so it overlaps the arming. Lock is set once the checks are armed and the last 16 words read one period with the control inside its window and no long pump pulses. The lock port then crosses to pclk through two flops, which the lock time counts as two cycles of the slowest pclk (25 MHz, 80 ns).
+
+After arming, a wrong word for two logic cycles, or 16 cycles with the control outside the window or with long up pulses, is a failed start. The first repeats the fast preset and the PFD start. The second reruns the band search, or stops with the calibration-failure flag when the search ended at code 0 or 15 still pointing outward. After lock, a wrong word for two cycles restarts the PFD, and the control outside its window or long pulses for 16 cycles rerun the search. The search keeps the slowest band whose line reads short at the mid preset, with the logic's decode of a short line (`logic_reads_short`).
 
 ## Random jitter
 
@@ -81,19 +85,24 @@ The loop leaves a line disturbance with the high pass |(z - 1)/(z - 1 + G)|², w
 
 ## Block benches
 
-`benches/model_bench.py` measures the parameters at the corner through the sign-off header and netlists. You run it by hand with `build/venv/bin/python benches/model_bench.py --corner tt`, and with `--nominal` for the typed-in figures without simulation.
+`benches/model_bench.py` measures the parameters at the corner through the sign-off header and netlists. You run it by hand with `build/venv/bin/python benches/model_bench.py --corner tt`, and with `--nominal` for the typed-in figures without simulation. It runs two ngspice decks at a time, and `MODEL_WORKERS=1` makes it run one.
 
 | Bench | What it runs | Gives |
 |---|---|---|
-| Short line | Stage 0 from the reference through 50 Ω, stage 1 measured, stages 2 and 3 as its load, with the detector, pulse generator, PFD dummy and wires on taps 0 and 1. All 16 bands in one transient at each of 7 control points (both rails, both window ends, the middle and the quarter points) | Line delay table, eight times stage 1's delay |
+| Short line | Stage 0 from the reference through 50 Ω, stage 1 measured, stages 2 and 3 as its load, with the detector's tap buffers, pulse generator, PFD dummy and wires on taps 0 and 1. All 16 bands in one transient at the mid preset. Then, at each of the 6 other control points (both rails, both window ends and the quarter points), one transient of the bands the search can keep and one band on each side of them | Line delay table, eight times stage 1's delay |
+| Swallow | Stages 0 to 9 at the slow rail, each tap with its wire and gate load. For each band the search can keep, a train of high pulses and a train of low pulses of 1.15, 1.0 and 0.85 times the narrowest pulse of that band's rail starts (40 % duty at the top of its frequency span), each pulse followed by 1.5 widths of rest | Shortest high and low pulse that reaches tap 8, and the swallow ratio |
 | Pump | Bias and pump with the control held, up or down switched on, swept from 0 V to vdd, then `.noise` at the lock point | Up and down currents, pump noise |
 | Loop capacitance | AC current into vctrl at 10 MHz with the pump off, plus the 1 fF wire of the top | C |
 | Stage noise | `.noise` of a stage's N and P paths with the output held at mid-swing, bias at the lock point and loaded by nine more stages, then of both currents weighed by the sensitivity areas | Stage and bias current noise, split by device |
 | Kicks | The short line at the 0.75 GHz lock point with 28 charge kicks of 0.1 fC on stage 1's internal node and output, one a cycle, and one kick of 0.2 fC that checks linearity | Impulse sensitivity Γ |
 
-A deck that stops on its time step runs again at 2 ps and then 1 ps. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge.
+A band that did not run at every control takes the control shape of the nearest band that did, scaled to its own delay at the mid preset. Only the search reads those bands, and it reads them at the mid preset, where every band is measured. The loop bench reads the model's gain in the band that the transistor line search chooses, which is a searched band or its neighbour.
 
-The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the first loop), the preset levels and time constants, and the swallow ratio are typed in. The noise figures are measured at the 0.75 GHz lock point only, where the line is longest.
+The detector load on taps 0 and 1 is the detector's own pair of buffers on that tap, copied from its netlist, with the gates and pass devices that each buffered tap drives in the detector held at their bulk. The flops behind them are left out, because they doubled the cost of the short line and moved no line delay by more than 0.1 % at ff.
+
+A deck that stops on its time step runs again at 2 ps and then 1 ps, and each try keeps its own deck and log. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge.
+
+The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the first loop), the preset levels and time constants, and the swallow ratio of bands that the search cannot keep are typed in. The noise figures are measured at the 0.75 GHz lock point only, where the line is longest.
 
 ## Rows
 
@@ -101,29 +110,33 @@ The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the
 |---|---|
 | ends_locked | Rails (0 V and vdd) from which every band the search can choose, at both ends of its frequency span and at 40 and 60 % duty, locks to one period with the PFD enabled and no preset. 2 when both pass everywhere |
 | rj_ps | Added random jitter at the 0.75 GHz lock point, 100 kHz to 2 GHz, an estimate |
-| lock_ns | Reset release until the lock flag and a phase error that stays within 5 ps, worst over the reference range, duties of 40 to 60 % and both starting rails. lock_failed_start_ns is the same with one failed start |
+| lock_ns | Reset release until the lock port and a phase error that stays within 5 ps, with the logic's latencies. Worst over every band the search can keep at both ends of its frequency span, duties of 40, 50 and 60 % and both starting rails. lock_failed_start_ns is the same with one failed start, forced by a wrong word in the first two armed logic cycles |
 | bandwidth_mhz | Largest G·fref/2π over the lock points of 0.75 to 1.0 GHz |
+| swallow_bands_lost | Searched bands and pulses (high or low) that lose the narrowest pulse of their rail starts at the slow rail |
+| swallow_margin_min | Smallest ratio of that narrowest pulse to the shortest pulse passed. Above 1 the line passes every rail-start pulse |
 | cpu_seconds | CPU time of the block benches and the model |
 
 ## Results
 
-The figures below come from `build/venv/bin/python benches/model_bench.py --corner tt` (with `--plot`), `--corner ss` and `--corner ff`, run by hand on the netlists of the tree at the time, not through `signoff`. Every figure is from the model with parameters measured on the schematic.
+The figures below come from `MODEL_WORKERS=1 signoff sim signoff/dll.toml model --corner tt` and from `MODEL_WORKERS=1 build/venv/bin/python benches/model_bench.py --corner ss` and `--corner ff`, run on the netlists of the tree at the time. The tt run is not a sign-off. Every figure is from the model with parameters measured on the schematic.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ends_locked | 2 | 2 | 2 | 1, every start from 0 V stays silent (see the note on slow-rail swallowing) |
+| ends_locked | 2 | 2 | 2 | 2 |
 | rj_ps, estimate | 4 | 3.88 | 4.48 | 3.42 |
-| Bias share of rj_ps | | 3.78 | 4.35 | 3.35 |
-| lock_ns | 1000 | 523 | 523 | 523 |
-| lock_failed_start_ns | | 736 | 736 | 736 |
-| bandwidth_mhz | 50 | 17.0 | 9.3 | 27.6 |
+| Bias share of rj_ps | | 3.78 | 4.35 | 3.34 |
+| lock_ns | 1000 | 539 | 549 | 539 |
+| lock_failed_start_ns | | 773 | 784 | 773 |
+| bandwidth_mhz | 50 | 17.0 | 9.3 | 27.5 |
 | G over the lock points | | 0.096 to 0.140 | 0.051 to 0.076 | 0.166 to 0.225 |
 | Loop capacitance (fF) | | 402 | 463 | 342 |
 | Pump current at mid-window (µA) | | 19.5 | 16.4 | 24.2 |
 | Worst pump null over the window (ps) | | -0.48 | -1.14 | -0.25 |
 | Band at 0.75 / 1.0 GHz | | 9 / 4 | 4 / 0 | 15 / 9 |
-| cpu_seconds | | 650 | 666 | 682 |
+| swallow_margin_min | | 1.17 | 1.18 | 1.18 |
+| swallow_ratio_max | | 0.58 | 0.52 | 0.62 |
+| cpu_seconds | | 269 | 253 | 304 |
 
-The random jitter misses the limit at ss and is set by the bias (see the note on bias noise). Lock time is set by the sequence's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner.
+The random jitter misses the limit at ss and is set by the bias (see the note on bias noise). Lock time is set by the logic's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner. The worst case at each corner is a start from 0 V at 0.75 GHz with 40 % duty, where the lock flag comes at logic cycle 43 or 44 instead of 41, because the line needs a few more cycles to read one period after the fast preset. At the slow rail every searched band passes the narrowest pulse of its rail starts with 17 to 18 % to spare (see the note on slow-rail swallowing).
 
 ![Phase noise at tt, an estimate](plots/phase_noise.png)
