@@ -29,6 +29,9 @@ WORKERS = max(1, min(2, int(os.environ.get("LINE_WORKERS", "2"))))
 # is repeated at 1 ps.
 MAX_STEP = 2e-12
 FALLBACK_STEP = 1e-12
+# At the fast process all four runs of the fast form stopped on the 2 ps step within their first 7.2 ns
+# and ran again at 1 ps, so runs there start at 1 ps.
+FAST_PROCESS = "ff"
 SOURCE_OHMS = 50
 EDGE = 20e-12
 WINDOW_MARGIN = 0.2
@@ -255,7 +258,8 @@ def simulate(settings, name, plan, supply=None):
     for attempt, stretch in enumerate((1.0, 1.5)):
         points = plan(stretch)
         folder = spice.work_folder(f"line/{settings['name']}/{name}")
-        for step in (MAX_STEP, FALLBACK_STEP):
+        steps = (FALLBACK_STEP,) if settings["process"] == FAST_PROCESS else (MAX_STEP, FALLBACK_STEP)
+        for step in steps:
             text, timing = deck(settings, points, supply, f"delay line bench {name}", step)
             print(f"running {name}, {len(points)} points, {timing['stop'] * 1e9:.1f} ns, "
                   f"step {step * 1e12:.0f} ps", flush=True)

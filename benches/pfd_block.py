@@ -20,11 +20,15 @@ PERIOD = 1e-9
 EDGE = 20e-12
 SWEEP_STEPS_PS = [-50, -20, -5, -2, 0, 2, 5, 20, 50]
 SWEEP_FIRST_EDGE = 0.5e-9
-SWEEP_STOP = 5.2e-9
-SWEEP_CYCLES = (2, 3, 4)
-MASK_STOP = 6.5e-9
-PD_OFF_TIME = 5.25e-9
-LAST_CYCLE = 4.0e-9
+# Cycle 1 still carries the start-up of the detector and pump. Cycles 2, 3 and 4 gave the same widths
+# and charges to 0.1 ps and 0.2 aC, so the sweep measures cycle 2 only.
+SWEEP_STOP = 3.2e-9
+SWEEP_CYCLES = (2,)
+# The mask pairing is read in the third cycle, the first full cycle after the latest enable, and pd_en
+# falls a quarter period later.
+MASK_STOP = 5.5e-9
+PD_OFF_TIME = 4.25e-9
+LAST_CYCLE = 3.0e-9
 # An up or dn edge counts as caused by its input when it follows that input's edge by less than this.
 CAUSE_WINDOW = 150e-12
 MASK_CASES = [
@@ -57,6 +61,10 @@ ENABLE_LEAD = 2e-12
 # and more. At 5 ps and 10 ps ngspice stopped on its time step, so a deck that stops runs again at 1 ps.
 ENABLE_STEP = 3e-12
 RETRY_STEP = 1e-12
+# Largest time step of the sweep and mask decks. At the fast process the mask deck stopped on its
+# 2 ps step and the sweep did not, so there the mask starts at the retry step.
+SWEEP_STEP = 2e-12
+FAST_PROCESS = "ff"
 # A pair with less pump time than this counts as not yet released.
 IDLE_TIME = 1e-12
 
@@ -158,16 +166,20 @@ def deck(title, body, probes, stop, settings, step=1e-12):
     return "\n".join(lines) + "\n"
 
 
-def run_stepped(title, body, probes, stop, settings, folder, name):
-    """Runs a deck at the enable step, and again at the retry step if ngspice stops on its time step.
+def run_stepped(title, body, probes, stop, settings, folder, name, step=ENABLE_STEP):
+    """Runs a deck at the given step, and again at the retry step if ngspice stops on its time step.
     Returns the CPU seconds of the run that completed."""
     try:
-        return spice.run_timed(deck(title, body, probes, stop, settings, ENABLE_STEP), folder, name)[1]
+        return spice.run_timed(deck(title, body, probes, stop, settings, step), folder, name)[1]
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         progress(f"{title}: stopped on its time step, running it again at {RETRY_STEP * 1e12:.0f} ps")
     return spice.run_timed(deck(title, body, probes, stop, settings, RETRY_STEP), folder, name)[1]
+
+
+def mask_step(settings):
+    return RETRY_STEP if settings["process"] == FAST_PROCESS else SWEEP_STEP
 
 
 def rising(waves, name, level):
@@ -259,7 +271,7 @@ def sweep(settings, folder):
     sensed = ["s100_tap0", "s100_tap4", "s100_tap8", "dummy_tap"]
     probes += [f"i(v{name}_sense)" for name in sensed]
     # Runs share this process, so each takes its CPU time from run_timed.
-    cpu = spice.run_timed(deck("phase sweep", body, probes, SWEEP_STOP, settings), folder, "sweep")[1]
+    cpu = run_stepped("phase sweep", body, probes, SWEEP_STOP, settings, folder, "sweep", SWEEP_STEP)
     waves = measure.read_wrdata(folder / "waves.txt", [p for p in probes], stop=SWEEP_STOP)
     time = waves["time"]
     results = []
@@ -387,7 +399,7 @@ def mask(settings, folder):
             body += detector(name, mode, vdd) + held_control(name)
             body += f"V{name}_holdsource {name}_hold hold 0\n"
             probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v({name}_up)", f"v({name}_dn)"]
-    cpu = spice.run_timed(deck("mask modes", body, probes, MASK_STOP, settings), folder, "mask")[1]
+    cpu = run_stepped("mask modes", body, probes, MASK_STOP, settings, folder, "mask", mask_step(settings))
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=MASK_STOP)
     time = waves["time"]
 

@@ -79,3 +79,118 @@ largest share: its whole-top line sweeps and ten-cycle runs simulate 1188 transi
 ss needs up to 69 cycles at G near 0.05 to 0.09, and every whole-top run at ff stopped on its 2 ps step
 and ran again at 1 ps (the bench now starts those at 1 ps). Its model block measurements repeat those of
 the model bench, because benches share no results.
+
+# Cost of the PFD and line benches
+
+## PFD block bench
+
+You can see where the PFD bench spends its time in the table below. Both runs were
+`benches/pfd_block.py --corner tt` by hand with one ngspice run at a time, on a machine with a load of 5
+to 7 from other runs. The time points are the data rows that ngspice wrote, and they do not depend on the
+load. The CPU seconds do, by up to a third between two runs of the same deck.
+
+| Deck | Detectors | Before | After | Points before | Points after | CPU s before | CPU s after |
+|---|---|---|---|---|---|---|---|
+| sweep | 11 and a tap dummy | 5.2 ns at 1 ps | 3.2 ns at 2 ps | 6099 | 2177 | 263 | 93 |
+| mask | 8 | 6.5 ns at 1 ps | 5.5 ns at 2 ps | 7150 | 3299 | 163 | 111 |
+| enable, 1.0 GHz, three lines | 1 each | 70.9 ns at 3 ps | unchanged | 25754 to 26604 | the same | 53 to 63 | 62 to 74 |
+| enable, 0.75 GHz, three lines | 1 each | 94.5 ns at 3 ps | unchanged | 33524 to 34436 | the same | 83 to 106 | 58 to 93 |
+| disable | 4 | 4.9 ns at 3 ps | unchanged | 1755 | the same | 24 | 22 |
+| all | | | | | | 899 | 654 |
+
+The sweep and mask decks carry many detectors, so each of their points costs 20 to 40 ms, against 2 to
+3 ms for an enable deck. The enable decks take nine points in ten at their 3 ps cap, so their cost is set
+by their simulated length, which the row fixes at 16 enables of four periods and a sixteenth at each
+reference end and line.
+
+## Changes to the PFD bench
+
+The sweep and mask decks changed, and the enable and disable decks did not.
+
+- The sweep measures cycle 2 only and stops at 3.2 ns. In the run before, cycles 2, 3 and 4 gave the
+  same up and dn widths to 0.01 ps and the same pump charge to 0.02 aC. Cycle 1 still differs by up to
+  39 aC, so it stays out. Older ss and ff runs of the same deck agreed to 0.2 aC from cycle 2 on.
+- The mask reads its pairing in the third cycle, and pd_en falls at 4.25 ns instead of 5.25 ns. The third
+  cycle is the first full cycle after the latest enable (1.70 ns), and in the run before its pairing
+  errors equalled those of the fourth cycle to 0.01 ps. A tap 0 edge and one or two tap 8 edges still
+  follow the fall of pd_en, as before.
+- Both decks run with a largest step of 2 ps, and a deck that stops on its time step runs again at 1 ps.
+  At ff the shortened sweep ran to its end at 2 ps in 99 CPU seconds, and the mask deck stopped on its
+  2 ps step within its first 40 seconds of wall time. The mask deck therefore starts at 1 ps at the fast
+  process.
+
+At ff one enable deck (1.0 GHz, line of one period) was run at its 3 ps step alone to see where it stops.
+It stopped at 1.90 ns of 70.9 ns, on the first pd_en edge, so the stopped part costs little and the
+enable decks at ff are left to their retry. A cure for that stop would cut their ff cost to about a
+third, but none was tried.
+
+## Figures before and after
+
+The figures of the two tt runs are below. The enable and disable figures did not move. The 2 ps step
+moves the widths by up to 0.16 ps and the pump charge gain by 0.6 %.
+
+| Figure | Before | After |
+|---|---|---|
+| width_gain | 0.98914 | 0.98917 |
+| width_gain_small | 0.89939 | 0.90222 |
+| width_linearity_ps | 0.454 | 0.435 |
+| reset_width_ps | 47.738 | 47.892 |
+| charge_gain_ua | 17.664 | 17.773 |
+| null_offset_ps | -0.013 | -0.040 |
+| null_offset_low_ps | -1.014 | -1.024 |
+| null_offset_high_ps | 1.180 | 1.138 |
+| path_mismatch_ps | -6.3e-08 | -6.6e-08 |
+| reset_signal_width_ps | 43.40 | 43.65 |
+| retime_delay_ps | 26.08 | 26.13 |
+| tap_charge_spread_pct | 0.0005 | 0.021 |
+| mask_false_edges | 0 | 0 |
+| mask_pairing_error_ps | 0.390 | 0.414 |
+| disabled_output_max_v | 1.5e-05 | 1.5e-05 |
+| disable_stuck | 0 | 0 |
+| enable_excursion_ps | 0.633 | 0.633 |
+| enable_false_edges | 0 | 0 |
+| enable_cases | 96 | 96 |
+| cpu_seconds | 899 | 654 |
+
+## Line bench in its CI form
+
+You can see the four runs of `benches/line.py --ends --corner tt` below, run by hand with one ngspice
+run at a time (LINE_WORKERS=1). The run plan at tt did not change, so this one run stands for the runs
+before and after.
+
+| Run | Points | Simulated time | Largest step | CPU s |
+|---|---|---|---|---|
+| mid_low, bands 0 to 9 at mid-window | 10 | 22.0 ns | 2 ps | 381 |
+| mid_high, bands 10 to 15 at mid-window | 6 | 19.5 ns | 2 ps | 307 |
+| lock_low, eight bands at the bottom of the window | 8 | 27.3 ns | 2 ps | 531 |
+| lock_high, eight bands at the top of the window | 8 | 17.8 ns | 2 ps | 321 |
+
+The run printed these figures of the line's rows, the same to the last digit as an earlier tt run of the
+same form.
+
+| Figure | Value |
+|---|---|
+| f_low_ghz | 1.5614 |
+| f_high_ghz | 6.7762 |
+| overlap_measured_min_pct, 4 of 15 pairs | 88.73 |
+| lock_place_1000mhz, lock_place_750mhz | 0.450, 0.504 |
+| reach_margin_mv | 107.3 |
+| cpu_seconds | 1539 |
+
+The line deck costs about 17 CPU seconds a simulated nanosecond at a 2 ps step. Each point holds for its
+settling time, the reference pulse and the line delay with a margin of a tenth, so the line delay is
+about half of every point. Two ways to shorten the runs were read from the waves and left alone.
+
+- The start-up of 2.5 ns before the first edge is needed. The deck starts from zero node voltages, and in
+  an older tt run of the deck tap 8 was still at 0.59 V 1.5 ns after the start and reached 0 V only between 1.5 and
+  2.0 ns.
+- The holds of the window-end points carry a margin of about 40 % over the delay at tt, because the
+  bottom of the window is 1.3 times the mid-window delay at tt and 1.55 times at ff. A point whose edge
+  outlasts its hold runs the whole run again with longer holds, which costs far more than the margin.
+
+At the fast process every run of the line deck stopped on its 2 ps step and ran again at 1 ps. In two ff
+runs of the fast form read for this note, the four runs stopped between 3.5 ps and 7.2 ns into the run,
+with trouble at the reference node. The runs at the fast process now start at 1 ps. This saves the
+stopped runs, 11 to 18 ns of 2 ps simulation or 3 to 5 CPU minutes at ff, and the figures do not change
+because the 1 ps runs are the ones that gave them before. The CPU time of a stopped run was never counted
+in the bench's cpu_seconds figure, in either bench, so the CI table above understates the ff cost.

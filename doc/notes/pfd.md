@@ -158,12 +158,15 @@ for lines of 0.3 to 1.9 periods only while the enable comes less than about 25 p
 clocked. The enable rows cover lines of 0.97 to 1.03 periods, where tap 4 lies half a period from the
 edges it must let through.
 
-The bench costs 12 to 23 CPU minutes a corner, 7 to 13 minutes of wall time with two runs at a time on a
-loaded machine. In a second tt run the six enable decks took 423 CPU seconds, the disable deck 25, the
-sweep 236 and the mask deck 198. The bench prints the CPU time of each deck as it finishes.
+The bench costs about 11 CPU minutes at tt. In one tt run the six enable decks took 427 CPU seconds, the
+disable deck 22, the sweep 93 and the mask deck 111. The bench prints the CPU time of each deck as it
+finishes. The cost note, under Cost of the PFD and line benches, has the runs before and after the sweep
+and mask were shortened.
 
 The enable and disable decks run with a largest time step of 3 ps. At 5 ps and 10 ps ngspice stopped on
-its time step, so a deck that stops is run again at 1 ps.
+its time step, so a deck that stops is run again at 1 ps. The sweep measures cycle 2 and the mask deck
+reads its pairing in cycle 3, both with a largest step of 2 ps. The mask deck starts at 1 ps at the fast
+process, where it stopped on its 2 ps step.
 
 The pump null moves with vctrl at the slow corner, by up to 3.5 ps at the ends of the control window. The
 cause lies in the pump and is described in the charge pump guide, under Known issues.
