@@ -119,6 +119,25 @@ The sweep and mask decks changed, and the enable and disable decks did not.
   2 ps step within its first 40 seconds of wall time. The mask deck therefore starts at 1 ps at the fast
   process.
 
+At ff the shortened sweep was also run at 1 ps, and the shortened mask deck ran to its end at 1 ps after
+its 2 ps stop. The 2 ps step moves the ff sweep figures by up to 0.16 ps and 1 %, as at tt.
+
+| Figure at ff | Sweep at 2 ps | Sweep at 1 ps |
+|---|---|---|
+| width_gain | 0.98920 | 0.99141 |
+| width_gain_small | 0.9009 | 0.9077 |
+| width_linearity_ps | 0.538 | 0.409 |
+| reset_width_ps | 35.30 | 35.14 |
+| charge_gain_ua | 21.96 | 22.19 |
+| null_offset_ps | -0.188 | -0.047 |
+| null_offset_low_ps, null_offset_high_ps | -0.294, 0.215 | -0.235, 0.266 |
+| retime_delay_ps | 21.08 | 21.07 |
+| CPU s | 99 | 158 |
+
+The ff mask deck at 1 ps took 183 CPU seconds and gave mask_false_edges 0, a pairing error of 0.30 ps and
+a highest output of 13 µV after pd_en falls. The last CI took 239 to 295 CPU seconds for the sweep and 198
+to 254 for the mask deck over the three corners.
+
 At ff one enable deck (1.0 GHz, line of one period) was run at its 3 ps step alone to see where it stops.
 It stopped at 1.90 ns of 70.9 ns, on the first pd_en edge, so the stopped part costs little and the
 enable decks at ff are left to their retry. A cure for that stop would cut their ff cost to about a
