@@ -48,10 +48,10 @@ EDGE = 20e-12
 SOURCE_OHMS = 50
 
 # Two-run form
-# At most four ngspice runs at once by default. Set LOOP_WORKERS=1 or 2 to share the machine with another corner.
-RUN_SLOTS = threading.BoundedSemaphore(max(1, min(6, int(os.environ.get("LOOP_WORKERS", "4")))))
-SETTLING_CYCLES = 64      # reference cycles after enable in the settling run
-SETTLING_LONGEST = 160    # cycles of a second settling run where the first did not settle
+SETTLING_CYCLES = 64      # settling run length where the model gives no G
+SETTLING_LONGEST = 160    # longest settling run, and longest whole loop run
+SETTLING_MARGIN = 1.5     # margin on the decay cycles that set a run length
+SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a run length aims at
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
 OFFSET_SHARE = 0.02       # line offset of the transistor runs, a share of one period
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
@@ -68,6 +68,42 @@ TAPS = [f"xtop.tap{k}" for k in range(9)]
 TEN_PROBES = ["ref", "clk_out", "vctrl", "early"] + [f"word{k}" for k in range(6)] + TAPS + ["xtop.xcomb.merged"]
 SETTLING_PROBES = ["ref", "vctrl", "early"] + [f"word{k}" for k in range(6)] + TAPS + ["xtop.vbn", "xtop.vbp"]
 LINE_PROBES = TAPS + ["xtop.vbn", "xtop.vbp"]
+
+
+class RunSlots:
+    """At most RUN_SLOTS ngspice runs at once, the lowest priority number served first.
+
+    The fit and settling runs of each end form the longest chain of the bench, so they take a slot
+    before the ten-cycle runs that wait beside them.
+    """
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.ticket = 0
+        self.condition = threading.Condition()
+
+    @contextlib.contextmanager
+    def take(self, priority):
+        with self.condition:
+            self.ticket += 1
+            entry = (priority, self.ticket)
+            self.waiting.append(entry)
+            self.condition.wait_for(lambda: self.free > 0 and min(self.waiting) == entry)
+            self.waiting.remove(entry)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
+# Four ngspice runs at once by default. Set RUN_SLOTS to share the machine with other benches.
+RUN_SLOTS = RunSlots(max(1, min(6, int(os.environ.get("RUN_SLOTS", "4")))))
+FIRST, LATER = 0, 1       # slot priorities
 
 
 def grid(seconds):
@@ -261,18 +297,18 @@ def deck(title, settings, body, stop, circuits, probes, initial, step):
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP):
+             retry=RETRY_STEP, priority=LATER):
     """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
-    At most three ngspice runs of the bench go at once.
     """
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
-    # The whole top at the fast process stopped on its 2 ps step in every run, so it starts at the retry step.
+    # The whole top at the fast process stopped on its 2 ps step in every run, and no integration option
+    # or reference edge tried cured it, so it starts at the retry step.
     if settings["process"] == "ff" and step == LOOP_STEP and "dll_top.sp" in circuits:
         step = retry
-    with RUN_SLOTS:
+    with RUN_SLOTS.take(priority):
         try:
             return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),
                                    folder, name)[1]
@@ -479,13 +515,8 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     locked = bool(word_ok and len(counts) >= LOCK_WINDOW - 2 and np.all(counts == 4)
                   and movement < MOVEMENT_LIMIT_PS * 1e-12)
 
-    # Settling of the phase error, from its largest excursion on
-    start = int(np.argmax(np.abs(errors)))
-    try:
-        gain = measure.settling(errors, start=start)["gain"]
-    except measure.MeasurementError as error:
-        log(f"{end['name']}: settling fit failed ({error})")
-        gain = float("nan")
+    # Settling of the phase error
+    gain, amplitude, first = decay_fit(errors, end["name"])
 
     # Closing spacing, tap 7 to the next tap 0, against an eighth of a period
     closing = [tap0[tap0 > launch][0] - launch - period / 8
@@ -494,7 +525,7 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
     return {
         "locked": locked, "word_ok": word_ok, "counts": counts, "movement": movement, "spe": spe, "gain": gain,
-        "closing_error": float(np.mean(closing)), "errors": errors, "power": supply_power(settings, waves,
+        "amplitude": amplitude, "first": first, "closing_error": float(np.mean(closing)), "errors": errors, "power": supply_power(settings, waves,
                                                                                            window_start),
         "period_pp": measure.peak_to_peak(periods["all"]), "vctrl_end": float(waves["v(vctrl)"][-1]),
     }
@@ -517,7 +548,7 @@ def rise_time(time_axis, voltage, edge, vdd):
     return float(after[0] - before[-1])
 
 
-def line_run(settings, period, segments, circuits, parameters, folder_name, title, periods=1.5):
+def line_run(settings, period, segments, circuits, parameters, folder_name, title, periods=1.5, priority=LATER):
     """Delay, tap 4 rise time and bias of the line in each (band, control) segment of one transient, PFD off.
 
     The reference runs at 50 % duty, where no band swallows its pulse.
@@ -531,7 +562,7 @@ def line_run(settings, period, segments, circuits, parameters, folder_name, titl
     stop = LINE_LEAD + hold * len(segments)
     body = parameters + sources(settings, end, bands, 0, None, vctrl_drive=levels)
     folder = spice.work_folder(folder_name)
-    cpu = simulate(title, settings, body, stop, circuits, LINE_PROBES, "", folder, "line")
+    cpu = simulate(title, settings, body, stop, circuits, LINE_PROBES, "", folder, "line", priority=priority)
     waves = read_waves(folder, LINE_PROBES, stop)
     time_axis = waves["time"]
     vdd = settings["vdd"]
@@ -595,22 +626,42 @@ def line_ends(settings, cost):
     cost["line_ends"] = seconds
     first, last = ends[1]["delay"], ends[0]["delay"]
     log(f"transistor line at mid-window: band 0 {first * 1e12:.1f} ps, band 15 {last * 1e12:.1f} ps")
-    return first, (last - first) / 15
+    return [first + band * (last - first) / 15 for band in range(16)]
 
 
-def transistor_line(settings, end, first, slope, cost):
+def model_line(settings, params):
+    """Delay of every band at mid-window from the model's own line measurement, None where it has none."""
+    if params is None:
+        return None
+    middle = sweep_levels(settings)[1]
+    try:
+        delays = [float(params.line_delay(band, middle)) for band in range(16)]
+    except Exception as error:  # noqa: BLE001
+        log(f"model: no line delay at mid-window ({type(error).__name__}: {error})")
+        return None
+    # Neighbouring codes need not rise in delay (band 8 was 51 ps faster than band 7 at ss), so only
+    # finite positive delays are asked for.
+    if not all(np.isfinite(delays)) or min(delays) <= 0:
+        log("model: line delays at mid-window are not all finite and positive, not used for the band estimate")
+        return None
+    log(f"band estimate from the model's line at mid-window: band 0 {delays[0] * 1e12:.1f} ps, band 15 "
+        f"{delays[15] * 1e12:.1f} ps")
+    return delays
+
+
+def transistor_line(settings, end, estimate, cost):
     """Band nearest one period at mid-window for one reference end, its control sweep and lock point.
 
-    The band comes from the linear estimate, and the neighbour is swept once where the sweep shows it
-    nearer one period.
+    The band comes from the estimated delays of every band at mid-window, and a neighbour is swept where
+    the sweep shows it nearer one period, at most twice.
     """
     period = period_of(end)
-    band = int(np.clip(np.rint((period - first) / slope), 0, 15))
+    band = int(np.argmin([abs(delay - period) for delay in estimate]))
     sweeps = {}
-    for _ in range(2):
+    for _ in range(3):
         points, seconds = line_run(settings, period, [(band, level) for level in sweep_levels(settings)], [],
                                    "", f"loop_line_{end['name']}_band{band}",
-                                   f"transistor line, band {band} at {end['name']}")
+                                   f"transistor line, band {band} at {end['name']}", priority=FIRST)
         cost[f"line_{end['name']}_band{band}"] = seconds
         sweeps[band] = as_sweep(points)
         mid_delay = sweeps[band]["delay"][1]
@@ -620,7 +671,7 @@ def transistor_line(settings, end, first, slope, cost):
         neighbour = band + step
         if not 0 <= neighbour <= 15 or neighbour in sweeps:
             break
-        if abs(mid_delay + step * slope - period) >= abs(mid_delay - period):
+        if abs(mid_delay + estimate[neighbour] - estimate[band] - period) >= abs(mid_delay - period):
             break
         band = neighbour
     band = min(sweeps, key=lambda code: abs(sweeps[code]["delay"][1] - period))
@@ -659,7 +710,7 @@ def fit_line(settings, end, sweep, cost):
     for attempt in range(1, FIT_RUNS + 1):
         points, seconds = line_run(settings, period_of(end), segments, circuits, smooth_parameters(fit),
                                    f"loop_fit_{end['name']}_{attempt}",
-                                   f"behavioural line, fit {attempt} at {end['name']}")
+                                   f"behavioural line, fit {attempt} at {end['name']}", priority=FIRST)
         cost[f"fit_{end['name']}_{attempt}"] = seconds
         behavioural = as_sweep(points)
         ratio = behavioural["delay"] / sweep["delay"]
@@ -716,7 +767,7 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
         f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, {cycles} cycles")
     seconds = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(), SETTLING_PROBES,
-                       initial, folder, "settling")
+                       initial, folder, f"settling_{cycles}", priority=FIRST)
     cost[f"settling_{end['name']}_{cycles}"] = seconds
     waves = read_waves(folder, SETTLING_PROBES, stop)
     tap0 = measure.edge_times(waves["time"], waves["v(xtop.tap0)"], half)
@@ -729,12 +780,7 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     word_ok = len(words) >= LOCK_WINDOW - 1 and all(one_period_word(bits) for bits in words)
     movement = measure.window_movement(errors, LOCK_WINDOW)
     spe = measure.static_phase_error(errors, LOCK_WINDOW)
-    try:
-        decay = measure.settling(errors, start=int(np.argmax(np.abs(errors))))
-        gain, amplitude, first = decay["gain"], decay["a"], decay["first"]
-    except measure.MeasurementError as error:
-        log(f"{end['name']}: settling fit failed ({error})")
-        gain, amplitude, first = float("nan"), float("nan"), 0
+    gain, amplitude, first = decay_fit(errors, end["name"])
     settled = bool(word_ok and movement < MOVEMENT_LIMIT_PS * 1e-12 and np.isfinite(gain))
     log(f"{end['name']}: settling run {'settled' if settled else 'did not settle'}, word "
         f"{'one period' if word_ok else 'not one period'} over the last {LOCK_WINDOW} cycles, movement "
@@ -745,13 +791,33 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
             "cycles": cycles}
 
 
-def cycles_to_settle(result):
-    """Cycles after enable at which the fitted decay moves less than 0.4 ps over the lock window."""
-    gain, amplitude = result["gain"], abs(result["amplitude"])
-    if not (np.isfinite(gain) and 0 < gain < 1 and amplitude > 0):
+def decay_fit(errors, name):
+    """G, amplitude and first cycle of the decay, fitted from the largest error after the first pairing.
+
+    The first pairing after enable carries a start-up step common to both offset signs. At ss and
+    0.75 GHz it fell from -34 to -23 ps in one cycle, which raised G of a fit that began there from 0.069
+    to 0.087, and the run length set from it fell short.
+    """
+    later = np.asarray(errors[1:])
+    try:
+        decay = measure.settling(later, start=int(np.argmax(np.abs(later))))
+    except measure.MeasurementError as error:
+        log(f"{name}: settling fit failed ({error})")
+        return float("nan"), float("nan"), 0
+    return decay["gain"], decay["a"], decay["first"] + 1
+
+
+def settling_cycles(gain, amplitude, first):
+    """Cycles after enable for a decay of slope G to leave SETTLED_LEFT by the start of the lock window.
+
+    The decay cycles take a margin of SETTLING_MARGIN, because the tail of a run can settle more slowly
+    than one exponential fitted to all of it. None where G or the amplitude cannot set a length.
+    """
+    amplitude = abs(amplitude)
+    if not (np.isfinite(gain) and 0 < gain < 1 and np.isfinite(amplitude) and amplitude > 0):
         return None
-    decay = math.log(0.4e-12 / amplitude) / math.log(1 - gain)
-    return result["first"] + int(math.ceil(max(decay, 0))) + LOCK_WINDOW + 4
+    decay = max(math.log(SETTLED_LEFT / amplitude) / math.log(1 - gain), 0.0)
+    return int(first + math.ceil(SETTLING_MARGIN * decay)) + LOCK_WINDOW + 4
 
 
 # Two-run form: ten cycles on transistors
@@ -890,20 +956,51 @@ def model_gains(settings, model_bench, cost):
     return params
 
 
-def settling_chain(settings, end, sweep, cost):
+def slope_at(sweep, vctrl):
+    """Line delay gain -dD/dvctrl (s/V) at a control, from a quadratic in log delay through the sweep."""
+    curve = np.polyfit(sweep["vctrl"], np.log(sweep["delay"]), 2)
+    return -float(np.polyval(np.polyder(curve), vctrl) * np.exp(np.polyval(curve, vctrl)))
+
+
+def settling_chain(settings, end, sweep, lock, cost, model_gain, transistor_gain):
+    """Behavioural line fit and settling run, with one longer run where the first did not settle.
+
+    transistor_gain waits for the ten-cycle runs of the same end and returns their G.
+    """
+    name = end["name"]
+    period = period_of(end)
     fit, behavioural, error = fit_line(settings, end, sweep, cost)
     fit_ok = error <= FIT_BUDGET
     low, high = sweep["vctrl"].min(), sweep["vctrl"].max()
-    log(f"{end['name']}: fit error of the behavioural line against the transistor line in band {sweep['band']}, "
+    log(f"{name}: fit error of the behavioural line against the transistor line in band {sweep['band']}, "
         f"{low:.3f} to {high:.3f} V: {error * 100:.2f} % (budget {FIT_BUDGET * 100:.0f} %)")
-    result = settling_run(settings, end, sweep, fit, behavioural, SETTLING_CYCLES, cost)
-    # A slow loop gets one longer run, its length taken from the decay of the first.
-    needed = cycles_to_settle(result)
-    if not result["settled"] and needed is not None and SETTLING_CYCLES < needed:
-        cycles = min(needed, SETTLING_LONGEST)
-        log(f"{end['name']}: the settling run needs about {needed} cycles at G {result['gain']:.4f}, running {cycles}")
-        result = settling_run(settings, end, sweep, fit, behavioural, cycles, cost)
-    result.update(fit_error=error, fit_ok=fit_ok)
+
+    # Gain of each line where it spans one period
+    smooth_lock = at_delay(behavioural, period, name)["vctrl"]
+    transistor_slope, smooth_slope = slope_at(sweep, lock["vctrl"]), slope_at(behavioural, smooth_lock)
+    slope_error = smooth_slope / transistor_slope - 1
+    log(f"{name}: line delay gain at lock, transistor {transistor_slope * 1e9:.3f} ps/mV at {lock['vctrl']:.4f} V, "
+        f"behavioural {smooth_slope * 1e9:.3f} ps/mV at {smooth_lock:.4f} V, {slope_error * 100:+.1f} %")
+
+    # First run long enough for the model's G
+    offset = abs(1 - end["start"]) * period
+    planned = settling_cycles(model_gain, offset, 2) if model_gain is not None else None
+    cycles = min(planned, SETTLING_LONGEST) if planned is not None else SETTLING_CYCLES
+    if planned is not None:
+        log(f"{name}: {cycles} settling cycles for G {model_gain:.4f} of the model from {offset * 1e12:.1f} ps")
+    result = settling_run(settings, end, sweep, fit, behavioural, cycles, cost)
+
+    # One longer run, from the slower of the settling and transistor decays
+    if not result["settled"] and cycles < SETTLING_LONGEST:
+        transistor = transistor_gain()
+        gains = [gain for gain in (result["gain"], transistor) if np.isfinite(gain) and 0 < gain < 1]
+        needed = settling_cycles(min(gains), result["amplitude"], result["first"]) if gains else None
+        if needed is not None and needed > cycles:
+            longer = min(needed, SETTLING_LONGEST)
+            log(f"{name}: the settling run needs about {needed} cycles at G {min(gains):.4f} (settling "
+                f"{result['gain']:.4f}, transistor {transistor:.4f}), running {longer}")
+            result = settling_run(settings, end, sweep, fit, behavioural, longer, cost)
+    result.update(fit_error=error, fit_ok=fit_ok, slope_error=slope_error)
     return result
 
 
@@ -941,23 +1038,46 @@ def loop_stage(settings):
             model_failure = error
             log(f"model: failed ({type(error).__name__}: {error}), model_error_pct cannot be given")
 
-    # Transistor line, then both runs at each end as soon as its line is known
-    first, slope = line_ends(settings, cost)
+    # Band estimate from the model's line, or from a transistor line run of bands 0 and 15
+    estimate = model_line(settings, params)
+    if estimate is None:
+        estimate = line_ends(settings, cost)
+    failures = []
 
     def one_end(end):
-        sweep, lock = transistor_line(settings, end, first, slope, cost)
-        tasks = {"settling": (settling_chain, settings, end, sweep, cost)}
-        for sign in (1, -1):
-            tasks[sign] = (ten_cycle_run, settings, end, sweep, sign, cost)
-        return sweep, lock, run_all(tasks)
+        sweep, lock = transistor_line(settings, end, estimate, cost)
+        model_gain = None
+        if params is not None:
+            try:
+                model_gain = float(params.gain(end["freq"], sweep["band"], lock["vctrl"]))
+            except Exception as error:  # noqa: BLE001
+                failures.append(error)
+                log(f"model: G at {end['name']} failed ({type(error).__name__}: {error})")
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            ten = {sign: pool.submit(ten_cycle_run, settings, end, sweep, sign, cost) for sign in (1, -1)}
+
+            def transistor_gain():
+                return joint_settling([ten[1].result(), ten[-1].result()])["gain"]
+
+            settle = pool.submit(settling_chain, settings, end, sweep, lock, cost, model_gain, transistor_gain)
+            futures = [settle, ten[1], ten[-1]]
+            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            failed = [future for future in done if future.exception() is not None]
+            if failed:
+                spice.stop_all()
+                raise failed[0].exception()
+            results = {"settling": settle.result(), 1: ten[1].result(), -1: ten[-1].result()}
+        return sweep, lock, model_gain, results
 
     outcome = run_all({end["name"]: (one_end, end) for end in ENDS})
+    if failures and model_failure is None:
+        model_failure = failures[0]
 
     # Judge each end
     ends = []
     for end in ENDS:
         name = end["name"]
-        sweep, lock, results = outcome[name]
+        sweep, lock, model_gain, results = outcome[name]
         settle = results["settling"]
         runs = [results[1], results[-1]]
         joint = joint_settling(runs)
@@ -966,13 +1086,8 @@ def loop_stage(settings):
         log(f"{name}: settling run {'passes' if settle['settled'] and settle['fit_ok'] else 'fails'}, "
             f"ten-cycle runs {'pass' if ten_ok else 'fail'}, G {joint['gain']:.4f} and static phase error "
             f"{joint['spe'] * 1e12:.2f} ps from the ten-cycle fit ({joint['rms'] * 1e12:.2f} ps rms)")
-        model_gain = None
-        if params is not None:
-            try:
-                model_gain = float(params.gain(end["freq"], sweep["band"], lock["vctrl"]))
-            except Exception as error:  # noqa: BLE001
-                model_failure = error
-                log(f"model: G at {name} failed ({type(error).__name__}: {error})")
+        log(f"{name}: G of the settling run {settle['gain']:.4f} against {joint['gain']:.4f} of the ten-cycle "
+            f"runs, {100 * (settle['gain'] / joint['gain'] - 1):+.1f} %")
         ends.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "runs": runs, "joint": joint,
                      "ten_ok": ten_ok, "passed": passed, "model_gain": model_gain})
 
@@ -1024,6 +1139,8 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"band_{tag} = {item['sweep']['band']}")
         print(f"vctrl_lock_{tag} = {item['lock']['vctrl']:.4f}")
         print(f"fit_error_{tag}_pct = {settle['fit_error'] * 100:.3f}")
+        print(f"slope_error_{tag}_pct = {settle['slope_error'] * 100:.3f}")
+        print(f"settling_cycles_{tag} = {settle['cycles']}")
         print(f"settled_{tag} = {int(settle['settled'])}")
         print(f"spe_settling_{tag}_ps = {settle['spe'] * 1e12:.3f}")
         print(f"movement_{tag}_ps = {settle['movement'] * 1e12:.3f}")
@@ -1070,8 +1187,20 @@ def whole_stage(settings, behavioural, plot_wanted):
         waves, enable_at, stop, cpu, mode = run_in_selected_mode(settings, end, behavioural, sweep["band"],
                                                                  vctrl_start, LOOP_CYCLES, "loop")
         result = analyse_settling(settings, end, waves, enable_at, stop)
+        cycles = LOOP_CYCLES
+
+        # One longer run, its length from the measured decay
+        needed = settling_cycles(result["gain"], result["amplitude"], result["first"])
+        if not result["locked"] and needed is not None and needed > LOOP_CYCLES:
+            cycles = min(needed, SETTLING_LONGEST)
+            log(f"{end['name']}: movement {result['movement'] * 1e12:.2f} ps after {LOOP_CYCLES} cycles, the decay "
+                f"at G {result['gain']:.4f} needs about {needed}, running {cycles}")
+            waves, enable_at, stop, more = run_loop(settings, end, behavioural, sweep["band"], vctrl_start, mode,
+                                                    cycles, "loop_long")
+            cpu += more
+            result = analyse_settling(settings, end, waves, enable_at, stop)
         result.update(band=sweep["band"], vctrl_start=vctrl_start, cpu_line=cpu_line, cpu_loop=cpu, mode=mode,
-                      waves=waves)
+                      waves=waves, cycles=cycles)
         log(f"{end['name']}: locked {result['locked']}, static phase error {result['spe'] * 1e12:.2f} ps, "
             f"gain {result['gain']:.3f}, movement {result['movement'] * 1e12:.2f} ps")
         return result
@@ -1129,6 +1258,7 @@ def report(results, devices):
         print(f"closing_error_{tag}_ps = {result['closing_error'] * 1e12:.3f}")
         print(f"period_pp_{tag}_ps = {result['period_pp'] * 1e12:.3f}")
         print(f"mode_{tag} = {result['mode']}")
+        print(f"cycles_{tag} = {result['cycles']}")
         print(f"band_{tag} = {result['band']}")
         print(f"vctrl_start_{tag} = {result['vctrl_start']:.4f}")
         print(f"vctrl_lock_{tag} = {result['vctrl_end']:.4f}")

@@ -20,6 +20,38 @@ from it.
 
 ## Fix
 
-Not yet made. The next attempt sets the second run's length from the ten-cycle transistor G, or with a
-margin of at least 1.5 times the fitted decay, and checks the smooth line's gain near lock against the
-transistor line. The row `lock` stays open with this figure.
+The second attempt changed the loop bench in three ways.
+
+- G of a settling run is fitted from its largest phase error after the first pairing. The first pairing
+  carries a start-up step, and at 0.75 GHz it fell from -34 to -23 ps in one cycle. Fitted from the
+  second pairing, the CI run's 69 cycles give G = 0.0715 in place of 0.087, and its errors decay at a local
+  G of 0.069 to 0.072 between cycles 8 and 41.
+- The first settling run takes its length from the model's G at the lock point, and a run that does not
+  settle runs once more with its length from the smaller of its own G and the G of the ten-cycle runs.
+  Either length is the cycles for the decay to 0.4 ps, times 1.5, plus the 20-cycle window and four
+  cycles, at most 160.
+- The bench prints the delay gain of the smooth line at its lock against that of the transistor line
+  (slope_error), and the settling G against the ten-cycle G.
+
+The smooth line's gain at lock matches the transistor line's within the checks, so its fit was kept. The
+difference of 0.087 against 0.065 came from the decay fit, not from the line.
+
+## Second attempt
+
+The run was `RUN_SLOTS=3 signoff sim signoff/dll.toml loop --corner ss` with the schematic netlists. It
+took 2588 s of wall time and 4921 CPU seconds, and the row `lock` was met.
+
+| Figure | 1.0 GHz | 0.75 GHz |
+|---|---|---|
+| Band, control where the transistor line spans one period | 1, 0.3564 V | 5, 0.3593 V |
+| Fit error of the smooth line over 0.253 to 0.413 V | 0.68 % | 0.68 % |
+| Delay gain of the smooth line at lock against the transistor line | +3.3 % | +2.3 % |
+| Settling run length, from G of the model | 145 cycles, G 0.0482 | 118 cycles, G 0.0667 |
+| Movement over the last 20 cycles | 0.04 ps | 0.03 ps |
+| Static phase error of the settling run | 0.50 ps | 0.09 ps |
+| G of the settling run, of the ten-cycle runs | 0.0473, 0.0469 | 0.0697, 0.0647 |
+| Ten-cycle runs, static phase error of their fit | pass, 0.77 ps | pass, 1.02 ps |
+
+The run printed locked = 1, spe_ps = 0.500, bandwidth_mhz = 8.326 and model_error_pct = 3.10. No settling
+run needed a second run. At 0.75 GHz the settling G is still 7.8 % above the ten-cycle G, against 2.3 %
+for the delay gain, so part of the difference lies outside the line fit.

@@ -9,7 +9,7 @@ loop at typical with `benches/dll.py whole` (`make sim`).
 
 | Step | Circuit | What it gives |
 |---|---|---|
-| Line fit | Whole top on transistors, PFD off, the control stepped at three levels around mid-window | Band nearest one period at mid-window, the control where the line spans one period, the smooth line's parameters and its fit error |
+| Line fit | Whole top on transistors, PFD off, the control stepped at three levels around mid-window | Band nearest one period at mid-window, the control where the line spans one period, the smooth line's parameters, its fit error and its delay gain at lock |
 | Settling run | Smooth behavioural line and divide-by-eight, combiner, output buffers and tap dummies as their tap loads, PFD, pump, bias and detector on transistors | locked (settling part), spe_ps, bandwidth_mhz |
 | Ten-cycle runs | Whole top on transistors, started 2 % of a period long and 2 % short | locked (transistor part), G of the transistor loop, tap spacings, combiner delays, output period spread, power_mw |
 
@@ -21,9 +21,27 @@ switches within a time step. The current scale and the mid-node capacitance are 
 runs of the smooth line in the settling top, so that the line delay and the tap 4 rise time match the
 transistor line. The fit error must stay within 2 % over the swept controls.
 
-The settling run starts 2 % of a period from lock and runs 64 reference cycles after enable. Where its
-decay shows that 64 cycles are too few, it runs once more with enough cycles, at most 160. Each ten-cycle
-run starts with pd_en low from the transistor line's control for 1.02 or 0.98 of a period, and pd_en
+The band of each end is the one whose delay at mid-window is nearest one period. Its first estimate comes
+from the model's own line measurement at mid-window, which the loop bench has made already, and a
+transistor run of bands 0 and 15 stands in only where the model gives no delays. The band is swept on the
+whole top, and a neighbour is swept where the sweep shows it nearer one period.
+
+The bench prints two checks of the smooth line. The fit error is the largest delay error over the three
+swept controls. The slope error compares the delay gain of the smooth line at its own lock with that of
+the transistor line at its lock, each from a quadratic in log delay through its three points. G of the
+settling run against G of the ten-cycle runs is the check of the whole settling loop at lock.
+
+The settling run starts 2 % of a period from lock, and its length comes from the model's G at the lock
+point. It is the number of cycles for the decay from the starting offset to 0.4 ps, times a margin of
+1.5, plus the 20-cycle lock window and four cycles, at most 160. Without a model it runs 64 cycles. Where
+it does not settle, it runs once more, with its length taken the same way from the slower of its own G
+and the G of the ten-cycle runs, and from its fitted amplitude. G of a run is fitted from its largest
+phase error after the first pairing, because the first pairing carries a start-up step (see the note on
+the slow-corner settling run). The whole transistor loop (`make sim`) runs 55 cycles, and where it has not
+locked, once more with its length set the same way from its own decay, at most 160 cycles. A loop with
+G of 0.06 from a 25 ps start then runs about 126 cycles.
+
+Each ten-cycle run starts with pd_en low from the transistor line's control for 1.02 or 0.98 of a period, and pd_en
 rises a quarter period after the third launch leaves tap 0 (see the note on the first launch). The PFD
 retimes the enable on tap 4. G and the static phase error of the transistor loop come from one fit of
 e_n = e_s + A (1 - G)^n over both signs, from the second pairing on.
@@ -81,3 +99,4 @@ error of 0.68 % after three fit runs, and both ten-cycle runs passed with G 0.06
 from the settling against 0.065 from the transistor runs), and the run was stopped during the second.
 G at 1.0 GHz is half that at typical, so the settling run at ss costs about twice the CPU time of tt.
 The fast corner was not run.
+The full run at ss that met the row `lock` is in the note on the slow-corner settling run.
