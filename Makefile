@@ -18,7 +18,7 @@ $(VENV)/.ready: requirements.txt
 
 venv: $(VENV)/.ready
 
-# Main job: the whole loop at typical
+# Main job: the whole loop at typical, run once more from its decay where it has not locked
 sim: venv
 	@echo "make: whole transistor loop at tt"
 	$(PY) benches/dll.py whole --plot
