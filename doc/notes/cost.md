@@ -101,16 +101,16 @@ These runs were `RUN_SLOTS=3 signoff sim signoff/dll.toml loop --corner CORNER`,
 at most and other benches sharing the 8 cores. The CI figures before the cut come from the command log of
 the CI run above, where the three corners ran side by side.
 
-| Part | ss in CI | ss after | tt in CI | tt after |
-|---|---|---|---|---|
-| Model block measurement | 720 s | 707 s | 641 s | 611 s |
-| Transistor line, bands 0 and 15 | 184 s | 206 s | 188 s | not run |
-| Band sweeps | 780 s (3 runs) | 764 s (3 runs) | 802 s (3 runs) | 709 s (3 runs) |
-| Behavioural line fits | 344 s (5 runs) | 257 s (5 runs) | 269 s (4 runs) | 181 s (4 runs) |
-| Ten-cycle runs | 1571 s | 1378 s | 1582 s | 1267 s |
-| Settling runs | 2229 s (4 runs) | 1610 s (2 runs) | 976 s (2 runs) | 1009 s (2 runs) |
-| Loop bench in all | 5827 s | 4921 s | 4458 s | 3777 s |
-| Wall time of the loop bench | 4729 s | 2588 s | 4688 s | 1811 s |
+| Part | ss in CI | ss after | tt in CI | tt after | ff in CI | ff after |
+|---|---|---|---|---|---|---|
+| Model block measurement | 720 s | 707 s | 641 s | 611 s | 725 s | 614 s |
+| Transistor line, bands 0 and 15 | 184 s | 206 s | 188 s | not run | 374 s | not run |
+| Band sweeps | 780 s (3 runs) | 764 s (3 runs) | 802 s (3 runs) | 709 s (3 runs) | 1040 s (2 runs) | 791 s (2 runs) |
+| Behavioural line fits | 344 s (5 runs) | 257 s (5 runs) | 269 s (4 runs) | 181 s (4 runs) | 352 s (5 runs) | 292 s (5 runs) |
+| Ten-cycle runs | 1571 s | 1378 s | 1582 s | 1267 s | 2904 s | 2570 s |
+| Settling runs | 2229 s (4 runs) | 1610 s (2 runs) | 976 s (2 runs) | 1009 s (2 runs) | 1001 s (2 runs) | 724 s (2 runs) |
+| Loop bench in all | 5827 s | 4921 s | 4458 s | 3777 s | 6395 s | 4992 s |
+| Wall time of the loop bench | 4729 s | 2588 s | 4688 s | 1811 s | 4063 s | 2222 s |
 
 Both runs met the row `lock`. The tt run printed locked = 1, spe_ps = 0.136, bandwidth_mhz = 15.482,
 model_error_pct = 5.58 and power_mw = 0.7397, with 84 and 75 settling cycles that moved 0.05 and 0.02 ps
@@ -120,5 +120,7 @@ came with a machine less loaded than in CI.
 The ss run after the cut still ran the transistor line of bands 0 and 15 and a sweep of band 4 at
 0.75 GHz, because a check that the model's delays rise with the band refused the model's line (band 8 is
 51 ps faster than band 7 there). That check was dropped after the run. The same corner should now need about
-470 CPU seconds less, near 4450 s, but it has not been run again. The ff corner was not run after the cut. Its whole-top runs stay at
-1 ps, so it gains only the run of bands 0 and 15 (374 s in CI) and a shorter settling run.
+470 CPU seconds less, near 4450 s, but it has not been run again. At ff the whole-top runs stay at 1 ps, so the corner gains the run of bands
+0 and 15 and shorter settling runs (61 and 54 cycles). The ff run printed locked = 1, spe_ps = 0.161,
+bandwidth_mhz = 28.144 and model_error_pct = 5.04. The ff figures of CI leave out the whole-top tries that
+stopped at 2 ps, which the bench does not count.
