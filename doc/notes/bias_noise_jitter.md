@@ -10,4 +10,18 @@ The bias current noise reaches every stage at once, so the eight stages add in a
 
 ## Fix
 
-The fix is open, because it lies in the bias. Either the bias's own noise must fall, or the noise on vbn and vbp must be filtered well below the reference frequency. With the typed-in noise of the model at typical, a pole on the bias noise at 100 MHz gives 2.5 ps in total and one at 30 MHz gives 1.4 ps. A pole on vbn and vbp also delays the line's response to vctrl, so it adds phase lag to the loop. The model has no such pole yet, and it must be added with the fix.
+The fix is open. This is the state after two attempts.
+
+The first attempt measured the cause (above) and left the bias as it was.
+
+The second attempt designed a filter on the bias outputs and measured it in the model bench, but the filter is not in `circuits/bias.sp` yet. The N and P reference diodes drive vbn and vbp through 3 kΩ, with 150 fF from vbn to vss and 150 fF from vbp to vdd_line. The model carries the filter's pole in its loop response, and the model bench measures the pole from an AC run of the stage noise deck. With it the estimate fell as below, from `build/venv/bin/python benches/model_bench.py --corner tt`, `--corner ss` and `--corner ff` on the netlists with the filter.
+
+| Corner | rj without filter (ps) | rj with filter (ps) | Bias share (ps) | Bias pole (MHz) | Settling bandwidth, largest (MHz) |
+|---|---|---|---|---|---|
+| tt | 3.88 | 2.73 | 2.57 | 103.5 | 19.5 |
+| ss | 4.48 | 2.72 | 2.50 | 84.3 | 10.1 |
+| ff | 3.42 | 2.29 | 2.18 | 124.9 | 36.0 |
+
+A 200 fF filter gave 2.55, 2.53 and 2.16 ps, but at ff its pole sat only four times above the loop bandwidth, and at the 0.80 and 0.85 GHz lock points the loop settled as a 44 MHz loop would, above the plan's 40 MHz. With 150 fF the pole sits at least 4.5 times above the bandwidth at every corner.
+
+The filter is held out of the circuit for one reason. A control step now takes 11 to 14 ns to settle to 0.5 ps of line delay, against under 2 ns before, so every bench that steps the control must wait about eight times longer. The line bench at tt took 2236 CPU seconds with the filter against 1539 without, the model bench three to four times its present cost, and the loop bench was not run with it. The filter goes into the circuit together with benches that preset the filter nodes at each control point, and with a loop bench run at every corner. The row `random_jitter` stays open with the figures of the circuit as it is.

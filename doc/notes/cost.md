@@ -1,4 +1,4 @@
-# Cost of the loop bench
+# Cost of the benches
 
 ## Measurement
 
