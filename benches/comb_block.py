@@ -3,7 +3,8 @@
 Runs the combiner with its output buffer and spine from eight ideal tap phases at 1.0 and
 0.75 GHz, and the logic-clock divider from the reference. Prints `name = value` figures.
 
-Run by hand with `--corner tt`, `ss`, `ff` or `all`. Under signoff the corner comes from its
+Run by hand with `--corner` and a name from the corner table of `benches/spice.py` (tt, ss, ff or a
+crossing such as ss_cold), or `all` for tt, ss and ff. Under signoff the corner comes from its
 environment and `--corner` is ignored.
 """
 
@@ -346,7 +347,7 @@ def run_corner(settings):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "all"])
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS) + ["all"])
     arguments = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_CORNER"):
         corners = [spice.corner()]

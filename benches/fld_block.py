@@ -4,7 +4,8 @@ Feeds the detector the nine taps of an ideal line of 0.98, 1.0, 1.5 and 2 refere
 40, 50 and 60 % duty, 1.0 GHz, and of 1.02 periods to show where early changes, and prints the sampled word and early bit of each case with the
 value that an ideal sampler gives. Prints `name = value` figures.
 
-Run by hand with `--corner tt`, `ss`, `ff` or `all`. Under signoff the corner comes from its
+Run by hand with `--corner` and a name from the corner table of `benches/spice.py` (tt, ss, ff or a
+crossing such as ss_cold), or `all` for tt, ss and ff. Under signoff the corner comes from its
 environment and `--corner` is ignored.
 """
 
@@ -157,7 +158,7 @@ def run_corner(settings):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "all"])
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS) + ["all"])
     arguments = parser.parse_args()
     if os.environ.get("SIGNOFF_HEADER") or os.environ.get("SIGNOFF_CORNER"):
         corners = [spice.corner()]

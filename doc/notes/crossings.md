@@ -1,0 +1,185 @@
+# Block benches at the crossings of the specification's ranges
+
+## Crossings
+
+The specification allows a supply of 0.665 to 0.735 V, a temperature of -40 to 100 °C and a spread of ±15 % on every resistor and capacitor. The three locked corners pair slow devices with a low supply, heat and large passives, and fast devices with the opposite. The crossings below pair them the other way. They are entries of the `CORNERS` table in `benches/spice.py` and are run by hand only, never in CI.
+
+| Crossing | Process | vdd | Temperature | rfac, cfac | What it pairs |
+|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | -40 °C | 1.15 | slow devices cold |
+| ss_cold_high_supply | ss | 0.735 V | -40 °C | 1.15 | slow devices cold at high supply |
+| ff_hot_low_supply | ff | 0.665 V | 100 °C | 0.85 | fast devices hot at low supply |
+| ss_low_passives | ss | 0.665 V | 100 °C | 0.85 | slow devices with small passives |
+| ff_high_passives | ff | 0.735 V | -40 °C | 1.15 | fast devices with large passives |
+
+## Running a block bench at a crossing
+
+Every block bench takes the crossing name with `--corner`, for example:
+
+```
+build/venv/bin/python benches/line.py --ends --corner ss_cold
+build/venv/bin/python benches/pfd_block.py --corner ff_hot_low_supply
+build/venv/bin/python benches/cp_block.py --corner ss_low_passives
+build/venv/bin/python benches/comb_block.py --corner ff_high_passives
+build/venv/bin/python benches/fld_block.py --corner ss_cold
+```
+
+The combiner and detector benches also accept `all`, which still runs only tt, ss and ff. Each bench writes its run folders under `build/runs/` with the crossing name in the folder name. The line bench and the PFD bench run two ngspice runs at a time, and the pump bench one.
+
+Each result below is judged against the specification's rows and the plan's budgets.
+
+| Item | Limit or budget | Source |
+|---|---|---|
+| Output range from 4 / line delay | 3.0 GHz or lower and 4.0 GHz or higher | specification, frequency range rows |
+| Lock point of the band the search chooses | place 0.2 to 0.8 in the control window | plan, lock point in the control window |
+| Loop bandwidth at each lock point | 10 to 40 MHz, at most 50 MHz | plan and specification |
+| Fall minus rise delay of a stage | below 5 ps | plan, design review finding 5 |
+| PFD excursion after the retimed enable | 10 ps or less | project row enable_excursion |
+| PFD false edges of the masks and at enable, outputs left high after pd_en falls | 0 | project rows |
+| Retiming flop clock to enable | below 25 ps | design review, second round |
+| Pump null, leakage and mismatch | static phase error of 5 ps, pump share 1.5 ps, leakage 1 ps | plan, static phase error |
+
+## Line bench
+
+The line bench's CI form runs every band at mid-window, then the bands that the search chooses, their neighbours and bands 0 and 15 at both window ends. It prints the band the search would choose at each reference end, the lock control and its place in the window, Kdl·I/T and the reach margin.
+
+Each run below is `build/venv/bin/python benches/line.py --ends --corner NAME`, run by hand with the present band plan and no other change. The place is 0 at the bottom of the window (0.2 V) and 1 at the top (vdd - 0.2 V). Kdl·I/T is in A/V, with I the total bias input current. The rows for ss and ff are the CI form runs of the band plan note, given for comparison.
+
+| Crossing | Range, 4 / line delay | Band, place at 1.0 GHz | Band, place at 0.75 GHz | Kdl·I/T at 1.0 and 0.75 GHz | Reach margin | Overlap, pairs measured | Fall minus rise | Met |
+|---|---|---|---|---|---|---|---|---|
+| ss, for comparison | 1.303 to 4.910 GHz | 1, 0.573 | 5, 0.583 | 3.30e-5, 3.42e-5 | 55.7 mV | 77.9 %, 4 | -3.05 ps | yes |
+| ff, for comparison | 1.941 to 9.499 GHz | 9, 0.490 | 15, 0.501 | 8.07e-5, 7.99e-5 | 140.2 mV | 93.4 %, 3 | -1.63 ps | yes |
+| ss_cold | 1.083 to 4.918 GHz | 0, 0.557 | 3, 0.489 | 4.33e-5, 4.50e-5 | 91.1 mV | 88.1 %, 4 | -4.46 ps | yes |
+| ss_cold_high_supply | not run | | | | | | | not run |
+| ff_hot_low_supply | 2.340 to 8.381 GHz | 9, 0.497 | 15, 0.511 | 5.35e-5, 5.29e-5 | 89.6 mV | 86.5 %, 3 | -1.61 ps | yes |
+| ss_low_passives | 2.093 to 6.971 GHz | 6, 0.439 | 12, 0.538 | 3.64e-5, 3.58e-5 | 67.9 mV | 80.3 %, 4 | 0.92 ps | yes |
+| ff_high_passives | 1.153 to 6.426 GHz | 2, 0.494 | 6, 0.497 | 6.90e-5, 7.03e-5 | 130.8 mV | 90.3 %, 5 | 4.55 ps | yes |
+
+| Crossing | Band 0 and band 15 at mid-window | Ratio | CPU time | Wall time, two runs at a time |
+|---|---|---|---|---|
+| ss_cold | 1.034 and 2.584 ns | 2.50 | 1831 s | 17.6 min |
+| ff_hot_low_supply | 0.548 and 1.339 ns | 2.45 | 1280 s | 12.0 min |
+| ss_low_passives | 0.644 and 1.577 ns | 2.45 | 1762 s | 16.2 min |
+| ff_high_passives | 0.820 and 2.153 ns | 2.63 | 4059 s | 47.0 min |
+
+No transient stopped on its 2 ps time step at ss_cold, ff_hot_low_supply and ss_low_passives. At ff_high_passives every transient stopped on its 2 ps step with a time step too small on node ref (at 4.2 to 18.4 ns, away from the start), as at the ff corner, and was repeated at 1 ps. The first mid-window sweeps there also lost edges at tap 7 (8 edges for 10 points and 3 for 6). The bench sizes its first holds from the process alone, and this line is 1.5 times slower than at ff, so the holds were short. The bench ran both sweeps again with longer holds and they passed, which brought that crossing to 4059 CPU seconds.
+
+Every lock point lies in the middle 60 % of the window, and every crossing covers 3.0 to 4.0 GHz. The slow and cold crossing puts the 1.0 GHz lock point in band 0 at a place of 0.557. No faster band is left at that end. From a parabola through band 0's three delays, a line 13.5 % slower than at ss_cold would push that point past 0.8. At ff_hot_low_supply the 0.75 GHz lock point is in band 15, the slowest band, at 0.511, and a line 13 % faster would push it below 0.2. Band 15 at mid-window (1.339 ns) is within 0.5 % of the ff corner's (1.334 ns), so the fast corner and this crossing set the 0.75 GHz end together.
+
+The stage's fall minus rise delay is -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run so far (-3.05 ps at ss). The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured. The cause of the opposite signs has not been traced.
+
+The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners.
+
+## Phase detector bench
+
+Each run below is `build/venv/bin/python benches/pfd_block.py --corner NAME`, with the real pump and bias as the detector's load. The tt, ss and ff columns are the runs of the phase detector guide, given for comparison.
+
+| Figure | Limit or budget | tt | ss | ff | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|---|---|
+| False mask edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run |
+| Largest excursion after enable (ps) | 10 | 0.64 | 0.73 | 0.38 | 0.68 | 0.48 | 0.66 | not run |
+| False edges at enable, of 96 enables | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run |
+| Outputs still high 200 ps after pd_en falls | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run |
+| Clear time after pd_en falls (ps) | | 54.3 | 71.9 | 41.8 | 63.2 | 51.3 | 67.4 | not run |
+| Enables taken one tap 4 edge late | | 2 | 2 | 2 | 2 | 2 | 2 | not run |
+| Retiming flop clock to enable (ps) | below 25 | 15.2 | 19.6 | 12.5 | 18.0 | 14.6 | 18.4 | not run |
+| Largest tap 4 to enable delay (ps) | | not given | not given | not given | 31.3 | 25.1 | 31.7 | not run |
+| Up and dn width at zero phase (ps) | | 47.7 | 66.9 | 35.1 | 57.3 | 44.8 | 61.2 | not run |
+| Width gain over 5 ps | | 0.899 | 0.898 | 0.908 | 0.886 | 0.916 | 0.910 | not run |
+| Charge gain near zero phase (µA) | | 17.7 | 14.8 | 22.2 | 12.0 | 22.1 | 18.4 | not run |
+| Pump null, vctrl at mid window (ps) | 1.5 | -0.13 | 0.04 | -0.59 | -0.22 | 0.45 | -0.61 | not run |
+| Pump null, vctrl at 0.2 V and vdd-0.2 V (ps) | outside the lock range | -1.08, 1.06 | -2.80, 2.65 | -0.77, -0.27 | -0.29, 0.02 | -2.10, 2.17 | -3.34, 1.84 | not run |
+| Sign correct | 1 | 1 | 1 | 1 | 1 | 1 | 1 | not run |
+| CPU time (s) | | 868 | 725 | 1387 | 990 | 932 | 933 | not run |
+| Met | | yes | yes | yes | yes | yes | yes | not run |
+
+Every row of the detector holds at the three crossings run. The bench was not run at ff_high_passives, because it would not have ended in the time set for these runs. The slow crossings give the longest tap 4 to enable delay (31.3 ps at ss_cold and 31.7 ps at ss_low_passives) and ss_cold the narrowest 5 ps width gain (0.886). Their retiming flop's clock to enable (18.0 and 18.4 ps) stays below the 25 ps at which the tap 4 retiming stops serving lines of 0.3 to 1.9 periods. At ff_hot_low_supply the pump null reaches -2.10 and +2.17 ps at the ends of the window, against -0.77 and -0.27 ps at ff. The lock points there sit at places 0.50 and 0.51, where the null is 0.45 ps. At ss_low_passives the null at 0.2 V is -3.34 ps, the largest at any window end so far, while the lock points at places 0.44 and 0.54 see about -0.6 ps.
+
+## Pump, combiner and detector benches
+
+### Charge pump
+
+Each run below is `build/venv/bin/python benches/cp_block.py --corner NAME`. The middle of the window is the middle 60 % of 0.2 V to vdd - 0.2 V. The bench's predicted bandwidth comes from gm of the bias, k and the loop capacitance.
+
+| Figure | Limit or budget | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|
+| Up and down current at mid window (µA) | | 13.31, 13.31 | 23.98, 23.97 | 20.12, 20.13 | 19.18, 19.18 |
+| Largest mismatch in the middle of the window (%) | | 0.10 | 0.41 | 0.50 | 0.12 |
+| k in the window | | 0.753 to 0.766 | 0.793 to 0.803 | 0.771 to 0.779 | 0.784 to 0.798 |
+| Loop capacitance on vctrl (fF) | | 460.8 | 341.1 | 341.2 | 460.8 |
+| Predicted bandwidth in the middle of the window (MHz) | 10 to 40 | 10.8 to 17.4 | 24.0 to 32.1 | 18.2 to 26.5 | 15.6 to 21.3 |
+| Leakage with the pump off (nA), as phase at 0.75 GHz (ps) | 1 ps | 0.03, 0.003 | 2.65, 0.18 | 2.02, 0.16 | 0.07, 0.007 |
+| Nulls at the low edge, middle and high edge of the middle share (ps) | 1.5 | not measured | +0.16, +0.44, +0.92 | -1.12, -0.63, +0.16 | +0.60, +0.13, -0.20 |
+| Nulls at 0.2 V and vdd - 0.2 V (ps) | outside the lock range | not measured | -1.62, +1.80 | -3.04, +2.10 | +0.64, +0.14 |
+| Slowest preset settling to 5 mV (ns) | | not measured | 8.7 | 9.6 | 15.1 |
+| CPU time (s) | | 50, stopped | 189 | 217 | 186 |
+| Met | | no, the bench stopped | yes | yes | yes |
+
+The figures of the three crossings that ran to their end agree with the pump guide's earlier crossing runs to the last digit given. The lowest predicted bandwidth of any crossing is 10.8 MHz, at the low edge of the middle share at ss_cold. The lock points there (0.348 and 0.330 V) sit where the bench predicts 15.3 to 15.8 MHz.
+
+At ss_low_passives the largest null in the middle share is 1.12 ps at its low edge, inside the 1.5 ps pump share of the static phase error. The lock points there are at 0.316 and 0.343 V, between the low edge (0.253 V) and mid window, where the null lies between -1.12 and -0.63 ps.
+
+#### Pump null deck at ss_cold
+
+The static and leakage sweeps ran at ss_cold, but the null deck stopped before its transient. Ten detectors, each with its bias and pump, found no operating point. Gmin stepping and source stepping failed, with singular matrix warnings on the internal nodes of the off mid-preset switch (Nmidswp) and the trim device Ndntrim in several pumps, and the transient stopped with a time step too small. The bench therefore gave no null and no preset figures at this crossing, as in the pump guide's earlier run.
+
+A copy of the same deck was run by hand from zero node voltages (`uic`) with the supply ramped over 100 ps. It ran to its end in 147 CPU seconds, but it gave nulls of 113 to 133 ps and a charge gain of 3.7 to 9.4 µA against 12.0 µA from the detector bench. The detectors had not reached their normal state within the deck's 4.2 ns, so these figures are not results. The detector bench did measure the pump null at ss_cold with the real detector and pump (-0.29, -0.22 and +0.02 ps at 0.2 V, mid window and vdd - 0.2 V), inside the 1.5 ps share.
+
+The mend belongs in the pump bench, not the pump. Its null deck needs a start that converges at the slow process and -40 °C, for example the `uic` start with the supply ramp and a lead of several reference cycles before the measured cycles 2 and 3, or a `.nodeset` on the switch and mid-preset nodes. The detector bench shows that a single detector and pump do converge there.
+
+### Combiner
+
+Each run below is `build/venv/bin/python benches/comb_block.py --corner NAME`, with ideal tap phases of 85 ps edges through 50 ohm. The mismatch seeds run at tt only, so they were not run here. Figures are in ps unless stated, and the ss and ff columns come from the combiner guide.
+
+| Figure | ss | ff | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|
+| Output period at 1.0 GHz, mean of rising edges | 250.000 | 250.000 | 250.000 | 250.000 | not run | not run |
+| Output period pk-pk at 1.0 GHz, rising and falling | 0.000, 0.028 | 0.002, 0.000 | 0.001, 0.000 | 0.000, 0.000 | not run | not run |
+| Output period pk-pk at 0.75 GHz, rising and falling | 0.019, 0.003 | 0.012, 0.039 | 0.004, 0.016 | 0.005, 0.002 | not run | not run |
+| Pulse width at the pulse generator | 67.3 | 30.2 | 55.1 | 43.0 | not run | not run |
+| Merged pulse width | 79.3 | 36.2 | 66.1 | 51.2 | not run | not run |
+| Merged pulse spacing pk-pk at 1.0 GHz | 0.30 | 0.21 | 0.21 | 0.29 | not run | not run |
+| Tap input capacitance (fF) | 1.16 | 1.52 | 1.13 | 1.48 | not run | not run |
+| Logic-clock period at 1.0 GHz (ns) | 8.000 | 8.000 | 8.000 | 8.000 | not run | not run |
+| Wall time, two runs at a time | 3.3 min | 3.3 min | 1.7 min | 1.6 min | | |
+| Met | yes | yes | yes | yes | not run | not run |
+
+The combiner works at both device crossings. Its merged pulse at ss_cold (66 ps) is narrower than at ss (79 ps), so the slow corner still sets the shortest low time between pulses. The crossings with swapped passives were not run in the time set for these runs. In this bench they change only the 1 fF wires and the 20 fF spine, since the tap edges are ideal.
+
+### False-lock detector
+
+Each run below is `build/venv/bin/python benches/fld_block.py --corner NAME`, with the nine taps of an ideal line of 0.98, 1.0, 1.02, 1.5 and 2 periods at 40, 50 and 60 % duty, 1.0 GHz.
+
+| Figure | tt, ss, ff | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|
+| Word errors against an ideal sampler, 15 cases | 0 | 0 | 0 | not run | not run |
+| Tap input capacitance (fF) | 0.22, 0.19, 0.25 | 0.19 | 0.25 | not run | not run |
+| Wall time, two runs at a time | about 4.5 min | 3.9 min | 4.2 min | | |
+| Met | yes | yes | yes | not run | not run |
+
+At ss_cold and ff_hot_low_supply every word and early bit equals the detector guide's table at tt, ss and ff, with the word stable over both sampled periods.
+
+## Open items
+
+| Item | State | Proposed mend |
+|---|---|---|
+| Pump null and presets at ss_cold | not measured, the pump bench's null deck finds no operating point | start the null deck from `uic` with a supply ramp and a lead of several cycles, in the pump bench |
+| Every block bench at ss_cold_high_supply | not run | none, run them by hand |
+| PFD bench at ff_high_passives, combiner and detector benches at ss_low_passives and ff_high_passives | not run | none, run them by hand |
+| Fall minus rise delay of a stage, 4.46 and 4.55 ps at ss_cold and ff_high_passives | met, 0.5 ps inside the budget | run the loop bench's 40 and 60 % duty cases at these crossings |
+| Line bench holds at ff_high_passives | first sweeps lost edges and were run again | size the first holds from the corner's cfac as well as its process, in the line bench |
+| Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref | as at ff, not traced |
+
+## Runs of band 0 and band 15 alone
+
+Before the fixed load was set, two bands at mid-window were run by hand at some crossings with a short script around the line bench's `run_sweep` (bands 0 and 15, mid-window, one transient each). The stage then had fixed loads of 9.5 and 6.5 fF, 0.4 fF more than the final plan, which makes these delays about 3 % longer at band 0 and 1 % longer at band 15.
+
+| Corner | Band 0 at mid-window | Band 15 at mid-window |
+|---|---|---|
+| tt | 0.738 ns | 1.841 ns |
+| ss | 0.966 ns | 2.456 ns |
+| ff | 0.552 ns | 1.345 ns |
+| ss_cold | 1.070 ns | 2.626 ns |
+| ff_hot_low_supply | 0.563 ns | 1.352 ns |
+
+These runs showed that the slow process is slower at -40 °C than at 100 °C at 0.665 V, by about 11 % at band 0, so ss_cold limits the 1.0 GHz end. The fixed load was cut by 0.4 fF a node to give it room.
