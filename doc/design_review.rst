@@ -147,7 +147,8 @@ whether that bench exists yet. T stands for one reference period.
        k·gm/(2π·C) and the line current cancels. The budget is 10 to 40 MHz at every lock point.
      - Loop bench rows at tt, ss and ff. Pump bench prints gm and the predicted bandwidth. Model bench prints the
        largest bandwidth over every lock point.
-     - fixed in the pump and bias (k near 0.78, 400 fF); loop rows at ss and ff in the CI run
+     - fixed in the pump and bias (k near 0.78, 400 fF); loop locked at tt, ss and ff in the loop bench runs of the
+       cost note; ss settles at 8.3 MHz, under the plan's 10 MHz floor (no row)
    * - 12
      - The bands did not cover the corner spread. Band 0 and band 15 measured 809 and 1413 ps at mid-window at tt,
        1056 and 1851 ps at ss, 602 and 1043 ps at ff, a ratio of 1.75 against the 2.35 needed.
@@ -155,7 +156,8 @@ whether that bench exists yet. T stands for one reference period.
      - Every lock point lies in the middle 60 % of the control window at every corner and both reference ends. The
        band capacitors and fixed loads cover a ratio of about 2.5.
      - Line bench prints each lock point's band, control and place in the window at every corner. Loop bench at ff.
-     - fixed in the band plan (ratio 2.60 at ss, 2.48 at ff); tt and the crossings not yet run in full
+     - fixed in the band plan (ratio 2.60 at ss, 2.48 at ff); line bench met at four crossings (crossings note),
+       ss_cold_high_supply not run
    * - 13
      - An enable with tap 8 within about 25 ps of the next tap 0 armed the first-edge mask too late. The PFD missed
        an edge and the pump ran one way for a whole period, a 130 to 180 ps excursion.
@@ -172,7 +174,7 @@ whether that bench exists yet. T stands for one reference period.
      - The two-run form of the specification serves at every corner. The whole transistor loop at typical is a make
        target with recorded results.
      - CI prints its wall time and each bench's CPU minutes, under 200 in all.
-     - two-run form built; CI still over its 30-minute aim
+     - two-run form built and its cost cut (cost note); CI still over its 30-minute aim
    * - 15
      - The settling run of the two-run form stopped on its time step where sharp behavioural comparator sources met
        the kit's transistors.
@@ -187,7 +189,7 @@ whether that bench exists yet. T stands for one reference period.
      - high
      - The pump copies the total current that sets the bias, the minimum-current leg included.
      - Model runs from the slow rail at both reference ends with no preset. The ends bench is not built yet.
-     - fixed in the pump; model rail starts pass at tt and ss, ff pending; ends bench pending
+     - fixed in the pump; model rail starts pass at tt, ss and ff with a measured swallow ratio; ends bench pending
    * - 17
      - After a reference loss the toggle counter sat in the held logic and the tap 4 flop could not clear without a
        clock. The pump ran the control to a rail and the DLL stayed off until rst_n.
