@@ -23,29 +23,40 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at the commit before the last bench edits of this landing (three corners of
-`signoff run signoff/dll.toml`). Rows that are not met or not built yet are listed in `signoff/pending`.
+with an empty HOME at commit 7e634aa (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
+OPEN, 56 minutes of wall time and 376 CPU minutes on 8 cores). Later commits changed only documents. Rows
+that are not met or not built yet are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
-| Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | no, the 0.75 GHz settling run still moved 0.59 ps over its last 20 of 69 cycles | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.16 ps | 0.68 ps | 0.15 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 16.9 MHz | 10.4 MHz | 27.2 MHz | settling run of the two-run form, CI run |
-| Model against transistors, G | 20 % | 5.6 % | 3.1 % | 5.0 % | model and ten-cycle transistor runs, CI run |
+| Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
+| Static phase error | 5 ps | 0.14 ps | 0.50 ps | 0.16 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 15.5 MHz | 8.3 MHz | 28.1 MHz | settling run of the two-run form, CI run |
+| Model against transistors, G | 20 % | 5.6 % | 3.1 % | 5.1 % | model and ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked | 20 mW | 0.74 mW, no interpolator | | | ten-cycle transistor run, CI run |
 | Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.56 to 6.78 GHz | 1.30 to 4.91 GHz | 1.94 to 9.50 GHz | line bench, CI run |
-| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.7 %, 4 pairs | 77.9 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run (every pair only in `make line`, not run) |
+| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.7 %, 4 pairs | 77.9 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run (every pair only in `make line`) |
 | Lock points in the middle 60 % of the window | both ends | 0.45, 0.50 | 0.57, 0.58 | 0.49, 0.50 | line bench, CI run |
-| Starts from either rail that lock to one period | 2 | 2 | 2 | 1 | model, CI run |
+| Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
 | Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 3.88 ps | 4.48 ps | 3.42 ps | model estimate from simulated sensitivities and device noise, CI run |
-| Lock from reset release, band search included | 1 µs | 523 ns | 523 ns | 523 ns | model, CI run (736 ns with one failed start) |
-| Largest model bandwidth over every lock point | 50 MHz | 17.0 MHz | 9.3 MHz | 27.6 MHz | model, CI run |
+| Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
+| Largest model bandwidth over every lock point | 50 MHz | 17.0 MHz | 9.3 MHz | 27.5 MHz | model, CI run |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.37 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
 | Output period spread, nominal devices at lock | 2 ps (plan) | 0.23 to 0.55 ps | 0.49 to 0.51 ps | 0.29 to 0.77 ps | tap spacing bench by hand, control held at the PFD's null |
 | Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench |
+
+The loop bandwidth at ss, 8.3 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+from below. A filter on the bias outputs brings the random jitter estimate to 2.73, 2.72 and 2.29 ps in
+the model bench by hand, but it is not in the circuit yet (see the design note on bias noise).
+
+The block benches also ran once by hand at the crossings of the specification's ranges (slow devices
+cold, fast devices hot at low supply, and passives against transistors). The line, PFD, combiner and
+detector met their rows and budgets wherever they ran, and the pump bench could not start its null deck
+with slow devices at -40 °C. The design note on crossings gives every run, and `signoff/pending` lists
+what did not run.
 
 The whole transistor loop at typical ran once by hand (`make sim`, 75 CPU minutes, 45 minutes of wall
 time beside the CI run). At 0.75 GHz it locked with a static phase error of -0.20 ps, G = 0.121, the phase
@@ -70,13 +81,16 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 | Ten-cycle runs | Whole top on transistors, pd_en raised once the line has filled, started 2 % long and 2 % short | Four output cycles and the one-period word in every cycle, a correction of the right sign, G of the transistor loop, tap spacings, combiner delays and power |
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
-with the phase error moving by less than 0.5 ps over its last 20 reference cycles. The row
+with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
+the model's G at the lock point with a margin of 1.5, at most 160 cycles, and a run that has not settled
+runs once more from the smaller of its own G and the ten-cycle G. The row
 `model_agreement` compares the model's G with the G of the ten-cycle runs on the same offsets. You run the
 whole transistor loop at typical with `make sim`.
 
-The model bench (`benches/dll.py model`) measures the stage delay of every band over the control window,
-the pump's currents and null, the `.noise` densities of the stage, bias and pump, and the line's impulse
-sensitivity at the corner, and then runs the phase-domain model (`model/phase_domain.py`, equations in
+The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
+bands the search can keep over the control window, the shortest reference pulse that the line passes from
+the slow rail, the pump's currents and null, the `.noise` densities of the stage, bias and pump, and the
+line's impulse sensitivity at the corner, and then runs the phase-domain model (`model/phase_domain.py`, equations in
 `doc/model.md`). Its random jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a transient.
 
