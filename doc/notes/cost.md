@@ -258,3 +258,17 @@ with trouble at the reference node. The runs at the fast process now start at 1 
 stopped runs, 11 to 18 ns of 2 ps simulation or 3 to 5 CPU minutes at ff, and the figures do not change
 because the 1 ps runs are the ones that gave them before. The CPU time of a stopped run was never counted
 in the bench's cpu_seconds figure, in either bench, so the CI table above understates the ff cost.
+
+## CI after the cuts
+
+One `.ci/run` on a clean clone with an empty HOME at commit 7e634aa took 56 minutes of wall time and 376 CPU minutes on 8 cores. Two hand runs at a low priority shared the machine with it (the whole transistor loop and the full line bench at tt). The table gives each bench's CPU minutes from the cpu_seconds it printed, which leave out the tries that stopped on their time step.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| line | 25.6 | 28.0 | 37.8 |
+| loop | 61.2 | 66.0 | 80.2 |
+| model | 4.6 | 4.2 | 4.4 |
+| pfd | 10.0 | 12.1 | 25.3 |
+| logic | 0.3 | | |
+
+The loop bench is still 207 of the 360 bench minutes, and the whole top at ff still runs at 1 ps. The CI stays over its aim of 30 minutes and 200 CPU minutes. The largest remaining parts are the four ten-cycle whole-top runs a corner (1267 to 2570 CPU seconds together) and the settling runs (724 to 1610 CPU seconds).
