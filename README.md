@@ -35,7 +35,8 @@ that are not met or not built yet are listed in `signoff/pending`.
 | Model against transistors, G | 20 % | 5.6 % | 3.1 % | 5.1 % | model and ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked | 20 mW | 0.74 mW, no interpolator | | | ten-cycle transistor run, CI run |
 | Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.56 to 6.78 GHz | 1.30 to 4.91 GHz | 1.94 to 9.50 GHz | line bench, CI run |
-| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.7 %, 4 pairs | 77.9 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run (every pair only in `make line`) |
+| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.7 %, 4 pairs | 77.9 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run |
+| Overlap of adjacent bands, all 15 pairs | 10 % | 86.3 % | | | full line bench by hand (`make line`, commit 0986a8f) |
 | Lock points in the middle 60 % of the window | both ends | 0.45, 0.50 | 0.57, 0.58 | 0.49, 0.50 | line bench, CI run |
 | Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
 | Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 3.88 ps | 4.48 ps | 3.42 ps | model estimate from simulated sensitivities and device noise, CI run |

@@ -24,4 +24,4 @@ Not found yet. The present band plan puts larger band capacitors on the stage's 
 
 ## Fix
 
-Open. The band capacitors or the transmission-gate switches of `dl_stage` need to be split between the two nodes so that the fall and rise delays match within 5 ps at every band, and the full line bench must then run again. A difference of this size is a duty error of about 1 % at the taps, and the combiner uses rising edges only, so the loop is not affected.
+Open. The band capacitors or the transmission-gate switches of `dl_stage` need to be split between the two nodes so that the fall and rise delays match within 5 ps at every band, and the full line bench must then run again. A difference of this size shows as a tap duty about 1 % from 50 %. The combiner and the PFD use rising edges only.
