@@ -25,3 +25,9 @@ The second attempt designed a filter on the bias outputs and measured it in the 
 A 200 fF filter gave 2.55, 2.53 and 2.16 ps, but at ff its pole sat only four times above the loop bandwidth, and at the 0.80 and 0.85 GHz lock points the loop settled as a 44 MHz loop would, above the plan's 40 MHz. With 150 fF the pole sits at least 4.5 times above the bandwidth at every corner.
 
 The filter is held out of the circuit for one reason. A control step now takes 11 to 14 ns to settle to 0.5 ps of line delay, against under 2 ns before, so every bench that steps the control must wait about eight times longer. The line bench at tt took 2236 CPU seconds with the filter against 1539 without, the model bench three to four times its present cost, and the loop bench was not run with it. The filter goes into the circuit together with benches that preset the filter nodes at each control point, and with a loop bench run at every corner. The row `random_jitter` stays open with the figures of the circuit as it is.
+
+## Loop bench with the filter
+
+The loop bench ran once at ss with the filter on a work copy of commit 7e634aa (`RUN_SLOTS=3 signoff sim signoff/dll.toml loop --corner ss`), and it was stopped before its end. Its model part gave rj 2.72 ps, ends_locked 2 and a bias pole of 84 MHz. Every ten-cycle transistor run failed, because the line had not reached its planned length when pd_en rose. The first phase error was -304 and -202 ps at 1.0 GHz and -157 and -75 ps at 0.75 GHz, against the planned offsets of about ±20 and ±27 ps, and the runs then drifted by 30 ps with the PFD working. The bench sets vbn, vbp and the two diode nodes with `.ic`, but the other nodes of the bias start from zero, and with the filter the bias takes about 15 ns to reach its level, far longer than the fill before the enable. The 1.0 GHz settling run (133 cycles) settled with a static phase error of 0.71 ps.
+
+Before the filter goes in, the ten-cycle runs must start from a settled bias, either by presetting every node of the bias from a DC run of the bias alone at the start control, or by a fill of about 20 ns with the PFD off.
