@@ -6,7 +6,7 @@ In the CI run at commit 7e634aa the settling run of the two-run form gave a loop
 
 ## Cause
 
-The bandwidth is k·gm/(2π·C) with the pump current a fixed share k of the bias current. At ss the bias's gm at the lock points is lower than at tt, and the earlier figure of 10.4 MHz at ss came from a decay fit that began at the first cycle after enable, which raised G (see the note on the slow-corner settling run). With the fit from the second cycle, the ss loop reads 8.3 MHz.
+The bandwidth is k·gm/(2π·C) with the pump current a fixed share k of the bias current. At ss the loop capacitor carries cfac 1.15, and the ten-cycle transistor runs give G of 0.047 and 0.065 at the two reference ends against 0.092 and 0.123 at tt. The earlier figure of 10.4 MHz at ss came from a decay fit that began at the first cycle after enable, which raised G (see the note on the slow-corner settling run). With the fit from the second cycle, the ss loop reads 8.3 MHz.
 
 ## Fix
 
