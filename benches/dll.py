@@ -3,7 +3,6 @@
 import argparse
 import contextlib
 import importlib
-import io
 import math
 import os
 import sys
@@ -304,10 +303,6 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
     """
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
-    # The whole top at the fast process stopped on its 2 ps step in every run, and no integration option
-    # or reference edge tried cured it, so it starts at the retry step.
-    if settings["process"] == "ff" and step == LOOP_STEP and "dll_top.sp" in circuits:
-        step = retry
     with RUN_SLOTS.take(priority):
         try:
             return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),
@@ -316,8 +311,9 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
             if "timestep too small" not in str(error):
                 raise
             log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:.0f} ps")
-            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, retry),
-                                   folder, f"{name}_retry")[1]
+            # The stopped try counts in the bench's CPU time too.
+            return error.cpu_seconds + spice.run_timed(
+                deck(title, settings, body, stop, circuits, probes, initial, retry), folder, f"{name}_retry")[1]
 
 
 def read_waves(folder, probes, stop):
@@ -941,18 +937,15 @@ def load_model_bench():
 
 
 def model_gains(settings, model_bench, cost):
-    """Model parameters at this corner, with the model's rows logged and kept off the figures."""
-    params = model_bench.measure(settings, log)
+    """Line and pump of the model at this corner, which give its G. The model bench gives the model's rows."""
+    params = model_bench.measure(settings, log, gain_only=True)
     notes = getattr(params, "notes", None) or {}
     if "cpu_seconds" in notes:
         cost["model_blocks"] = float(notes["cpu_seconds"])
-    # The model's rows would be judged as loop figures here, bandwidth_mhz among them, so each is logged
-    # with "is" in place of "=".
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed):
-        model_bench.report(params, log)
-    for line in printed.getvalue().splitlines():
-        log(f"model: {line.replace(' = ', ' is ')}")
+    for row in model_bench.lock_table(params):
+        if row["vctrl"] is not None:
+            log(f"model: lock point at {row['frequency'] / 1e9:.3f} GHz in band {row['band']} at "
+                f"{row['vctrl']:.4f} V, G {row['gain']:.4f}, bandwidth {row['bandwidth'] / 1e6:.2f} MHz")
     return params
 
 

@@ -29,9 +29,6 @@ WORKERS = max(1, min(2, int(os.environ.get("LINE_WORKERS", "2"))))
 # is repeated at 1 ps.
 MAX_STEP = 2e-12
 FALLBACK_STEP = 1e-12
-# At the fast process all four runs of the fast form stopped on the 2 ps step within their first 7.2 ns
-# and ran again at 1 ps, so runs there start at 1 ps.
-FAST_PROCESS = "ff"
 SOURCE_OHMS = 50
 EDGE = 20e-12
 WINDOW_MARGIN = 0.2
@@ -258,8 +255,7 @@ def simulate(settings, name, plan, supply=None):
     for attempt, stretch in enumerate((1.0, 1.5)):
         points = plan(stretch)
         folder = spice.work_folder(f"line/{settings['name']}/{name}")
-        steps = (FALLBACK_STEP,) if settings["process"] == FAST_PROCESS else (MAX_STEP, FALLBACK_STEP)
-        for step in steps:
+        for step in (MAX_STEP, FALLBACK_STEP):
             text, timing = deck(settings, points, supply, f"delay line bench {name}", step)
             print(f"running {name}, {len(points)} points, {timing['stop'] * 1e9:.1f} ns, "
                   f"step {step * 1e12:.0f} ps", flush=True)
@@ -270,6 +266,7 @@ def simulate(settings, name, plan, supply=None):
             except spice.SimulationError as error:
                 if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
                     raise
+                CPU_SECONDS.append(error.cpu_seconds)
                 print(f"{name} stopped on its time step, running it again at "
                       f"{FALLBACK_STEP * 1e12:.0f} ps", flush=True)
         try:

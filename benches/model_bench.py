@@ -737,8 +737,12 @@ def stage_noise(settings, band, vctrl, weights, log):
 RESET_WIDTH = {"tt": 47e-12, "ss": 66e-12, "ff": 35e-12}
 
 
-def measure(settings, log=default_log):
-    """Parameters of the corner measured through the corner's header and netlists."""
+def measure(settings, log=default_log, gain_only=False):
+    """Parameters of the corner measured through the corner's header and netlists.
+
+    gain_only measures the line and the pump alone, which is all that the loop gain G needs. The noise,
+    kick and swallow figures then keep their nominal values and no model row may be read from them.
+    """
     log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     children_before = children_cpu()
     nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
@@ -747,6 +751,19 @@ def measure(settings, log=default_log):
     provisional = nominal.copy(vdd=settings["vdd"], controls=controls, delays=table,
                                preset_mid_level=None, preset_fast_level=None)
     spans = band_spans(lock_table(provisional))
+
+    # Line and pump only
+    if gain_only:
+        band, vctrl = provisional.lock_points(min(REFERENCE_ENDS))
+        pump = measure_pump(settings, vctrl if vctrl is not None else settings["vdd"] / 2, log)
+        params = provisional.copy(pump_controls=pump["controls"], pump_up_current=pump["up"],
+                                  pump_down_current=pump["down"], capacitance=pump["capacitance"],
+                                  source="measured, line and pump only")
+        spent = children_cpu() - children_before
+        params.notes = {"cpu_seconds": max(cpu + pump["cpu"], spent), "cpu_line_seconds": cpu_line,
+                        "cpu_pump_seconds": pump["cpu"], "measured_bands": measured}
+        log(f"line and pump done in {params.notes['cpu_seconds']:.0f} CPU seconds")
+        return params
 
     # Noise at the slow end's lock point, where the line is longest
     frequency = min(REFERENCE_ENDS)

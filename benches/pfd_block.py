@@ -61,10 +61,8 @@ ENABLE_LEAD = 2e-12
 # and more. At 5 ps and 10 ps ngspice stopped on its time step, so a deck that stops runs again at 1 ps.
 ENABLE_STEP = 3e-12
 RETRY_STEP = 1e-12
-# Largest time step of the sweep and mask decks. At the fast process the mask deck stopped on its
-# 2 ps step and the sweep did not, so there the mask starts at the retry step.
+# Largest time step of the sweep and mask decks
 SWEEP_STEP = 2e-12
-FAST_PROCESS = "ff"
 # A pair with less pump time than this counts as not yet released.
 IDLE_TIME = 1e-12
 
@@ -168,18 +166,15 @@ def deck(title, body, probes, stop, settings, step=1e-12):
 
 def run_stepped(title, body, probes, stop, settings, folder, name, step=ENABLE_STEP):
     """Runs a deck at the given step, and again at the retry step if ngspice stops on its time step.
-    Returns the CPU seconds of the run that completed."""
+    Returns the CPU seconds of both tries."""
     try:
         return spice.run_timed(deck(title, body, probes, stop, settings, step), folder, name)[1]
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         progress(f"{title}: stopped on its time step, running it again at {RETRY_STEP * 1e12:.0f} ps")
-    return spice.run_timed(deck(title, body, probes, stop, settings, RETRY_STEP), folder, name)[1]
-
-
-def mask_step(settings):
-    return RETRY_STEP if settings["process"] == FAST_PROCESS else SWEEP_STEP
+        stopped = error.cpu_seconds
+    return stopped + spice.run_timed(deck(title, body, probes, stop, settings, RETRY_STEP), folder, name)[1]
 
 
 def rising(waves, name, level):
@@ -399,7 +394,7 @@ def mask(settings, folder):
             body += detector(name, mode, vdd) + held_control(name)
             body += f"V{name}_holdsource {name}_hold hold 0\n"
             probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v({name}_up)", f"v({name}_dn)"]
-    cpu = run_stepped("mask modes", body, probes, MASK_STOP, settings, folder, "mask", mask_step(settings))
+    cpu = run_stepped("mask modes", body, probes, MASK_STOP, settings, folder, "mask", SWEEP_STEP)
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=MASK_STOP)
     time = waves["time"]
 

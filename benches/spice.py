@@ -37,7 +37,11 @@ CORNERS = {
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed, with the CPU seconds that its ngspice process spent before it ended."""
+
+    def __init__(self, message, cpu_seconds=0.0):
+        super().__init__(message)
+        self.cpu_seconds = cpu_seconds
 
 
 # ngspice runs under way, so a bench can stop the others once one has failed
@@ -75,14 +79,22 @@ def corner():
     }
 
 
+# At the fast process the whole top and the line deck stopped on a 2 ps step with a time step of 2.5e-24 s,
+# and so did the PFD bench's mask deck. A charge tolerance a hundred times under ngspice's default cured
+# it, and moved the line's delay by under 0.1 ps against a run at 1 ps (fast top time step note). At tt
+# the same tolerance costs about 9 % more time, so it is set at the fast process only.
+FAST_PROCESS_OPTIONS = ".options chgtol=1e-16\n"
+
+
 def header_lines(settings):
     """Models, temperature and corner parameters. Under signoff its own header file is used."""
+    extra = FAST_PROCESS_OPTIONS if settings["process"] == "ff" else ""
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
-        return f".include {header}\n"
+        return f".include {header}\n" + extra
     model = MODELS / f"7nm_{settings['process'].upper()}.pm"
     return (f".include {model}\n.temp {settings['temp']}\n.param vdd={settings['vdd']}\n"
-            f".param rfac={settings['rfac']} cfac={settings['cfac']} wfac={settings['wfac']}\n")
+            f".param rfac={settings['rfac']} cfac={settings['cfac']} wfac={settings['wfac']}\n" + extra)
 
 
 def netlist_lines(cells):
@@ -134,12 +146,12 @@ def run_timed(deck, folder, name="deck"):
     log = log_path.read_text(errors="replace")
     if process.returncode != 0:
         reason = _first_failure(log) or f"exit code {process.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({reason}), see {log_path}")
+        raise SimulationError(f"{name}: ngspice failed ({reason}), see {log_path}", cpu)
     reason = _first_failure(log)
     if reason:
-        raise SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}")
+        raise SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", cpu)
     if DONE_MARK not in log.lower():
-        raise SimulationError(f"{name}: the analysis did not reach its end, see {log_path}")
+        raise SimulationError(f"{name}: the analysis did not reach its end, see {log_path}", cpu)
     run.last_cpu_seconds = cpu
     run.last_wall_seconds = time.time() - wall
     return log, cpu
