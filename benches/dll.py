@@ -49,7 +49,7 @@ SOURCE_OHMS = 50
 # Two-run form
 SETTLING_CYCLES = 64      # settling run length where the model gives no G
 SETTLING_LONGEST = 160    # longest settling run, and longest whole loop run
-SETTLING_MARGIN = 1.5     # margin on the decay cycles that set a run length
+SETTLING_MARGIN = 1.25    # margin on the decay cycles that set a run length
 SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a run length aims at
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
 OFFSET_SHARE = 0.02       # line offset of the transistor runs, a share of one period

@@ -21,8 +21,9 @@ from model import measure as measurements  # noqa: E402
 from model import phase_domain  # noqa: E402
 from model.phase_domain import BANDS, Noise, Parameters, Plant, Sequence  # noqa: E402
 
-# Parallel ngspice runs, two unless MODEL_WORKERS says otherwise
-WORKERS = max(1, int(os.environ.get("MODEL_WORKERS", "2")))
+# Parallel ngspice runs, four unless MODEL_WORKERS says otherwise. The planted pump fault runs this
+# bench alone after the others, where four runs at once shorten the wall time of CI.
+WORKERS = max(1, int(os.environ.get("MODEL_WORKERS", "4")))
 EDGE = 20e-12
 SOURCE_OHMS = 50
 LINE_STEP = 5e-12

@@ -79,11 +79,11 @@ def corner():
     }
 
 
-# At the fast process the whole top and the line deck stopped on a 2 ps step with a time step of 2.5e-24 s,
-# and so did the PFD bench's mask deck. A charge tolerance a hundred times under ngspice's default cured
-# it, and moved the line's delay by under 0.1 ps against a run at 1 ps (fast top time step note). At tt
-# the same tolerance costs about 9 % more time, so it is set at the fast process only.
-FAST_PROCESS_OPTIONS = ".options chgtol=1e-16\n"
+# At the fast process the whole top, the line deck and some PFD enable decks stopped on their time step
+# with a step of 2.5e-24 s. A charge tolerance a thousand times under ngspice's default cured every deck
+# tried, and moved edges by under 0.1 ps against runs at 1 ps (fast top time step note). It costs time,
+# so it is set at the fast process only.
+FAST_PROCESS_OPTIONS = ".options chgtol=1e-17\n"
 
 
 def header_lines(settings):

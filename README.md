@@ -83,7 +83,7 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
-the model's G at the lock point with a margin of 1.5, at most 160 cycles, and a run that has not settled
+the model's G at the lock point with a margin of 1.25, at most 160 cycles, and a run that has not settled
 runs once more from the smaller of its own G and the ten-cycle G. The row
 `model_agreement` compares the model's G with the G of the ten-cycle runs on the same offsets. You run the
 whole transistor loop at typical with `make sim`.

@@ -10,7 +10,7 @@ The bias current noise reaches every stage at once, so the eight stages add in a
 
 ## Fix
 
-The fix is open. This is the state after two attempts.
+The third attempt is the fix in the circuit. The first two are kept below.
 
 The first attempt measured the cause (above) and left the bias as it was.
 
@@ -31,3 +31,27 @@ The filter is held out of the circuit for one reason. A control step now takes 1
 The loop bench ran once at ss with the filter on a work copy of commit 7e634aa (`RUN_SLOTS=3 signoff sim signoff/dll.toml loop --corner ss`), and it was stopped before its end. Its model part gave rj 2.72 ps, ends_locked 2 and a bias pole of 84 MHz. Every ten-cycle transistor run failed, because the line had not reached its planned length when pd_en rose. The first phase error was -304 and -202 ps at 1.0 GHz and -157 and -75 ps at 0.75 GHz, against the planned offsets of about ±20 and ±27 ps, and the runs then drifted by 30 ps with the PFD working. The bench sets vbn, vbp and the two diode nodes with `.ic`, but the other nodes of the bias start from zero, and with the filter the bias takes about 15 ns to reach its level, far longer than the fill before the enable. The 1.0 GHz settling run (133 cycles) settled with a static phase error of 0.71 ps.
 
 Before the filter goes in, the ten-cycle runs must start from a settled bias, either by presetting every node of the bias from a DC run of the bias alone at the start control, or by a fill of about 20 ns with the PFD off.
+
+## Third attempt: four times the bias current
+
+The bias noise voltage on vbn and vbp falls with the square root of the bias current when the current
+density stays the same, because each device's noise current grows with the root of its width and the
+node's impedance falls with the width. Every device of `circuits/bias.sp` but the pump copy Np4 is now
+four times as wide and every resistor a quarter of its value. The DC levels of vbn and vbp did not move
+(0.4264 and 0.3065 V at tt and a control of 0.35 V, to 0.1 mV), and the pump copy keeps its 18 fins, so
+its current and the loop gain are unchanged. The bias draws 752 µA in place of 203 µA at that point, which
+adds about 0.38 mW at tt against the specification's 20 mW. There is no filter pole, so a control step
+settles as fast as before or faster.
+
+The runs were `signoff sim signoff/dll.toml model --corner tt`, `ss` and `ff` on a work copy with the new
+bias, whose netlist is the one now in the tree.
+
+| Corner | rj before (ps) | rj now (ps) | Bias share now (ps) | Stage white (ps) | Pump (ps) | Bandwidth (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 3.88 | 2.22 | 2.05 | 0.80 | 0.27 | 16.7 |
+| ss | 4.48 | 2.61 | 2.37 | 1.04 | 0.29 | 9.2 |
+| ff | 3.42 | 1.95 | 1.83 | 0.63 | 0.28 | 27.3 |
+
+These are estimates of the model from simulated sensitivities and device noise. The bias still gives most
+of the jitter. A further halving would need four times the current again, about 1.5 mW more at tt. The
+filter of the second attempt stays out of the circuit.

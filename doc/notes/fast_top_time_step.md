@@ -33,6 +33,24 @@ switching to Gear moves the stop later but does not remove it. The cause was not
 
 ## Fix
 
-None yet. The loop bench starts every whole-top run at the fast process at 1 ps, as before, and the
-settling run and the behavioural fit runs keep 2 ps. The stop at the uic start points at the start
-itself, so a start with the supplies ramped or with more nodes preset by `.ic` is the next thing to try.
+A tighter charge tolerance cured the stop. ngspice's default `chgtol` is 1e-14. Copies of the CI decks
+of the fast corner were run with a smaller one at their usual step, and each was compared with the CI run
+of the same deck at 1 ps.
+
+| Deck | Change | Result | CPU s | Against the run at 1 ps |
+|---|---|---|---|---|
+| Ten-cycle run at 1.0 GHz, first 40 ps | supplies ramped over 20 ps | runs to its end | | |
+| Ten-cycle run at 1.0 GHz, whole run at 2 ps | supplies ramped over 20 ps | stops at 2.059 ns | 50 | |
+| Same | `chgtol=1e-16` | runs to its end | 331 | tap 8 within 0.07 ps, clk_out within 0.43 ps, CI run 605 s |
+| Same | `chgtol=1e-17` | runs to its end | 385 | tap 8 within 0.06 ps, clk_out within 0.09 ps |
+| Line run of band 9 at 1.0 GHz, whole run at 2 ps | `chgtol=1e-16` | runs to its end | 264 | line delays within 0.06 ps, CI run 399 s |
+| PFD enable deck at 1.0 GHz, line of 0.97 periods, first 4 ns at 3 ps | `chgtol=1e-16` | stops at 2.906 ns | | |
+| Same, whole deck at 3 ps | `chgtol=1e-17` | runs to its end | 60 | up, dn and enable edges within 0.09 ps, the run at 1 ps took 107 s |
+| Same, whole deck at 3 ps | `chgtol=1e-16 trtol=1` | runs to its end | 68 | |
+| Ten-cycle run at 1.0 GHz at tt, whole run at 2 ps | `chgtol=1e-16` | runs to its end | 298 | tap 8 within 0.02 ps of the same deck without it, which took 273 s |
+
+The CPU times were taken with five to eight other runs on the machine, so they compare only roughly. A
+smaller charge tolerance makes the step control stricter, so it does not loosen the run. The benches add
+`chgtol=1e-17` at the fast process only, in the header of every deck (`benches/spice.py`), because at tt,
+where no run stopped, it costs about a tenth more time. The 1 ps starts at the fast process in the loop,
+line and PFD benches are gone, and a run that still stops tries again at 1 ps as before.
