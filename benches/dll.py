@@ -56,7 +56,7 @@ OFFSET_SHARE = 0.02       # line offset of the transistor runs, a share of one p
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
-BIAS_SETTLE = 1.6e-9      # vbp settles to 0.5 ps of line delay 1.8 ns after a 0.15 V step
+BIAS_SETTLE = 0.8e-9      # line delay within 0.5 ps after an 80 mV step at ss (bias settling note)
 LINE_LEAD = 0.8e-9        # extra settling of the first segment of a line run
 SWEEP_VOLTS = 0.08        # control levels each side of mid-window in a line run
 TAIL_CYCLES = 4           # locked cycles at the end of a transistor run for spacing, spread and power
@@ -296,7 +296,7 @@ def deck(title, settings, body, stop, circuits, probes, initial, step):
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER):
+             retry=RETRY_STEP, priority=LATER, niceness=0):
     """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
@@ -306,14 +306,15 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
     with RUN_SLOTS.take(priority):
         try:
             return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),
-                                   folder, name)[1]
+                                   folder, name, niceness)[1]
         except spice.SimulationError as error:
             if "timestep too small" not in str(error):
                 raise
             log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:.0f} ps")
             # The stopped try counts in the bench's CPU time too.
             return error.cpu_seconds + spice.run_timed(
-                deck(title, settings, body, stop, circuits, probes, initial, retry), folder, f"{name}_retry")[1]
+                deck(title, settings, body, stop, circuits, probes, initial, retry), folder, f"{name}_retry",
+                niceness)[1]
 
 
 def read_waves(folder, probes, stop):
@@ -834,7 +835,8 @@ def ten_cycle_run(settings, end, sweep, sign, cost):
     folder = spice.work_folder(f"loop_ten_{end['name']}_{'long' if sign > 0 else 'short'}")
     log(f"{label}: ten-cycle transistor run from {start['vctrl']:.4f} V, line at "
         f"{1 + sign * OFFSET_SHARE:.2f} of a period, mode {mode}")
-    seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten")
+    seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
+                       niceness=spice.NICE_TEN_CYCLE)
     cost[f"ten_{end['name']}_{'long' if sign > 0 else 'short'}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
@@ -1228,6 +1230,7 @@ def main():
     if args.stage == "loop":
         loop_stage(settings)
     elif args.stage == "model":
+        spice.yield_to_loop()
         model_stage(settings)
     else:
         whole_stage(settings, behavioural, args.plot)

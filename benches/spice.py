@@ -119,7 +119,19 @@ def work_folder(name):
     return folder
 
 
-def run_timed(deck, folder, name="deck"):
+# CI runs every bench of the three corners at once. The loop bench's settling chain is the longest, so
+# the other benches and the loop's own ten-cycle runs take a lower processor priority. This changes when
+# a run gets the processor, never what it computes.
+NICE_BENCH = 4
+NICE_TEN_CYCLE = 2
+
+
+def yield_to_loop():
+    """Lowers this bench's processor priority below the loop bench's settling chain."""
+    os.nice(NICE_BENCH)
+
+
+def run_timed(deck, folder, name="deck", niceness=0):
     """Runs one deck in batch mode and returns its log text and the CPU seconds of that ngspice run.
 
     The deck's control block must end with `echo run_complete_marker`, so a run that stopped
@@ -134,8 +146,9 @@ def run_timed(deck, folder, name="deck"):
         with RUNNING_LOCK:
             if STOPPED.is_set():
                 raise SimulationError(f"{name}: not started, the bench is stopping after a failure")
-            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT)
+            # nice execs ngspice in its own process, so wait4 still reads ngspice's CPU time.
+            command = (["nice", "-n", str(niceness)] if niceness else []) + ["ngspice", "-b", deck_path.name]
+            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
             RUNNING.add(process)
         # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
         _, status, usage = os.wait4(process.pid, 0)

@@ -11,3 +11,17 @@ vbp drives the gates of 22 starving devices of 48 fins. The P diode that set it 
 ## Fix
 
 The N and P reference diodes now have half a stage device's fins and twice its degeneration, with the two copies of the input current doubled to keep the stage current. vbn settles in 0.46 ns and vbp in 1.1 ns within 0.3 mV. The bias current rises by about 50 µA.
+
+## Bias at four times the current
+
+The bias now runs four times its former current at the same voltages (bias noise note), so its output
+nodes settle faster. In a deck of the line and bias alone at tt, with vctrl stepped by 0.15 V and the line
+idle, vbp came within 0.05 mV of its final value in 0.95 ns after the step, against 3.5 ns with the former
+bias. vbn came within 0.3 mV in 0.31 ns against 1.05 ns.
+
+The loop bench's line runs at ss then measured band 1 at three controls 80 mV apart, once with 1.6 ns of
+settling after each step and once with 0.6 ns. The delays agreed within 0.04 ps at the first and last
+controls and within 0.55 ps at the middle one (1027.03 against 1027.58 ps). The run with 0.6 ns took 112
+CPU seconds against 160. Both benches now wait 0.8 ns after a control step, the loop bench in its line
+runs and the line bench between control levels, in place of 1.6 and 1.8 ns. From the decay of vbp this
+leaves about 0.1 ps of delay.
