@@ -147,8 +147,9 @@ whether that bench exists yet. T stands for one reference period.
        k·gm/(2π·C) and the line current cancels. The budget is 10 to 40 MHz at every lock point.
      - Loop bench rows at tt, ss and ff. Pump bench prints gm and the predicted bandwidth. Model bench prints the
        largest bandwidth over every lock point.
-     - fixed in the pump and bias (k near 0.78, 400 fF); loop locked at tt, ss and ff in the loop bench runs of the
-       cost note; ss settles at 8.3 MHz, under the plan's 10 MHz floor (no row)
+     - fixed in the pump and bias (pump copy 0.19 of the bias input current since the bias runs four times its
+       first current for noise, 400 fF); loop locked at tt, ss and ff in CI; ss settles at 8.3 MHz, under the
+       plan's 10 MHz floor (no row)
    * - 12
      - The bands did not cover the corner spread. Band 0 and band 15 measured 809 and 1413 ps at mid-window at tt,
        1056 and 1851 ps at ss, 602 and 1043 ps at ff, a ratio of 1.75 against the 2.35 needed.

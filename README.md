@@ -76,7 +76,7 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 
 | Step | Circuit | What it gives |
 |---|---|---|
-| Model | Block benches at the corner, then the phase-domain model | The model's G at the lock point |
+| Model | The model bench's line and pump measurements at the corner | The model's G at the lock point, and the band estimate |
 | Line fit | Whole top on transistors with the PFD off | Band nearest one period at mid-window, the control where the line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
 | Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 2 % of a period from lock | Lock of the settling, static phase error and G from the settling |
 | Ten-cycle runs | Whole top on transistors, pd_en raised once the line has filled, started 2 % long and 2 % short | Four output cycles and the one-period word in every cycle, a correction of the right sign, G of the transistor loop, tap spacings, combiner delays and power |
