@@ -41,8 +41,9 @@ LEAD = 1.5e-9
 # ff on their first time step.
 RAMP_UP = 100e-12
 # Time for vbp to settle after a control step of 0.15 V, so the delay is within 0.5 ps of its
-# final value (bias settling note).
-SETTLE = 0.8e-9
+# final value. It is also the reference's low time between points. The bias now settles in under 1 ns,
+# but at 0.8 ns the slow corner's band 15 lost that low pulse at the slow rail (bias settling note).
+SETTLE = 1.8e-9
 # The first point follows the start-up, which settles faster than a step.
 FIRST_SETTLE = 1.0e-9
 PULSE = 0.5e-9

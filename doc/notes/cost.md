@@ -272,3 +272,17 @@ One `.ci/run` on a clean clone with an empty HOME at commit 7e634aa took 56 minu
 | logic | 0.3 | | |
 
 The loop bench is still 207 of the 360 bench minutes, and the whole top at ff still runs at 1 ps. The CI stays over its aim of 30 minutes and 200 CPU minutes. The largest remaining parts are the four ten-cycle whole-top runs a corner (1267 to 2570 CPU seconds together) and the settling runs (724 to 1610 CPU seconds).
+
+## Second round of cuts
+
+The CI run above spent 376 CPU minutes, so even a perfect share of 8 cores would take 47 minutes. Each
+change below was measured by hand before it went in.
+
+| Change | What was measured | Saving |
+|---|---|---|
+| `chgtol=1e-17` at the fast process in place of 1 ps steps (fast top time step note) | `signoff sim signoff/dll.toml line --corner ff` took 854 CPU s against 2265 in CI, and `... pfd --corner ff` 669 against 1521. The loop at ff took 2940 CPU s with `chgtol=1e-16`, against 4814 in CI, and two of its ten-cycle runs still stopped at 2 ps and ran again at 1 ps. With `chgtol=1e-17` copies of both ran to their ends at 2 ps | about 50 CPU minutes at ff |
+| The loop bench measures the model's line and pump only | The loop needs only the model's G and its line. The kick, swallow and noise runs took 135 to 150 CPU s a corner | about 7 CPU minutes |
+| Settling margin of 1.25 in place of 1.5 | The settling runs of the CI run ended with 0.02 to 0.05 ps of movement over their last 20 cycles against the 0.5 ps rule, and the model's G agreed with the transistor G within 1 to 8 % | about 20 cycles of 145 at ss |
+| Bias settling wait of 0.8 ns in place of 1.6 ns in the loop bench's line runs | The bias at four times its current settles about four times faster (bias settling note). The loop bench's line run at ss took 112 CPU s with 0.6 ns against 160 with 1.6 ns. The line bench keeps 1.8 ns, because its reference's low time between points is the same wait | about a quarter of each line run of the loop bench |
+| Lower processor priority for the line, PFD and model benches and for the loop's ten-cycle runs | The loop bench's settling chain at ss is its longest, and in CI it shared the cores with every other bench | no CPU time, a shorter tail |
+| Model bench runs four decks at a time | The planted pump fault runs the model bench alone after the others, 196 s of wall time in CI | wall time of the fault stage |

@@ -22,6 +22,10 @@ bias. vbn came within 0.3 mV in 0.31 ns against 1.05 ns.
 The loop bench's line runs at ss then measured band 1 at three controls 80 mV apart, once with 1.6 ns of
 settling after each step and once with 0.6 ns. The delays agreed within 0.04 ps at the first and last
 controls and within 0.55 ps at the middle one (1027.03 against 1027.58 ps). The run with 0.6 ns took 112
-CPU seconds against 160. Both benches now wait 0.8 ns after a control step, the loop bench in its line
-runs and the line bench between control levels, in place of 1.6 and 1.8 ns. From the decay of vbp this
-leaves about 0.1 ps of delay.
+CPU seconds against 160. The loop bench now waits 0.8 ns after a control step in its line runs, in place
+of 1.6 ns. From the decay of vbp this leaves about 0.1 ps of delay.
+
+The line bench kept its 1.8 ns. Its reference stays low for the settling time between two points, and with
+0.8 ns the full line bench at ss (`benches/line.py --corner ss`) lost that low pulse in band 15 near the
+slow rail, where the line swallows short pulses (note on pulse swallowing at the slow rail). Its run
+stopped with three rising edges at tap 5 for four points, and again with longer holds.
