@@ -292,8 +292,10 @@ def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None):
         for name in order:
             settle = SETTLE if points else FIRST_SETTLE
             hold = settle + 1.1 * stretch * guesses[name] + HOLD_MARGIN
-            pulse = PULSE if name in FALLING else None
+            # A fixed 0.5 ns pulse died at tap 5 in band 15 at ss, 1.6 stage delays long.
+            pulse = max(PULSE, PULSE_SHARE * stretch * guesses[name]) if name in FALLING else None
             if pulse:
+                pulse = np.ceil(pulse * 1e12) * 1e-12
                 hold += pulse
             points.append({"name": name, "vctrl": levels.get(name, levels["mid"]), "band": band,
                            "hold": np.ceil(hold * 1e12) * 1e-12, "settle": settle, "pulse": pulse,
