@@ -100,8 +100,9 @@ class RunSlots:
                 self.condition.notify_all()
 
 
-# Four ngspice runs at once by default. Set RUN_SLOTS to share the machine with other benches.
-RUN_SLOTS = RunSlots(max(1, min(6, int(os.environ.get("RUN_SLOTS", "4")))))
+# Six ngspice runs at once by default, the two ends' chain runs and four ten-cycle runs. Each run also
+# holds one of the processor slots that every bench of the tree shares (benches/spice.py).
+RUN_SLOTS = RunSlots(max(1, min(6, int(os.environ.get("RUN_SLOTS", "6")))))
 FIRST, LATER = 0, 1       # slot priorities
 
 
@@ -296,7 +297,7 @@ def deck(title, settings, body, stop, circuits, probes, initial, step):
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER, niceness=0):
+             retry=RETRY_STEP, priority=LATER, chain=None):
     """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
@@ -306,7 +307,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
     with RUN_SLOTS.take(priority):
         try:
             return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),
-                                   folder, name, niceness)[1]
+                                   folder, name, chain)[1]
         except spice.SimulationError as error:
             if "timestep too small" not in str(error):
                 raise
@@ -314,7 +315,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
             # The stopped try counts in the bench's CPU time too.
             return error.cpu_seconds + spice.run_timed(
                 deck(title, settings, body, stop, circuits, probes, initial, retry), folder, f"{name}_retry",
-                niceness)[1]
+                chain)[1]
 
 
 def read_waves(folder, probes, stop):
@@ -835,8 +836,9 @@ def ten_cycle_run(settings, end, sweep, sign, cost):
     folder = spice.work_folder(f"loop_ten_{end['name']}_{'long' if sign > 0 else 'short'}")
     log(f"{label}: ten-cycle transistor run from {start['vctrl']:.4f} V, line at "
         f"{1 + sign * OFFSET_SHARE:.2f} of a period, mode {mode}")
+    # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       niceness=spice.NICE_TEN_CYCLE)
+                       chain=False)
     cost[f"ten_{end['name']}_{'long' if sign > 0 else 'short'}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
@@ -1228,9 +1230,9 @@ def main():
         spice.use_corner(args.corner)
     settings = spice.corner()
     if args.stage == "loop":
-        loop_stage(settings)
+        with spice.chain_bench():
+            loop_stage(settings)
     elif args.stage == "model":
-        spice.yield_to_loop()
         model_stage(settings)
     else:
         whole_stage(settings, behavioural, args.plot)

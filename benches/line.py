@@ -630,7 +630,6 @@ def main():
 
     if arguments.corner:
         spice.use_corner(arguments.corner)
-    spice.yield_to_loop()
     settings = spice.corner()
     print(f"line bench at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C", flush=True)
     if "SIGNOFF_DIR" in os.environ:

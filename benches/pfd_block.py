@@ -586,7 +586,6 @@ def main():
     arguments = parser.parse_args()
     if arguments.corner:
         spice.use_corner(arguments.corner)
-    spice.yield_to_loop()
     settings = spice.corner()
     corner = settings["name"]
     progress(f"corner {corner}, vdd {settings['vdd']} V, {settings['temp']} C, {WORKERS} runs at a time")

@@ -1,5 +1,7 @@
 """ngspice runner"""
 
+import contextlib
+import fcntl
 import os
 import subprocess
 import threading
@@ -119,19 +121,94 @@ def work_folder(name):
     return folder
 
 
-# CI runs every bench of the three corners at once. The loop bench's settling chain is the longest, so
-# the other benches and the loop's own ten-cycle runs take a lower processor priority. This changes when
-# a run gets the processor, never what it computes.
-NICE_BENCH = 4
-NICE_TEN_CYCLE = 2
+# Processor slots shared by every bench process of this tree
+# CI runs the benches of the three corners side by side, each with its own ngspice runs. With more runs
+# than cores every run slowed down and the loop bench's settling chain, the longest, set the wall time.
+# Each ngspice run therefore holds one of os.cpu_count() slots, a file lock in build/slots, so the
+# runs of all benches together never exceed the cores. The loop bench's chain asks with priority, and the
+# others take a slot only while one more stays free for it. This orders the runs and changes no result.
+SLOT_FOLDER = ROOT / "build" / "slots"
+SLOT_COUNT = os.cpu_count() or 1
+SLOT_POLL = {True: 0.2, False: 1.0}
+CHAIN = threading.Event()
 
 
-def yield_to_loop():
-    """Lowers this bench's processor priority below the loop bench's settling chain."""
-    os.nice(NICE_BENCH)
+def _pid_alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
 
 
-def run_timed(deck, folder, name="deck", niceness=0):
+def _marks(prefix):
+    """Live marks of one kind, with those of ended processes removed."""
+    live = []
+    for path in SLOT_FOLDER.glob(f"{prefix}-*"):
+        pid = int(path.name.split("-")[1])
+        if _pid_alive(pid):
+            live.append(path)
+        else:
+            path.unlink(missing_ok=True)
+    return live
+
+
+@contextlib.contextmanager
+def chain_bench():
+    """Marks this process as a bench whose runs have priority, while it lasts."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    mark = SLOT_FOLDER / f"chain-{os.getpid()}"
+    mark.touch()
+    CHAIN.set()
+    try:
+        yield
+    finally:
+        CHAIN.clear()
+        mark.unlink(missing_ok=True)
+
+
+@contextlib.contextmanager
+def processor_slot(priority):
+    """Holds one processor slot for an ngspice run. priority is True for the loop bench's chain."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    waiting = SLOT_FOLDER / f"waiting-{os.getpid()}-{threading.get_ident()}"
+    if priority:
+        waiting.touch()
+    handle = None
+    try:
+        while handle is None:
+            if STOPPED.is_set():
+                raise SimulationError("not started, the bench is stopping after a failure")
+            free = []
+            for index in range(SLOT_COUNT):
+                candidate = open(SLOT_FOLDER / f"slot{index}", "a")
+                try:
+                    fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    candidate.close()
+                    continue
+                free.append(candidate)
+            # Others leave one slot free while a chain bench runs, and every slot while a chain run waits.
+            keep = 0
+            if not priority and _marks("chain"):
+                keep = SLOT_COUNT if _marks("waiting") else 1
+            if len(free) > keep:
+                handle = free.pop(0)
+            for candidate in free:
+                candidate.close()
+            if handle is None:
+                time.sleep(SLOT_POLL[priority])
+        waiting.unlink(missing_ok=True)
+        yield
+    finally:
+        waiting.unlink(missing_ok=True)
+        if handle is not None:
+            handle.close()
+
+
+def run_timed(deck, folder, name="deck", priority=None):
     """Runs one deck in batch mode and returns its log text and the CPU seconds of that ngspice run.
 
     The deck's control block must end with `echo run_complete_marker`, so a run that stopped
@@ -141,14 +218,15 @@ def run_timed(deck, folder, name="deck", niceness=0):
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
-    wall = time.time()
-    with open(log_path, "w") as handle:
+    if priority is None:
+        priority = CHAIN.is_set()
+    with processor_slot(priority), open(log_path, "w") as handle:
+        wall = time.time()
         with RUNNING_LOCK:
             if STOPPED.is_set():
                 raise SimulationError(f"{name}: not started, the bench is stopping after a failure")
-            # nice execs ngspice in its own process, so wait4 still reads ngspice's CPU time.
-            command = (["nice", "-n", str(niceness)] if niceness else []) + ["ngspice", "-b", deck_path.name]
-            process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT)
             RUNNING.add(process)
         # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
         _, status, usage = os.wait4(process.pid, 0)
