@@ -115,6 +115,17 @@ def clock(name, first_edge, vdd):
             f"R{name} {name}_source {name} 50\n")
 
 
+def preset_nodesets(names, vdd):
+    """Idle preset nodes of each pump, as nodesets for the null deck's operating point.
+
+    With the first bias this deck found no operating point at ss_cold, with singular matrices inside the
+    off switch Nmidswp (pump null deck cold note). The presets are off here, so their inverters sit at vdd
+    and their dividers at vdd/2 and 0.7 vdd. A nodeset only starts the search and is then released.
+    """
+    levels = {"midb": vdd, "fastb": vdd, "midlevel": vdd / 2, "fastlevel": 0.7 * vdd}
+    return [f".nodeset v(xcp_{name}.{node})={level:.4f}" for name in names for node, level in levels.items()]
+
+
 def null_deck(settings, levels):
     """Detector and pump at each level, tap 8 just before and just after tap 0."""
     vdd = settings["vdd"]
@@ -144,6 +155,7 @@ def null_deck(settings, levels):
              "Vsupply vdd 0 {vdd}", drive("mode", 1, vdd).rstrip(),
              f"Vpd_en pd_en_source 0 PWL(0 0 190p 0 210p {vdd})", "Rpd_en pd_en_source pd_en 50"]
     lines += body
+    lines += preset_nodesets([name for _, _, name in names], vdd)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {NULL_STOP:.4e} 0 1p",
               f"wrdata null.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", names, probes
