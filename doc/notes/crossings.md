@@ -56,26 +56,29 @@ The line bench's CI form runs every band at mid-window, then the bands that the 
 
 Each run below is `build/venv/bin/python benches/line.py --ends --corner NAME`, run by hand with the present band plan and no other change. The place is 0 at the bottom of the window (0.2 V) and 1 at the top (vdd - 0.2 V). Kdl·I/T is in A/V, with I the total bias input current. The rows for ss and ff are the CI form runs of the band plan note, given for comparison.
 
-| Crossing | Range, 4 / line delay | Band, place at 1.0 GHz | Band, place at 0.75 GHz | Kdl·I/T at 1.0 and 0.75 GHz | Reach margin | Overlap, pairs measured | Fall minus rise | Met |
-|---|---|---|---|---|---|---|---|---|
-| ss, for comparison | 1.303 to 4.910 GHz | 1, 0.573 | 5, 0.583 | 3.30e-5, 3.42e-5 | 55.7 mV | 77.9 %, 4 | -3.05 ps | yes |
-| ff, for comparison | 1.941 to 9.499 GHz | 9, 0.490 | 15, 0.501 | 8.07e-5, 7.99e-5 | 140.2 mV | 93.4 %, 3 | -1.63 ps | yes |
-| ss_cold | 1.083 to 4.918 GHz | 0, 0.557 | 3, 0.489 | 4.33e-5, 4.50e-5 | 91.1 mV | 88.1 %, 4 | -4.46 ps | yes |
-| ss_cold_high_supply | not run | | | | | | | not run |
-| ff_hot_low_supply | 2.340 to 8.381 GHz | 9, 0.497 | 15, 0.511 | 5.35e-5, 5.29e-5 | 89.6 mV | 86.5 %, 3 | -1.61 ps | yes |
-| ss_low_passives | 2.093 to 6.971 GHz | 6, 0.439 | 12, 0.538 | 3.64e-5, 3.58e-5 | 67.9 mV | 80.3 %, 4 | 0.92 ps | yes |
-| ff_high_passives | 1.153 to 6.426 GHz | 2, 0.494 | 6, 0.497 | 6.90e-5, 7.03e-5 | 130.8 mV | 90.3 %, 5 | 4.55 ps | yes |
+| Crossing | Round | Range, 4 / line delay | Band, place at 1.0 GHz | Band, place at 0.75 GHz | Kdl·I/T at 1.0 and 0.75 GHz | Reach margin | Overlap, pairs measured | Fall minus rise | Met |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, for comparison | first | 1.303 to 4.910 GHz | 1, 0.573 | 5, 0.583 | 3.30e-5, 3.42e-5 | 55.7 mV | 77.9 %, 4 | -3.05 ps | yes |
+| ff, for comparison | first | 1.941 to 9.499 GHz | 9, 0.490 | 15, 0.501 | 8.07e-5, 7.99e-5 | 140.2 mV | 93.4 %, 3 | -1.63 ps | yes |
+| ss_cold | first | 1.083 to 4.918 GHz | 0, 0.557 | 3, 0.489 | 4.33e-5, 4.50e-5 | 91.1 mV | 88.1 %, 4 | -4.46 ps | yes |
+| ss_cold_high_supply | second | 1.106 to 5.556 GHz | 1, 0.517 | 5, 0.527 | 1.98e-4, 2.07e-4 | 119.0 mV | 89.2 %, 4 | -1.57 ps | yes |
+| ff_hot_low_supply | first | 2.340 to 8.381 GHz | 9, 0.497 | 15, 0.511 | 5.35e-5, 5.29e-5 | 89.6 mV | 86.5 %, 3 | -1.61 ps | yes |
+| ss_low_passives | first | 2.093 to 6.971 GHz | 6, 0.439 | 12, 0.538 | 3.64e-5, 3.58e-5 | 67.9 mV | 80.3 %, 4 | 0.92 ps | yes |
+| ff_high_passives | first | 1.153 to 6.426 GHz | 2, 0.494 | 6, 0.497 | 6.90e-5, 7.03e-5 | 130.8 mV | 90.3 %, 5 | 4.55 ps | yes |
 
 | Crossing | Band 0 and band 15 at mid-window | Ratio | CPU time | Wall time, two runs at a time |
 |---|---|---|---|---|
 | ss_cold | 1.034 and 2.584 ns | 2.50 | 1831 s | 17.6 min |
+| ss_cold_high_supply | 0.920 and 2.396 ns | 2.60 | 1174 s | 11.2 min |
 | ff_hot_low_supply | 0.548 and 1.339 ns | 2.45 | 1280 s | 12.0 min |
 | ss_low_passives | 0.644 and 1.577 ns | 2.45 | 1762 s | 16.2 min |
 | ff_high_passives | 0.820 and 2.153 ns | 2.63 | 4059 s | 47.0 min |
 
-No transient stopped on its 2 ps time step at ss_cold, ff_hot_low_supply and ss_low_passives. At ff_high_passives every transient stopped on its 2 ps step with a time step too small on node ref (at 4.2 to 18.4 ns, away from the start), as at the ff corner, and was repeated at 1 ps. The first mid-window sweeps there also lost edges at tap 7 (8 edges for 10 points and 3 for 6). The bench sizes its first holds from the process alone, and this line is 1.5 times slower than at ff, so the holds were short. The bench ran both sweeps again with longer holds and they passed, which brought that crossing to 4059 CPU seconds.
+The second round's Kdl·I/T is four times the first round's for the same line, because I is the bias input current and the four-times bias carries four times as much. A quarter of it, 4.94e-5 and 5.18e-5 A/V, compares with the other rows.
 
-Every lock point lies in the middle 60 % of the window, and every crossing covers 3.0 to 4.0 GHz. The slow and cold crossing puts the 1.0 GHz lock point in band 0 at a place of 0.557. No faster band is left at that end. From a parabola through band 0's three delays, a line 13.5 % slower than at ss_cold would push that point past 0.8. At ff_hot_low_supply the 0.75 GHz lock point is in band 15, the slowest band, at 0.511, and a line 13 % faster would push it below 0.2. Band 15 at mid-window (1.339 ns) is within 0.5 % of the ff corner's (1.334 ns), so the fast corner and this crossing set the 0.75 GHz end together.
+No transient stopped on its 2 ps time step at ss_cold, ss_cold_high_supply, ff_hot_low_supply and ss_low_passives. At ff_high_passives every transient stopped on its 2 ps step with a time step too small on node ref (at 4.2 to 18.4 ns, away from the start), as at the ff corner, and was repeated at 1 ps. The first mid-window sweeps there also lost edges at tap 7 (8 edges for 10 points and 3 for 6). The bench sizes its first holds from the process alone, and this line is 1.5 times slower than at ff, so the holds were short. The bench ran both sweeps again with longer holds and they passed, which brought that crossing to 4059 CPU seconds.
+
+Every lock point lies in the middle 60 % of the window, and every crossing covers 3.0 to 4.0 GHz. At ss_cold_high_supply the higher supply makes the line 11 % faster at band 0 than at ss_cold (0.920 against 1.034 ns), so the 1.0 GHz lock point moves up to band 1 at a place of 0.517, and the 0.75 GHz lock point sits in band 5 at 0.527, as at ss. The slow and cold crossing puts the 1.0 GHz lock point in band 0 at a place of 0.557. No faster band is left at that end. From a parabola through band 0's three delays, a line 13.5 % slower than at ss_cold would push that point past 0.8. At ff_hot_low_supply the 0.75 GHz lock point is in band 15, the slowest band, at 0.511, and a line 13 % faster would push it below 0.2. Band 15 at mid-window (1.339 ns) is within 0.5 % of the ff corner's (1.334 ns), so the fast corner and this crossing set the 0.75 GHz end together.
 
 The stage's fall minus rise delay is -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run so far (-3.05 ps at ss). The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured. The cause of the opposite signs has not been traced.
 
@@ -115,19 +118,21 @@ Each run below is `build/venv/bin/python benches/cp_block.py --corner NAME`. The
 | Figure | Limit or budget | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|---|
 | Round | | second | second | first | first | first |
-| Up and down current at mid window (µA) | | 13.31, 13.31 | CSH_I | 23.98, 23.97 | 20.12, 20.13 | 19.18, 19.18 |
-| Largest mismatch in the middle of the window (%) | | 0.10 | CSH_MM | 0.41 | 0.50 | 0.12 |
-| k in the window | | 0.188 to 0.191 | CSH_K | 0.793 to 0.803 | 0.771 to 0.779 | 0.784 to 0.798 |
-| Loop capacitance on vctrl (fF) | | 461.1 | CSH_C | 341.1 | 341.2 | 460.8 |
-| Predicted bandwidth in the middle of the window (MHz) | 10 to 40 | 10.8 to 17.4 | CSH_BW | 24.0 to 32.1 | 18.2 to 26.5 | 15.6 to 21.3 |
-| Leakage with the pump off (nA), as phase at 0.75 GHz (ps) | 1 ps | 0.03, 0.003 | CSH_LK | 2.65, 0.18 | 2.02, 0.16 | 0.07, 0.007 |
-| Nulls at the low edge, middle and high edge of the middle share (ps) | 1.5 | +0.34, -0.25, -0.69 | CSH_NM | +0.16, +0.44, +0.92 | -1.12, -0.63, +0.16 | +0.60, +0.13, -0.20 |
-| Nulls at 0.2 V and vdd - 0.2 V (ps) | outside the lock range | +0.57, -0.27 | CSH_NE | -1.62, +1.80 | -3.04, +2.10 | +0.64, +0.14 |
-| Slowest preset settling to 5 mV (ns) | | 16.4 | CSH_PS | 8.7 | 9.6 | 15.1 |
-| CPU time (s) | | 111 | CSH_CPU | 189 | 217 | 186 |
-| Met | | yes | CSH_MET | yes | yes | yes |
+| Up and down current at mid window (µA) | | 13.31, 13.31 | 16.59, 16.59 | 23.98, 23.97 | 20.12, 20.13 | 19.18, 19.18 |
+| Largest mismatch in the middle of the window (%) | | 0.10 | 0.10 | 0.41 | 0.50 | 0.12 |
+| k in the window | | 0.188 to 0.191 | 0.191 to 0.195 | 0.793 to 0.803 | 0.771 to 0.779 | 0.784 to 0.798 |
+| Loop capacitance on vctrl (fF) | | 461.1 | 461.1 | 341.1 | 341.2 | 460.8 |
+| Predicted bandwidth in the middle of the window (MHz) | 10 to 40 | 10.8 to 17.4 | 12.2 to 18.6 | 24.0 to 32.1 | 18.2 to 26.5 | 15.6 to 21.3 |
+| Leakage with the pump off (nA), as phase at 0.75 GHz (ps) | 1 ps | 0.03, 0.003 | 0.04, 0.004 | 2.65, 0.18 | 2.02, 0.16 | 0.07, 0.007 |
+| Nulls at the low edge, middle and high edge of the middle share (ps) | 1.5 | +0.34, -0.25, -0.69 | +0.45, -0.09, -0.48 | +0.16, +0.44, +0.92 | -1.12, -0.63, +0.16 | +0.60, +0.13, -0.20 |
+| Nulls at 0.2 V and vdd - 0.2 V (ps) | outside the lock range | +0.57, -0.27 | +0.50, +0.24 | -1.62, +1.80 | -3.04, +2.10 | +0.64, +0.14 |
+| Slowest preset settling to 5 mV (ns) | | 16.4 | 16.0 | 8.7 | 9.6 | 15.1 |
+| CPU time (s) | | 111 | 8, stopped, and 150 by hand | 189 | 217 | 186 |
+| Met | | yes | no, the bench stopped in its leakage sweep, the figures come from the hand run | yes | yes | yes |
 
 The first-round figures at ff_hot_low_supply, ss_low_passives and ff_high_passives agree with the pump guide's crossing runs to the last digit given. At ss_cold every figure of the second round but k equals the first round's, and k is a quarter of it because the bias input current is four times as large. The lowest predicted bandwidth of any crossing is 10.8 MHz, at the low edge of the middle share at ss_cold. The lock points there (0.348 and 0.330 V, first round of the line bench) sit where the bench predicts 15.3 to 15.8 MHz.
+
+At ss_cold_high_supply the bench stopped in its leakage sweep, with no solution at vctrl 0.27 V (pump leakage sweep cold high supply note). Its column comes from a hand run of the bench with that sweep at 1 mV steps in place of 5 mV and no other change. Every figure of that run meets its budget. The largest null in the middle share is 0.48 ps and the predicted bandwidth 12.2 to 18.6 MHz. The lock points there (0.373 and 0.377 V) sit where the bench predicts about 17 MHz.
 
 At ss_low_passives the largest null in the middle share is 1.12 ps at its low edge, inside the 1.5 ps pump share of the static phase error. The lock points there are at 0.316 and 0.343 V, between the low edge (0.253 V) and mid window, where the null lies between -1.12 and -0.63 ps.
 
