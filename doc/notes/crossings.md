@@ -82,32 +82,33 @@ Every lock point lies in the middle 60 % of the window, and every crossing cover
 
 The stage's fall minus rise delay is -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run so far (-3.05 ps at ss). The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured. The cause of the opposite signs has not been traced.
 
-The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners.
+The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 16 MHz at ss_cold_high_supply (from a quarter of its Kdl·I/T), 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 17, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners.
 
 ## Phase detector bench
 
 Each run below is `build/venv/bin/python benches/pfd_block.py --corner NAME`, with the real pump and bias as the detector's load. The tt, ss and ff columns are the runs of the phase detector guide, given for comparison.
 
-| Figure | Limit or budget | tt | ss | ff | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
-|---|---|---|---|---|---|---|---|---|
-| False mask edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| Largest excursion after enable (ps) | 10 | 0.64 | 0.73 | 0.38 | 0.68 | 0.48 | 0.66 | not run |
-| False edges at enable, of 96 enables | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| Outputs still high 200 ps after pd_en falls | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run |
-| Clear time after pd_en falls (ps) | | 54.3 | 71.9 | 41.8 | 63.2 | 51.3 | 67.4 | not run |
-| Enables taken one tap 4 edge late | | 2 | 2 | 2 | 2 | 2 | 2 | not run |
-| Retiming flop clock to enable (ps) | below 25 | 15.2 | 19.6 | 12.5 | 18.0 | 14.6 | 18.4 | not run |
-| Largest tap 4 to enable delay (ps) | | not given | not given | not given | 31.3 | 25.1 | 31.7 | not run |
-| Up and dn width at zero phase (ps) | | 47.7 | 66.9 | 35.1 | 57.3 | 44.8 | 61.2 | not run |
-| Width gain over 5 ps | | 0.899 | 0.898 | 0.908 | 0.886 | 0.916 | 0.910 | not run |
-| Charge gain near zero phase (µA) | | 17.7 | 14.8 | 22.2 | 12.0 | 22.1 | 18.4 | not run |
-| Pump null, vctrl at mid window (ps) | 1.5 | -0.13 | 0.04 | -0.59 | -0.22 | 0.45 | -0.61 | not run |
-| Pump null, vctrl at 0.2 V and vdd-0.2 V (ps) | outside the lock range | -1.08, 1.06 | -2.80, 2.65 | -0.77, -0.27 | -0.29, 0.02 | -2.10, 2.17 | -3.34, 1.84 | not run |
-| Sign correct | 1 | 1 | 1 | 1 | 1 | 1 | 1 | not run |
-| CPU time (s) | | 868 | 725 | 1387 | 990 | 932 | 933 | not run |
-| Met | | yes | yes | yes | yes | yes | yes | not run |
+| Figure | Limit or budget | tt | ss | ff | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|---|---|---|
+| Round | | guide | guide | guide | first | second | first | first | second |
+| False mask edges | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Largest excursion after enable (ps) | 10 | 0.64 | 0.73 | 0.38 | 0.68 | 0.56 | 0.48 | 0.66 | 0.45 |
+| False edges at enable, of 96 enables | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Outputs still high 200 ps after pd_en falls | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Clear time after pd_en falls (ps) | | 54.3 | 71.9 | 41.8 | 63.2 | 57.1 | 51.3 | 67.4 | 43.9 |
+| Enables taken one tap 4 edge late | | 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| Retiming flop clock to enable (ps) | below 25 | 15.2 | 19.6 | 12.5 | 18.0 | 16.1 | 14.6 | 18.4 | 13.1 |
+| Largest tap 4 to enable delay (ps) | | not given | not given | not given | 31.3 | 27.5 | 25.1 | 31.7 | 22.2 |
+| Up and dn width at zero phase (ps) | | 47.7 | 66.9 | 35.1 | 57.3 | 50.9 | 44.8 | 61.2 | 37.9 |
+| Width gain over 5 ps | | 0.899 | 0.898 | 0.908 | 0.886 | 0.890 | 0.916 | 0.910 | 0.902 |
+| Charge gain near zero phase (µA) | | 17.7 | 14.8 | 22.2 | 12.0 | 15.0 | 22.1 | 18.4 | 17.4 |
+| Pump null, vctrl at mid window (ps) | 1.5 | -0.13 | 0.04 | -0.59 | -0.22 | -0.15 | 0.45 | -0.61 | 0.15 |
+| Pump null, vctrl at 0.2 V and vdd-0.2 V (ps) | outside the lock range | -1.08, 1.06 | -2.80, 2.65 | -0.77, -0.27 | -0.29, 0.02 | -0.30, 0.32 | -2.10, 2.17 | -3.34, 1.84 | -0.09, 0.29 |
+| Sign correct | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| CPU time (s) | | 868 | 725 | 1387 | 990 | 1066 | 932 | 933 | 1359 |
+| Met | | yes | yes | yes | yes | yes | yes | yes | yes |
 
-Every row of the detector holds at the three crossings run. The bench was not run at ff_high_passives, because it would not have ended in the time set for these runs. The slow crossings give the longest tap 4 to enable delay (31.3 ps at ss_cold and 31.7 ps at ss_low_passives) and ss_cold the narrowest 5 ps width gain (0.886). Their retiming flop's clock to enable (18.0 and 18.4 ps) stays below the 25 ps at which the tap 4 retiming stops serving lines of 0.3 to 1.9 periods. At ff_hot_low_supply the pump null reaches -2.10 and +2.17 ps at the ends of the window, against -0.77 and -0.27 ps at ff. The lock points there sit at places 0.50 and 0.51, where the null is 0.45 ps. At ss_low_passives the null at 0.2 V is -3.34 ps, the largest at any window end so far, while the lock points at places 0.44 and 0.54 see about -0.6 ps.
+Every row of the detector holds at every crossing run. At ss_cold_high_supply each of the six enable decks stopped on its 3 ps step and ran again at 1 ps, as the bench allows, and the CPU time counts both tries. At ff_high_passives every enable deck and the disable deck stopped on its 3 ps step and ran again at 1 ps, although every deck at the fast process now carries the `chgtol` option. That run cost 1359 CPU seconds, about as much as the ff corner's 1387 seconds in the first round. Its retiming flop's clock to enable (13.1 ps) and its tap 4 to enable delay (22.2 ps) are the shortest of any crossing, and its nulls (-0.09, +0.15 and +0.29 ps at 0.2 V, mid window and vdd - 0.2 V) stay inside 0.3 ps over the whole window. The slow crossings give the longest tap 4 to enable delay (31.3 ps at ss_cold and 31.7 ps at ss_low_passives) and ss_cold the narrowest 5 ps width gain (0.886). Their retiming flop's clock to enable (18.0 and 18.4 ps) stays below the 25 ps at which the tap 4 retiming stops serving lines of 0.3 to 1.9 periods. At ff_hot_low_supply the pump null reaches -2.10 and +2.17 ps at the ends of the window, against -0.77 and -0.27 ps at ff. The lock points there sit at places 0.50 and 0.51, where the null is 0.45 ps. At ss_low_passives the null at 0.2 V is -3.34 ps, the largest at any window end so far, while the lock points at places 0.44 and 0.54 see about -0.6 ps.
 
 ## Pump, combiner and detector benches
 
@@ -146,33 +147,37 @@ With the four-times bias the unmended deck also reached its operating point at s
 
 Each run below is `build/venv/bin/python benches/comb_block.py --corner NAME`, with ideal tap phases of 85 ps edges through 50 ohm. The mismatch seeds run at tt only, so they were not run here. Figures are in ps unless stated, and the ss and ff columns come from the combiner guide.
 
-| Figure | ss | ff | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
-|---|---|---|---|---|---|---|
-| Output period at 1.0 GHz, mean of rising edges | 250.000 | 250.000 | 250.000 | 250.000 | not run | not run |
-| Output period pk-pk at 1.0 GHz, rising and falling | 0.000, 0.028 | 0.002, 0.000 | 0.001, 0.000 | 0.000, 0.000 | not run | not run |
-| Output period pk-pk at 0.75 GHz, rising and falling | 0.019, 0.003 | 0.012, 0.039 | 0.004, 0.016 | 0.005, 0.002 | not run | not run |
-| Pulse width at the pulse generator | 67.3 | 30.2 | 55.1 | 43.0 | not run | not run |
-| Merged pulse width | 79.3 | 36.2 | 66.1 | 51.2 | not run | not run |
-| Merged pulse spacing pk-pk at 1.0 GHz | 0.30 | 0.21 | 0.21 | 0.29 | not run | not run |
-| Tap input capacitance (fF) | 1.16 | 1.52 | 1.13 | 1.48 | not run | not run |
-| Logic-clock period at 1.0 GHz (ns) | 8.000 | 8.000 | 8.000 | 8.000 | not run | not run |
-| Wall time, two runs at a time | 3.3 min | 3.3 min | 1.7 min | 1.6 min | | |
-| Met | yes | yes | yes | yes | not run | not run |
+| Figure | ss | ff | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|---|
+| Round | guide | guide | first | second | first | second | second |
+| Output period at 1.0 GHz, mean of rising edges | 250.000 | 250.000 | 250.000 | 250.000 | 250.000 | 250.000 | 250.000 |
+| Output period pk-pk at 1.0 GHz, rising and falling | 0.000, 0.028 | 0.002, 0.000 | 0.001, 0.000 | 0.000, 0.000 | 0.000, 0.000 | 0.000, 0.005 | 0.001, 0.001 |
+| Output period pk-pk at 0.75 GHz, rising and falling | 0.019, 0.003 | 0.012, 0.039 | 0.004, 0.016 | 0.002, 0.017 | 0.005, 0.002 | 0.019, 0.004 | 0.006, 0.029 |
+| Pulse width at the pulse generator | 67.3 | 30.2 | 55.1 | 46.6 | 43.0 | 60.6 | 32.9 |
+| Merged pulse width | 79.3 | 36.2 | 66.1 | 55.3 | 51.2 | 71.9 | 39.4 |
+| Merged pulse spacing pk-pk at 1.0 GHz | 0.30 | 0.21 | 0.21 | 0.20 | 0.29 | 0.29 | 0.21 |
+| Tap input capacitance (fF) | 1.16 | 1.52 | 1.13 | 1.17 | 1.48 | 1.16 | 1.52 |
+| Logic-clock period at 1.0 GHz (ns) | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 |
+| Wall time, two runs at a time | 3.3 min | 3.3 min | 1.7 min | 1.3 min | 1.6 min | 1.3 min | 1.4 min |
+| CPU time (s) | not recorded | not recorded | not recorded | about 151 | not recorded | 158 | 170 |
+| Met | yes | yes | yes | yes | yes | yes | yes |
 
-The combiner works at both device crossings. Its merged pulse at ss_cold (66 ps) is narrower than at ss (79 ps), so the slow corner still sets the shortest low time between pulses. The crossings with swapped passives were not run in the time set for these runs. In this bench they change only the 1 fF wires and the 20 fF spine, since the tap edges are ideal.
+The combiner works at every crossing. Its merged pulse at ss_cold (66 ps) and at ss_low_passives (72 ps) is narrower than at ss (79 ps), so the slow corner still sets the shortest low time between pulses. Its pulse at ff_high_passives (32.9 ps at the pulse generator) is wider than at ff (30.2 ps), so the fast corner still sets the narrowest pulse. In this bench the passive spread changes only the 1 fF wires and the 20 fF spine, since the tap edges are ideal. The CPU times are from `/usr/bin/time` around the bench, except at ss_cold_high_supply, where the run was not timed so and the figure is the sum of its three ngspice runs' wall times.
 
 ### False-lock detector
 
 Each run below is `build/venv/bin/python benches/fld_block.py --corner NAME`, with the nine taps of an ideal line of 0.98, 1.0, 1.02, 1.5 and 2 periods at 40, 50 and 60 % duty, 1.0 GHz.
 
-| Figure | tt, ss, ff | ss_cold | ff_hot_low_supply | ss_low_passives | ff_high_passives |
-|---|---|---|---|---|---|
-| Word errors against an ideal sampler, 15 cases | 0 | 0 | 0 | not run | not run |
-| Tap input capacitance (fF) | 0.22, 0.19, 0.25 | 0.19 | 0.25 | not run | not run |
-| Wall time, two runs at a time | about 4.5 min | 3.9 min | 4.2 min | | |
-| Met | yes | yes | yes | not run | not run |
+| Figure | tt, ss, ff | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives |
+|---|---|---|---|---|---|---|
+| Round | guide | first | second | first | second | second |
+| Word errors against an ideal sampler, 15 cases | 0 | 0 | 0 | 0 | 0 | 0 |
+| Tap input capacitance (fF) | 0.22, 0.19, 0.25 | 0.19 | 0.195 | 0.25 | 0.194 | 0.253 |
+| Wall time, two runs at a time | about 4.5 min | 3.9 min | 3.5 min | 4.2 min | 3.4 min | 4.6 min |
+| CPU time of the bench (s) | not recorded | not recorded | 329 | not recorded | 295 | 407 |
+| Met | yes | yes | yes | yes | yes | yes |
 
-At ss_cold and ff_hot_low_supply every word and early bit equals the detector guide's table at tt, ss and ff, with the word stable over both sampled periods.
+At every crossing every word and early bit equals the detector guide's table at tt, ss and ff, with the word stable over both sampled periods. The passive spread moves the tap input capacitance by under 0.01 fF against ss and ff.
 
 ## Open items
 
