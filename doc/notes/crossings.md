@@ -35,7 +35,7 @@ The runs were made in two rounds, on two states of the tree.
 | First | before the four-times bias | first cut, Np1 of 24 fins and Rsup of 33 kΩ | line and PFD benches started some runs at 1 ps, no `chgtol` option |
 | Second | with the four-times bias | every device but the pump copy Np4 four times as wide, every resistor a quarter of its value | every deck gets `.options chgtol=1e-16` from the bench runner, no 1 ps starts |
 
-The four-times bias leaves vbn, vbp and the pump current unchanged to 0.1 mV and halves the bias noise voltage. It quadruples the bias input current, so the pump's copy ratio k falls to a quarter while gm rises four times and the predicted bandwidth stays the same. Every table below names the round of each column. The second round ran the pump bench at ss_cold, every block bench at ss_cold_high_supply, the PFD bench at ff_high_passives and the combiner and detector benches at ss_low_passives and ff_high_passives. Every other figure comes from the first round.
+The four-times bias leaves vbn and vbp unchanged to 0.1 mV and the pump current unchanged, and it halves the bias noise voltage. It quadruples the bias input current, so the pump's copy ratio k falls to a quarter while gm rises four times and the predicted bandwidth stays the same. Every table below names the round of each column. The second round ran the pump bench at every crossing, the other block benches at ss_cold_high_supply, the PFD bench at ff_high_passives and the combiner and detector benches at ss_low_passives and ff_high_passives. Every other figure comes from the first round.
 
 Each result below is judged against the specification's rows and the plan's budgets.
 
@@ -118,20 +118,20 @@ Each run below is `build/venv/bin/python benches/cp_block.py --corner NAME`. The
 
 | Figure | Limit or budget | ss_cold | ss_cold_high_supply | ff_hot_low_supply | ss_low_passives | ff_high_passives |
 |---|---|---|---|---|---|---|
-| Round | | second | second | first | first | first |
+| Round | | second | second | second | second | second |
 | Up and down current at mid window (µA) | | 13.31, 13.31 | 16.59, 16.59 | 23.98, 23.97 | 20.12, 20.13 | 19.18, 19.18 |
 | Largest mismatch in the middle of the window (%) | | 0.10 | 0.10 | 0.41 | 0.50 | 0.12 |
-| k in the window | | 0.188 to 0.191 | 0.191 to 0.195 | 0.793 to 0.803 | 0.771 to 0.779 | 0.784 to 0.798 |
-| Loop capacitance on vctrl (fF) | | 461.1 | 461.1 | 341.1 | 341.2 | 460.8 |
-| Predicted bandwidth in the middle of the window (MHz) | 10 to 40 | 10.8 to 17.4 | 12.2 to 18.6 | 24.0 to 32.1 | 18.2 to 26.5 | 15.6 to 21.3 |
+| k in the window | | 0.188 to 0.191 | 0.191 to 0.195 | 0.198 to 0.201 | 0.193 to 0.195 | 0.196 to 0.199 |
+| Loop capacitance on vctrl (fF) | | 461.1 | 461.1 | 341.5 | 341.5 | 461.2 |
+| Predicted bandwidth in the middle of the window (MHz) | 10 to 40 | 10.8 to 17.4 | 12.2 to 18.6 | 24.0 to 32.0 | 18.2 to 26.5 | 15.5 to 21.2 |
 | Leakage with the pump off (nA), as phase at 0.75 GHz (ps) | 1 ps | 0.03, 0.003 | 0.04, 0.004 | 2.65, 0.18 | 2.02, 0.16 | 0.07, 0.007 |
 | Nulls at the low edge, middle and high edge of the middle share (ps) | 1.5 | +0.34, -0.25, -0.69 | +0.45, -0.09, -0.48 | +0.16, +0.44, +0.92 | -1.12, -0.63, +0.16 | +0.60, +0.13, -0.20 |
 | Nulls at 0.2 V and vdd - 0.2 V (ps) | outside the lock range | +0.57, -0.27 | +0.50, +0.24 | -1.62, +1.80 | -3.04, +2.10 | +0.64, +0.14 |
 | Slowest preset settling to 5 mV (ns) | | 16.4 | 16.0 | 8.7 | 9.6 | 15.1 |
-| CPU time (s) | | 111 | 8, stopped, and 150 by hand | 189 | 217 | 186 |
+| CPU time (s) | | 111 | 8, stopped, and 150 by hand | 196 | 201 | 169 |
 | Met | | yes | no, the bench stopped in its leakage sweep, the figures come from the hand run | yes | yes | yes |
 
-The first-round figures at ff_hot_low_supply, ss_low_passives and ff_high_passives agree with the pump guide's crossing runs to the last digit given. At ss_cold every figure of the second round but k equals the first round's, and k is a quarter of it because the bias input current is four times as large. The lowest predicted bandwidth of any crossing is 10.8 MHz, at the low edge of the middle share at ss_cold. The lock points there (0.348 and 0.330 V, first round of the line bench) sit where the bench predicts 15.3 to 15.8 MHz.
+The second round ran the pump bench, with its mended null deck, at every crossing. At ff_hot_low_supply, ss_low_passives and ff_high_passives it gave the first round's figures and the pump guide's to the last digit given, except k, which is a quarter of the first round's because the bias input current is four times as large, the loop capacitance, higher by up to 0.4 fF, and the predicted bandwidth, lower by up to 0.1 MHz. At ss_cold every figure of the second round but k equals the first round's. The lowest predicted bandwidth of any crossing is 10.8 MHz, at the low edge of the middle share at ss_cold. The lock points there (0.348 and 0.330 V, first round of the line bench) sit where the bench predicts 15.3 to 15.8 MHz.
 
 At ss_cold_high_supply the bench stopped in its leakage sweep, with no solution at vctrl 0.27 V (pump leakage sweep cold high supply note). Its column comes from a hand run of the bench with that sweep at 1 mV steps in place of 5 mV and no other change. Every figure of that run meets its budget. The largest null in the middle share is 0.48 ps and the predicted bandwidth 12.2 to 18.6 MHz. The lock points there (0.373 and 0.377 V) sit where the bench predicts about 17 MHz.
 
@@ -159,10 +159,10 @@ Each run below is `build/venv/bin/python benches/comb_block.py --corner NAME`, w
 | Tap input capacitance (fF) | 1.16 | 1.52 | 1.13 | 1.17 | 1.48 | 1.16 | 1.52 |
 | Logic-clock period at 1.0 GHz (ns) | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 |
 | Wall time, two runs at a time | 3.3 min | 3.3 min | 1.7 min | 1.3 min | 1.6 min | 1.3 min | 1.4 min |
-| CPU time (s) | not recorded | not recorded | not recorded | about 151 | not recorded | 158 | 170 |
+| CPU time (s) | not recorded | not recorded | not recorded | 177 | not recorded | 158 | 170 |
 | Met | yes | yes | yes | yes | yes | yes | yes |
 
-The combiner works at every crossing. Its merged pulse at ss_cold (66 ps) and at ss_low_passives (72 ps) is narrower than at ss (79 ps), so the slow corner still sets the shortest low time between pulses. Its pulse at ff_high_passives (32.9 ps at the pulse generator) is wider than at ff (30.2 ps), so the fast corner still sets the narrowest pulse. In this bench the passive spread changes only the 1 fF wires and the 20 fF spine, since the tap edges are ideal. The CPU times are from `/usr/bin/time` around the bench, except at ss_cold_high_supply, where the run was not timed so and the figure is the sum of its three ngspice runs' wall times.
+The combiner works at every crossing. Its merged pulse at ss_cold (66 ps) and at ss_low_passives (72 ps) is narrower than at ss (79 ps), so the slow corner still sets the shortest low time between pulses. Its pulse at ff_high_passives (32.9 ps at the pulse generator) is wider than at ff (30.2 ps), so the fast corner still sets the narrowest pulse. In this bench the passive spread changes only the 1 fF wires and the 20 fF spine, since the tap edges are ideal. The bench prints no CPU time, so the CPU times come from `/usr/bin/time` around the bench. At ss_cold_high_supply that is a second run, which gave the same figures to the last digit.
 
 ### False-lock detector
 
