@@ -183,12 +183,14 @@ At every crossing every word and early bit equals the detector guide's table at 
 
 | Item | State | Proposed mend |
 |---|---|---|
-| Pump null and presets at ss_cold | not measured, the pump bench's null deck finds no operating point | start the null deck from `uic` with a supply ramp and a lead of several cycles, in the pump bench |
-| Every block bench at ss_cold_high_supply | not run | none, run them by hand |
-| PFD bench at ff_high_passives, combiner and detector benches at ss_low_passives and ff_high_passives | not run | none, run them by hand |
+| Pump bench at ss_cold_high_supply | stops in its leakage sweep at vctrl 0.27 V and prints no figure, a hand run with 1 mV steps meets every budget (largest null in the middle share 0.48 ps) | a leakage sweep of 1 mV steps, in the pump bench (pump leakage sweep cold high supply note) |
+| PFD enable decks at ss_cold_high_supply and ff_high_passives | every enable deck stopped on its 3 ps step and ran again at 1 ps, and so did the disable deck at ff_high_passives | not traced, the retry costs up to twice the CPU time of a deck |
+| Operating point of the pump bench's decks | found by gmin stepping at every corner and crossing, with singular matrix warnings on inner device nodes | none while the decks converge, watch the logs after a change of the pump or bias |
 | Fall minus rise delay of a stage, 4.46 and 4.55 ps at ss_cold and ff_high_passives | met, 0.5 ps inside the budget | run the loop bench's 40 and 60 % duty cases at these crossings |
 | Line bench holds at ff_high_passives | first sweeps lost edges and were run again | size the first holds from the corner's cfac as well as its process, in the line bench |
-| Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref | as at ff, not traced |
+| Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in the first round | as at ff, not traced |
+
+The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply, and the PFD, combiner and detector benches have run at both passive crossings.
 
 ## Runs of band 0 and band 15 alone
 
