@@ -23,7 +23,7 @@ The mend is in the pump bench and not in the pump. The null deck now starts its 
 | midlevel, mid-preset divider | vdd/2 |
 | fastlevel, fast-preset divider | 0.7 vdd |
 
-A nodeset only steers the first iterations and is then released, so the deck finds the same operating point wherever it converged before. The table below compares the bench before and after the mend, with the present bias. Each run is `build/venv/bin/python benches/cp_block.py --corner NAME`.
+A nodeset only steers the first iterations and is then released, so the deck should find the same operating point wherever it converged before. The table below compares the bench before and after the mend, with the present bias. Each run is `build/venv/bin/python benches/cp_block.py --corner NAME`.
 
 | Corner | Nulls at 0.2 V, low edge, middle, high edge, vdd - 0.2 V, before (ps) | The same after the mend (ps) | Largest change (ps) | Bench CPU time after (s) |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ A nodeset only steers the first iterations and is then released, so the deck fin
 | ff | +0.43, +0.38, -0.02, -0.30, +0.15 | +0.43, +0.38, -0.02, -0.30, +0.15 | below 1e-5 | 116 |
 | ss_cold | +0.57, +0.34, -0.25, -0.69, -0.27 | +0.57, +0.34, -0.25, -0.69, -0.27 | below 1e-4 | 111 |
 
-The tt, ss and ff nulls also equal those of the pump guide's results to the last digit given.
+The tt, ss and ff nulls also agree with the pump guide's results within 0.01 ps.
 
 The bias now has every device but the pump copy four times as wide. With it, the unmended deck found its operating point at ss_cold after a singular matrix warning on Nmidswp and dynamic gmin stepping, and ran to its end (the ss_cold row of the table, before the mend, 114 CPU seconds for the bench). So the present tree no longer shows the failure. To show that the mend cures it, the ss_cold null deck was run by hand with the first bias (`circuits/bias.sp` of the tree before the four-times bias, copied into a folder under `build/`) and with the nodesets added.
 
