@@ -35,7 +35,7 @@ The runs were made in two rounds, on two states of the tree.
 | First | before the four-times bias | first cut, Np1 of 24 fins and Rsup of 33 kΩ | line and PFD benches started some runs at 1 ps, no `chgtol` option |
 | Second | with the four-times bias | every device but the pump copy Np4 four times as wide, every resistor a quarter of its value | every deck gets `.options chgtol=1e-16` from the bench runner, no 1 ps starts |
 
-The four-times bias leaves vbn and vbp unchanged to 0.1 mV and the pump current unchanged, and it halves the bias noise voltage. It quadruples the bias input current, so the pump's copy ratio k falls to a quarter while gm rises four times and the predicted bandwidth stays the same. Every table below names the round of each column. The second round ran the pump bench at every crossing, the other block benches at ss_cold_high_supply, the PFD bench at ff_high_passives and the combiner and detector benches at ss_low_passives and ff_high_passives. Every other figure comes from the first round.
+The four-times bias leaves vbn and vbp unchanged to 0.1 mV and the pump current unchanged, and it halves the bias noise voltage. It quadruples the bias input current, so the pump's copy ratio k falls to a quarter while gm rises four times and the predicted bandwidth stays the same. Every table below names the round of each column. The second round ran the pump bench at every crossing, the line bench at ss_cold and ff_high_passives once more, the other block benches at ss_cold_high_supply, the PFD bench at ff_high_passives and the combiner and detector benches at ss_low_passives and ff_high_passives. Every other figure comes from the first round.
 
 Each result below is judged against the specification's rows and the plan's budgets.
 
@@ -61,26 +61,30 @@ Each run below is `build/venv/bin/python benches/line.py --ends --corner NAME`, 
 | ss, for comparison | first | 1.303 to 4.910 GHz | 1, 0.573 | 5, 0.583 | 3.30e-5, 3.42e-5 | 55.7 mV | 77.9 %, 4 | -3.05 ps | yes |
 | ff, for comparison | first | 1.941 to 9.499 GHz | 9, 0.490 | 15, 0.501 | 8.07e-5, 7.99e-5 | 140.2 mV | 93.4 %, 3 | -1.63 ps | yes |
 | ss_cold | first | 1.083 to 4.918 GHz | 0, 0.557 | 3, 0.489 | 4.33e-5, 4.50e-5 | 91.1 mV | 88.1 %, 4 | -4.46 ps | yes |
+| ss_cold | second | 1.088 to 4.903 GHz | 0, 0.561 | 3, 0.489 | 1.73e-4, 1.79e-4 | 92.0 mV | 88.6 %, 4 | -2.52 ps | yes |
 | ss_cold_high_supply | second | 1.106 to 5.556 GHz | 1, 0.517 | 5, 0.527 | 1.98e-4, 2.07e-4 | 119.0 mV | 89.2 %, 4 | -1.57 ps | yes |
 | ff_hot_low_supply | first | 2.340 to 8.381 GHz | 9, 0.497 | 15, 0.511 | 5.35e-5, 5.29e-5 | 89.6 mV | 86.5 %, 3 | -1.61 ps | yes |
 | ss_low_passives | first | 2.093 to 6.971 GHz | 6, 0.439 | 12, 0.538 | 3.64e-5, 3.58e-5 | 67.9 mV | 80.3 %, 4 | 0.92 ps | yes |
 | ff_high_passives | first | 1.153 to 6.426 GHz | 2, 0.494 | 6, 0.497 | 6.90e-5, 7.03e-5 | 130.8 mV | 90.3 %, 5 | 4.55 ps | yes |
+| ff_high_passives | second | 1.157 to 6.404 GHz | 2, 0.493 | 6, 0.496 | 2.75e-4, 2.81e-4 | 130.7 mV | 90.5 %, 5 | -2.62 ps | yes |
 
 | Crossing | Band 0 and band 15 at mid-window | Ratio | CPU time | Wall time, two runs at a time |
 |---|---|---|---|---|
-| ss_cold | 1.034 and 2.584 ns | 2.50 | 1831 s | 17.6 min |
+| ss_cold, first round | 1.034 and 2.584 ns | 2.50 | 1831 s | 17.6 min |
+| ss_cold, second round | 1.036 and 2.585 ns | 2.50 | 1321 s | 12.0 min |
 | ss_cold_high_supply | 0.920 and 2.396 ns | 2.60 | 1174 s | 11.2 min |
 | ff_hot_low_supply | 0.548 and 1.339 ns | 2.45 | 1280 s | 12.0 min |
 | ss_low_passives | 0.644 and 1.577 ns | 2.45 | 1762 s | 16.2 min |
-| ff_high_passives | 0.820 and 2.153 ns | 2.63 | 4059 s | 47.0 min |
+| ff_high_passives, first round | 0.820 and 2.153 ns | 2.63 | 4059 s | 47.0 min |
+| ff_high_passives, second round | 0.823 and 2.153 ns | 2.62 | 4295 s | 37.9 min |
 
-The second round's Kdl·I/T is four times the first round's for the same line, because I is the bias input current and the four-times bias carries four times as much. A quarter of it, 4.94e-5 and 5.18e-5 A/V, compares with the other rows.
+The second round's Kdl·I/T is four times the first round's for the same line, because I is the bias input current and the four-times bias carries four times as much. A quarter of it compares with the first round's rows. That is 4.32e-5 and 4.47e-5 A/V at ss_cold, against 4.33e-5 and 4.50e-5 A/V in the first round, 4.94e-5 and 5.18e-5 A/V at ss_cold_high_supply, and 6.88e-5 and 7.01e-5 A/V at ff_high_passives, against 6.90e-5 and 7.03e-5 A/V there in the first round.
 
-No transient stopped on its 2 ps time step at ss_cold, ss_cold_high_supply, ff_hot_low_supply and ss_low_passives. At ff_high_passives every transient stopped on its 2 ps step with a time step too small on node ref (at 4.2 to 18.4 ns, away from the start), as at the ff corner, and was repeated at 1 ps. The first mid-window sweeps there also lost edges at tap 7 (8 edges for 10 points and 3 for 6). The bench sizes its first holds from the process alone, and this line is 1.5 times slower than at ff, so the holds were short. The bench ran both sweeps again with longer holds and they passed, which brought that crossing to 4059 CPU seconds.
+No transient stopped on its 2 ps time step at ss_cold, ss_cold_high_supply, ff_hot_low_supply and ss_low_passives. At ff_high_passives every transient of both rounds stopped on its 2 ps step with a time step too small on node ref, away from the start and from the source breakpoints, and was repeated at 1 ps. In the second round every deck at the fast process carries `.options chgtol=1e-16`, which cured these stops at the ff corner, and the stops remain at this crossing (line time step high passives note). The first mid-window sweeps there also lost edges in both rounds, at tap 7 (8 edges for 10 points in the first round, 9 in the second) and at the end of the 6-point sweep (3 edges at tap 7 in the first round, none at tap 8 in the second). The bench sizes its first holds from the process alone, and this line is 1.5 times slower than at ff, so the holds were short. The bench ran both sweeps again with longer holds and they passed, which brought that crossing to 4059 CPU seconds in the first round and 4295 in the second.
 
 Every lock point lies in the middle 60 % of the window, and every crossing covers 3.0 to 4.0 GHz. At ss_cold_high_supply the higher supply makes the line 11 % faster at band 0 than at ss_cold (0.920 against 1.034 ns), so the 1.0 GHz lock point moves up to band 1 at a place of 0.517, and the 0.75 GHz lock point sits in band 5 at 0.527, as at ss. The slow and cold crossing puts the 1.0 GHz lock point in band 0 at a place of 0.557. No faster band is left at that end. From a parabola through band 0's three delays, a line 13.5 % slower than at ss_cold would push that point past 0.8. At ff_hot_low_supply the 0.75 GHz lock point is in band 15, the slowest band, at 0.511, and a line 13 % faster would push it below 0.2. Band 15 at mid-window (1.339 ns) is within 0.5 % of the ff corner's (1.334 ns), so the fast corner and this crossing set the 0.75 GHz end together.
 
-The stage's fall minus rise delay is -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run so far (-3.05 ps at ss). The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured. The cause of the opposite signs has not been traced.
+In the first round the stage's fall minus rise delay was -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run then (-3.05 ps at ss). In the second round, with the same line and the four-times bias, it is -2.52 ps at ss_cold and -2.62 ps at ff_high_passives, while every other figure of those runs is within 0.4 % of the first round's. The second round's largest is therefore 2.62 ps, 2.38 ps inside the budget. The bias outputs now have about a quarter of the first cut's source resistance, which may explain the change, but that has not been traced. The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured.
 
 The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 16 MHz at ss_cold_high_supply (from a quarter of its Kdl·I/T), 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 17, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners.
 
@@ -186,9 +190,9 @@ At every crossing every word and early bit equals the detector guide's table at 
 | Pump bench at ss_cold_high_supply | stops in its leakage sweep at vctrl 0.27 V and prints no figure, a hand run with 1 mV steps meets every budget (largest null in the middle share 0.48 ps) | a leakage sweep of 1 mV steps, in the pump bench (pump leakage sweep cold high supply note) |
 | PFD enable decks at ss_cold_high_supply and ff_high_passives | every enable deck stopped on its 3 ps step and ran again at 1 ps, and so did the disable deck at ff_high_passives | not traced, the retry costs up to twice the CPU time of a deck |
 | Operating point of the pump bench's decks | found by gmin stepping at every corner and crossing, with singular matrix warnings on inner device nodes | none while the decks converge, watch the logs after a change of the pump or bias |
-| Fall minus rise delay of a stage, 4.46 and 4.55 ps at ss_cold and ff_high_passives | met, 0.5 ps inside the budget | run the loop bench's 40 and 60 % duty cases at these crossings |
-| Line bench holds at ff_high_passives | first sweeps lost edges and were run again | size the first holds from the corner's cfac as well as its process, in the line bench |
-| Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in the first round | as at ff, not traced |
+| Fall minus rise delay of a stage at ss_cold and ff_high_passives | met, -4.46 and +4.55 ps with the first bias, -2.52 and -2.62 ps with the four-times bias, cause of the change not traced | run the loop bench's 40 and 60 % duty cases at these crossings |
+| Line bench holds at ff_high_passives | first sweeps lost edges and were run again, in both rounds | size the first holds from the corner's cfac as well as its process, in the line bench |
+| Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in both rounds, with `chgtol` in the second | not traced (line time step high passives note) |
 
 The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply, and the PFD, combiner and detector benches have run at both passive crossings.
 
