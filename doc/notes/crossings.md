@@ -84,7 +84,7 @@ No transient stopped on its 2 ps time step at ss_cold, ss_cold_high_supply, ff_h
 
 Every lock point lies in the middle 60 % of the window, and every crossing covers 3.0 to 4.0 GHz. At ss_cold_high_supply the higher supply makes the line 11 % faster at band 0 than at ss_cold (0.920 against 1.034 ns), so the 1.0 GHz lock point moves up to band 1 at a place of 0.517, and the 0.75 GHz lock point sits in band 5 at 0.527, as at ss. The slow and cold crossing puts the 1.0 GHz lock point in band 0 at a place of 0.557. No faster band is left at that end. From a parabola through band 0's three delays, a line 13.5 % slower than at ss_cold would push that point past 0.8. At ff_hot_low_supply the 0.75 GHz lock point is in band 15, the slowest band, at 0.511, and a line 13 % faster would push it below 0.2. Band 15 at mid-window (1.339 ns) is within 0.5 % of the ff corner's (1.334 ns), so the fast corner and this crossing set the 0.75 GHz end together.
 
-In the first round the stage's fall minus rise delay was -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run then (-3.05 ps at ss). In the second round, with the same line and the four-times bias, it is -2.52 ps at ss_cold and -2.62 ps at ff_high_passives, while every other figure of those runs is within 0.4 % of the first round's. The second round's largest is therefore 2.62 ps, 2.38 ps inside the budget. The bias outputs now have about a quarter of the first cut's source resistance, which may explain the change, but that has not been traced. The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured.
+In the first round the stage's fall minus rise delay was -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run then (-3.05 ps at ss). In the second round, with the same line and the four-times bias, it is -2.52 ps at ss_cold and -2.62 ps at ff_high_passives, while every other figure of those runs is within 1 % of the first round's. The second round's largest is therefore 2.62 ps, 2.38 ps inside the budget. The bias outputs now have about a quarter of the first cut's source resistance, which may explain the change, but that has not been traced. The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured.
 
 The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 16 MHz at ss_cold_high_supply (from a quarter of its Kdl·I/T), 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 17, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners.
 
@@ -189,12 +189,12 @@ At every crossing every word and early bit equals the detector guide's table at 
 |---|---|---|
 | Pump bench at ss_cold_high_supply | stops in its leakage sweep at vctrl 0.27 V and prints no figure, a hand run with 1 mV steps meets every budget (largest null in the middle share 0.48 ps) | a leakage sweep of 1 mV steps, in the pump bench (pump leakage sweep cold high supply note) |
 | PFD enable decks at ss_cold_high_supply and ff_high_passives | every enable deck stopped on its 3 ps step and ran again at 1 ps, and so did the disable deck at ff_high_passives | not traced, the retry costs up to twice the CPU time of a deck |
-| Operating point of the pump bench's decks | found by gmin stepping at every corner and crossing, with singular matrix warnings on inner device nodes | none while the decks converge, watch the logs after a change of the pump or bias |
+| Operating point of the pump bench's decks | found by gmin stepping at every corner and crossing, with singular matrix warnings on inner device nodes, except one point of the leakage sweep at ss_cold_high_supply | none while the decks converge, watch the logs after a change of the pump or bias |
 | Fall minus rise delay of a stage at ss_cold and ff_high_passives | met, -4.46 and +4.55 ps with the first bias, -2.52 and -2.62 ps with the four-times bias, cause of the change not traced | run the loop bench's 40 and 60 % duty cases at these crossings |
 | Line bench holds at ff_high_passives | first sweeps lost edges and were run again, in both rounds | size the first holds from the corner's cfac as well as its process, in the line bench |
 | Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in both rounds, with `chgtol` in the second | not traced (line time step high passives note) |
 
-The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply, and the PFD, combiner and detector benches have run at both passive crossings.
+The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply (the pump bench up to its leakage sweep, and by hand past it), and the PFD, combiner and detector benches have run at both passive crossings.
 
 ## Runs of band 0 and band 15 alone
 
