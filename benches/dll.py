@@ -282,9 +282,9 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, settings, body, stop, circuits, probes, initial, step):
+def deck(title, settings, body, stop, circuits, probes, initial, step, tight=False):
     saves = " ".join(f"v({name})" for name in probes)
-    return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
+    return (f"* {title}\n" + spice.header_lines(settings, tight) + circuits + body + initial
             + ".options method=trap\n"
             # The operating point of the whole top does not converge (gmin and source stepping fail), so
             # every run starts from uic with the supplies up and the control node preset by .ic.
@@ -297,7 +297,7 @@ def deck(title, settings, body, stop, circuits, probes, initial, step):
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER, chain=None):
+             retry=RETRY_STEP, priority=LATER, chain=None, tight=False):
     """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
@@ -306,7 +306,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
         circuits = circuit_text(circuits)
     with RUN_SLOTS.take(priority):
         try:
-            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step),
+            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step, tight),
                                    folder, name, chain)[1]
         except spice.SimulationError as error:
             if "timestep too small" not in str(error):
@@ -314,7 +314,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
             log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:.0f} ps")
             # The stopped try counts in the bench's CPU time too.
             return error.cpu_seconds + spice.run_timed(
-                deck(title, settings, body, stop, circuits, probes, initial, retry), folder, f"{name}_retry",
+                deck(title, settings, body, stop, circuits, probes, initial, retry, tight), folder, f"{name}_retry",
                 chain)[1]
 
 
@@ -837,8 +837,9 @@ def ten_cycle_run(settings, end, sweep, sign, cost):
     log(f"{label}: ten-cycle transistor run from {start['vctrl']:.4f} V, line at "
         f"{1 + sign * OFFSET_SHARE:.2f} of a period, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
+    # At the fast process half of them stopped on their step with the looser charge tolerance.
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       chain=False)
+                       chain=False, tight=True)
     cost[f"ten_{end['name']}_{'long' if sign > 0 else 'short'}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]

@@ -156,7 +156,8 @@ def held_control(name):
 def deck(title, body, probes, stop, settings, step=1e-12):
     # Add 10 G from every node to ground, because at ff and -40 C the operating point of many
     # detectors in one deck fails to converge without it. It costs 70 pA a node.
-    lines = [f"* {title}", spice.header_lines(settings).rstrip(),
+    # The enable decks at the fast process stopped on their step with the looser charge tolerance.
+    lines = [f"* {title}", spice.header_lines(settings, tight=True).rstrip(),
              spice.netlist_lines(CELLS).rstrip(), ".options method=trap rshunt=1e10",
              "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(),
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 {step:.0e}",

@@ -82,15 +82,19 @@ def corner():
 
 
 # At the fast process the whole top, the line deck and some PFD enable decks stopped on their time step
-# with a step of 2.5e-24 s. A charge tolerance a thousand times under ngspice's default cured every deck
-# tried, and moved edges by under 0.1 ps against runs at 1 ps (fast top time step note). It costs time,
-# so it is set at the fast process only.
-FAST_PROCESS_OPTIONS = ".options chgtol=1e-17\n"
+# with a step of 2.5e-24 s. A charge tolerance a hundred times under ngspice's default cured the line deck,
+# and a thousand times under it cured every deck tried, each within 0.1 ps of a run at 1 ps (fast top
+# time step note). The tighter one costs about half as much time again on the line deck, so only the decks
+# that need it ask for it.
+FAST_PROCESS_CHARGE = {False: "1e-16", True: "1e-17"}
 
 
-def header_lines(settings):
-    """Models, temperature and corner parameters. Under signoff its own header file is used."""
-    extra = FAST_PROCESS_OPTIONS if settings["process"] == "ff" else ""
+def header_lines(settings, tight=False):
+    """Models, temperature and corner parameters. Under signoff its own header file is used.
+
+    tight asks for the smaller charge tolerance at the fast process.
+    """
+    extra = f".options chgtol={FAST_PROCESS_CHARGE[tight]}\n" if settings["process"] == "ff" else ""
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
         return f".include {header}\n" + extra

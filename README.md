@@ -54,10 +54,11 @@ from below. A filter on the bias outputs brings the random jitter estimate to 2.
 the model bench by hand, but it is not in the circuit yet (see the design note on bias noise).
 
 The block benches also ran once by hand at the crossings of the specification's ranges (slow devices
-cold, fast devices hot at low supply, and passives against transistors). The line, PFD, combiner and
-detector met their rows and budgets wherever they ran, and the pump bench could not start its null deck
-with slow devices at -40 °C. The design note on crossings gives every run, and `signoff/pending` lists
-what did not run.
+cold, at low and at high supply, fast devices hot at low supply, and passives against transistors). The
+line, PFD, pump, combiner and detector met their rows and budgets at every crossing, except that the pump
+bench's leakage sweep found no solution with slow devices at -40 °C and 0.735 V, where a copy of the bench
+with finer steps met every budget. The design note on crossings gives every run, and `signoff/pending`
+lists what is open.
 
 The whole transistor loop at typical ran once by hand (`make sim` on commit 0986a8f, which holds the
 circuits and loop bench of the CI run, 95 CPU minutes, at a low priority beside the CI run). Both ends

@@ -50,7 +50,13 @@ of the same deck at 1 ps.
 | Ten-cycle run at 1.0 GHz at tt, whole run at 2 ps | `chgtol=1e-16` | runs to its end | 298 | tap 8 within 0.02 ps of the same deck without it, which took 273 s |
 
 The CPU times were taken with five to eight other runs on the machine, so they compare only roughly. A
-smaller charge tolerance makes the step control stricter, so it does not loosen the run. The benches add
-`chgtol=1e-17` at the fast process only, in the header of every deck (`benches/spice.py`), because at tt,
-where no run stopped, it costs about a tenth more time. The 1 ps starts at the fast process in the loop,
-line and PFD benches are gone, and a run that still stops tries again at 1 ps as before.
+smaller charge tolerance makes the step control stricter, so it does not loosen the run.
+
+In the CI run at commit e92b7b1 every deck at ff carried `chgtol=1e-17`, and no deck stopped, but the
+line decks cost about twice their time at `1e-16`. The loop bench's line run of band 9 at 1.0 GHz was
+then run twice side by side on a quiet machine. It took 180 CPU s with `1e-16` and over 260 s with
+`1e-17`. The benches therefore add `chgtol=1e-16` at the fast process only, in the header of every deck
+(`benches/spice.py`), and the decks that stopped with it ask for `1e-17` (the loop bench's ten-cycle runs
+and every PFD bench deck). At tt, where no run stopped, a smaller tolerance costs about a tenth more
+time. The 1 ps starts at the fast process in the loop, line and PFD benches are gone, and a run that still
+stops tries again at 1 ps as before.
