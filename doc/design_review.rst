@@ -148,7 +148,7 @@ whether that bench exists yet. T stands for one reference period.
      - Loop bench rows at tt, ss and ff. Pump bench prints gm and the predicted bandwidth. Model bench prints the
        largest bandwidth over every lock point.
      - fixed in the pump and bias (pump copy 0.19 of the bias input current since the bias runs four times its
-       first current for noise, 400 fF); loop locked at tt, ss and ff in CI; ss settles at 8.3 MHz, under the
+       first current for noise, 400 fF); loop locked at tt, ss and ff in CI; ss settles at 8.0 MHz, under the
        plan's 10 MHz floor (no row)
    * - 12
      - The bands did not cover the corner spread. Band 0 and band 15 measured 809 and 1413 ps at mid-window at tt,
@@ -175,7 +175,8 @@ whether that bench exists yet. T stands for one reference period.
      - The two-run form of the specification serves at every corner. The whole transistor loop at typical is a make
        target with recorded results.
      - CI prints its wall time and each bench's CPU minutes, under 200 in all.
-     - two-run form built and its cost cut (cost note); CI still over its 30-minute aim
+     - two-run form built and its cost cut, processor slots shared by the benches (cost note); CI took 35 minutes
+       and 232.5 CPU minutes, still over its 30-minute aim
    * - 15
      - The settling run of the two-run form stopped on its time step where sharp behavioural comparator sources met
        the kit's transistors.

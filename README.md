@@ -23,35 +23,38 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit 7e634aa (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
-OPEN, 56 minutes of wall time and 376 CPU minutes on 8 cores). Later commits changed only documents. Rows
-that are not met or not built yet are listed in `signoff/pending`.
+with an empty HOME at commit dfd8acb (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
+OPEN, 35 minutes of wall time and 232.5 CPU minutes on 8 cores). Rows that are not met or not built yet
+are listed in `signoff/pending`.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.14 ps | 0.50 ps | 0.16 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 15.5 MHz | 8.3 MHz | 28.1 MHz | settling run of the two-run form, CI run |
-| Model against transistors, G | 20 % | 5.6 % | 3.1 % | 5.1 % | model and ten-cycle transistor runs, CI run |
-| Supply power at 4.0 GHz out, locked | 20 mW | 0.74 mW, no interpolator | | | ten-cycle transistor run, CI run |
-| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.56 to 6.78 GHz | 1.30 to 4.91 GHz | 1.94 to 9.50 GHz | line bench, CI run |
-| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.7 %, 4 pairs | 77.9 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run |
-| Overlap of adjacent bands, all 15 pairs | 10 % | 86.3 % | | | full line bench by hand (`make line`, commit 0986a8f) |
+| Static phase error | 5 ps | 0.15 ps | 0.57 ps | 0.16 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 15.1 MHz | 8.0 MHz | 26.1 MHz | settling run of the two-run form, CI run |
+| Model against transistors, G | 20 % | 6.0 % | 4.2 % | 2.0 % | model and ten-cycle transistor runs, CI run |
+| Supply power at 4.0 GHz out, locked | 20 mW | 1.11 mW, no interpolator | | | ten-cycle transistor run, CI run |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.57 to 6.75 GHz | 1.31 to 4.90 GHz | 1.94 to 9.46 GHz | line bench, CI run |
+| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.6 %, 4 pairs | 78.4 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run |
+| Overlap of adjacent bands, all 15 pairs | 10 % | 86.5 % | SS_OVERLAP | 90.5 % | full line bench by hand (`benches/line.py --corner`), commits e5ad131 (tt), SS_COMMIT (ss) and 6a029f4 (ff) |
 | Lock points in the middle 60 % of the window | both ends | 0.45, 0.50 | 0.57, 0.58 | 0.49, 0.50 | line bench, CI run |
 | Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
-| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 3.88 ps | 4.48 ps | 3.42 ps | model estimate from simulated sensitivities and device noise, CI run |
-| Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
-| Largest model bandwidth over every lock point | 50 MHz | 17.0 MHz | 9.3 MHz | 27.5 MHz | model, CI run |
-| Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.37 ps | PFD bench, CI run |
+| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 2.22 ps | 2.61 ps | 1.95 ps | model estimate from simulated sensitivities and device noise, CI run |
+| Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 533 ns | model with the logic's sequence, CI run (764 to 784 ns with one failed start) |
+| Largest model bandwidth over every lock point | 50 MHz | 16.7 MHz | 9.2 MHz | 27.3 MHz | model, CI run |
+| Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
-| Output period spread, nominal devices at lock | 2 ps (plan) | 0.23 to 0.55 ps | 0.49 to 0.51 ps | 0.29 to 0.77 ps | tap spacing bench by hand, control held at the PFD's null |
+| Spread of the tap spacings and of the combiner delays at lock | 2 ps (plan) | 0.18 to 0.47 ps | 0.14 to 0.54 ps | 0.12 to 0.44 ps | ten-cycle transistor runs, CI run |
+| Output period spread, nominal devices at lock | 2 ps (plan) | 0.23 and 0.52 ps | | | whole transistor loop by hand (below) |
 | Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench |
 
-The loop bandwidth at ss, 8.3 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
-from below. A filter on the bias outputs brings the random jitter estimate to 2.73, 2.72 and 2.29 ps in
-the model bench by hand, but it is not in the circuit yet (see the design note on bias noise).
+The loop bandwidth at ss, 8.0 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once, and
+the bias runs at four times its first current to halve it (see the design note on bias noise). The full
+line bench at typical gave a stage fall minus rise delay of -2.79 ps at worst, a supply sensitivity of
+-0.29 and a line power of 0.71 mW with the bias.
 
 The block benches also ran once by hand at the crossings of the specification's ranges (slow devices
 cold, at low and at high supply, fast devices hot at low supply, and passives against transistors). The
@@ -60,14 +63,17 @@ bench's leakage sweep found no solution with slow devices at -40 °C and 0.735 V
 with finer steps met every budget. The design note on crossings gives every run, and `signoff/pending`
 lists what is open.
 
-The whole transistor loop at typical ran once by hand (`make sim` on commit 0986a8f, which holds the
-circuits and loop bench of the CI run, 95 CPU minutes, at a low priority beside the CI run). Both ends
-locked. At 0.75 GHz the static phase error was -0.20 ps, G = 0.131, and the phase error moved 0.16 ps
-over the last 20 of 55 cycles, with an output period spread of 0.65 ps pk-pk. At 1.0 GHz the first 55
-cycles were not enough (0.91 ps of movement, G = 0.089), so the end ran again from its start for 92
-cycles, a length set from its decay, and then moved 0.04 ps over its last 20, with a static phase error of -0.05 ps and a period spread
-of 0.33 ps. Supply power was 0.74 mW. `doc/plots/lock_transient.png` comes from this run, and
-`doc/plots/tuning_curves.png` from the full line bench by hand on the same commit. The deterministic jitter, rail-start, interpolator and flow benches are not built yet.
+The whole transistor loop at typical ran once by hand (`make sim` on commit 4168add, which holds the
+circuits of the CI run, 84 CPU minutes, 52 minutes of wall time beside other runs). Both ends locked. At
+0.75 GHz the static phase error was -0.22 ps, G = 0.128, and the phase error moved 0.19 ps over the last
+20 of 55 cycles, with an output period spread of 0.52 ps pk-pk. At 1.0 GHz the first 55 cycles left 0.86
+ps of movement (G = 0.089), so the end ran again from its start for 80 cycles, a length set from its
+decay, and then moved 0.11 ps over its last 20, with a static phase error of 0.00 ps and a period spread
+of 0.23 ps. Supply power was 1.11 mW. `doc/plots/lock_transient.png` comes from this run,
+`doc/plots/tuning_curves.png` from the full line bench at typical on commit e5ad131, and
+`doc/plots/phase_noise.png` from the model bench at typical by hand (`benches/model_bench.py --corner tt
+--plot` on commit e32bd89, an estimate). The deterministic jitter, rail-start, interpolator and flow
+benches are not built yet.
 
 ## How the loop is verified
 
@@ -113,8 +119,9 @@ SciPy, matplotlib, pytest and cocotb.
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
 `make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
-wall time. On 8 cores the CI run took 89 minutes and 531 CPU minutes, over the aim of 30 minutes and 200
-CPU minutes (see the design note on cost). Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
+wall time. On 8 cores the CI run took 35 minutes and 232.5 CPU minutes, over the aim of 30 minutes and 200
+CPU minutes (see the design note on cost). Every ngspice run of the benches holds one of as many processor
+slots as the machine has cores, so the benches of the three corners share the machine without crowding it. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
 figures that are not met or not built yet.
 

@@ -118,25 +118,30 @@ The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the
 
 ## Results
 
-The figures below come from `MODEL_WORKERS=1 signoff sim signoff/dll.toml model --corner tt` and from `MODEL_WORKERS=1 build/venv/bin/python benches/model_bench.py --corner ss` and `--corner ff`, run on the netlists of the tree at the time. The tt run is not a sign-off. Every figure is from the model with parameters measured on the schematic.
+The figures below come from the model bench in the CI run at commit dfd8acb (`signoff run
+signoff/dll.toml`, which runs `benches/dll.py model` at each corner). Every figure is from the model with
+parameters measured on the schematic. The random jitter is an estimate.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | ends_locked | 2 | 2 | 2 | 2 |
-| rj_ps, estimate | 4 | 3.88 | 4.48 | 3.42 |
-| Bias share of rj_ps | | 3.78 | 4.35 | 3.34 |
-| lock_ns | 1000 | 539 | 549 | 539 |
-| lock_failed_start_ns | | 773 | 784 | 773 |
-| bandwidth_mhz | 50 | 17.0 | 9.3 | 27.5 |
-| G over the lock points | | 0.096 to 0.140 | 0.051 to 0.076 | 0.166 to 0.225 |
-| Loop capacitance (fF) | | 402 | 463 | 342 |
+| rj_ps, estimate | 4 | 2.22 | 2.61 | 1.95 |
+| Bias share of rj_ps | | 2.05 | 2.37 | 1.82 |
+| lock_ns | 1000 | 539 | 549 | 533 |
+| lock_failed_start_ns | | 773 | 784 | 764 |
+| bandwidth_mhz | 50 | 16.7 | 9.2 | 27.3 |
+| G over the lock points | | 0.098 to 0.137 | 0.051 to 0.075 | 0.162 to 0.221 |
+| Loop capacitance (fF) | | 402 | 464 | 342 |
 | Pump current at mid-window (µA) | | 19.5 | 16.4 | 24.2 |
 | Worst pump null over the window (ps) | | -0.48 | -1.14 | -0.25 |
-| Band at 0.75 / 1.0 GHz | | 9 / 4 | 4 / 0 | 15 / 9 |
-| swallow_margin_min | | 1.17 | 1.18 | 1.18 |
-| swallow_ratio_max | | 0.58 | 0.52 | 0.62 |
-| cpu_seconds | | 269 | 253 | 304 |
+| swallow_margin_min | | 1.18 | 1.17 | 1.17 |
+| cpu_seconds | | 208 | 183 | 266 |
 
-The random jitter misses the limit at ss and is set by the bias (see the note on bias noise). Lock time is set by the logic's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner. The worst case at each corner is a start from 0 V at 0.75 GHz with 40 % duty, where the lock flag comes at logic cycle 43 or 44 instead of 41, because the line needs a few more cycles to read one period after the fast preset. At the slow rail every searched band passes the narrowest pulse of its rail starts with 17 to 18 % to spare (see the note on slow-rail swallowing).
+Before the bias ran at four times its first current, the same bench gave rj_ps of 3.88, 4.48 and 3.42 ps,
+and the bias gave 3.78, 4.35 and 3.34 ps of it (see the note on bias noise). The bias still sets most of
+the jitter. Lock time is set by the logic's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner. The worst case at each corner is a start from 0 V at 0.75 GHz with 40 % duty, where the lock flag comes at logic cycle 43 or 44 instead of 41, because the line needs a few more cycles to read one period after the fast preset. At the slow rail every searched band passes the narrowest pulse of its rail starts with 17 to 18 % to spare (see the note on slow-rail swallowing).
+
+The plot below comes from `benches/model_bench.py --corner tt --plot` by hand on commit e32bd89, which
+holds the same circuits.
 
 ![Phase noise at tt, an estimate](plots/phase_noise.png)

@@ -55,3 +55,6 @@ bias, whose netlist is the one now in the tree.
 These are estimates of the model from simulated sensitivities and device noise. The bias still gives most
 of the jitter. A further halving would need four times the current again, about 1.5 mW more at tt. The
 filter of the second attempt stays out of the circuit.
+
+The CI run at commit dfd8acb gave the same rj_ps of 2.22, 2.61 and 1.95 ps at tt, ss and ff, and the row
+`random_jitter` is met at every corner.

@@ -280,9 +280,60 @@ change below was measured by hand before it went in.
 
 | Change | What was measured | Saving |
 |---|---|---|
-| `chgtol=1e-17` at the fast process in place of 1 ps steps (fast top time step note) | `signoff sim signoff/dll.toml line --corner ff` took 854 CPU s against 2265 in CI, and `... pfd --corner ff` 669 against 1521. The loop at ff took 2940 CPU s with `chgtol=1e-16`, against 4814 in CI, and two of its ten-cycle runs still stopped at 2 ps and ran again at 1 ps. With `chgtol=1e-17` copies of both ran to their ends at 2 ps | about 50 CPU minutes at ff |
+| A smaller charge tolerance at the fast process in place of 1 ps steps (fast top time step note) | `signoff sim signoff/dll.toml line --corner ff` took 854 CPU s against 2265 in CI, and `... pfd --corner ff` 669 against 1521. The loop at ff took 2940 CPU s with `chgtol=1e-16`, against 4814 in CI, and two of its ten-cycle runs still stopped at 2 ps and ran again at 1 ps. With `chgtol=1e-17` copies of both ran to their ends at 2 ps | about 50 CPU minutes at ff |
 | The loop bench measures the model's line and pump only | The loop needs only the model's G and its line. The kick, swallow and noise runs took 135 to 150 CPU s a corner | about 7 CPU minutes |
 | Settling margin of 1.25 in place of 1.5 | The settling runs of the CI run ended with 0.02 to 0.05 ps of movement over their last 20 cycles against the 0.5 ps rule, and the model's G agreed with the transistor G within 1 to 8 % | about 20 cycles of 145 at ss |
 | Bias settling wait of 0.8 ns in place of 1.6 ns in the loop bench's line runs | The bias at four times its current settles about four times faster (bias settling note). The loop bench's line run at ss took 112 CPU s with 0.6 ns against 160 with 1.6 ns. The line bench keeps 1.8 ns, because its reference's low time between points is the same wait | about a quarter of each line run of the loop bench |
-| Lower processor priority for the line, PFD and model benches and for the loop's ten-cycle runs | The loop bench's settling chain at ss is its longest, and in CI it shared the cores with every other bench | no CPU time, a shorter tail |
+| Processor slots shared by every bench (below) | In CI up to 26 ngspice runs shared the 8 cores | no CPU time, a shorter tail |
 | Model bench runs four decks at a time | The planted pump fault runs the model bench alone after the others, 196 s of wall time in CI | wall time of the fault stage |
+
+### Process priorities did not serve
+
+The first CI run after these cuts (commit e92b7b1) gave the line, PFD and model benches and the loop's
+ten-cycle runs a lower processor priority than the loop's settling chain. It took 55 min 54 s of wall time
+and 312.5 CPU minutes, no shorter than before. The load stood at 20 to 26 on the 8 cores for most of the
+run. The line benches at ss and ff printed nothing for their first 35 and 41 minutes, because their first
+runs got little processor time, and their second runs then ran in the tail. Each bench's CPU time also
+grew under the load. The line bench at ff took 28.9 CPU minutes against 14.2 alone, and at tt 23.5 against
+20.1.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| line | 23.5 | 25.1 | 28.9 |
+| loop | 47.6 | 53.7 | 73.7 |
+| model | 4.9 | 4.3 | 6.4 |
+| pfd | 11.5 | 10.0 | 10.8 |
+| logic | 0.3 | | |
+
+The ff figures of this run carry `chgtol=1e-17` on every deck, which costs more than `1e-16` on the line
+decks (fast top time step note).
+
+### Processor slots
+
+Every ngspice run of the benches now holds one of as many processor slots as the machine has cores, a file
+lock in `build/slots` of the tree (`benches/spice.py`). So CI never runs more ngspice runs than cores,
+whatever each bench's own count of parallel runs is. The loop bench marks itself as the chain bench, and
+its model, line, fit and settling runs ask for a slot first. Every other run, its ten-cycle runs included,
+takes a slot only while one more is free for the chain, and none while a chain run waits. The slots
+decide only when a run starts. `tests/test_slots.py` checks the count and the order with short dummy
+holders.
+
+### CI with the processor slots
+
+One `.ci/run` on a clean clone with an empty HOME at commit dfd8acb took 35 min 16 s of wall time and
+232.5 CPU minutes on 8 cores, and passed. The load stayed near 8 to 11, since hand runs at the lowest
+priority shared the machine. The spec checks took 1934 s and the two faults 146 s.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| line | 17.7 | 20.6 | 15.0 |
+| loop | 33.7 | 37.6 | 50.5 |
+| model | 3.5 | 3.0 | 4.4 |
+| pfd | 9.3 | 10.8 | 12.4 |
+| logic | 0.2 | | |
+
+The loop bench at ff is the largest share. Its four ten-cycle runs with `chgtol=1e-17` took 436 to 534
+CPU s each, against 246 to 314 s with `1e-16` for the runs that did not stop. The PFD benches of the three
+corners started last, after the model benches that signoff queues before them, and the PFD bench at ff
+ended the spec checks alone for about four minutes. CI is still over its aim of 30 minutes and 200 CPU
+minutes.

@@ -11,3 +11,6 @@ The bandwidth is k·gm/(2π·C) with the pump current a fixed share k of the bia
 ## Fix
 
 Open. A larger k or a smaller loop capacitor raises every corner together, and ff already reads 28.1 MHz of its 40 MHz budget, so the spread of gm between ss and ff must fall first. The pump's gm and predicted bandwidth come from the pump bench at each corner.
+
+In the CI run at commit dfd8acb, with the bias at four times its first current and the same pump current,
+the settling run at ss gave 7.98 MHz and the model bench 9.17 MHz as its largest bandwidth at ss.

@@ -20,8 +20,21 @@ The earlier full run at typical, with the band plan before the present one, gave
 
 ## Cause
 
-Not found yet. The present band plan puts larger band capacitors on the stage's nodes, and the fall and rise paths are loaded differently by them. Which band and stage give the worst figure was not read from the table.
+Not fully separated. Two things changed before the next full run, and both move the figure.
+
+- The bias now runs four times its first current at the same voltages (bias noise note). In the line
+  bench's CI form, whose pulse is 0.3 of the line delay, the worst fall minus rise went from -3.05 to
+  -2.12 ps at ss and from -1.63 to -0.99 ps at ff (band plan note against the CI run at commit dfd8acb).
+- The full form launched a fixed 0.5 ns pulse at mid-window, which is only 1.6 stage delays in band 15
+  at ss, where it died at tap 5. A falling edge that follows its rising edge that closely is measured
+  while the stage has not settled. The pulse now grows with the line delay (0.3 of it, at least 0.5 ns),
+  about 0.8 ns in band 15 at tt.
 
 ## Fix
 
-Open. The band capacitors or the transmission-gate switches of `dl_stage` need to be split between the two nodes so that the fall and rise delays match within 5 ps at every band, and the full line bench must then run again. A difference of this size shows as a tap duty about 1 % from 50 %. The combiner and the PFD use rising edges only.
+The full line bench at typical ran again on commit e5ad131 with both changes
+(`build/venv/bin/python benches/line.py --corner tt --plot`, 3020 CPU s). The worst fall minus rise over
+stages 2 to 8 of every band at mid-window was -2.79 ps, inside the plan's 5 ps. The same run gave an
+overlap of 86.5 % over all 15 pairs, a range of 1.57 to 6.75 GHz, tap duties of 48.4 to 49.0 % and a
+supply sensitivity of -0.29 on band 4. The full form at ff (commit 6a029f4, still with the 0.5 ns pulse)
+gave 1.92 ps.
