@@ -36,7 +36,7 @@ are listed in `signoff/pending`.
 | Supply power at 4.0 GHz out, locked | 20 mW | 1.11 mW, no interpolator | | | ten-cycle transistor run, CI run |
 | Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.57 to 6.75 GHz | 1.31 to 4.90 GHz | 1.94 to 9.46 GHz | line bench, CI run |
 | Overlap of adjacent bands, pairs measured in CI | 10 % | 88.6 %, 4 pairs | 78.4 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run |
-| Overlap of adjacent bands, all 15 pairs | 10 % | 86.5 % | SS_OVERLAP | 90.5 % | full line bench by hand (`benches/line.py --corner`), commits e5ad131 (tt), SS_COMMIT (ss) and 6a029f4 (ff) |
+| Overlap of adjacent bands, all 15 pairs | 10 % | 86.5 % | 78.6 % | 90.5 % | full line bench by hand (`benches/line.py --corner`), commits e5ad131 (tt and ss) and 6a029f4 (ff) |
 | Lock points in the middle 60 % of the window | both ends | 0.45, 0.50 | 0.57, 0.58 | 0.49, 0.50 | line bench, CI run |
 | Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
 | Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 2.22 ps | 2.61 ps | 1.95 ps | model estimate from simulated sensitivities and device noise, CI run |
@@ -53,8 +53,8 @@ are listed in `signoff/pending`.
 The loop bandwidth at ss, 8.0 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
 from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once, and
 the bias runs at four times its first current to halve it (see the design note on bias noise). The full
-line bench at typical gave a stage fall minus rise delay of -2.79 ps at worst, a supply sensitivity of
--0.29 and a line power of 0.71 mW with the bias.
+line bench gave a stage fall minus rise delay of -2.79 ps at worst at tt and -3.82 ps at ss, and a supply
+sensitivity of -0.29 at tt and -0.36 at ss, inside the plan's 5 ps and 0.4.
 
 The block benches also ran once by hand at the crossings of the specification's ranges (slow devices
 cold, at low and at high supply, fast devices hot at low supply, and passives against transistors). The

@@ -56,3 +56,8 @@ The reach margin is the smallest distance from a window end at which the chosen 
 | cpu_seconds of the ngspice runs | about 900 | not run | 1515 | 3104, every run repeated at 1 ps |
 
 The CI form measures only the adjacent pairs around the chosen bands at both window ends, because every band at both ends costs about 16 x 3 band points, more than twice the CPU budget of the bench. The overlap row in CI is therefore judged on those pairs alone. The supply sensitivity and the line delay at vctrl = 0 V are not measured by the CI form. The full form (`make line`) prints them, and it has not been run with the new band plan.
+
+The full form later ran by hand at every corner with the bias at four times its first current
+(`build/venv/bin/python benches/line.py --corner tt`, `ss` and `ff`). Over all 15 pairs the smallest
+overlap was 86.5 % at tt and 78.6 % at ss (commit e5ad131) and 90.5 % at ff (commit 6a029f4). The ranges
+were 1.57 to 6.75, 1.31 to 4.90 and 1.94 to 9.45 GHz, and the band reach margins 97, 60 and 126 mV.

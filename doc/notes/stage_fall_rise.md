@@ -36,5 +36,5 @@ The full line bench at typical ran again on commit e5ad131 with both changes
 (`build/venv/bin/python benches/line.py --corner tt --plot`, 3020 CPU s). The worst fall minus rise over
 stages 2 to 8 of every band at mid-window was -2.79 ps, inside the plan's 5 ps. The same run gave an
 overlap of 86.5 % over all 15 pairs, a range of 1.57 to 6.75 GHz, tap duties of 48.4 to 49.0 % and a
-supply sensitivity of -0.29 on band 4. The full form at ff (commit 6a029f4, still with the 0.5 ns pulse)
-gave 1.92 ps.
+supply sensitivity of -0.29 on band 4. The full form at ss on the same commit gave -3.82 ps (3304 CPU s),
+and at ff (commit 6a029f4, still with the 0.5 ns pulse) 1.92 ps.
