@@ -753,25 +753,23 @@ def measure(settings, log=default_log, gain_only=False):
                                preset_mid_level=None, preset_fast_level=None)
     spans = band_spans(lock_table(provisional))
 
+    # Pump and noise at the slow end's lock point, where the line is longest
+    frequency = min(REFERENCE_ENDS)
+    band, vctrl = provisional.lock_points(frequency)
+    if vctrl is None:
+        vctrl = settings["vdd"] / 2
+        log(f"no lock point in band {band} at {frequency / 1e9:.2f} GHz, noise taken at mid-window")
+
     # Line and pump only
     if gain_only:
-        band, vctrl = provisional.lock_points(min(REFERENCE_ENDS))
-        pump = measure_pump(settings, vctrl if vctrl is not None else settings["vdd"] / 2, log)
-        params = provisional.copy(pump_controls=pump["controls"], pump_up_current=pump["up"],
-                                  pump_down_current=pump["down"], capacitance=pump["capacitance"],
-                                  source="measured, line and pump only")
+        pump = measure_pump(settings, vctrl, log)
+        params = with_pump(provisional, pump, source="measured, line and pump only")
         spent = children_cpu() - children_before
         params.notes = {"cpu_seconds": max(cpu + pump["cpu"], spent), "cpu_line_seconds": cpu_line,
                         "cpu_pump_seconds": pump["cpu"], "measured_bands": measured}
         log(f"line and pump done in {params.notes['cpu_seconds']:.0f} CPU seconds")
         return params
 
-    # Noise at the slow end's lock point, where the line is longest
-    frequency = min(REFERENCE_ENDS)
-    band, vctrl = provisional.lock_points(frequency)
-    if vctrl is None:
-        vctrl = settings["vdd"] / 2
-        log(f"no lock point in band {band} at {frequency / 1e9:.2f} GHz, noise taken at mid-window")
     with ThreadPoolExecutor(WORKERS) as pool:
         kicks = pool.submit(measure_sensitivity, settings, band, vctrl, 1.0 / frequency, log)
         swallow = pool.submit(measure_swallow, settings, table, controls, spans, log)
@@ -793,10 +791,8 @@ def measure(settings, log=default_log, gain_only=False):
     noise = Noise(frequencies=noise_frequency, stage_white_s=stage_white, line_flicker_s2=line_flicker,
                   bias_line_s2=bias_line, pump_up_a2=pump_up, pump_down_a2=pump_down, source="measured")
     name = settings["name"]
-    params = provisional.copy(pump_controls=pump["controls"], pump_up_current=pump["up"],
-                              pump_down_current=pump["down"], capacitance=pump["capacitance"],
-                              reset_width=RESET_WIDTH.get(name, max(RESET_WIDTH.values())), noise=noise,
-                              swallow_table=swallow_table, source="measured")
+    params = with_pump(provisional, pump, reset_width=RESET_WIDTH.get(name, max(RESET_WIDTH.values())),
+                       noise=noise, swallow_table=swallow_table, source="measured")
     # Every finished ngspice run of this process since the start, failed tries included
     spent = children_cpu() - children_before
     params.notes = {"cpu_seconds": max(cpu, spent), "cpu_line_seconds": cpu_line, "cpu_pump_seconds": pump["cpu"],
@@ -807,6 +803,12 @@ def measure(settings, log=default_log, gain_only=False):
                     "sensitivity_area_mid": weights["mid"]["area"], "sensitivity_area_out": weights["out"]["area"]}
     log(f"block benches done in {params.notes['cpu_seconds']:.0f} CPU seconds")
     return params
+
+
+def with_pump(params, pump, **more):
+    """Parameters with the measured pump currents and loop capacitance."""
+    return params.copy(pump_controls=pump["controls"], pump_up_current=pump["up"], pump_down_current=pump["down"],
+                       capacitance=pump["capacitance"], **more)
 
 
 def children_cpu():

@@ -48,7 +48,7 @@ are listed in `signoff/pending`.
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
 | Spread of the tap spacings and of the combiner delays at lock | 2 ps (plan) | 0.18 to 0.47 ps | 0.14 to 0.54 ps | 0.12 to 0.44 ps | ten-cycle transistor runs, CI run |
 | Output period spread, nominal devices at lock | 2 ps (plan) | 0.23 and 0.52 ps | | | whole transistor loop by hand (below) |
-| Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench |
+| Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench, CI run |
 
 The loop bandwidth at ss, 8.0 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
 from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once, and
