@@ -131,7 +131,8 @@ def work_folder(name):
 # Each ngspice run therefore holds one of os.cpu_count() slots, a file lock in build/slots, so the
 # runs of all benches together never exceed the cores. The loop bench's chain asks with priority, and the
 # others take a slot only while one more stays free for it. This orders the runs and changes no result.
-SLOT_FOLDER = ROOT / "build" / "slots"
+# SPICE_SLOT_FOLDER lets several work trees on one machine share the same slots.
+SLOT_FOLDER = Path(os.environ.get("SPICE_SLOT_FOLDER", ROOT / "build" / "slots"))
 SLOT_COUNT = os.cpu_count() or 1
 SLOT_POLL = {True: 0.2, False: 1.0}
 CHAIN = threading.Event()

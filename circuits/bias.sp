@@ -24,14 +24,14 @@ Np3 n3 n1 vdd_line vdd_line pmos_slvt nfin=192 l=40n $ twice the input current
 Np4 icp n1 vdd_line vdd_line pmos_slvt nfin=18 l=40n $ 0.19 of the input current, about 20 uA at mid window
 
 * N starving reference
-Nnd vbn vbn snd vss nmos_slvt nfin=32 l=40n $ twice a stage's starving device, for a quiet and fast vbn
-Rnd snd vss {500*rfac} $ half the stage degeneration, the same voltage drop
+Nnd vbn vbn snd vss nmos_slvt nfin=32 l=40n $ each stage's starving device copies it at 2.5 times
+Rnd snd vss {500*rfac} $ 2.5 times the stage degeneration, the same voltage drop
 
 * P starving reference
 Nx n3 n3 vss vss nmos_slvt nfin=192 l=40n $ diode for Nn3, copied one to one
 Nn3 vbp n3 vss vss nmos_slvt nfin=192 l=40n $ no degeneration, leaves headroom for the P diode
-Npd vbp vbp spd vdd_line pmos_slvt nfin=96 l=40n $ twice a stage's starving device, for a quiet and fast vbp
-Rpd vdd_line spd {500*rfac} $ half the stage degeneration, the same voltage drop
+Npd vbp vbp spd vdd_line pmos_slvt nfin=96 l=40n $ each stage's starving device copies it at 2.5 times
+Rpd vdd_line spd {500*rfac} $ 2.5 times the stage degeneration, the same voltage drop
 
 * local wires
 Cwdeg deg vss {0.15f*cfac}
