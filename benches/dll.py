@@ -52,13 +52,19 @@ SETTLING_LONGEST = 160    # longest settling run, and longest whole loop run
 SETTLING_MARGIN = 1.25    # margin on the decay cycles that set a run length
 SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a run length aims at
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
-OFFSET_SHARE = 0.02       # line offset of the transistor runs, a share of one period
+QUIET = 1.5e-9            # reference held low at the start of a ten-cycle run while the bias settles
+FILL_CYCLES = 8           # launches that fill the line before pd_en rises in a ten-cycle run
+FILL_MOVEMENT = 0.2e-12   # largest movement of the line delay over the two cycles before pd_en rises
+SHORT_LINE_BUDGET = 0.02  # largest error of the short line against the whole top's line delay
+HOLD_OHMS = 10            # control hold of the ten-cycle runs
+RELEASE = 200e-12         # smooth release of the control hold once pd_en rises
+RELEASE_POINTS = 9        # points of the raised cosine of the release
+TEN_CYCLE_TIGHT = True    # smaller charge tolerance of the ten-cycle runs at the fast process
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
 BIAS_SETTLE = 0.8e-9      # line delay within 0.5 ps after an 80 mV step at ss (bias settling note)
 LINE_LEAD = 0.8e-9        # extra settling of the first segment of a line run
-SWEEP_VOLTS = 0.08        # control levels each side of mid-window in a line run
 TAIL_CYCLES = 4           # locked cycles at the end of a transistor run for spacing, spread and power
 
 PROBES = ["ref", "clk_out", "vctrl", "early", "word0", "word1", "word2", "word3", "word4", "word5",
@@ -247,10 +253,21 @@ def stepped(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None):
+def release_text(release_at):
+    """PWL text of a gain that falls from 1 to 0 along a raised cosine from release_at."""
+    points = []
+    for index in range(RELEASE_POINTS):
+        share = index / (RELEASE_POINTS - 1)
+        points.append(f"{grid(release_at + share * RELEASE):.4e} {0.5 * (1 + math.cos(math.pi * share)):.6f}")
+    return "pwl(0 1 " + " ".join(points) + ")"
+
+
+def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, quiet=0.0):
     """Supplies, reference and control inputs, each through 50 ohm with 20 ps edges.
 
-    bands is a list of (time, code) steps, vctrl_drive an optional list of (time, volts) steps.
+    bands is a list of (time, code) steps, vctrl_drive an optional list of (time, volts) steps, and hold
+    an optional (volts, release time) pair that holds the control through HOLD_OHMS until its release.
+    The reference's first edge comes a quarter period after the quiet time.
     """
     period = period_of(end)
     high = grid(end["duty"] * period) - EDGE
@@ -258,7 +275,7 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None):
     lines = [
         "vsupply vdd 0 {vdd}",
         "vline vdd_line 0 {vdd}",
-        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {grid(period / 4):.4e} {EDGE} {EDGE} {high:.4e} {period:.4e})",
+        f"vrefsrc refsrc 0 pulse(0 {{vdd}} {grid(quiet + period / 4):.4e} {EDGE} {EDGE} {high:.4e} {period:.4e})",
         f"rref refsrc ref {SOURCE_OHMS}",
     ]
     for bit in range(4):
@@ -277,6 +294,13 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None):
     if vctrl_drive is not None:
         lines.append(f"vctrlsrc ctrlsrc 0 {stepped(vctrl_drive)}")
         lines.append("rctrl ctrlsrc vctrl 10")
+    if hold is not None:
+        # The hold's conductance falls smoothly to zero, so after the release no source touches vctrl and
+        # the pump alone drives the loop capacitor.
+        level, release_at = hold
+        lines.append(f"vholdsrc holdsrc 0 {level:.5f}")
+        lines.append(f"vholdgain holdgain 0 {release_text(release_at)}")
+        lines.append(f"bhold holdsrc vctrl i={{v(holdsrc,vctrl)*v(holdgain)/{HOLD_OHMS}}}")
     lines.append("xtop ref band0 band1 band2 band3 pd_en mode preset_mid preset_fast vctrl clk_out clk_logic "
                  "word0 word1 word2 word3 word4 word5 early vdd vdd_line 0 dll_top")
     return "\n".join(lines) + "\n"
@@ -349,15 +373,9 @@ def line_delays(settings, end, segments, behavioural, tag):
         launches = edges[0][(edges[0] > begin) & (edges[0] < finish)]
         if len(launches) == 0:
             raise measure.MeasurementError(f"no tap 0 edge in band {band} at {level:.3f} V")
-        total = []
-        for launch in launches:
-            time_now = launch
-            for k in range(1, 9):
-                later = edges[k][edges[k] > time_now]
-                if len(later) == 0:
-                    raise measure.MeasurementError(f"tap {k} did not follow in band {band} at {level:.3f} V")
-                time_now = later[0]
-            total.append(time_now - launch)
+        total = [delay for _, delay in launch_delays(edges, begin, finish)]
+        if len(total) < len(launches):
+            raise measure.MeasurementError(f"a launch did not cross the line in band {band} at {level:.3f} V")
         delays.append(float(np.mean(total)))
         inside = (time_axis > begin) & (time_axis < finish)
         bias.append(float(np.mean(waves["v(xtop.vbn)"][inside])))
@@ -529,21 +547,11 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     }
 
 
-# Two-run form: transistor line at the corner
+# Two-run form: line runs and the short line
 
 def hold_of(period, periods):
     """Hold of one segment in a line run, the bias settling and some reference periods."""
     return grid(BIAS_SETTLE + periods * period + 100e-12)
-
-
-def rise_time(time_axis, voltage, edge, vdd):
-    """20 to 80 % rise time of the rising edge that crosses half supply at the given time."""
-    low = measure.edge_times(time_axis, voltage, 0.2 * vdd)
-    high = measure.edge_times(time_axis, voltage, 0.8 * vdd)
-    before, after = low[low <= edge], high[high >= edge]
-    if len(before) == 0 or len(after) == 0:
-        raise measure.MeasurementError(f"no 20 to 80 % crossings around the edge at {edge:.4g} s")
-    return float(after[0] - before[-1])
 
 
 def line_run(settings, period, segments, circuits, parameters, folder_name, title, periods=1.5, priority=LATER):
@@ -585,17 +593,11 @@ def line_run(settings, period, segments, circuits, parameters, folder_name, titl
         inside = (time_axis >= begin) & (time_axis <= finish)
         results.append({
             "band": band, "vctrl": level, "delay": float(np.sum(stages)),
-            "rise": rise_time(time_axis, waves["v(xtop.tap4)"], fourth, vdd),
+            "rise": measure.rise_time(time_axis, waves["v(xtop.tap4)"], fourth, vdd),
             "vbn": float(np.mean(waves["v(xtop.vbn)"][inside])),
             "vbp": float(np.mean(waves["v(xtop.vbp)"][inside])),
         })
     return results, cpu
-
-
-def sweep_levels(settings):
-    low, high = window(settings)
-    middle = 0.5 * (low + high)
-    return [middle - SWEEP_VOLTS, middle, middle + SWEEP_VOLTS]
 
 
 def as_sweep(points):
@@ -614,69 +616,36 @@ def at_delay(sweep, target, name):
             "vbp": float(np.interp(vctrl, sweep["vctrl"][order], sweep["vbp"][order]))}
 
 
-def line_ends(settings, cost):
-    """Delay of bands 0 and 15 at mid-window, for a linear estimate of each end's band."""
-    middle = sweep_levels(settings)[1]
-    slow_period = max(period_of(end) for end in ENDS)
-    # Band 15 runs first, from the uic start, so no band step slows the edges in flight.
-    ends, seconds = line_run(settings, slow_period, [(15, middle), (0, middle)], [], "",
-                             "loop_line_ends", "transistor line, bands 15 and 0", periods=2)
-    cost["line_ends"] = seconds
-    first, last = ends[1]["delay"], ends[0]["delay"]
-    log(f"transistor line at mid-window: band 0 {first * 1e12:.1f} ps, band 15 {last * 1e12:.1f} ps")
-    return [first + band * (last - first) / 15 for band in range(16)]
+def short_line_sweep(settings, end, params):
+    """Band nearest one period at mid-window, its sweep and its lock point, from the model's short line.
 
-
-def model_line(settings, params):
-    """Delay of every band at mid-window from the model's own line measurement, None where it has none."""
-    if params is None:
-        return None
-    middle = sweep_levels(settings)[1]
-    try:
-        delays = [float(params.line_delay(band, middle)) for band in range(16)]
-    except Exception as error:  # noqa: BLE001
-        log(f"model: no line delay at mid-window ({type(error).__name__}: {error})")
-        return None
-    # Neighbouring codes need not rise in delay (band 8 was 51 ps faster than band 7 at ss), so only
-    # finite positive delays are asked for.
-    if not all(np.isfinite(delays)) or min(delays) <= 0:
-        log("model: line delays at mid-window are not all finite and positive, not used for the band estimate")
-        return None
-    log(f"band estimate from the model's line at mid-window: band 0 {delays[0] * 1e12:.1f} ps, band 15 "
-        f"{delays[15] * 1e12:.1f} ps")
-    return delays
-
-
-def transistor_line(settings, end, estimate, cost):
-    """Band nearest one period at mid-window for one reference end, its control sweep and lock point.
-
-    The band comes from the estimated delays of every band at mid-window, and a neighbour is swept where
-    the sweep shows it nearer one period, at most twice.
+    The sweep holds the model's control points at the quarter, middle and three quarters of the window,
+    with the short line's delay, tap 1 rise time and bias at each.
     """
     period = period_of(end)
-    band = int(np.argmin([abs(delay - period) for delay in estimate]))
-    sweeps = {}
-    for _ in range(3):
-        points, seconds = line_run(settings, period, [(band, level) for level in sweep_levels(settings)], [],
-                                   "", f"loop_line_{end['name']}_band{band}",
-                                   f"transistor line, band {band} at {end['name']}", priority=FIRST)
-        cost[f"line_{end['name']}_band{band}"] = seconds
-        sweeps[band] = as_sweep(points)
-        mid_delay = sweeps[band]["delay"][1]
-        log(f"{end['name']}: transistor band {band} from {sweeps[band]['delay'].min() * 1e12:.1f} to "
-            f"{sweeps[band]['delay'].max() * 1e12:.1f} ps, {mid_delay * 1e12:.1f} ps at mid-window")
-        step = 1 if mid_delay < period else -1
-        neighbour = band + step
-        if not 0 <= neighbour <= 15 or neighbour in sweeps:
-            break
-        if abs(mid_delay + estimate[neighbour] - estimate[band] - period) >= abs(mid_delay - period):
-            break
-        band = neighbour
-    band = min(sweeps, key=lambda code: abs(sweeps[code]["delay"][1] - period))
-    sweep = sweeps[band]
+    points = params.notes.get("line_points") or {}
+    measured = params.notes.get("measured_bands") or []
+    controls = np.asarray(params.controls)
+    middle = int(np.argmin(np.abs(controls - settings["vdd"] / 2)))
+    low, high = window(settings)
+    indices = [middle - 1, middle, middle + 1]
+    if middle < 1 or middle + 1 >= len(controls) or not low <= controls[middle - 1] < controls[middle + 1] <= high:
+        raise measure.MeasurementError(f"{end['name']}: the model's control points hold no three levels inside "
+                                       f"the window around mid-window")
+    if not measured:
+        raise measure.MeasurementError(f"{end['name']}: the model's short line names no measured bands")
+    band = min(measured, key=lambda code: abs(params.delays[code, middle] - period))
+    missing = [float(controls[index]) for index in indices if (band, float(controls[index])) not in points]
+    if missing:
+        raise measure.MeasurementError(f"{end['name']}: the model's short line has no rise time or bias of band "
+                                       f"{band} at {', '.join(f'{level:.3f}' for level in missing)} V")
+    sweep = {"band": band, "vctrl": controls[indices].astype(float), "delay": params.delays[band, indices].astype(float)}
+    for key in ("rise", "vbn", "vbp"):
+        sweep[key] = np.array([points[(band, float(controls[index]))][key] for index in indices])
     lock = at_delay(sweep, period, end["name"])
-    log(f"{end['name']}: band {band}, the transistor line spans one period at {lock['vctrl']:.4f} V "
-        f"(vbn {lock['vbn']:.4f} V, vbp {lock['vbp']:.4f} V)")
+    log(f"{end['name']}: short line band {band} from {sweep['delay'].min() * 1e12:.1f} to "
+        f"{sweep['delay'].max() * 1e12:.1f} ps over {sweep['vctrl'][0]:.3f} to {sweep['vctrl'][-1]:.3f} V, one "
+        f"period at {lock['vctrl']:.4f} V (vbn {lock['vbn']:.4f} V, vbp {lock['vbp']:.4f} V)")
     return sweep, lock
 
 
@@ -687,12 +656,13 @@ def smooth_parameters(fit):
 
 
 def fit_line(settings, end, sweep, cost):
-    """Smooth behavioural line fitted to the transistor sweep of one band, checked in the settling top.
+    """Smooth behavioural line fitted to the short line's sweep of one band, checked in the settling top.
 
     The pull-down current follows exp of a quadratic in vbn and the pull-up current exp of a quadratic in
-    vdd - vbp, each through the three swept points, so the currents stand in the ratio of the transistor
-    line's speeds. The current scale and the mid-node capacitance then set the line delay and the tap 4
-    rise time, from runs of the behavioural line in the settling top.
+    vdd - vbp, each through the three swept points, so the currents stand in the ratio of the short
+    line's speeds. The current scale and the mid-node capacitance then set the line delay and the tap
+    rise time (tap 4 of the behavioural line against tap 1 of the short line, whose taps carry the same
+    loads), from runs of the behavioural line in the settling top.
     """
     vdd = settings["vdd"]
     speed = np.log(1.0 / sweep["delay"])
@@ -820,31 +790,168 @@ def settling_cycles(gain, amplitude, first):
 
 # Two-run form: ten cycles on transistors
 
-def ten_cycle_run(settings, end, sweep, sign, cost):
-    """Whole top on transistors from the line at one period plus a known offset, the PFD enabled once filled."""
+def fill_enable_time(period):
+    """Rise of pd_en in a ten-cycle run, a quarter period after launch FILL_CYCLES - 1 leaves tap 0.
+
+    The reference starts after the quiet time, and launches 0 to FILL_CYCLES - 2 cross the whole line
+    before pd_en rises. The time lies between the edges that the PFD pairs, and the PFD, which retimes
+    pd_en on tap 4, is released by the next tap 4 edge.
+    """
+    return grid(QUIET + period / 4 + (FILL_CYCLES - 1) * period + period / 8 + period / 4)
+
+
+def launch_delays(tap_edges, begin, finish):
+    """Launch time and line delay of each launch that leaves tap 0 between begin and finish.
+
+    Each tap's edge is the first one after the edge of the tap before it. A launch still under way at
+    the end of the edges is left out.
+    """
+    found = []
+    for launch in tap_edges[0][(tap_edges[0] > begin) & (tap_edges[0] < finish)]:
+        now = launch
+        for edges in tap_edges[1:]:
+            later = edges[edges > now]
+            if len(later) == 0:
+                break
+            now = later[0]
+        else:
+            found.append((float(launch), float(now - launch)))
+    return found
+
+
+def fill_movement(delays):
+    """Movement of the line delay over the two cycles before enable, the spread of the last three launches."""
+    delays = np.asarray(delays, dtype=float)
+    if len(delays) < 3:
+        raise measure.MeasurementError(f"{len(delays)} launches crossed the line before enable, 3 needed")
+    if not np.all(np.isfinite(delays)):
+        raise measure.MeasurementError("a line delay before enable is not a number")
+    return float(np.ptp(delays[-3:]))
+
+
+def one_series_fit(errors, start):
+    """G and static phase error of one ten-cycle run, from e_n = e_s + (e_start - e_s) (1 - G)^n.
+
+    errors holds the phase errors from the first pairing after enable (n = 0), whose launch left tap 0
+    before the PFD was released, and start is the phase error measured before enable. The decay is
+    anchored at the measured start, so only G and e_s are fitted, over the pairings from n = 1 on. G on
+    the edge of its search range, or e_s within a tenth of the errors' scale of the start, gives NaN,
+    because no decay was found.
+    """
+    values = np.asarray(errors, dtype=float)
+    if len(values) < 4 or not np.all(np.isfinite(values)) or not np.isfinite(start):
+        raise measure.MeasurementError(f"{len(values)} phase errors and a start of {start}, at least 4 finite "
+                                       f"errors and a finite start needed")
+    scale = max(abs(float(start)), float(np.max(np.abs(values))))
+    if not scale > 0:
+        raise measure.MeasurementError("phase errors are all zero, nothing to fit")
+    steps = np.arange(1, len(values), dtype=float)
+    later = values[1:] / scale
+    anchor = float(start) / scale
+
+    def solve(ratio):
+        decay = ratio ** steps
+        basis = 1 - decay
+        spe = float(np.dot(basis, later - anchor * decay) / np.dot(basis, basis))
+        residual = later - spe * basis - anchor * decay
+        return float(np.sum(residual ** 2)), spe
+
+    lowest, highest = 0.01, 0.995
+    candidates = np.linspace(lowest, highest, 198)
+    best = float(candidates[int(np.argmin([solve(ratio)[0] for ratio in candidates]))])
+    for width in (0.005, 0.0005, 0.00005):
+        fine = np.linspace(max(best - width, lowest), min(best + width, highest), 21)
+        best = float(fine[int(np.argmin([solve(ratio)[0] for ratio in fine]))])
+    residual, spe = solve(best)
+    rms = math.sqrt(residual / len(later)) * scale
+    if best <= lowest + 1e-4 or best >= highest - 1e-4 or abs(spe - anchor) < 0.1:
+        return {"gain": float("nan"), "spe": float("nan"), "rms": rms}
+    return {"gain": 1.0 - best, "spe": spe * scale, "rms": rms}
+
+
+def correction_ok(errors, start, sign):
+    """A line started long (sign +1) reads a negative error before and after enable, and the loop pulls it
+    toward zero, so the last error is smaller and on the near side of the first."""
+    expected = -sign
+    errors = np.asarray(errors, dtype=float)
+    return bool(np.sign(start) == expected and np.sign(errors[0]) == expected
+                and (errors[-1] - errors[0]) * expected < 0 and abs(errors[-1]) < abs(errors[0]))
+
+
+def lock_period_spread(spacings, combiner):
+    """Output period spread at lock from the eight tap spacings and the combiner delays of taps 0 to 7.
+
+    At lock tap 8 stands for the next tap 0, so spacing 7 (tap 7 to tap 8) closes the cycle. The divided
+    clock toggles on each merged pulse, so its periods are P_k = s_k + s_k+1 + c_k+2 - c_k, the even k on
+    one edge and the odd k on the other. Returns the peak-to-peak of each set in s.
+    """
+    spacings, combiner = np.asarray(spacings, dtype=float), np.asarray(combiner, dtype=float)
+    if len(spacings) != 8 or len(combiner) != 8:
+        raise measure.MeasurementError(f"{len(spacings)} spacings and {len(combiner)} combiner delays, 8 each needed")
+    periods = np.array([spacings[k] + spacings[(k + 1) % 8] + combiner[(k + 2) % 8] - combiner[k] for k in range(8)])
+    return {"even": float(np.ptp(periods[0::2])), "odd": float(np.ptp(periods[1::2]))}
+
+
+def spacing_and_combiner(taps, merged, begin, finish, label):
+    """Mean tap spacings and combiner delays from taps 0 to 7 over the edges between begin and finish."""
+    inside = [edges[(edges > begin) & (edges < finish)] for edges in taps]
+    spacings = np.mean(measure.tap_spacings(inside), axis=0)
+    combiner = []
+    for k in range(8):
+        delays = [merged[merged > edge][0] - edge for edge in inside[k] if np.any(merged > edge)]
+        if not delays:
+            raise measure.MeasurementError(f"{label}: no merged pulse follows tap {k}")
+        combiner.append(float(np.mean(delays)))
+    return spacings, np.array(combiner)
+
+
+def ten_cycle_run(settings, end, sweep, cost):
+    """Whole top on transistors, the control held for a line off one period until pd_en rises.
+
+    The whole top's operating point does not converge at every corner, so the run starts from uic with
+    the supplies up, the control held through HOLD_OHMS at the short line's control for the end's start,
+    pd_en low and the reference low for QUIET while the bias settles. The line fills for FILL_CYCLES
+    launches, and the hold is released along a raised cosine as pd_en rises.
+    """
     period = period_of(end)
     vdd = settings["vdd"]
     half = vdd / 2
-    start = at_delay(sweep, (1 + sign * OFFSET_SHARE) * period, end["name"])
+    sign = 1 if end["start"] > 1 else -1
+    side = "long" if sign > 0 else "short"
+    target = end["start"] * period
+    start = at_delay(sweep, target, end["name"])
     # A short line puts tap 8 ahead of tap 0, which is the short mask mode.
     mode = 0 if sign < 0 else 1
-    enable_at = enable_time(period)
+    enable_at = fill_enable_time(period)
     stop = enable_at + (TEN_CYCLES + 1) * period
-    body = sources(settings, end, [(0, sweep["band"])], mode, enable_at)
+    body = sources(settings, end, [(0, sweep["band"])], mode, enable_at, hold=(start["vctrl"], enable_at),
+                   quiet=QUIET)
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
-    label = f"{end['name']}{'+' if sign > 0 else '-'}"
-    folder = spice.work_folder(f"loop_ten_{end['name']}_{'long' if sign > 0 else 'short'}")
-    log(f"{label}: ten-cycle transistor run from {start['vctrl']:.4f} V, line at "
-        f"{1 + sign * OFFSET_SHARE:.2f} of a period, mode {mode}")
+    label = f"{end['name']} {side}"
+    folder = spice.work_folder(f"loop_ten_{end['name']}_{side}")
+    log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
+        f"{end['start']:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
-    # At the fast process half of them stopped on their step with the looser charge tolerance.
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       chain=False, tight=True)
-    cost[f"ten_{end['name']}_{'long' if sign > 0 else 'short'}"] = seconds
+                       chain=False, tight=TEN_CYCLE_TIGHT)
+    cost[f"ten_{end['name']}_{side}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
     taps = [measure.edge_times(time_axis, waves[f"v(xtop.tap{k})"], half) for k in range(9)]
     out = measure.edge_times(time_axis, waves["v(clk_out)"], half)
+    merged = measure.edge_times(time_axis, waves["v(xtop.xcomb.merged)"], half)
+
+    # Line before enable
+    filled = [(launch, delay) for launch, delay in launch_delays(taps, 0.0, enable_at) if launch + delay < enable_at]
+    delays = [delay for _, delay in filled]
+    log(f"{label}: line delay of the fill launches " + " ".join(f"{delay * 1e12:.2f}" for delay in delays) + " ps")
+    movement = fill_movement(delays)
+    whole = delays[-1]
+    short_error = target / whole - 1
+    start_offset = period - whole
+    log(f"{label}: movement over the two cycles before enable {movement * 1e12:.3f} ps (limit "
+        f"{FILL_MOVEMENT * 1e12:.1f} ps), whole top {whole * 1e12:.2f} ps against {target * 1e12:.2f} ps of the "
+        f"short line ({short_error * 100:+.2f} %), start offset {start_offset * 1e12:+.2f} ps")
 
     # Cycle by cycle after enable
     errors = measure.phase_errors(taps[0], taps[8][taps[8] > enable_at])[:TEN_CYCLES]
@@ -861,72 +968,29 @@ def ten_cycle_run(settings, end, sweep, sign, cost):
             f"{''.join(str(bit) for bit in bits)} {early}")
     count_ok = bool(np.all(counts == 4))
     word_ok = all(one_period_word(bits) for bits, _ in words)
-    # A short line gives a positive error, and the correction must pull it toward zero.
-    expected = -sign
-    sign_ok = bool(np.sign(errors[0]) == expected and (errors[-1] - errors[0]) * expected < 0
-                   and abs(errors[-1]) < abs(errors[0]))
-    log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, "
-        f"correction of the right sign {sign_ok}")
+    sign_ok = correction_ok(errors, start_offset, sign)
+    fit = one_series_fit(errors, start_offset)
+    log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, correction of the "
+        f"right sign {sign_ok}, G {fit['gain']:.4f} and static phase error {fit['spe'] * 1e12:.2f} ps from the "
+        f"start offset ({fit['rms'] * 1e12:.2f} ps rms)")
+
+    # Fill: spacings, combiner delays and the period spread they give at lock
+    fill_spacings, fill_combiner = spacing_and_combiner(taps, merged, filled[-2][0] - period / 8,
+                                                        filled[-1][0] + filled[-1][1] + period / 8, label)
+    at_lock = lock_period_spread(fill_spacings, fill_combiner)
 
     # Locked tail: spacings, combiner delays, output spread, power
     tail_start = launches[-1] - TAIL_CYCLES * period - period / 4
-    tail = [edges[(edges > tail_start) & (edges < stop - period / 4)] for edges in taps]
-    spacings = measure.tap_spacings(tail)
-    merged = measure.edge_times(time_axis, waves["v(xtop.xcomb.merged)"], half)
-    combiner = []
-    for k in range(8):
-        delays = []
-        for edge in tail[k]:
-            later = merged[merged > edge]
-            if len(later):
-                delays.append(later[0] - edge)
-        if not delays:
-            raise measure.MeasurementError(f"{label}: no merged pulse follows tap {k}")
-        combiner.append(float(np.mean(delays)))
+    spacings, combiner = spacing_and_combiner(taps, merged, tail_start, stop - period / 4, label)
     mask = time_axis > tail_start
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
-    current = -(waves["i(vsupply)"][mask] + waves["i(vline)"][mask])
-    span = time_axis[mask][-1] - time_axis[mask][0]
-    power = float(np.trapezoid(current * vdd, time_axis[mask]) / span)
-    return {"sign": sign, "errors": errors, "counts": counts, "count_ok": count_ok, "word_ok": word_ok,
-            "sign_ok": sign_ok, "spacings": np.mean(spacings, axis=0), "combiner": np.array(combiner),
+    return {"sign": sign, "side": side, "errors": errors, "counts": counts, "count_ok": count_ok, "word_ok": word_ok,
+            "sign_ok": sign_ok, "fit": fit, "movement": movement, "movement_ok": movement < FILL_MOVEMENT,
+            "whole": whole, "short_error": short_error, "short_ok": abs(short_error) <= SHORT_LINE_BUDGET,
+            "start_offset": start_offset, "fill_delays": delays, "fill_spacings": fill_spacings,
+            "fill_combiner": fill_combiner, "at_lock": at_lock, "spacings": spacings, "combiner": combiner,
             "spread_rise": measure.peak_to_peak(periods["rise"]), "spread_fall": measure.peak_to_peak(periods["fall"]),
-            "power": power, "start": start}
-
-
-def joint_settling(runs):
-    """Fit of e_n = e_s + A (1 - G)^n over both offset signs, with e_s and G shared.
-
-    Returns G and e_s. A grid over r = 1 - G with e_s and each A solved linearly, then a fine search.
-    The first pairing is left out. At tt both signs moved by the same 5 to 7 ps between the first and
-    second pairings, a start-up step common to both signs and not a correction.
-    """
-    series = [np.asarray(run["errors"], dtype=float)[1:] for run in runs]
-    scale = max(float(np.max(np.abs(values))) for values in series)
-    if not scale > 0:
-        raise measure.MeasurementError("phase errors are all zero, nothing to fit")
-
-    def solve(r):
-        rows, values = [], []
-        for index, errors in enumerate(series):
-            steps = np.arange(len(errors), dtype=float)
-            for step, error in zip(steps, errors):
-                row = [1.0] + [0.0] * len(series)
-                row[1 + index] = r ** step
-                rows.append(row)
-                values.append(error / scale)
-        rows, values = np.array(rows), np.array(values)
-        solution = np.linalg.lstsq(rows, values, rcond=None)[0]
-        return float(np.sum((rows @ solution - values) ** 2)), solution
-
-    candidates = np.linspace(0.01, 0.995, 198)
-    best = float(candidates[int(np.argmin([solve(r)[0] for r in candidates]))])
-    for width in (0.005, 0.0005, 0.00005):
-        fine = np.linspace(max(best - width, 0.001), min(best + width, 0.9999), 21)
-        best = float(fine[int(np.argmin([solve(r)[0] for r in fine]))])
-    residual, solution = solve(best)
-    rms = math.sqrt(residual / sum(len(values) for values in series)) * scale
-    return {"gain": 1.0 - best, "spe": float(solution[0] * scale), "rms": rms}
+            "power": supply_power(settings, waves, tail_start), "start": start}
 
 
 # Model comparison
@@ -963,21 +1027,21 @@ def slope_at(sweep, vctrl):
 def settling_chain(settings, end, sweep, lock, cost, model_gain, transistor_gain):
     """Behavioural line fit and settling run, with one longer run where the first did not settle.
 
-    transistor_gain waits for the ten-cycle runs of the same end and returns their G.
+    transistor_gain waits for the ten-cycle run of the same end and returns its G.
     """
     name = end["name"]
     period = period_of(end)
     fit, behavioural, error = fit_line(settings, end, sweep, cost)
     fit_ok = error <= FIT_BUDGET
     low, high = sweep["vctrl"].min(), sweep["vctrl"].max()
-    log(f"{name}: fit error of the behavioural line against the transistor line in band {sweep['band']}, "
+    log(f"{name}: fit error of the behavioural line against the short line in band {sweep['band']}, "
         f"{low:.3f} to {high:.3f} V: {error * 100:.2f} % (budget {FIT_BUDGET * 100:.0f} %)")
 
     # Gain of each line where it spans one period
     smooth_lock = at_delay(behavioural, period, name)["vctrl"]
     transistor_slope, smooth_slope = slope_at(sweep, lock["vctrl"]), slope_at(behavioural, smooth_lock)
     slope_error = smooth_slope / transistor_slope - 1
-    log(f"{name}: line delay gain at lock, transistor {transistor_slope * 1e9:.3f} ps/mV at {lock['vctrl']:.4f} V, "
+    log(f"{name}: line delay gain at lock, short line {transistor_slope * 1e9:.3f} ps/mV at {lock['vctrl']:.4f} V, "
         f"behavioural {smooth_slope * 1e9:.3f} ps/mV at {smooth_lock:.4f} V, {slope_error * 100:+.1f} %")
 
     # First run long enough for the model's G
@@ -1022,84 +1086,64 @@ def loop_stage(settings):
     settling_devices = count_devices([], SETTLING_SWAPS)
     log(f"corner {settings['name']}, {devices} transistors in the top, {settling_devices} in the settling run")
 
-    # Model rows first
+    # Model's line and pump
     model_bench = load_model_bench()
-    params, model_failure = None, None
     if model_bench is None:
-        log("model: benches/model_bench.py is not in the project, so model_error_pct cannot be given")
-    else:
-        log("model: block measurements at this corner")
-        # A failed model leaves model_error_pct out and fails the bench at the end, after the two runs.
-        try:
-            params = model_gains(settings, model_bench, cost)
-        except Exception as error:  # noqa: BLE001
-            model_failure = error
-            log(f"model: failed ({type(error).__name__}: {error}), model_error_pct cannot be given")
-
-    # Band estimate from the model's line, or from a transistor line run of bands 0 and 15
-    estimate = model_line(settings, params)
-    if estimate is None:
-        estimate = line_ends(settings, cost)
-    failures = []
+        raise SystemExit("benches/model_bench.py is not in the project, and the loop bench takes its line from it")
+    log("model: block measurements at this corner")
+    params = model_gains(settings, model_bench, cost)
 
     def one_end(end):
-        sweep, lock = transistor_line(settings, end, estimate, cost)
-        model_gain = None
-        if params is not None:
-            try:
-                model_gain = float(params.gain(end["freq"], sweep["band"], lock["vctrl"]))
-            except Exception as error:  # noqa: BLE001
-                failures.append(error)
-                log(f"model: G at {end['name']} failed ({type(error).__name__}: {error})")
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            ten = {sign: pool.submit(ten_cycle_run, settings, end, sweep, sign, cost) for sign in (1, -1)}
+        sweep, lock = short_line_sweep(settings, end, params)
+        model_gain = float(params.gain(end["freq"], sweep["band"], lock["vctrl"]))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            ten = pool.submit(ten_cycle_run, settings, end, sweep, cost)
 
             def transistor_gain():
-                return joint_settling([ten[1].result(), ten[-1].result()])["gain"]
+                return ten.result()["fit"]["gain"]
 
             settle = pool.submit(settling_chain, settings, end, sweep, lock, cost, model_gain, transistor_gain)
-            futures = [settle, ten[1], ten[-1]]
-            done, _ = wait(futures, return_when=FIRST_EXCEPTION)
+            done, _ = wait([settle, ten], return_when=FIRST_EXCEPTION)
             failed = [future for future in done if future.exception() is not None]
             if failed:
                 spice.stop_all()
                 raise failed[0].exception()
-            results = {"settling": settle.result(), 1: ten[1].result(), -1: ten[-1].result()}
-        return sweep, lock, model_gain, results
+            return sweep, lock, model_gain, settle.result(), ten.result()
 
     outcome = run_all({end["name"]: (one_end, end) for end in ENDS})
-    if failures and model_failure is None:
-        model_failure = failures[0]
 
     # Judge each end
     ends = []
     for end in ENDS:
         name = end["name"]
-        sweep, lock, model_gain, results = outcome[name]
-        settle = results["settling"]
-        runs = [results[1], results[-1]]
-        joint = joint_settling(runs)
-        ten_ok = all(run["count_ok"] and run["word_ok"] and run["sign_ok"] for run in runs)
+        sweep, lock, model_gain, settle, run = outcome[name]
+        ten_ok = bool(run["count_ok"] and run["word_ok"] and run["sign_ok"] and run["movement_ok"] and run["short_ok"]
+                      and np.isfinite(run["fit"]["gain"]))
         passed = bool(settle["settled"] and settle["fit_ok"] and ten_ok)
-        log(f"{name}: settling run {'passes' if settle['settled'] and settle['fit_ok'] else 'fails'}, "
-            f"ten-cycle runs {'pass' if ten_ok else 'fail'}, G {joint['gain']:.4f} and static phase error "
-            f"{joint['spe'] * 1e12:.2f} ps from the ten-cycle fit ({joint['rms'] * 1e12:.2f} ps rms)")
-        log(f"{name}: G of the settling run {settle['gain']:.4f} against {joint['gain']:.4f} of the ten-cycle "
-            f"runs, {100 * (settle['gain'] / joint['gain'] - 1):+.1f} %")
-        ends.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "runs": runs, "joint": joint,
-                     "ten_ok": ten_ok, "passed": passed, "model_gain": model_gain})
+        if not run["short_ok"]:
+            log(f"{name}: the short line is {run['short_error'] * 100:+.2f} % off the whole top's line delay, over "
+                f"the {SHORT_LINE_BUDGET * 100:.0f} % in which the behavioural line may stand for it, so this end fails")
+        if not run["movement_ok"]:
+            log(f"{name}: the line still moved {run['movement'] * 1e12:.3f} ps over the two cycles before enable, so "
+                f"the ten-cycle run fails")
+        log(f"{name}: settling run {'passes' if settle['settled'] and settle['fit_ok'] else 'fails'}, ten-cycle run "
+            f"{'passes' if ten_ok else 'fails'}, G {run['fit']['gain']:.4f} and static phase error "
+            f"{run['fit']['spe'] * 1e12:.2f} ps from the ten-cycle fit")
+        log(f"{name}: G of the settling run {settle['gain']:.4f} against {run['fit']['gain']:.4f} of the ten-cycle "
+            f"run, {100 * (settle['gain'] / run['fit']['gain'] - 1):+.1f} %")
+        ends.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "run": run, "ten_ok": ten_ok,
+                     "passed": passed, "model_gain": model_gain})
 
     report_two_runs(ends, cost, devices, settling_devices)
     log(f"done in {time.time() - begun:.0f} s of wall time")
-    if model_failure is not None:
-        raise SystemExit(f"the model comparison failed: {model_failure}")
 
 
 def report_two_runs(ends, cost, devices, settling_devices):
     """Row figures with the run each comes from, then the design figures of each end."""
     locked = int(all(item["passed"] for item in ends))
     log("locked comes from both runs at both reference ends (settling run settled with the fit in budget, "
-        "ten-cycle runs with four output cycles, the one-period word and a correction of the right sign)")
+        "ten-cycle run with a settled fill, the short line within budget, four output cycles, the one-period "
+        "word and a correction of the right sign)")
     print(f"locked = {locked}")
 
     worst = max(ends, key=lambda item: abs(item["settle"]["spe"]))
@@ -1114,25 +1158,27 @@ def report_two_runs(ends, cost, devices, settling_devices):
     else:
         log("bandwidth_mhz cannot be given, the settling of a settling run could not be fitted")
 
-    if all(item["model_gain"] is not None for item in ends):
-        errors = [100 * abs(item["model_gain"] - item["joint"]["gain"]) / item["joint"]["gain"] for item in ends]
+    transistor = [item["run"]["fit"]["gain"] for item in ends]
+    if all(np.isfinite(gain) and gain > 0 for gain in transistor):
+        errors = [100 * abs(item["model_gain"] - gain) / gain for item, gain in zip(ends, transistor)]
         for item, error in zip(ends, errors):
             log(f"{item['end']['name']}: G of the model {item['model_gain']:.4f}, G of the ten-cycle transistor "
-                f"runs {item['joint']['gain']:.4f}, {error:.1f} %")
+                f"run {item['run']['fit']['gain']:.4f}, {error:.1f} %")
         log("model_error_pct compares the model with the ten-cycle transistor runs, largest over the ends")
         print(f"model_error_pct = {max(errors):.2f}")
+    else:
+        log("model_error_pct cannot be given, the decay of a ten-cycle run could not be fitted")
 
     first = ends[0]
-    power = np.mean([run["power"] for run in first["runs"]])
-    log(f"power_mw comes from the last {TAIL_CYCLES} cycles of the ten-cycle transistor runs at "
+    log(f"power_mw comes from the last {TAIL_CYCLES} cycles of the ten-cycle transistor run at "
         f"{first['end']['freq'] / 1e9:.1f} GHz (4.0 GHz out), without the interpolator, which is not built yet")
-    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"power_mw = {first['run']['power'] * 1e3:.4f}")
     print(f"devices = {devices}")
     print(f"settling_devices = {settling_devices}")
 
     for item in ends:
         tag = item["end"]["name"]
-        settle, joint = item["settle"], item["joint"]
+        settle, run = item["settle"], item["run"]
         print(f"locked_{tag} = {int(item['passed'])}")
         print(f"band_{tag} = {item['sweep']['band']}")
         print(f"vctrl_lock_{tag} = {item['lock']['vctrl']:.4f}")
@@ -1143,23 +1189,32 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"spe_settling_{tag}_ps = {settle['spe'] * 1e12:.3f}")
         print(f"movement_{tag}_ps = {settle['movement'] * 1e12:.3f}")
         print(f"gain_settling_{tag} = {settle['gain']:.4f}")
-        print(f"gain_transistor_{tag} = {joint['gain']:.4f}")
-        print(f"spe_transistor_{tag}_ps = {joint['spe'] * 1e12:.3f}")
-        if item["model_gain"] is not None:
-            print(f"gain_model_{tag} = {item['model_gain']:.4f}")
+        print(f"gain_model_{tag} = {item['model_gain']:.4f}")
         print(f"ten_cycles_ok_{tag} = {int(item['ten_ok'])}")
-        for run in item["runs"]:
-            side = "long" if run["sign"] > 0 else "short"
-            log(f"{tag} {side}: tap spacings "
-                + " ".join(f"{value * 1e12:.1f}" for value in run["spacings"]) + " ps, combiner delay from taps 0 to 7 "
-                + " ".join(f"{value * 1e12:.1f}" for value in run["combiner"]) + " ps, output period spread "
-                f"{run['spread_rise'] * 1e12:.2f} ps on rising and {run['spread_fall'] * 1e12:.2f} ps on falling edges, "
-                f"with {run['errors'][-1] * 1e12:.2f} ps of phase error left in the last cycle")
-            print(f"spacing_spread_{tag}_{side}_ps = {np.ptp(run['spacings']) * 1e12:.3f}")
-            print(f"combiner_spread_{tag}_{side}_ps = {np.ptp(run['combiner']) * 1e12:.3f}")
-            print(f"period_pp_rise_{tag}_{side}_ps = {run['spread_rise'] * 1e12:.3f}")
-            print(f"period_pp_fall_{tag}_{side}_ps = {run['spread_fall'] * 1e12:.3f}")
-            print(f"error_left_{tag}_{side}_ps = {run['errors'][-1] * 1e12:.3f}")
+        log(f"{tag}: the ten-cycle run started {run['side']}")
+        print(f"fill_movement_{tag}_ps = {run['movement'] * 1e12:.3f}")
+        print(f"short_line_error_{tag}_pct = {run['short_error'] * 100:.3f}")
+        print(f"start_offset_{tag}_ps = {run['start_offset'] * 1e12:.3f}")
+        print(f"gain_transistor_{tag} = {run['fit']['gain']:.4f}")
+        print(f"spe_transistor_{tag}_ps = {run['fit']['spe'] * 1e12:.3f}")
+        print(f"fit_rms_transistor_{tag}_ps = {run['fit']['rms'] * 1e12:.3f}")
+        log(f"{tag}: fill tap spacings " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_spacings"])
+            + " ps, combiner delay from taps 0 to 7 " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_combiner"])
+            + f" ps, output period spread at lock from them {run['at_lock']['even'] * 1e12:.2f} and "
+            f"{run['at_lock']['odd'] * 1e12:.2f} ps on the two edges")
+        log(f"{tag}: tail tap spacings " + " ".join(f"{value * 1e12:.1f}" for value in run["spacings"])
+            + " ps, combiner delay " + " ".join(f"{value * 1e12:.1f}" for value in run["combiner"])
+            + f" ps, output period spread {run['spread_rise'] * 1e12:.2f} ps on rising and "
+            f"{run['spread_fall'] * 1e12:.2f} ps on falling edges, with {run['errors'][-1] * 1e12:.2f} ps of phase "
+            f"error left in the last cycle")
+        print(f"spacing_spread_fill_{tag}_ps = {np.ptp(run['fill_spacings']) * 1e12:.3f}")
+        print(f"combiner_spread_fill_{tag}_ps = {np.ptp(run['fill_combiner']) * 1e12:.3f}")
+        print(f"period_pp_at_lock_{tag}_ps = {max(run['at_lock'].values()) * 1e12:.3f}")
+        print(f"spacing_spread_{tag}_ps = {np.ptp(run['spacings']) * 1e12:.3f}")
+        print(f"combiner_spread_{tag}_ps = {np.ptp(run['combiner']) * 1e12:.3f}")
+        print(f"period_pp_rise_{tag}_ps = {run['spread_rise'] * 1e12:.3f}")
+        print(f"period_pp_fall_{tag}_ps = {run['spread_fall'] * 1e12:.3f}")
+        print(f"error_left_{tag}_ps = {run['errors'][-1] * 1e12:.3f}")
     for key, seconds in cost.items():
         print(f"cpu_{key}_s = {seconds:.1f}")
     print(f"cpu_seconds = {sum(cost.values()):.1f}")

@@ -197,7 +197,7 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
-    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"]
+    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)"]
     lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop
@@ -247,8 +247,12 @@ def slot_times(stage):
     return round(span * 1e12) * 1e-12
 
 
-def measure_delays(settings, vctrl, log, bands, stretch=1.0):
-    """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising."""
+def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None):
+    """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising.
+
+    points, where given, takes the tap 1 rise time and the mean vbn and vbp of each band's slot,
+    keyed by (band, vctrl), for the loop bench's behavioural line.
+    """
     # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
     # cycle of the first band goes first and is not measured.
     slots = []
@@ -261,7 +265,8 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0):
     timing = timing[1:]
     log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
     _, cpu = run_with_retry(text, folder, "deck", log, lambda step: delay_deck(settings, vctrl, slots, step)[0])
-    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"], stop=stop)
+    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)",
+                                                            "v(vbp)"], stop=stop)
     level = settings["vdd"] / 2
     rises = {name: measurements.edge_times(waves["time"], waves[name], level, rising=True)
              for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
@@ -278,14 +283,19 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0):
                                   f"falling edges in its slot"
             found[name] = inside[0]
         delays.append(found["v(tap1)"] - found["v(tap0)"])
+        if points is not None:
+            inside = (waves["time"] >= slot["rise"]) & (waves["time"] <= slot["end"])
+            points[(slot["band"], float(vctrl))] = {
+                "rise": measurements.rise_time(waves["time"], waves["v(tap1)"], found["v(tap1)"], settings["vdd"]),
+                "vbn": float(np.mean(waves["v(vbn)"][inside])), "vbp": float(np.mean(waves["v(vbp)"][inside]))}
     return np.array(delays), cpu, None
 
 
-def delays_at(settings, vctrl, log, bands):
+def delays_at(settings, vctrl, log, bands, points=None):
     """Stage delays of the bands at one control, with longer slots when an edge leaves its slot."""
     spent = 0.0
     for stretch in (1.0, 2.0):
-        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch)
+        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points)
         spent += used
         if delays is not None:
             return delays, spent
@@ -308,19 +318,20 @@ def searched_bands(settings, middle_delays, swallow_ratio):
     return sorted(chosen)
 
 
-def delay_table(settings, log, swallow_ratio):
+def delay_table(settings, log, swallow_ratio, points=None):
     """Line delay at every control point, eight times the measured stage.
 
     Every band runs at the mid preset, where the search reads the line. Only the bands that the
     search can keep, and one band on each side of them, run at the other controls, and each other
-    band takes the control shape of the nearest band that ran.
+    band takes the control shape of the nearest band that ran. points takes the tap 1 rise time
+    and bias of every measured point (measure_delays).
     """
     controls = control_points(settings)
     middle = int(np.argmin(np.abs(controls - settings["vdd"] / 2)))
     if not math.isclose(controls[middle], settings["vdd"] / 2, abs_tol=1e-9):
         raise measurements.MeasurementError("the control points do not hold the mid preset")
     every = list(range(BANDS))
-    middle_delays, cpu = delays_at(settings, controls[middle], log, every)
+    middle_delays, cpu = delays_at(settings, controls[middle], log, every, points)
     middle_delays = phase_domain.STAGES * middle_delays
     log(f"line delay of every band at the mid preset: {' '.join(f'{delay * 1e9:.4f}' for delay in middle_delays)} ns")
     chosen = searched_bands(settings, middle_delays, swallow_ratio)
@@ -329,7 +340,7 @@ def delay_table(settings, log, swallow_ratio):
 
     others = [index for index in range(len(controls)) if index != middle]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured), others))
+        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured, points), others))
     table = np.zeros((BANDS, len(controls)))
     table[:, middle] = middle_delays
     for index, (delays, spent) in zip(others, results):
@@ -747,7 +758,8 @@ def measure(settings, log=default_log, gain_only=False):
     log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     children_before = children_cpu()
     nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
-    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio)
+    line_points = {}
+    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio, line_points)
     cpu = cpu_line
     provisional = nominal.copy(vdd=settings["vdd"], controls=controls, delays=table,
                                preset_mid_level=None, preset_fast_level=None)
@@ -766,7 +778,7 @@ def measure(settings, log=default_log, gain_only=False):
         params = with_pump(provisional, pump, source="measured, line and pump only")
         spent = children_cpu() - children_before
         params.notes = {"cpu_seconds": max(cpu + pump["cpu"], spent), "cpu_line_seconds": cpu_line,
-                        "cpu_pump_seconds": pump["cpu"], "measured_bands": measured}
+                        "cpu_pump_seconds": pump["cpu"], "measured_bands": measured, "line_points": line_points}
         log(f"line and pump done in {params.notes['cpu_seconds']:.0f} CPU seconds")
         return params
 
@@ -797,7 +809,8 @@ def measure(settings, log=default_log, gain_only=False):
     spent = children_cpu() - children_before
     params.notes = {"cpu_seconds": max(cpu, spent), "cpu_line_seconds": cpu_line, "cpu_pump_seconds": pump["cpu"],
                     "cpu_noise_seconds": used, "cpu_kick_seconds": kick_cpu,
-                    "cpu_swallow_seconds": swallow_cpu, "swallow_rows": swallow_rows, "measured_bands": measured, "noise_frequency": frequency, "noise_band": band, "noise_vctrl": vctrl,
+                    "cpu_swallow_seconds": swallow_cpu, "swallow_rows": swallow_rows, "measured_bands": measured,
+                    "line_points": line_points, "noise_frequency": frequency, "noise_band": band, "noise_vctrl": vctrl,
                     "kick_linearity": linearity, "stage_current_rise": currents["rise"],
                     "stage_current_fall": currents["fall"],
                     "sensitivity_area_mid": weights["mid"]["area"], "sensitivity_area_out": weights["out"]["area"]}

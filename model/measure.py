@@ -146,6 +146,16 @@ def divided_periods(time, voltage, level):
     return {"rise": rise, "fall": fall, "all": np.concatenate([rise, fall])}
 
 
+def rise_time(time, voltage, edge, vdd):
+    """20 to 80 % rise time of the rising edge that crosses half supply at the given time."""
+    low = edge_times(time, voltage, 0.2 * vdd)
+    high = edge_times(time, voltage, 0.8 * vdd)
+    before, after = low[low <= edge], high[high >= edge]
+    if len(before) == 0 or len(after) == 0:
+        raise MeasurementError(f"no 20 to 80 % crossings around the edge at {edge:.4g} s")
+    return float(after[0] - before[-1])
+
+
 def peak_to_peak(values):
     values = _series(values, "values")
     if len(values) == 0:

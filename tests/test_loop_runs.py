@@ -1,0 +1,233 @@
+"""Loop bench ten-cycle measurements"""
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import dll  # noqa: E402
+from model import measure  # noqa: E402
+
+PS = 1e-12
+
+
+def series(gain, start, spe, count=10):
+    """Phase errors from the first pairing after enable, decaying from the measured start."""
+    return spe + (start - spe) * (1 - gain) ** np.arange(count)
+
+
+# Movement before enable
+
+def test_fill_movement_last_three_launches():
+    print("only the last three launches count, the early fill may move far more")
+    delays = np.array([900.0, 944.0, 955.9, 956.25, 956.30]) * PS
+    assert dll.fill_movement(delays) == pytest.approx(0.40 * PS, abs=1e-3 * PS)
+
+
+@pytest.mark.parametrize("delays", [[956.0, 956.3, 956.1], [956.3, 956.0, 956.1], [956.1, 956.0, 956.3]])
+def test_fill_movement_any_order(delays):
+    print(f"spread of {delays} ps is 0.3 ps in every order")
+    assert dll.fill_movement(np.array(delays) * PS) == pytest.approx(0.3 * PS, abs=1e-4 * PS)
+
+
+def test_fill_movement_drift_over_limit():
+    print("a line drifting 0.15 ps a cycle moves 0.3 ps over two cycles, over the 0.2 ps limit")
+    delays = (950 + 0.15 * np.arange(6)) * PS
+    assert dll.fill_movement(delays) > dll.FILL_MOVEMENT
+
+
+@pytest.mark.parametrize("delays", [[956.0, 956.1], [], [956.0, float("nan"), 956.1]])
+def test_fill_movement_refuses_short_or_garbled(delays):
+    print(f"fill delays {delays} give no movement")
+    with pytest.raises(measure.MeasurementError):
+        dll.fill_movement(np.array(delays) * PS)
+
+
+# One-series fit
+
+@pytest.mark.parametrize("gain, start, spe", [(0.08, 20 * PS, 0.5 * PS), (0.05, -20 * PS, 0.8 * PS),
+                                              (0.12, -27 * PS, -0.6 * PS), (0.2, 13 * PS, 0.0)])
+def test_one_series_fit_known_gain_and_offset(gain, start, spe):
+    print(f"G {gain}, start {start / PS:.0f} ps, static phase error {spe / PS:.1f} ps")
+    fit = dll.one_series_fit(series(gain, start, spe), start)
+    assert fit["gain"] == pytest.approx(gain, rel=0.005)
+    assert fit["spe"] == pytest.approx(spe, abs=0.02 * PS)
+    assert fit["rms"] < 0.01 * PS
+
+
+def test_one_series_fit_uses_the_measured_start():
+    print("a start of 25 ps where 20 ps was planned must give the true G, not the planned one")
+    errors = series(0.08, 25 * PS, 0.4 * PS)
+    assert dll.one_series_fit(errors, 25 * PS)["gain"] == pytest.approx(0.08, rel=0.005)
+    assert not abs(dll.one_series_fit(errors, 20 * PS)["gain"] - 0.08) < 0.008
+
+
+def test_one_series_fit_tells_half_and_double_gain():
+    print("G of 0.05 and 0.2 must not pass for 0.1")
+    for gain in (0.05, 0.2):
+        fitted = dll.one_series_fit(series(gain, 20 * PS, 0.3 * PS), 20 * PS)["gain"]
+        assert abs(fitted - 0.1) > 0.04
+
+
+def test_one_series_fit_no_decay():
+    print("errors that stay at the start show no decay, so G is not a number")
+    fit = dll.one_series_fit(np.full(10, 20 * PS), 20 * PS)
+    assert np.isnan(fit["gain"]) and np.isnan(fit["spe"])
+
+
+@pytest.mark.parametrize("errors, start", [(np.array([20.0, 18.0, 16.5]) * PS, 20 * PS),
+                                           (np.array([20.0, float("nan"), 17.0, 16.0]) * PS, 20 * PS),
+                                           (np.array([20.0, 18.0, 17.0, 16.0]) * PS, float("nan")),
+                                           (np.zeros(10), 0.0)])
+def test_one_series_fit_refuses_short_or_garbled(errors, start):
+    print("three errors, a NaN error, a NaN start or all zeros cannot be fitted")
+    with pytest.raises(measure.MeasurementError):
+        dll.one_series_fit(errors, start)
+
+
+# Sign of the correction
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_right_sign(sign):
+    print(f"a line started {'long' if sign > 0 else 'short'} pulled toward one period passes")
+    start = -sign * 20 * PS
+    assert dll.correction_ok(series(0.08, start, 0.3 * PS), start, sign)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_wrong_sign(sign):
+    print(f"a line started {'long' if sign > 0 else 'short'} whose error grows fails")
+    start = -sign * 10 * PS
+    growing = start * (1.08 ** np.arange(10))
+    assert not dll.correction_ok(growing, start, sign)
+
+
+def test_correction_start_on_the_wrong_side():
+    print("a run planned long whose line was short before enable fails, though its error falls")
+    start = 20 * PS
+    assert not dll.correction_ok(series(0.08, start, 0.3 * PS), start, 1)
+    assert dll.correction_ok(series(0.08, start, 0.3 * PS), start, -1)
+
+
+def test_correction_overshoot_fails():
+    print("an error that crosses zero and ends larger than it began fails")
+    start = 10 * PS
+    errors = np.array([10, -2, -6, -9, -11, -12, -12.5, -13, -13, -13]) * PS
+    assert not dll.correction_ok(errors, start, -1)
+
+
+# Period spread at lock
+
+def test_lock_spread_even_line():
+    print("equal spacings and combiner delays give no spread")
+    assert dll.lock_period_spread(np.full(8, 125 * PS), np.full(8, 30 * PS)) == {"even": 0.0, "odd": 0.0}
+
+
+def test_lock_spread_one_spacing():
+    print("spacing 3 longer by 1 ps lengthens one period of each edge by 1 ps")
+    spacings = np.full(8, 125 * PS)
+    spacings[3] += 1 * PS
+    spread = dll.lock_period_spread(spacings, np.full(8, 30 * PS))
+    assert spread["even"] == pytest.approx(1 * PS) and spread["odd"] == pytest.approx(1 * PS)
+
+
+def test_lock_spread_one_combiner_input():
+    print("tap 2's combiner delay 1 ps longer moves one even period by +1 ps and the next by -1 ps")
+    combiner = np.full(8, 30 * PS)
+    combiner[2] += 1 * PS
+    spread = dll.lock_period_spread(np.full(8, 125 * PS), combiner)
+    assert spread["even"] == pytest.approx(2 * PS) and spread["odd"] == pytest.approx(0.0, abs=1e-18)
+
+
+def test_lock_spread_closing_spacing():
+    print("the closing spacing, tap 7 to tap 8, counts in the periods that wrap to tap 0")
+    spacings = np.full(8, 125 * PS)
+    spacings[7] -= 2 * PS
+    spread = dll.lock_period_spread(spacings, np.full(8, 30 * PS))
+    assert spread["even"] == pytest.approx(2 * PS) and spread["odd"] == pytest.approx(2 * PS)
+
+
+def test_lock_spread_refuses_wrong_length():
+    with pytest.raises(measure.MeasurementError):
+        dll.lock_period_spread(np.full(7, 125 * PS), np.full(8, 30 * PS))
+
+
+# Launches through the line
+
+def test_launch_delays_known_line():
+    print("launches of 980 ps through eight stages, the last one still under way")
+    launches = np.arange(4) * 1000 * PS + 300 * PS
+    taps = [launches + k * 122.5 * PS for k in range(9)]
+    taps[8] = taps[8][:-1]
+    found = dll.launch_delays(taps, 0.0, 4000 * PS)
+    assert len(found) == 3
+    assert [delay for _, delay in found] == pytest.approx([980 * PS] * 3)
+    assert found[0][0] == pytest.approx(300 * PS)
+
+
+def test_launch_delays_longer_than_a_period():
+    print("a line of 1.02 periods pairs each launch with its own tap 8 edge, not the one before")
+    launches = np.arange(5) * 1000 * PS + 300 * PS
+    taps = [launches + k * 127.5 * PS for k in range(9)]
+    found = dll.launch_delays(taps, 1000 * PS, 5000 * PS)
+    assert [delay for _, delay in found] == pytest.approx([1020 * PS] * 4)
+
+
+# Rise time and release
+
+def test_rise_time_of_a_ramp():
+    print("a 100 ps ramp from 0 to 0.7 V rises from 20 to 80 % in 60 ps")
+    time = np.linspace(0, 400 * PS, 4001)
+    voltage = np.clip((time - 100 * PS) / (100 * PS), 0, 1) * 0.7
+    assert measure.rise_time(time, voltage, 150 * PS, 0.7) == pytest.approx(60 * PS, rel=1e-3)
+
+
+def test_rise_time_without_an_edge():
+    time = np.linspace(0, 400 * PS, 401)
+    with pytest.raises(measure.MeasurementError):
+        measure.rise_time(time, np.where(time > 200 * PS, 0.7, 0.0), 100 * PS, 0.7)
+
+
+def test_release_falls_smoothly_to_zero():
+    print("the hold's gain runs from 1 to 0 along a raised cosine on the picosecond grid")
+    words = dll.release_text(3500e-12)[4:-1].split()
+    times, gains = np.array(words[0::2], dtype=float), np.array(words[1::2], dtype=float)
+    assert gains[0] == 1 and gains[-1] == 0 and np.all(np.diff(gains) <= 0)
+    assert times[1] == pytest.approx(3500e-12) and times[-1] == pytest.approx(3500e-12 + dll.RELEASE)
+    assert np.allclose(times * 1e12, np.round(times * 1e12))
+
+
+# Short line sweep
+
+def short_params(delays, points=None):
+    controls = np.array([0.0, 0.2, 0.275, 0.35, 0.425, 0.5, 0.7])
+    table = np.zeros((16, len(controls)))
+    for band, middle in delays.items():
+        table[band] = middle * np.array([1.6, 1.3, 1.12, 1.0, 0.9, 0.82, 0.7])
+    if points is None:
+        points = {(band, float(level)): {"rise": 20 * PS, "vbn": 0.3 + level / 4, "vbp": 0.4 - level / 4}
+                  for band in delays for level in controls}
+    return SimpleNamespace(controls=controls, delays=table,
+                           notes={"line_points": points, "measured_bands": sorted(delays)})
+
+
+def test_short_line_sweep_picks_band_nearest_one_period():
+    print("bands of 0.93, 0.99 and 1.06 ns at mid-window, 1.0 GHz takes the middle one")
+    settings = {"vdd": 0.7}
+    sweep, lock = dll.short_line_sweep(settings, dll.ENDS[0], short_params({5: 0.93e-9, 6: 0.99e-9, 7: 1.06e-9}))
+    assert sweep["band"] == 6
+    assert list(sweep["vctrl"]) == pytest.approx([0.275, 0.35, 0.425])
+    assert 0.275 < lock["vctrl"] < 0.35
+
+
+def test_short_line_sweep_missing_point():
+    print("a band without its bias at a sweep control cannot be swept")
+    params = short_params({6: 0.99e-9})
+    del params.notes["line_points"][(6, 0.425)]
+    with pytest.raises(measure.MeasurementError):
+        dll.short_line_sweep({"vdd": 0.7}, dll.ENDS[0], params)
