@@ -684,9 +684,10 @@ def fit_line(settings, end, sweep, cost):
         ratio = behavioural["delay"] / sweep["delay"]
         error = float(np.max(np.abs(ratio - 1)))
         rise_ratio = float(np.mean(behavioural["rise"] / sweep["rise"]))
-        log(f"{end['name']}: behavioural line fit {attempt}, delay against the transistor line "
+        log(f"{end['name']}: behavioural line fit {attempt}, delay against the short line "
             + ", ".join(f"{(value - 1) * 100:+.2f} %" for value in ratio)
-            + f", tap 4 rise {np.mean(behavioural['rise']) * 1e12:.1f} ps against {np.mean(sweep['rise']) * 1e12:.1f} ps")
+            + f", tap 4 rise {np.mean(behavioural['rise']) * 1e12:.1f} ps against "
+            f"{np.mean(sweep['rise']) * 1e12:.1f} ps of the short line's tap 1")
         if error < FIT_TARGET or attempt == FIT_RUNS:
             break
         # Refit on the first pass: the current scale sets the tap rise, the mid node takes the rest of the
