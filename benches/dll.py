@@ -830,13 +830,27 @@ def fill_movement(delays):
     return float(np.ptp(delays[-3:]))
 
 
+def lagged_decay(gain, share, count):
+    """Phase error over its start at pairings 0 to count - 1 after enable, for a correction split over two launches.
+
+    The pump charge of pairing n reaches the launch that leaves tap 0 at its end only in part, a share of
+    it, because vbn and vbp settle within about half a period, and the rest reaches the launch after it.
+    So x_n+1 = x_n - G (share x_n + (1 - share) x_n-1), with no charge before enable.
+    """
+    values = [0.0, 1.0]
+    for _ in range(count - 1):
+        values.append(values[-1] - gain * (share * values[-1] + (1 - share) * values[-2]))
+    return np.array(values[1:])
+
+
 def one_series_fit(errors, start):
-    """G and static phase error of one ten-cycle run, from e_n = e_s + (e_start - e_s) (1 - G)^n.
+    """G, the first launch's share and the static phase error of one ten-cycle run.
 
     errors holds the phase errors from the first pairing after enable (n = 0), whose launch left tap 0
-    before the PFD was released, and start is the phase error measured before enable. The decay is
-    anchored at the measured start, so only G and e_s are fitted, over the pairings from n = 1 on. G on
-    the edge of its search range, or e_s within a tenth of the errors' scale of the start, gives NaN,
+    before the PFD was released, and start is the phase error measured before enable. The decay
+    e_n = e_s + (start - e_s) lagged_decay(G, share)_n is anchored at the measured start and fitted over
+    the pairings from n = 1 on, e_s by least squares at each G and share of a grid, then on a finer grid.
+    G on the edge of its range, or e_s within a tenth of the errors' scale of the start, gives NaN,
     because no decay was found.
     """
     values = np.asarray(errors, dtype=float)
@@ -846,28 +860,29 @@ def one_series_fit(errors, start):
     scale = max(abs(float(start)), float(np.max(np.abs(values))))
     if not scale > 0:
         raise measure.MeasurementError("phase errors are all zero, nothing to fit")
-    steps = np.arange(1, len(values), dtype=float)
     later = values[1:] / scale
     anchor = float(start) / scale
 
-    def solve(ratio):
-        decay = ratio ** steps
+    def solve(gain, share):
+        decay = lagged_decay(gain, share, len(values))[1:]
         basis = 1 - decay
         spe = float(np.dot(basis, later - anchor * decay) / np.dot(basis, basis))
         residual = later - spe * basis - anchor * decay
         return float(np.sum(residual ** 2)), spe
 
-    lowest, highest = 0.01, 0.995
-    candidates = np.linspace(lowest, highest, 198)
-    best = float(candidates[int(np.argmin([solve(ratio)[0] for ratio in candidates]))])
-    for width in (0.005, 0.0005, 0.00005):
-        fine = np.linspace(max(best - width, lowest), min(best + width, highest), 21)
-        best = float(fine[int(np.argmin([solve(ratio)[0] for ratio in fine]))])
-    residual, spe = solve(best)
+    lowest, highest = 0.005, 0.6
+    gains, shares = np.linspace(lowest, highest, 120), np.linspace(0.0, 1.0, 21)
+    for _ in range(3):
+        trials = [(solve(gain, share)[0], gain, share) for gain in gains for share in shares]
+        _, best_gain, best_share = min(trials)
+        gain_step, share_step = (gains[1] - gains[0]) / 4, (shares[1] - shares[0]) / 4
+        gains = np.linspace(max(best_gain - 4 * gain_step, lowest), min(best_gain + 4 * gain_step, highest), 9)
+        shares = np.linspace(max(best_share - 4 * share_step, 0.0), min(best_share + 4 * share_step, 1.0), 9)
+    residual, spe = solve(best_gain, best_share)
     rms = math.sqrt(residual / len(later)) * scale
-    if best <= lowest + 1e-4 or best >= highest - 1e-4 or abs(spe - anchor) < 0.1:
-        return {"gain": float("nan"), "spe": float("nan"), "rms": rms}
-    return {"gain": 1.0 - best, "spe": spe * scale, "rms": rms}
+    if best_gain <= lowest + 1e-4 or best_gain >= highest - 1e-4 or abs(spe - anchor) < 0.1:
+        return {"gain": float("nan"), "share": float("nan"), "spe": float("nan"), "rms": rms}
+    return {"gain": best_gain, "share": best_share, "spe": spe * scale, "rms": rms}
 
 
 def correction_ok(errors, start, sign):
@@ -972,8 +987,8 @@ def ten_cycle_run(settings, end, sweep, cost):
     sign_ok = correction_ok(errors, start_offset, sign)
     fit = one_series_fit(errors, start_offset)
     log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, correction of the "
-        f"right sign {sign_ok}, G {fit['gain']:.4f} and static phase error {fit['spe'] * 1e12:.2f} ps from the "
-        f"start offset ({fit['rms'] * 1e12:.2f} ps rms)")
+        f"right sign {sign_ok}, G {fit['gain']:.4f} with {fit['share']:.2f} of each correction on the next launch, "
+        f"static phase error {fit['spe'] * 1e12:.2f} ps, fitted from the start offset ({fit['rms'] * 1e12:.3f} ps rms)")
 
     # Fill: spacings, combiner delays and the period spread they give at lock
     fill_spacings, fill_combiner = spacing_and_combiner(taps, merged, filled[-2][0] - period / 8,
@@ -1198,6 +1213,7 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"start_offset_{tag}_ps = {run['start_offset'] * 1e12:.3f}")
         print(f"gain_transistor_{tag} = {run['fit']['gain']:.4f}")
         print(f"spe_transistor_{tag}_ps = {run['fit']['spe'] * 1e12:.3f}")
+        print(f"first_share_transistor_{tag} = {run['fit']['share']:.3f}")
         print(f"fit_rms_transistor_{tag}_ps = {run['fit']['rms'] * 1e12:.3f}")
         log(f"{tag}: fill tap spacings " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_spacings"])
             + " ps, combiner delay from taps 0 to 7 " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_combiner"])

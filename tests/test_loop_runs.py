@@ -16,9 +16,15 @@ from model import measure  # noqa: E402
 PS = 1e-12
 
 
-def series(gain, start, spe, count=10):
-    """Phase errors from the first pairing after enable, decaying from the measured start."""
-    return spe + (start - spe) * (1 - gain) ** np.arange(count)
+def series(gain, start, spe, count=10, share=1.0):
+    """Phase errors from the first pairing after enable, decaying from the measured start.
+
+    share is the part of each correction that reaches the next launch, the rest reaching the one after.
+    """
+    values = [0.0, start - spe]
+    for _ in range(count - 1):
+        values.append(values[-1] - gain * (share * values[-1] + (1 - share) * values[-2]))
+    return spe + np.array(values[1:])
 
 
 # Movement before enable
@@ -58,6 +64,29 @@ def test_one_series_fit_known_gain_and_offset(gain, start, spe):
     assert fit["gain"] == pytest.approx(gain, rel=0.005)
     assert fit["spe"] == pytest.approx(spe, abs=0.02 * PS)
     assert fit["rms"] < 0.01 * PS
+
+
+def test_one_series_first_order_decay():
+    print("with the whole correction on the next launch the errors fall as (1 - G)^n")
+    errors = series(0.1, 20 * PS, 0.0)
+    assert errors[1:] == pytest.approx(20 * PS * 0.9 ** np.arange(1, 10))
+
+
+@pytest.mark.parametrize("gain, share", [(0.137, 0.56), (0.09, 0.3), (0.05, 0.7)])
+def test_one_series_fit_lagged_correction(gain, share):
+    print(f"G {gain} with {share} of each correction on the next launch")
+    fit = dll.one_series_fit(series(gain, -33 * PS, -0.4 * PS, share=share), -33 * PS)
+    assert fit["gain"] == pytest.approx(gain, rel=0.01)
+    assert fit["share"] == pytest.approx(share, abs=0.02)
+    assert fit["spe"] == pytest.approx(-0.4 * PS, abs=0.05 * PS)
+
+
+def test_one_series_fit_measured_run():
+    print("the 0.75 GHz run at tt with the first bench form, G 0.137 where a single decay gave 0.09")
+    errors = np.array([-33.27, -30.70, -26.47, -22.63, -19.32, -16.50, -14.12, -12.10, -10.40, -8.96]) * PS
+    fit = dll.one_series_fit(errors, -33.26 * PS)
+    assert fit["gain"] == pytest.approx(0.137, abs=0.002)
+    assert fit["rms"] < 0.05 * PS
 
 
 def test_one_series_fit_uses_the_measured_start():

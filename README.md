@@ -83,17 +83,23 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 
 | Step | Circuit | What it gives |
 |---|---|---|
-| Model | The model bench's line and pump measurements at the corner | The model's G at the lock point, and the band estimate |
-| Line fit | Whole top on transistors with the PFD off | Band nearest one period at mid-window, the control where the line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
+| Model | The model bench's line and pump measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window |
+| Line fit | Short line of the model step, and the smooth behavioural line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
 | Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 2 % of a period from lock | Lock of the settling, static phase error and G from the settling |
-| Ten-cycle runs | Whole top on transistors, pd_en raised once the line has filled, started 2 % long and 2 % short | Four output cycles and the one-period word in every cycle, a correction of the right sign, G of the transistor loop, tap spacings, combiner delays and power |
+| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.98 of a period at 1.0 GHz and 1.02 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, G and the static phase error of the transistor loop, tap spacings, combiner delays and power |
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
 the model's G at the lock point with a margin of 1.25, at most 160 cycles, and a run that has not settled
-runs once more from the smaller of its own G and the ten-cycle G. The row
-`model_agreement` compares the model's G with the G of the ten-cycle runs on the same offsets. You run the
-whole transistor loop at typical with `make sim`.
+runs once more from the smaller of its own G and the ten-cycle G.
+
+The ten-cycle run must show a line that moved by less than 0.2 ps over the two cycles before pd_en rises
+(see the design note on the start of the ten-cycle runs), and a short line within 2 % of the whole top's
+line delay before pd_en rises. Where the short line is further off, the behavioural line of the settling
+run does not stand for the transistor line, so the end fails and the bench names the error. G and the
+static phase error come from one fit of e_n = e_s + (e_0 - e_s)(1 - G)^n to the ten cycles, anchored at
+the start offset e_0 that the run measured before pd_en rose. The row `model_agreement` compares the
+model's G with that G. You run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
 bands the search can keep over the control window, the shortest reference pulse that the line passes from

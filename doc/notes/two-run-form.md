@@ -9,42 +9,54 @@ loop at typical with `benches/dll.py whole` (`make sim`).
 
 | Step | Circuit | What it gives |
 |---|---|---|
-| Line fit | Whole top on transistors, PFD off, the control stepped at three levels around mid-window | Band nearest one period at mid-window, the control where the line spans one period, the smooth line's parameters, its fit error and its delay gain at lock |
+| Line fit | The model bench's short line at the quarter, middle and three quarters of the window, then the smooth line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, the smooth line's parameters, its fit error and its delay gain at lock |
 | Settling run | Smooth behavioural line and divide-by-eight, combiner, output buffers and tap dummies as their tap loads, PFD, pump, bias and detector on transistors | locked (settling part), spe_ps, bandwidth_mhz |
-| Ten-cycle runs | Whole top on transistors, started 2 % of a period long and 2 % short | locked (transistor part), G of the transistor loop, tap spacings, combiner delays, output period spread, power_mw |
+| Ten-cycle run, one an end | Whole top on transistors, the control held for a line 2 % short at 1.0 GHz and 2 % long at 0.75 GHz until pd_en rises | locked (transistor part), the short line's error, G of the transistor loop, tap spacings, combiner delays, output period spread, power_mw |
 
 The smooth line has two inverting halves a stage. Each half is a B source current into a node
 capacitance. The pull-down current is exp of a quadratic in vbn, and the pull-up current exp of a
-quadratic in vdd_line - vbp, fitted through the three swept points of the transistor line. A tanh of the
-input chooses the direction, and a tanh of the node's distance to its rail ends the swing, so no source
+quadratic in vdd_line - vbp, fitted through the three points of the short line. A tanh of the input
+chooses the direction, and a tanh of the node's distance to its rail ends the swing, so no source
 switches within a time step. The current scale and the mid-node capacitance are then set from one or two
-runs of the smooth line in the settling top, so that the line delay and the tap 4 rise time match the
-transistor line. The fit error must stay within 2 % over the swept controls.
+runs of the smooth line in the settling top, so that the line delay matches the short line and the tap 4
+rise time matches the short line's tap 1, whose taps carry the same loads. The fit error must stay within
+2 % over the three controls.
 
-The band of each end is the one whose delay at mid-window is nearest one period. Its first estimate comes
-from the model's own line measurement at mid-window, which the loop bench has made already, and a
-transistor run of bands 0 and 15 stands in only where the model gives no delays. The band is swept on the
-whole top, and a neighbour is swept where the sweep shows it nearer one period.
+The short line is the model bench's own line measurement: stage 0 from the reference, stage 1 measured,
+stages 2 and 3 as its loads, with the real tap loads, every band at mid-window and the bands the search
+can keep at every control point, in one transient a control. Its delay is eight times that of stage 1.
+The loop bench takes from it the delay, the tap 1 rise time and the mean vbn and vbp of each point. The
+band of each end is the measured band whose delay at mid-window is nearest one period. The whole top's
+line runs of earlier versions of the bench, about 700 CPU s a corner, are gone. The short line stands for
+the whole top only where it is within 2 % of the whole top's line delay, which each ten-cycle run
+measures before pd_en rises. Where it is further off, the end fails.
 
 The bench prints two checks of the smooth line. The fit error is the largest delay error over the three
 swept controls. The slope error compares the delay gain of the smooth line at its own lock with that of
-the transistor line at its lock, each from a quadratic in log delay through its three points. G of the
-settling run against G of the ten-cycle runs is the check of the whole settling loop at lock.
+the short line at its lock, each from a quadratic in log delay through its three points. G of the
+settling run against G of the ten-cycle run is the check of the whole settling loop at lock.
 
 The settling run starts 2 % of a period from lock, and its length comes from the model's G at the lock
 point. It is the number of cycles for the decay from the starting offset to 0.4 ps, times a margin of
-1.5, plus the 20-cycle lock window and four cycles, at most 160. Without a model it runs 64 cycles. Where
-it does not settle, it runs once more, with its length taken the same way from the slower of its own G
-and the G of the ten-cycle runs, and from its fitted amplitude. G of a run is fitted from its largest
+1.25, plus the 20-cycle lock window and four cycles, at most 160. Where it does not settle, it runs once
+more, with its length taken the same way from the slower of its own G and the G of the ten-cycle run,
+and from its fitted amplitude. G of a run is fitted from its largest
 phase error after the first pairing, because the first pairing carries a start-up step (see the note on
 the slow-corner settling run). The whole transistor loop (`make sim`) runs 55 cycles, and where it has not
 locked, once more with its length set the same way from its own decay, at most 160 cycles. A loop with
 G of 0.06 from a 25 ps start then runs about 126 cycles.
 
-Each ten-cycle run starts with pd_en low from the transistor line's control for 1.02 or 0.98 of a period, and pd_en
-rises a quarter period after the third launch leaves tap 0 (see the note on the first launch). The PFD
-retimes the enable on tap 4. G and the static phase error of the transistor loop come from one fit of
-e_n = e_s + A (1 - G)^n over both signs, from the second pairing on.
+Each end has one ten-cycle run, started short at 1.0 GHz and long at 0.75 GHz, the plan's one run a
+reference end. The run holds the control where the short line spans 0.98 or 1.02 of a period, through
+10 Ω from a source that the bench releases along a raised cosine over 200 ps as pd_en rises. The
+reference stays low for 1.5 ns, then eight launches fill the line, and pd_en rises a quarter period after
+launch 7 leaves tap 0. The PFD retimes the enable on tap 4. The line must move by less than 0.2 ps over
+the two cycles before pd_en rises (see the note on the start of the ten-cycle runs). The phase error
+before pd_en rises is the measured start offset e_0, which differs from the planned 2 % by the short
+line's error. G and the static phase error of the transistor loop come from one fit of
+e_n = e_s + (e_0 - e_s)(1 - G)^n, n counted from the first pairing after enable, over the pairings from
+the second on. The first pairing's launch left tap 0 before the PFD was released, so it carries no
+correction.
 
 ## What stopped before
 
