@@ -60,6 +60,10 @@ HOLD_OHMS = 10            # control hold of the ten-cycle runs
 RELEASE = 200e-12         # smooth release of the control hold once pd_en rises
 RELEASE_POINTS = 9        # points of the raised cosine of the release
 TEN_CYCLE_TIGHT = True    # smaller charge tolerance of the ten-cycle runs at the fast process
+# The model bench's short line steps the band 60 ps before each edge. At ss the newly switched band
+# capacitors had not settled by then, and band 4 after band 3 read 4 % short against band 4 after itself,
+# so the loop bench steps each band 400 ps ahead (note on the short line's band step).
+BAND_LEAD = 400e-12
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -1023,7 +1027,7 @@ def load_model_bench():
 
 def model_gains(settings, model_bench, cost):
     """Line and pump of the model at this corner, which give its G. The model bench gives the model's rows."""
-    params = model_bench.measure(settings, log, gain_only=True)
+    params = model_bench.measure(settings, log, gain_only=True, band_lead=BAND_LEAD)
     notes = getattr(params, "notes", None) or {}
     if "cpu_seconds" in notes:
         cost["model_blocks"] = float(notes["cpu_seconds"])

@@ -168,8 +168,11 @@ def detector_inputs():
     return lines
 
 
-def delay_deck(settings, vctrl, slots, step=LINE_STEP):
-    """One control voltage, every band stepped in its own slot: band set, rise, fall."""
+def delay_deck(settings, vctrl, slots, step=LINE_STEP, band_lead=BAND_LEAD):
+    """One control voltage, every band stepped in its own slot: band set, rise, fall.
+
+    band_lead is the time from the band step to the reference's rise.
+    """
     vdd = settings["vdd"]
     lines = [f"* model bench short line at vctrl {vctrl:.4f} V", spice.header_lines(settings).rstrip(),
              spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
@@ -185,7 +188,7 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP):
         levels, complements = band_levels(band, vdd)
         for index, level in enumerate(levels + complements):
             bit_points[index].append((start, level))
-        rise = start + BAND_LEAD
+        rise = start + band_lead
         fall = rise + high
         end = fall + low
         reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
@@ -247,11 +250,12 @@ def slot_times(stage):
     return round(span * 1e12) * 1e-12
 
 
-def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None):
+def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, band_lead=BAND_LEAD):
     """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising.
 
     points, where given, takes the tap 1 rise time and the mean vbn and vbp of each band's slot,
-    keyed by (band, vctrl), for the loop bench's behavioural line.
+    keyed by (band, vctrl), for the loop bench's behavioural line. band_lead is the time from each
+    band step to the reference's rise.
     """
     # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
     # cycle of the first band goes first and is not measured.
@@ -261,10 +265,11 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None):
         slots.append((band, span, span))
     name = f"line_{vctrl * 1000:.0f}mv"
     folder = spice.work_folder(f"model/{settings['name']}/{name}")
-    text, timing, stop = delay_deck(settings, vctrl, slots)
+    text, timing, stop = delay_deck(settings, vctrl, slots, band_lead=band_lead)
     timing = timing[1:]
     log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
-    _, cpu = run_with_retry(text, folder, "deck", log, lambda step: delay_deck(settings, vctrl, slots, step)[0])
+    _, cpu = run_with_retry(text, folder, "deck", log,
+                            lambda step: delay_deck(settings, vctrl, slots, step, band_lead)[0])
     waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)",
                                                             "v(vbp)"], stop=stop)
     level = settings["vdd"] / 2
@@ -291,11 +296,11 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None):
     return np.array(delays), cpu, None
 
 
-def delays_at(settings, vctrl, log, bands, points=None):
+def delays_at(settings, vctrl, log, bands, points=None, band_lead=BAND_LEAD):
     """Stage delays of the bands at one control, with longer slots when an edge leaves its slot."""
     spent = 0.0
     for stretch in (1.0, 2.0):
-        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points)
+        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points, band_lead)
         spent += used
         if delays is not None:
             return delays, spent
@@ -318,7 +323,7 @@ def searched_bands(settings, middle_delays, swallow_ratio):
     return sorted(chosen)
 
 
-def delay_table(settings, log, swallow_ratio, points=None):
+def delay_table(settings, log, swallow_ratio, points=None, band_lead=BAND_LEAD):
     """Line delay at every control point, eight times the measured stage.
 
     Every band runs at the mid preset, where the search reads the line. Only the bands that the
@@ -331,7 +336,7 @@ def delay_table(settings, log, swallow_ratio, points=None):
     if not math.isclose(controls[middle], settings["vdd"] / 2, abs_tol=1e-9):
         raise measurements.MeasurementError("the control points do not hold the mid preset")
     every = list(range(BANDS))
-    middle_delays, cpu = delays_at(settings, controls[middle], log, every, points)
+    middle_delays, cpu = delays_at(settings, controls[middle], log, every, points, band_lead)
     middle_delays = phase_domain.STAGES * middle_delays
     log(f"line delay of every band at the mid preset: {' '.join(f'{delay * 1e9:.4f}' for delay in middle_delays)} ns")
     chosen = searched_bands(settings, middle_delays, swallow_ratio)
@@ -340,7 +345,8 @@ def delay_table(settings, log, swallow_ratio, points=None):
 
     others = [index for index in range(len(controls)) if index != middle]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured, points), others))
+        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured, points, band_lead),
+                                others))
     table = np.zeros((BANDS, len(controls)))
     table[:, middle] = middle_delays
     for index, (delays, spent) in zip(others, results):
@@ -749,17 +755,18 @@ def stage_noise(settings, band, vctrl, weights, log):
 RESET_WIDTH = {"tt": 47e-12, "ss": 66e-12, "ff": 35e-12}
 
 
-def measure(settings, log=default_log, gain_only=False):
+def measure(settings, log=default_log, gain_only=False, band_lead=BAND_LEAD):
     """Parameters of the corner measured through the corner's header and netlists.
 
     gain_only measures the line and the pump alone, which is all that the loop gain G needs. The noise,
     kick and swallow figures then keep their nominal values and no model row may be read from them.
+    band_lead is the time from each band step of the short line to the reference's rise.
     """
     log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     children_before = children_cpu()
     nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
     line_points = {}
-    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio, line_points)
+    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio, line_points, band_lead)
     cpu = cpu_line
     provisional = nominal.copy(vdd=settings["vdd"], controls=controls, delays=table,
                                preset_mid_level=None, preset_fast_level=None)
