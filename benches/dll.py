@@ -59,7 +59,10 @@ SHORT_LINE_BUDGET = 0.02  # largest error of the short line against the whole to
 HOLD_OHMS = 10            # control hold of the ten-cycle runs
 RELEASE = 200e-12         # smooth release of the control hold once pd_en rises
 RELEASE_POINTS = 9        # points of the raised cosine of the release
-TEN_CYCLE_TIGHT = True    # smaller charge tolerance of the ten-cycle runs at the fast process
+# At the fast process the ten-cycle deck stopped on its 2 ps step with chgtol=1e-16 and cost 28 % more
+# with 1e-17 at 2 ps than with 1e-16 at 1.5 ps, whose edges stayed within 0.02 ps of a 1 ps run (note on
+# the whole top at the fast corner).
+FAST_TEN_STEP = 1.5e-12
 # The model bench's short line steps the band 60 ps before each edge. At ss the newly switched band
 # capacitors had not settled by then, and band 4 after band 3 read 4 % short against band 4 after itself,
 # so the loop bench steps each band 400 ps ahead (note on the short line's band step).
@@ -952,8 +955,9 @@ def ten_cycle_run(settings, end, sweep, cost):
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{end['start']:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
+    step = FAST_TEN_STEP if settings["process"] == "ff" else LOOP_STEP
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       chain=False, tight=TEN_CYCLE_TIGHT)
+                       step=step, chain=False)
     cost[f"ten_{end['name']}_{side}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]

@@ -60,3 +60,22 @@ then run twice side by side on a quiet machine. It took 180 CPU s with `1e-16` a
 and every PFD bench deck). At tt, where no run stopped, a smaller tolerance costs about a tenth more
 time. The 1 ps starts at the fast process in the loop, line and PFD benches are gone, and a run that still
 stops tries again at 1 ps as before.
+
+## Ten-cycle runs with a held control
+
+The loop bench's ten-cycle run now holds its control, waits 1.5 ns with the reference low and fills the
+line for eight launches (see the note on the start of the ten-cycle runs), 20.1 ns at 1.0 GHz. A copy of
+that deck at ff (band 11, control held at 0.3675 V, line 0.98 of a period) ran with four settings, one
+run each, beside other benches on the 8 cores.
+
+| Setting | Result | CPU s | Largest difference from the run at 1 ps |
+|---|---|---|---|
+| `chgtol=1e-16`, 1 ps | runs to its end, 20643 time points | 760 | |
+| `chgtol=1e-16`, 1.5 ps | runs to its end | 660 | 0.020 ps on the phase errors, 0.022 ps on the fill's line delays |
+| `chgtol=1e-16`, 2 ps | stops at 3.773 ns on node ref, then runs again at 1 ps | 800 with the stopped try | |
+| `chgtol=1e-17`, 2 ps | runs to its end, 18160 time points | 846 | 0.045 ps on the phase errors, 0.022 ps on the line delays |
+
+The smaller tolerance shortens the steps nearly everywhere, so at a 2 ps limit it took 88 % of the time
+points of the 1 ps run and cost more. The ten-cycle runs at the fast process now use `chgtol=1e-16` with a
+1.5 ps step, which keeps every edge within 0.1 ps and cost 22 % less than `1e-17` at 2 ps. It did not
+stop in that run. A run that still stops tries again at 1 ps. The PFD decks keep `1e-17`.
