@@ -52,6 +52,10 @@ SETTLING_LONGEST = 160    # longest settling run, and longest whole loop run
 SETTLING_MARGIN = 1.25    # margin on the decay cycles that set a run length
 SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a run length aims at
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
+# The whole top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, which shrank a start
+# planned 2 % short to 7 ps at ss, where G and e_s of one series could no longer be told apart. The
+# ten-cycle runs therefore plan 3 % off one period, on the side of each end's settling start.
+TEN_OFFSET_SHARE = 0.03
 QUIET = 1.5e-9            # reference held low at the start of a ten-cycle run while the bias settles
 FILL_CYCLES = 8           # launches that fill the line before pd_en rises in a ten-cycle run
 FILL_MOVEMENT = 0.2e-12   # largest movement of the line delay over the two cycles before pd_en rises
@@ -941,7 +945,7 @@ def ten_cycle_run(settings, end, sweep, cost):
     half = vdd / 2
     sign = 1 if end["start"] > 1 else -1
     side = "long" if sign > 0 else "short"
-    target = end["start"] * period
+    target = (1 + sign * TEN_OFFSET_SHARE) * period
     start = at_delay(sweep, target, end["name"])
     # A short line puts tap 8 ahead of tap 0, which is the short mask mode.
     mode = 0 if sign < 0 else 1
@@ -953,7 +957,7 @@ def ten_cycle_run(settings, end, sweep, cost):
     label = f"{end['name']} {side}"
     folder = spice.work_folder(f"loop_ten_{end['name']}_{side}")
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
-        f"{end['start']:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
+        f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
     step = FAST_TEN_STEP if settings["process"] == "ff" else LOOP_STEP
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
