@@ -11,7 +11,7 @@ loop at typical with `benches/dll.py whole` (`make sim`).
 |---|---|---|
 | Line fit | The model bench's short line at the quarter, middle and three quarters of the window, then the smooth line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, the smooth line's parameters, its fit error and its delay gain at lock |
 | Settling run | Smooth behavioural line and divide-by-eight, combiner, output buffers and tap dummies as their tap loads, PFD, pump, bias and detector on transistors | locked (settling part), spe_ps, bandwidth_mhz |
-| Ten-cycle run, one an end | Whole top on transistors, the control held for a line 2 % short at 1.0 GHz and 2 % long at 0.75 GHz until pd_en rises | locked (transistor part), the short line's error, G of the transistor loop, tap spacings, combiner delays, output period spread, power_mw |
+| Ten-cycle run, one an end | Whole top on transistors, the control held for a short line 3 % short at 1.0 GHz and 3 % long at 0.75 GHz until pd_en rises | locked (transistor part), the short line's error, G of the transistor loop, tap spacings, combiner delays, output period spread, power_mw |
 
 The smooth line has two inverting halves a stage. Each half is a B source current into a node
 capacitance. The pull-down current is exp of a quadratic in vbn, and the pull-up current exp of a
@@ -47,16 +47,20 @@ locked, once more with its length set the same way from its own decay, at most 1
 G of 0.06 from a 25 ps start then runs about 126 cycles.
 
 Each end has one ten-cycle run, started short at 1.0 GHz and long at 0.75 GHz, the plan's one run a
-reference end. The run holds the control where the short line spans 0.98 or 1.02 of a period, through
-10 Ω from a source that the bench releases along a raised cosine over 200 ps as pd_en rises. The
+reference end. The run holds the control where the short line spans 0.97 or 1.03 of a period, through
+10 Ω from a source that the bench releases along a raised cosine over 200 ps as pd_en rises. The whole
+top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, and a start planned 2 % short began
+only 7 ps short at ss, from which G and the static phase error of one series could not be told apart
+(G 0.039 against 0.052 of the model). The planned 3 % keeps the measured start near 2 % or more on
+either side. The
 reference stays low for 1.5 ns, then eight launches fill the line, and pd_en rises a quarter period after
 launch 7 leaves tap 0. The PFD retimes the enable on tap 4. The line must move by less than 0.2 ps over
 the two cycles before pd_en rises (see the note on the start of the ten-cycle runs). The phase error
-before pd_en rises is the measured start offset e_0, which differs from the planned 2 % by the short
-line's error. G and the static phase error of the transistor loop come from one fit of
-e_n = e_s + (e_0 - e_s)(1 - G)^n, n counted from the first pairing after enable, over the pairings from
-the second on. The first pairing's launch left tap 0 before the PFD was released, so it carries no
-correction.
+before pd_en rises is the measured start offset e_0, which differs from the planned 3 % by the short
+line's error. G and the static phase error of the transistor loop come from one fit to the ten pairings
+after enable, anchored at e_0, in which each correction reaches the next launch in part and the launch
+after it in full (see the note on the fit of one ten-cycle run). The first pairing's launch left tap 0
+before the PFD was released, so it carries no correction.
 
 ## What stopped before
 
