@@ -97,8 +97,9 @@ The ten-cycle run must show a line that moved by less than 0.2 ps over the two c
 (see the design note on the start of the ten-cycle runs), and a short line within 2 % of the whole top's
 line delay before pd_en rises. Where the short line is further off, the behavioural line of the settling
 run does not stand for the transistor line, so the end fails and the bench names the error. G and the
-static phase error come from one fit of e_n = e_s + (e_0 - e_s)(1 - G)^n to the ten cycles, anchored at
-the start offset e_0 that the run measured before pd_en rose. The row `model_agreement` compares the
+static phase error come from one fit to the ten cycles, anchored at the start offset that the run
+measured before pd_en rose, in which each correction reaches the next launch in part and the launch after
+it in full (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares the
 model's G with that G. You run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
