@@ -260,3 +260,10 @@ def test_short_line_sweep_missing_point():
     del params.notes["line_points"][(6, 0.425)]
     with pytest.raises(measure.MeasurementError):
         dll.short_line_sweep({"vdd": 0.7}, dll.ENDS[0], params)
+
+
+@pytest.mark.parametrize("delays, chosen", [({5: 0.97e-9, 6: 1.02e-9}, 6), ({5: 0.985e-9, 6: 1.02e-9}, 5)])
+def test_short_line_sweep_nearest_on_either_side(delays, chosen):
+    print(f"bands {delays} at mid-window, band {chosen} is nearest one period")
+    sweep, _ = dll.short_line_sweep({"vdd": 0.7}, dll.ENDS[0], short_params(delays))
+    assert sweep["band"] == chosen
