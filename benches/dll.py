@@ -1002,14 +1002,16 @@ def ten_cycle_run(settings, end, sweep, cost):
         f"right sign {sign_ok}, G {fit['gain']:.4f} with {fit['share']:.2f} of each correction on the next launch, "
         f"static phase error {fit['spe'] * 1e12:.2f} ps, fitted from the start offset ({fit['rms'] * 1e12:.3f} ps rms)")
 
-    # Fill: spacings, combiner delays and the period spread they give at lock
+    # Fill: spacings and combiner delays with the line 3 % off one period
     fill_spacings, fill_combiner = spacing_and_combiner(taps, merged, filled[-2][0] - period / 8,
                                                         filled[-1][0] + filled[-1][1] + period / 8, label)
-    at_lock = lock_period_spread(fill_spacings, fill_combiner)
 
-    # Locked tail: spacings, combiner delays, output spread, power
+    # Tail: spacings, combiner delays and the period spread they give at lock, output spread, power
+    # The output periods of the tail carry the phase error still left, which lands on the closing period,
+    # so the spread at lock comes from the spacings and combiner delays of the line nearest lock.
     tail_start = launches[-1] - TAIL_CYCLES * period - period / 4
     spacings, combiner = spacing_and_combiner(taps, merged, tail_start, stop - period / 4, label)
+    at_lock = lock_period_spread(spacings, combiner)
     mask = time_axis > tail_start
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
     return {"sign": sign, "side": side, "errors": errors, "counts": counts, "count_ok": count_ok, "word_ok": word_ok,
@@ -1243,13 +1245,13 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"fit_rms_transistor_{tag}_ps = {run['fit']['rms'] * 1e12:.3f}")
         log(f"{tag}: fill tap spacings " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_spacings"])
             + " ps, combiner delay from taps 0 to 7 " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_combiner"])
-            + f" ps, output period spread at lock from them {run['at_lock']['even'] * 1e12:.2f} and "
-            f"{run['at_lock']['odd'] * 1e12:.2f} ps on the two edges")
+            + f" ps, line {1 - run['start_offset'] / period_of(item['end']):.3f} of a period")
         log(f"{tag}: tail tap spacings " + " ".join(f"{value * 1e12:.1f}" for value in run["spacings"])
             + " ps, combiner delay " + " ".join(f"{value * 1e12:.1f}" for value in run["combiner"])
-            + f" ps, output period spread {run['spread_rise'] * 1e12:.2f} ps on rising and "
-            f"{run['spread_fall'] * 1e12:.2f} ps on falling edges, with {run['errors'][-1] * 1e12:.2f} ps of phase "
-            f"error left in the last cycle")
+            + f" ps, output period spread at lock from them {run['at_lock']['even'] * 1e12:.2f} and "
+            f"{run['at_lock']['odd'] * 1e12:.2f} ps on the two edges, measured {run['spread_rise'] * 1e12:.2f} ps on "
+            f"rising and {run['spread_fall'] * 1e12:.2f} ps on falling edges with {run['errors'][-1] * 1e12:.2f} ps "
+            f"of phase error left in the last cycle")
         print(f"spacing_spread_fill_{tag}_ps = {np.ptp(run['fill_spacings']) * 1e12:.3f}")
         print(f"combiner_spread_fill_{tag}_ps = {np.ptp(run['fill_combiner']) * 1e12:.3f}")
         print(f"period_pp_at_lock_{tag}_ps = {max(run['at_lock'].values()) * 1e12:.3f}")

@@ -76,7 +76,7 @@ With every behavioural stage smooth and no XSPICE bridge in the settling top, no
 stopped at a 2 ps step. Larger steps stopped at the PFD's retiming latch (see the note on the settling run step),
 not at the smooth line. The results below name their run.
 
-## Results at typical
+## Results at typical, joint form before the stage scale
 
 These figures come from `signoff sim signoff/dll.toml loop --corner tt` with the schematic netlists
 (1187 transistors in the top, 339 in the settling run). G of the transistor runs is the joint fit of
@@ -101,7 +101,7 @@ the phase error still left after ten cycles (6 to 12 ps), which lands on the per
 reference cycle. The tap spacings and combiner delays show no systematic spread above 0.8 ps, so the
 spread at lock must be read from a run that has settled on transistors.
 
-## Slow corner, partial
+## Slow corner, partial, joint form before the stage scale
 
 One run of `signoff sim signoff/dll.toml loop --corner ss` was stopped before its end, because the
 settling runs needed more cycles than at typical. At 1.0 GHz it chose band 1 (lock at 0.356 V) with a fit
