@@ -630,22 +630,40 @@ def at_delay(sweep, target, name):
 def short_line_sweep(settings, end, params):
     """Band nearest one period at mid-window, its sweep and its lock point, from the model's short line.
 
-    The sweep holds the model's control points at the quarter, middle and three quarters of the window,
-    with the short line's delay, tap 1 rise time and bias at each.
+    The sweep holds three neighbouring control points of the model inside the window, the quarter, middle
+    and three quarters of it where they span every start of the end's runs, or else the three points at
+    the window end that the starts need. At each it takes the short line's delay, tap 1 rise time and bias.
     """
     period = period_of(end)
     points = params.notes.get("line_points") or {}
     measured = params.notes.get("measured_bands") or []
     controls = np.asarray(params.controls)
-    middle = int(np.argmin(np.abs(controls - settings["vdd"] / 2)))
     low, high = window(settings)
-    indices = [middle - 1, middle, middle + 1]
-    if middle < 1 or middle + 1 >= len(controls) or not low <= controls[middle - 1] < controls[middle + 1] <= high:
+    inside = [index for index, level in enumerate(controls) if low - 1e-9 <= level <= high + 1e-9]
+    middle = int(np.argmin(np.abs(controls - settings["vdd"] / 2)))
+    if len(inside) < 3 or middle not in inside[1:-1]:
         raise measure.MeasurementError(f"{end['name']}: the model's control points hold no three levels inside "
                                        f"the window around mid-window")
     if not measured:
         raise measure.MeasurementError(f"{end['name']}: the model's short line names no measured bands")
     band = min(measured, key=lambda code: abs(params.delays[code, middle] - period))
+
+    # Three points that span every start
+    sign = 1 if end["start"] > 1 else -1
+    targets = [period, end["start"] * period, (1 + sign * TEN_OFFSET_SHARE) * period]
+    centre = middle
+    for _ in range(len(inside)):
+        spanned = params.delays[band, [centre - 1, centre, centre + 1]]
+        if max(targets) > spanned.max() and centre - 1 > inside[0]:
+            centre -= 1
+        elif min(targets) < spanned.min() and centre + 1 < inside[-1]:
+            centre += 1
+        else:
+            break
+    indices = [centre - 1, centre, centre + 1]
+    if centre != middle:
+        log(f"{end['name']}: band {band} spans one period and the starts only toward the window end, so its sweep "
+            f"runs from {controls[indices[0]]:.3f} to {controls[indices[-1]]:.3f} V")
     missing = [float(controls[index]) for index in indices if (band, float(controls[index])) not in points]
     if missing:
         raise measure.MeasurementError(f"{end['name']}: the model's short line has no rise time or bias of band "

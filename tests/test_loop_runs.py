@@ -267,3 +267,17 @@ def test_short_line_sweep_nearest_on_either_side(delays, chosen):
     print(f"bands {delays} at mid-window, band {chosen} is nearest one period")
     sweep, _ = dll.short_line_sweep({"vdd": 0.7}, dll.ENDS[0], short_params(delays))
     assert sweep["band"] == chosen
+
+
+def test_short_line_sweep_moves_toward_a_slow_lock():
+    print("a band whose one period lies below the quarter of the window sweeps the low end of the window")
+    params = short_params({15: 1.1e-9})
+    sweep, lock = dll.short_line_sweep({"vdd": 0.7}, dll.ENDS[1], params)
+    assert list(sweep["vctrl"]) == pytest.approx([0.2, 0.275, 0.35])
+    assert 0.2 < lock["vctrl"] < 0.275
+
+
+def test_short_line_sweep_cannot_leave_the_window():
+    print("a band that spans one period only outside the window cannot be swept")
+    with pytest.raises(measure.MeasurementError):
+        dll.short_line_sweep({"vdd": 0.7}, dll.ENDS[1], short_params({15: 0.7e-9}))
