@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
+from scipy.optimize import least_squares  # noqa: E402
 
 import spice  # noqa: E402
 from model import measure  # noqa: E402
@@ -859,32 +860,33 @@ def fill_movement(delays):
     return float(np.ptp(delays[-3:]))
 
 
-def lagged_decay(gain, share, count):
-    """Phase error over its start at pairings 0 to count - 1 after enable, for a correction split over two launches.
+def lagged_decay(gain, share, tail, count):
+    """Phase error over its start at pairings 0 to count - 1 after enable, for a correction spread over launches.
 
     The pump charge of pairing n reaches the launch that leaves tap 0 at its end only in part, a share of
-    it, because vbn and vbp settle within about half a period, and the rest reaches the launch after it.
-    So x_n+1 = x_n - G (share x_n + (1 - share) x_n-1), with no charge before enable.
+    it, because vbn and vbp settle over about half a period, and the rest reaches the later launches,
+    falling by the tail ratio from one to the next. So x_m = x_m-1 - G sum_k w_m-1-k x_k, with
+    w_0 = share and w_j = (1 - share)(1 - tail) tail^(j - 1), and no charge before enable.
     """
-    values = [0.0, 1.0]
-    for _ in range(count - 1):
-        values.append(values[-1] - gain * (share * values[-1] + (1 - share) * values[-2]))
-    return np.array(values[1:])
+    weights = [share] + [(1 - share) * (1 - tail) * tail ** (j - 1) for j in range(1, count)]
+    values = [1.0]
+    for later in range(1, count):
+        values.append(values[-1] - gain * sum(weights[later - 1 - k] * values[k] for k in range(later)))
+    return np.array(values)
 
 
 def one_series_fit(errors, start):
-    """G, the first launch's share and the static phase error of one ten-cycle run.
+    """G, the first launch's share, the tail ratio and the static phase error of one ten-cycle run.
 
     errors holds the phase errors from the first pairing after enable (n = 0), whose launch left tap 0
     before the PFD was released, and start is the phase error measured before enable. The decay
-    e_n = e_s + (start - e_s) lagged_decay(G, share)_n is anchored at the measured start and fitted over
-    the pairings from n = 1 on, e_s by least squares at each G and share of a grid, then on a finer grid.
-    G on the edge of its range, or e_s within a tenth of the errors' scale of the start, gives NaN,
-    because no decay was found.
+    e_n = e_s + (start - e_s) lagged_decay(G, share, tail)_n is anchored at the measured start and fitted
+    over the pairings from n = 1 on by least squares from several starting points. G on the edge of its
+    range, or e_s within a tenth of the errors' scale of the start, gives NaN, because no decay was found.
     """
     values = np.asarray(errors, dtype=float)
-    if len(values) < 4 or not np.all(np.isfinite(values)) or not np.isfinite(start):
-        raise measure.MeasurementError(f"{len(values)} phase errors and a start of {start}, at least 4 finite "
+    if len(values) < 5 or not np.all(np.isfinite(values)) or not np.isfinite(start):
+        raise measure.MeasurementError(f"{len(values)} phase errors and a start of {start}, at least 5 finite "
                                        f"errors and a finite start needed")
     scale = max(abs(float(start)), float(np.max(np.abs(values))))
     if not scale > 0:
@@ -892,26 +894,24 @@ def one_series_fit(errors, start):
     later = values[1:] / scale
     anchor = float(start) / scale
 
-    def solve(gain, share):
-        decay = lagged_decay(gain, share, len(values))[1:]
-        basis = 1 - decay
-        spe = float(np.dot(basis, later - anchor * decay) / np.dot(basis, basis))
-        residual = later - spe * basis - anchor * decay
-        return float(np.sum(residual ** 2)), spe
+    def residual(parameters):
+        gain, share, tail, spe = parameters
+        return spe + (anchor - spe) * lagged_decay(gain, share, tail, len(values))[1:] - later
 
-    lowest, highest = 0.005, 0.6
-    gains, shares = np.linspace(lowest, highest, 120), np.linspace(0.0, 1.0, 21)
-    for _ in range(3):
-        trials = [(solve(gain, share)[0], gain, share) for gain in gains for share in shares]
-        _, best_gain, best_share = min(trials)
-        gain_step, share_step = (gains[1] - gains[0]) / 4, (shares[1] - shares[0]) / 4
-        gains = np.linspace(max(best_gain - 4 * gain_step, lowest), min(best_gain + 4 * gain_step, highest), 9)
-        shares = np.linspace(max(best_share - 4 * share_step, 0.0), min(best_share + 4 * share_step, 1.0), 9)
-    residual, spe = solve(best_gain, best_share)
-    rms = math.sqrt(residual / len(later)) * scale
-    if best_gain <= lowest + 1e-4 or best_gain >= highest - 1e-4 or abs(spe - anchor) < 0.1:
-        return {"gain": float("nan"), "share": float("nan"), "spe": float("nan"), "rms": rms}
-    return {"gain": best_gain, "share": best_share, "spe": spe * scale, "rms": rms}
+    lowest, highest = 0.002, 0.8
+    bounds = ([lowest, 0.0, 0.0, -1.0], [highest, 1.0, 0.95, 1.0])
+    best = None
+    for gain in (0.05, 0.15, 0.3):
+        for share in (0.3, 0.7):
+            for tail in (0.1, 0.5):
+                found = least_squares(residual, [gain, share, tail, 0.0], bounds=bounds)
+                if best is None or found.cost < best.cost:
+                    best = found
+    gain, share, tail, spe = (float(value) for value in best.x)
+    rms = math.sqrt(2 * best.cost / len(later)) * scale
+    if gain <= lowest * 1.01 or gain >= highest * 0.99 or abs(spe - anchor) < 0.1:
+        return {"gain": float("nan"), "share": float("nan"), "tail": float("nan"), "spe": float("nan"), "rms": rms}
+    return {"gain": gain, "share": share, "tail": tail, "spe": spe * scale, "rms": rms}
 
 
 def correction_ok(errors, start, sign):
@@ -1017,8 +1017,9 @@ def ten_cycle_run(settings, end, sweep, cost):
     sign_ok = correction_ok(errors, start_offset, sign)
     fit = one_series_fit(errors, start_offset)
     log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, correction of the "
-        f"right sign {sign_ok}, G {fit['gain']:.4f} with {fit['share']:.2f} of each correction on the next launch, "
-        f"static phase error {fit['spe'] * 1e12:.2f} ps, fitted from the start offset ({fit['rms'] * 1e12:.3f} ps rms)")
+        f"right sign {sign_ok}, G {fit['gain']:.4f} with {fit['share']:.2f} of each correction on the next launch and "
+        f"a tail ratio of {fit['tail']:.2f}, static phase error {fit['spe'] * 1e12:.2f} ps, fitted from the start "
+        f"offset ({fit['rms'] * 1e12:.3f} ps rms)")
 
     # Fill: spacings and combiner delays with the line 3 % off one period
     fill_spacings, fill_combiner = spacing_and_combiner(taps, merged, filled[-2][0] - period / 8,
@@ -1260,6 +1261,7 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"gain_transistor_{tag} = {run['fit']['gain']:.4f}")
         print(f"spe_transistor_{tag}_ps = {run['fit']['spe'] * 1e12:.3f}")
         print(f"first_share_transistor_{tag} = {run['fit']['share']:.3f}")
+        print(f"tail_ratio_transistor_{tag} = {run['fit']['tail']:.3f}")
         print(f"fit_rms_transistor_{tag}_ps = {run['fit']['rms'] * 1e12:.3f}")
         log(f"{tag}: fill tap spacings " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_spacings"])
             + " ps, combiner delay from taps 0 to 7 " + " ".join(f"{value * 1e12:.1f}" for value in run["fill_combiner"])

@@ -16,15 +16,17 @@ from model import measure  # noqa: E402
 PS = 1e-12
 
 
-def series(gain, start, spe, count=10, share=1.0):
+def series(gain, start, spe, count=10, share=1.0, tail=0.0):
     """Phase errors from the first pairing after enable, decaying from the measured start.
 
-    share is the part of each correction that reaches the next launch, the rest reaching the one after.
+    share is the part of each correction that reaches the next launch, and the rest reaches the later
+    launches, falling by the tail ratio from one to the next.
     """
-    values = [0.0, start - spe]
-    for _ in range(count - 1):
-        values.append(values[-1] - gain * (share * values[-1] + (1 - share) * values[-2]))
-    return spe + np.array(values[1:])
+    weights = [share] + [(1 - share) * (1 - tail) * tail ** (j - 1) for j in range(1, count)]
+    values = [start - spe]
+    for later in range(1, count):
+        values.append(values[-1] - gain * sum(weights[later - 1 - k] * values[k] for k in range(later)))
+    return spe + np.array(values)
 
 
 # Movement before enable
@@ -72,21 +74,23 @@ def test_one_series_first_order_decay():
     assert errors[1:] == pytest.approx(20 * PS * 0.9 ** np.arange(1, 10))
 
 
-@pytest.mark.parametrize("gain, share", [(0.137, 0.56), (0.09, 0.3), (0.05, 0.7)])
-def test_one_series_fit_lagged_correction(gain, share):
-    print(f"G {gain} with {share} of each correction on the next launch")
-    fit = dll.one_series_fit(series(gain, -33 * PS, -0.4 * PS, share=share), -33 * PS)
+@pytest.mark.parametrize("gain, share, tail", [(0.137, 0.56, 0.0), (0.09, 0.3, 0.2), (0.05, 0.47, 0.15),
+                                              (0.2, 0.6, 0.05)])
+def test_one_series_fit_lagged_correction(gain, share, tail):
+    print(f"G {gain} with {share} of each correction on the next launch and a tail ratio of {tail}")
+    fit = dll.one_series_fit(series(gain, -33 * PS, -0.4 * PS, share=share, tail=tail), -33 * PS)
     assert fit["gain"] == pytest.approx(gain, rel=0.01)
     assert fit["share"] == pytest.approx(share, abs=0.02)
     assert fit["spe"] == pytest.approx(-0.4 * PS, abs=0.05 * PS)
 
 
 def test_one_series_fit_measured_run():
-    print("the 0.75 GHz run at tt with the first bench form, G 0.137 where a single decay gave 0.09")
-    errors = np.array([-33.27, -30.70, -26.47, -22.63, -19.32, -16.50, -14.12, -12.10, -10.40, -8.96]) * PS
-    fit = dll.one_series_fit(errors, -33.26 * PS)
-    assert fit["gain"] == pytest.approx(0.137, abs=0.002)
-    assert fit["rms"] < 0.05 * PS
+    print("the 1.0 GHz run at ss, G 0.048 and e_s +0.5 ps, where a correction on two launches gave 0.041 and -1.9 ps")
+    errors = np.array([18.75, 18.34, 17.55, 16.73, 15.94, 15.18, 14.46, 13.78, 13.12, 12.51]) * PS
+    fit = dll.one_series_fit(errors, 18.75 * PS)
+    assert fit["gain"] == pytest.approx(0.0476, abs=0.002)
+    assert fit["spe"] == pytest.approx(0.53 * PS, abs=0.2 * PS)
+    assert fit["rms"] < 0.01 * PS
 
 
 def test_one_series_fit_uses_the_measured_start():
@@ -109,12 +113,12 @@ def test_one_series_fit_no_decay():
     assert np.isnan(fit["gain"]) and np.isnan(fit["spe"])
 
 
-@pytest.mark.parametrize("errors, start", [(np.array([20.0, 18.0, 16.5]) * PS, 20 * PS),
-                                           (np.array([20.0, float("nan"), 17.0, 16.0]) * PS, 20 * PS),
-                                           (np.array([20.0, 18.0, 17.0, 16.0]) * PS, float("nan")),
+@pytest.mark.parametrize("errors, start", [(np.array([20.0, 18.0, 16.5, 15.2]) * PS, 20 * PS),
+                                           (np.array([20.0, float("nan"), 17.0, 16.0, 15.0]) * PS, 20 * PS),
+                                           (np.array([20.0, 18.0, 17.0, 16.0, 15.0]) * PS, float("nan")),
                                            (np.zeros(10), 0.0)])
 def test_one_series_fit_refuses_short_or_garbled(errors, start):
-    print("three errors, a NaN error, a NaN start or all zeros cannot be fitted")
+    print("four errors, a NaN error, a NaN start or all zeros cannot be fitted")
     with pytest.raises(measure.MeasurementError):
         dll.one_series_fit(errors, start)
 
