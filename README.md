@@ -98,8 +98,8 @@ The ten-cycle run must show a line that moved by less than 0.2 ps over the two c
 line delay before pd_en rises. Where the short line is further off, the behavioural line of the settling
 run does not stand for the transistor line, so the end fails and the bench names the error. G and the
 static phase error come from one fit to the ten cycles, anchored at the start offset that the run
-measured before pd_en rose, in which each correction reaches the next launch in part and the launch after
-it in full (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares the
+measured before pd_en rose, in which each correction reaches the next launch in part and the later
+launches in a falling tail (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares the
 model's G with that G. You run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the

@@ -183,6 +183,45 @@ Each run below is `build/venv/bin/python benches/fld_block.py --corner NAME`, wi
 
 At every crossing every word and early bit equals the detector guide's table at tt, ss and ff, with the word stable over both sampled periods. The passive spread moves the tap input capacitance by under 0.01 fF against ss and ff.
 
+## Loop bench
+
+The loop bench ran once by hand at two crossings, `build/venv/bin/python benches/dll.py loop --corner
+ss_cold` on commit a6453ad and `build/venv/bin/python benches/dll.py loop --corner ff_hot_low_supply` on
+commit b009c09, with the schematic netlists, beside other benches on the 8 cores. Both runs use the one
+ten-cycle run an end, started from a held control after eight fill launches (see the notes on the two-run
+loop form and on the start of the ten-cycle runs). At ss_cold this is the deck of finding 32 of the design
+review, whose runs from `uic` had read a correction of the wrong sign.
+
+| Figure | ss_cold | ff_hot_low_supply |
+|---|---|---|
+| locked (both ends, both runs) | 1 | FF_LOCKED |
+| spe_ps, settling run | 0.196 | FF_SPE |
+| bandwidth_mhz, settling run | 13.64 | FF_BW |
+| model_error_pct | 14.18 | FF_MODEL |
+| power_mw at 1.0 GHz | 1.634 | FF_POWER |
+| Band, control at lock, 1.0 GHz | 2, 0.3320 V (scaled line) | FF_BAND1 |
+| Band, control at lock, 0.75 GHz | 6, 0.3312 V | FF_BAND2 |
+| Movement over the two cycles before pd_en rises, 1.0 and 0.75 GHz | 0.039, 0.074 ps | FF_MOVE |
+| Short line against the whole top, 1.0 and 0.75 GHz | -2.01, -1.27 % | FF_SHORT |
+| Measured start offset, 1.0 and 0.75 GHz | +10.15, -57.67 ps | FF_START |
+| G of the ten-cycle run, 1.0 and 0.75 GHz | 0.0638, 0.1113 | FF_GTEN |
+| G of the model, 1.0 and 0.75 GHz | 0.0728, 0.0986 | FF_GMODEL |
+| G of the settling run, 1.0 and 0.75 GHz | 0.0857, 0.1009 | FF_GSET |
+| Static phase error of the ten-cycle fit, 1.0 and 0.75 GHz | 0.40, 0.35 ps | FF_SPETEN |
+| Tap spacing spread in the tail, 1.0 and 0.75 GHz | 0.38, 1.82 ps | FF_SPACING |
+| Output period spread at lock from the tail's spacings and combiner delays, 1.0 and 0.75 GHz | 0.1, 2.9 ps | FF_ATLOCK |
+| CPU seconds | 2619 | FF_CPU |
+
+At ss_cold both ten-cycle runs showed four output cycles and the one-period word in every cycle and a
+correction of the right sign, and the static phase error of their fit was 0.40 and 0.35 ps, where the
+runs of finding 32 read -6.07 ps. The short line was 2.01 % faster than the whole top at 1.0 GHz, just
+over its budget, so the bench fitted the behavioural line again to the short line scaled by 1.0205 and
+repeated that end's settling run, which settled (0.07 ps over its last 20 cycles, static phase error
+0.20 ps). The first settling run on the unscaled line had settled as well (0.14 ps). The spread at lock
+at ss_cold comes from a tail still 19.7 ps from lock at 0.75 GHz, because that run started 57.7 ps long,
+and the run's bench version took it from the fill before commit b009c09, so the figure above was worked
+out from the printed tail spacings by hand.
+
 ## Open items
 
 | Item | State | Proposed mend |
