@@ -348,7 +348,7 @@ design review). Each step below was measured before it went in.
 | Change | What was measured | Effect on the CPU time of a corner |
 |---|---|---|
 | The line fit takes the model bench's short line in place of the whole top's line runs | The whole top's line runs took about 700 CPU s a corner in CI. The short line at the three sweep controls is already part of the model step. The whole top's line ran 0.5 to 2.0 % longer than the short line (note on the band step of the short line) | about -700 s |
-| One ten-cycle run an end in place of two | The one-series fit gave G within 3 to 14 % of the model at tt, ss and ff (note on the fit of one ten-cycle run) | about -40 % of the ten-cycle time |
+| One ten-cycle run an end in place of two | The one-series fit gave G within 3 to 13 % of the model at tt, ss and ff (note on the fit of one ten-cycle run) | about -40 % of the ten-cycle time |
 | 1.5 ns with the reference low and eight fill launches before pd_en rises | The line moved 0.25 ps at tt and 0.47 ps at ff over the two cycles before pd_en with seven launches, and at most 0.15 ps with eight (note on the start of the ten-cycle runs) | +6.5 ns a run at 1.0 GHz, +8.2 ns at 0.75 GHz |
 | `chgtol=1e-16` at a 1.5 ps step in place of `1e-17` at 2 ps for the ten-cycle runs at ff | 660 against 846 CPU s for one deck, edges within 0.02 ps of a 1 ps run, `1e-16` at 2 ps stopped (note on the whole top at the fast corner) | -22 % of the ten-cycle time at ff |
 | The model's short line steps each band 400 ps before its edge | 60 ps read band 4 up to 4 % short at ss (note on the band step of the short line) | about +10 s |
@@ -357,19 +357,22 @@ design review). Each step below was measured before it went in.
 
 These runs were `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists, one
 corner at a time, beside the line, match, model and PFD benches of other work trees on the 8 cores. The
-ff run was on commit a6453ad, tt on b009c09 and ss on 9ae6d4f. Those commits differ only in the spread at
-lock, which b009c09 reads from the tail, and in the sweep's place near the window end, which no corner
-needed. Each figure is the CPU seconds that the bench printed.
+ff run was on commit a6453ad, tt on b009c09 and ss on c7f5011. Those commits differ in the spread at
+lock, which b009c09 reads from the tail, in the sweep's place near the window end, which no corner
+needed, and in the ten-cycle fit, which c7f5011 gives a tail of later corrections. None of these changes
+what is simulated. Each figure is the CPU seconds that the bench printed.
 
 | Part | tt | ss | ff |
 |---|---|---|---|
-| Model's line and pump | 113 | SS_MODEL | 115 |
-| Behavioural line fits (two a end) | 157 | SS_FITS | 150 |
-| Settling runs | 883 (78 and 65 cycles) | SS_SETTLING | 618 (55 and 47 cycles) |
-| Ten-cycle runs | 957 (422 and 535) | SS_TEN | 1258 (554 and 704) |
-| Whole bench | 2111 (35.2 min) | SS_TOTAL | 2142 (35.7 min) |
+| Model's line and pump | 113 | 102 | 115 |
+| Behavioural line fits (two or three an end) | 157 | 205 | 150 |
+| Settling runs | 883 (78 and 65 cycles) | 1305 (119 and 101 cycles) | 618 (55 and 47 cycles) |
+| Ten-cycle runs | 957 (422 and 535) | 930 (408 and 522) | 1258 (554 and 704) |
+| Whole bench | 2111 (35.2 min) | 2541 (42.4 min) | 2142 (35.7 min) |
 | CI run at dfd8acb, for comparison | 33.7 min | 37.6 min | 50.5 min |
 
-The bench is still over the aim of 25 CPU minutes a corner and over the plan's share of 30. The fill
-that finding 32 needs costs about a third of each ten-cycle run, and the settling runs at ss need about
-110 and 100 cycles at G near 0.05 and 0.07. No ten-cycle run stopped on its time step.
+The bench is still over the aim of 25 CPU minutes a corner and over the plan's share of 30, by 5 to 12
+minutes. The fill that finding 32 needs costs about a third of each ten-cycle run, and the settling runs
+at ss need 119 and 101 cycles at G near 0.05 and 0.07. No ten-cycle run stopped on its time step. With
+the other benches at their CI figures of dfd8acb (line 53.3, model 10.9, PFD 32.5 and logic 0.2 CPU
+minutes over the three corners) the CI run would take about 210 CPU minutes, over its aim of 150.
