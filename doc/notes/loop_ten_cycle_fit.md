@@ -50,11 +50,12 @@ printed tables).
 | tt, b009c09 | 0.75 GHz | 0.1411 | 0.57 | 0.05 | -0.87 ps | 0.005 ps | 0.1264, 10.4 % |
 | ff, a6453ad | 1.0 GHz | 0.1525 | 0.53 | 0.10 | +0.40 ps | 0.008 ps | 0.1574, 3.2 % |
 | ff, a6453ad | 0.75 GHz | 0.2377 | 0.57 | 0.07 | -0.25 ps | 0.030 ps | 0.2266, 4.7 % |
-| ss, 9ae6d4f | 1.0 GHz | 0.0476 | 0.47 | 0.15 | +0.53 ps | 0.003 ps | 0.0518, 8.1 % |
+| ss, c7f5011 | 1.0 GHz | 0.0474 | 0.48 | 0.14 | +0.48 ps | 0.003 ps | 0.0515, 8.6 % |
+| ss, c7f5011 | 0.75 GHz | 0.0775 | 0.57 | 0.02 | -1.23 ps | 0.002 ps | 0.0680, 12.3 % |
 | ss_cold, a6453ad | 1.0 GHz | 0.0662 | 0.56 | 0.05 | +0.68 ps | 0.004 ps | 0.0728, 10.0 % |
 | ss_cold, a6453ad | 0.75 GHz | 0.1147 | 0.54 | 0.07 | -0.79 ps | 0.003 ps | 0.0986, 14.0 % |
 
-At 1.0 GHz e_s now lies within 0.5 ps of the settling runs' static phase errors (0.15, 0.20, 0.62 and
-0.20 ps). At 0.75 GHz it reads -0.25 to -0.87 ps against -0.04 to -0.21 ps, and G stays 5 to 14 % above
+At 1.0 GHz e_s now lies within 0.5 ps of the settling runs' static phase errors (0.15, 0.20, 0.61 and
+0.20 ps). At 0.75 GHz it reads -0.25 to -1.23 ps against -0.21 to +0.13 ps, and G stays 5 to 14 % above
 the model there. `tests/test_loop_runs.py` checks the fit with known G, share, tail and offset, with the
 ss series above, and with a planned start that differs from the measured one.

@@ -66,28 +66,31 @@ before the PFD was released, so it carries no correction.
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists
 (1188 transistors in the top, 340 in the settling run), ff on commit a6453ad, tt on b009c09 and ss on
-9ae6d4f. The cost of each part is in the design note on cost.
+c7f5011. The tt and ff runs fitted their ten-cycle runs with each correction on two launches, and printed
+model_error_pct = 12.94 and 6.72. The G, share and static phase error of the ten-cycle fit given here for
+tt and ff come from the fit of c7f5011 applied to the cycle tables those runs printed, which gives 10.4
+and 4.7 %. The cost of each part is in the design note on cost.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| locked, both ends and both runs | 1 | SS_LOCKED | 1 |
-| spe_ps, settling run | 0.205 | SS_SPE | 0.196 |
-| bandwidth_mhz, settling run | 15.28 | SS_BW | 26.29 |
-| model_error_pct | 12.94 | SS_MODEL | 6.72 |
-| power_mw at 4.0 GHz out, no interpolator | 2.606 | SS_POWER | 3.335 |
-| Band and control at lock, 1.0 GHz | 7, 0.3589 V | SS_LOCK1 | 12, 0.3666 V |
-| Band and control at lock, 0.75 GHz | 11, 0.3420 V | SS_LOCK2 | 15, 0.3218 V |
-| Fit error of the behavioural line, 1.0 and 0.75 GHz | 0.61, 0.81 % | SS_FIT | 0.56, 0.46 % |
-| Settling cycles, movement over the last 20 | 78 and 65, 0.13 and 0.05 ps | SS_SETTLE | 55 and 47, 0.06 and 0.02 ps |
-| Short line against the whole top, 1.0 and 0.75 GHz | -1.07, -0.68 % | SS_SHORT | -1.60, -0.84 % |
-| Movement over the two cycles before pd_en rises | 0.054, 0.090 ps | SS_MOVE | 0.079, 0.146 ps |
-| Measured start offset | +19.5, -49.4 ps | SS_START | +14.2, -51.7 ps |
-| G of the ten-cycle run, share of the first launch | 0.0797 and 0.49, 0.1388 and 0.56 | SS_GTEN | 0.1475 and 0.52, 0.2334 and 0.56 |
-| G of the model | 0.0900, 0.1264 | SS_GMODEL | 0.1574, 0.2266 |
-| G of the settling run | 0.0897, 0.1280 | SS_GSET | 0.1652, 0.2117 |
-| Static phase error of the ten-cycle fit | -0.79, -0.37 ps | SS_SPETEN | 0.13, 0.20 ps |
-| Tap spacing spread in the tail, combiner spread | 0.33 and 0.17 ps, 1.04 and 0.24 ps | SS_SPREAD | 0.34 and 0.14 ps, 0.66 and 0.16 ps |
-| Output period spread at lock from the tail's spacings and combiner delays | 0.45, 1.43 ps | SS_ATLOCK | 0.5, 0.8 ps |
+| locked, both ends and both runs | 1 | 1 | 1 |
+| spe_ps, settling run | 0.205 | 0.615 | 0.196 |
+| bandwidth_mhz, settling run | 15.28 | 8.28 | 26.29 |
+| model_error_pct as printed, and from the fit of c7f5011 | 12.94, 10.4 | 12.32 | 6.72, 4.7 |
+| power_mw at 4.0 GHz out, no interpolator | 2.606 | 2.001 | 3.335 |
+| Band and control at lock, 1.0 GHz | 7, 0.3589 V | 3, 0.3247 V | 12, 0.3666 V |
+| Band and control at lock, 0.75 GHz | 11, 0.3420 V | 7, 0.3414 V | 15, 0.3218 V |
+| Fit error of the behavioural line, 1.0 and 0.75 GHz | 0.61, 0.81 % | 0.44, 0.09 % | 0.56, 0.46 % |
+| Settling cycles, movement over the last 20 | 78 and 65, 0.13 and 0.05 ps | 119 and 101, 0.10 and 0.08 ps | 55 and 47, 0.06 and 0.02 ps |
+| Short line against the whole top, 1.0 and 0.75 GHz | -1.07, -0.68 % | -1.15, -0.65 % | -1.60, -0.84 % |
+| Movement over the two cycles before pd_en rises | 0.054, 0.090 ps | 0.037, 0.053 ps | 0.079, 0.146 ps |
+| Measured start offset | +19.5, -49.4 ps | +18.8, -49.0 ps | +14.2, -51.7 ps |
+| G of the ten-cycle run, share of the first launch | 0.0855 and 0.51, 0.1411 and 0.57 | 0.0474 and 0.48, 0.0775 and 0.57 | 0.1525 and 0.53, 0.2377 and 0.57 |
+| G of the model | 0.0900, 0.1264 | 0.0515, 0.0680 | 0.1574, 0.2266 |
+| G of the settling run | 0.0897, 0.1280 | 0.0495, 0.0694 | 0.1652, 0.2117 |
+| Static phase error of the ten-cycle fit | 0.22, -0.87 ps | 0.48, -1.23 ps | 0.40, -0.25 ps |
+| Tap spacing spread in the tail, combiner spread | 0.33 and 0.17 ps, 1.04 and 0.24 ps | 0.24 and 0.14 ps, 1.06 and 0.28 ps | 0.34 and 0.14 ps, 0.66 and 0.16 ps |
+| Output period spread at lock from the tail's spacings and combiner delays | 0.45, 1.43 ps | 0.42, 1.57 ps | 0.5, 0.8 ps |
 
 Every ten-cycle run showed four output cycles and the one-period word in each of its ten cycles and a
 correction of the right sign. The ff run printed its spread at lock from the fill, with the line 3 % off
