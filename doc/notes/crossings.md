@@ -187,33 +187,35 @@ At every crossing every word and early bit equals the detector guide's table at 
 
 The loop bench ran once by hand at two crossings, `build/venv/bin/python benches/dll.py loop --corner
 ss_cold` on commit a6453ad and `build/venv/bin/python benches/dll.py loop --corner ff_hot_low_supply` on
-commit b009c09, with the schematic netlists, beside other benches on the 8 cores. Both runs use the one
+commit c7f5011, with the schematic netlists, beside other benches on the 8 cores. The ss_cold run fitted
+its ten-cycle runs with each correction on two launches and printed model_error_pct = 14.18 (G 0.0638 and
+0.1113). The table gives for it the fit of c7f5011 applied to the cycle tables it printed. Both runs use the one
 ten-cycle run an end, started from a held control after eight fill launches (see the notes on the two-run
 loop form and on the start of the ten-cycle runs). At ss_cold this is the deck of finding 32 of the design
 review, whose runs from `uic` had read a correction of the wrong sign.
 
 | Figure | ss_cold | ff_hot_low_supply |
 |---|---|---|
-| locked (both ends, both runs) | 1 | FF_LOCKED |
-| spe_ps, settling run | 0.196 | FF_SPE |
-| bandwidth_mhz, settling run | 13.64 | FF_BW |
-| model_error_pct | 14.18 | FF_MODEL |
-| power_mw at 1.0 GHz | 1.634 | FF_POWER |
-| Band, control at lock, 1.0 GHz | 2, 0.3320 V (scaled line) | FF_BAND1 |
-| Band, control at lock, 0.75 GHz | 6, 0.3312 V | FF_BAND2 |
-| Movement over the two cycles before pd_en rises, 1.0 and 0.75 GHz | 0.039, 0.074 ps | FF_MOVE |
-| Short line against the whole top, 1.0 and 0.75 GHz | -2.01, -1.27 % | FF_SHORT |
-| Measured start offset, 1.0 and 0.75 GHz | +10.15, -57.67 ps | FF_START |
-| G of the ten-cycle run, 1.0 and 0.75 GHz | 0.0638, 0.1113 | FF_GTEN |
-| G of the model, 1.0 and 0.75 GHz | 0.0728, 0.0986 | FF_GMODEL |
-| G of the settling run, 1.0 and 0.75 GHz | 0.0857, 0.1009 | FF_GSET |
-| Static phase error of the ten-cycle fit, 1.0 and 0.75 GHz | 0.40, 0.35 ps | FF_SPETEN |
-| Tap spacing spread in the tail, 1.0 and 0.75 GHz | 0.38, 1.82 ps | FF_SPACING |
-| Output period spread at lock from the tail's spacings and combiner delays, 1.0 and 0.75 GHz | 0.1, 2.9 ps | FF_ATLOCK |
-| CPU seconds | 2619 | FF_CPU |
+| locked (both ends, both runs) | 1 | 1 |
+| spe_ps, settling run | 0.196 | 0.401 |
+| bandwidth_mhz, settling run | 13.64 | 18.13 |
+| model_error_pct | 14.0 (14.18 as printed) | 7.15 |
+| power_mw at 1.0 GHz | 1.634 | 3.023 |
+| Band, control at lock, 1.0 GHz | 2, 0.3320 V (scaled line) | 12, 0.3422 V |
+| Band, control at lock, 0.75 GHz | 6, 0.3312 V | 15, 0.2652 V (sweep 0.200 to 0.333 V) |
+| Movement over the two cycles before pd_en rises, 1.0 and 0.75 GHz | 0.039, 0.074 ps | 0.052, 0.109 ps |
+| Short line against the whole top, 1.0 and 0.75 GHz | -2.01, -1.27 % | -0.99, -1.27 % |
+| Measured start offset, 1.0 and 0.75 GHz | +10.15, -57.67 ps | +20.29, -57.69 ps |
+| G of the ten-cycle run, 1.0 and 0.75 GHz | 0.0662, 0.1147 | 0.0939, 0.1546 |
+| G of the model, 1.0 and 0.75 GHz | 0.0728, 0.0986 | 0.1006, 0.1445 |
+| G of the settling run, 1.0 and 0.75 GHz | 0.0857, 0.1009 | 0.0995, 0.1519 |
+| Static phase error of the ten-cycle fit, 1.0 and 0.75 GHz | 0.68, -0.79 ps | -0.49, -0.12 ps |
+| Tap spacing spread in the tail, 1.0 and 0.75 GHz | 0.38, 1.82 ps | 0.38, 0.94 ps |
+| Output period spread at lock from the tail's spacings and combiner delays, 1.0 and 0.75 GHz | 0.1, 2.9 ps | 0.49, 1.21 ps |
+| CPU seconds | 2619 | 2437 |
 
 At ss_cold both ten-cycle runs showed four output cycles and the one-period word in every cycle and a
-correction of the right sign, and the static phase error of their fit was 0.40 and 0.35 ps, where the
+correction of the right sign, and the static phase error of their fit was 0.68 and -0.79 ps, where the
 runs of finding 32 read -6.07 ps. The short line was 2.01 % faster than the whole top at 1.0 GHz, just
 over its budget, so the bench fitted the behavioural line again to the short line scaled by 1.0205 and
 repeated that end's settling run, which settled (0.07 ps over its last 20 cycles, static phase error
@@ -221,6 +223,12 @@ repeated that end's settling run, which settled (0.07 ps over its last 20 cycles
 at ss_cold comes from a tail still 19.7 ps from lock at 0.75 GHz, because that run started 57.7 ps long,
 and the run's bench version took it from the fill before commit b009c09, so the figure above was worked
 out from the printed tail spacings by hand.
+
+At ff_hot_low_supply the 0.75 GHz end needs band 15, the slowest, at 0.2652 V, a quarter of the way into
+the window and outside its middle 60 %. The first run of the bench on commit b009c09 stopped there,
+because its sweep of the quarter, middle and three quarters of the window (1092 to 1330 ps in band 15)
+could not reach one period. The bench now moves the sweep toward the window end where the starts need
+it, here 0.200 to 0.333 V, and the run on commit c7f5011 met every loop row.
 
 ## Open items
 
