@@ -240,6 +240,8 @@ it, here 0.200 to 0.333 V, and the run on commit c7f5011 met every loop row.
 | Fall minus rise delay of a stage at ss_cold and ff_high_passives | met, -4.46 and +4.55 ps with the first bias, -2.52 and -2.62 ps with the four-times bias, cause of the change not traced | run the loop bench's 40 and 60 % duty cases at these crossings |
 | Line bench holds at ff_high_passives | first sweeps lost edges and were run again, in both rounds | size the first holds from the corner's cfac as well as its process, in the line bench |
 | Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in both rounds, with `chgtol` in the second | not traced (line time step high passives note) |
+| Loop bench's spread at lock at ss_cold, 0.75 GHz | 2.9 ps from the tail's spacings, with the tail still 19.7 ps from lock, where the plan asks below 2 ps | read it from a settled whole transistor loop at ss_cold |
+| Lock point at ff_hot_low_supply, 0.75 GHz | band 15 at 0.2652 V, a quarter of the way into the window, outside its middle 60 % | check the band plan's reach at this crossing with the line bench |
 
 The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply (the pump bench up to its leakage sweep, and by hand past it), and the PFD, combiner and detector benches have run at both passive crossings.
 
