@@ -22,9 +22,9 @@ runs of the smooth line in the settling top, so that the line delay matches the 
 rise time matches the short line's tap 1, whose taps carry the same loads. The fit error must stay within
 2 % over the three controls.
 
-The short line is the model bench's own line measurement: stage 0 from the reference, stage 1 measured,
-stages 2 and 3 as its loads, with the real tap loads, every band at mid-window and the bands the search
-can keep at every control point, in one transient a control. Its delay is eight times that of stage 1.
+The short line is the model bench's own line measurement. Stage 0 takes the reference, stage 1 is
+measured, and stages 2 and 3 are its loads, with the real tap loads. Every band runs at mid-window and the
+bands the search can keep at every control point, in one transient a control. Its delay is eight times that of stage 1.
 The loop bench takes from it the delay, the tap 1 rise time and the mean vbn and vbp of each point. The
 band of each end is the measured band whose delay at mid-window is nearest one period. The whole top's
 line runs of earlier versions of the bench, about 700 CPU s a corner, are gone. The short line stands for
