@@ -197,7 +197,7 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
-    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"]
+    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "i(vicp)"]
     lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop
@@ -247,8 +247,12 @@ def slot_times(stage):
     return round(span * 1e12) * 1e-12
 
 
-def measure_delays(settings, vctrl, log, bands, stretch=1.0):
-    """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising."""
+def measure_delays(settings, vctrl, log, bands, stretch=1.0, edges=False):
+    """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising.
+
+    With edges the delays come as a dict of the rising and falling stage delays and the pump copy
+    current i(Vicp) at the operating point, before the first edge.
+    """
     # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
     # cycle of the first band goes first and is not measured.
     slots = []
@@ -261,31 +265,38 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0):
     timing = timing[1:]
     log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
     _, cpu = run_with_retry(text, folder, "deck", log, lambda step: delay_deck(settings, vctrl, slots, step)[0])
-    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)"], stop=stop)
+    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "i(vicp)"],
+                                     stop=stop)
     level = settings["vdd"] / 2
     rises = {name: measurements.edge_times(waves["time"], waves[name], level, rising=True)
              for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
     falls = {name: measurements.edge_times(waves["time"], waves[name], level, rising=False)
              for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
-    delays = []
+    delays, fall_delays = [], []
     for slot in timing:
-        found = {}
+        found, found_fall = {}, {}
         for name in ("v(tap0)", "v(tap1)", "v(tap2)"):
             inside = rises[name][(rises[name] > slot["rise"]) & (rises[name] < slot["fall"])]
             after = falls[name][(falls[name] > slot["fall"]) & (falls[name] < slot["end"])]
             if len(inside) != 1 or len(after) != 1:
                 return None, cpu, f"band {slot['band']}: {name} has {len(inside)} rising and {len(after)} " \
                                   f"falling edges in its slot"
-            found[name] = inside[0]
+            found[name], found_fall[name] = inside[0], after[0]
         delays.append(found["v(tap1)"] - found["v(tap0)"])
-    return np.array(delays), cpu, None
+        fall_delays.append(found_fall["v(tap1)"] - found_fall["v(tap0)"])
+    if not edges:
+        return np.array(delays), cpu, None
+    # Pump copy at the operating point
+    quiet = waves["time"] < SETTLE
+    return {"rise": np.array(delays), "fall": np.array(fall_delays),
+            "icp": float(waves["i(vicp)"][quiet].mean())}, cpu, None
 
 
-def delays_at(settings, vctrl, log, bands):
+def delays_at(settings, vctrl, log, bands, edges=False):
     """Stage delays of the bands at one control, with longer slots when an edge leaves its slot."""
     spent = 0.0
     for stretch in (1.0, 2.0):
-        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch)
+        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, edges)
         spent += used
         if delays is not None:
             return delays, spent
