@@ -15,8 +15,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
+import model_bench  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
+from model.phase_domain import STAGES  # noqa: E402
 
 CELLS = ["dl_stage", "bias", "fld", "pfd", "tap_dummy", "comb_pulse", "comb_merge", "div2", "outbuf"]
 LEVELS = ["dl_line", "comb"]
@@ -52,30 +54,25 @@ HOLD_MARGIN = 0.1e-9
 # time step too small.
 TAIL = 1e-9
 
-# Band steps ramp over 100 ps. A band capacitor that connects to a high stage node shares its
-# charge with it, and a slow ramp lets the starving current hold the node above the switching level.
-BAND_RAMP = 100e-12
-BAND_SETTLE = 0.25e-9
-# A slow band at the slow corner swallows a short pulse, so a stepped sweep's pulse lasts about
-# two and a half stage delays. A pulse of 1.8 stage delays died before tap 8.
+CONTROL_RAMP = 12e-12
+# A slow band at the slow corner swallows a short pulse, so the pulse lasts at least 0.3 line delays.
 PULSE_SHARE = 0.3
-MIN_PULSE = 0.3e-9
 
 # Control points in run order. Falling edges are launched on FALLING points only.
 ORDER = ("hi", "mid", "lo")
 FALLING = ("mid",)
-MEASURED_ORDER = ("lo", "mid", "hi")
-# Bands 0 to 9 and 10 to 15 at mid-window take about equal times.
-SPLIT = 10
 # Control points, as a share of the window from its bottom
 PLACES = {"lo": 0.0, "mid": 0.5, "hi": 1.0}
 
 # Line delay guess in ns at typical for band 0 and band 15, used to size hold times.
 GUESS = {"hi": (0.62, 1.57), "mid": (0.72, 1.82), "lo": (0.93, 2.35), "zero": (1.05, 2.7)}
 GUESS_SCALE = {"tt": 1.0, "ss": 1.35, "ff": 0.75}
-# Margin on the window-end guesses. At ff the bottom of the window is about 1.5 times the mid-window
-# delay, against 1.3 at typical, and a margin of 1.1 cost a second run.
-MARGIN = {"lo": 1.3, "hi": 1.1}
+
+# Short line bands in run order. Each band runs twice in a row and the second cycle is read. The
+# short line switches the band 60 ps before the edge, and a band capacitor that switches on then
+# shares its charge with the high stage node. At ss and 0.2 V the first cycle of band 8 after band 7
+# read 117 ps short of the second, which made band 8 look faster than band 7.
+REPEATED = tuple(band for band in range(BANDS) for _ in range(2))
 
 # Reference ends, one line delay equals one period
 PERIODS = {"1000mhz": 1.0e-9, "750mhz": 4e-9 / 3}
@@ -108,7 +105,7 @@ def pump_copy_ratio():
 # Deck
 
 def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP):
-    """The line with its bias and loads, stepped through points.
+    """The line with its bias and loads, stepped through points of one band.
 
     Each point is a dict with the control level name and voltage, the band, the hold, the settling
     time before its reference edge, and the pulse width (None holds the reference high to the end).
@@ -133,12 +130,9 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     else:
         levels = [vdd + step for step in supply]
         lines.append(f"Vline vdd_line 0 PWL({pwl(starts, levels, stop, step)})\n")
+    band = points[0]["band"]
     for bit in range(4):
-        levels = [((point["band"] >> bit) & 1) * vdd for point in points]
-        if len(set(levels)) == 1:
-            lines.append(f"Vband{bit} band{bit} 0 {levels[0]}\n")
-        else:
-            lines.append(f"Vband{bit} band{bit} 0 PWL({pwl(starts, levels, stop, step, BAND_RAMP)})\n")
+        lines.append(f"Vband{bit} band{bit} 0 {((band >> bit) & 1) * vdd}\n")
 
     # Control and reference
     lines.append(f"Vctrl vctrl 0 PWL({pwl(starts, [point['vctrl'] for point in points], stop, step)})\n")
@@ -181,12 +175,12 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     return "".join(lines), {"starts": starts, "launches": launches, "ends": ends, "stop": stop}
 
 
-def pwl(starts, levels, stop, step, ramp=12e-12):
+def pwl(starts, levels, stop, step):
     """Levels held from each start, with ramps, the first from time zero."""
     words = [f"0 {levels[0]:.5f}"]
     for index in range(1, len(starts)):
         words.append(f"{ps(starts[index], step)} {levels[index - 1]:.5f} "
-                     f"{ps(starts[index] + ramp, step)} {levels[index]:.5f}")
+                     f"{ps(starts[index] + CONTROL_RAMP, step)} {levels[index]:.5f}")
     words.append(f"{ps(stop + TAIL, step)} {levels[-1]:.5f}")
     return " ".join(words)
 
@@ -282,62 +276,32 @@ def simulate(settings, name, plan, supply=None):
     raise measure.MeasurementError(f"{name}: no result")
 
 
-def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None):
-    """One band with the control stepped through the window (full form)."""
+def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None, settle=SETTLE,
+             first_settle=FIRST_SETTLE):
+    """One band with the control stepped through the window (full form).
+
+    settle and first_settle are the waits after a control step and after the start-up.
+    """
     levels = window(settings)
     order = list(guesses) if supply is not None else list(ORDER) + (["zero"] if with_zero else [])
 
     def plan(stretch):
         points = []
         for name in order:
-            settle = SETTLE if points else FIRST_SETTLE
-            hold = settle + 1.1 * stretch * guesses[name] + HOLD_MARGIN
+            wait = settle if points else first_settle
+            hold = wait + 1.1 * stretch * guesses[name] + HOLD_MARGIN
             # A fixed 0.5 ns pulse died at tap 5 in band 15 at ss, 1.6 stage delays long.
             pulse = max(PULSE, PULSE_SHARE * stretch * guesses[name]) if name in FALLING else None
             if pulse:
                 pulse = np.ceil(pulse * 1e12) * 1e-12
                 hold += pulse
             points.append({"name": name, "vctrl": levels.get(name, levels["mid"]), "band": band,
-                           "hold": np.ceil(hold * 1e12) * 1e-12, "settle": settle, "pulse": pulse,
+                           "hold": np.ceil(hold * 1e12) * 1e-12, "settle": wait, "pulse": pulse,
                            "power": name == "mid"})
         return points
 
     points, results = simulate(settings, tag or f"band{band:02d}", plan, supply)
     return band, {point["name"]: result for point, result in zip(points, results)}
-
-
-def run_sweep(settings, name, entries, guess):
-    """Bands stepped at each control level in one transient (fast form). entries lists
-    (level, band) in run order, and guess(level, band) gives the expected delay."""
-    levels = window(settings)
-
-    def plan(stretch):
-        points = []
-        for level, band in entries:
-            if not points:
-                settle = FIRST_SETTLE
-            elif points[-1]["name"] != level:
-                settle = SETTLE
-            else:
-                settle = BAND_SETTLE
-            delay = stretch * guess(level, band)
-            pulse = max(MIN_PULSE, PULSE_SHARE * delay)
-            hold = settle + pulse + 1.1 * delay + HOLD_MARGIN
-            points.append({"name": level, "vctrl": levels[level], "band": band,
-                           "hold": np.ceil(hold * 1e12) * 1e-12, "settle": settle,
-                           "pulse": np.ceil(pulse * 1e12) * 1e-12})
-        return points
-
-    points, results = simulate(settings, name, plan)
-    table = {}
-    for point, result in zip(points, results):
-        table.setdefault(point["band"], {})[point["name"]] = result
-    return table
-
-
-def merge(table, part):
-    for band, curve in part.items():
-        table.setdefault(band, {}).update(curve)
 
 
 # Figures
@@ -378,16 +342,24 @@ def crossing(settings, curve, target):
 
 
 def overlaps(table):
-    """Overlap of each adjacent pair with both bands measured at both window ends, in %."""
+    """Overlap of each adjacent pair of bands over the window, in % of the narrower band's span.
+
+    The pairs go by code, so a band slower than the next code still counts against that code only.
+    """
     result = {}
     for band in range(BANDS - 1):
-        pair = (table.get(band, {}), table.get(band + 1, {}))
-        if not all("lo" in curve and "hi" in curve for curve in pair):
-            continue
-        low_a, high_a = pair[0]["hi"]["delay"], pair[0]["lo"]["delay"]
-        low_b, high_b = pair[1]["hi"]["delay"], pair[1]["lo"]["delay"]
-        common = min(high_a, high_b) - max(low_a, low_b)
-        result[band] = 100 * common / min(high_a - low_a, high_b - low_b)
+        spans = []
+        for member in (band, band + 1):
+            curve = table.get(member, {})
+            if "lo" not in curve or "hi" not in curve:
+                raise measure.MeasurementError(f"band {member} is not measured at both window ends")
+            fast, slow = curve["hi"]["delay"], curve["lo"]["delay"]
+            if not slow > fast:
+                raise measure.MeasurementError(f"band {member} is not slower at the bottom of the window than at the top")
+            spans.append((fast, slow))
+        (fast_a, slow_a), (fast_b, slow_b) = spans
+        common = min(slow_a, slow_b) - max(fast_a, fast_b)
+        result[band] = 100 * common / min(slow_a - fast_a, slow_b - fast_b)
     return result
 
 
@@ -456,11 +428,20 @@ def edge_figures(table, bands):
     return results
 
 
-def figures(settings, table):
-    """Figures of the full form, every band at three control levels."""
+def check_table(table):
+    """Every band at the three control levels, or a measurement error."""
+    for band in range(BANDS):
+        missing = [name for name in PLACES if name not in table.get(band, {})]
+        if missing:
+            raise measure.MeasurementError(f"band {band} is not measured at {', '.join(missing)}")
+
+
+def band_figures(settings, table):
+    """Range, overlap, gain, delays, reach and lock figures of every band at the three control levels."""
+    check_table(table)
     levels = window(settings)
     results = {}
-    every = [table[band][name]["delay"] for band in table for name in MEASURED_ORDER]
+    every = [table[band][name]["delay"] for band in range(BANDS) for name in PLACES]
     results["f_low_ghz"] = 4e-9 / max(every)
     results["f_high_ghz"] = 4e-9 / min(every)
     results["overlap_min_pct"] = min(overlaps(table).values())
@@ -475,10 +456,10 @@ def figures(settings, table):
         ratios.append(kdl / curve["mid"]["delay"])
     results["kdl_over_d_spread"] = max(ratios) / min(ratios)
     for band in range(BANDS):
-        for name in ("lo", "mid", "hi"):
+        for name in PLACES:
             results[f"delay_{name}_band{band}_ns"] = table[band][name]["delay"] * 1e9
+    results["band_ratio_mid"] = table[BANDS - 1]["mid"]["delay"] / table[0]["mid"]["delay"]
 
-    results.update(edge_figures(table, range(BANDS)))
     results["band_reach_margin_min_mv"] = reach_margin(settings, table, range(BANDS)) * 1e3
     results.update(lock_figures(settings, table))
 
@@ -490,84 +471,66 @@ def figures(settings, table):
     return results
 
 
+def skew_figures(table):
+    """Stage fall minus rise delay of every band, worst over the three control levels, from the short line."""
+    check_table(table)
+    results = {}
+    for band in range(BANDS):
+        worst = measure.worst(table[band][name]["fall_minus_rise"] for name in PLACES)
+        results[f"fall_minus_rise_band{band}_ps"] = worst * 1e12
+    results["fall_minus_rise_max_ps"] = measure.worst(results.values())
+    return results
+
+
 def first_guess(settings, band):
     scale = 1.5 * GUESS_SCALE.get(settings["process"], 1.4)
     return {name: scale * (low + (high - low) * band / 15) * 1e-9 for name, (low, high) in GUESS.items()}
 
 
-# Fast form
+# Short line form
 
-def fast_form(settings):
-    """Every band at mid-window, then the bands the search chooses and their neighbours, with bands
-    0 and 15, at the window ends."""
-    scale = 1.1 * GUESS_SCALE.get(settings["process"], 1.4)
+def short_table(runs):
+    """Line delays, stage fall minus rise and pump copy current of every band from the short line.
 
-    def start_guess(level, band):
-        low, high = GUESS[level]
-        return scale * (low + (high - low) * band / 15) * 1e-9
-
-    # Mid-window sweep, in two parts of about equal length side by side
+    runs maps each control level to the short line's result at that level, with every band run twice
+    in a row (REPEATED). Only the second cycle of each band is read. The line delay is eight stages.
+    """
     table = {}
-    halves = [("mid_low", range(0, SPLIT)), ("mid_high", range(SPLIT, BANDS))]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_sweep, settings, name, [("mid", band) for band in bands], start_guess)
-                for name, bands in halves]
-        for job in jobs:
-            merge(table, job.result())
-
-    # Bands the search chooses, with their neighbours
-    chosen = sorted({chosen_band(table, period) for period in PERIODS.values()})
-    lock_bands = sorted({0, 15} | {other for band in chosen for other in (band - 1, band, band + 1)
-                                   if 0 <= other < BANDS})
-    print(f"chosen bands {chosen}, window ends for bands {lock_bands}", flush=True)
-
-    def measured_guess(level, band):
-        low, high = GUESS[level]
-        mid_low, mid_high = GUESS["mid"]
-        return MARGIN[level] * table[band]["mid"]["delay"] * (low + high) / (mid_low + mid_high)
-
-    # Window ends side by side
-    halves = [("lock_low", [("lo", band) for band in lock_bands]),
-              ("lock_high", [("hi", band) for band in lock_bands])]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_sweep, settings, name, entries, measured_guess) for name, entries in halves]
-        for job in jobs:
-            merge(table, job.result())
+    for name in PLACES:
+        if name not in runs:
+            raise measure.MeasurementError(f"no short line run at the control level {name}")
+        run = runs[name]
+        for edge in ("rise", "fall"):
+            if len(run[edge]) != len(REPEATED):
+                raise measure.MeasurementError(f"short line at {name}: {len(run[edge])} {edge} delays for "
+                                               f"{len(REPEATED)} slots")
+        if not run["icp"] > 0:
+            raise measure.MeasurementError(f"short line at {name}: i(Vicp) is {run['icp']:.3g} A, "
+                                           f"the pump copy carries no current")
+        for slot, band in enumerate(REPEATED):
+            if slot == 0 or REPEATED[slot - 1] != band:
+                continue
+            rise, fall = run["rise"][slot], run["fall"][slot]
+            table.setdefault(band, {})[name] = {"delay": STAGES * rise, "fall_minus_rise": fall - rise,
+                                                "icp": run["icp"]}
     return table
 
 
-def fast_figures(settings, table):
+def short_form(settings):
+    """Every band at both window ends and the middle, one short line transient a control level."""
     levels = window(settings)
-    results = {}
-    every = [curve[name]["delay"] for curve in table.values() for name in PLACES if name in curve]
-    results["f_low_ghz"] = 4e-9 / max(every)
-    results["f_high_ghz"] = 4e-9 / min(every)
 
-    # Overlap over the pairs measured at both window ends
-    pairs = overlaps(table)
-    if not pairs:
-        raise measure.MeasurementError("no adjacent pair of bands was measured at both window ends")
-    # The overlap row is judged only when every adjacent pair was measured, so a subset is printed under
-    # its own name and the row stays open.
-    if len(pairs) == BANDS - 1:
-        results["overlap_min_pct"] = min(pairs.values())
-    else:
-        results["overlap_measured_min_pct"] = min(pairs.values())
-    results["overlap_pairs_measured"] = len(pairs)
-    print(f"overlap measured for {len(pairs)} of {BANDS - 1} adjacent pairs, the others need the "
-          f"full form (make line)", flush=True)
+    def progress(message):
+        print(message, flush=True)
 
-    results.update(lock_figures(settings, table))
-    results.update(edge_figures(table, range(BANDS)))
-    for band in (0, 15):
-        kdl = (table[band]["lo"]["delay"] - table[band]["hi"]["delay"]) / (levels["hi"] - levels["lo"])
-        results[f"kdl_over_d_band{band}"] = kdl / table[band]["mid"]["delay"]
-    for band in range(BANDS):
-        for name in PLACES:
-            if name in table[band]:
-                results[f"delay_{name}_band{band}_ns"] = table[band][name]["delay"] * 1e9
-    results["band_ratio_mid"] = table[15]["mid"]["delay"] / table[0]["mid"]["delay"]
-    return results
+    runs = {}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {name: pool.submit(model_bench.delays_at, settings, levels[name], progress, REPEATED, True)
+                for name in PLACES}
+        for name, job in jobs.items():
+            runs[name], cpu = job.result()
+            print(f"finished the short line at {name} ({levels[name]:.3f} V) in {cpu:.0f} CPU seconds", flush=True)
+    return short_table(runs)
 
 
 # Outputs
@@ -622,8 +585,8 @@ def report(results):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", action="store_true", help="write doc/plots/tuning_curves.png")
-    parser.add_argument("--ends", action="store_true",
-                        help="fast form for CI: lock points at both reference ends, every band at mid-window")
+    parser.add_argument("--short", action="store_true",
+                        help="CI form: every band at both window ends and the middle from the short line")
     parser.add_argument("--corner", choices=sorted(spice.CORNERS),
                         help="corner of a run by hand, typical when unset (signoff sets its own)")
     arguments = parser.parse_args()
@@ -632,15 +595,19 @@ def main():
         spice.use_corner(arguments.corner)
     settings = spice.corner()
     print(f"line bench at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C", flush=True)
+    form = "short_" if arguments.short else ""
     if "SIGNOFF_DIR" in os.environ:
         table_path = Path(os.environ["SIGNOFF_DIR"]) / "line_table.csv"
     else:
-        table_path = ROOT / "build" / "runs" / "line" / f"line_table_{settings['name']}.csv"
+        table_path = ROOT / "build" / "runs" / "line" / f"line_table_{form}{settings['name']}.csv"
 
-    if arguments.ends:
-        table = fast_form(settings)
-        results = fast_figures(settings, table)
-        results["cpu_seconds"] = sum(CPU_SECONDS)
+    if arguments.short:
+        # Every finished ngspice run counts, the ones stopped on their time step too.
+        started = model_bench.children_cpu()
+        table = short_form(settings)
+        results = band_figures(settings, table)
+        results.update(skew_figures(table))
+        results["cpu_seconds"] = model_bench.children_cpu() - started
         write_table(table, settings, table_path)
         report(results)
         return 0
@@ -664,7 +631,8 @@ def main():
         for job in jobs:
             band, curve = job.result()
             table[band] = curve
-    results = figures(settings, table)
+    results = band_figures(settings, table)
+    results.update(edge_figures(table, range(BANDS)))
 
     # Supply steps on the band nearest 1.0 ns, at the middle of the window
     chosen = chosen_band(table, 1e-9)
@@ -688,10 +656,16 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def run_guarded(main, what):
+    """Exits with the code of main, or with 1 after a failed simulation or measurement."""
     try:
-        sys.exit(main())
+        code = main()
     except (spice.SimulationError, measure.MeasurementError) as error:
         spice.stop_all()
-        print(f"line bench failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+        print(f"{what} failed: {error}", file=sys.stderr, flush=True)
+        code = 1
+    sys.exit(code)
+
+
+if __name__ == "__main__":
+    run_guarded(main, "line bench")
