@@ -42,12 +42,13 @@ LEAD = 1.5e-9
 # The supplies ramp up over the first 100 ps. Supplies at full value at time zero stopped runs at
 # ff on their first time step.
 RAMP_UP = 100e-12
-# Time for vbp to settle after a control step of 0.15 V, so the delay is within 0.5 ps of its
-# final value. It is also the reference's low time between points. The bias now settles in under 1 ns,
-# but at 0.8 ns the slow corner's band 15 lost that low pulse at the slow rail (bias settling note).
-SETTLE = 1.8e-9
-# The first point follows the start-up, which settles faster than a step.
-FIRST_SETTLE = 1.0e-9
+# Time for the bias to settle after a control step, so the delay is within 0.5 ps of its final value.
+# The scaled stage loads vbn and vbp five times as much. In band 15 at ss, 1.8 ns left the bottom of the
+# window 2.2 ps short and 3.6 ns left it within 0.1 ps of a wait of 5.4 ns (bias settling note).
+SETTLE = 3.6e-9
+# Time from the start-up to the first point. In band 15 at ss, 1.0 ns left the top of the window
+# 4.4 ps slow and 2.0 ns 0.9 ps slow against a wait of 3.0 ns.
+FIRST_SETTLE = 3.0e-9
 PULSE = 0.5e-9
 HOLD_MARGIN = 0.1e-9
 # Sources run on past the stop time. A breakpoint at the stop time itself ended a run with a
@@ -55,12 +56,14 @@ HOLD_MARGIN = 0.1e-9
 TAIL = 1e-9
 
 CONTROL_RAMP = 12e-12
-# A slow band at the slow corner swallows a short pulse, so the pulse lasts at least 0.3 line delays.
+# Every point launches a falling edge one pulse after its rising edge, so that it has left the sixteen
+# stages on the bias before the next point. A falling edge held back to the next control step was still in
+# the dummy stages at the next rising edge and moved its delay by up to 5 ps in band 15 at ss. A slow band
+# at the slow corner swallows a short pulse, so the pulse lasts at least 0.3 line delays.
 PULSE_SHARE = 0.3
 
-# Control points in run order. Falling edges are launched on FALLING points only.
+# Control points in run order
 ORDER = ("hi", "mid", "lo")
-FALLING = ("mid",)
 # Control points, as a share of the window from its bottom
 PLACES = {"lo": 0.0, "mid": 0.5, "hi": 1.0}
 
@@ -108,7 +111,7 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     """The line with its bias and loads, stepped through points of one band.
 
     Each point is a dict with the control level name and voltage, the band, the hold, the settling
-    time before its reference edge, and the pulse width (None holds the reference high to the end).
+    time before its reference edge, and the pulse width.
     """
     vdd = settings["vdd"]
     lines = [f"* {title}\n", spice.header_lines(settings), spice.netlist_lines(CELLS), spice.level_lines(LEVELS)]
@@ -138,7 +141,7 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     lines.append(f"Vctrl vctrl 0 PWL({pwl(starts, [point['vctrl'] for point in points], stop, step)})\n")
     reference = [(0.0, 0.0)]
     for index, point in enumerate(points):
-        fall = launches[index] + point["pulse"] if point["pulse"] else ends[index]
+        fall = launches[index] + point["pulse"]
         reference += [(launches[index], 0.0), (launches[index] + EDGE, vdd)]
         if fall + EDGE < stop:
             reference += [(fall, vdd), (fall + EDGE, 0.0)]
@@ -195,7 +198,7 @@ def ps(time, step):
 # Measurement
 
 def measure_run(folder, settings, points, timing):
-    """Edge times of every tap, the bias current, and on pulsed points the falling edges."""
+    """Edge times of every tap, rising and falling, and the bias current."""
     names = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)]
     waves = measure.read_wrdata(folder / "waves.txt", names + ["i(vline)", "i(vicp)"], stop=timing["stop"])
     time = waves["time"]
@@ -218,8 +221,7 @@ def measure_run(folder, settings, points, timing):
     for index, point in enumerate(points):
         rise = np.array([rising[f"v(tap{tap})"][index] for tap in range(9)])
         fall = np.array([falling[f"v(tap{tap})"][index] for tap in range(9)])
-        last = fall[8] if point["pulse"] else rise[8]
-        if not last < ends[index]:
+        if not fall[8] < ends[index]:
             raise measure.MeasurementError(f"{folder.name}: the edge of point {point['name']} band "
                                            f"{point['band']} reaches tap 8 after the control step")
 
@@ -229,9 +231,8 @@ def measure_run(folder, settings, points, timing):
         if not current > 0:
             raise measure.MeasurementError(f"{folder.name}: i(Vicp) is {current:.3g} A at point "
                                            f"{point['name']}, the pump copy carries no current")
-        result = {"rise": rise, "delay": rise[8] - rise[0], "icp": current}
-        if point["pulse"]:
-            result.update(fall=fall, ref_rise=rising["v(ref)"][index], ref_fall=falling["v(ref)"][index])
+        result = {"rise": rise, "fall": fall, "delay": rise[8] - rise[0], "icp": current,
+                  "ref_rise": rising["v(ref)"][index], "ref_fall": falling["v(ref)"][index]}
         if point.get("power"):
             # Power at 1 GHz from the charge of one pulse and the quiet current before it
             supply = -waves["i(vline)"]
@@ -291,10 +292,8 @@ def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None, se
             wait = settle if points else first_settle
             hold = wait + 1.1 * stretch * guesses[name] + HOLD_MARGIN
             # A fixed 0.5 ns pulse died at tap 5 in band 15 at ss, 1.6 stage delays long.
-            pulse = max(PULSE, PULSE_SHARE * stretch * guesses[name]) if name in FALLING else None
-            if pulse:
-                pulse = np.ceil(pulse * 1e12) * 1e-12
-                hold += pulse
+            pulse = np.ceil(max(PULSE, PULSE_SHARE * stretch * guesses[name]) * 1e12) * 1e-12
+            hold += pulse
             points.append({"name": name, "vctrl": levels.get(name, levels["mid"]), "band": band,
                            "hold": np.ceil(hold * 1e12) * 1e-12, "settle": wait, "pulse": pulse,
                            "power": name == "mid"})
@@ -410,7 +409,7 @@ def lock_figures(settings, table):
 
 
 def edge_figures(table, bands):
-    """Fall minus rise of stages 1 to 8, stage 1 against the rest, and tap duty, on pulsed points."""
+    """Fall minus rise of stages 1 to 8, stage 1 against the rest, and tap duty, at mid-window."""
     skew, stage1, duty = [], [], {3: [], 5: [], 8: []}
     for band in bands:
         point = table[band]["mid"]
