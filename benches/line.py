@@ -55,6 +55,7 @@ HOLD_MARGIN = 0.1e-9
 # time step too small.
 TAIL = 1e-9
 
+# Ramp of the control and supply steps
 CONTROL_RAMP = 12e-12
 # Every point launches a falling edge one pulse after its rising edge, so that it has left the sixteen
 # stages on the bias before the next point. A falling edge held back to the next control step was still in
@@ -303,6 +304,12 @@ def run_band(settings, band, guesses, with_zero=False, supply=None, tag=None, se
     return band, {point["name"]: result for point, result in zip(points, results)}
 
 
+def run_supply(settings, band, delay, tag="supply", settle=SETTLE, first_settle=FIRST_SETTLE):
+    """One band in the middle of the window with vdd_line SUPPLY_STEP below and then above its value."""
+    return run_band(settings, band, {"minus": delay, "plus": delay}, supply=[-SUPPLY_STEP, SUPPLY_STEP], tag=tag,
+                    settle=settle, first_settle=first_settle)
+
+
 # Figures
 
 def tuning(settings, curve):
@@ -481,6 +488,12 @@ def skew_figures(table):
     return results
 
 
+def supply_sensitivity(settings, steps):
+    """(dD/D)/(dv/v) from the points minus and plus of a supply run, SUPPLY_STEP below and above vdd."""
+    minus, plus = steps["minus"]["delay"], steps["plus"]["delay"]
+    return ((plus - minus) / (0.5 * (plus + minus))) / (2 * SUPPLY_STEP / settings["vdd"])
+
+
 def first_guess(settings, band):
     scale = 1.5 * GUESS_SCALE.get(settings["process"], 1.4)
     return {name: scale * (low + (high - low) * band / 15) * 1e-9 for name, (low, high) in GUESS.items()}
@@ -636,11 +649,9 @@ def main():
     # Supply steps on the band nearest 1.0 ns, at the middle of the window
     chosen = chosen_band(table, 1e-9)
     delay = table[chosen]["mid"]["delay"]
-    _, steps = run_band(settings, chosen, {"minus": delay, "plus": delay}, supply=[-SUPPLY_STEP, SUPPLY_STEP],
-                        tag="supply")
-    minus, plus = steps["minus"]["delay"], steps["plus"]["delay"]
+    _, steps = run_supply(settings, chosen, delay)
     results["supply_band"] = chosen
-    results["supply_sensitivity"] = ((plus - minus) / (0.5 * (plus + minus))) / (2 * SUPPLY_STEP / settings["vdd"])
+    results["supply_sensitivity"] = supply_sensitivity(settings, steps)
     results["delay_vctrl0_band15_ns"] = table[15]["zero"]["delay"] * 1e9
     results["line_power_uw"] = table[chosen]["mid"]["power_1ghz"] * 1e6
     results["cpu_seconds"] = sum(CPU_SECONDS)

@@ -138,21 +138,27 @@ def short_line_settling(settings, band, before, after):
 
 # Whole line check
 
-def whole_line_check(settings, band, scales):
-    """Whole line band with the bench's settling waits times each scale.
+def whole_line_check(settings, band, scales, supply=False):
+    """Whole line band with the bench's settling waits times each scale, through the window or, with
+    supply, through the supply run.
 
-    Returns the delays at each scale and control level, and their differences from the largest scale.
+    Returns the delays at each scale and point, and their differences from the largest scale.
     """
     guesses = line.first_guess(settings, band)
     delays = {}
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {scale: pool.submit(line.run_band, settings, band, guesses, tag=f"settle_x{scale:g}",
-                                   settle=scale * line.SETTLE, first_settle=scale * line.FIRST_SETTLE)
-                for scale in scales}
+        jobs = {}
+        for scale in scales:
+            waits = {"settle": scale * line.SETTLE, "first_settle": scale * line.FIRST_SETTLE}
+            if supply:
+                jobs[scale] = pool.submit(line.run_supply, settings, band, guesses["mid"], tag=f"supply_x{scale:g}",
+                                          **waits)
+            else:
+                jobs[scale] = pool.submit(line.run_band, settings, band, guesses, tag=f"settle_x{scale:g}", **waits)
         for scale, job in jobs.items():
-            delays[scale] = {name: point["delay"] for name, point in job.result()[1].items()}
+            delays[scale] = job.result()[1]
     longest = max(scales)
-    differences = {scale: {name: delays[scale][name] - delays[longest][name] for name in line.ORDER}
+    differences = {scale: {name: point["delay"] - delays[longest][name]["delay"] for name, point in delays[scale].items()}
                    for scale in scales}
     return delays, differences
 
@@ -164,6 +170,8 @@ def main():
     parser.add_argument("--whole", type=float, nargs="+", metavar="SCALE",
                         help="run the whole line band with the line bench's waits times each scale, in place "
                              "of the short line steps")
+    parser.add_argument("--supply", action="store_true",
+                        help="with --whole, run the line bench's supply run in place of the control steps")
     arguments = parser.parse_args()
     spice.use_corner(arguments.corner)
     settings = spice.corner()
@@ -186,11 +194,13 @@ def main():
         results[f"settle_{direction}_ns"] = settled * 1e9 if settled is not None else float("nan")
 
     if arguments.whole:
-        delays, differences = whole_line_check(settings, arguments.band, arguments.whole)
+        delays, differences = whole_line_check(settings, arguments.band, arguments.whole, arguments.supply)
         for scale in arguments.whole:
-            for name in line.ORDER:
-                results[f"whole_x{scale:g}_{name}_delay_ns"] = delays[scale][name] * 1e9
+            for name, point in delays[scale].items():
+                results[f"whole_x{scale:g}_{name}_delay_ns"] = point["delay"] * 1e9
                 results[f"whole_x{scale:g}_{name}_difference_ps"] = differences[scale][name] * 1e12
+            if arguments.supply:
+                results[f"whole_x{scale:g}_supply_sensitivity"] = line.supply_sensitivity(settings, delays[scale])
     results["cpu_seconds"] = model_bench.children_cpu() - started
     line.report(results)
     return 0

@@ -307,3 +307,14 @@ def test_short_line_lost_falling_edge_is_a_problem(short_line):
 def test_short_line_without_pump_copy_fails(short_line):
     with pytest.raises(MeasurementError, match="no column 'i\\(vicp\\)'"):
         short_line(current_column=False)
+
+
+# Supply sensitivity
+
+def test_supply_sensitivity_of_known_delays():
+    steps = {"minus": {"delay": 1.000 * NS}, "plus": {"delay": 0.995 * NS}}
+    value = line.supply_sensitivity(SETTINGS, steps)
+    print(f"sensitivity {value:.4f} for 5 ps less delay at 10 mV more supply")
+    assert value == pytest.approx((-0.005 / 0.9975) / (0.01 / 0.7))
+    swapped = {"minus": steps["plus"], "plus": steps["minus"]}
+    assert line.supply_sensitivity(SETTINGS, swapped) == pytest.approx(-value)
