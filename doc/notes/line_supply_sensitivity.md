@@ -16,7 +16,7 @@ The supply leg is now 33 kΩ. The supply step on band 6 at typical then gave S =
 
 The full line bench at typical on commit de40974 (`build/venv/bin/python benches/line.py --corner tt --plot`) gave S = -0.440 on band 7, over the budget of |S| < 0.4. That commit launches a falling edge at every point and waits 3.6 ns after a step and 3.0 ns after the start-up (note on bias settling). The same bench on commit a2c29e1, with the falling edge held back and waits of 1.8 and 1.0 ns, had given -0.273 on the same stage.
 
-`build/venv/bin/python scripts/line_settling.py --corner tt --band 7 --whole 0.5 1 2 --supply` ran the supply run of band 7 at tt with the bench's waits times 0.5, 1 and 2 (706 CPU seconds, commit de40974 with the supply run split out of the bench's main function).
+`build/venv/bin/python scripts/line_settling.py --corner tt --band 7 --whole 0.5 1 2 --supply` ran the supply run of band 7 at tt with the bench's waits times 0.5, 1 and 2 (706 CPU seconds, commit 40d4b69).
 
 | Waits after the start-up and the supply step | Delay at -5 mV | Delay at +5 mV | S |
 |---|---|---|---|
