@@ -31,7 +31,12 @@ KICK_STEP = 2e-12
 # Steps of further tries after a run stops on its time step, as the 5 ps step did at ff
 RETRY_STEPS = (2e-12, 1e-12)
 SETTLE = 1.0e-9
-BAND_LEAD = 60e-12
+# Time from each band step of the short line to its reference edge. A band capacitor that switches on
+# shares its charge with the high stage node, and at 60 ps the first cycle of band 8 read 117 ps short at
+# ss and 0.2 V. At 800 ps it reads within 0.4 ps of a second cycle of the same band (band step note).
+BAND_STEP_LEAD = 800e-12
+# Lead of each slot of the kick deck, whose band never changes
+SLOT_LEAD = 60e-12
 SLOT_MARGIN = 100e-12
 # Stage delay guess at the middle of the window and band 0, widened for every band and control below.
 STAGE_GUESS = {"tt": 95e-12, "ss": 125e-12, "ff": 70e-12}
@@ -168,11 +173,8 @@ def detector_inputs():
     return lines
 
 
-def delay_deck(settings, vctrl, slots, step=LINE_STEP, band_lead=BAND_LEAD):
-    """One control voltage, every band stepped in its own slot: band set, rise, fall.
-
-    band_lead is the time from the band step to the reference's rise.
-    """
+def delay_deck(settings, vctrl, slots, step=LINE_STEP):
+    """One control voltage, every band stepped in its own slot: band set, rise, fall."""
     vdd = settings["vdd"]
     lines = [f"* model bench short line at vctrl {vctrl:.4f} V", spice.header_lines(settings).rstrip(),
              spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
@@ -188,7 +190,7 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP, band_lead=BAND_LEAD):
         levels, complements = band_levels(band, vdd)
         for index, level in enumerate(levels + complements):
             bit_points[index].append((start, level))
-        rise = start + band_lead
+        rise = start + BAND_STEP_LEAD
         fall = rise + high
         end = fall + low
         reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
@@ -200,7 +202,7 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP, band_lead=BAND_LEAD):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
-    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)"]
+    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"]
     lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop
@@ -250,12 +252,12 @@ def slot_times(stage):
     return round(span * 1e12) * 1e-12
 
 
-def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, band_lead=BAND_LEAD):
+def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=False):
     """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising.
 
     points, where given, takes the tap 1 rise time and the mean vbn and vbp of each band's slot,
-    keyed by (band, vctrl), for the loop bench's behavioural line. band_lead is the time from each
-    band step to the reference's rise.
+    keyed by (band, vctrl), for the loop bench's behavioural line. With edges the delays come as a dict of the rising and falling
+    stage delays and the pump copy current i(Vicp) at the operating point, before the first edge.
     """
     # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
     # cycle of the first band goes first and is not measured.
@@ -265,42 +267,48 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, band_l
         slots.append((band, span, span))
     name = f"line_{vctrl * 1000:.0f}mv"
     folder = spice.work_folder(f"model/{settings['name']}/{name}")
-    text, timing, stop = delay_deck(settings, vctrl, slots, band_lead=band_lead)
+    text, timing, stop = delay_deck(settings, vctrl, slots)
     timing = timing[1:]
     log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
     _, cpu = run_with_retry(text, folder, "deck", log,
-                            lambda step: delay_deck(settings, vctrl, slots, step, band_lead)[0])
+                            lambda step: delay_deck(settings, vctrl, slots, step)[0])
     waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)",
-                                                            "v(vbp)"], stop=stop)
+                                                            "v(vbp)", "i(vicp)"], stop=stop)
     level = settings["vdd"] / 2
     rises = {name: measurements.edge_times(waves["time"], waves[name], level, rising=True)
              for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
     falls = {name: measurements.edge_times(waves["time"], waves[name], level, rising=False)
              for name in ("v(tap0)", "v(tap1)", "v(tap2)")}
-    delays = []
+    delays, fall_delays = [], []
     for slot in timing:
-        found = {}
+        found, found_fall = {}, {}
         for name in ("v(tap0)", "v(tap1)", "v(tap2)"):
             inside = rises[name][(rises[name] > slot["rise"]) & (rises[name] < slot["fall"])]
             after = falls[name][(falls[name] > slot["fall"]) & (falls[name] < slot["end"])]
             if len(inside) != 1 or len(after) != 1:
                 return None, cpu, f"band {slot['band']}: {name} has {len(inside)} rising and {len(after)} " \
                                   f"falling edges in its slot"
-            found[name] = inside[0]
+            found[name], found_fall[name] = inside[0], after[0]
         delays.append(found["v(tap1)"] - found["v(tap0)"])
+        fall_delays.append(found_fall["v(tap1)"] - found_fall["v(tap0)"])
         if points is not None:
             inside = (waves["time"] >= slot["rise"]) & (waves["time"] <= slot["end"])
             points[(slot["band"], float(vctrl))] = {
                 "rise": measurements.rise_time(waves["time"], waves["v(tap1)"], found["v(tap1)"], settings["vdd"]),
                 "vbn": float(np.mean(waves["v(vbn)"][inside])), "vbp": float(np.mean(waves["v(vbp)"][inside]))}
-    return np.array(delays), cpu, None
+    if not edges:
+        return np.array(delays), cpu, None
+    # Pump copy at the operating point
+    quiet = waves["time"] < SETTLE
+    return {"rise": np.array(delays), "fall": np.array(fall_delays),
+            "icp": float(waves["i(vicp)"][quiet].mean())}, cpu, None
 
 
-def delays_at(settings, vctrl, log, bands, points=None, band_lead=BAND_LEAD):
+def delays_at(settings, vctrl, log, bands, points=None, edges=False):
     """Stage delays of the bands at one control, with longer slots when an edge leaves its slot."""
     spent = 0.0
     for stretch in (1.0, 2.0):
-        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points, band_lead)
+        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points, edges)
         spent += used
         if delays is not None:
             return delays, spent
@@ -323,7 +331,7 @@ def searched_bands(settings, middle_delays, swallow_ratio):
     return sorted(chosen)
 
 
-def delay_table(settings, log, swallow_ratio, points=None, band_lead=BAND_LEAD):
+def delay_table(settings, log, swallow_ratio, points=None):
     """Line delay at every control point, eight times the measured stage.
 
     Every band runs at the mid preset, where the search reads the line. Only the bands that the
@@ -336,7 +344,7 @@ def delay_table(settings, log, swallow_ratio, points=None, band_lead=BAND_LEAD):
     if not math.isclose(controls[middle], settings["vdd"] / 2, abs_tol=1e-9):
         raise measurements.MeasurementError("the control points do not hold the mid preset")
     every = list(range(BANDS))
-    middle_delays, cpu = delays_at(settings, controls[middle], log, every, points, band_lead)
+    middle_delays, cpu = delays_at(settings, controls[middle], log, every, points)
     middle_delays = phase_domain.STAGES * middle_delays
     log(f"line delay of every band at the mid preset: {' '.join(f'{delay * 1e9:.4f}' for delay in middle_delays)} ns")
     chosen = searched_bands(settings, middle_delays, swallow_ratio)
@@ -345,7 +353,7 @@ def delay_table(settings, log, swallow_ratio, points=None, band_lead=BAND_LEAD):
 
     others = [index for index in range(len(controls)) if index != middle]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured, points, band_lead),
+        results = list(pool.map(lambda index: delays_at(settings, controls[index], log, measured, points),
                                 others))
     table = np.zeros((BANDS, len(controls)))
     table[:, middle] = middle_delays
@@ -654,7 +662,7 @@ def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
     kicks = {"mid": [], "out": []}
     timing = []
     for node, offset, charge in plan:
-        rise = start + BAND_LEAD
+        rise = start + SLOT_LEAD
         fall = rise + span
         end = fall + span
         reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
@@ -755,18 +763,17 @@ def stage_noise(settings, band, vctrl, weights, log):
 RESET_WIDTH = {"tt": 47e-12, "ss": 66e-12, "ff": 35e-12}
 
 
-def measure(settings, log=default_log, gain_only=False, band_lead=BAND_LEAD):
+def measure(settings, log=default_log, gain_only=False):
     """Parameters of the corner measured through the corner's header and netlists.
 
     gain_only measures the line and the pump alone, which is all that the loop gain G needs. The noise,
     kick and swallow figures then keep their nominal values and no model row may be read from them.
-    band_lead is the time from each band step of the short line to the reference's rise.
     """
     log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     children_before = children_cpu()
     nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
     line_points = {}
-    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio, line_points, band_lead)
+    controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio, line_points)
     cpu = cpu_line
     provisional = nominal.copy(vdd=settings["vdd"], controls=controls, delays=table,
                                preset_mid_level=None, preset_fast_level=None)
