@@ -351,7 +351,7 @@ design review). Each step below was measured before it went in.
 | One ten-cycle run an end in place of two | The one-series fit gave G within 3 to 13 % of the model at tt, ss and ff (note on the fit of one ten-cycle run) | about -40 % of the ten-cycle time |
 | 1.5 ns with the reference low and eight fill launches before pd_en rises | The line moved 0.25 ps at tt and 0.47 ps at ff over the two cycles before pd_en with seven launches, and at most 0.15 ps with eight (note on the start of the ten-cycle runs) | +6.5 ns a run at 1.0 GHz, +8.2 ns at 0.75 GHz |
 | `chgtol=1e-16` at a 1.5 ps step in place of `1e-17` at 2 ps for the ten-cycle runs at ff | 660 against 846 CPU s for one deck, edges within 0.02 ps of a 1 ps run, `1e-16` at 2 ps stopped (note on the whole top at the fast corner) | -22 % of the ten-cycle time at ff |
-| The model's short line steps each band 400 ps before its edge | 60 ps read band 4 up to 4 % short at ss (note on the band step of the short line) | about +10 s |
+| The short line steps each band 800 ps before its edge | 60 ps read band 4 up to 4 % short at ss (note on the band switch in the short line) | about a quarter more on each short line run |
 
 ### Runs
 

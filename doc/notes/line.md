@@ -36,7 +36,7 @@ Add `--corner NAME` to run one corner by hand. Sign-off runs the CI form as the 
 
 The CI form uses the short line of the model bench. Stage 0 takes the reference through 50 Ω, stage 1 is measured from tap 0 to tap 1, and stages 2 and 3 with the real tap loads on taps 0 and 1 load it. The line delay is eight times that stage delay. One transient runs at each control level (the bottom, the middle and the top of the window), with all 16 bands in turn, so a corner costs three transients and about 2 to 2.5 CPU minutes.
 
-Each band runs two reference cycles in a row and only the second is read. The short line sets the band 60 ps before the edge, and a band capacitor that switches on then shares its charge with the high stage node, which has not recovered by the edge. At ss and 0.2 V the first cycle of band 8 after band 7 read 117 ps short of the second, and a single cycle made band 8 look faster than band 7. From the second cycle on, the delays agree within 0.1 ps.
+Each band runs one reference cycle, 800 ps after its band step. A band capacitor that switches on shares its charge with the high stage node, and with the earlier 60 ps lead the first cycle of band 8 after band 7 read 117 ps short at ss and 0.2 V, which made band 8 look faster than band 7 (note on the band switch in the short line).
 
 The pump copy current i(Vicp) is read at the operating point before the first edge of each transient. The runs go to `model/CORNER/line_NNNmv` under `$SIGNOFF_DIR`, or under `build/runs/` by hand.
 

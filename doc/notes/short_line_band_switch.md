@@ -10,7 +10,7 @@ The short line runs all 16 bands in one transient. It set each band 60 ps before
 
 ## Measurement
 
-Each run below measured bands 3, 4, 4, 7, 8, 8, 11, 12 and 12 in turn at ss through `model_bench.delays_at` (commit a222226's parent, scaled stage). The table gives the first cycle of a band after the switch minus its second cycle, in line delay.
+Each run below measured bands 3, 4, 4, 7, 8, 8, 11, 12 and 12 in turn at ss through `model_bench.delays_at` (scaled stage, with the lead set by hand in a copy). The table gives the first cycle of a band after the switch minus its second cycle, in line delay.
 
 | vctrl | Band step lead | Band 4 | Band 8 | Band 12 |
 |---|---|---|---|---|
