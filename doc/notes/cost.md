@@ -347,7 +347,7 @@ design review). Each step below was measured before it went in.
 
 | Change | What was measured | Effect on the CPU time of a corner |
 |---|---|---|
-| The line fit takes the model bench's short line in place of the whole top's line runs | The whole top's line runs took about 700 CPU s a corner in CI. The short line at the three sweep controls is already part of the model step. The whole top's line ran 0.5 to 2.0 % longer than the short line (note on the band step of the short line) | about -700 s |
+| The line fit takes the model bench's short line in place of the whole top's line runs | The whole top's line runs took about 700 CPU s a corner in CI. The short line at the three sweep controls is already part of the model step. The whole top's line ran 0.5 to 2.0 % longer than the short line (note on the band switch in the short line) | about -700 s |
 | One ten-cycle run an end in place of two | The one-series fit gave G within 3 to 13 % of the model at tt, ss and ff (note on the fit of one ten-cycle run) | about -40 % of the ten-cycle time |
 | 1.5 ns with the reference low and eight fill launches before pd_en rises | The line moved 0.25 ps at tt and 0.47 ps at ff over the two cycles before pd_en with seven launches, and at most 0.15 ps with eight (note on the start of the ten-cycle runs) | +6.5 ns a run at 1.0 GHz, +8.2 ns at 0.75 GHz |
 | `chgtol=1e-16` at a 1.5 ps step in place of `1e-17` at 2 ps for the ten-cycle runs at ff | 660 against 846 CPU s for one deck, edges within 0.02 ps of a 1 ps run, `1e-16` at 2 ps stopped (note on the whole top at the fast corner) | -22 % of the ten-cycle time at ff |
