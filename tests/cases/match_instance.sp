@@ -1,0 +1,6 @@
+* Test cell that holds an instance of another cell
+.subckt cell in out vdd vss
+Np1 out in vdd vdd pmos_rvt nfin=2 l=20n
+Nn1 out in vss vss nmos_rvt nfin=2 l=20n
+Xnext out far vdd vss other
+.ends cell
