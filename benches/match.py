@@ -792,8 +792,17 @@ def main():
         spice.use_corner(arguments.corner)
     settings = spice.corner()
     if under_signoff and settings["name"] != RATED_CORNER:
-        print(f"match: the stage matching row is set at {RATED_CORNER} only, so corner {settings['name']} "
-              f"measures nothing", flush=True)
+        # Reading the cells checks the netlist that a run at typical would shift, and costs no simulation.
+        try:
+            counts = [len(shifted_copy(netlist_text(STAGE_CELLS), "dl_stage")[1])]
+            counts.append(sum(len(shifted_copy(netlist_text(COMBINER_CELLS), cell)[1]) for cell in COMBINER_CELLS))
+        except measurements.MeasurementError as error:
+            log(f"failed: {error}")
+            return 1
+        print(f"match: the stage matching row is set at {RATED_CORNER} only. Corner {settings['name']} reads the "
+              f"stage and combiner devices from the netlist and measures nothing.", flush=True)
+        figure("stage_devices", counts[0])
+        figure("combiner_devices", counts[1])
         return 0
     if arguments.stage:
         # The decks and the model bench's short line read every cell through this variable, as under signoff.
