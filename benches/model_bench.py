@@ -41,6 +41,9 @@ GUESS_MARGIN = 1.25
 KICK_CHARGE = 0.1e-15
 KICK_WIDTH = 10e-12
 KICKS_PER_NODE = 14
+# Each half of a kick cycle in stage delays at the lock point, before the slot margin. Tap 2 rises three
+# stage delays after the reference edge, and at ss it came 13 ps after a slot of 2.5 stages had ended.
+KICK_SLOT_STAGES = 3.0
 # Kick times after the reference edge, in stage delays, for stage 1's internal node and output
 KICK_SPANS = {"mid": (-0.2, 2.2), "out": (0.3, 2.7)}
 NOISE_START = 1e5
@@ -388,7 +391,9 @@ def swallow_deck(settings, plans, step=SWALLOW_STEP):
                 now += max(SWALLOW_SETTLE, 2.5 * narrowest)
             pulses = []
             for scale in SWALLOW_SCALES:
-                width = round(scale * narrowest * 1e12) * 1e-12
+                # Round down to the picosecond grid. A pulse rounded up was wider than the rail start's own,
+                # and the model then took the rail start's pulse as swallowed.
+                width = math.floor(scale * narrowest * 1e12 + 1e-6) * 1e-12
                 lead, trail = now, now + width
                 reference += [(lead - EDGE / 2, idle), (lead + EDGE / 2, active),
                               (trail - EDGE / 2, active), (trail + EDGE / 2, idle)]
@@ -612,7 +617,7 @@ def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
     """Short line at a lock point with single charge kicks on stage 1's two nodes, one kick a cycle."""
     vdd = settings["vdd"]
     stage = period / phase_domain.STAGES
-    span = round((2.5 * stage + SLOT_MARGIN) * 1e12) * 1e-12
+    span = round((KICK_SLOT_STAGES * stage + SLOT_MARGIN) * 1e12) * 1e-12
     # The first cycle after the operating point runs about 6 ps apart from the rest, so it is skipped.
     plan = [("first", 0.0, 0.0)] + [("none", 0.0, 0.0)] * 2
     offsets = {}

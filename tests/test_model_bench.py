@@ -93,3 +93,38 @@ def test_detector_load_needs_the_detector(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
     with pytest.raises(model_bench.measurements.MeasurementError):
         model_bench.detector_inputs()
+
+
+@pytest.mark.parametrize("frequency", [0.96e9, 0.9e9, 0.75e9])
+def test_swallow_pulses_never_wider_than_the_rail_start(monkeypatch, frequency):
+    # 0.4 / 0.96 GHz is 416.67 ps. A pulse of 417 ps would test a wider pulse than the rail start gives.
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    narrowest = 0.4 / frequency
+    _, trains, _ = model_bench.swallow_deck(model_bench.spice.CORNERS["tt"], [(8, narrowest, DELAY)])
+    assert [train["polarity"] for train in trains] == ["high", "low"]
+    for train in trains:
+        for pulse in train["pulses"]:
+            wanted = pulse["scale"] * narrowest
+            print(f"{train['polarity']} pulse at scale {pulse['scale']}: {pulse['width'] / PS:.1f} ps "
+                  f"for {wanted / PS:.2f} ps")
+            assert wanted - 1 * PS < pulse["width"] <= wanted + 1e-6 * PS
+            assert pulse["trail"] - pulse["lead"] == pytest.approx(pulse["width"], abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("frequency", [0.75e9, 1.0e9])
+def test_kick_cycles_hold_tap_two_and_settle(monkeypatch, frequency):
+    # Tap 2 rises three stage delays after the reference edge, and came 3.2 stages late at ss.
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    period = 1.0 / frequency
+    stage = period / model_bench.phase_domain.STAGES
+    _, timing, stop = model_bench.kick_deck(model_bench.spice.CORNERS["ss"], 8, 0.3, period)
+    for slot in timing:
+        high, low = slot["fall"] - slot["rise"], slot["end"] - slot["fall"]
+        assert high >= 3.0 * stage + model_bench.SLOT_MARGIN - 1 * PS
+        assert low == pytest.approx(high, abs=1 * PS)
+    print(f"{frequency / 1e9:.2f} GHz: each half of a kick cycle {high / PS:.0f} ps, stage {stage / PS:.0f} ps, "
+          f"{len(timing)} cycles in {stop * 1e9:.1f} ns")
+    kicks = [slot for slot in timing if slot["node"] in ("mid", "out")]
+    assert len(kicks) == 2 * model_bench.KICKS_PER_NODE + 1
