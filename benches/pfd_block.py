@@ -1,6 +1,8 @@
 """Phase detector block bench"""
 
 import argparse
+import os
+import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +12,8 @@ import numpy as np
 
 import spice
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
 
@@ -24,6 +27,8 @@ SWEEP_FIRST_EDGE = 0.5e-9
 # and charges to 0.1 ps and 0.2 aC, so the sweep measures cycle 2 only.
 SWEEP_STOP = 3.2e-9
 SWEEP_CYCLES = (2,)
+# Inputs whose charge the sweep compares, the taps of the zero step detector and the tap dummy
+TAPS_SENSED = ("s100_tap0", "s100_tap4", "s100_tap8", "dummy_tap")
 # The mask pairing is read in the third cycle, the first full cycle after the latest enable, and pd_en
 # falls a quarter period later.
 MASK_STOP = 5.5e-9
@@ -48,7 +53,6 @@ ENABLE_ENDS = [
 ENABLE_LINES = (0.97, 1.00, 1.03)
 ENABLE_PHASES = 16
 ENABLE_FIRST_EDGE = 0.4e-9
-PRESET_RELEASE = 0.2e-9
 # pd_en stays high for four periods and a sixteenth. Trials start 4 5/16 periods apart, so the 16
 # enables take every sixteenth of the period once.
 ENABLE_HOLD = 4 + 1 / ENABLE_PHASES
@@ -78,6 +82,12 @@ DISABLE_LINE = 0.5
 DISABLE_FALL = 4.5e-9
 DISABLE_CHECK = 200e-12
 DISABLE_STOP = 4.9e-9
+
+# Pump inputs: the detector outputs that gate the pump, the pump devices that the mask, enable and
+# disable decks copy, and the nodes whose operating levels hold their other gates
+PUMP_INPUTS = ("up", "upb", "dn", "dnb")
+PUMP_INPUT_DEVICES = 7
+PUMP_LEVELS = ("icp", "vbp")
 
 PRINT_LOCK = threading.Lock()
 
@@ -135,17 +145,86 @@ def enable(name, rise, vdd, fall=None):
     return f"V{name} {name}_source 0 PWL({points})\nR{name} {name}_source {name} 50\n"
 
 
-def detector(name, mode, vdd, preset="0"):
-    """One phase detector driving its pump, the pump referenced by its own bias held at mid-window."""
-    return (f"V{name}_mode {name}_mode_source 0 {mode * vdd}\n"
+def detector(name, mode, vdd, levels=None):
+    """One phase detector driving its pump, the pump referenced by its own bias held at mid-window.
+
+    With levels given, the detector drives only the pump's input devices (pump_input), whose control,
+    current reference and vbp are held at those levels and vctrl at the hold level.
+    """
+    text = (f"V{name}_mode {name}_mode_source 0 {mode * vdd}\n"
             f"R{name}_mode {name}_mode_source {name}_mode 50\n"
             f"X{name}_pfd {name}_tap0 {name}_tap4 {name}_tap8 {name}_pd_en {name}_mode "
             f"{name}_up {name}_upb {name}_dn {name}_dnb vdd 0 pfd\n"
-            + "".join(f"C{name}_{port} {name}_{port} 0 1f\n" for port in ("up", "upb", "dn", "dnb"))
-            + f"X{name}_bias hold {name}_vbn {name}_vbp {name}_icp vdd 0 bias\n"
+            + "".join(f"C{name}_{port} {name}_{port} 0 1f\n" for port in ("up", "upb", "dn", "dnb")))
+    if levels is not None:
+        return (text + f"V{name}_control {name}_vctrl hold 0\n"
+                + "".join(f"V{name}_{node} {name}_{node} 0 {levels[node]:.6f}\n" for node in PUMP_LEVELS)
+                + f"X{name}_cp {name}_up {name}_upb {name}_dn {name}_dnb {name}_vctrl {name}_icp {name}_vbp "
+                f"vdd 0 pump_input\n")
+    return (text + f"X{name}_bias hold {name}_vbn {name}_vbp {name}_icp vdd 0 bias\n"
             + "".join(f"C{name}_{port} {name}_{port} 0 1f\n" for port in ("vbn", "vbp", "icp", "vctrl"))
-            + f"X{name}_cp {name}_up {name}_upb {name}_dn {name}_dnb {name}_vctrl {name}_icp {preset} 0 "
+            + f"X{name}_cp {name}_up {name}_upb {name}_dn {name}_dnb {name}_vctrl {name}_icp 0 0 "
             f"vdd 0 cp\n")
+
+
+def pump_input():
+    """Subcircuit pump_input: the devices of the pump that the detector's outputs see, from its netlist.
+
+    These are the four devices gated by up, upb, dn and dnb, and every element on the switch nodes
+    between them and the current sources, the sources included. The rest of the pump and its bias only
+    hold the gates of the current sources, and they were a third of the cost of an enable deck.
+    """
+    source = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "circuits" / "cp.sp"
+    body, ports, inside = [], None, False
+    for line in source.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words[:1] and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "cp"
+            ports = [word.lower() for word in words[2:]] if inside else ports
+        elif inside and words and words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words and words[0][0].lower() in "nc":
+            body.append(words)
+    if not ports:
+        raise measure.MeasurementError(f"pump netlist in {source}: no subcircuit cp")
+
+    def terminals(words):
+        return {node.lower() for node in (words[1:5] if words[0][0].lower() == "n" else words[1:3])}
+
+    # switches and the nodes between them and the current sources
+    switches = [words for words in body if words[0][0].lower() == "n" and words[2].lower() in PUMP_INPUTS]
+    switch_nodes = set().union(*(terminals(words) for words in switches)) - set(ports) - set(PUMP_INPUTS)
+    copied = [words for words in body if words in switches or terminals(words) & switch_nodes]
+    devices = [words for words in copied if words[0][0].lower() == "n"]
+    if len(switches) != 4 or len(devices) != PUMP_INPUT_DEVICES:
+        raise measure.MeasurementError(f"pump netlist in {source}: {len(switches)} switch gates and {len(devices)} "
+                                       f"input devices found, 4 and {PUMP_INPUT_DEVICES} expected")
+    return "\n".join([".subckt pump_input up upb dn dnb vctrl icp vbp vdd vss"]
+                     + [" ".join(words) for words in copied] + [".ends pump_input"]) + "\n"
+
+
+def pump_levels(settings, folder):
+    """Operating levels of the pump's current source gates, the pump off and vctrl at the hold level.
+
+    Returns the levels by node and the CPU seconds of the run.
+    """
+    vdd = settings["vdd"]
+    body = "".join(f"Vlevel_{node} level_{node} 0 0\n" for node in ("tap0", "tap4", "tap8", "pd_en"))
+    body += detector("level", 0, vdd) + held_control("level") + "Vlevel_holdsource level_hold hold 0\n"
+    probes = ["v(level_icp)", "v(xlevel_cp.vbp)"]
+    lines = ["* pump levels", spice.header_lines(settings, tight=True).rstrip(),
+             spice.netlist_lines(CELLS).rstrip(), ".options method=trap rshunt=1e10",
+             "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {vdd / 2:.4f}", body.rstrip(),
+             ".control", "op", f"print {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    log, cpu = spice.run_timed("\n".join(lines) + "\n", folder, "levels")
+    levels = {}
+    for node, probe in zip(PUMP_LEVELS, probes):
+        found = re.search(rf"^{re.escape(probe)}\s*=\s*([-+0-9.eE]+)\s*$", log, re.IGNORECASE | re.MULTILINE)
+        if not found or not 0.0 < float(found.group(1)) < vdd:
+            raise measure.MeasurementError(f"pump levels: {probe} {found.group(1) if found else 'not printed'}, "
+                                           f"see {folder / 'levels.log'}")
+        levels[node] = float(found.group(1))
+    return levels, cpu
 
 
 def held_control(name):
@@ -153,7 +232,7 @@ def held_control(name):
     return f"V{name}_sense {name}_hold {name}_vctrl 0\n"
 
 
-def deck(title, body, probes, stop, settings, step=1e-12):
+def deck(title, body, probes, stop, settings, step, waves):
     # Add 10 G from every node to ground, because at ff and -40 C the operating point of many
     # detectors in one deck fails to converge without it. It costs 70 pA a node.
     # The enable decks at the fast process stopped on their step with the looser charge tolerance.
@@ -161,21 +240,37 @@ def deck(title, body, probes, stop, settings, step=1e-12):
              spice.netlist_lines(CELLS).rstrip(), ".options method=trap rshunt=1e10",
              "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(),
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 {step:.0e}",
-             f"wrdata waves.txt {' '.join(probes)}".lower(), "echo run_complete_marker", ".endc", ".end"]
+             f"wrdata {waves} {' '.join(probes)}".lower(), "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run_stepped(title, body, probes, stop, settings, folder, name, step=ENABLE_STEP):
     """Runs a deck at the given step, and again at the retry step if ngspice stops on its time step.
-    Returns the CPU seconds of both tries."""
+    The deck writes its waves to name.txt. Returns the CPU seconds of both tries."""
+    waves = f"{name}.txt"
     try:
-        return spice.run_timed(deck(title, body, probes, stop, settings, step), folder, name)[1]
+        return spice.run_timed(deck(title, body, probes, stop, settings, step, waves), folder, name)[1]
     except spice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         progress(f"{title}: stopped on its time step, running it again at {RETRY_STEP * 1e12:.0f} ps")
         stopped = error.cpu_seconds
-    return stopped + spice.run_timed(deck(title, body, probes, stop, settings, RETRY_STEP), folder, name)[1]
+    return stopped + spice.run_timed(deck(title, body, probes, stop, settings, RETRY_STEP, waves), folder, name)[1]
+
+
+def run_detectors(title, decks, stop, settings, folder, step):
+    """Runs one deck a detector in turn and reads its waves.
+
+    A deck of eleven detectors took a fifth more time points than a deck of one, for the edges of
+    them all, and each point cost about twice as much a device. It took 2.3 times the CPU time of the
+    same detectors in decks of their own.
+    Returns the CPU seconds of every run and the waves by detector.
+    """
+    cpu, waves = 0.0, {}
+    for name, (body, probes) in decks.items():
+        cpu += run_stepped(f"{title}, {name}", body, probes, stop, settings, folder, name, step)
+        waves[name] = measure.read_wrdata(folder / f"{name}.txt", probes, stop=stop)
+    return cpu, waves
 
 
 def rising(waves, name, level):
@@ -230,52 +325,58 @@ def after(edges, time):
     return later[0]
 
 
-def sweep(settings, folder):
-    vdd = settings["vdd"]
-    level = vdd / 2
-    body = ""
-    probes = []
+def sweep_decks(vdd):
+    """Body and probes of each sweep deck, one detector a deck.
+
+    The zero step deck also senses its tap currents and carries the tap dummy for the load comparison.
+    """
+    decks = {}
     for step in SWEEP_STEPS_PS:
         name = f"s{step + 100}"
         sense = step == 0
-        body += clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd, sense)
+        body = clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd, sense)
         body += clock(f"{name}_tap4", picoseconds(SWEEP_FIRST_EDGE + (PERIOD + step * 1e-12) / 2) * 1e-12, 0.5, vdd,
                       sense)
         body += clock(f"{name}_tap8", SWEEP_FIRST_EDGE + step * 1e-12, 0.5, vdd, sense)
         body += enable(f"{name}_pd_en", 0.2e-9, vdd)
         body += detector(name, 1, vdd) + held_control(name)
         body += f"V{name}_holdsource {name}_hold hold 0\n"
-        probes += [f"v({name}_up)", f"v({name}_dn)", f"i(v{name}_sense)"]
-        if step == 0:
+        probes = [f"v({name}_up)", f"v({name}_dn)", f"i(v{name}_sense)"]
+        if sense:
+            body += clock("dummy_tap", SWEEP_FIRST_EDGE, 0.5, vdd, sense=True)
+            body += "Xdummy dummy_tap vdd 0 tap_dummy\n"
             probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v(x{name}_pfd.refclock)",
                        f"v(x{name}_pfd.lineclock)", f"v(x{name}_pfd.refreset)", f"v(x{name}_pfd.linereset)",
                        f"v({name}_tap4)", f"v(x{name}_pfd.retimeclock)", f"v(x{name}_pfd.enable)",
                        "v(dummy_tap)"]
+            probes += [f"i(v{tap}_sense)" for tap in TAPS_SENSED]
+        decks[name] = (body, probes)
     # add zero phase at both ends of the control window
     for label, hold in (("low", 0.2), ("high", vdd - 0.2)):
         name = f"z{label}"
-        body += clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd)
+        body = clock(f"{name}_tap0", SWEEP_FIRST_EDGE, 0.5, vdd)
         body += clock(f"{name}_tap4", SWEEP_FIRST_EDGE + PERIOD / 2, 0.5, vdd)
         body += clock(f"{name}_tap8", SWEEP_FIRST_EDGE, 0.5, vdd)
         body += enable(f"{name}_pd_en", 0.2e-9, vdd)
         body += detector(name, 1, vdd) + held_control(name)
         body += f"V{name}_holdsource {name}_hold 0 {hold:.4f}\n"
-        probes.append(f"i(v{name}_sense)")
-    # add a tap dummy for the load comparison
-    body += clock("dummy_tap", SWEEP_FIRST_EDGE, 0.5, vdd, sense=True)
-    body += "Xdummy dummy_tap vdd 0 tap_dummy\n"
-    sensed = ["s100_tap0", "s100_tap4", "s100_tap8", "dummy_tap"]
-    probes += [f"i(v{name}_sense)" for name in sensed]
+        decks[name] = (body, [f"i(v{name}_sense)"])
+    return decks
+
+
+def sweep(settings, folder):
+    vdd = settings["vdd"]
+    level = vdd / 2
     # Runs share this process, so each takes its CPU time from run_timed.
-    cpu = run_stepped("phase sweep", body, probes, SWEEP_STOP, settings, folder, "sweep", SWEEP_STEP)
-    waves = measure.read_wrdata(folder / "waves.txt", [p for p in probes], stop=SWEEP_STOP)
-    time = waves["time"]
+    cpu, decks = run_detectors("phase sweep", sweep_decks(vdd), SWEEP_STOP, settings, folder, SWEEP_STEP)
     results = []
 
     # measure widths and charge per step
     differences, charges, up_widths, down_widths = [], [], [], []
     for step in SWEEP_STEPS_PS:
         name = f"s{step + 100}"
+        waves = decks[name]
+        time = waves["time"]
         up_rises, up_falls = rising(waves, f"v({name}_up)", level), falling(waves, f"v({name}_up)", level)
         dn_rises, dn_falls = rising(waves, f"v({name}_dn)", level), falling(waves, f"v({name}_dn)", level)
         up_list, dn_list, charge_list = [], [], []
@@ -316,6 +417,8 @@ def sweep(settings, folder):
     results.append(("charge_gain_ua", charge_slope * 1e6, "uA"))
     results.append(("null_offset_ps", -charge_intercept / charge_slope * 1e12, "ps"))
     for label in ("low", "high"):
+        waves = decks[f"z{label}"]
+        time = waves["time"]
         charge_list = []
         for cycle in SWEEP_CYCLES:
             edge = SWEEP_FIRST_EDGE + cycle * PERIOD
@@ -324,7 +427,9 @@ def sweep(settings, folder):
         results.append((f"null_offset_{label}_ps", -np.mean(charge_list) / charge_slope * 1e12, "ps"))
 
     # compare input paths
-    name = f"s{100}"
+    name = "s100"
+    waves = decks[name]
+    time = waves["time"]
     tap0 = rising(waves, f"v({name}_tap0)", level)
     tap8 = rising(waves, f"v({name}_tap8)", level)
     ref_clock = rising(waves, f"v(x{name}_pfd.refclock)", level)
@@ -361,14 +466,14 @@ def sweep(settings, folder):
 
     # compare tap input charge
     tap_charges = []
-    for sense in sensed:
+    for sense in TAPS_SENSED:
         edges = rising(waves, f"v({sense})", level)
         per_edge = []
         for edge in edges[-3:]:
             window = (time >= edge - 40e-12) & (time <= edge + 150e-12)
             per_edge.append(np.trapezoid(waves[f"i(v{sense}_sense)"][window], time[window]))
         tap_charges.append(abs(np.mean(per_edge)))
-    for sense, charge in zip(sensed, tap_charges):
+    for sense, charge in zip(TAPS_SENSED, tap_charges):
         label = "dummy" if sense == "dummy_tap" else sense.split("_")[1]
         results.append((f"{label}_input_charge_ac", charge * 1e18, "aC"))
     results.append(("tap_charge_spread_pct",
@@ -376,11 +481,11 @@ def sweep(settings, folder):
     return cpu, results
 
 
-def mask(settings, folder):
+def mask(settings, folder, levels):
+    """Both mask modes at 40 and 60 % duty, each detector driving the pump's input devices."""
     vdd = settings["vdd"]
     level = vdd / 2
-    body = ""
-    probes = []
+    decks = {}
     instances = []
     for case, mode, duty, offset, expected, enables in MASK_CASES:
         line = offset if expected < 0 else PERIOD + offset
@@ -388,21 +493,20 @@ def mask(settings, folder):
         for index, rise in enumerate(enables):
             name = f"{case}_{index}"
             instances.append((name, case, offset, expected, rise))
-            body += clock(f"{name}_tap0", 1.0e-9, duty, vdd)
+            body = pump_input() + clock(f"{name}_tap0", 1.0e-9, duty, vdd)
             body += clock(f"{name}_tap4", picoseconds(tap4_first) * 1e-12, duty, vdd)
             body += clock(f"{name}_tap8", offset, duty, vdd)
             body += enable(f"{name}_pd_en", rise, vdd, PD_OFF_TIME)
-            body += detector(name, mode, vdd) + held_control(name)
-            body += f"V{name}_holdsource {name}_hold hold 0\n"
-            probes += [f"v({name}_tap0)", f"v({name}_tap8)", f"v({name}_up)", f"v({name}_dn)"]
-    cpu = run_stepped("mask modes", body, probes, MASK_STOP, settings, folder, "mask", SWEEP_STEP)
-    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=MASK_STOP)
-    time = waves["time"]
+            body += detector(name, mode, vdd, levels=levels)
+            decks[name] = (body, [f"v({name}_tap0)", f"v({name}_tap8)", f"v({name}_up)", f"v({name}_dn)"])
+    cpu, decks = run_detectors("mask modes", decks, MASK_STOP, settings, folder, SWEEP_STEP)
 
     false_edges = 0
     worst_pairing = 0.0
     worst_off = 0.0
     for name, case, offset, expected, rise in instances:
+        waves = decks[name]
+        time = waves["time"]
         tap0 = rising(waves, f"v({name}_tap0)", level)
         tap8 = rising(waves, f"v({name}_tap8)", level)
         up_rises, up_falls = rising(waves, f"v({name}_up)", level), falling(waves, f"v({name}_up)", level)
@@ -446,8 +550,11 @@ def enable_trials(period):
     return trials
 
 
-def enable_deck(settings, folder, end, line):
-    """One detector enabled 16 times in turn across the period, the line a share of a period long."""
+def enable_deck(settings, folder, end, line, levels):
+    """One detector enabled 16 times in turn across the period, the line a share of a period long.
+
+    The detector drives the pump's input devices, their other gates held at the pump's levels.
+    """
     label, period, duty = end
     vdd = settings["vdd"]
     level = vdd / 2
@@ -457,22 +564,21 @@ def enable_deck(settings, folder, end, line):
     high = duty * period
     name = f"line{round(line * 100)}"
 
-    # drive taps, enable and preset
+    # drive taps and enable
     tap0_rises = [ENABLE_FIRST_EDGE + cycle * period for cycle in range(count)]
-    body = steps(f"{name}_tap0_clock", pulse_edges(tap0_rises, high, stop), vdd)
+    body = pump_input() + steps(f"{name}_tap0_clock", pulse_edges(tap0_rises, high, stop), vdd)
     delay = line * period
     for tap, shift in (("tap4", delay / 2), ("tap8", delay)):
         rises = [rise + shift - period * np.floor((ENABLE_FIRST_EDGE + shift) / period) for rise in tap0_rises]
         body += steps(f"{name}_{tap}_clock", pulse_edges(rises, high, stop), vdd)
     body += steps(f"{name}_pd_en_clock", [edge for rise, fall in trials for edge in ((rise, 1), (fall, 0))], vdd)
-    body += steps(f"{name}_preset_clock", [(PRESET_RELEASE, 0)], vdd, initial=1)
-    for node in ("tap0", "tap4", "tap8", "pd_en", "preset"):
+    for node in ("tap0", "tap4", "tap8", "pd_en"):
         body += f"R{name}_{node} {name}_{node}_clock {name}_{node} 50\n"
-    body += detector(name, 0, vdd, preset=f"{name}_preset")
+    body += detector(name, 0, vdd, levels=levels)
     probes = [f"v({name}_{node})" for node in ("tap0", "tap4", "tap8", "pd_en", "up", "dn")]
     probes.append(f"v(x{name}_pfd.enable)")
     cpu = run_stepped(f"enable at {label}, line {line:.2f} periods", body, probes, stop, settings, folder, "enable")
-    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+    waves = measure.read_wrdata(folder / "enable.txt", probes, stop=stop)
 
     # find edges
     tap0 = rising(waves, f"v({name}_tap0)", level)
@@ -534,16 +640,18 @@ def enable_deck(settings, folder, end, line):
     return cpu, cases, false_edges
 
 
-def disable_deck(settings, folder):
-    """pd_en falls with the taps stopped high or low and up or dn left high."""
+def disable_deck(settings, folder, levels):
+    """pd_en falls with the taps stopped high or low and up or dn left high.
+
+    Each detector drives the pump's input devices.
+    """
     vdd = settings["vdd"]
     level = vdd / 2
     high = 0.5 * PERIOD
     tap0_rises = [0.5e-9 + cycle * PERIOD for cycle in range(3)]
     tap8_rises = [rise + DISABLE_LINE * PERIOD for rise in tap0_rises]
     tap4_rises = [rise + DISABLE_LINE * PERIOD / 2 for rise in tap0_rises]
-    body = steps("pd_en_clock", [(0.3e-9, 1), (DISABLE_FALL, 0)], vdd)
-    body += steps("preset_clock", [(PRESET_RELEASE, 0)], vdd, initial=1)
+    body = pump_input() + steps("pd_en_clock", [(0.3e-9, 1), (DISABLE_FALL, 0)], vdd)
     probes = []
     for name, hold, output in DISABLE_CASES:
         if output == "dn":
@@ -553,11 +661,11 @@ def disable_deck(settings, folder):
         for tap, times in rises.items():
             body += steps(f"{name}_{tap}_clock", pulse_edges(times, high, DISABLE_STOP, hold), vdd)
             body += f"R{name}_{tap} {name}_{tap}_clock {name}_{tap} 50\n"
-        body += f"R{name}_pd_en pd_en_clock {name}_pd_en 50\nR{name}_preset preset_clock {name}_preset 50\n"
-        body += detector(name, 0, vdd, preset=f"{name}_preset")
+        body += f"R{name}_pd_en pd_en_clock {name}_pd_en 50\n"
+        body += detector(name, 0, vdd, levels=levels)
         probes += [f"v({name}_pd_en)", f"v({name}_up)", f"v({name}_dn)"]
     cpu = run_stepped("disable with no tap edge", body, probes, DISABLE_STOP, settings, folder, "disable")
-    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=DISABLE_STOP)
+    waves = measure.read_wrdata(folder / "disable.txt", probes, stop=DISABLE_STOP)
     time = waves["time"]
 
     stuck, clear = 0, 0.0
@@ -601,17 +709,21 @@ def main():
             spice.stop_all()
             raise
 
+    # pump levels for the enable decks
+    levels, level_cpu = pump_levels(settings, spice.work_folder(f"pfd_block_{corner}/levels"))
+    progress(f"pump levels with vctrl at mid-window: icp {levels['icp']:.4f} V, vbp {levels['vbp']:.4f} V")
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {"sweep": pool.submit(task, "sweep", sweep), "mask": pool.submit(task, "mask", mask)}
+        jobs = {"sweep": pool.submit(task, "sweep", sweep), "mask": pool.submit(task, "mask", mask, levels)}
         for end in ENABLE_ENDS:
             for line in ENABLE_LINES:
                 label = f"enable_{end[0]}_line{round(line * 100)}"
-                jobs[label] = pool.submit(task, label, enable_deck, end, line)
-        jobs["disable"] = pool.submit(task, "disable", disable_deck)
+                jobs[label] = pool.submit(task, label, enable_deck, end, line, levels)
+        jobs["disable"] = pool.submit(task, "disable", disable_deck, levels)
         outcome = {key: job.result() for key, job in jobs.items()}
 
     # print figures
-    cpu = 0.0
+    cpu = level_cpu
     for key in ("sweep", "mask", "disable"):
         seconds, results = outcome[key]
         cpu += seconds
