@@ -231,8 +231,8 @@ def path_devices(devices, start):
 
 def stage_slots(band, period):
     """A whole reference period, then a short slot whose rising edge is measured."""
-    high = round((period - model_bench.BAND_LEAD) / 2 * 1e12) * 1e-12
-    low = round((period - model_bench.BAND_LEAD) * 1e12) * 1e-12 - high
+    high = round((period - model_bench.SLOT_LEAD) / 2 * 1e12) * 1e-12
+    low = round((period - model_bench.SLOT_LEAD) * 1e12) * 1e-12 - high
     measured = round((MEASURED_STAGES * period / STAGES + model_bench.SLOT_MARGIN) * 1e12) * 1e-12
     after = round(AFTER_FALL_STAGES * period / STAGES * 1e12) * 1e-12
     return [(band, high, low), (band, measured, after)]
@@ -250,7 +250,7 @@ def swap_measured_stage(text, copy, which, shift):
 
 def stage_deck(settings, point, copy, which, shift, step=STAGE_STEP):
     text, timing, stop = model_bench.delay_deck(settings, point["vctrl"], stage_slots(point["band"], point["period"]),
-                                                step)
+                                                step, model_bench.SLOT_LEAD)
     return swap_measured_stage(text, copy, which, shift), timing, stop
 
 

@@ -35,7 +35,7 @@ SETTLE = 1.0e-9
 # shares its charge with the high stage node, and at 60 ps the first cycle of band 8 read 117 ps short at
 # ss and 0.2 V. At 800 ps it reads within 0.4 ps of a second cycle of the same band (band step note).
 BAND_STEP_LEAD = 800e-12
-# Lead of each slot of the kick deck, whose band never changes
+# Lead of each slot of a deck whose band never changes
 SLOT_LEAD = 60e-12
 SLOT_MARGIN = 100e-12
 # Stage delay guess at the middle of the window and band 0, widened for every band and control below.
@@ -176,8 +176,12 @@ def detector_inputs():
     return lines
 
 
-def delay_deck(settings, vctrl, slots, step=LINE_STEP):
-    """One control voltage, every band stepped in its own slot: band set, rise, fall."""
+def delay_deck(settings, vctrl, slots, step=LINE_STEP, lead=BAND_STEP_LEAD):
+    """One control voltage, every band stepped in its own slot: band set, rise, fall.
+
+    lead is the time from each slot's band step to its reference edge. A deck whose band never changes
+    may take SLOT_LEAD.
+    """
     vdd = settings["vdd"]
     lines = [f"* model bench short line at vctrl {vctrl:.4f} V", spice.header_lines(settings).rstrip(),
              spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
@@ -193,7 +197,7 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP):
         levels, complements = band_levels(band, vdd)
         for index, level in enumerate(levels + complements):
             bit_points[index].append((start, level))
-        rise = start + BAND_STEP_LEAD
+        rise = start + lead
         fall = rise + high
         end = fall + low
         reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]

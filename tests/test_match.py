@@ -119,7 +119,7 @@ def test_measured_stage_swapped_in_the_deck():
 def test_stage_slots_repeat_at_one_period():
     for period in (1.0e-9, 4e-9 / 3):
         (band, high, low), (_, measured, after) = match.stage_slots(6, period)
-        spacing = high + low + match.model_bench.BAND_LEAD
+        spacing = high + low + match.model_bench.SLOT_LEAD
         print(f"period {period * 1e12:.1f} ps: rising edges {spacing * 1e12:.1f} ps apart")
         assert abs(spacing - period) <= 0.5 * PS
         assert measured > match.MEASURED_STAGES * period / 8
