@@ -46,17 +46,18 @@ RATED_CORNER = "tt"
 STAGE_CELLS = model_bench.LINE_CELLS + ["fld"]
 COMBINER_CELLS = ["comb_pulse", "comb_merge", "div2", "outbuf"]
 SHIFTED = "_shift"
-# Lock search: the line within 0.1 % of one period, in at most six secant steps. The stage deck's line
-# may then differ a little, as its reference runs at the lock frequency, and more than 2 % is an error.
+# The lock search stops with the line within 0.1 % of one period, after at most six secant steps. The
+# stage deck's line may then differ a little, as its reference runs at the lock frequency, and more
+# than 2 % is an error.
 LOCK_ACCURACY = 1e-3
 LOCK_STEPS = 6
 LOCK_TOLERANCE = 0.02
 # Second point of the search where the typed-in control shape cannot span one period
 GUIDE_STEP = 0.05
 
-# Stage deck: one reference period to warm up, then the measured rising edge. The reference stays high
-# two stage delays and a margin, and the run goes on one and a half stage delays after it falls, while
-# tap 1 is still high, so the replayed tap edge reaches the supply.
+# The stage deck warms up for one reference period before the measured rising edge. The reference
+# stays high two stage delays and a margin, and the run goes on one and a half stage delays after it
+# falls, while tap 1 is still high, so the replayed tap edge reaches the supply.
 MEASURED_STAGES = 2
 AFTER_FALL_STAGES = 1.5
 STAGE_STEP = model_bench.LINE_STEP
@@ -70,11 +71,10 @@ LAYOUTS = {
     "output": {"edges": 3, "measured": (1, 2), "tail": 300e-12, "probe": "v(clk_out)"},
 }
 TAP_CELLS = ("comb_pulse", "comb_merge")
-OUTPUT_CELLS = ("div2", "outbuf")
 SUPPLY_RAMP = 100e-12
 # Quiet time after the supply ramp before the first replayed edge begins
 RAMP_SETTLE = 100e-12
-# Tap timing: the high time after a rising edge and the low time before the next one
+# High time of the tap after a rising edge, and low time before the next one
 TAP_HIGH = 100e-12
 TAP_LOW = 150e-12
 COMBINER_STEP = model_bench.LINE_STEP
@@ -551,22 +551,27 @@ class Runs:
         self.pool = ThreadPoolExecutor(WORKERS)
         self.total = total
         self.done = 0
+        self.lock = threading.Lock()
 
     def submit(self, label, function, *arguments):
         def job():
             try:
                 result = function(*arguments)
-            except BaseException:
+            except BaseException as error:
+                log(f"{label} failed: {error}")
                 spice.stop_all()
                 raise
-            self.done += 1
-            log(f"{label} done ({self.done} of {self.total})")
+            with self.lock:
+                self.done += 1
+                done = self.done
+            log(f"{label} done ({done} of {self.total})")
             return result
         return self.pool.submit(job)
 
 
 def kinds_at(points, point, every_end=False):
-    """Decks run at a lock point: the output deck at the first end only, unless every_end."""
+    """Decks run at a lock point. The divider and output buffer see the same merged pulse at both ends,
+    so the output deck runs at the first end only, unless every_end."""
     return ("stage", "tap", "output") if every_end or point is points[0] else ("stage", "tap")
 
 
