@@ -65,7 +65,7 @@ Both columns are schematic figures at typical. The stage before the scale ran by
 
 On the stage before the scale the device shares reproduce the plan's figures within about 0.07 ps, and the stage sigma is 1.99 ps against 1.95 ps. The share of the stage delay is corrected to 1.59 % and 1.55 % from 1.64 % and 1.59 %. This bench divides by the stage delay at the lock point, 125.0 ps, where 1.95 ps and 1.64 % imply 119 ps. The combiner is corrected to 0.97 ps from 0.72 ps. The earlier figure came from the combiner bench's eight seeds on ideal 85 ps ramps, and tap 1's measured edge is slower, which makes the pulse generator's input NMOS (12 fins) 0.77 to 1.04 ps of it on the two stages and ends. With the plan's sigmas of 1.95 ps and 0.72 ps the draw gives the plan's 12.1 and 14.6 ps, which a test checks.
 
-The scaled stage meets the row at 0.78 %, with little margin. Its sigma fell by 2.0 and 2.1 times and not by the square root of five, 2.2, because the unscaled tap loads make the scaled line faster and move the lock points to a lower control, where the starving devices run at a lower overdrive. Nna0 gives 0.76 of the 0.99 ps at 1.0 GHz, then Npi1 0.32 ps, Npa1 0.27 ps, Nni0 0.25 ps and Nni1 0.23 ps.
+The scaled stage meets the row at 0.78 %, with little margin. Its sigma fell by 2.0 and 2.1 times and not by the square root of five, 2.2, because the unscaled tap loads make the scaled line faster and move the lock points to a lower control, where the starving devices run at a lower overdrive. Nna0 gives 0.76 of the 0.99 ps at 1.0 GHz, then Npi1 0.32 ps, Npa1 0.27 ps, Nni0 0.25 ps and Nni1 0.23 ps. The combiner sigma a tap, 0.72 % of the stage delay at 1.0 GHz, is just over the plan's 0.7 %, and the pulse generator's input NMOS gives 0.77 of its 0.91 ps.
 
 ## Limits
 
