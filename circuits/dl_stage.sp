@@ -4,6 +4,9 @@
 * Every device and band capacitor is five times its first size and every resistor a fifth, which
 * divides the delay sigma from threshold offsets by the square root of five at five times the current.
 * The tap loads and wire loads do not grow with the stage, so the 3 fF stand-in for them on mid stays.
+* The fixed loads take up what the tap loads no longer give, so the delays and the band plan stay as before
+* the scale. With the tap loads' share alone, band 8 at mid-window read 0.783 ns at ff, too short for the
+* detector to read at 0.75 GHz and 40 % duty, and the band search failed (search at the fast corner note).
 
 * inverter 1
 Rp0 vdd_line sp0 {200*rfac} $ degeneration, cuts the starving device's mismatch about two times
@@ -12,7 +15,7 @@ Npi0 mid in pa0 vdd_line pmos_slvt nfin=80 l=20n $ strong switch, so the starvin
 Nni0 mid in na0 vss nmos_slvt nfin=80 l=20n $ strong switch, so the starving device sets the current
 Nna0 na0 vbn sn0 vss nmos_slvt nfin=80 l=40n $ mirror of the bias N diode, 2.5 times, long for flicker noise
 Rn0 sn0 vss {200*rfac} $ degeneration, cuts the starving device's mismatch about two times
-Cf0 mid vss {33.5f*cfac} $ five times the fixed load of out, plus 3 fF that stands in for the tap loads
+Cf0 mid vss {44.7f*cfac} $ the fixed load of out, plus 3 fF that stands in for the tap loads
 
 * band capacitors on mid
 Nsn00 mid b0 c00 vss nmos_rvt nfin=5 l=20n $ transmission gate, equal on both edges
@@ -39,7 +42,7 @@ Npi1 out mid pa1 vdd_line pmos_slvt nfin=80 l=20n $ strong switch, so the starvi
 Nni1 out mid na1 vss nmos_slvt nfin=80 l=20n $ strong switch, so the starving device sets the current
 Nna1 na1 vbn sn1 vss nmos_slvt nfin=80 l=40n $ mirror of the bias N diode, 2.5 times, long for flicker noise
 Rn1 sn1 vss {200*rfac} $ degeneration, cuts the starving device's mismatch about two times
-Cf1 out vss {30.5f*cfac} $ five times 6.1 fF, which put band 0 at mid-window near 0.93 ns at ss
+Cf1 out vss {41.7f*cfac} $ five times the first 6.1 fF and its 2.8 fF of tap load, less that tap load, keeps the first band plan
 
 * band capacitors on out
 Nsn10 out b0 c10 vss nmos_rvt nfin=5 l=20n $ transmission gate, equal on both edges
