@@ -233,9 +233,9 @@ def held_control(name):
 
 
 def deck(title, body, probes, stop, settings, step, waves):
-    # Add 10 G from every node to ground, because at ff and -40 C the operating point of many
-    # detectors in one deck fails to converge without it. It costs 70 pA a node.
-    # The enable decks at the fast process stopped on their step with the looser charge tolerance.
+    # Add 10 G from every node to ground, because at ff and -40 C the operating point of eleven
+    # detectors in one deck failed to converge without it. It costs 70 pA a node.
+    # Most decks at the fast process stopped on their step with the looser charge tolerance.
     lines = [f"* {title}", spice.header_lines(settings, tight=True).rstrip(),
              spice.netlist_lines(CELLS).rstrip(), ".options method=trap rshunt=1e10",
              "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(),

@@ -337,3 +337,90 @@ CPU s each, against 246 to 314 s with `1e-16` for the runs that did not stop. Th
 corners started last, after the model benches that signoff queues before them, and the PFD bench at ff
 ended the spec checks alone for about four minutes. CI is still over its aim of 30 minutes and 200 CPU
 minutes.
+
+## PFD bench within its share
+
+The PFD bench's share is 9 CPU minutes a corner, and the CI run at dfd8acb gave 9.3, 10.8 and 12.4 at tt,
+ss and ff. The rows it serves keep every case: 16 enable phases, lines of 0.97, 1.00 and 1.03 periods at
+both reference ends, both mask modes at 40 and 60 % duty, and the four disable cases.
+
+### Where the time went
+
+`signoff sim signoff/dll.toml pfd --corner X` at commit a2c29e1 gave these CPU seconds for each deck,
+with a load of about 8 on the 8 cores. The time points are the rows that ngspice wrote.
+
+| Deck | tt | ss | ff | Points at tt | Points at ff |
+|---|---|---|---|---|---|
+| sweep, 11 detectors and a tap dummy | 102 | 91 | 129 | 2178 | 2541 |
+| mask, 8 detectors | 108 | 120 | 116 | 3300 | 3824 |
+| enable, six decks of one detector | 425 | 431 | 527 | 25755 to 34437 | 29002 to 38912 |
+| disable, 4 detectors | 19 | 23 | 20 | 1756 | 1968 |
+| all | 653 | 666 | 792 | | |
+
+The sweep and mask decks cost 31 µs a device a point, the enable decks 14 to 20 µs. At ff the enable
+decks spend 84 % of their time at the 3 ps cap and take 10 to 16 % more points than at tt, because of the
+charge tolerance of 1e-17.
+
+### What was tried
+
+Each change below was run by hand with `benches/pfd_block.py` or its deck functions.
+
+| Change | What was measured | Taken |
+|---|---|---|
+| One deck a detector in the sweep and mask | In a run by hand at tt the sweep took 44 CPU s and the mask 41, against 102 and 108 in the signoff run above. A sweep deck of one detector takes about 1700 points against 2178 for the deck of eleven, and each point costs half as much a device | yes |
+| The pump's input devices as the detector's load in the mask, enable and disable decks | An enable deck at ff with its step at 4 ps took 42 CPU s against 61 beside it with the whole pump and bias, at the same 26200 points and 70000 to 71000 iterations | yes |
+| Charge tolerance of 1e-16 at ff for the PFD decks | With the whole pump, all 8 mask decks, 3 of 11 sweep decks and the disable deck stopped on their steps, and all six enable decks stopped on a 4 ps step and five of them again at 3 ps. One of them stopped at 2.904 ns at node `enableb` of the detector. With the pump's input devices all 8 mask decks and the three enable decks at 1.0 GHz stopped at their usual steps | no, the decks keep 1e-17 |
+| Enable step of 4 ps | At tt an enable deck took 49 CPU s against 70 beside it at 3 ps, and the excursion rose by 0.09 to 0.12 ps (0.549 and 0.633 ps at 3 ps, 0.667 and 0.726 ps at 4 ps, 0.394 and 0.492 ps at 1 ps). At ff two of the three enable decks at 0.75 GHz stopped on the 4 ps step | no |
+| Taps driven straight from their sources, without 50 ohm | At tt an enable deck ran at 5 ps. At ff it took the same points as before at 3 ps (30860 against 30850) and still stopped at 4 ps, and with a charge tolerance of 1e-16 or 1e-14 | no |
+| Gear integration at ff with the default charge tolerance | Both enable decks tried stopped on their 3 ps step | no |
+
+### Before and after
+
+The two forms of the bench ran side by side at each corner, by hand on exports of a2c29e1 and of the
+change (commit 9334148), so that both saw the same load. The signoff runs were made one corner after
+the other, before the change at a2c29e1 and after it at 9334148.
+
+| CPU s | tt | ss | ff |
+|---|---|---|---|
+| before, side by side | 657 | 603 | 921 |
+| after, side by side | 444 | 432 | 609 |
+| after over before | 0.68 | 0.72 | 0.66 |
+| before, signoff | 653 | 666 | 792 |
+| after, signoff | 508 | 493 | 650 |
+| CI at dfd8acb times the side by side ratio, in minutes | 6.3 | 7.7 | 8.2 |
+
+The side by side run at ff took 64 CPU s for the sweep against 137, 59 for the mask against 145, 462 for
+the enable decks against 610 and 22 for the disable deck against 29. The machine was busier than in CI,
+so each figure there runs about a fifth over the CI figure of the same bench.
+
+The figures of the signoff runs before and after are below. The rows did not move by more than
+0.002 ps. The sweep figures moved by the time step of decks of one detector, which take fewer points on
+each edge than the deck of eleven did. The largest moves are at ff, where the width gain over 5 ps fell
+from 0.902 to 0.881 and the linearity error rose from 0.43 to 0.53 ps. At tt the sweep of one detector a
+deck at 1 ps, which took 70 CPU s, gave 0.904 and 0.43 ps.
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| mask_false_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| enable_excursion_ps | 0.633 | 0.631 | 0.735 | 0.734 | 0.337 | 0.338 |
+| enable_false_edges | 0 | 0 | 0 | 0 | 0 | 0 |
+| disable_stuck | 0 | 0 | 0 | 0 | 0 | 0 |
+| enable_cases | 96 | 96 | 96 | 96 | 96 | 96 |
+| enable_late_starts | 2 | 2 | 2 | 2 | 2 | 2 |
+| retime_delay_max_ps | 26.50 | 26.50 | 33.66 | 33.66 | 21.06 | 21.06 |
+| disable_clear_ps | 54.27 | 54.27 | 71.91 | 71.91 | 41.69 | 41.69 |
+| mask_pairing_error_ps | 0.414 | 0.385 | 0.550 | 0.530 | 0.292 | 0.269 |
+| width_gain | 0.9892 | 0.9883 | 0.9846 | 0.9852 | 0.9919 | 0.9908 |
+| width_gain_small | 0.902 | 0.910 | 0.895 | 0.897 | 0.902 | 0.881 |
+| width_linearity_ps | 0.435 | 0.449 | 0.458 | 0.450 | 0.435 | 0.529 |
+| reset_width_ps | 47.89 | 47.92 | 67.00 | 66.99 | 35.10 | 35.09 |
+| charge_gain_ua | 17.77 | 17.91 | 14.71 | 14.71 | 21.99 | 21.68 |
+| null_offset_ps | -0.040 | 0.025 | -0.452 | -0.472 | -0.018 | -0.010 |
+| null_offset_low_ps | -1.025 | -0.963 | -3.432 | -3.424 | -0.225 | -0.213 |
+| null_offset_high_ps | 1.138 | 1.179 | 2.200 | 2.170 | 0.278 | 0.297 |
+| retime_delay_ps | 26.13 | 26.31 | 33.44 | 33.52 | 21.06 | 21.07 |
+| tap_charge_spread_pct | 0.021 | 0.007 | 0.004 | 0.006 | 0.036 | 0.094 |
+| cpu_seconds | 653 | 508 | 666 | 493 | 792 | 650 |
+
+At ff the worst enable case moved from 0.75 GHz, 0.124 of a period, to 1.0 GHz, 0.311 of a period, both at
+1.03 periods, since the two lay within 0.001 ps of each other.

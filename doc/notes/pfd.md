@@ -64,18 +64,28 @@ copies of the detector devices, with their sources and drains tied where they si
 
 You run the block bench with `build/venv/bin/python benches/pfd_block.py --corner tt` (or `ss`, `ff`).
 Under signoff the corner comes from the environment and the option is not needed. The bench needs the
-cells `pfd`, `tap_dummy`, `bias` and `cp`. Each detector drives the real pump, and each pump takes its
-current from its own `bias`, whose vctrl input is held at mid-window so the pump current stays fixed.
-Every output carries the 1 fF wire of a net that crosses blocks. The taps are driven through 50 ohm with
-20 ps edges, with tap 4 half a line after tap 0.
+cells `pfd`, `tap_dummy`, `bias` and `cp`. Every output carries the 1 fF wire of a net that crosses blocks.
+The taps are driven through 50 ohm with 20 ps edges, with tap 4 half a line after tap 0.
 
-The bench runs its decks two at a time, each in its own run folder.
+The detector's load depends on the deck. In the sweep, which measures the pump's charge, each detector
+drives the whole pump, and each pump takes its current from its own `bias`, whose vctrl input is held at
+mid-window so the pump current stays fixed. In the mask, enable and disable decks, whose figures come
+from up and dn alone, each detector drives the pump's input devices (`pump_input`). These are copied
+from the pump's netlist when the bench starts. They are the four devices gated by up, upb, dn and dnb,
+the two current sources, the trim device and the wires of the switch nodes. vctrl is held at
+mid-window, and the gates of the current sources (icp and vbp) are held at the levels that an operating
+point of the whole pump and bias gives with vctrl at mid-window. The rest of the pump and its bias were
+a third of the cost of each deck.
+
+The bench runs its jobs two at a time, each in its own run folder. The sweep and the mask run one deck a
+detector in turn.
 
 | Deck | What it runs |
 |---|---|
-| sweep | tap 8 from 50 ps before to 50 ps after tap 0, and zero phase with vctrl at both ends of the window, vctrl held by a source. A tap dummy beside the detector for the load comparison |
+| levels | operating point of one detector with the whole pump and bias, pump off, vctrl at mid-window |
+| sweep | tap 8 from 50 ps before to 50 ps after tap 0, and zero phase with vctrl at both ends of the window, vctrl held by a source. A tap dummy beside the zero phase detector for the load comparison |
 | mask | 60 % and 40 % duty with lines of 0.52, 0.70, 1.30 and 1.48 periods and several pd_en times, then pd_en falls |
-| enable | one deck for each reference end and line of 0.97, 1.00 and 1.03 periods. One detector is enabled 16 times in turn, each time a sixteenth of a period later, for four periods and a sixteenth. The pump runs free on its loop capacitor |
+| enable | one deck for each reference end and line of 0.97, 1.00 and 1.03 periods. One detector is enabled 16 times in turn, each time a sixteenth of a period later, for four periods and a sixteenth |
 | disable | the taps stop high or stop low while up or dn is high, then pd_en falls with no tap edge |
 
 The reference ends of the enable deck are 1.0 GHz with 40 % duty and 0.75 GHz with 60 % duty. The first
@@ -113,40 +123,41 @@ before its first pump pulse are not counted as excursions. They are counted in `
 
 ## Results
 
-The figures below come from `build/venv/bin/python benches/pfd_block.py --corner tt` (and `ss`, `ff`),
-with the pump of `cp` as the load.
+The figures below come from the schematic, in `signoff sim signoff/dll.toml pfd --corner tt` (and `ss`,
+`ff`) at commit 9334148. The sweep drives the whole pump and bias, and the other decks the pump's input
+devices.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Width gain over 50 ps | 0.989 | 0.984 | 0.991 |
-| Width gain over 5 ps | 0.899 | 0.898 | 0.908 |
-| Linearity error (ps) | 0.45 | 0.45 | 0.41 |
+| Width gain over 50 ps | 0.988 | 0.985 | 0.991 |
+| Width gain over 5 ps | 0.910 | 0.897 | 0.881 |
+| Linearity error (ps) | 0.45 | 0.45 | 0.53 |
 | Sign correct | 1 | 1 | 1 |
-| Up and dn width at zero phase (ps) | 47.7 | 66.9 | 35.1 |
-| Charge gain near zero phase (uA) | 17.7 | 14.8 | 22.2 |
-| Pump null, vctrl at mid window (ps) | -0.13 | 0.04 | -0.59 |
-| Pump null, vctrl at 0.2 V (ps) | -1.08 | -2.80 | -0.77 |
-| Pump null, vctrl at vdd-0.2 V (ps) | 1.06 | 2.65 | -0.27 |
-| Tap 0 path delay to flop clock (ps) | 10.68 | 13.67 | 8.41 |
+| Up and dn width at zero phase (ps) | 47.9 | 67.0 | 35.1 |
+| Charge gain near zero phase (uA) | 17.9 | 14.7 | 21.7 |
+| Pump null, vctrl at mid window (ps) | 0.02 | -0.47 | -0.01 |
+| Pump null, vctrl at 0.2 V (ps) | -0.96 | -3.42 | -0.21 |
+| Pump null, vctrl at vdd-0.2 V (ps) | 1.18 | 2.17 | 0.30 |
+| Tap 0 path delay to flop clock (ps) | 10.78 | 13.79 | 8.44 |
 | Tap 0 minus tap 8 path delay (ps) | 0.000 | 0.000 | 0.000 |
-| Tap 4 to retimed enable (ps) | 26.1 | 33.4 | 21.1 |
-| Retiming flop clock to enable (ps) | 15.2 | 19.6 | 12.5 |
-| Spread of the tap input charges (%) | 0.001 | 0.000 | 0.003 |
+| Tap 4 to retimed enable (ps) | 26.3 | 33.5 | 21.1 |
+| Retiming flop clock to enable (ps) | 15.4 | 19.5 | 12.5 |
+| Spread of the tap input charges (%) | 0.007 | 0.006 | 0.094 |
 | False mask edges | 0 | 0 | 0 |
-| Largest pairing error (ps) | 0.39 | 0.55 | 0.31 |
+| Largest pairing error (ps) | 0.38 | 0.53 | 0.27 |
 | Highest output with pd_en low (V) | 0.000 | 0.000 | 0.000 |
-| Largest excursion after enable (ps) | 0.64 | 0.73 | 0.38 |
+| Largest excursion after enable (ps) | 0.63 | 0.73 | 0.34 |
 | False edges at enable | 0 | 0 | 0 |
 | Enables taken one tap 4 edge late | 2 of 96 | 2 of 96 | 2 of 96 |
 | Outputs still high 200 ps after pd_en falls | 0 | 0 | 0 |
-| Clear time after pd_en falls (ps) | 54.3 | 71.9 | 41.8 |
-| CPU time of one run (s) | 868 | 725 | 1387 |
+| Clear time after pd_en falls (ps) | 54.3 | 71.9 | 41.7 |
+| CPU time of one run (s) | 508 | 493 | 650 |
 
-All three runs finished on 20 December 2026 with the pump and bias netlists of that hour, while the pump
-was still being resized, so the pump figures may move a little. The tap input charges agree to 0.003 %,
-which shows that tap 4 and the tap dummy carry the same load as taps 0 and 8. Both late enables of each
-corner are the first enable of the one-period line, which rises 2 ps before tap 4. The largest excursion
-comes from the 1.03-period line at 1.0 GHz, with pd_en 0.498 of a period after tap 0, 17 ps before tap 4.
+The runs shared the machine with benches of other work trees, with a load of 5 to 8 on its 8 cores, so
+the CPU times run over those of CI. The tap input charges agree to 0.1 %, which shows that tap 4 and the
+tap dummy carry the same load as taps 0 and 8. Both late enables of each corner are the first enable of
+the one-period line, which rises 2 ps before tap 4. The largest excursion comes from the 1.03-period line
+at 1.0 GHz, with pd_en 0.498 of a period after tap 0 at tt and ss and 0.311 at ff.
 
 The width gain over 5 ps is below 1 because the output that loses still widens by up to 0.5 ps next to
 zero phase. The net pump charge stays linear through zero phase, so there is no dead zone.
@@ -158,20 +169,25 @@ for lines of 0.3 to 1.9 periods only while the enable comes less than about 25 p
 clocked. The enable rows cover lines of 0.97 to 1.03 periods, where tap 4 lies half a period from the
 edges it must let through.
 
-The bench costs about 11 CPU minutes at tt. In one tt run the six enable decks took 427 CPU seconds, the
-disable deck 22, the sweep 93 and the mask deck 111. The bench prints the CPU time of each deck as it
-finishes. The cost note, under Cost of the PFD and line benches, has the runs before and after the sweep
-and mask were shortened.
+The bench costs about 8 CPU minutes a corner on a busy machine. In the tt run above the six enable decks
+took 387 CPU seconds, the disable deck 15, the sweep 53 and the mask 55. The bench prints the CPU time of
+each job as it finishes. The cost note, under PFD bench within its share, has the runs before and after
+the decks were split and the pump's input devices took the place of the pump.
 
 The enable and disable decks run with a largest time step of 3 ps. At 5 ps and 10 ps ngspice stopped on
-its time step, so a deck that stops is run again at 1 ps. The sweep measures cycle 2 and the mask deck
-reads its pairing in cycle 3, both with a largest step of 2 ps. The mask deck starts at 1 ps at the fast
-process, where it stopped on its 2 ps step.
+its time step, and at 4 ps it stopped at ff, so a deck that stops is run again at 1 ps. The sweep measures
+cycle 2 and the mask decks read their pairing in cycle 3, both with a largest step of 2 ps. At ff every
+deck needs the charge tolerance of 1e-17, since with 1e-16 most decks stopped on their step.
+
+The sweep decks of one detector take fewer points on each edge than the deck of eleven detectors did, so
+the sweep figures at ff moved by up to 0.1 ps in width and 2 % in the width gain over 5 ps. A sweep at
+1 ps gives the finer figures for about 60 % more CPU time in the sweep.
 
 The pump null moves with vctrl at the slow corner, by up to 3.5 ps at the ends of the control window. The
 cause lies in the pump and is described in the charge pump guide, under Known issues.
 
-At ff and -40 C the operating point of eleven detectors with their pumps in one deck does not converge, and
-ngspice stops. The bench therefore sets `rshunt=1e10`, which adds 70 pA from every node to ground. The
+At ff and -40 C the operating point of eleven detectors with their pumps in one deck did not converge, and
+ngspice stopped. The bench therefore sets `rshunt=1e10`, which adds 70 pA from every node to ground, and
+keeps it now that each deck holds fewer detectors. The
 figures at tt and ss agree within 0.04 ps with and without it. A single detector with its pump converges
 without it, through gmin stepping, so a deck that holds the whole loop should still be watched for this.
