@@ -22,9 +22,10 @@ and a deck that fails in any other way fails the bench.
 
 ## Later runs
 
-With the detector loaded by the pump's input devices, runs by hand gave more about the stop. Without the
-50 ohm resistors, the taps driven straight from their sources, the deck at 1.0 GHz and 0.97 periods ran
-to its end at 5 ps at tt, with the same excursion as at 3 ps to 0.001 ps. At ff the same change left the
-points at 3 ps as they were, and the decks still stopped at 4 ps with the charge tolerance of 1e-17. With
-1e-16 one stopped at 2.904 ns at node `enableb` inside the detector, the inverted pd_en. The cost note,
+Runs by hand for the cost of the bench gave more about the stop. Without the 50 ohm resistors, the taps
+driven straight from their sources, the deck at 1.0 GHz and 0.97 periods ran to its end at 5 ps at tt,
+with the same excursion as at 3 ps to 0.001 ps. At ff the same change left the points at 3 ps as they
+were. There the decks stopped at 4 ps with the charge tolerance of 1e-17, with the whole pump and with
+its input devices alike. With 1e-16 one stopped at 2.904 ns at node `enableb` inside the detector, the
+inverted pd_en. The cost note,
 under PFD bench within its share, gives every try. The step stays at 3 ps.
