@@ -62,8 +62,8 @@ and 1.820 ps, two ends locked at every corner, and lock times of 539, 549 and 53
 | of which the swallow run | 62 | 52 | 64 |
 
 Run side by side, the scaled stage did not make the bench dearer at tt or ff. The mended runs ran on a
-busier machine. Their kick runs are about as long as before, since kick runs of 2.5 and 3.0 stage delays
-a half took 84 and 78 CPU s at tt and 86 and 93 CPU s at ff side by side. At ff the short line measures
+busier machine. Their kick runs cost about as much as before. Kick runs of 2.5 and 3.0 stage delays a
+half took 84 and 78 CPU s at tt, an hour apart, and 86 and 93 CPU s at ff, side by side. At ff the short line measures
 every band at every control, because the failed search at 0.75 GHz keeps band 0 among the searched
 bands. That part of the bench is shared with the line and loop benches and was left as it is.
 
