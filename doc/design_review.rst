@@ -3,7 +3,8 @@ Design review
 
 The plan in sortedge-clock architecture was reviewed before design by reviewers who had only the Specification and the
 plan. Findings 1 to 10 are kept in Design review of the architecture. A second reading added cases A1 to A5.
-Findings 11 to 22 come from the review of the first transistor loop and of the changed plan.
+Findings 11 to 22 come from the review of the first transistor loop and of the changed plan, and findings 23 to 32
+from the review of the design at every corner and of the plan changed after it.
 
 Cases
 -----
@@ -237,6 +238,83 @@ whether that bench exists yet. T stands for one reference period.
        window serves instead.
      - Logic bench with the loop locked at ss, where lock must hold, and the line held at 1.1 and 0.85 periods.
      - covered by the logic bench with up_long taken from the model; the detector cell is pending
+
+   * - 23
+     - A 10 mV threshold shift on each device of stage 1 at the tt lock points gave a rising-edge delay sigma of
+       1.64 % at 1.0 GHz and 1.59 % at 0.75 GHz, twice the plan's 0.8 %. Eight drawn samples of the line, combiner and
+       output buffer gave output period spreads up to 15.6 ps at 4.0 GHz and 22.6 ps at 3.0 GHz.
+     - high
+     - The stage is scaled five times for matching (widths and capacitors by five, resistors by a fifth), which keeps
+       its delay and gain and divides the sigma by the square root of five.
+     - Bench match with its own row stage_sigma_pct at tt, then the dj bench with 16 samples.
+     - stage scaled five times; stage_sigma_pct met at 0.755 % (match bench at tt), 0.79 % from the largest device's slope over both steps; dj bench pending
+   * - 24
+     - The CI line bench printed only the pairs around the chosen bands, so band_overlap stayed pending at every corner.
+     - high
+     - The line bench reads all 16 bands at both window ends and the middle from the short line, one transient a
+       control, at every corner.
+     - Row band_overlap at tt, ss and ff in CI, and the full line by hand against the short line.
+     - met in CI at tt, ss and ff over all 15 pairs; the full line by hand at tt came within -1.22 to +0.45 % of the short line
+   * - 25
+     - CI took 324 CPU minutes before the dj, ends, pi and doubled-wire benches exist, and the four ten-cycle runs at ff
+       alone took 53.
+     - high
+     - Each bench has a CPU share. The loop bench runs one ten-cycle transistor run a reference end and fits its
+       behavioural line from the short line.
+     - .ci/run prints each bench's CPU minutes and the total, under 150 after this work.
+     - one ten-cycle run an end and the fit from the short line; CI total in the README, pending while over 150
+   * - 26
+     - The model's random jitter at tt was 2.22 ps, of which the bias gave 2.05 ps, because bias noise reaches all
+       eight stages at once.
+     - medium
+     - A filter on vbn and vbp with its pole at 300 MHz or above, and more bias current where that is not enough.
+     - Model bench prints the bias share of rj_ps at every corner, and the pending list carries the plan's 2 ps budget.
+     - open: rj_ps 1.94, 2.30 and 1.71 ps at tt, ss and ff with the bias at about 94 % of its power; filter not built
+   * - 27
+     - A scale of four gives 0.82 % and 0.80 %, which misses 0.8 %. The tap loads do not scale, so the scaled stage is
+       faster, and a scaled stand-in for them would put 9 fF more on mid than on out.
+     - medium
+     - Scale by five, keep the 3 fF tap-load stand-in on mid unscaled, check the band plan again and budget the power
+       below 3.5 mW.
+     - Row stage_sigma_pct at tt, line bench at every corner, row power.
+     - scaled by five, stand-in unscaled, fixed loads raised so the band plan holds at tt, ss and ff; power in the README
+   * - 28
+     - The bench shares added to 246 CPU minutes, 123 minutes on 2 cores, and several sat below measured figures.
+     - high
+     - Shares costed from measured runs, about 330 CPU minutes in all. A machine of 2 cores cannot run the whole
+       specification within CI's 120 minutes.
+     - .ci/run prints each bench's CPU minutes and the total.
+     - printed by .ci/run
+   * - 29
+     - Four rail starts stopped only once the phase error had settled would take about 52 CPU minutes on transistors.
+     - high
+     - Each start stops once the word has read one period for three cycles and the pump has corrected toward one
+       period in each.
+     - ends bench row one_period_tt with its CPU minutes.
+     - ends bench not built yet
+   * - 30
+     - A supply run of two reference cycles sees two of the ten samples of a 100 MHz sine at 1.0 GHz and reads 32 to
+       70 % of the swing.
+     - medium
+     - The supply run measures at least one whole sine period after the line has filled.
+     - dj bench figure supply_pp_ps with the cycles measured.
+     - dj bench not built yet
+   * - 31
+     - A bias filter low enough for 1 ps at ss passes the bias's supply compensation at 41 % and 66° late at 100 MHz,
+       and the ten-cycle runs would correct only a quarter of G in their first cycle.
+     - medium
+     - The pole stays at 300 MHz or above. The plan's random-jitter budget is 2 ps.
+     - Model bench with the pole, loop bench agreement, dj bench supply run.
+     - filter not built; the plan's budget is on the pending list
+   * - 32
+     - At ss, -40 °C and 0.665 V the ten-cycle runs raised pd_en while the line still drifted from its uic start, read a
+       correction of the wrong sign and a static phase error of -6.07 ps.
+     - high
+     - Every transistor run that judges the loop starts from its operating point with the control held and pd_en low,
+       and raises pd_en after a fixed count of fill cycles. The line delay's movement over the two cycles before pd_en
+       rises must stay below 0.2 ps.
+     - Loop bench at every corner prints the movement, and the loop bench ran by hand at the crossings.
+     - the top has no operating point, so each ten-cycle run starts from uic with the control held and eight fill launches and fails above 0.2 ps; locked by hand at ss_cold and ff_hot_low_supply
 
 The ends bench that findings 2 and 16 also name is not built yet. The cost per step is in the design notes,
 and there is no datasheet yet.

@@ -23,57 +23,58 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit dfd8acb (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
-OPEN, 35 minutes of wall time and 232.5 CPU minutes on 8 cores). Rows that are not met or not built yet
-are listed in `signoff/pending`.
+with an empty HOME at commit 81bc542 (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
+OPEN, 38 minutes of wall time and 188.5 CPU minutes on 8 cores, with the whole loop of `make sim` running by
+hand on the same cores). Rows that are not met or not built yet are listed in `signoff/pending`. The delay
+stage is five times as wide as in the runs before commit 351f708, for matching.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.15 ps | 0.57 ps | 0.16 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 15.1 MHz | 8.0 MHz | 26.1 MHz | settling run of the two-run form, CI run |
-| Model against transistors, G | 20 % | 6.0 % | 4.2 % | 2.0 % | model and ten-cycle transistor runs, CI run |
-| Supply power at 4.0 GHz out, locked | 20 mW | 1.11 mW, no interpolator | | | ten-cycle transistor run, CI run |
-| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.57 to 6.75 GHz | 1.31 to 4.90 GHz | 1.94 to 9.46 GHz | line bench, CI run |
-| Overlap of adjacent bands, pairs measured in CI | 10 % | 88.6 %, 4 pairs | 78.4 %, 4 pairs | 93.4 %, 3 pairs | line bench, CI run |
-| Overlap of adjacent bands, all 15 pairs | 10 % | 86.5 % | 78.6 % | 90.5 % | full line bench by hand (`benches/line.py --corner`), commits e5ad131 (tt and ss) and 6a029f4 (ff) |
-| Lock points in the middle 60 % of the window | both ends | 0.45, 0.50 | 0.57, 0.58 | 0.49, 0.50 | line bench, CI run |
+| Static phase error | 5 ps | 0.23 ps | 0.60 ps | 0.13 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 15.1 MHz | 8.2 MHz | 26.0 MHz | settling run of the two-run form, CI run |
+| Model against transistors, G | 20 % | 9.1 % | 12.1 % | 7.6 % | model and ten-cycle transistor runs, CI run |
+| Supply power at 4.0 GHz out, locked | 20 mW | 2.55 mW, no interpolator | | | ten-cycle transistor run, CI run |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.90 GHz | 1.33 to 4.93 GHz | 2.02 to 9.91 GHz | line bench (short line), CI run |
+| Overlap of adjacent bands, all 15 pairs | 10 % | 86.8 % | 79.2 % | 90.7 % | line bench (short line), CI run |
+| Lock points in the middle 60 % of the window | both ends | 0.52, 0.45 | 0.53, 0.53 | 0.50, 0.44 | line bench (short line), CI run |
+| Stage delay sigma from threshold offsets, own row | 0.8 % | 0.755 % | | | match bench, CI run (0.793 % from the largest device's slope over both steps) |
+| Worst of 16 samples, median and 90th percentile, prediction | 12 ps at 4.0 GHz, 16 ps at 3.0 GHz | 8.2 and 9.9 ps, 10.2 and 12.2 ps | | | NumPy draw from the match bench's sigmas, CI run, not a transistor run |
 | Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
-| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 2.22 ps | 2.61 ps | 1.95 ps | model estimate from simulated sensitivities and device noise, CI run |
-| Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 533 ns | model with the logic's sequence, CI run (764 to 784 ns with one failed start) |
-| Largest model bandwidth over every lock point | 50 MHz | 16.7 MHz | 9.2 MHz | 27.3 MHz | model, CI run |
+| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.93 ps | 2.08 ps | 1.71 ps | model estimate from simulated sensitivities and device noise, CI run |
+| Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
+| Largest model bandwidth over every lock point | 50 MHz | 15.9 MHz | 8.7 MHz | 27.1 MHz | model, CI run |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
-| Spread of the tap spacings and of the combiner delays at lock | 2 ps (plan) | 0.18 to 0.47 ps | 0.14 to 0.54 ps | 0.12 to 0.44 ps | ten-cycle transistor runs, CI run |
-| Output period spread, nominal devices at lock | 2 ps (plan) | 0.23 and 0.52 ps | | | whole transistor loop by hand (below) |
+| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.28 and 1.08 ps | 0.22 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
+| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.47 and 1.52 ps | 0.40 and 1.60 ps | 0.46 and 0.72 ps | ten-cycle transistor runs, CI run |
 | Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench, CI run |
 
-The loop bandwidth at ss, 8.0 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
-from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once, and
-the bias runs at four times its first current to halve it (see the design note on bias noise). The full
-line bench gave a stage fall minus rise delay of -2.79 ps at worst at tt and -3.82 ps at ss, and a supply
-sensitivity of -0.29 at tt and -0.36 at ss, inside the plan's 5 ps and 0.4.
+The loop bandwidth at ss, 8.2 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once
+(1.87, 2.01 and 1.66 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
+a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's 5 ps, and the full line
+by hand gave a supply sensitivity of -0.440 at tt, over the plan's 0.4. These plan budgets are in
+`signoff/pending`.
 
-The block benches also ran once by hand at the crossings of the specification's ranges (slow devices
-cold, at low and at high supply, fast devices hot at low supply, and passives against transistors). The
-line, PFD, pump, combiner and detector met their rows and budgets at every crossing, except that the pump
-bench's leakage sweep found no solution with slow devices at -40 °C and 0.735 V, where a copy of the bench
-with finer steps met every budget. The design note on crossings gives every run, and `signoff/pending`
-lists what is open.
+The block benches ran once by hand at the crossings of the specification's ranges (slow devices cold, at
+low and at high supply, fast devices hot at low supply, and passives against transistors) on the stage
+before the scale, and the loop bench ran at ss_cold and ff_hot_low_supply on the scaled stage with its
+first fixed loads, where it locked at both ends with static phase errors of 0.20 and 0.40 ps. The design
+note on crossings gives every run, and `signoff/pending` lists what is open.
 
-The whole transistor loop at typical ran once by hand (`make sim` on commit 4168add, which holds the
-circuits of the CI run, 84 CPU minutes, 52 minutes of wall time beside other runs). Both ends locked. At
-0.75 GHz the static phase error was -0.22 ps, G = 0.128, and the phase error moved 0.19 ps over the last
-20 of 55 cycles, with an output period spread of 0.52 ps pk-pk. At 1.0 GHz the first 55 cycles left 0.86
-ps of movement (G = 0.089), so the end ran again from its start for 80 cycles, a length set from its
-decay, and then moved 0.11 ps over its last 20, with a static phase error of 0.00 ps and a period spread
-of 0.23 ps. Supply power was 1.11 mW. `doc/plots/lock_transient.png` comes from this run,
-`doc/plots/tuning_curves.png` from the full line bench at typical on commit e5ad131, and
-`doc/plots/phase_noise.png` from the model bench at typical by hand (`benches/model_bench.py --corner tt
---plot` on commit e32bd89, an estimate). The deterministic jitter, rail-start, interpolator and flow
-benches are not built yet.
+The whole transistor loop at typical (`make sim`) ran on commit 4168add, before the scale, and locked at
+both ends (84 CPU minutes, static phase errors of -0.22 and 0.00 ps, supply power 1.11 mW), and
+`doc/plots/lock_transient.png` comes from that run. On the scaled stage it was started by hand beside the CI
+run at commit 81bc542 and had not reached its settling runs when this was written, so the scaled stage has
+no whole-loop figure yet.
+
+`doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
+first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
+(`benches/model_bench.py --corner tt --plot` on commit e32bd89, before the scale, an estimate). The
+deterministic jitter, rail-start, interpolator and flow benches are not built yet.
 
 ## How the loop is verified
 
@@ -126,9 +127,13 @@ SciPy, matplotlib, pytest and cocotb.
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
 `make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
-wall time. On 8 cores the CI run took 35 minutes and 232.5 CPU minutes, over the aim of 30 minutes and 200
-CPU minutes (see the design note on cost). Every ngspice run of the benches holds one of as many processor
-slots as the machine has cores, so the benches of the three corners share the machine without crowding it. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
+wall time. On 8 cores the CI run at commit 81bc542 took 38 minutes and 188.5 CPU minutes, over the aim of 30
+minutes and 150 CPU minutes for the benches that exist (see the design note on cost). The loop bench took
+33.9, 43.2 and 45.1 CPU minutes at tt, ss and ff, the PFD bench 7.3, 6.9 and 8.0, the model bench 4.8, 3.9
+and 5.0, the line bench 1.3, 1.6 and 1.9, and the match bench 6.6 at tt. Every ngspice run of the benches
+holds one of as many processor slots as the machine has cores, so the benches of the three corners share
+the machine without crowding it. Set `SPICE_SLOT_FOLDER` to one folder when benches of several work trees
+share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
 figures that are not met or not built yet.
 
@@ -184,7 +189,7 @@ slave on pclk. `doc/logic.md` describes the sequence, the word decode and the re
 | `circuits/` | One block a file, `dll_top.sp`, `dl_line.sp` and `comb.sp` as the levels above the leaf cells |
 | `circuits/behavioural/` | The smooth behavioural line and dividers of the settling run, and bring-up blocks for `benches/dll.py whole --behavioural` |
 | `rtl/`, `tb/` | The control logic and its cocotb bench and reset test |
-| `benches/` | The line, loop, model, logic and block benches |
+| `benches/` | The line, loop, model, match, logic and block benches |
 | `model/` | The phase-domain model and the waveform measurements |
 | `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `scripts/` | CI helpers that print CPU time |

@@ -463,3 +463,23 @@ deck at 1 ps, which took 70 CPU s, gave 0.904 and 0.43 ps.
 
 At ff the worst enable case moved from 0.75 GHz, 0.124 of a period, to 1.0 GHz, 0.311 of a period, both at
 1.03 periods, since the two lay within 0.001 ps of each other.
+
+## CI run after the stage scale
+
+One `.ci/run` on a clean clone with an empty HOME at commit 81bc542 took 38 minutes 5 seconds of wall
+time and 188.5 CPU minutes on 8 cores, with `make sim` running by hand on the same cores. The benches
+printed these CPU minutes, 169.8 in all. The two planted faults took 218 s of wall time after the benches.
+
+| Bench | tt | ss | ff | Share in the plan, a corner |
+|---|---|---|---|---|
+| line | 1.3 | 1.6 | 1.9 | 3 |
+| loop | 33.9 | 43.2 | 45.1 | 30 |
+| model | 4.8 | 3.9 | 5.0 | 4 |
+| pfd | 7.3 | 6.9 | 8.0 | 9 |
+| match | 6.6 | | | 8 |
+| logic | 0.4 | | | 10 with the flow |
+
+The line bench fell from 15 to 21 CPU minutes a corner to under 2, and the PFD bench to its share. The loop
+bench is still over its share. At ss its settling runs took 126 and 102 cycles at G of 0.047 and 0.069,
+and at ff its ten-cycle runs at a 1.5 ps step were the largest part. The CI total misses the aim of 150 CPU
+minutes and 30 minutes of wall time, which `signoff/pending` carries.

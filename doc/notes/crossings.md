@@ -187,7 +187,7 @@ At every crossing every word and early bit equals the detector guide's table at 
 
 The loop bench ran once by hand at two crossings, `build/venv/bin/python benches/dll.py loop --corner
 ss_cold` on commit a6453ad and `build/venv/bin/python benches/dll.py loop --corner ff_hot_low_supply` on
-commit c7f5011, with the schematic netlists, beside other benches on the 8 cores. The ss_cold run fitted
+commit c7f5011, with the schematic netlists, beside other benches on the 8 cores. Both ran on the scaled stage with its first fixed loads (Cf1 30.5 fF), before they were raised to keep the band plan (band plan note), and have not run on the raised loads. The ss_cold run fitted
 its ten-cycle runs with each correction on two launches and printed model_error_pct = 14.18 (G 0.0638 and
 0.1113). The table gives for it the fit of c7f5011 applied to the cycle tables it printed. Both runs use the one
 ten-cycle run an end, started from a held control after eight fill launches (see the notes on the two-run
@@ -224,8 +224,8 @@ at ss_cold comes from a tail still 19.7 ps from lock at 0.75 GHz, because that r
 and the run's bench version took it from the fill before commit b009c09, so the figure above was worked
 out from the printed tail spacings by hand.
 
-At ff_hot_low_supply the 0.75 GHz end needs band 15, the slowest, at 0.2652 V, a quarter of the way into
-the window and outside its middle 60 %. The first run of the bench on commit b009c09 stopped there,
+At ff_hot_low_supply the 0.75 GHz end needs band 15, the slowest, at 0.2652 V, a place of 0.246 in the
+window (0.200 to 0.465 V), inside its middle 60 % by 0.046. The first run of the bench on commit b009c09 stopped there,
 because its sweep of the quarter, middle and three quarters of the window (1092 to 1330 ps in band 15)
 could not reach one period. The bench now moves the sweep toward the window end where the starts need
 it, here 0.200 to 0.333 V, and the run on commit c7f5011 met every loop row.
@@ -241,7 +241,7 @@ it, here 0.200 to 0.333 V, and the run on commit c7f5011 met every loop row.
 | Line bench holds at ff_high_passives | first sweeps lost edges and were run again, in both rounds | size the first holds from the corner's cfac as well as its process, in the line bench |
 | Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in both rounds, with `chgtol` in the second | not traced (line time step high passives note) |
 | Loop bench's spread at lock at ss_cold, 0.75 GHz | 2.9 ps from the tail's spacings, with the tail still 19.7 ps from lock, where the plan asks below 2 ps | read it from a settled whole transistor loop at ss_cold |
-| Lock point at ff_hot_low_supply, 0.75 GHz | band 15 at 0.2652 V, a quarter of the way into the window, outside its middle 60 % | check the band plan's reach at this crossing with the line bench |
+| Lock point at ff_hot_low_supply, 0.75 GHz | band 15 at 0.2652 V, a place of 0.246, near the edge of the middle 60 % | check the band plan's reach at this crossing with the line bench |
 
 The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply (the pump bench up to its leakage sweep, and by hand past it), and the PFD, combiner and detector benches have run at both passive crossings.
 

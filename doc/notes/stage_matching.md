@@ -67,8 +67,22 @@ On the stage before the scale the device shares reproduce the plan's figures wit
 
 The scaled stage meets the row at 0.78 %, with little margin. Its sigma fell by 2.0 and 2.1 times and not by the square root of five, 2.2, because the unscaled tap loads make the scaled line faster and move the lock points to a lower control, where the starving devices run at a lower overdrive. Nna0 gives 0.76 of the 0.99 ps at 1.0 GHz, then Npi1 0.32 ps, Npa1 0.27 ps, Nni0 0.25 ps and Nni1 0.23 ps. The combiner sigma a tap, 0.72 % of the stage delay at 1.0 GHz, is just over the plan's 0.7 %, and the pulse generator's input NMOS gives 0.77 of its 0.91 ps.
 
+## Fixed loads raised
+
+The fixed loads of the stage were then raised by the tap loads that did not scale (Cf1 41.7 fF, Cf0 44.7 fF), so that the delays and the band plan stay as before the scale (note on the search at the fast corner). `signoff sim signoff/dll.toml match --corner tt` on commit 9c8eff8 gave these schematic figures.
+
+| Figure | 1.0 GHz | 0.75 GHz |
+|---|---|---|
+| Lock point | band 4, 0.318 V | band 9, 0.336 V |
+| Stage delay | 126.6 ps | 168.1 ps |
+| Stage sigma | 0.955 ps, 0.755 % | 1.230 ps, 0.732 % |
+| With Nna0's slope over both steps | 0.793 % | 0.766 % |
+| Combiner sigma a tap | 0.915 ps, 0.723 % | 1.101 ps, 0.655 % |
+
+The row reads 0.755 %. The worst of 16 is predicted at a median of 8.2 ps and a 90th percentile of 9.9 ps at 4.0 GHz, and 10.2 and 12.2 ps at 3.0 GHz. The bench took 317 CPU seconds.
+
 ## Limits
 
-The +10 mV step is four and a half sigmas of Nna0, and the delay is not linear over it. At -10 mV Nna0 moves the delay 1.17 times as far as at +10 mV, so its slope over both steps puts the scaled stage at 0.82 % at 1.0 GHz, over the row. The row keeps the plan's one-sided step. Cutting Nna0's share by about a seventh would bring the two-step figure to about 0.75 %. A stronger degeneration of the first inverter's N starving path, or a scale of six, are the likely ways, and neither was simulated here.
+The +10 mV step is four and a half sigmas of Nna0, and the delay is not linear over it. At -10 mV Nna0 moves the delay 1.17 times as far as at +10 mV, so its slope over both steps put the scaled stage at 0.82 % at 1.0 GHz before the fixed loads were raised, over the row, and at 0.79 % after. The row keeps the plan's one-sided step. Cutting Nna0's share by about a seventh would bring the two-step figure to about 0.75 %. A stronger degeneration of the first inverter's N starving path, or a scale of six, are the likely ways, and neither was simulated here.
 
 The combiner decks hold one tap's path with the other merge inputs low, and their pulses arrive once a tap edge and not once a stage delay. The merge devices shared by several taps count in every tap's sigma, which reads high. The bench runs at typical only.
