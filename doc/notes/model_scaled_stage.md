@@ -72,3 +72,11 @@ bands. That part of the bench is shared with the line and loop benches and was l
 The pump fault (`tests/faults/pump_copy_oversized.patch`) was applied to an export of commit cbe4fdf and
 the bench run there by hand at ff (`build/venv/bin/python benches/model_bench.py --corner ff`). It gave
 `bandwidth_mhz` = 134.9, over the limit of 50 MHz, so the fault is still caught.
+
+## After the fixed loads were raised
+
+The stage's fixed loads were then raised to keep the first band plan (note on the search at the fast
+corner), and the short line now sets each band 800 ps before its edge (note on the band switch in the
+short line). The CI run at commit 81bc542 then gave `lock_ns` of 539, 549 and 539 ns at tt, ss and ff,
+`rj_ps` of 1.93, 2.08 and 1.71 ps with the bias at 1.87, 2.01 and 1.66 ps, two rail starts locked at
+every corner, and bandwidths of 15.9, 8.7 and 27.1 MHz, in 4.8, 3.9 and 5.0 CPU minutes.
