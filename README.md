@@ -68,9 +68,10 @@ note on crossings gives every run, and `signoff/pending` lists what is open.
 The whole transistor loop at typical (`make sim`) ran on commit 4168add, before the scale, and locked at
 both ends (84 CPU minutes, static phase errors of -0.22 and 0.00 ps, supply power 1.11 mW), and
 `doc/plots/lock_transient.png` comes from that run. On the scaled stage it was started by hand beside the CI
-run at commit 81bc542 (`benches/dll.py whole --plot`). When this was written its 1.0 GHz end had run 55
-cycles in band 5, moved 1.33 ps over the last 20 (G 0.086) and was running again for 87 cycles, and its
-0.75 GHz end (band 9) had not finished, so the scaled stage has no whole-loop figure yet.
+run at commit 81bc542 (`benches/dll.py whole --plot`). Its 0.75 GHz end locked in band 9 with a static phase
+error of -0.23 ps, G 0.130 and 0.13 ps of movement over the last 20 cycles. When this was written its
+1.0 GHz end had run 55 cycles in band 5, moved 1.33 ps over the last 20 (G 0.086) and was running again
+for 87 cycles, so the scaled stage has no whole-loop figure at 1.0 GHz yet.
 
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
