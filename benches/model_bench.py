@@ -33,7 +33,7 @@ RETRY_STEPS = (2e-12, 1e-12)
 SETTLE = 1.0e-9
 # Time from each band step of the short line to its reference edge. A band capacitor that switches on
 # shares its charge with the high stage node, and at 60 ps the first cycle of band 8 read 117 ps short at
-# ss and 0.2 V. At 800 ps it reads within 0.4 ps of a second cycle of the same band (band step note).
+# ss and 0.2 V. At 800 ps it reads within 0.4 ps of a second cycle of the same band (band switch note).
 BAND_STEP_LEAD = 800e-12
 # Lead of each slot of a deck whose band never changes
 SLOT_LEAD = 60e-12
@@ -263,8 +263,9 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=
     """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising.
 
     points, where given, takes the tap 1 rise time and the mean vbn and vbp of each band's slot,
-    keyed by (band, vctrl), for the loop bench's behavioural line. With edges the delays come as a dict of the rising and falling
-    stage delays and the pump copy current i(Vicp) at the operating point, before the first edge.
+    keyed by (band, vctrl), for the loop bench's behavioural line. With edges the delays come as a dict
+    of the rising and falling stage delays and the pump copy current i(Vicp) at the operating point,
+    before the first edge.
     """
     # The first cycle after the operating point runs about 2 ps a stage apart from the rest, so a
     # cycle of the first band goes first and is not measured.
