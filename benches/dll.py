@@ -34,9 +34,10 @@ SETTLING_SWAPS = {"dl_line": "dl_line_smooth", "div8": "div8_smooth", "comb": "c
 SETTLING_FILES = ["dl_line_smooth", "div8_smooth", "settling_loads"]
 
 # Reference ends of the loop runs: frequency, duty and the starting line as a share of one period.
+# The settling runs start 1 % off, which shortens the slow corner's runs by about 15 cycles an end.
 ENDS = [
-    {"name": "1000mhz", "freq": 1.0e9, "duty": 0.40, "start": 0.98},
-    {"name": "750mhz", "freq": 0.75e9, "duty": 0.60, "start": 1.02},
+    {"name": "1000mhz", "freq": 1.0e9, "duty": 0.40, "start": 0.99},
+    {"name": "750mhz", "freq": 0.75e9, "duty": 0.60, "start": 1.01},
 ]
 LOCK_WINDOW = 20          # reference cycles judged for lock
 ENABLE_CYCLES = 5         # cycles with the PFD held off, so the line settles from its uic start
@@ -50,7 +51,12 @@ SOURCE_OHMS = 50
 # Two-run form
 SETTLING_CYCLES = 64      # settling run length where the model gives no G
 SETTLING_LONGEST = 160    # longest settling run, and longest whole loop run
-SETTLING_MARGIN = 1.25    # margin on the decay cycles that set a run length
+SETTLING_MARGIN = 1.1     # margin on the decay cycles that set a run length
+# The settling top at a 3 ps step kept every tap edge within 0.3 ps of its 2 ps run at tt and ss, and
+# stopped on its time step at ff (note on the settling run step).
+SETTLING_STEP = 3e-12
+SETTLING_FAST_STEP = 2e-12
+SETTLING_RETRY = 2e-12
 SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a run length aims at
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
 # The whole top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, which shrank a start
@@ -68,6 +74,12 @@ RELEASE_POINTS = 9        # points of the raised cosine of the release
 # with 1e-17 at 2 ps than with 1e-16 at 1.5 ps, whose edges stayed within 0.02 ps of a 1 ps run (note on
 # the whole top at the fast corner).
 FAST_TEN_STEP = 1.5e-12
+# At tt and ss a 3 ps step with chgtol=1e-16 kept the phase errors of the ten-cycle runs within 0.07 ps and
+# the fill delays within 0.09 ps of their 2 ps runs, at about 30 % less time. One of four such runs stopped
+# on its time step, and a stopped run tries again at 2 ps (note on the settling run step).
+TEN_STEP = 3e-12
+TEN_CHARGE = "1e-16"
+TEN_RETRY = 2e-12
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -314,10 +326,11 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, q
     return "\n".join(lines) + "\n"
 
 
-def deck(title, settings, body, stop, circuits, probes, initial, step, tight=False):
+def deck(title, settings, body, stop, circuits, probes, initial, step, charge=None):
     saves = " ".join(f"v({name})" for name in probes)
-    return (f"* {title}\n" + spice.header_lines(settings, tight) + circuits + body + initial
-            + ".options method=trap\n"
+    tolerance = f".options chgtol={charge}\n" if charge else ""
+    return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
+            + ".options method=trap\n" + tolerance
             # The operating point of the whole top does not converge (gmin and source stepping fail), so
             # every run starts from uic with the supplies up and the control node preset by .ic.
             + f".save {saves} i(vsupply) i(vline)\n"
@@ -329,7 +342,7 @@ def deck(title, settings, body, stop, circuits, probes, initial, step, tight=Fal
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER, chain=None, tight=False):
+             retry=RETRY_STEP, priority=LATER, chain=None, charge=None):
     """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
@@ -338,7 +351,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
         circuits = circuit_text(circuits)
     with RUN_SLOTS.take(priority):
         try:
-            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step, tight),
+            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step, charge),
                                    folder, name, chain)[1]
         except spice.SimulationError as error:
             if "timestep too small" not in str(error):
@@ -346,7 +359,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
             log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:.0f} ps")
             # The stopped try counts in the bench's CPU time too.
             return error.cpu_seconds + spice.run_timed(
-                deck(title, settings, body, stop, circuits, probes, initial, retry, tight), folder, f"{name}_retry",
+                deck(title, settings, body, stop, circuits, probes, initial, retry, charge), folder, f"{name}_retry",
                 chain)[1]
 
 
@@ -696,9 +709,10 @@ def fit_line(settings, end, sweep, cost):
     n2, n1, n0 = np.polyfit(sweep["vbn"] - n_ref, speed, 2)
     p2, p1, p0 = np.polyfit(vdd - sweep["vbp"] - p_ref, speed, 2)
     fit = {"n0": n0, "n1": n1, "n2": n2, "nref": n_ref, "p0": p0, "p1": p1, "p2": p2, "pref": p_ref,
-           "width": 0.05, "rail": 0.05, "cmid": 10e-15, "cout": 10e-15}
-    # first guess: sixteen half stages, each slewing half the supply on 11.5 fF
-    fit["q"] = 16 * 11.5e-15 * vdd / 2
+           "width": 0.05, "rail": 0.05, "cmid": 9.6e-15, "cout": 10e-15}
+    # First guess, sixteen half stages each slewing half the supply on 11.0 fF. The fits of both ends at
+    # tt, ss and ff ended between 10.6 and 11.3 fF, with the mid node between 8.9 and 10.2 fF.
+    fit["q"] = 16 * 11.0e-15 * vdd / 2
     segments = [(sweep["band"], level) for level in sweep["vctrl"]]
     circuits = settling_text()
     for attempt in range(1, FIT_RUNS + 1):
@@ -761,8 +775,9 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     folder = spice.work_folder(f"loop_settling_{end['name']}")
     log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
         f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, {cycles} cycles")
+    step = SETTLING_FAST_STEP if settings["process"] == "ff" else SETTLING_STEP
     seconds = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(), SETTLING_PROBES,
-                       initial, folder, f"settling_{cycles}", priority=FIRST)
+                       initial, folder, f"settling_{cycles}", step=step, retry=SETTLING_RETRY, priority=FIRST)
     cost[f"settling_{end['name']}_{cycles}"] = seconds
     waves = read_waves(folder, SETTLING_PROBES, stop)
     tap0 = measure.edge_times(waves["time"], waves["v(xtop.tap0)"], half)
@@ -973,9 +988,12 @@ def ten_cycle_run(settings, end, sweep, cost):
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
-    step = FAST_TEN_STEP if settings["process"] == "ff" else LOOP_STEP
+    if settings["process"] == "ff":
+        step, retry = FAST_TEN_STEP, RETRY_STEP
+    else:
+        step, retry = TEN_STEP, TEN_RETRY
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       step=step, chain=False)
+                       step=step, retry=retry, chain=False, charge=TEN_CHARGE)
     cost[f"ten_{end['name']}_{side}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]

@@ -53,10 +53,10 @@ def test_decay_fit_too_few_errors():
 # Run length
 
 def test_settling_cycles_known_length():
-    print("G 0.06 from 24 ps needs 1.25 times 66 decay cycles")
+    print("G 0.06 from 24 ps needs 1.1 times 66 decay cycles")
     cycles = dll.settling_cycles(0.06, 24e-12, 1)
     decay_cycles = math.log(0.4 / 24) / math.log(0.94)
-    assert cycles == 1 + math.ceil(1.25 * decay_cycles) + dll.LOCK_WINDOW + 4 == 108
+    assert cycles == 1 + math.ceil(1.1 * decay_cycles) + dll.LOCK_WINDOW + 4 == 98
     assert cycles < dll.SETTLING_LONGEST
 
 
