@@ -70,10 +70,10 @@ SHORT_LINE_BUDGET = 0.02  # largest error of the short line against the whole to
 HOLD_OHMS = 10            # control hold of the ten-cycle runs
 RELEASE = 200e-12         # smooth release of the control hold once pd_en rises
 RELEASE_POINTS = 9        # points of the raised cosine of the release
-# At the fast process the ten-cycle deck stopped on its 2 ps step with chgtol=1e-16 and cost 28 % more
-# with 1e-17 at 2 ps than with 1e-16 at 1.5 ps, whose edges stayed within 0.02 ps of a 1 ps run (note on
-# the whole top at the fast corner).
-FAST_TEN_STEP = 1.5e-12
+# At the fast process the ten-cycle deck stopped on its 2 ps step with chgtol=1e-16. At 1.5 ps its 1.0 GHz
+# run stopped at 10.8 ns in two runs and ran again at 1 ps, and at 1.25 ps both ends ran to their end with
+# every edge within 0.1 ps of the runs at 1 and 1.5 ps (note on the settling run step).
+FAST_TEN_STEP = 1.25e-12
 # At tt and ss a 3 ps step with chgtol=1e-16 kept the phase errors of the ten-cycle runs within 0.07 ps and
 # the fill delays within 0.09 ps of their 2 ps runs, at about 30 % less time. One of four such runs stopped
 # on its time step, and a stopped run tries again at 2 ps (note on the settling run step).
@@ -335,7 +335,7 @@ def deck(title, settings, body, stop, circuits, probes, initial, step, charge=No
             # every run starts from uic with the supplies up and the control node preset by .ic.
             + f".save {saves} i(vsupply) i(vline)\n"
             + ".control\n"
-            + f"tran 1p {stop:.4e} 0 {step:.1e} uic\n"
+            + f"tran 1p {stop:.4e} 0 {step:.2e} uic\n"
             + "set wr_singlescale\nset wr_vecnames\n"
             + f"wrdata waves.txt {saves} i(vsupply) i(vline)\n"
             + "echo run_complete_marker\n.endc\n.end\n")

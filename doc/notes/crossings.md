@@ -17,7 +17,7 @@ The specification allows a supply of 0.665 to 0.735 V, a temperature of -40 to 1
 Every block bench takes the crossing name with `--corner`, for example:
 
 ```
-build/venv/bin/python benches/line.py --ends --corner ss_cold
+build/venv/bin/python benches/line.py --short --corner ss_cold
 build/venv/bin/python benches/pfd_block.py --corner ff_hot_low_supply
 build/venv/bin/python benches/cp_block.py --corner ss_low_passives
 build/venv/bin/python benches/comb_block.py --corner ff_high_passives
@@ -54,7 +54,7 @@ Each result below is judged against the specification's rows and the plan's budg
 
 The line bench's CI form runs every band at mid-window, then the bands that the search chooses, their neighbours and bands 0 and 15 at both window ends. It prints the band the search would choose at each reference end, the lock control and its place in the window, Kdl·I/T and the reach margin.
 
-Each run below is `build/venv/bin/python benches/line.py --ends --corner NAME`, run by hand with the present band plan and no other change. The place is 0 at the bottom of the window (0.2 V) and 1 at the top (vdd - 0.2 V). Kdl·I/T is in A/V, with I the total bias input current. The rows for ss and ff are the CI form runs of the band plan note, given for comparison.
+Each run below is `build/venv/bin/python benches/line.py --ends --corner NAME`, a form of the line bench that has since been replaced by `--short`, run by hand with the present band plan and no other change. The place is 0 at the bottom of the window (0.2 V) and 1 at the top (vdd - 0.2 V). Kdl·I/T is in A/V, with I the total bias input current. The rows for ss and ff are the CI form runs of the band plan note, given for comparison.
 
 | Crossing | Round | Range, 4 / line delay | Band, place at 1.0 GHz | Band, place at 0.75 GHz | Kdl·I/T at 1.0 and 0.75 GHz | Reach margin | Overlap, pairs measured | Fall minus rise | Met |
 |---|---|---|---|---|---|---|---|---|---|
@@ -230,6 +230,48 @@ because its sweep of the quarter, middle and three quarters of the window (1092 
 could not reach one period. The bench now moves the sweep toward the window end where the starts need
 it, here 0.200 to 0.333 V, and the run on commit c7f5011 met every loop row.
 
+### Second run on the raised loads
+
+The loop bench ran again by hand at both crossings on commit 27a8449, on the scaled stage with its raised
+fixed loads (Cf1 41.7 fF) and the bench of that commit (settling runs started 1 % off at a 3 ps step,
+ten-cycle runs at 3 ps with `chgtol=1e-16` at the slow process and 1.5 ps at the fast one). The commands
+were `build/venv/bin/python benches/dll.py loop --corner ss_cold` and `--corner ff_hot_low_supply`, side
+by side with the loop bench of tt, ss and ff and the whole loop of `make sim` on the 8 cores, with the
+schematic netlists. Both locked at both ends.
+
+| Figure | ss_cold | ff_hot_low_supply |
+|---|---|---|
+| locked (both ends, both runs) | 1 | 1 |
+| spe_ps, settling run | 0.492 | 0.594 |
+| bandwidth_mhz, settling run | 14.58 | 16.39 |
+| model_error_pct | 12.60 | 7.03 |
+| power_mw at 1.0 GHz | 1.616 | 2.978 |
+| Band, control at lock, 1.0 GHz | 0, 0.3469 V | 10, 0.3425 V |
+| Band, control at lock, 0.75 GHz | 4, 0.3417 V | 15, 0.3129 V |
+| Fit error of the behavioural line, 1.0 and 0.75 GHz | 0.58, 0.46 % | 0.15, 0.17 % |
+| Settling cycles, movement over the last 20 | 76 and 64, 0.21 and 0.16 ps | 60 and 51, 0.26 and 0.06 ps |
+| Movement over the two cycles before pd_en rises, 1.0 and 0.75 GHz | 0.021, 0.033 ps | 0.047, 0.080 ps |
+| Short line against the whole top, 1.0 and 0.75 GHz | -1.13, -1.66 % | -1.00, -0.74 % |
+| Measured start offset, 1.0 and 0.75 GHz | +18.89, -63.17 ps | +20.16, -50.19 ps |
+| G of the ten-cycle run, 1.0 and 0.75 GHz | 0.0645, 0.1108 | 0.0934, 0.1549 |
+| G of the model, 1.0 and 0.75 GHz | 0.0687, 0.0968 | 0.0999, 0.1447 |
+| G of the settling run, 1.0 and 0.75 GHz | 0.0916, 0.0929 | 0.0980, 0.1373 |
+| Static phase error of the ten-cycle fit, 1.0 and 0.75 GHz | 1.25, -0.28 ps | -0.43, -0.80 ps |
+| Tap spacing spread in the tail, 1.0 and 0.75 GHz | 0.36, 1.93 ps | 0.36, 0.74 ps |
+| Output period spread at lock from the tail's spacings and combiner delays, 1.0 and 0.75 GHz | 0.46, 3.19 ps | 0.49, 0.99 ps |
+| Phase error left in the last ten-cycle pairing, 1.0 and 0.75 GHz | 11.07, -22.14 ps | 8.20, -11.19 ps |
+| CPU seconds | 1583 | 2017 |
+
+Every ten-cycle run showed four output cycles and the one-period word in every cycle and a correction of
+the right sign. At ss_cold the 0.75 GHz run started 63 ps long, and its tail was still 22 ps from lock,
+so the spread at lock of 3.19 ps there comes from tap spacings of a line 1.6 % off one period (stages 4,
+5 and 8 shorter by 1 to 2 ps, as in the first run). That item stays open. At ss_cold the settling G at
+1.0 GHz (0.0916) lies 42 % above the ten-cycle G, though the model error, which compares the model with
+the ten-cycle run, is 12.6 %. Its phase errors fell from 17.0 to 7.4 ps over the first three pairings
+and then decayed at a local G of 0.065 to 0.069 from the fourth pairing on, as the ten-cycle run and the
+model do. The settling fit starts at the largest error after the first pairing and fits one decay, so
+the fast first drop raises its G. What makes the first drop fast at this crossing was not traced.
+
 ## Open items
 
 | Item | State | Proposed mend |
@@ -240,7 +282,7 @@ it, here 0.200 to 0.333 V, and the run on commit c7f5011 met every loop row.
 | Fall minus rise delay of a stage at ss_cold and ff_high_passives | met, -4.46 and +4.55 ps with the first bias, -2.52 and -2.62 ps with the four-times bias, cause of the change not traced | run the loop bench's 40 and 60 % duty cases at these crossings |
 | Line bench holds at ff_high_passives | first sweeps lost edges and were run again, in both rounds | size the first holds from the corner's cfac as well as its process, in the line bench |
 | Line bench at ff_high_passives | every transient stopped on its 2 ps step at node ref, in both rounds, with `chgtol` in the second | not traced (line time step high passives note) |
-| Loop bench's spread at lock at ss_cold, 0.75 GHz | 2.9 ps from the tail's spacings, with the tail still 19.7 ps from lock, where the plan asks below 2 ps | read it from a settled whole transistor loop at ss_cold |
+| Loop bench's spread at lock at ss_cold, 0.75 GHz | 2.9 ps from the tail's spacings with the first fixed loads, 3.19 ps on the raised loads, with the tail still 20 to 22 ps from lock, where the plan asks below 2 ps | read it from a settled whole transistor loop at ss_cold |
 | Lock point at ff_hot_low_supply, 0.75 GHz | band 15 at 0.2652 V, a place of 0.246, near the edge of the middle 60 % | check the band plan's reach at this crossing with the line bench |
 
 The second round closed three items of the first. The pump null at ss_cold is measured (largest 0.69 ps in the middle share), every block bench has run at ss_cold_high_supply (the pump bench up to its leakage sweep, and by hand past it), and the PFD, combiner and detector benches have run at both passive crossings.

@@ -1,4 +1,4 @@
-# Settling run stopped on its time step above 2 ps
+# Time step of the settling and ten-cycle runs
 
 ## What was seen
 
@@ -20,3 +20,71 @@ on the whole top with this PFD.
 
 The settling run and the fit runs of the behavioural line take the same 2 ps largest step as the
 transistor runs, and a stop is tried again at 1 ps. At 2 ps no settling run stopped at tt.
+
+## A 3 ps step on the scaled stage
+
+The loop bench took 34 to 45 CPU minutes a corner in the CI run at commit 81bc542, over its share of 30.
+Copies of that run's decks, and for the default tolerance at 3 ps and the ff run at 0.75 GHz copies of the
+same decks from the loop bench run on commit 27a8449, were run again by hand with other steps and options,
+one ngspice run each, with four to eight runs on the 8 cores. Each was compared with the CI run of the
+same deck at 2 ps unless its row names another run.
+
+| Deck | Step and charge tolerance | Result | CPU s | Time points against 2 ps | Against the run at 2 ps |
+|---|---|---|---|---|---|
+| Settling run, tt, 1.0 GHz, 79 cycles | 3 ps | runs to its end | 281 | 68 % | errors within 0.19 ps, last 20 within 0.10 ps, static phase error 0.04 against 0.12 ps |
+| Same | 3 ps, `chgtol=1e-16` | runs to its end | 289 | 68 % | errors within 0.24 ps, static phase error 0.10 ps |
+| Same | 4 ps, `chgtol=1e-16` | stops at 8.40 ns on node pd_en | 23 | | |
+| Settling run, tt, 0.75 GHz, 65 cycles | 3 ps | runs to its end | 230 | 67 % | errors within 0.28 ps, static phase error -0.14 against -0.23 ps |
+| Settling run, ss, 1.0 GHz, 126 cycles | 3 ps | runs to its end | 404 | 68 % | errors within 0.20 ps, last 20 within 0.02 ps |
+| Same | 3 ps, `chgtol=1e-16` | runs to its end | 382 | 68 % | errors within 0.20 ps |
+| Same | 4 ps, `chgtol=1e-16` | runs to its end | 329 | 52 % | errors within 0.72 ps, movement 0.25 against 0.10 ps |
+| Settling run, ss, 0.75 GHz, 102 cycles | 3 ps | runs to its end | 350 | 67 % | errors within 0.20 ps, static phase error the same to 0.01 ps |
+| Settling run, ff, 1.0 GHz | 3 ps (the header's `chgtol=1e-16`) | stops at 2.89 ns on node pd_en | 14 | | |
+| Same | 3 ps, with 1 fF on pd_en | stops at the same time | 14 | | |
+| Settling run, ff, 0.75 GHz | 3 ps (the header's `chgtol=1e-16`) | stops at 8.53 ns on node pd_en | 31 | | |
+| Settling run, ff, 1.0 GHz | 3 ps with `itl4` of 20, 50 or 200, `method=gear`, `rshunt=1e12`, or `abstol=1e-13 vntol=1e-7` | stops at 2.89 ns on node pd_en in each | 13 to 18 | | |
+| Same | 3 ps, pd_en driven through 1 kΩ with 1 fF | stops at 5.39 ns on node pd_en | 26 | | |
+| Same | 3 ps, `chgtol=1e-17` | stops at 20.4 ns on node pd_en | 122 | | |
+| Ten-cycle run, tt, 1.0 GHz | 3 ps, `chgtol=1e-16` | runs to its end | 325 | 80 % | phase errors within 0.06 ps, fill delays within 0.06 ps |
+| Same | 2.5 ps, `chgtol=1e-16` | runs to its end | 413 | | |
+| Ten-cycle run, tt, 0.75 GHz | 3 ps, `chgtol=1e-16` | stops at 6.57 ns on node ref | 102 | | |
+| Same | 2.5 ps, `chgtol=1e-16` | runs to its end | 529 | | |
+| Same | 3 ps, `chgtol=1e-17` | runs to its end | 800 | | |
+| Ten-cycle run, ss, 1.0 GHz | 3 ps, `chgtol=1e-16` | runs to its end | 254 | 72 % | phase errors within 0.07 ps, fill delays within 0.09 ps |
+| Ten-cycle run, ss, 0.75 GHz | 3 ps, `chgtol=1e-16` | runs to its end | 362 | 71 % | phase errors within 0.05 ps, fill delays within 0.07 ps |
+| Ten-cycle run, tt, 1.0 GHz | 3 ps, default tolerance | stops at 6.77 ns on node ref | 128 | | |
+| Ten-cycle run, tt, 0.75 GHz | 3 ps, default tolerance | stops at 2.92 ns on node ref | 58 | | |
+| Ten-cycle run, ff, 1.0 GHz | 1.5 ps, `chgtol=1e-16` (the CI deck) | stops at 10.77 ns on node ref | | | |
+| Same | 1.5 ps, `chgtol=1e-16`, `rshunt=1e12` | stops at 10.77 ns on node ref | 316 | | |
+| Same | 1.5 ps, `chgtol=1e-16`, `method=gear` | runs to its end | 751 | 82 % of the CI retry at 1 ps | against that retry, phase errors within 0.10 ps, fill delays within 0.12 ps |
+| Same | 1.25 ps, `chgtol=1e-16` | runs to its end | 640 | 81 % of the CI retry at 1 ps | against that retry, phase errors within 0.01 ps, fill delays within 0.01 ps |
+| Ten-cycle run, ff, 0.75 GHz | 1.25 ps, `chgtol=1e-16` | runs to its end | 907 | 117 % of the run at 1.5 ps | against the run at 1.5 ps, phase errors within 0.01 ps |
+| Ten-cycle run, ff, 1.0 GHz | 1.5 ps, `chgtol=1e-17` | runs to its end | 860 | | |
+| Same | 2 ps, `chgtol=1e-17` | runs to its end | 837 | | |
+
+The 2 ps runs of CI cost 407 to 724 CPU s for the settling runs and 435 to 574 s for the ten-cycle runs
+at tt and ss, on a machine loaded by the whole loop run beside them. The ten-cycle differences are almost
+the same in every cycle (about -0.06 ps), so they move the fitted static phase error and leave G alone.
+
+At ff both settling runs stopped on pd_en at 3 ps soon after the PFD was enabled, and a capacitor of
+1 fF on pd_en did not move the stop. The smaller tolerance costs more than the larger step saves at
+2.5 ps and at 3 ps with `1e-17`.
+
+## Steps now
+
+- The settling runs take 3 ps at tt and ss and 2 ps at ff, and a stopped run tries again at 2 ps.
+- The ten-cycle runs take 3 ps with `chgtol=1e-16` at tt and ss, and a stopped run tries again at 2 ps.
+  One of the four runs above stopped, so some CI runs will pay for a try and a retry.
+- The ten-cycle runs at ff take 1.25 ps with `chgtol=1e-16` and a retry at 1 ps. At 1.5 ps the 1.0 GHz
+  run stopped at 10.77 ns in the CI run and again in the run by hand below, and cost 1057 to 1157 s with
+  its retry at 1 ps. At 1.25 ps it cost 640 s and the 0.75 GHz run 907 s, against 767 s at 1.5 ps. A run
+  at 2 ps with `1e-17` cost 837 s.
+
+Each deck stops or runs through in the same way every time it is run, so a stop found here comes back in
+every CI run of the same design. The tt run at 0.75 GHz stops at 3 ps and pays for its retry at 2 ps. At
+ff the settling runs stopped at 3 ps whatever was changed, so they stay at 2 ps. A change of the design
+moves the stops, and the retries keep a stopped run from failing the bench.
+
+The loop bench ran by hand at tt, ss and ff with these steps on commit 27a8449 (`signoff sim
+signoff/dll.toml loop --corner CORNER`, the three corners side by side with the crossings and `make sim`),
+with 1.5 ps at ff. Its figures are in the cost note.
