@@ -483,3 +483,45 @@ The line bench fell from 15 to 21 CPU minutes a corner to under 2, and the PFD b
 bench is still over its share. At ss its settling runs took 126 and 102 cycles at G of 0.047 and 0.069,
 and at ff its ten-cycle runs at a 1.5 ps step were the largest part. The CI total misses the aim of 150 CPU
 minutes and 30 minutes of wall time, which `signoff/pending` carries.
+
+## Loop bench cut, third round
+
+The loop bench's settling and ten-cycle runs changed in five ways, each measured before it went in (see
+the note on the settling run step for the step trials).
+
+| Change | Reason | Measured |
+|---|---|---|
+| Settling runs start 1 % of a period from lock, not 2 % | the decay from 2 % took 15 to 20 cycles more at ss | the settling runs settled at every corner and crossing below |
+| Settling margin of 1.1 on the decay cycles, not 1.25 | the settling runs of the CI run ended with 0.02 to 0.12 ps of movement over their last 20 cycles against the 0.5 ps rule, and the model's G lay at most 3.3 % above the settling G at any end, which shortens a run by that share at most | movements of 0.01 to 0.26 ps below |
+| Settling runs at 3 ps at tt and ss | 68 % of the time points of a 2 ps run, edges within 0.3 ps | every settling run at tt, ss and ss_cold ran through at 3 ps |
+| Ten-cycle runs at 3 ps with `chgtol=1e-16` at tt and ss, 1.25 ps at ff | 71 to 80 % of the time points at tt and ss, and no stop at ff | the tt run at 0.75 GHz stops at 3 ps and runs again at 2 ps |
+| First guess of the behavioural line closer to the fits that CI made | every end took two fit runs | one fit run an end, fit errors of 0.15 to 0.78 % |
+
+Starting 1 % off moves the settling G at 0.75 GHz. The first pairing there carries a start-up step of
+about +8 ps, so a line planned 13.3 ps long starts the decay from about -5 ps, where the PFD works on
+pulses of a few picoseconds. At tt the settling G at 0.75 GHz fell from 0.127 to 0.108, and the
+bandwidth row, the larger of the two ends, from 15.1 to 13.8 MHz, now set by the 1.0 GHz end. The
+model_error_pct row compares the model with the ten-cycle runs, which did not change.
+
+### Runs
+
+The loop bench ran by hand on commit 27a8449 at tt, ss and ff with `signoff sim signoff/dll.toml loop
+--corner CORNER`, each from its own clone, side by side with the loop bench at the crossings ss_cold and
+ff_hot_low_supply and the whole loop of `make sim`, which shared eight processor slots, and up to six
+ngspice runs of the step trials outside those slots, on the 8 cores.
+That commit still ran the ten-cycle runs at ff at 1.5 ps.
+
+| Part, CPU s | tt | ss | ff | ss_cold | ff_hot_low_supply |
+|---|---|---|---|---|---|
+| Model block measurement | 121 | 113 | 129 | 94 | 147 |
+| Behavioural line fits (one an end) | 72 | 69 | 77 | 69 | 85 |
+| Settling runs | 487 (65, 55 cycles) | 707 (98, 82 cycles) | 546 (48, 42 cycles) | 587 (76, 64 cycles) | 650 (60, 51 cycles) |
+| Ten-cycle runs | 1030 | 725 | 1824 | 833 | 1135 |
+| Loop bench in all | 1711 | 1615 | 2575 | 1583 | 2017 |
+| Loop bench in the CI run at commit 81bc542 | 2033 | 2593 | 2706 | | |
+
+The tt ten-cycle run at 0.75 GHz stopped at 3 ps and cost 649 s with its retry at 2 ps. The ff ten-cycle
+run at 1.0 GHz stopped at 1.5 ps and cost 1057 s with its retry at 1 ps, and the same deck ran through at
+1.25 ps in 640 s by hand, so the ff ten-cycle runs now take 1.25 ps (about 1550 s for both). All three
+corners met the row `lock`, with spe_ps 0.148, 0.720 and 0.179, bandwidth_mhz 13.76, 7.95 and 25.69 and
+model_error_pct 8.98, 11.85 and 7.56 at tt, ss and ff.
