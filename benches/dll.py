@@ -34,10 +34,12 @@ SETTLING_SWAPS = {"dl_line": "dl_line_smooth", "div8": "div8_smooth", "comb": "c
 SETTLING_FILES = ["dl_line_smooth", "div8_smooth", "settling_loads"]
 
 # Reference ends of the loop runs: frequency, duty and the starting line as a share of one period.
-# The settling runs start 1 % off, which shortens the slow corner's runs by about 15 cycles an end.
+# The first pairing after enable moves the phase error by +6 to +10 ps at both ends. A line 1 % short at
+# 1.0 GHz then starts the decay from about 16 ps, and a line 2 % long at 0.75 GHz from about -17 ps.
+# A line only 1 % long there started the settling run from -5 ps and the whole loop within 0.3 ps of lock.
 ENDS = [
     {"name": "1000mhz", "freq": 1.0e9, "duty": 0.40, "start": 0.99},
-    {"name": "750mhz", "freq": 0.75e9, "duty": 0.60, "start": 1.01},
+    {"name": "750mhz", "freq": 0.75e9, "duty": 0.60, "start": 1.02},
 ]
 LOCK_WINDOW = 20          # reference cycles judged for lock
 ENABLE_CYCLES = 5         # cycles with the PFD held off, so the line settles from its uic start

@@ -491,17 +491,19 @@ the note on the settling run step for the step trials).
 
 | Change | Reason | Measured |
 |---|---|---|
-| Settling runs start 1 % of a period from lock, not 2 % | the decay from 2 % took 15 to 20 cycles more at ss | the settling runs settled at every corner and crossing below |
+| Settling runs at 1.0 GHz start 1 % of a period short, not 2 % | the decay from 2 % took 15 to 20 cycles more at ss | the settling runs settled at every corner and crossing below |
 | Settling margin of 1.1 on the decay cycles, not 1.25 | the settling runs of the CI run ended with 0.02 to 0.12 ps of movement over their last 20 cycles against the 0.5 ps rule, and the model's G lay at most 3.3 % above the settling G at any end, which shortens a run by that share at most | movements of 0.01 to 0.26 ps below |
 | Settling runs at 3 ps at tt and ss | 68 % of the time points of a 2 ps run, edges within 0.3 ps | every settling run at tt, ss and ss_cold ran through at 3 ps |
 | Ten-cycle runs at 3 ps with `chgtol=1e-16` at tt and ss, 1.25 ps at ff | 71 to 80 % of the time points at tt and ss, and no stop at ff | the tt run at 0.75 GHz stops at 3 ps and runs again at 2 ps |
 | First guess of the behavioural line closer to the fits that CI made | every end took two fit runs | one fit run an end, fit errors of 0.15 to 0.78 % |
 
-Starting 1 % off moves the settling G at 0.75 GHz. The first pairing there carries a start-up step of
-about +8 ps, so a line planned 13.3 ps long starts the decay from about -5 ps, where the PFD works on
-pulses of a few picoseconds. At tt the settling G at 0.75 GHz fell from 0.127 to 0.108, and the
-bandwidth row, the larger of the two ends, from 15.1 to 13.8 MHz, now set by the 1.0 GHz end. The
-model_error_pct row compares the model with the ten-cycle runs, which did not change.
+The runs below on commit 27a8449 started both ends 1 % off. The first pairing after enable moves the
+phase error by +6 to +10 ps at both ends, so at 0.75 GHz a line planned 13.3 ps long started the settling
+decay from about -5 ps, where the PFD works on pulses of a few picoseconds. There the settling G at tt
+fell from 0.127 to 0.108, and the bandwidth row, the larger of the two ends, from 15.1 to 13.8 MHz. The
+whole loop of `make sim` on the same commit started its 0.75 GHz end within 0.3 ps of lock and showed no
+decay. The 0.75 GHz end therefore starts 2 % long again, from about -17 ps after the first pairing, which
+costs about 5 to 11 settling cycles more than the runs below. The 1.0 GHz end starts from about 16 ps.
 
 ### Runs
 
