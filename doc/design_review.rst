@@ -315,6 +315,7 @@ whether that bench exists yet. T stands for one reference period.
        rises must stay below 0.2 ps.
      - Loop bench at every corner prints the movement, and the loop bench ran by hand at the crossings.
      - the top has no operating point, so each ten-cycle run starts from uic with the control held and eight fill launches and fails above 0.2 ps; locked by hand at ss_cold and ff_hot_low_supply
+       on the raised fixed loads (commit 27a8449), with 0.021 to 0.080 ps of movement before pd_en rises
 
 The ends bench that findings 2 and 16 also name is not built yet. The cost per step is in the design notes,
 and there is no datasheet yet.

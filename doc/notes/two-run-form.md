@@ -36,15 +36,16 @@ swept controls. The slope error compares the delay gain of the smooth line at it
 the short line at its lock, each from a quadratic in log delay through its three points. G of the
 settling run against G of the ten-cycle run is the check of the whole settling loop at lock.
 
-The settling run starts 2 % of a period from lock, and its length comes from the model's G at the lock
-point. It is the number of cycles for the decay from the starting offset to 0.4 ps, times a margin of
-1.25, plus the 20-cycle lock window and four cycles, at most 160. Where it does not settle, it runs once
+The settling run starts 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, so that both ends
+start their decay from about 16 ps after the first pairing (cost note, third round). Its length comes from
+the model's G at the lock point. It is the number of cycles for the decay from the starting offset to
+0.4 ps, times a margin of 1.1, plus the 20-cycle lock window and four cycles, at most 160. Where it does not settle, it runs once
 more, with its length taken the same way from the slower of its own G and the G of the ten-cycle run,
 and from its fitted amplitude. G of a run is fitted from its largest
 phase error after the first pairing, because the first pairing carries a start-up step (see the note on
 the slow-corner settling run). The whole transistor loop (`make sim`) runs 55 cycles, and where it has not
 locked, once more with its length set the same way from its own decay, at most 160 cycles. A loop with
-G of 0.06 from a 25 ps start then runs about 126 cycles.
+G of 0.06 from a 25 ps start then runs about 100 cycles.
 
 Each end has one ten-cycle run, started short at 1.0 GHz and long at 0.75 GHz, the plan's one run a
 reference end. The run holds the control where the short line spans 0.97 or 1.03 of a period, through
