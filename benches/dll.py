@@ -77,11 +77,11 @@ RELEASE_POINTS = 9        # points of the raised cosine of the release
 # every edge within 0.1 ps of the runs at 1 and 1.5 ps (note on the settling run step).
 FAST_TEN_STEP = 1.25e-12
 # At tt and ss a 3 ps step with chgtol=1e-16 kept the phase errors of the ten-cycle runs within 0.07 ps and
-# the fill delays within 0.09 ps of their 2 ps runs, at about 30 % less time. One of four such runs stopped
-# on its time step, and a stopped run tries again at 2 ps (note on the settling run step).
+# the fill delays within 0.09 ps of their 2 ps runs, at about 30 % less time. The tt run at 0.75 GHz stops
+# at 3 ps and tries again at 2.5 ps, where both tt runs ran through (note on the settling run step).
 TEN_STEP = 3e-12
 TEN_CHARGE = "1e-16"
-TEN_RETRY = 2e-12
+TEN_RETRY = 2.5e-12
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -577,7 +577,8 @@ def hold_of(period, periods):
     return grid(BIAS_SETTLE + periods * period + 100e-12)
 
 
-def line_run(settings, period, segments, circuits, parameters, folder_name, title, periods=1.5, priority=LATER):
+def line_run(settings, period, segments, circuits, parameters, folder_name, title, periods=1.5, priority=LATER,
+             step=LOOP_STEP, retry=RETRY_STEP):
     """Delay, tap 4 rise time and bias of the line in each (band, control) segment of one transient, PFD off.
 
     The reference runs at 50 % duty, where no band swallows its pulse.
@@ -591,7 +592,8 @@ def line_run(settings, period, segments, circuits, parameters, folder_name, titl
     stop = LINE_LEAD + hold * len(segments)
     body = parameters + sources(settings, end, bands, 0, None, vctrl_drive=levels)
     folder = spice.work_folder(folder_name)
-    cpu = simulate(title, settings, body, stop, circuits, LINE_PROBES, "", folder, "line", priority=priority)
+    cpu = simulate(title, settings, body, stop, circuits, LINE_PROBES, "", folder, "line", step=step, retry=retry,
+                   priority=priority)
     waves = read_waves(folder, LINE_PROBES, stop)
     time_axis = waves["time"]
     vdd = settings["vdd"]
@@ -717,10 +719,13 @@ def fit_line(settings, end, sweep, cost):
     fit["q"] = 16 * 11.0e-15 * vdd / 2
     segments = [(sweep["band"], level) for level in sweep["vctrl"]]
     circuits = settling_text()
+    # The fit runs simulate the settling top, so they take the settling run's step.
+    step = settling_step(settings)
     for attempt in range(1, FIT_RUNS + 1):
         points, seconds = line_run(settings, period_of(end), segments, circuits, smooth_parameters(fit),
                                    f"loop_fit_{end['name']}_{attempt}",
-                                   f"behavioural line, fit {attempt} at {end['name']}", priority=FIRST)
+                                   f"behavioural line, fit {attempt} at {end['name']}", priority=FIRST, step=step,
+                                   retry=SETTLING_RETRY)
         cost[f"fit_{end['name']}_{attempt}"] = seconds
         behavioural = as_sweep(points)
         ratio = behavioural["delay"] / sweep["delay"]
@@ -764,6 +769,11 @@ def enable_time(period):
     return grid(period / 4 + 2 * period + period / 8 + period / 4)
 
 
+def settling_step(settings):
+    """Largest time step of the settling top, in the settling and fit runs."""
+    return SETTLING_FAST_STEP if settings["process"] == "ff" else SETTLING_STEP
+
+
 def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     """Loop settling with the smooth line and dividers, the PFD, pump, bias and detector on transistors."""
     period = period_of(end)
@@ -777,7 +787,7 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     folder = spice.work_folder(f"loop_settling_{end['name']}")
     log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
         f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, {cycles} cycles")
-    step = SETTLING_FAST_STEP if settings["process"] == "ff" else SETTLING_STEP
+    step = settling_step(settings)
     seconds = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(), SETTLING_PROBES,
                        initial, folder, f"settling_{cycles}", step=step, retry=SETTLING_RETRY, priority=FIRST)
     cost[f"settling_{end['name']}_{cycles}"] = seconds
