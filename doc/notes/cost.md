@@ -496,6 +496,8 @@ the note on the settling run step for the step trials).
 | Settling runs at 3 ps at tt and ss | 68 % of the time points of a 2 ps run, edges within 0.3 ps | every settling run at tt, ss and ss_cold ran through at 3 ps |
 | Ten-cycle runs at 3 ps with `chgtol=1e-16` at tt and ss, 1.25 ps at ff | 71 to 80 % of the time points at tt and ss, and no stop at ff | the tt run at 0.75 GHz stops at 3 ps and runs again at 2 ps |
 | First guess of the behavioural line closer to the fits that CI made | every end took two fit runs | one fit run an end, fit errors of 0.15 to 0.78 % |
+| Fit runs at the settling run's step and retry | the fit runs simulate the settling top | |
+| Ten-cycle retry at 2.5 ps at tt and ss, not 2 ps | the tt run at 0.75 GHz stops at 3 ps in every run | 529 s at 2.5 ps against about 590 s at 2 ps, by hand |
 
 The runs below on commit 27a8449 started both ends 1 % off. The first pairing after enable moves the
 phase error by +6 to +10 ps at both ends, so at 0.75 GHz a line planned 13.3 ps long started the settling
@@ -527,3 +529,16 @@ run at 1.0 GHz stopped at 1.5 ps and cost 1057 s with its retry at 1 ps, and the
 1.25 ps in 640 s by hand, so the ff ten-cycle runs now take 1.25 ps (about 1550 s for both). All three
 corners met the row `lock`, with spe_ps 0.148, 0.720 and 0.179, bandwidth_mhz 13.76, 7.95 and 25.69 and
 model_error_pct 8.98, 11.85 and 7.56 at tt, ss and ff.
+
+### Short line at 7 ps
+
+The short line runs in the line bench, the model bench, the pump fault's model bench and the loop bench's
+block measurement, nine times a CI run. At a 7 ps step in place of 5 ps, `signoff sim signoff/dll.toml
+line --corner CORNER` on commit 10008f6 with the step changed by hand gave every band delay within 0.17 %
+of the CI run of that commit at tt, ss and ff, the range and overlap figures within 0.12 % and the lock
+places within 0.0014. It cost 70 and 68 CPU s at tt and ss against 97 and 100 s in CI. At ff all three
+decks stopped on their 7 ps step and ran again at 2 ps (174 CPU s), so the fast process keeps 5 ps. The
+match bench keeps 5 ps for its small shifts. The model bench at tt with the 7 ps line (commit 43d6567)
+gave rj_ps 1.922, lock_ns 538.7 and bandwidth_mhz 15.85 against 1.925, 538.7 and 15.86 in CI, and its
+short line took 81 CPU s against 137 s. A kick deck at 3 ps in place of 2 ps moved the peak sensitivities
+by up to 4.6 %, so the kicks keep 2 ps.

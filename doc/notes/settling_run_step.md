@@ -25,7 +25,8 @@ transistor runs, and a stop is tried again at 1 ps. At 2 ps no settling run stop
 
 The loop bench took 34 to 45 CPU minutes a corner in the CI run at commit 81bc542, over its share of 30.
 Copies of that run's decks, and for the default tolerance at 3 ps and the ff run at 0.75 GHz copies of the
-same decks from the loop bench run on commit 27a8449, were run again by hand with other steps and options,
+same decks from the loop bench run on commit 27a8449, and for the ff settling runs at 2.5 ps copies from
+the CI run at commit 10008f6, were run again by hand with other steps and options,
 one ngspice run each, with four to eight runs on the 8 cores. Each was compared with the CI run of the
 same deck at 2 ps unless its row names another run.
 
@@ -45,6 +46,8 @@ same deck at 2 ps unless its row names another run.
 | Settling run, ff, 1.0 GHz | 3 ps with `itl4` of 20, 50 or 200, `method=gear`, `rshunt=1e12`, or `abstol=1e-13 vntol=1e-7` | stops at 2.89 ns on node pd_en in each | 13 to 18 | | |
 | Same | 3 ps, pd_en driven through 1 kΩ with 1 fF | stops at 5.39 ns on node pd_en | 26 | | |
 | Same | 3 ps, `chgtol=1e-17` | stops at 20.4 ns on node pd_en | 122 | | |
+| Settling run, ff, 1.0 GHz, 48 cycles | 2.5 ps (the header's `chgtol=1e-16`) | stops at 2.90 ns on node pd_en | 16 | | |
+| Settling run, ff, 0.75 GHz, 45 cycles | 2.5 ps (the header's `chgtol=1e-16`) | stops at 13.85 ns on node pd_en | 65 | | |
 | Ten-cycle run, tt, 1.0 GHz | 3 ps, `chgtol=1e-16` | runs to its end | 325 | 80 % | phase errors within 0.06 ps, fill delays within 0.06 ps |
 | Same | 2.5 ps, `chgtol=1e-16` | runs to its end | 413 | | |
 | Ten-cycle run, tt, 0.75 GHz | 3 ps, `chgtol=1e-16` | stops at 6.57 ns on node ref | 102 | | |
@@ -73,8 +76,10 @@ At ff both settling runs stopped on pd_en at 3 ps soon after the PFD was enabled
 ## Steps now
 
 - The settling runs take 3 ps at tt and ss and 2 ps at ff, and a stopped run tries again at 2 ps.
-- The ten-cycle runs take 3 ps with `chgtol=1e-16` at tt and ss, and a stopped run tries again at 2 ps.
-  One of the four runs above stopped, so some CI runs will pay for a try and a retry.
+- The fit runs of the behavioural line simulate the settling top, so they take its step and its retry.
+- The ten-cycle runs take 3 ps with `chgtol=1e-16` at tt and ss, and a stopped run tries again at
+  2.5 ps, where both tt runs ran through. The tt run at 0.75 GHz stops at 3 ps in every run, as it did in
+  the CI run at commit 10008f6.
 - The ten-cycle runs at ff take 1.25 ps with `chgtol=1e-16` and a retry at 1 ps. At 1.5 ps the 1.0 GHz
   run stopped at 10.77 ns in the CI run and again in the run by hand below, and cost 1057 to 1157 s with
   its retry at 1 ps. At 1.25 ps it cost 640 s and the 0.75 GHz run 907 s, against 767 s at 1.5 ps. A run
