@@ -535,7 +535,7 @@ model_error_pct 8.98, 11.85 and 7.56 at tt, ss and ff.
 The short line runs in the line bench, the model bench, the pump fault's model bench and the loop bench's
 block measurement, nine times a CI run. At a 7 ps step in place of 5 ps, `signoff sim signoff/dll.toml
 line --corner CORNER` on commit 10008f6 with the step changed by hand gave every band delay within 0.17 %
-of the CI run of that commit at tt, ss and ff, the range and overlap figures within 0.12 % and the lock
+of the CI run of that commit at tt, ss and ff, the range and overlap figures within 0.16 % and the lock
 places within 0.0014. It cost 70 and 68 CPU s at tt and ss against 97 and 100 s in CI. At ff all three
 decks stopped on their 7 ps step and ran again at 2 ps (174 CPU s), so the fast process keeps 5 ps. The
 match bench keeps 5 ps for its small shifts. The model bench at tt with the 7 ps line (commit 43d6567)
