@@ -358,7 +358,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
         except spice.SimulationError as error:
             if "timestep too small" not in str(error):
                 raise
-            log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:.0f} ps")
+            log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:g} ps")
             # The stopped try counts in the bench's CPU time too.
             return error.cpu_seconds + spice.run_timed(
                 deck(title, settings, body, stop, circuits, probes, initial, retry, charge), folder, f"{name}_retry",
