@@ -77,11 +77,11 @@ RELEASE_POINTS = 9        # points of the raised cosine of the release
 # every edge within 0.1 ps of the runs at 1 and 1.5 ps (note on the settling run step).
 FAST_TEN_STEP = 1.25e-12
 # At tt and ss a 3 ps step with chgtol=1e-16 kept the phase errors of the ten-cycle runs within 0.07 ps and
-# the fill delays within 0.09 ps of their 2 ps runs, at about 30 % less time. The tt run at 0.75 GHz stops
-# at 3 ps and tries again at 2.5 ps, where both tt runs ran through (note on the settling run step).
+# the fill delays within 0.09 ps of their 2 ps runs, at about 30 % less time. A run that stops tries
+# again at 2 ps and then at 1 ps. A retry at 2.5 ps stopped too (note on the settling run step).
 TEN_STEP = 3e-12
 TEN_CHARGE = "1e-16"
-TEN_RETRY = 2.5e-12
+TEN_RETRY = 2e-12
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -345,24 +345,32 @@ def deck(title, settings, body, stop, circuits, probes, initial, step, charge=No
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
              retry=RETRY_STEP, priority=LATER, chain=None, charge=None):
-    """One transient, tried again at a smaller step where ngspice stops on a time step that became too small.
+    """One transient, tried again at smaller steps where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
+    The tries after the first take retry and then RETRY_STEP, each only where it is smaller than the step
+    before it, so a run that starts at 3 ps tries 2 ps and then 1 ps.
     """
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
+    retries = []
+    for size in (retry, RETRY_STEP):
+        if size < (retries[-1] if retries else step):
+            retries.append(size)
+    spent = 0.0
     with RUN_SLOTS.take(priority):
-        try:
-            return spice.run_timed(deck(title, settings, body, stop, circuits, probes, initial, step, charge),
-                                   folder, name, chain)[1]
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error):
-                raise
-            log(f"{name} in {Path(folder).name} stopped on its time step, trying again at {retry * 1e12:g} ps")
-            # The stopped try counts in the bench's CPU time too.
-            return error.cpu_seconds + spice.run_timed(
-                deck(title, settings, body, stop, circuits, probes, initial, retry, charge), folder, f"{name}_retry",
-                chain)[1]
+        for attempt, size in enumerate([step] + retries):
+            label = name if attempt == 0 else f"{name}_retry" if attempt == 1 else f"{name}_retry{attempt}"
+            try:
+                text = deck(title, settings, body, stop, circuits, probes, initial, size, charge)
+                return spent + spice.run_timed(text, folder, label, chain)[1]
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error) or attempt == len(retries):
+                    raise
+                # The stopped try counts in the bench's CPU time too.
+                spent += error.cpu_seconds
+                log(f"{name} in {Path(folder).name} stopped on its time step, trying again at "
+                    f"{retries[attempt] * 1e12:g} ps")
 
 
 def read_waves(folder, probes, stop):

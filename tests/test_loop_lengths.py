@@ -81,3 +81,45 @@ def test_settling_cycles_refuses_bad_input(gain, amplitude):
 
 def test_settling_cycles_small_error_needs_only_the_window():
     assert dll.settling_cycles(0.1, 0.2e-12, 2) == 2 + dll.LOCK_WINDOW + 4
+
+
+# Tries after a stop on the time step
+
+def stopping_runner(stops):
+    """run_timed that stops on its time step for the first `stops` decks and records each step."""
+    steps = []
+
+    def run_timed(text, folder, name, chain=None):
+        tran = next(line for line in text.splitlines() if line.startswith("tran "))
+        steps.append(float(tran.split()[4]))
+        if len(steps) <= stops:
+            raise dll.spice.SimulationError(f"{name}: ngspice failed (timestep too small)", 10.0)
+        return "", 100.0
+    return run_timed, steps
+
+
+@pytest.mark.parametrize("step, retry, stops, tried", [
+    (3e-12, 2e-12, 2, [3e-12, 2e-12, 1e-12]),
+    (3e-12, 2e-12, 1, [3e-12, 2e-12]),
+    (2e-12, 2e-12, 1, [2e-12, 1e-12]),
+    (1.25e-12, 1e-12, 1, [1.25e-12, 1e-12]),
+])
+def test_simulate_tries_smaller_steps(monkeypatch, tmp_path, step, retry, stops, tried):
+    print(f"a run at {step * 1e12:g} ps that stops {stops} times tries {[size * 1e12 for size in tried]} ps")
+    run_timed, steps = stopping_runner(stops)
+    monkeypatch.setattr(dll.spice, "run_timed", run_timed)
+    monkeypatch.setattr(dll.spice, "header_lines", lambda settings: "* header\n")
+    settings = {"process": "tt"}
+    seconds = dll.simulate("title", settings, "", 1e-9, "", ["ref"], "", tmp_path, "run", step=step, retry=retry)
+    assert steps == pytest.approx(tried)
+    assert seconds == pytest.approx(100.0 + 10.0 * stops)
+
+
+def test_simulate_fails_after_its_last_try(monkeypatch, tmp_path):
+    print("a run at 3 ps that stops at 3, 2 and 1 ps fails")
+    run_timed, steps = stopping_runner(3)
+    monkeypatch.setattr(dll.spice, "run_timed", run_timed)
+    monkeypatch.setattr(dll.spice, "header_lines", lambda settings: "* header\n")
+    with pytest.raises(dll.spice.SimulationError):
+        dll.simulate("title", {"process": "tt"}, "", 1e-9, "", ["ref"], "", tmp_path, "run", step=3e-12, retry=2e-12)
+    assert steps == pytest.approx([3e-12, 2e-12, 1e-12])

@@ -497,7 +497,7 @@ the note on the settling run step for the step trials).
 | Ten-cycle runs at 3 ps with `chgtol=1e-16` at tt and ss, 1.25 ps at ff | 71 to 80 % of the time points at tt and ss, and no stop at ff | the tt run at 0.75 GHz stops at 3 ps and runs again at 2 ps |
 | First guess of the behavioural line closer to the fits that CI made | every end took two fit runs | one fit run an end, fit errors of 0.15 to 0.78 % |
 | Fit runs at the settling run's step and retry | the fit runs simulate the settling top | |
-| Ten-cycle retry at 2.5 ps at tt and ss, not 2 ps | the tt run at 0.75 GHz stops at 3 ps in every run | 529 s at 2.5 ps against about 590 s at 2 ps, by hand |
+| A second retry at 1 ps after the retry at 2 ps | a retry at 2.5 ps stopped in one run and failed the bench (note on the settling run step) | |
 
 The runs below on commit 27a8449 started both ends 1 % off. The first pairing after enable moves the
 phase error by +6 to +10 ps at both ends, so at 0.75 GHz a line planned 13.3 ps long started the settling

@@ -75,11 +75,14 @@ At ff both settling runs stopped on pd_en at 3 ps soon after the PFD was enabled
 
 ## Steps now
 
-- The settling runs take 3 ps at tt and ss and 2 ps at ff, and a stopped run tries again at 2 ps.
+- The settling runs take 3 ps at tt and ss and 2 ps at ff, and a stopped run tries again at 2 ps where
+  that is smaller than its step, and then at 1 ps.
 - The fit runs of the behavioural line simulate the settling top, so they take its step and its retry.
-- The ten-cycle runs take 3 ps with `chgtol=1e-16` at tt and ss, and a stopped run tries again at
-  2.5 ps, where both tt runs ran through. The tt run at 0.75 GHz stops at 3 ps in every run, as it did in
-  the CI run at commit 10008f6.
+- The ten-cycle runs take 3 ps with `chgtol=1e-16` at tt and ss. A stopped run tries again at 2 ps and
+  then at 1 ps, so it has as many tries as the 2 ps runs had before. The tt run at 0.75 GHz stopped at 3 ps
+  in every run up to the CI run at commit 10008f6. After the short line went to 7 ps its lock control
+  moved a little, and in the loop bench at tt on commit 53dad47 the 1.0 GHz run stopped at 3 ps instead,
+  and its retry at 2.5 ps stopped at 7.77 ns on node ref, which failed the bench. So the retry is 2 ps.
 - The ten-cycle runs at ff take 1.25 ps with `chgtol=1e-16` and a retry at 1 ps. At 1.5 ps the 1.0 GHz
   run stopped at 10.77 ns in the CI run and again in the run by hand below, and cost 1057 to 1157 s with
   its retry at 1 ps. At 1.25 ps it cost 640 s and the 0.75 GHz run 907 s, against 767 s at 1.5 ps. A run
