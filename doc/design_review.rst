@@ -262,7 +262,8 @@ whether that bench exists yet. T stands for one reference period.
      - Each bench has a CPU share. The loop bench runs one ten-cycle transistor run a reference end and fits its
        behavioural line from the short line.
      - .ci/run prints each bench's CPU minutes and the total, under 150 after this work.
-     - one ten-cycle run an end and the fit from the short line; CI total in the README, pending while over 150
+     - one ten-cycle run an end and the fit from the short line, larger steps where they held; CI at commit 2d9541e took
+       155.3 CPU minutes and 25 minutes of wall time, pending after three attempts (cost note)
    * - 26
      - The model's random jitter at tt was 2.22 ps, of which the bias gave 2.05 ps, because bias noise reaches all
        eight stages at once.

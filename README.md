@@ -23,55 +23,60 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit 81bc542 (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
-OPEN, 38 minutes of wall time and 188.5 CPU minutes on 8 cores, with the whole loop of `make sim` running by
-hand on the same cores). Rows that are not met or not built yet are listed in `signoff/pending`. The delay
+with an empty HOME at commit 2d9541e (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
+OPEN, 25 minutes 7 seconds of wall time and 155.3 CPU minutes on 8 cores, with one ngspice run of the whole
+loop of `make sim` by hand on the same cores for most of it). Rows that are not met or not built yet are listed in `signoff/pending`. The delay
 stage is five times as wide as in the runs before commit 351f708, for matching.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.23 ps | 0.60 ps | 0.13 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 15.1 MHz | 8.2 MHz | 26.0 MHz | settling run of the two-run form, CI run |
-| Model against transistors, G | 20 % | 9.1 % | 12.1 % | 7.6 % | model and ten-cycle transistor runs, CI run |
+| Static phase error | 5 ps | 0.17 ps | 0.72 ps | 0.18 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.3 MHz | 25.6 MHz | settling run of the two-run form, CI run |
+| Model against transistors, G | 20 % | 10.1 % | 11.7 % | 7.7 % | model and ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked | 20 mW | 2.55 mW, no interpolator | | | ten-cycle transistor run, CI run |
-| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.90 GHz | 1.33 to 4.93 GHz | 2.02 to 9.91 GHz | line bench (short line), CI run |
-| Overlap of adjacent bands, all 15 pairs | 10 % | 86.8 % | 79.2 % | 90.7 % | line bench (short line), CI run |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.90 GHz | 1.33 to 4.92 GHz | 2.02 to 9.91 GHz | line bench (short line), CI run |
+| Overlap of adjacent bands, all 15 pairs | 10 % | 86.7 % | 79.3 % | 90.7 % | line bench (short line), CI run |
 | Lock points in the middle 60 % of the window | both ends | 0.52, 0.45 | 0.53, 0.53 | 0.50, 0.44 | line bench (short line), CI run |
 | Stage delay sigma from threshold offsets, own row | 0.8 % | 0.755 % | | | match bench, CI run (0.793 % from the largest device's slope over both steps) |
 | Worst of 16 samples, median and 90th percentile, prediction | 12 ps at 4.0 GHz, 16 ps at 3.0 GHz | 8.2 and 9.9 ps, 10.2 and 12.2 ps | | | NumPy draw from the match bench's sigmas, CI run, not a transistor run |
 | Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
-| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.93 ps | 2.08 ps | 1.71 ps | model estimate from simulated sensitivities and device noise, CI run |
+| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.92 ps | 2.08 ps | 1.71 ps | model estimate from simulated sensitivities and device noise, CI run |
 | Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
 | Largest model bandwidth over every lock point | 50 MHz | 15.9 MHz | 8.7 MHz | 27.1 MHz | model, CI run |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
-| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.28 and 1.08 ps | 0.22 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
-| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.47 and 1.52 ps | 0.40 and 1.60 ps | 0.46 and 0.72 ps | ten-cycle transistor runs, CI run |
+| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.29 and 1.08 ps | 0.23 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
+| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.53 and 1.65 ps | 0.44 and 1.60 ps | 0.43 and 0.72 ps | ten-cycle transistor runs, CI run |
 | Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench, CI run |
 
-The loop bandwidth at ss, 8.2 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+The loop bandwidth at ss, 8.3 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
 from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once
 (1.87, 2.01 and 1.66 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
-a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's 5 ps, and the full line
+a stage fall minus rise delay of up to 6.57 ps at tt in band 15, over the plan's 5 ps, and the full line
 by hand gave a supply sensitivity of -0.440 at tt, over the plan's 0.4. These plan budgets are in
 `signoff/pending`.
 
 The block benches ran once by hand at the crossings of the specification's ranges (slow devices cold, at
 low and at high supply, fast devices hot at low supply, and passives against transistors) on the stage
-before the scale, and the loop bench ran at ss_cold and ff_hot_low_supply on the scaled stage with its
-first fixed loads, where it locked at both ends with static phase errors of 0.20 and 0.40 ps. The design
-note on crossings gives every run, and `signoff/pending` lists what is open.
+before the scale. The loop bench ran by hand at ss_cold and ff_hot_low_supply on the scaled stage with its
+raised fixed loads (commit 27a8449), where it locked at both ends with static phase errors of 0.49 and
+0.59 ps and a line that moved 0.021 to 0.080 ps over the two cycles before pd_en rose. The design note on
+crossings gives every run, and `signoff/pending` lists what is open.
 
-The whole transistor loop at typical (`make sim`) ran on commit 4168add, before the scale, and locked at
-both ends (84 CPU minutes, static phase errors of -0.22 and 0.00 ps, supply power 1.11 mW), and
-`doc/plots/lock_transient.png` comes from that run. On the scaled stage it was started by hand beside the CI
-run at commit 81bc542 (`benches/dll.py whole --plot`). Its 0.75 GHz end locked in band 9 with a static phase
-error of -0.23 ps, G 0.130 and 0.13 ps of movement over the last 20 cycles. When this was written its
-1.0 GHz end had run 55 cycles in band 5, moved 1.33 ps over the last 20 (G 0.086) and was running again
-for 87 cycles, so the scaled stage has no whole-loop figure at 1.0 GHz yet.
+The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
+the scaled stage at commit 10008f6 and locked at both ends. It took 5914 CPU seconds (99 minutes) and 62
+minutes of wall time, partly beside the CI run. `doc/plots/lock_transient.png` comes from that run.
+
+| End | Band | Start | Cycles | Static phase error | G | Movement over the last 20 cycles |
+|---|---|---|---|---|---|---|
+| 1.0 GHz | 5 | line 1 % short | 55, then 76 from the first run's decay | 0.18 ps | 0.085 | 0.16 ps |
+| 0.75 GHz | 9 | line 2 % long | 55 | -0.23 ps | 0.130 | 0.13 ps |
+
+Its supply power at 4.0 GHz out was 2.54 mW. The later commits changed the two-run form's steps and tries,
+the short line's step at tt and ss, and documents, and none of them changes the whole loop's decks.
 
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand

@@ -542,3 +542,27 @@ match bench keeps 5 ps for its small shifts. The model bench at tt with the 7 ps
 gave rj_ps 1.922, lock_ns 538.7 and bandwidth_mhz 15.85 against 1.925, 538.7 and 15.86 in CI, and its
 short line took 81 CPU s against 137 s. A kick deck at 3 ps in place of 2 ps moved the peak sensitivities
 by up to 4.6 %, so the kicks keep 2 ps.
+
+### CI runs after the third round
+
+Two `.ci/run` runs on a clean clone with an empty HOME measured the cut. Both were green (SIGNOFF OPEN,
+20 of 31 items, both faults caught). In each, ngspice runs of the whole loop of `make sim` by hand shared
+the cores for part of the run, two at the start of the first and one for most of the second.
+
+| Run | Commit | CPU minutes in all | Printed by the benches | Loop tt, ss, ff | Wall time |
+|---|---|---|---|---|---|
+| After the stage scale | 81bc542 | 188.5 | 169.8 | 33.9, 43.2, 45.1 | 38 min 5 s |
+| Third round | 10008f6 | 161.3 | 144.1 | 31.1, 28.8, 36.6 | 24 min 11 s |
+| Third round with the 7 ps short line and the fit step | 2d9541e | 155.3 | 139.7 | 30.0, 27.4, 36.7 | 25 min 7 s |
+
+In the run at commit 2d9541e the other benches printed line 1.3, 1.5 and 1.8, model 4.3, 3.2 and 5.1 and
+PFD 6.9, 6.5 and 9.0 CPU minutes at tt, ss and ff, match 5.5 and logic 0.4. The pump fault's model bench
+runs at the three corners took 13.5 CPU minutes after the benches, and the rest went to the tests and
+signoff itself. The tt ten-cycle run at 1.0 GHz stopped at 3 ps and ran again at 2 ps (545 s with the
+stopped try). At ff the ten-cycle runs took 578 and 730 s.
+
+The wall time now meets the aim of 30 minutes. The CPU total misses the aim of 150 minutes by 5.3 after
+three recorded attempts, so it stays in `signoff/pending`. The loop bench at ff is the largest share over
+its budget (36.7 against 30), where the ten-cycle runs need 1.25 ps and the tighter charge tolerance. The
+pump fault costs as much as a model bench at every corner, because its row, the model's bandwidth, is set
+at all three.
