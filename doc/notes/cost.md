@@ -546,8 +546,9 @@ by up to 4.6 %, so the kicks keep 2 ps.
 ### CI runs after the third round
 
 Two `.ci/run` runs on a clean clone with an empty HOME measured the cut. Both were green (SIGNOFF OPEN,
-20 of 31 items, both faults caught). In each, ngspice runs of the whole loop of `make sim` by hand shared
-the cores for part of the run, two at the start of the first and one for most of the second.
+20 of 31 items, both faults caught). The run at commit 10008f6 had the cores to itself. In the run at
+commit 2d9541e the whole loop of `make sim` by hand shared the cores, with two ngspice runs for its first
+two minutes and one for most of the rest. In the run at commit 81bc542 it ran beside the whole CI run.
 
 | Run | Commit | CPU minutes in all | Printed by the benches | Loop tt, ss, ff | Wall time |
 |---|---|---|---|---|---|
