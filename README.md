@@ -94,7 +94,7 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 | Model | The model bench's line and pump measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window, or at three points nearer the window end where the runs' starts need them |
 | Line fit | Short line of the model step, and the smooth behavioural line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
 | Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, static phase error and G from the settling |
-| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, at a 3 ps step with `chgtol=1e-16` at tt and ss and 1.5 ps at ff | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, G and the static phase error of the transistor loop, tap spacings, combiner delays and power |
+| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, at a 3 ps step with `chgtol=1e-16` at tt and ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, G and the static phase error of the transistor loop, tap spacings, combiner delays and power |
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
@@ -134,10 +134,11 @@ SciPy, matplotlib, pytest and cocotb.
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
 `make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
-wall time. On 8 cores the CI run at commit 81bc542 took 38 minutes and 188.5 CPU minutes, over the aim of 30
-minutes and 150 CPU minutes for the benches that exist (see the design note on cost). The loop bench took
-33.9, 43.2 and 45.1 CPU minutes at tt, ss and ff, the PFD bench 7.3, 6.9 and 8.0, the model bench 4.8, 3.9
-and 5.0, the line bench 1.3, 1.6 and 1.9, and the match bench 6.6 at tt. Every ngspice run of the benches
+wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
+30 minutes and over the aim of 150 CPU minutes for the benches that exist (see the design note on cost). The
+loop bench took 30.0, 27.4 and 36.7 CPU minutes at tt, ss and ff, the PFD bench 6.9, 6.5 and 9.0, the model
+bench 4.3, 3.2 and 5.1, the line bench 1.3, 1.5 and 1.8, and the match bench 5.5 at tt. The pump fault's
+model bench runs took 13.5 more. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
 the machine without crowding it. Set `SPICE_SLOT_FOLDER` to one folder when benches of several work trees
 share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
