@@ -79,3 +79,6 @@ The smaller tolerance shortens the steps nearly everywhere, so at a 2 ps limit i
 points of the 1 ps run and cost more. The ten-cycle runs at the fast process now use `chgtol=1e-16` with a
 1.5 ps step, which keeps every edge within 0.1 ps and cost 22 % less than `1e-17` at 2 ps. It did not
 stop in that run. A run that still stops tries again at 1 ps. The PFD decks keep `1e-17`.
+
+In the CI run at commit 81bc542 the 1.0 GHz ten-cycle run at ff stopped at 1.5 ps and ran again at 1 ps,
+and it did the same by hand. The ten-cycle runs at ff now take 1.25 ps (note on the settling run step).
