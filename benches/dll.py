@@ -1008,12 +1008,13 @@ def ten_cycle_run(settings, end, sweep, cost):
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
+    # The header already sets chgtol=1e-16 at the fast process.
     if settings["process"] == "ff":
-        step, retry = FAST_TEN_STEP, RETRY_STEP
+        step, retry, charge = FAST_TEN_STEP, RETRY_STEP, None
     else:
-        step, retry = TEN_STEP, TEN_RETRY
+        step, retry, charge = TEN_STEP, TEN_RETRY, TEN_CHARGE
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       step=step, retry=retry, chain=False, charge=TEN_CHARGE)
+                       step=step, retry=retry, chain=False, charge=charge)
     cost[f"ten_{end['name']}_{side}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
