@@ -29,6 +29,7 @@ DONE_MARK = "run_complete_marker"
 CORNERS = {
     "tt": {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0},
     "ss": {"name": "ss", "process": "ss", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
+    "ss_wire": {"name": "ss_wire", "process": "ss", "vdd": 0.665, "temp": 100, "rfac": 1.15, "cfac": 1.15, "wfac": 2.0},
     "ff": {"name": "ff", "process": "ff", "vdd": 0.735, "temp": -40, "rfac": 0.85, "cfac": 0.85, "wfac": 1.0},
     "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
     "ss_cold_high_supply": {"name": "ss_cold_high_supply", "process": "ss", "vdd": 0.735, "temp": -40, "rfac": 1.15, "cfac": 1.15, "wfac": 1.0},
