@@ -42,6 +42,8 @@ BAND_STEP_LEAD = 800e-12
 SLOT_LEAD = 60e-12
 SLOT_MARGIN = 100e-12
 # Stage delay guess at the middle of the window and band 0, widened for every band and control below.
+# This table, the reset widths and the nominal parameters are keyed by process, so the crossings and the
+# doubled-wire corner take the entry of their process.
 STAGE_GUESS = {"tt": 95e-12, "ss": 125e-12, "ff": 70e-12}
 GUESS_MARGIN = 1.25
 
@@ -252,8 +254,8 @@ def held(points, stop):
 
 def stage_guess(settings, band, vctrl):
     """Generous stage delay guess from the nominal figures of the corner, for slot lengths only."""
-    nominal = Parameters.nominal(settings["name"] if settings["name"] in STAGE_GUESS else "ss")
-    scale = STAGE_GUESS.get(settings["name"], STAGE_GUESS["ss"]) / (nominal.line_delay(0, nominal.vdd / 2) / 8)
+    nominal = Parameters.nominal(settings["process"])
+    scale = STAGE_GUESS[settings["process"]] / (nominal.line_delay(0, nominal.vdd / 2) / 8)
     return GUESS_MARGIN * scale * nominal.line_delay(band, vctrl) / 8
 
 
@@ -785,7 +787,7 @@ def measure(settings, log=default_log, gain_only=False):
     """
     log(f"block benches at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C")
     children_before = children_cpu()
-    nominal = Parameters.nominal(settings["name"] if settings["name"] in RESET_WIDTH else "ss")
+    nominal = Parameters.nominal(settings["process"])
     line_points = {}
     controls, table, cpu_line, measured = delay_table(settings, log, nominal.swallow_ratio, line_points)
     cpu = cpu_line
@@ -830,8 +832,7 @@ def measure(settings, log=default_log, gain_only=False):
     pump_down = np.interp(noise_frequency, pump["frequency"], pump["noise_down"])
     noise = Noise(frequencies=noise_frequency, stage_white_s=stage_white, line_flicker_s2=line_flicker,
                   bias_line_s2=bias_line, pump_up_a2=pump_up, pump_down_a2=pump_down, source="measured")
-    name = settings["name"]
-    params = with_pump(provisional, pump, reset_width=RESET_WIDTH.get(name, max(RESET_WIDTH.values())),
+    params = with_pump(provisional, pump, reset_width=RESET_WIDTH[settings["process"]],
                        noise=noise, swallow_table=swallow_table, source="measured")
     # Every finished ngspice run of this process since the start, failed tries included
     spent = children_cpu() - children_before
@@ -1081,7 +1082,7 @@ def main():
     if arguments.nominal:
         if "SIGNOFF_HEADER" in os.environ:
             raise SystemExit("typed-in parameters are for runs by hand only")
-        params = Parameters.nominal(settings["name"])
+        params = Parameters.nominal(settings["process"])
     else:
         params = measure(settings)
     report(params)
