@@ -74,7 +74,7 @@ def deck(settings, duty):
             lines.append(f"Vsource{index}_{tap} source{index}_{tap} 0 PULSE(0 {{vdd}} {delay:.5e} {TAP_EDGE:.3e} "
                          f"{TAP_EDGE:.3e} {high:.5e} {period:.5e})\n")
             lines.append(f"Rsource{index}_{tap} source{index}_{tap} {node} {SOURCE_OHMS}\n")
-            lines.append(f"Cwire{index}_{tap} {node} 0 {{1f*cfac}}\n")
+            lines.append(f"Cwire{index}_{tap} {node} 0 {{1f*cfac*wfac}}\n")
             lines.append(f"Vsense{index}_{tap} {node} pin{index}_{tap} 0\n")
         pins = " ".join(f"pin{index}_{tap}" for tap in range(9))
         outs = " ".join(f"{name}_{index}" for name in OUTPUTS)

@@ -115,7 +115,7 @@ def deck(settings, end, band, vctrl):
 
     # Combiner, output buffer and spine, equal buffer on qb
     lines.append(f"Xcomb {taps} q qb vdd 0 comb\n")
-    lines.append("Cq q 0 {1f*cfac*wfac}\nCqb qb 0 {1f*cfac*wfac}\n")
+    lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
     lines.append("Xbuffer q clk_out vdd 0 outbuf\nCspine clk_out 0 {20f*cfac}\n")
     lines.append("Xbuffer_dummy qb clk_dummy vdd 0 outbuf\nCspine_dummy clk_dummy 0 {20f*cfac}\n")
 

@@ -34,6 +34,8 @@ cspine_dummy clk_dummy vss {20f*cfac}
 xdiv8 ref clk_logic vdd vss div8
 
 * wires between blocks
+* vbn and vbp run along the sixteen stages, so they take the line's wire factor. q and qb run from the
+* combiner's divider to the output buffers and take none.
 cw_vctrl vctrl vss {1f*cfac}
 cw_icp icp vss {1f*cfac}
 cw_vbn vbn vss {1f*cfac*wfac}
@@ -42,8 +44,8 @@ cw_up up vss {1f*cfac}
 cw_upb upb vss {1f*cfac}
 cw_dn dn vss {1f*cfac}
 cw_dnb dnb vss {1f*cfac}
-cw_q q vss {1f*cfac*wfac}
-cw_qb qb vss {1f*cfac*wfac}
+cw_q q vss {1f*cfac}
+cw_qb qb vss {1f*cfac}
 cw_ref ref vss {1f*cfac}
 cw_logic clk_logic vss {1f*cfac}
 cw_word0 word0 vss {1f*cfac}
