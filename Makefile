@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim loop logic check test signoff line blocks clean
+.PHONY: all venv sim loop logic check test signoff margins line blocks clean
 
 all: sim
 
@@ -54,6 +54,13 @@ signoff: venv
 	echo "make: pending items (signoff/pending)"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Margins of the doubled-wire rows, from the last signoff run of each configuration
+MARGINS_RUN ?= signoff run of each configuration
+margins: venv
+	@echo "make: doubled-wire margins"
+	$(PY) scripts/wire_margins.py --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo 'not named')" \
+	  --run "$(MARGINS_RUN)" --output doc/generated/wire_margins.rst
 
 # Design sweeps by hand
 line: venv
