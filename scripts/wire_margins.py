@@ -103,10 +103,17 @@ def figure_at(values, row, corner, source):
     return figure
 
 
-def margins(rows, base_values, wire_values, corners, sources):
-    """One entry a row: figures and margins at both corners and the move between them."""
+def margins(rows, base_values, wire_values, corners, sources, unmeasured=()):
+    """One entry a row: figures and margins at both corners and the move between them.
+
+    Rows named in unmeasured may be absent from both runs, and their entry then holds no figures.
+    """
     entries = []
     for row in rows:
+        absent = [(row["name"], corner) not in values for values, corner in zip((base_values, wire_values), corners)]
+        if row["name"] in unmeasured and all(absent):
+            entries.append({"row": row, "base": None})
+            continue
         base = figure_at(base_values, row, corners[0], sources[0])
         wire = figure_at(wire_values, row, corners[1], sources[1])
         entries.append({"row": row, "base": base, "wire": wire, "base_margin": margin(row, base),
@@ -126,6 +133,9 @@ def table_cells(entries, corners):
     for entry in entries:
         row = entry["row"]
         name = f"{row['name']} (stretch)" if row["stretch"] else row["name"]
+        if entry["base"] is None:
+            cells.append([name, limit_text(row), row["unit"]] + ["not measured"] * 5)
+            continue
         cells.append([name, limit_text(row), row["unit"], number(entry["base"]), number(entry["wire"]),
                       number(entry["base_margin"]), number(entry["wire_margin"]), number(entry["move"])])
     return heads, cells
@@ -168,6 +178,8 @@ def main(argv=None):
                         help="values.csv of the doubled-wire run, or one a bench from signoff sim")
     parser.add_argument("--commit", default="not named", help="commit of the runs")
     parser.add_argument("--run", default="signoff run of each configuration", help="command that made the runs")
+    parser.add_argument("--unmeasured", nargs="+", default=[],
+                        help="rows whose bench is not built yet, shown as not measured where both runs lack them")
     parser.add_argument("--output", help="RST file to write")
     arguments = parser.parse_args(argv)
 
@@ -180,7 +192,11 @@ def main(argv=None):
         corners = (base_corner(wire_corners[0], base_corners), wire_corners[0]["name"])
         print(f"wire margins: {len(rows)} rows, {corners[0]} against {corners[1]}", flush=True)
         sources = (", ".join(arguments.base), ", ".join(arguments.wire))
-        entries = margins(rows, read_values(arguments.base), read_values(arguments.wire), corners, sources)
+        unknown = set(arguments.unmeasured) - {row["name"] for row in rows}
+        if unknown:
+            raise MarginError(f"rows named as not measured are not in the limits: {', '.join(sorted(unknown))}")
+        entries = margins(rows, read_values(arguments.base), read_values(arguments.wire), corners, sources,
+                          set(arguments.unmeasured))
     except MarginError as error:
         print(f"wire margins failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -12,12 +12,12 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import wire_margins  # noqa: E402
 
 
-def run(tmp_path, base="margins_base.csv", wire="margins_wire.csv"):
+def run(tmp_path, base="margins_base.csv", wire="margins_wire.csv", more=()):
     output = tmp_path / "margins.rst"
     code = wire_margins.main(["--limits", str(CASES / "margins_limits.toml"),
                               "--base-limits", str(CASES / "margins_base_limits.toml"),
                               "--base", str(CASES / base), "--wire", str(CASES / wire),
-                              "--commit", "abc1234", "--run", "a test run", "--output", str(output)])
+                              "--commit", "abc1234", "--run", "a test run", "--output", str(output), *more])
     return code, output
 
 
@@ -122,3 +122,30 @@ def test_project_limits_are_read():
     assert wire_margins.base_corner(corners[0], base_corners) == "ss"
     assert corners[0]["name"] == "ss_wire"
     assert {"range_low", "lock", "random_jitter"} <= {row["name"] for row in rows}
+
+
+def test_row_named_unmeasured_is_shown_so(tmp_path):
+    print("a row named as not measured and absent from one run still fails")
+    code, output = run(tmp_path, base="margins_wire_missing.csv", wire="margins_wire_missing.csv",
+                       more=["--unmeasured", "speed"])
+    assert code == 1
+    code, output = run(tmp_path, wire="margins_wire_missing.csv", more=["--unmeasured", "speed"])
+    assert code == 1
+    assert not output.exists()
+
+
+def test_row_absent_from_both_runs_and_named_is_not_measured(tmp_path):
+    base = tmp_path / "base.csv"
+    base.write_text("\n".join(line for line in (CASES / "margins_base.csv").read_text().splitlines()
+                              if not line.startswith("speed,")) + "\n")
+    print("a row absent from both runs and named is shown as not measured")
+    code, output = run(tmp_path, base=base, wire="margins_wire_missing.csv", more=["--unmeasured", "speed"])
+    assert code == 0
+    assert output.read_text().count("not measured") == 5
+
+
+def test_unknown_unmeasured_row_fails(tmp_path, capsys):
+    print("a row name that the limits lack fails")
+    code, _ = run(tmp_path, more=["--unmeasured", "nothing"])
+    assert code == 1
+    assert "nothing" in capsys.readouterr().err
