@@ -99,20 +99,17 @@ def test_limits_row_absent_from_base_fails(tmp_path, capsys):
     assert "row delay at slow is missing" in capsys.readouterr().err
 
 
-def test_wrong_header_fails(tmp_path):
+@pytest.mark.parametrize("text, says", [("row,value\ndelay,1.0\n", "first line"),
+                                        ("row,where,value,unit,netlist\ndelay,slow,1.0,ps,schematic\n"
+                                         "delay,slow,2.0,ps,schematic\n", "twice"),
+                                        ("row,where,value,unit,netlist\ndelay,slow,nan,ps,schematic\n", "finite"),
+                                        ("row,where,value,unit,netlist\ndelay,slow,1.0,ps\n", "fields")])
+def test_malformed_csv_fails(tmp_path, text, says):
     bad = tmp_path / "bad.csv"
-    bad.write_text("row,value\ndelay,1.0\n")
-    print("a csv with another header")
-    with pytest.raises(wire_margins.MarginError, match="first line"):
+    bad.write_text(text)
+    print(f"a malformed csv fails with '{says}'")
+    with pytest.raises(wire_margins.MarginError, match=says):
         wire_margins.read_values([bad])
-
-
-def test_repeated_value_fails(tmp_path):
-    twice = tmp_path / "twice.csv"
-    twice.write_text("row,where,value,unit,netlist\ndelay,slow,1.0,ps,schematic\ndelay,slow,2.0,ps,schematic\n")
-    print("a row given twice at one corner")
-    with pytest.raises(wire_margins.MarginError, match="twice"):
-        wire_margins.read_values([twice])
 
 
 def test_project_limits_are_read():
