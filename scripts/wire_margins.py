@@ -154,6 +154,8 @@ def rst(entries, corners, sources, commit, run):
              "   :header-rows: 1",
              ""]
     for line in [heads] + cells:
+        # A cell of punctuation alone, such as %, would read as a transition line.
+        line = [f"\\{cell}" if cell and not any(char.isalnum() for char in cell) else cell for cell in line]
         lines.append(f"   * - {line[0]}")
         lines += [f"     - {cell}".rstrip() for cell in line[1:]]
     return "\n".join(lines) + "\n"
