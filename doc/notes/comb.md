@@ -90,4 +90,4 @@ The merged pulse at ss is 79 ps wide, which leaves 46 ps low between pulses at 1
 
 ## Limits
 
-The bench phases are ideal, with equal edges on every tap. The wire loads at ss with wfac of 2 were not run.
+The bench phases are ideal, with equal edges on every tap. With the wire loads doubled at ss (wfac of 2) the merged pulses run together at 1.0 GHz, as the note on the doubled-wire slow corner describes.
