@@ -134,7 +134,8 @@ SciPy, matplotlib, pytest and cocotb.
 | `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
-`make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
+`make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
+each bench by configuration and the
 wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
 30 minutes and over the aim of 150 CPU minutes for the benches that exist (see the design note on cost). The
 loop bench took 30.0, 27.4 and 36.7 CPU minutes at tt, ss and ff, the PFD bench 6.9, 6.5 and 9.0, the model
