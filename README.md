@@ -135,8 +135,7 @@ SciPy, matplotlib, pytest and cocotb.
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
-each bench by configuration and the
-wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
+each bench by configuration and the wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
 30 minutes and over the aim of 150 CPU minutes for the benches that exist (see the design note on cost). The
 loop bench took 30.0, 27.4 and 36.7 CPU minutes at tt, ss and ff, the PFD bench 6.9, 6.5 and 9.0, the model
 bench 4.3, 3.2 and 5.1, the line bench 1.3, 1.5 and 1.8, and the match bench 5.5 at tt. The pump fault's
