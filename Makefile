@@ -56,11 +56,14 @@ signoff: venv
 	exit $$status
 
 # Margins of the doubled-wire rows, from the last signoff run of each configuration
+# MARGINS_UNMEASURED names rows whose bench is not built, which the table then shows as not measured.
 MARGINS_RUN ?= signoff run of each configuration
+MARGINS_UNMEASURED ?=
 margins: venv
 	@echo "make: doubled-wire margins"
 	$(PY) scripts/wire_margins.py --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo 'not named')" \
-	  --run "$(MARGINS_RUN)" --output doc/generated/wire_margins.rst
+	  --run "$(MARGINS_RUN)" --output doc/generated/wire_margins.rst \
+	  $(if $(MARGINS_UNMEASURED),--unmeasured $(MARGINS_UNMEASURED))
 
 # Design sweeps by hand
 line: venv
