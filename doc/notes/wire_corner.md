@@ -53,7 +53,7 @@ The combiner bench confirmed it with ideal equal phases (`build/venv/bin/python 
 
 The pulse width is set by the pulse generator's delay chain, three inverters of one fin and a 40 nm channel. Their nodes carry little gate and drain capacitance, so the 0.15 fF local wire on each is a large share of the load. The width grew by 38 % when the wire doubled, which puts the wire at about 40 % of each chain node at ss (an estimate from that growth, assuming the delay is proportional to the node capacitance). At ss the merged pulse already leaves only 43 to 46 ps low at the tap spacing of 1.0 GHz. In the run at 0.75 GHz above, 21 ps of low time or less came with lost output cycles and 25 ps or more did not, so the 28 ps that the doubled wire adds to the pulse uses up that margin.
 
-A copy of the tree at commit 71e8fdb with the four wires of the chain (inverted, delay1, delay2 and delayed) left at one `wfac`, and every other wire of the line and combiner doubled, confirmed it. The combiner bench at ss_wire on that copy gave a pulse of 67.6 ps, a merged pulse of 82.2 ps at 1.0 GHz and 81.9 ps at 0.75 GHz, and four output cycles a reference cycle at both ends with an output period spread of at most 0.12 ps at 1.0 GHz. The copy was a test and is not part of the design.
+A copy of the tree at commit 71e8fdb with the four wires of the chain (inverted, delay1, delay2 and delayed) written without `wfac`, and every other wire of the line and combiner doubled, confirmed it. The combiner bench at ss_wire on that copy gave a pulse of 67.6 ps, a merged pulse of 82.2 ps at 1.0 GHz and 81.9 ps at 0.75 GHz, and four output cycles a reference cycle at both ends with an output period spread of at most 0.12 ps at 1.0 GHz. The copy was a test and is not part of the design.
 
 This is a weakness of the circuit, not of the bench. A fix belongs in the pulse generator, with a pulse width set by capacitance that the wire does not dominate, or a narrower pulse at ss, and it must be checked at every corner. It is not made here. The row `lock` at ss_wire stays open with its figure of 0.
 
