@@ -77,6 +77,7 @@ def test_table_names_script_and_runs(tmp_path):
     assert "abc1234" in lines[0] and "a test run" in lines[0]
     assert "margins_base.csv" in lines[1] and "margins_wire.csv" in lines[1]
     assert "     - -1.5" in lines
+    assert "simulated the schematic netlists" in output.read_text()
 
 
 @pytest.mark.parametrize("wire, says", [("margins_wire_missing.csv", "row speed at slow_wire is missing"),
