@@ -18,11 +18,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 from scipy.optimize import least_squares  # noqa: E402
 
+import pi  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
 
 LEAF_CELLS = ["dl_stage", "bias", "pfd", "tap_dummy", "cp", "fld", "comb_pulse", "comb_merge", "div2",
-              "div8", "outbuf"]
+              "div8", "outbuf", "pi", "pi_dummy"]
 LEVELS = ["dl_line", "comb", "dll_top"]
 BEHAVIOURAL = ["pfd", "tap_dummy", "cp", "fld", "comb", "div8", "outbuf"]
 # Leaf cells that a behavioural level replaces with itself
@@ -30,7 +31,7 @@ REPLACED_BY_LEVEL = {"comb": ["comb_pulse", "comb_merge", "div2"]}
 
 # Blocks of the top swapped in the settling run, and the files that define the swaps
 SETTLING_SWAPS = {"dl_line": "dl_line_smooth", "div8": "div8_smooth", "comb": "comb_load", "outbuf": "outbuf_idle",
-                  "tap_dummy": "tap_load"}
+                  "tap_dummy": "tap_load", "pi": "pi_load", "pi_dummy": "pi_dummy_load"}
 SETTLING_FILES = ["dl_line_smooth", "div8_smooth", "settling_loads"]
 
 # Reference ends of the loop runs: frequency, duty and the starting line as a share of one period.
@@ -323,8 +324,10 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, q
         lines.append(f"vholdsrc holdsrc 0 {level:.5f}")
         lines.append(f"vholdgain holdgain 0 {release_text(release_at)}")
         lines.append(f"bhold holdsrc vctrl i={{v(holdsrc,vctrl)*v(holdgain)/{HOLD_OHMS}}}")
+    lines += pi.code_sources(pi.TOP_CODE, vdd)
     lines.append("xtop ref band0 band1 band2 band3 pd_en mode preset_mid preset_fast vctrl clk_out clk_logic "
-                 "word0 word1 word2 word3 word4 word5 early vdd vdd_line 0 dll_top")
+                 f"word0 word1 word2 word3 word4 word5 early {' '.join(pi.CODE_PORTS)} clk_retime "
+                 "vdd vdd_line 0 dll_top")
     return "\n".join(lines) + "\n"
 
 

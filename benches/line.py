@@ -16,11 +16,13 @@ import numpy as np  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
 import model_bench  # noqa: E402
+import pi  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
 from model.phase_domain import STAGES  # noqa: E402
 
-CELLS = ["dl_stage", "bias", "fld", "pfd", "tap_dummy", "comb_pulse", "comb_merge", "div2", "outbuf"]
+CELLS = ["dl_stage", "bias", "fld", "pfd", "tap_dummy", "comb_pulse", "comb_merge", "div2", "outbuf", "pi",
+         "pi_dummy"]
 LEVELS = ["dl_line", "comb"]
 BANDS = 16
 # At most two ngspice runs at once. Set LINE_WORKERS=1 to run two corners side by side.
@@ -163,6 +165,11 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     lines.append(f"Xcomb {taps} q qb vdd 0 comb\n")
     lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
     lines.append("Xbuffer q clk_out vdd 0 outbuf\nCspine clk_out 0 {20f*cfac}\n")
+
+    # Interpolator at the top's code, and its dummy on tap 8
+    lines += [line + "\n" for line in pi.code_sources(pi.TOP_CODE, vdd)]
+    lines.append(f"Xpi {' '.join(f'tap{tap}' for tap in range(8))} {' '.join(pi.CODE_PORTS)} clk_retime vdd 0 pi\n")
+    lines.append(f"Cretime clk_retime 0 {pi.RETIME_LOAD}\nXpi_dummy8 tap8 vdd 0 pi_dummy\n")
 
     # Analysis
     probes = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)] + ["i(vline)", "i(vicp)"]

@@ -78,7 +78,7 @@ SWALLOW_SETTLE = 300e-12
 SWALLOW_STAGES = 10
 RAIL_DUTIES = (0.4, 0.6)
 
-LINE_CELLS = ["dl_stage", "bias", "tap_dummy", "comb_pulse"]
+LINE_CELLS = ["dl_stage", "bias", "tap_dummy", "comb_pulse", "pi_dummy"]
 # Add 10 Gohm from every node to ground, because at ff and -40 C with vctrl at vdd the operating
 # point of the short line did not converge without it. It costs 70 pA a node.
 OPTIONS = ".options method=trap rshunt=1e10"
@@ -115,7 +115,8 @@ def band_levels(band, vdd):
 def short_line():
     """Stage 0 from the reference, stage 1 measured, stages 2 and 3 as its loads.
 
-    Taps 0 and 1 carry the real tap loads: detector input, pulse generator, PFD dummy and wire.
+    Taps 0 and 1 carry the real tap loads: detector input, pulse generator, PFD dummy, interpolator input
+    and wire.
     """
     bands = "b0 b1 b2 b3 bb0 bb1 bb2 bb3"
     lines = [f"Rref ref_source ref {SOURCE_OHMS}", "Cwref ref 0 {1f*cfac}",
@@ -132,7 +133,7 @@ def short_line():
     for tap in (0, 1):
         lines += [f"Xdetector{tap} tap{tap} vdd 0 detector_input{tap}",
                   f"Xpulse{tap} tap{tap} pulse{tap} vdd 0 comb_pulse", f"Cpulse{tap} pulse{tap} 0 {{1f*cfac*wfac}}",
-                  f"Xdummy{tap} tap{tap} vdd 0 tap_dummy"]
+                  f"Xdummy{tap} tap{tap} vdd 0 tap_dummy", f"Xinterpolator{tap} tap{tap} vdd 0 pi_dummy"]
     return lines
 
 

@@ -48,17 +48,18 @@ cw5 tap5 vss {1f*cfac*wfac}
 cw6 tap6 vss {1f*cfac*wfac}
 cw7 tap7 vss {1f*cfac*wfac}
 cw8 tap8 vss {1f*cfac*wfac}
-* Dummy outputs carry the tap load (1 fF wire and about 1.8 fF of combiner, detector and phase
-* detector gates), so each dummy stage takes one stage delay. Stage 15 also makes up the shorter
+* Dummy outputs carry the tap load (1 fF wire and about 1.91 fF of combiner, detector, phase detector
+* and interpolator gates, the interpolator's 0.11 fF from its input inverter's charge over the swing at
+* typical), so each dummy stage takes one stage delay. Stage 15 also makes up the shorter
 * delay of stage 0, whose input edge is sharp, so the sixteen stages span two periods. Its extra load
 * grew with the stage, five times the first 5.2 fF.
-cw9 dummy9 vss {(1f*wfac+1.8f)*cfac}
-cw10 dummy10 vss {(1f*wfac+1.8f)*cfac}
-cw11 dummy11 vss {(1f*wfac+1.8f)*cfac}
-cw12 dummy12 vss {(1f*wfac+1.8f)*cfac}
-cw13 dummy13 vss {(1f*wfac+1.8f)*cfac}
-cw14 dummy14 vss {(1f*wfac+1.8f)*cfac}
-cw15 dummy15 vss {(1f*wfac+27.8f)*cfac}
+cw9 dummy9 vss {(1f*wfac+1.91f)*cfac}
+cw10 dummy10 vss {(1f*wfac+1.91f)*cfac}
+cw11 dummy11 vss {(1f*wfac+1.91f)*cfac}
+cw12 dummy12 vss {(1f*wfac+1.91f)*cfac}
+cw13 dummy13 vss {(1f*wfac+1.91f)*cfac}
+cw14 dummy14 vss {(1f*wfac+1.91f)*cfac}
+cw15 dummy15 vss {(1f*wfac+27.91f)*cfac}
 cwb0 bb0 vss {0.15f*cfac*wfac}
 cwb1 bb1 vss {0.15f*cfac*wfac}
 cwb2 bb2 vss {0.15f*cfac*wfac}

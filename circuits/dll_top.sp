@@ -1,6 +1,7 @@
 * DLL clock multiplier top
 .subckt dll_top ref band0 band1 band2 band3 pd_en mode preset_mid preset_fast vctrl clk_out
-+ clk_logic word0 word1 word2 word3 word4 word5 early vdd vdd_line vss
++ clk_logic word0 word1 word2 word3 word4 word5 early sel0 sel1 sel2 weight0 weight1 weight2 weight3 clk_retime
++ vdd vdd_line vss
 
 * delay line and bias
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd_line vdd vss
@@ -30,6 +31,13 @@ cspine clk_out vss {20f*cfac}
 xout_dummy qb clk_dummy vdd vss outbuf
 cspine_dummy clk_dummy vss {20f*cfac}
 
+* phase interpolator
+* Tap 8 carries the dummy of one interpolator input, as taps 0 to 7 carry the real ones.
+xpi tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 sel0 sel1 sel2 weight0 weight1 weight2 weight3 clk_retime vdd vss pi
+xpi_dummy8 tap8 vdd vss pi_dummy
+* The retiming clock's load stands for the clock inputs of a link's retiming flops and their local wire.
+cretime clk_retime vss {4f*cfac}
+
 * logic clock
 xdiv8 ref clk_logic vdd vss div8
 
@@ -53,4 +61,11 @@ cw_word3 word3 vss {1f*cfac}
 cw_word4 word4 vss {1f*cfac}
 cw_word5 word5 vss {1f*cfac}
 cw_early early vss {1f*cfac}
+cw_sel0 sel0 vss {1f*cfac}
+cw_sel1 sel1 vss {1f*cfac}
+cw_sel2 sel2 vss {1f*cfac}
+cw_weight0 weight0 vss {1f*cfac}
+cw_weight1 weight1 vss {1f*cfac}
+cw_weight2 weight2 vss {1f*cfac}
+cw_weight3 weight3 vss {1f*cfac}
 .ends dll_top
