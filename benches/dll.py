@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 from scipy.optimize import least_squares  # noqa: E402
 
-import pi  # noqa: E402
+import interpolator  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
 
@@ -324,9 +324,9 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, q
         lines.append(f"vholdsrc holdsrc 0 {level:.5f}")
         lines.append(f"vholdgain holdgain 0 {release_text(release_at)}")
         lines.append(f"bhold holdsrc vctrl i={{v(holdsrc,vctrl)*v(holdgain)/{HOLD_OHMS}}}")
-    lines += pi.code_sources(pi.TOP_CODE, vdd)
+    lines += interpolator.code_sources(interpolator.TOP_CODE, vdd)
     lines.append("xtop ref band0 band1 band2 band3 pd_en mode preset_mid preset_fast vctrl clk_out clk_logic "
-                 f"word0 word1 word2 word3 word4 word5 early {' '.join(pi.CODE_PORTS)} clk_retime "
+                 f"word0 word1 word2 word3 word4 word5 early {' '.join(interpolator.CODE_PORTS)} clk_retime "
                  "vdd vdd_line 0 dll_top")
     return "\n".join(lines) + "\n"
 

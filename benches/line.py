@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 from scipy.optimize import brentq  # noqa: E402
 
 import model_bench  # noqa: E402
-import pi  # noqa: E402
+import interpolator  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
 from model.phase_domain import STAGES  # noqa: E402
@@ -167,9 +167,9 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     lines.append("Xbuffer q clk_out vdd 0 outbuf\nCspine clk_out 0 {20f*cfac}\n")
 
     # Interpolator at the top's code, and its dummy on tap 8
-    lines += [line + "\n" for line in pi.code_sources(pi.TOP_CODE, vdd)]
-    lines.append(f"Xpi {' '.join(f'tap{tap}' for tap in range(8))} {' '.join(pi.CODE_PORTS)} clk_retime vdd 0 pi\n")
-    lines.append(f"Cretime clk_retime 0 {pi.RETIME_LOAD}\nXpi_dummy8 tap8 vdd 0 pi_dummy\n")
+    lines += [line + "\n" for line in interpolator.code_sources(interpolator.TOP_CODE, vdd)]
+    lines.append(f"Xpi {' '.join(f'tap{tap}' for tap in range(8))} {' '.join(interpolator.CODE_PORTS)} clk_retime vdd 0 pi\n")
+    lines.append(f"Cretime clk_retime 0 {interpolator.RETIME_LOAD}\nXpi_dummy8 tap8 vdd 0 pi_dummy\n")
 
     # Analysis
     probes = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)] + ["i(vline)", "i(vicp)"]
@@ -599,14 +599,7 @@ def main():
     parser.add_argument("--plot", action="store_true", help="write doc/plots/tuning_curves.png")
     parser.add_argument("--short", action="store_true",
                         help="CI form: every band at both window ends and the middle from the short line")
-    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
-                        help="corner of a run by hand, typical when unset (signoff sets its own)")
-    arguments = parser.parse_args()
-
-    if arguments.corner:
-        spice.use_corner(arguments.corner)
-    settings = spice.corner()
-    print(f"line bench at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C", flush=True)
+    arguments, settings = spice.bench_corner(parser, "line bench")
     form = "short_" if arguments.short else ""
     if "SIGNOFF_DIR" in os.environ:
         table_path = Path(os.environ["SIGNOFF_DIR"]) / "line_table.csv"

@@ -11,27 +11,21 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
+import line  # noqa: E402
 import model_bench  # noqa: E402
 import spice  # noqa: E402
+from interpolator import CODE_BITS, CODE_PORTS, CODES, RETIME_LOAD  # noqa: E402
 from model import measure  # noqa: E402
 
 CELLS = ["pi"] + model_bench.LINE_CELLS
-CODES = 128
 TAPS = 8
-# Code bits in the order of their weight, and the cell's code ports in port order
-CODE_BITS = ["weight0", "weight1", "weight2", "weight3", "sel0", "sel1", "sel2"]
-CODE_PORTS = ["sel0", "sel1", "sel2", "weight0", "weight1", "weight2", "weight3"]
-# Code of the interpolator in every deck of the top, sel 4 and weight 8, so both muxes and the blend run
-TOP_CODE = 72
-# The retiming clock's load beside the cell's own wire: the clock inputs of a link's retiming flops
-RETIME_LOAD = "{4f*cfac}"
-
 # The 1.0 GHz end, where the eight phases are 125 ps apart
 PERIOD = 1.0e-9
 SOURCE_OHMS = 50
 EDGE = 20e-12
-# Largest time step. At 4 ps the steps of 17 codes came within 0.1 ps of a run at 2 ps at tt, at half
-# the CPU time. A run that stops on its time step is repeated at 2 and then 1 ps.
+# Largest time step. On the first form of the cell the steps from code 0 to code 17 at 4 ps came within
+# 0.1 ps of a run at 2 ps at tt, at half the CPU time. A run that stops on its step is repeated at 2 and
+# then 1 ps.
 STEP = 4e-12
 # The supply ramps up from zero and the run starts from uic, so the first code waits three periods.
 RAMP_UP = 100e-12
@@ -46,18 +40,6 @@ RAMP_SHARE = 0.6
 
 def log(message):
     print(f"[pi] {message}", file=sys.stderr, flush=True)
-
-
-def code_bits(code):
-    """Level of each code port for a code, 16 sel + weight."""
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} is outside 0 to {CODES - 1}")
-    return {name: (code >> bit) & 1 for bit, name in enumerate(CODE_BITS)}
-
-
-def code_sources(code, vdd):
-    """Fixed code sources of a deck of the top, one line a port."""
-    return [f"v{name} {name} 0 {vdd if level else 0.0}" for name, level in code_bits(code).items()]
 
 
 def grid(seconds):
@@ -280,14 +262,7 @@ def run_codes(settings, rise):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(spice.CORNERS),
-                        help="corner of a run by hand, typical when unset (signoff sets its own)")
-    arguments = parser.parse_args()
-    if arguments.corner:
-        spice.use_corner(arguments.corner)
-    settings = spice.corner()
-    print(f"pi bench at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C", flush=True)
+    _, settings = spice.bench_corner(argparse.ArgumentParser(description=__doc__), "pi bench")
 
     # Every finished ngspice run counts, the ones stopped on their time step too.
     started = model_bench.children_cpu()
@@ -296,16 +271,9 @@ def main():
     figures, _ = run_codes(settings, lock["rise"])
     results.update(figures)
     results["cpu_seconds"] = model_bench.children_cpu() - started
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+    line.report(results)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        code = main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        spice.stop_all()
-        print(f"pi bench failed: {error}", file=sys.stderr, flush=True)
-        code = 1
-    sys.exit(code)
+    line.run_guarded(main, "pi bench")

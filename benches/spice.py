@@ -69,6 +69,18 @@ def use_corner(name):
         os.environ[f"SIGNOFF_{'CORNER' if key == 'name' else key.upper()}"] = str(value)
 
 
+def bench_corner(parser, what):
+    """Parses a bench's command line with its --corner, sets that corner for a run by hand and prints it."""
+    parser.add_argument("--corner", choices=sorted(CORNERS),
+                        help="corner of a run by hand, typical when unset (signoff sets its own)")
+    arguments = parser.parse_args()
+    if arguments.corner:
+        use_corner(arguments.corner)
+    settings = corner()
+    print(f"{what} at corner {settings['name']}, vdd {settings['vdd']} V, {settings['temp']} C", flush=True)
+    return arguments, settings
+
+
 def corner():
     """Corner settings from signoff's environment, typical when run by hand."""
     return {

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import interpolator  # noqa: E402
 import pi  # noqa: E402
 import spice  # noqa: E402
 from model.measure import MeasurementError  # noqa: E402
@@ -244,12 +245,12 @@ def test_schedule_keeps_the_codes_apart():
 
 def test_code_bits_and_sources():
     print("code 72 is sel 4 and weight 8, and out-of-range codes fail")
-    assert pi.code_bits(72) == {"weight0": 0, "weight1": 0, "weight2": 0, "weight3": 1, "sel0": 0, "sel1": 0,
+    assert interpolator.code_bits(72) == {"weight0": 0, "weight1": 0, "weight2": 0, "weight3": 1, "sel0": 0, "sel1": 0,
                                 "sel2": 1}
-    assert "vsel2 sel2 0 0.7" in pi.code_sources(72, 0.7)
-    assert "vweight0 weight0 0 0.0" in pi.code_sources(72, 0.7)
+    assert "vsel2 sel2 0 0.7" in interpolator.code_sources(72, 0.7)
+    assert "vweight0 weight0 0 0.0" in interpolator.code_sources(72, 0.7)
     with pytest.raises(ValueError):
-        pi.code_bits(128)
+        interpolator.code_bits(128)
 
 
 def test_deck_sources():

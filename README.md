@@ -158,7 +158,63 @@ figures that are not met or not built yet.
 | clk_out | out | 3.0 to 4.0 GHz output on the 20 fF spine |
 | clk_logic | out | Reference divided by eight, for the logic |
 | word0..word5, early | out | Detector flops on taps 1, 2, 3, 5, 6, 7 and 8 |
+| sel0..sel2, weight0..weight3 | in | Interpolator code, 16 sel + weight (see Phase interpolator) |
+| clk_retime | out | Retiming clock at the reference rate, on a 4 fF load |
 | vdd, vdd_line, vss | supply | Logic, combiner and pump supply, line and bias supply, ground |
+
+## Phase interpolator
+
+The interpolator `pi` (`circuits/pi.sp`) takes taps 0 to 7 of the line and gives `clk_retime` at the
+reference rate for the tile's mesochronous links. Its code is 16 sel + weight, from 0 to 127, and each
+step moves the rising edge of clk_retime about T/128 later. Mux A takes tap sel and mux B tap sel+1
+(mod 8), and a binary-weighted blend puts weight/16 of the drive on mux B, so code (k, 15) is followed by
+(k+1, 0) with no jump. Each tap drives one input inverter, which feeds its leaf of both 8:1 transmission
+gate trees, so every tap carries the same load whether it is selected or not. Tap 8 and the taps of the
+short line carry the same input as `pi_dummy`. Each tree drives an inverter into a 20 kΩ and 4 fF
+shaping net, which slows the blend inputs below the 125 ps spacing of the phases. The cell has 136
+transistors, and the top holds it at code 72 (sel 4, weight 8), so the power row counts it running.
+
+| Port | Direction | Function |
+|---|---|---|
+| tap0..tap7 | in | Taps 0 to 7 of the line |
+| sel0..sel2 | in | Early tap of the pair, tap sel on mux A and tap sel+1 (mod 8) on mux B |
+| weight0..weight3 | in | Share of mux B in sixteenths |
+| clk_retime | out | Retiming clock, drives 1 fF of wire and a 4 fF load that stands for the clock inputs of a link's retiming flops |
+| vdd, vss | supply | Logic supply and ground |
+
+The expected delay of each code from the rising edge of tap 0 is L + code × T/128, where L is the delay
+of code 0 (307, 430 and 217 ps at tt, ss and ff at 1.0 GHz in the pi bench). At 1.0 GHz T/128 is
+7.81 ps.
+
+| Code | sel | weight | Mux A, mux B | Expected delay after tap 0 |
+|---|---|---|---|---|
+| 0 | 0 | 0 | tap 0, tap 1 | L |
+| 1 | 0 | 1 | tap 0, tap 1 | L + 7.8 ps |
+| 8 | 0 | 8 | tap 0, tap 1 | L + 62.5 ps |
+| 15 | 0 | 15 | tap 0, tap 1 | L + 117.2 ps |
+| 16 | 1 | 0 | tap 1, tap 2 | L + 125 ps |
+| 72 | 4 | 8 | tap 4, tap 5 | L + 562.5 ps |
+| 112 | 7 | 0 | tap 7, tap 0 | L + 875 ps |
+| 127 | 7 | 15 | tap 7, tap 0 | L + 992.2 ps |
+
+The pi bench (`benches/pi.py`) finds the short line's lock point at 1.0 GHz at the corner, takes the
+20 to 80 % time of its tap 1 edge, and drives the interpolator with eight phases through 50 Ω with that
+edge. It steps all 128 codes in one transient, two periods a code, and measures each code's edge on the
+second. `monotonic` is 1 when every code's edge is later than the one before, and `inl_ps` is the largest
+distance from the line of slope T/128 whose offset is fitted by least squares. These runs were
+`signoff sim signoff/dll.toml pi --corner C` on commit 6785cd4 (ss_wire by hand with
+`benches/pi.py --corner ss_wire`), from the schematic.
+
+| Figure | Limit | tt | ss | ff | ss_wire |
+|---|---|---|---|---|---|
+| monotonic | 1 | 1 | 1 | 1 | 1 |
+| inl_ps (stretch) | 3 ps | 2.95 ps | 4.27 ps | 2.25 ps | 4.27 ps |
+| Smallest, largest and mean step | | 6.11, 10.48, 7.79 ps | 6.03, 11.77, 7.78 ps | 6.16, 9.00, 7.80 ps | 6.03, 11.77, 7.78 ps |
+| Tap edge from 20 to 80 % | | 79.9 ps | 77.5 ps | 80.0 ps | 78.1 ps |
+| CPU time | about 6 minutes | 258 s | 231 s | 262 s | 266 s |
+
+The largest step is the one from weight 15 to the next sel, and at ss the INL misses the stretch row's
+3 ps. The note on the interpolator gives the design choices and the runs.
 
 ## Logic
 

@@ -1,0 +1,100 @@
+# Phase interpolator
+
+This note gives the design choices of the interpolator `pi`, the runs that set its sizes, and its
+figures in its own bench and in the top. The README's section on the interpolator has the ports and codes.
+
+## Design
+
+| Part | Choice | Reason |
+|---|---|---|
+| Tap inputs | One inverter of 1 fin a side on each tap, feeding its leaf of both trees | The tap sees the same gate whether it is selected or not, at the least load. The selected leaf only loads the inverter's output |
+| Muxes | Two 8:1 trees of 1-fin transmission gates on sel, mux B's leaf i on tap i+1 (mod 8) | 56 devices for both muxes, and mux B needs no adder for sel+1 |
+| Shaping | A 2-fin inverter after each tree into 20 kΩ and 4 fF | The blend is linear only while its inputs are slower than the 125 ps spacing. An RC spreads over the corners as rfac and cfac do, less than a starved device |
+| Blend | Binary slices of 1, 2, 4 and 8 fins on each mux, one of each pair on, enables at the rails, a constant 1-fin slice on mux A, 20 fF on the blend node | The weights add to 16, so code (k, 15) steps to (k+1, 0) by one unit. An enabled slice holds its inner node at the rail |
+| Dummy slice | An always-off 1-fin slice on mux B | Both mux outputs carry the same gates |
+| Output | Inverters of 1, 1 and 2 fins | Restores the slow blend edge and drives 1 fF of wire and the 4 fF load |
+| Decode | One 1-fin inverter a code bit | Binary slices need only the complements |
+
+The cell has 136 transistors. Each tap's interpolator input loads it with 0.11 fF at typical (charge over
+the swing of a 0 to 0.7 V edge on `pi_dummy`, by hand), so the stand-in gate load of the line's dummy
+stages grew from 1.8 to 1.91 fF, and the settling run's load-only swaps `pi_load` and `pi_dummy_load`
+carry 0.11 fF a tap.
+
+## Bench
+
+The pi bench runs the short line of the model bench at mid-window in all 16 bands, takes the band nearest
+T/8 a stage at 1.0 GHz, runs that band at both window ends, and interpolates the 20 to 80 % time of tap 1
+at one period. The eight tap sources are linear ramps with that 20 to 80 % time, through 50 Ω, at 1.0 GHz
+and 50 % duty. The other reference end was not chosen: in by-hand runs of 18 codes the steps at 0.75 GHz
+came from 8.1 to 12.3 ps, in proportion to the longer period, and the bench keeps to the plan's 1.0 GHz.
+
+Each code changes a quarter period before a rising edge of tap sel, when every tap that the old and new
+codes select is low, and is held two periods. Its edge is the first rising edge of clk_retime after the
+second launch, which must come before the next change. The phase of each edge is taken from the last
+rising edge of tap 0 before it. Successive phases give the steps, wrapped into half a period either way,
+and the steps with the closing one from code 127 to code 0 must turn once around the period. The INL is
+the largest distance from the line of slope T/128 with a least-squares offset. The tests are in
+`tests/test_pi.py`.
+
+On the first form of the cell the steps from code 0 to code 17 at 4 ps came within 0.1 ps of a run at
+2 ps at tt, in about half the CPU time, so the bench runs at 4 ps and repeats a run that stops on its
+step at 2 and then 1 ps.
+
+## Shaping runs
+
+These were by-hand runs of codes 0 to 17 at 1.0 GHz with a 133 ps tap ramp. The first row is the cell as
+committed. The others are copies with the values below that lack the 0.15 fF wires of the two buffer
+outputs. Each figure is the smallest and largest step in ps.
+
+| Shaping resistor | Blend node | ss | ff |
+|---|---|---|---|
+| 20 kΩ | 20 fF (committed) | 6.1 to 11.7 | 6.0 to 9.3 |
+| 30 kΩ | 20 fF | 5.6 to 12.6 | 6.2 to 10.4 |
+| 20 kΩ | 35 fF | 6.0 to 11.3 | 6.0 to 9.2 |
+| 12 kΩ | 30 fF | 6.4 to 10.8 | 5.3 to 9.9 |
+| 12 kΩ | 45 fF | 6.2 to 10.3 | 6.2 to 9.0 |
+| 8 kΩ | 45 fF | 6.6 to 9.9 | 5.3 to 10.2 |
+| None, a 1-fin buffer on 4 fF | 20 fF | 5.8 to 10.4 | 3.3 to 15.1 |
+
+A faster input edge straightens the slow corner and bends the fast one, and the converse, because the
+phase spacing stays 125 ps while every delay of the cell doubles from ff to ss. No value tried met 3 ps
+at both. The note on the interpolator inputs at the slow corner gives the first form of the cell.
+
+## Figures
+
+The pi bench ran as `signoff sim signoff/dll.toml pi --corner C` on commit 6785cd4, and at ss_wire by
+hand as `build/venv/bin/python benches/pi.py --corner ss_wire`. Every figure is from the schematic.
+
+| Figure | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| Lock band and control of the short line at 1.0 GHz | 5, 0.360 V | 1, 0.344 V | 10, 0.367 V | 1, 0.354 V |
+| Tap 1 edge from 20 to 80 % | 79.9 ps | 77.5 ps | 80.0 ps | 78.1 ps |
+| monotonic | 1 | 1 | 1 | 1 |
+| inl_ps | 2.95 | 4.27 | 2.25 | 4.27 |
+| Smallest step | 6.11 ps | 6.03 ps | 6.16 ps | 6.03 ps |
+| Largest step | 10.48 ps | 11.77 ps | 9.00 ps | 11.77 ps |
+| Mean step | 7.79 ps | 7.78 ps | 7.80 ps | 7.78 ps |
+| Delay of code 0 after its launch | 307 ps | 430 ps | 217 ps | 430 ps |
+| CPU time | 258 s | 231 s | 262 s | 266 s |
+
+The interpolator's wires carry no wfac, so at ss_wire only the tap edge differs from ss, and it rounds to
+the same 130 ps ramp, so the two runs match. The smallest step is the first of each sel, and the largest
+the one from weight 15 to the next sel. The worst INL at tt and ss lies at code 0, at ff at code 99.
+
+## In the top
+
+The top holds the interpolator at code 72 with `pi_dummy` on tap 8 and 4 fF on clk_retime. On commit
+6785cd4 `signoff sim signoff/dll.toml line --corner tt` gave 1.61 to 6.89 GHz, an overlap of 86.7 % and
+lock points at 0.52 and 0.45 of the window, in 55 CPU seconds. `signoff sim signoff/dll.toml loop
+--corner tt` locked at both ends with a static phase error of 0.155 ps, a bandwidth of 14.95 MHz, a model
+error of 9.18 % and 2.579 mW at 4.0 GHz out with the interpolator running, against 2.55 mW without it in
+the last CI run. The top holds 1330 transistors and the settling top 340. The bench took 1990.6 CPU
+seconds, more than before because both ten-cycle runs stopped on their 3 ps step (note on the ten-cycle
+stop at typical).
+
+## Planted fault
+
+`tests/faults/pi_weight_bits_swapped.patch` wires the enables of the 4-unit and 8-unit slices to each
+other's weight bit. On a patched copy of commit 6333161, `signoff sim signoff/dll.toml pi --corner tt`
+gave monotonic 0, a smallest step of -55.9 ps at code 72 and an INL of 32.7 ps, and the row pi_monotonic
+failed.
