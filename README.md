@@ -203,7 +203,7 @@ edge. It steps all 128 codes in one transient, two periods a code, and measures 
 second. `monotonic` is 1 when every code's edge is later than the one before, and `inl_ps` is the largest
 distance from the line of slope T/128 whose offset is fitted by least squares. These runs were
 `signoff sim signoff/dll.toml pi --corner C` on commit 6785cd4 (ss_wire by hand with
-`benches/pi.py --corner ss_wire`), from the schematic.
+`benches/pi.py --corner ss_wire` on 6333161, which has the same cell and bench), from the schematic.
 
 | Figure | Limit | tt | ss | ff | ss_wire |
 |---|---|---|---|---|---|

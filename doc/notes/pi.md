@@ -63,7 +63,8 @@ at both. The note on the interpolator inputs at the slow corner gives the first 
 ## Figures
 
 The pi bench ran as `signoff sim signoff/dll.toml pi --corner C` on commit 6785cd4, and at ss_wire by
-hand as `build/venv/bin/python benches/pi.py --corner ss_wire`. Every figure is from the schematic.
+hand as `build/venv/bin/python benches/pi.py --corner ss_wire` on 6333161, which has the same cell and
+bench. Every figure is from the schematic.
 
 | Figure | tt | ss | ff | ss_wire |
 |---|---|---|---|---|
