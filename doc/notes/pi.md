@@ -25,8 +25,18 @@ carry 0.11 fF a tap.
 The pi bench runs the short line of the model bench at mid-window in all 16 bands, takes the band nearest
 T/8 a stage at 1.0 GHz, runs that band at both window ends, and interpolates the 20 to 80 % time of tap 1
 at one period. The eight tap sources are linear ramps with that 20 to 80 % time, through 50 Ω, at 1.0 GHz
-and 50 % duty. The other reference end was not chosen: in by-hand runs of 18 codes the steps at 0.75 GHz
-came from 8.1 to 12.3 ps, in proportion to the longer period, and the bench keeps to the plan's 1.0 GHz.
+and 50 % duty.
+
+The bench runs at 1.0 GHz, where the steps are smallest in picoseconds, so that is the end nearer a
+step of zero for the binding row. The 0.75 GHz end bends the code more, so the stretch row reads low at
+1.0 GHz. By-hand runs of codes 0 to 17 on the committed cell with a 1336 ps period and a 177 ps tap ramp
+gave these steps and INL over those codes, against the same runs at 1.0 GHz with a 133 ps ramp.
+
+| Corner | 1.0 GHz, steps | 1.0 GHz, INL | 0.75 GHz, steps | 0.75 GHz, INL |
+|---|---|---|---|---|
+| tt | 6.1 to 10.5 ps | 2.70 ps | 7.9 to 12.1 ps | 3.32 ps |
+| ss | 6.1 to 11.7 ps | 3.71 ps | 8.2 to 14.0 ps | 3.24 ps |
+| ff | 6.0 to 9.3 ps | 2.20 ps | 6.2 to 14.3 ps | 8.82 ps |
 
 Each code changes a quarter period before a rising edge of tap sel, when every tap that the old and new
 codes select is low, and is held two periods. Its edge is the first rising edge of clk_retime after the
