@@ -64,6 +64,8 @@ outputs. Each figure is the smallest and largest step in ps.
 | 12 kΩ | 30 fF | 6.4 to 10.8 | 5.3 to 9.9 |
 | 12 kΩ | 45 fF | 6.2 to 10.3 | 6.2 to 9.0 |
 | 8 kΩ | 45 fF | 6.6 to 9.9 | 5.3 to 10.2 |
+| 10 kΩ | 70 fF | 4.5 to 10.8 | 6.8 to 8.9 |
+| 14 kΩ | 70 fF | 2.6 to 12.6 | 6.8 to 8.5 |
 | None, a 1-fin buffer on 4 fF | 20 fF | 5.8 to 10.4 | 3.3 to 15.1 |
 
 A faster input edge straightens the slow corner and bends the fast one, and the converse, because the
