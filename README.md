@@ -215,7 +215,8 @@ distance from the line of slope T/128 whose offset is fitted by least squares. T
 
 The largest step is the one from weight 15 to the next sel, and at ss the INL misses the stretch row's
 3 ps. The bench runs at 1.0 GHz, where the steps are smallest. At 0.75 GHz the code bends more, and a
-by-hand run of codes 0 to 17 at ff gave 8.8 ps of INL over those codes against 2.2 ps at 1.0 GHz. The note
+by-hand copy of the bench at 0.753 GHz gave an INL of 9.07 ps at ff, still monotonic, against 2.25 ps at
+1.0 GHz. The note
 on the interpolator gives the design choices and the runs.
 
 ## Logic

@@ -38,6 +38,11 @@ gave these steps and INL over those codes, against the same runs at 1.0 GHz with
 | ss | 6.1 to 11.7 ps | 3.71 ps | 8.2 to 14.0 ps | 3.24 ps |
 | ff | 6.0 to 9.3 ps | 2.20 ps | 6.2 to 14.3 ps | 8.82 ps |
 
+A copy of the bench with a 1328 ps period (0.753 GHz, so that T/8 stays on the picosecond grid) ran all
+128 codes at ff by hand on commit 5e17b43 (`benches/pi.py --corner ff` in the copy). It locked the short
+line in band 15 with a tap edge of 105.3 ps from 20 to 80 %, and gave monotonic 1, an INL of 9.07 ps
+at code 99, steps of 6.31 to 14.13 ps with a mean of 10.38 ps, in 305 CPU seconds.
+
 Each code changes a quarter period before a rising edge of tap sel, when every tap that the old and new
 codes select is low, and is held two periods. Its edge is the first rising edge of clk_retime after the
 second launch, which must come before the next change. The phase of each edge is taken from the last
