@@ -11,6 +11,7 @@ environment and `--corner` is ignored.
 import argparse
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,6 +40,24 @@ MISMATCH_SIGMA = 0.020    # threshold offset of one fin, volts
 MISMATCH_SEEDS = 8
 MISMATCH_BASE_SEED = 7100
 MISMATCH_FREQ = 1.0e9
+
+
+# CPU seconds of every ngspice run of this process, failed runs included
+CPU_SECONDS = {"total": 0.0}
+CPU_LOCK = threading.Lock()
+
+
+def simulate(deck, folder, name):
+    """Runs one deck through the processor slots and adds its CPU seconds to the tally."""
+    try:
+        _, cpu = spice.run_timed(deck, folder, name)
+    except spice.SimulationError as error:
+        with CPU_LOCK:
+            CPU_SECONDS["total"] += error.cpu_seconds
+        raise
+    with CPU_LOCK:
+        CPU_SECONDS["total"] += cpu
+    return cpu
 
 
 def log(message):
@@ -196,7 +215,7 @@ def run_mismatch(settings):
     folder = spice.work_folder(f"comb_block_{settings['name']}_mismatch")
     deck, probes, stop, start = mismatch_deck(settings)
     began = time.time()
-    spice.run(deck, folder, "mismatch")
+    simulate(deck, folder, "mismatch")
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
     period = 1.0 / MISMATCH_FREQ
     level = settings["vdd"] / 2
@@ -234,35 +253,68 @@ def pulse_widths(time_axis, voltage, level, after):
     return np.array(widths)
 
 
+def low_times(time_axis, voltage, level, after):
+    """Time spent under level between successive pulses that end after the given time."""
+    rise = measure.edge_times(time_axis, voltage, level, rising=True)
+    fall = measure.edge_times(time_axis, voltage, level, rising=False)
+    fall = fall[fall > after]
+    gaps = []
+    for edge in fall:
+        later = rise[rise > edge]
+        if len(later):
+            gaps.append(later[0] - edge)
+    if not gaps:
+        raise measure.MeasurementError("no complete low time after the settling time")
+    return np.array(gaps)
+
+
+def output_periods(time_axis, voltage, level, after, rising, expected):
+    """Output periods on one edge after the settling time, failing below the expected count."""
+    edges = measure.edge_times(time_axis, voltage, level, rising=rising)
+    edges = edges[edges > after]
+    if len(edges) < 2:
+        raise measure.MeasurementError(f"{len(edges)} output edges after the settling time, "
+                                       f"at least {expected + 1} expected")
+    spans = measure.periods(edges)
+    if len(spans) < expected:
+        raise measure.MeasurementError(f"{len(spans)} output periods, at least {expected} expected")
+    return spans
+
+
 def run_combiner(settings, label, freq):
     folder = spice.work_folder(f"comb_block_{settings['name']}_{label}")
     deck, probes, stop, start = combiner_deck(settings, freq)
     began = time.time()
-    spice.run(deck, folder, "comb")
+    simulate(deck, folder, "comb")
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
     period = 1.0 / freq
     level = settings["vdd"] / 2
     after = start + SETTLE_CYCLES * period
     t = waves["time"]
+    result = {"wall_s": time.time() - began}
+
+    # Pulse widths and low time
+    # These come first, so that a run whose output misses cycles still reports its pulses.
+    result["pulse_width"] = pulse_widths(t, waves["v(xcomb.p0)"], level, after).mean()
+    result["merged_width"] = pulse_widths(t, waves["v(xcomb.merged)"], level, after).mean()
+    result["merged_low_time"] = low_times(t, waves["v(xcomb.merged)"], level, after).min()
+    log(f"{label}: pulse {result['pulse_width'] * 1e12:.2f} ps, merged pulse "
+        f"{result['merged_width'] * 1e12:.2f} ps, least low time {result['merged_low_time'] * 1e12:.2f} ps")
 
     # Output periods on both edges
-    result = {"wall_s": time.time() - began}
+    expected = MEASURE_CYCLES * 4 - 2
     for edge, rising in (("rise", True), ("fall", False)):
-        edges = measure.edge_times(t, waves["v(clk_out)"], level, rising=rising)
-        edges = edges[edges > after]
-        spans = measure.periods(edges)
-        expected = int(round(MEASURE_CYCLES * 4)) - 2
-        if len(spans) < expected:
-            raise measure.MeasurementError(f"{label}: {len(spans)} output periods on the {edge} edge, "
-                                           f"at least {expected} expected")
+        try:
+            spans = output_periods(t, waves["v(clk_out)"], level, after, rising, expected)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{label}, {edge} edge: {error}") from error
+        result[f"{edge}_count"] = len(spans)
         result[f"{edge}_mean"] = spans.mean()
         result[f"{edge}_min"] = spans.min()
         result[f"{edge}_max"] = spans.max()
         result[f"{edge}_pp"] = measure.peak_to_peak(spans)
 
-    # Pulse widths
-    result["pulse_width"] = pulse_widths(t, waves["v(xcomb.p0)"], level, after).mean()
-    result["merged_width"] = pulse_widths(t, waves["v(xcomb.merged)"], level, after).mean()
+    # Merged pulse spacing
     merged = measure.edge_times(t, waves["v(xcomb.merged)"], level, rising=True)
     merged = merged[merged > after]
     result["merged_spacing_pp"] = measure.peak_to_peak(measure.periods(merged))
@@ -282,7 +334,7 @@ def run_divider(settings, label, freq):
     folder = spice.work_folder(f"comb_block_{settings['name']}_div8_{label}")
     deck, probes, stop = divider_deck(settings, freq)
     began = time.time()
-    spice.run(deck, folder, "div8")
+    simulate(deck, folder, "div8")
     wall = time.time() - began
     waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
     edges = measure.edge_times(waves["time"], waves["v(clk_logic)"], settings["vdd"] / 2, rising=True)
@@ -319,10 +371,12 @@ def run_corner(settings):
     for label, _ in REFERENCES:
         result = results[("comb", label)]
         for edge in ("rise", "fall"):
+            figure(f"period_{label}_{edge}_count", result[f"{edge}_count"], 0)
             for stat in ("mean", "min", "max", "pp"):
                 figure(f"period_{label}_{edge}_{stat}_ps", result[f"{edge}_{stat}"] * 1e12)
         figure(f"pulse_width_{label}_ps", result["pulse_width"] * 1e12, 2)
         figure(f"merged_width_{label}_ps", result["merged_width"] * 1e12, 2)
+        figure(f"merged_low_time_min_{label}_ps", result["merged_low_time"] * 1e12, 2)
         figure(f"merged_spacing_pp_{label}_ps", result["merged_spacing_pp"] * 1e12)
         figure(f"merged_low_min_{label}_v", result["merged_low_min"])
         figure(f"tap0_cin_{label}_ff", result["cin_tap0"] * 1e15)
@@ -360,7 +414,9 @@ def main():
             run_corner(settings)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"failed: {error}")
+        log(f"CPU seconds of the ngspice runs: {CPU_SECONDS['total']:.1f}")
         return 1
+    figure("cpu_seconds", CPU_SECONDS["total"], 1)
     log("done")
     return 0
 
