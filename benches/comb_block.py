@@ -239,33 +239,29 @@ def run_mismatch(settings):
 
 # Measurements
 
-def pulse_widths(time_axis, voltage, level, after):
-    rise = measure.edge_times(time_axis, voltage, level, rising=True)
-    fall = measure.edge_times(time_axis, voltage, level, rising=False)
-    rise = rise[rise > after]
-    widths = []
-    for edge in rise:
-        later = fall[fall > edge]
+def spans_between(time_axis, voltage, level, after, rising, what):
+    """Times from each edge of one direction after the given time to the next edge of the other."""
+    first = measure.edge_times(time_axis, voltage, level, rising=rising)
+    second = measure.edge_times(time_axis, voltage, level, rising=not rising)
+    first = first[first > after]
+    spans = []
+    for edge in first:
+        later = second[second > edge]
         if len(later):
-            widths.append(later[0] - edge)
-    if not widths:
-        raise measure.MeasurementError("no complete pulse after the settling time")
-    return np.array(widths)
+            spans.append(later[0] - edge)
+    if not spans:
+        raise measure.MeasurementError(f"no complete {what} after the settling time")
+    return np.array(spans)
+
+
+def pulse_widths(time_axis, voltage, level, after):
+    """Widths of the high pulses that begin after the given time."""
+    return spans_between(time_axis, voltage, level, after, True, "pulse")
 
 
 def low_times(time_axis, voltage, level, after):
     """Time spent under level between successive pulses that end after the given time."""
-    rise = measure.edge_times(time_axis, voltage, level, rising=True)
-    fall = measure.edge_times(time_axis, voltage, level, rising=False)
-    fall = fall[fall > after]
-    gaps = []
-    for edge in fall:
-        later = rise[rise > edge]
-        if len(later):
-            gaps.append(later[0] - edge)
-    if not gaps:
-        raise measure.MeasurementError("no complete low time after the settling time")
-    return np.array(gaps)
+    return spans_between(time_axis, voltage, level, after, False, "low time")
 
 
 def output_periods(time_axis, voltage, level, after, rising, expected):
