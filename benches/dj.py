@@ -71,7 +71,7 @@ TAIL_CYCLES = 0.6
 
 # Null search
 NULL_TOLERANCE = 0.5e-12
-GAIN_GUESS = 1.7           # Kdl/D in 1/V near the lock points (line bench), for the first step only
+GAIN_GUESS = 2.15          # closing error change per volt over the period at tt, for the first step only
 SLOPE_STEP = 0.003         # second control of a nominal search that met the null at once
 NOMINAL_RUNS = 5
 SAMPLE_RUNS = 3
@@ -189,10 +189,8 @@ def circuit(settings, end, band, vctrl, offsets, supply=None):
     # Phase detector enabled, as at lock, and its dummies
     lines.append(f"Xpfd tap0 tap4 tap8 pd_en mode up upb dn dnb vdd 0 pfd\n"
                  f"Vpden pd_en 0 {{vdd}}\nVmode mode 0 {end['mode'] * settings['vdd']}\n")
-    for name in ("up", "upb", "dn", "dnb"):
-        lines.append(f"C{name} {name} 0 {{1f*cfac}}\n")
-    for tap in (1, 2, 3, 5, 6, 7):
-        lines.append(f"Xdummy{tap} tap{tap} vdd 0 tap_dummy\n")
+    lines.append("".join(f"C{name} {name} 0 {{1f*cfac}}\n" for name in ("up", "upb", "dn", "dnb")))
+    lines.append("".join(f"Xdummy{tap} tap{tap} vdd 0 tap_dummy\n" for tap in (1, 2, 3, 5, 6, 7)))
 
     # Combiner, output buffer and spine, equal buffer on qb
     lines.append(f"Xcomb {taps} q qb vdd 0 comb_drawn\n")
@@ -393,7 +391,8 @@ class Bench:
 def analyse(waves, end, start, cycles, vdd):
     """Null error, tap spacings and the output period on both edges over the measured cycles.
 
-    early is the closing error of launch SEARCH_LAUNCH, which a search run reads alone.
+    early is the closing error of launch SEARCH_LAUNCH, which a search run reads alone. A run of one
+    cycle has no closing period, so its output is not measured.
     """
     period = end["period"]
     half = vdd / 2
@@ -403,6 +402,11 @@ def analyse(waves, end, start, cycles, vdd):
     chains = jitter.line_cycles(taps, start, cycles, period)
     closing = jitter.closing_errors(chains)
     delays = chains[:, 8] - chains[:, 0]
+    result = {"closing": float(np.mean(closing)), "closing_pp": float(np.ptp(closing)),
+              "early": float(jitter.closing_errors(early)[0]), "drift": float(delays[-1] - delays[0]),
+              "spacing": np.mean(jitter.tap_spacings(chains), axis=0)}
+    if cycles < 2:
+        return result
 
     # Each tap edge's clk_out edge, and the periods of each direction
     merged = measure.edge_times(time, waves["v(xcomb.merged)"], half)
@@ -413,10 +417,7 @@ def analyse(waves, end, start, cycles, vdd):
     made = jitter.output_edges(chains, merged, divided, output, period)
     window = jitter.output_window(time, waves["v(clk_out)"], half, chains[0, 0], cycles, period)
     periods = jitter.output_periods(window, period)
-    result = {"closing": float(np.mean(closing)), "closing_pp": float(np.ptp(closing)),
-              "early": float(jitter.closing_errors(early)[0]),
-              "drift": float(delays[-1] - delays[0]), "spacing": np.mean(jitter.tap_spacings(chains), axis=0),
-              "path_delay": float(np.mean(made - chains[:, :8]))}
+    result["path_delay"] = float(np.mean(made - chains[:, :8]))
     for direction in ("rise", "fall"):
         closing_periods = jitter.closing_periods(window[direction], made)
         result[f"{direction}_pp"] = measure.peak_to_peak(periods[direction])
