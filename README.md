@@ -128,13 +128,14 @@ SciPy, matplotlib, pytest and cocotb.
 |---|---|
 | `make check` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 | `make sim` | Runs the whole transistor loop at typical at both reference ends and writes `doc/plots/lock_transient.png` |
+| `make margins` | Writes the margins of the doubled-wire rows at ss and ss_wire from the last `make check` into `doc/generated/wire_margins.rst` and prints them |
 | `make loop` | Runs the two-run loop form at typical |
 | `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
 | `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
-`make check` is the test command, and `.ci/run` calls it and prints the CPU minutes of each bench and the
-wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
+`make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
+each bench by configuration and the wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
 30 minutes and over the aim of 150 CPU minutes for the benches that exist (see the design note on cost). The
 loop bench took 30.0, 27.4 and 36.7 CPU minutes at tt, ss and ff, the PFD bench 6.9, 6.5 and 9.0, the model
 bench 4.3, 3.2 and 5.1, the line bench 1.3, 1.5 and 1.8, and the match bench 5.5 at tt. The pump fault's
