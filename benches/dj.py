@@ -56,7 +56,8 @@ STEPS_PER_OUTPUT_CYCLE = 200
 OUTPUT_CYCLES = 4
 
 # Cells of the deck, the levels whose devices are drawn, and the blocks drawn in them
-CELLS = ["dl_stage", "bias", "fld", "pfd", "tap_dummy", "comb_pulse", "comb_merge", "div2", "outbuf", "div8"]
+CELLS = ["dl_stage", "bias", "fld", "pfd", "tap_dummy", "comb_pulse", "comb_merge", "div2", "outbuf", "div8", "pi",
+         "pi_dummy"]
 LEVELS = {"dl_line": ["dl_stage"], "comb": ["comb_pulse", "comb_merge", "div2"]}
 
 # Run lengths in reference cycles
@@ -192,9 +193,13 @@ def circuit(settings, end, band, vctrl, offsets, supply=None):
     lines.append("".join(f"C{name} {name} 0 {{1f*cfac}}\n" for name in ("up", "upb", "dn", "dnb")))
     lines.append("".join(f"Xdummy{tap} tap{tap} vdd 0 tap_dummy\n" for tap in (1, 2, 3, 5, 6, 7)))
 
+    # Interpolator on taps 0 to 7 at code 0, its input dummy on tap 8, and its output load
+    lines.append(f"Xpi {' '.join(f'tap{tap}' for tap in range(8))} {' '.join(['0'] * 7)} clk_retime vdd 0 pi\n"
+                 "Xpi_dummy tap8 vdd 0 pi_dummy\nCretime clk_retime 0 {4f*cfac}\n")
+
     # Combiner, output buffer and spine, equal buffer on qb
     lines.append(f"Xcomb {taps} q qb vdd 0 comb_drawn\n")
-    lines.append("Cq q 0 {1f*cfac*wfac}\nCqb qb 0 {1f*cfac*wfac}\n")
+    lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
     lines.append("Xbuffer q clk_out vdd 0 outbuf_outbuf_buffer\nCspine clk_out 0 {20f*cfac}\n")
     lines.append("Xbuffer_dummy qb clk_dummy vdd 0 outbuf_outbuf_buffer_dummy\nCspine_dummy clk_dummy 0 {20f*cfac}\n")
     return "".join(lines), devices
