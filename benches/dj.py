@@ -372,6 +372,7 @@ class Bench:
         search = self.simulate(point, nominal["vctrl"], f"{tag}_search", SEARCH_CYCLES, SEARCH_LAUNCH, offsets)
         # The nominal run's settling from launch 2 to its measured cycles, the same in every sample
         settled = search["closing"] + nominal["closing"] - nominal["early"]
+        log(f"{end['name']} {tag}: closing error {settled * 1e12:+.3f} ps once settled, from the nominal run")
         points = [(nominal["vctrl"], settled, nominal["slope"])]
         vctrl = jitter.null_step(points, NULL_TOLERANCE, low, high) or nominal["vctrl"]
         for run in range(1, SAMPLE_RUNS):
