@@ -1,0 +1,192 @@
+# Deterministic jitter bench
+
+## What the bench does
+
+The `dj` bench gives the rows on deterministic and supply jitter at typical. It runs the delay line with
+its bias, the combiner and the output buffer on its 20 fF spine, with every real tap load, and holds the
+control where the line spans one reference period. Sixteen fixed-seed mismatch samples run at 1.0 GHz
+(4.0 GHz out) and at 0.75 GHz (3.0 GHz out), and a supply run puts a 5 mV peak, 100 MHz sine on vdd_line
+with nominal devices. The bench covers the design review's finding 8, the threshold spread of the gates
+that each slow tap edge drives, because every input device of every pulse generator gets its own offset
+along with the line, the merge, the divider and the output buffer.
+
+| Step | Runs | What it gives |
+|---|---|---|
+| Lock points | the match bench's search on the short line, all bands at the mid preset, then secant steps | the band the search keeps and a first control at each end |
+| Nominal null | measured runs with nominal devices from that control, secant steps until the closing error is within 0.5 ps | the null control, the line gain, the nominal spacing and period spread |
+| Samples | for each seed and end a search run at the nominal null, then a measured run at the corrected control, and a third where the second misses | the null error, the period pk-pk on each edge and the closing period of each sample |
+| Supply run | one run at the nominal null at 1.0 GHz, ten measured reference cycles | the period pk-pk on each edge with the sine |
+
+At ss and ff the bench reads the drawn devices from the netlist, prints that its rows are set at typical,
+and measures nothing.
+
+## How you run it
+
+| Command | What it does |
+|---|---|
+| `signoff sim signoff/dll.toml dj --corner tt` | the bench on the committed netlists |
+| `build/venv/bin/python benches/dj.py` | the same by hand, eight runs at a time |
+| `build/venv/bin/python benches/dj.py --samples 1 --workers 4` | the nominal nulls, the supply run and the first sample, four runs at a time |
+
+Set `SPICE_SLOT_FOLDER` to the shared slot folder first when other work trees run benches on the same
+machine. Every ngspice run holds one processor slot and runs one thread.
+
+## Deck
+
+| Part | What the deck holds |
+|---|---|
+| Reference | a pulse source through 50 Ω with 20 ps edges, 40 % duty at 1.0 GHz, 60 % duty at 0.75 GHz (1333 ps, on the picosecond grid), and the divide-by-eight on it |
+| Line | `dl_line` with stage 0, the eight timing stages and the seven dummies, the band set by ideal sources, its bias with vctrl held by an ideal source |
+| Detector | the detector's own buffer on each of taps 0 to 8, with the gates and pass devices that each buffered tap drives held at their bulk, as in the model bench's short line. Its flops are left out |
+| Phase detector | the phase detector enabled on taps 0, 4 and 8, and its input dummies on taps 1, 2, 3, 5, 6 and 7 |
+| Combiner and output | `comb` with its nine pulse generators, the merge, the dummy merge and the divider, the output buffer on its 20 fF spine and an equal buffer and spine on qb |
+| Interpolator | the interpolator on taps 0 to 7 at code 0 with 4 fF on clk_retime, and its input dummy on tap 8, as the interpolator cell's notes ask for the top. It stays nominal |
+
+The deck holds about 1000 transistors. A run uses `method=trap`, 200 time steps an output cycle (1.25 ps
+at 1.0 GHz and 1.67 ps at 0.75 GHz) and `rshunt=1e10` as the model bench does.
+
+## Mismatch
+
+The bench builds one copy of each leaf cell for each instance in the line, the combiner and the two
+output buffers, named after the instance (for example `dl_stage_dl_line_x3` or `comb_pulse_comb_xpulse5`),
+and levels `dl_line_drawn` and `comb_drawn` that use them. Every device line of a copy, and the band
+complement inverters of the line, get `delvtrand` with the sample's own offset. The 747 devices are drawn
+in netlist order with NumPy's `default_rng(seed).standard_normal`, times 20 mV over the square root of the
+device's fins. The seeds are 1601 to 1616, and a sample keeps its offsets at both ends. The bias, the
+detector buffers, the phase detector and its dummies and the divide-by-eight stay nominal.
+
+## Start of the runs
+
+Each run starts from `uic`. The bias nodes (vbn, vbp and the bias's own nodes) start at the bias's
+operating point at the run's control and are held there through 10 Ω by a B source whose conductance
+falls to zero along a raised cosine, as in the loop bench. The release ends at launch 1.5, after which no
+source touches the bias. A measured run reads four reference cycles from launch 4. A search run reads the
+closing error of launch 2 alone and adds the nominal run's change from launch 2 to its measured cycles.
+
+The table gives the closing error of each launch in three runs by hand of the bench's deck at tt and
+1.0 GHz, band 4, 0.318 V, nominal devices, each minus that of launch 8 of the first run (-20.84 ps), in ps.
+The runs were made before commit 9476438 with the deck of that commit.
+
+| Start | Launch 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| `uic`, bias preset by `.ic` only | -20.69 | -8.49 | -2.12 | -0.34 | -0.09 | -0.02 |
+| bias held, released at launch 2 | -2.06 | 0.45 | 0.07 | 0.01 | 0.01 | 0.00 |
+| bias held, released at launch 1.5 | 0.03 | 0.55 | 0.06 | 0.02 | 0.01 | 0.00 |
+
+The bench releases at launch 1.5 and measures launches 4 to 7, which moved by 0.02 ps in this run. The
+first line costs two more launches of fill for the same settling.
+
+## What failed on the way
+
+| Try | What was seen | Cause | What the bench does |
+|---|---|---|---|
+| A start from the operating point | gmin stepping, source stepping and the transient operating point failed at tt, with `rshunt=1e10` | the kit's model returns no operating point for this deck, as the note on the start of the ten-cycle runs found for the whole top | starts from `uic` |
+| A start from `uic` with only `.ic` on the bias | vbp averaged about 0.6 V in place of 0.32 V over the first 0.3 ns, and the line settled by about 0.3 a cycle, 2.1 ps off at launch 3 | at a `uic` start the kit's devices take their first charges from 0 V and draw that charge from the nodes, most from the wide starving gates on vbn and vbp | holds the bias through 10 Ω until launch 1.5 |
+| A start from every node's voltage at a moment of an earlier run, set by `.ic` | the stages stalled in the first 100 ps and the line took four launches to recover | the same charge drawn at the `uic` start, which a test of one inverter showed as 0.200 V set by `.ic` reading 0.192 V at the first point | not used |
+
+## Measurement
+
+The measurement code is in `model/jitter.py` with its tests in `tests/test_jitter.py`.
+
+| Figure | Meaning |
+|---|---|
+| Null error | mean over the measured launches of the next tap 0 edge minus the tap 8 edge, positive for a short line. A sample counts only within 0.5 ps |
+| Output path | each tap edge's clk_out edge, found through the merged pulse and the divider output, each link within 0.9 of a stage |
+| Output window | clk_out edges from half a stage before the first edge after the first measured launch, 17 rising and 17 falling edges for four reference cycles |
+| Period pk-pk | pk-pk of the 16 periods of each direction, and the figure of a sample is the larger of the two |
+| Closing period | the periods of each direction that end on an edge made by tap 0 or tap 1, so that they hold the gap from tap 7 to the next tap 0, minus the mean period of that direction |
+| Worst sample | the sample with the largest figure at each end, the first one on a tie |
+
+A swapped, missing or extra tap edge, a line more than half a stage from one period, a lost output edge,
+a waveform that ends early and a failed ngspice run each stop the bench with exit code 1.
+
+## Figures
+
+| Figure | Meaning |
+|---|---|
+| `pp_4g_ps`, `pp_3g_ps` | worst sample's period pk-pk at 1.0 and 0.75 GHz (rows dj_4g and dj_3g) |
+| `samples` | samples measured at both ends (row dj_samples) |
+| `sigma_vt_1fin_mv` | threshold sigma of one fin (row dj_sigma) |
+| `supply_pp_ps`, `supply_cycles` | period pk-pk with the sine, the larger of the two edges, and the reference cycles measured (row supply_jitter) |
+| `pp_rise_4g_s03_ps` and the like | each sample's pk-pk on each edge, its null error, closing periods and seed |
+| `pp_rise_nominal_4g_ps` and the like | the nominal null's figures, the spread that finding 21 asks for beside the samples |
+| `cpu_seconds` | every ngspice run of the bench |
+
+## Results
+
+Both runs below are schematic figures at typical from `signoff sim signoff/dll.toml dj --corner tt`. The
+first ran on commit a4056ac, before the interpolator was in the deck. The second ran on commit 8cc38d8,
+which adds the interpolator's loads, from a clone of the work tree at that commit.
+
+| Figure | Limit | Without the interpolator | With the interpolator |
+|---|---|---|---|
+| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 10.09 ps (seed 1603) | RUN2_4G |
+| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 12.57 ps (seed 1603) | RUN2_3G |
+| Median of the 16 at 4.0 and 3.0 GHz | | 5.12 and 6.33 ps | RUN2_MEDIAN |
+| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.78 ps | RUN2_SUPPLY |
+| Nominal period pk-pk at 4.0 GHz, rise and fall | | 0.07 and 0.09 ps | RUN2_NOM4 |
+| Nominal period pk-pk at 3.0 GHz, rise and fall | | 0.35 and 0.47 ps | RUN2_NOM3 |
+| Null control at 1.0 and 0.75 GHz (band 4 and 9) | | 0.3277 and 0.3420 V | RUN2_NULL |
+| Line gain at the null, closing error a mV | | 2.17 and 2.90 ps | RUN2_GAIN |
+| Runs, of which third runs | | 71, 2 | RUN2_RUNS |
+| `cpu_seconds` | | 12194 (203 minutes), 40 minutes of wall time | RUN2_CPU |
+
+The plan put the worst of 16 at 8 to 9.7 ps at 4.0 GHz from a stage sigma of 0.73 % and a combiner share
+of 0.72 %, and the match bench's draw from its measured sigmas at a median of 8.2 ps and a 90th
+percentile of 9.9 ps. The worst sample here, seed 1603, reads 10.09 ps on the falling edges, with its
+closing period 5.9 ps short of the mean, and 2.36 ps on the rising edges. The two edges of the divided
+clock take different pairs of taps, and each sample's worse edge differs.
+
+The tables give each sample of the first run in ps. The closing period is given against the mean period
+of its edge.
+
+At 1.0 GHz (4.0 GHz out)
+
+| Sample | Seed | Runs | Null error | Rise pk-pk | Fall pk-pk | Closing, rise | Closing, fall |
+|---|---|---|---|---|---|---|---|
+| 0 | 1601 | 2 | +0.40 | 6.24 | 3.23 | -0.82 | +1.78 |
+| 1 | 1602 | 2 | +0.12 | 2.99 | 2.66 | +0.87 | +1.01 |
+| 2 | 1603 | 2 | -0.07 | 2.36 | 10.09 | -0.79 | -5.89 |
+| 3 | 1604 | 2 | -0.08 | 3.10 | 4.09 | -1.14 | +0.69 |
+| 4 | 1605 | 2 | +0.36 | 7.89 | 2.46 | -0.74 | -0.92 |
+| 5 | 1606 | 2 | -0.11 | 2.93 | 3.42 | -1.88 | -0.25 |
+| 6 | 1607 | 2 | -0.10 | 8.77 | 4.94 | -3.34 | +1.46 |
+| 7 | 1608 | 2 | -0.11 | 2.44 | 3.30 | -0.83 | -1.70 |
+| 8 | 1609 | 2 | +0.03 | 5.64 | 6.15 | +0.76 | -2.36 |
+| 9 | 1610 | 2 | -0.15 | 1.60 | 6.89 | -0.04 | +2.69 |
+| 10 | 1611 | 2 | +0.15 | 3.77 | 3.34 | -1.27 | +0.57 |
+| 11 | 1612 | 2 | +0.22 | 7.04 | 4.43 | +0.23 | -2.89 |
+| 12 | 1613 | 3 | -0.02 | 2.80 | 4.02 | +1.49 | -1.60 |
+| 13 | 1614 | 2 | +0.42 | 3.96 | 2.50 | +1.60 | +0.21 |
+| 14 | 1615 | 2 | +0.07 | 6.30 | 4.17 | +0.57 | -1.73 |
+| 15 | 1616 | 2 | -0.10 | 3.69 | 3.08 | +0.02 | +0.83 |
+
+At 0.75 GHz (3.0 GHz out)
+
+| Sample | Seed | Runs | Null error | Rise pk-pk | Fall pk-pk | Closing, rise | Closing, fall |
+|---|---|---|---|---|---|---|---|
+| 0 | 1601 | 2 | +0.26 | 8.70 | 4.09 | -1.42 | +2.35 |
+| 1 | 1602 | 2 | -0.27 | 3.89 | 4.58 | +0.80 | +0.96 |
+| 2 | 1603 | 2 | -0.12 | 3.61 | 12.57 | -0.19 | -6.75 |
+| 3 | 1604 | 2 | -0.15 | 5.41 | 3.48 | -2.25 | +0.71 |
+| 4 | 1605 | 2 | +0.22 | 7.97 | 3.57 | -1.15 | -1.03 |
+| 5 | 1606 | 2 | -0.13 | 3.58 | 4.91 | -2.47 | +0.84 |
+| 6 | 1607 | 2 | -0.12 | 11.00 | 6.04 | -4.59 | +2.31 |
+| 7 | 1608 | 2 | -0.10 | 2.91 | 3.56 | -1.00 | -1.92 |
+| 8 | 1609 | 2 | -0.33 | 6.98 | 8.42 | -0.19 | -2.83 |
+| 9 | 1610 | 2 | -0.11 | 2.00 | 8.05 | +0.96 | +2.95 |
+| 10 | 1611 | 2 | +0.11 | 3.97 | 4.12 | -1.21 | +1.06 |
+| 11 | 1612 | 2 | +0.22 | 9.09 | 5.12 | -1.18 | -3.27 |
+| 12 | 1613 | 3 | -0.02 | 2.82 | 5.42 | +1.70 | -2.38 |
+| 13 | 1614 | 2 | -0.13 | 4.73 | 3.57 | +1.56 | -0.18 |
+| 14 | 1615 | 2 | +0.03 | 7.25 | 4.87 | -0.35 | -1.87 |
+| 15 | 1616 | 2 | -0.00 | 4.42 | 3.22 | +0.02 | -0.12 |
+
+## Cost
+
+The plan's share for this bench is 75 CPU minutes, and the aim is 60. The first run took 203 CPU
+minutes, more than three times the aim. A measured run cost 190 to 250 CPU seconds (about 7100 time
+points of about 1000 transistors, on a machine shared with other benches) and a search run 100 to 120 s.
+The four measured cycles at 200 steps an output cycle are about 3200 of those time points alone, so a
+bench of 16 samples at both ends costs at least about 90 CPU minutes with no fill at all. The cost is open.
+Neither the operating point nor a start from saved node voltages could shorten the fill (see above).
