@@ -40,7 +40,7 @@ machine. Every ngspice run holds one processor slot and runs one thread.
 | Detector | the detector's own buffer on each of taps 0 to 8, with the gates and pass devices that each buffered tap drives held at their bulk, as in the model bench's short line. Its flops are left out |
 | Phase detector | the phase detector enabled on taps 0, 4 and 8, and its input dummies on taps 1, 2, 3, 5, 6 and 7 |
 | Combiner and output | `comb` with its nine pulse generators, the merge, the dummy merge and the divider, the output buffer on its 20 fF spine and an equal buffer and spine on qb |
-| Interpolator | the interpolator on taps 0 to 7 at code 0 with 4 fF on clk_retime, and its input dummy on tap 8, as the interpolator cell's notes ask for the top. It stays nominal |
+| Interpolator | the interpolator on taps 0 to 7 at code 0 with 4 fF on clk_retime beside its own wire, and its input dummy on tap 8, so every tap carries one interpolator input. It stays nominal, and the first run below was made before it was in the deck |
 
 The deck holds about 1000 transistors. A run uses `method=trap`, 200 time steps an output cycle (1.25 ps
 at 1.0 GHz and 1.67 ps at 0.75 GHz) and `rshunt=1e10` as the model bench does.
@@ -65,7 +65,8 @@ closing error of launch 2 alone and adds the nominal run's change from launch 2 
 
 The table gives the closing error of each launch in three runs by hand of the bench's deck at tt and
 1.0 GHz, band 4, 0.318 V, nominal devices, each minus that of launch 8 of the first run (-20.84 ps), in ps.
-The runs were made before commit 9476438 with the deck of that commit.
+The runs were made by hand before commit 9476438, the first with that commit's deck less the hold and
+the others with that commit's deck.
 
 | Start | Launch 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
@@ -187,6 +188,7 @@ At 0.75 GHz (3.0 GHz out)
 The plan's share for this bench is 75 CPU minutes, and the aim is 60. The first run took 203 CPU
 minutes, more than three times the aim. A measured run cost 190 to 250 CPU seconds (about 7100 time
 points of about 1000 transistors, on a machine shared with other benches) and a search run 100 to 120 s.
-The four measured cycles at 200 steps an output cycle are about 3200 of those time points alone, so a
-bench of 16 samples at both ends costs at least about 90 CPU minutes with no fill at all. The cost is open.
+The four measured cycles at 200 steps an output cycle are about 3200 of those time points, so one
+measured run for each sample and end costs about 50 CPU minutes in its measured cycles alone, before any
+fill or null search. The cost is open.
 Neither the operating point nor a start from saved node voltages could shorten the fill (see above).
