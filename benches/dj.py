@@ -292,7 +292,7 @@ class Bench:
     def __init__(self, settings, workers):
         self.settings = settings
         self.workers = workers
-        self.bias_cache = {}
+        self.bias_points = {}
         self.lock = threading.Lock()
         _, self.devices = drawn_levels(None)
 
@@ -300,8 +300,8 @@ class Bench:
         """Voltages of vbn, vbp and the bias's own nodes at a held control, from the bias alone."""
         key = round(vctrl, 7)
         with self.lock:
-            if key in self.bias_cache:
-                return self.bias_cache[key]
+            if key in self.bias_points:
+                return self.bias_points[key]
         settings = self.settings
         body = (f"* dj bench bias point at {vctrl:.6f} V\n{spice.header_lines(settings)}"
                 f"{spice.netlist_lines(['bias'])}Vline vdd_line 0 {{vdd}}\nVctrl vctrl 0 {vctrl:.7f}\n"
@@ -319,7 +319,7 @@ class Bench:
                 raise measure.MeasurementError(f"bias point at {vctrl:.5f} V: no value of {node}")
             values[node] = float(found[0])
         with self.lock:
-            self.bias_cache[key] = values
+            self.bias_points[key] = values
         return values
 
     def simulate(self, point, vctrl, label, cycles, fill=FILL, offsets=None, supply=None):
