@@ -121,16 +121,16 @@ which adds the interpolator's loads, from a clone of the work tree at that commi
 
 | Figure | Limit | Without the interpolator | With the interpolator |
 |---|---|---|---|
-| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 10.09 ps (seed 1603) | RUN2_4G |
-| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 12.57 ps (seed 1603) | RUN2_3G |
-| Median of the 16 at 4.0 and 3.0 GHz | | 5.12 and 6.33 ps | RUN2_MEDIAN |
-| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.78 ps | RUN2_SUPPLY |
-| Nominal period pk-pk at 4.0 GHz, rise and fall | | 0.07 and 0.09 ps | RUN2_NOM4 |
-| Nominal period pk-pk at 3.0 GHz, rise and fall | | 0.35 and 0.47 ps | RUN2_NOM3 |
-| Null control at 1.0 and 0.75 GHz (band 4 and 9) | | 0.3277 and 0.3420 V | RUN2_NULL |
-| Line gain at the null, closing error a mV | | 2.17 and 2.90 ps | RUN2_GAIN |
-| Runs, of which third runs | | 71, 2 | RUN2_RUNS |
-| `cpu_seconds` | | 12194 (203 minutes), 40 minutes of wall time | RUN2_CPU |
+| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 10.09 ps (seed 1603) | 10.08 ps (seed 1603) |
+| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 12.57 ps (seed 1603) | 12.56 ps (seed 1603) |
+| Median of the 16 at 4.0 and 3.0 GHz | | 5.12 and 6.33 ps | 5.11 and 6.34 ps |
+| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.78 ps | 3.77 ps |
+| Nominal period pk-pk at 4.0 GHz, rise and fall | | 0.07 and 0.09 ps | 0.06 and 0.10 ps |
+| Nominal period pk-pk at 3.0 GHz, rise and fall | | 0.35 and 0.47 ps | 0.36 and 0.47 ps |
+| Null control at 1.0 and 0.75 GHz (band 4 and 9) | | 0.3277 and 0.3420 V | 0.3280 and 0.3423 V |
+| Line gain at the null, closing error a mV | | 2.17 and 2.90 ps | 2.17 and 2.90 ps |
+| Runs, of which third runs | | 71, 2 | 71, 2 |
+| `cpu_seconds` | | 12194 (203 minutes), 40 minutes of wall time | 13480 (225 minutes), 55 minutes of wall time |
 
 The plan put the worst of 16 at 8 to 9.7 ps at 4.0 GHz from a stage sigma of 0.73 % and a combiner share
 of 0.72 %, and the match bench's draw from its measured sigmas at a median of 8.2 ps and a 90th
@@ -138,7 +138,8 @@ percentile of 9.9 ps. The worst sample here, seed 1603, reads 10.09 ps on the fa
 closing period 5.9 ps short of the mean, and 2.36 ps on the rising edges. The two edges of the divided
 clock take different pairs of taps, and each sample's worse edge differs.
 
-The tables give each sample of the first run in ps. The closing period is given against the mean period
+The interpolator's loads made the line 0.6 ps longer at the same control and moved no sample's pk-pk
+by more than 0.03 ps. The tables give each sample of the first run in ps. The closing period is given against the mean period
 of its edge.
 
 At 1.0 GHz (4.0 GHz out)
@@ -186,7 +187,7 @@ At 0.75 GHz (3.0 GHz out)
 ## Cost
 
 The plan's share for this bench is 75 CPU minutes, and the aim is 60. The first run took 203 CPU
-minutes, more than three times the aim. A measured run cost 190 to 250 CPU seconds (about 7100 time
+minutes and the second, with the interpolator, 225, more than three times the aim. A measured run cost 190 to 250 CPU seconds (about 7100 time
 points of about 1000 transistors, on a machine shared with other benches) and a search run 100 to 120 s.
 The four measured cycles at 200 steps an output cycle are about 3200 of those time points, so one
 measured run for each sample and end costs about 50 CPU minutes in its measured cycles alone, before any
