@@ -23,7 +23,8 @@ def test_every_instance_gets_its_own_devices():
     assert len(paths) == len(set(paths))
     stages = {path.split(".")[1] for path in paths if path.startswith("dl_line.x")}
     assert stages == {f"x{stage}" for stage in range(16)}
-    assert sum(path.startswith("comb.xpulse") for path in paths) == 9 * 12
+    pulse_devices = sum(line.startswith("N") for line in (ROOT / "circuits" / "comb_pulse.sp").read_text().splitlines())
+    assert sum(path.startswith("comb.xpulse") for path in paths) == 9 * pulse_devices
     assert sum(path.startswith("outbuf.") for path in paths) == 16
     assert "delvtrand" not in text
 
