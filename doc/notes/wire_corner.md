@@ -14,7 +14,7 @@ The line bench ran before q and qb lost `wfac` in the top, which its short line 
 
 ## Figures
 
-Every figure comes from the schematic or from the model, as the bench says. The ss figures come from the CI run at commit 2d9541e (`.ci/run`). The commits from 2d9541e to this work changed nothing that the three benches run at ss.
+Every figure comes from the schematic or from the model, as the bench says. The ss figures come from the CI run at commit 2d9541e (`.ci/run`). The commits from 2d9541e to this work changed nothing that the three benches run at ss. The table is the record of the runs before the pulse generator was changed, and the section on the fix gives the loop bench's rows after it.
 
 | Row | Limit | ss | ss_wire | Source |
 |---|---|---|---|---|
@@ -55,7 +55,40 @@ The pulse width is set by the pulse generator's delay chain, three inverters of 
 
 A copy of the tree at commit 71e8fdb with the four wires of the chain (inverted, delay1, delay2 and delayed) written without `wfac`, and every other wire of the line and combiner doubled, confirmed it. The combiner bench at ss_wire on that copy gave a pulse of 67.6 ps, a merged pulse of 82.2 ps at 1.0 GHz and 81.9 ps at 0.75 GHz, and four output cycles a reference cycle at both ends with an output period spread of at most 0.12 ps at 1.0 GHz. The copy was a test and is not part of the design.
 
-This is a weakness of the circuit, not of the bench. A fix belongs in the pulse generator, with a pulse width set by capacitance that the wire does not dominate, or a narrower pulse at ss, and it must be checked at every corner. It is not made here. The row `lock` at ss_wire stays open with its figure of 0.
+This is a weakness of the circuit, not of the bench. A fix belongs in the pulse generator, with a pulse width set by capacitance that the wire does not dominate, or a narrower pulse at ss, and it must be checked at every corner. The next section gives the fix.
+
+## Fix
+
+The pulse generator's width now comes from gate loads that the chain drives (commit a93b5a5). Each of the three chain nodes carries one n and one p device with a 60 nm channel as its load, and the chain devices that carry the width-setting edge are sized for it. The wire on each node is then a small share of its load. The input inverter and the load that each tap sees are unchanged. The note on the combiner gives the sizes and the reasons.
+
+The combiner bench ran by hand with `build/venv/bin/python benches/comb_block.py --corner C` before the change (commit f80d8e9, the circuits of e640a4f) and after it (the circuits of a93b5a5). The figures come from the schematic with ideal tap phases, in ps.
+
+| Figure | ss before | ss_wire before | ss after | ss_wire after |
+|---|---|---|---|---|
+| Pulse width at the pulse generator | 67.32 | 92.82 | 43.07 | 46.73 |
+| Merged pulse width at 0.75 GHz | 79.29 | 107.38 | 54.15 | 60.23 |
+| Least low time between merged pulses at 1.0 GHz | 45.51 | 2.54 | 70.71 | 64.63 |
+| Output periods at 1.0 GHz, rising edge | 33 | 7, failed | 33 | 32 |
+
+Doubling the wires now widens the pulse by 8.5 % and the merged pulse by 11.2 %, where it widened them by 38 % and 35 % before. Part of the remaining growth comes from the 1 fF wires of the pulse nets and the merge, which the pulse generator does not hold. At every corner and crossing that ran, the least low time at 1.0 GHz is 64.6 ps or more, and the narrowest merged pulse, 32.8 ps at ff, is about three times what the divider needs (see the note on the combiner).
+
+The loop bench ran once more at ss_wire on commit cc6809d, whose circuits are those of a93b5a5, with `RUN_SLOTS=1 MODEL_WORKERS=1 signoff sim signoff/dll_wire.toml loop --corner ss_wire` (one ngspice run at a time, 1513.8 CPU seconds, 1537 s of wall time). It locked. The figures come from the schematic and the model, as in the table above.
+
+| Row or figure | Limit | ss_wire before the fix | ss_wire after the fix |
+|---|---|---|---|
+| lock | 1 | 0, missed | 1 |
+| static_phase_error | at most 5 ps | 0.714 ps | 0.714 ps |
+| bandwidth_loop | at most 50 MHz | 8.199 MHz | 8.199 MHz |
+| model_agreement | at most 20 % | 15.79 % | 13.31 % |
+| Output cycles in each reference cycle, 1.0 GHz ten-cycle run | 4 | 1 or 0 | 4 in every cycle |
+| Output cycles in each reference cycle, 0.75 GHz ten-cycle run | 4 | 3 or 4 | 4 in every cycle |
+| Transistor G at 1.0 and 0.75 GHz | | 0.0412, 0.0769 | 0.0429, 0.0767 |
+| Static phase error of the ten-cycle runs, 1.0 and 0.75 GHz | | | 0.11 ps, -1.67 ps |
+| Output period spread at lock from the tail's spacings and combiner delays, 1.0 GHz | 2 ps (plan) | | 0.16 and 0.38 ps |
+| Output period spread at lock from the tail's spacings and combiner delays, 0.75 GHz | 2 ps (plan) | | 1.38 and 1.54 ps |
+| Supply power at 4.0 GHz out | | | 2.02 mW |
+
+The settling runs are the same as before the fix, because the settling top holds no combiner. The model's G at 1.0 GHz, 0.0477, is 11.2 % above the transistor G of 0.0429, where it was 15.8 % above 0.0412 in the run whose combiner stopped toggling. The row takes the worse end, 13.3 %. With the combiner toggling, the transistor G at 1.0 GHz is back near the 0.0444 of ss, so its fall in the earlier run came with the lost output cycles. How the lost cycles moved G was not traced.
 
 ## Model agreement
 
