@@ -27,7 +27,7 @@ The pulse width is the time that one edge takes down the chain, with delay1 risi
 | delay2 | Nn3, 8 fins | Np3, 2 fins | 24 fins, 60 nm |
 | delayed | Np4, 8 fins | Nn4, 2 fins | 6 fins, 60 nm, beside the NOR's 11 fins |
 
-The gate loads make the 0.15 fF wire on each node a small share of its load, so the width holds when the wires grow (see the note on the doubled-wire slow corner). They are devices and not capacitors, so the width follows the devices over the corners and not cfac. Np2 and Nn2 put 60 fin-nanometres of gate on the inverted tap, against 80 for the 40 nm inverter of one fin that they replace, so the input inverter's edge and its threshold spread stay as they were. The chain's reset ends about 130 ps after the tap falls at ss with doubled wires, which leaves a wide margin to the tap's low time of at least 400 ps.
+The gate loads make the 0.15 fF wire on each node a small share of its load, so the width holds when the wires grow (see the note on the doubled-wire slow corner). They are devices and not capacitors, so the width follows the devices over the corners and not cfac. Np2 and Nn2 put 60 fin-nanometres of gate on the inverted tap, against 80 for the 40 nm inverter of one fin that they replace, so the input inverter's edge and its threshold spread stay as they were. In a one-tap deck by hand on the netlist of commit a93b5a5, delayed fell through half supply 129 ps after the tap fell at ss_wire and 105 ps after it at ss_cold. That reset leaves a wide margin to the tap's low time of at least 400 ps.
 
 ### Merge
 
