@@ -56,22 +56,15 @@ module dll_sequencer #(
   logic [4:0] long_count;
 
   // Word decode
-  // Bits are taps 1, 2, 3, 5, 6 and 7, and early is tap 8, all sampled at tap 0.
-  logic tap1, tap2, tap3, tap5, tap6, tap7, tap8;
   logic one_period, short_line, no_delay, reads_long, long_line;
 
-  always_comb begin
-    {tap7, tap6, tap5, tap3, tap2, tap1} = word;
-    tap8       = early;
-    one_period = !tap1 && !tap2 && tap6 && tap7 && !(tap3 && !tap5);
-    // A line below one period reads 0 on taps 1 to 3 and a rising thermometer on taps 5 to 8.
-    short_line = !tap1 && !tap2 && !tap3 && tap8 && (!tap5 || tap6) && (!tap6 || tap7);
-    no_delay   = (word == 6'b000000) && !tap8;
-    // A silent line, whose taps stop toggling, reads as no delay and counts as long in the search.
-    reads_long = !short_line;
-    // With the control at the fast end, no delay is a short line.
-    long_line  = !short_line && !no_delay;
-  end
+  dll_word_decode decode (
+    .word(word), .early(early), .one_period(one_period), .short_line(short_line), .no_delay(no_delay),
+    .long_line(long_line)
+  );
+
+  // A silent line, whose taps stop toggling, reads as no delay and counts as long in the search.
+  assign reads_long = !short_line;
 
   // Next search code
   logic [3:0] search_next;

@@ -12,6 +12,7 @@ crosses between the two clocks, and every input from the analog part, passes a t
 |---|---|
 | `rtl/dll_logic.sv` | Top level, reset synchronisers, reference toggle, input synchronisers |
 | `rtl/dll_sequencer.sv` | Start-up sequencer, band search, lock and loss-of-lock detection |
+| `rtl/dll_word_decode.sv` | Decode of the detector word and tap 8, used by the sequencer |
 | `rtl/dll_registers.sv` | APB registers and the reference-loss watch |
 | `rtl/dll_synchroniser.sv` | Two-flop synchroniser |
 | `rtl/dll_reset_synchroniser.sv` | Reset with asynchronous assertion and synchronous release |
