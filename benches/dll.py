@@ -284,12 +284,13 @@ def release_text(release_at):
     return "pwl(0 1 " + " ".join(points) + ")"
 
 
-def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, quiet=0.0):
+def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, quiet=0.0, logic_driven=False):
     """Supplies, reference and control inputs, each through 50 ohm with 20 ps edges.
 
     bands is a list of (time, code) steps, vctrl_drive an optional list of (time, volts) steps, and hold
     an optional (volts, release time) pair that holds the control through HOLD_OHMS until its release.
-    The reference's first edge comes a quarter period after the quiet time.
+    The reference's first edge comes a quarter period after the quiet time. With logic_driven the deck
+    drives mode and pd_en from its own logic, and mode and pd_en_at are not used.
     """
     period = period_of(end)
     high = grid(end["duty"] * period) - EDGE
@@ -304,13 +305,14 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, q
         points = [(time_at, vdd if (code >> bit) & 1 else 0.0) for time_at, code in bands]
         lines.append(f"vband{bit} bandsrc{bit} 0 {stepped(points)}")
         lines.append(f"rband{bit} bandsrc{bit} band{bit} {SOURCE_OHMS}")
-    lines.append(f"vmode modesrc 0 {vdd if mode else 0.0}")
-    lines.append(f"rmode modesrc mode {SOURCE_OHMS}")
-    if pd_en_at is None:
-        lines.append("vpden pd_en 0 0")
-    else:
-        lines.append(f"vpden pdensrc 0 {stepped([(0, 0.0), (pd_en_at, vdd)])}")
-        lines.append(f"rpden pdensrc pd_en {SOURCE_OHMS}")
+    if not logic_driven:
+        lines.append(f"vmode modesrc 0 {vdd if mode else 0.0}")
+        lines.append(f"rmode modesrc mode {SOURCE_OHMS}")
+        if pd_en_at is None:
+            lines.append("vpden pd_en 0 0")
+        else:
+            lines.append(f"vpden pdensrc 0 {stepped([(0, 0.0), (pd_en_at, vdd)])}")
+            lines.append(f"rpden pdensrc pd_en {SOURCE_OHMS}")
     lines.append("vpmid preset_mid 0 0")
     lines.append("vpfast preset_fast 0 0")
     if vctrl_drive is not None:

@@ -1,0 +1,315 @@
+"""Rail-start bench"""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+import dll  # noqa: E402
+import model_bench  # noqa: E402
+import spice  # noqa: E402
+from model import measure  # noqa: E402
+from model import phase_domain  # noqa: E402
+
+RATED_CORNER = "tt"
+RAILS = ("slow", "fast")
+# Reference cycles judged after pd_en rises, from the recorded run in the ends note
+RUN_CYCLES = 30
+CAPTURE_RUN = 3           # one-period cycles in a row, each with a correction toward one period
+# Logic cycles that the start waits after reset, and the reference cycles to its end. From uic the divider
+# gave its first rising edge on the fifth reference edge, after four launches had left tap 0.
+FILL_LOGIC_CYCLES = 1
+FILL_REFERENCE_CYCLES = 6
+TAIL_CYCLES = 2           # cycles after the judged ones, so the last judged launch crosses the line
+BRIDGE_DELAY = 10e-12     # delay of the bridges into the logic and of the logic's outputs
+LOGIC_EDGE = 20e-12       # edges of the logic's outputs, which reach the top through 50 ohm
+WRAPPER = ROOT / "tb" / "ends_start.sv"
+LOGIC_SOURCES = [ROOT / "rtl" / "dll_word_decode.sv", WRAPPER]
+WORDS = [f"word{k}" for k in range(6)]
+PROBES = ["ref", "vctrl", "pd_en", "mode", "clk_logic", "early"] + WORDS + dll.TAPS + ["xtop.up", "xtop.dn"]
+
+
+def log(message):
+    print(f"[ends] {message}", file=sys.stderr, flush=True)
+
+
+# Band of the search
+
+def logic_reads_short(bits, early):
+    """The logic's short-line decode: taps 1 to 3 at 0, tap 8 at 1 and a thermometer on taps 5 to 8."""
+    tap1, tap2, tap3, tap5, tap6, tap7 = bits
+    return (not tap1 and not tap2 and not tap3 and bool(early) and (not tap5 or bool(tap6))
+            and (not tap6 or bool(tap7)))
+
+
+def search_band(line_delays, period, duty):
+    """Band that the logic's binary search keeps, from the line delay of every band at the mid preset.
+
+    Each step tries the code with its bit set and keeps the bit while the line still reads short.
+    """
+    delays = np.asarray(line_delays, dtype=float)
+    if delays.shape != (phase_domain.BANDS,) or not np.all(np.isfinite(delays)) or not np.all(delays > 0):
+        raise measure.MeasurementError(f"{delays.size} band delays, {phase_domain.BANDS} positive delays needed")
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        bits, early = phase_domain.detector_word(delays[trial], period, duty)
+        if logic_reads_short(bits, early):
+            code = trial
+    return code
+
+
+def mid_window_delays(settings):
+    """Line delay of every band at the mid preset, eight times the short line's stage."""
+    stage, cpu = model_bench.delays_at(settings, settings["vdd"] / 2, log, list(range(phase_domain.BANDS)))
+    return phase_domain.STAGES * np.asarray(stage), cpu
+
+
+# Deck
+
+def compile_logic(folder):
+    """The PFD start of the logic compiled for Icarus in the run folder."""
+    target = Path(folder) / "ends_start.vvp"
+    command = ["iverilog", "-g2012", "-o", str(target), "-P", f"ends_start.FILL_CYCLES={FILL_LOGIC_CYCLES}",
+               "-s", "ends_start"] + [str(path) for path in LOGIC_SOURCES]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise spice.SimulationError(f"iverilog could not compile the PFD start: {result.stderr.strip()}")
+    return target.name
+
+
+def logic_lines(vvp):
+    """Bridges to the logic in d_cosim and back into the top, each with its delay set."""
+    inputs = ["clk_logic", "reset_n"] + [f"word{k}" for k in range(5, -1, -1)] + ["early"]
+    digital = [f"logic_{name}" for name in inputs]
+    release = dll.grid(dll.QUIET)
+    return "\n".join([
+        # The divider's start from uic gives clk_logic a rising edge at once, so the logic stays in reset
+        # until the reference starts.
+        f"vreset reset_n 0 pwl(0 0 {release:.4e} 0 {release + dll.EDGE:.4e} {{vdd}})",
+        f"alogic_in [{' '.join(inputs)}] [{' '.join(digital)}] logic_input",
+        f".model logic_input adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={BRIDGE_DELAY:.3e} "
+        f"fall_delay={BRIDGE_DELAY:.3e}",
+        f"astart [{' '.join(digital)}] [logic_mode logic_pd_en] ends_start",
+        f".model ends_start d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={BRIDGE_DELAY:.3e}",
+        "alogic_out [logic_mode logic_pd_en] [modesrc pdensrc] logic_output",
+        f".model logic_output dac_bridge out_low=0 out_high={{vdd}} t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}",
+        f"rmode modesrc mode {dll.SOURCE_OHMS}",
+        f"rpden pdensrc pd_en {dll.SOURCE_OHMS}",
+    ]) + "\n"
+
+
+def stop_time(period, cycles):
+    return dll.grid(dll.QUIET + period / 4 + (FILL_REFERENCE_CYCLES + cycles + TAIL_CYCLES) * period)
+
+
+def run_start(settings, end, band, rail, cycles):
+    """One start on the whole transistor top, the control at a rail and the PFD started by the logic."""
+    period = dll.period_of(end)
+    level = 0.0 if rail == "slow" else settings["vdd"]
+    folder = spice.work_folder(f"ends_{end['name']}_{rail}")
+    vvp = compile_logic(folder)
+    body = dll.sources(settings, end, [(0, band)], 0, None, quiet=dll.QUIET, logic_driven=True) + logic_lines(vvp)
+    initial = f".ic v(vctrl)={level:.4f}\n"
+    stop = stop_time(period, cycles)
+    log(f"{end['name']} {rail} rail: band {band}, control at {level:.3f} V, {stop * 1e9:.1f} ns")
+    seconds = dll.simulate(f"rail start at {end['name']} from the {rail} rail", settings, body, stop, [], PROBES,
+                           initial, folder, "start", step=dll.TEN_STEP, retry=dll.TEN_RETRY, chain=False,
+                           charge=dll.TEN_CHARGE)
+    return dll.read_waves(folder, PROBES, stop), seconds
+
+
+# Measurement
+
+def corrects_toward(delay, movement, period):
+    """The control moved toward one period: up for a line longer than one period, down for a shorter one.
+
+    The line shortens as the control rises. A missing delay or no movement is no correction.
+    """
+    if not (np.isfinite(delay) and np.isfinite(movement)) or movement == 0 or delay == period:
+        return False
+    return (movement > 0) == (delay > period)
+
+
+def judge_start(words, delays, movements, period, cycles):
+    """Capture cycle and lock of one start from its cycle-by-cycle word, line delay and control movement.
+
+    words holds (bits, early) of each reference cycle after pd_en rises. The start is captured at the
+    cycle that ends the first CAPTURE_RUN cycles in a row that read one period with a correction toward
+    it. It is locked when it is captured and every later cycle reads one period, so the word never reads
+    zero or two periods once captured.
+    """
+    if not cycles > 0:
+        raise measure.MeasurementError(f"{cycles} cycles to judge")
+    if len(words) < cycles or len(delays) < cycles or len(movements) < cycles:
+        raise measure.MeasurementError(f"{len(words)} words, {len(delays)} delays and {len(movements)} "
+                                       f"movements, {cycles} cycles needed, the waveform ends early")
+    if not period > 0:
+        raise measure.MeasurementError(f"period {period} is not positive")
+    readings, corrections = [], []
+    for cycle in range(cycles):
+        bits, early = words[cycle]
+        if len(bits) != 6 or any(bit not in (0, 1) for bit in list(bits) + [early]):
+            raise measure.MeasurementError(f"cycle {cycle}: word {bits} with tap 8 {early} is not six bits and one")
+        readings.append(bool(phase_domain.reads_one_period(bits)))
+        corrections.append(corrects_toward(float(delays[cycle]), float(movements[cycle]), period))
+    capture = None
+    for cycle in range(CAPTURE_RUN - 1, cycles):
+        window = range(cycle - CAPTURE_RUN + 1, cycle + 1)
+        if all(readings[k] and corrections[k] for k in window):
+            capture = cycle
+            break
+    slipped = None
+    if capture is not None:
+        later = [cycle for cycle in range(capture + 1, cycles) if not readings[cycle]]
+        slipped = later[0] if later else None
+    return {"capture": capture, "locked": capture is not None and slipped is None, "slipped": slipped,
+            "one_period": readings, "toward": corrections}
+
+
+def rails_locked(locked):
+    """Rails captured at the worse reference end, from {end: {rail: locked}}."""
+    if not locked or any(set(rails) != set(RAILS) for rails in locked.values()):
+        raise measure.MeasurementError(f"starts {locked} do not hold both rails of every end")
+    return min(sum(bool(value) for value in rails.values()) for rails in locked.values())
+
+
+def level_at(time_axis, values, moment):
+    if moment > time_axis[-1]:
+        raise measure.MeasurementError(f"the waveform ends at {time_axis[-1] * 1e9:.3f} ns, before "
+                                       f"{moment * 1e9:.3f} ns")
+    return float(np.interp(moment, time_axis, values))
+
+
+def cycle_series(settings, end, waves, cycles):
+    """Word, tap 8, line delay and control movement of each reference cycle after pd_en rises.
+
+    Cycle n begins at the n-th tap 0 edge after pd_en rises. The word is read half a period after that
+    edge, and the control at the same phase, so its movement over a cycle holds the pump charge of the
+    pairing of launch n with the next reference edge and none of the ripple within a cycle.
+    """
+    period = dll.period_of(end)
+    half = settings["vdd"] / 2
+    time_axis = waves["time"]
+    rises = measure.edge_times(time_axis, waves["v(pd_en)"], half)
+    if len(rises) == 0:
+        raise measure.MeasurementError(f"{end['name']}: pd_en never rose")
+    enable_at = float(rises[0])
+    taps = [measure.edge_times(time_axis, waves[f"v(xtop.tap{k})"], half) for k in range(9)]
+    launches = taps[0][taps[0] > enable_at]
+    if len(launches) < cycles + 1:
+        raise measure.MeasurementError(f"{end['name']}: {len(launches)} launches after pd_en rose, "
+                                       f"{cycles + 1} needed, the waveform ends early")
+    crossing = dict(dll.launch_delays(taps, enable_at, launches[cycles] + period / 2))
+    words, delays, controls = [], [], []
+    for launch in launches[:cycles + 1]:
+        moment = launch + period / 2
+        controls.append(level_at(time_axis, waves["v(vctrl)"], moment))
+        if len(words) < cycles:
+            bits, early = dll.sample_bits(waves, time_axis, moment, half)
+            words.append((bits, early))
+            delays.append(crossing.get(float(launch), float("nan")))
+    mode = int(level_at(time_axis, waves["v(mode)"], enable_at) > half)
+    return {"enable_at": enable_at, "mode": mode, "launches": launches[:cycles], "words": words,
+            "delays": np.array(delays), "controls": np.array(controls[:cycles]),
+            "movements": np.diff(np.array(controls))}
+
+
+def print_cycles(label, series, verdict, period):
+    log(f"{label}: cycle, word (taps 1 2 3 5 6 7), tap 8, line in periods, vctrl, movement, one period, toward")
+    for cycle, (bits, early) in enumerate(series["words"]):
+        delay = series["delays"][cycle]
+        line = f"{delay / period:6.3f}" if np.isfinite(delay) else "  none"
+        log(f"{label}: {cycle:3d} {''.join(str(bit) for bit in bits)} {early} {line} "
+            f"{series['controls'][cycle]:.4f} V {series['movements'][cycle] * 1e3:+8.3f} mV "
+            f"{int(verdict['one_period'][cycle])} {int(verdict['toward'][cycle])}")
+
+
+# Bench
+
+def one_start(settings, end, band, rail, cycles):
+    period = dll.period_of(end)
+    label = f"{end['name']} {rail} rail"
+    waves, seconds = run_start(settings, end, band, rail, cycles)
+    series = cycle_series(settings, end, waves, cycles)
+    verdict = judge_start(series["words"], series["delays"], series["movements"], period, cycles)
+    log(f"{label}: pd_en rose at {series['enable_at'] * 1e9:.3f} ns with mode {series['mode']}")
+    print_cycles(label, series, verdict, period)
+    if verdict["capture"] is None:
+        log(f"{label}: not captured in {cycles} cycles")
+    else:
+        log(f"{label}: captured at cycle {verdict['capture']}, "
+            + ("one period to the end" if verdict["locked"] else f"left one period at cycle {verdict['slipped']}"))
+    return {"verdict": verdict, "series": series, "seconds": seconds}
+
+
+def measure_all(settings, cycles):
+    begun = time.time()
+    log(f"corner {settings['name']}, {dll.count_devices([])} transistors in the top")
+    delays, band_cpu = mid_window_delays(settings)
+    log("line delay of every band at the mid preset (short line): "
+        + " ".join(f"{delay * 1e12:.0f}" for delay in delays) + " ps")
+    bands = {}
+    for end in dll.ENDS:
+        bands[end["name"]] = search_band(delays, dll.period_of(end), end["duty"])
+        log(f"{end['name']}: the search keeps band {bands[end['name']]}")
+    tasks = {(end["name"], rail): (one_start, settings, end, bands[end["name"]], rail, cycles)
+             for end in dll.ENDS for rail in RAILS}
+    results = dll.run_all(tasks)
+    report(results, bands, band_cpu)
+    log(f"done in {time.time() - begun:.0f} s of wall time")
+
+
+def report(results, bands, band_cpu):
+    locked = {}
+    for (name, rail), result in results.items():
+        locked.setdefault(name, {})[rail] = result["verdict"]["locked"]
+    log("ends_locked is the count of rails captured at one period and held there, at the worse reference end")
+    print(f"ends_locked = {rails_locked(locked)}", flush=True)
+    for end in dll.ENDS:
+        name = end["name"]
+        print(f"band_{name} = {bands[name]}")
+        for rail in RAILS:
+            result = results[(name, rail)]
+            capture = result["verdict"]["capture"]
+            print(f"locked_{name}_{rail} = {int(result['verdict']['locked'])}")
+            print(f"capture_cycle_{name}_{rail} = {capture if capture is not None else -1}")
+            print(f"mode_{name}_{rail} = {result['series']['mode']}")
+            print(f"cpu_{name}_{rail}_s = {result['seconds']:.1f}")
+    print(f"cpu_band_s = {band_cpu:.1f}")
+    print(f"cpu_seconds = {band_cpu + sum(result['seconds'] for result in results.values()):.1f}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Rail-start bench")
+    parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner of a run by hand")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles after pd_en, by hand only")
+    args = parser.parse_args()
+    if args.corner:
+        spice.use_corner(args.corner)
+    settings = spice.corner()
+    if args.cycles != RUN_CYCLES and "SIGNOFF_DIR" in os.environ:
+        raise SystemExit("the cycle count is set by the bench under signoff")
+    if settings["name"] != RATED_CORNER:
+        print(f"ends: the rail-start row is set at {RATED_CORNER} only. Corner {settings['name']} measures nothing.",
+              flush=True)
+        print(f"devices = {dll.count_devices([])}")
+        return 0
+    try:
+        measure_all(settings, args.cycles)
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        log(f"failed: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

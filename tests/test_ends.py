@@ -1,0 +1,247 @@
+"""Rail-start bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import ends  # noqa: E402
+from model import measure  # noqa: E402
+from model.phase_domain import detector_word, reads_one_period  # noqa: E402
+
+PERIOD = 1e-9
+DUTY = 0.4
+VDD = 0.7
+
+
+def words_of(delays, duty=DUTY):
+    return [detector_word(delay, PERIOD, duty) for delay in delays]
+
+
+def measure_reads(delay, duty=DUTY):
+    return reads_one_period(detector_word(delay, PERIOD, duty)[0])
+
+
+def pull_in(start, cycles, share=0.15):
+    """Line delays that close a share of their distance to one period each cycle, and the control's moves."""
+    delays = [start]
+    for _ in range(cycles - 1):
+        delays.append(delays[-1] + share * (PERIOD - delays[-1]))
+    delays = np.array(delays)
+    # The control rises for a long line, 1 mV for each 10 ps of error.
+    movements = (delays - PERIOD) / 10e-12 * 1e-3
+    return delays, movements
+
+
+# Capture
+
+def test_slow_rail_series_captures_at_its_cycle():
+    print("slow rail: a line from 1.5 periods")
+    delays, movements = pull_in(1.5 * PERIOD, 20)
+    readings = [measure_reads(delay) for delay in delays]
+    first = readings.index(True)
+    verdict = ends.judge_start(words_of(delays), delays, movements, PERIOD, 20)
+    assert verdict["capture"] == first + 2
+    assert verdict["locked"] and verdict["slipped"] is None
+
+
+def test_fast_rail_series_captures_at_its_cycle():
+    print("fast rail: a line from 0.5 periods, which reads no delay")
+    delays, movements = pull_in(0.5 * PERIOD, 20)
+    readings = [measure_reads(delay) for delay in delays]
+    first = readings.index(True)
+    assert first > 0
+    assert words_of(delays)[0] == ((0, 0, 0, 0, 0, 0), 0)
+    verdict = ends.judge_start(words_of(delays), delays, movements, PERIOD, 20)
+    assert verdict["capture"] == first + 2
+    assert verdict["locked"]
+
+
+def test_capture_needs_three_cycles():
+    print("capture: two one-period cycles are not enough")
+    delays = np.array([1.5, 1.4, 1.05, 1.04, 1.5, 1.5]) * PERIOD
+    movements = np.full(6, 1e-3)
+    verdict = ends.judge_start(words_of(delays), delays, movements, PERIOD, 6)
+    assert verdict["capture"] is None and not verdict["locked"]
+
+
+def test_series_that_reads_two_periods_fails():
+    print("two periods: a line pulled from 1.5 to 2 periods")
+    delays = np.linspace(1.5, 2.0, 20) * PERIOD
+    movements = np.full(20, -1e-3)
+    verdict = ends.judge_start(words_of(delays), delays, movements, PERIOD, 20)
+    assert verdict["capture"] is None and not verdict["locked"]
+
+
+def test_series_that_slips_after_capture_fails():
+    print("slip: captured, then the line runs out to two periods")
+    delays = np.concatenate([np.full(6, 1.05), np.linspace(1.1, 2.0, 8)]) * PERIOD
+    movements = np.full(14, 1e-3)
+    verdict = ends.judge_start(words_of(delays), delays, movements, PERIOD, 14)
+    assert verdict["capture"] == 2
+    assert not verdict["locked"]
+    readings = [measure_reads(delay) for delay in delays]
+    assert verdict["slipped"] == readings.index(False)
+
+
+def test_series_that_reads_zero_after_capture_fails():
+    print("zero: captured, then the line falls to no delay")
+    delays = np.concatenate([np.full(5, 0.95), np.full(5, 0.05)]) * PERIOD
+    movements = np.full(10, -1e-3)
+    verdict = ends.judge_start(words_of(delays), delays, movements, PERIOD, 10)
+    assert verdict["capture"] == 2 and verdict["slipped"] == 5 and not verdict["locked"]
+
+
+def test_correction_of_the_wrong_sign_fails():
+    print("wrong sign: the control falls while the line is long")
+    delays, movements = pull_in(1.5 * PERIOD, 20)
+    verdict = ends.judge_start(words_of(delays), delays, -movements, PERIOD, 20)
+    assert verdict["capture"] is None and not verdict["locked"]
+    print("wrong sign: the control rises while the line is short")
+    delays, movements = pull_in(0.7 * PERIOD, 20)
+    verdict = ends.judge_start(words_of(delays), delays, -movements, PERIOD, 20)
+    assert verdict["capture"] is None
+
+
+def test_correction_sign():
+    print("correction: each side of one period and no movement")
+    assert ends.corrects_toward(1.1 * PERIOD, 1e-4, PERIOD)
+    assert not ends.corrects_toward(1.1 * PERIOD, -1e-4, PERIOD)
+    assert ends.corrects_toward(0.9 * PERIOD, -1e-4, PERIOD)
+    assert not ends.corrects_toward(0.9 * PERIOD, 1e-4, PERIOD)
+    assert not ends.corrects_toward(1.1 * PERIOD, 0.0, PERIOD)
+    assert not ends.corrects_toward(float("nan"), 1e-4, PERIOD)
+
+
+def test_short_or_garbled_series_fails():
+    print("garbled: a series shorter than its cycles, and a word with a bit of 2")
+    delays, movements = pull_in(1.5 * PERIOD, 10)
+    with pytest.raises(measure.MeasurementError):
+        ends.judge_start(words_of(delays)[:9], delays, movements, PERIOD, 10)
+    words = words_of(delays)
+    words[3] = ((0, 2, 0, 0, 1, 1), 1)
+    with pytest.raises(measure.MeasurementError):
+        ends.judge_start(words, delays, movements, PERIOD, 10)
+    with pytest.raises(measure.MeasurementError):
+        ends.judge_start(words_of(delays), delays, movements, 0.0, 10)
+
+
+# Worst end
+
+def test_worse_end_in_both_orders():
+    print("worst end: unequal ends in both orders")
+    both = {"slow": True, "fast": True}
+    one = {"slow": False, "fast": True}
+    assert ends.rails_locked({"1000mhz": both, "750mhz": one}) == 1
+    assert ends.rails_locked({"1000mhz": one, "750mhz": both}) == 1
+    assert ends.rails_locked({"1000mhz": both, "750mhz": both}) == 2
+    assert ends.rails_locked({"1000mhz": {"slow": False, "fast": False}, "750mhz": both}) == 0
+    with pytest.raises(measure.MeasurementError):
+        ends.rails_locked({"1000mhz": both, "750mhz": {"slow": True}})
+    with pytest.raises(measure.MeasurementError):
+        ends.rails_locked({})
+
+
+# Band of the search
+
+def test_search_band_follows_the_logic():
+    print("search: the short line's bands at the mid preset at tt")
+    delays = 1e-12 * np.array([698.9, 760.4, 824.5, 893.0, 936.7, 1011.0, 1085.8, 1163.2, 1215.4, 1296.0, 1375.5,
+                               1457.3, 1517.4, 1600.5, 1682.1, 1766.0])
+    # Band 5 is nearer one period at 1.0 GHz, but the search keeps the last band that reads short.
+    assert ends.search_band(delays, 1e-9, 0.4) == 4
+    assert ends.search_band(delays, 1.333e-9, 0.6) == 9
+    assert ends.search_band(2 * delays, 1e-9, 0.4) == 0
+    assert ends.search_band(0.5 * delays, 1.333e-9, 0.6) == 15
+    with pytest.raises(measure.MeasurementError):
+        ends.search_band(delays[:15], 1e-9, 0.4)
+    with pytest.raises(measure.MeasurementError):
+        ends.search_band(np.concatenate([delays[:15], [float("nan")]]), 1e-9, 0.4)
+
+
+def test_logic_short_decode():
+    print("decode: thermometer words read short, a 1 on tap 3 does not")
+    assert ends.logic_reads_short((0, 0, 0, 0, 0, 1), 1)
+    assert ends.logic_reads_short((0, 0, 0, 1, 1, 1), 1)
+    assert not ends.logic_reads_short((0, 0, 0, 0, 0, 0), 0)
+    assert not ends.logic_reads_short((0, 0, 0, 0, 1, 1), 0)
+    assert not ends.logic_reads_short((0, 0, 1, 1, 1, 1), 1)
+    assert not ends.logic_reads_short((0, 0, 0, 1, 0, 1), 1)
+
+
+# Waveforms
+
+def synthetic_waves(delays, movements, cycles_before=3, step=2e-12, cut=None):
+    """Taps of an ideal line with one delay a launch, the detector word, pd_en and the control."""
+    launches = [0.5e-9 + n * PERIOD for n in range(cycles_before + len(delays) + 3)]
+    line = [1.5 * PERIOD] * cycles_before + list(delays) + [delays[-1]] * 3
+    stop = launches[-1] + 2.5 * PERIOD
+    time_axis = np.arange(0.0, stop, step)
+    waves = {"time": time_axis}
+    edge = 10e-12
+    for k in range(9):
+        level = np.zeros_like(time_axis)
+        for launch, delay in zip(launches, line):
+            rise = launch + k * delay / 8
+            fall = rise + DUTY * PERIOD
+            level += np.clip((time_axis - rise) / edge, 0, 1) - np.clip((time_axis - fall) / edge, 0, 1)
+        waves[f"v(xtop.tap{k})"] = VDD * level
+    for k in range(6):
+        waves[f"v(word{k})"] = np.zeros_like(time_axis)
+    waves["v(early)"] = np.zeros_like(time_axis)
+    for launch, delay in zip(launches, line):
+        bits, early = detector_word(delay, PERIOD, DUTY)
+        inside = (time_axis >= launch + 50e-12) & (time_axis < launch + PERIOD + 50e-12)
+        for k in range(6):
+            waves[f"v(word{k})"][inside] = VDD * bits[k]
+        waves["v(early)"][inside] = VDD * early
+    enable_at = launches[cycles_before] - 0.3 * PERIOD
+    waves["v(pd_en)"] = VDD * np.clip((time_axis - enable_at) / edge, 0, 1)
+    waves["v(mode)"] = np.full_like(time_axis, VDD)
+    # The control moves between the read moments, half a period after each launch.
+    steps = np.concatenate([[0.0], np.cumsum(movements)])
+    moments = [launch + PERIOD / 2 for launch in launches[cycles_before:cycles_before + len(steps)]]
+    waves["v(vctrl)"] = 0.1 + np.interp(time_axis, moments, steps)
+    if cut is not None:
+        keep = time_axis < cut
+        waves = {name: values[keep] for name, values in waves.items()}
+    return waves
+
+
+def test_cycle_series_of_a_synthetic_start():
+    print("waveform: a slow-rail start on an ideal line")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    waves = synthetic_waves(delays, movements)
+    end = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
+    series = ends.cycle_series({"vdd": VDD}, end, waves, 16)
+    assert series["mode"] == 1
+    assert np.allclose(series["delays"], delays, atol=2e-12)
+    assert np.allclose(series["movements"], movements, rtol=0.01)
+    assert [word for word in series["words"]] == [(list(bits), early) for bits, early in words_of(delays)]
+    verdict = ends.judge_start(series["words"], series["delays"], series["movements"], PERIOD, 16)
+    readings = [measure_reads(delay) for delay in delays]
+    assert verdict["capture"] == readings.index(True) + 2 and verdict["locked"]
+
+
+def test_truncated_waveform_fails():
+    print("waveform: cut short of its cycles")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    waves = synthetic_waves(delays, movements, cut=10e-9)
+    end = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
+    with pytest.raises(measure.MeasurementError):
+        ends.cycle_series({"vdd": VDD}, end, waves, 16)
+
+
+def test_waveform_without_enable_fails():
+    print("waveform: pd_en never rises")
+    delays, movements = pull_in(1.4 * PERIOD, 8)
+    waves = synthetic_waves(delays, movements)
+    waves["v(pd_en)"] = np.zeros_like(waves["time"])
+    waves["v(pd_en)"][-1] = 0.1
+    end = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
+    with pytest.raises(measure.MeasurementError):
+        ends.cycle_series({"vdd": VDD}, end, waves, 8)
