@@ -21,8 +21,9 @@ from model import phase_domain  # noqa: E402
 
 RATED_CORNER = "tt"
 RAILS = ("slow", "fast")
-# Reference cycles judged after pd_en rises, from the recorded run in the ends note
-RUN_CYCLES = 30
+# Reference cycles judged after pd_en rises at each rail, a quarter more than the later capture of the
+# two reference ends in the recorded runs of the ends note
+RUN_CYCLES = {"slow": 34, "fast": 18}
 CAPTURE_RUN = 3           # one-period cycles in a row, each with a correction toward one period
 # Logic cycles that the start waits after reset, and the reference cycles to its end. From uic the divider
 # gave its first rising edge on the fifth reference edge, after four launches had left tap 0.
@@ -30,6 +31,7 @@ FILL_LOGIC_CYCLES = 1
 FILL_REFERENCE_CYCLES = 6
 TAIL_CYCLES = 2           # cycles after the judged ones, so the last judged launch crosses the line
 BRIDGE_DELAY = 10e-12     # delay of the bridges into the logic and of the logic's outputs
+TRUNCATION_TOLERANCE = 7  # ngspice's trtol without XSPICE devices
 LOGIC_EDGE = 20e-12       # edges of the logic's outputs, which reach the top through 50 ohm
 WRAPPER = ROOT / "tb" / "ends_start.sv"
 LOGIC_SOURCES = [ROOT / "rtl" / "dll_word_decode.sv", WRAPPER]
@@ -116,6 +118,11 @@ def run_start(settings, end, band, rail, cycles):
     period = dll.period_of(end)
     level = 0.0 if rail == "slow" else settings["vdd"]
     folder = spice.work_folder(f"ends_{end['name']}_{rail}")
+    # ngspice lowers trtol from 7 to 1 in a circuit with XSPICE devices, which more than doubled the
+    # time points of the top. The bridges and d_cosim are event-driven, so the top keeps the loop
+    # bench's default of 7 (ends note).
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write(f"set xtrtol={TRUNCATION_TOLERANCE}\n")
     vvp = compile_logic(folder)
     body = dll.sources(settings, end, [(0, band)], 0, None, quiet=dll.QUIET, logic_driven=True) + logic_lines(vvp)
     initial = f".ic v(vctrl)={level:.4f}\n"
@@ -248,7 +255,7 @@ def one_start(settings, end, band, rail, cycles):
     else:
         log(f"{label}: captured at cycle {verdict['capture']}, "
             + ("one period to the end" if verdict["locked"] else f"left one period at cycle {verdict['slipped']}"))
-    return {"verdict": verdict, "series": series, "seconds": seconds}
+    return {"verdict": verdict, "series": series, "seconds": seconds, "cycles": cycles}
 
 
 def measure_all(settings, cycles):
@@ -261,7 +268,7 @@ def measure_all(settings, cycles):
     for end in dll.ENDS:
         bands[end["name"]] = search_band(delays, dll.period_of(end), end["duty"])
         log(f"{end['name']}: the search keeps band {bands[end['name']]}")
-    tasks = {(end["name"], rail): (one_start, settings, end, bands[end["name"]], rail, cycles)
+    tasks = {(end["name"], rail): (one_start, settings, end, bands[end["name"]], rail, cycles or RUN_CYCLES[rail])
              for end in dll.ENDS for rail in RAILS}
     results = dll.run_all(tasks)
     report(results, bands, band_cpu)
@@ -274,6 +281,8 @@ def report(results, bands, band_cpu):
         locked.setdefault(name, {})[rail] = result["verdict"]["locked"]
     log("ends_locked is the count of rails captured at one period and held there, at the worse reference end")
     print(f"ends_locked = {rails_locked(locked)}", flush=True)
+    for rail in RAILS:
+        print(f"cycles_{rail} = {results[(dll.ENDS[0]['name'], rail)]['cycles']}")
     for end in dll.ENDS:
         name = end["name"]
         print(f"band_{name} = {bands[name]}")
@@ -291,12 +300,12 @@ def report(results, bands, band_cpu):
 def main():
     parser = argparse.ArgumentParser(description="Rail-start bench")
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner of a run by hand")
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="reference cycles after pd_en, by hand only")
+    parser.add_argument("--cycles", type=int, help="reference cycles after pd_en at both rails, by hand only")
     args = parser.parse_args()
     if args.corner:
         spice.use_corner(args.corner)
     settings = spice.corner()
-    if args.cycles != RUN_CYCLES and "SIGNOFF_DIR" in os.environ:
+    if args.cycles is not None and "SIGNOFF_DIR" in os.environ:
         raise SystemExit("the cycle count is set by the bench under signoff")
     if settings["name"] != RATED_CORNER:
         print(f"ends: the rail-start row is set at {RATED_CORNER} only. Corner {settings['name']} measures nothing.",
