@@ -197,7 +197,7 @@ slave on pclk. `doc/logic.md` describes the sequence, the word decode and the re
 | `circuits/` | One block a file, `dll_top.sp`, `dl_line.sp` and `comb.sp` as the levels above the leaf cells |
 | `circuits/behavioural/` | The smooth behavioural line and dividers of the settling run, and bring-up blocks for `benches/dll.py whole --behavioural` |
 | `rtl/`, `tb/` | The control logic and its cocotb bench and reset test |
-| `benches/` | The line, loop, model, match, logic and block benches |
+| `benches/` | The line, loop, model, match, rail-start, logic and block benches |
 | `model/` | The phase-domain model and the waveform measurements |
 | `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `scripts/` | CI helpers that print CPU time |
