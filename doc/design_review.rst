@@ -36,9 +36,10 @@ whether that bench exists yet. T stands for one reference period.
      - high
      - The same mask gate sits on both PFD inputs, in mode short or long as the word with tap 8 selects. The ends runs
        start at each rail with the band set and no preset.
-     - Loop bench started at 0.98 T and 1.02 T. Model starts from both rails at every corner. The ends bench is not
-       built.
-     - the retimed enable arms both masks; model rail starts in the model bench, ends bench pending
+     - Loop bench started at 0.98 T and 1.02 T. Model starts from both rails at every corner. The ends bench starts
+       the whole transistor top from both rails at both reference ends.
+     - the retimed enable arms both masks; model rail starts in the model bench; the ends bench locks all four
+       transistor starts at tt (ends note)
    * - 3
      - The fast preset can leave the line near 0.5 T, which reads as no delay for several logic cycles. Taken as a
        false lock, it restarted the start without end.
@@ -191,8 +192,10 @@ whether that bench exists yet. T stands for one reference period.
        so a start from there never pulls in.
      - high
      - The pump copies the total current that sets the bias, the minimum-current leg included.
-     - Model runs from the slow rail at both reference ends with no preset. The ends bench is not built yet.
-     - fixed in the pump; model rail starts pass at tt, ss and ff with a measured swallow ratio; ends bench pending
+     - Model runs from the slow rail at both reference ends with no preset. The ends bench starts from the slow rail
+       on transistors at tt.
+     - fixed in the pump; model rail starts pass at tt, ss and ff with a measured swallow ratio; the ends bench's
+       slow-rail starts capture at cycles 27 and 20 at tt
    * - 17
      - After a reference loss the toggle counter sat in the held logic and the tap 4 flop could not clear without a
        clock. The pump ran the control to a rail and the DLL stayed off until rst_n.
@@ -292,7 +295,7 @@ whether that bench exists yet. T stands for one reference period.
      - Each start stops once the word has read one period for three cycles and the pump has corrected toward one
        period in each.
      - ends bench row one_period_tt with its CPU minutes.
-     - ends bench not built yet
+     - the row is met at tt, at 61.4 CPU minutes against a share of 35 (ends note)
    * - 30
      - A supply run of two reference cycles sees two of the ten samples of a 100 MHz sine at 1.0 GHz and reads 32 to
        70 % of the swing.
@@ -318,8 +321,7 @@ whether that bench exists yet. T stands for one reference period.
      - the top has no operating point, so each ten-cycle run starts from uic with the control held and eight fill launches and fails above 0.2 ps; locked by hand at ss_cold and ff_hot_low_supply
        on the raised fixed loads (commit 27a8449), with 0.021 to 0.080 ps of movement before pd_en rises
 
-The ends bench that findings 2 and 16 also name is not built yet. The cost per step is in the design notes,
-and there is no datasheet yet.
+The cost per step is in the design notes, and there is no datasheet yet.
 
 Simulation of the first loop added one more case. Each PFD mask was armed by the other input's first edge, so a
 start within the arming time of one period missed one edge. Finding 13 covers it, and the retimed enable fixes it.

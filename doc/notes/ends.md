@@ -1,0 +1,131 @@
+# Rail-start bench
+
+## What it runs
+
+The rail-start bench (`benches/ends.py`, bench `ends` of `signoff/dll.toml`) checks the specification's
+row on starts from either end of the control range on transistors at typical. It runs the whole top
+(`circuits/dll_top.sp`, every block on transistors) at 1.0 GHz with 40 % duty and at 0.75 GHz with 60 %
+duty. Each end starts once with the control at 0 V (the slow rail) and once at vdd (the fast rail), four
+starts in all, with no preset in between. The four starts run in parallel, one ngspice thread each, and
+each takes a processor slot of `benches/spice.py`.
+
+Each start begins from `uic` with `.ic v(vctrl)` at the rail, because the top has no operating point. The
+pump is off until the logic raises pd_en, so the control stays at its rail while the line fills. The
+reference starts after 1.5 ns of quiet, as in the loop bench's ten-cycle runs.
+
+You run the bench at typical with `signoff sim signoff/dll.toml ends --corner tt`, or by hand with
+`build/venv/bin/python benches/ends.py`. At any other corner it prints that the row is set at typical and
+measures nothing.
+
+## Band
+
+The band is the one that the logic's binary search keeps at typical for each reference end. The bench
+runs the model bench's short line with every band at the mid preset (vdd/2), one transient, and takes
+eight times the stage delay as the line delay. It then applies the search of `rtl/dll_sequencer.sv` to
+the detector word of each band's line, computed as the model computes it (`detector_word` of the
+phase-domain model). Each step tries the code with its bit set and keeps the bit while the word reads
+short by the logic's own decode (taps 1 to 3 at 0, tap 8 at 1 and a thermometer on taps 5 to 8). The
+search does not run in the deck, because it costs 12 logic cycles of the whole top for each end.
+
+## Logic in d_cosim
+
+The one action of the logic in these runs is the start of the PFD. `tb/ends_start.sv` runs in ngspice's
+`d_cosim` on Icarus. It decodes the word and tap 8 with `rtl/dll_word_decode.sv`, the module that the
+sequencer uses, and on the chosen rising edge of clk_logic it sets the mask mode to the decode's long
+line and raises pd_en, as the sequencer does at the end of its fast preset.
+
+| Port | Direction | Connection in the deck |
+|---|---|---|
+| clk_logic | in | Top's clk_logic (div8 of the reference), through an adc_bridge at vdd/2 with 10 ps delays |
+| reset_n | in | Low until the reference starts, through the same bridge |
+| word[5:0], early | in | Detector outputs of the top, through the same bridge |
+| mode, pd_en | out | d_cosim output delay 10 ps, dac_bridge from 0 to vdd with 20 ps edges, 50 Ω into the top |
+
+The divider's start from `uic` gives clk_logic a rising edge at once, so the logic is held in reset
+until the reference starts. The first rising edge after that comes on the fifth reference edge, after
+four launches have left tap 0, and the start takes place there (`FILL_LOGIC_CYCLES = 1`). The sequencer
+reads the word through a two-flop synchroniser. The wrapper reads it at the start edge instead, which
+saves two logic cycles (16 reference cycles) of the whole top. The control is at its rail with the pump
+off over those cycles, so the word that the synchroniser would pass is the same.
+
+ngspice lowers its truncation tolerance trtol from 7 to 1 in any circuit with XSPICE devices. The bridges
+and d_cosim are event-driven, so each run sets `xtrtol=7` in its `.spiceinit`, which keeps the tolerance of
+the loop bench's transistor runs and halves the cost (see Runs).
+
+## Measurement
+
+Cycle n begins at the n-th rising edge of tap 0 after pd_en rises. For each cycle the bench reads the
+word and tap 8 half a period after that edge, the line delay of that launch from tap 0 to tap 8, and the
+control at the same phase. The control's movement from cycle n to cycle n + 1 holds the pump charge of the
+pairing of launch n with the next reference edge. The line shortens as the control rises, so the pump
+corrects toward one period when the control rises for a line longer than one period and falls for a
+shorter one.
+
+A start is captured at the cycle that ends the first three cycles in a row that read one period, each with
+a correction toward one period. It counts as locked when it is captured and every later cycle of the run
+reads one period, so the word never reads zero or two periods once captured. A waveform that ends before
+the last cycle, or a pd_en that never rises, fails the bench.
+
+| Figure | Meaning |
+|---|---|
+| `ends_locked` | Rails locked at one period, 0 to 2, at the worse reference end |
+| `locked_END_RAIL` | 1 where that start locked |
+| `capture_cycle_END_RAIL` | Cycle of capture, -1 where the start was not captured |
+| `band_END` | Band of the search |
+| `mode_END_RAIL` | Mask mode that the logic set |
+| `cpu_END_RAIL_s`, `cpu_band_s`, `cpu_seconds` | CPU seconds of each start, of the short line and in all |
+
+The log prints each start's cycles with the word, tap 8, the line delay in periods, the control and its
+movement.
+
+## Runs
+
+The cycle counts come from single starts run by hand at typical through the bench's own start function,
+on the schematic netlists, with 36 cycles at the slow rail and 24 at the fast rail. The first two ran
+with ngspice's trtol of 1 (commit 4b84095), the other three with `xtrtol=7` (the bench of commit ee8cb34
+with those counts).
+
+| End | Rail | trtol | Line at the start | Capture cycle | Time points | CPU s |
+|---|---|---|---|---|---|---|
+| 1.0 GHz, band 4 | 0 V | 1 | 1.476 periods | 27 | 38,408 at 3 ps | 1951 |
+| 0.75 GHz, band 9 | 0 V | 1 | 1.524 periods | 20 | | 2134 |
+| 1.0 GHz, band 4 | 0 V | 7 | 1.476 periods | 27 | 24,535 at 2 ps | 974 |
+| 1.0 GHz, band 4 | vdd | 7 | 0.715 periods | 14 | | 633 |
+| 0.75 GHz, band 9 | vdd | 7 | 0.740 periods | 2 | | 774 |
+
+The two runs of the 1.0 GHz slow-rail start agree in every cycle, the line delay within the printed
+0.001 period and the control's movement within 0.01 mV. The run with `xtrtol=7` stopped on its time step
+at 0.40 ns at 3 ps and ran again at 2 ps, as the loop bench's ten-cycle runs sometimes do. Its CPU time
+includes the stopped try.
+
+From the slow rail the line stays near 1.48 periods for about ten cycles while the control rises to
+0.14 V, where the bias's minimum-current leg still sets most of the line current, and then pulls in. The
+word reads long (000100 or 001100) until the line is below about 1.11 periods. At 0.75 GHz the fast-rail
+line of 0.74 periods already reads one period at 60 % duty, so that start is captured at cycle 2, the
+first cycle it can be. Every start corrected toward one period in every cycle.
+
+Each rail runs a quarter more cycles than the later capture of its two ends, 34 at the slow rail and 18
+at the fast rail.
+
+## Result
+
+`signoff sim signoff/dll.toml ends --corner tt` on commit ee8cb34 (schematic netlists, transistors at
+typical) met the row one_period_tt with `ends_locked = 2`. Every start locked at one period and held it
+to the end of its run.
+
+| End | Band | Rail | Mode | Capture cycle | CPU s |
+|---|---|---|---|---|---|
+| 1.0 GHz, 40 % duty | 4 | 0 V | 1 | 27 of 34 | 988.9 |
+| 1.0 GHz, 40 % duty | 4 | vdd | 0 | 14 of 18 | 612.9 |
+| 0.75 GHz, 60 % duty | 9 | 0 V | 1 | 20 of 34 | 1391.7 |
+| 0.75 GHz, 60 % duty | 9 | vdd | 0 | 2 of 18 | 665.4 |
+
+The bench took 3686 CPU seconds (61.4 minutes), 27 of them for the short line, and 1483 s of
+wall time beside other benches. That is over the plan's 35 CPU minutes for this bench. Both slow-rail
+starts stopped on their 3 ps step, at 0.40 ns and at 10.07 ns, and ran again at 2 ps, and their CPU
+time includes the stopped tries. The rest of the excess comes from the slow-rail starts, which need 20
+and 27 cycles of the whole top before capture and 34 cycles in all.
+
+The band of the search at 1.0 GHz is 4, where the loop bench takes band 5, the band nearest one period at
+mid-window. The short line puts band 4 at 937 ps and band 5 at 1011 ps at the mid preset, and the search
+keeps the last band that still reads short.
