@@ -129,3 +129,11 @@ and 27 cycles of the whole top before capture and 34 cycles in all.
 The band of the search at 1.0 GHz is 4, where the loop bench takes band 5, the band nearest one period at
 mid-window. The short line puts band 4 at 937 ps and band 5 at 1011 ps at the mid preset, and the search
 keeps the last band that still reads short.
+
+## Run with the interpolator in the top
+
+`signoff sim signoff/dll.toml ends --corner tt` ran again on commit 81ebfae, after the interpolator
+entered the top (1330 transistors). The short line gave the same bands, 4 and 9. The 1.0 GHz starts were
+captured at cycles 27 (slow rail) and 14 (fast rail), and the 0.75 GHz fast-rail start at cycle 2, each
+holding one period to the end. Every start stopped on its 3 ps step and ran again at 2 ps. The 0.75 GHz
+slow-rail start had not finished when this note was written, so this run gives no figure yet.
