@@ -63,12 +63,14 @@ AFTER_FALL_STAGES = 1.5
 STAGE_STEP = model_bench.LINE_STEP
 
 # Combiner decks
-# The tap deck reads one replayed tap edge at the merged pulse, where each tap's own error is made.
+# The tap deck reads one replayed tap edge at the rise of the merged pulse, where each tap's own error is
+# made. The narrower pulse of the pulse generator with gate loads ends within the deck's tail at tt, so the
+# tap deck reads rising merged edges only.
 # The output deck reads two at clk_out, one of each direction, after a first edge that starts the
 # divider. Its divider and output buffer move every output edge of one direction alike.
 LAYOUTS = {
-    "tap": {"edges": 1, "measured": (0,), "tail": 80e-12, "probe": "v(merged)"},
-    "output": {"edges": 3, "measured": (1, 2), "tail": 300e-12, "probe": "v(clk_out)"},
+    "tap": {"edges": 1, "measured": (0,), "tail": 80e-12, "probe": "v(merged)", "directions": (True,)},
+    "output": {"edges": 3, "measured": (1, 2), "tail": 300e-12, "probe": "v(clk_out)", "directions": (True, False)},
 }
 TAP_CELLS = ("comb_pulse", "comb_merge")
 SUPPLY_RAMP = 100e-12
@@ -398,14 +400,14 @@ def combiner_deck(settings, copies, replay, which, shift, layout, step=COMBINER_
     return "\n".join(lines) + "\n", crossings, stop
 
 
-def edge_delays(waves, probe, crossings, measured, level):
+def edge_delays(waves, probe, crossings, measured, level, directions=(True, False)):
     """Delay from each measured tap edge to the one edge of the probe that it makes, by direction."""
     edges = {rising: measurements.edge_times(waves["time"], waves[probe], level, rising=rising)
-             for rising in (True, False)}
+             for rising in directions}
     delays = {}
     for index in measured:
         tap = crossings[index]
-        found = [(edge - tap, rising) for rising in (True, False)
+        found = [(edge - tap, rising) for rising in directions
                  for edge in edges[rising] if 0 < edge - tap < EDGE_WINDOW]
         if len(found) != 1:
             raise measurements.MeasurementError(f"tap edge at {tap * 1e9:.3f} ns makes {len(found)} {probe} edges, "
@@ -426,7 +428,8 @@ def run_combiner(settings, point, copies, replay, which, shift, kind, step=COMBI
                                          lambda size: combiner_deck(settings, copies, replay, which, shift, layout,
                                                                     size),
                                          ["v(tap)", layout["probe"]])
-    delays = edge_delays(waves, layout["probe"], crossings, layout["measured"], settings["vdd"] / 2)
+    delays = edge_delays(waves, layout["probe"], crossings, layout["measured"], settings["vdd"] / 2,
+                         layout["directions"])
     if kind == "tap" and "rise" not in delays:
         raise measurements.MeasurementError("the tap edge makes no rising merged edge")
     return {"delays": delays, "step": used}

@@ -228,6 +228,23 @@ def test_edge_delays_refuse_a_missing_edge_or_a_stuck_divider():
         match.edge_delays({"time": time_axis, "v(clk_out)": stuck}, "v(clk_out)", crossings, (1, 2), VDD / 2)
 
 
+
+def test_tap_deck_reads_the_rise_of_a_short_merged_pulse():
+    time_axis = np.arange(0, 1000) * 0.5 * PS
+    crossings = [200 * PS]
+    merged = np.where((time_axis >= 231 * PS) & (time_axis < 272 * PS), VDD, 0.0)
+    waves = {"time": time_axis, "v(merged)": merged}
+    with pytest.raises(MeasurementError):
+        match.edge_delays(waves, "v(merged)", crossings, (0,), VDD / 2)
+    delays = match.edge_delays(waves, "v(merged)", crossings, (0,), VDD / 2, directions=(True,))
+    print(f"rise {delays['rise'] * 1e12:.2f} ps after the tap edge")
+    assert delays == {"rise": pytest.approx(31 * PS, abs=0.5 * PS)}
+    # A second rising edge in the window still fails
+    twice = np.where((time_axis >= 300 * PS) & (time_axis < 320 * PS), VDD, merged)
+    with pytest.raises(MeasurementError):
+        match.edge_delays({"time": time_axis, "v(merged)": twice}, "v(merged)", crossings, (0,), VDD / 2,
+                          directions=(True,))
+
 # Worst-of-16 draw
 
 def test_period_errors_known_answers():
