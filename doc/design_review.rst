@@ -88,7 +88,8 @@ whether that bench exists yet. T stands for one reference period.
      - The worst of 16 counts as 5.7 to 6.9 per-tap sigmas. Spacing stays below 1.5 ps, stage sigma below 0.8 %, and
        pulse generator and merge below 0.7 % with inputs of about 24 fins.
      - Dj bench at typical with 16 seeds on both edges of the divided clock.
-     - pending: dj bench
+     - met: worst of 16 7.38 ps at 4.0 GHz and 8.52 ps at 3.0 GHz in the CI run, each sample held at its own
+       null, with the closing period of each sample printed beside the loop bench's nominal spread (dj note)
    * - 9
      - A gain band of 0.04 to 0.25 cannot hold over the whole control window, where the spread is about 14. At the
        fast corner the bandwidth at the bottom of the window would reach 52 to 70 MHz.
@@ -250,7 +251,7 @@ whether that bench exists yet. T stands for one reference period.
      - The stage is scaled five times for matching (widths and capacitors by five, resistors by a fifth), which keeps
        its delay and gain and divides the sigma by the square root of five.
      - Bench match with its own row stage_sigma_pct at tt, then the dj bench with 16 samples.
-     - stage scaled five times; stage_sigma_pct met at 0.755 % (match bench at tt), 0.79 % from the largest device's slope over both steps; dj bench pending
+     - stage scaled five times; stage_sigma_pct met at 0.752 % (match bench at tt in the CI run); the dj bench gives 7.38 ps and 8.52 ps at 4.0 and 3.0 GHz
    * - 24
      - The CI line bench printed only the pairs around the chosen bands, so band_overlap stayed pending at every corner.
      - high
@@ -288,21 +289,23 @@ whether that bench exists yet. T stands for one reference period.
      - Shares costed from measured runs, about 330 CPU minutes in all. A machine of 2 cores cannot run the whole
        specification within CI's 120 minutes.
      - .ci/run prints each bench's CPU minutes and the total.
-     - printed by .ci/run
+     - printed by .ci/run; with every bench but the flow, the CI run at commit beb559d took 327.1 CPU minutes and 48 minutes of wall time, over the plan's
+       330, the dj and ends benches the largest shares over their own (cost note)
    * - 29
      - Four rail starts stopped only once the phase error had settled would take about 52 CPU minutes on transistors.
      - high
      - Each start stops once the word has read one period for three cycles and the pump has corrected toward one
        period in each.
      - ends bench row one_period_tt with its CPU minutes.
-     - the row is met at tt, at 61.4 CPU minutes against a share of 35 (ends note)
+     - the row is met at tt (2 of 2 at both ends), at 77.3 CPU minutes in the CI run against a share of 35, on the
+       pending list (ends note)
    * - 30
      - A supply run of two reference cycles sees two of the ten samples of a 100 MHz sine at 1.0 GHz and reads 32 to
        70 % of the swing.
      - medium
      - The supply run measures at least one whole sine period after the line has filled.
      - dj bench figure supply_pp_ps with the cycles measured.
-     - dj bench not built yet
+     - met: 3.78 ps over ten reference cycles, one whole period of the sine (dj note)
    * - 31
      - A bias filter low enough for 1 ps at ss passes the bias's supply compensation at 41 % and 66° late at 100 MHz,
        and the ten-cycle runs would correct only a quarter of G in their first cycle.
@@ -321,7 +324,7 @@ whether that bench exists yet. T stands for one reference period.
      - the top has no operating point, so each ten-cycle run starts from uic with the control held and eight fill launches and fails above 0.2 ps; locked by hand at ss_cold and ff_hot_low_supply
        on the raised fixed loads (commit 27a8449), with 0.021 to 0.080 ps of movement before pd_en rises
 
-The cost per step is in the design notes, and there is no datasheet yet.
+The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 
 Simulation of the first loop added one more case. Each PFD mask was armed by the other input's first edge, so a
 start within the arming time of one period missed one edge. Finding 13 covers it, and the retimed enable fixes it.

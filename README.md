@@ -23,39 +23,48 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit 2d9541e (three corners of `signoff run signoff/dll.toml`, verdict SIGNOFF
-OPEN, 25 minutes 7 seconds of wall time and 155.3 CPU minutes on 8 cores, with one ngspice run of the whole
-loop of `make sim` by hand on the same cores for most of it). Rows that are not met or not built yet are listed in `signoff/pending`. The delay
-stage is five times as wide as in the runs before commit 351f708, for matching.
+with an empty HOME at commit beb559d (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
+`signoff/dll_wire.toml` at ss_wire, verdicts SIGNOFF OPEN with 27 of 31 items and all three faults caught, and SIGNOFF PASS with 12 of 12, 48 minutes 54 seconds of wall time and 327.1 CPU minutes on 8 cores). Rows that are not met or not built yet are listed in
+`signoff/pending`. The delay stage is five times as wide as in the runs before commit 351f708, for
+matching, and the top holds the phase interpolator at code 72.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.17 ps | 0.72 ps | 0.18 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.3 MHz | 25.6 MHz | settling run of the two-run form, CI run |
-| Model against transistors, G | 20 % | 10.1 % | 11.7 % | 7.7 % | model and ten-cycle transistor runs, CI run |
-| Supply power at 4.0 GHz out, locked | 20 mW | 2.55 mW, no interpolator | | | ten-cycle transistor run, CI run |
-| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.90 GHz | 1.33 to 4.92 GHz | 2.02 to 9.91 GHz | line bench (short line), CI run |
-| Overlap of adjacent bands, all 15 pairs | 10 % | 86.7 % | 79.3 % | 90.7 % | line bench (short line), CI run |
+| Static phase error | 5 ps | 0.16 ps | 0.72 ps | 0.16 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.2 MHz | 25.7 MHz | settling run of the two-run form, CI run |
+| Model against transistors, G | 20 % | 9.1 % | 12.2 % | 7.7 % | model and ten-cycle transistor runs, CI run |
+| Supply power at 4.0 GHz out, locked, interpolator running | 20 mW | 2.61 mW | | | ten-cycle transistor run, CI run |
+| Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.89 GHz | 1.33 to 4.92 GHz | 2.02 to 9.90 GHz | line bench (short line), CI run |
+| Overlap of adjacent bands, all 15 pairs | 10 % | 86.7 % | 79.3 % | 90.6 % | line bench (short line), CI run |
 | Lock points in the middle 60 % of the window | both ends | 0.52, 0.45 | 0.53, 0.53 | 0.50, 0.44 | line bench (short line), CI run |
-| Stage delay sigma from threshold offsets, own row | 0.8 % | 0.755 % | | | match bench, CI run (0.793 % from the largest device's slope over both steps) |
-| Worst of 16 samples, median and 90th percentile, prediction | 12 ps at 4.0 GHz, 16 ps at 3.0 GHz | 8.2 and 9.9 ps, 10.2 and 12.2 ps | | | NumPy draw from the match bench's sigmas, CI run, not a transistor run |
-| Starts from either rail that lock to one period | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
-| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.92 ps | 2.08 ps | 1.71 ps | model estimate from simulated sensitivities and device noise, CI run |
+| Output period jitter, worst of 16 mismatch samples, 4.0 and 3.0 GHz | 12 ps, 16 ps | 7.38 and 8.52 ps | | | dj bench (line, combiner and output buffer with drawn offsets), CI run |
+| Output period jitter for a 5 mV, 100 MHz sine on vdd_line, 4.0 GHz | 10 ps | 3.78 ps | | | dj bench, nominal devices, CI run |
+| Stage delay sigma from threshold offsets, own row | 0.8 % | 0.752 % | | | match bench, CI run |
+| Starts from either rail that lock to one period, transistors | 2 | 2 | | | ends bench (whole transistor top, logic in d_cosim), CI run |
+| Starts from either rail that lock to one period, model | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
+| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.93 ps | 2.08 ps | 1.72 ps | model estimate from simulated sensitivities and device noise, CI run |
 | Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
 | Largest model bandwidth over every lock point | 50 MHz | 15.9 MHz | 8.7 MHz | 27.1 MHz | model, CI run |
+| Interpolator monotonic over all 128 codes | 1 | 1 | 1 | 1 | pi bench, CI run |
+| Interpolator INL, stretch row | 3 ps | 3.03 ps | 4.27 ps | 2.25 ps | pi bench, CI run |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
-| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.29 and 1.08 ps | 0.23 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
-| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.53 and 1.65 ps | 0.44 and 1.60 ps | 0.43 and 0.72 ps | ten-cycle transistor runs, CI run |
-| Transistors in the loop top, in the settling run | | 1188, 340 | | | loop bench, CI run |
+| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.28 and 1.09 ps | 0.23 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
+| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.47 and 1.55 ps | 0.51 and 1.69 ps | 0.43 and 0.75 ps | ten-cycle transistor runs, CI run |
+| Transistors in the loop top, in the settling run | | 1384, 340 | | | loop bench, CI run |
 
-The loop bandwidth at ss, 8.3 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+The slow corner also runs with the wire loads of the delay line and the combiner doubled (corner ss_wire
+of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.70 ps, a bandwidth of 8.1 MHz and a model error of 13.6 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.27 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
+(`doc/datasheet.rst`) gives the margin of every row of that corner at ss and at ss_wire, in a table that
+`make margins` writes from the two runs.
+
+The loop bandwidth at ss, 8.2 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
 from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once
-(1.87, 2.01 and 1.66 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
-a stage fall minus rise delay of up to 6.57 ps at tt in band 15, over the plan's 5 ps, and the full line
+(1.87, 2.01 and 1.67 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
+a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's 5 ps, and the full line
 by hand gave a supply sensitivity of -0.440 at tt, over the plan's 0.4. These plan budgets are in
 `signoff/pending`.
 
@@ -67,7 +76,8 @@ raised fixed loads (commit 27a8449), where it locked at both ends with static ph
 crossings gives every run, and `signoff/pending` lists what is open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
-the scaled stage at commit 10008f6 and locked at both ends. It took 5914 CPU seconds (99 minutes) and 62
+the scaled stage at commit 10008f6, before the interpolator and the pulse generator with gate loads, and
+locked at both ends. It took 5914 CPU seconds (99 minutes) and 62
 minutes of wall time, partly beside the CI run. `doc/plots/lock_transient.png` comes from that run.
 
 | End | Band | Start | Cycles | Static phase error | G | Movement over the last 20 cycles |
@@ -75,13 +85,14 @@ minutes of wall time, partly beside the CI run. `doc/plots/lock_transient.png` c
 | 1.0 GHz | 5 | line 1 % short | 55, then 76 from the first run's decay | 0.18 ps | 0.085 | 0.16 ps |
 | 0.75 GHz | 9 | line 2 % long | 55 | -0.23 ps | 0.130 | 0.13 ps |
 
-Its supply power at 4.0 GHz out was 2.54 mW. The later commits changed the two-run form's steps and tries,
-the short line's step at tt and ss, and documents, and none of them changes the whole loop's decks.
+Its supply power at 4.0 GHz out was 2.54 mW. The top has since gained the interpolator and a pulse
+generator whose width is set by gate loads, and the whole loop has not run again on that top. A run at
+commit 9c9b094 was stopped after 40 minutes to give the cores to the CI run.
 
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
 (`benches/model_bench.py --corner tt --plot` on commit e32bd89, before the scale, an estimate). The
-deterministic jitter, rail-start, interpolator and flow benches are not built yet.
+flow bench of the logic is not built yet.
 
 ## How the loop is verified
 
@@ -135,11 +146,10 @@ SciPy, matplotlib, pytest and cocotb.
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
-each bench by configuration and the wall time. On 8 cores the CI run at commit 2d9541e took 25 minutes and 155.3 CPU minutes, within the aim of
-30 minutes and over the aim of 150 CPU minutes for the benches that exist (see the design note on cost). The
-loop bench took 30.0, 27.4 and 36.7 CPU minutes at tt, ss and ff, the PFD bench 6.9, 6.5 and 9.0, the model
-bench 4.3, 3.2 and 5.1, the line bench 1.3, 1.5 and 1.8, and the match bench 5.5 at tt. The pump fault's
-model bench runs took 13.5 more. Every ngspice run of the benches
+each bench by configuration and the wall time. On 8 cores the CI run at commit beb559d took 48 minutes 54
+seconds and 327.1 CPU minutes, within the plan's 120 minutes and over the specification's aim of 30 (see the
+design note on cost). The dj bench took 130.1 CPU minutes and the ends bench 45.7, both over the plan's
+shares, and the loop bench 22.1, 17.4, 25.1 and 16.0 at tt, ss, ff and ss_wire. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
 the machine without crowding it. Set `SPICE_SLOT_FOLDER` to one folder when benches of several work trees
 share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN

@@ -567,3 +567,41 @@ three recorded attempts, so it stays in `signoff/pending`. The loop bench at ff 
 its budget (36.7 against 30), where the ten-cycle runs need 1.25 ps and the tighter charge tolerance. The
 pump fault costs as much as a model bench at every corner, because its row, the model's bandwidth, is set
 at all three.
+
+## CI with the dj, ends and pi benches and the doubled-wire corner
+
+The dj, ends and pi benches and the configuration `signoff/dll_wire.toml` (line, model, loop and pi at
+ss_wire) joined CI together with the interpolator in the top (1384 transistors, 1188 before) and the
+planted interpolator fault. One `.ci/run` on a clean clone with an empty HOME at commit beb559d measured
+them, with the cores to itself.
+
+CPU minutes printed by each bench:
+
+| Bench | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| line | 2.9 | 0.9 | 1.2 | 0.8 |
+| model | 4.6 | 2.4 | 3.3 | 2.4 |
+| loop | 22.1 | 17.4 | 25.1 | 16.0 |
+| pfd | 4.0 | 4.1 | 5.5 | |
+| pi | 4.2 | 2.4 | 2.6 | 2.5 |
+| match | 6.1 | | | |
+| dj | 130.1 | | | |
+| ends | 45.7 | | | |
+| logic | 0.2 | | | |
+
+The benches printed 306.4 CPU minutes, and `make check` with everything it ran took 327.1 (the three
+faults, the tests and signoff itself the rest). The wall time was 48 minutes 54 seconds. The loop bench
+now stays within its 30 CPU minutes at every corner with the cores to itself. The run before it on the
+same day, at commit 9c9b094, shared the cores with the whole loop of `make sim` for 40 minutes and took
+33.6, 24.9 and 37.1 CPU minutes for the loop bench. It failed in the match bench, whose tap deck read the
+fall of the narrower merged pulse as a second edge, and the bench now reads its rise only.
+
+The bench shares of the plan's section on cost add up to about 330 CPU minutes. Two benches are far over
+their shares. The dj bench runs 71 ngspice runs of about 1000 transistors at 1.25 ps (200 steps an output
+cycle at 4.0 GHz), a search run and a measured run for each of 16 samples at both reference ends, and
+the four measured reference cycles alone cost about 50 CPU minutes (note on the dj bench). The ends
+bench's slow-rail starts need 34 reference cycles of the whole top, and every start stopped once on its
+3 ps step and ran again at 2 ps (note on the ends bench). Both stay in `signoff/pending` with their
+figures. The interpolator and the gate loads of the pulse generators put 196 transistors more into the
+top, and the loop's ten-cycle runs at tt now stop on their 3 ps step and run again at 2 ps (note on the
+ten-cycle stop at tt).

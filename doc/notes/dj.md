@@ -193,3 +193,11 @@ The four measured cycles at 200 steps an output cycle are about 3200 of those ti
 measured run for each sample and end costs about 50 CPU minutes in its measured cycles alone, before any
 fill or null search. The cost is open.
 Neither the operating point nor a start from saved node voltages could shorten the fill (see above).
+
+## CI run after the pulse generator change
+
+The CI run at commit beb559d (`.ci/run` on a clean clone, schematic) ran the bench after the pulse
+generator took gate loads for its width. It gave a worst of 16 of 7.38 ps at 4.0 GHz (seed 1613) and
+8.52 ps at 3.0 GHz (seed 1609), medians of 5.49 and 6.54 ps, and 3.78 ps over ten reference cycles in
+the supply run, in 130.1 CPU minutes with the cores to itself. The runs by hand above used the earlier
+pulse generator.
