@@ -52,8 +52,9 @@ You regenerate the table with ``make margins`` after ``make check``, which reads
 runs under ``build/signoff/``. The script stops with a message when a row of the limits is missing from either
 run or a value cannot be read, and CI fails with it.
 
-In the runs of the table the row ``lock`` is missed at ``ss_wire``. The combiner's pulses widen with the doubled
-wires until they run together at 1.0 GHz, and the output then loses cycles. The design note on the doubled-wire
-slow corner gives the cause and the runs.
+In the runs of the table every row of the doubled-wire corner is met, ``lock`` included. The first run at
+``ss_wire`` missed ``lock``, because the combiner's pulses widened with the doubled wires until they ran together
+at 1.0 GHz. The pulse generator now sets its width with gate loads, and the design note on the doubled-wire slow
+corner gives the cause and the runs.
 
 .. include:: generated/wire_margins.rst
