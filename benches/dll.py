@@ -23,7 +23,7 @@ import spice  # noqa: E402
 from model import measure  # noqa: E402
 
 LEAF_CELLS = ["dl_stage", "bias", "pfd", "tap_dummy", "cp", "fld", "comb_pulse", "comb_merge", "div2",
-              "div8", "outbuf", "pi", "pi_dummy"]
+              "div8", "outbuf", "pi", "pi_dummy", "rail_detect"]
 LEVELS = ["dl_line", "comb", "dll_top"]
 BEHAVIOURAL = ["pfd", "tap_dummy", "cp", "fld", "comb", "div8", "outbuf"]
 # Leaf cells that a behavioural level replaces with itself
@@ -329,7 +329,7 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, q
     lines += interpolator.code_sources(interpolator.TOP_CODE, vdd)
     lines.append("xtop ref band0 band1 band2 band3 pd_en mode preset_mid preset_fast vctrl clk_out clk_logic "
                  f"word0 word1 word2 word3 word4 word5 early {' '.join(interpolator.CODE_PORTS)} clk_retime "
-                 "vdd vdd_line 0 dll_top")
+                 "outside vdd vdd_line 0 dll_top")
     return "\n".join(lines) + "\n"
 
 

@@ -1,7 +1,7 @@
 * DLL clock multiplier top
 .subckt dll_top ref band0 band1 band2 band3 pd_en mode preset_mid preset_fast vctrl clk_out
 + clk_logic word0 word1 word2 word3 word4 word5 early sel0 sel1 sel2 weight0 weight1 weight2 weight3 clk_retime
-+ vdd vdd_line vss
++ outside vdd vdd_line vss
 
 * delay line and bias
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd_line vdd vss
@@ -38,6 +38,9 @@ xpi_dummy8 tap8 vdd vss pi_dummy
 * The retiming clock's load stands for the clock inputs of a link's retiming flops and their local wire.
 cretime clk_retime vss {4f*cfac}
 
+* control window detector
+xrail vctrl outside vdd vss rail_detect
+
 * logic clock
 xdiv8 ref clk_logic vdd vss div8
 
@@ -70,4 +73,5 @@ cw_weight0 weight0 vss {1f*cfac}
 cw_weight1 weight1 vss {1f*cfac}
 cw_weight2 weight2 vss {1f*cfac}
 cw_weight3 weight3 vss {1f*cfac}
+cw_outside outside vss {1f*cfac}
 .ends dll_top
