@@ -21,6 +21,7 @@ from scipy.optimize import least_squares  # noqa: E402
 import interpolator  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
+from model import rail  # noqa: E402
 
 LEAF_CELLS = ["dl_stage", "bias", "pfd", "tap_dummy", "cp", "fld", "comb_pulse", "comb_merge", "div2",
               "div8", "outbuf", "pi", "pi_dummy", "rail_detect"]
@@ -94,6 +95,7 @@ PROBES = ["ref", "clk_out", "vctrl", "early", "word0", "word1", "word2", "word3"
           "xtop.tap0", "xtop.tap7", "xtop.tap8"]
 TAPS = [f"xtop.tap{k}" for k in range(9)]
 TEN_PROBES = ["ref", "clk_out", "vctrl", "early"] + [f"word{k}" for k in range(6)] + TAPS + ["xtop.xcomb.merged"]
+TEN_PROBES += ["outside"]  # rail detector output
 SETTLING_PROBES = ["ref", "vctrl", "early"] + [f"word{k}" for k in range(6)] + TAPS + ["xtop.vbn", "xtop.vbp"]
 LINE_PROBES = TAPS + ["xtop.vbn", "xtop.vbp"]
 
@@ -1047,6 +1049,10 @@ def ten_cycle_run(settings, end, sweep, cost):
                                        f"after enable, {TEN_CYCLES} cycles needed")
     counts = measure.cycles_per_reference(out, launches)
     words = [sample_word(waves, launch + period / 2, half) for launch in launches[:-1]]
+
+    # Rail detector over every reference cycle of the run
+    flags = rail.flagged_cycles(time_axis, waves["v(outside)"], half, taps[0][taps[0] <= launches[-1]])
+    log(f"{label}: rail detector flagged {sum(flags)} of {len(flags)} reference cycles from the first launch")
     log(f"{label}: cycle, phase error, output cycles, word (taps 1 2 3 5 6 7), tap 8 early")
     for cycle in range(TEN_CYCLES):
         bits, early = words[cycle]
@@ -1080,7 +1086,7 @@ def ten_cycle_run(settings, end, sweep, cost):
             "start_offset": start_offset, "fill_delays": delays, "fill_spacings": fill_spacings,
             "fill_combiner": fill_combiner, "at_lock": at_lock, "spacings": spacings, "combiner": combiner,
             "spread_rise": measure.peak_to_peak(periods["rise"]), "spread_fall": measure.peak_to_peak(periods["fall"]),
-            "power": supply_power(settings, waves, tail_start), "start": start}
+            "power": supply_power(settings, waves, tail_start), "start": start, "rail_flags": sum(flags)}
 
 
 # Model comparison
@@ -1277,6 +1283,9 @@ def report_two_runs(ends, cost, devices, settling_devices):
     print(f"power_mw = {first['run']['power'] * 1e3:.4f}")
     print(f"devices = {devices}")
     print(f"settling_devices = {settling_devices}")
+    log("rail_flagged_cycles counts the reference cycles of both ten-cycle runs in which the rail detector's "
+        "output rose above vdd/2")
+    print(f"rail_flagged_cycles = {sum(item['run']['rail_flags'] for item in ends)}")
 
     for item in ends:
         tag = item["end"]["name"]
