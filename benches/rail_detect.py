@@ -1,0 +1,480 @@
+"""Rail detector bench
+
+Measures the rail detector at one corner in three steps.
+
+1. Window. A DC sweep of vctrl from 0 V to vdd gives the detector's low and high thresholds, its
+   gate current from vctrl and its supply current, and an AC point gives its load on vctrl.
+2. Lock points. The model bench's short line gives every band's delay at mid-window, the band that
+   the line bench chooses at each reference end (and the band that the search keeps, where that
+   differs), and the delays of those bands at the detector's two thresholds. When the thresholds
+   bracket one period, the lock point lies between them, where the detector does not flag.
+3. Held lines. Ideal taps hold the line at 1.1 and 0.85 periods at both reference ends, and drive
+   the real PFD, pump and bias with the detector on vctrl. A map deck holds vctrl at levels from the
+   lock point to the rail and measures the pump's net charge in a cycle at each, which gives the
+   direction the control runs and the level where it stops. A release deck then starts the control
+   on the loop capacitor at that level and checks that the flag stays high in every sample.
+
+Run by hand with `build/venv/bin/python benches/rail_detect.py --corner tt` (needs SPICE_SLOT_FOLDER
+where other benches share the machine), or under signoff as the rail_detect bench.
+"""
+
+import argparse
+import math
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+from scipy.optimize import brentq  # noqa: E402
+
+import model_bench  # noqa: E402
+import spice  # noqa: E402
+from model import measure, rail  # noqa: E402
+from model.phase_domain import BANDS, STAGES, WINDOW_MARGIN, detector_word, reads_short  # noqa: E402
+
+CELLS = ["rail_detect", "pfd", "bias", "cp"]
+WORKERS = 2
+
+# Window
+SWEEP_STEP = 1e-3
+# Largest distance of a measured threshold from the model's window. The lock points lie in the middle
+# 60 % of the window, at least 60 mV inside it at ss, so this leaves 35 mV between a lock point and a
+# threshold. The divider taps sit at 2/7 and 5/7 of vdd, which alone puts 10 mV of it at each supply end.
+TOLERANCE = 25e-3
+AC_FREQUENCY = 100e6
+# Load of the output, the top's cross-block wire
+OUTPUT_WIRE = "1f"
+
+# Reference ends as in the loop bench
+ENDS = [
+    {"name": "1000mhz", "freq": 1.0e9, "duty": 0.40},
+    {"name": "750mhz", "freq": 0.75e9, "duty": 0.60},
+]
+HELD_SHARES = (1.1, 0.85)
+
+# Held-line decks
+EDGE = 20e-12
+SOURCE_OHMS = 50
+FIRST_EDGE = 200e-12
+# Largest time step. At 10 ps the map deck stopped on its time step at tt, and 5 ps gave the same
+# control, to 0.1 mV over 20 cycles, as 3 ps at 83 % of the CPU time. A deck that stops runs again at 2 ps.
+HELD_STEP = 5e-12
+HELD_RETRY = 2e-12
+# Cycles at each map level. The pump's replica amplifier and icp settle within the first after a step,
+# and the last cycle is measured.
+MAP_CYCLES = 3
+# Cycles before the first level's slot. With none, the lock level read 0.03 fC at tt where every other
+# level read 2 to 3 fC, because the PFD's first pairs after the retimed enable fell in its slot.
+MAP_LEAD = 3
+# Map levels past the threshold, as shares of the way from the threshold to the rail
+MAP_SHARES = (0.2, 0.4, 0.6, 0.8, 0.95)
+# Ramp of each map step
+MAP_RAMP = 100e-12
+# Release deck: one logic cycle of eight reference cycles after the first, which carries the start
+RELEASE_CYCLES = 9
+
+
+def figure(name, value, unit=""):
+    print(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
+
+
+def progress(text):
+    print(f"rail_detect: {text}", flush=True)
+
+
+def ps(seconds):
+    """Time on the whole-picosecond grid, which keeps ngspice off 1e-24 s steps."""
+    return round(seconds * 1e12) * 1e-12
+
+
+def model_window(settings):
+    return WINDOW_MARGIN, settings["vdd"] - WINDOW_MARGIN
+
+
+def run_deck(text, folder, name):
+    log, cpu = spice.run_timed(text, folder, name)
+    return log, cpu
+
+
+# Window
+
+def window_deck(settings):
+    vdd = settings["vdd"]
+    middle = vdd / 2
+    return ("* rail detector window\n" + spice.header_lines(settings) + spice.netlist_lines(["rail_detect"])
+            + f"Vdd vdd 0 {vdd}\nVctrl vctrl 0 dc {middle:.4f} ac 1\n"
+            + f"Xrail vctrl outside vdd 0 rail_detect\nCwire outside 0 {OUTPUT_WIRE}\n"
+            + ".control\n"
+            + f"dc Vctrl 0 {vdd} {SWEEP_STEP}\n"
+            + "set wr_singlescale\nset wr_vecnames\n"
+            # The waveform reader takes its scale from a column named time, so the control goes there.
+            + "let time = v(vctrl)\n"
+            + "wrdata sweep.txt time v(outside) i(Vctrl) i(Vdd)\n"
+            + f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}\n"
+            + "let input_cap = abs(imag(i(Vctrl))) / (2 * pi * frequency)\n"
+            + "print input_cap\n"
+            + "echo run_complete_marker\n.endc\n.end\n")
+
+
+def measure_window(settings, cost):
+    vdd = settings["vdd"]
+    folder = spice.work_folder("rail_window")
+    log, cost["window"] = run_deck(window_deck(settings), folder, "window")
+    sweep = measure.read_wrdata(folder / "sweep.txt", ["v(outside)", "i(vctrl)", "i(vdd)"])
+    control = sweep["time"]
+    if not math.isclose(control[-1], vdd, abs_tol=SWEEP_STEP / 2):
+        raise measure.MeasurementError(f"the sweep ends at {control[-1]:.4f} V, short of vdd {vdd} V")
+    low, high = rail.window_thresholds(control, sweep["v(outside)"], vdd / 2)
+    model = model_window(settings)
+    error = rail.window_error((low, high), model)
+    inside = (control >= low) & (control <= high)
+    found = [line for line in log.splitlines() if line.strip().lower().startswith("input_cap")]
+    if len(found) != 1:
+        raise measure.MeasurementError("the AC point printed no input_cap")
+    # ngspice prints the AC result as a complex pair, real part first
+    input_cap = float(found[0].split("=")[1].split()[0].split(",")[0])
+    middle = int(np.argmin(np.abs(control - vdd / 2)))
+    result = {
+        "control": control, "flag": sweep["v(outside)"], "low": low, "high": high, "model": model, "error": error,
+        "leak_inside": float(np.abs(sweep["i(vctrl)"][inside]).max()),
+        "leak_all": float(np.abs(sweep["i(vctrl)"]).max()),
+        "supply": float(abs(sweep["i(vdd)"][middle])),
+        "input_cap": input_cap,
+    }
+    progress(f"thresholds {low:.4f} and {high:.4f} V against the model's {model[0]:.4f} and {model[1]:.4f} V, "
+             f"largest distance {error * 1e3:.1f} mV (tolerance {TOLERANCE * 1e3:.0f} mV)")
+    progress(f"gate current from vctrl at most {result['leak_inside'] * 1e12:.3f} pA inside the thresholds and "
+             f"{result['leak_all'] * 1e12:.3f} pA from 0 V to vdd, load {input_cap * 1e15:.3f} fF at "
+             f"{AC_FREQUENCY / 1e6:.0f} MHz, supply {result['supply'] * 1e6:.2f} uA at mid-window")
+    return result
+
+
+def flag_at(window, vctrl):
+    """Detector output at a control level, from the DC sweep."""
+    return float(np.interp(vctrl, window["control"], window["flag"]))
+
+
+# Lock points
+
+def search_band(delays, period, duty):
+    """Band the logic's search keeps: the slowest code that reads short at the mid preset."""
+    code = 0
+    for bit in (8, 4, 2, 1):
+        trial = code | bit
+        if reads_short(*detector_word(delays[trial], period, duty)):
+            code = trial
+    return code
+
+
+def lock_control(levels, delays, period):
+    """Control at which the line spans one period, from a quadratic in log delay through the levels.
+
+    None when the delays at the outer levels do not bracket one period.
+    """
+    levels, delays = np.asarray(levels), np.asarray(delays)
+    if not delays[0] > period > delays[-1]:
+        return None
+    shape = np.polyfit(levels, np.log(delays), 2)
+    return brentq(lambda vctrl: np.polyval(shape, vctrl) - math.log(period), levels[0], levels[-1])
+
+
+def lock_points(settings, window, cost):
+    # The model bench's own mid-window control, to the last bit. At tt the short line at vdd/2 as typed here
+    # stopped on its 7 ps and 2 ps steps and ran at 1 ps, while the model bench's deck runs through.
+    controls = model_bench.control_points(settings)
+    middle = float(controls[int(np.argmin(np.abs(controls - settings["vdd"] / 2)))])
+
+    def log(text):
+        progress(text)
+
+    every = list(range(BANDS))
+    middle_delays, cost["line_middle"] = model_bench.delays_at(settings, middle, log, every)
+    middle_delays = STAGES * np.asarray(middle_delays)
+    progress("line delay of every band at mid-window " + " ".join(f"{delay * 1e12:.1f}" for delay in middle_delays)
+             + " ps")
+    wanted = {}
+    for end in ENDS:
+        period = ps(1.0 / end["freq"])
+        chosen = int(np.argmin(np.abs(middle_delays - period)))
+        searched = search_band(middle_delays, period, end["duty"])
+        wanted[end["name"]] = sorted({chosen, searched})
+        progress(f"{end['name']}: the line bench's band {chosen}, the search's band {searched}")
+    bands = sorted({band for names in wanted.values() for band in names})
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {level: pool.submit(model_bench.delays_at, settings, window[level], log, bands)
+                for level in ("low", "high")}
+        at = {}
+        for level, job in jobs.items():
+            delays, cost[f"line_{level}"] = job.result()
+            at[level] = dict(zip(bands, STAGES * np.asarray(delays)))
+    points = []
+    for end in ENDS:
+        period = ps(1.0 / end["freq"])
+        for band in wanted[end["name"]]:
+            levels = (window["low"], middle, window["high"])
+            delays = (at["low"][band], middle_delays[band], at["high"][band])
+            vctrl = lock_control(levels, delays, period)
+            point = {"end": end, "band": band, "vctrl": vctrl, "delays": delays}
+            if vctrl is None:
+                point["flag"] = None
+                progress(f"{end['name']} band {band}: line {delays[0] * 1e12:.1f} ps at the low threshold and "
+                         f"{delays[2] * 1e12:.1f} ps at the high one do not bracket {period * 1e12:.0f} ps")
+            else:
+                point["flag"] = flag_at(window, vctrl)
+                point["margin"] = min(vctrl - window["low"], window["high"] - vctrl)
+                progress(f"{end['name']} band {band}: line {delays[0] * 1e12:.1f}, {delays[1] * 1e12:.1f} and "
+                         f"{delays[2] * 1e12:.1f} ps at {levels[0]:.4f}, {levels[1]:.4f} and {levels[2]:.4f} V, lock "
+                         f"point {vctrl:.4f} V, {point['margin'] * 1e3:.1f} mV inside the thresholds, detector "
+                         f"output {point['flag']:.3f} V there")
+            points.append(point)
+    return points
+
+
+# Held lines
+
+def clock(name, delay, period, duty, vdd):
+    """Clock through 50 ohm with 20 ps edges, the first rise starting at delay."""
+    high = ps(duty * period) - EDGE
+    return (f"V{name} {name}_source 0 PULSE(0 {vdd} {ps(delay):.4e} {EDGE:.4e} {EDGE:.4e} {high:.4e} "
+            f"{period:.4e})\nR{name} {name}_source {name} {SOURCE_OHMS}\n")
+
+
+def held_body(settings, end, share):
+    """Ideal taps of a line held at share periods, the real PFD, bias, pump and detector."""
+    vdd = settings["vdd"]
+    period = ps(1.0 / end["freq"])
+    line = ps(share * period)
+    enable = ps(FIRST_EDGE + period / 4)
+    mode = 1 if share > 1 else 0
+    return (clock("tap0", FIRST_EDGE, period, end["duty"], vdd)
+            + clock("tap4", FIRST_EDGE + ps(line / 2), period, end["duty"], vdd)
+            + clock("tap8", FIRST_EDGE + line, period, end["duty"], vdd)
+            + f"Vdd vdd 0 {vdd}\n"
+            + f"Vpden pden_source 0 PWL(0 0 {enable:.4e} 0 {enable + EDGE:.4e} {vdd})\n"
+            + f"Rpden pden_source pd_en {SOURCE_OHMS}\nVmode mode 0 {vdd if mode else 0}\n"
+            + "Xpfd tap0 tap4 tap8 pd_en mode up upb dn dnb vdd 0 pfd\n"
+            + "Xbias vctrl vbn vbp icp vdd 0 bias\nCvbn vbn 0 1f\nCvbp vbp 0 1f\n"
+            + "Xcp up upb dn dnb vctrl icp 0 0 vdd 0 cp\n"
+            + f"Xrail vctrl outside vdd 0 rail_detect\nCwire outside 0 {OUTPUT_WIRE}\n"
+            + "Cwctrl vctrl 0 {1f*cfac}\n")
+
+
+def held_deck(settings, body, stop, probes, initial, step):
+    saves = " ".join(probes)
+    return ("* rail detector with a held line\n" + spice.header_lines(settings) + spice.netlist_lines(CELLS) + body
+            + initial + ".options method=trap\n"
+            + ".control\n"
+            + f"tran 1p {stop:.4e} 0 {step:.2e} uic\n"
+            + "set wr_singlescale\nset wr_vecnames\n"
+            + f"wrdata waves.txt {saves}\n"
+            + "echo run_complete_marker\n.endc\n.end\n")
+
+
+def run_held(settings, body, stop, probes, initial, folder, name):
+    """One held-line deck, run again at the smaller step if it stops on its time step."""
+    spent = 0.0
+    for attempt, step in enumerate((HELD_STEP, HELD_RETRY)):
+        label = name if attempt == 0 else f"{name}_retry"
+        try:
+            _, cpu = run_deck(held_deck(settings, body, stop, probes, initial, step), folder, label)
+            progress(f"{folder.name}: ran through at a {step * 1e12:.0f} ps step in {cpu:.1f} CPU seconds")
+            return spent + cpu, label
+        except spice.SimulationError as error:
+            spent += error.cpu_seconds
+            if attempt == 1 or "timestep too small" not in str(error):
+                raise
+            progress(f"{name}: stopped on its {step * 1e12:.0f} ps step, running it again at "
+                     f"{HELD_RETRY * 1e12:.0f} ps")
+
+
+def map_levels(window, lock, share):
+    """Levels from the lock point past the threshold towards the rail that a held line runs to."""
+    if share > 1:
+        threshold, rail_level = window["high"], window["control"][-1]
+    else:
+        threshold, rail_level = window["low"], 0.0
+    return [lock, threshold] + [threshold + fraction * (rail_level - threshold) for fraction in MAP_SHARES]
+
+
+def pwl_levels(levels, period):
+    """Each level from the middle of the first cycle of its slot, away from the PFD's pulses at tap 0."""
+    points = [f"0 {levels[0]:.5f}"]
+    for index in range(1, len(levels)):
+        at = ps(FIRST_EDGE + (MAP_LEAD + index * MAP_CYCLES) * period + period / 2)
+        points.append(f"{at:.4e} {levels[index - 1]:.5f}")
+        points.append(f"{ps(at + MAP_RAMP):.4e} {levels[index]:.5f}")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def charge_map(settings, end, share, levels, cost):
+    """Net pump charge into vctrl in the last cycle at each level, with vctrl held by a source."""
+    period = ps(1.0 / end["freq"])
+    tag = f"{end['name']}_{round(share * 100)}"
+    body = held_body(settings, end, share) + f"Vhold vctrl 0 {pwl_levels(levels, period)}\n"
+    stop = ps(FIRST_EDGE + (MAP_LEAD + len(levels) * MAP_CYCLES) * period + period / 4)
+    folder = spice.work_folder(f"rail_map_{tag}")
+    cost[f"map_{tag}"], label = run_held(settings, body, stop, ["v(tap0)", "v(outside)", "i(vhold)"], "",
+                                         folder, "map")
+    waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(outside)", "i(vhold)"], stop=stop)
+    time_axis = waves["time"]
+    launches = measure.edge_times(time_axis, waves["v(tap0)"], settings["vdd"] / 2)
+    charges, flags, settling = [], [], []
+    for index in range(len(levels)):
+        last = MAP_LEAD + (index + 1) * MAP_CYCLES - 1
+        if last + 1 >= len(launches):
+            raise measure.MeasurementError(f"map {tag}: {len(launches)} launches, cycle {last} of level {index} "
+                                           f"not complete")
+        # i(vhold) is the current that the pump and the detector push into the source's positive node
+        cycle = []
+        for number in (last - 1, last):
+            inside = (time_axis >= launches[number]) & (time_axis <= launches[number + 1])
+            cycle.append(float(np.trapezoid(waves["i(vhold)"][inside], time_axis[inside])))
+        settling.append(abs(cycle[1] - cycle[0]))
+        charges.append(cycle[1])
+        flags.append(float(waves["v(outside)"][inside].min()))
+    progress(f"map {tag}: the last two cycles of each level differ by "
+             + " ".join(f"{value * 1e15:.3f}" for value in settling) + " fC")
+    return charges, flags
+
+
+def equilibrium(levels, charges, direction):
+    """Level past the threshold where the net charge first stops driving the control outwards.
+
+    Returns the level found by linear interpolation, or the last level when the charge drives outwards
+    at every level, and whether every level from the lock point up to it drives outwards.
+    """
+    outwards = [direction * charge > 0 for charge in charges]
+    for index in range(1, len(levels)):
+        if not outwards[index]:
+            if index < 2:
+                return None, False
+            share = charges[index - 1] / (charges[index - 1] - charges[index])
+            return levels[index - 1] + share * (levels[index] - levels[index - 1]), all(outwards[:index])
+    return levels[-1], all(outwards)
+
+
+def release(settings, end, share, start, cost):
+    """Control released on the loop capacitor at start, flag read in every sample after the first cycle."""
+    period = ps(1.0 / end["freq"])
+    tag = f"{end['name']}_{round(share * 100)}"
+    body = held_body(settings, end, share)
+    stop = ps(FIRST_EDGE + RELEASE_CYCLES * period + period / 4)
+    folder = spice.work_folder(f"rail_release_{tag}")
+    initial = f".ic v(vctrl)={start:.5f}\n"
+    cost[f"release_{tag}"], _ = run_held(settings, body, stop, ["v(tap0)", "v(vctrl)", "v(outside)"], initial,
+                                         folder, "release")
+    waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(vctrl)", "v(outside)"], stop=stop)
+    time_axis = waves["time"]
+    launches = measure.edge_times(time_axis, waves["v(tap0)"], settings["vdd"] / 2)
+    if len(launches) < RELEASE_CYCLES + 1:
+        raise measure.MeasurementError(f"release {tag}: {len(launches)} launches, {RELEASE_CYCLES + 1} needed")
+    boundaries = launches[1:RELEASE_CYCLES + 1]
+    flags = rail.flagged_cycles(time_axis, settings["vdd"] - waves["v(outside)"], settings["vdd"] / 2, boundaries)
+    after = time_axis >= boundaries[0]
+    return {"low_cycles": sum(flags), "cycles": len(flags),
+            "lowest_flag": float(waves["v(outside)"][after].min()),
+            "range": (float(waves["v(vctrl)"][after].min()), float(waves["v(vctrl)"][after].max())),
+            "drift": float(waves["v(vctrl)"][after][-1] - waves["v(vctrl)"][after][0])}
+
+
+def held_case(settings, window, lock, end, share, cost):
+    tag = f"{end['name']}_{round(share * 100)}"
+    direction = 1 if share > 1 else -1
+    threshold = window["high"] if share > 1 else window["low"]
+    levels = map_levels(window, lock, share)
+    charges, flags = charge_map(settings, end, share, levels, cost)
+    progress(f"{tag}: level, net pump charge into vctrl in one cycle, lowest detector output in that cycle")
+    for level, charge, flag in zip(levels, charges, flags):
+        progress(f"{tag}: {level:.4f} V {charge * 1e15:+8.3f} fC {flag:.3f} V")
+    stop_level, outwards = equilibrium(levels, charges, direction)
+    if stop_level is None:
+        progress(f"{tag}: the pump does not drive the control past the threshold")
+        return {"flagged": False, "tag": tag}
+    result = release(settings, end, share, stop_level, cost)
+    beyond = direction * (stop_level - threshold)
+    nearest = result["range"][0] if share > 1 else result["range"][1]
+    margin = direction * (nearest - threshold)
+    flagged = (outwards and beyond > 0 and margin > 0 and result["low_cycles"] == 0
+               and flag_at(window, stop_level) > settings["vdd"] / 2)
+    progress(f"{tag}: the pump drives the control outwards at every level up to {stop_level:.4f} V "
+             f"({outwards}), {beyond * 1e3:.1f} mV past the threshold; released there on the loop capacitor, "
+             f"vctrl spans {result['range'][0]:.4f} to {result['range'][1]:.4f} V and drifts "
+             f"{result['drift'] * 1e3:+.2f} mV over {result['cycles']} cycles, {margin * 1e3:.1f} mV past the "
+             f"threshold at its nearest, output never under {result['lowest_flag']:.3f} V; flagged {flagged}")
+    return {"flagged": flagged, "tag": tag, "stop": stop_level, "margin": margin, "charges": charges,
+            "levels": levels, "threshold_charge": charges[1]}
+
+
+# Report
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    _, settings = spice.bench_corner(parser, "rail detector bench")
+    began = time.time()
+    cost = {}
+    window = measure_window(settings, cost)
+    figure("window_low_v", window["low"], "V")
+    figure("window_high_v", window["high"], "V")
+    figure("model_low_v", window["model"][0], "V")
+    figure("model_high_v", window["model"][1], "V")
+    figure("window_error_mv", window["error"] * 1e3, "mV")
+    figure("window_tolerance_mv", TOLERANCE * 1e3, "mV")
+    figure("window_agrees", int(window["error"] <= TOLERANCE))
+    figure("leakage_pa", window["leak_all"] * 1e12, "pA")
+    figure("leakage_inside_pa", window["leak_inside"] * 1e12, "pA")
+    figure("input_ff", window["input_cap"] * 1e15, "fF")
+    figure("supply_ua", window["supply"] * 1e6, "uA")
+
+    points = lock_points(settings, window, cost)
+    flagged_points = 0
+    for point in points:
+        name = f"{point['end']['name']}_band{point['band']}"
+        if point["vctrl"] is None or point["flag"] > settings["vdd"] / 2:
+            flagged_points += 1
+        if point["vctrl"] is not None:
+            figure(f"lock_vctrl_{name}_v", point["vctrl"], "V")
+            figure(f"lock_margin_{name}_mv", point["margin"] * 1e3, "mV")
+    progress("lock_points_flagged counts lock points outside the thresholds or where the detector's output is "
+             "above vdd/2")
+    figure("lock_points", len(points))
+    figure("lock_points_flagged", flagged_points)
+    bracketed = [point for point in points if point["vctrl"] is not None]
+    if bracketed:
+        figure("lock_margin_mv", min(point["margin"] for point in bracketed) * 1e3, "mV")
+
+    lock_by_end = {}
+    for point in points:
+        if point["vctrl"] is not None:
+            lock_by_end.setdefault(point["end"]["name"], point["vctrl"])
+    cases = []
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = []
+        for end in ENDS:
+            lock = lock_by_end.get(end["name"], settings["vdd"] / 2)
+            for share in HELD_SHARES:
+                jobs.append(pool.submit(held_case, settings, window, lock, end, share, cost))
+        cases = [job.result() for job in jobs]
+    for case in cases:
+        figure(f"held_flagged_{case['tag']}", int(case["flagged"]))
+        if "stop" in case:
+            figure(f"held_stop_{case['tag']}_v", case["stop"], "V")
+            figure(f"held_margin_{case['tag']}_mv", case["margin"] * 1e3, "mV")
+            figure(f"held_threshold_charge_{case['tag']}_fc", case["threshold_charge"] * 1e15, "fC")
+    figure("held_cases_flagged", sum(int(case["flagged"]) for case in cases))
+    for key, seconds in cost.items():
+        figure(f"cpu_{key}_s", seconds, "s")
+    figure("cpu_seconds", sum(cost.values()), "s")
+    progress(f"done in {time.time() - began:.0f} s of wall time")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"rail_detect: failed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -171,6 +171,7 @@ figures that are not met or not built yet.
 | word0..word5, early | out | Detector flops on taps 1, 2, 3, 5, 6, 7 and 8 |
 | sel0..sel2, weight0..weight3 | in | Interpolator code, 16 sel + weight (see Phase interpolator) |
 | clk_retime | out | Retiming clock at the reference rate, on a 4 fF load |
+| outside | out | High while vctrl lies outside the control window of 0.2 V to vdd - 0.2 V, for the logic's `outside` input (see the design note on the rail detector) |
 | vdd, vdd_line, vss | supply | Logic, combiner and pump supply, line and bias supply, ground |
 
 ## Phase interpolator
