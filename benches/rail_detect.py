@@ -4,10 +4,11 @@ Measures the rail detector at one corner in three steps.
 
 1. Window. A DC sweep of vctrl from 0 V to vdd gives the detector's low and high thresholds, its
    gate current from vctrl and its supply current, and an AC point gives its load on vctrl.
-2. Lock points. The model bench's short line gives every band's delay at mid-window, the band that
-   the line bench chooses at each reference end (and the band that the search keeps, where that
-   differs), and the delays of those bands at the detector's two thresholds. When the thresholds
-   bracket one period, the lock point lies between them, where the detector does not flag.
+2. Lock points. The model bench's short line gives the mid-window delays of the bands that the
+   logic's search tries at each reference end, which give the band the search keeps and the band
+   nearest one period that the line bench chooses, and then the delays of those bands at the
+   detector's two thresholds. When the thresholds bracket one period, the lock point lies between
+   them, where the detector does not flag.
 3. Held lines. Ideal taps hold the line at 1.1 and 0.85 periods at both reference ends, and drive
    the real PFD, pump and bias with the detector on vctrl. A map deck holds vctrl at levels from the
    lock point to the rail and measures the pump's net charge in a cycle at each, which gives the
@@ -161,16 +162,6 @@ def flag_at(window, vctrl):
 
 # Lock points
 
-def search_band(delays, period, duty):
-    """Band the logic's search keeps: the slowest code that reads short at the mid preset."""
-    code = 0
-    for bit in (8, 4, 2, 1):
-        trial = code | bit
-        if reads_short(*detector_word(delays[trial], period, duty)):
-            code = trial
-    return code
-
-
 def lock_control(levels, delays, period):
     """Control at which the line spans one period, from a quadratic in log delay through the levels.
 
@@ -183,25 +174,55 @@ def lock_control(levels, delays, period):
     return brentq(lambda vctrl: np.polyval(shape, vctrl) - math.log(period), levels[0], levels[-1])
 
 
+def middle_search(settings, middle, log, cost):
+    """Line delays at mid-window of the bands that the search tries at both ends, and of the next band up.
+
+    The search of both ends runs in step, each round measuring the trial bands of that round in one short
+    line deck. The band nearest one period, which the line bench chooses, is the searched band or the
+    next one up, because the delay rises with the code.
+    """
+    measured = {}
+
+    def measure_bands(bands):
+        bands = sorted(set(bands) - set(measured))
+        if not bands:
+            return
+        delays, spent = model_bench.delays_at(settings, middle, log, bands)
+        cost["line_middle"] = cost.get("line_middle", 0.0) + spent
+        measured.update(zip(bands, STAGES * np.asarray(delays)))
+
+    codes = {end["name"]: 0 for end in ENDS}
+    for bit in (8, 4, 2, 1):
+        measure_bands([codes[end["name"]] | bit for end in ENDS])
+        for end in ENDS:
+            trial = codes[end["name"]] | bit
+            period = ps(1.0 / end["freq"])
+            if reads_short(*detector_word(measured[trial], period, end["duty"])):
+                codes[end["name"]] = trial
+    measure_bands([min(code + 1, BANDS - 1) for code in codes.values()])
+    order = sorted(measured)
+    if any(measured[later] <= measured[earlier] for earlier, later in zip(order, order[1:])):
+        raise measure.MeasurementError("the line delay at mid-window does not rise with the band code")
+    progress("line delay at mid-window of bands " + ", ".join(f"{band} {measured[band] * 1e12:.1f} ps"
+                                                              for band in order))
+    return measured, codes
+
+
 def lock_points(settings, window, cost):
-    # The model bench's own mid-window control, to the last bit. At tt the short line at vdd/2 as typed here
-    # stopped on its 7 ps and 2 ps steps and ran at 1 ps, while the model bench's deck runs through.
+    # The model bench's own mid-window control, so each deck is a model bench deck with fewer bands
     controls = model_bench.control_points(settings)
     middle = float(controls[int(np.argmin(np.abs(controls - settings["vdd"] / 2)))])
 
     def log(text):
         progress(text)
 
-    every = list(range(BANDS))
-    middle_delays, cost["line_middle"] = model_bench.delays_at(settings, middle, log, every)
-    middle_delays = STAGES * np.asarray(middle_delays)
-    progress("line delay of every band at mid-window " + " ".join(f"{delay * 1e12:.1f}" for delay in middle_delays)
-             + " ps")
+    middle_delays, codes = middle_search(settings, middle, log, cost)
     wanted = {}
     for end in ENDS:
         period = ps(1.0 / end["freq"])
-        chosen = int(np.argmin(np.abs(middle_delays - period)))
-        searched = search_band(middle_delays, period, end["duty"])
+        searched = codes[end["name"]]
+        candidates = [band for band in (searched, searched + 1) if band in middle_delays]
+        chosen = min(candidates, key=lambda band: abs(middle_delays[band] - period))
         wanted[end["name"]] = sorted({chosen, searched})
         progress(f"{end['name']}: the line bench's band {chosen}, the search's band {searched}")
     bands = sorted({band for names in wanted.values() for band in names})
