@@ -62,18 +62,19 @@ HELD_SHARES = (1.1, 0.85)
 EDGE = 20e-12
 SOURCE_OHMS = 50
 FIRST_EDGE = 200e-12
-# Largest time step. At 10 ps the map deck stopped on its time step at tt, and 5 ps gave the same
-# control, to 0.1 mV over 20 cycles, as 3 ps at 83 % of the CPU time. A deck that stops runs again at 2 ps.
-HELD_STEP = 5e-12
-HELD_RETRY = 2e-12
-# Cycles at each map level. The pump's replica amplifier and icp settle within the first after a step,
-# and the last cycle is measured.
-MAP_CYCLES = 3
+# Largest time step. At 5 ps every map and release deck stopped on its time step at ss, and the 0.75 GHz
+# decks of the 0.85 line did at tt, all of them running through at 2 ps. A deck that stops runs again at 1 ps.
+HELD_STEP = 2e-12
+HELD_RETRY = 1e-12
+# Cycles at each map level, the step falling in the middle of the first and the second measured. With
+# three cycles a level at tt, the second and third differed by at most 0.09 fC against 1.2 to 2.9 fC of net
+# charge, so the replica amplifier and icp have settled by the second.
+MAP_CYCLES = 2
 # Cycles before the first level's slot. With none, the lock level read 0.03 fC at tt where every other
 # level read 2 to 3 fC, because the PFD's first pairs after the retimed enable fell in its slot.
 MAP_LEAD = 3
 # Map levels past the threshold, as shares of the way from the threshold to the rail
-MAP_SHARES = (0.2, 0.4, 0.6, 0.8, 0.95)
+MAP_SHARES = (0.25, 0.5, 0.75, 0.95)
 # Ramp of each map step
 MAP_RAMP = 100e-12
 # Release deck: one logic cycle of eight reference cycles after the first, which carries the start
@@ -199,7 +200,7 @@ def middle_search(settings, middle, log, cost):
             period = ps(1.0 / end["freq"])
             if reads_short(*detector_word(measured[trial], period, end["duty"])):
                 codes[end["name"]] = trial
-    measure_bands([min(code + 1, BANDS - 1) for code in codes.values()])
+    measure_bands([band for code in codes.values() for band in (code, min(code + 1, BANDS - 1))])
     order = sorted(measured)
     if any(measured[later] <= measured[earlier] for earlier, later in zip(order, order[1:])):
         raise measure.MeasurementError("the line delay at mid-window does not rise with the band code")
@@ -344,22 +345,16 @@ def charge_map(settings, end, share, levels, cost):
     waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(outside)", "i(vhold)"], stop=stop)
     time_axis = waves["time"]
     launches = measure.edge_times(time_axis, waves["v(tap0)"], settings["vdd"] / 2)
-    charges, flags, settling = [], [], []
+    charges, flags = [], []
     for index in range(len(levels)):
         last = MAP_LEAD + (index + 1) * MAP_CYCLES - 1
         if last + 1 >= len(launches):
             raise measure.MeasurementError(f"map {tag}: {len(launches)} launches, cycle {last} of level {index} "
                                            f"not complete")
+        inside = (time_axis >= launches[last]) & (time_axis <= launches[last + 1])
         # i(vhold) is the current that the pump and the detector push into the source's positive node
-        cycle = []
-        for number in (last - 1, last):
-            inside = (time_axis >= launches[number]) & (time_axis <= launches[number + 1])
-            cycle.append(float(np.trapezoid(waves["i(vhold)"][inside], time_axis[inside])))
-        settling.append(abs(cycle[1] - cycle[0]))
-        charges.append(cycle[1])
+        charges.append(float(np.trapezoid(waves["i(vhold)"][inside], time_axis[inside])))
         flags.append(float(waves["v(outside)"][inside].min()))
-    progress(f"map {tag}: the last two cycles of each level differ by "
-             + " ".join(f"{value * 1e15:.3f}" for value in settling) + " fC")
     return charges, flags
 
 

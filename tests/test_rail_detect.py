@@ -77,8 +77,17 @@ def test_middle_search_slower_line_moves_the_bands_down(monkeypatch):
     print("a line 20 % slower keeps lower bands")
     calls = []
     monkeypatch.setattr(rail_detect.model_bench, "delays_at", fake_line(1.2 * MIDDLE_DELAYS, calls))
-    _, codes = rail_detect.middle_search({}, 0.35, print, {})
+    measured, codes = rail_detect.middle_search({}, 0.35, print, {})
     assert codes["1000mhz"] < 4 and codes["750mhz"] < 9
+    assert all(code in measured and code + 1 in measured for code in codes.values())
+
+
+def test_middle_search_code_zero_is_measured(monkeypatch):
+    print("a line too slow for every trial keeps band 0, which is measured with band 1")
+    monkeypatch.setattr(rail_detect.model_bench, "delays_at", fake_line(2.0 * MIDDLE_DELAYS, []))
+    measured, codes = rail_detect.middle_search({}, 0.35, print, {})
+    assert codes == {"1000mhz": 0, "750mhz": 0}
+    assert 0 in measured and 1 in measured
 
 
 def test_middle_search_falling_delays_fail(monkeypatch):
