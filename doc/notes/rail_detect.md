@@ -33,7 +33,7 @@ cell and only the gates of two input devices touch vctrl, so the cell puts no ch
 | Rbias | 400 kΩ | about 1 µA into the bias diode at 0.7 V |
 | Bias diodes and the P diode's feed | 1 fin, l = 40 nm | 1 µA references for the N and P tails |
 | Tails | 2 fins | twice the diode, 1 µA a side |
-| Input pairs | 4 fins, l = 40 nm | a quarter of the gate load of larger pairs, half the offset of 1 fin |
+| Input pairs | 4 fins, l = 40 nm | half the offset of 1 fin, with a gate load on vctrl of about 0.15 fF |
 | Mirror loads | 2 fins | mirror diode and its copy |
 | Second stages | 2 fins with a 1-fin source or sink | copy the mirror diode at one side's current, so the stage trips at balance |
 | NAND | 2 fins | drives the 1 fF port wire and a synchroniser input |
@@ -45,10 +45,11 @@ The cell has 21 transistors. Each internal net carries a 0.15 fF wire load, and 
 
 The first cut restored each comparator's output with an inverter. At balance the mirror holds the output
 near the gate voltage of the mirror diode (0.21 V for the low comparator at ss), while the inverter trips
-near vdd/2, so the pair had to be driven past balance first. A DC sweep of the cell by hand put the low
-threshold at 0.160 V at ss and the high one at 0.490 V at tt, 40 and 10 mV from the divider. A second stage
-that copies the mirror diode at the same current trips at balance, and the same sweep then put every
-threshold within the 5 mV sweep step of the divider at tt, ss and ff.
+near vdd/2, so the pair had to be driven past balance first. A DC sweep of the first cut, run by hand
+before commit 9d2734f, put the low threshold at 0.160 V at ss and the high one at 0.490 V at tt, 30 and 10 mV
+from the divider's taps of 0.190 and 0.500 V. A second stage that copies the mirror diode at the same current
+trips at balance, and the same sweep then put every threshold within its 5 mV step of the divider's taps at
+tt, ss and ff.
 
 ## What a held line does to vctrl
 
@@ -126,9 +127,9 @@ rail_flagged_cycles.
 The map and release decks first ran at 5 ps. At ss every one of them stopped on its time step and ran again
 at 2 ps, and at tt the two 0.75 GHz decks of the 0.85 line did, so every held deck now starts at 2 ps, with
 1 ps as the retry. At 10 ps the first map deck stopped at tt. The short line decks run as the model bench runs
-them, with its own retries. Its deck of all 16 bands at mid-window stopped on its 7 ps and 2 ps steps at tt
-and ran at 1 ps, in this bench and in the model bench of the loop run below, so this bench measures only the
-bands that the search tries.
+them, with its own retries, and none of them stopped in the runs below. The model bench's deck of all 16 bands
+at mid-window stopped on its 7 ps and 2 ps steps at tt and ran at 1 ps, in a first form of this bench and in
+the model bench of the loop run below, so this bench measures only the bands that the search tries.
 
 ### Map deck timing
 
