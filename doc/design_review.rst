@@ -241,7 +241,8 @@ whether that bench exists yet. T stands for one reference period.
      - A long-pulse detector measures the difference between up and down, or a detector of the control outside its
        window serves instead.
      - Logic bench with the loop locked at ss, where lock must hold, and the line held at 1.1 and 0.85 periods.
-     - covered by the logic bench with up_long taken from the model; the detector cell is pending
+     - the rail detector on vctrl is built, its thresholds within 10.4 mV of the model's window and the four held-line
+       cases flagged at tt, ss and ff (rail_detect bench); the logic bench still takes outside and up_long from the model
 
    * - 23
      - A 10 mV threshold shift on each device of stage 1 at the tt lock points gave a rising-edge delay sigma of
