@@ -76,18 +76,19 @@ raised fixed loads (commit 27a8449), where it locked at both ends with static ph
 crossings gives every run, and `signoff/pending` lists what is open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
-the scaled stage at commit 10008f6, before the interpolator and the pulse generator with gate loads, and
-locked at both ends. It took 5914 CPU seconds (99 minutes) and 62
-minutes of wall time, partly beside the CI run. `doc/plots/lock_transient.png` comes from that run.
+the final top at commit 22697f3, with the interpolator at code 72, the pulse generator whose width is set by
+gate loads and the rail detector on vctrl (1405 transistors). It locked at both reference ends. It took
+5107 CPU seconds (85 minutes) and 53 minutes 50 seconds of wall time, beside other benches on the same 8
+cores. `doc/plots/lock_transient.png` comes from that run.
 
 | End | Band | Start | Cycles | Static phase error | G | Movement over the last 20 cycles |
 |---|---|---|---|---|---|---|
-| 1.0 GHz | 5 | line 1 % short | 55, then 76 from the first run's decay | 0.18 ps | 0.085 | 0.16 ps |
-| 0.75 GHz | 9 | line 2 % long | 55 | -0.23 ps | 0.130 | 0.13 ps |
+| 1.0 GHz | 4 | line 1 % short (0.3386 V) | 55, then 74 from the first run's decay | 0.01 ps | 0.089 | 0.16 ps |
+| 0.75 GHz | 9 | line 2 % long (0.3375 V) | 55 | -0.22 ps | 0.130 | 0.13 ps |
 
-Its supply power at 4.0 GHz out was 2.54 mW. The top has since gained the interpolator and a pulse
-generator whose width is set by gate loads, and the whole loop has not run again on that top. A run at
-commit 9c9b094 was stopped after 40 minutes to give the cores to the CI run.
+Its supply power at 4.0 GHz out was 2.44 mW, and the output period spread at lock was 0.33 ps at 1.0 GHz
+and 0.69 ps at 0.75 GHz. The first 55 cycles at 1.0 GHz moved 0.85 ps over their last 20, so the run was
+repeated with 74 cycles, the length that the first run's decay asked for.
 
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
