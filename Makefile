@@ -40,16 +40,25 @@ test: venv
 	@echo "make: measurement tests"
 	$(PY) -m pytest -q tests
 
+# The configurations run side by side, because the doubled-wire corner alone would otherwise add its loop
+# bench's wall time after the others. Every ngspice run of both holds one of the tree's processor slots, so
+# together they never run more simulations than cores. Each line of a run's output carries its name.
 signoff: venv
-	@status=0; \
+	@mkdir -p build; rm -f build/signoff-*.code; status=0; names=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); names="$$names $$name"; \
 	  echo "make: signoff run $$config"; \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	  code=$${PIPESTATUS[0]}; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
-	  case "$$last" in "SIGNOFF FAIL"*|"SIGNOFF ERROR"*) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  ( signoff run $$config 2>&1 | tee build/signoff-$$name.log | sed -u "s/^/$$name: /"; \
+	    echo $${PIPESTATUS[0]} > build/signoff-$$name.code ) & \
+	done; \
+	wait; \
+	for name in $$names; do \
+	  code=$$(cat build/signoff-$$name.code 2>/dev/null || echo missing); \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
+	  echo "make: $$name ended with exit code $$code: $$last"; \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ "$$code" = 0 ] || status=1; \
 	done; \
 	echo "make: pending items (signoff/pending)"; \
 	cat signoff/pending; \

@@ -138,7 +138,7 @@ SciPy, matplotlib, pytest and cocotb.
 
 | Command | What it does |
 |---|---|
-| `make check` | Runs the tests, then `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | Runs the tests, then `signoff run` on each configuration in `signoff/` side by side, then prints `signoff/pending` |
 | `make sim` | Runs the whole transistor loop at typical at both reference ends and writes `doc/plots/lock_transient.png` |
 | `make margins` | Writes the margins of the doubled-wire rows at ss and ss_wire from the last `make check` into `doc/generated/wire_margins.rst` and prints them |
 | `make loop` | Runs the two-run loop form at typical |
