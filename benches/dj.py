@@ -16,7 +16,10 @@ A failed simulation or measurement ends the bench with exit code 1.
 """
 
 import argparse
+import math
 import os
+import re
+import shutil
 import sys
 import threading
 import time
@@ -45,8 +48,8 @@ FIRST_SEED = 1601
 
 # Reference ends, with the output frequency each gives, as in the loop bench
 ENDS = {
-    "1000mhz": {"name": "1000mhz", "period": 1000e-12, "duty": 0.40, "mode": 0, "output": "4g"},
-    "750mhz": {"name": "750mhz", "period": 1333e-12, "duty": 0.60, "mode": 1, "output": "3g"},
+    "1000mhz": {"name": "1000mhz", "period": 1000e-12, "duty": 0.40, "mode": 0, "output": "4g", "fill": 3},
+    "750mhz": {"name": "750mhz", "period": 1333e-12, "duty": 0.60, "mode": 1, "output": "3g", "fill": 4},
 }
 EDGE = 20e-12
 SOURCE_OHMS = 50
@@ -60,22 +63,35 @@ CELLS = ["dl_stage", "bias", "fld", "pfd", "tap_dummy", "comb_pulse", "comb_merg
          "pi_dummy"]
 LEVELS = {"dl_line": ["dl_stage"], "comb": ["comb_pulse", "comb_merge", "div2"]}
 
+# Deck and the files that it includes, which the bench writes into each run folder
+DECK = ROOT / "benches" / "dj.sp"
+INCLUDED = ("corner.inc", "cells.inc", "drawn.inc", "sample.param", "run.param", "hold.inc")
+PROBES = [f"v(tap{tap})" for tap in range(9)] + ["v(clk_out)", "v(xcomb.merged)", "v(q)", "v(vloop)"]
+
 # Run lengths in reference cycles
-# The bias is held until launch 1.5. The line delay then settles within 0.06 ps by launch 4, where a
-# measured run starts. A search run reads launch 2 alone, corrected by the nominal run's change from
-# launch 2 to its measured cycles (the design note on the bench).
-FILL = 4
+# The bias is held until launch 1.5, and its held voltages follow the loop's control. The loop reads the
+# gap of launch 0 as tap 0 of launch 1 rises and steps the control once. After the release the line
+# settles within about 0.04 ps by launch 3 at 1.0 GHz and within about 0.1 ps by launch 4 at 0.75 GHz,
+# where a measured run starts (each end's fill above, and the design note on the bench).
 MEASURED_CYCLES = 4
-SEARCH_LAUNCH = 2
-SEARCH_CYCLES = 1
 TAIL_CYCLES = 0.6
+
+# Null loop, a stand-in of the bench for the DLL's own loop, acting on the bench's control source
+# The gate opens and closes halfway between rising edges of tap 0, so it takes the gap of launch 0 alone.
+LOOP_ON = 0.6              # launches from the first edge of the reference
+LOOP_OFF = 1.4
+LOOP_RAMP = 100e-12
+LOOP_WIDTH = 0.02          # tanh width of a tap about half the supply, V
+LOOP_HELD = 20e-6          # largest move of the control over the measured cycles, about 0.04 ps of line
+HOLD_STEP = 0.005          # second bias point, for the held voltages' change per volt of control
 
 # Null search
 NULL_TOLERANCE = 0.5e-12
-GAIN_GUESS = 2.15          # closing error change per volt over the period at tt, for the first step only
-SLOPE_STEP = 0.003         # second control of a nominal search that met the null at once
-NOMINAL_RUNS = 5
-SAMPLE_RUNS = 3
+GAIN_GUESS = 2.15          # closing error change per volt over the period at tt, for the first run only
+SLOPE_MOVE = 0.002         # smallest move of the first nominal run that gives the line gain
+SHARE_GAP = 2e-12          # smallest first gap of the first nominal run that gives the loop's share
+NOMINAL_RUNS = 3
+SAMPLE_RUNS = 2
 WINDOW_MARGIN = 0.2
 
 # Supply run
@@ -83,6 +99,7 @@ SUPPLY_PEAK = 5e-3
 SUPPLY_FREQUENCY = 100e6
 SUPPLY_END = "1000mhz"
 SUPPLY_CYCLES = 10
+SUPPLY_FILL = 4            # as before the loop, so the run measures the same stretch of the sine
 
 
 def log(message):
@@ -96,11 +113,12 @@ ps = model_bench.ps
 
 # Drawn copies
 
-def drawn_levels(offsets):
+def drawn_levels(offsets=None):
     """Levels of the line and combiner and two output buffers, with a copy of each leaf cell per instance.
 
-    offsets maps a device path (instance path and device name, lower case) to its threshold offset
-    in volts. None leaves every device nominal. Returns the text and the devices found, in netlist order.
+    Every drawn device carries delvtrand={dv_...}, the parameter of its own offset that a sample file
+    sets. offsets is not used and stays for callers of the former form. Returns the text and the devices
+    found, in netlist order, each with its path, fins, cell and parameter name.
     """
     text = match.netlist_text(CELLS)
     devices, lines = [], []
@@ -120,10 +138,8 @@ def drawn_levels(offsets):
                 raise measure.MeasurementError(f"{cell}: element {words[0]} is not a device, resistor or capacitor")
             return words
         fins = jitter.fin_count(words, cell)
-        devices.append({"path": key, "fins": fins, "cell": cell})
-        if offsets is None:
-            return words
-        return words + [f"delvtrand={offsets[key] * 1e3:.4f}m"]
+        devices.append({"path": key, "fins": fins, "cell": cell, "parameter": parameter_name(key)})
+        return words + [f"delvtrand={{{parameter_name(key)}}}"]
 
     for level, cells in LEVELS.items():
         ports, body = level_subcircuit(level)
@@ -139,7 +155,29 @@ def drawn_levels(offsets):
         lines += [" ".join([".subckt", f"{level}_drawn"] + ports)] + inner + [f".ends {level}_drawn"]
     for instance in ("buffer", "buffer_dummy"):
         copy_cell("outbuf", f"outbuf.{instance}")
+    names = [device["parameter"] for device in devices]
+    if len(set(names)) != len(names):
+        raise measure.MeasurementError("two drawn devices share one offset parameter name")
     return "\n".join(lines) + "\n", devices
+
+
+def parameter_name(path):
+    """Name of a device's offset parameter, from its instance path and device name."""
+    name = "dv_" + re.sub(r"[^0-9a-z_]", "_", path.lower())
+    if not re.fullmatch(r"dv_[a-z][0-9a-z_]*", name):
+        raise measure.MeasurementError(f"device path {path!r} gives no parameter name")
+    return name
+
+
+def sample_parameters(devices, offsets, title):
+    """Text of one sample's parameter file, an offset for every drawn device. None gives nominal devices."""
+    lines = [f"* Generated by benches/dj.py, do not edit: threshold offsets of {title}, in netlist order"]
+    for device in devices:
+        value = 0.0 if offsets is None else offsets[device["path"]]
+        if not math.isfinite(value):
+            raise measure.MeasurementError(f"{title}: offset of {device['path']} is {value}")
+        lines.append(f".param {device['parameter']}={value * 1e3:.4f}m")
+    return "\n".join(lines) + "\n"
 
 
 def level_subcircuit(level):
@@ -157,52 +195,65 @@ def draw(devices, seed):
 
 # Deck
 
-def circuit(settings, end, band, vctrl, offsets, supply=None):
-    """The deck's circuit without the reference source. supply is the line supply sine's peak or None."""
+def corner_text(settings):
+    """Models and corner parameters, signoff's header under signoff."""
+    return "* Generated by benches/dj.py: models and corner parameters\n" + spice.header_lines(settings)
+
+
+def cells_text():
+    """Leaf cells, signoff's netlist under signoff, and the detector's tap buffers."""
+    return ("* Generated by benches/dj.py: leaf cells and the detector's tap buffers\n" + spice.netlist_lines(CELLS)
+            + "\n".join(model_bench.detector_inputs()) + "\n")
+
+
+def run_parameters(settings, end, band, vstart, cycles, fill, loop=None, supply=None, title="run"):
+    """Text of run.param: the reference end, band, start control, null loop, supply sine and run length.
+
+    loop is None for a held control, or a dict of rate (V/s of gap) and target (s), the gap of the
+    first launch that the loop aims for. Returns the text, the measured start and the stop time.
+    """
+    period = end["period"]
+    step = period / OUTPUT_CYCLES / STEPS_PER_OUTPUT_CYCLE
+    high = round(end["duty"] * period * 1e12) * 1e-12 - EDGE
+    start = LAUNCH + fill * period - period / 16
+    stop = start + (cycles + TAIL_CYCLES) * period
     bits = [(band >> bit) & 1 for bit in range(4)]
-    taps = " ".join(f"tap{tap}" for tap in range(9))
-    drawn, devices = drawn_levels(offsets)
-    lines = [spice.header_lines(settings), spice.netlist_lines(CELLS), drawn,
-             "\n".join(model_bench.detector_inputs()) + "\n", model_bench.OPTIONS + "\n"]
+    rate, target = (0.0, 0.0) if loop is None else (loop["rate"], loop["target"])
+    if not all(math.isfinite(value) for value in (vstart, rate, target)):
+        raise measure.MeasurementError(f"{title}: start control {vstart}, loop rate {rate} or target {target} "
+                                       f"is not a number")
+    lines = [f"* Generated by benches/dj.py, do not edit: parameters of {title}",
+             f".param ref_period={ps(period)} ref_high={ps(high)} ref_launch={ps(LAUNCH)} ref_edge={ps(EDGE)}",
+             " ".join([".param"] + [f"band{bit}={bits[bit]}" for bit in range(4)] + [f"mode={end['mode']}"]),
+             f".param vstart={vstart:.6f}",
+             f".param loop_rate={rate:.6e} loop_target={target * 1e12:.4f}p loop_on={ps(LAUNCH + LOOP_ON * period)} "
+             f"loop_off={ps(LAUNCH + LOOP_OFF * period)} loop_ramp={ps(LOOP_RAMP)} loop_width={LOOP_WIDTH * 1e3:g}m",
+             f".param supply_peak={0.0 if supply is None else supply:.4g} supply_frequency={SUPPLY_FREQUENCY:.6g}",
+             f".param run_stop={stop:.6e} run_step={step:.4e}"]
+    return "\n".join(lines) + "\n", start, stop
 
-    # Supplies, band and held control
-    lines.append("Vvdd vdd 0 {vdd}\n")
-    if supply is None:
-        lines.append("Vline vdd_line 0 {vdd}\n")
-    else:
-        lines.append(f"Vline vdd_line 0 SIN({{vdd}} {supply:.4g} {SUPPLY_FREQUENCY:.6g} 0 0 0)\n")
-    for bit in range(4):
-        lines.append(f"Vband{bit} band{bit} 0 {bits[bit] * settings['vdd']}\n")
-    lines.append(f"Vctrl vctrl 0 {vctrl:.6f}\n")
-    lines.append(f"Rref ref_source ref {SOURCE_OHMS}\nCref ref 0 {{1f*cfac}}\n")
-    lines.append("Xdiv8 ref clk_logic vdd 0 div8\nClogic clk_logic 0 {1f*cfac}\n")
 
-    # Line and bias
-    lines.append(f"Xline ref {taps} vbn vbp band0 band1 band2 band3 vdd_line vdd 0 dl_line_drawn\n")
-    lines.append("Xbias vctrl vbn vbp icp vdd_line 0 bias\nVicp icp 0 0\n")
-    lines.append("Cvbn vbn 0 {1f*cfac*wfac}\nCvbp vbp 0 {1f*cfac*wfac}\n")
+def hold_text(end, bias, following, title="run"):
+    """Text of hold.inc: the bias nodes held through dll.HOLD_OHMS until launch HOLD_LAUNCHES.
 
-    # Detector buffers and what they drive, flops left out
-    lines.append("Xdetector0 tap0 vdd 0 detector_input0\n")
-    for tap in range(1, 9):
-        lines.append(f"Xdetector{tap} tap{tap} vdd 0 detector_input1\n")
+    bias maps each bias node to its voltage at the start control, following to its change per volt of
+    control. The held voltage follows the loop's control, so the line answers a step of the loop at
+    once while the hold lasts. The hold is released smoothly before launch HOLD_LAUNCHES, once the line
+    runs, and then no source touches the bias.
+    """
+    release = LAUNCH + HOLD_LAUNCHES * end["period"] - dll.RELEASE
+    lines = [f"* Generated by benches/dj.py, do not edit: bias hold of {title}",
+             f"Vholdgain holdgain 0 {dll.release_text(release)}"]
+    for index, (node, value) in enumerate(sorted(bias.items())):
+        lines.append(f"Bholdsource{index} hold{index} 0 v={{{value:.6f}+({following[node]:.6f})*(v(vloop)-vstart)}}")
+        lines.append(f"Bhold{index} hold{index} {node} i={{v(hold{index},{node})*v(holdgain)/{dll.HOLD_OHMS}}}")
+    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(bias.items())))
+    return "\n".join(lines) + "\n"
 
-    # Phase detector enabled, as at lock, and its dummies
-    lines.append(f"Xpfd tap0 tap4 tap8 pd_en mode up upb dn dnb vdd 0 pfd\n"
-                 f"Vpden pd_en 0 {{vdd}}\nVmode mode 0 {end['mode'] * settings['vdd']}\n")
-    lines.append("".join(f"C{name} {name} 0 {{1f*cfac}}\n" for name in ("up", "upb", "dn", "dnb")))
-    lines.append("".join(f"Xdummy{tap} tap{tap} vdd 0 tap_dummy\n" for tap in (1, 2, 3, 5, 6, 7)))
 
-    # Interpolator on taps 0 to 7 at code 0, its input dummy on tap 8, and its output load
-    lines.append(f"Xpi {' '.join(f'tap{tap}' for tap in range(8))} {' '.join(['0'] * 7)} clk_retime vdd 0 pi\n"
-                 "Xpi_dummy tap8 vdd 0 pi_dummy\nCretime clk_retime 0 {4f*cfac}\n")
-
-    # Combiner, output buffer and spine, equal buffer on qb
-    lines.append(f"Xcomb {taps} q qb vdd 0 comb_drawn\n")
-    lines.append("Cq q 0 {1f*cfac}\nCqb qb 0 {1f*cfac}\n")
-    lines.append("Xbuffer q clk_out vdd 0 outbuf_outbuf_buffer\nCspine clk_out 0 {20f*cfac}\n")
-    lines.append("Xbuffer_dummy qb clk_dummy vdd 0 outbuf_outbuf_buffer_dummy\nCspine_dummy clk_dummy 0 {20f*cfac}\n")
-    return "".join(lines), devices
+def deck_text():
+    """The bench's deck, benches/dj.sp, which every run folder holds unchanged."""
+    return DECK.read_text()
 
 
 def deck_nodes(text):
@@ -255,33 +306,15 @@ def deck_nodes(text):
     return sorted(found)
 
 
-def deck(settings, end, band, vctrl, offsets, cycles, fill, bias, supply=None):
-    """One run at a held control, measuring cycles reference cycles from launch fill on.
-
-    bias maps the bias nodes to their voltages at this control. They are held there through
-    dll.HOLD_OHMS from the start and released smoothly before launch HOLD_LAUNCHES, once the line runs.
-    """
-    period = end["period"]
-    step = period / OUTPUT_CYCLES / STEPS_PER_OUTPUT_CYCLE
-    high = round(end["duty"] * period * 1e12) * 1e-12 - EDGE
-    body, devices = circuit(settings, end, band, vctrl, offsets, supply)
-    start = LAUNCH + fill * period - period / 16
-    stop = start + (cycles + TAIL_CYCLES) * period
-    release = LAUNCH + HOLD_LAUNCHES * period - dll.RELEASE
-    lines = [f"* dj bench {end['name']} band {band} vctrl {vctrl:.5f}\n", body]
-    lines.append(f"Vref ref_source 0 PULSE(0 {{vdd}} {ps(LAUNCH)} {ps(EDGE)} {ps(EDGE)} {ps(high)} {ps(period)})\n")
-
-    # Bias held from the start, so the start from rest does not kick it far from its point
-    lines.append(f"Vholdgain holdgain 0 {dll.release_text(release)}\n")
-    for index, (node, value) in enumerate(sorted(bias.items())):
-        lines.append(f"Vhold{index} hold{index} 0 {value:.6f}\n"
-                     f"Bhold{index} hold{index} {node} i={{v(hold{index},{node})*v(holdgain)/{dll.HOLD_OHMS}}}\n")
-    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(bias.items())) + "\n")
-    probes = [f"v(tap{tap})" for tap in range(9)] + ["v(clk_out)", "v(xcomb.merged)", "v(q)"]
-    control = [".control", f"tran 1p {ps(stop)} 0 {step:.4e} uic", "rusage traniter tranpoints",
-               "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(probes)}",
-               "echo run_complete_marker", ".endc", ".end"]
-    return "".join(lines) + "\n".join(control) + "\n", probes, start, stop, devices
+def write_run(folder, files):
+    """Writes the included files of one run into its folder. The deck itself goes in with the run."""
+    for name, text in files.items():
+        if name not in INCLUDED:
+            raise measure.MeasurementError(f"{name} is not a file that the deck includes")
+        (folder / name).write_text(text)
+    missing = [name for name in INCLUDED if name not in files]
+    if missing:
+        raise measure.MeasurementError(f"run files {', '.join(missing)} not given")
 
 
 # Runs
@@ -289,12 +322,16 @@ def deck(settings, end, band, vctrl, offsets, cycles, fill, bias, supply=None):
 class Bench:
     """Every run of the bench at one corner, with its lock points, nominal nulls and samples."""
 
-    def __init__(self, settings, workers):
+    def __init__(self, settings, workers, cycles=MEASURED_CYCLES):
         self.settings = settings
         self.workers = workers
+        self.cycles = cycles
         self.bias_points = {}
         self.lock = threading.Lock()
-        _, self.devices = drawn_levels(None)
+        self.drawn, self.devices = drawn_levels()
+        self.corner = corner_text(settings)
+        self.cells = cells_text()
+        self.nominal_parameters = sample_parameters(self.devices, None, "nominal devices")
 
     def bias_point(self, vctrl):
         """Voltages of vbn, vbp and the bias's own nodes at a held control, from the bias alone."""
@@ -322,97 +359,128 @@ class Bench:
             self.bias_points[key] = values
         return values
 
-    def simulate(self, point, vctrl, label, cycles, fill=FILL, offsets=None, supply=None):
-        """One run and its measurement."""
+    def hold(self, end, vstart, title):
+        """The bias hold at a start control, with each node's change per volt from a second bias point."""
+        bias, above = self.bias_point(vstart), self.bias_point(vstart + HOLD_STEP)
+        following = {node: (above[node] - value) / HOLD_STEP for node, value in bias.items()}
+        return hold_text(end, bias, following, title)
+
+    def simulate(self, point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None):
+        """One run from a start control and its measurement. loop None holds the control at vstart."""
         end = point["end"]
-        text, probes, start, stop, _ = deck(self.settings, end, point["band"], vctrl, offsets, cycles, fill,
-                                            self.bias_point(vctrl), supply)
+        fill = end["fill"] if fill is None else fill
+        title = f"{end['name']} {label}"
         folder = spice.work_folder(f"dj/{end['name']}/{label}")
-        log(f"{end['name']} {label}: vctrl {vctrl:.5f} V, {cycles} measured cycles from launch {fill}")
-        _, cpu = spice.run_timed(text, folder, "run")
-        waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+        settings_text, start, stop = run_parameters(self.settings, end, point["band"], vstart, cycles, fill, loop,
+                                                    supply, title)
+        write_run(folder, {"corner.inc": self.corner, "cells.inc": self.cells, "drawn.inc": self.drawn,
+                           "sample.param": parameters or self.nominal_parameters, "run.param": settings_text,
+                           "hold.inc": self.hold(end, vstart, title)})
+        log(f"{title}: start {vstart:.5f} V, {'loop on' if loop else 'control held'}, {cycles} measured cycles "
+            f"from launch {fill}")
+        _, cpu = spice.run_timed(deck_text(), folder, "dj")
+        waves = measure.read_wrdata(folder / "waves.txt", PROBES, stop=stop)
         result = analyse(waves, end, start, cycles, self.settings["vdd"])
-        result.update({"vctrl": vctrl, "cpu": cpu})
-        log(f"{end['name']} {label}: closing error {result['closing'] * 1e12:+.3f} ps, {cpu:.0f} CPU seconds")
+        result.update({"vstart": vstart, "cpu": cpu, "moved": result["control"] - vstart})
+        log(f"{title}: first launch {result['first'] * 1e12:+.3f} ps, control {result['control']:.5f} V, closing "
+            f"error {result['closing'] * 1e12:+.3f} ps, {cpu:.0f} CPU seconds")
         return result
 
     def nominal_null(self, point):
-        """Nominal devices at the null, from the lock point of the short line, with the measured line gain."""
+        """Nominal devices at the null, from the lock point of the short line, with the loop on.
+
+        The first run's step from the lock point gives the loop's share of the gap that it integrates.
+        A run from near the null then gives the first launch's gap against the settled one, which the
+        loop of every later run aims for, and with it the line gain from the first run's step.
+        """
         end = point["end"]
         low, high = WINDOW_MARGIN, self.settings["vdd"] - WINDOW_MARGIN
         guess = GAIN_GUESS * end["period"]
-        vctrl, points, result = point["vctrl"], [], None
+        slope, share, offset, measured = guess, 1.0, 0.0, False
+        vstart, runs = point["vctrl"], []
         for run in range(NOMINAL_RUNS):
-            result = self.simulate(point, vctrl, f"nominal_run{run}", MEASURED_CYCLES)
-            points.append((vctrl, result["closing"], guess))
-            following = jitter.null_step(points, NULL_TOLERANCE, low, high)
-            if following is None:
-                break
-            vctrl = following
+            loop = jitter.loop_setting(slope, share, offset)
+            result = self.simulate(point, vstart, f"nominal_run{run}", self.cycles, loop=loop)
+            result["loop"] = loop
+            runs.append(result)
+            first = runs[0]
+            if run == 0 and abs(first["first"]) >= SHARE_GAP:
+                share = jitter.loop_share(first["first"], first["moved"], loop)
+            if run >= 1:
+                offset = jitter.start_offset(result["first"], result["closing"], result["moved"], slope)
+                if abs(first["moved"]) >= SLOPE_MOVE:
+                    slope = jitter.loop_slope(first["first"], first["closing"], first["moved"], offset, guess)
+                    offset = jitter.start_offset(result["first"], result["closing"], result["moved"], slope)
+                    measured = True
+                if abs(result["closing"]) <= NULL_TOLERANCE:
+                    break
+            following = jitter.null_step([(result["control"], result["closing"], slope)], 0.0, low, high)
+            vstart = result["control"] if following is None else following
         else:
             raise measure.MeasurementError(f"{end['name']}: nominal devices did not reach the null within "
                                            f"{NULL_TOLERANCE * 1e12:.1f} ps in {NOMINAL_RUNS} runs")
-        # Line gain from the last two runs, or from one more short run where the first met the null
-        if len(points) < 2:
-            extra = self.simulate(point, vctrl + SLOPE_STEP, "nominal_slope", SEARCH_CYCLES, SEARCH_LAUNCH)
-            points.append((vctrl + SLOPE_STEP, extra["closing"] - result["early"] + result["closing"], guess))
-        (first, before, _), (second, after, _) = points[-2], points[-1]
-        slope = (after - before) / (second - first)
-        if not slope > 0:
-            raise measure.MeasurementError(f"{end['name']}: closing error slope {slope:.4g} s/V has the wrong sign")
-        result.update({"slope": slope, "runs": len(points)})
+        if not measured:
+            log(f"{end['name']}: the first run moved {runs[0]['moved'] * 1e3:.2f} mV, under "
+                f"{SLOPE_MOVE * 1e3:.1f} mV, so the loop keeps the guessed line gain")
+        result.update({"slope": slope, "slope_measured": measured, "share": share, "offset": offset,
+                       "runs": len(runs)})
+        log(f"{end['name']}: null at {result['control']:.5f} V, line gain {slope * 1e12 / 1e3:.3f} ps a mV, loop "
+            f"share {share:.3f}, first launch {offset * 1e12:+.3f} ps from the settled gap")
         return result
 
     def sample(self, point, nominal, index, seed):
-        """One mismatch sample at its own null: a short run at the nominal null, then measured runs."""
+        """One mismatch sample, from the nominal null with the loop on.
+
+        The first launch's gap against the settled one differs a little from sample to sample, most at
+        0.75 GHz. Where the loop leaves the sample outside the null tolerance, a second run holds the
+        control where the first run's gap and the line gain put the null.
+        """
         end = point["end"]
-        offsets = draw(self.devices, seed)
+        parameters = sample_parameters(self.devices, draw(self.devices, seed), f"seed {seed}")
         low, high = WINDOW_MARGIN, self.settings["vdd"] - WINDOW_MARGIN
+        loop = jitter.loop_setting(nominal["slope"], nominal["share"], nominal["offset"])
         tag = f"sample{index:02d}"
-        search = self.simulate(point, nominal["vctrl"], f"{tag}_search", SEARCH_CYCLES, SEARCH_LAUNCH, offsets)
-        # The nominal run's settling from launch 2 to its measured cycles, the same in every sample
-        settled = search["closing"] + nominal["closing"] - nominal["early"]
-        log(f"{end['name']} {tag}: closing error {settled * 1e12:+.3f} ps once settled, from the nominal run")
-        points = [(nominal["vctrl"], settled, nominal["slope"])]
-        vctrl = jitter.null_step(points, NULL_TOLERANCE, low, high) or nominal["vctrl"]
-        for run in range(1, SAMPLE_RUNS):
-            result = self.simulate(point, vctrl, f"{tag}_run{run}", MEASURED_CYCLES, offsets=offsets)
-            points.append((vctrl, result["closing"], nominal["slope"]))
-            following = jitter.null_step(points, NULL_TOLERANCE, low, high)
+        vstart = nominal["control"]
+        for run in range(SAMPLE_RUNS):
+            result = self.simulate(point, vstart, f"{tag}_run{run}", self.cycles, parameters=parameters,
+                                   loop=loop if run == 0 else None)
+            following = jitter.null_step([(result["control"], result["closing"], nominal["slope"])], NULL_TOLERANCE,
+                                         low, high)
             if following is None:
-                result.update({"seed": seed, "index": index, "runs": run + 1, "search": settled})
+                result.update({"seed": seed, "index": index, "runs": run + 1})
                 return result
-            vctrl = following
+            vstart = following
         raise measure.MeasurementError(f"{end['name']} sample {index} (seed {seed}): closing error "
-                                       f"{points[-1][1] * 1e12:+.3f} ps after {SAMPLE_RUNS} runs, over "
+                                       f"{result['closing'] * 1e12:+.3f} ps after {SAMPLE_RUNS} runs, over "
                                        f"{NULL_TOLERANCE * 1e12:.1f} ps")
 
     def supply_run(self, point, nominal):
-        """Nominal devices at the null with the sine on vdd_line, over a whole period of the sine."""
-        return self.simulate(point, nominal["vctrl"], "supply", SUPPLY_CYCLES, supply=SUPPLY_PEAK)
+        """Nominal devices held at the null with the sine on vdd_line, over a whole period of the sine."""
+        return self.simulate(point, nominal["control"], "supply", SUPPLY_CYCLES, SUPPLY_FILL, supply=SUPPLY_PEAK)
 
 
 # Measurement
 
 def analyse(waves, end, start, cycles, vdd):
-    """Null error, tap spacings and the output period on both edges over the measured cycles.
+    """Null error, the loop's control, tap spacings and the output period on both edges over the measured cycles.
 
-    early is the closing error of launch SEARCH_LAUNCH, which a search run reads alone. A run of one
-    cycle has no closing period, so its output is not measured.
+    first is the gap of launch 0, the one the loop reads. control is the loop's control over the measured
+    cycles, which must stay still. The closing period of the last measured launch ends on an edge made
+    by the launch after it, so a single measured cycle holds every period. spreads gives the larger
+    pk-pk of the two edges over the first one, two and more measured cycles.
     """
     period = end["period"]
     half = vdd / 2
     time = waves["time"]
     taps = [measure.edge_times(time, waves[f"v(tap{tap})"], half) for tap in range(9)]
-    early = jitter.line_cycles(taps, LAUNCH + SEARCH_LAUNCH * period - period / 16, 1, period)
+    first = jitter.line_cycles(taps, LAUNCH - period / 16, 1, period)
     chains = jitter.line_cycles(taps, start, cycles, period)
     closing = jitter.closing_errors(chains)
     delays = chains[:, 8] - chains[:, 0]
+    control = jitter.held_control(time, waves["v(vloop)"], chains[0, 0] - period, chains[-1, -1], LOOP_HELD)
     result = {"closing": float(np.mean(closing)), "closing_pp": float(np.ptp(closing)),
-              "early": float(jitter.closing_errors(early)[0]), "drift": float(delays[-1] - delays[0]),
-              "spacing": np.mean(jitter.tap_spacings(chains), axis=0)}
-    if cycles < 2:
-        return result
+              "first": float(jitter.closing_errors(first)[0]), "control": control,
+              "drift": float(delays[-1] - delays[0]), "spacing": np.mean(jitter.tap_spacings(chains), axis=0)}
 
     # Each tap edge's clk_out edge, and the periods of each direction
     merged = measure.edge_times(time, waves["v(xcomb.merged)"], half)
@@ -421,15 +489,24 @@ def analyse(waves, end, start, cycles, vdd):
     output = np.sort(np.concatenate([measure.edge_times(time, waves["v(clk_out)"], half, rising=rising)
                                      for rising in (True, False)]))
     made = jitter.output_edges(chains, merged, divided, output, period)
+    following = jitter.made_edges(jitter.following_launch(taps, chains, period), merged, divided, output, period)
+    launch_starts = np.vstack([made[:, :2], following[None, :]])
     window = jitter.output_window(time, waves["v(clk_out)"], half, chains[0, 0], cycles, period)
     periods = jitter.output_periods(window, period)
     result["path_delay"] = float(np.mean(made - chains[:, :8]))
     for direction in ("rise", "fall"):
-        closing_periods = jitter.closing_periods(window[direction], made)
+        closing_periods = jitter.closing_periods(window[direction], launch_starts)
         result[f"{direction}_pp"] = measure.peak_to_peak(periods[direction])
         result[f"{direction}_closing"] = float(np.mean(closing_periods) - np.mean(periods[direction]))
         result[f"{direction}_periods"] = len(periods[direction])
     result["pp"] = max(result["rise_pp"], result["fall_pp"])
+
+    # Spread over the first measured cycles
+    result["spreads"] = []
+    for count in range(1, cycles + 1):
+        part = jitter.output_periods(jitter.output_window(time, waves["v(clk_out)"], half, chains[0, 0], count,
+                                                          period), period)
+        result["spreads"].append(max(measure.peak_to_peak(part["rise"]), measure.peak_to_peak(part["fall"])))
     return result
 
 
@@ -443,20 +520,32 @@ def report_nominal(point, nominal):
     tag = point["end"]["output"]
     figure(f"band_{tag}", point["band"])
     figure(f"lock_vctrl_short_line_{tag}_v", point["vctrl"])
-    figure(f"null_vctrl_{tag}_v", nominal["vctrl"])
+    figure(f"null_vctrl_{tag}_v", nominal["control"])
     figure(f"null_error_nominal_{tag}_ps", nominal["closing"] * 1e12)
-    figure(f"line_gain_{tag}_ps_per_mv", nominal["slope"] * 1e12 / 1e3)
+    figure(f"nominal_runs_{tag}", nominal["runs"])
+    if nominal["slope_measured"]:
+        figure(f"line_gain_{tag}_ps_per_mv", nominal["slope"] * 1e12 / 1e3)
+    figure(f"first_launch_offset_{tag}_ps", nominal["offset"] * 1e12)
+    figure(f"loop_share_{tag}", nominal["share"])
     figure(f"spacing_pp_nominal_{tag}_ps", float(np.ptp(nominal["spacing"])) * 1e12)
     figure(f"pp_rise_nominal_{tag}_ps", nominal["rise_pp"] * 1e12)
     figure(f"pp_fall_nominal_{tag}_ps", nominal["fall_pp"] * 1e12)
     figure(f"path_delay_nominal_{tag}_ps", nominal["path_delay"] * 1e12)
+    report_spreads(f"{point['end']['name']} nominal", nominal)
+
+
+def report_spreads(title, result):
+    """The spread over the first measured cycles, where a run measured more than one."""
+    if len(result["spreads"]) > 1:
+        print(f"{title}: pk-pk over the first " + ", ".join(
+            f"{count + 1} cycles {spread * 1e12:.3f} ps" for count, spread in enumerate(result["spreads"])), flush=True)
 
 
 def report_sample(point, result):
     tag = point["end"]["output"]
     name = f"{tag}_s{result['index']:02d}"
     print(f"sample {result['index']:2d} seed {result['seed']} {point['end']['name']}: {result['runs']} runs, "
-          f"vctrl {result['vctrl']:.5f} V, null error {result['closing'] * 1e12:+.3f} ps, pp rise "
+          f"vctrl {result['control']:.5f} V, null error {result['closing'] * 1e12:+.3f} ps, pp rise "
           f"{result['rise_pp'] * 1e12:.3f} ps fall {result['fall_pp'] * 1e12:.3f} ps, closing period against the mean "
           f"rise {result['rise_closing'] * 1e12:+.3f} ps fall {result['fall_closing'] * 1e12:+.3f} ps", flush=True)
     figure(f"seed_{name}", result["seed"])
@@ -465,6 +554,8 @@ def report_sample(point, result):
     figure(f"pp_fall_{name}_ps", result["fall_pp"] * 1e12)
     figure(f"closing_rise_{name}_ps", result["rise_closing"] * 1e12)
     figure(f"closing_fall_{name}_ps", result["fall_closing"] * 1e12)
+    figure(f"runs_{name}", result["runs"])
+    report_spreads(f"sample {result['index']:2d} {point['end']['name']}", result)
 
 
 def report_supply(result):
@@ -540,17 +631,21 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=SAMPLES, help="first samples only, by hand")
     parser.add_argument("--workers", type=int, default=spice.SLOT_COUNT, help="runs at once")
+    parser.add_argument("--cycles", type=int, default=MEASURED_CYCLES,
+                        help="measured reference cycles a run, by hand, to compare the spread over fewer")
     arguments = parser.parse_args()
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    if under_signoff and arguments.samples != SAMPLES:
-        raise SystemExit("--samples is for runs by hand only")
+    if under_signoff and (arguments.samples != SAMPLES or arguments.cycles != MEASURED_CYCLES):
+        raise SystemExit("--samples and --cycles are for runs by hand only")
+    if not 1 <= arguments.cycles <= 8:
+        raise SystemExit("--cycles takes 1 to 8")
     if not 1 <= arguments.samples <= SAMPLES:
         raise SystemExit(f"--samples takes 1 to {SAMPLES}")
     settings = spice.corner()
     if settings["name"] != RATED_CORNER:
         # Reading the cells checks the netlist that a run at typical would draw, and costs no simulation.
         try:
-            _, devices = drawn_levels(None)
+            _, devices = drawn_levels()
         except measure.MeasurementError as error:
             log(f"failed: {error}")
             return 1
@@ -563,7 +658,7 @@ def main():
     before = model_bench.children_cpu()
     started = time.time()
     try:
-        failed = run_bench(Bench(settings, arguments.workers), arguments.samples)
+        failed = run_bench(Bench(settings, arguments.workers, arguments.cycles), arguments.samples)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"failed: {error}")
         failed = True

@@ -88,6 +88,14 @@ def next_after(edges, times, limit, name):
     return found
 
 
+def made_edges(times, merged, divided, output, period):
+    """The clk_out edge made by each tap edge in times, through the merged pulse and the divider."""
+    limit = LINK_SHARE * period / STAGES
+    pulses = next_after(merged, np.asarray(times, dtype=float), limit, "merged pulse")
+    toggles = next_after(divided, pulses, limit, "divider output")
+    return next_after(output, toggles, limit, "clk_out")
+
+
 def output_edges(chains, merged, divided, output, period):
     """The clk_out edge made by each tap edge of each launch, through the merged pulse and the divider.
 
@@ -95,14 +103,39 @@ def output_edges(chains, merged, divided, output, period):
     directions of q and clk_out, each sorted. Returns an array of shape (cycles, 8), taps 0 to 7.
     """
     chains = np.asarray(chains, dtype=float)
-    limit = LINK_SHARE * period / STAGES
-    taps = chains[:, :STAGES].ravel()
-    pulses = next_after(merged, taps, limit, "merged pulse")
-    toggles = next_after(divided, pulses, limit, "divider output")
-    made = next_after(output, toggles, limit, "clk_out")
+    made = made_edges(chains[:, :STAGES].ravel(), merged, divided, output, period)
     if np.any(np.diff(made) <= 0):
         raise MeasurementError("two tap edges made the same clk_out edge")
     return made.reshape(chains.shape[0], STAGES)
+
+
+def following_launch(tap_edges, chains, period):
+    """Tap 0 and tap 1 edges of the launch after the last one in chains.
+
+    Tap 1 must come within one and a half stages of that tap 0 edge.
+    """
+    chains = np.asarray(chains, dtype=float)
+    if len(tap_edges) != STAGES + 1:
+        raise MeasurementError(f"{len(tap_edges)} taps, {STAGES + 1} expected")
+    tap0 = chains[-1, STAGES + 1]
+    tap1 = next_after(tap_edges[1], np.array([tap0]), 1.5 * period / STAGES, "tap 1 of the following launch")
+    return np.array([tap0, tap1[0]])
+
+
+def held_control(time, control, begin, end, limit):
+    """Mean of the loop's control from begin to end, which must move by no more than limit."""
+    time = np.asarray(time, dtype=float)
+    control = np.asarray(control, dtype=float)
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no control samples from {begin:.4e} to {end:.4e} s (truncated run)")
+    values = control[inside]
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("the loop's control is not a number")
+    if np.ptp(values) > limit:
+        raise MeasurementError(f"the loop's control moved by {np.ptp(values) * 1e6:.1f} uV over the measured cycles, "
+                               f"over {limit * 1e6:.1f} uV")
+    return float(np.mean(values))
 
 
 def output_window(time, voltage, level, begin, cycles, period):
@@ -193,6 +226,66 @@ def null_step(points, tolerance, low, high):
     if not low <= target <= high:
         raise MeasurementError(f"the null lies at {target:.4f} V, outside {low:.3f} to {high:.3f} V")
     return target
+
+
+def start_offset(first, settled, moved, slope):
+    """Gap of the first launch less the gap that the line settles to at the run's start control.
+
+    first is the gap of the first launch (next tap 0 minus tap 8), settled the measured gap at the
+    control that the loop left, moved that control less the start control, slope the gap's change per
+    volt of control.
+    """
+    if not all(math.isfinite(value) for value in (first, settled, moved, slope)):
+        raise MeasurementError(f"start offset from ({first}, {settled}, {moved}, {slope}) is not a number")
+    if not slope > 0:
+        raise MeasurementError(f"closing error slope {slope:.4g} s/V, the line gain has the wrong sign")
+    return first - (settled - slope * moved)
+
+
+def loop_slope(first, settled, moved, offset, guess):
+    """Gap's change per volt of control from one run's move of the control.
+
+    The gap at the start control is the first launch's gap less offset (see start_offset). The slope
+    must be positive and within a factor of two of guess.
+    """
+    if not all(math.isfinite(value) for value in (first, settled, moved, offset, guess)):
+        raise MeasurementError(f"line gain from ({first}, {settled}, {moved}, {offset}) is not a number")
+    if moved == 0:
+        raise MeasurementError("the loop did not move the control, so it gives no line gain")
+    slope = (settled - (first - offset)) / moved
+    if not guess / 2 <= slope <= 2 * guess:
+        raise MeasurementError(f"line gain {slope:.4g} s/V, more than a factor of two from {guess:.4g} s/V")
+    return slope
+
+
+def loop_setting(slope, share, offset):
+    """Rate and target of the bench's null loop, which steps the control once to the null.
+
+    The loop integrates share of the first launch's gap into the control at rate volts a second of
+    gap, and its target term exactly. A rate of 1 / (share * slope) and a target of share * offset
+    bring the settled gap to zero, where offset is the first launch's gap less the settled one.
+    """
+    if not all(math.isfinite(value) for value in (slope, share, offset)):
+        raise MeasurementError(f"loop setting from ({slope}, {share}, {offset}) is not a number")
+    if not slope > 0 or not share > 0:
+        raise MeasurementError(f"line gain {slope:.4g} s/V or loop share {share:.4g} is not positive")
+    return {"rate": 1.0 / (share * slope), "target": share * offset}
+
+
+def loop_share(first, moved, loop):
+    """Share of the first launch's gap that the loop integrated, from its step of the control.
+
+    The step is rate times (target less share times the first gap), see loop_setting. The share must
+    lie between a half and two.
+    """
+    if not all(math.isfinite(value) for value in (first, moved, loop["rate"], loop["target"])):
+        raise MeasurementError(f"loop share from ({first}, {moved}, {loop}) is not a number")
+    if first == 0 or not loop["rate"] > 0:
+        raise MeasurementError("a first gap of zero or a loop at rest gives no loop share")
+    share = (loop["target"] - moved / loop["rate"]) / first
+    if not 0.5 <= share <= 2:
+        raise MeasurementError(f"loop share {share:.3f}, outside a half to two")
+    return share
 
 
 def worst_sample(samples, key):

@@ -152,6 +152,105 @@ def test_output_path_too_slow_fails():
         jitter.output_edges(chains, merged, divided + STAGE, output + STAGE, PERIOD)
 
 
+def test_one_cycle_holds_the_closing_period_through_the_following_launch():
+    print("one measured cycle, tap 7 to tap 0 gap 6 ps long: closing period 5.14 ps over the mean on both edges")
+    spacing = np.full(8, STAGE)
+    spacing[:7] -= 6 * PS / 7
+    edges = line_edges(cycles=8, spacing=spacing)
+    chains = jitter.line_cycles(edges, 0.0, 1, PERIOD)
+    merged, divided, output, rising, falling = output_path(edges)
+    made = jitter.output_edges(chains, merged, divided, output, PERIOD)
+    following = jitter.made_edges(jitter.following_launch(edges, chains, PERIOD), merged, divided, output, PERIOD)
+    starts = np.vstack([made[:, :2], following[None, :]])
+    time, voltage = clock_wave(rising, falling)
+    window = jitter.output_window(time, voltage, 0.35, chains[0, 0], 1, PERIOD)
+    periods = jitter.output_periods(window, PERIOD)
+    for direction in ("rise", "fall"):
+        assert len(periods[direction]) == 4
+        closing = jitter.closing_periods(window[direction], starts)
+        assert len(closing) == 1
+        assert np.isclose((closing[0] - np.mean(periods[direction])) / PS, 6 - 6 / 7, atol=0.05)
+
+
+def test_following_launch_gives_tap0_then_tap1():
+    edges = line_edges(cycles=4)
+    chains = jitter.line_cycles(edges, 0.0, 2, PERIOD)
+    found = jitter.following_launch(edges, chains, PERIOD)
+    assert np.allclose(found, [edges[0][2], edges[1][2]])
+    assert found[1] - found[0] > 0
+
+
+def test_following_launch_without_tap1_fails():
+    edges = line_edges(cycles=4)
+    chains = jitter.line_cycles(edges, 0.0, 2, PERIOD)
+    edges[1] = edges[1][:2]
+    with pytest.raises(MeasurementError, match="tap 1"):
+        jitter.following_launch(edges, chains, PERIOD)
+
+
+# Held control
+
+def test_held_control_known_value_and_a_moving_control_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    still = 0.3280 + 1e-6 * np.sin(time / 1e-9)
+    assert np.isclose(jitter.held_control(time, still, 5e-9, 9e-9, 20e-6), 0.3280, atol=2e-6)
+    moving = 0.3280 + 5e-3 * time / 10e-9
+    with pytest.raises(MeasurementError, match="moved"):
+        jitter.held_control(time, moving, 5e-9, 9e-9, 20e-6)
+
+
+def test_held_control_garbled_or_truncated_fails():
+    time = np.linspace(0, 10e-9, 101)
+    control = np.full(101, 0.33)
+    control[60] = float("nan")
+    with pytest.raises(MeasurementError, match="not a number"):
+        jitter.held_control(time, control, 5e-9, 9e-9, 20e-6)
+    with pytest.raises(MeasurementError, match="truncated"):
+        jitter.held_control(time, np.full(101, 0.33), 11e-9, 12e-9, 20e-6)
+
+
+# Null loop
+
+SLOPE = 2.0 * PS / 1e-3
+
+
+def test_start_offset_known_answer_and_sign():
+    print("first launch +20.4 ps, settled +0.3 ps after a 10 mV step down at 2 ps/mV: offset +0.1 ps")
+    assert np.isclose(jitter.start_offset(20.4 * PS, 0.3 * PS, -10e-3, SLOPE) / PS, 0.1)
+    assert np.isclose(jitter.start_offset(-19.6 * PS, 0.3 * PS, 10e-3, SLOPE) / PS, 0.1)
+    with pytest.raises(MeasurementError, match="wrong sign"):
+        jitter.start_offset(20.4 * PS, 0.3 * PS, -10e-3, -SLOPE)
+
+
+def test_loop_slope_known_answer_and_factor_of_two_fails():
+    assert np.isclose(jitter.loop_slope(20.4 * PS, 0.3 * PS, -10e-3, 0.1 * PS, SLOPE), SLOPE)
+    print("a step twice too small reads a gain of 4 ps/mV against a guess of 1.5 ps/mV and must fail")
+    with pytest.raises(MeasurementError, match="factor of two"):
+        jitter.loop_slope(20.4 * PS, 0.3 * PS, -5e-3, 0.1 * PS, 1.5 * PS / 1e-3)
+    with pytest.raises(MeasurementError):
+        jitter.loop_slope(20.4 * PS, 0.3 * PS, 0.0, 0.1 * PS, SLOPE)
+
+
+def test_loop_setting_and_share_round_trip():
+    print("a loop that integrates 0.94 of the gap, set from that share, steps the line to zero")
+    loop = jitter.loop_setting(SLOPE, 0.94, -0.4 * PS)
+    first = 12.0 * PS
+    settled_at_start = first - (-0.4 * PS)
+    moved = loop["rate"] * (loop["target"] - 0.94 * first)
+    assert np.isclose(settled_at_start + SLOPE * moved, 0.0, atol=1e-6 * PS)
+    assert np.isclose(jitter.loop_share(first, moved, loop), 0.94)
+
+
+def test_loop_share_wrong_sign_or_garbled_fails():
+    loop = jitter.loop_setting(SLOPE, 1.0, 0.0)
+    with pytest.raises(MeasurementError, match="outside"):
+        jitter.loop_share(12.0 * PS, +6e-3, loop)
+    with pytest.raises(MeasurementError, match="not a number"):
+        jitter.loop_share(float("nan"), -6e-3, loop)
+    with pytest.raises(MeasurementError):
+        jitter.loop_setting(-SLOPE, 1.0, 0.0)
+
+
 # Null search
 
 def test_null_step_from_the_slope_guess():
