@@ -2,8 +2,9 @@
 
 Runs the delay line with its bias, the combiner and the output buffer on its 20 fF spine, with every
 real tap load, at typical. Sixteen fixed-seed samples give every device of the line, the combiner and
-the output buffers its own threshold offset. Each sample is held at its own phase detector null at
-1.0 and 0.75 GHz, and the output period is measured on both edges of the divided clock. A supply run
+the output buffers its own threshold offset. A null loop of the bench steps each sample to its own phase
+detector null at 1.0 and 0.75 GHz inside one run, and the output period is measured on both edges of
+the divided clock. A supply run
 then puts a 5 mV peak, 100 MHz sine on vdd_line with nominal devices. Prints `name = value` figures.
 
 Run by hand from the project root:
@@ -11,6 +12,10 @@ Run by hand from the project root:
     build/venv/bin/python benches/dj.py                 # the whole bench at typical
     build/venv/bin/python benches/dj.py --samples 2     # the first samples only, by hand
     build/venv/bin/python benches/dj.py --samples 1 --workers 4   # the cost of one sample, by hand
+    build/venv/bin/python benches/dj.py --samples 3 --cycles 4    # the spread over one to four cycles
+
+The deck is benches/dj.sp. Each run folder holds a copy of it beside the files that the bench writes for
+that run, so ngspice -b dj.sp there runs it again.
 
 A failed simulation or measurement ends the bench with exit code 1.
 """
@@ -73,7 +78,7 @@ PROBES = [f"v(tap{tap})" for tap in range(9)] + ["v(clk_out)", "v(xcomb.merged)"
 # gap of launch 0 as tap 0 of launch 1 rises and steps the control once. After the release the line
 # settles within about 0.04 ps by launch 3 at 1.0 GHz and within about 0.1 ps by launch 4 at 0.75 GHz,
 # where a measured run starts (each end's fill above, and the design note on the bench).
-MEASURED_CYCLES = 4
+MEASURED_CYCLES = 1        # the spread over one cycle stays within 0.1 ps of four (design note on the bench)
 TAIL_CYCLES = 0.6
 
 # Null loop, a stand-in of the bench for the DLL's own loop, acting on the bench's control source

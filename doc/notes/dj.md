@@ -13,9 +13,9 @@ along with the line, the merge, the divider and the output buffer.
 | Step | Runs | What it gives |
 |---|---|---|
 | Lock points | the match bench's search on the short line, all bands at the mid preset, then secant steps | the band the search keeps and a first control at each end |
-| Nominal null | measured runs with nominal devices from that control, secant steps until the closing error is within 0.5 ps | the null control, the line gain, the nominal spacing and period spread |
-| Samples | for each seed and end a search run at the nominal null, then a measured run at the corrected control, and a third where the second misses | the null error, the period pk-pk on each edge and the closing period of each sample |
-| Supply run | one run at the nominal null at 1.0 GHz, ten measured reference cycles | the period pk-pk on each edge with the sine |
+| Nominal null | runs with nominal devices and the bench's null loop on, the first from the lock point, the next from near the null, until the closing error is within 0.5 ps | the null control, the line gain, the loop's share, the first launch's offset, the nominal spacing and period spread |
+| Samples | for each seed and end one run from the nominal null with the loop on, and a second run with the control held where the first run puts the null, only where the first misses | the null error, the period pk-pk on each edge and the closing period of each sample |
+| Supply run | one run with the control held at the nominal null at 1.0 GHz, ten measured reference cycles | the period pk-pk on each edge with the sine |
 
 At ss and ff the bench reads the drawn devices from the netlist, prints that its rows are set at typical,
 and measures nothing.
@@ -27,20 +27,40 @@ and measures nothing.
 | `signoff sim signoff/dll.toml dj --corner tt` | the bench on the committed netlists |
 | `build/venv/bin/python benches/dj.py` | the same by hand, eight runs at a time |
 | `build/venv/bin/python benches/dj.py --samples 1 --workers 4` | the nominal nulls, the supply run and the first sample, four runs at a time |
+| `build/venv/bin/python benches/dj.py --samples 3 --cycles 4` | the first three samples with four measured cycles a run, printing the spread over the first one to four cycles |
 
 Set `SPICE_SLOT_FOLDER` to the shared slot folder first when other work trees run benches on the same
-machine. Every ngspice run holds one processor slot and runs one thread.
+machine. Every ngspice run holds one processor slot and runs one thread. `--samples` and `--cycles` are
+for runs by hand, and the bench refuses them under signoff.
 
 ## Deck
+
+The deck is `benches/dj.sp`, a plain ngspice deck. The bench copies it unchanged into each run folder
+(`build/runs/dj/END/RUN/dj.sp` by hand, or the same under signoff's run folder) beside the files it
+includes, which the bench writes for that run. You can open any run folder and run it again with
+`ngspice -b dj.sp`.
+
+| File | What it holds |
+|---|---|
+| `corner.inc` | the models and corner parameters, `.include $SIGNOFF_HEADER` under signoff |
+| `cells.inc` | the leaf cells, `.include $SIGNOFF_NETLIST` under signoff, and the detector's tap buffers |
+| `drawn.inc` | a copy of each drawn cell for each instance, each device with `delvtrand={dv_...}` |
+| `sample.param` | one `.param` a drawn device, its threshold offset, all zero for nominal devices |
+| `run.param` | the reference end, band, start control, the loop's rate, target and gate, the supply sine and the run length |
+| `hold.inc` | the bias hold and the bias nodes' start voltages, generated because the bias's own nodes come from its netlist |
+
+Each file begins with a comment line that names `benches/dj.py` as its generator. None of them is
+committed.
 
 | Part | What the deck holds |
 |---|---|
 | Reference | a pulse source through 50 Ω with 20 ps edges, 40 % duty at 1.0 GHz, 60 % duty at 0.75 GHz (1333 ps, on the picosecond grid), and the divide-by-eight on it |
-| Line | `dl_line` with stage 0, the eight timing stages and the seven dummies, the band set by ideal sources, its bias with vctrl held by an ideal source |
+| Line | `dl_line` with stage 0, the eight timing stages and the seven dummies, the band set by ideal sources, its bias with vctrl driven by an ideal source from the loop's control |
+| Null loop | the bench's stand-in for the DLL's own loop, which acts only on the control source (see below) |
 | Detector | the detector's own buffer on each of taps 0 to 8, with the gates and pass devices that each buffered tap drives held at their bulk, as in the model bench's short line. Its flops are left out |
 | Phase detector | the phase detector enabled on taps 0, 4 and 8, and its input dummies on taps 1, 2, 3, 5, 6 and 7 |
 | Combiner and output | `comb` with its nine pulse generators, the merge, the dummy merge and the divider, the output buffer on its 20 fF spine and an equal buffer and spine on qb |
-| Interpolator | the interpolator on taps 0 to 7 at code 0 with 4 fF on clk_retime beside its own wire, and its input dummy on tap 8, so every tap carries one interpolator input. It stays nominal, and the first run below was made before it was in the deck |
+| Interpolator | the interpolator on taps 0 to 7 at code 0 with 4 fF on clk_retime beside its own wire, and its input dummy on tap 8, so every tap carries one interpolator input. It stays nominal |
 
 The deck holds about 1000 transistors. A run uses `method=trap`, 200 time steps an output cycle (1.25 ps
 at 1.0 GHz and 1.67 ps at 0.75 GHz) and `rshunt=1e10` as the model bench does.
@@ -50,23 +70,42 @@ at 1.0 GHz and 1.67 ps at 0.75 GHz) and `rshunt=1e10` as the model bench does.
 The bench builds one copy of each leaf cell for each instance in the line, the combiner and the two
 output buffers, named after the instance (for example `dl_stage_dl_line_x3` or `comb_pulse_comb_xpulse5`),
 and levels `dl_line_drawn` and `comb_drawn` that use them. Every device line of a copy, and the band
-complement inverters of the line, get `delvtrand` with the sample's own offset. The 747 devices are drawn
+complement inverters of the line, carry `delvtrand={dv_PATH}`, where PATH is the instance path and device
+name with dots turned into underscores (for example `dv_dl_line_x3_nsn`). The 801 devices are drawn
 in netlist order with NumPy's `default_rng(seed).standard_normal`, times 20 mV over the square root of the
-device's fins. The seeds are 1601 to 1616, and a sample keeps its offsets at both ends. The bias, the
+device's fins, and written into the sample's `sample.param` in mV. The seeds are 1601 to 1616, and a
+sample keeps its offsets at both ends. The bias, the
 detector buffers, the phase detector and its dummies and the divide-by-eight stay nominal.
 
 ## Start of the runs
 
 Each run starts from `uic`. The bias nodes (vbn, vbp and the bias's own nodes) start at the bias's
-operating point at the run's control and are held there through 10 Ω by a B source whose conductance
-falls to zero along a raised cosine, as in the loop bench. The release ends at launch 1.5, after which no
-source touches the bias. A measured run reads four reference cycles from launch 4. A search run reads the
-closing error of launch 2 alone and adds the nominal run's change from launch 2 to its measured cycles.
+operating point at the run's start control and are held through 10 Ω by a B source whose conductance
+falls to zero along a raised cosine, as in the loop bench. The held voltage of each node follows the
+loop's control, at the node's change per volt between two operating points of the bias alone 5 mV apart,
+so the line answers the loop's step at once while the hold lasts. The release ends at launch 1.5, after
+which no source touches the bias. A run measures from launch 3 at 1.0 GHz and from launch 4 at 0.75 GHz,
+and the supply run from launch 4.
 
-The table gives the closing error of each launch in three runs by hand of the bench's deck at tt and
-1.0 GHz, band 4, 0.318 V, nominal devices, each minus that of launch 8 of the first run (-20.84 ps), in ps.
-The runs were made by hand before commit 9476438, the first with that commit's deck less the hold and
-the others with that commit's deck.
+The table gives the closing error of each launch, in ps, in runs by hand at tt with nominal devices and
+the control held at the null, the hold released at launch 1.5. The 1.0 GHz run was the former deck at
+0.328 V with the loop's control source added, on the work tree before commit a33e39d. The 0.75 GHz run
+was the deck of commit a33e39d at 0.3421 V with the loop at rest and the bias nodes written out.
+
+| End | Launch 0 | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|---|
+| 1.0 GHz, band 4 | -0.22 | +0.95 | +0.49 | +0.18 | +0.22 | +0.20 | +0.21 |
+| 0.75 GHz, band 9 | +4.46 | +3.69 | +2.11 | +0.10 | -0.24 | -0.32 | |
+
+At 1.0 GHz launch 3 lies within 0.03 ps of the settled gap. At 0.75 GHz the held line is about 4.8 ps
+shorter than the free one, and launch 4 lies within about 0.1 ps of it, as in the former bench, which
+measured from launch 4 at both ends. The mean voltages of vbn, vbp and the bias's own nodes over launches
+3 and 4 of the 0.75 GHz run agreed with their held values within 0.06 mV, so the difference comes from
+the ripple that the switching stages put on vbn and vbp, which the 10 Ω hold takes away.
+
+The earlier table below is from runs by hand of the bench's deck at tt and 1.0 GHz, band 4, 0.318 V,
+nominal devices, before commit 9476438 and with the earlier pulse generator, each launch minus launch 8
+of the first run (-20.84 ps), in ps. It shows why the bias is held.
 
 | Start | Launch 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
@@ -74,8 +113,38 @@ the others with that commit's deck.
 | bias held, released at launch 2 | -2.06 | 0.45 | 0.07 | 0.01 | 0.01 | 0.00 |
 | bias held, released at launch 1.5 | 0.03 | 0.55 | 0.06 | 0.02 | 0.01 | 0.00 |
 
-The bench releases at launch 1.5 and measures launches 4 to 7, which moved by 0.02 ps in this run. The
-first line costs two more launches of fill for the same settling.
+## Null loop
+
+The loop is the bench's stand-in for the DLL's own loop. It is not part of the design and acts only on
+the bench's control source. It steps the control once, during the hold, so that tap 8 of each launch
+lands on the next tap 0 once the line has settled.
+
+| Element | What it does |
+|---|---|
+| `vloop` | a 1 pF node that holds the control, started at the run's start control. vctrl follows it through an ideal source |
+| `Bloop` | a current into vloop of loop_rate times the gate times `above(tap6) * (above(tap0) - above(tap8))`, plus the target term, where `above` is a tanh of 20 mV width about half the supply |
+| `loopgate` | a gate that opens 0.6 of a period after the first reference edge and closes at 1.4 periods, with 100 ps ramps, so it takes the rising edges of tap 8 of launch 0 and tap 0 of launch 1 alone |
+| Target | `loop_target / (loop_off - loop_on)` under the gate, which adds loop_target seconds of gap |
+
+The product integrates, over the gate, the time from the rising edge of tap 0 to that of tap 8, which is
+the closing error of launch 0 with its sign changed. Tap 6 is high across every rising edge of taps 0 and
+8 and low across their falling edges at both duties, so the falling edges add nothing. The tanh keeps the
+current smooth beside the kit's transistors, and no run stopped on its time step.
+
+Launch 0 runs on the held bias, so its gap differs from the gap that the line settles to at the same
+control by an offset, -0.41 ps at 1.0 GHz and +4.6 ps at 0.75 GHz in the nominal runs. The nominal runs
+measure three numbers, and every sample's loop is set from them.
+
+| Number | From | 1.0 GHz, 0.75 GHz |
+|---|---|---|
+| Loop share, the part of the gap that the loop integrates | the first nominal run's step against its first gap | SHARE |
+| Offset of the first launch | a run from near the null: its first gap less its settled gap at the start control | OFFSET |
+| Line gain | the first nominal run's step, with that offset | GAIN |
+
+With a rate of 1 / (share × gain) and a target of share × offset, one step brings the settled gap to zero.
+The offset differs a little from sample to sample, most at 0.75 GHz, where the first sample tried missed
+by 1.0 ps. A sample that the loop leaves outside 0.5 ps runs a second time with the control held where
+its first run's gap and the line gain put the null, which is the former bench's measured run.
 
 ## What failed on the way
 
@@ -84,6 +153,11 @@ first line costs two more launches of fill for the same settling.
 | A start from the operating point | gmin stepping, source stepping and the transient operating point failed at tt, with `rshunt=1e10` | the kit's model returns no operating point for this deck, as the note on the start of the ten-cycle runs found for the whole top | starts from `uic` |
 | A start from `uic` with only `.ic` on the bias | vbp averaged about 0.6 V in place of 0.32 V over the first 0.3 ns, and the line settled by about 0.3 a cycle, 2.1 ps off at launch 3 | at a `uic` start the kit's devices take their first charges from 0 V and draw that charge from the nodes, most from the wide starving gates on vbn and vbp | holds the bias through 10 Ω until launch 1.5 |
 | A start from every node's voltage at a moment of an earlier run, set by `.ic` | the stages stalled in the first 100 ps and the line took four launches to recover | the same charge drawn at the `uic` start, which a test of one inverter showed as 0.200 V set by `.ic` reading 0.192 V at the first point | not used |
+| A loop that stepped at launches 2 and 3, after the release, at 1.0 GHz from 10 mV above the null | launch 2 still read +9.1 ps of the +20.9 ps gap, and the second step overshot, leaving -8.0 ps, still moving 0.08 ps a launch | after the release the bias follows a step of the control over more than a nanosecond, so the next launch reads a step half done | steps once, while the held bias follows the control |
+| The same loop stepping once, on the gap of launch 2 | +1.6 ps left, still moving 0.55 ps over launches 4 to 7 | the same slow tail of the bias | as above |
+| A release of the hold at launch 0.7, or from 0.3 to 1.1 ns, at 1.0 GHz | launch 1 read about +7.2 ps against the settled gap, and launch 3 still +0.09 ps | the bias takes several launches of switching to reach its running state | releases at launch 1.5 as before |
+| Two steps in the hold, at launches 1 and 2, with the release after launch 2 | the step at launch 2 read launch 1, which the first step had split, and the settled gap was -0.41 ps | a step moves the stages of the launch in flight, so the next launch's gap holds part of the step | one step, from launch 0 |
+| One step from launch 0 at 0.75 GHz for sample 0 (seed 1601), offset from the nominal runs | -1.0 ps left, and the same again from a start 0.35 mV higher | the first launch's offset of that sample was about 0.8 ps larger than the nominal one, and a loop run returns to the same point from any start near it | a second run with the control held |
 
 ## Measurement
 
@@ -92,10 +166,13 @@ The measurement code is in `model/jitter.py` with its tests in `tests/test_jitte
 | Figure | Meaning |
 |---|---|
 | Null error | mean over the measured launches of the next tap 0 edge minus the tap 8 edge, positive for a short line. A sample counts only within 0.5 ps |
+| First gap | the same gap for launch 0, which the loop reads |
+| Control | the loop's control from a period before the first measured launch to the end of the last, which must move by no more than 20 µV (about 0.04 ps of line) |
 | Output path | each tap edge's clk_out edge, found through the merged pulse and the divider output, each link within 0.9 of a stage |
-| Output window | clk_out edges from half a stage before the first edge after the first measured launch, 17 rising and 17 falling edges for four reference cycles |
-| Period pk-pk | pk-pk of the 16 periods of each direction, and the figure of a sample is the larger of the two |
-| Closing period | the periods of each direction that end on an edge made by tap 0 or tap 1, so that they hold the gap from tap 7 to the next tap 0, minus the mean period of that direction |
+| Output window | clk_out edges from half a stage before the first edge after the first measured launch, four a cycle and one more in each direction, 5 rising and 5 falling edges for one reference cycle |
+| Period pk-pk | pk-pk of the periods of each direction, four a cycle, and the figure of a sample is the larger of the two |
+| Closing period | the periods of each direction that end on an edge made by tap 0 or tap 1 of a launch after the first measured one, the launch after the last included, so that they hold the gap from tap 7 to the next tap 0, minus the mean period of that direction. One measured cycle holds one closing period of each direction |
+| Spread over fewer cycles | with more than one measured cycle, the larger pk-pk of the two directions over the first one, two and more cycles, printed for the comparison below |
 | Worst sample | the sample with the largest figure at each end, the first one on a tie |
 
 A swapped, missing or extra tap edge, a line more than half a stage from one period, a lost output edge,
@@ -110,7 +187,9 @@ a waveform that ends early and a failed ngspice run each stop the bench with exi
 | `sigma_vt_1fin_mv` | threshold sigma of one fin (row dj_sigma) |
 | `supply_pp_ps`, `supply_cycles` | period pk-pk with the sine, the larger of the two edges, and the reference cycles measured (row supply_jitter) |
 | `pp_rise_4g_s03_ps` and the like | each sample's pk-pk on each edge, its null error, closing periods and seed |
+| `runs_4g_s03` and the like | runs of each sample, 1 where the loop met the null and 2 where the held run followed |
 | `pp_rise_nominal_4g_ps` and the like | the nominal null's figures, the spread that finding 21 asks for beside the samples |
+| `line_gain_4g_ps_per_mv`, `loop_share_4g`, `first_launch_offset_4g_ps`, `nominal_runs_4g` and the same for 3g | the numbers that set every sample's loop, and the nominal runs. The line gain is printed only where the first nominal run stepped 2 mV or more |
 | `cpu_seconds` | every ngspice run of the bench |
 
 ## Results
