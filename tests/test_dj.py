@@ -148,3 +148,48 @@ X1 vdd out inner
 Cload out 0 1f
 """
     assert dj.deck_nodes(text) == ["out", "x1.mid"]
+
+
+# Runs of a sample
+
+def fake_bench(closings):
+    """A bench whose runs return the given closing errors in turn, recording each run's start and loop."""
+    bench = dj.Bench.__new__(dj.Bench)
+    bench.settings = spice.CORNERS["tt"]
+    bench.cycles = 1
+    bench.devices = [{"path": "dl_line.x1.nsn", "fins": 4, "cell": "dl_stage", "parameter": "dv_dl_line_x1_nsn"}]
+    calls = []
+
+    def simulate(point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None):
+        closing = closings[len(calls)]
+        calls.append({"vstart": vstart, "loop": loop, "label": label})
+        return {"closing": closing, "control": vstart - 0.001 if loop else vstart}
+
+    bench.simulate = simulate
+    return bench, calls
+
+
+NOMINAL = {"control": 0.328, "slope": 2.0e-9, "share": 1.0, "offset": -0.4e-12}
+POINT = {"end": dj.ENDS["1000mhz"], "band": 4, "vctrl": 0.318}
+
+
+def test_sample_met_by_the_loop_takes_one_run():
+    bench, calls = fake_bench([0.2e-12])
+    result = bench.sample(POINT, NOMINAL, 0, 1601)
+    assert result["runs"] == 1 and len(calls) == 1
+    assert calls[0]["loop"]["target"] == pytest.approx(-0.4e-12)
+
+
+def test_sample_missed_by_the_loop_runs_again_held_at_the_corrected_control():
+    print("loop leaves +1.0 ps at 0.327 V with 2 ps/mV: the held run starts at 0.3265 V")
+    bench, calls = fake_bench([1.0e-12, 0.1e-12])
+    result = bench.sample(POINT, NOMINAL, 0, 1601)
+    assert result["runs"] == 2
+    assert calls[1]["loop"] is None
+    assert calls[1]["vstart"] == pytest.approx(0.327 - 0.0005)
+
+
+def test_sample_missed_twice_fails():
+    bench, _ = fake_bench([1.0e-12, -0.8e-12])
+    with pytest.raises(MeasurementError, match="after 2 runs"):
+        bench.sample(POINT, NOMINAL, 0, 1601)
