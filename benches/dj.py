@@ -53,8 +53,8 @@ FIRST_SEED = 1601
 
 # Reference ends, with the output frequency each gives, as in the loop bench
 ENDS = {
-    "1000mhz": {"name": "1000mhz", "period": 1000e-12, "duty": 0.40, "mode": 0, "output": "4g", "fill": 3},
-    "750mhz": {"name": "750mhz", "period": 1333e-12, "duty": 0.60, "mode": 1, "output": "3g", "fill": 4},
+    "1000mhz": {"name": "1000mhz", "period": 1000e-12, "duty": 0.40, "mode": 0, "output": "4g", "fill": 3, "cycles": 1},
+    "750mhz": {"name": "750mhz", "period": 1333e-12, "duty": 0.60, "mode": 1, "output": "3g", "fill": 4, "cycles": 2},
 }
 EDGE = 20e-12
 SOURCE_OHMS = 50
@@ -78,7 +78,8 @@ PROBES = [f"v(tap{tap})" for tap in range(9)] + ["v(clk_out)", "v(xcomb.merged)"
 # gap of launch 0 as tap 0 of launch 1 rises and steps the control once. After the release the line
 # settles within about 0.04 ps by launch 3 at 1.0 GHz and within about 0.1 ps by launch 4 at 0.75 GHz,
 # where a measured run starts (each end's fill above, and the design note on the bench).
-MEASURED_CYCLES = 1        # the spread over one cycle stays within 0.1 ps of four (design note on the bench)
+# Each end measures as few reference cycles as keep the spread within 0.1 ps of four (each end's cycles
+# above, and the design note on the bench).
 TAIL_CYCLES = 0.6
 
 # Null loop, a stand-in of the bench for the DLL's own loop, acting on the bench's control source
@@ -327,7 +328,7 @@ def write_run(folder, files):
 class Bench:
     """Every run of the bench at one corner, with its lock points, nominal nulls and samples."""
 
-    def __init__(self, settings, workers, cycles=MEASURED_CYCLES):
+    def __init__(self, settings, workers, cycles=None):
         self.settings = settings
         self.workers = workers
         self.cycles = cycles
@@ -371,9 +372,13 @@ class Bench:
         return hold_text(end, bias, following, title)
 
     def simulate(self, point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None):
-        """One run from a start control and its measurement. loop None holds the control at vstart."""
+        """One run from a start control and its measurement. loop None holds the control at vstart.
+
+        cycles None measures the end's own cycles, or those given on the command line.
+        """
         end = point["end"]
         fill = end["fill"] if fill is None else fill
+        cycles = (self.cycles or end["cycles"]) if cycles is None else cycles
         title = f"{end['name']} {label}"
         folder = spice.work_folder(f"dj/{end['name']}/{label}")
         settings_text, start, stop = run_parameters(self.settings, end, point["band"], vstart, cycles, fill, loop,
@@ -405,7 +410,7 @@ class Bench:
         vstart, runs = point["vctrl"], []
         for run in range(NOMINAL_RUNS):
             loop = jitter.loop_setting(slope, share, offset)
-            result = self.simulate(point, vstart, f"nominal_run{run}", self.cycles, loop=loop)
+            result = self.simulate(point, vstart, f"nominal_run{run}", None, loop=loop)
             result["loop"] = loop
             runs.append(result)
             first = runs[0]
@@ -447,7 +452,7 @@ class Bench:
         tag = f"sample{index:02d}"
         vstart = nominal["control"]
         for run in range(SAMPLE_RUNS):
-            result = self.simulate(point, vstart, f"{tag}_run{run}", self.cycles, parameters=parameters,
+            result = self.simulate(point, vstart, f"{tag}_run{run}", None, parameters=parameters,
                                    loop=loop if run == 0 else None)
             following = jitter.null_step([(result["control"], result["closing"], nominal["slope"])], NULL_TOLERANCE,
                                          low, high)
@@ -636,13 +641,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--samples", type=int, default=SAMPLES, help="first samples only, by hand")
     parser.add_argument("--workers", type=int, default=spice.SLOT_COUNT, help="runs at once")
-    parser.add_argument("--cycles", type=int, default=MEASURED_CYCLES,
-                        help="measured reference cycles a run, by hand, to compare the spread over fewer")
+    parser.add_argument("--cycles", type=int, default=None,
+                        help="measured reference cycles a run at both ends, by hand, to compare the spread over fewer")
     arguments = parser.parse_args()
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    if under_signoff and (arguments.samples != SAMPLES or arguments.cycles != MEASURED_CYCLES):
+    if under_signoff and (arguments.samples != SAMPLES or arguments.cycles is not None):
         raise SystemExit("--samples and --cycles are for runs by hand only")
-    if not 1 <= arguments.cycles <= 8:
+    if arguments.cycles is not None and not 1 <= arguments.cycles <= 8:
         raise SystemExit("--cycles takes 1 to 8")
     if not 1 <= arguments.samples <= SAMPLES:
         raise SystemExit(f"--samples takes 1 to {SAMPLES}")

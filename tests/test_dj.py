@@ -156,7 +156,7 @@ def fake_bench(closings):
     """A bench whose runs return the given closing errors in turn, recording each run's start and loop."""
     bench = dj.Bench.__new__(dj.Bench)
     bench.settings = spice.CORNERS["tt"]
-    bench.cycles = 1
+    bench.cycles = None
     bench.devices = [{"path": "dl_line.x1.nsn", "fins": 4, "cell": "dl_stage", "parameter": "dv_dl_line_x1_nsn"}]
     calls = []
 
