@@ -132,19 +132,48 @@ the closing error of launch 0 with its sign changed. Tap 6 is high across every 
 current smooth beside the kit's transistors, and no run stopped on its time step.
 
 Launch 0 runs on the held bias, so its gap differs from the gap that the line settles to at the same
-control by an offset, -0.41 ps at 1.0 GHz and +4.6 ps at 0.75 GHz in the nominal runs. The nominal runs
-measure three numbers, and every sample's loop is set from them.
+control by an offset, -0.41 ps at 1.0 GHz and +4.75 ps at 0.75 GHz for nominal devices. The nominal runs
+measure three numbers, and every sample's loop is set from them. The figures below come from the run by
+hand in the section on measured cycles (schematic, tt).
 
 | Number | From | 1.0 GHz, 0.75 GHz |
 |---|---|---|
-| Loop share, the part of the gap that the loop integrates | the first nominal run's step against its first gap | SHARE |
-| Offset of the first launch | a run from near the null: its first gap less its settled gap at the start control | OFFSET |
-| Line gain | the first nominal run's step, with that offset | GAIN |
+| Loop share, the part of the gap that the loop integrates | the first nominal run's step against its first gap | 1.000, 1.000 |
+| Offset of the first launch | a run from near the null: its first gap less its settled gap at the start control | -0.41 ps, +4.75 ps |
+| Line gain | the first nominal run's step, with that offset | 2.162 and 2.807 ps a mV |
 
 With a rate of 1 / (share × gain) and a target of share × offset, one step brings the settled gap to zero.
-The offset differs a little from sample to sample, most at 0.75 GHz, where the first sample tried missed
-by 1.0 ps. A sample that the loop leaves outside 0.5 ps runs a second time with the control held where
-its first run's gap and the line gain put the null, which is the former bench's measured run.
+The offset differs from sample to sample by up to about 0.7 ps, because launch 0 runs through stages
+whose own nodes start from rest, and because the held line lacks the ripple of the free one. In the run by
+hand the loop met the null for seeds 1601 and 1603 at 1.0 GHz and for 1603 at 0.75 GHz, and left +0.69,
+-0.99 and -0.98 ps for 1602 at 1.0 GHz and for 1601 and 1602 at 0.75 GHz. A sample that the loop leaves
+outside 0.5 ps runs a second time with the control held where its first run's gap and the line gain put
+the null, which is the former bench's measured run, and those three came to +0.04, -0.01 and -0.01 ps.
+
+## Measured cycles
+
+Each end measures as few reference cycles as keep each sample's period spread within 0.1 ps of its
+four-cycle figure. The table gives the larger pk-pk of the two edges over the first one to four measured
+cycles of the same run, in ps, from `build/venv/bin/python benches/dj.py --samples 3 --cycles 4 --workers 8`
+at tt (schematic), run on the work tree of commit 8c8f765 just before that commit with the same bench code.
+It cost 2992 CPU seconds in 1505 s beside other benches.
+
+| Run | Seed | 1 cycle | 2 cycles | 3 cycles | 4 cycles |
+|---|---|---|---|---|---|
+| 1.0 GHz nominal | | 0.229 | 0.276 | 0.276 | 0.276 |
+| 1.0 GHz sample 0 | 1601 | 5.900 | 5.900 | 5.900 | 5.900 |
+| 1.0 GHz sample 1 | 1602 | 5.593 | 5.638 | 5.638 | 5.638 |
+| 1.0 GHz sample 2 | 1603 | 6.538 | 6.590 | 6.593 | 6.594 |
+| 0.75 GHz nominal | | 0.426 | 0.494 | 0.497 | 0.503 |
+| 0.75 GHz sample 0 | 1601 | 7.470 | 7.582 | 7.591 | 7.599 |
+| 0.75 GHz sample 1 | 1602 | 5.669 | 5.669 | 5.669 | 5.669 |
+| 0.75 GHz sample 2 | 1603 | 7.746 | 7.746 | 7.750 | 7.750 |
+
+At 1.0 GHz one cycle stays within 0.06 ps of four, so the bench measures one cycle there. At 0.75 GHz one
+cycle of seed 1601 read 0.13 ps under four, and two cycles stay within 0.03 ps, so the bench measures two
+cycles there. The spread grows with the cycles where the line still moves a little after the fill, most at
+0.75 GHz. The second runs of seed 1602 at 1.0 GHz and of seeds 1601 and 1602 at 0.75 GHz are the held
+runs.
 
 ## What failed on the way
 
