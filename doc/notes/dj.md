@@ -221,7 +221,85 @@ a waveform that ends early and a failed ngspice run each stop the bench with exi
 | `line_gain_4g_ps_per_mv`, `loop_share_4g`, `first_launch_offset_4g_ps`, `nominal_runs_4g` and the same for 3g | the numbers that set every sample's loop, and the nominal runs. The line gain is printed only where the first nominal run stepped 2 mV or more |
 | `cpu_seconds` | every ngspice run of the bench |
 
-## Results
+## Results before and after the null loop
+
+Both runs are schematic figures at typical from `signoff sim signoff/dll.toml dj --corner tt` on this
+machine, each beside other benches of other work trees on the shared processor slots. The run before ran
+the bench of commit aa19c10 (two or three runs a sample and end, four measured cycles from launch 4). The
+run after ran the bench of commit 321dfed. Null errors and pk-pk are in ps.
+
+| Figure | Limit | Before, aa19c10 | After, 321dfed |
+|---|---|---|---|
+| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 7.38 ps (seed 1613) | 7.25 ps (seed 1613) |
+| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 8.52 ps (seed 1609) | 8.19 ps (seed 1616) |
+| Median of the 16 at 4.0 and 3.0 GHz | | 5.49 and 6.54 ps | 5.59 and 6.58 ps |
+| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.78 ps | 3.77 ps |
+| Nominal period pk-pk at 4.0 GHz, rise and fall | | 0.11 and 0.17 ps | 0.23 and 0.22 ps |
+| Nominal period pk-pk at 3.0 GHz, rise and fall | | 0.34 and 0.46 ps | 0.36 and 0.51 ps |
+| Nominal null control and null error at 1.0 GHz | | 0.32795 V, +0.10 ps | 0.32810 V, +0.39 ps |
+| Nominal null control and null error at 0.75 GHz | | 0.34228 V, +0.17 ps | 0.34214 V, -0.19 ps |
+| Line gain at 1.0 and 0.75 GHz, closing error a mV | | 2.16 and 2.89 ps | 2.16 and 2.81 ps |
+| ngspice runs of the nominal nulls, samples and supply | | 70 | 51 (5 nominal, 32 loop runs, 13 held runs, 1 supply) |
+| `cpu_seconds` | | 10749 (179.2 minutes), 2654 s of wall time | 6820 (113.7 minutes), 1957 s of wall time |
+
+Every sample lies within 0.5 ps of its null in both runs. The worst sample at 4.0 GHz stays seed 1613,
+0.13 ps lower. At 3.0 GHz seed 1609 reads 8.03 ps after against 8.52 ps before, 0.49 ps lower, so seed
+1616 at 8.19 ps (8.19 ps before too) becomes the worst. The null error explains the change of seed 1609.
+The closing period of a sample holds the gap from tap 8 to the next tap 0, and a larger gap lengthens
+the closing period. Where the closing period sets the pk-pk, the pk-pk moves by about as much as the null
+error, up where the closing period is the longest period and down where it is the shortest. Seed 1609 sat at -0.35 ps before
+and +0.10 ps after, a change of 0.45 ps against 0.49 ps in its falling pk-pk, and seed 1601 at 4.0 GHz
+moved from +0.33 to -0.10 ps with its rising pk-pk from 5.43 to 5.88 ps. The figure after is the truer
+one, because it lies 0.10 ps from the null against 0.35 ps. The nominal spread at 4.0 GHz rose from 0.11
+and 0.17 ps to 0.23 and 0.22 ps, from one measured cycle at launch 3 and a nominal null error of +0.39 ps
+against four cycles from launch 4 at +0.10 ps.
+
+Seed 1613 at 4.0 GHz, whose long closing period sets its pk-pk, moved from +0.50 to +0.40 ps and from 7.38
+to 7.25 ps. The other changes of the table were not traced one by one.
+
+At 1.0 GHz (4.0 GHz out)
+
+| Sample | Seed | Null error before | Rise, fall pk-pk before | Worse edge before | Runs after | Null error after | Rise, fall pk-pk after | Worse edge after | Change |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1601 | +0.33 | 5.43, 0.69 | 5.43 | 1 | -0.10 | 5.88, 0.34 | 5.88 | +0.45 |
+| 1 | 1602 | +0.11 | 1.90, 5.70 | 5.70 | 2 | +0.04 | 1.92, 5.62 | 5.62 | -0.08 |
+| 2 | 1603 | -0.07 | 5.28, 6.61 | 6.61 | 1 | +0.46 | 4.69, 6.54 | 6.54 | -0.07 |
+| 3 | 1604 | -0.08 | 4.98, 4.65 | 4.98 | 2 | -0.01 | 4.89, 4.57 | 4.89 | -0.09 |
+| 4 | 1605 | +0.34 | 2.93, 3.94 | 3.94 | 1 | +0.02 | 2.61, 3.94 | 3.94 | -0.00 |
+| 5 | 1606 | -0.11 | 3.91, 2.11 | 3.91 | 1 | -0.42 | 3.91, 2.07 | 3.91 | -0.00 |
+| 6 | 1607 | -0.10 | 4.27, 3.63 | 4.27 | 1 | +0.08 | 4.11, 3.63 | 4.11 | -0.16 |
+| 7 | 1608 | -0.12 | 1.44, 1.64 | 1.64 | 1 | -0.04 | 1.41, 1.63 | 1.63 | -0.01 |
+| 8 | 1609 | +0.03 | 2.35, 6.59 | 6.59 | 2 | -0.03 | 2.33, 6.63 | 6.63 | +0.04 |
+| 9 | 1610 | -0.15 | 2.39, 5.55 | 5.55 | 2 | -0.01 | 2.35, 5.63 | 5.63 | +0.08 |
+| 10 | 1611 | +0.14 | 0.54, 4.77 | 4.77 | 1 | +0.15 | 0.52, 4.74 | 4.74 | -0.03 |
+| 11 | 1612 | +0.21 | 3.97, 5.76 | 5.76 | 1 | +0.38 | 3.82, 5.57 | 5.57 | -0.19 |
+| 12 | 1613 | +0.50 | 2.50, 7.38 | 7.38 | 1 | +0.40 | 2.41, 7.25 | 7.25 | -0.13 |
+| 13 | 1614 | +0.38 | 5.11, 4.48 | 5.11 | 1 | +0.09 | 5.09, 4.43 | 5.09 | -0.02 |
+| 14 | 1615 | +0.06 | 6.20, 4.43 | 6.20 | 1 | +0.02 | 6.17, 4.45 | 6.17 | -0.02 |
+| 15 | 1616 | -0.10 | 7.16, 3.01 | 7.16 | 2 | -0.01 | 7.17, 2.99 | 7.17 | +0.01 |
+
+At 0.75 GHz (3.0 GHz out)
+
+| Sample | Seed | Null error before | Rise, fall pk-pk before | Worse edge before | Runs after | Null error after | Rise, fall pk-pk after | Worse edge after | Change |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1601 | +0.26 | 7.32, 1.44 | 7.32 | 2 | -0.01 | 7.61, 1.12 | 7.61 | +0.28 |
+| 1 | 1602 | -0.25 | 3.57, 5.41 | 5.41 | 2 | -0.01 | 3.55, 5.64 | 5.64 | +0.23 |
+| 2 | 1603 | -0.12 | 5.22, 7.75 | 7.75 | 1 | -0.07 | 5.18, 7.75 | 7.75 | -0.00 |
+| 3 | 1604 | -0.15 | 7.33, 4.79 | 7.33 | 1 | +0.13 | 7.09, 4.60 | 7.09 | -0.24 |
+| 4 | 1605 | +0.22 | 2.71, 4.91 | 4.91 | 1 | -0.34 | 2.20, 4.92 | 4.92 | +0.01 |
+| 5 | 1606 | -0.13 | 5.26, 4.69 | 5.26 | 1 | -0.24 | 5.24, 4.67 | 5.24 | -0.02 |
+| 6 | 1607 | -0.12 | 6.37, 4.94 | 6.37 | 2 | -0.01 | 6.26, 4.93 | 6.26 | -0.11 |
+| 7 | 1608 | -0.10 | 1.99, 2.38 | 2.38 | 1 | -0.38 | 1.95, 2.31 | 2.31 | -0.07 |
+| 8 | 1609 | -0.35 | 5.83, 8.52 | 8.52 | 1 | +0.10 | 5.84, 8.03 | 8.03 | -0.49 |
+| 9 | 1610 | -0.11 | 3.59, 6.37 | 6.37 | 1 | -0.10 | 3.59, 6.37 | 6.37 | -0.01 |
+| 10 | 1611 | +0.11 | 0.68, 6.57 | 6.57 | 2 | +0.00 | 0.67, 6.42 | 6.42 | -0.16 |
+| 11 | 1612 | +0.22 | 6.50, 6.39 | 6.50 | 2 | +0.00 | 6.75, 6.64 | 6.75 | +0.25 |
+| 12 | 1613 | -0.02 | 2.63, 7.80 | 7.80 | 2 | -0.00 | 2.62, 7.79 | 7.79 | -0.01 |
+| 13 | 1614 | -0.13 | 5.61, 5.26 | 5.61 | 2 | +0.01 | 5.61, 5.29 | 5.61 | -0.01 |
+| 14 | 1615 | +0.04 | 7.28, 4.98 | 7.28 | 1 | +0.13 | 7.28, 4.89 | 7.28 | -0.00 |
+| 15 | 1616 | +0.00 | 8.19, 3.26 | 8.19 | 2 | +0.01 | 8.19, 3.25 | 8.19 | -0.01 |
+
+## Earlier runs
 
 Both runs below are schematic figures at typical from `signoff sim signoff/dll.toml dj --corner tt`. The
 first ran on commit a4056ac, before the interpolator was in the deck. The second ran on commit 8cc38d8,
@@ -294,12 +372,30 @@ At 0.75 GHz (3.0 GHz out)
 
 ## Cost
 
-The plan's share for this bench is 75 CPU minutes, and the aim is 60. The first run took 203 CPU
-minutes and the second, with the interpolator, 225, more than three times the aim. A measured run cost 190 to 250 CPU seconds (about 7100 time
-points of about 1000 transistors, on a machine shared with other benches) and a search run 100 to 120 s.
-The four measured cycles at 200 steps an output cycle are about 3200 of those time points, so one
-measured run for each sample and end costs about 50 CPU minutes in its measured cycles alone, before any
-fill or null search. The cost is open.
+The plan's share for this bench is 45 CPU minutes on the developers' machine, with one run a sample and
+end and the null reached inside it. The bench now costs 113.7 CPU minutes in the run above against 179.2
+for the former bench on the same shared machine, 37 % less. The former bench took 130.1 CPU minutes in
+the CI run with the cores to itself, so the same share would put the bench near 83 CPU minutes there. The
+share of 45 is not met.
+
+| Runs of the run above | Runs | CPU seconds | Each |
+|---|---|---|---|
+| Lock points of the short line | | 158 | |
+| Nominal nulls at 1.0 and 0.75 GHz | 2 and 3 | 200 and 432 | 100 and 144 |
+| Samples with the loop at 1.0 and 0.75 GHz | 16 and 16 | 1645 and 2386 | 103 and 149 |
+| Held second runs at 1.0 and 0.75 GHz | 5 and 8 | 507 and 1233 | 101 and 154 |
+| Supply run | 1 | 258 | 258 |
+
+A run at 1.0 GHz spans 0.3 ns and 4.54 periods, three launches of fill, one measured cycle and a tail of
+0.6 of a period. A run at 0.75 GHz spans 0.3 ns and 6.54 periods, four launches of fill and two measured
+cycles. The fill is set by the start of the bias (see Start of the runs), and the held second runs by the
+spread of the first launch's offset from sample to sample (see Null loop). What is left is below.
+
+| Way to a lower cost | What it takes |
+|---|---|
+| A step of the loop after the release, read from a launch that repeats from sample to sample (launch 2 at 1.0 GHz read +0.28 and +0.30 ps from the settled gap for nominal devices and for seed 1602), with one more launch of fill | no held second runs. It has not been run |
+| A hold that keeps the ripple of vbn and vbp, so that the held line matches the free one at 0.75 GHz | a shorter fill at 0.75 GHz and a smaller offset. It has not been tried |
+
 Neither the operating point nor a start from saved node voltages could shorten the fill (see above).
 
 ## CI run after the pulse generator change
