@@ -49,7 +49,7 @@ includes, which the bench writes for that run. You can open any run folder and r
 | `run.param` | the reference end, band, start control, the loop's rate, target and gate, the supply sine and the run length |
 | `hold.inc` | the bias hold and the bias nodes' start voltages, generated because the bias's own nodes come from its netlist |
 
-Each file begins with a comment line that names `benches/dj.py` as its generator. None of them is
+Each file but `drawn.inc` begins with a comment line that names `benches/dj.py` as its generator. None of them is
 committed.
 
 | Part | What the deck holds |
