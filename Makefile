@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim loop logic check test signoff margins line blocks clean
+.PHONY: all venv sim loop logic check test signoff margins line blocks rail clean
 
 all: sim
 
@@ -68,6 +68,13 @@ margins: venv
 # Design sweeps by hand
 line: venv
 	$(PY) benches/line.py --plot
+
+# Held lines of the rail detector as whole transients, one corner after another
+rail: venv
+	@echo "make: rail detector held lines, full transients at tt, ss and ff"
+	$(PY) benches/rail_detect.py --full --corner tt
+	$(PY) benches/rail_detect.py --full --corner ss
+	$(PY) benches/rail_detect.py --full --corner ff
 
 blocks: venv
 	$(PY) benches/pfd_block.py

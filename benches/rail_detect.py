@@ -17,10 +17,15 @@ Measures the rail detector at one corner in three steps.
 
 Run by hand with `build/venv/bin/python benches/rail_detect.py --corner tt` (needs SPICE_SLOT_FOLDER
 where other benches share the machine), or under signoff as the rail_detect bench.
+
+By hand only, `--full` measures the window and the lock points as above and then runs each held case as one
+transient on the loop capacitor from the lock point, reading `outside` at every eighth reference edge, the
+logic clock's sampling edge, for FULL_LIMIT logic cycles (`make rail` runs it at tt, ss and ff).
 """
 
 import argparse
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -79,6 +84,12 @@ MAP_SHARES = (0.25, 0.5, 0.75, 0.95)
 MAP_RAMP = 100e-12
 # Release deck: one logic cycle of eight reference cycles after the first, which carries the start
 RELEASE_CYCLES = 9
+# Full held runs by hand: logic cycles the flag must stay high after its first rise, the reference cycles
+# of a logic cycle, and the logic cycles of each deck. The map puts the first rise within eight logic cycles
+# at every corner, so 32 leaves at least eight to spare.
+FULL_HELD_CYCLES = 16
+LOGIC_DIVIDE = 8
+FULL_LIMIT = 32
 
 
 def figure(name, value, unit=""):
@@ -426,11 +437,100 @@ def held_case(settings, window, lock, end, share, cost):
             "levels": levels, "threshold_charge": charges[1]}
 
 
+# Full held runs
+
+def full_case(settings, window, lock, end, share, cost):
+    """One held case as a whole transient from the lock point, outside read at each logic sampling edge."""
+    period = ps(1.0 / end["freq"])
+    vdd = settings["vdd"]
+    tag = f"{end['name']}_{round(share * 100)}"
+    body = held_body(settings, end, share)
+    launches_needed = LOGIC_DIVIDE * FULL_LIMIT + 1
+    stop = ps(FIRST_EDGE + (launches_needed - 1) * period + period / 4)
+    folder = spice.work_folder(f"rail_full_{tag}")
+    initial = f".ic v(vctrl)={lock:.5f}\n"
+    probes = ["v(tap0)", "v(vctrl)", "v(outside)"]
+    cost[f"full_{tag}"], label = run_held(settings, body, stop, probes, initial, folder, "full")
+    waves = measure.read_wrdata(folder / "waves.txt", probes, stop=stop)
+    time_axis = waves["time"]
+    launches = measure.edge_times(time_axis, waves["v(tap0)"], vdd / 2)
+    if len(launches) < launches_needed:
+        raise measure.MeasurementError(f"full {tag}: {len(launches)} launches, {launches_needed} needed")
+    # The divider's phase is free, so its sampling edges are taken at the first launch and every eighth after.
+    instants = launches[:launches_needed:LOGIC_DIVIDE]
+    flags = rail.sample_flags(time_axis, waves["v(outside)"], vdd / 2, instants)
+    controls = np.interp(instants, time_axis, waves["v(vctrl)"])
+    first, held = rail.first_run(flags)
+    counted = first is not None and held >= FULL_HELD_CYCLES
+    result = {"tag": tag, "counted": counted, "first": first, "held": held, "lock": lock,
+              "end_vctrl": float(waves["v(vctrl)"][-1]), "step": HELD_RETRY if label.endswith("retry") else HELD_STEP}
+    if first is not None:
+        span = (time_axis >= instants[first]) & (time_axis <= instants[first + held])
+        result["lowest_flag"] = float(waves["v(outside)"][span].min())
+        result["rise_vctrl"] = float(controls[first])
+    progress(f"{tag}: reading, control and output at each logic sampling edge from {lock:.4f} V")
+    for index, (flag, control) in enumerate(zip(flags, controls)):
+        progress(f"{tag}: logic cycle {index:2d} control {control:.4f} V outside {int(flag)}")
+    if first is None:
+        progress(f"{tag}: outside never read high in {FULL_LIMIT} logic cycles; counted False")
+    else:
+        progress(f"{tag}: outside first read high at logic cycle {first} with the control at "
+                 f"{result['rise_vctrl']:.4f} V, then stayed high {held} whole logic cycles without a break, output "
+                 f"never under {result['lowest_flag']:.3f} V in them, control {result['end_vctrl']:.4f} V at the "
+                 f"end; counted {counted}")
+    return result
+
+
+def run_full(settings):
+    """Window, lock points and the four held cases as whole transients."""
+    began = time.time()
+    cost = {}
+    window = measure_window(settings, cost)
+    figure("window_low_v", window["low"], "V")
+    figure("window_high_v", window["high"], "V")
+    points = lock_points(settings, window, cost)
+    lock_by_end = {}
+    for point in points:
+        if point["vctrl"] is not None:
+            lock_by_end.setdefault(point["end"]["name"], point["vctrl"])
+    missing = [end["name"] for end in ENDS if end["name"] not in lock_by_end]
+    if missing:
+        raise measure.MeasurementError(f"no lock point inside the thresholds at {', '.join(missing)}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(full_case, settings, window, lock_by_end[end["name"]], end, share, cost)
+                for end in ENDS for share in HELD_SHARES]
+        cases = [job.result() for job in jobs]
+    for case in cases:
+        tag = case["tag"]
+        figure(f"full_lock_{tag}_v", case["lock"], "V")
+        figure(f"full_first_rise_{tag}", -1 if case["first"] is None else case["first"])
+        figure(f"full_held_cycles_{tag}", case["held"])
+        figure(f"full_end_vctrl_{tag}_v", case["end_vctrl"], "V")
+        figure(f"full_step_{tag}_ps", case["step"] * 1e12, "ps")
+        figure(f"full_counted_{tag}", int(case["counted"]))
+    figure("full_limit_cycles", FULL_LIMIT)
+    figure("full_cases_counted", sum(int(case["counted"]) for case in cases))
+    for key, seconds in cost.items():
+        figure(f"cpu_{key}_s", seconds, "s")
+    figure("cpu_seconds", sum(cost.values()), "s")
+    progress(f"done in {time.time() - began:.0f} s of wall time")
+    return all(case["counted"] for case in cases)
+
+
 # Report
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    _, settings = spice.bench_corner(parser, "rail detector bench")
+    parser.add_argument("--full", action="store_true",
+                        help="by hand only: each held case as one transient of 32 logic cycles from its lock point")
+    arguments, settings = spice.bench_corner(parser, "rail detector bench")
+    if arguments.full:
+        if "SIGNOFF_DIR" in os.environ or "SIGNOFF_HEADER" in os.environ:
+            raise SystemExit("rail_detect: --full runs by hand only, not under signoff")
+        if not run_full(settings):
+            progress("full held runs: a case did not stay high for 16 logic cycles")
+            sys.exit(1)
+        return
     began = time.time()
     cost = {}
     window = measure_window(settings, cost)

@@ -75,3 +75,38 @@ def longest_run(flags):
         current = current + 1 if flag else 0
         best = max(best, current)
     return best
+
+
+def sample_flags(time, values, level, instants):
+    """The flag read against level at each sampling instant, by linear interpolation between samples.
+
+    Every instant must lie inside the waveform.
+    """
+    time, values = _pair(time, values, "flag")
+    instants = _series(instants, "instants")
+    if len(instants) < 1:
+        raise MeasurementError("no sampling instants")
+    if len(instants) > 1:
+        _increasing(instants, "instants")
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasurementError(f"samples from {instants[0]:.6g} to {instants[-1]:.6g} s lie outside the "
+                               f"waveform from {time[0]:.6g} to {time[-1]:.6g} s")
+    return [bool(value > level) for value in np.interp(instants, time, values)]
+
+
+def first_run(flags):
+    """Index of the first true reading and the whole cycles its unbroken run of true readings then lasts.
+
+    The whole cycles run from the first true reading to the last true one before a false reading or the
+    end, so one true reading alone lasts 0 cycles. None and 0 when no reading is true.
+    """
+    flags = [bool(flag) for flag in flags]
+    if True not in flags:
+        return None, 0
+    first = flags.index(True)
+    length = 0
+    for flag in flags[first:]:
+        if not flag:
+            break
+        length += 1
+    return first, length - 1
