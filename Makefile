@@ -69,12 +69,15 @@ margins: venv
 line: venv
 	$(PY) benches/line.py --plot
 
-# Held lines of the rail detector as whole transients, one corner after another
+# Held lines of the rail detector as whole transients, one corner after another, each run whatever the last gave
 rail: venv
 	@echo "make: rail detector held lines, full transients at tt, ss and ff"
-	$(PY) benches/rail_detect.py --full --corner tt
-	$(PY) benches/rail_detect.py --full --corner ss
-	$(PY) benches/rail_detect.py --full --corner ff
+	@status=0; \
+	for corner in tt ss ff; do \
+	  echo "make: rail detector held lines at $$corner"; \
+	  $(PY) benches/rail_detect.py --full --corner $$corner || status=1; \
+	done; \
+	exit $$status
 
 blocks: venv
 	$(PY) benches/pfd_block.py

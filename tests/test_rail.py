@@ -147,3 +147,71 @@ def test_longest_run():
     assert rail.longest_run([True] * 3 + [False] + [True] * 5 + [False]) == 5
     assert rail.longest_run([False, False]) == 0
     assert rail.longest_run([]) == 0
+
+
+# Sampled flags
+
+def test_sample_flags_known_readings():
+    print("flag high from 3.5 ns read at 1, 3, 4 and 6 ns")
+    time, values = flag_wave([(3.5 * NS, 10 * NS)])
+    assert rail.sample_flags(time, values, VDD / 2, [1 * NS, 3 * NS, 4 * NS, 6 * NS]) == [False, False, True, True]
+
+
+def test_sample_flags_inverted_flag_reads_opposite():
+    print("the same flag inverted reads the opposite at every instant")
+    time, values = flag_wave([(3.5 * NS, 10 * NS)])
+    assert rail.sample_flags(time, VDD - values, VDD / 2, [1 * NS, 4 * NS]) == [True, False]
+
+
+def test_sample_flags_between_samples_interpolates():
+    print("a ramp from 0 to vdd over 1 ns reads high only past its middle")
+    time = np.array([0.0, 1 * NS])
+    values = np.array([0.0, VDD])
+    assert rail.sample_flags(time, values, VDD / 2, [0.4 * NS, 0.6 * NS]) == [False, True]
+
+
+@pytest.mark.parametrize("instants", [[-1 * NS, 2 * NS], [2 * NS, 11 * NS], [3 * NS, 2 * NS], [], [float("nan")]])
+def test_sample_flags_bad_instants_fail(instants):
+    print(f"instants {instants} fail")
+    time, values = flag_wave([(3.5 * NS, 10 * NS)])
+    with pytest.raises(MeasurementError):
+        rail.sample_flags(time, values, VDD / 2, instants)
+
+
+def test_sample_flags_garbled_wave_fails():
+    print("a flag with a NaN or fewer points than time fails")
+    time, values = flag_wave([(3.5 * NS, 10 * NS)])
+    values[5] = np.nan
+    with pytest.raises(MeasurementError):
+        rail.sample_flags(time, values, VDD / 2, [1 * NS])
+    with pytest.raises(MeasurementError):
+        rail.sample_flags(time, values[:-3], VDD / 2, [1 * NS])
+
+
+# First run
+
+def test_first_run_known_run():
+    print("first high at reading 2, then high through reading 4: two whole cycles")
+    assert rail.first_run([False, False, True, True, True, False, True, True, True, True]) == (2, 2)
+
+
+def test_first_run_to_the_end():
+    print("high from reading 3 to the last of 20 readings: 16 whole cycles")
+    assert rail.first_run([False] * 3 + [True] * 17) == (3, 16)
+
+
+def test_first_run_break_ends_the_run():
+    print("a break one reading long ends the run, a later longer run does not count")
+    flags = [False] + [True] * 10 + [False] + [True] * 30
+    assert rail.first_run(flags) == (1, 9)
+
+
+def test_first_run_never_high():
+    print("no high reading gives no first reading and no cycles")
+    assert rail.first_run([False] * 8) == (None, 0)
+    assert rail.first_run([]) == (None, 0)
+
+
+def test_first_run_single_reading_lasts_nothing():
+    print("one high reading alone lasts no whole cycle")
+    assert rail.first_run([False, True, False]) == (1, 0)

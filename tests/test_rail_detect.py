@@ -147,3 +147,85 @@ def test_equilibrium_first_crossing_wins():
     level, outwards = rail_detect.equilibrium(MAP_LEVELS, charges, 1)
     assert outwards
     assert level == pytest.approx((MAP_LEVELS[2] + MAP_LEVELS[3]) / 2)
+
+
+# Full held runs
+
+def fake_full_run(rise, fall, vdd=0.7, step=5 * PS):
+    """Run stand-in that writes the 1.0 GHz taps and an output high between launches rise and fall."""
+    period = 1000 * PS
+
+    def run_held(settings, body, stop, probes, initial, folder, name):
+        assert probes == ["v(tap0)", "v(vctrl)", "v(outside)"]
+        assert initial.startswith(".ic v(vctrl)=")
+        time = np.arange(0.0, stop + step / 2, step)
+        phase = (time - rail_detect.FIRST_EDGE) % period
+        started = time >= rail_detect.FIRST_EDGE
+        tap0 = np.where(started, vdd * np.clip(phase / rail_detect.EDGE, 0, 1)
+                        * np.clip((0.4 * period - phase) / rail_detect.EDGE + 1, 0, 1), 0.0)
+        launch = (time - rail_detect.FIRST_EDGE) / period
+        outside = np.where((launch >= rise) & (launch < fall), vdd, 0.0)
+        vctrl = 0.35 + 0.002 * np.clip(launch, 0, None)
+        np.savetxt(folder / "waves.txt", np.column_stack([time, tap0, vctrl, outside]),
+                   header="time v(tap0) v(vctrl) v(outside)", comments="")
+        return 12.5, name
+    return run_held
+
+
+def full_run(monkeypatch, tmp_path, rise, fall):
+    monkeypatch.setattr(rail_detect, "run_held", fake_full_run(rise, fall))
+    monkeypatch.setattr(rail_detect.spice, "work_folder", lambda name: tmp_path)
+    cost = {}
+    result = rail_detect.full_case({"vdd": 0.7}, {}, 0.35, rail_detect.ENDS[0], 1.1, cost)
+    assert cost == {"full_1000mhz_110": 12.5}
+    return result
+
+
+def test_full_case_known_rise_stays_high(monkeypatch, tmp_path):
+    print("output high from launch 43.5 to the end: first read at logic cycle 6, then 26 whole cycles")
+    result = full_run(monkeypatch, tmp_path, 43.5, 1e9)
+    assert (result["first"], result["held"], result["counted"]) == (6, 26, True)
+    assert result["rise_vctrl"] == pytest.approx(0.35 + 0.002 * 48, abs=1e-4)
+    assert result["end_vctrl"] == pytest.approx(0.35 + 0.002 * 256.25, abs=1e-3)
+    assert result["lowest_flag"] == pytest.approx(0.7)
+
+
+def test_full_case_break_does_not_count(monkeypatch, tmp_path):
+    print("output high from launch 43.5 to 100.5: read high at logic cycles 6 to 12, six whole cycles")
+    result = full_run(monkeypatch, tmp_path, 43.5, 100.5)
+    assert (result["first"], result["held"], result["counted"]) == (6, 6, False)
+
+
+def test_full_case_fifteen_cycles_do_not_count(monkeypatch, tmp_path):
+    print("output high from launch 15.5 to 140.5: logic cycles 2 to 17, fifteen whole cycles, one short")
+    result = full_run(monkeypatch, tmp_path, 15.5, 140.5)
+    assert (result["first"], result["held"], result["counted"]) == (2, 15, False)
+    result = full_run(monkeypatch, tmp_path, 15.5, 148.5)
+    assert (result["first"], result["held"], result["counted"]) == (2, 16, True)
+
+
+def test_full_case_never_high(monkeypatch, tmp_path):
+    print("an output that never rises is not counted")
+    result = full_run(monkeypatch, tmp_path, 1e9, 2e9)
+    assert (result["first"], result["held"], result["counted"]) == (None, 0, False)
+
+
+def test_full_case_truncated_run_fails(monkeypatch, tmp_path):
+    print("a waveform that ends short of the deck's stop fails")
+    base = fake_full_run(43.5, 1e9)
+
+    def short(settings, body, stop, probes, initial, folder, name):
+        return base(settings, body, stop / 2, probes, initial, folder, name)
+    monkeypatch.setattr(rail_detect, "run_held", short)
+    monkeypatch.setattr(rail_detect.spice, "work_folder", lambda name: tmp_path)
+    with pytest.raises(rail_detect.measure.MeasurementError):
+        rail_detect.full_case({"vdd": 0.7}, {}, 0.35, rail_detect.ENDS[0], 1.1, {})
+
+
+def test_full_refused_under_signoff(monkeypatch):
+    print("--full refuses to run under signoff")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/nowhere")
+    monkeypatch.setattr(sys, "argv", ["rail_detect.py", "--full"])
+    with pytest.raises(SystemExit) as stopped:
+        rail_detect.main()
+    assert "by hand only" in str(stopped.value.code)
