@@ -85,8 +85,8 @@ MAP_RAMP = 100e-12
 # Release deck: one logic cycle of eight reference cycles after the first, which carries the start
 RELEASE_CYCLES = 9
 # Full held runs by hand: logic cycles the flag must stay high after its first rise, the reference cycles
-# of a logic cycle, and the logic cycles of each deck. The map puts the first rise within eight logic cycles
-# at every corner, so 32 leaves at least eight to spare.
+# of a logic cycle, and the logic cycles of each deck. The first high reading came by logic cycle 7 at tt,
+# ss and ff, so 32 leaves nine to spare.
 FULL_HELD_CYCLES = 16
 LOGIC_DIVIDE = 8
 FULL_LIMIT = 32

@@ -144,6 +144,7 @@ SciPy, matplotlib, pytest and cocotb.
 | `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
 | `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
+| `make rail` | Runs each held line of the rail detector as one transient of 32 logic cycles at tt, ss and ff, by hand outside CI (design note on the rail detector) |
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
 each bench by configuration and the wall time. On 8 cores the CI run at commit beb559d took 48 minutes 54

@@ -99,6 +99,9 @@ then never turns back into the window while the line is held, so the logic sees 
 cycles as the line stays held, 16 and more. The bench does not run 128 reference cycles a case on the loop
 capacitor, which would cost about 80 CPU seconds a case at 2 ps.
 
+The by-hand option `--full` of the same bench, which `make rail` runs at tt, ss and ff, gives that direct
+evidence outside CI (see Full held runs by hand below).
+
 | Row | Figure | Limit |
 |---|---|---|
 | rail_window | window_error_mv | 25 mV |
@@ -176,6 +179,58 @@ The loop bench at tt with the detector in the top (`signoff sim signoff/dll.toml
 2d93619, 1670 CPU seconds) met every row: locked 1, static phase error 0.154 ps, bandwidth 14.94 MHz, model
 error 9.06 %, power 2.615 mW, and rail_flagged_cycles 0, with `outside` low in all 18 reference cycles of each
 ten-cycle run. The top has 1405 transistors with the detector's 21.
+
+### Full held runs by hand
+
+These runs are not part of CI. They show directly what the charge map of the CI bench argues, that a held line
+keeps `outside` high for 16 logic cycles and more. You run them with `make rail`, which runs
+`benches/rail_detect.py --full --corner C` at tt, ss and ff one after the other and exits non-zero when any
+case fails. Set `SPICE_SLOT_FOLDER` first where other benches share the machine. Signoff refuses the option.
+
+Each run measures the window and the lock points as the CI bench does, and then runs each of the four held
+cases as one transient on the same ideal taps, real PFD, pump, bias and detector as the map and release decks.
+The control starts on the loop capacitor at the lock point of the end's searched band that the bench finds,
+nothing holds it, and the pump runs it out. The deck lasts 32 logic cycles of eight reference cycles, a limit
+by count. `outside` is read against vdd/2 at the first rising edge of tap 0 and at every eighth one after, the
+sampling edges of a logic clock at reference divided by eight. Reading 0 falls before the PFD is enabled. The
+run prints the logic cycle of the first high reading, the whole logic cycles from it to the last high reading
+before any low one, and the control at the end of the deck. A case counts when those whole cycles are 16 or
+more. The run also prints the lowest output over those cycles in every sample, not just at the readings.
+
+Every figure below comes from the schematic, from one run of `make rail` at commit 2db16f4 (the bench and
+measurement code of commit d38e07c are the same), run by hand outside CI with `SPICE_SLOT_FOLDER` set. Every
+full deck ran through at its first step of 2 ps, and none ran again at 1 ps. The lock point is the one of the
+search's band, 4 and 9 at tt, 0 and 4 at ss, 10 and 15 at ff.
+
+| Case | Figure | tt | ss | ff |
+|---|---|---|---|---|
+| 1.0 GHz, 1.1 periods | Lock point, control at the first high reading | 0.3155, 0.5250 V | 0.2800, 0.4836 V | 0.3673, 0.5655 V |
+| | First high reading, whole logic cycles high after it | 5, 27 | 7, 25 | 3, 29 |
+| | Control at the end, lowest output in the high cycles | 0.6656 V, 0.700 V | 0.6155 V, 0.665 V | 0.7106 V, 0.735 V |
+| 1.0 GHz, 0.85 periods | Lock point, control at the first high reading | 0.3155, 0.1875 V | 0.2800, 0.1862 V | 0.3673, 0.1815 V |
+| | First high reading, whole logic cycles high after it | 3, 29 | 3, 29 | 3, 29 |
+| | Control at the end, lowest output in the high cycles | 0.0166 V, 0.700 V | 0.0249 V, 0.632 V | 0.0115 V, 0.735 V |
+| 0.75 GHz, 1.1 periods | Lock point, control at the first high reading | 0.3351, 0.5742 V | 0.2880, 0.4816 V | 0.3471, 0.6153 V |
+| | First high reading, whole logic cycles high after it | 4, 28 | 5, 27 | 3, 29 |
+| | Control at the end, lowest output in the high cycles | 0.6720 V, 0.700 V | 0.6240 V, 0.665 V | 0.7152 V, 0.735 V |
+| 0.75 GHz, 0.85 periods | Lock point, control at the first high reading | 0.3351, 0.1649 V | 0.2880, 0.1643 V | 0.3471, 0.1856 V |
+| | First high reading, whole logic cycles high after it | 3, 29 | 3, 29 | 2, 30 |
+| | Control at the end, lowest output in the high cycles | 0.0131 V, 0.700 V | 0.0199 V, 0.665 V | 0.0092 V, 0.735 V |
+| All | Cases counted, 16 whole logic cycles or more | 4 of 4 | 4 of 4 | 4 of 4 |
+| All | CPU seconds of the full decks, 1.0 GHz 1.1 and 0.85, 0.75 GHz 1.1 and 0.85 | 264.7, 249.7, 302.0, 296.9 | 283.0, 283.1, 323.6, 319.8 | 275.4, 268.6, 279.1, 282.1 |
+| All | CPU seconds of the run, window and short lines included | 1135.9 | 1235.9 | 1144.7 |
+| All | Wall time, two decks at a time | 624 s | 1411 s | 590 s |
+
+Every case counted at every corner, so the runs show what the charge map argues. In every case `outside`
+stayed high from its first high reading to the end of the deck with no low reading and no sample under vdd/2,
+so the whole cycles high are the deck's limit of 32 less the first high reading. The control at the end lies
+within 3 mV of the map's stop level of the CI run on commit cb23832 in every case (tt 0.665, 0.018, 0.672 and
+0.014 V in the order of the table). The slowest first rise is the 1.0 GHz line held at 1.1 periods at ss, at
+reading 7, 56 reference cycles after the first launch. That case has the longest way to run, 195 mV from the
+lock point to the high threshold, with 1.82 fC of net charge a cycle at the threshold in the CI run. The
+estimate above of about five logic cycles is short for that case, and the logic still sees 25 high readings. The wall time at ss includes waits for
+processor slots held by other benches. The run folders under `build/runs/` are shared by the corners, so only
+the decks and logs of the last corner, ff, are kept there, and the figures above come from the printed log.
 
 ## Not done
 
