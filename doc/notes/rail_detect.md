@@ -198,7 +198,8 @@ before any low one, and the control at the end of the deck. A case counts when t
 more. The run also prints the lowest output over those cycles in every sample, not just at the readings.
 
 Every figure below comes from the schematic, from one run of `make rail` at commit 2db16f4 (the bench and
-measurement code of commit d38e07c are the same), run by hand outside CI with `SPICE_SLOT_FOLDER` set. Every
+measurement code of commit d38e07c are the same, and its target there stopped at the first failing corner in
+place of running on), run by hand outside CI with `SPICE_SLOT_FOLDER` set. Every
 full deck ran through at its first step of 2 ps, and none ran again at 1 ps. The lock point is the one of the
 search's band, 4 and 9 at tt, 0 and 4 at ss, 10 and 15 at ff.
 
