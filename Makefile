@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim loop logic check test signoff margins line blocks clean
+.PHONY: all venv sim loop logic check test signoff margins line blocks rail clean
 
 all: sim
 
@@ -77,6 +77,16 @@ margins: venv
 # Design sweeps by hand
 line: venv
 	$(PY) benches/line.py --plot
+
+# Held lines of the rail detector as whole transients, one corner after another, each run whatever the last gave
+rail: venv
+	@echo "make: rail detector held lines, full transients at tt, ss and ff"
+	@status=0; \
+	for corner in tt ss ff; do \
+	  echo "make: rail detector held lines at $$corner"; \
+	  $(PY) benches/rail_detect.py --full --corner $$corner || status=1; \
+	done; \
+	exit $$status
 
 blocks: venv
 	$(PY) benches/pfd_block.py
