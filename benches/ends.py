@@ -33,6 +33,10 @@ TAIL_CYCLES = 2           # cycles after the judged ones, so the last judged lau
 BRIDGE_DELAY = 10e-12     # delay of the bridges into the logic and of the logic's outputs
 TRUNCATION_TOLERANCE = 7  # ngspice's trtol without XSPICE devices
 LOGIC_EDGE = 20e-12       # edges of the logic's outputs, which reach the top through 50 ohm
+# Every start stopped on the loop bench's 3 ps step after 13 to 25 CPU minutes and ran through at 2 ps
+# with chgtol=1e-16, so the starts begin at 2 ps and keep a retry at 1 ps (ends note).
+START_STEP = 2e-12
+START_RETRY = 1e-12
 WRAPPER = ROOT / "tb" / "ends_start.sv"
 LOGIC_SOURCES = [ROOT / "rtl" / "dll_word_decode.sv", WRAPPER]
 WORDS = [f"word{k}" for k in range(6)]
@@ -129,7 +133,7 @@ def run_start(settings, end, band, rail, cycles):
     stop = stop_time(period, cycles)
     log(f"{end['name']} {rail} rail: band {band}, control at {level:.3f} V, {stop * 1e9:.1f} ns")
     seconds = dll.simulate(f"rail start at {end['name']} from the {rail} rail", settings, body, stop, [], PROBES,
-                           initial, folder, "start", step=dll.TEN_STEP, retry=dll.TEN_RETRY, chain=False,
+                           initial, folder, "start", step=START_STEP, retry=START_RETRY, chain=False,
                            charge=dll.TEN_CHARGE)
     return dll.read_waves(folder, PROBES, stop), seconds
 

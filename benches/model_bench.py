@@ -30,6 +30,9 @@ LINE_STEP = 5e-12
 # The short line at 7 ps kept every band delay within 0.17 % of its 5 ps run at tt, ss and ff and cost
 # 30 % less at tt and ss. At ff every deck stopped on its 7 ps step, so the fast process keeps 5 ps.
 SHORT_LINE_STEP = 7e-12
+# The deck of every band at the mid preset stopped on its 7 ps step and on its 2 ps retry at tt, and ran
+# at 1 ps, 3 ps and 5 ps (ends note), so it takes 5 ps at every corner.
+MIDDLE_LINE_STEP = 5e-12
 KICK_STEP = 2e-12
 # Steps of further tries after a run stops on its time step, as the 5 ps step did at ff
 RETRY_STEPS = (2e-12, 1e-12)
@@ -282,6 +285,8 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=
     name = f"line_{vctrl * 1000:.0f}mv"
     folder = spice.work_folder(f"model/{settings['name']}/{name}")
     step = LINE_STEP if settings["process"] == "ff" else SHORT_LINE_STEP
+    if math.isclose(vctrl, settings["vdd"] / 2, abs_tol=1e-9) and len(bands) == BANDS:
+        step = MIDDLE_LINE_STEP
     text, timing, stop = delay_deck(settings, vctrl, slots, step)
     timing = timing[1:]
     log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
