@@ -83,6 +83,13 @@ FAST_TEN_STEP = 1.25e-12
 TEN_STEP = 3e-12
 TEN_CHARGE = "1e-16"
 TEN_RETRY = 2e-12
+# With the interpolator in the top both ten-cycle runs at tt stopped on their 3 ps step in every run and
+# ran through at 2 ps, so tt starts at 2 ps (note on the ten-cycle stop at tt). Keyed by process.
+TEN_STEPS = {"tt": 2e-12, "ss": TEN_STEP, "ff": FAST_TEN_STEP}
+# First pairing of the steady decay. Pairing 0 carries no correction, pairing 1 only the first launch's
+# share of one, and the correction from pairing 1 to 2 still carries the rest of the first. From pairing 2
+# on the corrections fall by the loop's steady ratio, within 5 % in G for the shares and tails fitted so far.
+STEADY_FIRST = 2
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -950,6 +957,41 @@ def one_series_fit(errors, start):
     return {"gain": gain, "share": share, "tail": tail, "spe": spe * scale, "rms": rms}
 
 
+def steady_decay(errors, first=STEADY_FIRST):
+    """Per-cycle decay of the phase error after the first correction, the quantity the model's G gives.
+
+    The corrections d_n = e_n+1 - e_n from pairing first on fall as r^n whatever the static phase error,
+    so r comes from a least-squares line through log |d_n|, and G = 1 - r. Returns r, G and the smallest
+    and largest ratio of successive corrections. Corrections of both signs, a zero one or an r outside 0
+    to 1 give NaN, because no steady decay was found.
+    """
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or len(values) < first + 4 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{values.size} phase errors, at least {first + 4} finite ones needed")
+    corrections = np.diff(values[first:])
+    nothing = {"ratio": float("nan"), "gain": float("nan"), "lowest": float("nan"), "highest": float("nan")}
+    if np.any(corrections == 0) or not (np.all(corrections > 0) or np.all(corrections < 0)):
+        return nothing
+    ratios = corrections[1:] / corrections[:-1]
+    slope = np.polyfit(np.arange(len(corrections), dtype=float), np.log(np.abs(corrections)), 1)[0]
+    ratio = float(np.exp(slope))
+    if not 0 < ratio < 1:
+        return {**nothing, "ratio": ratio}
+    return {"ratio": ratio, "gain": 1 - ratio, "lowest": float(ratios.min()), "highest": float(ratios.max())}
+
+
+def model_errors(model_gains, transistor_gains):
+    """Error of each end's model G against its steady transistor decay in percent, and the largest."""
+    model = np.asarray(model_gains, dtype=float)
+    transistor = np.asarray(transistor_gains, dtype=float)
+    if model.shape != transistor.shape or model.size == 0:
+        raise measure.MeasurementError(f"{model.size} model gains and {transistor.size} transistor gains")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.all(transistor > 0)):
+        raise measure.MeasurementError(f"gains {model.tolist()} and {transistor.tolist()} are not all positive")
+    errors = 100 * np.abs(model - transistor) / transistor
+    return errors.tolist(), float(errors.max())
+
+
 def correction_ok(errors, start, sign):
     """A line started long (sign +1) reads a negative error before and after enable, and the loop pulls it
     toward zero, so the last error is smaller and on the near side of the first."""
@@ -1014,10 +1056,11 @@ def ten_cycle_run(settings, end, sweep, cost):
         f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
     # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
     # The header already sets chgtol=1e-16 at the fast process.
+    step = TEN_STEPS[settings["process"]]
     if settings["process"] == "ff":
-        step, retry, charge = FAST_TEN_STEP, RETRY_STEP, None
+        retry, charge = RETRY_STEP, None
     else:
-        step, retry, charge = TEN_STEP, TEN_RETRY, TEN_CHARGE
+        retry, charge = TEN_RETRY, TEN_CHARGE
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
                        step=step, retry=retry, chain=False, charge=charge)
     cost[f"ten_{end['name']}_{side}"] = seconds
@@ -1056,10 +1099,13 @@ def ten_cycle_run(settings, end, sweep, cost):
     word_ok = all(one_period_word(bits) for bits, _ in words)
     sign_ok = correction_ok(errors, start_offset, sign)
     fit = one_series_fit(errors, start_offset)
+    steady = steady_decay(errors)
     log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, correction of the "
         f"right sign {sign_ok}, G {fit['gain']:.4f} with {fit['share']:.2f} of each correction on the next launch and "
         f"a tail ratio of {fit['tail']:.2f}, static phase error {fit['spe'] * 1e12:.2f} ps, fitted from the start "
         f"offset ({fit['rms'] * 1e12:.3f} ps rms)")
+    log(f"{label}: steady decay after the first correction {steady['ratio']:.4f} a cycle (G {steady['gain']:.4f}), "
+        f"successive corrections falling by {steady['lowest']:.3f} to {steady['highest']:.3f}")
 
     # Fill: spacings and combiner delays with the line 3 % off one period
     fill_spacings, fill_combiner = spacing_and_combiner(taps, merged, filled[-2][0] - period / 8,
@@ -1074,7 +1120,8 @@ def ten_cycle_run(settings, end, sweep, cost):
     mask = time_axis > tail_start
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
     return {"sign": sign, "side": side, "errors": errors, "counts": counts, "count_ok": count_ok, "word_ok": word_ok,
-            "sign_ok": sign_ok, "fit": fit, "movement": movement, "movement_ok": movement < FILL_MOVEMENT,
+            "sign_ok": sign_ok, "fit": fit, "steady": steady, "movement": movement,
+            "movement_ok": movement < FILL_MOVEMENT,
             "whole": whole, "target": target, "short_error": short_error,
             "short_ok": abs(short_error) <= SHORT_LINE_BUDGET,
             "start_offset": start_offset, "fill_delays": delays, "fill_spacings": fill_spacings,
@@ -1168,8 +1215,12 @@ def run_all(tasks):
         return {key: future.result() for key, future in futures.items()}
 
 
-def loop_stage(settings):
-    """The specification's two runs at both reference ends, then the model comparison."""
+def loop_stage(settings, ends=None):
+    """The specification's two runs at both reference ends, then the model comparison.
+
+    ends replaces the reference ends in a run by hand.
+    """
+    ends = ENDS if ends is None else ends
     begun = time.time()
     cost = {}
     devices = count_devices([])
@@ -1214,11 +1265,11 @@ def loop_stage(settings):
         settle["line_scale"] = 1.0 if run["short_ok"] else run["whole"] / run["target"]
         return sweep, lock, model_gain, settle, run
 
-    outcome = run_all({end["name"]: (one_end, end) for end in ENDS})
+    outcome = run_all({end["name"]: (one_end, end) for end in ends})
 
     # Judge each end
-    ends = []
-    for end in ENDS:
+    judged = []
+    for end in ends:
         name = end["name"]
         sweep, lock, model_gain, settle, run = outcome[name]
         ten_ok = bool(run["count_ok"] and run["word_ok"] and run["sign_ok"] and run["movement_ok"]
@@ -1232,10 +1283,10 @@ def loop_stage(settings):
             f"{run['fit']['spe'] * 1e12:.2f} ps from the ten-cycle fit")
         log(f"{name}: G of the settling run {settle['gain']:.4f} against {run['fit']['gain']:.4f} of the ten-cycle "
             f"run, {100 * (settle['gain'] / run['fit']['gain'] - 1):+.1f} %")
-        ends.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "run": run, "ten_ok": ten_ok,
-                     "passed": passed, "model_gain": model_gain})
+        judged.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "run": run, "ten_ok": ten_ok,
+                       "passed": passed, "model_gain": model_gain})
 
-    report_two_runs(ends, cost, devices, settling_devices)
+    report_two_runs(judged, cost, devices, settling_devices)
     log(f"done in {time.time() - begun:.0f} s of wall time")
 
 
@@ -1260,20 +1311,27 @@ def report_two_runs(ends, cost, devices, settling_devices):
     else:
         log("bandwidth_mhz cannot be given, the settling of a settling run could not be fitted")
 
-    transistor = [item["run"]["fit"]["gain"] for item in ends]
-    if all(np.isfinite(gain) and gain > 0 for gain in transistor):
-        errors = [100 * abs(item["model_gain"] - gain) / gain for item, gain in zip(ends, transistor)]
-        for item, error in zip(ends, errors):
-            log(f"{item['end']['name']}: G of the model {item['model_gain']:.4f}, G of the ten-cycle transistor "
-                f"run {item['run']['fit']['gain']:.4f}, {error:.1f} %")
-        log("model_error_pct compares the model with the ten-cycle transistor runs, largest over the ends")
-        print(f"model_error_pct = {max(errors):.2f}")
+    # The model's G is its per-cycle decay, so it meets the transistor run's steady decay, not the fit's G,
+    # which trades against the fitted share and tail and moves with the reference frequency.
+    transistor = [item["run"]["steady"]["gain"] for item in ends]
+    try:
+        errors, worst = model_errors([item["model_gain"] for item in ends], transistor)
+    except measure.MeasurementError as error:
+        log(f"model_error_pct cannot be given, a ten-cycle run shows no steady decay ({error})")
     else:
-        log("model_error_pct cannot be given, the decay of a ten-cycle run could not be fitted")
+        for item, error in zip(ends, errors):
+            fit = item["run"]["fit"]
+            log(f"{item['end']['name']}: G of the model {item['model_gain']:.4f} against the steady decay "
+                f"{item['run']['steady']['gain']:.4f} of the ten-cycle run, {error:.1f} % (the fit of the run "
+                f"reads G {fit['gain']:.4f}, first share {fit['share']:.2f}, tail {fit['tail']:.2f})")
+        log("model_error_pct compares the model's G with the steady per-cycle decay of the ten-cycle transistor "
+            "runs after their first correction, largest over the ends")
+        print(f"model_error_pct = {worst:.2f}")
 
     first = ends[0]
     log(f"power_mw comes from the last {TAIL_CYCLES} cycles of the ten-cycle transistor run at "
-        f"{first['end']['freq'] / 1e9:.1f} GHz (4.0 GHz out), without the interpolator, which is not built yet")
+        f"{first['end']['freq'] / 1e9:.1f} GHz (4.0 GHz out), with the interpolator running at code "
+        f"{interpolator.TOP_CODE}")
     print(f"power_mw = {first['run']['power'] * 1e3:.4f}")
     print(f"devices = {devices}")
     print(f"settling_devices = {settling_devices}")
@@ -1298,6 +1356,8 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"short_line_error_{tag}_pct = {run['short_error'] * 100:.3f}")
         print(f"short_line_scaled_{tag} = {int(not run['short_ok'])}")
         print(f"start_offset_{tag}_ps = {run['start_offset'] * 1e12:.3f}")
+        print(f"gain_steady_{tag} = {run['steady']['gain']:.4f}")
+        print(f"decay_ratio_{tag} = {run['steady']['ratio']:.4f}")
         print(f"gain_transistor_{tag} = {run['fit']['gain']:.4f}")
         print(f"spe_transistor_{tag}_ps = {run['fit']['spe'] * 1e12:.3f}")
         print(f"first_share_transistor_{tag} = {run['fit']['share']:.3f}")
@@ -1380,7 +1440,17 @@ def main():
     parser.add_argument("--behavioural", default="", help="blocks to swap for behavioural models in whole, by hand only")
     parser.add_argument("--plot", action="store_true", help="write doc/plots/lock_transient.png after whole")
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner of a run by hand")
+    parser.add_argument("--reference", nargs=2, type=float, metavar=("GHZ", "DUTY"),
+                        help="one reference end of loop in place of both, started short, by hand only")
     args = parser.parse_args()
+    ends = None
+    if args.reference:
+        if "SIGNOFF_NETLIST" in os.environ or args.stage != "loop":
+            raise SystemExit("a reference of your choice is for loop runs by hand only")
+        frequency, duty = args.reference
+        if not (0.5 <= frequency <= 1.5 and 0.3 <= duty <= 0.7):
+            raise SystemExit(f"reference {frequency} GHz at {duty} duty is outside 0.5 to 1.5 GHz and 0.3 to 0.7")
+        ends = [{"name": f"{frequency * 1e3:.0f}mhz", "freq": frequency * 1e9, "duty": duty, "start": ENDS[0]["start"]}]
     behavioural = [name for name in args.behavioural.split(",") if name]
     for name in behavioural:
         if name not in BEHAVIOURAL:
@@ -1392,7 +1462,7 @@ def main():
     settings = spice.corner()
     if args.stage == "loop":
         with spice.chain_bench():
-            loop_stage(settings)
+            loop_stage(settings, ends)
     elif args.stage == "model":
         model_stage(settings)
     else:

@@ -6,6 +6,7 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -121,6 +122,89 @@ def test_one_series_fit_refuses_short_or_garbled(errors, start):
     print("four errors, a NaN error, a NaN start or all zeros cannot be fitted")
     with pytest.raises(measure.MeasurementError):
         dll.one_series_fit(errors, start)
+
+
+# Steady decay after the first correction
+
+def dominant_root(gain, share, tail):
+    """Largest root r of r = 1 - G (share + (1 - share)(1 - tail) / (r - tail)), the lagged loop's steady ratio."""
+    return brentq(lambda r: 1 - r - gain * (share + (1 - share) * (1 - tail) / (r - tail)), 0.5, 1.0)
+
+
+@pytest.mark.parametrize("gain, start, spe", [(0.1, 20 * PS, 0.5 * PS), (0.05, -20 * PS, 0.8 * PS),
+                                              (0.2, 13 * PS, -0.6 * PS), (0.097, -30 * PS, 0.0)])
+def test_steady_decay_known_ratio(gain, start, spe):
+    print(f"errors falling by {1 - gain} a cycle toward {spe / PS:.1f} ps give G {gain} whatever the offset")
+    decay = dll.steady_decay(series(gain, start, spe))
+    assert decay["gain"] == pytest.approx(gain, rel=1e-3)
+    assert decay["lowest"] == pytest.approx(1 - gain, rel=1e-3)
+    assert decay["highest"] == pytest.approx(1 - gain, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain, share, tail", [(0.0855, 0.51, 0.13), (0.1411, 0.57, 0.05), (0.0474, 0.48, 0.14),
+                                              (0.0856, 0.58, 0.04), (0.2377, 0.57, 0.07)])
+def test_steady_decay_lagged_correction(gain, share, tail):
+    print(f"G {gain}, share {share}, tail {tail}: the steady decay is the loop's largest root")
+    steady = 1 - dominant_root(gain, share, tail)
+    decay = dll.steady_decay(series(gain, 20 * PS, 0.3 * PS, share=share, tail=tail))
+    assert decay["gain"] == pytest.approx(steady, rel=0.05)
+
+
+def test_steady_decay_measured_run():
+    print("the 1.0 GHz run at ss on c7f5011 falls by about 0.952 a cycle from pairing 2 on")
+    errors = np.array([18.75, 18.34, 17.55, 16.73, 15.94, 15.18, 14.46, 13.78, 13.12, 12.51]) * PS
+    decay = dll.steady_decay(errors)
+    assert decay["gain"] == pytest.approx(0.0474, abs=0.002)
+    assert decay["lowest"] == pytest.approx(0.924, abs=0.001)
+    assert decay["highest"] == pytest.approx(0.971, abs=0.001)
+
+
+def test_steady_decay_tells_half_and_double_gain():
+    print("G of 0.05 and 0.2 must not pass for 0.1, nor a growing error for a falling one")
+    for gain in (0.05, 0.2):
+        assert abs(dll.steady_decay(series(gain, 20 * PS, 0.3 * PS))["gain"] - 0.1) > 0.04
+    growing = dll.steady_decay(20 * PS * 1.1 ** np.arange(10))
+    assert np.isnan(growing["gain"]) and growing["ratio"] > 1
+
+
+@pytest.mark.parametrize("errors", [np.full(10, 20 * PS), np.array([20, 19, 18, 18.5, 17, 16, 15, 14, 13, 12]) * PS])
+def test_steady_decay_no_decay(errors):
+    print("errors that stay put or turn back show no steady decay, so G is not a number")
+    assert np.isnan(dll.steady_decay(errors)["gain"])
+
+
+@pytest.mark.parametrize("errors", [np.array([20.0, 18.0, 16.5, 15.2, 14.0]) * PS,
+                                    np.array([20.0, 19.0, 18.0, float("nan"), 16.0, 15.0, 14.0]) * PS,
+                                    np.array([]), np.ones((2, 5)) * PS])
+def test_steady_decay_refuses_short_or_garbled(errors):
+    print("five errors, a NaN error, no errors or a table cannot give a steady decay")
+    with pytest.raises(measure.MeasurementError):
+        dll.steady_decay(errors)
+
+
+# Model against transistors
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_errors_largest_in_both_orders(order):
+    print("the row takes the larger error of the two ends, whichever comes first")
+    model, transistor = [0.0900, 0.1264][::order], [0.0904, 0.1527][::order]
+    errors, worst = dll.model_errors(model, transistor)
+    assert worst == pytest.approx(100 * (0.1527 - 0.1264) / 0.1527, rel=1e-6)
+    assert errors[::order][0] == pytest.approx(100 * 0.0004 / 0.0904, rel=1e-6)
+
+
+def test_model_errors_sign_and_scale():
+    print("a model G half or twice the transistors' reads 50 % and 100 %, never less")
+    assert dll.model_errors([0.05], [0.1])[1] == pytest.approx(50.0)
+    assert dll.model_errors([0.2], [0.1])[1] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("model, transistor", [([0.1, 0.12], [0.1, float("nan")]), ([0.1], [0.0]), ([], []),
+                                               ([0.1, 0.12], [0.1]), ([float("nan")], [0.1])])
+def test_model_errors_refuses_missing(model, transistor):
+    print("a missing, zero or unmatched gain gives no row figure")
+    with pytest.raises(measure.MeasurementError):
+        dll.model_errors(model, transistor)
 
 
 # Sign of the correction
