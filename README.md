@@ -105,7 +105,7 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 | Model | The model bench's line and pump measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window, or at three points nearer the window end where the runs' starts need them |
 | Line fit | Short line of the model step, and the smooth behavioural line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
 | Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, static phase error and G from the settling |
-| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, at a 3 ps step with `chgtol=1e-16` at tt and ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, G and the static phase error of the transistor loop, tap spacings, combiner delays and power |
+| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, with `chgtol=1e-16` at a 2 ps step at tt and 3 ps at ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, the steady decay of the transistor loop, G and the static phase error of its fit, tap spacings, combiner delays and power |
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
@@ -119,7 +119,12 @@ run does not stand for the transistor line, so the end fails and the bench names
 static phase error come from one fit to the ten cycles, anchored at the start offset that the run
 measured before pd_en rose, in which each correction reaches the next launch in part and the later
 launches in a falling tail (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares the
-model's G with that G. You run the whole transistor loop at typical with `make sim`.
+model's G, which is its decay in one reference cycle, with the steady decay of the same run. That is 1 - r, where r
+is the ratio by which the corrections of successive cycles fall from the third pairing after enable on, fitted as a
+straight line through their logarithms. The corrections carry no static phase error, and by then the first share of
+each correction and its tail have passed. The fit's G trades against its share and tail and moves with the reference
+frequency while the loop does not, so the bench prints it, the share and the tail beside the row and does not judge
+them. You run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
 bands the search can keep over the control window, the shortest reference pulse that the line passes from

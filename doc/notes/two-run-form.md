@@ -63,6 +63,27 @@ after enable, anchored at e_0, in which each correction reaches the next launch 
 launches in a falling tail (see the note on the fit of one ten-cycle run). The first pairing's launch left tap 0
 before the PFD was released, so it carries no correction.
 
+## Model comparison
+
+The row `model_agreement` (`model_error_pct`) compares like with like. The model's G is the share of a
+phase error that the model corrects in one reference cycle, its per-cycle decay. The transistor side is the
+steady decay of the same ten-cycle run, G = 1 - r, where r is the ratio by which the corrections
+e_n+1 - e_n fall from one cycle to the next from pairing 2 on, from a least-squares line through their
+logarithms. Pairing 0 carries no correction, pairing 1 only the first launch's share of one, and the
+correction from pairing 1 to 2 still carries the rest of the first. The corrections hold no static phase
+error, so e_s does not trade against r as it does in a fit of the errors. The row is the larger of
+|G_model - G_steady| / G_steady over the two ends, with its limit of 20 %.
+
+A correction that reaches the next launch only in part, with the rest on later launches, makes the loop's
+steady decay faster than G of the fit of one series, because the later part acts on the larger error of an
+earlier cycle. For the shares and tails fitted so far (0.48 to 0.58 and 0.02 to 0.14) the steady G lies
+3 to 19 % above the fitted G (largest root of the lagged decay). The fit reads G, the first share and the tail together from ten errors, and
+its G moved with the reference frequency while the loop did not (the run at 0.87 GHz below), so the
+bench prints the fit's G, share, tail and static phase error beside the row and does not judge them. The
+bench prints `gain_steady_END`, `decay_ratio_END` and the smallest and largest ratio of successive
+corrections in its log. `tests/test_loop_runs.py` checks the steady decay against known decays, the largest
+root of lagged decays, the ss series of the fit note, half and double G, and garbled input.
+
 ## Results of the one-run form
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists
