@@ -76,12 +76,12 @@ error, so e_s does not trade against r as it does in a fit of the errors. The ro
 
 A correction that reaches the next launch only in part, with the rest on later launches, makes the loop's
 steady decay faster than G of the fit of one series, because the later part acts on the larger error of an
-earlier cycle. For the shares and tails fitted so far (0.48 to 0.58 and 0.02 to 0.14) the steady G lies
-3 to 19 % above the fitted G (largest root of the lagged decay). The fit reads G, the first share and the tail together from ten errors, and
-its G moved with the reference frequency while the loop did not (the run at 0.87 GHz below), so the
-bench prints the fit's G, share, tail and static phase error beside the row and does not judge them. The
-bench prints `gain_steady_END`, `decay_ratio_END` and the smallest and largest ratio of successive
-corrections in its log. `tests/test_loop_runs.py` checks the steady decay against known decays, the largest
+earlier cycle. For the shares and tails fitted so far (0.48 to 0.58 and 0.02 to 0.14) the largest root
+of the lagged decay puts the steady G 3 to 19 % above the fitted G. The fit reads G, the first share and
+the tail together from ten errors, and its G moved with the reference frequency while the loop did not
+(the run at 0.87 GHz below), so the bench prints the fit's G, share, tail and static phase error beside
+the row and does not judge them. The bench prints `gain_steady_END` and `decay_ratio_END`, and the
+smallest and largest ratio of successive corrections in its log. `tests/test_loop_runs.py` checks the steady decay against known decays, the largest
 root of lagged decays, the ss series of the fit note, half and double G, and garbled input.
 
 ## Results of the one-run form
