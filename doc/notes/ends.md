@@ -146,3 +146,37 @@ Every start stopped on its 3 ps step and ran again at 2 ps.
 
 The bench took 5052 CPU seconds (84.2 minutes) with 17 s for the short line, and 2853 s of wall time on a
 machine whose eight processor slots were shared with other benches.
+
+## Steps that run through
+
+In every recorded run up to the CI run at commit beb559d, each start stopped on its 3 ps step (the loop
+bench's ten-cycle step, with `chgtol=1e-16`) after 13 to 25 CPU minutes on a slower machine and ran again
+at 2 ps, and the short line at the mid preset stopped on its 7 ps step and on its 2 ps retry and ran at
+1 ps. A run that stops pays for the stopped try as well. Each deck now starts at a step that ran through.
+
+| Deck | Corner | Step before | Step now | What was run |
+|---|---|---|---|---|
+| Short line, every band at the mid preset (350 mV) | tt | 7 ps, then 2 ps, then 1 ps | 5 ps | By hand at tt, the deck stopped at 10.89 ns on node ref at 7 ps and at 24.91 ns on a band source at 2 ps, and ran through at 1 ps (97 CPU s), 3 ps (33 s) and 5 ps (19 s) |
+| Each of the four starts | tt | 3 ps, then 2 ps | 2 ps, retry at 1 ps | The run below, no start stopped |
+
+The bench is rated at typical only, so these decks run at no other corner. The short line at the mid
+preset is the model bench's deck, so the model, loop, line, match and dj benches take its 5 ps too. At
+5 ps every band delay lay within 1 ps of the run at 1 ps (699 against 698 ps in band 0, 1766 ps in both
+in band 15), and the search kept bands 4 and 9 as before.
+
+`signoff sim signoff/dll.toml ends --corner tt` on commit c424fc3 (schematic netlists, 1384 transistors in
+the top) met the row with `ends_locked = 2`. Every start was captured at the same cycle as before and held
+one period to the end, and none stopped on its step.
+
+| End | Rail | Capture cycle | Time points at 2 ps | CPU s |
+|---|---|---|---|---|
+| 1.0 GHz | 0 V | 27 of 34 | 23,548 | 901.4 |
+| 1.0 GHz | vdd | 14 of 18 | 14,958 | 568.0 |
+| 0.75 GHz | 0 V | 20 of 34 | 30,595 | 1122.8 |
+| 0.75 GHz | vdd | 2 of 18 | 19,320 | 657.6 |
+
+The bench took 3276 CPU seconds (54.6 minutes), 26.5 of them for the short line, on a machine whose eight
+processor slots were shared with the dj benches of other work trees, where each run costs more CPU time
+than on idle cores. The starts took 0.57 to 0.90 of their CPU time in the run at commit 81ebfae, which
+stopped once each. The bench is still over the plan's 25 CPU minutes, which the plan reaches by ending each
+start at its capture.
