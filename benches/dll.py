@@ -1283,8 +1283,12 @@ def loop_stage(settings, ends=None):
             f"{run['fit']['spe'] * 1e12:.2f} ps from the ten-cycle fit")
         log(f"{name}: G of the settling run {settle['gain']:.4f} against {run['fit']['gain']:.4f} of the ten-cycle "
             f"run, {100 * (settle['gain'] / run['fit']['gain'] - 1):+.1f} %")
+        # The ten-cycle run decays from its held control, 3 % of a period off lock, for design only
+        start_gain = float(params.gain(end["freq"], sweep["band"], run["start"]["vctrl"]))
+        log(f"{name}: G of the model {model_gain:.4f} at lock and {start_gain:.4f} at the ten-cycle run's held control "
+            f"{run['start']['vctrl']:.4f} V")
         judged.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "run": run, "ten_ok": ten_ok,
-                       "passed": passed, "model_gain": model_gain})
+                       "passed": passed, "model_gain": model_gain, "start_gain": start_gain})
 
     report_two_runs(judged, cost, devices, settling_devices)
     log(f"done in {time.time() - begun:.0f} s of wall time")
@@ -1350,6 +1354,7 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"movement_{tag}_ps = {settle['movement'] * 1e12:.3f}")
         print(f"gain_settling_{tag} = {settle['gain']:.4f}")
         print(f"gain_model_{tag} = {item['model_gain']:.4f}")
+        print(f"gain_model_held_{tag} = {item['start_gain']:.4f}")
         print(f"ten_cycles_ok_{tag} = {int(item['ten_ok'])}")
         log(f"{tag}: the ten-cycle run started {run['side']}")
         print(f"fill_movement_{tag}_ps = {run['movement'] * 1e12:.3f}")

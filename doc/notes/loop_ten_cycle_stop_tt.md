@@ -21,4 +21,8 @@ traced.
 
 ## Fix
 
-None yet. The retry at 2 ps gives the figures, and costs about 420 CPU seconds more at tt.
+The ten-cycle runs at tt now start at 2 ps, where every stopped run of the top with the interpolator
+ran through, and keep a retry at 1 ps. In `signoff sim signoff/dll.toml loop --corner tt` on commit
+1e9385e neither run stopped, and they took 543 and 575 CPU seconds on a machine shared with other
+benches, against 601 and 777 seconds for the retries alone in the run above. The stops at 3 ps were not
+traced further. The note on the settling run step gives the step of every deck at every corner.
