@@ -86,10 +86,10 @@ TEN_RETRY = 2e-12
 # With the interpolator in the top both ten-cycle runs at tt stopped on their 3 ps step in every run and
 # ran through at 2 ps, so tt starts at 2 ps (note on the ten-cycle stop at tt). Keyed by process.
 TEN_STEPS = {"tt": 2e-12, "ss": TEN_STEP, "ff": FAST_TEN_STEP}
-# First pairing of the steady decay. Pairing 0 carries no correction, pairing 1 only the first launch's
-# share of one, and the correction from pairing 1 to 2 still carries the rest of the first. From pairing 2
-# on the corrections fall by the loop's steady ratio, within 5 % in G for the shares and tails fitted so far.
-STEADY_FIRST = 2
+# First pairing of the steady decay. Pairing 0 carries no correction, so the errors fall by the loop's
+# per-cycle decay from pairing 1 on. The corrections themselves fall faster than the errors where G rises
+# as the control moves toward lock, and read G 0.089 at 0.87 GHz where the errors read 0.097 (two-run note).
+STEADY_FIRST = 1
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -957,25 +957,27 @@ def one_series_fit(errors, start):
     return {"gain": gain, "share": share, "tail": tail, "spe": spe * scale, "rms": rms}
 
 
-def steady_decay(errors, first=STEADY_FIRST):
-    """Per-cycle decay of the phase error after the first correction, the quantity the model's G gives.
+def steady_decay(errors, spe, first=STEADY_FIRST):
+    """Per-cycle decay of the phase error after the first pairing, the quantity the model's G gives.
 
-    The corrections d_n = e_n+1 - e_n from pairing first on fall as r^n whatever the static phase error,
-    so r comes from a least-squares line through log |d_n|, and G = 1 - r. Returns r, G and the smallest
-    and largest ratio of successive corrections. Corrections of both signs, a zero one or an r outside 0
-    to 1 give NaN, because no steady decay was found.
+    The errors from pairing first on, less the static phase error spe, fall by r a cycle, from a
+    least-squares line through log |e_n - spe|, and G = 1 - r. Returns r, G and the smallest and largest
+    ratio of successive errors. Errors on both sides of spe, or one on it, or an r outside 0 to 1 give NaN,
+    because no steady decay was found.
     """
     values = np.asarray(errors, dtype=float)
-    if values.ndim != 1 or len(values) < first + 4 or not np.all(np.isfinite(values)):
-        raise measure.MeasurementError(f"{values.size} phase errors, at least {first + 4} finite ones needed")
-    corrections = np.diff(values[first:])
+    if values.ndim != 1 or len(values) < first + 4 or not np.all(np.isfinite(values)) or not np.isfinite(spe):
+        raise measure.MeasurementError(f"{values.size} phase errors and a static phase error of {spe}, at least "
+                                       f"{first + 4} finite errors and a finite static phase error needed")
+    offsets = values[first:] - spe
     nothing = {"ratio": float("nan"), "gain": float("nan"), "lowest": float("nan"), "highest": float("nan")}
-    if np.any(corrections == 0) or not (np.all(corrections > 0) or np.all(corrections < 0)):
+    if np.any(offsets == 0) or not (np.all(offsets > 0) or np.all(offsets < 0)):
         return nothing
-    ratios = corrections[1:] / corrections[:-1]
-    slope = np.polyfit(np.arange(len(corrections), dtype=float), np.log(np.abs(corrections)), 1)[0]
+    ratios = offsets[1:] / offsets[:-1]
+    slope = np.polyfit(np.arange(len(offsets), dtype=float), np.log(np.abs(offsets)), 1)[0]
     ratio = float(np.exp(slope))
-    if not 0 < ratio < 1:
+    # Errors that stay put fit a ratio within rounding of 1
+    if not 0 < ratio < 1 - 1e-9:
         return {**nothing, "ratio": ratio}
     return {"ratio": ratio, "gain": 1 - ratio, "lowest": float(ratios.min()), "highest": float(ratios.max())}
 
@@ -1099,13 +1101,10 @@ def ten_cycle_run(settings, end, sweep, cost):
     word_ok = all(one_period_word(bits) for bits, _ in words)
     sign_ok = correction_ok(errors, start_offset, sign)
     fit = one_series_fit(errors, start_offset)
-    steady = steady_decay(errors)
     log(f"{label}: four output cycles in every cycle {count_ok}, one-period word {word_ok}, correction of the "
         f"right sign {sign_ok}, G {fit['gain']:.4f} with {fit['share']:.2f} of each correction on the next launch and "
         f"a tail ratio of {fit['tail']:.2f}, static phase error {fit['spe'] * 1e12:.2f} ps, fitted from the start "
         f"offset ({fit['rms'] * 1e12:.3f} ps rms)")
-    log(f"{label}: steady decay after the first correction {steady['ratio']:.4f} a cycle (G {steady['gain']:.4f}), "
-        f"successive corrections falling by {steady['lowest']:.3f} to {steady['highest']:.3f}")
 
     # Fill: spacings and combiner delays with the line 3 % off one period
     fill_spacings, fill_combiner = spacing_and_combiner(taps, merged, filled[-2][0] - period / 8,
@@ -1120,7 +1119,7 @@ def ten_cycle_run(settings, end, sweep, cost):
     mask = time_axis > tail_start
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
     return {"sign": sign, "side": side, "errors": errors, "counts": counts, "count_ok": count_ok, "word_ok": word_ok,
-            "sign_ok": sign_ok, "fit": fit, "steady": steady, "movement": movement,
+            "sign_ok": sign_ok, "fit": fit, "movement": movement,
             "movement_ok": movement < FILL_MOVEMENT,
             "whole": whole, "target": target, "short_error": short_error,
             "short_ok": abs(short_error) <= SHORT_LINE_BUDGET,
@@ -1283,6 +1282,17 @@ def loop_stage(settings, ends=None):
             f"{run['fit']['spe'] * 1e12:.2f} ps from the ten-cycle fit")
         log(f"{name}: G of the settling run {settle['gain']:.4f} against {run['fit']['gain']:.4f} of the ten-cycle "
             f"run, {100 * (settle['gain'] / run['fit']['gain'] - 1):+.1f} %")
+        # Steady decay of the ten-cycle run toward the settling run's static phase error
+        try:
+            run["steady"] = steady_decay(run["errors"], settle["spe"])
+        except measure.MeasurementError as error:
+            log(f"{name}: no steady decay of the ten-cycle run ({error})")
+            run["steady"] = {"ratio": float("nan"), "gain": float("nan"), "lowest": float("nan"),
+                             "highest": float("nan")}
+        steady = run["steady"]
+        log(f"{name}: the ten-cycle errors from pairing {STEADY_FIRST} on fall toward the settling run's static phase "
+            f"error {settle['spe'] * 1e12:+.2f} ps by {steady['ratio']:.4f} a cycle (G {steady['gain']:.4f}), "
+            f"each cycle by {steady['lowest']:.4f} to {steady['highest']:.4f}")
         # The ten-cycle run decays from its held control, 3 % of a period off lock, for design only
         start_gain = float(params.gain(end["freq"], sweep["band"], run["start"]["vctrl"]))
         log(f"{name}: G of the model {model_gain:.4f} at lock and {start_gain:.4f} at the ten-cycle run's held control "
@@ -1329,7 +1339,7 @@ def report_two_runs(ends, cost, devices, settling_devices):
                 f"{item['run']['steady']['gain']:.4f} of the ten-cycle run, {error:.1f} % (the fit of the run "
                 f"reads G {fit['gain']:.4f}, first share {fit['share']:.2f}, tail {fit['tail']:.2f})")
         log("model_error_pct compares the model's G with the steady per-cycle decay of the ten-cycle transistor "
-            "runs after their first correction, largest over the ends")
+            "runs after their first pairing, largest over the ends")
         print(f"model_error_pct = {worst:.2f}")
 
     first = ends[0]

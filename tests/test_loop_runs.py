@@ -124,7 +124,7 @@ def test_one_series_fit_refuses_short_or_garbled(errors, start):
         dll.one_series_fit(errors, start)
 
 
-# Steady decay after the first correction
+# Steady decay after the first pairing
 
 def dominant_root(gain, share, tail):
     """Largest root r of r = 1 - G (share + (1 - share)(1 - tail) / (r - tail)), the lagged loop's steady ratio."""
@@ -134,8 +134,8 @@ def dominant_root(gain, share, tail):
 @pytest.mark.parametrize("gain, start, spe", [(0.1, 20 * PS, 0.5 * PS), (0.05, -20 * PS, 0.8 * PS),
                                               (0.2, 13 * PS, -0.6 * PS), (0.097, -30 * PS, 0.0)])
 def test_steady_decay_known_ratio(gain, start, spe):
-    print(f"errors falling by {1 - gain} a cycle toward {spe / PS:.1f} ps give G {gain} whatever the offset")
-    decay = dll.steady_decay(series(gain, start, spe))
+    print(f"errors falling by {1 - gain} a cycle toward {spe / PS:.1f} ps give G {gain}")
+    decay = dll.steady_decay(series(gain, start, spe), spe)
     assert decay["gain"] == pytest.approx(gain, rel=1e-3)
     assert decay["lowest"] == pytest.approx(1 - gain, rel=1e-3)
     assert decay["highest"] == pytest.approx(1 - gain, rel=1e-3)
@@ -144,42 +144,54 @@ def test_steady_decay_known_ratio(gain, start, spe):
 @pytest.mark.parametrize("gain, share, tail", [(0.0855, 0.51, 0.13), (0.1411, 0.57, 0.05), (0.0474, 0.48, 0.14),
                                               (0.0856, 0.58, 0.04), (0.2377, 0.57, 0.07)])
 def test_steady_decay_lagged_correction(gain, share, tail):
-    print(f"G {gain}, share {share}, tail {tail}: the steady decay is the loop's largest root")
+    print(f"G {gain}, share {share}, tail {tail}: the steady decay is the loop's largest root, above the fit's G")
     steady = 1 - dominant_root(gain, share, tail)
-    decay = dll.steady_decay(series(gain, 20 * PS, 0.3 * PS, share=share, tail=tail))
-    assert decay["gain"] == pytest.approx(steady, rel=0.05)
+    decay = dll.steady_decay(series(gain, 20 * PS, 0.3 * PS, share=share, tail=tail), 0.3 * PS)
+    assert decay["gain"] == pytest.approx(steady, rel=0.02)
+    assert decay["gain"] > gain
 
 
-def test_steady_decay_measured_run():
-    print("the 1.0 GHz run at ss on c7f5011 falls by about 0.952 a cycle from pairing 2 on")
+def test_steady_decay_measured_runs():
+    print("0.87 GHz at tt falls by 0.903 a cycle (G 0.097), the 1.0 GHz run at ss on c7f5011 by 0.951")
+    errors = np.array([28.31, 26.84, 24.39, 22.12, 20.00, 18.09, 16.33, 14.75, 13.30, 11.99]) * PS
+    decay = dll.steady_decay(errors, 0.188 * PS)
+    assert decay["gain"] == pytest.approx(0.097, abs=0.001)
+    assert decay["lowest"] == pytest.approx(0.900, abs=0.001)
+    assert decay["highest"] == pytest.approx(0.908, abs=0.001)
     errors = np.array([18.75, 18.34, 17.55, 16.73, 15.94, 15.18, 14.46, 13.78, 13.12, 12.51]) * PS
-    decay = dll.steady_decay(errors)
-    assert decay["gain"] == pytest.approx(0.0474, abs=0.002)
-    assert decay["lowest"] == pytest.approx(0.924, abs=0.001)
-    assert decay["highest"] == pytest.approx(0.971, abs=0.001)
+    assert dll.steady_decay(errors, 0.615 * PS)["gain"] == pytest.approx(0.0489, abs=0.001)
 
 
 def test_steady_decay_tells_half_and_double_gain():
     print("G of 0.05 and 0.2 must not pass for 0.1, nor a growing error for a falling one")
     for gain in (0.05, 0.2):
-        assert abs(dll.steady_decay(series(gain, 20 * PS, 0.3 * PS))["gain"] - 0.1) > 0.04
-    growing = dll.steady_decay(20 * PS * 1.1 ** np.arange(10))
+        assert abs(dll.steady_decay(series(gain, 20 * PS, 0.3 * PS), 0.3 * PS)["gain"] - 0.1) > 0.04
+    growing = dll.steady_decay(20 * PS * 1.1 ** np.arange(10), 0.0)
     assert np.isnan(growing["gain"]) and growing["ratio"] > 1
 
 
-@pytest.mark.parametrize("errors", [np.full(10, 20 * PS), np.array([20, 19, 18, 18.5, 17, 16, 15, 14, 13, 12]) * PS])
+def test_steady_decay_uses_the_static_phase_error():
+    print("errors falling toward 2 ps read G 0.1 against 2 ps, and slower against 0 ps")
+    errors = series(0.1, 20 * PS, 2 * PS)
+    assert dll.steady_decay(errors, 2 * PS)["gain"] == pytest.approx(0.1, rel=1e-3)
+    assert dll.steady_decay(errors, 0.0)["gain"] < 0.095
+    assert np.isnan(dll.steady_decay(errors, 15 * PS)["gain"])
+
+
+@pytest.mark.parametrize("errors", [np.full(10, 20 * PS), np.array([20, 19, 18, -1, 17, 16, 15, 14, 13, 12]) * PS])
 def test_steady_decay_no_decay(errors):
-    print("errors that stay put or turn back show no steady decay, so G is not a number")
-    assert np.isnan(dll.steady_decay(errors)["gain"])
+    print("errors that stay put or cross the static phase error show no steady decay, so G is not a number")
+    assert np.isnan(dll.steady_decay(errors, 0.0)["gain"])
 
 
-@pytest.mark.parametrize("errors", [np.array([20.0, 18.0, 16.5, 15.2, 14.0]) * PS,
-                                    np.array([20.0, 19.0, 18.0, float("nan"), 16.0, 15.0, 14.0]) * PS,
-                                    np.array([]), np.ones((2, 5)) * PS])
-def test_steady_decay_refuses_short_or_garbled(errors):
-    print("five errors, a NaN error, no errors or a table cannot give a steady decay")
+@pytest.mark.parametrize("errors, spe", [(np.array([20.0, 18.0, 16.5, 15.2]) * PS, 0.0),
+                                         (np.array([20.0, 19.0, 18.0, float("nan"), 16.0, 15.0, 14.0]) * PS, 0.0),
+                                         (np.array([]), 0.0), (np.ones((2, 5)) * PS, 0.0),
+                                         (np.array([20.0, 19.0, 18.0, 17.0, 16.0, 15.0]) * PS, float("nan"))])
+def test_steady_decay_refuses_short_or_garbled(errors, spe):
+    print("four errors, a NaN error, no errors, a table or a NaN static phase error give no steady decay")
     with pytest.raises(measure.MeasurementError):
-        dll.steady_decay(errors)
+        dll.steady_decay(errors, spe)
 
 
 # Model against transistors
