@@ -120,11 +120,10 @@ static phase error come from one fit to the ten cycles, anchored at the start of
 measured before pd_en rose, in which each correction reaches the next launch in part and the later
 launches in a falling tail (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares the
 model's G, which is its decay in one reference cycle, with the steady decay of the same run. That is 1 - r, where r
-is the ratio by which the corrections of successive cycles fall from the third pairing after enable on, fitted as a
-straight line through their logarithms. The corrections carry no static phase error, and by then the first share of
-each correction and its tail have passed. The fit's G trades against its share and tail and moves with the reference
-frequency while the loop does not, so the bench prints it, the share and the tail beside the row and does not judge
-them. You run the whole transistor loop at typical with `make sim`.
+is the ratio by which the run's phase errors fall a cycle from the second pairing after enable on, toward the settling
+run's static phase error, from a least-squares line through the logarithms of their distances to it. The fit's G
+trades against its share and tail and moves with the reference frequency while the loop does not, so the bench prints
+it, the share and the tail beside the row and does not judge them (see the design note on the two-run form). You run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
 bands the search can keep over the control window, the shortest reference pulse that the line passes from

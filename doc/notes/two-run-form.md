@@ -67,22 +67,31 @@ before the PFD was released, so it carries no correction.
 
 The row `model_agreement` (`model_error_pct`) compares like with like. The model's G is the share of a
 phase error that the model corrects in one reference cycle, its per-cycle decay. The transistor side is the
-steady decay of the same ten-cycle run, G = 1 - r, where r is the ratio by which the corrections
-e_n+1 - e_n fall from one cycle to the next from pairing 2 on, from a least-squares line through their
-logarithms. Pairing 0 carries no correction, pairing 1 only the first launch's share of one, and the
-correction from pairing 1 to 2 still carries the rest of the first. The corrections hold no static phase
-error, so e_s does not trade against r as it does in a fit of the errors. The row is the larger of
+steady decay of the same ten-cycle run, G = 1 - r, where r is the ratio by which the phase errors e_n fall
+a cycle from pairing 1 on toward the settling run's static phase error e_s, from a least-squares line
+through log |e_n - e_s|. Pairing 0 carries no correction. The settling run holds the same PFD, pump and
+bias on transistors, and its static phase error is the row `static_phase_error`. The row is the larger of
 |G_model - G_steady| / G_steady over the two ends, with its limit of 20 %.
 
-A correction that reaches the next launch only in part, with the rest on later launches, makes the loop's
-steady decay faster than G of the fit of one series, because the later part acts on the larger error of an
-earlier cycle. For the shares and tails fitted so far (0.48 to 0.58 and 0.02 to 0.14) the largest root
-of the lagged decay puts the steady G 3 to 19 % above the fitted G. The fit reads G, the first share and
-the tail together from ten errors, and its G moved with the reference frequency while the loop did not
-(the run at 0.87 GHz below), so the bench prints the fit's G, share, tail and static phase error beside
-the row and does not judge them. The bench prints `gain_steady_END` and `decay_ratio_END`, and the
-smallest and largest ratio of successive corrections in its log. `tests/test_loop_runs.py` checks the steady decay against known decays, the largest
-root of lagged decays, the ss series of the fit note, half and double G, and garbled input.
+The fit of one series reads G, the first share, the tail and its own e_s together from ten errors, and its
+G moved with the reference frequency while the loop did not (the run at 0.87 GHz below). A correction that
+reaches the next launch only in part, with the rest on later launches, makes the loop's steady decay
+faster than the fit's G, because the later part acts on the larger error of an earlier cycle. For the
+shares and tails fitted so far (0.48 to 0.58 and 0.02 to 0.14) the largest root of the lagged decay lies
+3 to 19 % above the fitted G. The bench prints the fit's G, share, tail and static phase error beside the
+row and does not judge them, and prints `gain_steady_END`, `decay_ratio_END` and `gain_model_held_END`,
+the model's G at the control that the ten-cycle run holds before enable, and logs the smallest and largest
+ratio of successive errors.
+
+A first form took r from the corrections e_n+1 - e_n from pairing 2 on, which hold no static phase error.
+In the run at 0.87 GHz below it read G 0.0889 and 15.1 %, where the errors fell by a steady 0.900 to
+0.908 a cycle. The corrections fell by 0.900 to 0.934 a cycle, noisier than the errors and slower on the
+whole. That fits a G that grows as the control moves toward lock, since the errors fell by 0.909 a cycle
+at first and 0.902 at the end, and each correction is G times its error. The row therefore takes the
+errors.
+`tests/test_loop_runs.py` checks the steady decay against known decays, the largest root of lagged decays
+within 2 %, the 0.87 GHz run and the ss series of the fit note, half and double G, the static phase error
+it is measured against, and garbled input.
 
 ## Results of the one-run form
 
