@@ -96,3 +96,39 @@ moves the stops, and the retries keep a stopped run from failing the bench.
 The loop bench ran by hand at tt, ss and ff with these steps on commit 27a8449 (`signoff sim
 signoff/dll.toml loop --corner CORNER`, the three corners side by side with the crossings and `make sim`),
 with 1.5 ps at ff. Its figures are in the cost note.
+
+## Steps by corner after the interpolator
+
+With the interpolator in the top, the ten-cycle runs at tt stopped on their 3 ps step in every run (note
+on the ten-cycle stop at tt), and the short line of every band at the mid preset stopped on its 7 ps step
+and its 2 ps retry at tt and ran at 1 ps (note on the rail-start bench). Both now start at a step that
+ran through, and every retry stays as a guard. The loop bench ran once at each corner with
+`signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit 1e9385e, ss on 3023667, ff on
+3023667) and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` (on 3023667), one corner after the
+other. No deck of these runs stopped on its step.
+
+| Deck | tt | ss | ss_wire | ff |
+|---|---|---|---|---|
+| Short line, every band at the mid preset | 5 ps (7 ps before) | 5 ps (7 ps before) | 5 ps (7 ps before) | 5 ps |
+| Short line, the searched bands at the other six controls | 7 ps | 7 ps | 7 ps | 5 ps |
+| Fit runs of the behavioural line | 3 ps | 3 ps | 3 ps | 2 ps |
+| Settling runs | 3 ps | 3 ps | 3 ps | 2 ps |
+| Ten-cycle runs, `chgtol=1e-16` | 2 ps (3 ps before) | 3 ps | 3 ps | 1.25 ps |
+
+The ten-cycle runs keep their steps a cycle where a figure is measured. At ss and ss_wire the 3 ps step ran
+through, so they keep it, and tt takes 2 ps, the step of its former retry. The model bench
+(`benches/dll.py model`) runs the same short line decks and was not run here.
+
+| CPU s | tt | ss | ff |
+|---|---|---|---|
+| Model block measurement | 83.0 | | 92.1 |
+| Behavioural line fits | 37 (1.0 GHz, 2 runs) and 21 | | 45 and 54 (2 runs each) |
+| Settling runs | 209 and 217 (65 and 60 cycles) | | 168 and 203 (48 and 45 cycles) |
+| Ten-cycle runs | 543 and 575 | | 537 and 681 |
+| Loop bench in all | 1684 (28.1 minutes) | | 1779 (29.7 minutes) |
+| Loop bench in the CI run at commit beb559d, minutes | 22.1 | 17.4 | 25.1 |
+
+The runs shared the machine's eight processor slots with the dj benches of other work trees, so every
+ngspice run had fewer free cores than in CI, and their CPU times are not comparable one for one with the CI
+run. The tt ten-cycle runs took 543 and 575 s at 2 ps, where in the run on commit 6785cd4 their stopped
+tries and retries at 2 ps took 601 and 777 s.
