@@ -93,6 +93,38 @@ errors.
 within 2 %, the 0.87 GHz run and the ss series of the fit note, half and double G, the static phase error
 it is measured against, and garbled input.
 
+## Results of the steady-decay comparison
+
+These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit efc386d, ss and
+ff on 3023667) and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` (on 3023667), with the
+schematic netlists (1384 transistors in the top, 340 in the settling run). The bench code of the two
+commits is the same. The CI run at commit beb559d read model_error_pct from the fit's G.
+
+| Figure | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| spe_ps | 0.155 | 0.723 | 0.163 | 0.708 |
+| bandwidth_mhz | 14.969 | 8.249 | 25.733 | 8.100 |
+| model_error_pct, steady decay | 13.79 | 12.81 | 19.09 | 12.61 |
+| model_error_pct in the CI run at beb559d, fit's G | 9.1 | 12.2 | 7.7 | 13.6 |
+| 1.0 GHz: G of the model at lock, at the held control | 0.0888, 0.0844 | 0.0477, 0.0444 | 0.1547, 0.1499 | 0.0475, 0.0438 |
+| 1.0 GHz: steady G, ratios of successive errors | 0.0873, 0.911 to 0.919 | 0.0459, 0.953 to 0.958 | 0.1567, 0.839 to 0.853 | 0.0451, 0.953 to 0.959 |
+| 1.0 GHz: fit's G, first share, tail | 0.0840, 0.50, 0.11 | 0.0442, 0.46, 0.12 | 0.1505, 0.53, 0.10 | 0.0443, 0.48, 0.16 |
+| 0.75 GHz: G of the model at lock, at the held control | 0.1272, 0.1355 | 0.0669, 0.0724 | 0.2203, 0.2318 | 0.0663, 0.0708 |
+| 0.75 GHz: steady G, ratios of successive errors | 0.1476, 0.851 to 0.859 | 0.0767, 0.923 to 0.925 | 0.2723, 0.719 to 0.754 | 0.0759, 0.923 to 0.926 |
+| 0.75 GHz: fit's G, first share, tail | 0.1402, 0.56, 0.05 | 0.0759, 0.56, 0.02 | 0.2387, 0.56, 0.07 | 0.0766, 0.56, 0.04 |
+
+At 1.0 GHz the steady decay lies within 1.7 to 5.3 % of the model. At 0.75 GHz it lies 14 to 24 % above
+the model's G (12.6 to 19.1 % of the steady G), which sets the row at every corner, and at ff it leaves
+0.9 % of the limit. Two causes show in these figures, and neither was measured apart. The run starts long
+at 0.75 GHz with the control 11 to 22 mV under lock, where the model's G is 5 to 8 % higher than at lock.
+The later share of each correction, a delay through the bias that the model does not hold, puts the
+steady decay 5 and 14 % above the fit's G at tt and ff, and within 1 % of it at ss and ss_wire. The plan's other form, the model run from the
+same start through its own cycle equations with the bias's delay of the correction, would take both in,
+and the model bench does not measure that delay yet.
+
+### Run at 0.87 GHz
+
 ## Results of the one-run form
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists
