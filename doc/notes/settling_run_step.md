@@ -103,9 +103,10 @@ With the interpolator in the top, the ten-cycle runs at tt stopped on their 3 ps
 on the ten-cycle stop at tt), and the short line of every band at the mid preset stopped on its 7 ps step
 and its 2 ps retry at tt and ran at 1 ps (note on the rail-start bench). Both now start at a step that
 ran through, and every retry stays as a guard. The loop bench ran once at each corner with
-`signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit 1e9385e, ss on 3023667, ff on
+`signoff sim signoff/dll.toml loop --corner CORNER` (tt on commits 1e9385e and efc386d, ss and ff on
 3023667) and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` (on 3023667), one corner after the
-other. No deck of these runs stopped on its step.
+other. No deck of these runs stopped on its step. The run at ss printed its CPU times only to a log that
+the next run replaced, so its column is empty.
 
 | Deck | tt | ss | ss_wire | ff |
 |---|---|---|---|---|
@@ -119,16 +120,18 @@ The ten-cycle runs keep their steps a cycle where a figure is measured. At ss an
 through, so they keep it, and tt takes 2 ps, the step of its former retry. The model bench
 (`benches/dll.py model`) runs the same short line decks and was not run here.
 
-| CPU s | tt | ss | ff |
-|---|---|---|---|
-| Model block measurement | 83.0 | | 92.1 |
-| Behavioural line fits | 37 (1.0 GHz, 2 runs) and 21 | | 45 and 54 (2 runs each) |
-| Settling runs | 209 and 217 (65 and 60 cycles) | | 168 and 203 (48 and 45 cycles) |
-| Ten-cycle runs | 543 and 575 | | 537 and 681 |
-| Loop bench in all | 1684 (28.1 minutes) | | 1779 (29.7 minutes) |
-| Loop bench in the CI run at commit beb559d, minutes | 22.1 | 17.4 | 25.1 |
+| CPU s | tt, 1e9385e | tt, efc386d | ss | ff | ss_wire |
+|---|---|---|---|---|---|
+| Model block measurement | 83.0 | 106.0 | | 92.1 | 55.8 |
+| Behavioural line fits | 57.2 (3 runs) | 71.4 (3 runs) | | 98.7 (4 runs) | 31.4 (2 runs) |
+| Settling runs | 425.6 (65 and 60 cycles) | 355.9 (65 and 60 cycles) | | 371.0 (48 and 45 cycles) | 417.8 (99 and 94 cycles) |
+| Ten-cycle runs, 1.0 and 0.75 GHz | 542.9 and 575.0 | 401.4 and 511.2 | | 536.6 and 681.1 | 263.5 and 356.8 |
+| Loop bench in all | 1683.6 (28.1 minutes) | 1446.0 (24.1 minutes) | | 1779.4 (29.7 minutes) | 1125.2 (18.8 minutes) |
+| Loop bench in the CI run at commit beb559d | 22.1 minutes | | 17.4 minutes | 25.1 minutes | 16.0 minutes |
 
 The runs shared the machine's eight processor slots with the dj benches of other work trees, so every
 ngspice run had fewer free cores than in CI, and their CPU times are not comparable one for one with the CI
 run. The tt ten-cycle runs took 543 and 575 s at 2 ps, where in the run on commit 6785cd4 their stopped
-tries and retries at 2 ps took 601 and 777 s.
+tries and retries at 2 ps took 601 and 777 s. The two tt runs ran the same decks with the same steps and
+gave the same phase errors, locked, spe_ps, bandwidth_mhz and power_mw, and took 1684 and 1446 CPU s
+under different loads. The first still read model_error_pct from the corrections (two-run note).
