@@ -1343,8 +1343,9 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"model_error_pct = {worst:.2f}")
 
     first = ends[0]
+    frequency = first["end"]["freq"]
     log(f"power_mw comes from the last {TAIL_CYCLES} cycles of the ten-cycle transistor run at "
-        f"{first['end']['freq'] / 1e9:.1f} GHz (4.0 GHz out), with the interpolator running at code "
+        f"{frequency / 1e9:.2f} GHz ({4 * frequency / 1e9:.2f} GHz out), with the interpolator running at code "
         f"{interpolator.TOP_CODE}")
     print(f"power_mw = {first['run']['power'] * 1e3:.4f}")
     print(f"devices = {devices}")

@@ -125,6 +125,31 @@ and the model bench does not measure that delay yet.
 
 ### Run at 0.87 GHz
 
+The loop bench ran by hand at tt with one reference end of 0.87 GHz and 45 % duty, started short as the
+1.0 GHz end is, with `build/venv/bin/python benches/dll.py loop --corner tt --reference 0.87 0.45`, on
+commit efc386d (schematic netlists). The option is refused under signoff and leaves the signoff ends as
+they were. A first run on commit 48b5769 took the steady decay from the corrections and read 15.1 %. Both
+runs gave the same phase errors.
+
+| Figure | Value |
+|---|---|
+| Band and control at lock | 7, 0.3584 V |
+| Settling run | settled in 61 cycles, static phase error 0.188 ps, G 0.1037, bandwidth 14.36 MHz |
+| Ten-cycle run, start offset | +28.31 ps, held at 0.3782 V, four output cycles and the one-period word in every cycle, right sign |
+| Phase errors of pairings 0 to 9 | 28.31, 26.84, 24.39, 22.12, 20.00, 18.09, 16.33, 14.75, 13.30, 11.99 ps |
+| Steady decay from pairing 1, toward +0.19 ps | 0.9030 a cycle, G 0.0970, each cycle 0.900 to 0.908 |
+| G of the model at lock, at the held control | 0.1023, 0.0970 |
+| model_error_pct | 5.46 |
+| Fit of one series: G, first share, tail, static phase error | 0.0853, 0.58, 0.04, -1.52 ps |
+| model_error_pct from the fit's G, as before | 19.9 |
+| Supply power at 3.48 GHz out | 2.571 mW |
+| CPU s, first run and this run | 735.9 and 652.0 (ten-cycle run 447.7 and 405.4) |
+
+The steady decay agrees with the finding of the design review, 0.902 to 0.909 a cycle and G about 0.097,
+and lies 5.5 % from the model, where the fit's G lay 19.9 % from it. The fit's G is 12 % under the steady
+decay here, against 3.8 % under it at 1.0 GHz in the tt run above, so the fit's G moves with the reference
+frequency while the steady decay follows the model.
+
 ## Results of the one-run form
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists
