@@ -123,7 +123,8 @@ model's G, which is its decay in one reference cycle, with the steady decay of t
 is the ratio by which the run's phase errors fall a cycle from the second pairing after enable on, toward the settling
 run's static phase error, from a least-squares line through the logarithms of their distances to it. The fit's G
 trades against its share and tail and moves with the reference frequency while the loop does not, so the bench prints
-it, the share and the tail beside the row and does not judge them (see the design note on the two-run form). You run the whole transistor loop at typical with `make sim`.
+it, the share and the tail beside the row and does not judge them (see the design note on the two-run form). You
+run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
 bands the search can keep over the control window, the shortest reference pulse that the line passes from
