@@ -106,7 +106,8 @@ ran through, and every retry stays as a guard. The loop bench ran once at each c
 `signoff sim signoff/dll.toml loop --corner CORNER` (tt on commits 1e9385e and efc386d, ss and ff on
 3023667) and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` (on 3023667), one corner after the
 other. No deck of these runs stopped on its step. The run at ss printed its CPU times only to a log that
-the next run replaced, so its column is empty.
+the next run replaced, so ss ran once more on commit d912004, which has the same bench, with the same
+figures.
 
 | Deck | tt | ss | ss_wire | ff |
 |---|---|---|---|---|
@@ -120,13 +121,13 @@ The ten-cycle runs keep their steps a cycle where a figure is measured. At ss an
 through, so they keep it, and tt takes 2 ps, the step of its former retry. The model bench
 (`benches/dll.py model`) runs the same short line decks and was not run here.
 
-| CPU s | tt, 1e9385e | tt, efc386d | ss | ff | ss_wire |
+| CPU s | tt, 1e9385e | tt, efc386d | ss, d912004 | ff | ss_wire |
 |---|---|---|---|---|---|
-| Model block measurement | 83.0 | 106.0 | | 92.1 | 55.8 |
-| Behavioural line fits | 57.2 (3 runs) | 71.4 (3 runs) | | 98.7 (4 runs) | 31.4 (2 runs) |
-| Settling runs | 425.6 (65 and 60 cycles) | 355.9 (65 and 60 cycles) | | 371.0 (48 and 45 cycles) | 417.8 (99 and 94 cycles) |
-| Ten-cycle runs, 1.0 and 0.75 GHz | 542.9 and 575.0 | 401.4 and 511.2 | | 536.6 and 681.1 | 263.5 and 356.8 |
-| Loop bench in all | 1683.6 (28.1 minutes) | 1446.0 (24.1 minutes) | | 1779.4 (29.7 minutes) | 1125.2 (18.8 minutes) |
+| Model block measurement | 83.0 | 106.0 | 61.5 | 92.1 | 55.8 |
+| Behavioural line fits | 57.2 (3 runs) | 71.4 (3 runs) | 41.3 (2 runs) | 98.7 (4 runs) | 31.4 (2 runs) |
+| Settling runs | 425.6 (65 and 60 cycles) | 355.9 (65 and 60 cycles) | 483.7 (99 and 93 cycles) | 371.0 (48 and 45 cycles) | 417.8 (99 and 94 cycles) |
+| Ten-cycle runs, 1.0 and 0.75 GHz | 542.9 and 575.0 | 401.4 and 511.2 | 274.1 and 319.2 | 536.6 and 681.1 | 263.5 and 356.8 |
+| Loop bench in all | 1683.6 (28.1 minutes) | 1446.0 (24.1 minutes) | 1179.8 (19.7 minutes) | 1779.4 (29.7 minutes) | 1125.2 (18.8 minutes) |
 | Loop bench in the CI run at commit beb559d | 22.1 minutes | | 17.4 minutes | 25.1 minutes | 16.0 minutes |
 
 The runs shared the machine's eight processor slots with the dj benches of other work trees, so every
