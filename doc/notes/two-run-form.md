@@ -63,6 +63,93 @@ after enable, anchored at e_0, in which each correction reaches the next launch 
 launches in a falling tail (see the note on the fit of one ten-cycle run). The first pairing's launch left tap 0
 before the PFD was released, so it carries no correction.
 
+## Model comparison
+
+The row `model_agreement` (`model_error_pct`) compares like with like. The model's G is the share of a
+phase error that the model corrects in one reference cycle, its per-cycle decay. The transistor side is the
+steady decay of the same ten-cycle run, G = 1 - r, where r is the ratio by which the phase errors e_n fall
+a cycle from pairing 1 on toward the settling run's static phase error e_s, from a least-squares line
+through log |e_n - e_s|. Pairing 0 carries no correction. The settling run holds the same PFD, pump and
+bias on transistors, and its static phase error is the row `static_phase_error`. The row is the larger of
+|G_model - G_steady| / G_steady over the two ends, with its limit of 20 %.
+
+The fit of one series reads G, the first share, the tail and its own e_s together from ten errors, and its
+G moved with the reference frequency while the loop did not (the run at 0.87 GHz below). A correction that
+reaches the next launch only in part, with the rest on later launches, makes the loop's steady decay
+faster than the fit's G, because the later part acts on the larger error of an earlier cycle. For the
+shares and tails fitted so far (0.48 to 0.58 and 0.02 to 0.14) the largest root of the lagged decay lies
+3 to 19 % above the fitted G. The bench prints the fit's G, share, tail and static phase error beside the
+row and does not judge them, and prints `gain_steady_END`, `decay_ratio_END` and `gain_model_held_END`,
+the model's G at the control that the ten-cycle run holds before enable, and logs the smallest and largest
+ratio of successive errors.
+
+A first form took r from the corrections e_n+1 - e_n from pairing 2 on, which hold no static phase error.
+In the run at 0.87 GHz below it read G 0.0889 and 15.1 %, where the errors fell by a steady 0.900 to
+0.908 a cycle. The corrections fell by 0.900 to 0.934 a cycle, noisier than the errors and slower on the
+whole. That fits a G that grows as the control moves toward lock, since the errors fell by 0.909 a cycle
+at first and 0.902 at the end, and each correction is G times its error. The row therefore takes the
+errors.
+`tests/test_loop_runs.py` checks the steady decay against known decays, the largest root of lagged decays
+within 2 %, the 0.87 GHz run and the ss series of the fit note, half and double G, the static phase error
+it is measured against, and garbled input.
+
+## Results of the steady-decay comparison
+
+These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit efc386d, ss and
+ff on 3023667) and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` (on 3023667), with the
+schematic netlists (1384 transistors in the top, 340 in the settling run). The bench code of the two
+commits is the same. The CI run at commit beb559d read model_error_pct from the fit's G.
+
+| Figure | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| spe_ps | 0.155 | 0.723 | 0.163 | 0.708 |
+| bandwidth_mhz | 14.969 | 8.249 | 25.733 | 8.100 |
+| model_error_pct, steady decay | 13.79 | 12.81 | 19.09 | 12.61 |
+| model_error_pct in the CI run at beb559d, fit's G | 9.1 | 12.2 | 7.7 | 13.6 |
+| 1.0 GHz: G of the model at lock, at the held control | 0.0888, 0.0844 | 0.0477, 0.0444 | 0.1547, 0.1499 | 0.0475, 0.0438 |
+| 1.0 GHz: steady G, ratios of successive errors | 0.0873, 0.911 to 0.919 | 0.0459, 0.953 to 0.958 | 0.1567, 0.839 to 0.853 | 0.0451, 0.953 to 0.959 |
+| 1.0 GHz: fit's G, first share, tail | 0.0840, 0.50, 0.11 | 0.0442, 0.46, 0.12 | 0.1505, 0.53, 0.10 | 0.0443, 0.48, 0.16 |
+| 0.75 GHz: G of the model at lock, at the held control | 0.1272, 0.1355 | 0.0669, 0.0724 | 0.2203, 0.2318 | 0.0663, 0.0708 |
+| 0.75 GHz: steady G, ratios of successive errors | 0.1476, 0.851 to 0.859 | 0.0767, 0.923 to 0.925 | 0.2723, 0.719 to 0.754 | 0.0759, 0.923 to 0.926 |
+| 0.75 GHz: fit's G, first share, tail | 0.1402, 0.56, 0.05 | 0.0759, 0.56, 0.02 | 0.2387, 0.56, 0.07 | 0.0766, 0.56, 0.04 |
+
+At 1.0 GHz the steady decay lies within 1.7 to 5.3 % of the model. At 0.75 GHz it lies 14 to 24 % above
+the model's G (12.6 to 19.1 % of the steady G), which sets the row at every corner, and at ff it leaves
+0.9 % of the limit. Two causes show in these figures, and neither was measured apart. The run starts long
+at 0.75 GHz with the control 11 to 22 mV under lock, where the model's G is 5 to 8 % higher than at lock.
+The later share of each correction, a delay through the bias that the model does not hold, puts the
+steady decay 5 and 14 % above the fit's G at tt and ff, and within 1 % of it at ss and ss_wire. The plan's other form, the model run from the
+same start through its own cycle equations with the bias's delay of the correction, would take both in,
+and the model bench does not measure that delay yet.
+
+### Run at 0.87 GHz
+
+The loop bench ran by hand at tt with one reference end of 0.87 GHz and 45 % duty, started short as the
+1.0 GHz end is, with `build/venv/bin/python benches/dll.py loop --corner tt --reference 0.87 0.45`, on
+commit efc386d (schematic netlists). The option is refused under signoff and leaves the signoff ends as
+they were. A first run on commit 48b5769 took the steady decay from the corrections and read 15.1 %. Both
+runs gave the same phase errors.
+
+| Figure | Value |
+|---|---|
+| Band and control at lock | 7, 0.3584 V |
+| Settling run | settled in 61 cycles, static phase error 0.188 ps, G 0.1037, bandwidth 14.36 MHz |
+| Ten-cycle run, start offset | +28.31 ps, held at 0.3782 V, four output cycles and the one-period word in every cycle, right sign |
+| Phase errors of pairings 0 to 9 | 28.31, 26.84, 24.39, 22.12, 20.00, 18.09, 16.33, 14.75, 13.30, 11.99 ps |
+| Steady decay from pairing 1, toward +0.19 ps | 0.9030 a cycle, G 0.0970, each cycle 0.900 to 0.908 |
+| G of the model at lock, at the held control | 0.1023, 0.0970 |
+| model_error_pct | 5.46 |
+| Fit of one series: G, first share, tail, static phase error | 0.0853, 0.58, 0.04, -1.52 ps |
+| model_error_pct from the fit's G, as before | 19.9 |
+| Supply power at 3.48 GHz out | 2.571 mW |
+| CPU s, first run and this run | 735.9 and 652.0 (ten-cycle run 447.7 and 405.4) |
+
+The steady decay agrees with the finding of the design review, 0.902 to 0.909 a cycle and G about 0.097,
+and lies 5.5 % from the model, where the fit's G lay 19.9 % from it. The fit's G is 12 % under the steady
+decay here, against 3.8 % under it at 1.0 GHz in the tt run above, so the fit's G moves with the reference
+frequency while the steady decay follows the model.
+
 ## Results of the one-run form
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists
