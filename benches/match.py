@@ -52,6 +52,9 @@ SHIFTED = "_shift"
 LOCK_ACCURACY = 1e-3
 LOCK_STEPS = 6
 LOCK_TOLERANCE = 0.02
+# The lock search's deck of every band at the mid preset stopped on its time step at 7 and 2 ps at tt
+# and ran through at 1 ps, so it starts there.
+LOCK_SEARCH_STEP = 1e-12
 # Second point of the search where the typed-in control shape cannot span one period
 GUIDE_STEP = 0.05
 
@@ -530,7 +533,7 @@ def lock_points(settings):
     name = settings["name"] if settings["name"] in model_bench.RESET_WIDTH else "ss"
     guide = Parameters.nominal(name).copy(vdd=settings["vdd"], preset_mid_level=None, preset_fast_level=None)
     middle = settings["vdd"] / 2
-    delays, _ = model_bench.delays_at(settings, middle, log, list(range(BANDS)))
+    delays, _ = model_bench.delays_at(settings, middle, log, list(range(BANDS)), step=LOCK_SEARCH_STEP)
     line = STAGES * delays
     log(f"line delay of every band at the mid preset: {' '.join(f'{delay * 1e9:.4f}' for delay in line)} ns")
     controls = model_bench.control_points(settings)

@@ -265,7 +265,7 @@ def slot_times(stage):
     return round(span * 1e12) * 1e-12
 
 
-def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=False):
+def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=False, step=None):
     """Stage delay of each band at one control voltage (s), from tap 0 to tap 1 rising.
 
     points, where given, takes the tap 1 rise time and the mean vbn and vbp of each band's slot,
@@ -281,7 +281,8 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=
         slots.append((band, span, span))
     name = f"line_{vctrl * 1000:.0f}mv"
     folder = spice.work_folder(f"model/{settings['name']}/{name}")
-    step = LINE_STEP if settings["process"] == "ff" else SHORT_LINE_STEP
+    if step is None:
+        step = LINE_STEP if settings["process"] == "ff" else SHORT_LINE_STEP
     text, timing, stop = delay_deck(settings, vctrl, slots, step)
     timing = timing[1:]
     log(f"short line at vctrl {vctrl:.3f} V, {len(bands)} bands, {stop * 1e9:.1f} ns")
@@ -319,11 +320,14 @@ def measure_delays(settings, vctrl, log, bands, stretch=1.0, points=None, edges=
             "icp": float(waves["i(vicp)"][quiet].mean())}, cpu, None
 
 
-def delays_at(settings, vctrl, log, bands, points=None, edges=False):
-    """Stage delays of the bands at one control, with longer slots when an edge leaves its slot."""
+def delays_at(settings, vctrl, log, bands, points=None, edges=False, step=None):
+    """Stage delays of the bands at one control, with longer slots when an edge leaves its slot.
+
+    step, where given, is the deck's first step in place of the corner's short line step.
+    """
     spent = 0.0
     for stretch in (1.0, 2.0):
-        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points, edges)
+        delays, used, problem = measure_delays(settings, vctrl, log, bands, stretch, points, edges, step)
         spent += used
         if delays is not None:
             return delays, spent
