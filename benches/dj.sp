@@ -41,10 +41,13 @@ Clogic clk_logic 0 {1f*cfac}
 * taps 0 and 8 and low across their falling edges at both duties, so the falling edges add nothing. Each
 * tap passes through a tanh of the width loop_width about half the supply, which keeps the current smooth
 * beside the kit's transistors. loop_target is the gap the loop aims for, spread over the gate.
+* loopgate2 takes a later launch after the release for a second, small step at its own rate and target.
 .func above(v) {0.5+0.5*tanh((v-vdd/2)/loop_width)}
 Vloopgate loopgate 0 pwl(0 0 {loop_on} 0 {loop_on+loop_ramp} 1 {loop_off} 1 {loop_off+loop_ramp} 0)
+Vloopgate2 loopgate2 0 pwl(0 0 {loop2_on} 0 {loop2_on+loop_ramp} 1 {loop2_off} 1 {loop2_off+loop_ramp} 0)
 Cloop vloop 0 1p ic={vstart}
-Bloop 0 vloop i={1p*loop_rate*v(loopgate)*(above(v(tap6))*(above(v(tap0))-above(v(tap8)))+loop_target/(loop_off-loop_on))}
+Bloop 0 vloop i={1p*loop_rate*v(loopgate)*(above(v(tap6))*(above(v(tap0))-above(v(tap8)))+loop_target/(loop_off-loop_on))
++ +1p*loop2_rate*v(loopgate2)*(above(v(tap6))*(above(v(tap0))-above(v(tap8)))+loop2_target/(loop2_off-loop2_on))}
 Ectrl vctrl 0 vloop 0 1
 
 * Line and bias

@@ -193,3 +193,54 @@ def test_sample_missed_twice_fails():
     bench, _ = fake_bench([1.0e-12, -0.8e-12])
     with pytest.raises(MeasurementError, match="after 2 runs"):
         bench.sample(POINT, NOMINAL, 0, 1601)
+
+
+# Second step of the loop
+
+def test_second_step_takes_launch_two_at_its_own_rate_and_target():
+    print("0.75 GHz: second gate from launch 2.6 to 3.4, rate 1/(share*gain), target share*offset")
+    loop = dj.Bench.loop(dj.ENDS["750mhz"], 2.0e-9, 0.9, -0.4e-12, 2.3e-12)
+    assert loop["rate2"] == pytest.approx(1 / (0.9 * 2.0e-9))
+    assert loop["target2"] == pytest.approx(0.9 * 2.3e-12)
+    assert loop["target"] == pytest.approx(0.9 * -0.4e-12)
+    run, _, _ = dj.run_parameters(spice.CORNERS["tt"], dj.ENDS["750mhz"], 9, 0.342, 2, 5, loop)
+    words = dict(re.findall(r"(\w+)=(\S+)", run))
+    assert words["loop2_on"] == f"{round((300 + 2.6 * 1333))}p"
+    assert words["loop2_off"] == f"{round((300 + 3.4 * 1333))}p"
+    assert float(words["loop2_target"].rstrip("p")) == pytest.approx(2.07, abs=1e-3)
+    assert float(words["loop2_rate"]) == pytest.approx(1 / (0.9 * 2.0e-9), rel=1e-5)
+
+
+def test_one_step_end_keeps_the_second_gate_at_rest():
+    loop = dj.Bench.loop(dj.ENDS["1000mhz"], 2.0e-9, 1.0, -0.4e-12, None)
+    assert "rate2" not in loop
+    run, _, _ = dj.run_parameters(spice.CORNERS["tt"], dj.ENDS["1000mhz"], 4, 0.328, 1, 3, loop)
+    assert float(dict(re.findall(r"(\w+)=(\S+)", run))["loop2_rate"]) == 0
+    with pytest.raises(MeasurementError, match="no second step|has none"):
+        dj.run_parameters(spice.CORNERS["tt"], dj.ENDS["1000mhz"], 4, 0.328, 1, 3, dict(loop, rate2=1e9, target2=0.0))
+
+
+def test_second_step_without_its_offset_fails():
+    with pytest.raises(MeasurementError, match="no offset of launch 2"):
+        dj.Bench.loop(dj.ENDS["750mhz"], 2.0e-9, 1.0, -0.4e-12, None)
+
+
+def test_nominal_null_reads_the_second_launch_against_the_control_between_the_steps():
+    print("guessed gain 2.87 ps/mV, 0.2 mV second step, closing +0.1 ps, launch 2 +2.9 ps: launch 2 offset +3.37 ps")
+    bench = dj.Bench.__new__(dj.Bench)
+    bench.settings = spice.CORNERS["tt"]
+    calls = []
+
+    def simulate(point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None):
+        calls.append(loop)
+        return {"first": 1.0e-12, "second": 2.9e-12, "stepped": vstart + 0.0003, "control": vstart + 0.0005,
+                "closing": 0.1e-12, "moved": 0.0005, "moved_first": 0.0003}
+
+    bench.simulate = simulate
+    point = {"end": dj.ENDS["750mhz"], "band": 9, "vctrl": 0.342}
+    result = bench.nominal_null(point)
+    slope = dj.GAIN_GUESS * dj.ENDS["750mhz"]["period"]
+    assert result["runs"] == 2
+    assert result["second_offset"] == pytest.approx(2.9e-12 - (0.1e-12 - slope * 0.0002), abs=1e-16)
+    assert result["second_offset"] == pytest.approx(3.37e-12, abs=0.02e-12)
+    assert calls[1]["target2"] == pytest.approx(result["second_offset"] * result["share"], rel=1e-9)
