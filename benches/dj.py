@@ -79,8 +79,9 @@ PROBES = [f"v(tap{tap})" for tap in range(9)] + ["v(clk_out)", "v(xcomb.merged)"
 # Run lengths in reference cycles
 # The bias is held until launch 1.5, and its held voltages follow the loop's control. The loop reads the
 # gap of launch 0 as tap 0 of launch 1 rises and steps the control once. After the release the line
-# settles within about 0.04 ps by launch 3 at 1.0 GHz and within about 0.1 ps by launch 4 at 0.75 GHz,
-# where a measured run starts (each end's fill above, and the design note on the bench).
+# settles within about 0.04 ps by launch 3 at 1.0 GHz, where a measured run starts. At 0.75 GHz the loop
+# steps again on launch 2, and the run measures from launch 5, two periods after that step (each end's
+# fill above, and the design note on the bench).
 # Each end measures as few reference cycles as keep the spread within 0.1 ps of four (each end's cycles
 # above, and the design note on the bench).
 TAIL_CYCLES = 0.6
