@@ -12,8 +12,8 @@ along with the line, the merge, the divider and the output buffer.
 
 | Step | Runs | What it gives |
 |---|---|---|
-| Lock points | the match bench's search on the short line, all bands at the mid preset, then secant steps | the band the search keeps and a first control at each end |
-| Nominal null | runs with nominal devices and the bench's null loop on, the first from the lock point, the next from near the null, until the closing error is within 0.5 ps | the null control, the line gain, the loop's share, the first launch's offset, the nominal spacing and period spread |
+| Lock points | the match bench's search on the short line, all bands at the mid preset at a 1 ps step, then secant steps | the band the search keeps and a first control at each end |
+| Nominal null | runs with nominal devices and the bench's null loop on, the first from the lock point, the next from near the null, until the closing error is within 0.5 ps | the null control, the line gain, the loop's share, the offsets of the launches that the loop reads, the nominal spacing and period spread |
 | Samples | for each seed and end one run from the nominal null with the loop on, and a second run with the control held where the first run puts the null, only where the first misses | the null error, the period pk-pk on each edge and the closing period of each sample |
 | Supply run | one run with the control held at the nominal null at 1.0 GHz, ten measured reference cycles | the period pk-pk on each edge with the sine |
 
@@ -84,8 +84,8 @@ operating point at the run's start control and are held through 10 Ω by a B sou
 falls to zero along a raised cosine, as in the loop bench. The held voltage of each node follows the
 loop's control, at the node's change per volt between two operating points of the bias alone 5 mV apart,
 so the line answers the loop's step at once while the hold lasts. The release ends at launch 1.5, after
-which no source touches the bias. A run measures from launch 3 at 1.0 GHz and from launch 4 at 0.75 GHz,
-and the supply run from launch 4.
+which no source touches the bias. A run measures from launch 3 at 1.0 GHz and from launch 5 at 0.75 GHz,
+where the loop's second step reads launch 2 (see Null loop), and the supply run from launch 4.
 
 The table gives the closing error of each launch, in ps, in runs by hand at tt with nominal devices and
 the control held at the null, the hold released at launch 1.5. The 1.0 GHz run was the former deck at
@@ -117,7 +117,8 @@ of the first run (-20.84 ps), in ps. It shows why the bias is held.
 
 The loop is the bench's stand-in for the DLL's own loop. It is not part of the design and acts only on
 the bench's control source. It steps the control once, during the hold, so that tap 8 of each launch
-lands on the next tap 0 once the line has settled.
+lands on the next tap 0 once the line has settled. At 0.75 GHz it steps a second time, after the
+release, on the gap of launch 2 (see Second step at 0.75 GHz).
 
 | Element | What it does |
 |---|---|
@@ -125,6 +126,7 @@ lands on the next tap 0 once the line has settled.
 | `Bloop` | a current into vloop of loop_rate times the gate times `above(tap6) * (above(tap0) - above(tap8))`, plus the target term, where `above` is a tanh of 20 mV width about half the supply |
 | `loopgate` | a gate that opens 0.6 of a period after the first reference edge and closes at 1.4 periods, with 100 ps ramps, so it takes the rising edges of tap 8 of launch 0 and tap 0 of launch 1 alone |
 | Target | `loop_target / (loop_off - loop_on)` under the gate, which adds loop_target seconds of gap |
+| `loopgate2` | the same gate two periods later, from 2.6 to 3.4 periods, with its own rate and target, loop2_rate and loop2_target. Its rate is zero at 1.0 GHz and in every held run |
 
 The product integrates, over the gate, the time from the rising edge of tap 0 to that of tap 8, which is
 the closing error of launch 0 with its sign changed. Tap 6 is high across every rising edge of taps 0 and
@@ -149,6 +151,32 @@ hand the loop met the null for seeds 1601 and 1603 at 1.0 GHz and for 1603 at 0.
 -0.99 and -0.98 ps for 1602 at 1.0 GHz and for 1601 and 1602 at 0.75 GHz. A sample that the loop leaves
 outside 0.5 ps runs a second time with the control held where its first run's gap and the line gain put
 the null, which is the former bench's measured run, and those three came to +0.04, -0.01 and -0.01 ps.
+
+### Second step at 0.75 GHz
+
+The held second runs of the run on commit 321dfed (see Results) start at a control that they keep, so
+they show how far each launch's gap lies from the settled one at the same control, for 5 samples at
+1.0 GHz and 8 at 0.75 GHz. The table gives the range over those samples, in ps, read from the waveforms
+that run left (schematic, tt). The settled gap is launch 3 at 1.0 GHz and the mean of launches 4 and 5
+at 0.75 GHz.
+
+| End | Launch 0 | Launch 1 | Launch 2 | Launch 3 |
+|---|---|---|---|---|
+| 1.0 GHz, 5 held runs | -1.06 to +0.60 | +0.26 to +1.10 | +0.22 to +0.33 | settled |
+| 0.75 GHz, 8 held runs | +3.47 to +6.48 | +3.41 to +4.16 | +2.28 to +2.43 | +0.35 to +0.40 |
+
+Launch 0, which the first step reads, spreads by 3 ps from sample to sample at 0.75 GHz, and launch 2
+by 0.15 ps. The loop at 0.75 GHz therefore steps a second time on the gap of launch 2, with the nominal
+offset of launch 2 as its target, at the same rate. The first step brings the gap within about 2 ps, so
+the second step is small. It comes after the release, where the bias follows a step of the control over
+more than a nanosecond (see What failed on the way), so the run measures from launch 5, two periods after
+it, in place of launch 4. In the first nominal run from the lock point the second step moved the gap by
++2.67 ps and the measured launches read 0.13 ps short of the whole step, about 5 %.
+
+The nominal runs take the offset of launch 2 as its gap less the settled gap at the control between the
+two steps, from the same numbers as the first launch's offset. At 1.0 GHz the loop keeps one step. There
+launch 2 would need the run to measure from launch 5 in place of 3, 40 % more time a run, against 5 held
+runs of 16 in the run on commit 321dfed.
 
 ## Measured cycles
 
@@ -186,6 +214,7 @@ runs.
 | The same loop stepping once, on the gap of launch 2 | +1.6 ps left, still moving 0.55 ps over launches 4 to 7 | the same slow tail of the bias | as above |
 | A release of the hold at launch 0.7, or from 0.3 to 1.1 ns, at 1.0 GHz | launch 1 read about +7.2 ps against the settled gap, and launch 3 still +0.09 ps | the bias takes several launches of switching to reach its running state | releases at launch 1.5 as before |
 | Two steps in the hold, at launches 1 and 2, with the release after launch 2 | the step at launch 2 read launch 1, which the first step had split, and the settled gap was -0.41 ps | a step moves the stages of the launch in flight, so the next launch's gap holds part of the step | one step, from launch 0 |
+| The lock search's deck of every band at the mid preset at the short line's 7 ps step, at tt | it stopped on its time step at 10.9 ns of 35.2 ns, and at 2 ps at 24.9 ns, before it ran through at 1 ps, in the run on commit 321dfed | not traced. ngspice named node ref at 7 ps and the branch of band source vbb3 at 2 ps. The one-band decks of the search run through at 7 ps | starts that deck at 1 ps, the step it runs through. Its lock points do not move |
 | One step from launch 0 at 0.75 GHz for sample 0 (seed 1601), offset from the nominal runs | -1.0 ps left, and the same again from a start 0.35 mV higher | the first launch's offset of that sample was about 0.8 ps larger than the nominal one, and a loop run returns to the same point from any start near it | a second run with the control held |
 
 ## Measurement

@@ -4,7 +4,7 @@
 
 The `match` bench measures how a threshold offset on each device moves the delay of one delay stage and of one tap's combiner path, and adds the moves in power. It gives the row `stage_sigma_pct` (at most 0.8 % at typical) and a prediction of the deterministic jitter. Each device gets a sigma of 20 mV over the square root of its fin count, as the plan's section on matching sets.
 
-The bench first finds its own lock points at typical. It runs the model bench's short line with every band at the mid preset, takes the band that the search keeps at 1.0 and 0.75 GHz, and moves the control by secant steps until that band's line is within 0.1 % of one period. It then shifts the threshold (`delvtrand`) of one device at a time by +10 mV in a copy of the cell, built from the netlist under test with `params: dv=0 which=0`, and runs one deck a device.
+The bench first finds its own lock points at typical. It runs the model bench's short line with every band at the mid preset, takes the band that the search keeps at 1.0 and 0.75 GHz, and moves the control by secant steps until that band's line is within 0.1 % of one period. The deck of every band at the mid preset starts at a 1 ps step. At tt it stopped on its time step at the short line's 7 ps step and again at 2 ps before it ran through at 1 ps, in the dj bench's run on commit 321dfed, so the lock points and every figure below come from the same 1 ps deck as before and do not move. The deck written in the dj bench's run on commit e9c67e3 differs from the former 1 ps try only in the paths of its two includes. It then shifts the threshold (`delvtrand`) of one device at a time by +10 mV in a copy of the cell, built from the netlist under test with `params: dv=0 which=0`, and runs one deck a device.
 
 | Deck | What it holds | What it reads | Runs |
 |---|---|---|---|
