@@ -248,7 +248,64 @@ a waveform that ends early and a failed ngspice run each stop the bench with exi
 | `runs_4g_s03` and the like | runs of each sample, 1 where the loop met the null and 2 where the held run followed |
 | `pp_rise_nominal_4g_ps` and the like | the nominal null's figures, the spread that finding 21 asks for beside the samples |
 | `line_gain_4g_ps_per_mv`, `loop_share_4g`, `first_launch_offset_4g_ps`, `nominal_runs_4g` and the same for 3g | the numbers that set every sample's loop, and the nominal runs. The line gain is printed only where the first nominal run stepped 2 mV or more |
+| `second_launch_offset_3g_ps` | the offset of launch 2 that sets the second step at 0.75 GHz |
 | `cpu_seconds` | every ngspice run of the bench |
+
+## Results with the second step at 0.75 GHz
+
+Both runs are schematic figures at typical from `signoff sim signoff/dll.toml dj --corner tt` on this
+machine, each beside other benches of other work trees on the shared processor slots. The run before is
+the run on commit 321dfed below. The run after ran the bench of commit e9c67e3 (the second step at
+0.75 GHz and the lock search's deck at 1 ps), in 1399 s of wall time. Null errors and pk-pk are in ps.
+
+| Figure | Limit | Before, 321dfed | After, e9c67e3 |
+|---|---|---|---|
+| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 7.25 ps (seed 1613) | 7.25 ps (seed 1613) |
+| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 8.19 ps (seed 1616) | 8.18 ps (seed 1616) |
+| Median of the 16 at 4.0 and 3.0 GHz | | 5.59 and 6.58 ps | 5.59 and 6.73 ps |
+| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.77 ps | 3.77 ps |
+| Nominal period pk-pk at 3.0 GHz, rise and fall | | 0.36 and 0.51 ps | 0.47 and 0.58 ps |
+| Nominal null control and null error at 0.75 GHz | | 0.34214 V, -0.19 ps | 0.34212 V, -0.30 ps |
+| Line gain at 0.75 GHz, closing error a mV | | 2.81 ps | 2.74 ps |
+| First launch's offset at 0.75 GHz, and launch 2's | | +4.72 ps | +4.44 and +2.54 ps |
+| Held second runs at 1.0 and 0.75 GHz | | 5 and 8 | 5 and 0 |
+| `cpu_seconds` | | 6820 (113.7 minutes) | 5520 (92.0 minutes) |
+
+At 1.0 GHz the runs did not change but for the second gate, which stays at rest there, and every figure of the 16 samples, the nominal null and the supply
+run agreed with the run before within 0.005 ps, with the same 5 held second runs (seeds 1602, 1604, 1609,
+1610 and 1616). The lock points came out the same, band 4 at 0.31855 V and band 9 at 0.33612 V.
+
+At 0.75 GHz every sample met the null in one run, within -0.13 to +0.28 ps, and the nominal null took 2
+runs in place of 3. The worst sample stays seed 1616, 0.01 ps lower. As in the run before, the pk-pk of a
+sample moves by about as much as its null error where its closing period sets the pk-pk. Seed 1610 moved
+from -0.10 to +0.24 ps and its falling pk-pk, whose closing period is the longest period, rose by 0.27 ps.
+Seed 1613 moved from -0.00 to -0.13 ps, and its falling pk-pk, whose closing period is also the longest, fell by 0.21 ps, and seeds 1601, 1604 and 1607 moved by +0.13 to
++0.16 ps and fell by 0.17 to 0.19 ps, with the shortest period closing on their rising edges. The 8 samples that the run before
+measured in a held run lay within 0.01 ps of the null there, so for those the figure before is the nearer
+one. The median rose by 0.15 ps with these moves. The nominal pk-pk at 3.0 GHz rose with its null error
+from -0.19 to -0.30 ps, and its tap spacing pk-pk by 0.11 ps, the same change. Every sample lies within
+0.3 ps of its null, and the worst of 16 at each end moved by 0.01 ps or less.
+
+At 0.75 GHz (3.0 GHz out)
+
+| Sample | Seed | Runs before | Null error before | Worse edge before | Runs after | Null error after | Rise, fall pk-pk after | Worse edge after | Change |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1601 | 2 | -0.01 | 7.60 | 1 | +0.12 | 7.44, 1.20 | 7.44 | -0.17 |
+| 1 | 1602 | 2 | -0.01 | 5.64 | 1 | -0.00 | 3.54, 5.60 | 5.60 | -0.04 |
+| 2 | 1603 | 1 | -0.07 | 7.75 | 1 | +0.13 | 4.92, 7.74 | 7.74 | -0.00 |
+| 3 | 1604 | 1 | +0.13 | 7.10 | 1 | +0.28 | 6.91, 4.44 | 6.91 | -0.18 |
+| 4 | 1605 | 1 | -0.34 | 4.92 | 1 | -0.06 | 2.32, 4.87 | 4.87 | -0.05 |
+| 5 | 1606 | 1 | -0.24 | 5.24 | 1 | +0.16 | 5.28, 4.67 | 5.28 | +0.04 |
+| 6 | 1607 | 2 | -0.01 | 6.26 | 1 | +0.15 | 6.07, 4.91 | 6.07 | -0.19 |
+| 7 | 1608 | 1 | -0.38 | 2.31 | 1 | +0.15 | 1.97, 2.38 | 2.38 | +0.08 |
+| 8 | 1609 | 1 | +0.10 | 8.03 | 1 | +0.21 | 5.82, 7.90 | 7.90 | -0.13 |
+| 9 | 1610 | 1 | -0.10 | 6.37 | 1 | +0.24 | 3.57, 6.64 | 6.64 | +0.27 |
+| 10 | 1611 | 2 | +0.00 | 6.42 | 1 | +0.03 | 0.66, 6.38 | 6.38 | -0.04 |
+| 11 | 1612 | 2 | +0.00 | 6.74 | 1 | -0.10 | 6.82, 6.70 | 6.82 | +0.07 |
+| 12 | 1613 | 2 | -0.00 | 7.79 | 1 | -0.13 | 2.45, 7.58 | 7.58 | -0.21 |
+| 13 | 1614 | 2 | +0.01 | 5.60 | 1 | +0.00 | 5.59, 5.26 | 5.59 | -0.02 |
+| 14 | 1615 | 1 | +0.13 | 7.28 | 1 | +0.04 | 7.25, 4.95 | 7.25 | -0.03 |
+| 15 | 1616 | 2 | +0.01 | 8.19 | 1 | +0.17 | 8.18, 3.28 | 8.18 | -0.01 |
 
 ## Results before and after the null loop
 
@@ -402,27 +459,35 @@ At 0.75 GHz (3.0 GHz out)
 ## Cost
 
 The plan's share for this bench is 45 CPU minutes on the developers' machine, with one run a sample and
-end and the null reached inside it. The bench now costs 113.7 CPU minutes in the run above against 179.2
-for the former bench on the same shared machine, 37 % less. The former bench took 130.1 CPU minutes in
-the CI run with the cores to itself, so the same share would put the bench near 83 CPU minutes there. The
-share of 45 is not met.
+end and the null reached inside it. The bench now costs 92.0 CPU minutes in the run on commit e9c67e3,
+against 113.7 in the run on commit 321dfed and 179.2 for the former bench, each on the same shared
+machine. The former bench took 130.1 CPU minutes in the CI run with the cores to itself, so the same
+ratio would put the bench near 67 CPU minutes there, an estimate. The share of 45 is not met.
 
-| Runs of the run above | Runs | CPU seconds | Each |
-|---|---|---|---|
-| Lock points of the short line | | 158 | |
-| Nominal nulls at 1.0 and 0.75 GHz | 2 and 3 | 200 and 432 | 100 and 144 |
-| Samples with the loop at 1.0 and 0.75 GHz | 16 and 16 | 1645 and 2386 | 103 and 149 |
-| Held second runs at 1.0 and 0.75 GHz | 5 and 8 | 507 and 1233 | 101 and 154 |
-| Supply run | 1 | 258 | 258 |
+| Runs | Runs on 321dfed | CPU seconds on 321dfed | Runs on e9c67e3 | CPU seconds on e9c67e3 |
+|---|---|---|---|---|
+| Lock points of the short line | | 158 | | 98 |
+| Nominal nulls at 1.0 and 0.75 GHz | 2 and 3 | 200 and 432 | 2 and 2 | 204 and 324 |
+| Samples with the loop at 1.0 and 0.75 GHz | 16 and 16 | 1645 and 2386 | 16 and 16 | 1554 and 2546 |
+| Held second runs at 1.0 and 0.75 GHz | 5 and 8 | 507 and 1233 | 5 and 0 | 489 and 0 |
+| Supply run | 1 | 258 | 1 | 307 |
+| Whole bench | 51 | 6820 in 1957 s | 42 | 5520 in 1399 s |
+
+The CPU seconds are those that each run's log line gives. The runs at 1.0 GHz did not change between the
+two runs but for the second gate at rest, and they took 4 % less CPU in the second, and the supply run 19 % more, which is the
+spread that the shared machine adds. At 0.75 GHz a loop run took 159 CPU seconds against 149, for a run
+15 % longer, and the 8 held second runs and one nominal run are gone, 1181 CPU seconds less. The lock
+points took 60 CPU seconds less, with no stopped tries.
 
 A run at 1.0 GHz spans 0.3 ns and 4.54 periods, three launches of fill, one measured cycle and a tail of
-0.6 of a period. A run at 0.75 GHz spans 0.3 ns and 6.54 periods, four launches of fill and two measured
-cycles. The fill is set by the start of the bias (see Start of the runs), and the held second runs by the
-spread of the first launch's offset from sample to sample (see Null loop). What is left is below.
+0.6 of a period. A run at 0.75 GHz spans 0.3 ns and 7.54 periods, five launches of fill and two measured
+cycles. The fill is set by the start of the bias (see Start of the runs) and at 0.75 GHz by the second
+step, and the held second runs at 1.0 GHz by the spread of the first launch's offset from sample to
+sample (see Null loop). What is left is below.
 
 | Way to a lower cost | What it takes |
 |---|---|
-| A step of the loop after the release, read from a launch that repeats from sample to sample (launch 2 at 1.0 GHz read +0.28 and +0.30 ps from the settled gap for nominal devices and for seed 1602), with one more launch of fill | no held second runs. It has not been run |
+| The second step at 1.0 GHz too, on launch 2 (+0.22 to +0.33 ps from the settled gap in the held runs) | a run measured from launch 5, 40 % longer, for 5 held runs of 16. It would cost more, and has not been run |
 | A hold that keeps the ripple of vbn and vbp, so that the held line matches the free one at 0.75 GHz | a shorter fill at 0.75 GHz and a smaller offset. It has not been tried |
 
 Neither the operating point nor a start from saved node voltages could shorten the fill (see above).
