@@ -300,11 +300,13 @@ def test_worst_of_16_refuses_a_bad_sigma(stage, combiner):
 # Lock search
 
 def fake_line(monkeypatch, line):
-    """The short line replaced by a known line delay line(band, vctrl), counting its runs."""
+    """The short line replaced by a known line delay line(band, vctrl), counting its runs and their steps."""
     runs = []
+    steps = fake_line.steps = []
 
-    def delays_at(settings, vctrl, log, bands):
+    def delays_at(settings, vctrl, log, bands, step=None):
         runs.append(vctrl)
+        steps.append(step)
         return np.array([line(band, vctrl) / 8 for band in bands]), 0.0
 
     monkeypatch.setattr(match.model_bench, "delays_at", delays_at)
@@ -343,6 +345,10 @@ def test_lock_points_pick_the_searched_band(monkeypatch):
         # The search keeps the slowest band that reads short at the mid preset.
         assert known_line(point["band"], 0.35) <= point["period"] < known_line(point["band"] + 1, 0.35)
         assert abs(np.log(known_line(point["band"], point["vctrl"]) / point["period"])) < match.LOCK_ACCURACY
+    # The deck of every band starts at the step it runs through, the one-band decks at the corner's own
+    print(f"steps of the decks: {fake_line.steps}")
+    assert fake_line.steps[0] == 1e-12
+    assert all(step is None for step in fake_line.steps[1:])
 
 
 def test_output_deck_runs_at_the_first_end():
