@@ -201,7 +201,9 @@ At 1.0 GHz one cycle stays within 0.06 ps of four, so the bench measures one cyc
 cycle of seed 1601 read 0.13 ps under four, and two cycles stay within 0.03 ps, so the bench measures two
 cycles there. The spread grows with the cycles where the line still moves a little after the fill, most at
 0.75 GHz. The second runs of seed 1602 at 1.0 GHz and of seeds 1601 and 1602 at 0.75 GHz are the held
-runs.
+runs. In the run on commit e9c67e3 (see Results with the second step at 0.75 GHz), which measures from
+launch 5 at 0.75 GHz, two cycles read at most 0.021 ps above one for the nominal null and every sample.
+Four cycles from launch 5 were not run.
 
 ## What failed on the way
 
