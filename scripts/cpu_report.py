@@ -5,7 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*cpu_seconds\s*=\s*([0-9.eE+-]+)\s*$")
+FIGURE = re.compile(r"^\s*cpu_seconds\s*=\s*([0-9.eE+-]+)(?:\s*s)?\s*$")
 
 
 def bench_cpu(root):
