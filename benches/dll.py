@@ -16,12 +16,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
-from scipy.optimize import least_squares  # noqa: E402
+from scipy.optimize import brentq, least_squares  # noqa: E402
 
 import interpolator  # noqa: E402
 import spice  # noqa: E402
 from model import measure  # noqa: E402
 from model import rail  # noqa: E402
+from model.phase_domain import Plant  # noqa: E402
 
 LEAF_CELLS = ["dl_stage", "bias", "pfd", "tap_dummy", "cp", "fld", "comb_pulse", "comb_merge", "div2",
               "div8", "outbuf", "pi", "pi_dummy", "rail_detect"]
@@ -91,6 +92,10 @@ TEN_STEPS = {"tt": 2e-12, "ss": TEN_STEP, "ff": FAST_TEN_STEP}
 # per-cycle decay from pairing 1 on. The corrections themselves fall faster than the errors where G rises
 # as the control moves toward lock, and read G 0.089 at 0.87 GHz where the errors read 0.097 (two-run note).
 STEADY_FIRST = 1
+# The model's own ten-cycle run goes on until its phase error stops, which gives its static phase error.
+# At G 0.04 a 50 ps start falls below 1e-6 ps in about 500 cycles.
+MODEL_SETTLE_CYCLES = 800
+MODEL_SETTLED = 1e-15     # largest movement of the model's error over its last 20 cycles
 FIT_BUDGET = 0.02         # largest fit error of the behavioural line
 FIT_TARGET = 0.01         # fit error at which the fit stops refining
 FIT_RUNS = 3              # behavioural line runs at most in one fit
@@ -996,6 +1001,58 @@ def model_errors(model_gains, transistor_gains):
     return errors.tolist(), float(errors.max())
 
 
+def model_start_control(params, band, delay):
+    """Control at which the model's line in a band spans a delay, inside 0 V to vdd."""
+    if not (np.isfinite(delay) and delay > 0):
+        raise measure.MeasurementError(f"a line delay of {delay} s gives no start for the model")
+
+    def error(vctrl):
+        return math.log(params.line_delay(band, vctrl) / delay)
+
+    if error(0.0) * error(params.vdd) > 0:
+        raise measure.MeasurementError(f"the model's line in band {band} does not span {delay * 1e12:.2f} ps "
+                                       f"between 0 V and {params.vdd:.3f} V")
+    return brentq(error, 0.0, params.vdd, xtol=1e-9)
+
+
+def model_ten_cycles(params, freq, duty, band, start_offset, fill=FILL_CYCLES, cycles=TEN_CYCLES,
+                     settle=MODEL_SETTLE_CYCLES):
+    """The ten-cycle run through the model's own cycle equations, from the transistor run's start offset.
+
+    The control starts where the model's line spans one period less start_offset. fill - 1 launches pass
+    with the PFD off, and pd_en rises before launch fill - 1, which releases the PFD at its tap 4 edge, as
+    in the transistor run. Returns the phase errors of the pairings 0 to cycles - 1 after enable, the start
+    control, the static phase error the model settles to, and the steady decay of the errors toward it.
+    The model corrects the line within the cycle of each pump pulse, with no delay through the bias.
+    """
+    if fill < 1 or cycles < STEADY_FIRST + 4 or settle < 20:
+        raise measure.MeasurementError(f"a model run of {fill} fill launches, {cycles} cycles and {settle} "
+                                       f"settling cycles cannot give a steady decay")
+    if not np.isfinite(start_offset):
+        raise measure.MeasurementError(f"a start offset of {start_offset} gives no start for the model")
+    period = 1.0 / freq
+    vctrl = model_start_control(params, band, period - start_offset)
+    plant = Plant(params, freq, duty, vctrl)
+    plant.band = band
+
+    # Fill with the PFD off, then enable before the last fill launch
+    for _ in range(fill - 1):
+        plant.step()
+    plant.pd_en = 1
+    errors = []
+    for _ in range(cycles):
+        errors.append(plant.step().phase_error)
+
+    # Static phase error of the model
+    later = [plant.step().phase_error for _ in range(settle)]
+    movement = float(np.ptp(later[-20:]))
+    if not movement <= MODEL_SETTLED:
+        raise measure.MeasurementError(f"the model's phase error still moved {movement * 1e12:.4f} ps over its "
+                                       f"last 20 of {settle} cycles")
+    spe = float(later[-1])
+    return {"errors": np.array(errors), "vctrl": vctrl, "spe": spe, "steady": steady_decay(errors, spe)}
+
+
 def correction_ok(errors, start, sign):
     """A line started long (sign +1) reads a negative error before and after enable, and the loop pulls it
     toward zero, so the last error is smaller and on the near side of the first."""
@@ -1303,8 +1360,22 @@ def loop_stage(settings, ends=None):
         start_gain = float(params.gain(end["freq"], sweep["band"], run["start"]["vctrl"]))
         log(f"{name}: G of the model {model_gain:.4f} at lock and {start_gain:.4f} at the ten-cycle run's held control "
             f"{run['start']['vctrl']:.4f} V")
+        # The model's own run from the same start offset, with the same fill, pairings and decay
+        try:
+            model_run = model_ten_cycles(params, end["freq"], end["duty"], sweep["band"], run["start_offset"])
+        except measure.MeasurementError as error:
+            log(f"{name}: no model run from the ten-cycle run's start offset ({error})")
+            model_run = {"errors": np.full(TEN_CYCLES, np.nan), "vctrl": float("nan"), "spe": float("nan"),
+                         "steady": {"ratio": float("nan"), "gain": float("nan"), "lowest": float("nan"),
+                                    "highest": float("nan")}}
+        log(f"{name}: model run from {run['start_offset'] * 1e12:+.2f} ps at {model_run['vctrl']:.4f} V, errors "
+            + " ".join(f"{value * 1e12:+.2f}" for value in model_run["errors"])
+            + f" ps, falling toward its static phase error {model_run['spe'] * 1e12:+.3f} ps by "
+            f"{model_run['steady']['ratio']:.4f} a cycle (G {model_run['steady']['gain']:.4f}), each cycle by "
+            f"{model_run['steady']['lowest']:.4f} to {model_run['steady']['highest']:.4f}")
         judged.append({"end": end, "sweep": sweep, "lock": lock, "settle": settle, "run": run, "ten_ok": ten_ok,
-                       "passed": passed, "model_gain": model_gain, "start_gain": start_gain})
+                       "passed": passed, "model_gain": model_gain, "start_gain": start_gain,
+                       "model_run": model_run})
 
     report_two_runs(judged, cost, devices, settling_devices)
     log(f"done in {time.time() - begun:.0f} s of wall time")
@@ -1331,21 +1402,23 @@ def report_two_runs(ends, cost, devices, settling_devices):
     else:
         log("bandwidth_mhz cannot be given, the settling of a settling run could not be fitted")
 
-    # The model's G is its per-cycle decay, so it meets the transistor run's steady decay, not the fit's G,
-    # which trades against the fitted share and tail and moves with the reference frequency.
+    # The model runs the transistor run's start offset through its own cycle equations, so both decays are
+    # taken from the same start, pairings and function. The fit's G trades against its share and tail.
     transistor = [item["run"]["steady"]["gain"] for item in ends]
     try:
-        errors, worst = model_errors([item["model_gain"] for item in ends], transistor)
+        errors, worst = model_errors([item["model_run"]["steady"]["gain"] for item in ends], transistor)
     except measure.MeasurementError as error:
-        log(f"model_error_pct cannot be given, a ten-cycle run shows no steady decay ({error})")
+        log(f"model_error_pct cannot be given, a ten-cycle run or its model run shows no steady decay ({error})")
     else:
         for item, error in zip(ends, errors):
             fit = item["run"]["fit"]
-            log(f"{item['end']['name']}: G of the model {item['model_gain']:.4f} against the steady decay "
-                f"{item['run']['steady']['gain']:.4f} of the ten-cycle run, {error:.1f} % (the fit of the run "
-                f"reads G {fit['gain']:.4f}, first share {fit['share']:.2f}, tail {fit['tail']:.2f})")
-        log("model_error_pct compares the model's G with the steady per-cycle decay of the ten-cycle transistor "
-            "runs after their first pairing, largest over the ends")
+            log(f"{item['end']['name']}: steady decay G {item['model_run']['steady']['gain']:.4f} of the model run "
+                f"against {item['run']['steady']['gain']:.4f} of the ten-cycle run, {error:.1f} % (G of the model "
+                f"{item['model_gain']:.4f} at lock and {item['start_gain']:.4f} at the held control, the fit of the "
+                f"run reads G {fit['gain']:.4f}, first share {fit['share']:.2f}, tail {fit['tail']:.2f})")
+        log("model_error_pct compares the steady per-cycle decay of the model's run from each ten-cycle run's start "
+            "offset with that of the ten-cycle transistor run, both after their first pairing, largest over the "
+            "ends. The model carries no delay of the correction through the bias")
         print(f"model_error_pct = {worst:.2f}")
 
     first = ends[0]
@@ -1375,6 +1448,9 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"gain_settling_{tag} = {settle['gain']:.4f}")
         print(f"gain_model_{tag} = {item['model_gain']:.4f}")
         print(f"gain_model_held_{tag} = {item['start_gain']:.4f}")
+        print(f"gain_model_run_{tag} = {item['model_run']['steady']['gain']:.4f}")
+        print(f"vctrl_model_start_{tag} = {item['model_run']['vctrl']:.4f}")
+        print(f"spe_model_run_{tag}_ps = {item['model_run']['spe'] * 1e12:.3f}")
         print(f"ten_cycles_ok_{tag} = {int(item['ten_ok'])}")
         log(f"{tag}: the ten-cycle run started {run['side']}")
         print(f"fill_movement_{tag}_ps = {run['movement'] * 1e12:.3f}")
