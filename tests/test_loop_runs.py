@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import dll  # noqa: E402
 from model import measure  # noqa: E402
+from model.phase_domain import BANDS, Parameters  # noqa: E402
 
 PS = 1e-12
 
@@ -217,6 +218,83 @@ def test_model_errors_refuses_missing(model, transistor):
     print("a missing, zero or unmatched gain gives no row figure")
     with pytest.raises(measure.MeasurementError):
         dll.model_errors(model, transistor)
+
+
+# Model run from the ten-cycle start
+
+def flat_gain_model(gain, period=1e-9, mismatch=0.0):
+    """Parameters whose line falls linearly with the control and whose pump is constant, so G is flat."""
+    nominal = Parameters.nominal("tt")
+    controls = np.linspace(0.0, nominal.vdd, 141)
+    slope = 0.8 * period / nominal.vdd
+    delays = np.tile(period * 1.2 - slope * controls, (BANDS, 1))
+    capacitance = 0.2e-12
+    current = gain * capacitance / slope
+    pump_controls = np.linspace(0.0, nominal.vdd, 15)
+    return nominal.copy(controls=controls, delays=delays, pump_controls=pump_controls,
+                        pump_up_current=np.full(15, current * (1 + mismatch)), pump_down_current=np.full(15, current),
+                        capacitance=capacitance, reset_width=40 * PS, swallow_ratio=None, swallow_table=None)
+
+
+@pytest.mark.parametrize("start", [20 * PS, -30 * PS])
+@pytest.mark.parametrize("gain", [0.05, 0.1])
+def test_model_run_flat_gain(start, gain):
+    print(f"a flat G of {gain} from {start / PS:+.0f} ps falls by {1 - gain} a cycle from the first pairing")
+    run = dll.model_ten_cycles(flat_gain_model(gain), 1.0e9, 0.4, 5, start)
+    expected = start * (1 - gain) ** np.arange(10)
+    assert run["errors"] == pytest.approx(expected, rel=2e-3, abs=0.01 * PS)
+    assert run["steady"]["gain"] == pytest.approx(gain, rel=0.01)
+    assert run["spe"] == pytest.approx(0.0, abs=1e-3 * PS)
+    assert dll.model_start_control(flat_gain_model(gain), 5, 1e-9 - start) == pytest.approx(run["vctrl"])
+
+
+def test_model_run_static_phase_error():
+    print("an up current 5 % over the down current leaves a short line by 5 % of the reset pulse")
+    run = dll.model_ten_cycles(flat_gain_model(0.1, mismatch=0.05), 1.0e9, 0.4, 5, 20 * PS)
+    assert run["spe"] == pytest.approx(0.05 * 40 * PS, rel=0.05)
+    assert run["steady"]["gain"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_model_run_fill_holds_the_control():
+    print("the fill runs with the PFD off, so pairing 0 reads the start whatever the fill")
+    for fill in (1, 8):
+        run = dll.model_ten_cycles(flat_gain_model(0.1), 1.0e9, 0.4, 5, 20 * PS, fill=fill)
+        assert run["errors"][0] == pytest.approx(20 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_run_worst_end_in_both_orders(order):
+    print("the row takes the end whose model run lies furthest from its transistor decay")
+    runs = [dll.model_ten_cycles(flat_gain_model(gain), 1.0e9, 0.4, 5, 20 * PS)["steady"]["gain"]
+            for gain in (0.09, 0.12)]
+    transistor = [0.1, 0.15]
+    errors, worst = dll.model_errors(runs[::order], transistor[::order])
+    assert worst == pytest.approx(20.0, rel=0.02)
+    assert errors[::order][0] == pytest.approx(10.0, rel=0.05)
+
+
+@pytest.mark.parametrize("start, changes", [(float("nan"), {}), (0.9e-9, {}), (-0.5e-9, {}), (20 * PS, {"cycles": 4}),
+                                            (20 * PS, {"fill": 0})])
+def test_model_run_refuses_garbled(start, changes):
+    print(f"a start of {start} with {changes} gives no model run")
+    with pytest.raises(measure.MeasurementError):
+        dll.model_ten_cycles(flat_gain_model(0.1), 1.0e9, 0.4, 5, start, **changes)
+
+
+def test_model_run_refuses_a_loop_that_does_not_settle():
+    print("a G of 0.01 still moves after 40 cycles, so the model gives no static phase error")
+    with pytest.raises(measure.MeasurementError):
+        dll.model_ten_cycles(flat_gain_model(0.01), 1.0e9, 0.4, 5, 20 * PS, settle=40)
+
+
+def test_model_run_without_pump_gives_no_row():
+    print("with no pump the model's error stays put, which is no decay and no row figure")
+    params = flat_gain_model(0.1).copy(pump_up_current=np.zeros(15), pump_down_current=np.zeros(15))
+    run = dll.model_ten_cycles(params, 1.0e9, 0.4, 5, 20 * PS)
+    assert np.all(run["errors"] == pytest.approx(20 * PS, abs=1e-6 * PS))
+    assert np.isnan(run["steady"]["gain"])
+    with pytest.raises(measure.MeasurementError):
+        dll.model_errors([run["steady"]["gain"]], [0.1])
 
 
 # Sign of the correction
