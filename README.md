@@ -119,10 +119,14 @@ line delay before pd_en rises. Where the short line is further off, the behaviou
 run does not stand for the transistor line, so the end fails and the bench names the error. G and the
 static phase error come from one fit to the ten cycles, anchored at the start offset that the run
 measured before pd_en rose, in which each correction reaches the next launch in part and the later
-launches in a falling tail (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares the
-model's G, which is its decay in one reference cycle, with the steady decay of the same run. That is 1 - r, where r
-is the ratio by which the run's phase errors fall a cycle from the second pairing after enable on, toward the settling
-run's static phase error, from a least-squares line through the logarithms of their distances to it. The fit's G
+launches in a falling tail (see the design note on the fit of one ten-cycle run). The row `model_agreement` compares two
+steady decays. The model runs the ten-cycle run's measured start offset through its own cycle equations, with the
+same band, reference, duty, fill and enable, and its steady decay is set against that of the transistor run. Each is
+1 - r, where r is the ratio by which the run's phase errors fall a cycle from the second pairing after enable on,
+toward its static phase error (the settling run's for the transistors, the model's own for the model), from a
+least-squares line through the logarithms of their distances to it. The model corrects the line within the cycle of
+each pump pulse and carries no delay of the correction through the bias, because the model bench does not measure
+that delay. The bench prints the model's G at lock and at the held control beside the row. The fit's G
 trades against its share and tail and moves with the reference frequency while the loop does not, so the bench prints
 it, the share and the tail beside the row and does not judge them (see the design note on the two-run form). You
 run the whole transistor loop at typical with `make sim`.

@@ -65,13 +65,25 @@ before the PFD was released, so it carries no correction.
 
 ## Model comparison
 
-The row `model_agreement` (`model_error_pct`) compares like with like. The model's G is the share of a
-phase error that the model corrects in one reference cycle, its per-cycle decay. The transistor side is the
-steady decay of the same ten-cycle run, G = 1 - r, where r is the ratio by which the phase errors e_n fall
-a cycle from pairing 1 on toward the settling run's static phase error e_s, from a least-squares line
-through log |e_n - e_s|. Pairing 0 carries no correction. The settling run holds the same PFD, pump and
-bias on transistors, and its static phase error is the row `static_phase_error`. The row is the larger of
-|G_model - G_steady| / G_steady over the two ends, with its limit of 20 %.
+The row `model_agreement` (`model_error_pct`) compares like with like. After each ten-cycle run the bench
+runs the phase-domain model's own cycle equations (`Plant`) with the corner's measured parameters, in the
+same band at the same reference frequency and duty. The model's control starts where its line gives the
+start offset that the transistor run measured before pd_en rose. Seven launches pass with the PFD off, and
+pd_en rises before the eighth, which releases the PFD at its tap 4 edge, as in the transistor run. Both
+sides give a steady decay G = 1 - r, where r is the ratio by which the phase errors e_n fall a cycle from
+pairing 1 on toward a static phase error e_s, from a least-squares line through log |e_n - e_s| over the
+same ten pairings. Pairing 0 carries no correction. The transistor side takes e_s from the settling run,
+which holds the same PFD, pump and bias on transistors (the row `static_phase_error`). The model side
+takes its own, the error it reaches after 800 more cycles. The row is the larger of
+|G_model_run - G_steady| / G_steady over the two ends, with its limit of 20 %. The model corrects the
+line within the cycle of each pump pulse and carries no delay of the correction through the bias, because
+the model bench does not measure that delay. The bench prints `gain_model_run_END`, the model's start
+control and static phase error, and the model run's errors beside the row.
+
+Before this form the row compared the model's G at the lock point with the steady transistor decay. The
+run does not sit at the lock point. It holds its control 11 to 22 mV from lock before pd_en rises and
+moves toward lock over its ten cycles, where the model's G differs by 5 to 8 %, so the model's run from the
+same start takes that part in.
 
 The fit of one series reads G, the first share, the tail and its own e_s together from ten errors, and its
 G moved with the reference frequency while the loop did not (the run at 0.87 GHz below). A correction that
@@ -89,7 +101,9 @@ In the run at 0.87 GHz below it read G 0.0889 and 15.1 %, where the errors fell 
 whole. That fits a G that grows as the control moves toward lock, since the errors fell by 0.909 a cycle
 at first and 0.902 at the end, and each correction is G times its error. The row therefore takes the
 errors.
-`tests/test_loop_runs.py` checks the steady decay against known decays, the largest root of lagged decays
+`tests/test_loop_runs.py` checks the model's run on a line with a flat G from starts of either sign, its
+static phase error from a pump mismatch, the worst end in both orders, and a garbled start or a model that
+does not settle, which give no figure. It checks the steady decay against known decays, the largest root of lagged decays
 within 2 %, the 0.87 GHz run and the ss series of the fit note, half and double G, the static phase error
 it is measured against, and garbled input.
 
