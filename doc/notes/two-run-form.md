@@ -107,6 +107,48 @@ does not settle, which give no figure. It checks the steady decay against known 
 within 2 %, the 0.87 GHz run and the ss series of the fit note, half and double G, the static phase error
 it is measured against, and garbled input.
 
+## Results of the model-run comparison
+
+These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit c42da9c, ff on
+827f052, ss on 08083cc) and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` (on 08083cc), with
+the schematic netlists (1405 transistors in the top, 361 in the settling run). The bench code of the three
+commits is the same. The model side comes from the phase-domain model with the parameters that the model
+bench measured in the same run. The steady-decay figures of the section below stand beside them.
+
+| Figure | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| Row `lock` (and `lock_tt`) | 1 (1) | 1 (1) | 1 (1) | 1 |
+| Row `static_phase_error`, spe_ps | 0.154 | 0.727 | 0.166 | 0.712 |
+| Row `bandwidth_loop`, bandwidth_mhz | 14.937 | 8.241 | 25.594 | 8.092 |
+| Row `model_agreement`, model run against steady decay | 8.88 | 5.91 | 15.93 | 7.23 |
+| Row `model_agreement` of the steady-decay form below | 13.79 | 12.81 | 19.09 | 12.61 |
+| Row `power`, power_mw | 2.6147 | 2.0126 | 3.3789 | 2.0495, no row |
+| Row `rail_flagged_cycles` | 0 | 0 | 0 | 0 |
+| 1.0 GHz: start offset, model start control, control at lock | +19.26 ps, 0.3671 V, 0.3575 V | +22.30 ps, 0.3578 V, 0.3416 V | +14.19 ps, 0.3738 V, 0.3673 V | +22.05 ps, 0.3656 V, 0.3501 V |
+| 1.0 GHz: steady G of the model run, its ratios of successive errors | 0.0879, 0.912 to 0.913 | 0.0464, 0.953 to 0.954 | 0.1540, 0.846 | 0.0462, 0.953 to 0.954 |
+| 1.0 GHz: steady G of the transistor run, its ratios | 0.0873, 0.911 to 0.919 | 0.0459, 0.953 to 0.958 | 0.1567, 0.839 to 0.854 | 0.0451, 0.953 to 0.959 |
+| 1.0 GHz: error of the model run | 0.6 % | 1.1 % | 1.7 % | 2.4 % |
+| 1.0 GHz: G of the model at lock, at the held control | 0.0888, 0.0844 | 0.0477, 0.0444 | 0.1547, 0.1499 | 0.0475, 0.0438 |
+| 1.0 GHz: fit's G, first share, tail | 0.0839, 0.50, 0.11 | 0.0441, 0.46, 0.12 | 0.1504, 0.53, 0.10 | 0.0443, 0.48, 0.16 |
+| 0.75 GHz: start offset, model start control, control at lock | -49.92 ps, 0.3190 V, 0.3384 V | -50.59 ps, 0.3156 V, 0.3422 V | -49.35 ps, 0.3347 V, 0.3522 V | -51.84 ps, 0.3210 V, 0.3500 V |
+| 0.75 GHz: steady G of the model run, its ratios | 0.1344, 0.863 to 0.868 | 0.0721, 0.926 to 0.929 | 0.2288, 0.767 to 0.774 | 0.0704, 0.928 to 0.931 |
+| 0.75 GHz: steady G of the transistor run, its ratios | 0.1475, 0.851 to 0.859 | 0.0767, 0.923 to 0.925 | 0.2721, 0.719 to 0.754 | 0.0759, 0.923 to 0.926 |
+| 0.75 GHz: error of the model run | 8.9 % | 6.0 % | 15.9 % | 7.2 % |
+| 0.75 GHz: G of the model at lock, at the held control | 0.1272, 0.1355 | 0.0669, 0.0724 | 0.2203, 0.2318 | 0.0663, 0.0708 |
+| 0.75 GHz: fit's G, first share, tail | 0.1402, 0.56, 0.05 | 0.0759, 0.56, 0.02 | 0.2386, 0.56, 0.07 | 0.0765, 0.57, 0.04 |
+| Static phase error of the model run, 1.0 and 0.75 GHz | 0.002, 0.012 ps | 0.000, -0.000 ps | 0.005, 0.009 ps | -0.011, -0.011 ps |
+| CPU of the bench | 1350.1 s | 1017.9 s | 1685.7 s | 1249.1 s |
+
+Every row of the loop bench is met at all four corners, and the rail detector flagged none of the 18
+reference cycles of each ten-cycle run. The model run's start control differs from the control that the
+transistor run holds, because it gives the start offset that the whole top measured, and the whole top's
+line runs 0.7 to 1.6 % longer than the short line. At 1.0 GHz the model run lies within 0.6 to 2.4 % of
+the transistor decay. At 0.75 GHz it lies 6.0 to 15.9 % under it and still sets the row at every corner,
+with 4.1 % of the limit left at ff. The model run takes in the movement of the control toward lock, which
+the model's G at lock missed. What is left at 0.75 GHz grows with G (6.0 % at ss, 8.9 % at tt and 15.9 %
+at ff). The delay of the correction through the bias, which the model does not hold, may account for
+it, but no run measured that delay apart.
+
 ## Results of the steady-decay comparison
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit efc386d, ss and
