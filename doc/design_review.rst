@@ -3,8 +3,10 @@ Design review
 
 The plan in sortedge-clock architecture was reviewed before design by reviewers who had only the Specification and the
 plan. Findings 1 to 10 are kept in Design review of the architecture. A second reading added cases A1 to A5.
-Findings 11 to 22 come from the review of the first transistor loop and of the changed plan, and findings 23 to 32
-from the review of the design at every corner and of the plan changed after it.
+Findings 11 to 22 come from the review of the first transistor loop and of the changed plan, findings 23 to 32
+from the review of the design at every corner and of the plan changed after it, and findings 33 and 39 from the
+review of the landing with the doubled-wire corner and the jitter, rail-start and interpolator benches. Findings 34
+to 38 belong to the background phase-spacing trim that follows the specification, and they wait for it.
 
 Cases
 -----
