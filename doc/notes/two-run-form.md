@@ -206,6 +206,26 @@ and lies 5.5 % from the model, where the fit's G lay 19.9 % from it. The fit's G
 decay here, against 3.8 % under it at 1.0 GHz in the tt run above, so the fit's G moves with the reference
 frequency while the steady decay follows the model.
 
+### Run at 0.87 GHz with the model run
+
+The same command ran once more on commit b3aedb4, with the model-run comparison and the rail detector in
+the top (schematic netlists, 1405 transistors in the top). The transistor runs gave the same figures as
+above to within 0.01 ps.
+
+| Figure | Value |
+|---|---|
+| Settling run | settled in 61 cycles, static phase error 0.190 ps, G 0.1036, bandwidth 14.35 MHz |
+| Ten-cycle run | start offset +28.31 ps held at 0.3782 V, errors 28.31, 26.84, 24.39, 22.12, 20.01, 18.09, 16.34, 14.75, 13.30 and 12.00 ps, four output cycles, the one-period word and the right sign in every cycle, rail detector flagged in 0 of 18 cycles |
+| Steady decay of the ten-cycle run | 0.9030 a cycle, G 0.0970 |
+| Model run from +28.31 ps at 0.3708 V | errors 28.31, 25.49, 22.94, 20.64, 18.56, 16.69, 15.00, 13.49, 12.12 and 10.89 ps, 0.8991 a cycle, G 0.1009 |
+| model_error_pct | 4.07 |
+| Fit of one series: G, first share, tail | 0.0852, 0.58, 0.03 |
+| Supply power at 3.48 GHz out | 2.577 mW |
+| CPU s | 724.5 (ten-cycle run 437.8) |
+
+The row reads 4.1 % here, against 0.6 % at 1.0 GHz and 8.9 % at 0.75 GHz at tt in the run of the section above, so
+the model-run comparison does not move toward its limit with the reference frequency.
+
 ## Results of the one-run form
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` with the schematic netlists
