@@ -223,8 +223,8 @@ above to within 0.01 ps.
 | Supply power at 3.48 GHz out | 2.577 mW |
 | CPU s | 724.5 (ten-cycle run 437.8) |
 
-The row reads 4.1 % here, against 0.6 % at 1.0 GHz and 8.9 % at 0.75 GHz at tt in the run of the section above, so
-the model-run comparison does not move toward its limit with the reference frequency.
+The row reads 4.1 % here, against 0.6 % at 1.0 GHz and 8.9 % at 0.75 GHz at tt in the run of the section
+above, where the fit's G had read 19.9 % at this reference.
 
 ## Results of the one-run form
 
