@@ -349,6 +349,7 @@ class Bench:
         self.workers = workers
         self.cycles = cycles
         self.bias_points = {}
+        self.bias_locks = {}
         self.lock = threading.Lock()
         self.drawn, self.devices = drawn_levels()
         self.corner = corner_text(settings)
@@ -358,6 +359,15 @@ class Bench:
     def bias_point(self, vctrl):
         """Voltages of vbn, vbp and the bias's own nodes at a held control, from the bias alone."""
         key = round(vctrl, 7)
+        # Samples ask for the same point at once. A second run in the same folder rewrites the deck and its
+        # .spiceinit while the first ngspice reads them, which once dropped the kit's models, so each point
+        # runs once under its own lock.
+        with self.lock:
+            point_lock = self.bias_locks.setdefault(key, threading.Lock())
+        with point_lock:
+            return self._bias_point(vctrl, key)
+
+    def _bias_point(self, vctrl, key):
         with self.lock:
             if key in self.bias_points:
                 return self.bias_points[key]

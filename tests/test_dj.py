@@ -244,3 +244,37 @@ def test_nominal_null_reads_the_second_launch_against_the_control_between_the_st
     assert result["second_offset"] == pytest.approx(2.9e-12 - (0.1e-12 - slope * 0.0002), abs=1e-16)
     assert result["second_offset"] == pytest.approx(3.37e-12, abs=0.02e-12)
     assert calls[1]["target2"] == pytest.approx(result["second_offset"] * result["share"], rel=1e-9)
+
+
+def test_bias_point_runs_once_while_samples_ask_for_it_at_once(monkeypatch, tmp_path):
+    import threading
+    import time
+
+    bench = dj.Bench.__new__(dj.Bench)
+    bench.settings = spice.corner()
+    bench.bias_points, bench.bias_locks, bench.lock = {}, {}, threading.Lock()
+    running, runs, widest = [0], [], [0]
+    guard = threading.Lock()
+
+    def fake_run(text, folder, name):
+        with guard:
+            running[0] += 1
+            widest[0] = max(widest[0], running[0])
+            runs.append(str(folder))
+        time.sleep(0.05)
+        with guard:
+            running[0] -= 1
+        nodes = re.findall(r"print v\((\S+)\)", text)
+        return "\n".join(f"v({node}) = 0.3" for node in nodes), 0.1
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(dj.spice, "run_timed", fake_run)
+    threads = [threading.Thread(target=bench.bias_point, args=(0.3281015,)) for _ in range(6)]
+    threads += [threading.Thread(target=bench.bias_point, args=(0.3421235,)) for _ in range(2)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert len(runs) == 2
+    assert len(set(runs)) == 2
+    assert bench.bias_point(0.3281015)["vbn"] == 0.3
