@@ -326,6 +326,31 @@ whether that bench exists yet. T stands for one reference period.
      - Loop bench at every corner prints the movement, and the loop bench ran by hand at the crossings.
      - the top has no operating point, so each ten-cycle run starts from uic with the control held and eight fill launches and fails above 0.2 ps; locked by hand at ss_cold and ff_hot_low_supply
        on the raised fixed loads (commit 27a8449), with 0.021 to 0.080 ps of movement before pd_en rises
+   * - 33
+     - The tree that took 327.1 CPU minutes and 48 minutes 54 seconds on the developers' 8 cores took 714 CPU
+       minutes and 112 minutes 13 seconds on another machine of 8 cores, 8 minutes short of CI's limit before the
+       flow bench exists. Every rail start stopped on its 3 ps step and ran again at 2 ps, and the dj bench spent a
+       search run and one or two measured runs on each sample.
+     - high
+     - The whole run keeps to the specification's aim of 30 minutes on 8 cores, about 225 CPU minutes, from fewer
+       runs and never coarser ones. Each deck starts at the step that runs through, and the dj bench reaches each
+       sample's null inside one run.
+     - .ci/run prints each bench's CPU minutes and the wall time. The dj figures are recorded seed by seed before
+       and after (dj note).
+     - missed: the CI run at commit f0109c1 took 48 minutes 44 seconds and 327.5 CPU minutes on 8 cores, the first
+       recorded attempt after the finding, with the rail detector added; the dj bench fell from 130.1 to 97.8 CPU
+       minutes and its worst samples read 7.25 and 8.18 ps (dj note); ci_cpu_aim on the pending list
+   * - 39
+     - At 0.87 GHz and 45 % duty the ten-cycle errors fell by a steady 0.902 to 0.909 a cycle, 5 % from the model,
+       while the fit of one series, which also frees a first share and a tail, read G 0.0856 and 19.3 % against the
+       20 % limit. The row's figure moved with the reference frequency while the loop did not.
+     - high
+     - The model runs the ten-cycle run's start offset through its own cycle equations, and the row compares the
+       steady decay of both runs from the same pairings. The fit's shapes are printed beside it.
+     - Loop bench model_agreement at every corner, and the loop bench by hand at 0.87 GHz with 45 % duty
+       (two-run note).
+     - met: model_agreement reads 8.88, 5.91 and 15.93 % at tt, ss and ff and 7.23 % at ss_wire in the CI run at
+       f0109c1, set each time by the 0.75 GHz end, and 4.07 % by hand at 0.87 GHz with 45 % duty (two-run note)
 
 The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 

@@ -23,23 +23,23 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit beb559d (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
-`signoff/dll_wire.toml` at ss_wire, verdicts SIGNOFF OPEN with 27 of 31 items and all three faults caught, and SIGNOFF PASS with 12 of 12, 48 minutes 54 seconds of wall time and 327.1 CPU minutes on 8 cores). Rows that are not met or not built yet are listed in
+with an empty HOME at commit f0109c1 (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
+`signoff/dll_wire.toml` at ss_wire, side by side, verdicts SIGNOFF OPEN with 32 of 36 items, the four rows of the flow open, and all three faults caught, and SIGNOFF PASS with 13 of 13, 48 minutes 44 seconds of wall time and 327.5 CPU minutes on 8 cores). Rows that are not met or not built yet are listed in
 `signoff/pending`. The delay stage is five times as wide as in the runs before commit 351f708, for
 matching, and the top holds the phase interpolator at code 72.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.16 ps | 0.72 ps | 0.16 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.2 MHz | 25.7 MHz | settling run of the two-run form, CI run |
-| Model against transistors, G | 20 % | 9.1 % | 12.2 % | 7.7 % | model and ten-cycle transistor runs, CI run |
+| Static phase error | 5 ps | 0.15 ps | 0.73 ps | 0.17 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 14.9 MHz | 8.2 MHz | 25.6 MHz | settling run of the two-run form, CI run |
+| Model against transistors, steady decay of the same start | 20 % | 8.88 % | 5.91 % | 15.93 % | the model's own cycle equations and the ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked, interpolator running | 20 mW | 2.61 mW | | | ten-cycle transistor run, CI run |
 | Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.89 GHz | 1.33 to 4.92 GHz | 2.02 to 9.90 GHz | line bench (short line), CI run |
 | Overlap of adjacent bands, all 15 pairs | 10 % | 86.7 % | 79.3 % | 90.6 % | line bench (short line), CI run |
 | Lock points in the middle 60 % of the window | both ends | 0.52, 0.45 | 0.53, 0.53 | 0.50, 0.44 | line bench (short line), CI run |
-| Output period jitter, worst of 16 mismatch samples, 4.0 and 3.0 GHz | 12 ps, 16 ps | 7.38 and 8.52 ps | | | dj bench (line, combiner and output buffer with drawn offsets), CI run |
-| Output period jitter for a 5 mV, 100 MHz sine on vdd_line, 4.0 GHz | 10 ps | 3.78 ps | | | dj bench, nominal devices, CI run |
+| Output period jitter, worst of 16 mismatch samples, 4.0 and 3.0 GHz | 12 ps, 16 ps | 7.25 and 8.18 ps | | | dj bench (line, combiner and output buffer with drawn offsets, each sample at its null by the bench's null loop), CI run |
+| Output period jitter for a 5 mV, 100 MHz sine on vdd_line, 4.0 GHz | 10 ps | 3.77 ps | | | dj bench, nominal devices, CI run |
 | Stage delay sigma from threshold offsets, own row | 0.8 % | 0.752 % | | | match bench, CI run |
 | Starts from either rail that lock to one period, transistors | 2 | 2 | | | ends bench (whole transistor top, logic in d_cosim), CI run |
 | Starts from either rail that lock to one period, model | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
@@ -47,17 +47,21 @@ matching, and the top holds the phase interpolator at code 72.
 | Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
 | Largest model bandwidth over every lock point | 50 MHz | 15.9 MHz | 8.7 MHz | 27.1 MHz | model, CI run |
 | Interpolator monotonic over all 128 codes | 1 | 1 | 1 | 1 | pi bench, CI run |
-| Interpolator INL, stretch row | 3 ps | 3.03 ps | 4.27 ps | 2.25 ps | pi bench, CI run |
+| Interpolator INL, stretch row | 3 ps | 2.95 ps | 4.27 ps | 2.25 ps | pi bench, CI run |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
-| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.28 and 1.09 ps | 0.23 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
-| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.47 and 1.55 ps | 0.51 and 1.69 ps | 0.43 and 0.75 ps | ten-cycle transistor runs, CI run |
-| Transistors in the loop top, in the settling run | | 1384, 340 | | | loop bench, CI run |
+| Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.28 and 1.09 ps | 0.22 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
+| Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.50 and 1.55 ps | 0.46 and 1.77 ps | 0.43 and 0.74 ps | ten-cycle transistor runs, CI run |
+| Transistors in the loop top, in the settling run | | 1405, 361 | | | loop bench, CI run |
+| Rail detector window against the model's 0.2 V to vdd - 0.2 V, own row | 25 mV | 0.35 mV | 10.4 mV | 10.4 mV | rail_detect bench (DC sweep), CI run |
+| Held lines of 1.1 and 0.85 periods at both ends flagged, own row | 4 | 4 | 4 | 4 | rail_detect bench (real PFD, pump and bias), CI run |
+| Lock points flagged by the rail detector, own row | 0 | 0 | 0 | 0 | rail_detect bench (short line at the thresholds), CI run |
+| Reference cycles of the ten-cycle runs with the rail detector high, own row | 0 | 0 | 0 | 0 | loop bench, CI run |
 
 The slow corner also runs with the wire loads of the delay line and the combiner doubled (corner ss_wire
-of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.70 ps, a bandwidth of 8.1 MHz and a model error of 13.6 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.27 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
+of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.71 ps, a bandwidth of 8.1 MHz and a model error of 7.23 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.27 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
 (`doc/datasheet.rst`) gives the margin of every row of that corner at ss and at ss_wire, in a table that
 `make margins` writes from the two runs.
 
@@ -157,10 +161,10 @@ SciPy, matplotlib, pytest and cocotb.
 | `make rail` | Runs each held line of the rail detector as one transient of 32 logic cycles at tt, ss and ff, by hand outside CI (design note on the rail detector) |
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
-each bench by configuration and the wall time. On 8 cores the CI run at commit beb559d took 48 minutes 54
-seconds and 327.1 CPU minutes, within the plan's 120 minutes and over the specification's aim of 30 (see the
-design note on cost). The dj bench took 130.1 CPU minutes and the ends bench 45.7, both over the plan's
-shares, and the loop bench 22.1, 17.4, 25.1 and 16.0 at tt, ss, ff and ss_wire. Every ngspice run of the benches
+each bench by configuration and the wall time. On 8 cores the CI run at commit f0109c1 took 48 minutes 44 seconds and
+327.5 CPU minutes, within CI's limit of 120 minutes and over the specification's aim of 30 (see the design
+note on cost). The dj bench took 97.8 CPU minutes, the ends bench 54.3 and the loop bench 22.2, 21.1, 29.9 and 20.5 at tt, ss,
+ff and ss_wire, each over its share in the plan. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
 the machine without crowding it. Set `SPICE_SLOT_FOLDER` to one folder when benches of several work trees
 share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN

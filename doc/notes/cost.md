@@ -605,3 +605,45 @@ bench's slow-rail starts need 34 reference cycles of the whole top, and every st
 figures. The interpolator and the gate loads of the pulse generators put 196 transistors more into the
 top, and the loop's ten-cycle runs at tt now stop on their 3 ps step and run again at 2 ps (note on the
 ten-cycle stop at tt).
+
+## CI with the null loop of the dj bench and the rail detector
+
+The review's run of the tree at aa19c10 on another machine of 8 cores took 112 minutes 13 seconds and 714
+CPU minutes, 2.2 times this machine's CPU for the same figures, so the whole run is held to the
+specification's aim of 30 minutes here. These changes went in, each measured by hand before CI (notes on
+the dj bench, the ends bench, the settling run step and the rail detector).
+
+| Change | Effect |
+|---|---|
+| The dj bench reaches each sample's null inside one run with a null loop of the bench, measures one reference cycle at 1.0 GHz and two at 0.75 GHz, and starts its lock search at 1 ps | 42 ngspice runs in place of 70, 92.0 CPU minutes by hand against 179.2 for the former bench on the same shared machine |
+| The rail starts begin at 2 ps, the step at which they ran through, and the ten-cycle runs at tt too | no stopped 3 ps try, which on the slower machine ran 13 to 25 minutes before it stopped |
+| The short line of every band at the mid preset starts at 5 ps, where it had stopped at 7 and 2 ps | 19 CPU seconds in place of about 100 |
+| The two configurations run side by side in `make check` | the doubled-wire corner no longer runs after the others |
+| The rail detector bench at tt, ss and ff | about 2.1 CPU minutes a corner |
+
+The CI run at commit f0109c1 (`.ci/run` on a clean clone with an empty HOME) took 48 minutes 44 seconds of wall time and
+327.5 CPU minutes on 8 cores. The CPU minutes that each bench printed were these.
+
+| Bench | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| line | 0.9 | 1.1 | 1.3 | 1.4 |
+| model | 3.2 | 2.7 | 4.0 | 3.2 |
+| loop | 22.2 | 21.1 | 29.9 | 20.5 |
+| pfd | 4.9 | 5.0 | 6.1 | |
+| pi | 3.1 | 2.9 | 3.5 | 3.2 |
+| rail_detect | 2.2 | 2.2 | 2.2 | |
+| match | 6.3 | | | |
+| dj | 97.8 | | | |
+| ends | 54.3 | | | |
+| logic | 0.2 | | | |
+
+The benches printed 305.6 CPU minutes in all.
+
+A CI run at commit b3aedb4 before it took 37 minutes 15 seconds and failed in the dj bench alone, whose
+bias point runs shared one run folder when two samples asked for the same point at once, so that one run
+read a half-written `.spiceinit` and lost the kit's models. Each bias point now runs once under its own
+lock. That run's other benches gave the same figures as the run above.
+
+The run misses the aim of 30 minutes. The dj bench (97.8 against its share of 45), the ends bench (54.3
+against 25) and the loop bench (22.2, 21.1, 29.9 and 20.5 at tt, ss, ff and ss_wire against 17) are over their shares. The dj
+bench's runs also wait for free processor slots behind the loop bench's chain and start late in the run.

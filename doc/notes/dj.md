@@ -501,3 +501,11 @@ generator took gate loads for its width. It gave a worst of 16 of 7.38 ps at 4.0
 8.52 ps at 3.0 GHz (seed 1609), medians of 5.49 and 6.54 ps, and 3.78 ps over ten reference cycles in
 the supply run, in 130.1 CPU minutes with the cores to itself. The runs by hand above used the earlier
 pulse generator.
+
+## CI run with the null loop
+
+The CI run at commit f0109c1 (`.ci/run` on a clean clone with an empty HOME, schematic) ran the bench in
+42 ngspice runs and 97.8 CPU minutes. It gave a worst of 16 of 7.25 ps at 4.0 GHz (seed 1613) and 8.18 ps
+at 3.0 GHz (seed 1616), medians of 5.59 and 6.73 ps, and 3.77 ps over ten reference cycles in the supply
+run. These are the figures of the run on commit e9c67e3 above. The bench's runs waited for free processor
+slots behind the loop bench's chain for most of the run's first half.
