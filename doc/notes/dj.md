@@ -509,3 +509,8 @@ The CI run at commit f0109c1 (`.ci/run` on a clean clone with an empty HOME, sch
 at 3.0 GHz (seed 1616), medians of 5.59 and 6.73 ps, and 3.77 ps over ten reference cycles in the supply
 run. These are the figures of the run on commit e9c67e3 above. The bench's runs waited for free processor
 slots behind the loop bench's chain for most of the run's first half.
+
+A CI run at commit b3aedb4 before it stopped in this bench. Two samples asked for the same bias point at
+once, both runs used one run folder, and one ngspice run read the `.spiceinit` while the other rewrote it,
+so it ran without the kit's models and failed. Each bias point now runs once under its own lock, and a
+test with a stand-in for ngspice checks that six requests for one point make one run.
