@@ -619,7 +619,7 @@ the dj bench, the ends bench, the settling run step and the rail detector).
 | The rail starts begin at 2 ps, the step at which they ran through, and the ten-cycle runs at tt too | no stopped 3 ps try, which on the slower machine ran 13 to 25 minutes before it stopped |
 | The short line of every band at the mid preset starts at 5 ps, where it had stopped at 7 and 2 ps | 19 CPU seconds in place of about 100 |
 | The two configurations run side by side in `make check` | the doubled-wire corner no longer runs after the others |
-| The rail detector bench at tt, ss and ff | about 2.1 CPU minutes a corner |
+| The rail detector bench at tt, ss and ff | about 2.2 CPU minutes a corner |
 
 The CI run at commit f0109c1 (`.ci/run` on a clean clone with an empty HOME) took 48 minutes 44 seconds of wall time and
 327.5 CPU minutes on 8 cores. The CPU minutes that each bench printed were these.
