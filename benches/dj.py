@@ -635,6 +635,12 @@ def report_supply(result):
     figure("supply_closing_fall_ps", result["fall_closing"] * 1e12)
 
 
+def filler(function, *arguments):
+    """Runs one sample's runs at the lowest priority, so they fill the cores that the sign-off run leaves."""
+    with spice.run_priority(spice.FILLER):
+        return function(*arguments)
+
+
 def run_bench(bench, count):
     """Lock points, nominal nulls, then the samples and the supply run side by side."""
     settings = bench.settings
@@ -656,7 +662,7 @@ def run_bench(bench, count):
             report_nominal(point, nominal[point["end"]["name"]])
         supply_point = next(point for point in points if point["end"]["name"] == SUPPLY_END)
         supply_job = pool.submit(bench.supply_run, supply_point, nominal[SUPPLY_END])
-        jobs = [(point, pool.submit(bench.sample, point, nominal[point["end"]["name"]], index, seed))
+        jobs = [(point, pool.submit(filler, bench.sample, point, nominal[point["end"]["name"]], index, seed))
                 for index, seed in enumerate(seeds()[:count]) for point in points]
         for point, job in jobs:
             try:
@@ -723,8 +729,10 @@ def main():
         f"{arguments.workers} runs at once")
     before = model_bench.children_cpu()
     started = time.time()
+    # The lock points, nominal nulls and supply run come first, and the samples fill the cores after them.
     try:
-        failed = run_bench(Bench(settings, arguments.workers, arguments.cycles), arguments.samples)
+        with spice.bench_priority(spice.CHAIN):
+            failed = run_bench(Bench(settings, arguments.workers, arguments.cycles), arguments.samples)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"failed: {error}")
         failed = True

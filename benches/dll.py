@@ -363,7 +363,7 @@ def deck(title, settings, body, stop, circuits, probes, initial, step, charge=No
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER, chain=None, charge=None):
+             retry=RETRY_STEP, priority=LATER, level=None, charge=None):
     """One transient, tried again at smaller steps where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
@@ -382,7 +382,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
             label = name if attempt == 0 else f"{name}_retry" if attempt == 1 else f"{name}_retry{attempt}"
             try:
                 text = deck(title, settings, body, stop, circuits, probes, initial, size, charge)
-                return spent + spice.run_timed(text, folder, label, chain)[1]
+                return spent + spice.run_timed(text, folder, label, level)[1]
             except spice.SimulationError as error:
                 if "timestep too small" not in str(error) or attempt == len(retries):
                     raise
@@ -1115,7 +1115,7 @@ def ten_cycle_run(settings, end, sweep, cost):
     folder = spice.work_folder(f"loop_ten_{end['name']}_{side}")
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
-    # The ten-cycle runs lie off the settling chain, so they ask for a processor slot as other benches do.
+    # The ten-cycle runs are the bench's longest, so they ask for a processor slot with the chain's priority.
     # The header already sets chgtol=1e-16 at the fast process.
     step = TEN_STEPS[settings["process"]]
     if settings["process"] == "ff":
@@ -1123,7 +1123,7 @@ def ten_cycle_run(settings, end, sweep, cost):
     else:
         retry, charge = TEN_RETRY, TEN_CHARGE
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       step=step, retry=retry, chain=False, charge=charge)
+                       step=step, retry=retry, charge=charge)
     cost[f"ten_{end['name']}_{side}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
@@ -1562,7 +1562,7 @@ def main():
         spice.use_corner(args.corner)
     settings = spice.corner()
     if args.stage == "loop":
-        with spice.chain_bench():
+        with spice.bench_priority(spice.CHAIN):
             loop_stage(settings, ends)
     elif args.stage == "model":
         model_stage(settings)

@@ -133,7 +133,7 @@ def run_start(settings, end, band, rail, cycles):
     stop = stop_time(period, cycles)
     log(f"{end['name']} {rail} rail: band {band}, control at {level:.3f} V, {stop * 1e9:.1f} ns")
     seconds = dll.simulate(f"rail start at {end['name']} from the {rail} rail", settings, body, stop, [], PROBES,
-                           initial, folder, "start", step=START_STEP, retry=START_RETRY, chain=False,
+                           initial, folder, "start", step=START_STEP, retry=START_RETRY,
                            charge=dll.TEN_CHARGE)
     return dll.read_waves(folder, PROBES, stop), seconds
 
@@ -316,8 +316,10 @@ def main():
               flush=True)
         print(f"devices = {dll.count_devices([])}")
         return 0
+    # The four starts are the longest single runs of the sign-off run, so they start first.
     try:
-        measure_all(settings, args.cycles)
+        with spice.bench_priority(spice.CHAIN):
+            measure_all(settings, args.cycles)
     except (spice.SimulationError, measure.MeasurementError) as error:
         log(f"failed: {error}")
         return 1

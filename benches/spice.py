@@ -139,16 +139,20 @@ def work_folder(name):
 
 
 # Processor slots shared by every bench process of this tree
-# CI runs the benches of the three corners side by side, each with its own ngspice runs. With more runs
-# than cores every run slowed down and the loop bench's settling chain, the longest, set the wall time.
-# Each ngspice run therefore holds one of os.cpu_count() slots, a file lock in build/slots, so the
-# runs of all benches together never exceed the cores. The loop bench's chain asks with priority, and the
-# others take a slot only while one more stays free for it. This orders the runs and changes no result.
+# CI runs the benches of every corner side by side, each with its own ngspice runs. With more runs than
+# cores every run slowed down, so each ngspice run holds one of os.cpu_count() slots, a file lock in
+# build/slots, and the runs of all benches together never exceed the cores.
+# A run waiting for a slot leaves a mark with its priority, and a free slot goes to the highest priority
+# that waits. The longest single runs and the chains of runs that other runs wait for ask with CHAIN, so
+# they start early, and the many short runs of the dj samples ask with FILLER, so they fill the cores at
+# the end. This orders the runs and changes no result.
 # SPICE_SLOT_FOLDER lets several work trees on one machine share the same slots.
 SLOT_FOLDER = Path(os.environ.get("SPICE_SLOT_FOLDER", ROOT / "build" / "slots"))
 SLOT_COUNT = os.cpu_count() or 1
-SLOT_POLL = {True: 0.2, False: 1.0}
-CHAIN = threading.Event()
+SLOT_POLL = 0.2
+FILLER, NORMAL, CHAIN = 0, 1, 2
+PRIORITY = {"bench": NORMAL}
+THREAD = threading.local()
 
 
 def _pid_alive(pid):
@@ -161,63 +165,72 @@ def _pid_alive(pid):
     return True
 
 
-def _marks(prefix):
-    """Live marks of one kind, with those of ended processes removed."""
-    live = []
-    for path in SLOT_FOLDER.glob(f"{prefix}-*"):
-        pid = int(path.name.split("-")[1])
-        if _pid_alive(pid):
-            live.append(path)
+def _waiting_levels():
+    """Priorities of the live waiting marks, with those of ended processes removed."""
+    levels = []
+    for path in SLOT_FOLDER.glob("waiting-*"):
+        parts = path.name.split("-")
+        if len(parts) != 4 or not (parts[1].isdigit() and parts[3].isdigit()):
+            raise SimulationError(f"unreadable waiting mark {path}")
+        if _pid_alive(int(parts[1])):
+            levels.append(int(parts[3]))
         else:
             path.unlink(missing_ok=True)
-    return live
+    return levels
 
 
 @contextlib.contextmanager
-def chain_bench():
-    """Marks this process as a bench whose runs have priority, while it lasts."""
-    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    mark = SLOT_FOLDER / f"chain-{os.getpid()}"
-    mark.touch()
-    CHAIN.set()
+def bench_priority(level):
+    """Sets the priority of this bench's runs, while it lasts."""
+    before = PRIORITY["bench"]
+    PRIORITY["bench"] = level
     try:
         yield
     finally:
-        CHAIN.clear()
-        mark.unlink(missing_ok=True)
+        PRIORITY["bench"] = before
 
 
 @contextlib.contextmanager
-def processor_slot(priority):
-    """Holds one processor slot for an ngspice run. priority is True for the loop bench's chain."""
+def run_priority(level):
+    """Sets the priority of the runs that this thread starts, while it lasts."""
+    before = getattr(THREAD, "level", None)
+    THREAD.level = level
+    try:
+        yield
+    finally:
+        THREAD.level = before
+
+
+def current_priority():
+    level = getattr(THREAD, "level", None)
+    return PRIORITY["bench"] if level is None else level
+
+
+@contextlib.contextmanager
+def processor_slot(level):
+    """Holds one processor slot for an ngspice run, served after every higher priority that waits."""
+    if level not in (FILLER, NORMAL, CHAIN):
+        raise ValueError(f"no run priority {level!r}")
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    waiting = SLOT_FOLDER / f"waiting-{os.getpid()}-{threading.get_ident()}"
-    if priority:
-        waiting.touch()
+    waiting = SLOT_FOLDER / f"waiting-{os.getpid()}-{threading.get_ident()}-{level}"
+    waiting.touch()
     handle = None
     try:
         while handle is None:
             if STOPPED.is_set():
                 raise SimulationError("not started, the bench is stopping after a failure")
-            free = []
-            for index in range(SLOT_COUNT):
-                candidate = open(SLOT_FOLDER / f"slot{index}", "a")
-                try:
-                    fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    candidate.close()
-                    continue
-                free.append(candidate)
-            # Others leave one slot free while a chain bench runs, and every slot while a chain run waits.
-            keep = 0
-            if not priority and _marks("chain"):
-                keep = SLOT_COUNT if _marks("waiting") else 1
-            if len(free) > keep:
-                handle = free.pop(0)
-            for candidate in free:
-                candidate.close()
+            if max(_waiting_levels(), default=level) <= level:
+                for index in range(SLOT_COUNT):
+                    candidate = open(SLOT_FOLDER / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        candidate.close()
+                        continue
+                    handle = candidate
+                    break
             if handle is None:
-                time.sleep(SLOT_POLL[priority])
+                time.sleep(SLOT_POLL)
         waiting.unlink(missing_ok=True)
         yield
     finally:
@@ -237,7 +250,7 @@ def run_timed(deck, folder, name="deck", priority=None):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     if priority is None:
-        priority = CHAIN.is_set()
+        priority = current_priority()
     with processor_slot(priority), open(log_path, "w") as handle:
         wall = time.time()
         with RUNNING_LOCK:

@@ -312,11 +312,11 @@ decks (fast top time step note).
 
 Every ngspice run of the benches now holds one of as many processor slots as the machine has cores, a file
 lock in `build/slots` of the tree (`benches/spice.py`). So CI never runs more ngspice runs than cores,
-whatever each bench's own count of parallel runs is. The loop bench marks itself as the chain bench, and
-its model, line, fit and settling runs ask for a slot first. Every other run, its ten-cycle runs included,
-takes a slot only while one more is free for the chain, and none while a chain run waits. The slots
+whatever each bench's own count of parallel runs is. The loop bench then marked itself as the chain bench, and
+its model, line, fit and settling runs asked for a slot first. Every other run, its ten-cycle runs included,
+took a slot only while one more was free for the chain, and none while a chain run waited. The slots
 decide only when a run starts. `tests/test_slots.py` checks the count and the order with short dummy
-holders.
+holders. The section on priorities below replaced the chain bench with priorities of the runs.
 
 ### CI with the processor slots
 
@@ -647,3 +647,23 @@ lock. That run's other benches gave the same figures as the run above.
 The run misses the aim of 30 minutes. The dj bench (97.8 against its share of 45), the ends bench (54.3
 against 25) and the loop bench (22.2, 21.1, 29.9 and 20.5 at tt, ss, ff and ss_wire against 17) are over their shares. The dj
 bench's runs also wait for free processor slots behind the loop bench's chain and start late in the run.
+
+## Priorities of the runs
+
+The log of the CI run at f0109c1 shows where its wall time went. The loop benches of the four corners
+held priority for every run, so the ends bench's first run, a 24 CPU second short line, waited 15 minutes
+for a slot, and its four rail starts of 9 to 18 CPU minutes each then ran from minute 15 to minute 33. The
+dj bench started at minute 7, its runs waited behind the loop benches' runs, and it ended the spec checks
+alone at minute 42. The planted faults then took 6 minutes more with most cores idle.
+
+Each ngspice run now asks for a processor slot with one of three priorities, and a free slot goes to the
+highest that waits. No slot is held back for a priority that does not wait.
+
+| Priority | Runs |
+|---|---|
+| chain | every run of the loop bench, its ten-cycle runs included, the ends bench's runs, and the dj bench's lock points, nominal nulls and supply run |
+| normal | every other bench |
+| filler | the dj bench's 32 sample runs, which are many, short and independent, so they fill the cores at the end |
+
+The rail starts and the ten-cycle runs are the longest single runs of the sign-off run, so they start
+early, and the run ends on short runs that keep every core busy.
