@@ -27,9 +27,13 @@ EDGE = 20e-12
 # 0.1 ps of a run at 2 ps at tt, at half the CPU time. A run that stops on its step is repeated at 2 and
 # then 1 ps.
 STEP = 4e-12
-# The supply ramps up from zero and the run starts from uic, so the first code waits three periods.
+# The supply ramps up from zero and the run starts from uic, so the first code of each run waits one
+# period before its first launch.
 RAMP_UP = 100e-12
-LEAD = 3 * PERIOD
+LEAD = PERIOD
+# The codes run in groups of consecutive codes, one transient a group, side by side. Each group pays for
+# its own lead and closing period, so more groups cost a little more CPU for a shorter wall time.
+GROUPS = 8
 # Each code is held two periods. It changes a quarter period before a rising edge of tap sel, when every
 # tap that the old and new codes select is low. That launch is not measured, the next one is.
 CYCLES = 2
@@ -101,8 +105,8 @@ def launches(code, start):
     return first + cycles * PERIOD
 
 
-def schedule():
-    """Change time and measured launch of each code, in code order.
+def schedule(codes=range(CODES)):
+    """Change time and measured launch of each code of one run, in code order.
 
     Each code changes a quarter period before a launch of its tap sel, holds through that launch, and is
     measured on the next one. The first code stands from time zero and the next change comes no sooner
@@ -110,7 +114,7 @@ def schedule():
     """
     plan = []
     measured = None
-    for code in range(CODES):
+    for code in codes:
         if measured is None:
             launch, change = launches(code, LEAD), 0.0
         else:
@@ -141,13 +145,25 @@ def ramp_of(rise):
     return 2 * grid(rise / RAMP_SHARE / 2)
 
 
-def deck(settings, rise, step=STEP):
-    """Eight phases through 50 ohm with the line's edge, every code held two periods. Returns text, plan, stop."""
+def groups():
+    """Consecutive codes of each run, GROUPS runs of equal size."""
+    if CODES % GROUPS:
+        raise ValueError(f"{CODES} codes do not split into {GROUPS} equal groups")
+    size = CODES // GROUPS
+    return [list(range(first, first + size)) for first in range(0, CODES, size)]
+
+
+def deck(settings, rise, codes=range(CODES), step=STEP):
+    """Eight phases through 50 ohm with the line's edge, each code of codes held two periods.
+
+    Returns text, plan, stop.
+    """
     vdd = settings["vdd"]
     ramp = ramp_of(rise)
-    plan = schedule()
+    plan = schedule(codes)
     stop = grid(plan[-1]["launch"] + PERIOD)
-    lines = ["* interpolator bench, all codes", spice.header_lines(settings).rstrip(),
+    lines = [f"* interpolator bench, codes {plan[0]['code']} to {plan[-1]['code']}",
+             spice.header_lines(settings).rstrip(),
              spice.netlist_lines(CELLS).rstrip(), ".options method=trap",
              f"Vsupply vdd 0 PWL(0 0 {model_bench.ps(RAMP_UP)} {{vdd}})"]
 
@@ -245,20 +261,35 @@ def interpolator_figures(phases, period):
     }
 
 
-def run_codes(settings, rise):
-    """Every code in one transient. Returns the figures and the CPU seconds."""
-    folder = spice.work_folder(f"pi/{settings['name']}")
-    text, plan, stop = deck(settings, rise)
-    log(f"all {CODES} codes, {stop * 1e9:.1f} ns, tap ramp {ramp_of(rise) * 1e12:.0f} ps")
-    _, cpu = model_bench.run_with_retry(text, folder, "codes", log, lambda step: deck(settings, rise, step)[0])
+def run_group(settings, rise, codes):
+    """One group of codes in one transient. Returns the phases, the delay of its first code and the CPU seconds."""
+    folder = spice.work_folder(f"pi/{settings['name']}/codes_{codes[0]:03d}")
+    text, plan, stop = deck(settings, rise, codes)
+    log(f"codes {codes[0]} to {codes[-1]}, {stop * 1e9:.1f} ns")
+    _, cpu = model_bench.run_with_retry(text, folder, "codes", log,
+                                        lambda step: deck(settings, rise, codes, step)[0])
+    log(f"codes {codes[0]} to {codes[-1]} done in {cpu:.0f} CPU seconds")
     waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(clk_retime)"], stop=stop)
     level = settings["vdd"] / 2
     edges = code_edges(waves["time"], waves["v(clk_retime)"], level, plan)
     reference = measure.edge_times(waves["time"], waves["v(tap0)"], level, rising=True)
-    phases = code_phases(edges, reference, PERIOD)
+    return code_phases(edges, reference, PERIOD), float(edges[0] - plan[0]["launch"]), cpu
+
+
+def run_codes(settings, rise):
+    """Every code, in groups side by side. Returns the figures and the CPU seconds."""
+    log(f"all {CODES} codes in {GROUPS} runs, tap ramp {ramp_of(rise) * 1e12:.0f} ps")
+    with ThreadPoolExecutor(GROUPS) as pool:
+        jobs = [pool.submit(run_group, settings, rise, codes) for codes in groups()]
+        try:
+            runs = [job.result() for job in jobs]
+        except BaseException:
+            spice.stop_all()
+            raise
+    phases = np.concatenate([phases for phases, _, _ in runs])
     results = interpolator_figures(phases, PERIOD)
-    results["latency_code0_ps"] = float((edges[0] - plan[0]["launch"]) * 1e12)
-    return results, cpu
+    results["latency_code0_ps"] = runs[0][1] * 1e12
+    return results, sum(cpu for _, _, cpu in runs)
 
 
 def main():

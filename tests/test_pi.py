@@ -260,7 +260,85 @@ def test_deck_sources():
     assert text.count(" PULSE(0 {vdd} ") == 8
     assert text.count(" 50\n") == 8 + 7
     # 80 ps from 20 to 80 % is a 134 ps ramp, tap 3 crossing mid-supply at LEAD + 375 ps
-    assert "Vtap3 tapsource3 0 PULSE(0 {vdd} 3308p 134p 134p 366p 1000p)" in text
+    assert "Vtap3 tapsource3 0 PULSE(0 {vdd} 1308p 134p 134p 366p 1000p)" in text
     sel2 = next(line for line in text.splitlines() if line.startswith("Vsel2 "))
     assert sel2.count("p ") == 3 and f"{pi.model_bench.ps(plan[64]['change'])} 0.0000" in sel2
     assert stop == pytest.approx(plan[-1]["launch"] + T)
+
+
+# Groups of codes
+
+def test_groups_cover_every_code_once():
+    print(f"{pi.GROUPS} groups of consecutive codes cover codes 0 to 127 once, in order")
+    groups = pi.groups()
+    assert len(groups) == pi.GROUPS
+    assert [code for group in groups for code in group] == list(range(pi.CODES))
+    assert len({len(group) for group in groups}) == 1
+
+
+def test_group_schedule_starts_like_the_first_code():
+    print("the first code of a group stands from time zero and is measured on its second launch")
+    for codes in ([16 + code for code in range(16)], [112 + code for code in range(16)]):
+        plan = pi.schedule(codes)
+        assert [entry["code"] for entry in plan] == codes
+        assert plan[0]["change"] == 0.0
+        assert plan[0]["launch"] == pytest.approx(pi.LEAD + (codes[0] >> 4) * T / 8 + T, abs=0.5 * PS)
+        # The rest keep the spacing of the whole sweep
+        whole = pi.schedule()
+        offset = whole[codes[0]]["launch"] - plan[0]["launch"]
+        for entry in plan:
+            assert whole[entry["code"]]["launch"] - entry["launch"] == pytest.approx(offset, abs=0.5 * PS)
+
+
+def test_group_deck_holds_only_its_codes():
+    print("the deck of codes 64 to 79 starts at sel 4 and never changes sel")
+    settings = dict(spice.CORNERS["tt"])
+    codes = list(range(64, 80))
+    text, plan, stop = pi.deck(settings, 80 * PS, codes)
+    sel2 = next(line for line in text.splitlines() if line.startswith("Vsel2 "))
+    assert sel2.startswith("Vsel2 sel2source 0 PWL(0 0.7000 ") and sel2.count("p ") == 1
+    assert stop == pytest.approx(plan[-1]["launch"] + T)
+    assert stop < pi.schedule()[-1]["launch"] / 4
+
+
+def fake_groups(monkeypatch, offsets, failing=None):
+    """run_group replaced by phases of a ramp with offsets, the later groups finishing first."""
+    import time as clock_time
+
+    def run_group(settings, rise, codes):
+        clock_time.sleep(0.02 * (pi.CODES - codes[0]) / pi.CODES)
+        if codes[0] == failing:
+            raise MeasurementError(f"code {codes[0]}: no edge")
+        return phases_of(offsets)[codes], LATENCY if codes[0] == 0 else 0.0, 1.5
+
+    monkeypatch.setattr(pi, "run_group", run_group)
+
+
+def test_groups_join_in_code_order(monkeypatch):
+    print("groups that finish in reverse order still give the phases in code order")
+    fake_groups(monkeypatch, np.zeros(pi.CODES))
+    results, cpu = pi.run_codes({"name": "tt"}, 80 * PS)
+    assert results["monotonic"] == 1
+    assert results["inl_ps"] < 1e-6
+    assert results["step_min_ps"] == pytest.approx(STEP / PS, abs=1e-6)
+    assert results["latency_code0_ps"] == pytest.approx(LATENCY / PS)
+    assert cpu == pytest.approx(1.5 * pi.GROUPS)
+
+
+def test_step_back_across_a_group_boundary(monkeypatch):
+    print("codes 31 and 32 swapped across two groups: not monotonic at code 32")
+    offsets = np.zeros(pi.CODES)
+    offsets[31], offsets[32] = STEP, -STEP
+    fake_groups(monkeypatch, offsets)
+    results, _ = pi.run_codes({"name": "tt"}, 80 * PS)
+    assert results["monotonic"] == 0
+    assert results["smallest_step_code"] == 32
+    assert results["step_min_ps"] == pytest.approx(-STEP / PS, abs=1e-6)
+
+
+def test_failed_group_fails_the_sweep(monkeypatch):
+    print("a group that fails its measurement fails the whole sweep")
+    fake_groups(monkeypatch, np.zeros(pi.CODES), failing=48)
+    monkeypatch.setattr(pi.spice, "stop_all", lambda: None)
+    with pytest.raises(MeasurementError, match="code 48"):
+        pi.run_codes({"name": "tt"}, 80 * PS)

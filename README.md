@@ -226,8 +226,8 @@ of code 0 (307, 430 and 217 ps at tt, ss and ff at 1.0 GHz in the pi bench). At 
 
 The pi bench (`benches/pi.py`) finds the short line's lock point at 1.0 GHz at the corner, takes the
 20 to 80 % time of its tap 1 edge, and drives the interpolator with eight phases through 50 Ω with that
-edge. It steps all 128 codes in one transient, two periods a code, and measures each code's edge on the
-second. `monotonic` is 1 when every code's edge is later than the one before, and `inl_ps` is the largest
+edge. It steps all 128 codes in eight transients of 16 codes that run side by side, two periods a code,
+and measures each code's edge on the second. `monotonic` is 1 when every code's edge is later than the one before, and `inl_ps` is the largest
 distance from the line of slope T/128 whose offset is fitted by least squares. These runs were
 `signoff sim signoff/dll.toml pi --corner C` on commit 6785cd4 (ss_wire by hand with
 `benches/pi.py --corner ss_wire` on 6333161, which has the same cell and bench), from the schematic.
