@@ -21,9 +21,10 @@ from model import measure as measurements  # noqa: E402
 from model import phase_domain  # noqa: E402
 from model.phase_domain import BANDS, Noise, Parameters, Plant, Sequence  # noqa: E402
 
-# Parallel ngspice runs, four unless MODEL_WORKERS says otherwise. The planted pump fault runs this
-# bench alone after the others, where four runs at once shorten the wall time of CI.
-WORKERS = max(1, int(os.environ.get("MODEL_WORKERS", "4")))
+# Parallel ngspice runs, six unless MODEL_WORKERS says otherwise, so that the six control points after
+# the mid preset run at once. The planted pump fault runs this bench after the others, where its runs
+# have the processor slots to themselves.
+WORKERS = max(1, int(os.environ.get("MODEL_WORKERS", "6")))
 EDGE = 20e-12
 SOURCE_OHMS = 50
 LINE_STEP = 5e-12
@@ -55,6 +56,8 @@ GUESS_MARGIN = 1.25
 KICK_CHARGE = 0.1e-15
 KICK_WIDTH = 10e-12
 KICKS_PER_NODE = 14
+# The kicks run in parts side by side. Each part pays for its own first cycle.
+KICK_PARTS = 3
 # Each half of a kick cycle in stage delays at the lock point, before the slot margin. Tap 2 rises three
 # stage delays after the reference edge, and at ss it came 13 ps after a slot of 2.5 stages had ended.
 KICK_SLOT_STAGES = 3.0
@@ -83,6 +86,8 @@ SWALLOW_STEP = 10e-12
 SWALLOW_SETTLE = 300e-12
 SWALLOW_STAGES = 10
 RAIL_DUTIES = (0.4, 0.6)
+# The bands run in this many runs side by side, each from its own operating point
+SWALLOW_PARTS = 2
 
 LINE_CELLS = ["dl_stage", "bias", "tap_dummy", "comb_pulse", "pi_dummy"]
 # Add 10 Gohm from every node to ground, because at ff and -40 C with vctrl at vdd the operating
@@ -500,6 +505,21 @@ def shortest_passed(train, passed):
     return shortest
 
 
+def swallow_run(settings, plans, part, log):
+    """One swallow run of some bands. Returns each train with the rising and falling edges of tap 8, and the CPU seconds."""
+    folder = spice.work_folder(f"model/{settings['name']}/swallow_{part}")
+    text, trains, stop = swallow_deck(settings, plans)
+    log(f"pulse swallowing at {SWALLOW_CONTROL:.2f} V, bands {', '.join(str(plan[0]) for plan in plans)}, "
+        f"{stop * 1e9:.1f} ns")
+    _, cpu = run_with_retry(text, folder, "swallow", log, lambda step: swallow_deck(settings, plans, step)[0])
+    log(f"swallow run {part} done in {cpu:.0f} CPU seconds")
+    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap8)"], stop=stop)
+    level = settings["vdd"] / 2
+    rising = measurements.edge_times(waves["time"], waves["v(tap8)"], level, rising=True)
+    falling = measurements.edge_times(waves["time"], waves["v(tap8)"], level, rising=False)
+    return [(train, (rising, falling)) for train in trains], cpu
+
+
 def measure_swallow(settings, table, controls, spans, log):
     """Shortest high and low pulse that each chosen band passes to tap 8 at the slow rail.
 
@@ -513,18 +533,15 @@ def measure_swallow(settings, table, controls, spans, log):
         narrowest = min(RAIL_DUTIES) / max(frequencies)
         delay = table[band, rail] * (phase_domain.STAGES + 1) / phase_domain.STAGES
         plans.append((band, narrowest, delay))
-    folder = spice.work_folder(f"model/{settings['name']}/swallow")
-    text, trains, stop = swallow_deck(settings, plans)
-    log(f"pulse swallowing at {SWALLOW_CONTROL:.2f} V, bands {', '.join(str(plan[0]) for plan in plans)}, "
-        f"{stop * 1e9:.1f} ns")
-    _, cpu = run_with_retry(text, folder, "swallow", log, lambda step: swallow_deck(settings, plans, step)[0])
-    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap8)"], stop=stop)
-    level = settings["vdd"] / 2
-    rising = measurements.edge_times(waves["time"], waves["v(tap8)"], level, rising=True)
-    falling = measurements.edge_times(waves["time"], waves["v(tap8)"], level, rising=False)
+    # Consecutive bands in each run
+    bounds = [round(part * len(plans) / SWALLOW_PARTS) for part in range(SWALLOW_PARTS + 1)]
+    parts = [plans[bounds[part]:bounds[part + 1]] for part in range(SWALLOW_PARTS) if bounds[part + 1] > bounds[part]]
+    with ThreadPoolExecutor(max(1, len(parts))) as pool:
+        runs = list(pool.map(lambda part: swallow_run(settings, parts[part], part, log), range(len(parts))))
+    cpu = sum(spent for _, spent in runs)
     ratios = np.full((BANDS, 2), np.nan)
     rows = []
-    for train in trains:
+    for train, (rising, falling) in (item for found, _ in runs for item in found):
         passed, delay = pulses_passed(rising, falling, train)
         shortest = shortest_passed(train, passed)
         widest = train["pulses"][0]["width"]
@@ -660,19 +677,50 @@ def stage_noise_deck(settings, band, vctrl, weights):
     return "\n".join(lines) + "\n"
 
 
-def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
-    """Short line at a lock point with single charge kicks on stage 1's two nodes, one kick a cycle."""
-    vdd = settings["vdd"]
+def kick_plans(period):
+    """Cycles of each kick run, KICK_PARTS runs: (node, offset after the reference edge, charge, measured).
+
+    The first cycle after the operating point runs about 6 ps apart from the rest, so every run starts
+    with a first cycle that is not measured. The first run then has two quiet cycles. A kick moves the
+    next cycle's edge by a few percent of its own shift, so every later run repeats the kick before its
+    first one, not measured, and each measured kick follows the same cycle as in one run of them all.
+    The last run ends with a quiet cycle, after the double kick.
+    """
     stage = period / phase_domain.STAGES
-    span = round((KICK_SLOT_STAGES * stage + SLOT_MARGIN) * 1e12) * 1e-12
-    # The first cycle after the operating point runs about 6 ps apart from the rest, so it is skipped.
-    plan = [("first", 0.0, 0.0)] + [("none", 0.0, 0.0)] * 2
+    kicks = []
     offsets = {}
     for node, (first, last) in KICK_SPANS.items():
         offsets[node] = np.linspace(first * stage, last * stage, KICKS_PER_NODE)
-        plan += [(node, offset, KICK_CHARGE) for offset in offsets[node]]
+        kicks += [(node, offset, KICK_CHARGE, True) for offset in offsets[node]]
     # Twice the charge near the output's peak checks that the kicks are small enough to be linear.
-    plan += [("out", offsets["out"][KICKS_PER_NODE // 2 - 1], 2 * KICK_CHARGE), ("none", 0.0, 0.0)]
+    kicks.append(("out", offsets["out"][KICKS_PER_NODE // 2 - 1], 2 * KICK_CHARGE, True))
+    first, quiet = ("first", 0.0, 0.0, False), ("none", 0.0, 0.0, False)
+    # Kicks shared so that the runs come out about as long as each other
+    cycles = len(kicks) + 3 + 2 * (KICK_PARTS - 1) + 1
+    plans, taken = [], 0
+    for part in range(KICK_PARTS):
+        if part == 0:
+            lead = [first, quiet, quiet]
+        else:
+            node, offset, charge, _ = kicks[taken - 1]
+            lead = [first, (node, offset, charge, False)]
+        closing = [quiet] if part == KICK_PARTS - 1 else []
+        share = len(kicks) - taken if closing else \
+            round(cycles * (part + 1) / KICK_PARTS) - sum(map(len, plans)) - len(lead)
+        plans.append(lead + kicks[taken:taken + share] + closing)
+        taken += share
+    return plans
+
+
+def kick_deck(settings, band, vctrl, period, plan, step=KICK_STEP):
+    """Short line at a lock point with single charge kicks on stage 1's two nodes, one kick a cycle.
+
+    plan holds the cycles of this run (kick_plans). The run starts from its operating point, and its
+    first cycle is not measured.
+    """
+    vdd = settings["vdd"]
+    stage = period / phase_domain.STAGES
+    span = round((KICK_SLOT_STAGES * stage + SLOT_MARGIN) * 1e12) * 1e-12
 
     lines = [f"* model bench impulse sensitivity, band {band}", spice.header_lines(settings).rstrip(),
              spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
@@ -683,12 +731,13 @@ def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
         lines.append(f"V{name} {name} 0 {levels[index]:.4f}")
         lines.append(f"Vb{name} b{name} 0 {complements[index]:.4f}")
 
-    # Slots and kicks
-    start = SETTLE
+    # Slots and kicks. Nothing moves between the operating point and the first edge, so the deck
+    # needs no settling time before it.
+    start = 0.0
     reference = [(0.0, 0.0)]
     kicks = {"mid": [], "out": []}
     timing = []
-    for node, offset, charge in plan:
+    for node, offset, charge, measured in plan:
         rise = start + SLOT_LEAD
         fall = rise + span
         end = fall + span
@@ -696,14 +745,18 @@ def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
         centre = round((rise + offset) * 1e12) * 1e-12
         if node in kicks:
             kicks[node].append((centre, charge))
-        timing.append({"node": node, "centre": centre, "charge": charge, "rise": rise, "fall": fall, "end": end})
+        timing.append({"node": node, "centre": centre, "charge": charge, "measured": measured, "rise": rise,
+                       "fall": fall, "end": end})
         start = round(end * 1e12) * 1e-12
-    stop = start
+    # Only the rising edges are measured, so the run stops when the last cycle's reference falls.
+    stop = timing[-1]["fall"]
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
     for node, target in (("mid", "x1.mid"), ("out", "tap1")):
         words = ["0 0"]
         for centre, charge in kicks[node]:
+            if centre - KICK_WIDTH / 2 <= 0:
+                raise ValueError("a kick starts before the run does")
             peak = 2 * charge / KICK_WIDTH
             words.append(f"{ps(centre - KICK_WIDTH / 2)} 0 {ps(centre)} {peak:.5e} {ps(centre + KICK_WIDTH / 2)} 0")
         words.append(f"{ps(stop + 1e-9)} 0")
@@ -715,27 +768,45 @@ def kick_deck(settings, band, vctrl, period, step=KICK_STEP):
     return "\n".join(lines) + "\n", timing, stop
 
 
-def measure_sensitivity(settings, band, vctrl, period, log):
-    """Tap 2 edge shift per unit charge against the kick time on each node (s/C)."""
-    text, timing, stop = kick_deck(settings, band, vctrl, period)
-    folder = spice.work_folder(f"model/{settings['name']}/kicks")
-    log(f"impulse sensitivity, band {band} at {vctrl:.3f} V, {len(timing)} cycles, "
-        f"{sum(slot['node'] in ('mid', 'out') for slot in timing)} kicks")
+def kick_run(settings, band, vctrl, period, plan, part, log):
+    """One kick run. Returns its slots with the waves, and its CPU seconds."""
+    text, timing, stop = kick_deck(settings, band, vctrl, period, plan)
+    folder = spice.work_folder(f"model/{settings['name']}/kicks_{part}")
     _, cpu = run_with_retry(text, folder, "kicks", log,
-                            lambda step: kick_deck(settings, band, vctrl, period, step)[0])
+                            lambda step: kick_deck(settings, band, vctrl, period, plan, step)[0])
+    log(f"kick run {part}, {len(plan)} cycles, done in {cpu:.0f} CPU seconds")
     names = ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"]
     waves = measurements.read_wrdata(folder / "waves.txt", names, stop=stop)
+    return [dict(slot, waves=waves) for slot in timing], cpu
+
+
+def measure_sensitivity(settings, band, vctrl, period, log):
+    """Tap 2 edge shift per unit charge against the kick time on each node (s/C)."""
+    plans = kick_plans(period)
+    log(f"impulse sensitivity, band {band} at {vctrl:.3f} V, {sum(map(len, plans))} cycles in {len(plans)} runs, "
+        f"{sum(cycle[0] in ('mid', 'out') for plan in plans for cycle in plan)} kicks")
+    with ThreadPoolExecutor(len(plans)) as pool:
+        jobs = [pool.submit(kick_run, settings, band, vctrl, period, plan, part, log)
+                for part, plan in enumerate(plans)]
+        runs = [job.result() for job in jobs]
+    timing = [slot for slots, _ in runs for slot in slots]
+    cpu = sum(spent for _, spent in runs)
     level = settings["vdd"] / 2
+    names = ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"]
 
     def edge_in(name, slot, rising):
+        waves = slot["waves"]
         edges = measurements.edge_times(waves["time"], waves[name], level, rising=rising)
         found = edges[(edges > slot["rise"]) & (edges < slot["fall"])]
         if len(found) != 1:
             raise measurements.MeasurementError(f"kick run: {name} has {len(found)} edges in a cycle")
         return found[0]
 
-    # Baseline crossings from the quiet cycles
+    # Baseline crossings from the quiet cycles, two at the start of the first run and one at the end of
+    # the last
     quiet = [slot for slot in timing if slot["node"] == "none"]
+    if len(quiet) < 2:
+        raise measurements.MeasurementError(f"kick run: {len(quiet)} quiet cycles, at least 2 needed")
     reference = {name: np.array([edge_in(name, slot, name != "v(x1.mid)") - slot["rise"] for slot in quiet])
                  for name in names}
     drift = np.ptp(reference["v(tap2)"])
@@ -748,7 +819,7 @@ def measure_sensitivity(settings, band, vctrl, period, log):
     curves = {"mid": [], "out": []}
     double = None
     for slot in timing:
-        if slot["node"] not in curves:
+        if slot["node"] not in curves or not slot["measured"]:
             continue
         shift = edge_in("v(tap2)", slot, True) - slot["rise"] - base
         offset = slot["centre"] - slot["rise"] - crossing[slot["node"]]
@@ -756,6 +827,8 @@ def measure_sensitivity(settings, band, vctrl, period, log):
             double = (offset, shift / slot["charge"])
         else:
             curves[slot["node"]].append((offset, shift / slot["charge"]))
+    if double is None:
+        raise measurements.MeasurementError("kick run: no double kick")
     result = {node: np.array(points) for node, points in curves.items()}
     nearest = np.argmin(np.abs(result["out"][:, 0] - double[0]))
     if abs(result["out"][nearest, 0] - double[0]) > 1e-12:

@@ -119,12 +119,175 @@ def test_kick_cycles_hold_tap_two_and_settle(monkeypatch, frequency):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     period = 1.0 / frequency
     stage = period / model_bench.phase_domain.STAGES
-    _, timing, stop = model_bench.kick_deck(model_bench.spice.CORNERS["ss"], 8, 0.3, period)
-    for slot in timing:
-        high, low = slot["fall"] - slot["rise"], slot["end"] - slot["fall"]
-        assert high >= 3.0 * stage + model_bench.SLOT_MARGIN - 1 * PS
-        assert low == pytest.approx(high, abs=1 * PS)
-    print(f"{frequency / 1e9:.2f} GHz: each half of a kick cycle {high / PS:.0f} ps, stage {stage / PS:.0f} ps, "
-          f"{len(timing)} cycles in {stop * 1e9:.1f} ns")
-    kicks = [slot for slot in timing if slot["node"] in ("mid", "out")]
+    for plan in model_bench.kick_plans(period):
+        _, timing, stop = model_bench.kick_deck(model_bench.spice.CORNERS["ss"], 8, 0.3, period, plan)
+        for slot in timing:
+            high, low = slot["fall"] - slot["rise"], slot["end"] - slot["fall"]
+            assert high >= 3.0 * stage + model_bench.SLOT_MARGIN - 1 * PS
+            assert low == pytest.approx(high, abs=1 * PS)
+            if slot["node"] in ("mid", "out"):
+                assert slot["centre"] > slot["rise"] - 0.5 * stage
+        print(f"{frequency / 1e9:.2f} GHz: each half of a kick cycle {high / PS:.0f} ps, stage {stage / PS:.0f} ps, "
+              f"{len(timing)} cycles in {stop * 1e9:.1f} ns")
+
+
+def test_kick_runs_hold_every_kick_once():
+    print(f"{model_bench.KICK_PARTS} kick runs: each starts with a first cycle, the first run has two quiet cycles, "
+          f"each later run repeats the kick before its own, the last ends with a quiet cycle, every kick once in order")
+    plans = model_bench.kick_plans(1 / 0.75e9)
+    assert len(plans) == model_bench.KICK_PARTS
+    assert all(plan[0][0] == "first" for plan in plans)
+    assert [cycle[0] for cycle in plans[0][1:3]] == ["none", "none"] and plans[-1][-1][0] == "none"
+    assert sum(cycle[0] == "none" for plan in plans for cycle in plan) == 3
+    assert plans[-1][-2][2] == 2 * model_bench.KICK_CHARGE
+    kicks = [cycle for plan in plans for cycle in plan if cycle[3]]
     assert len(kicks) == 2 * model_bench.KICKS_PER_NODE + 1
+    assert [cycle[0] for cycle in kicks] == ["mid"] * 14 + ["out"] * 15
+    assert sum(cycle[2] > model_bench.KICK_CHARGE for cycle in kicks) == 1
+    mids = [cycle[1] for cycle in kicks if cycle[0] == "mid"]
+    assert mids == sorted(mids)
+    # Every measured kick follows the cycle that it follows in one run of them all
+    single = [("first", 0.0, 0.0), ("none", 0.0, 0.0), ("none", 0.0, 0.0)] + [cycle[:3] for cycle in kicks]
+    for plan in plans:
+        for before, cycle in zip(plan, plan[1:]):
+            if cycle[3]:
+                assert before[:3] == single[single.index(cycle[:3]) - 1]
+    # A first and a repeated kick more for each later run
+    assert sum(map(len, plans)) == len(kicks) + 4 + 2 * (model_bench.KICK_PARTS - 1)
+    assert max(map(len, plans)) - min(map(len, plans)) <= 1
+
+
+def slot_waves(slots, tap2):
+    """Waves of one kick run at 1 ps: tap 0, tap 1 and tap 2 rise and x1.mid falls in each cycle.
+
+    tap2 gives the delay of tap 2 after the reference edge for each slot.
+    """
+    stop = slots[-1]["end"]
+    time = np.arange(0, stop + 2 * PS, 1 * PS)
+    delays = {"v(tap0)": 20 * PS, "v(x1.mid)": 60 * PS, "v(tap1)": 110 * PS}
+    waves = {"time": time}
+    for name in ("v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"):
+        voltage = np.zeros_like(time)
+        for slot in slots:
+            delay = tap2(slot) if name == "v(tap2)" else delays[name]
+            up = np.clip((time - (slot["rise"] + delay - 10 * PS)) / (20 * PS), 0, 1)
+            down = np.clip((time - (slot["fall"] + delay - 10 * PS)) / (20 * PS), 0, 1)
+            voltage += 0.7 * (up - down)
+        waves[name] = 0.7 - voltage if name == "v(x1.mid)" else voltage
+    return waves
+
+
+def fake_kicks(monkeypatch, sensitivity, quiet_shift=0.0, drop_double=False, repeat_shift=0.0):
+    """kick_run replaced by waves whose tap 2 moves by sensitivity(node, offset) times each kick's charge.
+
+    quiet_shift moves tap 2 in the quiet cycle of the last run, repeat_shift in the repeated kicks.
+    """
+    period = 1 / 0.75e9
+    crossings = {"mid": 60 * PS, "out": 110 * PS}
+
+    def kick_run(settings, band, vctrl, kick_period, plan, part, log):
+        if drop_double:
+            plan = [cycle for cycle in plan if cycle[2] <= model_bench.KICK_CHARGE]
+        _, timing, _ = model_bench.kick_deck(model_bench.spice.CORNERS["tt"], 8, 0.3, period, plan)
+
+        def tap2(slot):
+            delay = 370 * PS
+            if slot["node"] in crossings:
+                offset = slot["centre"] - slot["rise"] - crossings[slot["node"]]
+                delay += sensitivity(slot["node"], offset) * slot["charge"]
+            if slot["node"] == "none" and part == model_bench.KICK_PARTS - 1:
+                delay += quiet_shift
+            if slot["node"] in crossings and not slot["measured"]:
+                delay += repeat_shift
+            return delay
+
+        waves = slot_waves(timing, tap2)
+        return [dict(slot, waves=waves) for slot in timing], 2.0
+
+    monkeypatch.setattr(model_bench, "kick_run", kick_run)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    return period
+
+
+def known_sensitivity(node, offset):
+    """Edge shift per charge, s/C: a mid node that delays and an output that advances, both on a ramp."""
+    scale = 1e-12 / 0.1e-15
+    return scale * (0.5 + offset / 200e-12) * (1 if node == "mid" else -2)
+
+
+def test_kick_runs_give_the_known_sensitivity(monkeypatch):
+    print("three kick runs with a known sensitivity on each node give it back, with a linearity of 1")
+    period = fake_kicks(monkeypatch, known_sensitivity)
+    result, linearity, cpu = model_bench.measure_sensitivity(model_bench.spice.CORNERS["tt"], 8, 0.3, period,
+                                                             lambda text: None)
+    assert cpu == pytest.approx(2.0 * model_bench.KICK_PARTS)
+    assert linearity == pytest.approx(1.0, abs=0.01)
+    for node in ("mid", "out"):
+        points = result[node]
+        assert len(points) == model_bench.KICKS_PER_NODE
+        expected = [known_sensitivity(node, offset) for offset in points[:, 0]]
+        # 0.01 ps of edge on a kick of 0.1 fC
+        assert points[:, 1] == pytest.approx(expected, abs=0.01e-12 / 0.1e-15)
+    assert np.all(np.diff(result["mid"][:, 0]) > 0)
+    assert result["mid"][0, 1] > 0 > result["out"][0, 1]
+
+
+def test_repeated_kicks_are_not_measured(monkeypatch):
+    print("repeated kicks 1 ps off move no sensitivity")
+    period = fake_kicks(monkeypatch, known_sensitivity, repeat_shift=1e-12)
+    result, _, _ = model_bench.measure_sensitivity(model_bench.spice.CORNERS["tt"], 8, 0.3, period, lambda text: None)
+    for node in ("mid", "out"):
+        expected = [known_sensitivity(node, offset) for offset in result[node][:, 0]]
+        assert result[node][:, 1] == pytest.approx(expected, abs=0.001e-12 / 0.1e-15)
+
+
+def test_kick_runs_that_disagree_fail(monkeypatch):
+    print("a quiet cycle of the last run 0.1 ps off the first run's fails")
+    period = fake_kicks(monkeypatch, known_sensitivity, quiet_shift=0.1e-12)
+    with pytest.raises(model_bench.measurements.MeasurementError, match="quiet cycles differ"):
+        model_bench.measure_sensitivity(model_bench.spice.CORNERS["tt"], 8, 0.3, period, lambda text: None)
+
+
+def test_kick_runs_need_the_double_kick(monkeypatch):
+    print("kick runs without the double kick fail")
+    period = fake_kicks(monkeypatch, known_sensitivity, drop_double=True)
+    with pytest.raises(model_bench.measurements.MeasurementError, match="double kick"):
+        model_bench.measure_sensitivity(model_bench.spice.CORNERS["tt"], 8, 0.3, period, lambda text: None)
+
+
+def test_swallow_runs_split_the_bands_in_order(monkeypatch):
+    print("the swallow runs take consecutive bands, every band once, and the ratios come back by band")
+    seen = []
+
+    def swallow_run(settings, plans, part, log):
+        seen.append((part, [plan[0] for plan in plans]))
+        found = []
+        for band, narrowest, delay in plans:
+            for polarity in ("high", "low"):
+                layout = train(polarity, [1.15 * narrowest, narrowest, 0.85 * narrowest])
+                layout["band"] = band
+                # Band b passes its widest b - 10 pulses
+                passed = [index < band - 10 for index in range(3)]
+                found.append((layout, tap8_edges(layout, passed)))
+        return found, 3.0
+
+    monkeypatch.setattr(model_bench, "swallow_run", swallow_run)
+    controls = np.array([0.0, 0.35, 0.7])
+    table = np.tile(np.arange(16)[:, None] * 100 * PS + 800 * PS, (1, 3))
+    spans = {band: [0.8e9, 1.0e9] for band in (10, 11, 12, 13, 14)}
+    ratios, rows, cpu = model_bench.measure_swallow(model_bench.spice.CORNERS["tt"], table, controls, spans,
+                                                    lambda text: None)
+    assert sorted(seen) == [(0, [10, 11]), (1, [12, 13, 14])]
+    assert cpu == pytest.approx(6.0)
+    assert [row["band"] for row in rows] == [10, 10, 11, 11, 12, 12, 13, 13, 14, 14]
+    narrowest = 0.4 / 1.0e9
+    for row in rows:
+        stage = table[row["band"], 0] / 8
+        if row["band"] == 10:
+            assert row["shortest"] is None
+        else:
+            assert row["shortest"] == pytest.approx([1.15, 1.0, 0.85][min(row["band"] - 10, 3) - 1] * narrowest)
+        assert ratios[row["band"], 0 if row["polarity"] == "high" else 1] == pytest.approx(row["ratio"])
+        assert row["ratio"] > stage / (1.2 * narrowest)
+    assert np.isnan(ratios[9]).all() and np.isnan(ratios[15]).all()
