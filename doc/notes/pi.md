@@ -55,6 +55,56 @@ On the first form of the cell the steps from code 0 to code 17 at 4 ps came with
 2 ps at tt, in about half the CPU time, so the bench runs at 4 ps and repeats a run that stops on its
 step at 2 and then 1 ps.
 
+## Runs side by side
+
+The bench first ran all 128 codes in one transient of 259.9 ns. It took about 3 CPU minutes a corner and,
+as one ngspice run, about 3 minutes of wall time after the lock point, which set the wall time of the
+planted interpolator fault in the sign-off run. The codes now run as eight transients of 16 consecutive
+codes, codes 0 to 15, 16 to 31 and so on, side by side. Each is 33.0 to 33.9 ns long, 268 ns in all.
+
+| Choice | Reason |
+|---|---|
+| Eight runs of 16 codes | Each run then takes about a ninth of the old transient's wall time, and all eight fit the 8 processor slots of the machine |
+| The first code of each run stands from time zero and is measured on its second launch, like every code | The code's own two periods stay as they were |
+| One period from the start to the first launch, in place of three | The supply ramps up in 100 ps and the shaping nets settle in about 80 ps, so one period leaves the first launch of each run settled. The one-period runs gave the same phase at the first code of each run to 0.006 ps (below) |
+| Each run has its own retry at 2 and then 1 ps | A run that stops on its time step repeats only its own 16 codes |
+
+Every code keeps its two reference periods, the 4 ps step and the measurement on its second launch. The
+phases of the eight runs join in code order, and the steps across a run boundary (code 15 to 16 and so
+on) come from two runs whose tap sources are the same, so every phase is taken from tap 0 as before.
+
+These runs were `signoff sim signoff/dll.toml pi --corner tt`, before on commit 6fc4efa and after on
+commit d537a27, each on the machine shared with the benches of other work trees, from the schematic. The
+phases of all 128 codes were read from both runs' waves. The first codes of the runs after (16, 32 and
+so on) moved by 0.0045 to 0.0058 ps, and every other code by less than 0.00001 ps.
+
+| Figure | Before, one transient | After, eight runs |
+|---|---|---|
+| monotonic | 1 | 1 |
+| inl_ps | 2.9548 | 2.9545 |
+| step_min_ps | 6.1146 | 6.1146 |
+| step_max_ps | 10.481 | 10.485 |
+| step_mean_ps | 7.7905 | 7.7905 |
+| worst_code, smallest_step_code | 0, 1 | 0, 1 |
+| latency_code0_ps | 307.27 | 307.27 |
+| cpu_seconds (ngspice) | 182.1 | 176.5 |
+| Wall time of the bench | 253 s | 255 s |
+
+At ff the bench ran after the change as `signoff sim signoff/dll.toml pi --corner ff` on commit 4fc078a,
+which has the same bench as d537a27, with most cores free. It took 45 s of wall time and 159.9 CPU s,
+against 208.0 CPU s in the CI run at f0109c1, whose bench is the one before. It gave monotonic 1, inl_ps
+2.2470 (2.2470 before), steps of 6.1557 to 8.9955 ps (6.1559 to 8.9951 before) and a mean of 7.8026 ps,
+worst code 99 and a delay of code 0 of 217.05 ps, as before. The smallest step moved from code 1 to code
+17, because the first steps of the sels lie within 0.001 ps of each other and code 16 now starts a run.
+The ss and ss_wire corners were not run after the change.
+
+At tt both wall times were set by the other work trees, whose runs held 7 of the 8 processor slots for most of
+both runs, so the eight runs after the change ran mostly one at a time. The first of them, which had a
+slot at once, took 22 s of wall time, and the lock point before the codes takes about 20 s, so with the
+cores free the bench should take about 45 s. That is an estimate from those two parts, not a measured
+wall time. The CPU time changed by less than the spread between runs on the shared machine, although the
+runs hold 268 ns of simulated time against 259.9 ns.
+
 ## Shaping runs
 
 These were by-hand runs of codes 0 to 17 at 1.0 GHz with a 133 ps tap ramp. The first row is the cell as
