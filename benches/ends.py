@@ -37,10 +37,15 @@ LOGIC_EDGE = 20e-12       # edges of the logic's outputs, which reach the top th
 # with chgtol=1e-16, so the starts begin at 2 ps and keep a retry at 1 ps (ends note).
 START_STEP = 2e-12
 START_RETRY = 1e-12
+# Each start pauses three quarters of a period after every reference edge, past the moment half a period
+# after that edge's launch at which the bench reads the word and the control, and ends at its capture.
+PAUSE_PHASE = 0.75
+PAUSE_POLL = 0.2          # seconds between looks for a pause's mark
 WRAPPER = ROOT / "tb" / "ends_start.sv"
 LOGIC_SOURCES = [ROOT / "rtl" / "dll_word_decode.sv", WRAPPER]
 WORDS = [f"word{k}" for k in range(6)]
 PROBES = ["ref", "vctrl", "pd_en", "mode", "clk_logic", "early"] + WORDS + dll.TAPS + ["xtop.up", "xtop.dn"]
+CHECK_PROBES = ["vctrl", "pd_en", "mode", "early"] + WORDS + dll.TAPS
 
 
 def log(message):
@@ -117,8 +122,24 @@ def stop_time(period, cycles):
     return dll.grid(dll.QUIET + period / 4 + (FILL_REFERENCE_CYCLES + cycles + TAIL_CYCLES) * period)
 
 
+def pause_times(period, stop):
+    """Pauses of a start, PAUSE_PHASE of a period after each reference edge and before the stop, on the 1 ps grid."""
+    if not (period > 0 and stop > 0):
+        raise measure.MeasurementError(f"period {period} and stop {stop} must be positive")
+    first_edge = dll.QUIET + period / 4
+    times = []
+    for edge in range(int(stop / period) + 1):
+        moment = dll.grid(first_edge + (edge + PAUSE_PHASE) * period)
+        if moment < stop:
+            times.append(moment)
+    return times
+
+
 def run_start(settings, end, band, rail, cycles):
-    """One start on the whole transistor top, the control at a rail and the PFD started by the logic."""
+    """One start on the whole transistor top, the control at a rail and the PFD started by the logic.
+
+    The run pauses after every reference edge and ends once the start is captured, or at its stop.
+    """
     period = dll.period_of(end)
     level = 0.0 if rail == "slow" else settings["vdd"]
     folder = spice.work_folder(f"ends_{end['name']}_{rail}")
@@ -131,11 +152,169 @@ def run_start(settings, end, band, rail, cycles):
     body = dll.sources(settings, end, [(0, band)], 0, None, quiet=dll.QUIET, logic_driven=True) + logic_lines(vvp)
     initial = f".ic v(vctrl)={level:.4f}\n"
     stop = stop_time(period, cycles)
-    log(f"{end['name']} {rail} rail: band {band}, control at {level:.3f} V, {stop * 1e9:.1f} ns")
-    seconds = dll.simulate(f"rail start at {end['name']} from the {rail} rail", settings, body, stop, [], PROBES,
-                           initial, folder, "start", step=START_STEP, retry=START_RETRY, chain=False,
-                           charge=dll.TEN_CHARGE)
-    return dll.read_waves(folder, PROBES, stop), seconds
+    log(f"{end['name']} {rail} rail: band {band}, control at {level:.3f} V, at most {stop * 1e9:.1f} ns")
+    run = simulate_to_capture(f"rail start at {end['name']} from the {rail} rail", settings, end, body, stop,
+                              initial, folder)
+    return dll.read_waves(folder, PROBES, run["end"]), run
+
+
+# Run to capture
+
+def pause_deck(text):
+    """The start's deck without its control block, whose commands come from the bench while it runs."""
+    head, marker, _ = text.partition(".control\n")
+    if not marker:
+        raise spice.SimulationError("the start's deck has no control block to replace")
+    return head + ".end\n"
+
+
+def simulate_to_capture(title, settings, end, body, stop, initial, folder):
+    """One start at START_STEP, tried again at START_RETRY where it stops on its time step."""
+    spent = 0.0
+    with dll.RUN_SLOTS.take(dll.LATER):
+        for attempt, step in enumerate((START_STEP, START_RETRY)):
+            name = "start" if attempt == 0 else "start_retry"
+            text = pause_deck(dll.deck(title, settings, body, stop, dll.circuit_text([]), PROBES, initial, step,
+                                        dll.TEN_CHARGE))
+            try:
+                run = run_paused(text, folder, name, settings, end, stop, step)
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error) or attempt == 1:
+                    raise
+                # The stopped try counts in the bench's CPU time too.
+                spent += error.cpu_seconds
+                log(f"{name} in {Path(folder).name} stopped on its time step, trying again at "
+                    f"{START_RETRY * 1e12:g} ps")
+                continue
+            run["seconds"] += spent
+            return run
+
+
+def capture_so_far(settings, end, waves):
+    """Capture cycle in a waveform cut at a pause, or None, from the cycles that it holds in full."""
+    cycles = cycles_ready(settings, end, waves)
+    if cycles < CAPTURE_RUN:
+        return None
+    series = cycle_series(settings, end, waves, cycles)
+    return judge_start(series["words"], series["delays"], series["movements"], dll.period_of(end), cycles)["capture"]
+
+
+def cycles_ready(settings, end, waves):
+    """Cycles after pd_en rises whose read moments, and the next launch's, lie inside the waveform."""
+    period = dll.period_of(end)
+    half = settings["vdd"] / 2
+    time_axis = waves["time"]
+    if len(time_axis) < 2 or not np.max(waves["v(pd_en)"]) > half:
+        return 0
+    enable_at = float(measure.edge_times(time_axis, waves["v(pd_en)"], half)[0])
+    launches = measure.edge_times(time_axis, waves["v(xtop.tap0)"], half)
+    read = launches[launches > enable_at] + period / 2
+    return max(int(np.count_nonzero(read <= time_axis[-1])) - 1, 0)
+
+
+def wait_for_mark(process, mark_path, token):
+    """Waits until ngspice writes token into mark_path. False where ngspice has ended instead."""
+    while True:
+        if mark_path.exists() and mark_path.read_text(errors="replace").strip() == token:
+            return True
+        if process.poll() is not None:
+            return False
+        if spice.STOPPED.is_set():
+            raise spice.SimulationError("stopped, the bench is stopping after a failure")
+        time.sleep(PAUSE_POLL)
+
+
+def run_paused(text, folder, name, settings, end, stop, step):
+    """Runs one start in ngspice's pipe mode, pausing at each of pause_times to look for its capture.
+
+    The bench sends the commands. At each pause ngspice writes the probes that the capture needs, and the
+    run resumes until a pause finds the start captured or the transient reaches its stop. The final waves
+    hold every probe up to that point. Returns the CPU seconds of ngspice and of the looks, whether the
+    run ended at a capture, and the time it reached.
+    """
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    check_path = folder / "check.txt"
+    mark_path = folder / "pause.mark"
+    deck_path.write_text(text)
+    for path in (check_path, mark_path, folder / "waves.txt"):
+        path.unlink(missing_ok=True)
+    saves = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vline)"
+    checks = " ".join(f"v({probe})" for probe in CHECK_PROBES)
+    pauses = pause_times(dll.period_of(end), stop)
+    looking = 0.0
+    captured_at, reached = None, stop
+    with spice.processor_slot(False), open(log_path, "w") as handle:
+        with spice.RUNNING_LOCK:
+            if spice.STOPPED.is_set():
+                raise spice.SimulationError(f"{name}: not started, the bench is stopping after a failure")
+            process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=folder, stdin=subprocess.PIPE,
+                                       stdout=handle, stderr=subprocess.STDOUT, text=True)
+            spice.RUNNING.add(process)
+        try:
+            def send(*commands):
+                process.stdin.write("".join(f"{command}\n" for command in commands))
+                process.stdin.flush()
+
+            send("set wr_singlescale", "set wr_vecnames")
+            if pauses:
+                send(f"stop when time > {pauses[0]:.6e}")
+            send(f"tran 1p {stop:.4e} 0 {step:.2e} uic")
+            alive = True
+            for index, moment in enumerate(pauses):
+                token = f"pause_{index}"
+                check_path.unlink(missing_ok=True)
+                send(f"wrdata {check_path.name} {checks}", f"echo {token} > {mark_path.name}")
+                alive = wait_for_mark(process, mark_path, token)
+                if not alive or not check_path.exists():
+                    reached = 0.0
+                    break
+                begun = time.thread_time()
+                waves = measure.read_wrdata(check_path, ["time"] + [f"v({probe})" for probe in CHECK_PROBES])
+                # A pause lands on the first time point past its moment. A run that ended early, on its time
+                # step or otherwise, falls short of it, and the log names the reason below.
+                if waves["time"][-1] < moment:
+                    reached = float(waves["time"][-1])
+                    looking += time.thread_time() - begun
+                    break
+                capture = capture_so_far(settings, end, waves)
+                looking += time.thread_time() - begun
+                if capture is not None:
+                    captured_at, reached = capture, float(waves["time"][-1])
+                    break
+                # The running transient keeps its saved vectors when the debugs are deleted.
+                send("delete all")
+                if index + 1 < len(pauses):
+                    send(f"stop when time > {pauses[index + 1]:.6e}")
+                send("resume")
+            if alive:
+                send(f"wrdata waves.txt {saves}", f"echo {spice.DONE_MARK}", "quit")
+            process.stdin.close()
+            # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        finally:
+            with spice.RUNNING_LOCK:
+                spice.RUNNING.discard(process)
+    cpu = usage.ru_utime + usage.ru_stime + looking
+    output = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        reason = spice._first_failure(output) or f"exit code {process.returncode}"
+        raise spice.SimulationError(f"{name}: ngspice failed ({reason}), see {log_path}", cpu)
+    reason = spice._first_failure(output)
+    if reason:
+        raise spice.SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", cpu)
+    if spice.DONE_MARK not in output.lower():
+        raise spice.SimulationError(f"{name}: the analysis did not reach its end, see {log_path}", cpu)
+    if captured_at is None and reached < stop:
+        raise spice.SimulationError(f"{name}: the transient ended at {reached * 1e9:.3f} ns, short of its stop at "
+                                    f"{stop * 1e9:.3f} ns, see {log_path}", cpu)
+    return {"seconds": cpu, "captured_at": captured_at, "end": reached}
 
 
 # Measurement
@@ -246,20 +425,27 @@ def print_cycles(label, series, verdict, period):
 
 # Bench
 
-def one_start(settings, end, band, rail, cycles):
+def one_start(settings, end, band, rail, limit):
+    """One start judged over its cycles up to capture, or over limit cycles where it ran to its stop."""
     period = dll.period_of(end)
     label = f"{end['name']} {rail} rail"
-    waves, seconds = run_start(settings, end, band, rail, cycles)
+    waves, run = run_start(settings, end, band, rail, limit)
+    cycles = limit if run["captured_at"] is None else min(limit, cycles_ready(settings, end, waves))
     series = cycle_series(settings, end, waves, cycles)
     verdict = judge_start(series["words"], series["delays"], series["movements"], period, cycles)
-    log(f"{label}: pd_en rose at {series['enable_at'] * 1e9:.3f} ns with mode {series['mode']}")
+    if run["captured_at"] is not None and verdict["capture"] != run["captured_at"]:
+        raise measure.MeasurementError(f"{label}: the pause found capture at cycle {run['captured_at']}, the "
+                                       f"final waves at {verdict['capture']}")
+    log(f"{label}: pd_en rose at {series['enable_at'] * 1e9:.3f} ns with mode {series['mode']}, "
+        f"{run['end'] * 1e9:.3f} ns simulated")
     print_cycles(label, series, verdict, period)
     if verdict["capture"] is None:
         log(f"{label}: not captured in {cycles} cycles")
     else:
         log(f"{label}: captured at cycle {verdict['capture']}, "
             + ("one period to the end" if verdict["locked"] else f"left one period at cycle {verdict['slipped']}"))
-    return {"verdict": verdict, "series": series, "seconds": seconds, "cycles": cycles}
+    return {"verdict": verdict, "series": series, "seconds": run["seconds"], "cycles": cycles, "limit": limit,
+            "end": run["end"]}
 
 
 def measure_all(settings, cycles):
@@ -286,7 +472,7 @@ def report(results, bands, band_cpu):
     log("ends_locked is the count of rails captured at one period and held there, at the worse reference end")
     print(f"ends_locked = {rails_locked(locked)}", flush=True)
     for rail in RAILS:
-        print(f"cycles_{rail} = {results[(dll.ENDS[0]['name'], rail)]['cycles']}")
+        print(f"cycles_{rail} = {results[(dll.ENDS[0]['name'], rail)]['limit']}")
     for end in dll.ENDS:
         name = end["name"]
         print(f"band_{name} = {bands[name]}")
@@ -296,6 +482,8 @@ def report(results, bands, band_cpu):
             print(f"locked_{name}_{rail} = {int(result['verdict']['locked'])}")
             print(f"capture_cycle_{name}_{rail} = {capture if capture is not None else -1}")
             print(f"mode_{name}_{rail} = {result['series']['mode']}")
+            print(f"cycles_{name}_{rail} = {result['cycles']}")
+            print(f"simulated_ns_{name}_{rail} = {result['end'] * 1e9:.3f}")
             print(f"cpu_{name}_{rail}_s = {result['seconds']:.1f}")
     print(f"cpu_band_s = {band_cpu:.1f}")
     print(f"cpu_seconds = {band_cpu + sum(result['seconds'] for result in results.values()):.1f}", flush=True)

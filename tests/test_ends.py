@@ -245,3 +245,66 @@ def test_waveform_without_enable_fails():
     end = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
     with pytest.raises(measure.MeasurementError):
         ends.cycle_series({"vdd": VDD}, end, waves, 8)
+
+
+# Run to capture
+
+END = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
+
+
+def test_pause_times_follow_the_reference():
+    print("pauses: three quarters of a period after each reference edge, before the stop")
+    times = ends.pause_times(PERIOD, 10e-9)
+    first = ends.dll.QUIET + PERIOD / 4 + 0.75 * PERIOD
+    assert len(times) == 8
+    assert np.allclose(times, first + PERIOD * np.arange(8), atol=1e-15)
+    assert all(abs(moment * 1e12 - round(moment * 1e12)) < 1e-6 for moment in times)
+    assert times[-1] < 10e-9
+    slow = ends.pause_times(2 * PERIOD, 10e-9)
+    assert len(slow) == 4 and slow[1] - slow[0] == pytest.approx(2 * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        ends.pause_times(-PERIOD, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        ends.pause_times(PERIOD, 0.0)
+
+
+def test_cycles_ready_counts_read_moments():
+    print("ready: launches 1 ns apart from 3.5 ns, pd_en at 3.2 ns, cut at several times")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    # Cycle n is read at 4.0 + n ns and needs the read of cycle n + 1 for its movement.
+    for cut, ready in ((3.9e-9, 0), (5.1e-9, 1), (6.2e-9, 2), (9.6e-9, 5)):
+        waves = synthetic_waves(delays, movements, cut=cut)
+        assert ends.cycles_ready({"vdd": VDD}, END, waves) == ready, cut
+    waves = synthetic_waves(delays, movements, cut=8e-9)
+    waves["v(pd_en)"] = np.zeros_like(waves["time"])
+    assert ends.cycles_ready({"vdd": VDD}, END, waves) == 0
+
+
+def test_capture_so_far_matches_the_whole_run():
+    print("pauses: a slow-rail start cut after each read moment finds the capture of the whole run")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    whole = ends.judge_start(words_of(delays), delays, movements, PERIOD, 16)["capture"]
+    assert whole is not None and whole > ends.CAPTURE_RUN
+    found = []
+    for cycle in range(16):
+        waves = synthetic_waves(delays, movements, cut=(4.0 + cycle + 0.25) * 1e-9)
+        found.append(ends.capture_so_far({"vdd": VDD}, END, waves))
+    # The waveform cut after the read of cycle n holds n cycles in full.
+    assert found[:whole + 1] == [None] * (whole + 1)
+    assert found[whole + 1:] == [whole] * (15 - whole)
+
+
+def test_capture_so_far_of_a_wrong_sign_start():
+    print("pauses: a start whose control moves the wrong way is never captured")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    waves = synthetic_waves(delays, -movements, cut=18.2e-9)
+    assert ends.cycles_ready({"vdd": VDD}, END, waves) == 14
+    assert ends.capture_so_far({"vdd": VDD}, END, waves) is None
+
+
+def test_pause_deck_drops_the_control_block():
+    print("deck: the control block goes, the circuit stays")
+    text = "* title\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    assert ends.pause_deck(text) == "* title\nr1 a 0 1\n.end\n"
+    with pytest.raises(ends.spice.SimulationError):
+        ends.pause_deck("* title\nr1 a 0 1\n.end\n")
