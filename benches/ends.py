@@ -217,7 +217,8 @@ def wait_for_mark(process, mark_path, token):
     while True:
         if mark_path.exists() and mark_path.read_text(errors="replace").strip() == token:
             return True
-        if process.poll() is not None:
+        # WNOWAIT leaves an ended ngspice to wait4, which reads its CPU time
+        if os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None:
             return False
         if spice.STOPPED.is_set():
             raise spice.SimulationError("stopped, the bench is stopping after a failure")
@@ -254,8 +255,12 @@ def run_paused(text, folder, name, settings, end, stop, step):
             spice.RUNNING.add(process)
         try:
             def send(*commands):
-                process.stdin.write("".join(f"{command}\n" for command in commands))
-                process.stdin.flush()
+                # An ngspice that has ended is found by the wait for the next mark and by its log
+                try:
+                    process.stdin.write("".join(f"{command}\n" for command in commands))
+                    process.stdin.flush()
+                except BrokenPipeError:
+                    pass
 
             send("set wr_singlescale", "set wr_vecnames")
             if pauses:
@@ -290,7 +295,10 @@ def run_paused(text, folder, name, settings, end, stop, step):
                 send("resume")
             if alive:
                 send(f"wrdata waves.txt {saves}", f"echo {spice.DONE_MARK}", "quit")
-            process.stdin.close()
+            try:
+                process.stdin.close()
+            except BrokenPipeError:
+                pass
             # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)

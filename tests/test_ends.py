@@ -308,3 +308,122 @@ def test_pause_deck_drops_the_control_block():
     assert ends.pause_deck(text) == "* title\nr1 a 0 1\n.end\n"
     with pytest.raises(ends.spice.SimulationError):
         ends.pause_deck("* title\nr1 a 0 1\n.end\n")
+
+
+# Runs in ngspice's pipe mode, against a stand-in that plays back a synthetic start
+
+STAND_IN = '''#!{python}
+"""Stand-in for ngspice in pipe mode, playing back a waveform"""
+import sys
+import numpy as np
+
+data = np.load({waves!r})
+names = [str(name) for name in data["names"]]
+table = data["table"]
+time_axis = table[:, 0]
+fail_at = {fail_at!r}
+now, pause, stop = 0.0, None, None
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    print("ngspice -> " + line.strip(), flush=True)
+    if words[0] == "stop":
+        pause = float(words[-1])
+    elif words[0] == "delete":
+        pause = None
+    elif words[0] in ("tran", "resume"):
+        if words[0] == "tran":
+            stop = float(words[2])
+        target = stop if pause is None else min(pause, stop)
+        if fail_at is not None and fail_at < target:
+            now = fail_at
+            print("doAnalyses: TRAN:  Timestep too small; time = " + str(now), flush=True)
+        elif pause is not None and pause < stop:
+            now = float(time_axis[time_axis > pause][0])
+        else:
+            now = stop
+    elif words[0] == "wrdata":
+        keep = time_axis <= now * (1 + 1e-12)
+        columns = [time_axis[keep]] + [table[keep, names.index(name)] if name in names else np.zeros(keep.sum())
+                                       for name in words[2:]]
+        with open(words[1], "w") as handle:
+            handle.write(" ".join(["time"] + words[2:]) + "\\n")
+            for row in np.column_stack(columns):
+                handle.write(" ".join(f"{{value:.12e}}" for value in row) + "\\n")
+    elif words[0] == "echo":
+        if ">" in words:
+            with open(words[-1], "w") as handle:
+                handle.write(words[1] + "\\n")
+        else:
+            print(" ".join(words[1:]), flush=True)
+    elif words[0] == "quit":
+        break
+'''
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Puts a stand-in ngspice first on PATH and the processor slots in a folder of the test."""
+    monkeypatch.setattr(ends.spice, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(ends, "PAUSE_POLL", 0.01)
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    monkeypatch.setenv("PATH", f"{bin_folder}:{ends.os.environ['PATH']}")
+
+    def install(waves, fail_at=None, crash=False):
+        names = ["time"] + [name for name in waves if name != "time"]
+        np.savez(tmp_path / "waves.npz", names=np.array(names), table=np.column_stack([waves[name] for name in names]))
+        text = STAND_IN.format(python=sys.executable, waves=str(tmp_path / "waves.npz"), fail_at=fail_at)
+        if crash:
+            text = f"#!{sys.executable}\nimport sys\nsys.exit(3)\n"
+        script = bin_folder / "ngspice"
+        script.write_text(text)
+        script.chmod(0o755)
+        run_folder = tmp_path / "run"
+        run_folder.mkdir(exist_ok=True)
+        return run_folder
+    return install
+
+
+def run_stand_in(folder, stop):
+    return ends.run_paused("* deck\n.end\n", folder, "start", {"vdd": VDD}, END, stop, 2e-12)
+
+
+def test_paused_run_ends_at_its_capture(stand_in):
+    print("pipe: a slow-rail start ends at the first pause that finds its capture")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    whole = ends.judge_start(words_of(delays), delays, movements, PERIOD, 16)["capture"]
+    folder = stand_in(synthetic_waves(delays, movements))
+    run = run_stand_in(folder, 20e-9)
+    assert run["captured_at"] == whole
+    # The read of cycle whole + 1 lies at 5.0 + whole ns, and the next pause half a period later.
+    assert run["end"] == pytest.approx((5.5 + whole) * 1e-9, abs=3e-12)
+    waves = ends.dll.read_waves(folder, ends.PROBES, run["end"])
+    assert waves["time"][-1] == pytest.approx(run["end"])
+    assert run["seconds"] >= 0.0
+
+
+def test_paused_run_without_capture_reaches_its_stop(stand_in):
+    print("pipe: a start whose control moves the wrong way runs to its stop")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    folder = stand_in(synthetic_waves(delays, -movements))
+    run = run_stand_in(folder, 20e-9)
+    assert run["captured_at"] is None
+    assert run["end"] == pytest.approx(20e-9)
+
+
+def test_paused_run_that_stops_on_its_step_fails(stand_in):
+    print("pipe: a run that stops on its time step before capture fails and names the reason")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    folder = stand_in(synthetic_waves(delays, movements), fail_at=6.01e-9)
+    with pytest.raises(ends.spice.SimulationError, match="timestep too small"):
+        run_stand_in(folder, 20e-9)
+
+
+def test_paused_run_whose_ngspice_ends_fails(stand_in):
+    print("pipe: an ngspice that ends at once fails")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    folder = stand_in(synthetic_waves(delays, movements), crash=True)
+    with pytest.raises(ends.spice.SimulationError):
+        run_stand_in(folder, 20e-9)
