@@ -21,8 +21,8 @@ from model import phase_domain  # noqa: E402
 
 RATED_CORNER = "tt"
 RAILS = ("slow", "fast")
-# Reference cycles judged after pd_en rises at each rail, a quarter more than the later capture of the
-# two reference ends in the recorded runs of the ends note
+# Longest run in reference cycles after pd_en rises at each rail, where a start is not captured, a quarter
+# more than the later capture of the two reference ends in the recorded runs of the ends note
 RUN_CYCLES = {"slow": 34, "fast": 18}
 CAPTURE_RUN = 3           # one-period cycles in a row, each with a correction toward one period
 # Logic cycles that the start waits after reset, and the reference cycles to its end. From uic the divider

@@ -63,7 +63,10 @@ shorter one.
 
 A start is captured at the cycle that ends the first three cycles in a row that read one period, each with
 a correction toward one period. It counts as locked when it is captured and every later cycle of the run
-reads one period, so the word never reads zero or two periods once captured. A waveform that ends before
+reads one period. Each run now ends at its capture (see Stop at capture), so the cycles after capture are
+at most one, and the plan's argument stands in for them: the word never reads one period for a line from
+1.15 to 8.5 periods, and a line near zero reads no delay. A start that is not captured runs to its full
+length, 34 cycles at the slow rail and 18 at the fast rail, and fails as before. A waveform that ends before
 the last cycle, or a pd_en that never rises, fails the bench.
 
 | Figure | Meaning |
@@ -74,6 +77,8 @@ the last cycle, or a pd_en that never rises, fails the bench.
 | `band_END` | Band of the search |
 | `mode_END_RAIL` | Mask mode that the logic set |
 | `cpu_END_RAIL_s`, `cpu_band_s`, `cpu_seconds` | CPU seconds of each start, of the short line and in all |
+| `cycles_END_RAIL`, `simulated_ns_END_RAIL` | Cycles judged and simulated length of each start |
+| `cycles_slow`, `cycles_fast` | Longest run of each rail in cycles, where a start is not captured |
 
 The log prints each start's cycles with the word, tap 8, the line delay in periods, the control and its
 movement.
@@ -180,3 +185,54 @@ processor slots were shared with the dj benches of other work trees, where each 
 than on idle cores. The starts took 0.57 to 0.90 of their CPU time in the run at commit 81ebfae, which
 stopped once each. The bench is still over the plan's 25 CPU minutes, which the plan reaches by ending each
 start at its capture.
+
+## Stop at capture
+
+Each start runs in ngspice's pipe mode (`ngspice -p`), and the bench sends the commands. The transient
+pauses three quarters of a period after every reference edge (`stop when time > T`, with T on the 1 ps
+grid), just past the moment half a period after that edge's launch at which the bench reads the word and
+the control. At each pause ngspice writes the probes that the capture needs, and the bench judges every
+cycle that the waveform holds in full with the same function as the final judgement. The run resumes
+(`delete all`, the next `stop when`, `resume`) until a pause finds the capture or the transient reaches
+the full length. The CPU time of each start counts the looks at the pauses as well as ngspice.
+
+| Check | What was run | Result |
+|---|---|---|
+| Pause and resume in ngspice 45 | An RC deck by hand, paused twice, against one run | Every point within 1.5 µV. Each pause and resume adds about three points, because ngspice restarts with a small step of first order there. |
+| Saved vectors after `delete all` | The same deck with `.save` lines | The running transient kept its saved vectors |
+| One start through the bench's own function | 750 MHz fast rail at tt, commit 396e3cc | Captured at cycle 2 after 12.16 ns, 198 CPU s, every printed figure as in the CI run |
+| Solver | 3 ns of the 1.0 GHz slow-rail deck, SPARSE against KLU | 50.9 and 50.0 CPU s. 44 s of them is device loading, so KLU is not used |
+
+The pytest tests run the paused run against a stand-in for ngspice that plays back a synthetic start.
+
+### Runs
+
+`signoff sim signoff/dll.toml ends --corner tt` met the row with `ends_locked = 2` on commit 396e3cc and
+again on commit 9aeb2de (schematic netlists, 1405 transistors in the top). Both runs captured every start
+at the same cycle as the CI run at f0109c1, with the same words, line delays within the printed 0.001
+period and control movements within 0.003 mV. pd_en rose at the same times (5.866 and 7.281 ns).
+
+| End | Rail | Capture cycle | Simulated before | Simulated now | CPU s at f0109c1 (CI) | CPU s at 396e3cc | CPU s at 9aeb2de |
+|---|---|---|---|---|---|---|---|
+| 1.0 GHz | 0 V | 27 | 43.8 ns, 34 cycles | 34.50 ns, 28 cycles | 880.9 | 662.1 | 532.4 |
+| 1.0 GHz | vdd | 14 | 27.8 ns, 18 cycles | 22.50 ns, 15 cycles | 561.2 | 435.6 | 341.0 |
+| 0.75 GHz | 0 V | 20 | 57.8 ns, 34 cycles | 36.16 ns, 21 cycles | 1089.4 | 647.8 | 500.6 |
+| 0.75 GHz | vdd | 2 | 36.5 ns, 18 cycles | 12.16 ns, 3 cycles | 702.1 | 206.0 | 165.2 |
+| Short line | | | 35.2 ns | 35.2 ns | 24.2 | 18.4 | 18.6 |
+| All | | | | | 3257.7 (54.3 min) | 1969.9 (32.8 min) | 1557.9 (26.0 min) |
+
+The wall time was 769 s and 555 s against 1986 s in CI. The two runs of the same work differ by a fifth in
+CPU time because the machine's other benches loaded it differently, and the CI run shared its cores with
+every other bench. The time points fell from 88,400 to 56,500 over the four starts, of which about 300
+come from the pauses.
+
+### What was not cut
+
+The bench is near the plan's 25 CPU minutes only on a quiet machine. What is left is set by the start
+itself. The reference starts after 1.75 ns (1.83 ns at 0.75 GHz), while the line current of the fast-rail
+start still moves at 1.7 ns in the CI waves. pd_en rises on the first logic clock after reset, the fifth
+reference edge, and the CI waves show the slow-rail line still moving there from its fill: 1.476, 1.456,
+1.460, 1.476 and 1.477 periods for launches 0 to 4 at 1.0 GHz, and 1.530, 1.509, 1.509, 1.525 and 1.525 at
+0.75 GHz. An earlier pd_en would start the slow rail from a line that has not settled, so the wait stays.
+The cycles before capture come from the pump and bias at the rails. At 2 ps, about 3.3 Newton iterations
+a point and 1405 transistors, each nanosecond costs 16 to 19 CPU s here.
