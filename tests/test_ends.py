@@ -245,3 +245,185 @@ def test_waveform_without_enable_fails():
     end = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
     with pytest.raises(measure.MeasurementError):
         ends.cycle_series({"vdd": VDD}, end, waves, 8)
+
+
+# Run to capture
+
+END = {"name": "test", "freq": 1 / PERIOD, "duty": DUTY}
+
+
+def test_pause_times_follow_the_reference():
+    print("pauses: three quarters of a period after each reference edge, before the stop")
+    times = ends.pause_times(PERIOD, 10e-9)
+    first = ends.dll.QUIET + PERIOD / 4 + 0.75 * PERIOD
+    assert len(times) == 8
+    assert np.allclose(times, first + PERIOD * np.arange(8), atol=1e-15)
+    assert all(abs(moment * 1e12 - round(moment * 1e12)) < 1e-6 for moment in times)
+    assert times[-1] < 10e-9
+    slow = ends.pause_times(2 * PERIOD, 10e-9)
+    assert len(slow) == 4 and slow[1] - slow[0] == pytest.approx(2 * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        ends.pause_times(-PERIOD, 10e-9)
+    with pytest.raises(measure.MeasurementError):
+        ends.pause_times(PERIOD, 0.0)
+
+
+def test_cycles_ready_counts_read_moments():
+    print("ready: launches 1 ns apart from 3.5 ns, pd_en at 3.2 ns, cut at several times")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    # Cycle n is read at 4.0 + n ns and needs the read of cycle n + 1 for its movement.
+    for cut, ready in ((3.9e-9, 0), (5.1e-9, 1), (6.2e-9, 2), (9.6e-9, 5)):
+        waves = synthetic_waves(delays, movements, cut=cut)
+        assert ends.cycles_ready({"vdd": VDD}, END, waves) == ready, cut
+    waves = synthetic_waves(delays, movements, cut=8e-9)
+    waves["v(pd_en)"] = np.zeros_like(waves["time"])
+    assert ends.cycles_ready({"vdd": VDD}, END, waves) == 0
+
+
+def test_capture_so_far_matches_the_whole_run():
+    print("pauses: a slow-rail start cut after each read moment finds the capture of the whole run")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    whole = ends.judge_start(words_of(delays), delays, movements, PERIOD, 16)["capture"]
+    assert whole is not None and whole > ends.CAPTURE_RUN
+    found = []
+    for cycle in range(16):
+        waves = synthetic_waves(delays, movements, cut=(4.0 + cycle + 0.25) * 1e-9)
+        found.append(ends.capture_so_far({"vdd": VDD}, END, waves))
+    # The waveform cut after the read of cycle n holds n cycles in full.
+    assert found[:whole + 1] == [None] * (whole + 1)
+    assert found[whole + 1:] == [whole] * (15 - whole)
+
+
+def test_capture_so_far_of_a_wrong_sign_start():
+    print("pauses: a start whose control moves the wrong way is never captured")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    waves = synthetic_waves(delays, -movements, cut=18.2e-9)
+    assert ends.cycles_ready({"vdd": VDD}, END, waves) == 14
+    assert ends.capture_so_far({"vdd": VDD}, END, waves) is None
+
+
+def test_pause_deck_drops_the_control_block():
+    print("deck: the control block goes, the circuit stays")
+    text = "* title\nr1 a 0 1\n.control\ntran 1p 1n\n.endc\n.end\n"
+    assert ends.pause_deck(text) == "* title\nr1 a 0 1\n.end\n"
+    with pytest.raises(ends.spice.SimulationError):
+        ends.pause_deck("* title\nr1 a 0 1\n.end\n")
+
+
+# Runs in ngspice's pipe mode, against a stand-in that plays back a synthetic start
+
+STAND_IN = '''#!{python}
+"""Stand-in for ngspice in pipe mode, playing back a waveform"""
+import sys
+import numpy as np
+
+data = np.load({waves!r})
+names = [str(name) for name in data["names"]]
+table = data["table"]
+time_axis = table[:, 0]
+fail_at = {fail_at!r}
+now, pause, stop = 0.0, None, None
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    print("ngspice -> " + line.strip(), flush=True)
+    if words[0] == "stop":
+        pause = float(words[-1])
+    elif words[0] == "delete":
+        pause = None
+    elif words[0] in ("tran", "resume"):
+        if words[0] == "tran":
+            stop = float(words[2])
+        target = stop if pause is None else min(pause, stop)
+        if fail_at is not None and fail_at < target:
+            now = fail_at
+            print("doAnalyses: TRAN:  Timestep too small; time = " + str(now), flush=True)
+        elif pause is not None and pause < stop:
+            now = float(time_axis[time_axis > pause][0])
+        else:
+            now = stop
+    elif words[0] == "wrdata":
+        keep = time_axis <= now * (1 + 1e-12)
+        columns = [time_axis[keep]] + [table[keep, names.index(name)] if name in names else np.zeros(keep.sum())
+                                       for name in words[2:]]
+        with open(words[1], "w") as handle:
+            handle.write(" ".join(["time"] + words[2:]) + "\\n")
+            for row in np.column_stack(columns):
+                handle.write(" ".join(f"{{value:.12e}}" for value in row) + "\\n")
+    elif words[0] == "echo":
+        if ">" in words:
+            with open(words[-1], "w") as handle:
+                handle.write(words[1] + "\\n")
+        else:
+            print(" ".join(words[1:]), flush=True)
+    elif words[0] == "quit":
+        break
+'''
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    """Puts a stand-in ngspice first on PATH and the processor slots in a folder of the test."""
+    monkeypatch.setattr(ends.spice, "SLOT_FOLDER", tmp_path / "slots")
+    monkeypatch.setattr(ends, "PAUSE_POLL", 0.01)
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    monkeypatch.setenv("PATH", f"{bin_folder}:{ends.os.environ['PATH']}")
+
+    def install(waves, fail_at=None, crash=False):
+        names = ["time"] + [name for name in waves if name != "time"]
+        np.savez(tmp_path / "waves.npz", names=np.array(names), table=np.column_stack([waves[name] for name in names]))
+        text = STAND_IN.format(python=sys.executable, waves=str(tmp_path / "waves.npz"), fail_at=fail_at)
+        if crash:
+            text = f"#!{sys.executable}\nimport sys\nsys.exit(3)\n"
+        script = bin_folder / "ngspice"
+        script.write_text(text)
+        script.chmod(0o755)
+        run_folder = tmp_path / "run"
+        run_folder.mkdir(exist_ok=True)
+        return run_folder
+    return install
+
+
+def run_stand_in(folder, stop):
+    return ends.run_paused("* deck\n.end\n", folder, "start", {"vdd": VDD}, END, stop, 2e-12)
+
+
+def test_paused_run_ends_at_its_capture(stand_in):
+    print("pipe: a slow-rail start ends at the first pause that finds its capture")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    whole = ends.judge_start(words_of(delays), delays, movements, PERIOD, 16)["capture"]
+    folder = stand_in(synthetic_waves(delays, movements))
+    run = run_stand_in(folder, 20e-9)
+    assert run["captured_at"] == whole
+    # The read of cycle whole + 1 lies at 5.0 + whole ns, and the next pause half a period later.
+    assert run["end"] == pytest.approx((5.5 + whole) * 1e-9, abs=3e-12)
+    waves = ends.dll.read_waves(folder, ends.PROBES, run["end"])
+    assert waves["time"][-1] == pytest.approx(run["end"])
+    assert run["seconds"] >= 0.0
+
+
+def test_paused_run_without_capture_reaches_its_stop(stand_in):
+    print("pipe: a start whose control moves the wrong way runs to its stop")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    folder = stand_in(synthetic_waves(delays, -movements))
+    run = run_stand_in(folder, 20e-9)
+    assert run["captured_at"] is None
+    assert run["end"] == pytest.approx(20e-9)
+
+
+def test_paused_run_that_stops_on_its_step_fails(stand_in):
+    print("pipe: a run that stops on its time step before capture fails and names the reason")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    folder = stand_in(synthetic_waves(delays, movements), fail_at=6.01e-9)
+    with pytest.raises(ends.spice.SimulationError, match="timestep too small"):
+        run_stand_in(folder, 20e-9)
+
+
+def test_paused_run_whose_ngspice_ends_fails(stand_in):
+    print("pipe: an ngspice that ends at once fails")
+    delays, movements = pull_in(1.4 * PERIOD, 16)
+    folder = stand_in(synthetic_waves(delays, movements), crash=True)
+    with pytest.raises(ends.spice.SimulationError):
+        run_stand_in(folder, 20e-9)
