@@ -5,6 +5,7 @@ import contextlib
 import importlib
 import math
 import os
+import subprocess
 import sys
 import threading
 import time
@@ -63,6 +64,11 @@ SETTLING_STEP = 3e-12
 SETTLING_FAST_STEP = 2e-12
 SETTLING_RETRY = 2e-12
 SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a run length aims at
+# A settling run halts every SETTLING_CHECK_EVERY cycles from SETTLING_CHECK_FROM of its length on, and ends
+# at the first halt where it meets the settling criterion. In the CI run at commit f0109c1 no settling run
+# had met it before 0.76 of its length.
+SETTLING_CHECK_EVERY = 2
+SETTLING_CHECK_FROM = 0.6
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
 # The whole top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, which shrank a start
 # planned 2 % short to 7 ps at ss, where G and e_s of one series could no longer be told apart. The
@@ -362,13 +368,121 @@ def deck(title, settings, body, stop, circuits, probes, initial, step, charge=No
             + "echo run_complete_marker\n.endc\n.end\n")
 
 
+def paused_deck(title, settings, body, circuits, probes, initial, charge=None):
+    """Deck of a run that the bench drives through ngspice's pipe, with no analysis in its control block."""
+    saves = " ".join(f"v({name})" for name in probes)
+    tolerance = f".options chgtol={charge}\n" if charge else ""
+    return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
+            + ".options method=trap\n" + tolerance
+            + f".save {saves} i(vsupply) i(vline)\n"
+            + ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n")
+
+
+def run_with_checks(text, folder, name, analysis, halts, check, vectors, chain=None):
+    """One transient halted at each time of halts, which ends at the first halt where check(time) is true.
+
+    analysis is the tran command. At each halt ngspice writes the vectors to check.txt, and check reads them.
+    A halt is a `stop when time > t` condition, and resume carries on from the same state. ngspice sets a
+    breakpoint at t, which adds time points unless t is a breakpoint of a source already, so each halt must
+    lie on a source's corner. Then every time point is the one an uninterrupted run takes. Returns the CPU
+    seconds of the run and the halt time at which it ended, or None where it ran to its stop.
+    """
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log_path = folder / f"{name}.log"
+    saves = " ".join(vectors)
+    waves = "waves.txt"
+    for old in [folder / waves, folder / "check.txt", *folder.glob("halt*.done")]:
+        old.unlink(missing_ok=True)
+    if chain is None:
+        chain = spice.CHAIN.is_set()
+    with spice.processor_slot(chain), open(log_path, "w") as handle:
+        with spice.RUNNING_LOCK:
+            if spice.STOPPED.is_set():
+                raise spice.SimulationError(f"{name}: not started, the bench is stopping after a failure")
+            process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                                       stdout=handle, stderr=subprocess.STDOUT, text=True)
+            spice.RUNNING.add(process)
+        usage = None
+
+        def send(*lines):
+            process.stdin.write("".join(line + "\n" for line in lines))
+            process.stdin.flush()
+
+        def finish():
+            nonlocal usage
+            if usage is None:
+                try:
+                    send("quit")
+                    process.stdin.close()
+                except (BrokenPipeError, OSError):
+                    pass
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+                with spice.RUNNING_LOCK:
+                    spice.RUNNING.discard(process)
+            return usage.ru_utime + usage.ru_stime
+
+        def fail(message):
+            cpu = finish()
+            raise spice.SimulationError(f"{name}: {message}, see {log_path}", cpu)
+
+        ended = None
+        try:
+            for index, halt in enumerate(list(halts) + [None]):
+                send("delete all")
+                if halt is not None:
+                    send(f"stop when time > {halt:.9e}")
+                send(analysis if index == 0 else "resume")
+                target = "check.txt" if halt is not None else waves
+                done = folder / f"halt{index}.done"
+                send(f"wrdata {target} {saves}", f"shell touch {done.name}")
+                # Wait for the halt, or for ngspice to end on its own
+                while not done.exists():
+                    pid, status, usage_now = os.wait4(process.pid, os.WNOHANG)
+                    if pid:
+                        usage = usage_now
+                        process.returncode = os.waitstatus_to_exitcode(status)
+                        with spice.RUNNING_LOCK:
+                            spice.RUNNING.discard(process)
+                        fail(f"ngspice ended before halt {index} with exit code {process.returncode}")
+                    time.sleep(0.2)
+                reason = spice._first_failure(log_path.read_text(errors="replace"))
+                if reason:
+                    fail(f"ngspice reported '{reason}'")
+                if halt is None:
+                    break
+                if check(halt):
+                    ended = halt
+                    (folder / "check.txt").replace(folder / waves)
+                    break
+            send(f"echo {spice.DONE_MARK}")
+            cpu = finish()
+        except BaseException:
+            if usage is None:
+                process.kill()
+                finish()
+            raise
+    log_text = log_path.read_text(errors="replace")
+    if process.returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice failed (exit code {process.returncode}), see {log_path}", cpu)
+    reason = spice._first_failure(log_text)
+    if reason:
+        raise spice.SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", cpu)
+    if spice.DONE_MARK not in log_text.lower():
+        raise spice.SimulationError(f"{name}: the analysis did not reach its end, see {log_path}", cpu)
+    return cpu, ended
+
+
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER, chain=None, charge=None):
+             retry=RETRY_STEP, priority=LATER, chain=None, charge=None, checks=None):
     """One transient, tried again at smaller steps where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
     The tries after the first take retry and then RETRY_STEP, each only where it is smaller than the step
-    before it, so a run that starts at 3 ps tries 2 ps and then 1 ps.
+    before it, so a run that starts at 3 ps tries 2 ps and then 1 ps. checks, a pair of halt times and a
+    check, runs the transient in parts (run_with_checks), and then the result is the CPU seconds and the halt
+    time at which the run ended.
     """
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
@@ -381,6 +495,13 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
         for attempt, size in enumerate([step] + retries):
             label = name if attempt == 0 else f"{name}_retry" if attempt == 1 else f"{name}_retry{attempt}"
             try:
+                if checks is not None:
+                    text = paused_deck(title, settings, body, circuits, probes, initial, charge)
+                    analysis = f"tran 1p {stop:.4e} 0 {size:.2e} uic"
+                    vectors = [f"v({probe})" for probe in probes] + ["i(vsupply)", "i(vline)"]
+                    seconds, ended = run_with_checks(text, folder, label, analysis, checks[0], checks[1], vectors,
+                                                     chain)
+                    return spent + seconds, ended
                 text = deck(title, settings, body, stop, circuits, probes, initial, size, charge)
                 return spent + spice.run_timed(text, folder, label, chain)[1]
             except spice.SimulationError as error:
@@ -741,9 +862,11 @@ def fit_line(settings, end, sweep, cost):
     p2, p1, p0 = np.polyfit(vdd - sweep["vbp"] - p_ref, speed, 2)
     fit = {"n0": n0, "n1": n1, "n2": n2, "nref": n_ref, "p0": p0, "p1": p1, "p2": p2, "pref": p_ref,
            "width": 0.05, "rail": 0.05, "cmid": 9.6e-15, "cout": 10e-15}
-    # First guess, sixteen half stages each slewing half the supply on 11.0 fF. The fits of both ends at
-    # tt, ss and ff ended between 10.6 and 11.3 fF, with the mid node between 8.9 and 10.2 fF.
-    fit["q"] = 16 * 11.0e-15 * vdd / 2
+    # First guess, sixteen half stages each slewing half the supply on 11.1 fF. The fits of both ends at
+    # tt, ss and ff ended between 10.6 and 11.3 fF, with the mid node between 8.9 and 10.2 fF. With 11.0 fF
+    # the first runs of the CI run at commit f0109c1 read every delay 0.48 to 1.35 % long at tt, ss, ff and
+    # ss_wire, and the delay falls as the current scale rises, so three of eight ends took a second run.
+    fit["q"] = 16 * 11.1e-15 * vdd / 2
     segments = [(sweep["band"], level) for level in sweep["vctrl"]]
     circuits = settling_text()
     # The fit runs simulate the settling top, so they take the settling run's step.
@@ -802,9 +925,12 @@ def settling_step(settings):
 
 
 def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
-    """Loop settling with the smooth line and dividers, the PFD, pump, bias and detector on transistors."""
+    """Loop settling with the smooth line and dividers, the PFD, pump, bias and detector on transistors.
+
+    The run lasts at most cycles reference cycles after enable, and ends at the first of its halts where
+    the settling criterion is met.
+    """
     period = period_of(end)
-    half = settings["vdd"] / 2
     start = at_delay(behavioural, end["start"] * period, end["name"])
     mode = 0 if end["start"] < 1.0 else 1
     enable_at = enable_time(period)
@@ -812,13 +938,71 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     body = smooth_parameters(fit) + sources(settings, end, [(0, sweep["band"])], mode, enable_at)
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
     folder = spice.work_folder(f"loop_settling_{end['name']}")
+    counts = settling_checks(cycles)
+    ends = [enable_at + count * period + period / 2 for count in counts]
+    halts = [reference_corner_after(period, moment) for moment in ends]
     log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
-        f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, {cycles} cycles")
+        f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, at most {cycles} cycles, "
+        f"checked every {SETTLING_CHECK_EVERY} cycles from cycle {counts[0] if counts else cycles}")
+
+    # Check at each halt
+    def check(halt):
+        count = counts[halts.index(halt)]
+        moment = ends[halts.index(halt)]
+        try:
+            waves = measure.read_wrdata(Path(folder) / "check.txt", [f"v({name})" for name in SETTLING_PROBES], moment)
+            result = settling_result(settings, end, waves, enable_at, moment)
+        except measure.MeasurementError as error:
+            log(f"{end['name']}: settling run at cycle {count} not judged ({error})")
+            return False
+        log(f"{end['name']}: settling run at cycle {count}, movement {result['movement'] * 1e12:.2f} ps over the "
+            f"last {LOCK_WINDOW} cycles, word {'one period' if result['word_ok'] else 'not one period'}, "
+            f"{'settled' if result['settled'] else 'running on'}")
+        return result["settled"]
+
     step = settling_step(settings)
-    seconds = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(), SETTLING_PROBES,
-                       initial, folder, f"settling_{cycles}", step=step, retry=SETTLING_RETRY, priority=FIRST)
-    cost[f"settling_{end['name']}_{cycles}"] = seconds
-    waves = read_waves(folder, SETTLING_PROBES, stop)
+    seconds, ended = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(),
+                              SETTLING_PROBES, initial, folder, f"settling_{cycles}", step=step,
+                              retry=SETTLING_RETRY, priority=FIRST, checks=(halts, check))
+    run = cycles if ended is None else counts[halts.index(ended)]
+    cost[f"settling_{end['name']}_{run}"] = seconds
+    moment = stop if ended is None else ends[halts.index(ended)]
+    result = settling_result(settings, end, read_waves(folder, SETTLING_PROBES, moment), enable_at, moment)
+    log(f"{end['name']}: settling run {'settled' if result['settled'] else 'did not settle'} in {run} of at most "
+        f"{cycles} cycles, word {'one period' if result['word_ok'] else 'not one period'} over the last "
+        f"{LOCK_WINDOW} cycles, movement {result['movement'] * 1e12:.2f} ps, static phase error "
+        f"{result['spe'] * 1e12:.2f} ps, G {result['gain']:.4f}, vctrl {result['vctrl_end']:.4f} V")
+    result.update(cycles=run, planned=cycles)
+    return result
+
+
+def settling_checks(cycles):
+    """Cycle counts after enable at which a settling run of cycles halts for a check of its settling."""
+    first = max(LOCK_WINDOW + 10, math.ceil(SETTLING_CHECK_FROM * cycles))
+    return list(range(first, cycles, SETTLING_CHECK_EVERY))
+
+
+def reference_corner_after(period, moment, quiet=0.0):
+    """First start of a reference rise at or after moment, a corner of the reference source of sources().
+
+    The time is built from the delay and period as the deck prints them, so it falls on ngspice's own
+    breakpoint of the source.
+    """
+    delay, printed = float(f"{grid(quiet + period / 4):.4e}"), float(f"{period:.4e}")
+    return delay + max(math.ceil((moment - delay) / printed - 1e-9), 0) * printed
+
+
+def settling_result(settings, end, waves, enable_at, stop):
+    """Settling criterion, static phase error and decay of a settling run's waves up to stop.
+
+    The run has settled when the one-period word holds over the last LOCK_WINDOW cycles, the phase error
+    moved by less than MOVEMENT_LIMIT_PS over them, and the decay gives a G.
+    """
+    period = period_of(end)
+    half = settings["vdd"] / 2
+    # Waves of a run that halted after stop end where a run of that length ends
+    kept = waves["time"] <= stop + 1e-15
+    waves = {name: values[kept] for name, values in waves.items()}
     tap0 = measure.edge_times(waves["time"], waves["v(xtop.tap0)"], half)
     tap8 = measure.edge_times(waves["time"], waves["v(xtop.tap8)"], half)
     errors = measure.phase_errors(tap0, tap8[tap8 > enable_at])
@@ -831,13 +1015,8 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     spe = measure.static_phase_error(errors, LOCK_WINDOW)
     gain, amplitude, first = decay_fit(errors, end["name"])
     settled = bool(word_ok and movement < MOVEMENT_LIMIT_PS * 1e-12 and np.isfinite(gain))
-    log(f"{end['name']}: settling run {'settled' if settled else 'did not settle'}, word "
-        f"{'one period' if word_ok else 'not one period'} over the last {LOCK_WINDOW} cycles, movement "
-        f"{movement * 1e12:.2f} ps, static phase error {spe * 1e12:.2f} ps, G {gain:.4f}, "
-        f"vctrl {waves['v(vctrl)'][-1]:.4f} V")
     return {"settled": settled, "word_ok": word_ok, "movement": movement, "spe": spe, "gain": gain,
-            "amplitude": amplitude, "first": first, "errors": errors, "vctrl_end": float(waves["v(vctrl)"][-1]),
-            "cycles": cycles}
+            "amplitude": amplitude, "first": first, "errors": errors, "vctrl_end": float(waves["v(vctrl)"][-1])}
 
 
 def decay_fit(errors, name):

@@ -123,3 +123,171 @@ def test_simulate_fails_after_its_last_try(monkeypatch, tmp_path):
     with pytest.raises(dll.spice.SimulationError):
         dll.simulate("title", {"process": "tt"}, "", 1e-9, "", ["ref"], "", tmp_path, "run", step=3e-12, retry=2e-12)
     assert steps == pytest.approx([3e-12, 2e-12, 1e-12])
+
+
+# Settling runs in parts
+
+def test_settling_checks_schedule():
+    print("a run of 65 cycles halts every 2 cycles from cycle 39, a run of 40 from the 30 that a judgement needs")
+    assert dll.settling_checks(65) == list(range(39, 65, 2))
+    assert dll.settling_checks(40) == list(range(30, 40, 2))
+    assert dll.settling_checks(30) == []
+    assert all(count < 99 for count in dll.settling_checks(99))
+
+
+RC_DECK = """* rc for halts
+v1 a 0 pulse(0 1 1n 20p 20p 480p 1n)
+r1 a b 1k
+c1 b 0 100f
+d1 b c diode
+r2 c 0 2k
+c2 c 0 50f
+.model diode d(is=1e-14)
+.save v(a) v(b) v(c)
+"""
+RC_VECTORS = ["v(a)", "v(b)", "v(c)"]
+RC_TRAN = "tran 1p 20n 0 5p"
+
+
+def rc_run(folder, halts, check):
+    """The RC deck run through the pipe with halts, and the times of its waves."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    text = RC_DECK + ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n"
+    seconds, ended = dll.run_with_checks(text, folder, "rc", RC_TRAN, halts, check, RC_VECTORS)
+    waves = dll.measure.read_wrdata(folder / "waves.txt", RC_VECTORS)
+    return seconds, ended, waves
+
+
+def test_run_with_checks_takes_the_points_of_one_run(tmp_path):
+    print("halts on corners of the pulse source that never end the run leave every time point and value")
+    whole = tmp_path / "whole"
+    whole.mkdir()
+    (whole / ".spiceinit").write_text("set num_threads=1\n")
+    deck = (RC_DECK + f".control\n{RC_TRAN}\nset wr_singlescale\nset wr_vecnames\nwrdata waves.txt "
+            + " ".join(RC_VECTORS) + "\necho run_complete_marker\n.endc\n.end\n")
+    dll.spice.run_timed(deck, whole, "rc")
+    reference = dll.measure.read_wrdata(whole / "waves.txt", RC_VECTORS)
+    parts = tmp_path / "parts"
+    parts.mkdir()
+    seen = []
+    seconds, ended, waves = rc_run(parts, [5e-9, 10e-9, 15e-9], lambda halt: seen.append(halt) and False)
+    assert seen == [5e-9, 10e-9, 15e-9]
+    assert ended is None
+    assert seconds >= 0
+    assert len(waves["time"]) == len(reference["time"]) > 2000
+    for name in ["time"] + RC_VECTORS:
+        assert np.array_equal(waves[name], reference[name])
+
+
+def test_run_with_checks_ends_at_the_first_true_check(tmp_path):
+    print("a check that is true at the second halt ends the run just after 10 ns")
+    seen = []
+
+    def check(halt):
+        seen.append(halt)
+        waves = dll.measure.read_wrdata(tmp_path / "check.txt", RC_VECTORS)
+        assert halt < waves["time"][-1] < halt + 10e-12
+        return halt >= 10e-9
+
+    _, ended, waves = rc_run(tmp_path, [5e-9, 10e-9, 15e-9], check)
+    assert seen == [5e-9, 10e-9]
+    assert ended == 10e-9
+    assert 10e-9 < waves["time"][-1] < 10.01e-9
+    assert not (tmp_path / "check.txt").exists()
+
+
+def test_run_with_checks_fails_on_a_broken_deck(tmp_path):
+    print("a deck with an unknown subcircuit fails with the CPU time it spent")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    text = RC_DECK + "x1 a b nosuchcell\n.control\nset noaskquit\n.endc\n.end\n"
+    with pytest.raises(dll.spice.SimulationError) as caught:
+        dll.run_with_checks(text, tmp_path, "rc", RC_TRAN, [5e-9], lambda halt: False, RC_VECTORS)
+    assert caught.value.cpu_seconds >= 0
+
+
+def test_simulate_with_checks_tries_smaller_steps(monkeypatch, tmp_path):
+    print("a run in parts that stops on its 3 ps step tries 2 ps and gives the halt at which it ended")
+    steps = []
+
+    def run_with_checks(text, folder, name, analysis, halts, check, vectors, chain=None):
+        steps.append(float(analysis.split()[4]))
+        assert "i(vsupply)" in vectors and "v(ref)" in vectors
+        if len(steps) == 1:
+            raise dll.spice.SimulationError(f"{name}: ngspice reported 'timestep too small'", 10.0)
+        return 100.0, halts[1]
+
+    monkeypatch.setattr(dll, "run_with_checks", run_with_checks)
+    monkeypatch.setattr(dll.spice, "header_lines", lambda settings: "* header\n")
+    seconds, ended = dll.simulate("title", {"process": "tt"}, "", 1e-9, "", ["ref"], "", tmp_path, "run",
+                                  step=3e-12, retry=2e-12, checks=([1e-10, 2e-10], lambda halt: True))
+    assert steps == pytest.approx([3e-12, 2e-12])
+    assert seconds == pytest.approx(110.0)
+    assert ended == 2e-10
+
+
+# Settling criterion of a settling run
+
+def settling_waves(errors, word, period=1e-9, vdd=0.7):
+    """Waves of a settling run whose tap 8 edge n reaches the next launch errors[n] early, on a 1 ps grid."""
+    enable_at = dll.enable_time(period)
+    launches = enable_at - period / 4 + period * np.arange(len(errors) + 3)
+    arrivals = launches[:len(errors)] + period - np.asarray(errors)
+    time_axis = np.arange(0.0, launches[-1] + period, 1e-12)
+
+    def square(rises):
+        level = np.zeros_like(time_axis)
+        for rise in rises:
+            level += np.clip((time_axis - rise) / 10e-12, 0, 1) - np.clip((time_axis - rise - period / 2) / 10e-12, 0, 1)
+        return vdd * level
+
+    waves = {"time": time_axis, "v(xtop.tap0)": square(launches), "v(xtop.tap8)": square(arrivals),
+             "v(vctrl)": np.full_like(time_axis, 0.35), "v(early)": np.zeros_like(time_axis)}
+    for index, bit in enumerate(word):
+        waves[f"v(word{index})"] = np.full_like(time_axis, vdd * bit)
+    return waves, enable_at, launches[len(errors)] - period / 8 + period / 2
+
+
+@pytest.mark.parametrize("gain, amplitude, settled", [(0.1, 10 * PS, True), (0.05, 10 * PS, False),
+                                                      (0.07, -25 * PS, False), (0.2, -25 * PS, True)])
+def test_settling_result_known_decay(gain, amplitude, settled):
+    print(f"G {gain} from {amplitude * 1e12:g} ps over 60 cycles {'settles' if settled else 'does not settle'}")
+    errors = 0.2 * PS + amplitude * (1 - gain) ** np.arange(60)
+    waves, enable_at, stop = settling_waves(errors, [0, 0, 0, 1, 1, 1])
+    result = dll.settling_result({"vdd": 0.7}, dll.ENDS[0], waves, enable_at, stop)
+    assert result["movement"] == pytest.approx(np.ptp(errors[-20:]), abs=0.02 * PS)
+    assert result["spe"] == pytest.approx(np.mean(errors[-20:]), abs=0.02 * PS)
+    assert result["gain"] == pytest.approx(gain, rel=0.05)
+    assert result["word_ok"] and result["settled"] == settled
+
+
+def test_settling_result_needs_the_one_period_word():
+    print("a settled decay with tap 6 reading 0 has not settled")
+    errors = 0.2 * PS + 10 * PS * 0.8 ** np.arange(60)
+    waves, enable_at, stop = settling_waves(errors, [0, 0, 0, 1, 0, 1])
+    result = dll.settling_result({"vdd": 0.7}, dll.ENDS[0], waves, enable_at, stop)
+    assert result["movement"] < 0.1 * PS
+    assert not result["word_ok"] and not result["settled"]
+
+
+def test_settling_result_refuses_a_short_run():
+    print("25 pairings are too few to judge")
+    waves, enable_at, stop = settling_waves(10 * PS * 0.9 ** np.arange(25), [0, 0, 0, 1, 1, 1])
+    with pytest.raises(dll.measure.MeasurementError):
+        dll.settling_result({"vdd": 0.7}, dll.ENDS[0], waves, enable_at, stop)
+
+
+@pytest.mark.parametrize("period, moment, corner", [
+    (1e-9, 42.125e-9, 42.25e-9),
+    (1e-9, 42.25e-9, 42.25e-9),
+    (1.333e-9, 60.0e-9, 0.333e-9 + 45 * 1.333e-9),
+    (1e-9, 0.1e-9, 0.25e-9),
+])
+def test_reference_corner_after(period, moment, corner):
+    print(f"the first reference rise at or after {moment * 1e9:g} ns of a {period * 1e9:g} ns period starts at "
+          f"{corner * 1e9:g} ns")
+    assert dll.reference_corner_after(period, moment) == pytest.approx(corner, abs=1e-18)
+
+
+def test_reference_corner_after_the_quiet_time():
+    print("a quiet time of 1.5 ns moves every corner by 1.5 ns")
+    assert dll.reference_corner_after(1e-9, 10.1e-9, quiet=1.5e-9) == pytest.approx(10.75e-9, abs=1e-18)
