@@ -114,8 +114,9 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
-the model's G at the lock point with a margin of 1.1, at most 160 cycles, and a run that has not settled
-runs once more from the smaller of its own G and the ten-cycle G.
+the model's G at the lock point with a margin of 1.1, at most 160 cycles. The run halts every two cycles
+from three fifths of that length on and ends at the first halt where it has settled, and a run that has
+not settled at its full length runs once more from the smaller of its own G and the ten-cycle G.
 
 The ten-cycle run must show a line that moved by less than 0.2 ps over the two cycles before pd_en rises
 (see the design note on the start of the ten-cycle runs), and a short line within 2 % of the whole top's

@@ -647,3 +647,84 @@ lock. That run's other benches gave the same figures as the run above.
 The run misses the aim of 30 minutes. The dj bench (97.8 against its share of 45), the ends bench (54.3
 against 25) and the loop bench (22.2, 21.1, 29.9 and 20.5 at tt, ss, ff and ss_wire against 17) are over their shares. The dj
 bench's runs also wait for free processor slots behind the loop bench's chain and start late in the run.
+
+## Loop bench cut, fourth round
+
+The CI run at commit f0109c1 gave the loop bench 22.2, 21.1, 29.9 and 20.5 CPU minutes at tt, ss, ff and
+ss_wire, against the plan's share of 17 a corner. Its command logs give these parts.
+
+| Part, CPU s | tt | ss | ff |
+|---|---|---|---|
+| Model block measurement | 77 | 72 | 106 |
+| Behavioural line fits | 61 (3 runs) | 39 (2 runs) | 121 (4 runs) |
+| Settling runs | 159 (65 cycles) and 184 (60) | 247 (99) and 273 (93) | 161 (48) and 195 (45) |
+| Ten-cycle runs, 1.0 and 0.75 GHz | 383 and 469 | 278 and 359 | 539 and 675 |
+
+### Steps of each deck
+
+No deck of that CI run stopped on its time step, so every deck keeps its step. The ten-cycle runs at ff
+already run at 1.25 ps, between 1 and 2 ps, and run through there. A larger step would make a deck that
+runs through coarser, so none was tried.
+
+| Deck | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| Short line, every band at the mid preset (model step) | 5 ps | 5 ps | 5 ps | 5 ps |
+| Short line at the other six controls (model step) | 7 ps | 7 ps | 5 ps | 7 ps |
+| Fit runs of the behavioural line | 3 ps | 3 ps | 2 ps | 3 ps |
+| Settling runs | 3 ps | 3 ps | 2 ps | 3 ps |
+| Ten-cycle runs | 2 ps | 3 ps | 1.25 ps | 3 ps |
+
+### Changes
+
+| Change | What was measured | Taken |
+|---|---|---|
+| Settling runs end once the settling criterion is met | In the CI waves the criterion was first met after 58 of 65 and 49 of 60 cycles at tt, 80 of 99 and 74 of 93 at ss, and 42 of 48 and 34 of 45 at ff | yes |
+| First guess of the behavioural line's current scale at 11.1 fF in place of 11.0 fF | The first fit runs of the CI run read every delay 0.48 to 1.35 % long at all four corners, and three ends took a second run. The delay falls as the current scale rises | yes |
+| Shorter quiet time before the first launch of a ten-cycle run | In every CI ten-cycle run the taps were still moving at the end of the 1.5 ns quiet time, because the `uic` start ripples through the line | no |
+| Fewer fill launches | Seven launches moved the line by 0.25 to 0.47 ps over the two cycles before pd_en rises (note on the start of the ten-cycle runs) | no |
+| KLU in place of Sparse | The kit notes say not to select KLU | not tried |
+
+The settling run now runs through ngspice's pipe (`ngspice -p`). It halts every two cycles from three
+fifths of its planned length on with `stop when time > t`, writes its waves, and the bench judges the
+settling criterion on them, exactly as at the end of a run. At the first halt where the run has settled
+the bench ends it, and otherwise it resumes. A run that has not settled at its planned length ends there
+and runs once more as before. A copy of the CI settling deck at tt and 1.0 GHz showed that `stop when`
+sets a breakpoint at its time. With halts half a period after the reference edges it took 23643 time
+points against the CI run's 23591, with phase errors within 0.004 ps. The halts therefore fall on the
+reference source's own corners (the start of a rise), and then the run with 13 halts took the same 23591
+time points as the CI run, with node voltages within 1e-8 V and the same phase errors to 0.0001 ps. Each
+check judges the waves up to the end of a run of that length, not up to the halt.
+
+### Runs
+
+These runs were `signoff sim signoff/dll.toml loop --corner CORNER` on commit 9367be5, one corner after
+the other, with the dj bench of another work tree on the same 8 processor slots. The CPU times depend on
+the load, so the ten-cycle runs, which did not change, give the scale. The tt run's log was replaced by
+the next run before its parts were copied, so only its totals are given.
+
+| Part, CPU s | tt | ss | ff |
+|---|---|---|---|
+| Model block measurement | 74 | 55 | 130 |
+| Behavioural line fits | 1 run an end | 14 and 15 (1 run an end) | 29 and 32 (1 run an end) |
+| Settling runs, cycles run of the planned | 59 of 65, 50 of 60 | 143 (78 of 99) and 174 (74 of 93) | 144 (42 of 48) and 150 (34 of 45) |
+| Ten-cycle runs, 1.0 and 0.75 GHz | 348 and 426 | 199 and 251 | 453 and 577 |
+| Loop bench in all | 1166.5 (19.4 minutes) | 850.7 (14.2 minutes) | 1514.4 (25.2 minutes) |
+| Loop bench in the CI run at f0109c1 | 22.2 minutes | 21.1 minutes | 29.9 minutes |
+
+Every row of the loop bench was met at all three corners, from the schematic.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| spe_ps | 5 ps | 0.300 | 1.066 | 0.286 |
+| bandwidth_mhz | 50 MHz | 15.027 | 8.349 | 26.044 |
+| model_error_pct | 20 % | 9.41 | 6.45 | 16.61 |
+| rail_flagged_cycles | 0 | 0 | 0 | 0 |
+| power_mw | 20 mW | 2.6147 | | |
+
+The static phase error now comes from the 20 cycles before the first halt that meets the criterion, so
+it holds more of the decay than before (0.15, 0.73 and 0.17 ps in CI). The steady decay of the ten-cycle
+run is taken toward that static phase error, so model_error_pct moved too, at ff from 15.93 to 16.61 %.
+The settling runs fell by 10 to 25 % of their cycles and the fits to one run an end. Each corner still
+holds two ten-cycle runs of the whole top, 60 to 68 % of its CPU time in these runs, so tt and ff stay
+over the share of 17 CPU minutes. ss met it here, on a machine less loaded than in CI.

@@ -39,7 +39,10 @@ settling run against G of the ten-cycle run is the check of the whole settling l
 The settling run starts 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, so that both ends
 start their decay from about 16 ps after the first pairing (cost note, third round). Its length comes from
 the model's G at the lock point. It is the number of cycles for the decay from the starting offset to
-0.4 ps, times a margin of 1.1, plus the 20-cycle lock window and four cycles, at most 160. Where it does not settle, it runs once
+0.4 ps, times a margin of 1.1, plus the 20-cycle lock window and four cycles, at most 160. The run halts
+every two cycles from three fifths of that length on, the bench judges the settling criterion on the
+waves so far at each halt, and the run ends at the first halt where it is met (cost note, fourth round).
+Where it does not settle at its full length, it runs once
 more, with its length taken the same way from the slower of its own G and the G of the ten-cycle run,
 and from its fitted amplitude. G of a run is fitted from its largest
 phase error after the first pairing, because the first pairing carries a start-up step (see the note on
