@@ -728,3 +728,9 @@ run is taken toward that static phase error, so model_error_pct moved too, at ff
 The settling runs fell by 10 to 25 % of their cycles and the fits to one run an end. Each corner still
 holds two ten-cycle runs of the whole top, 60 to 68 % of its CPU time in these runs, so tt and ff stay
 over the share of 17 CPU minutes. ss met it here, on a machine less loaded than in CI.
+
+The doubled-wire corner ran once after them with `signoff sim signoff/dll_wire.toml loop --corner
+ss_wire` on commit 9367be5. It took 948.3 CPU s (15.8 minutes, 20.5 in CI), with the model block
+measurement 57 s, one fit run an end (15 and 17 s), settling runs of 170 s (80 of 99 cycles) and 200 s
+(75 of 94) and ten-cycle runs of 221 and 269 s. It met every row, with locked 1, spe_ps 1.053,
+bandwidth_mhz 8.295, model_error_pct 7.77 and rail_flagged_cycles 0, from the schematic.
