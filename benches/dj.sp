@@ -18,9 +18,7 @@
 .include sample.param
 .include run.param
 .include hold.inc
-* KLU gives the same time points and edges as Sparse 1.3 here at about 7 % less CPU. The deck runs no .noise,
-* which KLU breaks.
-.options method=trap rshunt=1e10 klu
+.options method=trap rshunt=1e10
 
 * Supplies and band
 Vvdd vdd 0 {vdd}
