@@ -514,3 +514,52 @@ A CI run at commit b3aedb4 before it stopped in this bench. Two samples asked fo
 once, both runs used one run folder, and one ngspice run read the `.spiceinit` while the other rewrote it,
 so it ran without the kit's models and failed. Each bias point now runs once under its own lock, and a
 test with a stand-in for ngspice checks that six requests for one point make one run.
+
+## Third round on the cost, tried and not kept
+
+The runs below were made by hand at tt (schematic) on the work tree of commit 6fc4efa, each by a script
+that wrote the bench's own run files with one change, nominal devices, the control held at the nominal
+null and the loop at rest, eight launches a run. The bench's code stays as it was, because the whole
+bench was not run on the cheaper form in the time given. Gaps are the closing error of each launch in ps.
+
+| Try | 1.0 GHz, launches 0 to 6 | 0.75 GHz, launches 0 to 6 | What it shows |
+|---|---|---|---|
+| The bench's hold, released over 200 ps at launch 1.5 | -0.01 +1.16 +0.69 +0.38 +0.42 +0.40 +0.41 | +4.14 +3.49 +2.11 +0.13 -0.21 -0.29 -0.29 | the table of Start of the runs again |
+| The bias's own nodes released at launch 0, vbn and vbp held to 1.5 | -0.01 +1.28 +0.72 +0.39 +0.42 +0.40 +0.41 | +4.14 +3.50 +2.12 +0.13 -0.21 -0.29 -0.29 | the hold of the bias's own nodes does not matter |
+| vbn and vbp free from the start, `.ic` only | no whole launch, vbp at 0.69 V after 20 ps | the same | the start draws charge from vbp, which recovers over about 1.5 ns |
+| vbn and vbp held through a low-pass servo of 5 or 10 mS from 150 ps, so the ripple stays | +2.79 +3.97 +1.12 +0.44 +0.44 +0.41 +0.41 | +5.24 +4.09 +1.98 +0.11 -0.21 -0.29 -0.29 | worse. vbp moved by 17 to 21 mV pk-pk over launch 0, the tail of the start |
+| Release over one whole period from launch 1.5 | -0.01 -1.30 -0.36 +0.43 +0.41 +0.40 +0.41 | +4.14 -3.44 -0.62 -0.36 -0.30 -0.30 -0.29 | no dip of vbp at the release, and launch 4 within 0.01 ps at 0.75 GHz, but launch 2 lies inside the release |
+
+The held bias runs without the ripple of vbn and vbp, which is 6 mV pk-pk on each at 0.75 GHz when free
+and 1 to 3.5 mV when held. The fast release left vbp 1.3 mV low over launch 1 at 0.75 GHz, and the bias
+took about three launches to recover, which sets the fill there.
+
+With the release over a whole period, the bench's own runs (`build/venv/bin/python benches/dj.py
+--samples 3 --cycles 3 --workers 8`, 0.75 GHz measured from launch 4) stopped on the held-control check,
+because the second step at launch 2 ends 0.6 of a period before launch 4 and the check starts a period
+before it. The nominal run from the lock point at 1.0 GHz then read +0.47, +0.54 and +0.54 ps over
+launches 3 to 5, 0.07 ps off at launch 3 against 0.03 ps with the fast release. The longer release saves
+no launch at either end, so it was not kept.
+
+A start of the reference at 150 ps in place of 300 ps (`build/exp` script with the bench's own nominal
+null, 1.0 GHz) broke the nominal null. The first launch read -3.4 ps in place of -20.7 ps from the lock
+point, and three runs did not reach the null. At 150 ps the falling wave that the `uic` start sends down
+the line has not passed taps 4 to 8 (tap 5 at 0.60 V), so it meets launch 0.
+
+Three changes that remove time points without a coarser step were measured and then run together in the
+bench by hand (`build/venv/bin/python benches/dj.py --samples 3 --workers 8`, commit 5d3306c, on a
+machine with no other runs). Every figure of the nominal nulls, the three samples at both ends and the
+supply run came out as in the CI run at f0109c1 within 0.001 ps, the supply run 3.772 against 3.77 ps,
+and it took 1368 CPU seconds in 533 s.
+
+| Change | Cost | Result |
+|---|---|---|
+| `.options klu` in the deck (the deck runs no .noise) | 125 and 127 CPU seconds against 131 and 137 at 1.0 GHz, 126 and 137 against 140 and 146 at 0.75 GHz, four runs side by side | the same iterations and time points, every gap equal within 0.001 ps, about 7 % less CPU |
+| A run tail of 0.52 periods in place of 0.6 | 0.08 of a period a run, about 1.7 % | the last clk_out edge that the measurement reads lies 0.41 of a period after the reference edge of the launch after the measured ones in the CI runs, and the run stops 0.46 after it |
+| The supply run filled for three launches in place of four | 1 ns of 14.8 ns | 3.772 ps against 3.77 ps |
+
+Together these would take about 10 % off the bench, near 83 CPU minutes on the CI run's 97.8, an
+estimate. The whole bench was not run on them, so they are not in the bench. The fill sets about two
+thirds of each run, and the loop cannot read the first gap before launch 1 starts, so even a hold with no
+release transient and measured launches from launch 2 at both ends would leave the bench near 57 CPU
+minutes by the same rates, an estimate. The share of 45 needs a cheaper time point or fewer runs.
