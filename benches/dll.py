@@ -5,7 +5,6 @@ import contextlib
 import importlib
 import math
 import os
-import subprocess
 import sys
 import threading
 import time
@@ -397,12 +396,7 @@ def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=N
     if level is None:
         level = spice.current_priority()
     with spice.processor_slot(level), open(log_path, "w") as handle:
-        with spice.RUNNING_LOCK:
-            if spice.STOPPED.is_set():
-                raise spice.SimulationError(f"{name}: not started, the bench is stopping after a failure")
-            process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
-                                       stdout=handle, stderr=subprocess.STDOUT, text=True)
-            spice.RUNNING.add(process)
+        process = spice.start_ngspice(["-p", f"{name}.sp"], folder, handle, name, pipe=True)
         usage = None
 
         def send(*lines):
@@ -463,14 +457,7 @@ def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=N
                 process.kill()
                 finish()
             raise
-    log_text = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        raise spice.SimulationError(f"{name}: ngspice failed (exit code {process.returncode}), see {log_path}", cpu)
-    reason = spice._first_failure(log_text)
-    if reason:
-        raise spice.SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", cpu)
-    if spice.DONE_MARK not in log_text.lower():
-        raise spice.SimulationError(f"{name}: the analysis did not reach its end, see {log_path}", cpu)
+    spice.check_log(name, log_path, process.returncode, cpu)
     return cpu, ended
 
 

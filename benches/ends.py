@@ -247,12 +247,7 @@ def run_paused(text, folder, name, settings, end, stop, step):
     looking = 0.0
     captured_at, reached = None, stop
     with spice.processor_slot(spice.current_priority()), open(log_path, "w") as handle:
-        with spice.RUNNING_LOCK:
-            if spice.STOPPED.is_set():
-                raise spice.SimulationError(f"{name}: not started, the bench is stopping after a failure")
-            process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=folder, stdin=subprocess.PIPE,
-                                       stdout=handle, stderr=subprocess.STDOUT, text=True)
-            spice.RUNNING.add(process)
+        process = spice.start_ngspice(["-p", deck_path.name], folder, handle, name, pipe=True)
         try:
             def send(*commands):
                 # An ngspice that has ended is found by the wait for the next mark and by its log
@@ -310,15 +305,7 @@ def run_paused(text, folder, name, settings, end, stop, step):
             with spice.RUNNING_LOCK:
                 spice.RUNNING.discard(process)
     cpu = usage.ru_utime + usage.ru_stime + looking
-    output = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        reason = spice._first_failure(output) or f"exit code {process.returncode}"
-        raise spice.SimulationError(f"{name}: ngspice failed ({reason}), see {log_path}", cpu)
-    reason = spice._first_failure(output)
-    if reason:
-        raise spice.SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", cpu)
-    if spice.DONE_MARK not in output.lower():
-        raise spice.SimulationError(f"{name}: the analysis did not reach its end, see {log_path}", cpu)
+    spice.check_log(name, log_path, process.returncode, cpu)
     if captured_at is None and reached < stop:
         raise spice.SimulationError(f"{name}: the transient ended at {reached * 1e9:.3f} ns, short of its stop at "
                                     f"{stop * 1e9:.3f} ns, see {log_path}", cpu)

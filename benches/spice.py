@@ -253,30 +253,44 @@ def run_timed(deck, folder, name="deck", priority=None):
         priority = current_priority()
     with processor_slot(priority), open(log_path, "w") as handle:
         wall = time.time()
-        with RUNNING_LOCK:
-            if STOPPED.is_set():
-                raise SimulationError(f"{name}: not started, the bench is stopping after a failure")
-            process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, stdout=handle,
-                                       stderr=subprocess.STDOUT)
-            RUNNING.add(process)
+        process = start_ngspice(["-b", deck_path.name], folder, handle, name)
         # wait4 gives this child's own CPU time, which stays right when runs overlap in threads
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         with RUNNING_LOCK:
             RUNNING.discard(process)
     cpu = usage.ru_utime + usage.ru_stime
-    log = log_path.read_text(errors="replace")
-    if process.returncode != 0:
-        reason = _first_failure(log) or f"exit code {process.returncode}"
-        raise SimulationError(f"{name}: ngspice failed ({reason}), see {log_path}", cpu)
+    log = check_log(name, log_path, process.returncode, cpu)
+    run.last_cpu_seconds = cpu
+    run.last_wall_seconds = time.time() - wall
+    return log, cpu
+
+
+def start_ngspice(arguments, folder, handle, name, pipe=False):
+    """Starts ngspice in folder with its output to handle, registered so that a failing bench can stop it.
+
+    With pipe the commands come on its standard input as text.
+    """
+    with RUNNING_LOCK:
+        if STOPPED.is_set():
+            raise SimulationError(f"{name}: not started, the bench is stopping after a failure")
+        process = subprocess.Popen(["ngspice", *arguments], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.PIPE if pipe else None, text=pipe)
+        RUNNING.add(process)
+    return process
+
+
+def check_log(name, log_path, returncode, cpu):
+    """The log text of an ended run, or a SimulationError where it failed, reported an error or ended early."""
+    log = Path(log_path).read_text(errors="replace")
     reason = _first_failure(log)
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice failed ({reason or f'exit code {returncode}'}), see {log_path}", cpu)
     if reason:
         raise SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", cpu)
     if DONE_MARK not in log.lower():
         raise SimulationError(f"{name}: the analysis did not reach its end, see {log_path}", cpu)
-    run.last_cpu_seconds = cpu
-    run.last_wall_seconds = time.time() - wall
-    return log, cpu
+    return log
 
 
 def _first_failure(log):
