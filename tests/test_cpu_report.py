@@ -1,5 +1,6 @@
 """CPU report of the benches"""
 
+import os
 import sys
 from pathlib import Path
 
@@ -37,3 +38,27 @@ def test_other_unit_or_missing_figure_is_not_read(tmp_path, capsys):
     sys.argv = ["cpu_report.py", str(tmp_path)]
     cpu_report.main()
     assert capsys.readouterr().out.count("not printed") == 2
+
+
+def test_start_and_end_from_the_log_times(tmp_path, capsys):
+    write_log(tmp_path, "dll", "loop", "tt", "cpu_seconds = 60\n")
+    write_log(tmp_path, "dll_wire", "loop", "ss_wire", "cpu_seconds = 30\n")
+    for configuration, bench, corner, start, end in [("dll", "loop", "tt", 1000, 1600),
+                                                     ("dll_wire", "loop", "ss_wire", 1120, 1300)]:
+        folder = tmp_path / configuration / "spec" / bench / corner
+        (folder / "command.log.cmd").write_text("cd . && true\n")
+        os.utime(folder / "command.log.cmd", (start, start))
+        os.utime(folder / "command.log", (end, end))
+    times = cpu_report.bench_times(tmp_path)
+    assert times[("dll", "loop", "tt")] == (0.0, 10.0)
+    assert times[("dll_wire", "loop", "ss_wire")] == (2.0, 5.0)
+    sys.argv = ["cpu_report.py", str(tmp_path)]
+    cpu_report.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split()[-2:] == ["0.0", "10.0"]
+    assert lines[2].split()[-2:] == ["2.0", "5.0"]
+
+
+def test_run_without_start_file_shows_no_times(tmp_path):
+    write_log(tmp_path, "dll", "pi", "tt", "cpu_seconds = 5\n")
+    assert cpu_report.bench_times(tmp_path) == {}
