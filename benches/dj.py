@@ -84,7 +84,7 @@ PROBES = [f"v(tap{tap})" for tap in range(9)] + ["v(clk_out)", "v(xcomb.merged)"
 # fill above, and the design note on the bench).
 # Each end measures as few reference cycles as keep the spread within 0.1 ps of four (each end's cycles
 # above, and the design note on the bench).
-TAIL_CYCLES = 0.6
+TAIL_CYCLES = 0.52
 
 # Null loop, a stand-in of the bench for the DLL's own loop, acting on the bench's control source
 # The gate opens and closes halfway between rising edges of tap 0, so it takes the gap of launch 0 alone.
@@ -114,7 +114,7 @@ SUPPLY_PEAK = 5e-3
 SUPPLY_FREQUENCY = 100e6
 SUPPLY_END = "1000mhz"
 SUPPLY_CYCLES = 10
-SUPPLY_FILL = 4            # as before the loop, so the run measures the same stretch of the sine
+SUPPLY_FILL = 3
 
 
 def log(message):

@@ -76,11 +76,11 @@ def test_parameter_name_of_a_path_and_a_garbled_path():
 
 
 def test_run_parameters_known_answer():
-    print("1.0 GHz, fill 3, one cycle: measured from 3.2375 ns, run to 4.8375 ns at 1.25 ps")
+    print("1.0 GHz, fill 3, one cycle: measured from 3.2375 ns, run to 4.7575 ns at 1.25 ps")
     text, start, stop = dj.run_parameters(spice.CORNERS["tt"], dj.ENDS["1000mhz"], 4, 0.328, 1, 3,
                                           {"rate": 5e8, "target": -0.4e-12})
     assert np.isclose(start, 300e-12 + 3e-9 - 62.5e-12)
-    assert np.isclose(stop, start + 1.6e-9)
+    assert np.isclose(stop, start + 1.52e-9)
     assert "ref_period=1000p" in text and "ref_high=380p" in text
     assert "band0=0 band1=0 band2=1 band3=0 mode=0" in text
     assert "loop_rate=5.000000e+08" in text and "loop_target=-0.4000p" in text
