@@ -85,7 +85,7 @@ falls to zero along a raised cosine, as in the loop bench. The held voltage of e
 loop's control, at the node's change per volt between two operating points of the bias alone 5 mV apart,
 so the line answers the loop's step at once while the hold lasts. The release ends at launch 1.5, after
 which no source touches the bias. A run measures from launch 3 at 1.0 GHz and from launch 5 at 0.75 GHz,
-where the loop's second step reads launch 2 (see Null loop), and the supply run from launch 4.
+where the loop's second step reads launch 2 (see Null loop), and the supply run from launch 3.
 
 The table gives the closing error of each launch, in ps, in runs by hand at tt with nominal devices and
 the control held at the null, the hold released at launch 1.5. The 1.0 GHz run was the former deck at
@@ -481,9 +481,9 @@ spread that the shared machine adds. At 0.75 GHz a loop run took 159 CPU seconds
 15 % longer, and the 8 held second runs and one nominal run are gone, 1181 CPU seconds less. The lock
 points took 60 CPU seconds less, with no stopped tries.
 
-A run at 1.0 GHz spans 0.3 ns and 4.54 periods, three launches of fill, one measured cycle and a tail of
-0.6 of a period. A run at 0.75 GHz spans 0.3 ns and 7.54 periods, five launches of fill and two measured
-cycles. The fill is set by the start of the bias (see Start of the runs) and at 0.75 GHz by the second
+A run at 1.0 GHz spans 0.3 ns and 4.46 periods, three launches of fill, one measured cycle and a tail of
+0.52 of a period (0.6 before commit 98cdcde). A run at 0.75 GHz spans 0.3 ns and 7.46 periods, five
+launches of fill and two measured cycles. The fill is set by the start of the bias (see Start of the runs) and at 0.75 GHz by the second
 step, and the held second runs at 1.0 GHz by the spread of the first launch's offset from sample to
 sample (see Null loop). What is left is below.
 
@@ -555,7 +555,7 @@ and it took 1368 CPU seconds in 533 s.
 | Change | Cost | Result |
 |---|---|---|
 | `.options klu` in the deck (the deck runs no .noise) | 125 and 127 CPU seconds against 131 and 137 at 1.0 GHz, 126 and 137 against 140 and 146 at 0.75 GHz, four runs side by side | the same iterations and time points, every gap equal within 0.001 ps, about 7 % less CPU |
-| A run tail of 0.52 periods in place of 0.6 | 0.08 of a period a run, about 1.7 % | the last clk_out edge that the measurement reads lies 0.41 of a period after the reference edge of the launch after the measured ones in the CI runs, and the run stops 0.46 after it |
+| A run tail of 0.52 periods in place of 0.6 | 0.08 of a period a run, about 1.7 % | the clk_out window that the measurement reads ends 0.41 of a period after the reference edge of the launch after the measured ones, its last edge 0.35, and the run stops 0.46 after it (see Fourth round on the cost) |
 | The supply run filled for three launches in place of four | 1 ns of 14.8 ns | 3.772 ps against 3.77 ps |
 
 Together these would take about 10 % off the bench, near 83 CPU minutes on the CI run's 97.8, an
@@ -563,3 +563,118 @@ estimate. The whole bench was not run on them, so they are not in the bench. The
 thirds of each run, and the loop cannot read the first gap before launch 1 starts, so even a hold with no
 release transient and measured launches from launch 2 at both ends would leave the bench near 57 CPU
 minutes by the same rates, an estimate. The share of 45 needs a cheaper time point or fewer runs.
+
+## Fourth round on the cost, the shorter tail and supply fill
+
+The bench of commit 98cdcde takes two changes of the third round. A run ends 0.52 of a period after its
+measured cycles in place of 0.6, and the supply run measures from launch 3 in place of launch 4. The deck
+keeps the Sparse 1.3 solver, because the kit notes say not to select KLU.
+
+The shorter tail still holds every edge that the measurement reads. The table gives the latest times of
+the 42 runs of the run below, in periods after the reference edge of the launch after the measured ones,
+from a script that reads each run folder with the bench's own measurement functions. The measurement stops
+the bench when a waveform ends before its clk_out window does.
+
+| End | Last clk_out edge read (tap 1 of that launch) | End of the clk_out window | End of the run | Time left after the window |
+|---|---|---|---|---|
+| 1.0 GHz, 23 runs and the supply run | 0.349 | 0.408 | 0.458 | 50 ps |
+| 0.75 GHz, 18 runs | 0.323 | 0.384 | 0.457 | 97 ps |
+
+At the other end the window opens 0.15 to 0.16 of a period after the reference edge of the first measured
+launch at 1.0 GHz and 0.13 at 0.75 GHz, which the tail does not move.
+
+The supply run now measures from launch 3, which lies within 0.03 ps of the settled gap with the control
+held (see Start of the runs), as the samples at 1.0 GHz do. Its ten measured cycles start at 3.24 ns in
+place of 4.24 ns, so they fall on a stretch of the 100 MHz sine 1 ns earlier. They still span one whole
+period of the sine.
+
+### Results
+
+The run is a schematic figure at typical from `signoff sim signoff/dll.toml dj --corner tt` on commit
+98cdcde, beside other benches of other work trees on the shared processor slots. The load average read 8.0
+both times it was looked at during the run. The CI run at f0109c1 gave the worst of 16, the medians and the
+supply figure of the run on commit e9c67e3 (see CI run with the null loop), and this note holds no seed
+table of the CI run itself. The CI columns below therefore hold the figures of the run on commit e9c67e3.
+At 1.0 GHz they come from the table of Results before and after the null loop, which the run on e9c67e3
+repeated within 0.005 ps, and at 0.75 GHz from the table of Results with the second step at 0.75 GHz.
+
+| Figure | Limit | CI run at f0109c1 | Run on 98cdcde |
+|---|---|---|---|
+| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 7.25 ps (seed 1613) | 7.249 ps (seed 1613) |
+| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 8.18 ps (seed 1616) | 8.176 ps (seed 1616) |
+| Median of the 16 at 4.0 and 3.0 GHz | | 5.59 and 6.73 ps | 5.594 and 6.729 ps |
+| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.77 ps | 3.772 ps |
+| ngspice runs of the nominal nulls, samples and supply | | 42 | 42 (4 nominal, 32 loop runs, 5 held runs, 1 supply) |
+| `cpu_seconds` | | 97.8 CPU minutes | 6021 (100.3 CPU minutes) in 1354 s of wall time |
+
+Every sample's null error and pk-pk agrees with the CI columns within 0.01 ps, the rounding of those
+tables, and the worse edge of every sample within 0.005 ps. No sample moved by more than 0.05 ps. The
+nominal nulls, lock points, line gains, launch offsets and the 5 held runs at 1.0 GHz (seeds 1602, 1604,
+1609, 1610 and 1616) came out as in the run on e9c67e3.
+
+In the log of this run the figure line of `null_error_3g_s03_ps` shares its line with a log line of another
+run, because the figure lines and the runs' log lines come from different threads. Its value, 0.280195 ps,
+is whole and agrees with the sample's own printed line.
+
+At 1.0 GHz (4.0 GHz out)
+
+| Sample | Seed | Runs, CI | Null error, CI | Rise, fall pk-pk, CI | Worse edge, CI | Runs | Null error | Rise, fall pk-pk | Worse edge | Change |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1601 | 1 | -0.10 | 5.88, 0.34 | 5.88 | 1 | -0.10 | 5.88, 0.34 | 5.88 | 0.00 |
+| 1 | 1602 | 2 | +0.04 | 1.92, 5.62 | 5.62 | 2 | +0.04 | 1.92, 5.62 | 5.62 | 0.00 |
+| 2 | 1603 | 1 | +0.46 | 4.69, 6.54 | 6.54 | 1 | +0.46 | 4.69, 6.54 | 6.54 | 0.00 |
+| 3 | 1604 | 2 | -0.01 | 4.89, 4.57 | 4.89 | 2 | -0.02 | 4.89, 4.56 | 4.89 | 0.00 |
+| 4 | 1605 | 1 | +0.02 | 2.61, 3.94 | 3.94 | 1 | +0.02 | 2.61, 3.94 | 3.94 | 0.00 |
+| 5 | 1606 | 1 | -0.42 | 3.91, 2.07 | 3.91 | 1 | -0.42 | 3.91, 2.07 | 3.91 | 0.00 |
+| 6 | 1607 | 1 | +0.08 | 4.11, 3.63 | 4.11 | 1 | +0.08 | 4.11, 3.63 | 4.11 | 0.00 |
+| 7 | 1608 | 1 | -0.04 | 1.41, 1.63 | 1.63 | 1 | -0.04 | 1.41, 1.63 | 1.63 | 0.00 |
+| 8 | 1609 | 2 | -0.03 | 2.33, 6.63 | 6.63 | 2 | -0.03 | 2.33, 6.63 | 6.63 | 0.00 |
+| 9 | 1610 | 2 | -0.01 | 2.35, 5.63 | 5.63 | 2 | -0.01 | 2.35, 5.63 | 5.63 | 0.00 |
+| 10 | 1611 | 1 | +0.15 | 0.52, 4.74 | 4.74 | 1 | +0.15 | 0.51, 4.74 | 4.74 | 0.00 |
+| 11 | 1612 | 1 | +0.38 | 3.82, 5.57 | 5.57 | 1 | +0.38 | 3.82, 5.57 | 5.57 | 0.00 |
+| 12 | 1613 | 1 | +0.40 | 2.41, 7.25 | 7.25 | 1 | +0.40 | 2.41, 7.25 | 7.25 | 0.00 |
+| 13 | 1614 | 1 | +0.09 | 5.09, 4.43 | 5.09 | 1 | +0.09 | 5.09, 4.43 | 5.09 | 0.00 |
+| 14 | 1615 | 1 | +0.02 | 6.17, 4.45 | 6.17 | 1 | +0.02 | 6.17, 4.45 | 6.17 | 0.00 |
+| 15 | 1616 | 2 | -0.01 | 7.17, 2.99 | 7.17 | 2 | -0.01 | 7.17, 2.99 | 7.17 | 0.00 |
+
+At 0.75 GHz (3.0 GHz out)
+
+| Sample | Seed | Runs, CI | Null error, CI | Rise, fall pk-pk, CI | Worse edge, CI | Runs | Null error | Rise, fall pk-pk | Worse edge | Change |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1601 | 1 | +0.12 | 7.44, 1.20 | 7.44 | 1 | +0.12 | 7.44, 1.20 | 7.44 | 0.00 |
+| 1 | 1602 | 1 | -0.00 | 3.54, 5.60 | 5.60 | 1 | -0.00 | 3.54, 5.60 | 5.60 | 0.00 |
+| 2 | 1603 | 1 | +0.13 | 4.92, 7.74 | 7.74 | 1 | +0.13 | 4.92, 7.74 | 7.74 | 0.00 |
+| 3 | 1604 | 1 | +0.28 | 6.91, 4.44 | 6.91 | 1 | +0.28 | 6.91, 4.44 | 6.91 | 0.00 |
+| 4 | 1605 | 1 | -0.06 | 2.32, 4.87 | 4.87 | 1 | -0.06 | 2.32, 4.87 | 4.87 | 0.00 |
+| 5 | 1606 | 1 | +0.16 | 5.28, 4.67 | 5.28 | 1 | +0.16 | 5.28, 4.67 | 5.28 | 0.00 |
+| 6 | 1607 | 1 | +0.15 | 6.07, 4.91 | 6.07 | 1 | +0.15 | 6.07, 4.91 | 6.07 | 0.00 |
+| 7 | 1608 | 1 | +0.15 | 1.97, 2.38 | 2.38 | 1 | +0.15 | 1.97, 2.38 | 2.38 | 0.00 |
+| 8 | 1609 | 1 | +0.21 | 5.82, 7.90 | 7.90 | 1 | +0.21 | 5.82, 7.90 | 7.90 | 0.00 |
+| 9 | 1610 | 1 | +0.24 | 3.57, 6.64 | 6.64 | 1 | +0.24 | 3.57, 6.64 | 6.64 | 0.00 |
+| 10 | 1611 | 1 | +0.03 | 0.66, 6.38 | 6.38 | 1 | +0.03 | 0.66, 6.38 | 6.38 | 0.00 |
+| 11 | 1612 | 1 | -0.10 | 6.82, 6.70 | 6.82 | 1 | -0.10 | 6.82, 6.70 | 6.82 | 0.00 |
+| 12 | 1613 | 1 | -0.13 | 2.45, 7.58 | 7.58 | 1 | -0.13 | 2.45, 7.58 | 7.58 | 0.00 |
+| 13 | 1614 | 1 | +0.00 | 5.59, 5.26 | 5.59 | 1 | +0.00 | 5.59, 5.26 | 5.59 | 0.00 |
+| 14 | 1615 | 1 | +0.04 | 7.25, 4.95 | 7.25 | 1 | +0.04 | 7.25, 4.95 | 7.25 | 0.00 |
+| 15 | 1616 | 1 | +0.17 | 8.18, 3.28 | 8.18 | 1 | +0.17 | 8.18, 3.28 | 8.18 | 0.00 |
+
+### Cost
+
+The CPU seconds are those that each run's log line gives. This note does not hold the CI run's CPU
+seconds by group, so the table sets this run beside the run on commit e9c67e3 (see Cost), which also
+shared the machine with other benches.
+
+| Runs | Runs on e9c67e3 | CPU seconds on e9c67e3 | Runs on 98cdcde | CPU seconds on 98cdcde |
+|---|---|---|---|---|
+| Lock points of the short line | | 98 | | 97 |
+| Nominal nulls at 1.0 and 0.75 GHz | 2 and 2 | 204 and 324 | 2 and 2 | 184 and 296 |
+| Samples with the loop at 1.0 and 0.75 GHz | 16 and 16 | 1554 and 2546 | 16 and 16 | 1727 and 2860 |
+| Held second runs at 1.0 and 0.75 GHz | 5 and 0 | 489 and 0 | 5 and 0 | 544 and 0 |
+| Supply run | 1 | 307 | 1 | 314 |
+| Whole bench | 42 | 5520 in 1399 s | 42 | 6021 in 1354 s |
+
+The bench took 100.3 CPU minutes against 97.8 in the CI run and 92.0 in the run on e9c67e3. The two
+changes take about 4.8 ns of 312 ns of simulated time off the bench, about 1.5 %, which is less than the
+spread that the shared machine adds. A loop run at 1.0 GHz took 108 CPU seconds here against 97 on
+e9c67e3 for a run 1.7 % shorter. The 42 runs took 214770 time points. The share of 45 CPU minutes is not
+met.
