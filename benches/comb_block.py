@@ -61,11 +61,11 @@ def simulate(deck, folder, name):
 
 
 def log(message):
-    print(f"[comb_block] {message}", file=sys.stderr, flush=True)
+    spice.say(f"[comb_block] {message}", sys.stderr)
 
 
 def figure(name, value, digits=3):
-    print(f"{name} = {value:.{digits}f}", flush=True)
+    spice.say(f"{name} = {value:.{digits}f}")
 
 
 SUPPLY = "* Supply ramp. The operating point of these cells fails on ASAP7, so the run starts from zero.\n" \

@@ -31,11 +31,11 @@ NULL_STOP = 4.2e-9
 
 
 def figure(name, value, unit=""):
-    print(f"cp.{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
+    spice.say(f"cp.{name} = {value:.6g}{(' ' + unit) if unit else ''}")
 
 
 def progress(text):
-    print(f"cp_block: {text}", flush=True)
+    spice.say(f"cp_block: {text}")
 
 
 def window(vdd):

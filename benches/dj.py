@@ -119,8 +119,7 @@ SUPPLY_FILL = 3            # launch 3 lies within 0.03 ps of the settled gap wit
 
 
 def log(message):
-    sys.stdout.write(f"[dj] {message}\n")
-    sys.stdout.flush()
+    spice.say(f"[dj] {message}")
 
 
 figure = model_bench.figure
@@ -604,17 +603,17 @@ def report_nominal(point, nominal):
 def report_spreads(title, result):
     """The spread over the first measured cycles, where a run measured more than one."""
     if len(result["spreads"]) > 1:
-        print(f"{title}: pk-pk over the first " + ", ".join(
-            f"{count + 1} cycles {spread * 1e12:.3f} ps" for count, spread in enumerate(result["spreads"])), flush=True)
+        spice.say(f"{title}: pk-pk over the first " + ", ".join(
+            f"{count + 1} cycles {spread * 1e12:.3f} ps" for count, spread in enumerate(result["spreads"])))
 
 
 def report_sample(point, result):
     tag = point["end"]["output"]
     name = f"{tag}_s{result['index']:02d}"
-    print(f"sample {result['index']:2d} seed {result['seed']} {point['end']['name']}: {result['runs']} runs, "
+    spice.say(f"sample {result['index']:2d} seed {result['seed']} {point['end']['name']}: {result['runs']} runs, "
           f"vctrl {result['control']:.5f} V, null error {result['closing'] * 1e12:+.3f} ps, pp rise "
           f"{result['rise_pp'] * 1e12:.3f} ps fall {result['fall_pp'] * 1e12:.3f} ps, closing period against the mean "
-          f"rise {result['rise_closing'] * 1e12:+.3f} ps fall {result['fall_closing'] * 1e12:+.3f} ps", flush=True)
+          f"rise {result['rise_closing'] * 1e12:+.3f} ps fall {result['fall_closing'] * 1e12:+.3f} ps")
     figure(f"seed_{name}", result["seed"])
     figure(f"null_error_{name}_ps", result["closing"] * 1e12)
     figure(f"pp_rise_{name}_ps", result["rise_pp"] * 1e12)

@@ -169,7 +169,7 @@ def period_of(end):
 
 
 def log(message):
-    print(f"[dll] {message}", file=sys.stderr, flush=True)
+    spice.say(f"[dll] {message}", sys.stderr)
 
 
 def window(settings):

@@ -49,7 +49,7 @@ CHECK_PROBES = ["vctrl", "pd_en", "mode", "early"] + WORDS + dll.TAPS
 
 
 def log(message):
-    print(f"[ends] {message}", file=sys.stderr, flush=True)
+    spice.say(f"[ends] {message}", sys.stderr)
 
 
 # Band of the search

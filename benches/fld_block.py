@@ -40,7 +40,7 @@ OUTPUTS = ["word0", "word1", "word2", "word3", "word4", "word5", "early"]
 
 
 def log(message):
-    print(f"[fld_block] {message}", file=sys.stderr, flush=True)
+    spice.say(f"[fld_block] {message}", sys.stderr)
 
 
 def case_name(line, duty):

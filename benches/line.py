@@ -533,7 +533,7 @@ def short_form(settings):
     levels = window(settings)
 
     def progress(message):
-        print(message, flush=True)
+        spice.say(message)
 
     runs = {}
     with ThreadPoolExecutor(WORKERS) as pool:

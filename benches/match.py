@@ -107,7 +107,7 @@ PLAN_COMBINER_PCT = 0.7
 
 
 def log(message):
-    print(f"[match] {message}", file=sys.stderr, flush=True)
+    spice.say(f"[match] {message}", sys.stderr)
 
 
 figure = model_bench.figure

@@ -946,9 +946,9 @@ def children_cpu():
 
 def figure(name, value):
     if isinstance(value, (int, np.integer)):
-        print(f"{name} = {value}", flush=True)
+        spice.say(f"{name} = {value}")
     else:
-        print(f"{name} = {value:.6g}", flush=True)
+        spice.say(f"{name} = {value:.6g}")
 
 
 def lock_table(params):

@@ -4,7 +4,6 @@ import argparse
 import os
 import re
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -89,16 +88,12 @@ PUMP_INPUTS = ("up", "upb", "dn", "dnb")
 PUMP_INPUT_DEVICES = 7
 PUMP_LEVELS = ("icp", "vbp")
 
-PRINT_LOCK = threading.Lock()
-
-
 def figure(name, value, unit=""):
-    print(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
+    spice.say(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}")
 
 
 def progress(text):
-    with PRINT_LOCK:
-        print(f"pfd_block: {text}", flush=True)
+    spice.say(f"pfd_block: {text}")
 
 
 def picoseconds(seconds):

@@ -43,7 +43,7 @@ RAMP_SHARE = 0.6
 
 
 def log(message):
-    print(f"[pi] {message}", file=sys.stderr, flush=True)
+    spice.say(f"[pi] {message}", sys.stderr)
 
 
 def grid(seconds):

@@ -93,11 +93,11 @@ FULL_LIMIT = 32
 
 
 def figure(name, value, unit=""):
-    print(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}", flush=True)
+    spice.say(f"{name} = {value:.6g}{(' ' + unit) if unit else ''}")
 
 
 def progress(text):
-    print(f"rail_detect: {text}", flush=True)
+    spice.say(f"rail_detect: {text}")
 
 
 def ps(seconds):

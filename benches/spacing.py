@@ -52,14 +52,12 @@ SEARCH_RUNS = 5
 
 
 def log(message):
-    sys.stdout.write(f"[spacing] {message}\n")
-    sys.stdout.flush()
+    spice.say(f"[spacing] {message}")
 
 
 def say(line):
     """One figure line, written whole so lines of the two reference ends never mix."""
-    sys.stdout.write(line + "\n")
-    sys.stdout.flush()
+    spice.say(line)
 
 
 def ps(time):

@@ -4,6 +4,7 @@ import contextlib
 import fcntl
 import os
 import subprocess
+import sys
 import threading
 import time
 from pathlib import Path
@@ -51,6 +52,21 @@ class SimulationError(RuntimeError):
 RUNNING = set()
 RUNNING_LOCK = threading.Lock()
 STOPPED = threading.Event()
+
+
+OUTPUT_LOCK = threading.Lock()
+
+
+def say(text, stream=None):
+    """Writes one whole line and flushes it.
+
+    print writes a line's text and its newline in two calls, so a line that another thread writes between them
+    lands in the middle, and signoff then cannot read a figure on that line.
+    """
+    stream = stream or sys.stdout
+    with OUTPUT_LOCK:
+        stream.write(f"{text}\n")
+        stream.flush()
 
 
 def stop_all():
