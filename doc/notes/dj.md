@@ -614,7 +614,8 @@ nominal nulls, lock points, line gains, launch offsets and the 5 held runs at 1.
 
 In the log of this run the figure line of `null_error_3g_s03_ps` shares its line with a log line of another
 run, because the figure lines and the runs' log lines come from different threads. Its value, 0.280195 ps,
-is whole and agrees with the sample's own printed line.
+is whole and agrees with the sample's own printed line. The benches now write every line whole (note on figure lines joined to
+log lines).
 
 At 1.0 GHz (4.0 GHz out)
 
