@@ -337,9 +337,11 @@ whether that bench exists yet. T stands for one reference period.
        sample's null inside one run.
      - .ci/run prints each bench's CPU minutes and the wall time. The dj figures are recorded seed by seed before
        and after (dj note).
-     - missed: the CI run at commit f0109c1 took 48 minutes 44 seconds and 327.5 CPU minutes on 8 cores, the first
-       recorded attempt after the finding, with the rail detector added; the dj bench fell from 130.1 to 97.8 CPU
-       minutes and its worst samples read 7.25 and 8.18 ps (dj note); ci_cpu_aim on the pending list
+     - missed after three recorded attempts: the CI runs at commits f0109c1, 3a0be5a and 273b7bb took 48 minutes
+       44 seconds, 39 minutes 53 seconds and 42 minutes 38 seconds on 8 cores, the best at 3a0be5a; the 8 cores
+       were busy to minute 35 in the last, so only less CPU shortens it; the dj bench fell from 130.1 to 97.8 and
+       98.5 CPU minutes and its worst samples read 7.25 and 8.18 ps before and after (dj note); ci_cpu_aim on the
+       pending list
    * - 39
      - At 0.87 GHz and 45 % duty the ten-cycle errors fell by a steady 0.902 to 0.909 a cycle, 5 % from the model,
        while the fit of one series, which also frees a first share and a tail, read G 0.0856 and 19.3 % against the
@@ -349,8 +351,9 @@ whether that bench exists yet. T stands for one reference period.
        steady decay of both runs from the same pairings. The fit's shapes are printed beside it.
      - Loop bench model_agreement at every corner, and the loop bench by hand at 0.87 GHz with 45 % duty
        (two-run note).
-     - met: model_agreement reads 8.88, 5.91 and 15.93 % at tt, ss and ff and 7.23 % at ss_wire in the CI run at
-       f0109c1, set each time by the 0.75 GHz end, and 4.07 % by hand at 0.87 GHz with 45 % duty (two-run note)
+     - met: model_agreement reads 9.41, 6.45 and 16.61 % at tt, ss and ff and 7.77 % at ss_wire in the CI run at
+       273b7bb (8.88, 5.91, 15.93 and 7.23 % at f0109c1, before the settling runs ended once settled), set each
+       time by the 0.75 GHz end, and 4.07 % by hand at 0.87 GHz with 45 % duty (two-run note)
 
 The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 

@@ -23,17 +23,17 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit f0109c1 (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
-`signoff/dll_wire.toml` at ss_wire, side by side, verdicts SIGNOFF OPEN with 32 of 36 items, the four rows of the flow open, and all three faults caught, and SIGNOFF PASS with 13 of 13, 48 minutes 44 seconds of wall time and 327.5 CPU minutes on 8 cores). Rows that are not met or not built yet are listed in
+with an empty HOME at commit 273b7bb (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
+`signoff/dll_wire.toml` at ss_wire, side by side, verdicts SIGNOFF OPEN with 32 of 36 items, the four rows of the flow open, and all three faults caught, and SIGNOFF PASS with 13 of 13, 42 minutes 38 seconds of wall time and 295.7 CPU minutes printed by the benches on 8 cores). Rows that are not met or not built yet are listed in
 `signoff/pending`. The delay stage is five times as wide as in the runs before commit 351f708, for
 matching, and the top holds the phase interpolator at code 72.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.15 ps | 0.73 ps | 0.17 ps | settling run of the two-run form, CI run |
-| Loop bandwidth, G·fref/2π | 50 MHz | 14.9 MHz | 8.2 MHz | 25.6 MHz | settling run of the two-run form, CI run |
-| Model against transistors, steady decay of the same start | 20 % | 8.88 % | 5.91 % | 15.93 % | the model's own cycle equations and the ten-cycle transistor runs, CI run |
+| Static phase error | 5 ps | 0.30 ps | 1.07 ps | 0.29 ps | settling run of the two-run form, CI run |
+| Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.3 MHz | 26.0 MHz | settling run of the two-run form, CI run |
+| Model against transistors, steady decay of the same start | 20 % | 9.41 % | 6.45 % | 16.61 % | the model's own cycle equations and the ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked, interpolator running | 20 mW | 2.61 mW | | | ten-cycle transistor run, CI run |
 | Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.89 GHz | 1.33 to 4.92 GHz | 2.02 to 9.90 GHz | line bench (short line), CI run |
 | Overlap of adjacent bands, all 15 pairs | 10 % | 86.7 % | 79.3 % | 90.6 % | line bench (short line), CI run |
@@ -61,11 +61,11 @@ matching, and the top holds the phase interpolator at code 72.
 | Reference cycles of the ten-cycle runs with the rail detector high, own row | 0 | 0 | 0 | 0 | loop bench, CI run |
 
 The slow corner also runs with the wire loads of the delay line and the combiner doubled (corner ss_wire
-of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.71 ps, a bandwidth of 8.1 MHz and a model error of 7.23 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.27 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
+of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 1.05 ps, a bandwidth of 8.3 MHz and a model error of 7.77 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.27 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
 (`doc/datasheet.rst`) gives the margin of every row of that corner at ss and at ss_wire, in a table that
 `make margins` writes from the two runs.
 
-The loop bandwidth at ss, 8.2 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+The loop bandwidth at ss, 8.3 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
 from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once
 (1.87, 2.01 and 1.67 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
 a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's 5 ps, and the full line
@@ -162,10 +162,11 @@ SciPy, matplotlib, pytest and cocotb.
 | `make rail` | Runs each held line of the rail detector as one transient of 32 logic cycles at tt, ss and ff, by hand outside CI (design note on the rail detector) |
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
-each bench by configuration and the wall time. On 8 cores the CI run at commit f0109c1 took 48 minutes 44 seconds and
-327.5 CPU minutes, within CI's limit of 120 minutes and over the specification's aim of 30 (see the design
-note on cost). The dj bench took 97.8 CPU minutes, the ends bench 54.3 and the loop bench 22.2, 21.1, 29.9 and 20.5 at tt, ss,
-ff and ss_wire, each over its share in the plan. Every ngspice run of the benches
+each bench by configuration, when each started and ended, and the wall time. On 8 cores the CI run at commit
+273b7bb took 42 minutes 38 seconds, with 295.7 CPU minutes printed by the benches and 317.0 for `make check` with
+all it ran, within CI's limit of 120 minutes and over the specification's aim of 30 (see the design note on
+cost). The dj bench took 98.5 CPU minutes, the ends bench 34.3 and the loop bench 22.6, 18.9, 28.3 and 21.1 at
+tt, ss, ff and ss_wire, each over its share in the plan. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
 the machine without crowding it. Set `SPICE_SLOT_FOLDER` to one folder when benches of several work trees
 share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN

@@ -754,3 +754,66 @@ ss_wire` on commit 9367be5. It took 948.3 CPU s (15.8 minutes, 20.5 in CI), with
 measurement 57 s, one fit run an end (15 and 17 s), settling runs of 170 s (80 of 99 cycles) and 200 s
 (75 of 94) and ten-cycle runs of 221 and 269 s. It met every row, with locked 1, spe_ps 1.053,
 bandwidth_mhz 8.295, model_error_pct 7.77 and rail_flagged_cycles 0, from the schematic.
+
+## Attempts at the aim of 30 minutes
+
+The specification aims at 30 minutes of wall time for the whole sign-off run on 8 cores. Three CI runs of
+`.ci/run` on a clean clone with an empty HOME are recorded against it since the review's run on the slower
+machine.
+
+| Attempt | Commit | Wall time | CPU minutes printed by the benches | What changed before it |
+|---|---|---|---|---|
+| 1 | f0109c1 | 48 minutes 44 seconds | 305.6 | the dj bench's null loop, rail starts at 2 ps, the two configurations side by side |
+| 2 | 3a0be5a | 39 minutes 53 seconds (2393 s) | not kept | processor slots by priority, the ends bench stopped at capture, settling runs that end once settled, the pi and model benches' runs side by side |
+| 3 | 273b7bb | 42 minutes 38 seconds | 295.7 | one start and end check for every ngspice runner, the dj bench's shorter tail and supply fill, whole output lines |
+
+The second is the CI run that followed the submission of commit 3a0be5a. Only its wall time and its green
+verdict were reported, and its logs were not kept, so its bench figures are not known. The third ran by
+hand with nothing else on the machine. The code between the second and the third changes no run's length
+but the dj bench's, by 1.5 %, so the two differ mostly by the spread of the machine. Four copies of one dj
+sample run side by side took 90.6 to 113.1 CPU seconds for the same deck.
+
+### Where the third run's time went
+
+`.ci/run` now prints when each bench started and ended, in minutes from the first bench's start, from the
+modification times of signoff's log files. The table gives the CPU minutes of the run at 273b7bb.
+
+| Bench | Corner | CPU minutes | Started | Ended |
+|---|---|---|---|---|
+| ends | tt | 34.3 | 0.0 | 12.4 |
+| line | tt, ss, ff | 1.1, 1.3, 1.3 | 0.0 | 15.7, 15.0, 0.9 |
+| loop | tt, ss, ff | 22.6, 18.9, 28.3 | 0.0 | 16.6, 19.2, 16.4 |
+| loop | ss_wire | 21.1 | 0.0 | 17.0 |
+| model | tt, ss, ff, ss_wire | 4.3, 3.4, 5.7, 3.4 | 0.0, 0.9, 12.4, 0.0 | 23.7, 20.7, 22.3, 20.3 |
+| dj | tt | 98.5 | 15.0 | 38.9 |
+| logic | tt | 0.3 | 15.7 | 16.1 |
+| pi | tt, ss, ff, ss_wire | 4.0, 4.3, 4.7, 3.4 | 16.1, 16.4, 16.6, 0.0 | 19.9, 23.0, 22.4, 19.6 |
+| pfd | tt, ss, ff | 5.9, 6.1, 7.1 | 19.2, 19.9, 20.7 | 25.9, 26.8, 26.3 |
+| rail_detect | tt, ss, ff | 2.7, 2.5, 2.4 | 22.4, 23.0, 23.7 | 25.0, 26.5, 26.9 |
+| match | tt | 6.9 | 22.3 | 27.2 |
+
+The start and end of every ngspice run, from the birth and modification times of its log file, show the
+8 processor slots all taken from the first bench's start to minute 35. Then the last dj samples left
+6.1, 3.3 and 1.7 slots busy on average over minutes 36, 37 and 38, and the planted faults ran from minute
+38.9 to 41.8 with the slots full. The venv and the tests took the 40 s before the first bench, and
+`make check` with all it ran took 317.0 CPU minutes. So the run is bound by its CPU time, and the order of
+the runs can win back at most the 2 minutes of the dj bench's last runs.
+
+Signoff runs at most as many bench commands of one configuration at once as there are cores, in the order
+of the rows. The short line benches at tt and ss held two of those eight places until minutes 15 and 16,
+waiting for slots behind the chain runs, so the dj bench started at minute 15. It changed the wall time
+little, because the slots were full all along and the dj samples ask for slots last.
+
+The pi and model benches took 16.4 and 16.8 CPU minutes over their four corners against 12.7 and 13.1 at
+f0109c1. Their runs side by side repeat a little of each run's start (pi note, model bench cost note), and
+the planted faults run both benches again at three corners. That shortened the faults' tail from 6 minutes
+to 3 and cost about 13 CPU minutes in all.
+
+### What is left
+
+Each bench is at or near the floor that its rows set by the notes' own counts: the dj bench's fill and two
+measured cycles (dj note), the ten-cycle runs' 1.5 ns quiet and eight fill launches (note on the start of
+the ten-cycle runs), the ends bench's cycles to capture (ends note) and the pfd bench's enable decks (PFD
+bench within its share, above). The benches that ran to the CI run's end had 295.7 CPU minutes of work,
+37 minutes on 8 full cores, before the faults. The aim of 30 minutes therefore stays on the pending list
+with the best of the three attempts, 39 minutes 53 seconds.
