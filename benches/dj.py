@@ -274,8 +274,16 @@ def hold_text(end, bias, following, title="run"):
 
 
 def deck_text():
-    """The bench's deck, benches/dj.sp, which every run folder holds unchanged."""
-    return DECK.read_text()
+    """The bench's deck, benches/dj.sp, which every run folder holds unchanged.
+
+    Its .save line and its wrdata line must each list PROBES, the vectors that the bench reads, and no other.
+    """
+    text = DECK.read_text()
+    for keyword, skipped in ((".save", 1), ("wrdata", 2)):
+        found = [line.split()[skipped:] for line in text.splitlines() if line.split()[:1] == [keyword]]
+        if found != [PROBES]:
+            raise measure.MeasurementError(f"{DECK.name}: the {keyword} line does not list the bench's probes once")
+    return text
 
 
 def deck_nodes(text):
@@ -376,8 +384,10 @@ class Bench:
                 f"{spice.netlist_lines(['bias'])}Vline vdd_line 0 {{vdd}}\nVctrl vctrl 0 {vctrl:.7f}\n"
                 "Xbias vctrl vbn vbp icp vdd_line 0 bias\nVicp icp 0 0\n")
         nodes = [node for node in deck_nodes(match.netlist_text(["bias"]) + "\n" + body) if node != "icp"]
-        text = body + ".control\nop\n" + "".join(f"print v({node})\n" for node in nodes) + \
-            "echo run_complete_marker\n.endc\n.end\n"
+        vectors = [f"v({node})" for node in nodes]
+        # ngspice keeps every node voltage and current unless told, so the deck keeps the printed ones only.
+        text = (body + f".save {' '.join(vectors)}\n.control\nop\n" + "".join(f"print {vector}\n" for vector in vectors)
+                + "echo run_complete_marker\n.endc\n.end\n")
         folder = spice.work_folder(f"dj/bias_{key:.7f}")
         output, _ = spice.run_timed(text, folder, "bias")
         values = {}

@@ -101,6 +101,9 @@ Cspine_dummy clk_dummy 0 {20f*cfac}
 .csparam tstop={run_stop}
 .csparam tmax={run_step}
 
+* Vectors kept, only those that wrdata writes, as ngspice otherwise keeps every node voltage and current
+.save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(clk_out) v(xcomb.merged) v(q) v(vloop)
+
 .control
 tran 1p $&tstop 0 $&tmax uic
 rusage traniter tranpoints

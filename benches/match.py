@@ -76,6 +76,7 @@ LAYOUTS = {
     "output": {"edges": 3, "measured": (1, 2), "tail": 300e-12, "probe": "v(clk_out)", "directions": (True, False)},
 }
 TAP_CELLS = ("comb_pulse", "comb_merge")
+COMBINER_PROBES = ["v(tap)", "v(merged)", "v(clk_out)"]
 SUPPLY_RAMP = 100e-12
 # Quiet time after the supply ramp before the first replayed edge begins
 RAMP_SETTLE = 100e-12
@@ -396,9 +397,11 @@ def combiner_deck(settings, copies, replay, which, shift, layout, step=COMBINER_
               f"Xbuffer q clk_out vdd 0 outbuf{SHIFTED} {instance}",
               "Cspine clk_out 0 {20f*cfac}",
               "Xbuffer_dummy qb clk_dummy vdd 0 outbuf",
-              "Cspine_dummy clk_dummy 0 {20f*cfac}",
-              ".control", f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic",
-              "set wr_singlescale", "set wr_vecnames", "wrdata waves.txt v(tap) v(merged) v(clk_out)",
+              "Cspine_dummy clk_dummy 0 {20f*cfac}"]
+    # ngspice keeps every node voltage and current unless told, so the deck keeps the written ones only.
+    probes = " ".join(COMBINER_PROBES)
+    lines += [f".save {probes}", ".control", f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {probes}",
               "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", crossings, stop
 

@@ -224,9 +224,10 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP, lead=BAND_STEP_LEAD):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
-    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"]
-    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    # ngspice keeps every node voltage and current unless told, so the deck keeps the written ones only.
+    probes = " ".join(["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"])
+    lines += [f".save {probes}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata waves.txt {probes}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop
 
 

@@ -108,6 +108,20 @@ def test_deck_defines_what_it_uses():
         assert probe in deck
 
 
+def test_deck_keeps_only_the_vectors_it_writes(monkeypatch, tmp_path):
+    deck = dj.deck_text()
+    saved = [line.split()[1:] for line in deck.splitlines() if line.startswith(".save")]
+    print(f"deck keeps {' '.join(saved[0])}")
+    assert saved == [dj.PROBES]
+    # A deck whose .save or wrdata line drifts from the probes fails before it runs
+    for old, new in ((".save v(tap0) ", ".save "), ("wrdata waves.txt v(tap0) ", "wrdata waves.txt ")):
+        drifted = tmp_path / f"drifted{len(old)}.sp"
+        drifted.write_text(deck.replace(old, new))
+        monkeypatch.setattr(dj, "DECK", drifted)
+        with pytest.raises(MeasurementError, match="probes"):
+            dj.deck_text()
+
+
 def test_hold_follows_the_control():
     text = dj.hold_text(dj.ENDS["1000mhz"], {"vbn": 0.41, "vbp": 0.32}, {"vbn": 0.8, "vbp": -0.6})
     assert "v={0.410000+(0.800000)*(v(vloop)-vstart)}" in text
@@ -278,3 +292,26 @@ def test_bias_point_runs_once_while_samples_ask_for_it_at_once(monkeypatch, tmp_
     assert len(runs) == 2
     assert len(set(runs)) == 2
     assert bench.bias_point(0.3281015)["vbn"] == 0.3
+
+
+def test_bias_point_keeps_only_the_printed_vectors(monkeypatch, tmp_path):
+    import threading
+
+    bench = dj.Bench.__new__(dj.Bench)
+    bench.settings = spice.corner()
+    bench.bias_points, bench.bias_locks, bench.lock = {}, {}, threading.Lock()
+    decks = []
+
+    def fake_run(text, folder, name):
+        decks.append(text)
+        nodes = re.findall(r"print v\((\S+)\)", text)
+        return "\n".join(f"v({node}) = 0.3" for node in nodes), 0.1
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(dj.spice, "run_timed", fake_run)
+    bench.bias_point(0.3281015)
+    saved = [line.split()[1:] for line in decks[0].splitlines() if line.startswith(".save")]
+    printed = re.findall(r"^print (\S+)$", decks[0], flags=re.MULTILINE)
+    print(f"bias deck keeps {len(printed)} vectors")
+    assert {"v(vbn)", "v(vbp)"} <= set(printed)
+    assert saved == [printed]

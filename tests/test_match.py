@@ -116,6 +116,16 @@ def test_measured_stage_swapped_in_the_deck():
         match.swap_measured_stage(deck.replace("X1", "X9"), [], 7, 0.01)
 
 
+def test_stage_deck_keeps_only_the_vectors_it_writes():
+    settings = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0}
+    point = {"vctrl": 0.33, "band": 4, "period": 1e-9}
+    text, _, _ = match.stage_deck(settings, point, [".subckt dl_stage_shift a b", ".ends dl_stage_shift"], 7, 0.01)
+    saved = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata")]
+    print(f"stage deck keeps {' '.join(saved[0])}")
+    assert saved == written and {"v(tap0)", "v(tap1)"} <= set(saved[0])
+
+
 def test_stage_slots_repeat_at_one_period():
     for period in (1.0e-9, 4e-9 / 3):
         (band, high, low), (_, measured, after) = match.stage_slots(6, period)
@@ -193,6 +203,21 @@ def test_tap_source_replays_the_measured_edges(span, kind):
             assert np.allclose(np.interp(crossing + offsets[fine], times, levels), voltages[fine], atol=1e-4)
     # The tap holds its last level past the stop time.
     assert levels[-1] == pytest.approx(np.interp(stop, times, levels))
+
+
+@pytest.mark.parametrize("kind", ["tap", "output"])
+def test_combiner_deck_keeps_only_the_vectors_it_writes(kind):
+    offsets = np.arange(-50, 51) * PS
+    voltages = VDD / 2 * (1 + np.tanh(offsets / (20 * PS)))
+    voltages[0], voltages[-1] = 0.0, VDD
+    settings = {"name": "tt", "process": "tt", "vdd": VDD, "temp": 25, "rfac": 1.0, "cfac": 1.0, "wfac": 1.0}
+    text, _, _ = match.combiner_deck(settings, [], (offsets, voltages), 0, 0.0, match.LAYOUTS[kind])
+    saved = [line.split()[1:] for line in text.splitlines() if line.startswith(".save")]
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata")]
+    print(f"{kind} deck keeps {' '.join(saved[0])}")
+    assert saved == written == [match.COMBINER_PROBES]
+    assert match.LAYOUTS[kind]["probe"] in match.COMBINER_PROBES
+    assert text.index(".save") < text.index(".control")
 
 
 def clock(edges, time_axis):

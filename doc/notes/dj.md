@@ -63,7 +63,9 @@ committed.
 | Interpolator | the interpolator on taps 0 to 7 at code 0 with 4 fF on clk_retime beside its own wire, and its input dummy on tap 8, so every tap carries one interpolator input. It stays nominal |
 
 The deck holds about 1000 transistors. A run uses `method=trap`, 200 time steps an output cycle (1.25 ps
-at 1.0 GHz and 1.67 ps at 0.75 GHz) and `rshunt=1e10` as the model bench does.
+at 1.0 GHz and 1.67 ps at 0.75 GHz) and `rshunt=1e10` as the model bench does. Its `.save` line keeps only
+the vectors that its `wrdata` writes, which the bench checks against its own list of probes before each run, so
+ngspice does not hold every node voltage and current of every time point.
 
 ## Mismatch
 
