@@ -352,28 +352,33 @@ def sources(settings, end, bands, mode, pd_en_at, vctrl_drive=None, hold=None, q
     return "\n".join(lines) + "\n"
 
 
+def saved_vectors(probes):
+    """Vectors that a deck of the top keeps and writes, the probes' voltages and the two supply currents."""
+    return [f"v({name})" for name in probes] + ["i(vsupply)", "i(vline)"]
+
+
 def deck(title, settings, body, stop, circuits, probes, initial, step, charge=None):
-    saves = " ".join(f"v({name})" for name in probes)
+    saves = " ".join(saved_vectors(probes))
     tolerance = f".options chgtol={charge}\n" if charge else ""
     return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
             + ".options method=trap\n" + tolerance
             # The operating point of the whole top does not converge (gmin and source stepping fail), so
             # every run starts from uic with the supplies up and the control node preset by .ic.
-            + f".save {saves} i(vsupply) i(vline)\n"
+            + f".save {saves}\n"
             + ".control\n"
             + f"tran 1p {stop:.4e} 0 {step:.2e} uic\n"
             + "set wr_singlescale\nset wr_vecnames\n"
-            + f"wrdata waves.txt {saves} i(vsupply) i(vline)\n"
+            + f"wrdata waves.txt {saves}\n"
             + "echo run_complete_marker\n.endc\n.end\n")
 
 
 def paused_deck(title, settings, body, circuits, probes, initial, charge=None):
     """Deck of a run that the bench drives through ngspice's pipe, with no analysis in its control block."""
-    saves = " ".join(f"v({name})" for name in probes)
+    saves = " ".join(saved_vectors(probes))
     tolerance = f".options chgtol={charge}\n" if charge else ""
     return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
             + ".options method=trap\n" + tolerance
-            + f".save {saves} i(vsupply) i(vline)\n"
+            + f".save {saves}\n"
             + ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n")
 
 
@@ -485,7 +490,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
                 if checks is not None:
                     text = paused_deck(title, settings, body, circuits, probes, initial, charge)
                     analysis = f"tran 1p {stop:.4e} 0 {size:.2e} uic"
-                    vectors = [f"v({probe})" for probe in probes] + ["i(vsupply)", "i(vline)"]
+                    vectors = saved_vectors(probes)
                     seconds, ended = run_with_checks(text, folder, label, analysis, checks[0], checks[1], vectors,
                                                      level)
                     return spent + seconds, ended
@@ -501,7 +506,7 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
 
 
 def read_waves(folder, probes, stop):
-    names = [f"v({name})" for name in probes] + ["i(vsupply)", "i(vline)"]
+    names = saved_vectors(probes)
     return measure.read_wrdata(Path(folder) / "waves.txt", names, stop=stop)
 
 

@@ -45,7 +45,8 @@ WRAPPER = ROOT / "tb" / "ends_start.sv"
 LOGIC_SOURCES = [ROOT / "rtl" / "dll_word_decode.sv", WRAPPER]
 WORDS = [f"word{k}" for k in range(6)]
 PROBES = ["ref", "vctrl", "pd_en", "mode", "clk_logic", "early"] + WORDS + dll.TAPS + ["xtop.up", "xtop.dn"]
-CHECK_PROBES = ["vctrl", "pd_en", "mode", "early"] + WORDS + dll.TAPS
+# The pauses write a part of the probes, because the deck keeps the probes' vectors and no others.
+CHECK_PROBES = [probe for probe in PROBES if probe not in ("ref", "clk_logic", "xtop.up", "xtop.dn")]
 
 
 def log(message):
@@ -241,7 +242,7 @@ def run_paused(text, folder, name, settings, end, stop, step):
     deck_path.write_text(text)
     for path in (check_path, mark_path, folder / "waves.txt"):
         path.unlink(missing_ok=True)
-    saves = " ".join(f"v({probe})" for probe in PROBES) + " i(vsupply) i(vline)"
+    saves = " ".join(dll.saved_vectors(PROBES))
     checks = " ".join(f"v({probe})" for probe in CHECK_PROBES)
     pauses = pause_times(dll.period_of(end), stop)
     looking = 0.0

@@ -225,6 +225,8 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP, lead=BAND_STEP_LEAD):
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
     probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"]
+    # Keep only the written vectors, ngspice keeps every node and branch otherwise.
+    lines.append(f".save {' '.join(probes)}")
     lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
               f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop

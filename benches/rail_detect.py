@@ -119,15 +119,18 @@ def run_deck(text, folder, name):
 def window_deck(settings):
     vdd = settings["vdd"]
     middle = vdd / 2
+    probes = "v(outside) i(Vctrl) i(Vdd)"
     return ("* rail detector window\n" + spice.header_lines(settings) + spice.netlist_lines(["rail_detect"])
             + f"Vdd vdd 0 {vdd}\nVctrl vctrl 0 dc {middle:.4f} ac 1\n"
             + f"Xrail vctrl outside vdd 0 rail_detect\nCwire outside 0 {OUTPUT_WIRE}\n"
+            # Keep only the vectors used below, ngspice keeps every node and branch otherwise.
+            + f".save v(vctrl) {probes}\n"
             + ".control\n"
             + f"dc Vctrl 0 {vdd} {SWEEP_STEP}\n"
             + "set wr_singlescale\nset wr_vecnames\n"
             # The waveform reader takes its scale from a column named time, so the control goes there.
             + "let time = v(vctrl)\n"
-            + "wrdata sweep.txt time v(outside) i(Vctrl) i(Vdd)\n"
+            + f"wrdata sweep.txt time {probes}\n"
             + f"ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}\n"
             + "let input_cap = abs(imag(i(Vctrl))) / (2 * pi * frequency)\n"
             + "print input_cap\n"
@@ -301,6 +304,8 @@ def held_deck(settings, body, stop, probes, initial, step):
     saves = " ".join(probes)
     return ("* rail detector with a held line\n" + spice.header_lines(settings) + spice.netlist_lines(CELLS) + body
             + initial + ".options method=trap\n"
+            # Keep only the written vectors, ngspice keeps every node and branch otherwise.
+            + f".save {saves}\n"
             + ".control\n"
             + f"tran 1p {stop:.4e} 0 {step:.2e} uic\n"
             + "set wr_singlescale\nset wr_vecnames\n"
