@@ -25,7 +25,10 @@ eight times the stage delay as the line delay. It then applies the search of `rt
 the detector word of each band's line, computed as the model computes it (`detector_word` of the
 phase-domain model). Each step tries the code with its bit set and keeps the bit while the word reads
 short by the logic's own decode (taps 1 to 3 at 0, tap 8 at 1 and a thermometer on taps 5 to 8). The
-search does not run in the deck, because it costs 12 logic cycles of the whole top for each end.
+search does not run in the deck, because it costs 12 logic cycles of the whole top for each end. The short
+line's deck keeps only the vectors that it writes (`.save`), and `signoff sim signoff/dll.toml ends --corner tt`
+on commit 9174ba5 wrote its waveform file and the starts' files byte for byte as the CI run at 273b7bb did, on
+the schematic netlists.
 
 ## Logic in d_cosim
 

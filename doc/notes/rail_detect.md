@@ -133,6 +133,9 @@ at 2 ps, and at tt the two 0.75 GHz decks of the 0.85 line did, so every held de
 them, with its own retries, and none of them stopped in the runs below. The model bench's deck of all 16 bands
 at mid-window stopped on its 7 ps and 2 ps steps at tt and ran at 1 ps, in a first form of this bench and in
 the model bench of the loop run below, so this bench measures only the bands that the search tries.
+Each deck keeps only the vectors that it writes or reads (`.save`), and
+`signoff sim signoff/dll.toml rail_detect --corner tt` on commit 9174ba5 wrote every waveform file byte for
+byte as the CI run at 273b7bb did, on the schematic netlists.
 
 ### Map deck timing
 
