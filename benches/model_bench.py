@@ -224,9 +224,10 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP, lead=BAND_STEP_LEAD):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
+    # ngspice keeps every vector of every time point unless the deck names the ones it reads.
     probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"]
-    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    lines += [f".save {' '.join(probes)}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop
 
 
@@ -463,9 +464,10 @@ def swallow_deck(settings, plans, step=SWALLOW_STEP):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
+    # Only the vectors read, as ngspice keeps every one otherwise
     probes = ["v(ref)", "v(tap0)", "v(tap8)"]
-    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    lines += [f".save {' '.join(probes)}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", trains, stop
 
 
@@ -587,6 +589,8 @@ def pump_deck(settings, lock_vctrl):
     for name, up, dn in (("up", 1, 0), ("down", 0, 1)):
         lines += pump_pair(name, up, dn, vdd)
         lines += [f"Vsense_{name} vc vctrl_{name} 0", f"Hsense_{name} sense_{name} 0 Vsense_{name} 1"]
+    # No .save here. ngspice applies it to the noise analysis too, and it refuses to run a noise analysis
+    # whose outputs are not on the list.
     lines += [".control", "set filetype=ascii", f"dc Vcontrol 0 {vdd:.4f} 0.01",
               "wrdata pump_dc.txt i(Vsense_up) i(Vsense_down)",
               f"noise v(sense_up) Vcontrol dec {NOISE_POINTS_PER_DECADE} {NOISE_START:.0e} {NOISE_STOP:.0e} 1",
@@ -603,9 +607,11 @@ def capacitance_deck(settings):
              spice.netlist_lines(PUMP_CELLS).rstrip(), "Vsupply vdd 0 {vdd}"]
     lines += pump_pair("off", 0, 0, vdd)
     # A 1 Gohm hold sets the operating point and adds nothing at 10 MHz.
+    probe = "v(vctrl_off)"
     lines += [f"Vhold hold 0 {vdd / 2:.4f}", "Rhold hold vctrl_off 1e9", f"Cwire vctrl_off 0 {VCTRL_WIRE:.3e}",
-              "Iinject 0 vctrl_off dc 0 ac 1", ".control", f"ac lin 1 {AC_FREQUENCY:.3e} {AC_FREQUENCY:.3e}",
-              "let magnitude = mag(v(vctrl_off))", "print magnitude", "echo run_complete_marker", ".endc", ".end"]
+              "Iinject 0 vctrl_off dc 0 ac 1", f".save {probe}", ".control",
+              f"ac lin 1 {AC_FREQUENCY:.3e} {AC_FREQUENCY:.3e}", f"let magnitude = mag({probe})", "print magnitude",
+              "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -669,6 +675,7 @@ def stage_noise_deck(settings, band, vctrl, weights):
     for index in range(9):
         lines.append(f"Xload{index} 0 load{index} vbn vbp {bands} vdd_line 0 dl_stage")
     sweep = f"dec {NOISE_POINTS_PER_DECADE} {NOISE_START:.0e} {NOISE_STOP:.0e} 1"
+    # No .save, as in the pump deck, or ngspice would not run the noise analyses.
     lines += [".control", "set filetype=ascii", "op", "print i(Vsense_rise) i(Vsense_fall)",
               f"noise v(sense_rise) Vcontrol {sweep}", "setplot noise1", "write noise_rise.raw",
               f"noise v(sense_fall) Vcontrol {sweep}", "setplot noise3", "write noise_fall.raw",
@@ -762,9 +769,10 @@ def kick_deck(settings, band, vctrl, period, plan, step=KICK_STEP):
         words.append(f"{ps(stop + 1e-9)} 0")
         lines.append(f"Ikick_{node} 0 {target} PWL({' '.join(words)})")
 
+    # Only the vectors read, as ngspice keeps every one otherwise
     probes = ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"]
-    lines += [".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    lines += [f".save {' '.join(probes)}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
+              "set wr_vecnames", f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", timing, stop
 
 

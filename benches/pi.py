@@ -40,6 +40,8 @@ CYCLES = 2
 CHANGE_BEFORE_LAUNCH = PERIOD / 4
 # A tap edge's 20 to 80 % time is 60 % of a linear ramp
 RAMP_SHARE = 0.6
+# Vectors that the deck writes and saves
+PROBES = ["v(tap0)", "v(clk_retime)"]
 
 
 def log(message):
@@ -184,9 +186,10 @@ def deck(settings, rise, codes=range(CODES), step=STEP):
     taps = " ".join(f"tap{tap}" for tap in range(TAPS))
     lines.append(f"Xpi {taps} {' '.join(CODE_PORTS)} clk_retime vdd 0 pi")
     lines.append(f"Cretime clk_retime 0 {RETIME_LOAD}")
-    lines += [".control", f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic", "set wr_singlescale",
-              "set wr_vecnames", "wrdata waves.txt v(tap0) v(clk_retime)", "echo run_complete_marker", ".endc",
-              ".end"]
+    # ngspice keeps every vector of every time point unless the deck names the ones it reads.
+    lines += [f".save {' '.join(PROBES)}", ".control", f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(PROBES)}",
+              "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan, stop
 
 
@@ -269,7 +272,7 @@ def run_group(settings, rise, codes):
     _, cpu = model_bench.run_with_retry(text, folder, "codes", log,
                                         lambda step: deck(settings, rise, codes, step)[0])
     log(f"codes {codes[0]} to {codes[-1]} done in {cpu:.0f} CPU seconds")
-    waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(clk_retime)"], stop=stop)
+    waves = measure.read_wrdata(folder / "waves.txt", PROBES, stop=stop)
     level = settings["vdd"] / 2
     edges = code_edges(waves["time"], waves["v(clk_retime)"], level, plan)
     reference = measure.edge_times(waves["time"], waves["v(tap0)"], level, rising=True)

@@ -291,3 +291,30 @@ def test_swallow_runs_split_the_bands_in_order(monkeypatch):
         assert ratios[row["band"], 0 if row["polarity"] == "high" else 1] == pytest.approx(row["ratio"])
         assert row["ratio"] > stage / (1.2 * narrowest)
     assert np.isnan(ratios[9]).all() and np.isnan(ratios[15]).all()
+
+
+# Saved vectors
+
+def saved_and_written(text):
+    """Vectors of a deck's .save line and of its wrdata command."""
+    saves = [line.split()[1:] for line in text.splitlines() if line.startswith(".save ")]
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata ")]
+    assert len(saves) == 1 and len(written) == 1
+    return saves[0], written[0]
+
+
+def test_transient_decks_save_what_they_write(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    settings = model_bench.spice.CORNERS["tt"]
+    period = 1.0 / 0.75e9
+    decks = {"short line": model_bench.delay_deck(settings, 0.35, [(5, 300 * PS, 300 * PS)])[0],
+             "swallow": model_bench.swallow_deck(settings, [(8, 0.4 * period, DELAY)])[0],
+             "kicks": model_bench.kick_deck(settings, 8, 0.3, period, model_bench.kick_plans(period)[0])[0]}
+    for name, text in decks.items():
+        saved, written = saved_and_written(text)
+        print(f"{name}: saves {' '.join(saved)}")
+        assert saved == written
+    capacitance = model_bench.capacitance_deck(settings)
+    print(f"loop capacitance: {[line for line in capacitance.splitlines() if line.startswith('.save')][0]}")
+    assert ".save v(vctrl_off)" in capacitance.splitlines() and "mag(v(vctrl_off))" in capacitance

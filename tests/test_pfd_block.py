@@ -236,3 +236,15 @@ def test_pump_levels_fail_when_missing_or_outside_the_supply(monkeypatch, tmp_pa
     level_log(monkeypatch, text)
     with pytest.raises(measure.MeasurementError):
         pfd_block.pump_levels({"vdd": VDD}, tmp_path)
+
+
+def test_sweep_decks_save_what_they_write(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    settings = pfd_block.spice.CORNERS["tt"]
+    for name, (body, probes) in pfd_block.sweep_decks(VDD).items():
+        text = pfd_block.deck(name, body, probes, pfd_block.SWEEP_STOP, settings, pfd_block.SWEEP_STEP, f"{name}.txt")
+        saved = [line.split()[1:] for line in text.splitlines() if line.startswith(".save ")]
+        written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata ")]
+        print(f"{name}: {len(saved[0])} vectors saved")
+        assert saved == written == [[probe.lower() for probe in probes]]

@@ -342,3 +342,13 @@ def test_failed_group_fails_the_sweep(monkeypatch):
     monkeypatch.setattr(pi.spice, "stop_all", lambda: None)
     with pytest.raises(MeasurementError, match="code 48"):
         pi.run_codes({"name": "tt"}, 80 * PS)
+
+
+def test_deck_saves_what_it_writes(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = pi.deck(spice.CORNERS["tt"], 80 * PS, codes=range(4))[0]
+    saved = [line.split()[1:] for line in text.splitlines() if line.startswith(".save ")]
+    written = [line.split()[2:] for line in text.splitlines() if line.startswith("wrdata ")]
+    print(f"saves {saved}, writes {written}")
+    assert saved == written == [pi.PROBES]

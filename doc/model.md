@@ -100,7 +100,7 @@ A band that did not run at every control takes the control shape of the nearest 
 
 The detector load on taps 0 and 1 is the detector's own pair of buffers on that tap, copied from its netlist, with the gates and pass devices that each buffered tap drives in the detector held at their bulk. The flops behind them are left out, because they doubled the cost of the short line and moved no line delay by more than 0.1 % at ff.
 
-A deck that stops on its time step runs again at 2 ps and then 1 ps, and each try keeps its own deck and log. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge.
+A deck that stops on its time step runs again at 2 ps and then 1 ps, and each try keeps its own deck and log. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge. The transient and AC decks keep only the vectors that they write or print, while the pump and stage noise decks keep every vector, because ngspice does not run a noise analysis whose outputs a `.save` line leaves out.
 
 The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the first loop), the preset levels and time constants, and the swallow ratio of bands that the search cannot keep are typed in. The noise figures are measured at the 0.75 GHz lock point only, where the line is longest.
 
