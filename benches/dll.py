@@ -429,7 +429,9 @@ def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=N
         ended = None
         try:
             for index, halt in enumerate(list(halts) + [None]):
-                send("delete all")
+                # A delete before the first tran would drop the deck's .save too, and ngspice would keep every vector.
+                if index > 0:
+                    send("delete all")
                 if halt is not None:
                     send(f"stop when time > {halt:.9e}")
                 send(analysis if index == 0 else "resume")

@@ -291,3 +291,12 @@ def test_reference_corner_after(period, moment, corner):
 def test_reference_corner_after_the_quiet_time():
     print("a quiet time of 1.5 ns moves every corner by 1.5 ns")
     assert dll.reference_corner_after(1e-9, 10.1e-9, quiet=1.5e-9) == pytest.approx(10.75e-9, abs=1e-18)
+
+
+def test_run_with_checks_keeps_the_deck_save(tmp_path):
+    print("the deck's .save holds in a run with halts, so a vector it leaves out cannot be written")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    deck = RC_DECK.replace(".save v(a) v(b) v(c)", ".save v(c)")
+    text = deck + ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n"
+    with pytest.raises(dll.spice.SimulationError):
+        dll.run_with_checks(text, tmp_path, "rc", RC_TRAN, [5e-9], lambda halt: False, ["v(a)"])
