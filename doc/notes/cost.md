@@ -817,3 +817,38 @@ the ten-cycle runs), the ends bench's cycles to capture (ends note) and the pfd 
 bench within its share, above). The benches that ran to the CI run's end had 295.7 CPU minutes of work,
 37 minutes on 8 full cores, before the faults. The aim of 30 minutes therefore stays on the pending list
 with the best of the three attempts, 39 minutes 53 seconds.
+
+## Decks that keep only the vectors they read
+
+After the third attempt every deck of the benches that CI runs got a `.save` line of the vectors that its
+`wrdata`, `print` and `let` lines read, built from the same list of probes. Without it ngspice keeps every
+node voltage and branch current of every time point. The time points do not depend on what is saved. The
+model bench's pump and stage noise decks keep every vector, because the noise analysis writes one vector a
+device and runs only when they are kept, and they cost about 2 CPU seconds together.
+
+| Check | Result |
+|---|---|
+| A dj sample deck of the CI run at 273b7bb, four copies with and four without the `.save`, side by side | 98.9 against 104.1 CPU s on average, 26 against 119 MB of memory, the same 3920 time points, byte-identical waves |
+| Six decks of the pfd, pi, model and line benches, each pair side by side, two rounds | no CPU difference above the spread of the machine, 14 to 17 MB against 37 to 73 MB, byte-identical waves |
+| Short line of 16 bands and a rail detector map deck, one at a time, twice | 22.2 and 18.8 against 23.7 and 20.3 CPU s, 15.0 and 15.1 against 16.3 and 14.3 CPU s, 15 and 14 MB against 47 and 41 MB |
+| The loop bench's settling runs | the pipe's first `delete all` came before the first `tran` and dropped the deck's `.save`, which a run of an RC deck through the pipe showed. It now comes only before each `resume`, and a test asks such a run for a vector that the deck leaves out and expects it to fail |
+
+The benches ran by hand at tt on the changed code, three groups side by side on the 8 shared slots
+(`signoff sim signoff/dll.toml dj match --corner tt`, `... ends rail_detect --corner tt` and `... pfd pi
+model line --corner tt`, commits b5701f8, 9174ba5 and acd9fdb). Every printed figure equals that of the CI
+run at 273b7bb, and every waves file that was compared is byte-identical. The CPU seconds below depend on
+the load, which differed from CI's.
+
+| Bench | CI at 273b7bb | By hand |
+|---|---|---|
+| dj | 5908.9 | 4914.5 |
+| match | 417.0 | 371.0 |
+| ends | 2056.0 | 1783.9 (its start decks already kept only their probes) |
+| rail_detect | 160.3 | 135.2 |
+| pfd | 351.5 | 279.9 |
+| pi | 240.1 | 178.9 |
+| model | 260.1 | 193.8 |
+| line | 63.5 | 51.7 |
+
+The decks that keep the most vectors, those of the dj bench with about 1000 transistors, gain the most.
+No whole CI run has measured the change.
