@@ -850,5 +850,12 @@ the load, which differed from CI's.
 | model | 260.1 | 193.8 |
 | line | 63.5 | 51.7 |
 
+The loop bench ran by hand at tt after the change to its settling runs (`signoff sim signoff/dll.toml loop
+--corner tt`, commit f2c56c1), beside the pfd, pi, model and rail detector benches at ff. Every figure
+equals the CI run's, and it took 1300.1 CPU seconds against 1354.0, its settling runs 160.4 and 186.6
+against 151.2 and 174.3. Those runs hold 361 transistors and the behavioural line, so what they keep costs
+little. The pfd, pi, model and rail detector benches at ff (`signoff sim signoff/dll.toml pfd pi model
+rail_detect --corner ff`, the same commit) gave every row's figure of the CI run at ff.
+
 The decks that keep the most vectors, those of the dj bench with about 1000 transistors, gain the most.
 No whole CI run has measured the change.
