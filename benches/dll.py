@@ -358,18 +358,13 @@ def saved_vectors(probes):
 
 
 def deck(title, settings, body, stop, circuits, probes, initial, step, charge=None):
-    saves = " ".join(saved_vectors(probes))
     tolerance = f".options chgtol={charge}\n" if charge else ""
     return (f"* {title}\n" + spice.header_lines(settings) + circuits + body + initial
             + ".options method=trap\n" + tolerance
             # The operating point of the whole top does not converge (gmin and source stepping fail), so
             # every run starts from uic with the supplies up and the control node preset by .ic.
-            + f".save {saves}\n"
-            + ".control\n"
-            + f"tran 1p {stop:.4e} 0 {step:.2e} uic\n"
-            + "set wr_singlescale\nset wr_vecnames\n"
-            + f"wrdata waves.txt {saves}\n"
-            + "echo run_complete_marker\n.endc\n.end\n")
+            + "\n".join(spice.transient_lines(f"tran 1p {stop:.4e} 0 {step:.2e} uic", saved_vectors(probes)))
+            + "\n")
 
 
 def paused_deck(title, settings, body, circuits, probes, initial, charge=None):

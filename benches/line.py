@@ -172,13 +172,9 @@ def deck(settings, points, supply=None, title="delay line bench", step=MAX_STEP)
     lines.append(f"Cretime clk_retime 0 {interpolator.RETIME_LOAD}\nXpi_dummy8 tap8 vdd 0 pi_dummy\n")
 
     # Analysis
-    # ngspice keeps every vector of every time point unless the deck names the ones it reads.
     probes = ["v(ref)"] + [f"v(tap{tap})" for tap in range(9)] + ["i(vline)", "i(vicp)"]
-    lines.append(f".options method=trap\n.save {' '.join(probes)}\n.control\n"
-                 f"tran 1p {ps(stop, step)} 0 {step:.0e} uic\n"
-                 "set wr_singlescale\nset wr_vecnames\n"
-                 f"wrdata waves.txt {' '.join(probes)}\n"
-                 "echo run_complete_marker\n.endc\n.end\n")
+    lines.append("\n".join([".options method=trap", *spice.transient_lines(f"tran 1p {ps(stop, step)} 0 {step:.0e} uic",
+                                                                           probes)]) + "\n")
     return "".join(lines), {"starts": starts, "launches": launches, "ends": ends, "stop": stop}
 
 

@@ -398,11 +398,7 @@ def combiner_deck(settings, copies, replay, which, shift, layout, step=COMBINER_
               "Cspine clk_out 0 {20f*cfac}",
               "Xbuffer_dummy qb clk_dummy vdd 0 outbuf",
               "Cspine_dummy clk_dummy 0 {20f*cfac}"]
-    # ngspice keeps every node voltage and current unless told, so the deck keeps the written ones only.
-    probes = " ".join(COMBINER_PROBES)
-    lines += [f".save {probes}", ".control", f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {probes}",
-              "echo run_complete_marker", ".endc", ".end"]
+    lines += spice.transient_lines(f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic", COMBINER_PROBES)
     return "\n".join(lines) + "\n", crossings, stop
 
 

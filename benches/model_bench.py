@@ -224,10 +224,8 @@ def delay_deck(settings, vctrl, slots, step=LINE_STEP, lead=BAND_STEP_LEAD):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
-    # ngspice keeps every node voltage and current unless told, so the deck keeps the written ones only.
-    probes = " ".join(["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"])
-    lines += [f".save {probes}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
-              "set wr_vecnames", f"wrdata waves.txt {probes}", "echo run_complete_marker", ".endc", ".end"]
+    probes = ["v(ref)", "v(tap0)", "v(tap1)", "v(tap2)", "v(vbn)", "v(vbp)", "i(vicp)"]
+    lines += spice.transient_lines(f"tran 1p {ps(stop)} 0 {ps(step)}", probes)
     return "\n".join(lines) + "\n", timing, stop
 
 
@@ -464,10 +462,7 @@ def swallow_deck(settings, plans, step=SWALLOW_STEP):
     reference.append((stop + 1e-9, 0.0))
     lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
 
-    # Only the vectors read, as ngspice keeps every one otherwise
-    probes = ["v(ref)", "v(tap0)", "v(tap8)"]
-    lines += [f".save {' '.join(probes)}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
-              "set wr_vecnames", f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    lines += spice.transient_lines(f"tran 1p {ps(stop)} 0 {ps(step)}", ["v(ref)", "v(tap0)", "v(tap8)"])
     return "\n".join(lines) + "\n", trains, stop
 
 
@@ -769,10 +764,7 @@ def kick_deck(settings, band, vctrl, period, plan, step=KICK_STEP):
         words.append(f"{ps(stop + 1e-9)} 0")
         lines.append(f"Ikick_{node} 0 {target} PWL({' '.join(words)})")
 
-    # Only the vectors read, as ngspice keeps every one otherwise
-    probes = ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"]
-    lines += [f".save {' '.join(probes)}", ".control", f"tran 1p {ps(stop)} 0 {ps(step)}", "set wr_singlescale",
-              "set wr_vecnames", f"wrdata waves.txt {' '.join(probes)}", "echo run_complete_marker", ".endc", ".end"]
+    lines += spice.transient_lines(f"tran 1p {ps(stop)} 0 {ps(step)}", ["v(tap0)", "v(x1.mid)", "v(tap1)", "v(tap2)"])
     return "\n".join(lines) + "\n", timing, stop
 
 

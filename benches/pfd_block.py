@@ -231,13 +231,11 @@ def deck(title, body, probes, stop, settings, step, waves):
     # Add 10 G from every node to ground, because at ff and -40 C the operating point of eleven
     # detectors in one deck failed to converge without it. It costs 70 pA a node.
     # Most decks at the fast process stopped on their step with the looser charge tolerance.
-    # ngspice keeps every vector of every time point unless the deck names the ones it reads.
-    vectors = " ".join(probes).lower()
     lines = [f"* {title}", spice.header_lines(settings, tight=True).rstrip(),
              spice.netlist_lines(CELLS).rstrip(), ".options method=trap rshunt=1e10",
-             "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(), f".save {vectors}",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.4e} 0 {step:.0e}",
-             f"wrdata {waves.lower()} {vectors}", "echo run_complete_marker", ".endc", ".end"]
+             "Vsupply vdd 0 {vdd}", f"Vhold hold 0 {settings['vdd'] / 2:.4f}", body.rstrip(),
+             *spice.transient_lines(f"tran 1p {stop:.4e} 0 {step:.0e}", [probe.lower() for probe in probes],
+                                    waves.lower())]
     return "\n".join(lines) + "\n"
 
 

@@ -186,10 +186,7 @@ def deck(settings, rise, codes=range(CODES), step=STEP):
     taps = " ".join(f"tap{tap}" for tap in range(TAPS))
     lines.append(f"Xpi {taps} {' '.join(CODE_PORTS)} clk_retime vdd 0 pi")
     lines.append(f"Cretime clk_retime 0 {RETIME_LOAD}")
-    # ngspice keeps every vector of every time point unless the deck names the ones it reads.
-    lines += [f".save {' '.join(PROBES)}", ".control", f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic",
-              "set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {' '.join(PROBES)}",
-              "echo run_complete_marker", ".endc", ".end"]
+    lines += spice.transient_lines(f"tran 1p {model_bench.ps(stop)} 0 {model_bench.ps(step)} uic", PROBES)
     return "\n".join(lines) + "\n", plan, stop
 
 

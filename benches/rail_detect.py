@@ -301,16 +301,9 @@ def held_body(settings, end, share):
 
 
 def held_deck(settings, body, stop, probes, initial, step):
-    saves = " ".join(probes)
     return ("* rail detector with a held line\n" + spice.header_lines(settings) + spice.netlist_lines(CELLS) + body
             + initial + ".options method=trap\n"
-            # Keep only the written vectors, ngspice keeps every node and branch otherwise.
-            + f".save {saves}\n"
-            + ".control\n"
-            + f"tran 1p {stop:.4e} 0 {step:.2e} uic\n"
-            + "set wr_singlescale\nset wr_vecnames\n"
-            + f"wrdata waves.txt {saves}\n"
-            + "echo run_complete_marker\n.endc\n.end\n")
+            + "\n".join(spice.transient_lines(f"tran 1p {stop:.4e} 0 {step:.2e} uic", probes)) + "\n")
 
 
 def run_held(settings, body, stop, probes, initial, folder, name):

@@ -69,6 +69,17 @@ def say(text, stream=None):
         stream.flush()
 
 
+def transient_lines(analysis, vectors, data="waves.txt"):
+    """The end of a transient deck: it keeps the vectors that it writes to data and no others.
+
+    ngspice keeps every node voltage and branch current of every time point unless a deck names the ones it
+    reads. The time points do not depend on what is kept.
+    """
+    listed = " ".join(vectors)
+    return [f".save {listed}", ".control", analysis, "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {data} {listed}", f"echo {DONE_MARK}", ".endc", ".end"]
+
+
 def stop_all():
     """Ends every ngspice run of this process that is still going, and refuses new ones."""
     with RUNNING_LOCK:
