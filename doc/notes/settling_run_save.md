@@ -15,6 +15,6 @@ begun, it leaves the saved vectors as they are.
 ## Fix
 
 The bench sends `delete all` only before each `resume`. A test runs the RC deck with halts, asks for a
-vector that its `.save` leaves out, and expects the run to fail. It passed the deck's text through the old
-order and failed there. The loop bench at tt on commit f2c56c1 gave every figure of the CI run at 273b7bb
+vector that its `.save` leaves out, and expects the run to fail. With the old order the test fails, because
+the vector is there. The loop bench at tt on commit f2c56c1 gave every figure of the CI run at 273b7bb
 (cost note, decks that keep only the vectors they read).
