@@ -377,7 +377,7 @@ def paused_deck(title, settings, body, circuits, probes, initial, charge=None):
             + ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n")
 
 
-def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=None):
+def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=None, long_run=False):
     """One transient halted at each time of halts, which ends at the first halt where check(time) is true.
 
     analysis is the tran command. At each halt ngspice writes the vectors to check.txt, and check reads them.
@@ -395,7 +395,7 @@ def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=N
         old.unlink(missing_ok=True)
     if level is None:
         level = spice.current_priority()
-    with spice.processor_slot(level), open(log_path, "w") as handle:
+    with spice.processor_slot(level, f"{folder.name}/{name}", long_run), open(log_path, "w") as handle:
         process = spice.start_ngspice(["-p", f"{name}.sp"], folder, handle, name, pipe=True)
         usage = None
 
@@ -464,14 +464,15 @@ def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=N
 
 
 def simulate(title, settings, body, stop, circuits, probes, initial, folder, name, step=LOOP_STEP,
-             retry=RETRY_STEP, priority=LATER, level=None, charge=None, checks=None):
+             retry=RETRY_STEP, priority=LATER, level=None, charge=None, checks=None, long_run=False):
     """One transient, tried again at smaller steps where ngspice stops on a time step that became too small.
 
     The whole top at a 3 ps step stopped this way with the reference node named, and a smaller step cured it.
     The tries after the first take retry and then RETRY_STEP, each only where it is smaller than the step
     before it, so a run that starts at 3 ps tries 2 ps and then 1 ps. checks, a pair of halt times and a
     check, runs the transient in parts (run_with_checks), and then the result is the CPU seconds and the halt
-    time at which the run ended.
+    time at which the run ended. long_run marks a run of many CPU minutes, which leaves the last processor
+    slots to the others.
     """
     if not isinstance(circuits, str):
         circuits = circuit_text(circuits)
@@ -489,10 +490,10 @@ def simulate(title, settings, body, stop, circuits, probes, initial, folder, nam
                     analysis = f"tran 1p {stop:.4e} 0 {size:.2e} uic"
                     vectors = saved_vectors(probes)
                     seconds, ended = run_with_checks(text, folder, label, analysis, checks[0], checks[1], vectors,
-                                                     level)
+                                                     level, long_run)
                     return spent + seconds, ended
                 text = deck(title, settings, body, stop, circuits, probes, initial, size, charge)
-                return spent + spice.run_timed(text, folder, label, level)[1]
+                return spent + spice.run_timed(text, folder, label, level, long_run)[1]
             except spice.SimulationError as error:
                 if "timestep too small" not in str(error) or attempt == len(retries):
                     raise
@@ -615,7 +616,8 @@ def run_loop(settings, end, behavioural, band, vctrl_start, mode, cycles, tag):
     body = sources(settings, end, [(0, band)], mode, enable_at)
     initial = f".ic v(vctrl)={vctrl_start:.5f}\n"
     folder = spice.work_folder(f"{tag}_{end['name']}")
-    cpu = simulate(f"{tag} at {end['name']}", settings, body, stop, behavioural, PROBES, initial, folder, "loop")
+    cpu = simulate(f"{tag} at {end['name']}", settings, body, stop, behavioural, PROBES, initial, folder, "loop",
+                   long_run=True)
     waves = read_waves(folder, PROBES, stop)
     return waves, enable_at, stop, cpu
 
@@ -1283,15 +1285,16 @@ def ten_cycle_run(settings, end, sweep, cost):
     folder = spice.work_folder(f"loop_ten_{end['name']}_{side}")
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
-    # The ten-cycle runs are the bench's longest, so they ask for a processor slot with the chain's priority.
-    # The header already sets chgtol=1e-16 at the fast process.
+    # The ten-cycle runs are the bench's longest, so they ask for a processor slot with the chain's priority,
+    # as long runs that leave the last slots to the others. The header already sets chgtol=1e-16 at the fast
+    # process.
     step = TEN_STEPS[settings["process"]]
     if settings["process"] == "ff":
         retry, charge = RETRY_STEP, None
     else:
         retry, charge = TEN_RETRY, TEN_CHARGE
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
-                       step=step, retry=retry, charge=charge)
+                       step=step, retry=retry, charge=charge, long_run=True)
     cost[f"ten_{end['name']}_{side}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
@@ -1733,7 +1736,9 @@ def main():
         with spice.bench_priority(spice.CHAIN):
             loop_stage(settings, ends)
     elif args.stage == "model":
-        model_stage(settings)
+        # The model bench is short, so its runs are served before the chains.
+        with spice.bench_priority(spice.SHORT):
+            model_stage(settings)
     else:
         whole_stage(settings, behavioural, args.plot)
 

@@ -247,7 +247,9 @@ def run_paused(text, folder, name, settings, end, stop, step):
     pauses = pause_times(dll.period_of(end), stop)
     looking = 0.0
     captured_at, reached = None, stop
-    with spice.processor_slot(spice.current_priority()), open(log_path, "w") as handle:
+    # A rail start takes many CPU minutes, so it leaves the last processor slots to the short runs.
+    with spice.processor_slot(spice.current_priority(), f"{folder.name}/{name}", long_run=True), \
+            open(log_path, "w") as handle:
         process = spice.start_ngspice(["-p", deck_path.name], folder, handle, name, pipe=True)
         try:
             def send(*commands):

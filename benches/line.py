@@ -668,4 +668,6 @@ def run_guarded(main, what):
 
 
 if __name__ == "__main__":
-    run_guarded(main, "line bench")
+    # A short bench, so its runs are served before the chains
+    with spice.bench_priority(spice.SHORT):
+        run_guarded(main, "line bench")

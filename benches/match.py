@@ -836,4 +836,6 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # A short bench, so its runs are served before the chains
+    with spice.bench_priority(spice.SHORT):
+        sys.exit(main())

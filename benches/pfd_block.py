@@ -751,8 +751,10 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, OSError, ValueError, IndexError) as error:
-        print(f"pfd_block: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    # A short bench, so its runs are served before the chains
+    with spice.bench_priority(spice.SHORT):
+        try:
+            sys.exit(main())
+        except (spice.SimulationError, measure.MeasurementError, OSError, ValueError, IndexError) as error:
+            print(f"pfd_block: failed: {error}", file=sys.stderr, flush=True)
+            sys.exit(1)

@@ -307,4 +307,6 @@ def main():
 
 
 if __name__ == "__main__":
-    line.run_guarded(main, "pi bench")
+    # A short bench, so its runs are served before the chains
+    with spice.bench_priority(spice.SHORT):
+        line.run_guarded(main, "pi bench")

@@ -587,8 +587,10 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasurementError) as error:
-        print(f"rail_detect: failed: {error}", file=sys.stderr, flush=True)
-        sys.exit(1)
+    # A short bench, so its runs are served before the chains
+    with spice.bench_priority(spice.SHORT):
+        try:
+            main()
+        except (spice.SimulationError, measure.MeasurementError) as error:
+            print(f"rail_detect: failed: {error}", file=sys.stderr, flush=True)
+            sys.exit(1)

@@ -169,17 +169,30 @@ def work_folder(name):
 # CI runs the benches of every corner side by side, each with its own ngspice runs. With more runs than
 # cores every run slowed down, so each ngspice run holds one of os.cpu_count() slots, a file lock in
 # build/slots, and the runs of all benches together never exceed the cores.
-# A run waiting for a slot leaves a mark with its priority, and a free slot goes to the highest priority
-# that waits. The longest single runs and the chains of runs that other runs wait for ask with CHAIN, so
-# they start early, and the many short runs of the dj samples ask with FILLER, so they fill the cores at
-# the end. This orders the runs and changes no result.
+# A run waiting for a slot leaves a mark with its priority and the slots it may take, and a free slot goes
+# to the highest priority that waits and may take it. The short benches, whose time-outs are 30 and 60
+# minutes, ask with SHORT, so their few runs never wait behind the chains. The longest single runs and the
+# chains of runs that other runs wait for ask with CHAIN, so they start early, and the many short runs of
+# the dj samples ask with FILLER, so they fill the cores at the end. This orders the runs and changes no
+# result.
+# A long run (a rail start, a ten-cycle run, a whole-loop run) takes only slots 0 to SLOT_COUNT - 3, and
+# every other run tries the slots from the highest down. So at least two slots always turn over on runs of
+# a few minutes, and a short bench that starts late waits for one of those at most.
 # SPICE_SLOT_FOLDER lets several work trees on one machine share the same slots.
 SLOT_FOLDER = Path(os.environ.get("SPICE_SLOT_FOLDER", ROOT / "build" / "slots"))
 SLOT_COUNT = os.cpu_count() or 1
 SLOT_POLL = 0.2
-FILLER, NORMAL, CHAIN = 0, 1, 2
+FILLER, NORMAL, CHAIN, SHORT = 0, 1, 2, 3
+PRIORITIES = (FILLER, NORMAL, CHAIN, SHORT)
 PRIORITY = {"bench": NORMAL}
 THREAD = threading.local()
+# Slots kept from the long runs
+TURNOVER_SLOTS = 2
+# Waits for a slot longer than this are written to standard error.
+WAIT_SHOWN = 5.0
+BENCH_START = time.monotonic()
+WAIT_LINE = ("slot wait: run {name} waited {seconds:.1f} s for a processor slot, taken at minute {minute:.1f} of "
+             "the bench")
 
 
 def _pid_alive(pid):
@@ -192,18 +205,36 @@ def _pid_alive(pid):
     return True
 
 
-def _waiting_levels():
-    """Priorities of the live waiting marks, with those of ended processes removed."""
-    levels = []
+def _waiting_marks():
+    """Priority and reach of the live waiting marks, with those of ended processes removed."""
+    marks = []
     for path in SLOT_FOLDER.glob("waiting-*"):
         parts = path.name.split("-")
-        if len(parts) != 4 or not (parts[1].isdigit() and parts[3].isdigit()):
+        if len(parts) != 5 or not all(part.isdigit() for part in parts[1:]):
             raise SimulationError(f"unreadable waiting mark {path}")
         if _pid_alive(int(parts[1])):
-            levels.append(int(parts[3]))
+            marks.append((int(parts[3]), int(parts[4])))
         else:
             path.unlink(missing_ok=True)
-    return levels
+    return marks
+
+
+def slot_order(long_run):
+    """Slots that a run tries, in order.
+
+    A long run tries slots 0 to SLOT_COUNT - 3 upward, every other run all slots from the highest down. With
+    fewer than three slots a long run may take every slot.
+    """
+    if long_run and SLOT_COUNT > TURNOVER_SLOTS:
+        return list(range(SLOT_COUNT - TURNOVER_SLOTS))
+    if long_run:
+        return list(range(SLOT_COUNT))
+    return list(range(SLOT_COUNT - 1, -1, -1))
+
+
+def wait_line(name, seconds, minute):
+    """Line that a run writes after a wait for its slot. It carries no figure, so signoff reads none."""
+    return WAIT_LINE.format(name="_".join(str(name).split()) or "run", seconds=seconds, minute=minute)
 
 
 @contextlib.contextmanager
@@ -234,43 +265,57 @@ def current_priority():
 
 
 @contextlib.contextmanager
-def processor_slot(level):
-    """Holds one processor slot for an ngspice run, served after every higher priority that waits."""
-    if level not in (FILLER, NORMAL, CHAIN):
+def processor_slot(level, name, long_run=False):
+    """Holds one processor slot for the ngspice run name and gives its index.
+
+    A slot goes to this run only while no run of a higher priority waits that may take that slot. A long run
+    never takes the last TURNOVER_SLOTS slots. A wait over WAIT_SHOWN seconds is written to standard error.
+    """
+    if level not in PRIORITIES:
         raise ValueError(f"no run priority {level!r}")
+    order = slot_order(long_run)
+    reach = max(order) + 1
     SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
-    waiting = SLOT_FOLDER / f"waiting-{os.getpid()}-{threading.get_ident()}-{level}"
+    waiting = SLOT_FOLDER / f"waiting-{os.getpid()}-{threading.get_ident()}-{level}-{reach}"
     waiting.touch()
-    handle = None
+    asked = time.monotonic()
+    handle, index = None, None
     try:
         while handle is None:
             if STOPPED.is_set():
-                raise SimulationError("not started, the bench is stopping after a failure")
-            if max(_waiting_levels(), default=level) <= level:
-                for index in range(SLOT_COUNT):
-                    candidate = open(SLOT_FOLDER / f"slot{index}", "a")
-                    try:
-                        fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    except BlockingIOError:
-                        candidate.close()
-                        continue
-                    handle = candidate
-                    break
+                raise SimulationError(f"{name}: not started, the bench is stopping after a failure")
+            higher = [other for other_level, other in _waiting_marks() if other_level > level]
+            for candidate_index in order:
+                # A slot that a higher waiter may take is left to it.
+                if any(candidate_index < other for other in higher):
+                    continue
+                candidate = open(SLOT_FOLDER / f"slot{candidate_index}", "a")
+                try:
+                    fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    candidate.close()
+                    continue
+                handle, index = candidate, candidate_index
+                break
             if handle is None:
                 time.sleep(SLOT_POLL)
         waiting.unlink(missing_ok=True)
-        yield
+        taken = time.monotonic()
+        if taken - asked > WAIT_SHOWN:
+            say(wait_line(name, taken - asked, (taken - BENCH_START) / 60), sys.stderr)
+        yield index
     finally:
         waiting.unlink(missing_ok=True)
         if handle is not None:
             handle.close()
 
 
-def run_timed(deck, folder, name="deck", priority=None):
+def run_timed(deck, folder, name="deck", priority=None, long_run=False):
     """Runs one deck in batch mode and returns its log text and the CPU seconds of that ngspice run.
 
     The deck's control block must end with `echo run_complete_marker`, so a run that stopped
-    early is caught even when ngspice exits with code 0.
+    early is caught even when ngspice exits with code 0. long_run marks a run of many CPU minutes, which
+    leaves the last slots to the others.
     """
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
@@ -278,7 +323,7 @@ def run_timed(deck, folder, name="deck", priority=None):
     deck_path.write_text(deck)
     if priority is None:
         priority = current_priority()
-    with processor_slot(priority), open(log_path, "w") as handle:
+    with processor_slot(priority, f"{folder.name}/{name}", long_run), open(log_path, "w") as handle:
         wall = time.time()
         process = start_ngspice(["-b", deck_path.name], folder, handle, name)
         # wait4 gives this child's own CPU time, which stays right when runs overlap in threads

@@ -89,7 +89,7 @@ def stopping_runner(stops):
     """run_timed that stops on its time step for the first `stops` decks and records each step."""
     steps = []
 
-    def run_timed(text, folder, name, chain=None):
+    def run_timed(text, folder, name, level=None, long_run=False):
         tran = next(line for line in text.splitlines() if line.startswith("tran "))
         steps.append(float(tran.split()[4]))
         if len(steps) <= stops:
@@ -209,7 +209,7 @@ def test_simulate_with_checks_tries_smaller_steps(monkeypatch, tmp_path):
     print("a run in parts that stops on its 3 ps step tries 2 ps and gives the halt at which it ended")
     steps = []
 
-    def run_with_checks(text, folder, name, analysis, halts, check, vectors, chain=None):
+    def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=None, long_run=False):
         steps.append(float(analysis.split()[4]))
         assert "i(vsupply)" in vectors and "v(ref)" in vectors
         if len(steps) == 1:
