@@ -162,14 +162,15 @@ SciPy, matplotlib, pytest and cocotb.
 | `make rail` | Runs each held line of the rail detector as one transient of 32 logic cycles at tt, ss and ff, by hand outside CI (design note on the rail detector) |
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
-each bench by configuration, when each started and ended, and the wall time. On 8 cores the CI run at commit
-273b7bb took 42 minutes 38 seconds, with 295.7 CPU minutes printed by the benches and 317.0 for `make check` with
+each bench by configuration, when each started and ended, its longest wait for a processor slot, and the wall
+time. On 8 cores the CI run at commit 273b7bb took 42 minutes 38 seconds, with 295.7 CPU minutes printed by the benches and 317.0 for `make check` with
 all it ran, within CI's limit of 120 minutes and over the specification's aim of 30 (see the design note on
 cost). The dj bench took 98.5 CPU minutes, the ends bench 34.3 and the loop bench 22.6, 18.9, 28.3 and 21.1 at
 tt, ss, ff and ss_wire, each over its share in the plan. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
-the machine without crowding it. Set `SPICE_SLOT_FOLDER` to one folder when benches of several work trees
-share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
+the machine without crowding it. The short benches take free slots first, and the longest single runs never
+hold the last two (design note on cost). Set `SPICE_SLOT_FOLDER` to one folder when benches of several work
+trees share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
 means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
 figures that are not met or not built yet.
 

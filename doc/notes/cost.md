@@ -668,6 +668,9 @@ highest that waits. No slot is held back for a priority that does not wait.
 The rail starts and the ten-cycle runs are the longest single runs of the sign-off run, so they start
 early, and the run ends on short runs that keep every core busy.
 
+On a slower machine this order starved the short benches, and the section Slots that never starve a short
+bench below adds a priority above chain for them.
+
 ## Loop bench cut, fourth round
 
 The CI run at commit f0109c1 gave the loop bench 22.2, 21.1, 29.9 and 20.5 CPU minutes at tt, ss, ff and
@@ -859,3 +862,69 @@ rail_detect --corner ff`, the same commit) gave every row's figure of the CI run
 
 The decks that keep the most vectors, those of the dj bench with about 1000 transistors, gain the most.
 No whole CI run has measured the change.
+
+## Slots that never starve a short bench
+
+The review ran `.ci/run` on a clean clone of main at 86eb74c with an empty HOME on another machine of 8
+cores. It took 72 minutes 34 seconds and was red. The benches printed 482.3 CPU minutes, about 1.6 times the
+295.7 of this machine at 273b7bb. The line and pi benches at ss_wire, whose time-outs are 30 minutes, ran
+their first runs in their first minutes and then waited about 24 to 29 minutes for a processor slot, while
+the loop and ends chains, which asked first, held all eight. signoff ended both benches at their time-outs
+(the design review's finding 40, the plan's section Cost of the sign-off run). A bench's `minutes` counts wall time from the start of its own command,
+so on a slower machine it bounded the bench's wait for slots, not its work.
+
+### What changed
+
+A bench's time-out now bounds its own work only. Three changes in `benches/spice.py` make it so, and none
+changes a deck or a figure.
+
+| Change | What it does |
+|---|---|
+| Priority short above chain | The benches whose time-outs are 30 or 60 minutes set it at their start, so their few runs never wait behind the chains |
+| Long runs keep off the last two slots | A rail start of the ends bench, a ten-cycle run of the loop bench and a whole-loop run of `dll.py whole` take only slots 0 to N - 3 of N, and every other run tries the slots from the highest down. So at least two slots always turn over on runs of a few minutes, and a short bench that starts late waits for one of those at most. With fewer than three slots a long run may take any |
+| Waits written and reported | A run that waited more than 5 s for its slot writes one line to standard error with its name, its wait in seconds and the bench's minute when it got the slot. `scripts/cpu_report.py` prints the longest single wait of each bench run in minutes and the bench minute at which it ended, and fails on a wait line that it cannot read |
+
+A run that waits leaves a mark with its priority and the slots that it may take. A free slot goes to the
+highest priority that waits and may take that slot, so a long chain run that waits for one of the lower
+slots does not hold the top two idle while normal and filler runs wait beside it.
+
+| Priority | Runs | Slots it may take |
+|---|---|---|
+| short | every run of the line, pi, rail_detect, pfd, match and model benches (`dll.py model`), also when the planted faults run the model and pi benches again | all |
+| chain | every run of the loop bench (`dll.py loop`), the ends bench and the dj bench's lock points, nominal nulls and supply run | all, but the ten-cycle runs and the rail starts only slots 0 to N - 3 |
+| normal | every other run, benches by hand and the whole-loop runs of `dll.py whole` among them | all, but the whole-loop runs only slots 0 to N - 3 |
+| filler | the dj bench's 32 sample runs | all |
+
+The long runs are the only ones of many CPU minutes. In the CI run at f0109c1 the rail starts took 9 to 18
+CPU minutes each and the ten-cycle runs 278 to 675 CPU s. The longest of the other runs took about 5 CPU
+minutes, the settling runs up to 273 CPU s at ss in that run and the dj bench's supply run 314 CPU s at
+98cdcde (dj note). The short benches of the table of the third attempt above printed 70.5 CPU minutes at
+273b7bb, without the line bench at ss_wire, which that table does not give. That is about 9 minutes of the
+8 slots, which they take first, and the chains start behind them.
+
+A wait line reads, for example,
+
+```
+slot wait: run line_350mv/deck waited 21.9 s for a processor slot, taken at minute 0.4 of the bench
+```
+
+It holds no `name = value`, so signoff reads no figure from it. signoff's `command.log` holds both streams
+of the command, and `.ci/run` calls `scripts/cpu_report.py` on `build/signoff`, whose columns waited and
+until show these waits. A dash means that no run of that bench waited more than 5 s.
+
+### Runs
+
+`tests/test_slots.py` checks that short is served before chain in both orders of asking, that eight long
+runs on five slots hold at most three at once and only slots 0 to 2, that normal runs get the top two slots
+while long chain runs wait, that a freed low slot goes to a waiting long chain run before a normal run that
+waited first, that one or two slots have no cap, and that a wait writes one line that the report reads with
+its minute. `tests/test_cpu_report.py` checks the longest wait and its minute in both orders, the columns,
+and that a garbled wait line fails the report. The tests use small dummy holders and no timing thresholds.
+
+`signoff sim signoff/dll.toml line --corner tt` on the code of commit 2d7ef03 with its own slot folder
+took 0.9 CPU minutes and wrote no wait line, and the report read it with dashes. Run again while a script
+held all 8 slots for 25 s, the bench wrote two wait lines of 21.9 s at its minute 0.4, and the report
+printed 0.4 and 0.4 in those columns. No whole CI run has measured the change. It is checked once with the cores halved,
+`taskset -c 0-3 bash .ci/run` on 8 slots, where signoff runs 4 commands of each configuration at once and
+every run takes about twice as long, and must be green in under 100 minutes with no bench waiting near its
+time-out.
