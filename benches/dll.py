@@ -68,6 +68,11 @@ SETTLED_LEFT = 0.4e-12    # error left at the start of the lock window that a ru
 # had met it before 0.76 of its length.
 SETTLING_CHECK_EVERY = 2
 SETTLING_CHECK_FROM = 0.6
+# The static phase error is the constant of a decay fitted from the first pairing whose distance from the
+# last window's mean has fallen to this share of the largest. A fit over the whole decay holds one ratio
+# where the ratio moves by several percent as the control nears lock, and its constant takes up the
+# difference (two-run note, section Static phase error at its asymptote).
+ASYMPTOTE_SHARE = 0.25
 TEN_CYCLES = 10           # reference cycles after enable in each transistor run
 # The whole top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, which shrank a start
 # planned 2 % short to 7 ps at ss, where G and e_s of one series could no longer be told apart. The
@@ -687,9 +692,10 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     words = [sample_bits(waves, time_axis, launch + period / 2, half)[0] for launch in launches]
     word_ok = all(one_period_word(bits) for bits in words)
     movement = measure.window_movement(errors, LOCK_WINDOW)
-    spe = measure.static_phase_error(errors, LOCK_WINDOW)
+    spe_window = measure.static_phase_error(errors, LOCK_WINDOW)
+    spe, spe_first = settled_error(errors, end["name"])
     locked = bool(word_ok and len(counts) >= LOCK_WINDOW - 2 and np.all(counts == 4)
-                  and movement < MOVEMENT_LIMIT_PS * 1e-12)
+                  and movement < MOVEMENT_LIMIT_PS * 1e-12 and np.isfinite(spe))
 
     # Settling of the phase error
     gain, amplitude, first = decay_fit(errors, end["name"])
@@ -700,8 +706,8 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     mask = time_axis > window_start
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
     return {
-        "locked": locked, "word_ok": word_ok, "counts": counts, "movement": movement, "spe": spe, "gain": gain,
-        "amplitude": amplitude, "first": first, "closing_error": float(np.mean(closing)), "errors": errors, "power": supply_power(settings, waves,
+        "locked": locked, "word_ok": word_ok, "counts": counts, "movement": movement, "spe": spe,
+        "spe_window": spe_window, "spe_first": spe_first, "gain": gain, "amplitude": amplitude, "first": first, "closing_error": float(np.mean(closing)), "errors": errors, "power": supply_power(settings, waves,
                                                                                            window_start),
         "period_pp": measure.peak_to_peak(periods["all"]), "vctrl_end": float(waves["v(vctrl)"][-1]),
     }
@@ -913,26 +919,34 @@ def settling_step(settings):
     return SETTLING_FAST_STEP if settings["process"] == "ff" else SETTLING_STEP
 
 
-def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
+def settling_run(settings, end, sweep, fit, behavioural, cycles, cost, full=False):
     """Loop settling with the smooth line and dividers, the PFD, pump, bias and detector on transistors.
 
     The run lasts at most cycles reference cycles after enable, and ends at the first of its halts where
-    the settling criterion is met.
+    the settling criterion is met. A full run, by hand only, lasts SETTLING_LONGEST cycles with no halt,
+    and its result also holds, under "early", the figures at the first halt where a run of cycles ends.
     """
     period = period_of(end)
     start = at_delay(behavioural, end["start"] * period, end["name"])
     mode = 0 if end["start"] < 1.0 else 1
     enable_at = enable_time(period)
+    planned = cycles
+    cycles = SETTLING_LONGEST if full else cycles
     stop = enable_at + cycles * period + period / 2
     body = smooth_parameters(fit) + sources(settings, end, [(0, sweep["band"])], mode, enable_at)
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
     folder = spice.work_folder(f"loop_settling_{end['name']}")
-    counts = settling_checks(cycles)
+    counts = settling_checks(planned)
     ends = [enable_at + count * period + period / 2 for count in counts]
     halts = [reference_corner_after(period, moment) for moment in ends]
-    log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
-        f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, at most {cycles} cycles, "
-        f"checked every {SETTLING_CHECK_EVERY} cycles from cycle {counts[0] if counts else cycles}")
+    if full:
+        log(f"{end['name']}: full settling run from band {sweep['band']} at {start['vctrl']:.4f} V (behavioural "
+            f"line at {end['start']:.2f} of a period), mode {mode}, {cycles} cycles with no halt, judged as well at "
+            f"the halts of a run of {planned} cycles")
+    else:
+        log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
+            f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, at most {cycles} cycles, "
+            f"checked every {SETTLING_CHECK_EVERY} cycles from cycle {counts[0] if counts else cycles}")
 
     # Check at each halt
     def check(halt):
@@ -952,17 +966,37 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     step = settling_step(settings)
     seconds, ended = simulate(f"settling run at {end['name']}", settings, body, stop, settling_text(),
                               SETTLING_PROBES, initial, folder, f"settling_{cycles}", step=step,
-                              retry=SETTLING_RETRY, priority=FIRST, checks=(halts, check))
+                              retry=SETTLING_RETRY, priority=FIRST, checks=([] if full else halts, check))
     run = cycles if ended is None else counts[halts.index(ended)]
     cost[f"settling_{end['name']}_{run}"] = seconds
     moment = stop if ended is None else ends[halts.index(ended)]
-    result = settling_result(settings, end, read_waves(folder, SETTLING_PROBES, moment), enable_at, moment)
+    waves = read_waves(folder, SETTLING_PROBES, moment)
+    result = settling_result(settings, end, waves, enable_at, moment)
     log(f"{end['name']}: settling run {'settled' if result['settled'] else 'did not settle'} in {run} of at most "
         f"{cycles} cycles, word {'one period' if result['word_ok'] else 'not one period'} over the last "
         f"{LOCK_WINDOW} cycles, movement {result['movement'] * 1e12:.2f} ps, static phase error "
-        f"{result['spe'] * 1e12:.2f} ps, G {result['gain']:.4f}, vctrl {result['vctrl_end']:.4f} V")
+        f"{result['spe'] * 1e12:.3f} ps at the decay's asymptote (fit from pairing {result['spe_first']}) and "
+        f"{result['spe_window'] * 1e12:.3f} ps over the last {LOCK_WINDOW} cycles, G {result['gain']:.4f}, "
+        f"vctrl {result['vctrl_end']:.4f} V")
+    log(f"{end['name']}: settling run phase errors " + " ".join(f"{value * 1e12:+.3f}" for value in result["errors"])
+        + " ps")
     result.update(cycles=run, planned=cycles)
+    if full:
+        result["early"] = early_end(settings, end, waves, enable_at, counts, ends)
     return result
+
+
+def early_end(settings, end, waves, enable_at, counts, moments):
+    """Figures of a full settling run at the first of the halts where a shorter run would have ended."""
+    for count, moment in zip(counts, moments):
+        result = settling_result(settings, end, waves, enable_at, moment)
+        if result["settled"]:
+            log(f"{end['name']}: a run halted as under signoff ends at cycle {count}, static phase error "
+                f"{result['spe'] * 1e12:.3f} ps at the asymptote and {result['spe_window'] * 1e12:.3f} ps over the "
+                f"last {LOCK_WINDOW} cycles, movement {result['movement'] * 1e12:.2f} ps")
+            return {"cycles": count, "spe": result["spe"], "spe_window": result["spe_window"]}
+    log(f"{end['name']}: a run halted as under signoff settles at none of its halts")
+    return {"cycles": 0, "spe": float("nan"), "spe_window": float("nan")}
 
 
 def settling_checks(cycles):
@@ -1001,11 +1035,13 @@ def settling_result(settings, end, waves, enable_at, stop):
     words = [sample_word(waves, launch + period / 2, half)[0] for launch in launches]
     word_ok = len(words) >= LOCK_WINDOW - 1 and all(one_period_word(bits) for bits in words)
     movement = measure.window_movement(errors, LOCK_WINDOW)
-    spe = measure.static_phase_error(errors, LOCK_WINDOW)
+    spe_window = measure.static_phase_error(errors, LOCK_WINDOW)
+    spe, spe_first = settled_error(errors, end["name"])
     gain, amplitude, first = decay_fit(errors, end["name"])
-    settled = bool(word_ok and movement < MOVEMENT_LIMIT_PS * 1e-12 and np.isfinite(gain))
-    return {"settled": settled, "word_ok": word_ok, "movement": movement, "spe": spe, "gain": gain,
-            "amplitude": amplitude, "first": first, "errors": errors, "vctrl_end": float(waves["v(vctrl)"][-1])}
+    settled = bool(word_ok and movement < MOVEMENT_LIMIT_PS * 1e-12 and np.isfinite(gain) and np.isfinite(spe))
+    return {"settled": settled, "word_ok": word_ok, "movement": movement, "spe": spe, "spe_window": spe_window,
+            "spe_first": spe_first, "gain": gain, "amplitude": amplitude, "first": first, "errors": errors,
+            "vctrl_end": float(waves["v(vctrl)"][-1])}
 
 
 def decay_fit(errors, name):
@@ -1022,6 +1058,39 @@ def decay_fit(errors, name):
         log(f"{name}: settling fit failed ({error})")
         return float("nan"), float("nan"), 0
     return decay["gain"], decay["a"], decay["first"] + 1
+
+
+def decay_asymptote(errors):
+    """Error that the decay settles to, and the pairing where its fit begins.
+
+    The errors after the first pairing are fitted to e_n = c + a r^n from the first pairing after the
+    largest whose distance from the mean of the last LOCK_WINDOW errors has fallen to ASYMPTOTE_SHARE of the
+    largest distance. Returns c. A series too short or not finite, a failed fit or a c that is not finite
+    raises MeasurementError.
+    """
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or len(values) < LOCK_WINDOW + 10 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"{values.size} phase errors, at least {LOCK_WINDOW + 10} finite errors "
+                                       f"needed for the static phase error")
+    later = values[1:]
+    distance = np.abs(later - later[-LOCK_WINDOW:].mean())
+    largest = int(np.argmax(distance))
+    if not distance[largest] > 0:
+        raise measure.MeasurementError("phase errors are constant, no decay to fit")
+    begin = largest + int(np.flatnonzero(distance[largest:] <= ASYMPTOTE_SHARE * distance[largest])[0])
+    decay = measure.settling(later[begin:])
+    if not np.isfinite(decay["c"]):
+        raise measure.MeasurementError("the static phase error of the decay fit is not a number")
+    return float(decay["c"]), begin + 1
+
+
+def settled_error(errors, name):
+    """decay_asymptote, or NaN with the reason logged, which fails the end."""
+    try:
+        return decay_asymptote(errors)
+    except measure.MeasurementError as error:
+        log(f"{name}: no static phase error, the fit of the decay's later part failed ({error})")
+        return float("nan"), 0
 
 
 def settling_cycles(gain, amplitude, first):
@@ -1391,10 +1460,11 @@ def slope_at(sweep, vctrl):
     return -float(np.polyval(np.polyder(curve), vctrl) * np.exp(np.polyval(curve, vctrl)))
 
 
-def settling_chain(settings, end, sweep, lock, cost, model_gain, transistor_gain):
+def settling_chain(settings, end, sweep, lock, cost, model_gain, transistor_gain, full=False):
     """Behavioural line fit and settling run, with one longer run where the first did not settle.
 
-    transistor_gain waits for the ten-cycle run of the same end and returns its G.
+    transistor_gain waits for the ten-cycle run of the same end and returns its G. full runs the settling
+    run at its longest with no halt (settling_run), by hand only.
     """
     name = end["name"]
     period = period_of(end)
@@ -1417,10 +1487,10 @@ def settling_chain(settings, end, sweep, lock, cost, model_gain, transistor_gain
     cycles = min(planned, SETTLING_LONGEST) if planned is not None else SETTLING_CYCLES
     if planned is not None:
         log(f"{name}: {cycles} settling cycles for G {model_gain:.4f} of the model from {offset * 1e12:.1f} ps")
-    result = settling_run(settings, end, sweep, fit, behavioural, cycles, cost)
+    result = settling_run(settings, end, sweep, fit, behavioural, cycles, cost, full)
 
     # One longer run, from the slower of the settling and transistor decays
-    if not result["settled"] and cycles < SETTLING_LONGEST:
+    if not result["settled"] and cycles < SETTLING_LONGEST and not full:
         transistor = transistor_gain()
         gains = [gain for gain in (result["gain"], transistor) if np.isfinite(gain) and 0 < gain < 1]
         needed = settling_cycles(min(gains), result["amplitude"], result["first"]) if gains else None
@@ -1445,10 +1515,10 @@ def run_all(tasks):
         return {key: future.result() for key, future in futures.items()}
 
 
-def loop_stage(settings, ends=None):
+def loop_stage(settings, ends=None, full=False):
     """The specification's two runs at both reference ends, then the model comparison.
 
-    ends replaces the reference ends in a run by hand.
+    ends replaces the reference ends in a run by hand, and full runs every settling run at its longest.
     """
     ends = ENDS if ends is None else ends
     begun = time.time()
@@ -1473,7 +1543,8 @@ def loop_stage(settings, ends=None):
             def transistor_gain():
                 return ten.result()["fit"]["gain"]
 
-            settle = pool.submit(settling_chain, settings, end, sweep, lock, cost, model_gain, transistor_gain)
+            settle = pool.submit(settling_chain, settings, end, sweep, lock, cost, model_gain, transistor_gain,
+                                 full)
             done, _ = wait([settle, ten], return_when=FIRST_EXCEPTION)
             failed = [future for future in done if future.exception() is not None]
             if failed:
@@ -1490,7 +1561,7 @@ def loop_stage(settings, ends=None):
                 f"{SHORT_LINE_BUDGET * 100:.0f} % budget, so the behavioural line is fitted again to the short line "
                 f"scaled by {scale:.4f}, one period at {lock['vctrl']:.4f} V, and the settling run repeated")
             extra = {}
-            settle = settling_chain(settings, end, sweep, lock, extra, model_gain, lambda: run["fit"]["gain"])
+            settle = settling_chain(settings, end, sweep, lock, extra, model_gain, lambda: run["fit"]["gain"], full)
             cost.update({f"{key}_whole_line": seconds for key, seconds in extra.items()})
         settle["line_scale"] = 1.0 if run["short_ok"] else run["whole"] / run["target"]
         return sweep, lock, model_gain, settle, run
@@ -1558,9 +1629,15 @@ def report_two_runs(ends, cost, devices, settling_devices):
         "right sign)")
     print(f"locked = {locked}")
 
-    worst = max(ends, key=lambda item: abs(item["settle"]["spe"]))
-    log(f"spe_ps comes from the settling run, largest magnitude at {worst['end']['name']}")
-    print(f"spe_ps = {abs(worst['settle']['spe']) * 1e12:.3f}")
+    if all(np.isfinite(item["settle"]["spe"]) for item in ends):
+        worst = max(ends, key=lambda item: abs(item["settle"]["spe"]))
+        log(f"spe_ps comes from the settling run, the error its decay settles to, from the fit of its later part, "
+            f"largest magnitude at {worst['end']['name']}")
+        print(f"spe_ps = {abs(worst['settle']['spe']) * 1e12:.3f}")
+    else:
+        log("spe_ps cannot be given, the decay of a settling run could not be fitted to its static phase error")
+    log(f"spe_window_ps is the mean of the settling run's last {LOCK_WINDOW} errors, largest magnitude, for design")
+    print(f"spe_window_ps = {max(abs(item['settle']['spe_window']) for item in ends) * 1e12:.3f}")
 
     gains = [item["settle"]["gain"] for item in ends]
     if all(np.isfinite(gain) and gain > 0 for gain in gains):
@@ -1612,6 +1689,12 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"settling_cycles_{tag} = {settle['cycles']}")
         print(f"settled_{tag} = {int(settle['settled'])}")
         print(f"spe_settling_{tag}_ps = {settle['spe'] * 1e12:.3f}")
+        print(f"spe_window_{tag}_ps = {settle['spe_window'] * 1e12:.3f}")
+        print(f"spe_fit_first_{tag} = {settle['spe_first']}")
+        if "early" in settle:
+            print(f"settling_cycles_early_{tag} = {settle['early']['cycles']}")
+            print(f"spe_early_{tag}_ps = {settle['early']['spe'] * 1e12:.3f}")
+            print(f"spe_window_early_{tag}_ps = {settle['early']['spe_window'] * 1e12:.3f}")
         print(f"movement_{tag}_ps = {settle['movement'] * 1e12:.3f}")
         print(f"gain_settling_{tag} = {settle['gain']:.4f}")
         print(f"gain_model_{tag} = {item['model_gain']:.4f}")
@@ -1688,7 +1771,8 @@ def whole_stage(settings, behavioural, plot_wanted):
             result = analyse_settling(settings, end, waves, enable_at, stop)
         result.update(band=sweep["band"], vctrl_start=vctrl_start, cpu_line=cpu_line, cpu_loop=cpu, mode=mode,
                       waves=waves, cycles=cycles)
-        log(f"{end['name']}: locked {result['locked']}, static phase error {result['spe'] * 1e12:.2f} ps, "
+        log(f"{end['name']}: locked {result['locked']}, static phase error {result['spe'] * 1e12:.2f} ps at the "
+            f"decay's asymptote and {result['spe_window'] * 1e12:.2f} ps over the last {LOCK_WINDOW} cycles, "
             f"gain {result['gain']:.3f}, movement {result['movement'] * 1e12:.2f} ps")
         return result
 
@@ -1711,7 +1795,11 @@ def main():
     parser.add_argument("--corner", choices=sorted(spice.CORNERS), help="corner of a run by hand")
     parser.add_argument("--reference", nargs=2, type=float, metavar=("GHZ", "DUTY"),
                         help="one reference end of loop in place of both, started short, by hand only")
+    parser.add_argument("--full-settling", action="store_true",
+                        help=f"settling runs of loop for {SETTLING_LONGEST} cycles with no halt, by hand only")
     args = parser.parse_args()
+    if args.full_settling and ("SIGNOFF_NETLIST" in os.environ or args.stage != "loop"):
+        raise SystemExit("full settling runs are for loop runs by hand only")
     ends = None
     if args.reference:
         if "SIGNOFF_NETLIST" in os.environ or args.stage != "loop":
@@ -1731,7 +1819,7 @@ def main():
     settings = spice.corner()
     if args.stage == "loop":
         with spice.bench_priority(spice.CHAIN):
-            loop_stage(settings, ends)
+            loop_stage(settings, ends, args.full_settling)
     elif args.stage == "model":
         model_stage(settings)
     else:
@@ -1741,7 +1829,11 @@ def main():
 def report(results, devices):
     """Row figures first, then the figures of each reference end for design."""
     print(f"locked = {int(all(result['locked'] for result in results))}")
-    print(f"spe_ps = {max(abs(result['spe']) for result in results) * 1e12:.3f}")
+    if all(np.isfinite(result["spe"]) for result in results):
+        print(f"spe_ps = {max(abs(result['spe']) for result in results) * 1e12:.3f}")
+    else:
+        log("spe_ps cannot be given, the decay of a run could not be fitted to its static phase error")
+    print(f"spe_window_ps = {max(abs(result['spe_window']) for result in results) * 1e12:.3f}")
     bandwidth = max(measure.bandwidth_hz(result["gain"], end["freq"]) for result, end in zip(results, ENDS))
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
     # 1.0 GHz in, 4.0 GHz out
@@ -1751,6 +1843,8 @@ def report(results, devices):
         tag = end["name"]
         print(f"locked_{tag} = {int(result['locked'])}")
         print(f"spe_{tag}_ps = {result['spe'] * 1e12:.3f}")
+        print(f"spe_window_{tag}_ps = {result['spe_window'] * 1e12:.3f}")
+        print(f"spe_fit_first_{tag} = {result['spe_first']}")
         print(f"gain_{tag} = {result['gain']:.4f}")
         print(f"movement_{tag}_ps = {result['movement'] * 1e12:.3f}")
         print(f"closing_error_{tag}_ps = {result['closing_error'] * 1e12:.3f}")

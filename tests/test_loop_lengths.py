@@ -255,7 +255,8 @@ def test_settling_result_known_decay(gain, amplitude, settled):
     waves, enable_at, stop = settling_waves(errors, [0, 0, 0, 1, 1, 1])
     result = dll.settling_result({"vdd": 0.7}, dll.ENDS[0], waves, enable_at, stop)
     assert result["movement"] == pytest.approx(np.ptp(errors[-20:]), abs=0.02 * PS)
-    assert result["spe"] == pytest.approx(np.mean(errors[-20:]), abs=0.02 * PS)
+    assert result["spe"] == pytest.approx(0.2 * PS, abs=0.02 * PS)
+    assert result["spe_window"] == pytest.approx(np.mean(errors[-20:]), abs=0.02 * PS)
     assert result["gain"] == pytest.approx(gain, rel=0.05)
     assert result["word_ok"] and result["settled"] == settled
 
