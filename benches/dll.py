@@ -1084,6 +1084,14 @@ def decay_asymptote(errors):
     return float(decay["c"]), begin + 1
 
 
+def worst_static_phase_error(values):
+    """Largest magnitude of the static phase errors of the ends. One that is not a number raises."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError(f"static phase errors {values.tolist()}, a finite one at each end needed")
+    return float(np.max(np.abs(values)))
+
+
 def settled_error(errors, name):
     """decay_asymptote, or NaN with the reason logged, which fails the end."""
     try:
@@ -1629,13 +1637,15 @@ def report_two_runs(ends, cost, devices, settling_devices):
         "right sign)")
     print(f"locked = {locked}")
 
-    if all(np.isfinite(item["settle"]["spe"]) for item in ends):
-        worst = max(ends, key=lambda item: abs(item["settle"]["spe"]))
-        log(f"spe_ps comes from the settling run, the error its decay settles to, from the fit of its later part, "
-            f"largest magnitude at {worst['end']['name']}")
-        print(f"spe_ps = {abs(worst['settle']['spe']) * 1e12:.3f}")
+    try:
+        worst = worst_static_phase_error([item["settle"]["spe"] for item in ends])
+    except measure.MeasurementError as error:
+        log(f"spe_ps cannot be given, the decay of a settling run could not be fitted to its static phase error "
+            f"({error})")
     else:
-        log("spe_ps cannot be given, the decay of a settling run could not be fitted to its static phase error")
+        log("spe_ps comes from the settling run, the error its decay settles to from the fit of its later part, "
+            "largest magnitude over the ends")
+        print(f"spe_ps = {worst * 1e12:.3f}")
     log(f"spe_window_ps is the mean of the settling run's last {LOCK_WINDOW} errors, largest magnitude, for design")
     print(f"spe_window_ps = {max(abs(item['settle']['spe_window']) for item in ends) * 1e12:.3f}")
 
@@ -1829,10 +1839,10 @@ def main():
 def report(results, devices):
     """Row figures first, then the figures of each reference end for design."""
     print(f"locked = {int(all(result['locked'] for result in results))}")
-    if all(np.isfinite(result["spe"]) for result in results):
-        print(f"spe_ps = {max(abs(result['spe']) for result in results) * 1e12:.3f}")
-    else:
-        log("spe_ps cannot be given, the decay of a run could not be fitted to its static phase error")
+    try:
+        print(f"spe_ps = {worst_static_phase_error([result['spe'] for result in results]) * 1e12:.3f}")
+    except measure.MeasurementError as error:
+        log(f"spe_ps cannot be given, the decay of a run could not be fitted to its static phase error ({error})")
     print(f"spe_window_ps = {max(abs(result['spe_window']) for result in results) * 1e12:.3f}")
     bandwidth = max(measure.bandwidth_hz(result["gain"], end["freq"]) for result, end in zip(results, ENDS))
     print(f"bandwidth_mhz = {bandwidth / 1e6:.3f}")
