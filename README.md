@@ -31,7 +31,7 @@ matching, and the top holds the phase interpolator at code 72.
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.30 ps | 1.07 ps | 0.29 ps | settling run of the two-run form, CI run |
+| Static phase error | 5 ps | 0.30 ps | 1.07 ps | 0.29 ps | settling run of the two-run form, CI run, mean of its last 20 errors (the bench now reads the asymptote of the decay) |
 | Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.3 MHz | 26.0 MHz | settling run of the two-run form, CI run |
 | Model against transistors, steady decay of the same start | 20 % | 9.41 % | 6.45 % | 16.61 % | the model's own cycle equations and the ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked, interpolator running | 20 mW | 2.61 mW | | | ten-cycle transistor run, CI run |
@@ -92,7 +92,9 @@ cores. `doc/plots/lock_transient.png` comes from that run.
 
 Its supply power at 4.0 GHz out was 2.44 mW, and the output period spread at lock was 0.33 ps at 1.0 GHz
 and 0.69 ps at 0.75 GHz. The first 55 cycles at 1.0 GHz moved 0.85 ps over their last 20, so the run was
-repeated with 74 cycles, the length that the first run's decay asked for.
+repeated with 74 cycles, the length that the first run's decay asked for. The static phase error of that
+run is the mean of its last 20 errors. `make sim` now gives the asymptote of the decay in its place, as the
+loop bench does, with the mean beside it (`spe_window_ps`), and has not been run since.
 
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
@@ -109,14 +111,20 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 |---|---|---|
 | Model | The model bench's line and pump measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window, or at three points nearer the window end where the runs' starts need them |
 | Line fit | Short line of the model step, and the smooth behavioural line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
-| Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, static phase error and G from the settling |
+| Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, G from the settling, and the static phase error that the decay settles to, with the mean of the last 20 errors beside it |
 | Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, with `chgtol=1e-16` at a 2 ps step at tt and 3 ps at ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, the steady decay of the transistor loop, G and the static phase error of its fit, tap spacings, combiner delays and power |
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from
 the model's G at the lock point with a margin of 1.1, at most 160 cycles. The run halts every two cycles
 from three fifths of that length on and ends at the first halt where it has settled, and a run that has
-not settled at its full length runs once more from the smaller of its own G and the ten-cycle G.
+not settled at its full length runs once more from the smaller of its own G and the ten-cycle G. A run
+that ends once settled still holds part of its decay in its last 20 errors, so the static phase error is
+the constant c of a fit of e_n = c + a r^n to the later part of the decay, from the first error whose
+distance from the mean of the last 20 has fallen to a quarter of its largest. The bench prints the mean of the last 20 errors
+beside it (`spe_window_ps`), and an end whose fit fails or gives no finite c fails. You can run every
+settling run at 160 cycles with no halt, by hand, with `benches/dll.py loop --corner CORNER --full-settling`,
+which signoff never sets (see the design note on the two-run form).
 
 The ten-cycle run must show a line that moved by less than 0.2 ps over the two cycles before pd_en rises
 (see the design note on the start of the ten-cycle runs), and a short line within 2 % of the whole top's
