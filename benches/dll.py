@@ -707,8 +707,8 @@ def analyse_settling(settings, end, waves, enable_at, stop):
     periods = measure.divided_periods(time_axis[mask], waves["v(clk_out)"][mask], half)
     return {
         "locked": locked, "word_ok": word_ok, "counts": counts, "movement": movement, "spe": spe,
-        "spe_window": spe_window, "spe_first": spe_first, "gain": gain, "amplitude": amplitude, "first": first, "closing_error": float(np.mean(closing)), "errors": errors, "power": supply_power(settings, waves,
-                                                                                           window_start),
+        "spe_window": spe_window, "spe_first": spe_first, "gain": gain, "amplitude": amplitude, "first": first,
+        "closing_error": float(np.mean(closing)), "errors": errors, "power": supply_power(settings, waves, window_start),
         "period_pp": measure.peak_to_peak(periods["all"]), "vctrl_end": float(waves["v(vctrl)"][-1]),
     }
 
@@ -1077,7 +1077,11 @@ def decay_asymptote(errors):
     largest = int(np.argmax(distance))
     if not distance[largest] > 0:
         raise measure.MeasurementError("phase errors are constant, no decay to fit")
-    begin = largest + int(np.flatnonzero(distance[largest:] <= ASYMPTOTE_SHARE * distance[largest])[0])
+    near = np.flatnonzero(distance[largest:] <= ASYMPTOTE_SHARE * distance[largest])
+    if len(near) == 0:
+        raise measure.MeasurementError(f"the errors never come within {ASYMPTOTE_SHARE:g} of their largest distance "
+                                       f"from the last window's mean")
+    begin = largest + int(near[0])
     decay = measure.settling(later[begin:])
     if not np.isfinite(decay["c"]):
         raise measure.MeasurementError("the static phase error of the decay fit is not a number")

@@ -77,6 +77,7 @@ def test_asymptote_with_a_moving_ratio(first_gain, last_gain, amplitude):
     np.concatenate([stopped_decay(0.046, 16 * PS, 0.7 * PS, 60)[:-1], [np.nan]]),
     np.concatenate([stopped_decay(0.046, 16 * PS, 0.7 * PS, 60)[:30], [np.inf], stopped_decay(0.1, PS, 0, 29)]),
     np.full(60, 0.7 * PS),
+    np.concatenate([[0.0, 3 * PS], np.tile([PS, -PS], 20)]),
     np.ones((2, 40)) * PS,
 ])
 def test_asymptote_refuses_short_or_garbled(errors):

@@ -42,6 +42,7 @@ the model's G at the lock point. It is the number of cycles for the decay from t
 0.4 ps, times a margin of 1.1, plus the 20-cycle lock window and four cycles, at most 160. The run halts
 every two cycles from three fifths of that length on, the bench judges the settling criterion on the
 waves so far at each halt, and the run ends at the first halt where it is met (cost note, fourth round).
+Its static phase error is the asymptote of its decay (section Static phase error at its asymptote).
 Where it does not settle at its full length, it runs once
 more, with its length taken the same way from the slower of its own G and the G of the ten-cycle run,
 and from its fitted amplitude. G of a run is fitted from its largest
@@ -76,7 +77,8 @@ pd_en rises before the eighth, which releases the PFD at its tap 4 edge, as in t
 sides give a steady decay G = 1 - r, where r is the ratio by which the phase errors e_n fall a cycle from
 pairing 1 on toward a static phase error e_s, from a least-squares line through log |e_n - e_s| over the
 same ten pairings. Pairing 0 carries no correction. The transistor side takes e_s from the settling run,
-which holds the same PFD, pump and bias on transistors (the row `static_phase_error`). The model side
+which holds the same PFD, pump and bias on transistors (the row `static_phase_error`, the asymptote of
+its decay). The model side
 takes its own, the error it reaches after 800 more cycles. The row is the larger of
 |G_model_run - G_steady| / G_steady over the two ends, with its limit of 20 %. The model corrects the
 line within the cycle of each pump pulse and carries no delay of the correction through the bias, because
@@ -109,6 +111,102 @@ static phase error from a pump mismatch, the worst end in both orders, and a gar
 does not settle, which give no figure. It checks the steady decay against known decays, the largest root of lagged decays
 within 2 %, the 0.87 GHz run and the ss series of the fit note, half and double G, the static phase error
 it is measured against, and garbled input.
+
+## Static phase error at its asymptote
+
+The settling run ends at the first halt where its phase error moved by less than 0.5 ps over the last
+20 reference cycles. The mean of those 20 errors, the row's figure before, still holds part of the
+decay. In the CI run at commit 273b7bb it read 1.066 ps at ss, where runs of the full planned length had
+read 0.719 to 0.727 ps, and 0.271 ps at 0.87 GHz against 0.188 and 0.190 ps. The runs of the planned
+length, about 99 cycles at ss, still held part of the decay as well. At 1.0 GHz the errors of the full
+run at ss below average 0.707 ps over pairings 80 to 99 and 0.504 ps over the last 20 of 160. The row
+`static_phase_error` now reads the error that the decay settles to, the constant c of a fit of
+e_n = c + a r^n to the settling run's errors (`decay_asymptote` in `benches/dll.py`, with
+`measure.settling`). The bench prints the window mean beside it.
+
+| Printed figure | What it is |
+|---|---|
+| `spe_ps` | The row, the asymptote of the larger magnitude over both ends |
+| `spe_settling_END_ps` | Asymptote of the end's settling run |
+| `spe_window_END_ps`, `spe_window_ps` | Mean of the last 20 errors of the end, and its larger magnitude over both ends |
+| `spe_fit_first_END` | Pairing after enable where the fit of the asymptote begins |
+| `settling_cycles_early_END`, `spe_early_END_ps`, `spe_window_early_END_ps` | Full runs by hand only. The cycle of the first halt where a run halted as under signoff ends, and both forms there |
+
+A fit that fails, a series too short or with an error that is not a number, or a constant that is not
+finite leaves the end without a static phase error. The end then has not settled, so `locked` is 0, the
+bench prints no `spe_ps`, and the steady decay of the ten-cycle run, which is measured toward the
+asymptote, gives no `model_error_pct`. The window mean never stands in for the asymptote. `make sim`
+(`benches/dll.py whole`) gives the same asymptote with the window mean beside it, and has not been run
+with it.
+
+### Where the fit begins
+
+G of the settling run still comes from the fit over the whole decay from its largest error after the
+first pairing (`decay_fit`), because it sets the bandwidth and the run lengths. The asymptote comes from
+a second fit of the same form that begins at the first pairing after the largest error whose distance
+from the mean of the last 20 errors has fallen to a quarter of the largest distance. The ratio of the
+decay moves as the control moves toward lock, and the first cycles carry the part of each correction
+that reaches the later launches. One ratio fitted over the whole decay is set by its large early errors,
+and its constant takes up the difference in the tail. The table gives c of each start of the fit on the
+errors up to the first settled halt of the full runs below, against the window mean of the same run at
+160 cycles, which moved by at most 0.013 ps. These figures were worked out from the errors that the runs
+logged, with `decay_asymptote` and `measure.settling`.
+
+| Fit begins at | ss 1.0 GHz | ss 0.75 GHz | tt 1.0 GHz | tt 0.75 GHz |
+|---|---|---|---|---|
+| Largest error after the first pairing (the fit of G) | 0.584 ps | 0.051 ps | 0.020 ps | -0.247 ps |
+| Half the largest distance | 0.533 ps | 0.131 ps | -0.052 ps | -0.179 ps |
+| A quarter, the bench's choice | 0.531 ps | 0.170 ps | -0.099 ps | -0.107 ps |
+| An eighth | 0.518 ps | 0.189 ps | -0.102 ps | -0.092 ps |
+| Window mean of the last 20 errors at the halt | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
+| Window mean of the last 20 errors at 160 cycles | 0.504 ps | 0.196 ps | -0.003 ps | -0.123 ps |
+
+The fit over the whole decay lies up to 0.145 ps from the settled error, and the later starts lie within
+0.1 ps at every end. Half leaves 0.065 ps at ss and 0.75 GHz. A quarter and an eighth differ by at most
+0.019 ps, and a quarter keeps more of the decay in the fit. The quarter was chosen before these runs. At
+tt and 1.0 GHz the later starts lie 0.05 to 0.1 ps off, because the ratio of the decay falls from 0.92 a
+cycle at pairing 25 to 0.88 at pairing 60 and 0.85 at pairing 70, after the halt at 59, which no fit of
+the errors before the halt can follow. The tests in `tests/test_static_phase_error.py` hold decays whose
+G moves by 8 to 9 %, where the fit over the whole decay misses c by more than twice the later fit.
+
+### Both forms on full settling runs
+
+A full settling run does not halt. It runs 160 cycles, the bench's longest, and the bench also judges
+its waves at the halts of the run that signoff would make, so the early-ending figures come from the same
+waves. The runs below are `build/venv/bin/python benches/dll.py loop --corner CORNER --full-settling`
+(ss on commit d015a9e, tt on b3581f2) and `signoff sim signoff/dll.toml loop --corner CORNER` (ss on
+d015a9e, tt on 7723ed9), with the schematic netlists (1405 transistors in the top, 361 in the settling
+run). The bench code of the three commits differs only in how `spe_ps` is printed. The option `--full-settling` is refused
+under signoff and outside `loop`.
+
+| Figure | ss 1.0 GHz | ss 0.75 GHz | tt 1.0 GHz | tt 0.75 GHz |
+|---|---|---|---|---|
+| Full run, 160 cycles: window mean of the last 20 errors | 0.504 ps | 0.196 ps | -0.003 ps | -0.123 ps |
+| Full run: asymptote | 0.494 ps | 0.194 ps | -0.014 ps | -0.121 ps |
+| Full run: movement over the last 20 cycles | 0.013 ps | 0.002 ps | 0.000 ps | 0.000 ps |
+| Same run at its first settled halt: cycle, asymptote | 78, 0.531 ps | 74, 0.170 ps | 59, -0.099 ps | 50, -0.107 ps |
+| Same run at that halt: window mean | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
+| Signoff run: cycles, asymptote (`spe_settling_END_ps`) | 78, 0.531 ps | 74, 0.170 ps | 59, -0.099 ps | 50, -0.107 ps |
+| Signoff run: window mean (`spe_window_END_ps`) | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
+| Asymptote at the halt against the full run's window mean | 0.027 ps | 0.026 ps | 0.096 ps | 0.016 ps |
+| Window mean at the halt against the full run's window mean | 0.562 ps | 0.358 ps | 0.210 ps | 0.177 ps |
+
+| Row or figure | ss, signoff run | ss, full run | tt, signoff run | tt, full run |
+|---|---|---|---|---|
+| locked | 1 | 1 | 1 | 1 |
+| spe_ps (asymptote) | 0.531 | 0.494 | 0.107 | 0.121 |
+| spe_window_ps | 1.066 | 0.504 | 0.300 | 0.123 |
+| bandwidth_mhz | 8.349 | 8.206 | 15.027 | 14.628 |
+| model_error_pct | 5.59 | 5.52 | 8.71 | 8.77 |
+| rail_flagged_cycles | 0 | 0 | 0 | 0 |
+| CPU of the bench | 994.9 s | 1418.5 s | 1161.6 s | 1597.3 s |
+
+At ss both forms agree within 0.027 ps at both ends, inside the 0.1 ps of the review, where the window
+mean at the halt lay 0.36 to 0.56 ps off. At tt the 1.0 GHz end agrees within 0.096 ps, for the reason
+given above. The signoff runs halted at the same cycles as the full runs judged, with the same figures.
+model_error_pct moved from 6.45 % at ss and 9.41 % at tt in the CI run at 273b7bb to 5.59 and 8.71 %,
+because the steady decay of each ten-cycle run is now measured toward the asymptote. The settling runs at ff, ss_wire and
+the crossings have not been run with this form, and their figures come from the next CI run.
 
 ## Results of the model-run comparison
 
