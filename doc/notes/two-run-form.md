@@ -126,7 +126,7 @@ e_n = c + a r^n to the settling run's errors (`decay_asymptote` in `benches/dll.
 
 | Printed figure | What it is |
 |---|---|
-| `spe_ps` | The row, the asymptote of the larger magnitude over both ends |
+| `spe_ps` | The row, the larger magnitude of the asymptotes of both ends |
 | `spe_settling_END_ps` | Asymptote of the end's settling run |
 | `spe_window_END_ps`, `spe_window_ps` | Mean of the last 20 errors of the end, and its larger magnitude over both ends |
 | `spe_fit_first_END` | Pairing after enable where the fit of the asymptote begins |
@@ -176,18 +176,18 @@ its waves at the halts of the run that signoff would make, so the early-ending f
 waves. The runs below are `build/venv/bin/python benches/dll.py loop --corner CORNER --full-settling`
 (ss on commit d015a9e, tt on b3581f2) and `signoff sim signoff/dll.toml loop --corner CORNER` (ss on
 d015a9e, tt on 7723ed9), with the schematic netlists (1405 transistors in the top, 361 in the settling
-run). The bench code of the three commits differs only in how `spe_ps` is printed. The option `--full-settling` is refused
-under signoff and outside `loop`.
+run). The bench code of the three commits differs only in how `spe_ps` is printed. The option
+`--full-settling` is refused under signoff and outside `loop`.
 
 | Figure | ss 1.0 GHz | ss 0.75 GHz | tt 1.0 GHz | tt 0.75 GHz |
 |---|---|---|---|---|
-| Full run, 160 cycles: window mean of the last 20 errors | 0.504 ps | 0.196 ps | -0.003 ps | -0.123 ps |
-| Full run: asymptote | 0.494 ps | 0.194 ps | -0.014 ps | -0.121 ps |
-| Full run: movement over the last 20 cycles | 0.013 ps | 0.002 ps | 0.000 ps | 0.000 ps |
-| Same run at its first settled halt: cycle, asymptote | 78, 0.531 ps | 74, 0.170 ps | 59, -0.099 ps | 50, -0.107 ps |
-| Same run at that halt: window mean | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
-| Signoff run: cycles, asymptote (`spe_settling_END_ps`) | 78, 0.531 ps | 74, 0.170 ps | 59, -0.099 ps | 50, -0.107 ps |
-| Signoff run: window mean (`spe_window_END_ps`) | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
+| Window mean of the last 20 errors, full run of 160 cycles | 0.504 ps | 0.196 ps | -0.003 ps | -0.123 ps |
+| Asymptote, full run | 0.494 ps | 0.194 ps | -0.014 ps | -0.121 ps |
+| Movement over the last 20 cycles, full run | 0.013 ps | 0.002 ps | 0.000 ps | 0.000 ps |
+| Cycle and asymptote at the full run's first settled halt | 78, 0.531 ps | 74, 0.170 ps | 59, -0.099 ps | 50, -0.107 ps |
+| Window mean at that halt | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
+| Cycles and asymptote of the signoff run (`spe_settling_END_ps`) | 78, 0.531 ps | 74, 0.170 ps | 59, -0.099 ps | 50, -0.107 ps |
+| Window mean of the signoff run (`spe_window_END_ps`) | 1.066 ps | -0.162 ps | 0.207 ps | -0.300 ps |
 | Asymptote at the halt against the full run's window mean | 0.027 ps | 0.026 ps | 0.096 ps | 0.016 ps |
 | Window mean at the halt against the full run's window mean | 0.562 ps | 0.358 ps | 0.210 ps | 0.177 ps |
 
@@ -201,12 +201,13 @@ under signoff and outside `loop`.
 | rail_flagged_cycles | 0 | 0 | 0 | 0 |
 | CPU of the bench | 994.9 s | 1418.5 s | 1161.6 s | 1597.3 s |
 
-At ss both forms agree within 0.027 ps at both ends, inside the 0.1 ps of the review, where the window
-mean at the halt lay 0.36 to 0.56 ps off. At tt the 1.0 GHz end agrees within 0.096 ps, for the reason
+At ss both forms agree within 0.027 ps at both ends, inside the 0.1 ps that finding 41 of the design
+review asks for, where the window mean at the halt lay 0.36 to 0.56 ps off. At tt the 1.0 GHz end agrees within 0.096 ps, for the reason
 given above. The signoff runs halted at the same cycles as the full runs judged, with the same figures.
 model_error_pct moved from 6.45 % at ss and 9.41 % at tt in the CI run at 273b7bb to 5.59 and 8.71 %,
-because the steady decay of each ten-cycle run is now measured toward the asymptote. The settling runs at ff, ss_wire and
-the crossings have not been run with this form, and their figures come from the next CI run.
+because the steady decay of each ten-cycle run is now measured toward the asymptote. The loop bench has
+not run with this form at ff, at ss_wire or at the crossings, and its figures at ff and ss_wire come from
+the next CI run.
 
 ## Results of the model-run comparison
 
