@@ -204,7 +204,7 @@ run). The bench code of the three commits differs only in how `spe_ps` is printe
 At ss both forms agree within 0.027 ps at both ends, inside the 0.1 ps that finding 41 of the design
 review asks for, where the window mean at the halt lay 0.36 to 0.56 ps off. At tt the 1.0 GHz end agrees within 0.096 ps, for the reason
 given above. The signoff runs halted at the same cycles as the full runs judged, with the same figures.
-The signoff run at ss ran once more on commit 46fdff2, the bench code of this section's end, and printed
+The signoff run at ss ran once more on commit 46fdff2, which holds the final bench code, and printed
 the same figures in 1001.9 CPU s.
 model_error_pct moved from 6.45 % at ss and 9.41 % at tt in the CI run at 273b7bb to 5.59 and 8.71 %,
 because the steady decay of each ten-cycle run is now measured toward the asymptote. The loop bench has
