@@ -899,13 +899,14 @@ def sample_word(waves, moment, half):
 
 
 def enable_time(period):
-    """Rise of pd_en a quarter period after the third launch leaves tap 0.
+    """Rise of pd_en in a settling run, after the quiet time and fill of a ten-cycle run.
 
-    The bias comes up from uic during the first launch, so the first launch is short and the second fills
-    the line at its settled delay. The time lies between the edges that the PFD pairs, and a PFD that
-    retimes pd_en on tap 4 is released by the next tap 4 edge.
+    The pump's replica amplifier comes up from uic more slowly than the bias. At ss_cold its output was
+    still 150 mV off when pd_en rose after the third launch, and the weak up source pulled the control
+    4 mV further than the loop over the first three pairings, which raised G of the settling run from
+    0.066 to 0.0975 at 1.0 GHz. It settles within 6.6 ns there (note on the settling gain at ss_cold).
     """
-    return grid(period / 4 + 2 * period + period / 8 + period / 4)
+    return fill_enable_time(period)
 
 
 def settling_step(settings):
@@ -924,12 +925,12 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost):
     mode = 0 if end["start"] < 1.0 else 1
     enable_at = enable_time(period)
     stop = enable_at + cycles * period + period / 2
-    body = smooth_parameters(fit) + sources(settings, end, [(0, sweep["band"])], mode, enable_at)
+    body = smooth_parameters(fit) + sources(settings, end, [(0, sweep["band"])], mode, enable_at, quiet=QUIET)
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
     folder = spice.work_folder(f"loop_settling_{end['name']}")
     counts = settling_checks(cycles)
     ends = [enable_at + count * period + period / 2 for count in counts]
-    halts = [reference_corner_after(period, moment) for moment in ends]
+    halts = [reference_corner_after(period, moment, QUIET) for moment in ends]
     log(f"{end['name']}: settling run from band {sweep['band']} at {start['vctrl']:.4f} V "
         f"(behavioural line at {end['start']:.2f} of a period), mode {mode}, at most {cycles} cycles, "
         f"checked every {SETTLING_CHECK_EVERY} cycles from cycle {counts[0] if counts else cycles}")
