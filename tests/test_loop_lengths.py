@@ -293,6 +293,19 @@ def test_reference_corner_after_the_quiet_time():
     assert dll.reference_corner_after(1e-9, 10.1e-9, quiet=1.5e-9) == pytest.approx(10.75e-9, abs=1e-18)
 
 
+@pytest.mark.parametrize("end", dll.ENDS, ids=[end["name"] for end in dll.ENDS])
+def test_settling_enable_after_the_pump_settles(end):
+    period = dll.period_of(end)
+    enable_at = dll.enable_time(period)
+    print(f"{end['name']}: pd_en of the settling run at {enable_at * 1e9:.3f} ns, as in the ten-cycle run")
+    assert enable_at == dll.fill_enable_time(period)
+    # The pump's replica amplifier settled within 6.6 ns of the uic start at ss_cold.
+    assert enable_at > 6.6e-9 + period
+    # Between the tap 0 edge of launch FILL_CYCLES - 1 and the next one
+    launch = dll.QUIET + period / 4 + (dll.FILL_CYCLES - 1) * period
+    assert launch < enable_at < launch + period / 2
+
+
 def test_run_with_checks_keeps_the_deck_save(tmp_path):
     print("the deck's .save holds in a run with halts, so a vector it leaves out cannot be written")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
