@@ -270,7 +270,49 @@ so the spread at lock of 3.19 ps there comes from tap spacings of a line 1.6 % o
 the ten-cycle run, is 12.6 %. Its phase errors fell from 17.0 to 7.4 ps over the first three pairings
 and then decayed at a local G of 0.065 to 0.069 from the fourth pairing on, as the ten-cycle run and the
 model do. The settling fit starts at the largest error after the first pairing and fits one decay, so
-the fast first drop raises its G. What makes the first drop fast at this crossing was not traced.
+the fast first drop raises its G. What makes the first drop fast at this crossing was not traced. The
+third and fourth runs below trace it to the pump's start-up.
+
+### Third and fourth runs, the settling run's enable
+
+The loop bench ran twice more by hand at ss_cold, with `build/venv/bin/python benches/dll.py loop --corner
+ss_cold`, first on commit 86eb74c and then on commit 0888441, whose settling run raises pd_en after the
+quiet time and eight fill launches of the ten-cycle runs in place of after the third launch (note on the
+settling gain at ss_cold). Both ran on the schematic netlists (1405 transistors in the top, 361 in the
+settling run), beside other loop benches on the 8 cores. Only the settling runs differ between them. Both
+locked at both ends.
+
+| Figure | ss_cold on 86eb74c | ss_cold on 0888441 |
+|---|---|---|
+| locked (both ends, both runs) | 1 | 1 |
+| spe_ps, settling run | 0.751 | 0.736 |
+| bandwidth_mhz, settling run | 15.511 | 11.779 |
+| model_error_pct | 14.37 | 14.36 |
+| power_mw at 1.0 GHz | 1.6654 | 1.6654 |
+| Band, control at lock, 1.0 and 0.75 GHz | 0, 0.3473 V and 4, 0.3419 V | the same |
+| Fit error of the behavioural line, 1.0 and 0.75 GHz | 0.26, 0.29 % | the same |
+| Settling cycles, movement over the last 20 | 61 and 62, 0.47 and 0.48 ps | 71 and 60, 0.45 and 0.47 ps |
+| Movement over the two cycles before pd_en rises, 1.0 and 0.75 GHz | 0.017, 0.029 ps | the same |
+| Short line against the whole top, 1.0 and 0.75 GHz | -1.10, -1.66 % | the same |
+| Measured start offset, 1.0 and 0.75 GHz | +19.26, -63.20 ps | the same |
+| Steady G of the ten-cycle run, 1.0 and 0.75 GHz | 0.0638, 0.1166 | the same |
+| Steady G of the model run, 1.0 and 0.75 GHz | 0.0679, 0.0999 | the same |
+| G of the settling run, 1.0 and 0.75 GHz | 0.0975, 0.0975 | 0.0693, 0.0987 |
+| G of the ten-cycle fit, 1.0 and 0.75 GHz | 0.0633, 0.1118 | the same |
+| Static phase error of the ten-cycle fit, 1.0 and 0.75 GHz | 1.06, -0.79 ps | the same |
+| Tap spacing spread in the tail, 1.0 and 0.75 GHz | 0.36, 1.93 ps | the same |
+| Output period spread at lock from the tail's spacings and combiner delays, 1.0 and 0.75 GHz | 0.80, 2.99 ps | the same |
+| Phase error left in the last ten-cycle pairing, 1.0 and 0.75 GHz | 11.33, -22.24 ps | the same |
+| CPU seconds | 1139.7 | 1186.8 |
+
+On 86eb74c the settling G at 1.0 GHz lay 53 % above the ten-cycle run's steady decay and 44 % above the
+model's run, as in the second run above. Its errors fell from 17.6 to 7.9 ps over the first three
+pairings and then by 0.934 to 0.945 a cycle. The pump's replica amplifier had not settled from the uic
+start when pd_en rose, and its weak up source pulled the control down 4.4 mV over those pairings. On
+0888441 the settling G lies 8.6 % above the steady decay and 2.1 % above the model's run at 1.0 GHz, and
+15.4 % under the steady decay and 1.2 % under the model's run at 0.75 GHz. The 0.75 GHz end now sets
+bandwidth_mhz. The output period spread at lock at 0.75 GHz (2.99 ps) again comes from a tail 22 ps from
+lock, so the open item below stands.
 
 ## Open items
 

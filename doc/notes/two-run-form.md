@@ -37,7 +37,11 @@ the short line at its lock, each from a quadratic in log delay through its three
 settling run against G of the ten-cycle run is the check of the whole settling loop at lock.
 
 The settling run starts 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, so that both ends
-start their decay from about 16 ps after the first pairing (cost note, third round). Its length comes from
+start their decay from about 16 ps after the first pairing (cost note, third round). Its reference stays
+low for 1.5 ns and eight launches fill the line before pd_en rises, as in the ten-cycle runs, because the
+pump's replica amplifier settles from the uic start more slowly than the bias. Enabled after the third
+launch, the unsettled pump raised the settling G at ss_cold from 0.069 to 0.0975 (note on the settling
+gain at ss_cold). Its length comes from
 the model's G at the lock point. It is the number of cycles for the decay from the starting offset to
 0.4 ps, times a margin of 1.1, plus the 20-cycle lock window and four cycles, at most 160. The run halts
 every two cycles from three fifths of that length on, the bench judges the settling criterion on the

@@ -1,0 +1,134 @@
+# Settling gain at ss_cold
+
+## What was seen
+
+At ss devices, -40 °C, 0.665 V and passives at 1.15 (the crossing `ss_cold`), the loop bench locked at
+both reference ends, but at 1.0 GHz in band 0 the settling run read G 0.0975. The ten-cycle run on
+transistors decayed by 0.9362 a cycle (G 0.0638), and the model's run from the same start by G 0.0679.
+The behavioural line was within 0.26 % of the short line and its delay gain at lock within 1.8 %. The
+design review's finding 43 reports these figures, and an earlier run on commit 27a8449 read 0.0916 there
+(crossings note). So at this crossing the settling run, which sets the rows `bandwidth_loop` and
+`static_phase_error`, did not stand for the transistor loop.
+
+The run was repeated with `build/venv/bin/python benches/dll.py loop --corner ss_cold` on commit 86eb74c,
+with the schematic netlists, and gave the same figures to the last digit (table below).
+
+## Experiments
+
+Each short deck below is a copy of that run's settling deck at one end, with one change, run for 16
+reference cycles after pd_en rises at a 3 ps step. You make them with
+`build/venv/bin/python scripts/settling_start.py DECK NAME [--delay SECONDS] [--loads SCALE] [--initial LINE]`,
+which also saves the pump's replica amplifier output (`xtop.xcp.vbp`) and prints, for each pairing, the
+phase error, its ratio to the one before, the launch's line delay and the control. Every run here was made
+on commit 86eb74c's circuits and bench, at ss_cold.
+
+### Where the fast decay sits
+
+The settling run at 1.0 GHz read these phase errors in its first ten pairings, in ps.
+
+| Pairing | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Error | 17.59 | 14.16 | 9.85 | 7.86 | 7.18 | 6.71 | 6.28 | 5.88 | 5.51 | 5.16 |
+| Ratio to the one before | | 0.805 | 0.696 | 0.798 | 0.914 | 0.934 | 0.936 | 0.937 | 0.937 | 0.937 |
+
+From the fifth pairing on the errors fall by 0.934 to 0.945 a cycle, as the ten-cycle run does (0.9335
+to 0.9400). The bench's fit of one decay and a constant begins at the largest error after the first
+pairing. Begun at pairings 1, 2, 3, 4 and 5 of this run it reads G 0.0975, 0.0747, 0.0676, 0.0664 and
+0.0660. So the high G comes from the fast fall over pairings 1 to 3, and the loop's own decay agrees.
+
+### Candidates
+
+| Candidate | Deck or data | Figure | Verdict |
+|---|---|---|---|
+| Control range of the fit | Short line of band 0, delay gain from the bench's quadratic in log delay | 2.15 ps/mV at the settling start (0.3527 V), 2.22 at lock (0.3473 V), 2.04 at the ten-cycle run's held control (0.3621 V) and 2.08 at its end (about 0.3585 V) | 5 to 9 % apart, against 53 %, not the cause |
+| Model's G over the same range | Loop bench figures | 0.0683 at lock, 0.0663 at the held control | 3 % apart, not the cause |
+| Start of the fit | Settling run above, fit begun later | 0.0975 from pairing 1, 0.0664 from pairing 4 | the fast fall sets G |
+| Bias settling from uic | Line delay of each launch before enable | 982.40 ps for the second launch, 982.35 to 982.44 ps for the next ten (deck with pd_en 10 ns later) | the bias had settled by the second launch |
+| Pump at start-up | Pump replica amplifier output and control at each pairing | 0.461 V at pairing 0, 0.391 and 0.323 V at pairings 1 and 2, 0.308 V from pairing 3 on. The control fell 4.4 mV over pairings 0 to 3 and then 0.2 mV a pairing | the cause |
+| Smooth line's load on vbn and vbp | AC run of one scaled transistor stage, in low and high | 15.5 fF on vbn and 47.9 fF on vbp at tt, 13.1 and 38.9 fF at ss_cold, against 2.0 and 9.0 fF a stage in the smooth line | the smooth line loads the bias 5 to 8 times too little, see below |
+
+### Short decks
+
+| Deck at ss_cold | Change | Ratios of successive errors | Pump replica output at pairing 0 | CPU s |
+|---|---|---|---|---|
+| 1.0 GHz, as the bench | none, pd_en at 2.625 ns | 0.805, 0.696, 0.798, 0.914, then 0.934 to 0.943 | 0.461 V | 45.9 |
+| 1.0 GHz | `.ic` of the pump replica output at its settled 0.307 V | 0.795, 0.659, 0.654, 0.829, then 0.934 to 0.946 | 0.495 V | 36.8 |
+| 1.0 GHz | pd_en 10 ns later | 0.954, then 0.933 to 0.935 | 0.307 V | 67.1 |
+| 1.0 GHz | pd_en 5 ns later, after the eighth launch | same errors as 10 ns later within 0.01 ps | 0.307 V | 46.0 |
+| 1.0 GHz | smooth line's bias loads five times (160 and 720 fF) | first pairing -252.9 ps, the line had not filled; 0.932 to 0.935 from pairing 6 | 0.442 V | 38.9 |
+| 0.75 GHz, as the bench | none, pd_en at 3.499 ns | 1.106, 0.959, then 0.894 to 0.908 | 0.389 V | 46.9 |
+| 0.75 GHz | pd_en 6.67 ns later, after the eighth launch | 0.924, then 0.892 to 0.906 | 0.312 V | 60.8 |
+
+## Cause
+
+The settling run starts from uic and raised pd_en a quarter period after the third launch, at 2.6 ns at
+1.0 GHz. The pump's replica amplifier, which sets the gate of the up source (`Nupsrc`), comes up from uic
+with its 100 fF compensation capacitor to the supply uncharged, so its output starts at the supply. At
+ss_cold it falls from 0.66 V at about 70 mV/ns and reaches its settled 0.308 V only 6 ns after the start. Until then
+the up source is weak, so each pairing leaves net down charge on the control. Over the first three
+pairings the control fell 4.4 mV, against 1.4 mV in the deck with pd_en after the eighth launch, and
+at pairing 3 the error stood 6.8 ps under that deck's.
+
+At 1.0 GHz the run starts short, so that step falls the same way as the decay, and the fit that begins at
+pairing 1 reads it as a fast decay. At 0.75 GHz the run starts long, the step first makes the error larger
+(-25.3 to -28.0 ps), and the fit begins at that largest error, so the step moved G there by little. A
+`.ic` on the amplifier output does not help, because its inner nodes start at 0 V and drive it up again.
+
+The ten-cycle runs hold the reference low for 1.5 ns and fill the line for eight launches before pd_en
+rises, 9.1 ns after the start at 1.0 GHz, so their pump had settled.
+
+## Fix
+
+The settling run now raises pd_en at the time of the ten-cycle runs (`enable_time` in
+`benches/dll.py`). The reference stays low for 1.5 ns, eight launches fill the line, and pd_en rises a
+quarter period after launch 7 leaves tap 0. That is 9.125 ns at 1.0 GHz and 11.66 ns at 0.75 GHz, 3 ns
+or more after the pump settled at ss_cold. The short deck with pd_en after the eighth launch and no quiet
+time gave the same errors as one with pd_en 10 ns later, so the quiet time is margin. The settling G, its
+fit and the run length are unchanged. `tests/test_loop_lengths.py` checks that the settling run's pd_en
+rises at the ten-cycle run's time, later than 6.6 ns plus a period, between two tap 0 launches.
+
+The smooth line's bias loads were not changed. They come from an AC run of the stage before it was
+scaled five times, so the settling top's bias drives 5 to 8 times less gate load than the whole top's.
+In the short deck with five times the load the steady ratio stayed at 0.932 to 0.935, so the load does
+not move G at ss_cold. A heavier load slows the bias in the fit runs of the behavioural line, which wait
+only 0.8 ns after each control step, so a new load must be set together with those waits and checked at
+every corner.
+
+## Figures after
+
+The run `build/venv/bin/python benches/dll.py loop --corner ss_cold` on commit 0888441 (schematic
+netlists) gave these figures beside the run on commit 86eb74c.
+
+| Figure | 86eb74c | 0888441 |
+|---|---|---|
+| locked | 1 | 1 |
+| spe_ps, settling run | 0.751 | 0.736 |
+| bandwidth_mhz, settling run | 15.511 | 11.779 |
+| model_error_pct | 14.37 | 14.36 |
+| 1.0 GHz: G of the settling run, steady G of the ten-cycle run, steady G of the model run | 0.0975, 0.0638, 0.0679 | 0.0693, 0.0638, 0.0679 |
+| 1.0 GHz: settling G against the steady G and the model run | +52.8 %, +43.6 % | +8.6 %, +2.1 % |
+| 1.0 GHz: settling errors of pairings 0 to 4 | 17.59, 14.16, 9.85, 7.86, 7.18 ps | 17.65, 16.84, 15.74, 14.70, 13.72 ps |
+| 1.0 GHz: settling cycles, movement, static phase error | 61, 0.47 ps, 0.75 ps | 71, 0.45 ps, 0.74 ps |
+| 0.75 GHz: G of the settling run, steady G of the ten-cycle run, steady G of the model run | 0.0975, 0.1166, 0.0999 | 0.0987, 0.1166, 0.0999 |
+| 0.75 GHz: settling G against the steady G and the model run | -16.4 %, -2.4 % | -15.4 %, -1.2 % |
+| 0.75 GHz: settling cycles, movement, static phase error | 62, 0.48 ps, -0.15 ps | 60, 0.47 ps, -0.14 ps |
+| CPU of the settling runs, 1.0 and 0.75 GHz | 146.7, 184.8 s | 185.0, 198.3 s |
+| CPU of the bench | 1139.7 s | 1186.8 s |
+
+The ten-cycle runs and the model's runs did not change. The settling G now lies within 9 % of the
+transistors' steady decay and within 2.1 % of the model's run at 1.0 GHz, and within 16 % and 1.2 % at
+0.75 GHz. From the second pairing on, the settling run's errors fall by 0.933 to 0.937 a cycle at 1.0 GHz and by
+0.892 to 0.910 at 0.75 GHz. So the settling top now sits near the model's run at both ends, and what is
+left is the difference between the model and the whole top that the row `model_agreement` measures. The row `bandwidth_loop` at ss_cold now reads 11.8 MHz,
+from the 0.75 GHz end.
+
+## Left open
+
+- The smooth line's loads on vbn and vbp, see the fix.
+- The whole transistor loop (`benches/dll.py whole`) raises pd_en after five cycles from uic, at 5.25 ns
+  at 1.0 GHz. It runs at typical, where the pump was not measured at start-up.
+- The note on the slow-corner settling run names a start-up step at the first pairing at ss and 0.75 GHz.
+  Whether it came from the pump's start-up was not checked.
+- At 1.0 GHz the behavioural line before enable ran 982.4 ps, not the 990 ps that its start at 0.99 of a
+  period aims at, because the start control is interpolated along straight lines between the fit's
+  three points, 66 mV apart, on a curved delay. The run therefore starts from 17.6 ps.
