@@ -36,10 +36,11 @@ def variant(text, cycles, delay, loads, initial):
     period = float(re.search(r"pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\S+)\)", text).group(1))
     enable = pd_en_time(text)
     if delay:
+        # pd_en source moved, earlier where delay is negative
         moved = dll.grid(enable + delay)
-        text = text.replace(f"pwl(0.0000e+00 0.0 {enable:.4e} 0.0 {enable + dll.EDGE:.4e} 0.665)",
-                            f"pwl(0.0000e+00 0.0 {moved:.4e} 0.0 {moved + dll.EDGE:.4e} 0.665)")
-        if f"{moved:.4e}" not in text:
+        text, count = re.subn(rf"^(vpden pdensrc 0 pwl\(0\.0000e\+00 0\.0) {enable:.4e} 0\.0 {enable + dll.EDGE:.4e} ",
+                              rf"\g<1> {moved:.4e} 0.0 {moved + dll.EDGE:.4e} ", text, flags=re.M)
+        if count != 1:
             raise RuntimeError("pd_en was not moved")
         enable = moved
     if loads != 1.0:

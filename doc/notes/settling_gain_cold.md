@@ -63,9 +63,9 @@ pairing. Begun at pairings 1, 2, 3, 4 and 5 of this run it reads G 0.0975, 0.074
 
 The settling run starts from uic and raised pd_en a quarter period after the third launch, at 2.6 ns at
 1.0 GHz. The pump's replica amplifier, which sets the gate of the up source (`Nupsrc`), comes up from uic
-with its 100 fF compensation capacitor to the supply uncharged, so its output starts at the supply. At
-ss_cold it falls from 0.66 V at about 70 mV/ns and reaches its settled 0.308 V only 6 ns after the start. Until then
-the up source is weak, so each pairing leaves net down charge on the control. Over the first three
+with its 100 fF compensation capacitor to the supply uncharged, so its output starts at the supply.
+At ss_cold it falls from 0.66 V at about 70 mV/ns and reaches its settled 0.308 V only 6 ns after the
+start. Until then the up source is weak, so each pairing leaves net down charge on the control. Over the first three
 pairings the control fell 4.4 mV, against 1.4 mV in the deck with pd_en after the eighth launch, and
 at pairing 3 the error stood 6.8 ps under that deck's.
 
@@ -75,7 +75,8 @@ pairing 1 reads it as a fast decay. At 0.75 GHz the run starts long, the step fi
 `.ic` on the amplifier output does not help, because its inner nodes start at 0 V and drive it up again.
 
 The ten-cycle runs hold the reference low for 1.5 ns and fill the line for eight launches before pd_en
-rises, 9.1 ns after the start at 1.0 GHz, so their pump had settled.
+rises, 9.1 ns after the start at 1.0 GHz. Their pump therefore had 9.1 ns to settle, against the 6 ns
+it took in the settling top. Their decks do not save the pump's nodes, so this was not measured there.
 
 ## Fix
 
@@ -117,18 +118,60 @@ netlists) gave these figures beside the run on commit 86eb74c.
 
 The ten-cycle runs and the model's runs did not change. The settling G now lies within 9 % of the
 transistors' steady decay and within 2.1 % of the model's run at 1.0 GHz, and within 16 % and 1.2 % at
-0.75 GHz. From the second pairing on, the settling run's errors fall by 0.933 to 0.937 a cycle at 1.0 GHz and by
-0.892 to 0.910 at 0.75 GHz. So the settling top now sits near the model's run at both ends, and what is
-left is the difference between the model and the whole top that the row `model_agreement` measures. The row `bandwidth_loop` at ss_cold now reads 11.8 MHz,
-from the 0.75 GHz end.
+0.75 GHz. From the second pairing on, the settling run's errors fall by 0.933 to 0.937 a cycle at 1.0 GHz and
+by 0.892 to 0.910 at 0.75 GHz. So the settling top now sits near the model's run at both ends, and what
+is left is the difference between the model and the whole top that the row `model_agreement` measures.
+The row `bandwidth_loop` at ss_cold now reads 11.8 MHz, from the 0.75 GHz end.
+
+## Runs at ss and tt
+
+The loop bench ran with `signoff sim signoff/dll.toml loop --corner ss` (with `--out
+build/signoff/loop_ss`) and `signoff sim signoff/dll.toml loop --corner tt` on commit 2c927c7, whose bench
+is that of 0888441, with the schematic netlists, side by side with other loop benches on the 8 cores.
+Every row was met. The column before each is the run of the cost note on commit 9367be5, the first with
+settling runs that end once settled, as these do.
+
+| Figure | tt on 9367be5 | tt on 2c927c7 | ss on 9367be5 | ss on 2c927c7 |
+|---|---|---|---|---|
+| Row `lock` | 1 | 1 | 1 | 1 |
+| Row `static_phase_error`, spe_ps | 0.300 | 0.301 | 1.066 | 1.054 |
+| Row `bandwidth_loop`, bandwidth_mhz | 15.027 | 15.040 | 8.349 | 8.350 |
+| Row `model_agreement`, model_error_pct | 9.41 | 9.42 | 6.45 | 6.45 |
+| Settling cycles run of the planned, 1.0 and 0.75 GHz | 59 of 65, 50 of 60 | 59 of 65, 50 of 60 | 78 of 99, 74 of 93 | 80 of 99, 74 of 93 |
+| 1.0 GHz: G of the settling run, steady G of the ten-cycle run, of the model run | | 0.0870, 0.0880, 0.0879 | | 0.0468, 0.0467, 0.0464 |
+| 0.75 GHz: the same | | 0.1260, 0.1484, 0.1344 | | 0.0700, 0.0771, 0.0721 |
+| CPU of the settling runs, 1.0 and 0.75 GHz | | 157.4, 157.7 s | 143, 174 s | 182.1, 215.1 s |
+| CPU of the bench | 1166.5 s | 1193.2 s | 850.7 s | 1047.5 s |
+
+The settling G lies within 1.2 % of the steady decay and within 1.1 % of the model's run at 1.0 GHz at
+both corners, and within 15.1 % and 6.3 % at tt and 9.2 % and 2.9 % at ss at 0.75 GHz. The CPU times
+depend on the load of the machine, and the ten-cycle runs, which did not change, took 347 and 423 s at tt
+and 249 and 302 s at ss here, against 348 and 426 s and 199 and 251 s on 9367be5.
+
+Short decks of this run's settling decks with the former start (pd_en at 2.625 ns, no quiet time) show
+why ss moved a little. There the pump's replica output stood at 0.381 V at pairing 0 against its settled
+0.337 V, and the errors at 1.0 GHz fell by 0.925 and 0.931 over the first two pairings and then by 0.955,
+against 0.971 and then 0.955 with the new start. At tt the replica had settled by pairing 0 (0.354 V),
+and the errors agree with the new start within 0.05 ps.
+
+| Short deck, 16 cycles after enable | Ratios of successive errors | Pump replica output at pairing 0 | CPU s |
+|---|---|---|---|
+| ss, 1.0 GHz, former start | 0.925, 0.931, then 0.954 to 0.957 | 0.381 V | 39.6 |
+| ss, 1.0 GHz, pd_en after the third launch and the quiet time | 0.971, then 0.955 to 0.957 | 0.337 V | 41.7 |
+| ss, 0.75 GHz, the same | 0.946, then 0.927 to 0.930 | 0.343 V | 50.3 |
+| tt, 1.0 GHz, former start | 0.941, then 0.909 to 0.917 | 0.354 V | 40.1 |
+| tt, 1.0 GHz, pd_en after the third launch and the quiet time | 0.937, then 0.909 to 0.917 | 0.354 V | 40.9 |
+| tt, 0.75 GHz, the same | 0.899, then 0.869 to 0.897 | 0.363 V | 50.6 |
 
 ## Left open
 
 - The smooth line's loads on vbn and vbp, see the fix.
 - The whole transistor loop (`benches/dll.py whole`) raises pd_en after five cycles from uic, at 5.25 ns
-  at 1.0 GHz. It runs at typical, where the pump was not measured at start-up.
+  at 1.0 GHz. It runs at typical, where the pump's replica had settled by 3.6 ns in the short deck above.
+  Its start at other corners was not checked.
 - The note on the slow-corner settling run names a start-up step at the first pairing at ss and 0.75 GHz.
   Whether it came from the pump's start-up was not checked.
 - At 1.0 GHz the behavioural line before enable ran 982.4 ps, not the 990 ps that its start at 0.99 of a
-  period aims at, because the start control is interpolated along straight lines between the fit's
-  three points, 66 mV apart, on a curved delay. The run therefore starts from 17.6 ps.
+  period aims at, so the run starts from 17.6 ps. The start control is interpolated along straight lines
+  between the fit's three points, 66 mV apart, and a quadratic in log delay through them gives 983.8 ps at
+  the control at enable (0.3527 V). The rest, about 1.4 ps, was not traced.
