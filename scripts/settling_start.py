@@ -32,7 +32,7 @@ def pd_en_time(text):
 
 
 def variant(text, cycles, delay, loads, initial):
-    """Deck text with pd_en moved later by delay, the smooth line's bias loads scaled and a batch transient."""
+    """Deck text with pd_en moved by delay, the smooth line's bias loads scaled and a batch transient."""
     period = float(re.search(r"pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\S+)\)", text).group(1))
     enable = pd_en_time(text)
     if delay:
@@ -88,7 +88,8 @@ def main():
     parser.add_argument("deck", help="settling deck of a loop bench run")
     parser.add_argument("name", help="run folder under build/runs/settling_start")
     parser.add_argument("--cycles", type=int, default=16, help="reference cycles after enable")
-    parser.add_argument("--delay", type=float, default=0.0, help="pd_en later by this many seconds")
+    parser.add_argument("--delay", type=float, default=0.0,
+                        help="pd_en later by this many seconds, earlier where negative")
     parser.add_argument("--loads", type=float, default=1.0, help="scale of the smooth line's bias loads")
     parser.add_argument("--initial", default="", help="replacement .ic line")
     parser.add_argument("--vdd", type=float, default=0.665)
