@@ -31,7 +31,7 @@ def pd_en_time(text):
     return float(found.group(1))
 
 
-def variant(text, cycles, delay, loads, initial):
+def variant(text, cycles, delay, loads, initial, step=3e-12):
     """Deck text with pd_en moved by delay, the smooth line's bias loads scaled and a batch transient."""
     period = float(re.search(r"pulse\(0 \{vdd\} \S+ \S+ \S+ \S+ (\S+)\)", text).group(1))
     enable = pd_en_time(text)
@@ -60,7 +60,7 @@ def variant(text, cycles, delay, loads, initial):
     stop = enable + cycles * period + period / 2
     probes = dll.SETTLING_PROBES + EXTRA
     head = text.split(".save")[0]
-    tail = "\n".join(spice.transient_lines(f"tran 1p {stop:.4e} 0 3e-12 uic", dll.saved_vectors(probes)))
+    tail = "\n".join(spice.transient_lines(f"tran 1p {stop:.4e} 0 {step:.2e} uic", dll.saved_vectors(probes)))
     return head + tail + "\n", enable, period, stop, probes
 
 
@@ -93,11 +93,12 @@ def main():
     parser.add_argument("--loads", type=float, default=1.0, help="scale of the smooth line's bias loads")
     parser.add_argument("--initial", default="", help="replacement .ic line")
     parser.add_argument("--vdd", type=float, default=0.665)
+    parser.add_argument("--step", type=float, default=3e-12, help="largest time step, 2e-12 at ff")
     arguments = parser.parse_args()
 
     text = Path(arguments.deck).read_text()
     deck, enable, period, stop, probes = variant(text, arguments.cycles, arguments.delay, arguments.loads,
-                                                 arguments.initial)
+                                                 arguments.initial, arguments.step)
     folder = spice.work_folder(f"settling_start/{arguments.name}")
     print(f"[start] {arguments.name}: pd_en at {enable * 1e9:.3f} ns, {arguments.cycles} cycles, running", flush=True)
     _, cpu = spice.run_timed(deck, folder, "start")

@@ -90,8 +90,11 @@ rises at the ten-cycle run's time, later than 6.6 ns plus a period, between two 
 
 The smooth line's bias loads were not changed. They come from an AC run of the stage before it was
 scaled five times, so the settling top's bias drives 5 to 8 times less gate load than the whole top's.
-In the short deck with five times the load the steady ratio stayed at 0.932 to 0.935, so the load does
-not move G at ss_cold. A heavier load slows the bias in the fit runs of the behavioural line, which wait
+In the short deck with five times the load the steady ratio stayed at 0.932 to 0.935. Short decks of
+the run on 0888441 below, with its start and the loads 5.3 times, decayed from pairing 1 to 9 toward the
+run's static phase error by G 0.0715 against 0.0706 with the smooth line's loads at 1.0 GHz, and by
+0.1053 against 0.1024 at 0.75 GHz (55.0, 54.1, 65.7 and 57.0 CPU s), where the ten-cycle runs read 0.0638
+and 0.1166. So the load moves G by 1 to 3 % at ss_cold. A heavier load slows the bias in the fit runs of the behavioural line, which wait
 only 0.8 ns after each control step, so a new load must be set together with those waits and checked at
 every corner.
 
@@ -123,30 +126,40 @@ by 0.892 to 0.910 at 0.75 GHz. So the settling top now sits near the model's run
 is left is the difference between the model and the whole top that the row `model_agreement` measures.
 The row `bandwidth_loop` at ss_cold now reads 11.8 MHz, from the 0.75 GHz end.
 
-## Runs at ss and tt
+## Runs at tt, ss and ff
 
-The loop bench ran with `signoff sim signoff/dll.toml loop --corner ss` (with `--out
-build/signoff/loop_ss`) and `signoff sim signoff/dll.toml loop --corner tt` on commit 2c927c7, whose bench
-is that of 0888441, with the schematic netlists, side by side with other loop benches on the 8 cores.
+The loop bench ran with `signoff sim signoff/dll.toml loop --corner CORNER` at tt, at ss (with `--out
+build/signoff/loop_ss`) and at ff (with `--out build/signoff/loop_ff`) on commit 2c927c7 for tt and ss and
+a42a0d1 for ff, whose bench is that of 0888441, with the schematic netlists, side by side with other loop benches on the 8 cores.
 Every row was met. The column before each is the run of the cost note on commit 9367be5, the first with
 settling runs that end once settled, as these do.
 
-| Figure | tt on 9367be5 | tt on 2c927c7 | ss on 9367be5 | ss on 2c927c7 |
-|---|---|---|---|---|
-| Row `lock` | 1 | 1 | 1 | 1 |
-| Row `static_phase_error`, spe_ps | 0.300 | 0.301 | 1.066 | 1.054 |
-| Row `bandwidth_loop`, bandwidth_mhz | 15.027 | 15.040 | 8.349 | 8.350 |
-| Row `model_agreement`, model_error_pct | 9.41 | 9.42 | 6.45 | 6.45 |
-| Settling cycles run of the planned, 1.0 and 0.75 GHz | 59 of 65, 50 of 60 | 59 of 65, 50 of 60 | 78 of 99, 74 of 93 | 80 of 99, 74 of 93 |
-| 1.0 GHz: G of the settling run, steady G of the ten-cycle run, of the model run | | 0.0870, 0.0880, 0.0879 | | 0.0468, 0.0467, 0.0464 |
-| 0.75 GHz: the same | | 0.1260, 0.1484, 0.1344 | | 0.0700, 0.0771, 0.0721 |
-| CPU of the settling runs, 1.0 and 0.75 GHz | | 157.4, 157.7 s | 143, 174 s | 182.1, 215.1 s |
-| CPU of the bench | 1166.5 s | 1193.2 s | 850.7 s | 1047.5 s |
+| Figure | tt on 9367be5 | tt on 2c927c7 | ss on 9367be5 | ss on 2c927c7 | ff on 9367be5 | ff on a42a0d1 |
+|---|---|---|---|---|---|---|
+| Row `lock` | 1 | 1 | 1 | 1 | 1 | 1 |
+| Row `static_phase_error`, spe_ps | 0.300 | 0.301 | 1.066 | 1.054 | 0.286 | 0.286 |
+| Row `bandwidth_loop`, bandwidth_mhz | 15.027 | 15.040 | 8.349 | 8.350 | 26.044 | 26.040 |
+| Row `model_agreement`, model_error_pct | 9.41 | 9.42 | 6.45 | 6.45 | 16.61 | 16.60 |
+| Settling cycles run of the planned, 1.0 and 0.75 GHz | 59 of 65, 50 of 60 | 59 of 65, 50 of 60 | 78 of 99, 74 of 93 | 80 of 99, 74 of 93 | 42 of 48, 34 of 45 | 42 of 48, 34 of 45 |
+| 1.0 GHz: G of the settling run, steady G of the ten-cycle run, of the model run | | 0.0870, 0.0880, 0.0879 | | 0.0468, 0.0467, 0.0464 | | 0.1616, 0.1595, 0.1540 |
+| 0.75 GHz: the same | | 0.1260, 0.1484, 0.1344 | | 0.0700, 0.0771, 0.0721 | | 0.2182, 0.2743, 0.2288 |
+| CPU of the settling runs, 1.0 and 0.75 GHz | | 157.4, 157.7 s | 143, 174 s | 182.1, 215.1 s | 144, 150 s | 156.0, 164.7 s |
+| CPU of the bench | 1166.5 s | 1193.2 s | 850.7 s | 1047.5 s | 1514.4 s | 1441.1 s |
 
-The settling G lies within 1.2 % of the steady decay and within 1.1 % of the model's run at 1.0 GHz at
-both corners, and within 15.1 % and 6.3 % at tt and 9.2 % and 2.9 % at ss at 0.75 GHz. The CPU times
-depend on the load of the machine, and the ten-cycle runs, which did not change, took 347 and 423 s at tt
-and 249 and 302 s at ss here, against 348 and 426 s and 199 and 251 s on 9367be5.
+The settling G lies within 1.3 % of the steady decay and within 4.9 % of the model's run at 1.0 GHz at
+the three corners. At 0.75 GHz it lies 15.1, 9.2 and 20.5 % under the steady decay at tt, ss and ff, and
+within 6.3, 2.9 and 4.6 % of the model's run. The CPU times depend on the load of the machine, and the
+ten-cycle runs, which did not change, took 347 and 423 s at tt, 249 and 302 s at ss and 436 and 549 s at
+ff here, against 348 and 426 s, 199 and 251 s and 453 and 577 s on 9367be5.
+
+So at ff and 0.75 GHz the settling G misses the steady decay of the transistors by 20.5 %, over the
+row's 20 %, as it did before the change (the same bandwidth_mhz on 9367be5). There the settling top
+follows the model, and the whole top decays faster than both, which is the part of each correction that
+reaches later launches through the bias (the design review's finding 42). The smooth line's light bias
+load takes a small part in it. A short deck of this ff run's 0.75 GHz settling deck, at its 2 ps step,
+decayed from pairing 1 to 9 toward the run's static phase error (-0.005 ps) by G 0.2205 with the smooth
+line's loads and by G 0.2323 with them 5.3 times,
+near the measured load of the scaled stage on vbp (91.7 and 90.7 CPU s).
 
 Short decks of this run's settling decks with the former start (pd_en at 2.625 ns, no quiet time) show
 why ss moved a little. There the pump's replica output stood at 0.381 V at pairing 0 against its settled
