@@ -76,8 +76,10 @@ The block benches ran once by hand at the crossings of the specification's range
 low and at high supply, fast devices hot at low supply, and passives against transistors) on the stage
 before the scale. The loop bench ran by hand at ss_cold and ff_hot_low_supply on the scaled stage with its
 raised fixed loads (commit 27a8449), where it locked at both ends with static phase errors of 0.49 and
-0.59 ps and a line that moved 0.021 to 0.080 ps over the two cycles before pd_en rose. The design note on
-crossings gives every run, and `signoff/pending` lists what is open.
+0.59 ps and a line that moved 0.021 to 0.080 ps over the two cycles before pd_en rose. At ss_cold on
+commit 0888441, with the settling run's pd_en after the ten-cycle runs' fill, it locked again, with a
+settling G of 0.0693 and 0.0987 against steady transistor decays of 0.0638 and 0.1166 (note on the settling
+gain at ss_cold). The design note on crossings gives every run, and `signoff/pending` lists what is open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
 the final top at commit 22697f3, with the interpolator at code 72, the pulse generator whose width is set by
