@@ -129,12 +129,12 @@ The row `bandwidth_loop` at ss_cold now reads 11.8 MHz, from the 0.75 GHz end.
 ## Runs at tt, ss and ff
 
 The loop bench ran with `signoff sim signoff/dll.toml loop --corner CORNER` at tt, at ss (with `--out
-build/signoff/loop_ss`) and at ff (with `--out build/signoff/loop_ff`) on commit 2c927c7 for tt and ss and
-a42a0d1 for ff, whose bench is that of 0888441, with the schematic netlists, side by side with other loop benches on the 8 cores.
-Every row was met. The column before each is the run of the cost note on commit 9367be5, the first with
+build/signoff/loop_ss`) and at ff (with `--out build/signoff/loop_ff`), on commit 0888441 for tt and ss
+and on a42a0d1 for ff, whose bench is that of 0888441. They ran on the schematic netlists, side by side
+with other loop benches on the 8 cores. Every row was met. The column before each is the run of the cost note on commit 9367be5, the first with
 settling runs that end once settled, as these do.
 
-| Figure | tt on 9367be5 | tt on 2c927c7 | ss on 9367be5 | ss on 2c927c7 | ff on 9367be5 | ff on a42a0d1 |
+| Figure | tt on 9367be5 | tt on 0888441 | ss on 9367be5 | ss on 0888441 | ff on 9367be5 | ff on a42a0d1 |
 |---|---|---|---|---|---|---|
 | Row `lock` | 1 | 1 | 1 | 1 | 1 | 1 |
 | Row `static_phase_error`, spe_ps | 0.300 | 0.301 | 1.066 | 1.054 | 0.286 | 0.286 |
