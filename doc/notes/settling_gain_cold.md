@@ -55,7 +55,7 @@ pairing. Begun at pairings 1, 2, 3, 4 and 5 of this run it reads G 0.0975, 0.074
 | 1.0 GHz | `.ic` of the pump replica output at its settled 0.307 V | 0.795, 0.659, 0.654, 0.829, then 0.934 to 0.946 | 0.495 V | 36.8 |
 | 1.0 GHz | pd_en 10 ns later | 0.954, then 0.933 to 0.935 | 0.307 V | 67.1 |
 | 1.0 GHz | pd_en 5 ns later, after the eighth launch | same errors as 10 ns later within 0.01 ps | 0.307 V | 46.0 |
-| 1.0 GHz | smooth line's bias loads five times (160 and 720 fF) | first pairing -252.9 ps, the line had not filled; 0.932 to 0.935 from pairing 6 | 0.442 V | 38.9 |
+| 1.0 GHz | smooth line's bias loads five times (160 and 720 fF) | first pairing -252.9 ps with the line not yet filled, then 0.932 to 0.935 from pairing 6 | 0.442 V | 38.9 |
 | 0.75 GHz, as the bench | none, pd_en at 3.499 ns | 1.106, 0.959, then 0.894 to 0.908 | 0.389 V | 46.9 |
 | 0.75 GHz | pd_en 6.67 ns later, after the eighth launch | 0.924, then 0.892 to 0.906 | 0.312 V | 60.8 |
 
