@@ -12,6 +12,8 @@ STAGES = 8
 BANDS = 16
 WORD_TAPS = (1, 2, 3, 5, 6, 7)
 WINDOW_MARGIN = 0.2
+# The last bias share must lie this close to 1, where the line has taken the whole change.
+BIAS_SHARE_END = 0.05
 
 # A line whose taps stop toggling freezes the detector flops. The model gives it this word, which
 # is not the one-period word and is not the word of any short line, so it reads as long.
@@ -143,6 +145,9 @@ class Parameters:
     preset_time_constant: float = 1.5e-9
     swallow_ratio: float = 0.5
     swallow_table: np.ndarray = None  # measured ratios [band, high or low pulse], NaN where not run
+    # Share of a control change that the line shows at each launch from the one of its cycle on.
+    # (1.0,) puts all of it on that launch, later launches see all of it after the last share.
+    bias_shares: tuple = (1.0,)
     source: str = "typed-in"
     notes: dict = field(default_factory=dict)
 
@@ -169,6 +174,11 @@ class Parameters:
                 raise ValueError(f"swallow table has shape {self.swallow_table.shape}, expected ({BANDS}, 2)")
             if np.any(self.swallow_table[np.isfinite(self.swallow_table)] <= 0):
                 raise ValueError("swallow ratios must be positive")
+        self.bias_shares = tuple(float(share) for share in np.atleast_1d(self.bias_shares))
+        if not self.bias_shares or not all(math.isfinite(share) for share in self.bias_shares):
+            raise ValueError(f"bias shares {self.bias_shares} must be finite and at least one")
+        if abs(self.bias_shares[-1] - 1.0) > BIAS_SHARE_END:
+            raise ValueError(f"the last bias share {self.bias_shares[-1]:.3f} is not within {BIAS_SHARE_END} of 1")
         if self.preset_mid_level is None:
             self.preset_mid_level = self.vdd / 2
         if self.preset_fast_level is None:
@@ -272,8 +282,16 @@ class Parameters:
         """
         return self.kdl(band, vctrl) * self.pump_current(vctrl) / self.capacitance
 
+    def decay_gain(self, freq_hz, band, vctrl):
+        """1 - r, where r is the largest root of the loop recursion with the bias shares.
+
+        With all of each correction on its own launch it is G.
+        """
+        return lagged_gain(self.gain(freq_hz, band, vctrl), self.bias_shares)
+
     def bandwidth_hz(self, freq_hz, band, vctrl):
-        return self.gain(freq_hz, band, vctrl) * freq_hz / (2 * math.pi)
+        """Bandwidth from the loop's decay a cycle, which the bias shares make faster than G."""
+        return self.decay_gain(freq_hz, band, vctrl) * freq_hz / (2 * math.pi)
 
     def search_band(self, freq_hz, duty=0.5, vctrl=None):
         """Band that the binary search keeps: the slowest code that reads short at the mid preset."""
@@ -316,6 +334,31 @@ class Parameters:
         return band
 
 
+# Delay of the correction through the bias
+
+def bias_weights(shares):
+    """Part of a control change that first reaches each launch, from the cumulative shares."""
+    shares = np.asarray(shares, dtype=float)
+    return np.diff(np.concatenate([[0.0], shares[:-1], [1.0]]))
+
+
+def lagged_gain(gain, shares):
+    """1 - |largest root| of e(n+1) = e(n) - G sum_k w_k e(n-k), w from the bias shares.
+
+    The characteristic polynomial is z^m - z^(m-1) + G sum_k w_k z^(m-1-k), with m weights.
+    """
+    weights = bias_weights(shares)
+    coefficients = np.concatenate([[1.0, -1.0 + gain * weights[0]], gain * weights[1:]])
+    roots = np.roots(coefficients)
+    return 1.0 - float(np.max(np.abs(roots)))
+
+
+def lag_transfer(shares, z):
+    """W(z) = sum_k w_k z^-k, how a control change reaches the line seen by the launches."""
+    weights = bias_weights(shares)
+    return sum(weight * z ** -index for index, weight in enumerate(weights))
+
+
 # Plant
 
 class Plant:
@@ -324,6 +367,10 @@ class Plant:
     Set band, pd_en, mode, preset_mid and preset_fast before a step. They take effect just after
     the rising edge of tap 0 that opens the step, where the detector samples the line. The delay of
     an edge is taken at the moment it passes tap 4, the middle of the line.
+
+    The line follows the control through the bias shares. A change of the control since the last launch
+    passed tap 4 reaches the next launch with the first share, the launch after it with the second and
+    so on. So a pump pulse at a reference edge reaches the launch of that edge with the first share.
     """
 
     def __init__(self, params, freq_hz, duty, vctrl):
@@ -352,6 +399,10 @@ class Plant:
         # Edges in flight: heap of (time, order, kind, launch)
         self._events = []
         self._order = 0
+
+        # Control when each recent launch passed tap 4, newest last
+        self._samples = [self.vctrl] * len(params.bias_shares)
+        self._sampled = False
 
         self.delay = params.line_delay(self.band, self.vctrl)
         self._last_delay = self.delay
@@ -385,10 +436,11 @@ class Plant:
         stop = start + self.period
         self.up_time = 0.0
         self.dn_time = 0.0
+        self._sampled = False
 
         # Sample the detector
         if self.reference_running:
-            delay_now = params.line_delay(self.band, self.vctrl)
+            delay_now = self.line_delay()
             swallow = params.swallow(self.band)
             self.silent = line_silent(delay_now, self.period, self.duty, swallow)
             self.bits, self.early = detector_word(delay_now, self.period, self.duty, swallow)
@@ -405,7 +457,7 @@ class Plant:
         if self.reference_running:
             self._tap0_edge(start)
             if not self.silent:
-                delay_start = params.line_delay(self.band, self.vctrl)
+                delay_start = self.line_delay()
                 self._push(start + delay_start / 2, "tap4", start)
 
         # Run events of this cycle
@@ -417,9 +469,12 @@ class Plant:
             self._event(kind, when, launch)
         self._integrate(now, stop)
 
+        # A step with no launch at tap 4 still ages the changes
+        if not self._sampled:
+            self._sample()
         self.time = stop
         self.cycle += 1
-        self.delay = params.line_delay(self.band, self.vctrl)
+        self.delay = self.line_delay()
         if self.reference_running:
             self.phase_error = self.period - self._last_delay
         self.outside = self._outside()
@@ -432,9 +487,28 @@ class Plant:
         self._order += 1
         heapq.heappush(self._events, (when, self._order, kind, launch))
 
+    def line_control(self):
+        """Control that the line shows now, the recent changes taken in by their bias shares."""
+        shares = self.params.bias_shares
+        if len(shares) == 1 and shares[0] == 1.0:
+            return self.vctrl
+        # Changes since the last launch, between the two launches before, and so on
+        points = self._samples + [self.vctrl]
+        changes = np.diff(points)[::-1]
+        missing = sum((1.0 - share) * change for share, change in zip(shares, changes))
+        return self.vctrl - missing
+
+    def line_delay(self):
+        return self.params.line_delay(self.band, self.line_control())
+
+    def _sample(self):
+        self._samples = self._samples[1:] + [self.vctrl]
+        self._sampled = True
+
     def _event(self, kind, when, launch):
         if kind == "tap4":
-            delay = self.params.line_delay(self.band, self.vctrl)
+            delay = self.line_delay()
+            self._sample()
             self._last_delay = delay
             self._push(launch + delay, "tap8", launch)
             if self._armed and not self.released:
@@ -542,11 +616,17 @@ def noise_from_sensitivity(frequency, spectra, sensitivity, bias_stage=None):
 
 
 def loop_response(params, freq_hz, band, vctrl, frequency):
-    """Line error from a line disturbance (high pass) and from a pump charge (s/C), per frequency."""
+    """Line error from a line disturbance (high pass) and from a pump charge (s/C), per frequency.
+
+    With the bias shares W(z) the high pass is |(z - 1)/(z - 1 + G·W(z))|², and a pump charge reaches the line
+    through W(z) as well.
+    """
     gain = params.gain(freq_hz, band, vctrl)
     z = np.exp(2j * np.pi * np.asarray(frequency) / freq_hz)
-    high_pass = np.abs((z - 1) / (z - 1 + gain)) ** 2
-    charge = (params.kdl(band, vctrl) / params.capacitance) ** 2 / np.abs(z - 1 + gain) ** 2
+    # A correction reaches the line through the bias shares, W(z), and so does a pump charge.
+    lag = lag_transfer(params.bias_shares, z)
+    high_pass = np.abs((z - 1) / (z - 1 + gain * lag)) ** 2
+    charge = (params.kdl(band, vctrl) / params.capacitance) ** 2 * np.abs(lag) ** 2 / np.abs(z - 1 + gain * lag) ** 2
     return high_pass, charge
 
 

@@ -500,3 +500,93 @@ def test_noise_rejects_bad_spectra():
         phase_domain.Noise(frequencies=noise.frequencies[:-1], stage_white_s=0.0, line_flicker_s2=0.0,
                            bias_line_s2=noise.bias_line_s2, pump_up_a2=noise.pump_up_a2,
                            pump_down_a2=noise.pump_down_a2)
+
+
+# Delay of the correction through the bias
+
+def geometric_shares(share, tail, count=40):
+    """Cumulative shares of the recursion of the transistor fit: share on the next launch, the rest by tail."""
+    return tuple(1 - (1 - share) * tail ** index for index in range(count)) + (1.0,)
+
+
+def test_shares_all_on_next_launch_leave_the_model_unchanged():
+    params = Parameters.nominal("tt")
+    spread = params.copy(bias_shares=(1.0, 1.0, 1.0))
+    band, vctrl = params.lock_points(0.75e9)
+    _, errors, controls = settle(params, 0.75e9, 0.5, vctrl + 0.015, 40)
+    _, spread_errors, spread_controls = settle(spread, 0.75e9, 0.5, vctrl + 0.015, 40)
+    print(f"largest difference of the errors {np.max(np.abs(errors - spread_errors)) / PS:.2e} ps")
+    assert np.array_equal(errors, spread_errors) and np.array_equal(controls, spread_controls)
+    gain = params.gain(0.75e9, band, vctrl)
+    assert spread.decay_gain(0.75e9, band, vctrl) == pytest.approx(gain, rel=1e-9)
+    assert spread.bandwidth_hz(0.75e9, band, vctrl) == pytest.approx(gain * 0.75e9 / (2 * math.pi), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, share, tail", [(0.27, 0.56, 0.05), (0.13, 0.5, 0.3), (0.2, 0.3, 0.0)])
+def test_lagged_gain_is_the_root_of_the_recursion(gain, share, tail):
+    # The recursion of the transistor fit, 60 cycles on, falls by its largest root a cycle.
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import dll
+
+    values = dll.lagged_decay(gain, share, tail, 60)
+    ratio = values[-1] / values[-2]
+    expected = phase_domain.lagged_gain(gain, geometric_shares(share, tail))
+    print(f"G {gain}, share {share}, tail {tail}: recursion {1 - ratio:.4f}, root {expected:.4f}")
+    assert 1 - ratio == pytest.approx(expected, rel=1e-3)
+    assert expected > gain
+
+
+def test_lagged_gain_known_answer():
+    # G 0.27 with 0.56 on the next launch and the rest on the one after: z² - 0.8488 z + 0.1188.
+    root = (0.8488 + math.sqrt(0.8488 ** 2 - 4 * 0.1188)) / 2
+    assert phase_domain.lagged_gain(0.27, (0.56, 1.0)) == pytest.approx(1 - root, rel=1e-6)
+    assert phase_domain.lagged_gain(0.27, (1.0,)) == pytest.approx(0.27, rel=1e-9)
+
+
+@pytest.mark.parametrize("shares", [(0.56, 1.0), (0.45, 0.8, 0.95, 1.0), (0.7, 1.02, 1.0)])
+def test_model_run_decays_by_the_lagged_root(shares):
+    params = Parameters.nominal("tt").copy(bias_shares=shares)
+    freq = 0.75e9
+    band, vctrl = params.lock_points(freq)
+    expected = phase_domain.lagged_gain(params.gain(freq, band, vctrl), shares)
+    # A small start keeps the loop linear, and the decay is read once the faster roots have gone.
+    _, errors, _ = settle(params, freq, 0.5, vctrl + 0.004, 400)
+    offsets = errors[10:30] - errors[-1]
+    slope = np.polyfit(np.arange(len(offsets)), np.log(np.abs(offsets)), 1)[0]
+    measured = 1 - math.exp(slope)
+    print(f"shares {shares}: decay of the model run {measured:.4f}, largest root {expected:.4f}, "
+          f"G {params.gain(freq, band, vctrl):.4f}")
+    assert measured == pytest.approx(expected, rel=0.03)
+
+
+def test_model_run_with_a_lag_decays_faster_than_without():
+    params = Parameters.nominal("ff")
+    lagged = params.copy(bias_shares=(0.5, 0.9, 1.0))
+    band, vctrl = params.lock_points(0.75e9)
+    _, errors, _ = settle(params, 0.75e9, 0.5, vctrl + 0.004, 12)
+    _, lagged_errors, _ = settle(lagged, 0.75e9, 0.5, vctrl + 0.004, 12)
+    print(f"first errors {errors[:3] / PS} and {lagged_errors[:3] / PS} ps")
+    # The first correction reaches the line in part, so the second error is larger with the lag.
+    assert abs(lagged_errors[1]) > abs(errors[1])
+    assert lagged.decay_gain(0.75e9, band, vctrl) > params.gain(0.75e9, band, vctrl)
+
+
+def test_lag_in_the_noise_response():
+    params = Parameters.nominal("tt")
+    lagged = params.copy(bias_shares=(0.5, 1.0))
+    band, vctrl = params.lock_points(0.75e9)
+    frequency = np.array([1e5, 1e7, 3e8])
+    plain, plain_charge = phase_domain.loop_response(params, 0.75e9, band, vctrl, frequency)
+    high_pass, charge = phase_domain.loop_response(lagged, 0.75e9, band, vctrl, frequency)
+    # Far below the bandwidth the lag of one launch changes nothing, and a pump charge still reaches the line.
+    assert high_pass[0] == pytest.approx(plain[0], rel=0.01)
+    assert charge[0] == pytest.approx(plain_charge[0], rel=0.01)
+    assert not np.allclose(high_pass[1:], plain[1:], rtol=0.01)
+
+
+@pytest.mark.parametrize("shares", [(), (0.5, float("nan"), 1.0), (0.5, 0.8), (0.5, 1.2)])
+def test_bad_bias_shares_fail(shares):
+    with pytest.raises(ValueError):
+        Parameters.nominal("tt").copy(bias_shares=shares)
