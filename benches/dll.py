@@ -1191,7 +1191,8 @@ def model_ten_cycles(params, freq, duty, band, start_offset, fill=FILL_CYCLES, c
     with the PFD off, and pd_en rises before launch fill - 1, which releases the PFD at its tap 4 edge, as
     in the transistor run. Returns the phase errors of the pairings 0 to cycles - 1 after enable, the start
     control, the static phase error the model settles to, and the steady decay of the errors toward it.
-    The model corrects the line within the cycle of each pump pulse, with no delay through the bias.
+    The line takes each pump correction through the bias shares that the model bench measured, so the
+    launch of the pulse's own cycle sees the first share and the later launches the rest.
     """
     if fill < 1 or cycles < STEADY_FIRST + 4 or settle < 20:
         raise measure.MeasurementError(f"a model run of {fill} fill launches, {cycles} cycles and {settle} "

@@ -69,6 +69,28 @@ NOISE_POINTS_PER_DECADE = 5
 AC_FREQUENCY = 10e6
 VCTRL_WIRE = 1e-15
 
+# Bias shares: charge steps on the loop capacitor of the short line at the 0.75 GHz lock point. Stage 1
+# stands for stage j of the line when its step comes j - 1 stage delays before its tap 0 edge, so two
+# steps at these leads, in stage delays, stand for stages 1 to 4 and 5 to 8.
+SHARE_LEADS = (1.5, 5.5)
+SHARE_VOLTS = 10e-3
+# The sixteen stages on the bias fill in two periods, and the launches after that settle in two more.
+SHARE_QUIET = 5
+SHARE_LAUNCHES = 4
+SHARE_FLAT = 30e-12
+SHARE_RAMP = 10e-12
+# At tt a 5 ps step gave every share within 0.002 of a run at 1 ps, and the 2 ps runs stopped on their step.
+SHARE_TIME_STEP = 5e-12
+# The hold sets the operating point. The bias input draws about 40 pA, which 1 Gohm turned into 38 mV at
+# tt, and over a step's four launches 10 Mohm moves the control by 0.2 % of the step.
+SHARE_HOLD_OHMS = 1e7
+# A stage delay change under this is no step, and the last two launches of a step must agree this well.
+SHARE_CHANGE_FLOOR = 0.2e-12
+SHARE_SETTLED = 0.04
+# Stages on vbn and vbp in the line, nine timing stages and seven dummies
+LINE_BIAS_STAGES = 16
+RSHUNT_OHMS = 1e10
+
 # Model runs
 SEARCH_FREQUENCIES = np.linspace(0.75e9, 1.0e9, 26)
 REFERENCE_ENDS = (0.75e9, 1.0e9)
@@ -637,6 +659,148 @@ def measure_pump(settings, lock_vctrl, log):
             "noise_down": spectra["down"], "capacitance": capacitance, "cpu": cpu}
 
 
+# Bias shares
+
+def share_plan(period):
+    """Reference rises, step centres and signs of the bias share run.
+
+    SHARE_QUIET launches come first, then each lead's step with SHARE_LAUNCHES launches from the one
+    whose tap 0 edge follows it. The steps alternate up and down, so the control ends where it began.
+    """
+    stage = period / phase_domain.STAGES
+    first = 100e-12 + period
+    count = SHARE_QUIET + len(SHARE_LEADS) * SHARE_LAUNCHES
+    rises = [round((first + index * period) * 1e12) * 1e-12 for index in range(count)]
+    steps = []
+    for number, lead in enumerate(SHARE_LEADS):
+        launch = SHARE_QUIET + number * SHARE_LAUNCHES
+        # Tap 0 rises about one stage delay after the reference at the lock point
+        centre = round((rises[launch] + stage - lead * stage) * 1e12) * 1e-12
+        steps.append({"centre": centre, "sign": 1 if number % 2 == 0 else -1, "lead": lead, "launch": launch})
+    return rises, steps
+
+
+def share_deck(settings, band, vctrl, period, capacitance, step=SHARE_TIME_STEP):
+    """Short line at a lock point with the loop capacitor on vctrl and charge steps into it."""
+    vdd = settings["vdd"]
+    rises, steps = share_plan(period)
+    lines = [f"* model bench bias shares, band {band}", spice.header_lines(settings).rstrip(),
+             spice.netlist_lines(LINE_CELLS).rstrip(), OPTIONS]
+    lines += short_line()
+    # The bias drives every stage of the line, so stages 4 to 15 follow stage 3 here as in the line.
+    for stage in range(4, LINE_BIAS_STAGES):
+        lines.append(f"X{stage} tap{stage - 1} tap{stage} vbn vbp b0 b1 b2 b3 bb0 bb1 bb2 bb3 vdd_line 0 dl_stage")
+    # vctrl through a high resistance, raised for the shunt that every node carries
+    hold = vctrl * (1 + SHARE_HOLD_OHMS / RSHUNT_OHMS)
+    lines += [f"Vhold hold 0 {hold:.6f}", f"Rhold hold vctrl {SHARE_HOLD_OHMS:.0e}",
+              f"Cloop vctrl 0 {capacitance:.5e}"]
+    levels, complements = band_levels(band, vdd)
+    for index, name in enumerate(("b0", "b1", "b2", "b3")):
+        lines.append(f"V{name} {name} 0 {levels[index]:.4f}")
+        lines.append(f"Vb{name} b{name} 0 {complements[index]:.4f}")
+
+    # Reference at 50 % duty
+    reference = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + round(period / 2 * 1e12) * 1e-12
+        reference += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    stop = rises[-1] + round(0.5 * period * 1e12) * 1e-12
+    reference.append((stop + 1e-9, 0.0))
+    lines.append("Vref ref_source 0 PWL(" + " ".join(f"{ps(t)} {v:.4f}" for t, v in reference) + ")")
+
+    # Charge steps, a trapezoid of current each
+    peak = capacitance * SHARE_VOLTS / (SHARE_FLAT + SHARE_RAMP)
+    words = ["0 0"]
+    for item in steps:
+        begin = item["centre"] - SHARE_FLAT / 2 - SHARE_RAMP
+        level = item["sign"] * peak
+        words.append(f"{ps(begin)} 0 {ps(begin + SHARE_RAMP)} {level:.5e} "
+                     f"{ps(begin + SHARE_RAMP + SHARE_FLAT)} {level:.5e} {ps(begin + 2 * SHARE_RAMP + SHARE_FLAT)} 0")
+    words.append(f"{ps(stop + 1e-9)} 0")
+    lines.append(f"Istep 0 vctrl PWL({' '.join(words)})")
+
+    lines += spice.transient_lines(f"tran 1p {ps(stop)} 0 {ps(step)}", ["v(ref)", "v(tap0)", "v(tap1)", "v(vctrl)"])
+    return "\n".join(lines) + "\n", rises, steps, stop
+
+
+def launch_delays(rises, tap0, tap1, period):
+    """Stage 1 delay of each launch: the tap 0 rise within a period of its reference rise to the next tap 1 rise."""
+    rises, tap0, tap1 = (np.asarray(values, dtype=float) for values in (rises, tap0, tap1))
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(tap0)) and np.all(np.isfinite(tap1))):
+        raise measurements.MeasurementError("an edge time of the bias share run is not a number")
+    delays = []
+    for index, rise in enumerate(rises):
+        found = tap0[(tap0 > rise) & (tap0 < rise + period)]
+        if len(found) != 1:
+            raise measurements.MeasurementError(f"bias share run: launch {index} has {len(found)} tap 0 rises "
+                                                f"within a period of its reference edge")
+        after = tap1[(tap1 > found[0]) & (tap1 < found[0] + period / 2)]
+        if len(after) != 1:
+            raise measurements.MeasurementError(f"bias share run: launch {index} has {len(after)} tap 1 rises "
+                                                f"after its tap 0 edge")
+        delays.append(after[0] - found[0])
+    return np.array(delays)
+
+
+def step_shares(delays, signs, quiet=SHARE_QUIET, launches=SHARE_LAUNCHES):
+    """Share of each step's final stage delay change that each launch after it sees, a row a step.
+
+    delays holds quiet launches, then launches launches after each step, whose control moves with the
+    signs given (+1 up). A step is measured from the mean of the two launches before it to the mean of
+    its last two, which must agree within SHARE_SETTLED of the change. The delay must fall for a step
+    up and rise for a step down.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or len(delays) != quiet + len(signs) * launches or quiet < 2 or launches < 3:
+        raise measurements.MeasurementError(f"{delays.size} launch delays for {quiet} quiet launches and "
+                                            f"{len(signs)} steps of {launches}")
+    if not np.all(np.isfinite(delays)):
+        raise measurements.MeasurementError("a launch delay of the bias share run is not a number")
+    rows, before = [], delays[quiet - 2:quiet]
+    for number, sign in enumerate(signs):
+        after = delays[quiet + number * launches:quiet + (number + 1) * launches]
+        base, final = before.mean(), after[-2:].mean()
+        change = final - base
+        if abs(change) < SHARE_CHANGE_FLOOR:
+            raise measurements.MeasurementError(f"step {number}: the stage delay moved {change * 1e12:.3f} ps, "
+                                                f"no step")
+        if np.sign(change) != -sign:
+            raise measurements.MeasurementError(f"step {number}: a control step {'up' if sign > 0 else 'down'} "
+                                                f"moved the stage delay by {change * 1e12:+.3f} ps")
+        if abs(before[1] - before[0]) > SHARE_SETTLED * abs(change):
+            raise measurements.MeasurementError(f"step {number}: the two launches before it differ by "
+                                                f"{abs(before[1] - before[0]) * 1e12:.3f} ps")
+        shares = (after - base) / change
+        if abs(shares[-1] - shares[-2]) > SHARE_SETTLED:
+            raise measurements.MeasurementError(f"step {number}: the share still moved {shares[-1] - shares[-2]:+.3f} "
+                                                f"over its last two launches")
+        rows.append(shares)
+        before = after[-2:]
+    return np.array(rows)
+
+
+def measure_shares(settings, band, vctrl, period, capacitance, log):
+    """Bias shares of the line, the mean over the steps of the share that each launch sees."""
+    folder = spice.work_folder(f"model/{settings['name']}/bias_shares")
+    text, rises, steps, stop = share_deck(settings, band, vctrl, period, capacitance)
+    log(f"bias shares, band {band} at {vctrl:.3f} V, {len(steps)} steps of {SHARE_VOLTS * 1e3:.0f} mV, "
+        f"{stop * 1e9:.1f} ns")
+    _, cpu = run_with_retry(text, folder, "shares", log,
+                            lambda step: share_deck(settings, band, vctrl, period, capacitance, step)[0])
+    waves = measurements.read_wrdata(folder / "waves.txt", ["v(ref)", "v(tap0)", "v(tap1)", "v(vctrl)"], stop=stop)
+    level = settings["vdd"] / 2
+    edges = {name: measurements.edge_times(waves["time"], waves[name], level, rising=True)
+             for name in ("v(tap0)", "v(tap1)")}
+    delays = launch_delays(rises, edges["v(tap0)"], edges["v(tap1)"], period)
+    rows = step_shares(delays, [item["sign"] for item in steps])
+    # Control steps, from the level just before each step to the level before the next
+    controls = np.interp([item["centre"] - SHARE_FLAT for item in steps] + [stop], waves["time"], waves["v(vctrl)"])
+    for item, shares, begin, end in zip(steps, rows, controls[:-1], controls[1:]):
+        log(f"step {(end - begin) * 1e3:+.2f} mV at {item['lead']} stage delays before tap 0: shares "
+            + ", ".join(f"{share:.3f}" for share in shares))
+    return {"shares": rows.mean(axis=0), "rows": rows, "steps_mv": np.diff(controls) * 1e3, "cpu": cpu}
+
+
 # Stage noise and impulse sensitivity
 
 def stage_noise_deck(settings, band, vctrl, weights):
@@ -886,13 +1050,16 @@ def measure(settings, log=default_log, gain_only=False):
         vctrl = settings["vdd"] / 2
         log(f"no lock point in band {band} at {frequency / 1e9:.2f} GHz, noise taken at mid-window")
 
-    # Line and pump only
+    # Line, pump and bias shares only
     if gain_only:
         pump = measure_pump(settings, vctrl, log)
-        params = with_pump(provisional, pump, source="measured, line and pump only")
+        shares = measure_shares(settings, band, vctrl, 1.0 / frequency, pump["capacitance"], log)
+        params = with_pump(provisional, pump, bias_shares=tuple(shares["shares"]),
+                           source="measured, line, pump and bias shares only")
         spent = children_cpu() - children_before
-        params.notes = {"cpu_seconds": max(cpu + pump["cpu"], spent), "cpu_line_seconds": cpu_line,
-                        "cpu_pump_seconds": pump["cpu"], "measured_bands": measured, "line_points": line_points}
+        params.notes = {"cpu_seconds": max(cpu + pump["cpu"] + shares["cpu"], spent), "cpu_line_seconds": cpu_line,
+                        "cpu_pump_seconds": pump["cpu"], "cpu_shares_seconds": shares["cpu"],
+                        "measured_bands": measured, "line_points": line_points}
         log(f"line and pump done in {params.notes['cpu_seconds']:.0f} CPU seconds")
         return params
 
@@ -900,13 +1067,14 @@ def measure(settings, log=default_log, gain_only=False):
         kicks = pool.submit(measure_sensitivity, settings, band, vctrl, 1.0 / frequency, log)
         swallow = pool.submit(measure_swallow, settings, table, controls, spans, log)
         pump = measure_pump(settings, vctrl, log)
+        shares = measure_shares(settings, band, vctrl, 1.0 / frequency, pump["capacitance"], log)
         sensitivity, linearity, kick_cpu = kicks.result()
         swallow_table, swallow_rows, swallow_cpu = swallow.result()
     if not 0.9 < linearity < 1.1:
         raise measurements.MeasurementError(f"kick run: twice the charge moved the edge {linearity:.3f} times as far")
     areas = {node: phase_domain.sensitivity_integrals(points)[0] for node, points in sensitivity.items()}
     noise_frequency, spectra, currents, used = stage_noise(settings, band, vctrl, areas, log)
-    cpu += pump["cpu"] + used + kick_cpu + swallow_cpu
+    cpu += pump["cpu"] + shares["cpu"] + used + kick_cpu + swallow_cpu
     stage_white, line_flicker, bias_line, weights = phase_domain.noise_from_sensitivity(
         noise_frequency, spectra, sensitivity, bias_stage=spectra["weighed"]["bias"])
     bound = phase_domain.noise_from_sensitivity(noise_frequency, spectra, sensitivity)[2]
@@ -917,11 +1085,12 @@ def measure(settings, log=default_log, gain_only=False):
     noise = Noise(frequencies=noise_frequency, stage_white_s=stage_white, line_flicker_s2=line_flicker,
                   bias_line_s2=bias_line, pump_up_a2=pump_up, pump_down_a2=pump_down, source="measured")
     params = with_pump(provisional, pump, reset_width=RESET_WIDTH[settings["process"]],
-                       noise=noise, swallow_table=swallow_table, source="measured")
+                       noise=noise, swallow_table=swallow_table, bias_shares=tuple(shares["shares"]),
+                       source="measured")
     # Every finished ngspice run of this process since the start, failed tries included
     spent = children_cpu() - children_before
     params.notes = {"cpu_seconds": max(cpu, spent), "cpu_line_seconds": cpu_line, "cpu_pump_seconds": pump["cpu"],
-                    "cpu_noise_seconds": used, "cpu_kick_seconds": kick_cpu,
+                    "cpu_shares_seconds": shares["cpu"], "cpu_noise_seconds": used, "cpu_kick_seconds": kick_cpu,
                     "cpu_swallow_seconds": swallow_cpu, "swallow_rows": swallow_rows, "measured_bands": measured,
                     "line_points": line_points, "noise_frequency": frequency, "noise_band": band, "noise_vctrl": vctrl,
                     "kick_linearity": linearity, "stage_current_rise": currents["rise"],
@@ -959,6 +1128,7 @@ def lock_table(params):
         row = {"frequency": frequency, "band": band, "vctrl": vctrl}
         if vctrl is not None:
             row["gain"] = params.gain(frequency, band, vctrl)
+            row["decay_gain"] = params.decay_gain(frequency, band, vctrl)
             row["bandwidth"] = params.bandwidth_hz(frequency, band, vctrl)
         rows.append(row)
     return rows
@@ -1020,6 +1190,8 @@ def report(params, log=default_log):
     figure("pump_mid_ua", params.pump_current(params.vdd / 2) * 1e6)
     figure("pump_null_worst_ps", max(null, key=abs) * 1e12)
     figure("reset_width_ps", params.reset_width * 1e12)
+    for launch, share in enumerate(params.bias_shares, start=1):
+        figure(f"bias_share_{launch}", share)
     for band in params.notes.get("measured_bands", range(BANDS)):
         figure(f"kdl_ns_per_v_band{band}", params.kdl(band, params.vdd / 2) * 1e9)
 
@@ -1042,7 +1214,7 @@ def report(params, log=default_log):
             log(f"{row['frequency'] / 1e9:.2f} GHz: band {row['band']} cannot span one period")
         else:
             log(f"{row['frequency'] / 1e9:.2f} GHz: band {row['band']}, vctrl {row['vctrl']:.3f} V, "
-                f"G {row['gain']:.3f}, {row['bandwidth'] / 1e6:.1f} MHz")
+                f"G {row['gain']:.3f}, decay {row['decay_gain']:.3f}, {row['bandwidth'] / 1e6:.1f} MHz")
     reached = [row for row in table if row["vctrl"] is not None]
     figure("lock_points_out_of_reach", len(missing))
     outside = [row for row in reached if not low + 0.2 * (high - low) <= row["vctrl"] <= high - 0.2 * (high - low)]
@@ -1050,6 +1222,7 @@ def report(params, log=default_log):
     if reached:
         figure("gain_min", min(row["gain"] for row in reached))
         figure("gain_max", max(row["gain"] for row in reached))
+        figure("decay_gain_max", max(row["decay_gain"] for row in reached))
     rows["bandwidth_mhz"] = max(row["bandwidth"] for row in reached) / 1e6 if reached else float("nan")
 
     # Ends: each band the search can choose, both ends of its frequency span, both rails
@@ -1113,7 +1286,7 @@ def report(params, log=default_log):
     rows["lock_ns"] = worst[False][0] * 1e9
     figure("lock_failed_start_ns", worst[True][0] * 1e9)
 
-    for name in ("line", "kick", "pump", "noise", "swallow"):
+    for name in ("line", "kick", "pump", "shares", "noise", "swallow"):
         if f"cpu_{name}_seconds" in params.notes:
             figure(f"cpu_{name}_seconds", params.notes[f"cpu_{name}_seconds"])
     rows["cpu_seconds"] = params.notes.get("cpu_seconds", 0.0) + time.process_time() - started

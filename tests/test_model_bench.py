@@ -318,3 +318,91 @@ def test_transient_decks_save_what_they_write(monkeypatch):
     capacitance = model_bench.capacitance_deck(settings)
     print(f"loop capacitance: {[line for line in capacitance.splitlines() if line.startswith('.save')][0]}")
     assert ".save v(vctrl_off)" in capacitance.splitlines() and "mag(v(vctrl_off))" in capacitance
+
+
+# Bias shares
+
+STAGE = 160 * PS
+PERIOD = 1333 * PS
+
+
+def share_delays(shares_by_step, changes, quiet=3, base=STAGE):
+    """Launch delays of a share run: quiet launches, then each step's launches with known shares."""
+    delays, level = [base] * quiet, base
+    for shares, change in zip(shares_by_step, changes):
+        delays += [level + share * change for share in shares]
+        level += change
+    return np.array(delays)
+
+
+def share_edges(delays, offset=150 * PS):
+    """Reference rises and the tap 0 and tap 1 rises of launches with the given stage delays."""
+    rises = 100 * PS + PERIOD * np.arange(len(delays))
+    tap0 = rises + offset
+    return rises, tap0, tap0 + np.asarray(delays)
+
+
+def test_shares_of_known_steps():
+    known = [[0.55, 0.9, 1.0, 1.0], [0.7, 0.97, 1.0, 1.0], [0.8, 1.0, 1.0, 1.0], [0.95, 1.0, 1.0, 1.0]]
+    delays = share_delays(known, [-1.5 * PS, 1.5 * PS, -1.5 * PS, 1.5 * PS])
+    rises, tap0, tap1 = share_edges(delays)
+    found = model_bench.launch_delays(rises, tap0, tap1, PERIOD)
+    assert found == pytest.approx(delays, abs=1e-18)
+    rows = model_bench.step_shares(found, [1, -1, 1, -1], quiet=3, launches=4)
+    print(f"shares {rows.round(3).tolist()}")
+    assert rows == pytest.approx(np.array(known), abs=1e-6)
+    assert rows.mean(axis=0) == pytest.approx([0.75, 0.9675, 1.0, 1.0], abs=1e-6)
+
+
+@pytest.mark.parametrize("first", [1, -1])
+def test_shares_of_either_sign_and_size(first):
+    # A step down first, and steps of unequal size, give the same shares.
+    known = [[0.4, 0.85, 1.0, 1.0]] * 2
+    changes = [-first * 2.0 * PS, first * 0.8 * PS]
+    delays = share_delays(known, changes)
+    rows = model_bench.step_shares(delays, [first, -first], quiet=3, launches=4)
+    assert rows == pytest.approx(np.array(known), abs=1e-6)
+
+
+def test_shares_swapped_sign_fail():
+    delays = share_delays([[0.5, 1.0, 1.0, 1.0]] * 2, [-1.5 * PS, 1.5 * PS])
+    with pytest.raises(model_bench.measurements.MeasurementError):
+        model_bench.step_shares(delays, [-1, 1], quiet=3, launches=4)
+
+
+def test_shares_no_step_or_unsettled_fail():
+    with pytest.raises(model_bench.measurements.MeasurementError, match="no step"):
+        model_bench.step_shares(share_delays([[0.5, 1.0, 1.0, 1.0]], [-0.05 * PS]), [1], quiet=3, launches=4)
+    with pytest.raises(model_bench.measurements.MeasurementError, match="still moved"):
+        model_bench.step_shares(share_delays([[0.3, 0.6, 0.8, 0.9]], [-1.5 * PS]), [1], quiet=3, launches=4)
+    unsettled = share_delays([[0.5, 1.0, 1.0, 1.0]], [-1.5 * PS])
+    unsettled[2] += 0.2 * PS
+    with pytest.raises(model_bench.measurements.MeasurementError, match="before it"):
+        model_bench.step_shares(unsettled, [1], quiet=3, launches=4)
+
+
+@pytest.mark.parametrize("cut", ["truncated", "nan", "missing edge", "extra edge"])
+def test_shares_garbled_or_truncated_fail(cut):
+    delays = share_delays([[0.5, 1.0, 1.0, 1.0]] * 2, [-1.5 * PS, 1.5 * PS])
+    rises, tap0, tap1 = share_edges(delays)
+    with pytest.raises(model_bench.measurements.MeasurementError):
+        if cut == "truncated":
+            model_bench.step_shares(delays[:-1], [1, -1], quiet=3, launches=4)
+        elif cut == "nan":
+            delays[5] = float("nan")
+            model_bench.step_shares(delays, [1, -1], quiet=3, launches=4)
+        elif cut == "missing edge":
+            model_bench.launch_delays(rises, np.delete(tap0, 4), tap1, PERIOD)
+        else:
+            model_bench.launch_delays(rises, tap0, np.sort(np.append(tap1, tap1[3] + 20 * PS)), PERIOD)
+
+
+def test_share_plan_steps_before_their_launch():
+    rises, steps = model_bench.share_plan(PERIOD)
+    assert len(rises) == model_bench.SHARE_QUIET + len(model_bench.SHARE_LEADS) * model_bench.SHARE_LAUNCHES
+    assert [item["sign"] for item in steps] == [1, -1, 1, -1][:len(model_bench.SHARE_LEADS)]
+    for item in steps:
+        launch = rises[item["launch"]]
+        # Each step ends before its first launch's tap 0 edge and after the tap 1 edge of the launch before.
+        assert launch - PERIOD + 2 * PERIOD / 8 < item["centre"] < launch + PERIOD / 8
+        assert round(item["centre"] * 1e12) == pytest.approx(item["centre"] * 1e12, abs=1e-6)
