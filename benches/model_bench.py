@@ -74,8 +74,9 @@ VCTRL_WIRE = 1e-15
 # steps at these leads, in stage delays, stand for stages 1 to 4 and 5 to 8.
 SHARE_LEADS = (1.5, 5.5)
 SHARE_VOLTS = 10e-3
-# The sixteen stages on the bias fill in two periods, and the launches after that settle in two more.
-SHARE_QUIET = 5
+# The sixteen stages on the bias fill in two periods, and the launches after that settle by about 0.3 a
+# launch. At ff the fourth and fifth launches still differed by 0.19 ps, 4 % of the step.
+SHARE_QUIET = 7
 SHARE_LAUNCHES = 4
 SHARE_FLAT = 30e-12
 SHARE_RAMP = 10e-12
