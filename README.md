@@ -107,7 +107,7 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 
 | Step | Circuit | What it gives |
 |---|---|---|
-| Model | The model bench's line and pump measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window, or at three points nearer the window end where the runs' starts need them |
+| Model | The model bench's line, pump and bias share measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, its bias shares, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window, or at three points nearer the window end where the runs' starts need them |
 | Line fit | Short line of the model step, and the smooth behavioural line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
 | Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, static phase error and G from the settling |
 | Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, with `chgtol=1e-16` at a 2 ps step at tt and 3 ps at ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, the steady decay of the transistor loop, G and the static phase error of its fit, tap spacings, combiner delays and power |
@@ -129,16 +129,18 @@ steady decays. The model runs the ten-cycle run's measured start offset through 
 same band, reference, duty, fill and enable, and its steady decay is set against that of the transistor run. Each is
 1 - r, where r is the ratio by which the run's phase errors fall a cycle from the second pairing after enable on,
 toward its static phase error (the settling run's for the transistors, the model's own for the model), from a
-least-squares line through the logarithms of their distances to it. The model corrects the line within the cycle of
-each pump pulse and carries no delay of the correction through the bias, because the model bench does not measure
-that delay. The bench prints the model's G at lock and at the held control beside the row. The fit's G
+least-squares line through the logarithms of their distances to it. The model's line takes each pump correction
+through the bias shares that the model bench measures at the corner, so the launch of the pulse's own cycle sees
+the first share and the later launches the rest (see the design note on the two-run form, section Delay of the
+correction through the bias). The bench prints the model's G at lock and at the held control beside the row. The fit's G
 trades against its share and tail and moves with the reference frequency while the loop does not, so the bench prints
 it, the share and the tail beside the row and does not judge them (see the design note on the two-run form). You
 run the whole transistor loop at typical with `make sim`.
 
 The model bench (`benches/dll.py model`) measures the stage delay of every band at mid-window and of the
 bands the search can keep over the control window, the shortest reference pulse that the line passes from
-the slow rail, the pump's currents and null, the `.noise` densities of the stage, bias and pump, and the
+the slow rail, the pump's currents and null, the bias shares (the share of a small control step that each
+launch after it sees, with all sixteen stages of the line on the bias), the `.noise` densities of the stage, bias and pump, and the
 line's impulse sensitivity at the corner, and then runs the phase-domain model (`model/phase_domain.py`, equations in
 `doc/model.md`). Its random jitter is an estimate from simulated sensitivities and device noise, because
 ngspice has no periodic noise analysis and its devices are silent in a transient.

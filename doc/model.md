@@ -28,7 +28,15 @@ A positive error means a short line. The pump moves the control by the up time m
 
     e(n+1) = (1 - G)·e(n),   G = Kdl·Icp / C
 
-where Kdl = -dD/dv and Icp is the mean of the up and down currents. G is the share of the error corrected in one cycle, and the bandwidth is G·fref/2π. G does not depend on the reference frequency.
+where Kdl = -dD/dv and Icp is the mean of the up and down currents. G is the share of the error corrected in one cycle. G does not depend on the reference frequency.
+
+The line does not take a change of the control at once, because vbn and vbp settle through the load of all sixteen stages. The model carries the bias shares h1, h2, ... hm that the model bench measures: a change of the control since the last launch passed tap 4 reaches the next launch with the share h1, the launch after it with h2, and the launch m on with all of it. With w0 = h1 and wk = hk+1 - hk the recursion is
+
+    e(n+1) = e(n) - G·(w0·e(n) + w1·e(n-1) + ... )
+
+and the error falls by the largest root r of z^m - z^(m-1) + G·(w0·z^(m-1) + w1·z^(m-2) + ...) a cycle. The model's decay gain is 1 - r, which is G when h1 = 1. A correction that reaches the line in part on later launches decays faster than G, because the later part acts on the larger error of an earlier cycle.
+
+The bandwidth is (1 - r)·fref/2π. It stands for how fast the loop removes an error, which is what the bandwidth limit bounds, and with the shares that is 1 - r and not G. Where the first share is under 1 it reads higher than G·fref/2π, so it is also the larger figure against the limit. The model applies the shares measured at 0.75 GHz at every reference frequency.
 
 ## Phase detector and pump
 
@@ -94,6 +102,7 @@ The loop leaves a line disturbance with the high pass |(z - 1)/(z - 1 + G)|², w
 | Pump | Bias and pump with the control held, up or down switched on, swept from 0 V to vdd, then `.noise` at the lock point | Up and down currents, pump noise |
 | Loop capacitance | AC current into vctrl at 10 MHz with the pump off, plus the 1 fF wire of the top | C |
 | Stage noise | `.noise` of a stage's N and P paths with the output held at mid-swing, bias at the lock point and loaded by nine more stages, then of both currents weighed by the sensitivity areas | Stage and bias current noise, split by device |
+| Bias shares | The short line at the 0.75 GHz lock point with the line's other twelve stages chained after stage 3, so the bias drives all sixteen stages, the loop capacitance on vctrl held through 10 MΩ, and 50 % duty. Five quiet launches, then a charge step of 10 mV into the capacitor 1.5 stage delays before a tap 0 edge and one back down 5.5 stage delays before a later one, four launches each, at a 5 ps step | Share of each step's final change of stage 1's delay that each launch from the one after the step on sees, the mean of the two steps |
 | Kicks | The short line at the 0.75 GHz lock point with 28 charge kicks of 0.1 fC on stage 1's internal node and output, one a cycle, and one kick of 0.2 fC that checks linearity | Impulse sensitivity Γ |
 
 A band that did not run at every control takes the control shape of the nearest band that did, scaled to its own delay at the mid preset. Only the search reads those bands, and it reads them at the mid preset, where every band is measured. The loop bench reads the model's gain in the band that the transistor line search chooses, which is a searched band or its neighbour.
@@ -101,6 +110,8 @@ A band that did not run at every control takes the control shape of the nearest 
 The detector load on taps 0 and 1 is the detector's own pair of buffers on that tap, copied from its netlist, with the gates and pass devices that each buffered tap drives in the detector held at their bulk. The flops behind them are left out, because they doubled the cost of the short line and moved no line delay by more than 0.1 % at ff.
 
 A deck that stops on its time step runs again at 2 ps and then 1 ps, and each try keeps its own deck and log. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge. The transient and AC decks keep only the vectors that they write or print, while the pump and stage noise decks keep every vector, because ngspice does not run a noise analysis whose outputs a `.save` line leaves out.
+
+The pump acts at the tap 0 edge, and stage j of the launch that leaves then switches about j - 1/2 stage delays later. Stage 1 of the short line sees the same delay after a step that comes j - 1 stage delays before its own tap 0 edge, so the step 1.5 stage delays ahead stands for stages 1 to 4 and the one 5.5 ahead for stages 5 to 8. A step is measured from the mean of the two launches before it to the mean of its last two, which must agree within 4 % of the change, and a change under 0.2 ps, or of the wrong sign, stops the bench. The steps go up and then down, so the control ends where it began.
 
 The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the first loop), the preset levels and time constants, and the swallow ratio of bands that the search cannot keep are typed in. The noise figures are measured at the 0.75 GHz lock point only, where the line is longest.
 
@@ -111,7 +122,8 @@ The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the
 | ends_locked | Rails (0 V and vdd) from which every band the search can choose, at both ends of its frequency span and at 40 and 60 % duty, locks to one period with the PFD enabled and no preset. 2 when both pass everywhere |
 | rj_ps | Added random jitter at the 0.75 GHz lock point, 100 kHz to 2 GHz, an estimate |
 | lock_ns | Reset release until the lock port and a phase error that stays within 5 ps, with the logic's latencies. Worst over every band the search can keep at both ends of its frequency span, duties of 40, 50 and 60 % and both starting rails. lock_failed_start_ns is the same with one failed start, forced by a wrong word in the first two armed logic cycles |
-| bandwidth_mhz | Largest G·fref/2π over the lock points of 0.75 to 1.0 GHz |
+| bandwidth_mhz | Largest (1 - r)·fref/2π over the lock points of 0.75 to 1.0 GHz, with r the largest root of the recursion with the bias shares (see Loop recursion) |
+| bias_share_1, bias_share_2, ... | Share of a control change that the first, second and later launches after it see, printed beside the rows |
 | swallow_bands_lost | Searched bands and pulses (high or low) that lose the narrowest pulse of their rail starts at the slow rail |
 | swallow_margin_min | Smallest ratio of that narrowest pulse to the shortest pulse passed. Above 1 the line passes every rail-start pulse |
 | cpu_seconds | CPU time of the block benches and the model |
