@@ -153,6 +153,37 @@ Before the bias ran at four times its first current, the same bench gave rj_ps o
 and the bias gave 3.78, 4.35 and 3.34 ps of it (see the note on bias noise). The bias still sets most of
 the jitter. Lock time is set by the logic's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner. The worst case at each corner is a start from 0 V at 0.75 GHz with 40 % duty, where the lock flag comes at logic cycle 43 or 44 instead of 41, because the line needs a few more cycles to read one period after the fast preset. At the slow rail every searched band passes the narrowest pulse of its rail starts with 17 to 18 % to spare (see the note on slow-rail swallowing).
 
+## Results with the bias shares
+
+These figures come from `signoff sim signoff/dll.toml model --corner C` at tt, ss and ff and `signoff sim
+signoff/dll_wire.toml model --corner ss_wire`, on commit b67e63f, with `SPICE_SLOT_FOLDER=/work/slots`. Every
+figure is from the model with parameters measured on the schematic, and rj_ps is an estimate. The figures
+before come from the CI run at commit 273b7bb for tt, ss and ff (README, section Results) and from the same
+command at ss_wire on commit 86eb74c, which holds the model without shares. `scripts/bias_share_replay.py`
+read the decks of each run on b67e63f again and ran the model with the shares set to (1.0), which put all of
+each correction on the next launch. It gave the figures before to within the rounding of the CI run at tt,
+ss and ff (15.88, 8.71 and 27.10 MHz, 1.923, 2.081 and 1.721 ps, 538.7, 549.3 and 538.7 ns) and the same
+figures as the run on 86eb74c at ss_wire.
+
+| Figure | Limit | tt | ss | ff | ss_wire |
+|---|---|---|---|---|---|
+| bias_share_1 to bias_share_4 | | 0.696, 0.938, 0.994, 1.006 | 0.692, 0.941, 0.994, 1.006 | 0.685, 0.930, 0.992, 1.008 | 0.693, 0.942, 0.995, 1.005 |
+| bandwidth_mhz before | 50 | 15.9 | 8.7 | 27.1 | 8.69 |
+| bandwidth_mhz with the shares | 50 | 16.83 | 8.98 | 30.74 | 8.95 |
+| Largest G, and largest decay gain 1 - r | | 0.129, 0.137 | 0.073, 0.075 | 0.225, 0.258 | 0.073, 0.075 |
+| lock_ns before, with the shares | 1000 | 539, 538.7 | 549, 549.3 | 539, 538.7 | 549.3, 549.3 |
+| lock_failed_start_ns with the shares | | 773.3 | 784.0 | 773.3 | 784.0 |
+| rj_ps before, with the shares, estimate | 4 | 1.93, 1.93 | 2.08, 2.08 | 1.72, 1.73 | 2.06, 2.06 |
+| ends_locked with the shares | 2 | 2 | 2 | 2 | 2 |
+| cpu_seconds, of which the share run | | 235, 48 | 189, 36 | 275, 53 | 211, 38 |
+
+Each row of the model is still met at every corner. About 69 % of a control step reaches the first launch
+and 93 to 94 % the second, nearly the same at every corner. The shares raise the loop's largest decay gain
+over G by 3 % at ss and ss_wire, 6 % at tt and 15 % at ff, where G is largest, and bandwidth_mhz by 3 to
+13 %, so the fast corner reads 30.7 MHz against the limit of 50. The lock time is set by the logic's latencies and does not move.
+The random jitter moves by at most 0.005 ps, because the shares act near the loop's bandwidth, where the
+bias noise that sets the estimate is already high-passed.
+
 The plot below comes from `benches/model_bench.py --corner tt --plot` by hand on commit e32bd89, which
 holds the same circuits.
 
