@@ -509,12 +509,19 @@ def geometric_shares(share, tail, count=40):
     return tuple(1 - (1 - share) * tail ** index for index in range(count)) + (1.0,)
 
 
-def test_shares_all_on_next_launch_leave_the_model_unchanged():
-    params = Parameters.nominal("tt")
-    spread = params.copy(bias_shares=(1.0, 1.0, 1.0))
+def both_runs(corner, shares, offset, cycles):
+    """The model's run at the 0.75 GHz lock point plus offset, without and with the bias shares."""
+    params = Parameters.nominal(corner)
+    lagged = params.copy(bias_shares=shares)
     band, vctrl = params.lock_points(0.75e9)
-    _, errors, controls = settle(params, 0.75e9, 0.5, vctrl + 0.015, 40)
-    _, spread_errors, spread_controls = settle(spread, 0.75e9, 0.5, vctrl + 0.015, 40)
+    _, errors, controls = settle(params, 0.75e9, 0.5, vctrl + offset, cycles)
+    _, lagged_errors, lagged_controls = settle(lagged, 0.75e9, 0.5, vctrl + offset, cycles)
+    return params, lagged, band, vctrl, (errors, controls), (lagged_errors, lagged_controls)
+
+
+def test_shares_all_on_next_launch_leave_the_model_unchanged():
+    params, spread, band, vctrl, plain, lagged = both_runs("tt", (1.0, 1.0, 1.0), 0.015, 40)
+    (errors, controls), (spread_errors, spread_controls) = plain, lagged
     print(f"largest difference of the errors {np.max(np.abs(errors - spread_errors)) / PS:.2e} ps")
     assert np.array_equal(errors, spread_errors) and np.array_equal(controls, spread_controls)
     gain = params.gain(0.75e9, band, vctrl)
@@ -562,11 +569,7 @@ def test_model_run_decays_by_the_lagged_root(shares):
 
 
 def test_model_run_with_a_lag_decays_faster_than_without():
-    params = Parameters.nominal("ff")
-    lagged = params.copy(bias_shares=(0.5, 0.9, 1.0))
-    band, vctrl = params.lock_points(0.75e9)
-    _, errors, _ = settle(params, 0.75e9, 0.5, vctrl + 0.004, 12)
-    _, lagged_errors, _ = settle(lagged, 0.75e9, 0.5, vctrl + 0.004, 12)
+    params, lagged, band, vctrl, (errors, _), (lagged_errors, _) = both_runs("ff", (0.5, 0.9, 1.0), 0.004, 12)
     print(f"first errors {errors[:3] / PS} and {lagged_errors[:3] / PS} ps")
     # The first correction reaches the line in part, so the second error is larger with the lag.
     assert abs(lagged_errors[1]) > abs(errors[1])
