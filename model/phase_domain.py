@@ -290,8 +290,13 @@ class Parameters:
         return lagged_gain(self.gain(freq_hz, band, vctrl), self.bias_shares)
 
     def bandwidth_hz(self, freq_hz, band, vctrl):
-        """Bandwidth from the loop's decay a cycle, which the bias shares make faster than G."""
-        return self.decay_gain(freq_hz, band, vctrl) * freq_hz / (2 * math.pi)
+        """Bandwidth from the larger of G and the loop's decay gain with the bias shares.
+
+        The shares make a stable loop decay faster than G. Where G is so large that they make it ring or
+        grow, 1 - |r| no longer tells how fast the loop corrects, and G stays the bound.
+        """
+        gain = self.gain(freq_hz, band, vctrl)
+        return max(gain, lagged_gain(gain, self.bias_shares)) * freq_hz / (2 * math.pi)
 
     def search_band(self, freq_hz, duty=0.5, vctrl=None):
         """Band that the binary search keeps: the slowest code that reads short at the mid preset."""

@@ -593,3 +593,17 @@ def test_lag_in_the_noise_response():
 def test_bad_bias_shares_fail(shares):
     with pytest.raises(ValueError):
         Parameters.nominal("tt").copy(bias_shares=shares)
+
+
+def test_bandwidth_never_under_gain():
+    # A pump ten times too strong rings with the shares, where the bandwidth must still read from G.
+    params = Parameters.nominal("ff")
+    band, vctrl = params.lock_points(1.0e9)
+    strong = params.copy(capacitance=params.capacitance / 10, bias_shares=(0.68, 0.93, 1.0))
+    gain = strong.gain(1.0e9, band, vctrl)
+    decay = strong.decay_gain(1.0e9, band, vctrl)
+    print(f"G {gain:.3f}, decay gain {decay:.3f}")
+    assert decay < gain
+    assert strong.bandwidth_hz(1.0e9, band, vctrl) == pytest.approx(gain * 1.0e9 / (2 * math.pi), rel=1e-9)
+    lagged = params.copy(bias_shares=(0.68, 0.93, 1.0))
+    assert lagged.bandwidth_hz(1.0e9, band, vctrl) > params.bandwidth_hz(1.0e9, band, vctrl)

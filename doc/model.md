@@ -36,7 +36,7 @@ The line does not take a change of the control at once, because vbn and vbp sett
 
 and the error falls by the largest root r of z^m - z^(m-1) + G·(w0·z^(m-1) + w1·z^(m-2) + ...) a cycle. The model's decay gain is 1 - r, which is G when h1 = 1. A correction that reaches the line in part on later launches decays faster than G, because the later part acts on the larger error of an earlier cycle.
 
-The bandwidth is (1 - r)·fref/2π. It stands for how fast the loop removes an error, which is what the bandwidth limit bounds, and with the shares that is 1 - r and not G. Where the first share is under 1 it reads higher than G·fref/2π, so it is also the larger figure against the limit. The model applies the shares measured at 0.75 GHz at every reference frequency.
+The bandwidth is the larger of G and 1 - r, times fref/2π. It stands for how fast the loop removes an error, which is what the bandwidth limit bounds, and with the shares a stable loop removes it at 1 - r, which is higher than G where the first share is under 1. Where G is so large that the shares make the loop ring or grow, 1 - |r| falls and no longer tells how fast the loop corrects, so G stays the bound. The figure thus never reads under G·fref/2π, the figure before the shares. The model applies the shares measured at 0.75 GHz at every reference frequency.
 
 ## Phase detector and pump
 
@@ -122,7 +122,7 @@ The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the
 | ends_locked | Rails (0 V and vdd) from which every band the search can choose, at both ends of its frequency span and at 40 and 60 % duty, locks to one period with the PFD enabled and no preset. 2 when both pass everywhere |
 | rj_ps | Added random jitter at the 0.75 GHz lock point, 100 kHz to 2 GHz, an estimate |
 | lock_ns | Reset release until the lock port and a phase error that stays within 5 ps, with the logic's latencies. Worst over every band the search can keep at both ends of its frequency span, duties of 40, 50 and 60 % and both starting rails. lock_failed_start_ns is the same with one failed start, forced by a wrong word in the first two armed logic cycles |
-| bandwidth_mhz | Largest (1 - r)·fref/2π over the lock points of 0.75 to 1.0 GHz, with r the largest root of the recursion with the bias shares (see Loop recursion) |
+| bandwidth_mhz | Largest of G and 1 - r, times fref/2π, over the lock points of 0.75 to 1.0 GHz, with r the largest root of the recursion with the bias shares (see Loop recursion) |
 | bias_share_1, bias_share_2, ... | Share of a control change that the first, second and later launches after it see, printed beside the rows |
 | swallow_bands_lost | Searched bands and pulses (high or low) that lose the narrowest pulse of their rail starts at the slow rail |
 | swallow_margin_min | Smallest ratio of that narrowest pulse to the shortest pulse passed. Above 1 the line passes every rail-start pulse |

@@ -78,9 +78,9 @@ pairing 1 on toward a static phase error e_s, from a least-squares line through 
 same ten pairings. Pairing 0 carries no correction. The transistor side takes e_s from the settling run,
 which holds the same PFD, pump and bias on transistors (the row `static_phase_error`). The model side
 takes its own, the error it reaches after 800 more cycles. The row is the larger of
-|G_model_run - G_steady| / G_steady over the two ends, with its limit of 20 %. The model corrects the
-line within the cycle of each pump pulse and carries no delay of the correction through the bias, because
-the model bench does not measure that delay. The bench prints `gain_model_run_END`, the model's start
+|G_model_run - G_steady| / G_steady over the two ends, with its limit of 20 %. The model's line takes each
+pump correction through the bias shares that the model bench measures (section Delay of the correction
+through the bias). The bench prints `gain_model_run_END`, the model's start
 control and static phase error, and the model run's errors beside the row.
 
 Before this form the row compared the model's G at the lock point with the steady transistor decay. The
@@ -179,8 +179,9 @@ the model's G (12.6 to 19.1 % of the steady G), which sets the row at every corn
 at 0.75 GHz with the control 11 to 22 mV under lock, where the model's G is 5 to 8 % higher than at lock.
 The later share of each correction, a delay through the bias that the model does not hold, puts the
 steady decay 5 and 14 % above the fit's G at tt and ff, and within 1 % of it at ss and ss_wire. The plan's other form, the model run from the
-same start through its own cycle equations with the bias's delay of the correction, would take both in,
-and the model bench does not measure that delay yet.
+same start through its own cycle equations with the bias's delay of the correction, would take both in.
+The model-run comparison above takes in the first, and the section Delay of the correction through the
+bias adds the second.
 
 ### Run at 0.87 GHz
 
