@@ -152,6 +152,60 @@ the model's G at lock missed. What is left at 0.75 GHz grows with G (6.0 % at ss
 at ff). The delay of the correction through the bias, which the model does not hold, may account for
 it, but no run measured that delay apart.
 
+## Delay of the correction through the bias
+
+The model bench measures at each corner how a change of the control reaches the line (see the model guide,
+section Block benches). On the short line at the 0.75 GHz lock point, with all sixteen stages of the line
+on vbn and vbp and the loop capacitance on vctrl, a charge step of 10 mV goes in 1.5 stage delays before a
+tap 0 edge, and one back down 5.5 stage delays before a later one. Stage 1 then sees the delays after the
+pump that stages 1 to 4 and 5 to 8 of the line see, and the mean of the two steps gives the share of the
+final change that each launch from the pump's own on sees. The model's line takes every change of the
+control through these shares, and the model run from the ten-cycle start holds them, as do the lock time,
+the ends run, the loop response of the random jitter and the model's bandwidth.
+
+The shares come from `signoff sim signoff/dll.toml model --corner C` at tt, ss and ff and `signoff sim
+signoff/dll_wire.toml model --corner ss_wire` on commit b67e63f, on the schematic netlists. The loop bench
+measures them again in the same way and gave the same figures.
+
+| Launch after the pump pulse | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| 1, the pulse's own | 0.696 | 0.692 | 0.685 | 0.693 |
+| 2 | 0.938 | 0.941 | 0.930 | 0.942 |
+| 3 | 0.994 | 0.994 | 0.992 | 0.995 |
+| 4 | 1.006 | 1.006 | 1.008 | 1.005 |
+| Stage 1's shares for the step 1.5 stage delays ahead | 0.566, 0.917, 0.992, 1.008 | 0.556, 0.922, 0.992, 1.008 | 0.553, 0.904, 0.989, 1.011 | 0.557, 0.926, 0.992, 1.008 |
+| Stage 1's shares for the step 5.5 stage delays ahead | 0.827, 0.958, 0.997, 1.003 | 0.828, 0.960, 0.997, 1.003 | 0.816, 0.955, 0.995, 1.005 | 0.828, 0.959, 0.997, 1.003 |
+
+The figures after come from `SPICE_SLOT_FOLDER=/work/slots signoff sim signoff/dll.toml loop --corner C` at
+tt, ss and ff and `signoff sim signoff/dll_wire.toml loop --corner ss_wire` on commit b67e63f, with the
+schematic netlists. The model side is the phase-domain model with the parameters that the bench measured
+in the same run. The row before is that of the CI run at commit 273b7bb. The model runs before come from
+`scripts/bias_share_replay.py`, which read the same run's decks again and ran the model's run with the shares
+set to (1.0), as the model ran before. Its errors, worked out from the four-digit G, give the CI rows to
+within 0.1 %. The transistor runs do not depend on the shares.
+
+| Figure | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| Row `model_agreement` before (CI at 273b7bb) | 9.41 % | 6.45 % | 16.61 % | 7.77 % |
+| Row `model_agreement` with the shares | 4.35 % | 3.97 % | 5.87 % | 5.37 % |
+| 1.0 GHz: steady G of the transistor run | 0.0880 | 0.0468 | 0.1595 | 0.0460 |
+| 1.0 GHz: steady G of the model run before, with the shares | 0.0879, 0.0906 | 0.0464, 0.0470 | 0.1540, 0.1648 | 0.0462, 0.0468 |
+| 1.0 GHz: error before, with the shares | 0.1 %, 2.9 % | 0.9 %, 0.4 % | 3.4 %, 3.3 % | 0.4 %, 1.6 % |
+| 0.75 GHz: steady G of the transistor run | 0.1484 | 0.0771 | 0.2743 | 0.0763 |
+| 0.75 GHz: steady G of the model run before, with the shares | 0.1344, 0.1419 | 0.0721, 0.0740 | 0.2288, 0.2582 | 0.0704, 0.0722 |
+| 0.75 GHz: error before, with the shares | 9.4 %, 4.4 % | 6.5 %, 4.0 % | 16.6 %, 5.9 % | 7.7 %, 5.4 % |
+| Other rows with the shares: lock, spe_ps, bandwidth_mhz, power_mw | 1, 0.300, 15.027, 2.6147 | 1, 1.066, 8.349, 2.0126 | 1, 0.286, 26.044, 3.3789 | 1, 1.053, 8.295, no row |
+| Rail detector flags in the ten-cycle runs | 0 | 0 | 0 | 0 |
+| CPU s of the bench, of the model's blocks in it | 1093.8, 106.8 | 1059.0, 102.3 | 1431.8, 134.0 | 972.0, 115.8 |
+
+Every row of the loop bench is met at all four corners. With the shares the 0.75 GHz end still sets the row
+at every corner, and the model now lies 4.0 to 5.9 % under the transistors there, against 6.5 to 16.6 %
+before. The shares took 10.6 points off at ff, where G is largest, and 2.5 to 5.0 points at the other
+corners. At 1.0 GHz the model now lies 0.4 to 3.3 % above the transistors. The model applies the shares
+measured at 0.75 GHz at 1.0 GHz too, where a launch leaves after a shorter period. What is left at 0.75
+GHz (4 to 6 %) was not traced. The model's settling run length still comes from G, which with the shares
+is the smaller figure, so no settling run is shorter for them.
+
 ## Results of the steady-decay comparison
 
 These figures come from `signoff sim signoff/dll.toml loop --corner CORNER` (tt on commit efc386d, ss and
