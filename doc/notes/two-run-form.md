@@ -200,7 +200,7 @@ within 0.1 %. The transistor runs do not depend on the shares.
 
 Every row of the loop bench is met at all four corners. With the shares the 0.75 GHz end still sets the row
 at every corner, and the model now lies 4.0 to 5.9 % under the transistors there, against 6.5 to 16.6 %
-before. The shares took 10.6 points off at ff, where G is largest, and 2.5 to 5.0 points at the other
+before. The shares took 10.7 points off at ff, where G is largest, and 2.4 to 5.1 points at the other
 corners. At 1.0 GHz the model now lies 0.4 to 3.3 % above the transistors. The model applies the shares
 measured at 0.75 GHz at 1.0 GHz too, where a launch leaves after a shorter period. What is left at 0.75
 GHz (4 to 6 %) was not traced. The model's settling run length still comes from G, which with the shares
