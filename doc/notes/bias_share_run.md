@@ -29,3 +29,14 @@ The share deck chains stages 4 to 15 after stage 3 as in the line, waits seven q
 control through 10 MΩ and runs at a 5 ps step, with the bench's usual retries at 2 and 1 ps. The tests
 `test_share_plan_steps_before_their_launch` and the share tests in `tests/test_model_bench.py` check the
 plan and the measurement.
+
+## Bandwidth of a ringing loop
+
+The first form of the model's bandwidth read (1 - r)·fref/2π alone, with r the largest root of the
+recursion with the shares. The planted fault `pump_copy_oversized` then read 72.1 MHz at ff
+(`signoff sim signoff/dll.toml model --corner ff` on a copy of commit b67e63f with the fault's patch),
+where G is 1.08 and G·fref/2π would read about 130 MHz. With G this large the shares make the loop ring,
+so 1 - |r| falls (0.45 here) and no longer tells how fast the loop corrects, and a larger G could even read
+a smaller bandwidth. The bandwidth now takes the larger of G and 1 - r, so it never reads under the figure
+before the shares. On commit 89771a9 the same fault read 130.7 MHz against the limit of 50, and
+`test_bandwidth_never_under_gain` checks the rule.
