@@ -163,7 +163,9 @@ command at ss_wire on commit 86eb74c, which holds the model without shares. `scr
 read the decks of each run on b67e63f again and ran the model with the shares set to (1.0), which put all of
 each correction on the next launch. It gave the figures before to within the rounding of the CI run at tt,
 ss and ff (15.88, 8.71 and 27.10 MHz, 1.923, 2.081 and 1.721 ps, 538.7, 549.3 and 538.7 ns) and the same
-figures as the run on 86eb74c at ss_wire.
+figures as the run on 86eb74c at ss_wire. The bandwidth took the larger of G and 1 - r from commit 89771a9
+on, and the replay on that commit gave the same bandwidth_mhz at all four corners, because 1 - r lies above
+G at every lock point there.
 
 | Figure | Limit | tt | ss | ff | ss_wire |
 |---|---|---|---|---|---|
