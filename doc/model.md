@@ -28,7 +28,15 @@ A positive error means a short line. The pump moves the control by the up time m
 
     e(n+1) = (1 - G)·e(n),   G = Kdl·Icp / C
 
-where Kdl = -dD/dv and Icp is the mean of the up and down currents. G is the share of the error corrected in one cycle, and the bandwidth is G·fref/2π. G does not depend on the reference frequency.
+where Kdl = -dD/dv and Icp is the mean of the up and down currents. G is the share of the error corrected in one cycle. G does not depend on the reference frequency.
+
+The line does not take a change of the control at once, because vbn and vbp settle through the load of all sixteen stages. The model carries the bias shares h1, h2, ... hm that the model bench measures: a change of the control since the last launch passed tap 4 reaches the next launch with the share h1, the launch after it with h2, and the launch m on with all of it. With w0 = h1 and wk = hk+1 - hk the recursion is
+
+    e(n+1) = e(n) - G·(w0·e(n) + w1·e(n-1) + ... )
+
+and the error falls by the largest root r of z^m - z^(m-1) + G·(w0·z^(m-1) + w1·z^(m-2) + ...) a cycle. The model's decay gain is 1 - r, which is G when h1 = 1. A correction that reaches the line in part on later launches decays faster than G, because the later part acts on the larger error of an earlier cycle.
+
+The bandwidth is the larger of G and 1 - r, times fref/2π. It stands for how fast the loop removes an error, which is what the bandwidth limit bounds, and with the shares a stable loop removes it at 1 - r, which is higher than G where the first share is under 1. Where G is so large that the shares make the loop ring or grow, 1 - |r| falls and no longer tells how fast the loop corrects, so G stays the bound. The figure thus never reads under G·fref/2π, the figure before the shares. The model applies the shares measured at 0.75 GHz at every reference frequency.
 
 ## Phase detector and pump
 
@@ -94,6 +102,7 @@ The loop leaves a line disturbance with the high pass |(z - 1)/(z - 1 + G)|², w
 | Pump | Bias and pump with the control held, up or down switched on, swept from 0 V to vdd, then `.noise` at the lock point | Up and down currents, pump noise |
 | Loop capacitance | AC current into vctrl at 10 MHz with the pump off, plus the 1 fF wire of the top | C |
 | Stage noise | `.noise` of a stage's N and P paths with the output held at mid-swing, bias at the lock point and loaded by nine more stages, then of both currents weighed by the sensitivity areas | Stage and bias current noise, split by device |
+| Bias shares | The short line at the 0.75 GHz lock point with the line's other twelve stages chained after stage 3, so the bias drives all sixteen stages, the loop capacitance on vctrl held through 10 MΩ, and 50 % duty. Five quiet launches, then a charge step of 10 mV into the capacitor 1.5 stage delays before a tap 0 edge and one back down 5.5 stage delays before a later one, four launches each, at a 5 ps step | Share of each step's final change of stage 1's delay that each launch from the one after the step on sees, the mean of the two steps |
 | Kicks | The short line at the 0.75 GHz lock point with 28 charge kicks of 0.1 fC on stage 1's internal node and output, one a cycle, and one kick of 0.2 fC that checks linearity | Impulse sensitivity Γ |
 
 A band that did not run at every control takes the control shape of the nearest band that did, scaled to its own delay at the mid preset. Only the search reads those bands, and it reads them at the mid preset, where every band is measured. The loop bench reads the model's gain in the band that the transistor line search chooses, which is a searched band or its neighbour.
@@ -101,6 +110,8 @@ A band that did not run at every control takes the control shape of the nearest 
 The detector load on taps 0 and 1 is the detector's own pair of buffers on that tap, copied from its netlist, with the gates and pass devices that each buffered tap drives in the detector held at their bulk. The flops behind them are left out, because they doubled the cost of the short line and moved no line delay by more than 0.1 % at ff.
 
 A deck that stops on its time step runs again at 2 ps and then 1 ps, and each try keeps its own deck and log. The short-line decks carry 10 GΩ from every node to ground, without which the operating point at ff with vctrl at vdd did not converge. The transient and AC decks keep only the vectors that they write or print, while the pump and stage noise decks keep every vector, because ngspice does not run a noise analysis whose outputs a `.save` line leaves out.
+
+The pump acts at the tap 0 edge, and stage j of the launch that leaves then switches about j - 1/2 stage delays later. Stage 1 of the short line sees the same delay after a step that comes j - 1 stage delays before its own tap 0 edge, so the step 1.5 stage delays ahead stands for stages 1 to 4 and the one 5.5 ahead for stages 5 to 8. A step is measured from the mean of the two launches before it to the mean of its last two, which must agree within 4 % of the change, and a change under 0.2 ps, or of the wrong sign, stops the bench. The steps go up and then down, so the control ends where it began.
 
 The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the first loop), the preset levels and time constants, and the swallow ratio of bands that the search cannot keep are typed in. The noise figures are measured at the 0.75 GHz lock point only, where the line is longest.
 
@@ -111,7 +122,8 @@ The PFD reset width (47, 66 and 35 ps at tt, ss and ff from the PFD bench of the
 | ends_locked | Rails (0 V and vdd) from which every band the search can choose, at both ends of its frequency span and at 40 and 60 % duty, locks to one period with the PFD enabled and no preset. 2 when both pass everywhere |
 | rj_ps | Added random jitter at the 0.75 GHz lock point, 100 kHz to 2 GHz, an estimate |
 | lock_ns | Reset release until the lock port and a phase error that stays within 5 ps, with the logic's latencies. Worst over every band the search can keep at both ends of its frequency span, duties of 40, 50 and 60 % and both starting rails. lock_failed_start_ns is the same with one failed start, forced by a wrong word in the first two armed logic cycles |
-| bandwidth_mhz | Largest G·fref/2π over the lock points of 0.75 to 1.0 GHz |
+| bandwidth_mhz | Largest of G and 1 - r, times fref/2π, over the lock points of 0.75 to 1.0 GHz, with r the largest root of the recursion with the bias shares (see Loop recursion) |
+| bias_share_1, bias_share_2, ... | Share of a control change that the first, second and later launches after it see, printed beside the rows |
 | swallow_bands_lost | Searched bands and pulses (high or low) that lose the narrowest pulse of their rail starts at the slow rail |
 | swallow_margin_min | Smallest ratio of that narrowest pulse to the shortest pulse passed. Above 1 the line passes every rail-start pulse |
 | cpu_seconds | CPU time of the block benches and the model |
@@ -140,6 +152,39 @@ parameters measured on the schematic. The random jitter is an estimate.
 Before the bias ran at four times its first current, the same bench gave rj_ps of 3.88, 4.48 and 3.42 ps,
 and the bias gave 3.78, 4.35 and 3.34 ps of it (see the note on bias noise). The bias still sets most of
 the jitter. Lock time is set by the logic's latencies at 0.75 GHz, because the loop settles within the 16 cycles of arming at every corner. The worst case at each corner is a start from 0 V at 0.75 GHz with 40 % duty, where the lock flag comes at logic cycle 43 or 44 instead of 41, because the line needs a few more cycles to read one period after the fast preset. At the slow rail every searched band passes the narrowest pulse of its rail starts with 17 to 18 % to spare (see the note on slow-rail swallowing).
+
+## Results with the bias shares
+
+These figures come from `signoff sim signoff/dll.toml model --corner C` at tt, ss and ff and `signoff sim
+signoff/dll_wire.toml model --corner ss_wire`, on commit b67e63f, with `SPICE_SLOT_FOLDER=/work/slots`. Every
+figure is from the model with parameters measured on the schematic, and rj_ps is an estimate. The figures
+before come from the CI run at commit 273b7bb for tt, ss and ff (README, section Results) and from the same
+command at ss_wire on commit 86eb74c, which holds the model without shares. `scripts/bias_share_replay.py`
+read the decks of each run on b67e63f again and ran the model with the shares set to (1.0), which put all of
+each correction on the next launch. It gave the figures before to within the rounding of the CI run at tt,
+ss and ff (15.88, 8.71 and 27.10 MHz, 1.923, 2.081 and 1.721 ps, 538.7, 549.3 and 538.7 ns) and the same
+figures as the run on 86eb74c at ss_wire. The bandwidth took the larger of G and 1 - r from commit 89771a9
+on, and the replay on that commit gave the same bandwidth_mhz at all four corners, because 1 - r lies above
+G at every lock point there.
+
+| Figure | Limit | tt | ss | ff | ss_wire |
+|---|---|---|---|---|---|
+| bias_share_1 to bias_share_4 | | 0.696, 0.938, 0.994, 1.006 | 0.692, 0.941, 0.994, 1.006 | 0.685, 0.930, 0.992, 1.008 | 0.693, 0.942, 0.995, 1.005 |
+| bandwidth_mhz before | 50 | 15.9 | 8.7 | 27.1 | 8.69 |
+| bandwidth_mhz with the shares | 50 | 16.83 | 8.98 | 30.74 | 8.95 |
+| Largest G, and largest decay gain 1 - r | | 0.129, 0.137 | 0.073, 0.075 | 0.225, 0.258 | 0.073, 0.075 |
+| lock_ns before, with the shares | 1000 | 539, 538.7 | 549, 549.3 | 539, 538.7 | 549.3, 549.3 |
+| lock_failed_start_ns with the shares | | 773.3 | 784.0 | 773.3 | 784.0 |
+| rj_ps before, with the shares, estimate | 4 | 1.93, 1.93 | 2.08, 2.08 | 1.72, 1.73 | 2.06, 2.06 |
+| ends_locked with the shares | 2 | 2 | 2 | 2 | 2 |
+| cpu_seconds, of which the share run | | 235, 48 | 189, 36 | 275, 53 | 211, 38 |
+
+Each row of the model is still met at every corner. About 69 % of a control step reaches the first launch
+and 93 to 94 % the second, nearly the same at every corner. The shares raise the loop's largest decay gain
+over G by 3 % at ss and ss_wire, 6 % at tt and 15 % at ff, where G is largest, and bandwidth_mhz by 3 to
+13 %, so the fast corner reads 30.7 MHz against the limit of 50. The lock time is set by the logic's latencies and does not move.
+The random jitter moves by at most 0.005 ps, because the shares act near the loop's bandwidth, where the
+bias noise that sets the estimate is already high-passed.
 
 The plot below comes from `benches/model_bench.py --corner tt --plot` by hand on commit e32bd89, which
 holds the same circuits.
