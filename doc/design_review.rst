@@ -4,9 +4,10 @@ Design review
 The plan in sortedge-clock architecture was reviewed before design by reviewers who had only the Specification and the
 plan. Findings 1 to 10 are kept in Design review of the architecture. A second reading added cases A1 to A5.
 Findings 11 to 22 come from the review of the first transistor loop and of the changed plan, findings 23 to 32
-from the review of the design at every corner and of the plan changed after it, and findings 33 and 39 from the
-review of the landing with the doubled-wire corner and the jitter, rail-start and interpolator benches. Findings 34
-to 38 belong to the background phase-spacing trim that follows the specification, and they wait for it.
+from the review of the design at every corner and of the plan changed after it, findings 33 and 39 from the
+review of the landing with the doubled-wire corner and the jitter, rail-start and interpolator benches, and findings
+40 to 43 from the review of the leaner sign-off run, the rail detector and the model comparison. Findings 34 to 38
+belong to the background phase-spacing trim that follows the specification, and they wait for it.
 
 Cases
 -----
@@ -339,9 +340,10 @@ whether that bench exists yet. T stands for one reference period.
        and after (dj note).
      - missed after three recorded attempts: the CI runs at commits f0109c1, 3a0be5a and 273b7bb took 48 minutes
        44 seconds, 39 minutes 53 seconds and 42 minutes 38 seconds on 8 cores, the best at 3a0be5a; the 8 cores
-       were busy to minute 35 in the last, so only less CPU shortens it; the dj bench fell from 130.1 to 97.8 and
-       98.5 CPU minutes and its worst samples read 7.25 and 8.18 ps before and after (dj note); ci_cpu_aim on the
-       pending list
+       were busy to minute 35 in the last, so only less CPU shortens it; the dj bench fell from 130.1 to 97.8,
+       98.5 and 85.3 CPU minutes and its worst samples read 7.25 and 8.18 ps before and after (dj note); the CI
+       run at 73381fa with the cores halved printed 256.5 CPU minutes and took 73 minutes 26 seconds on 4 cores,
+       and this tree has not run on 8 cores here; ci_cpu_aim on the pending list
    * - 39
      - At 0.87 GHz and 45 % duty the ten-cycle errors fell by a steady 0.902 to 0.909 a cycle, 5 % from the model,
        while the fit of one series, which also frees a first share and a tail, read G 0.0856 and 19.3 % against the
@@ -351,9 +353,58 @@ whether that bench exists yet. T stands for one reference period.
        steady decay of both runs from the same pairings. The fit's shapes are printed beside it.
      - Loop bench model_agreement at every corner, and the loop bench by hand at 0.87 GHz with 45 % duty
        (two-run note).
-     - met: model_agreement reads 9.41, 6.45 and 16.61 % at tt, ss and ff and 7.77 % at ss_wire in the CI run at
-       273b7bb (8.88, 5.91, 15.93 and 7.23 % at f0109c1, before the settling runs ended once settled), set each
-       time by the 0.75 GHz end, and 4.07 % by hand at 0.87 GHz with 45 % duty (two-run note)
+     - met: model_agreement reads 5.36, 3.48 and 5.53 % at tt, ss and ff and 4.82 % at ss_wire in the CI run at
+       73381fa, with the bias shares in the model (9.41, 6.45, 16.61 and 7.77 % at 273b7bb, set each time by the
+       0.75 GHz end), and 4.07 % by hand at 0.87 GHz with 45 % duty before the shares (two-run note)
+   * - 40
+     - On a machine that ran the same work 1.6 times slower, the line and pi benches at ss_wire ran their first
+       runs in their first two minutes and then waited 24 to 29 minutes for a processor slot behind the loop and
+       ends chains, until their 30-minute time-outs. CI was red after 72 minutes 34 seconds.
+     - high
+     - The line, pi, rail detector, pfd, model and match benches ask for slots before the chains. A rail start, a
+       ten-cycle run or a whole-loop run never holds the last two slots, so two slots always turn over on short
+       runs. Every wait over 5 s is logged, and .ci/run prints the longest wait of each bench.
+     - taskset -c 0-3 bash .ci/run on a clean clone, green in under 100 minutes, with its bench table in the cost
+       note, and the landing's run on 8 cores.
+     - met with the cores halved: the CI run at 73381fa was green in 73 minutes 26 seconds on 4 cores, and no
+       short bench waited more than 3.1 minutes for one run against its 30 or 60 minutes (cost note, CI with the
+       cores halved); the run on 8 cores is the landing's own
+   * - 41
+     - A settling run that ends at the first halt where it has settled still holds part of its decay in its last
+       20 errors, so the static phase error read 1.066 ps at ss against 0.719 to 0.727 ps from full-length runs.
+     - medium
+     - The row reads the asymptote c of a fit of e_n = c + a r^n to the later part of the settling decay, with
+       the window mean printed beside it, and an end whose fit fails does not lock.
+     - Loop bench at every corner, and both forms on one full-length settling run at ss.
+     - met: on full runs of 160 cycles at ss the asymptote at the halt lay within 0.027 ps of the window mean at
+       the end, where the window mean at the halt lay 0.36 to 0.56 ps off; the CI run at 73381fa reads 0.11, 0.53
+       and 0.14 ps at tt, ss and ff and 0.51 ps at ss_wire, with window means of 0.30, 1.05, 0.29 and 1.04 ps
+       (two-run note)
+   * - 42
+     - The 0.75 GHz end set model_agreement at every corner, 14 to 24 % of its steady decay above the model's G,
+       because part of each correction reaches the line on later launches through the bias, which the model left
+       out. The margin at ff was 17 %.
+     - medium
+     - The model bench measures, at each corner, the share of a 10 mV control step that each launch after it sees
+       on the short line with all sixteen stages on the bias, and the model's cycle equations, its loop response
+       and its bandwidth carry those shares.
+     - model_agreement at every corner before and after, with the model's bandwidth, lock time and random jitter.
+     - met: the shares read 0.69, 0.94, 0.99 and 1.01 on the first four launches at every corner, and
+       model_agreement fell from 9.41, 6.45, 16.61 and 7.77 % to 5.36, 3.48, 5.53 and 4.82 % at tt, ss, ff and
+       ss_wire in the CI run at 73381fa; the model's bandwidth rose to 16.8, 9.0 and 30.7 MHz, its lock time
+       stayed at 539, 549 and 539 ns and its random jitter moved by at most 0.01 ps (two-run note, model guide)
+   * - 43
+     - At ss devices, -40 °C, 0.665 V and passives at 1.15, the settling run's G read 0.0975 at 1.0 GHz in band 0
+       against a steady decay of 0.0638 on transistors and 0.0679 for the model's run.
+     - medium
+     - The settling run started from uic and raised pd_en after three launches, before the pump's replica
+       amplifier had settled, so the up current was weak over the first pairings and the fit took that step for
+       a fast decay. pd_en now rises after the quiet time and eight fill launches of the ten-cycle runs.
+     - Loop bench at ss_cold by hand, with a note, and the loop bench at every corner.
+     - met at ss_cold on 0888441 (settling G 0.0693 and 0.0987 against steady decays of 0.0638 and 0.1166) and at
+       every end of tt, ss, ff and ss_wire in the CI run at 73381fa, at most 19.7 % apart at ff and 0.75 GHz;
+       the other crossings are not run yet, so settling_gain_ff_750 stays on the pending list (note on the
+       settling gain at ss_cold)
 
 The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 

@@ -23,17 +23,21 @@ benches, measurements and phase-domain model are Python.
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
 from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit 273b7bb (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
-`signoff/dll_wire.toml` at ss_wire, side by side, verdicts SIGNOFF OPEN with 32 of 36 items, the four rows of the flow open, and all three faults caught, and SIGNOFF PASS with 13 of 13, 42 minutes 38 seconds of wall time and 295.7 CPU minutes printed by the benches on 8 cores). Rows that are not met or not built yet are listed in
+with an empty HOME at commit 73381fa, run as `taskset -c 0-3 bash .ci/run`, so its eight processor slots shared
+four of the machine's eight cores (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
+`signoff/dll_wire.toml` at ss_wire, side by side, verdicts SIGNOFF OPEN with 32 of 36 items, the four rows of the
+flow open, and all three faults caught, and SIGNOFF PASS with 13 of 13, 73 minutes 26 seconds of wall time on four
+cores and 256.5 CPU minutes printed by the benches). Figures that this run did not change are the same as in the
+CI run at 273b7bb on eight cores. Rows that are not met or not built yet are listed in
 `signoff/pending`. The delay stage is five times as wide as in the runs before commit 351f708, for
 matching, and the top holds the phase interpolator at code 72.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
 | Loop locked at 1.0 and 0.75 GHz (`lock`, `lock_tt`) | both ends | yes | yes | yes | two-run form, CI run |
-| Static phase error | 5 ps | 0.30 ps | 1.07 ps | 0.29 ps | settling run of the two-run form, CI run, mean of its last 20 errors (the bench now reads the asymptote of the decay) |
+| Static phase error, asymptote of the settling decay | 5 ps | 0.11 ps | 0.53 ps | 0.14 ps | settling run of the two-run form, CI run (mean of the last 20 errors 0.30, 1.05 and 0.29 ps) |
 | Loop bandwidth, G·fref/2π | 50 MHz | 15.0 MHz | 8.3 MHz | 26.0 MHz | settling run of the two-run form, CI run |
-| Model against transistors, steady decay of the same start | 20 % | 9.41 % | 6.45 % | 16.61 % | the model's own cycle equations and the ten-cycle transistor runs, CI run |
+| Model against transistors, steady decay of the same start | 20 % | 5.36 % | 3.48 % | 5.53 % | the model's own cycle equations with the measured bias shares and the ten-cycle transistor runs, CI run |
 | Supply power at 4.0 GHz out, locked, interpolator running | 20 mW | 2.61 mW | | | ten-cycle transistor run, CI run |
 | Output frequency range, 4 / line delay | 3.0 to 4.0 GHz | 1.61 to 6.89 GHz | 1.33 to 4.92 GHz | 2.02 to 9.90 GHz | line bench (short line), CI run |
 | Overlap of adjacent bands, all 15 pairs | 10 % | 86.7 % | 79.3 % | 90.6 % | line bench (short line), CI run |
@@ -43,11 +47,11 @@ matching, and the top holds the phase interpolator at code 72.
 | Stage delay sigma from threshold offsets, own row | 0.8 % | 0.752 % | | | match bench, CI run |
 | Starts from either rail that lock to one period, transistors | 2 | 2 | | | ends bench (whole transistor top, logic in d_cosim), CI run |
 | Starts from either rail that lock to one period, model | 2 | 2 | 2 | 2 | model with the measured swallow ratio, CI run |
-| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.93 ps | 2.08 ps | 1.72 ps | model estimate from simulated sensitivities and device noise, CI run |
+| Added random jitter, 100 kHz to 2 GHz | 4 ps rms | 1.93 ps | 2.08 ps | 1.73 ps | model estimate from simulated sensitivities and device noise, CI run |
 | Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
-| Largest model bandwidth over every lock point | 50 MHz | 15.9 MHz | 8.7 MHz | 27.1 MHz | model, CI run |
+| Largest model bandwidth over every lock point | 50 MHz | 16.8 MHz | 9.0 MHz | 30.7 MHz | model with the bias shares, the larger of G and its decay gain, CI run |
 | Interpolator monotonic over all 128 codes | 1 | 1 | 1 | 1 | pi bench, CI run |
-| Interpolator INL, stretch row | 3 ps | 2.95 ps | 4.27 ps | 2.25 ps | pi bench, CI run |
+| Interpolator INL, stretch row | 3 ps | 2.95 ps | 4.26 ps | 2.25 ps | pi bench, CI run |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
@@ -61,13 +65,13 @@ matching, and the top holds the phase interpolator at code 72.
 | Reference cycles of the ten-cycle runs with the rail detector high, own row | 0 | 0 | 0 | 0 | loop bench, CI run |
 
 The slow corner also runs with the wire loads of the delay line and the combiner doubled (corner ss_wire
-of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 1.05 ps, a bandwidth of 8.3 MHz and a model error of 7.77 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.27 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
+of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.51 ps (1.04 ps as the mean of the last 20 errors), a bandwidth of 8.3 MHz and a model error of 4.82 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.26 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
 (`doc/datasheet.rst`) gives the margin of every row of that corner at ss and at ss_wire, in a table that
 `make margins` writes from the two runs.
 
-The loop bandwidth at ss, 8.3 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
+The loop bandwidth at ss, 8.35 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
 from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once
-(1.87, 2.01 and 1.67 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
+(1.87, 2.02 and 1.67 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
 a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's 5 ps, and the full line
 by hand gave a supply sensitivity of -0.440 at tt, over the plan's 0.4. These plan budgets are in
 `signoff/pending`.
@@ -82,21 +86,22 @@ settling G of 0.0693 and 0.0987 against steady transistor decays of 0.0638 and 0
 gain at ss_cold). The design note on crossings gives every run, and `signoff/pending` lists what is open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
-the final top at commit 22697f3, with the interpolator at code 72, the pulse generator whose width is set by
-gate loads and the rail detector on vctrl (1405 transistors). It locked at both reference ends. It took
-5107 CPU seconds (85 minutes) and 53 minutes 50 seconds of wall time, beside other benches on the same 8
-cores. `doc/plots/lock_transient.png` comes from that run.
+the final top at commit 73381fa, with the interpolator at code 72, the pulse generator whose width is set by
+gate loads and the rail detector on vctrl (1405 transistors), as `taskset -c 4-7 make sim` on the four cores
+that the CI run above left free. It locked at both reference ends. It took 3735 CPU seconds (62 minutes) and
+39 minutes of wall time. `doc/plots/lock_transient.png` comes from that run. Its static phase error is the
+asymptote of the decay, as in the loop bench, with the mean of the last 20 errors beside it.
 
-| End | Band | Start | Cycles | Static phase error | G | Movement over the last 20 cycles |
+| End | Band | Start | Cycles | Static phase error, asymptote and last 20 errors | G | Movement over the last 20 cycles |
 |---|---|---|---|---|---|---|
-| 1.0 GHz | 4 | line 1 % short (0.3386 V) | 55, then 74 from the first run's decay | 0.01 ps | 0.089 | 0.16 ps |
-| 0.75 GHz | 9 | line 2 % long (0.3375 V) | 55 | -0.22 ps | 0.130 | 0.13 ps |
+| 1.0 GHz | 4 | line 1 % short (0.3386 V) | 55, then 74 from the first run's decay | -0.08 and 0.01 ps | 0.089 | 0.16 ps |
+| 0.75 GHz | 9 | line 2 % long (0.3375 V) | 55 | -0.18 and -0.22 ps | 0.130 | 0.13 ps |
 
 Its supply power at 4.0 GHz out was 2.44 mW, and the output period spread at lock was 0.33 ps at 1.0 GHz
 and 0.69 ps at 0.75 GHz. The first 55 cycles at 1.0 GHz moved 0.85 ps over their last 20, so the run was
-repeated with 74 cycles, the length that the first run's decay asked for. The static phase error of that
-run is the mean of its last 20 errors. `make sim` now gives the asymptote of the decay in its place, as the
-loop bench does, with the mean beside it (`spe_window_ps`), and has not been run since.
+repeated with 74 cycles, the length that the first run's decay asked for. The run before it, at commit
+22697f3, gave the same G, movements, power and spreads, and 0.01 and -0.22 ps as the mean of the last 20
+errors.
 
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
@@ -175,10 +180,13 @@ SciPy, matplotlib, pytest and cocotb.
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
 each bench by configuration, when each started and ended, its longest wait for a processor slot, and the wall
-time. On 8 cores the CI run at commit 273b7bb took 42 minutes 38 seconds, with 295.7 CPU minutes printed by the benches and 317.0 for `make check` with
-all it ran, within CI's limit of 120 minutes and over the specification's aim of 30 (see the design note on
-cost). The dj bench took 98.5 CPU minutes, the ends bench 34.3 and the loop bench 22.6, 18.9, 28.3 and 21.1 at
-tt, ss, ff and ss_wire, each over its share in the plan. Every ngspice run of the benches
+time. On 8 cores the CI run at commit 273b7bb took 42 minutes 38 seconds, with 295.7 CPU minutes printed by the
+benches and 317.0 for `make check` with all it ran, within CI's limit of 120 minutes and over the specification's
+aim of 30 (see the design note on cost). With the cores halved (`taskset -c 0-3 bash .ci/run`, as on a machine twice
+as slow) the CI run at commit 73381fa took 73 minutes 26 seconds, with 256.5 CPU minutes printed by the benches and
+281.4 for `make check`, and no short bench waited more than 3.1 minutes for a processor slot. The dj bench took
+85.3 CPU minutes, the ends bench 28.6 and the loop bench 20.3, 18.2, 27.0 and 19.0 at tt, ss, ff and ss_wire,
+each over its share in the plan. A run of this tree on all eight cores has not been measured here. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
 the machine without crowding it. The short benches take free slots first, and the longest single runs never
 hold the last two (design note on cost). Set `SPICE_SLOT_FOLDER` to one folder when benches of several work
