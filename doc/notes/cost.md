@@ -861,7 +861,7 @@ little. The pfd, pi, model and rail detector benches at ff (`signoff sim signoff
 rail_detect --corner ff`, the same commit) gave every row's figure of the CI run at ff.
 
 The decks that keep the most vectors, those of the dj bench with about 1000 transistors, gain the most.
-No whole CI run has measured the change.
+The first whole CI run after the change is the one of the section CI with the cores halved below.
 
 ## Slots that never starve a short bench
 
@@ -924,7 +924,107 @@ and that a garbled wait line fails the report. The tests use small dummy holders
 `signoff sim signoff/dll.toml line --corner tt` on the code of commit 2d7ef03 with its own slot folder
 took 0.9 CPU minutes and wrote no wait line, and the report read it with dashes. Run again while a script
 held all 8 slots for 25 s, the bench wrote two wait lines of 21.9 s at its minute 0.4, and the report
-printed 0.4 and 0.4 in those columns. No whole CI run has measured the change. It is checked once with the cores halved,
+printed 0.4 and 0.4 in those columns. It is checked once with the cores halved,
 `taskset -c 0-3 bash .ci/run` on 8 slots, where signoff runs 4 commands of each configuration at once and
 every run takes about twice as long, and must be green in under 100 minutes with no bench waiting near its
-time-out.
+time-out. The section below gives that run.
+
+## CI with the cores halved
+
+The change of the section above was measured with `taskset -c 0-3 bash .ci/run`, with CI=true and HOME an
+empty folder, on a clean clone of main at commit 73381fa. The machine has 8 cores, so the 8 processor
+slots shared 4 cores, as on a machine twice as slow. The run started at 23:50:26 UTC and was green.
+
+| Step | Result | Wall time |
+|---|---|---|
+| pytest | 679 passed | |
+| `signoff/dll.toml`, spec checks | SIGNOFF OPEN, 32 of 36 items, the four flow rows open | 3926 s |
+| `signoff/dll.toml`, planted faults | 3 of 3 caught | 442 s |
+| `signoff/dll_wire.toml` | SIGNOFF PASS, 13 of 13 | 1724 s |
+| The whole run | green | 73 minutes 26 seconds |
+
+The whole run took 73 minutes 26 seconds on 4 cores, against the 100 minutes that the section above asks
+of such a run.
+
+### Benches
+
+The table gives what `.ci/run` printed. Started and ended are minutes from the first bench's start. The
+longest wait is the longest single wait of one run of the bench for a processor slot, in minutes, and
+until is the bench's own minute when that run got its slot. A dash means that no run of the bench waited
+more than 5 s. The CPU minutes are those that each bench printed, from the schematic.
+
+| Configuration | Bench | Corner | CPU minutes | Started | Ended | Longest wait | Until |
+|---|---|---|---|---|---|---|---|
+| dll | dj | tt | 85.3 | 30.0 | 65.4 | 10.8 | 21.0 |
+| dll | ends | tt | 28.6 | 2.7 | 23.3 | 0.3 | 0.3 |
+| dll | line | ff | 1.2 | 0.0 | 2.7 | 0.7 | 0.7 |
+| dll | line | ss | 1.0 | 0.0 | 1.2 | - | - |
+| dll | line | tt | 0.9 | 0.0 | 1.9 | 0.8 | 0.8 |
+| dll | logic | tt | 0.2 | 33.4 | 33.8 | - | - |
+| dll | loop | ff | 27.0 | 1.9 | 39.1 | 5.9 | 8.2 |
+| dll | loop | ss | 18.2 | 1.3 | 22.5 | 5.3 | 12.2 |
+| dll | loop | tt | 20.3 | 0.0 | 33.8 | 18.2 | 23.4 |
+| dll | match | tt | 5.4 | 41.7 | 51.0 | 1.4 | 7.1 |
+| dll | model | ff | 4.6 | 29.5 | 33.4 | 0.9 | 2.1 |
+| dll | model | ss | 3.4 | 23.4 | 30.0 | 3.1 | 4.1 |
+| dll | model | tt | 3.9 | 22.5 | 29.5 | 2.3 | 4.8 |
+| dll | pfd | ff | 5.2 | 39.1 | 44.8 | 0.3 | 2.4 |
+| dll | pfd | ss | 4.3 | 39.0 | 43.8 | 0.3 | 3.6 |
+| dll | pfd | tt | 4.3 | 36.9 | 41.7 | 0.6 | 1.5 |
+| dll | pi | ff | 3.0 | 36.8 | 39.0 | 0.7 | 1.6 |
+| dll | pi | ss | 2.7 | 33.8 | 36.9 | 1.9 | 2.5 |
+| dll | pi | tt | 2.8 | 33.8 | 36.8 | 1.7 | 2.4 |
+| dll | rail_detect | ff | 2.3 | 46.7 | 49.7 | 0.2 | 1.0 |
+| dll | rail_detect | ss | 2.5 | 44.8 | 48.6 | 0.6 | 1.7 |
+| dll | rail_detect | tt | 2.2 | 43.8 | 46.7 | 0.2 | 0.9 |
+| dll_wire | line | ss_wire | 1.0 | 0.0 | 1.4 | 0.1 | 0.8 |
+| dll_wire | loop | ss_wire | 19.0 | 0.0 | 28.7 | 15.1 | 20.2 |
+| dll_wire | model | ss_wire | 4.3 | 0.0 | 4.5 | 0.7 | 2.3 |
+| dll_wire | pi | ss_wire | 3.1 | 0.0 | 2.6 | 0.7 | 1.9 |
+| all | | | 256.5 | | | | |
+
+### What the run shows
+
+signoff runs at most as many bench commands of one configuration at once as the process may use cores, so
+here it ran 4 of each configuration at once. In `signoff/dll.toml` the three line benches and the loop
+bench at tt started first, the loop benches at ss and ff and the ends bench took the line benches' places
+as they ended, and the model, pi, pfd, rail detector, match and dj benches started as those ended, the dj
+bench at minute 30.0. The four benches of `signoff/dll_wire.toml` all started at minute 0.
+
+Every short bench (line, pi, rail_detect, pfd, model and match, with time-outs of 30 and 60 minutes)
+waited at most 3.1 minutes for one run, the model bench at ss. On the slower machine of the review's run
+the line and pi benches at ss_wire waited until their 30-minute time-outs.
+
+The longest waits were those of the dj bench's sample runs and of the loop benches' ten-cycle runs, and
+they do no harm. A dj sample run is a filler run, which asks for a slot last so that the samples fill the
+slots at the end. Its longest wait was 10.8 minutes, and the dj bench's time-out is 180 minutes. A
+ten-cycle run keeps off the last two slots and asks below the short benches, so it is the run that waits
+while theirs hold the slots. Its longest waits were 18.2 minutes at tt and 15.1 at ss_wire. The loop
+bench's time-out is 110 minutes, and the bench ended at its own minute 33.8 at tt and 28.7 at ss_wire. No
+bench's wait came near its time-out.
+
+The benches printed 256.5 CPU minutes, against 295.7 in the CI run at 273b7bb on 8 cores. The fall is
+largest in the benches of the most transistors, whose decks now keep only the vectors they read. The dj
+bench took 85.3 CPU minutes against 98.5 and the ends bench 28.6 against 34.3. The match bench met its
+share of 6 CPU minutes with 5.4, where it took 6.9, 6.3 and 6.1 in the CI runs at 273b7bb, f0109c1 and
+beb559d, so it left the pending list. The pi bench met its share of 3 at tt, ss and ff (2.8, 2.7 and 3.0)
+and missed it at ss_wire (3.1).
+
+Two changes since 273b7bb added CPU time. The model bench's bias share run took 37 to 58 CPU seconds a
+corner (40.5, 36.6, 53.5 and 58.2 at tt, ss, ff and ss_wire), and it runs both in the model benches and in
+the loop benches' model step. The settling runs now raise pd_en after the quiet time and fill of the
+ten-cycle runs (note on the settling gain at ss_cold), which lengthens each of them.
+
+`make check` with everything it ran took 281.4 CPU minutes. The 24.9 minutes more than the benches printed
+hold the planted faults, the tests, and signoff's and the benches' own Python.
+
+The run on all 8 cores of the same tree has not been made here. The CI run that lands this tree on 8
+cores gives that figure. As an estimate only, 281.4 CPU minutes over 8 cores is about 35 minutes if the slots stay full
+from start to end and each run costs the CPU that it cost here. By that estimate the aim of 30 minutes
+stays missed. It stays on the pending list with the best of the three attempts, 39 minutes 53 seconds.
+
+### The whole loop beside the run
+
+While the CI run held cores 0 to 3, `taskset -c 4-7 make sim` ran the whole transistor loop at tt on the
+other 4 cores, at the same commit 73381fa, from 23:50:40 to 00:29:41 UTC. It took 39 minutes of wall time
+and 3735.3 CPU seconds, and locked at both ends, with spe_ps 0.179 and power 2.4397 mW from the schematic.
