@@ -178,6 +178,12 @@ G at every lock point there.
 | rj_ps before, with the shares, estimate | 4 | 1.93, 1.93 | 2.08, 2.08 | 1.72, 1.73 | 2.06, 2.06 |
 | ends_locked with the shares | 2 | 2 | 2 | 2 | 2 |
 | cpu_seconds, of which the share run | | 235, 48 | 189, 36 | 275, 53 | 211, 38 |
+| bandwidth_mhz, CI run at 73381fa | 50 | 16.83 | 8.98 | 30.74 | 8.95 |
+| lock_ns, CI run at 73381fa | 1000 | 538.7 | 549.3 | 538.7 | 549.3 |
+| rj_ps, CI run at 73381fa, estimate | 4 | 1.93 | 2.08 | 1.73 | 2.06 |
+| Bias share of rj_ps, CI run at 73381fa, estimate | | 1.87 | 2.02 | 1.67 | 1.99 |
+| Largest decay gain 1 - r, CI run at 73381fa | | 0.137 | 0.0748 | 0.258 | 0.0750 |
+| CPU s of the share run, CI run at 73381fa | | 40.5 | 36.6 | 53.5 | 58.2 |
 
 Each row of the model is still met at every corner. About 69 % of a control step reaches the first launch
 and 93 to 94 % the second, nearly the same at every corner. The shares raise the loop's largest decay gain
@@ -185,6 +191,12 @@ over G by 3 % at ss and ss_wire, 6 % at tt and 15 % at ff, where G is largest, a
 13 %, so the fast corner reads 30.7 MHz against the limit of 50. The lock time is set by the logic's latencies and does not move.
 The random jitter moves by at most 0.005 ps, because the shares act near the loop's bandwidth, where the
 bias noise that sets the estimate is already high-passed.
+
+The rows named for the CI run at commit 73381fa come from its model bench (`.ci/run`, which runs it
+under signoff with `signoff/dll.toml` at tt, ss and ff and `signoff/dll_wire.toml` at ss_wire), the first
+CI run with the shares. Its parameters were measured on the schematic, and its random jitter is an
+estimate. It gave the same shares as the runs on b67e63f, and the same bandwidth_mhz, lock_ns and rj_ps to
+the digits given.
 
 The plot below comes from `benches/model_bench.py --corner tt --plot` by hand on commit e32bd89, which
 holds the same circuits.

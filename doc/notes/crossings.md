@@ -86,7 +86,7 @@ Every lock point lies in the middle 60 % of the window, and every crossing cover
 
 In the first round the stage's fall minus rise delay was -4.46 ps at ss_cold and +4.55 ps at ff_high_passives, 0.54 and 0.45 ps inside the 5 ps budget and the largest of any run then (-3.05 ps at ss). In the second round, with the same line and the four-times bias, it is -2.52 ps at ss_cold and -2.62 ps at ff_high_passives, while every other figure of those runs is within 1 % of the first round's. The second round's largest is therefore 2.62 ps, 2.38 ps inside the budget. The bias outputs now have about a quarter of the first cut's source resistance, which may explain the change, but that has not been traced. The loop bench's 40 and 60 % duty runs have not been run at these crossings, so the effect on the detector word at lock is not measured.
 
-The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 16 MHz at ss_cold_high_supply (from a quarter of its Kdl·I/T), 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 17, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners.
+The bandwidth at the lock points was not simulated at the crossings. Scaled from the CI figures of the settling runs (10.4 MHz at ss, 27.2 MHz at ff) by Kdl·I/T and by the loop capacitor, which follows cfac, the estimates are about 14 MHz at ss_cold, 16 MHz at ss_cold_high_supply (from a quarter of its Kdl·I/T), 18 MHz at ff_hot_low_supply, 15 MHz at ss_low_passives and 17 MHz at ff_high_passives, inside the 10 to 40 MHz budget. The pump bench's prediction from gm of the bias at the same lock controls is higher (about 15, 17, 29, 23 and 20 MHz, see the pump section below). These are estimates and assume the pump's copy ratio does not change between corners. The two CI figures come from an earlier CI run, and the 10.4 MHz at ss from a decay fit that began at the first cycle after enable (note on the loop bandwidth at the slow corner). The CI run at commit 73381fa reads 8.35 MHz at ss and 26.04 MHz at ff from its settling runs, and the estimates above were not scaled again.
 
 ## Phase detector bench
 

@@ -176,9 +176,41 @@ and the errors agree with the new start within 0.05 ps.
 | tt, 1.0 GHz, pd_en after the third launch and the quiet time | 0.937, then 0.909 to 0.917 | 0.354 V | 40.9 |
 | tt, 0.75 GHz, the same | 0.899, then 0.869 to 0.897 | 0.363 V | 50.6 |
 
+## CI run at 73381fa
+
+The CI run at commit 73381fa (`.ci/run`, schematic netlists) is the first with the later enable, the
+asymptote of the settling decay as the static phase error and the bias shares in the model together. Its
+loop benches ran under signoff at tt, ss, ff and ss_wire. The settling G is set against the steady decay
+of the transistors' ten-cycle run and the model run's steady G at each end.
+
+| Figure, CI run at 73381fa | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| Row `bandwidth_loop`, bandwidth_mhz | 15.04 | 8.35 | 26.04 | 8.296 |
+| Settling cycles, 1.0 and 0.75 GHz | 59 and 50 | 80 and 74 | 42 and 34 | 82 and 75 |
+| 1.0 GHz: G of the settling run, steady G of the ten-cycle run, steady G of the model run | 0.0870, 0.0860, 0.0906 | 0.0468, 0.0454, 0.0470 | 0.1616, 0.1562, 0.1648 | 0.0463, 0.0446, 0.0468 |
+| 1.0 GHz: settling G against the steady G and the model run | +1.2 %, -4.0 % | +3.1 %, -0.4 % | +3.5 %, -1.9 % | +3.8 %, -1.1 % |
+| 0.75 GHz: G of the settling run, steady G of the ten-cycle run, steady G of the model run | 0.1260, 0.1473, 0.1419 | 0.0700, 0.0764, 0.0740 | 0.2182, 0.2718, 0.2582 | 0.0695, 0.0756, 0.0722 |
+| 0.75 GHz: settling G against the steady G and the model run | -14.5 %, -11.2 % | -8.4 %, -5.4 % | -19.7 %, -15.5 % | -8.1 %, -3.7 % |
+
+The settling G, the settling cycles and bandwidth_mhz at tt, ss and ff are those of the runs above on
+0888441 and a42a0d1. The transistors' steady G lies 0.7 to 2.8 % under theirs, because it is now measured
+toward the asymptote of the settling run, and the model run now carries the bias shares (note on the
+two-run form, section Delay of the correction through the bias). So at ff and 0.75 GHz the settling G lies
+19.7 % under the transistors' steady decay, against 20.5 % in the run on a42a0d1, and 15.5 % under the
+model run, against 4.6 % there. With the shares the model run moved toward the whole top and away from the
+settling top at 0.75 GHz at tt, ss and ff. That fits the smooth line's light bias loads of the fix, but
+no run measured it apart. At 1.0 GHz the settling G lies within 3.8 % of the steady decay and within
+4.0 % of the model run.
+
+The figures at ss_cold in this note come from the runs on 86eb74c and 0888441, before the asymptote and
+the bias shares. The loop bench has not run at ss_cold with those two, and the other crossings have not
+been run with the later enable.
+
 ## Left open
 
 - The smooth line's loads on vbn and vbp, see the fix.
+- The loop bench at ss_cold with the asymptote and the bias shares, and at the other crossings with the
+  later enable.
 - The whole transistor loop (`benches/dll.py whole`) raises pd_en after five cycles from uic, at 5.25 ns
   at 1.0 GHz. It runs at typical, where the pump's replica had settled by 3.6 ns in the short deck above.
   Its start at other corners was not checked.

@@ -140,8 +140,8 @@ A fit that fails, a series too short or with an error that is not a number, or a
 finite leaves the end without a static phase error. The end then has not settled, so `locked` is 0, the
 bench prints no `spe_ps`, and the steady decay of the ten-cycle run, which is measured toward the
 asymptote, gives no `model_error_pct`. The window mean never stands in for the asymptote. `make sim`
-(`benches/dll.py whole`) gives the same asymptote with the window mean beside it, and has not been run
-with it.
+(`benches/dll.py whole`) gives the same asymptote with the window mean beside it, and has run with it once,
+at commit 73381fa (subsection Both forms in CI).
 
 ### Where the fit begins
 
@@ -211,9 +211,39 @@ given above. The signoff runs halted at the same cycles as the full runs judged,
 The signoff run at ss ran once more on commit 46fdff2, which holds the final bench code, and printed
 the same figures in 1001.9 CPU s.
 model_error_pct moved from 6.45 % at ss and 9.41 % at tt in the CI run at 273b7bb to 5.59 and 8.71 %,
-because the steady decay of each ten-cycle run is now measured toward the asymptote. The loop bench has
-not run with this form at ff, at ss_wire or at the crossings, and its figures at ff and ss_wire come from
-the next CI run.
+because the steady decay of each ten-cycle run is now measured toward the asymptote. The figures of this
+form at ff and ss_wire are those of the CI run at commit 73381fa in the subsection Both forms in CI below.
+The loop bench has not run with this form at the crossings.
+
+### Both forms in CI
+
+The CI run at commit 73381fa (`.ci/run`, schematic netlists) is the first with the asymptote, the bias
+shares and the later enable of the settling run (note on the settling gain at ss_cold) together. Its loop
+benches ran under signoff, with `signoff/dll.toml` at tt, ss and ff and `signoff/dll_wire.toml` at
+ss_wire, so their settling runs halted as under signoff, with no full runs.
+
+| Figure, CI run at 73381fa | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| Row `static_phase_error`, spe_ps (asymptote) | 0.108 ps | 0.531 ps | 0.143 ps | 0.507 ps |
+| Window mean, spe_window_ps | 0.301 ps | 1.054 ps | 0.286 ps | 1.040 ps |
+| Row before, the window mean (CI run at 273b7bb) | 0.300 ps | 1.066 ps | 0.286 ps | 1.05 ps |
+| 1.0 GHz: asymptote, window mean | -0.099, 0.206 ps | 0.531, 1.054 ps | 0.143, 0.286 ps | 0.507, 1.040 ps |
+| 0.75 GHz: asymptote, window mean | -0.108, -0.301 ps | 0.170, -0.162 ps | 0.106, -0.005 ps | 0.128, -0.216 ps |
+| Settling cycles, 1.0 and 0.75 GHz | 59 and 50 | 80 and 74 | 42 and 34 | 82 and 75 |
+
+On the full runs at ss recorded above, both forms agree within 0.1 ps (0.494 against 0.504 ps at 1.0 GHz
+and 0.194 against 0.196 ps at 0.75 GHz), and the asymptote at the first settled halt lies within 0.027 ps
+of the full run's window mean. That is the check of finding 41 of the design review, to which the plan's
+section Two-run loop form points. The CI run gives the same asymptotes at tt and ss as the signoff runs
+above within 0.001 ps. At ss and 1.0 GHz it halted at cycle 80 in place of 78, with the later enable,
+and its window mean read 1.054 in place of 1.066 ps. The forms were not checked on a full run at ff or
+ss_wire. At ss_wire the asymptote lies 0.53 and 0.34 ps from the window mean at 1.0 and 0.75 GHz, as at ss
+(0.52 and 0.33 ps), and at ff 0.14 and 0.11 ps from it.
+
+`make sim` ran at commit 73381fa beside the CI run (the whole transistor loop at tt, 3735.3 CPU s). It
+locked at both ends. At 1.0 GHz the first run of 55 cycles had not locked, and the second, of 74 cycles
+from the first run's decay, gave an asymptote of -0.082 ps and a window mean of 0.007 ps. At 0.75 GHz the
+first run of 55 cycles gave -0.179 and -0.223 ps. It printed spe_ps 0.179.
 
 ## Results of the model-run comparison
 
@@ -304,12 +334,39 @@ within 0.1 %. The transistor runs do not depend on the shares.
 | CPU s of the bench, of the model's blocks in it | 1093.8, 106.8 | 1059.0, 102.3 | 1431.8, 134.0 | 972.0, 115.8 |
 
 Every row of the loop bench is met at all four corners. With the shares the 0.75 GHz end still sets the row
-at every corner, and the model now lies 4.0 to 5.9 % under the transistors there, against 6.5 to 16.6 %
-before. The shares took 10.7 points off at ff, where G is largest, and 2.4 to 5.1 points at the other
+at every corner in these runs, and the model now lies 4.0 to 5.9 % under the transistors there, against
+6.5 to 16.6 % before. The shares took 10.7 points off at ff, where G is largest, and 2.4 to 5.1 points at the other
 corners. At 1.0 GHz the model now lies 0.4 to 3.3 % above the transistors. The model applies the shares
 measured at 0.75 GHz at 1.0 GHz too, where a launch leaves after a shorter period. What is left at 0.75
 GHz (4 to 6 %) was not traced. The model's settling run length still comes from G, which with the shares
 is the smaller figure, so no settling run is shorter for them.
+
+### Shares in CI
+
+The CI run at commit 73381fa (`.ci/run`, schematic netlists) measured the shares with the model bench
+and ran the loop bench at every corner, with the asymptote of the settling decay as the static phase
+error. The row before is that of the CI run at commit 273b7bb, without the shares. The error of each end
+is |G_model_run - G_steady| / G_steady worked out from the four-digit G that the run printed, so it
+differs from the row by up to 0.11 points.
+
+| Figure, CI run at 73381fa | tt | ss | ff | ss_wire |
+|---|---|---|---|---|
+| bias_share_1 to bias_share_4 | 0.696, 0.938, 0.994, 1.006 | 0.692, 0.941, 0.994, 1.006 | 0.685, 0.930, 0.992, 1.008 | 0.693, 0.942, 0.995, 1.005 |
+| Row `model_agreement` before (CI at 273b7bb) | 9.41 % | 6.45 % | 16.61 % | 7.77 % |
+| Row `model_agreement` with the shares (CI at 73381fa) | 5.36 % | 3.48 % | 5.53 % | 4.82 % |
+| 1.0 GHz: G of the settling run, steady G of the model run, steady G of the transistor run | 0.0870, 0.0906, 0.0860 | 0.0468, 0.0470, 0.0454 | 0.1616, 0.1648, 0.1562 | 0.0463, 0.0468, 0.0446 |
+| 1.0 GHz: error of the model run | 5.35 % above | 3.52 % above | 5.51 % above | 4.93 % above |
+| 0.75 GHz: G of the settling run, steady G of the model run, steady G of the transistor run | 0.1260, 0.1419, 0.1473 | 0.0700, 0.0740, 0.0764 | 0.2182, 0.2582, 0.2718 | 0.0695, 0.0722, 0.0756 |
+| 0.75 GHz: error of the model run | 3.67 % under | 3.14 % under | 5.00 % under | 4.50 % under |
+| End that sets the row | 1.0 GHz | 1.0 GHz | 1.0 GHz | 1.0 GHz |
+
+The shares and the model run's steady G are those of the runs by hand on b67e63f above at every end. The
+transistors' steady G lies 0.7 to 3.0 % under that of those runs, because it is now measured toward the
+asymptote of the settling run, where the runs on b67e63f measured it toward the window mean. The ten-cycle
+runs themselves do not depend on the shares or on the settling run's enable. So in CI the 1.0 GHz end sets
+the row at every corner, where the model run lies 3.5 to 5.5 % above the transistors, and at 0.75 GHz it
+lies 3.1 to 5.0 % under them. The row reads 3.48 to 5.53 % against 6.45 to 16.61 % before, and ff leaves
+14.47 points of the 20 % limit.
 
 ## Results of the steady-decay comparison
 
