@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dll  # noqa: E402
-from test_loop_lengths import settling_waves  # noqa: E402
+from settling_waves import settling_waves  # noqa: E402
 
 PS = 1e-12
 WORD = [0, 0, 0, 1, 1, 1]
