@@ -760,7 +760,7 @@ bandwidth_mhz 8.295, model_error_pct 7.77 and rail_flagged_cycles 0, from the sc
 
 ## Attempts at the aim of 30 minutes
 
-The specification aims at 30 minutes of wall time for the whole sign-off run on 8 cores. Three CI runs of
+The specification aims at 30 minutes of wall time for the whole sign-off run on 8 cores. Four CI runs of
 `.ci/run` on a clean clone with an empty HOME are recorded against it since the review's run on the slower
 machine.
 
@@ -769,9 +769,11 @@ machine.
 | 1 | f0109c1 | 48 minutes 44 seconds | 305.6 | the dj bench's null loop, rail starts at 2 ps, the two configurations side by side |
 | 2 | 3a0be5a | 39 minutes 53 seconds (2393 s) | not kept | processor slots by priority, the ends bench stopped at capture, settling runs that end once settled, the pi and model benches' runs side by side |
 | 3 | 273b7bb | 42 minutes 38 seconds | 295.7 | one start and end check for every ngspice runner, the dj bench's shorter tail and supply fill, whole output lines |
+| 4 | be7dd61 | 35 minutes 58 seconds (2158 s) | not kept | processor slots that never starve a short bench, decks that keep only the vectors they read, the static phase error at its asymptote, the bias shares in the model |
 
-The second is the CI run that followed the submission of commit 3a0be5a. Only its wall time and its green
-verdict were reported, and its logs were not kept, so its bench figures are not known. The third ran by
+The second and the fourth are the CI runs that followed the submissions of commits 3a0be5a and be7dd61, on
+this machine's 8 cores. Only their wall times and their green verdicts were reported, and their logs were not
+kept, so their bench figures are not known. The third ran by
 hand with nothing else on the machine. The code between the second and the third changes no run's length
 but the dj bench's, by 1.5 %, so the two differ mostly by the spread of the machine. Four copies of one dj
 sample run side by side took 90.6 to 113.1 CPU seconds for the same deck.
