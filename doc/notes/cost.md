@@ -821,7 +821,7 @@ measured cycles (dj note), the ten-cycle runs' 1.5 ns quiet and eight fill launc
 the ten-cycle runs), the ends bench's cycles to capture (ends note) and the pfd bench's enable decks (PFD
 bench within its share, above). The benches that ran to the CI run's end had 295.7 CPU minutes of work,
 37 minutes on 8 full cores, before the faults. The aim of 30 minutes therefore stays on the pending list
-with the best of the three attempts, 39 minutes 53 seconds.
+with the best of the attempts, 35 minutes 58 seconds at be7dd61.
 
 ## Decks that keep only the vectors they read
 
