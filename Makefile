@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim loop logic check test signoff margins line blocks rail clean
+.PHONY: all venv sim loop logic flow check test signoff margins line blocks rail clean
 
 all: sim
 
@@ -32,6 +32,11 @@ loop: venv
 logic: venv
 	@echo "make: logic bench"
 	$(PY) benches/logic.py
+
+# Flow bench: the stock OpenROAD flow of the logic, routing violations and slack at slow and fast
+flow: venv
+	@echo "make: flow bench of the logic"
+	$(PY) benches/flow.py
 
 # Tests, then sign-off of every configuration
 check: test signoff
