@@ -87,5 +87,6 @@ set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {registers.statu
 set_false_path -from [get_clocks pclk] -to [dll_cells {logic_reset.*}]
 
 # Hold of the reference-loss watch clearing pd_en with no logic clock, an asynchronous clear of the analog part
+# pd_en's output delay on clk_logic counts within the bound.
 set_max_delay -ignore_clock_latency $asynchronous_bound -from [get_clocks pclk] -to [get_ports pd_en]
 set_false_path -hold -from [get_clocks pclk] -to [get_ports pd_en]

@@ -106,7 +106,10 @@ errors.
 `doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
 first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
 (`benches/model_bench.py --corner tt --plot` on commit e32bd89, before the scale, an estimate). The
-flow bench of the logic is not built yet.
+flow bench of the logic (`signoff sim signoff/dll.toml flow --corner tt` on commit 1786e24, outside the CI run)
+routed the logic with no violation and gave worst slacks of 53.53 and 14.04 ps at the slow and fast corners
+with the 5 % derate, in 227.9 CPU s (`doc/logic.md`, section Layout flow), and `doc/plots/routed_logic.png`
+comes from a run of it by hand.
 
 ## How the loop is verified
 
@@ -174,6 +177,7 @@ SciPy, matplotlib, pytest and cocotb.
 | `make margins` | Writes the margins of the doubled-wire rows at ss and ss_wire from the last `make check` into `doc/generated/wire_margins.rst` and prints them |
 | `make loop` | Runs the two-run loop form at typical |
 | `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
+| `make flow` | Runs the flow bench: the stock OpenROAD flow of the logic, its routing violations and its slack at the slow and fast corners with a 5 % derate |
 | `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 | `make rail` | Runs each held line of the rail detector as one transient of 32 logic cycles at tt, ss and ff, by hand outside CI (design note on the rail detector) |
@@ -306,9 +310,10 @@ slave on pclk. `doc/logic.md` describes the sequence, the word decode and the re
 | `circuits/` | One block a file, `dll_top.sp`, `dl_line.sp` and `comb.sp` as the levels above the leaf cells |
 | `circuits/behavioural/` | The smooth behavioural line and dividers of the settling run, and bring-up blocks for `benches/dll.py whole --behavioural` |
 | `rtl/`, `tb/` | The control logic and its cocotb bench and reset test |
+| `flow/` | The logic's configuration and SDC for the stock OpenROAD flow, its run script and its timing script |
 | `benches/` | The line, loop, model, match, rail-start, logic and block benches |
 | `model/` | The phase-domain model and the waveform measurements |
 | `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `scripts/` | CI helpers that print CPU time |
+| `scripts/` | CI helpers that print CPU time, and the generator of the routed logic plot |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table, model equations, logic guide, design notes and plots |

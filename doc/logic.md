@@ -168,7 +168,129 @@ From `build/venv/bin/python benches/logic.py` on the present RTL, with the nomin
 | Control moved by the pump before pd_en fell | 117 to 171 mV |
 | Relock after the reference returns | 487 to 629 ns |
 
-## Planted fault
+## Layout flow
+
+The logic goes through the stock OpenROAD flow of the kit (ORFS in `$FLOW_HOME`, default `/opt/orfs/flow`,
+platform `asap7`) by one script, `flow/run.sh`, and the flow bench times the routed result.
+
+| File | Contents |
+|---|---|
+| `flow/config.mk` | The flow's design configuration: sources in the order of the logic bench, read with `read_slang`, corners, floorplan and repair settings |
+| `flow/dll_logic.sdc` | Clocks, ports and crossings, in ps and fF as the ASAP7 Liberty is |
+| `flow/post_cts.tcl` | Timing repair once the clock tree is built, with the SDC read again |
+| `flow/run.sh` | Runs the flow into a run folder, then writes the slow and fast Liberty lists there |
+| `flow/sta.tcl` | OpenSTA timing of the routed netlist at one corner with the 5 % derate |
+| `benches/flow.py` | The flow bench |
+| `scripts/routed_logic_plot.py` | Writes `doc/plots/routed_logic.png` from the routed DEF of the last run by hand |
+
+### Running it
+
+You run the flow bench with `make flow` or `build/venv/bin/python benches/flow.py`. It works in
+`build/flow/run`, or in `$SIGNOFF_DIR` when signoff runs it, and the flow itself writes only into the
+folder `orfs` there (its WORK_HOME, with its logs, objects, reports and results), never into `$FLOW_HOME`
+or the source tree. The bench holds one processor slot of `benches/spice.py` at the short benches'
+priority while the flow and the timing run, so export `SPICE_SLOT_FOLDER` as for the other benches. Every
+tool runs on one thread. You can run the flow alone with `flow/run.sh RUN_FOLDER`.
+
+The bench prints its progress at each step of the flow, then these figures.
+
+| Figure | Meaning |
+|---|---|
+| `violations` | Routing violations after detailed routing, from the router's last count, which must equal the final count in its metrics |
+| `setup_slow_ps`, `hold_slow_ps` | Worst slack of the late checks (setup, recovery, maximum delays) and of the early checks (hold, removal) at the slow corner (SS Liberty) |
+| `setup_fast_ps`, `hold_fast_ps` | The same at the fast corner (FF Liberty) |
+| `slack_slow_ps`, `slack_fast_ps` | The worse of setup and hold at each corner |
+| `derate_pct` | The derate of the timing, 5 |
+| `cpu_seconds` | CPU time of the bench and every tool it ran |
+
+OpenSTA times the routed netlist `6_final.v` with the flow's extracted `6_final.spef`, one corner's
+Liberty loaded at a time, with the SDC read after `set clock_tree_built 1` so that the clocks are
+propagated, and with `set_timing_derate` of 0.95 early and 1.05 late on cell and net delays. A missing
+file, a tool that exits non-zero or runs past its time-out, a report that does not give its time unit as
+1 ps, and a slack that is not a number or shows that no path was timed, each end the bench with a
+message and a non-zero exit.
+
+The flow's own `make lvs` is not run. It stops as installed, because the ASAP7 platform names no CDL
+netlist of its cells, so `flow/run.sh` ends after the final report and prints so (design note on the flow's
+LVS target). No LVS of the logic's layout is run.
+
+### Flow settings
+
+| Setting | Value | Why |
+|---|---|---|
+| CORNER | WC | Synthesis against the slow Liberty, where the flow's default is the fast one |
+| CORNERS | slow fast, with the kit's WC and BC NLDM lists | Repair at both corners. With the slow corner alone, a run by hand on a copy of 1e23af9 left a hold slack of -1.16 ps at the fast corner |
+| HOLD_SLACK_MARGIN | 20 ps | Room for the derate of the bench's timing |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, `flow/post_cts.tcl` | The tree is built first, then the SDC is read again with propagated clocks before the repair |
+| CORE_UTILIZATION, PLACE_DENSITY | 40 %, 0.60 | A small block that routes clean in four passes of the router |
+| NUM_CORES | 1 | One processor slot |
+
+### Clocks and ports
+
+| Clock | Period | Uncertainty, setup and hold | Transition before the tree |
+|---|---|---|---|
+| clk_logic | 8000 ps, 125 MHz, the reference of 1.0 GHz divided by eight | 50 ps, 20 ps | 20 ps |
+| pclk | 5000 ps, 200 MHz, the fastest of its 25 to 200 MHz | 100 ps, 20 ps | 20 ps |
+
+| Ports | Clock | Constraint |
+|---|---|---|
+| psel, penable, pwrite, paddr, pwdata | pclk | Input delay 1000 ps at most and 0 ps at least, 30 ps transition |
+| prdata, pready, pslverr, lock, calibration_failure, lock_lost | pclk | Output delay 1000 ps at most and 0 ps at least, 2 fF load |
+| band, mode, preset_mid, preset_fast, pd_en | clk_logic | Output delay 1600 ps at most and 0 ps at least, 2 fF load |
+| word, early, outside, up_long, rst_n | none, asynchronous | 30 ps transition, bounds of the crossings below |
+
+### Crossings
+
+Every crossing ends at the first stage of a synchroniser, and the SDC names that stage. A crossing into a
+two-flop synchroniser is held to 5000 ps of data path by `set_max_delay -ignore_clock_latency`, one
+period of pclk, and has no hold check. An asynchronous input from the analog part is held to 2000 ps. The
+SDC stops with an error where a synchroniser's name matches no cell or pin, so a renamed stage cannot
+drop its constraint unseen.
+
+| Crossing | From | To, first stage | Constraint |
+|---|---|---|---|
+| Detector word, early, outside, up_long | Analog part | `flag_synchroniser.first*/D` | Maximum delay 2000 ps, no hold check |
+| Reset | rst_n | All flops of `pclk_reset`, `toggle_reset` and `logic_reset` | False path, asserted at once and released by the synchroniser |
+| Enable and start band | pclk | `control_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Logic toggle of the reference-loss watch | clk_logic | `registers.toggle_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Lock, failure, loss toggle, band, mode and state | clk_logic | `registers.status_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Hold of the reference-loss watch into the logic reset | pclk | All flops of `logic_reset` | False path, asserted at once and released by the synchroniser |
+| Hold of the reference-loss watch clearing pd_en | pclk | Port pd_en, with no synchroniser | Maximum delay 2000 ps less pd_en's output delay of 1600 ps, no hold check |
+
+The last row is the asynchronous clear of pd_en that the plan's section on the register block asks for,
+which must act with no logic clock, so it passes no synchroniser. OpenSTA's `check_setup` lists the nine
+D pins of the flag synchroniser as unconstrained endpoints, because their ports carry no clock, but
+`report_checks` times them against the 2000 ps bound.
+
+### Results
+
+From `signoff sim signoff/dll.toml flow --corner tt` on commit 1786e24, with the ORFS and OpenSTA of this
+machine. A run of `benches/flow.py` by hand just before commit e0ecfc5, with the same flow files and SDC,
+gave the same figures.
+
+| Figure | Limit | Result |
+|---|---|---|
+| Routing violations after detailed routing | 0 | 0 (204, 13, 6 and 0 over the router's four passes) |
+| Worst slack at the slow corner, 5 % derate | 0 ps | 53.53 ps (early checks), late checks 189.26 ps |
+| Worst slack at the fast corner, 5 % derate | 0 ps | 14.04 ps (early checks), late checks 303.07 ps |
+| Derate | 5 % | 5 % |
+| Cells, without fill | | 978 on a die of 361.5 µm², 48.6 % of the core |
+| CPU time | 10 minutes | 227.9 s |
+
+The worst late path at the slow corner is the hold of the reference-loss watch clearing pd_en. The
+smallest slack at the fast corner is a removal check, from the release of the logic reset synchroniser to
+the asynchronous reset of a sequencer flop. `doc/plots/routed_logic.png` shows the routed layout of the
+run by hand, drawn by `$PYTHON_EXE scripts/routed_logic_plot.py` with KLayout from its DEF.
+
+### Planted layout fault
+
+`tests/faults/flow_pclk_period_in_ns.patch` writes the pclk period in ns, 5.0, in an SDC whose times are
+in ps, a slip that a designer used to other kits could make. The flow then builds for a pclk of 5 ps, and
+the bench's timing reads the same SDC. On a copy of commit 1e23af9 with the patch applied, the flow bench
+by hand gave `violations = 0`, `slack_slow_ps = -574.81` and `slack_fast_ps = -325.29`, so the row
+slack_slow fails, in 238.5 CPU s. signoff runs it as the fault `fault_layout`.
+
+## Planted fault of the logic bench
 
 `tests/faults/logic_search_early.patch` makes each search step decide one logic cycle early, so each
 decision reads the word of the previous trial code. Applied with `patch -p1` to a copy of the tree, the
