@@ -265,7 +265,7 @@ D pins of the flag synchroniser as unconstrained endpoints, because their ports 
 ### Results
 
 From `signoff sim signoff/dll.toml flow --corner tt` on commit 1786e24, with the ORFS and OpenSTA of this
-machine. A run of `benches/flow.py` by hand just before commit e0ecfc5, with the same flow files and SDC,
+machine. The same command on commit ad0bef2 gave the same figures in 223.9 CPU s. A run of `benches/flow.py` by hand just before commit e0ecfc5, with the same flow files and SDC,
 gave the same figures.
 
 | Figure | Limit | Result |
@@ -288,7 +288,8 @@ run by hand, drawn by `$PYTHON_EXE scripts/routed_logic_plot.py` with KLayout fr
 in ps, a slip that a designer used to other kits could make. The flow then builds for a pclk of 5 ps, and
 the bench's timing reads the same SDC. On a copy of commit 1e23af9 with the patch applied, the flow bench
 by hand gave `violations = 0`, `slack_slow_ps = -574.81` and `slack_fast_ps = -325.29`, so the row
-slack_slow fails, in 238.5 CPU s. signoff runs it as the fault `fault_layout`.
+slack_slow fails, in 238.5 CPU s. The same check on a copy of commit ad0bef2 gave the same figures in
+222.6 CPU s. signoff runs it as the fault `fault_layout`.
 
 ## Planted fault of the logic bench
 
