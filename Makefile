@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim loop logic check test signoff margins line blocks rail clean
+.PHONY: all venv sim loop logic check test signoff margins datasheet line blocks rail clean
 
 all: sim
 
@@ -73,6 +73,19 @@ margins: venv
 	$(PY) scripts/wire_margins.py --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo 'not named')" \
 	  --run "$(MARGINS_RUN)" --output doc/generated/wire_margins.rst \
 	  $(if $(MARGINS_UNMEASURED),--unmeasured $(MARGINS_UNMEASURED))
+
+# Every row with its worst corner, from the last signoff run of each configuration or the run under
+# DATASHEET_RUNS. DATASHEET_UNMEASURED names rows whose bench is not built, which the table then shows as
+# not measured.
+DATASHEET_RUN ?= signoff run of each configuration
+DATASHEET_RUNS ?= build/signoff
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null || echo 'not named')
+DATASHEET_UNMEASURED ?=
+datasheet: venv
+	@echo "make: datasheet rows"
+	$(PY) scripts/spec_table.py --commit "$(DATASHEET_COMMIT)" --run "$(DATASHEET_RUN)" \
+	  --base $(DATASHEET_RUNS)/dll/spec/values.csv --wire $(DATASHEET_RUNS)/dll_wire/spec/values.csv \
+	  --output doc/generated/spec_rows.rst $(if $(DATASHEET_UNMEASURED),--unmeasured $(DATASHEET_UNMEASURED))
 
 # Design sweeps by hand
 line: venv

@@ -28,7 +28,8 @@ def read_limits(path):
             raise MarginError(f"{path}: row {spec.get('name')} has no min or max")
         rows.append({"name": spec["name"], "min": spec.get("min"), "max": spec.get("max"),
                      "unit": spec.get("unit", ""), "stretch": bool(spec.get("stretch", False)),
-                     "bench": str(spec.get("figure", "")).split(".")[0]})
+                     "bench": str(spec.get("figure", "")).split(".")[0], "corners": spec.get("corners"),
+                     "about": spec.get("about", "")})
     return data.get("corner", []), rows
 
 
