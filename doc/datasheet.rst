@@ -49,8 +49,8 @@ Analog top
 ~~~~~~~~~~
 
 The analog top is the subcircuit ``dll_top`` of ``circuits/dll_top.sp``, which the loop bench
-(``benches/dll.py``) instantiates whole. Every digital port swings from vss to vdd. The benches drive each
-input through 50 Ω with 20 ps edges.
+(``benches/dll.py``) instantiates whole. Every digital port swings from vss to vdd. The benches drive the
+reference, the band and pd_en through 50 Ω with 20 ps edges.
 
 .. list-table::
    :header-rows: 1

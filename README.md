@@ -19,6 +19,10 @@ benches, measurements and phase-domain model are Python.
                      └► pfd (tap0 vs tap8, enable retimed on tap4) ► cp (Icp = k·Ibias) ► vctrl ► bias ► vbn, vbp
 ```
 
+The datasheet (`doc/datasheet.rst`) is the guide for integrating the IP. It gives the ports of the analog top and
+of the logic, the registers, the operating conditions and corners, the start-up sequence with its times, every row
+of the specification with its worst corner and source, the plots, and the plan's budgets that are still open.
+
 ## Results
 
 Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
@@ -69,21 +73,11 @@ of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row
 (`doc/datasheet.rst`) gives the margin of every row of that corner at ss and at ss_wire, in a table that
 `make margins` writes from the two runs.
 
-The loop bandwidth at ss, 8.35 MHz, is under the plan's budget of 10 to 40 MHz, though no row bounds it
-from below. The random jitter is set mostly by the bias noise, which reaches all eight stages at once
-(1.87, 2.02 and 1.67 ps of it at tt, ss and ff), and it misses the plan's 2 ps at ss. The short line gives
-a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's 5 ps, and the full line
-by hand gave a supply sensitivity of -0.440 at tt, over the plan's 0.4. These plan budgets are in
-`signoff/pending`.
-
-The block benches ran once by hand at the crossings of the specification's ranges (slow devices cold, at
-low and at high supply, fast devices hot at low supply, and passives against transistors) on the stage
-before the scale. The loop bench ran by hand at ss_cold and ff_hot_low_supply on the scaled stage with its
-raised fixed loads (commit 27a8449), where it locked at both ends with static phase errors of 0.49 and
-0.59 ps and a line that moved 0.021 to 0.080 ps over the two cycles before pd_en rose. At ss_cold on
-commit 0888441, with the settling run's pd_en after the ten-cycle runs' fill, it locked again, with a
-settling G of 0.0693 and 0.0987 against steady transistor decays of 0.0638 and 0.1166 (note on the settling
-gain at ss_cold). The design note on crossings gives every run, and `signoff/pending` lists what is open.
+The plan's budgets that are not met yet (the loop bandwidth at ss under 10 MHz, the random jitter estimate over
+2 ps at ss, the stage's fall minus rise delay, the supply sensitivity, the combiner's sigma and the benches' CPU
+shares) are listed with their best figures in `signoff/pending` and in the datasheet's section Budgets and runs
+outside the rows. The block benches and the loop bench run by hand at the crossings of the specification's
+ranges, and the design note on crossings gives every round with the tree it ran on.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
 the final top at commit 73381fa, with the interpolator at code 72, the pulse generator whose width is set by
@@ -103,10 +97,7 @@ repeated with 74 cycles, the length that the first run's decay asked for. The ru
 22697f3, gave the same G, movements, power and spreads, and 0.01 and -0.22 ps as the mean of the last 20
 errors.
 
-`doc/plots/tuning_curves.png` comes from the full line bench at typical on commit de40974 (scaled stage,
-first fixed loads), and `doc/plots/phase_noise.png` from the model bench at typical by hand
-(`benches/model_bench.py --corner tt --plot` on commit e32bd89, before the scale, an estimate). The
-flow bench of the logic is not built yet.
+The datasheet's section Plots names the source and run of each plot under `doc/plots/`.
 
 ## How the loop is verified
 
@@ -172,6 +163,7 @@ SciPy, matplotlib, pytest and cocotb.
 | `make check` | Runs the tests, then `signoff run` on each configuration in `signoff/` side by side, then prints `signoff/pending` |
 | `make sim` | Runs the whole transistor loop at typical at both reference ends and writes `doc/plots/lock_transient.png` |
 | `make margins` | Writes the margins of the doubled-wire rows at ss and ss_wire from the last `make check` into `doc/generated/wire_margins.rst` and prints them |
+| `make datasheet` | Writes every row with its worst corner and every corner from the last `make check` (or the run folder in `DATASHEET_RUNS`) into `doc/generated/spec_rows.rst` and prints them |
 | `make loop` | Runs the two-run loop form at typical |
 | `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
 | `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
@@ -194,23 +186,10 @@ trees share a machine. Only a last line of SIGNOFF PASS from `signoff` means the
 means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
 figures that are not met or not built yet.
 
-## Ports
+## Ports and registers
 
-| Port | Direction | Function |
-|---|---|---|
-| ref | in | Reference clock, 0.75 to 1.0 GHz, 40 to 60 % duty |
-| band0..band3 | in | Delay band, code 0 is the fastest |
-| pd_en | in | Enables the PFD and pump. Its rise is retimed on tap 4, and its fall clears the PFD at once |
-| mode | in | Mask mode of the first PFD, kept as a port. The retimed enable arms both masks, so it has no effect |
-| preset_mid, preset_fast | in | Pull the control voltage to mid-window or to the fast end |
-| vctrl | analog | Control voltage on the loop capacitor |
-| clk_out | out | 3.0 to 4.0 GHz output on the 20 fF spine |
-| clk_logic | out | Reference divided by eight, for the logic |
-| word0..word5, early | out | Detector flops on taps 1, 2, 3, 5, 6, 7 and 8 |
-| sel0..sel2, weight0..weight3 | in | Interpolator code, 16 sel + weight (see Phase interpolator) |
-| clk_retime | out | Retiming clock at the reference rate, on a 4 fF load |
-| outside | out | High while vctrl lies outside the control window of 0.2 V to vdd - 0.2 V, for the logic's `outside` input (see the design note on the rail detector) |
-| vdd, vdd_line, vss | supply | Logic, combiner and pump supply, line and bias supply, ground |
+The datasheet gives the ports of the analog top (`dll_top` in `circuits/dll_top.sp`) and of the logic (`dll_logic`),
+how they connect, the interpolator's code and the registers of the APB block, each in a table.
 
 ## Phase interpolator
 
@@ -224,13 +203,8 @@ short line carry the same input as `pi_dummy`. Each tree drives an inverter into
 shaping net, which slows the blend inputs below the 125 ps spacing of the phases. The cell has 136
 transistors, and the top holds it at code 72 (sel 4, weight 8), so the power row counts it running.
 
-| Port | Direction | Function |
-|---|---|---|
-| tap0..tap7 | in | Taps 0 to 7 of the line |
-| sel0..sel2 | in | Early tap of the pair, tap sel on mux A and tap sel+1 (mod 8) on mux B |
-| weight0..weight3 | in | Share of mux B in sixteenths |
-| clk_retime | out | Retiming clock, drives 1 fF of wire and a 4 fF load that stands for the clock inputs of a link's retiming flops |
-| vdd, vss | supply | Logic supply and ground |
+The datasheet gives the cell's ports in the top. In the cell, clk_retime drives 1 fF of wire and the top's 4 fF
+load, which stands for the clock inputs of a link's retiming flops.
 
 The expected delay of each code from the rising edge of tap 0 is L + code × T/128, where L is the delay
 of code 0 (307, 430 and 217 ps at tt, ss and ff at 1.0 GHz in the pi bench). At 1.0 GHz T/128 is
@@ -275,29 +249,7 @@ The control logic (`rtl/`, top module `dll_logic`) starts the DLL, searches the 
 and restarts the loop when it fails. The sequencer runs on clk_logic and the register block is an APB
 slave on pclk. `doc/logic.md` describes the sequence, the word decode and the reference-loss watch.
 
-| Port | Direction | Clock | Function |
-|---|---|---|---|
-| clk_logic | in | | Reference divided by eight |
-| pclk | in | | Configuration clock, 25 to 200 MHz, always running |
-| rst_n | in | async | Reset, low active |
-| word[5:0], early | in | async | Detector word (bit 0 is tap 1) and tap 8, through two-flop synchronisers |
-| outside, up_long | in | async | Control outside its window, up-minus-down pulse longer than a sixteenth of a period |
-| psel, penable, pwrite, paddr[7:0], pwdata[31:0] | in | pclk | APB request |
-| prdata[31:0], pready, pslverr | out | pclk | APB answer, always ready, error on an unmapped address |
-| band[3:0], pd_en, mode, preset_mid, preset_fast | out | clk_logic | Controls of the analog part. A lost reference clears pd_en at once with no clock |
-| lock, calibration_failure, lock_lost | out | pclk | Status |
-
-| Address | Name | Bits | Access | Reset | Function |
-|---|---|---|---|---|---|
-| 0x00 | CONTROL | 0 enable | read, write | 1 | Runs the start sequence. Low holds the PFD off and the control at mid-window |
-| 0x00 | CONTROL | 7:4 start_band | read, write | 0 | Band held while the mid preset settles, before the search |
-| 0x04 | STATUS | 0 lock | read | 0 | Lock |
-| 0x04 | STATUS | 1 calibration_failure | read | 0 | Search and PFD starts failed at code 0 or 15 |
-| 0x04 | STATUS | 2 lock_lost | read, write one to clear | 0 | Set by every loss of lock and every reference loss |
-| 0x04 | STATUS | 3 reference_lost | read | 0 | The reference is lost and the logic is held in reset |
-| 0x08 | BAND | 3:0 band | read | 0 | Band in use |
-| 0x08 | BAND | 4 mode | read | 0 | Mask mode in use |
-| 0x08 | BAND | 10:8 state | read | 0 | Sequencer state (0 idle, 1 mid preset, 2 search, 3 fast preset, 4 run, 5 failed) |
+The datasheet gives the logic's ports, the registers and the start-up sequence with its times.
 
 ## Layout of the repository
 
@@ -309,6 +261,6 @@ slave on pclk. `doc/logic.md` describes the sequence, the word decode and the re
 | `benches/` | The line, loop, model, match, rail-start, logic and block benches |
 | `model/` | The phase-domain model and the waveform measurements |
 | `tests/` | pytest tests of the measurements and the model, inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `scripts/` | CI helpers that print CPU time |
+| `scripts/` | CI helpers that print CPU time, and the scripts that write the datasheet's generated tables |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `doc/` | Design review table, model equations, logic guide, design notes and plots |
