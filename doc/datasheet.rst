@@ -40,7 +40,7 @@ an APB slave on pclk.
                       │                          └► pi: tap pair mux ► 16-step interpolator ► clk_retime
                       │
                       └► pfd (tap0 vs tap8, enable retimed on tap4) ► cp (Icp = k·Ibias) ► vctrl ► bias ► vbn, vbp
-                                                                                             └► rail_detect ► outside
+                                                                                           └► rail_detect ► outside
 
 Ports
 -----
