@@ -1,7 +1,7 @@
 # Phase interpolator
 
 This note gives the design choices of the interpolator `pi`, the runs that set its sizes, and its
-figures in its own bench and in the top. The README's section on the interpolator has the ports and codes.
+figures in its own bench and in the top. The README's section on the interpolator has the codes, and the datasheet has the ports.
 
 ## Design
 
