@@ -232,9 +232,26 @@ def code_phases(edges, reference, period):
 def interpolator_figures(phases, period):
     """Monotonicity, steps and integral nonlinearity of a full turn of codes.
 
+    The INL is the largest distance from the ideal line of slope period/codes, offset by least squares.
+    """
+    _, steps, deviation = phase_deviation(phases, period)
+    return {
+        "monotonic": int(np.all(steps > 0)),
+        "inl_ps": float(np.abs(deviation).max() * 1e12),
+        "step_min_ps": float(steps.min() * 1e12),
+        "step_max_ps": float(steps.max() * 1e12),
+        "step_mean_ps": float(steps.mean() * 1e12),
+        "worst_code": int(np.argmax(np.abs(deviation))),
+        "smallest_step_code": int(np.argmin(steps)) + 1,
+    }
+
+
+def phase_deviation(phases, period):
+    """Unwrapped phase of each code, the steps between codes and each code's distance from the ideal line.
+
     Each step is the phase difference of successive codes wrapped into half a period either way, and the
     codes with the closing step from the last code back to the first must turn once around the period.
-    The INL is the largest distance from the ideal line of slope period/codes, offset by least squares.
+    The ideal line has slope period/codes and its offset by least squares.
     """
     phases = np.asarray(phases, dtype=float)
     count = len(phases)
@@ -250,15 +267,7 @@ def interpolator_figures(phases, period):
     unwrapped = phases[0] + np.concatenate([[0.0], np.cumsum(steps)])
     deviation = unwrapped - np.arange(count) * period / count
     deviation -= deviation.mean()
-    return {
-        "monotonic": int(np.all(steps > 0)),
-        "inl_ps": float(np.abs(deviation).max() * 1e12),
-        "step_min_ps": float(steps.min() * 1e12),
-        "step_max_ps": float(steps.max() * 1e12),
-        "step_mean_ps": float(steps.mean() * 1e12),
-        "worst_code": int(np.argmax(np.abs(deviation))),
-        "smallest_step_code": int(np.argmin(steps)) + 1,
-    }
+    return unwrapped, steps, deviation
 
 
 def run_group(settings, rise, codes):
