@@ -5,7 +5,7 @@ VENV := build/venv
 PY := $(VENV)/bin/python
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: all venv sim loop logic check test signoff margins line blocks rail clean
+.PHONY: all venv sim loop logic check test signoff margins plots line blocks rail clean
 
 all: sim
 
@@ -73,6 +73,17 @@ margins: venv
 	$(PY) scripts/wire_margins.py --commit "$$(git rev-parse --short HEAD 2>/dev/null || echo 'not named')" \
 	  --run "$(MARGINS_RUN)" --output doc/generated/wire_margins.rst \
 	  $(if $(MARGINS_UNMEASURED),--unmeasured $(MARGINS_UNMEASURED))
+
+# Datasheet plots from the last signoff run of each configuration, by hand
+# Generator: scripts/plots.py writes tuning_curves, dj_histogram, pi_sweep and wire_margin_moves in doc/plots.
+# PLOTS_SIGNOFF names another run's signoff folder, PLOTS_RUN and PLOTS_COMMIT the run that made it.
+PLOTS_SIGNOFF ?= build/signoff
+PLOTS_RUN ?= signoff run of each configuration
+PLOTS_COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null || echo 'not named')
+plots: venv
+	@echo "make: datasheet plots from $(PLOTS_SIGNOFF)"
+	$(PY) scripts/plots.py --signoff "$(PLOTS_SIGNOFF)" --run "$(PLOTS_RUN)" --commit "$(PLOTS_COMMIT)" \
+	  --output doc/plots
 
 # Design sweeps by hand
 line: venv

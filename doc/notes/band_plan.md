@@ -88,7 +88,7 @@ The band delay rises with every code at all three control levels at every corner
 
 ## Full line against the short line
 
-The full form ran once by hand at tt on commit de40974, with the same circuits as the CI form (`build/venv/bin/python benches/line.py --corner tt --plot`, 4437 CPU seconds with two ngspice runs at once). It wrote `doc/plots/tuning_curves.png`, the tuning curves of all 16 bands as 4 / line delay against vctrl, from the whole line on the schematic.
+The full form ran once by hand at tt on commit de40974, with the same circuits as the CI form (`build/venv/bin/python benches/line.py --corner tt --plot`, 4437 CPU seconds with two ngspice runs at once). It wrote the plot now named `doc/plots/tuning_curves_full_tt.png`, the tuning curves of all 16 bands as 4 / line delay against vctrl, from the whole line on the schematic.
 
 The table compares its line delays, tap 0 to tap 8, with eight times the stage 1 delay of the short line at tt above.
 

@@ -27,7 +27,7 @@ You run the bench from the project root. It has two forms.
 ```
 build/venv/bin/python benches/line.py --short   # CI form, corner from SIGNOFF_CORNER etc., typical when unset
 build/venv/bin/python benches/line.py           # full form by hand, about 50 CPU minutes a corner
-build/venv/bin/python benches/line.py --plot    # full form, also writes doc/plots/tuning_curves.png
+build/venv/bin/python benches/line.py --plot    # full form, also writes doc/plots/tuning_curves_full_tt.png, or the corner named
 ```
 
 Add `--corner NAME` to run one corner by hand. Sign-off runs the CI form as the bench `line` (`signoff sim signoff/dll.toml line --corner tt` while you work).
