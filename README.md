@@ -167,7 +167,7 @@ SciPy, matplotlib, pytest and cocotb.
 | `make loop` | Runs the two-run loop form at typical |
 | `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
 | `make flow` | Runs the flow bench: the stock OpenROAD flow of the logic, its routing violations and its slack at the slow and fast corners with a 5 % derate |
-| `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves.png` |
+| `make line` | Runs the full line bench at typical and writes `doc/plots/tuning_curves_full_tt.png` |
 | `make blocks` | Runs the block benches of the PFD, pump, combiner, detector and tap spacing |
 | `make rail` | Runs each held line of the rail detector as one transient of 32 logic cycles at tt, ss and ff, by hand outside CI (design note on the rail detector) |
 
