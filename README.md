@@ -164,6 +164,7 @@ SciPy, matplotlib, pytest and cocotb.
 | `make sim` | Runs the whole transistor loop at typical at both reference ends and writes `doc/plots/lock_transient.png` |
 | `make margins` | Writes the margins of the doubled-wire rows at ss and ss_wire from the last `make check` into `doc/generated/wire_margins.rst` and prints them |
 | `make datasheet` | Writes every row with its worst corner and every corner from the last `make check` (or the run folder in `DATASHEET_RUNS`) into `doc/generated/spec_rows.rst` and prints them |
+| `make plots` | Writes the datasheet's tuning curves, dj histogram, interpolator sweep and doubled-wire margin moves from the last `make check` (or the run folder in `PLOTS_SIGNOFF`) into `doc/plots/` |
 | `make loop` | Runs the two-run loop form at typical |
 | `make logic` | Runs the logic bench (cocotb on Icarus around the phase-domain model, the reset test and Yosys) |
 | `make flow` | Runs the flow bench: the stock OpenROAD flow of the logic, its routing violations and its slack at the slow and fast corners with a 5 % derate |
