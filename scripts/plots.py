@@ -267,7 +267,14 @@ def relative(path, base):
     try:
         return str(Path(path).relative_to(base))
     except ValueError:
-        return str(path)
+        pass
+
+    # A run of another clone is named from its build folder, never by this machine's path.
+    parts = Path(path).parts
+    if "build" in parts:
+        start = len(parts) - 1 - parts[::-1].index("build")
+        return str(Path(*parts[start:]))
+    return Path(path).name
 
 
 def tuning_curves(signoff, limits, output, arguments):
