@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / name for name in (
     "dll_synchroniser.sv",
     "dll_reset_synchroniser.sv",
+    "dll_bus_crossing.sv",
     "dll_word_decode.sv",
     "dll_sequencer.sv",
     "dll_registers.sv",

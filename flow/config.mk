@@ -8,7 +8,7 @@ export DLL_PROJECT_FOLDER := $(abspath $(DLL_FLOW_FOLDER)/..)
 
 # Sources in the order of the logic bench
 export VERILOG_FILES = $(addprefix $(DLL_PROJECT_FOLDER)/rtl/, \
-  dll_synchroniser.sv dll_reset_synchroniser.sv dll_word_decode.sv \
+  dll_synchroniser.sv dll_reset_synchroniser.sv dll_bus_crossing.sv dll_word_decode.sv \
   dll_sequencer.sv dll_registers.sv dll_logic.sv)
 export SYNTH_HDL_FRONTEND = slang
 

@@ -68,17 +68,40 @@ set_false_path -hold -from [get_ports {word[*] early outside up_long}] -to [dll_
 # Reset, asserted at once and released through the three reset synchronisers
 set_false_path -from [get_ports rst_n] -to [dll_cells {pclk_reset.* toggle_reset.* logic_reset.*}]
 
-# Enable and start band from pclk to clk_logic, into the control synchroniser
+# Bus crossings with a toggle handshake
+# The source holds its bus from the request until the acknowledge returns, and the destination takes it
+# two of its own periods after the request at the soonest. That hold is 10000 ps at the fastest pclk of
+# 200 MHz and 16000 ps at the fastest clk_logic of 125 MHz, so the held bus is bounded to one pclk period.
+set held_bus_bound $pclk_period
+
+# Enable and start band from pclk to clk_logic: request, acknowledge and held bus
 set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks pclk] \
-  -to [dll_pins {control_synchroniser.first*/D}]
-set_false_path -hold -from [get_clocks pclk] -to [dll_pins {control_synchroniser.first*/D}]
+  -to [dll_pins {control_crossing.request_synchroniser.first*/D}]
+set_false_path -hold -from [get_clocks pclk] -to [dll_pins {control_crossing.request_synchroniser.first*/D}]
+set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic] \
+  -to [dll_pins {control_crossing.acknowledge_synchroniser.first*/D}]
+set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {control_crossing.acknowledge_synchroniser.first*/D}]
+set_max_delay -ignore_clock_latency $held_bus_bound -from [get_clocks pclk] \
+  -to [dll_pins {control_crossing.captured*/D}]
+set_false_path -hold -from [get_clocks pclk] -to [dll_pins {control_crossing.captured*/D}]
+
+# Band, mode and state from clk_logic to pclk: request, acknowledge and held bus
+set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic] \
+  -to [dll_pins {status_crossing.request_synchroniser.first*/D}]
+set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {status_crossing.request_synchroniser.first*/D}]
+set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks pclk] \
+  -to [dll_pins {status_crossing.acknowledge_synchroniser.first*/D}]
+set_false_path -hold -from [get_clocks pclk] -to [dll_pins {status_crossing.acknowledge_synchroniser.first*/D}]
+set_max_delay -ignore_clock_latency $held_bus_bound -from [get_clocks clk_logic] \
+  -to [dll_pins {status_crossing.captured*/D}]
+set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {status_crossing.captured*/D}]
 
 # Logic toggle from clk_logic to pclk, into the toggle watch's synchroniser
 set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic] \
   -to [dll_pins {registers.toggle_synchroniser.first*/D}]
 set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {registers.toggle_synchroniser.first*/D}]
 
-# Lock, failure, loss toggle, band, mode and state from clk_logic to pclk, into the status synchroniser
+# Lock, failure and loss toggle from clk_logic to pclk, into the status synchroniser
 set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic] \
   -to [dll_pins {registers.status_synchroniser.first*/D}]
 set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {registers.status_synchroniser.first*/D}]

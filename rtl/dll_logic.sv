@@ -40,7 +40,7 @@ module dll_logic (
     .clock(pclk), .reset_in_n(rst_n), .reset_n(pclk_reset_n)
   );
 
-  // The toggle runs outside the hold, so the watch sees the reference return.
+  // The toggle and both bus crossings run outside the hold, so the watch sees the reference return.
   dll_reset_synchroniser toggle_reset (
     .clock(clk_logic), .reset_in_n(rst_n), .reset_n(toggle_reset_n)
   );
@@ -69,10 +69,6 @@ module dll_logic (
   logic       early_synchronised;
   logic       outside_synchronised;
   logic       up_long_synchronised;
-  logic       enable_synchronised;
-  logic [3:0] start_band_synchronised;
-  logic       enable;
-  logic [3:0] start_band;
 
   dll_synchroniser #(.WIDTH(9)) flag_synchroniser (
     .clock(clk_logic), .reset_n(logic_reset_n),
@@ -80,10 +76,17 @@ module dll_logic (
     .q({word_synchronised, early_synchronised, outside_synchronised, up_long_synchronised})
   );
 
-  dll_synchroniser #(.WIDTH(5)) control_synchroniser (
-    .clock(clk_logic), .reset_n(logic_reset_n),
-    .d({enable, start_band}),
-    .q({enable_synchronised, start_band_synchronised})
+  // Enable and start band from pclk
+  logic       enable;
+  logic [3:0] start_band;
+  logic       enable_crossed;
+  logic [3:0] start_band_crossed;
+
+  // Reset to the register's reset value, and outside the hold, so that neither needs a transfer.
+  dll_bus_crossing #(.WIDTH(5), .RESET_VALUE(5'b1_0000)) control_crossing (
+    .source_clock(pclk), .source_reset_n(pclk_reset_n), .source_data({enable, start_band}),
+    .destination_clock(clk_logic), .destination_reset_n(toggle_reset_n),
+    .destination_data({enable_crossed, start_band_crossed})
   );
 
   // Sequencer
@@ -96,8 +99,8 @@ module dll_logic (
   dll_sequencer sequencer (
     .clock(clk_logic),
     .reset_n(logic_reset_n),
-    .enable(enable_synchronised),
-    .start_band(start_band_synchronised),
+    .enable(enable_crossed),
+    .start_band(start_band_crossed),
     .word(word_synchronised),
     .early(early_synchronised),
     .outside(outside_synchronised),
@@ -116,6 +119,18 @@ module dll_logic (
   // The hold clears pd_en at once, with no logic clock.
   assign pd_en = sequencer_pd_en && !hold;
 
+  // Band, mode and state to pclk
+  logic [3:0] band_crossed;
+  logic       mode_crossed;
+  logic [2:0] state_crossed;
+
+  // The source runs outside the hold, so a hold never breaks a transfer.
+  dll_bus_crossing #(.WIDTH(8)) status_crossing (
+    .source_clock(clk_logic), .source_reset_n(toggle_reset_n), .source_data({band, mode, state_code}),
+    .destination_clock(pclk), .destination_reset_n(pclk_reset_n),
+    .destination_data({band_crossed, mode_crossed, state_crossed})
+  );
+
   // Register block
   dll_registers registers (
     .pclk(pclk),
@@ -132,9 +147,9 @@ module dll_logic (
     .logic_locked(locked),
     .logic_calibration_failure(sequencer_failure),
     .logic_loss_toggle(loss_toggle),
-    .logic_band(band),
-    .logic_mode(mode),
-    .logic_state(state_code),
+    .status_band(band_crossed),
+    .status_mode(mode_crossed),
+    .status_state(state_crossed),
     .enable(enable),
     .start_band(start_band),
     .hold(hold),

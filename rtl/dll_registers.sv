@@ -1,7 +1,8 @@
 // DLL register block
 
-// APB slave on pclk with the reference-loss watch. Inputs from the logic clock domain arrive
-// unsynchronised and pass through two-flop synchronisers here.
+// APB slave on pclk with the reference-loss watch. The single bits from the logic clock domain arrive
+// unsynchronised and pass through two-flop synchronisers here. Band, mode and state arrive on pclk
+// through the status crossing's handshake.
 module dll_registers #(
   parameter int SILENCE_CYCLES = 64
 ) (
@@ -21,9 +22,10 @@ module dll_registers #(
   input  logic        logic_locked,
   input  logic        logic_calibration_failure,
   input  logic        logic_loss_toggle,
-  input  logic [3:0]  logic_band,
-  input  logic        logic_mode,
-  input  logic [2:0]  logic_state,
+  // From the status crossing, on pclk
+  input  logic [3:0]  status_band,
+  input  logic        status_mode,
+  input  logic [2:0]  status_state,
   // Control
   output logic        enable,
   output logic [3:0]  start_band,
@@ -43,19 +45,16 @@ module dll_registers #(
   logic       locked_synchronised;
   logic       failure_synchronised;
   logic       loss_synchronised;
-  logic [3:0] band_synchronised;
-  logic       mode_synchronised;
-  logic [2:0] state_synchronised;
 
   dll_synchroniser #(.WIDTH(1)) toggle_synchroniser (
     .clock(pclk), .reset_n(reset_n), .d(logic_toggle), .q(toggle_synchronised)
   );
 
-  dll_synchroniser #(.WIDTH(11)) status_synchroniser (
+  // Each of these bits is read alone, so each passes its own two flops.
+  dll_synchroniser #(.WIDTH(3)) status_synchroniser (
     .clock(pclk), .reset_n(reset_n),
-    .d({logic_locked, logic_calibration_failure, logic_loss_toggle, logic_band, logic_mode, logic_state}),
-    .q({locked_synchronised, failure_synchronised, loss_synchronised, band_synchronised,
-        mode_synchronised, state_synchronised})
+    .d({logic_locked, logic_calibration_failure, logic_loss_toggle}),
+    .q({locked_synchronised, failure_synchronised, loss_synchronised})
   );
 
   // Reference-loss watch
@@ -135,7 +134,7 @@ module dll_registers #(
     case (paddr)
       CONTROL_ADDRESS: prdata = {24'd0, start_band, 3'd0, enable};
       STATUS_ADDRESS:  prdata = {28'd0, hold, lock_lost, calibration_failure, lock};
-      BAND_ADDRESS:    prdata = {21'd0, state_synchronised, 3'd0, mode_synchronised, band_synchronised};
+      BAND_ADDRESS:    prdata = {21'd0, status_state, 3'd0, status_mode, status_band};
       default:         prdata = '0;
     endcase
   end
