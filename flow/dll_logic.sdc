@@ -82,8 +82,8 @@ set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic]
   -to [dll_pins {control_crossing.acknowledge_synchroniser.first*/D}]
 set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {control_crossing.acknowledge_synchroniser.first*/D}]
 set_max_delay -ignore_clock_latency $held_bus_bound -from [get_clocks pclk] \
-  -to [dll_pins {control_crossing.captured*/D}]
-set_false_path -hold -from [get_clocks pclk] -to [dll_pins {control_crossing.captured*/D}]
+  -to [dll_pins {control_crossing.destination_data*/D}]
+set_false_path -hold -from [get_clocks pclk] -to [dll_pins {control_crossing.destination_data*/D}]
 
 # Band, mode and state from clk_logic to pclk: request, acknowledge and held bus
 set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic] \
@@ -93,8 +93,8 @@ set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks pclk] \
   -to [dll_pins {status_crossing.acknowledge_synchroniser.first*/D}]
 set_false_path -hold -from [get_clocks pclk] -to [dll_pins {status_crossing.acknowledge_synchroniser.first*/D}]
 set_max_delay -ignore_clock_latency $held_bus_bound -from [get_clocks clk_logic] \
-  -to [dll_pins {status_crossing.captured*/D}]
-set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {status_crossing.captured*/D}]
+  -to [dll_pins {status_crossing.destination_data*/D}]
+set_false_path -hold -from [get_clocks clk_logic] -to [dll_pins {status_crossing.destination_data*/D}]
 
 # Logic toggle from clk_logic to pclk, into the toggle watch's synchroniser
 set_max_delay -ignore_clock_latency $crossing_bound -from [get_clocks clk_logic] \

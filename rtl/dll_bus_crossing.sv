@@ -18,7 +18,6 @@ module dll_bus_crossing #(
 );
 
   logic [WIDTH-1:0] held;
-  logic [WIDTH-1:0] captured;
   logic             request;
   logic             request_synchronised;
   logic             acknowledge;
@@ -46,14 +45,12 @@ module dll_bus_crossing #(
 
   always_ff @(posedge destination_clock or negedge destination_reset_n) begin
     if (!destination_reset_n) begin
-      captured    <= RESET_VALUE;
-      acknowledge <= 1'b0;
+      destination_data <= RESET_VALUE;
+      acknowledge      <= 1'b0;
     end else if (request_synchronised != acknowledge) begin
-      captured    <= held;
-      acknowledge <= request_synchronised;
+      destination_data <= held;
+      acknowledge      <= request_synchronised;
     end
   end
-
-  assign destination_data = captured;
 
 endmodule

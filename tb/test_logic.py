@@ -2,9 +2,12 @@
 
 import json
 import os
+import random
 
 import cocotb
+from cocotb.handle import HierarchyObject
 from cocotb.triggers import RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 import loop as bench
 from loop import Apb, Loop
@@ -20,6 +23,15 @@ STOP_TIME_NS = 2000
 RELOCK_LIMIT_NS = 1000
 # The watch declares a loss after 64 pclk cycles, 640 ns at this pclk.
 STOP_PCLK = 100e6
+# Crossing cases: pclk at the logic clock's rate, each edge 300 ps after the launching clock's edge.
+# The bits of a routed bus arrive up to 1000 ps apart, so a first stage whose input changed less than
+# that before its edge takes each changed bit old or new at random.
+CROSSING_PCLK = 125e6
+CROSSING_OFFSET_FS = 300_000
+SKEW_WINDOW_FS = 1_000_000
+CROSSING_SEED = 7
+CROSSING_RUNS = 8
+CROSSING_BANDS = (15, 7, 11, 13, 14, 10, 5, 9)
 
 
 def progress(text):
@@ -82,9 +94,11 @@ class Run:
             "vctrl": float(self.plant.vctrl),
             "mode": int(dut.mode.value),
             "line": float(self.plant.delay / self.plant.period),
+            "state": int(dut.state_code.value),
         })
 
-    async def start(self, start_band=None):
+    async def start(self, start_band=None, pclk_offset_fs=None):
+        """Starts the clocks and releases rst_n. pclk_offset_fs delays pclk behind the logic clock."""
         dut = self.dut
         dut.rst_n.value = 0
         dut.clk_logic.value = 0
@@ -93,8 +107,13 @@ class Run:
         dut.outside.value = 0
         dut.up_long.value = 0
         self.apb.idle()
-        self.clock = bench.start_pclk(dut, self.freq_hz, self.pclk_hz)
-        self.task = cocotb.start_soon(self.loop.run())
+        if pclk_offset_fs is None:
+            self.clock = bench.start_pclk(dut, self.freq_hz, self.pclk_hz)
+            self.task = cocotb.start_soon(self.loop.run())
+        else:
+            self.task = cocotb.start_soon(self.loop.run())
+            await Timer(pclk_offset_fs, unit=bench.UNIT)
+            self.clock = bench.start_pclk(dut, self.freq_hz, self.pclk_hz)
         await self.reference_cycles(16)
         dut.rst_n.value = 1
         self.start_cycle = self.loop.cycles
@@ -159,6 +178,81 @@ class Run:
             if not a["pd_en"] and b["pd_en"]:
                 return b["band"]
         return None
+
+
+# Skew of the crossings
+
+def synchronisers(handle):
+    """Every two-flop synchroniser below handle, found by its ports and first stage."""
+    found = []
+    names = {str(key) for key, _ in handle._items()}
+    if {"clock", "reset_n", "d", "first", "q"} <= names:
+        return [handle]
+    for _, child in handle._items():
+        if isinstance(child, HierarchyObject):
+            found.extend(synchronisers(child))
+    return found
+
+
+class Skew:
+    """Takes each bit that changed within the skew window before an edge old or new at random."""
+
+    def __init__(self, synchroniser, rng):
+        self.synchroniser = synchroniser
+        self.rng = rng
+        self.before = None
+        self.changed_fs = None
+        self.edges = 0
+        self.mixed = 0
+        self.tasks = [cocotb.start_soon(self._watch()), cocotb.start_soon(self._resolve())]
+
+    async def _watch(self):
+        d = self.synchroniser.d
+        value = d.value
+        while True:
+            await d.value_change
+            now = get_sim_time("fs")
+            if self.changed_fs is None or now - self.changed_fs > SKEW_WINDOW_FS:
+                self.before = value
+            self.changed_fs = now
+            value = d.value
+
+    async def _resolve(self):
+        synchroniser = self.synchroniser
+        while True:
+            await RisingEdge(synchroniser.clock)
+            edge = get_sim_time("fs")
+            # Changes at the edge itself settle first
+            await Timer(1, unit="fs")
+            if self.changed_fs is None or not edge - SKEW_WINDOW_FS <= self.changed_fs <= edge:
+                continue
+            if not synchroniser.reset_n.value.is_resolvable or not synchroniser.reset_n.value:
+                continue
+            if not self.before.is_resolvable or not synchroniser.d.value.is_resolvable:
+                continue
+            old = int(self.before)
+            new = int(synchroniser.d.value)
+            taken = self.rng.getrandbits(len(synchroniser.d)) & (old ^ new)
+            value = (old & ~(old ^ new)) | taken
+            self.edges += 1
+            if value not in (old, new):
+                self.mixed += 1
+            synchroniser.first.value = value
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+
+def skew_summary(skews):
+    edges = sum(skew.edges for skew in skews)
+    mixed = sum(skew.mixed for skew in skews)
+    return f"{edges} first-stage edges in the skew window, {mixed} of them mixed"
+
+
+def start_skew(dut):
+    rng = random.Random(CROSSING_SEED)
+    return [Skew(synchroniser, rng) for synchroniser in synchronisers(dut)]
 
 
 # Cases
@@ -386,6 +480,65 @@ async def silent_band(dut):
     return case
 
 
+async def status_reads(dut):
+    freq_hz = 1.0e9
+    duty = DUTY[freq_hz]
+    case = Case("status_read_in_search_1.00GHz")
+    params = bench.with_band(bench.nominal("tt"), bench.plant_frequency(freq_hz), 5, duty)
+    run = Run(dut, params, freq_hz, duty, pclk_hz=CROSSING_PCLK)
+    await run.start(pclk_offset_fs=CROSSING_OFFSET_FS)
+    skews = start_skew(dut)
+    reads = []
+    held = set()
+    for _ in range(CROSSING_RUNS):
+        # Stop, then start the search and read BAND through it
+        await run.apb.write(bench.CONTROL_ADDRESS, 0)
+        await run.until(lambda: False, 16)
+        await run.apb.write(bench.CONTROL_ADDRESS, 1)
+        for _ in range(24):
+            reads.append(await run.apb.read(bench.BAND_ADDRESS))
+            held.update((r["band"], r["mode"], r["state"]) for r in run.records)
+    for skew in skews:
+        skew.stop()
+    values = [(value & 0xF, value >> 4 & 0x1, value >> 8 & 0x7) for value in reads]
+    wrong = [value for value in values if value not in held]
+    search = sum(1 for value in values if value[2] == 2)
+    case.check(search > 0, "no read during the search, so the case does not test it")
+    case.check(not wrong, f"{len(wrong)} of {len(values)} reads never held, first (band, mode, state) {wrong[:1]}")
+    case.note(f"{len(values)} reads, {search} in the search, {len(set(values))} values, "
+              f"{skew_summary(skews)}")
+    await run.stop(case.name)
+    return case
+
+
+async def control_write(dut):
+    freq_hz = 1.0e9
+    duty = DUTY[freq_hz]
+    case = Case("enable_with_start_band_1.00GHz")
+    params = bench.with_band(bench.nominal("tt"), bench.plant_frequency(freq_hz), 5, duty)
+    run = Run(dut, params, freq_hz, duty, pclk_hz=CROSSING_PCLK)
+    # pclk edges 300 ps before the logic clock's edges
+    await run.start(pclk_offset_fs=run.loop.period * 8 - CROSSING_OFFSET_FS)
+    skews = start_skew(dut)
+    wrong = []
+    for start_band in CROSSING_BANDS:
+        await run.apb.write(bench.CONTROL_ADDRESS, 0)
+        await run.until(lambda: False, 16)
+        first = len(run.records)
+        await run.apb.write(bench.CONTROL_ADDRESS, start_band << 4 | 1)
+        searching = await run.until(lambda: int(dut.state_code.value) == 2, 32)
+        case.check(searching is not None, f"no search after enable with start band {start_band}")
+        bands = {r["band"] for r in run.records[first:] if r["state"] == 1}
+        if bands != {start_band}:
+            wrong.append(f"start band {start_band} held as {sorted(bands)}")
+    for skew in skews:
+        skew.stop()
+    case.check(not wrong, "; ".join(wrong))
+    case.note(f"{len(CROSSING_BANDS)} starts, {skew_summary(skews)}")
+    await run.stop(case.name)
+    return case
+
+
 def case_list():
     cases = []
     for freq_hz in (1.0e9, 0.75e9):
@@ -412,6 +565,8 @@ def case_list():
         for pclk_hz in (25e6, 50e6, 100e6, 200e6):
             cases.append((pclk_sweep, (pclk_hz, freq_hz)))
     cases.append((silent_band, ()))
+    cases.append((status_reads, ()))
+    cases.append((control_write, ()))
     return cases
 
 
