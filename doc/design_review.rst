@@ -6,7 +6,8 @@ plan. Findings 1 to 10 are kept in Design review of the architecture. A second r
 Findings 11 to 22 come from the review of the first transistor loop and of the changed plan, findings 23 to 32
 from the review of the design at every corner and of the plan changed after it, findings 33 and 39 from the
 review of the landing with the doubled-wire corner and the jitter, rail-start and interpolator benches, and findings
-40 to 43 from the review of the leaner sign-off run, the rail detector and the model comparison. Findings 34 to 38
+40 to 43 from the review of the leaner sign-off run, the rail detector and the model comparison, and finding 44
+from the layout flow of the logic. Findings 34 to 38
 belong to the background phase-spacing trim that follows the specification, and they wait for it.
 
 Cases
@@ -405,6 +406,20 @@ whether that bench exists yet. T stands for one reference period.
        every end of tt, ss, ff and ss_wire in the CI run at 73381fa, at most 19.7 % apart at ff and 0.75 GHz;
        the other crossings are not run yet, so settling_gain_ff_750 stays on the pending list (note on the
        settling gain at ss_cold)
+   * - 44
+     - The status bus to pclk (band, mode, state, with lock, failure and loss toggle) and the control bus to
+       clk_logic (enable, start band) passed per-bit two-flop synchronisers, so a bus could arrive as a value
+       never held. With a bus skew of up to 1000 ps modelled, 7 of 192 BAND reads through 8 searches were
+       never held, and enable with start band 15, 13 or 10 in one write ran the mid preset at band 14, 8 or 2.
+     - medium
+     - Both buses pass a toggle handshake that holds the bus from the request until the acknowledge returns
+       and takes it whole (rtl/dll_bus_crossing.sv). Lock, failure and the loss toggle keep their own
+       synchronisers. The SDC names each request and acknowledge stage and bounds the held bus to 5000 ps
+       against a hold of 10000 ps at the fastest pclk.
+     - Logic bench cases status_read_in_search and enable_with_start_band with the bus skew modelled, both
+       failing on 04f6391. Flow bench for the new crossings' bounds.
+     - met: failures 0 in 46 cases on 1d073ed, flow bench violations 0 and slack 54.74 and 14.86 ps at the
+       slow and fast corners (design note on the buses between clk_logic and pclk)
 
 The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 

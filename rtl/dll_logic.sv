@@ -82,7 +82,7 @@ module dll_logic (
   logic       enable_crossed;
   logic [3:0] start_band_crossed;
 
-  // Reset to the register's reset value, and outside the hold, so that neither needs a transfer.
+  // Reset to the register's reset value and by rst_n only, so neither a start nor a hold needs a transfer.
   dll_bus_crossing #(.WIDTH(5), .RESET_VALUE(5'b1_0000)) control_crossing (
     .source_clock(pclk), .source_reset_n(pclk_reset_n), .source_data({enable, start_band}),
     .destination_clock(clk_logic), .destination_reset_n(toggle_reset_n),

@@ -5,8 +5,10 @@
 The control logic starts the DLL, finds its delay band, watches the lock and restarts the loop when it
 fails. It is synthesisable SystemVerilog in `rtl/`, with the top module `dll_logic`. The sequencer runs on
 clk_logic, the reference divided by eight. The register block is an APB slave on pclk, the tile's
-configuration clock of 25 to 200 MHz, which keeps running when the reference stops. Every signal that
-crosses between the two clocks, and every input from the analog part, passes a two-flop synchroniser.
+configuration clock of 25 to 200 MHz, which keeps running when the reference stops. Every single bit that
+crosses between the two clocks, and every input from the analog part, passes a two-flop synchroniser. The
+two buses that cross, enable with the start band and the status of the BAND register, pass a toggle
+handshake that moves the whole bus at once.
 
 | File | Contents |
 |---|---|
@@ -15,6 +17,7 @@ crosses between the two clocks, and every input from the analog part, passes a t
 | `rtl/dll_word_decode.sv` | Decode of the detector word and tap 8, used by the sequencer |
 | `rtl/dll_registers.sv` | APB registers and the reference-loss watch |
 | `rtl/dll_synchroniser.sv` | Two-flop synchroniser |
+| `rtl/dll_bus_crossing.sv` | Bus crossing with a toggle handshake |
 | `rtl/dll_reset_synchroniser.sv` | Reset with asynchronous assertion and synchronous release |
 
 ## Ports
@@ -53,14 +56,26 @@ levels for as long as the condition lasts, not as single pulses.
 | 0x04 | STATUS | 1 calibration_failure | read | 0 | Search and PFD starts failed at code 0 or 15 |
 | 0x04 | STATUS | 2 lock_lost | read, write one to clear | 0 | Set by every loss of lock and every reference loss |
 | 0x04 | STATUS | 3 reference_lost | read | 0 | The reference is lost and the logic is held in reset |
-| 0x08 | BAND | 3:0 band | read | 0 | Band in use |
+| 0x08 | BAND | 3:0 band | read | 0 | Band in use, passed with mode and state by the status handshake |
 | 0x08 | BAND | 4 mode | read | 0 | Mask mode in use |
 | 0x08 | BAND | 10:8 state | read | 0 | State of the sequencer (0 idle, 1 mid preset, 2 search, 3 fast preset, 4 run, 5 failed) |
 
-You change the start band by writing CONTROL with enable low, then writing it again with enable high.
-Wait four pclk cycles after rst_n rises before the first access, because the register block leaves reset
-on the second pclk edge. The BAND register and the lock and failure bits pass a synchroniser, so they lag
-the sequencer by two pclk cycles.
+You change the start band by writing CONTROL with enable low, then writing it again with enable high and
+the new start band in the same write. Wait four pclk cycles after rst_n rises before the first access,
+because the register block leaves reset on the second pclk edge.
+
+CONTROL reaches the sequencer through a handshake, which passes enable and the start band together, one
+pclk cycle and two to four logic cycles after the write. A transfer takes at most five pclk cycles and
+four logic cycles from one to the next, 243 ns at a pclk of 25 MHz and a 0.75 GHz reference. A write that
+comes sooner waits for the transfer before it, and only the newest value is passed, so leave that time
+between a write of enable low and the next write, or the sequencer may never see the stop.
+
+The lock and failure bits and the loss events each pass their own two-flop synchroniser and lag the
+sequencer by two pclk cycles. The BAND register passes a handshake from the logic clock. It shows the
+sequencer's band, mode and state as one value that the sequencer held, one logic cycle and two to four
+pclk cycles after it changed. It changes at most once per transfer, so a state shorter than a transfer
+may be skipped but is never mixed with the next. While the reference is lost, BAND keeps its last value
+until the reference returns, and STATUS bit 3 tells you of the loss.
 
 ## Sequence
 
@@ -85,7 +100,7 @@ search. Both set the sticky lock_lost bit.
 
 | Step | Logic cycles |
 |---|---|
-| Reset and enable synchronisers | 3 to 5 |
+| Reset synchroniser, with enable already set by the reset of the control handshake | 2 to 3 |
 | Mid preset | 3 |
 | Band search | 12, or 15 when it ends at code 0 |
 | Fast preset | 4 |
@@ -130,7 +145,9 @@ You run the bench with `build/venv/bin/python benches/logic.py`. It works in `bu
    output bits during and after reset. The bench writes the flop list from the Yosys design.
 3. The cocotb bench (`tb/test_logic.py` on Icarus) closes the logic's loops around the model's `Plant`,
    eight plant steps a logic cycle, with the word passing the logic's own synchroniser. It prints a line
-   for each case and the count of failed checks.
+   for each case and the count of failed checks. In the two crossing cases the bench also models the skew
+   of a routed bus. Every first stage of a two-flop synchroniser takes each input bit that changed less
+   than 1000 ps before its edge as old or new at random, from a fixed seed.
 
 The bench prints `failures = N` as the failed checks of the cases plus wrong reset values. It exits
 non-zero only when a tool cannot run or prints no result. You run a subset of cases with
@@ -147,26 +164,34 @@ non-zero only when a tool cannot run or prints no result. You run a subset of ca
 | Reference stopped high and low for 2 µs, back at the same and the other end, pclk 100 MHz | Lock and pd_en clear, up and down stay low after pd_en falls, relock within 1 µs with no rst_n |
 | pclk 25, 50, 100 and 200 MHz from the reference's source, at both ends | The reference never reads as lost |
 | Band 8 silent at 1.0 GHz with 40 % duty | The search reads it long and picks the model's band |
+| BAND read 24 times through each of 8 searches, pclk 125 MHz with its edges 300 ps after the logic clock's, bus skew modelled | Every value read is a band, mode and state that the sequencer held |
+| Enable and start band 15, 7, 11, 13, 14, 10, 5 and 9 in one write after a stop, pclk 125 MHz with its edges 300 ps before the logic clock's, bus skew modelled | The band through the whole mid preset is the start band written |
 
 Every case also checks the mask mode at each PFD start against the line.
 
 ## Results
 
-From `build/venv/bin/python benches/logic.py` on the present RTL, with the nominal model parameters at tt
-(ss where a case names it).
+From `build/venv/bin/python benches/logic.py` on commit 1d073ed, with the nominal model parameters at tt
+(ss where a case names it), in 14.3 CPU s.
 
 | Figure | Result |
 |---|---|
 | latches | 0 |
-| Flop bits after synthesis | 123 |
+| Flop bits after synthesis | 135 |
 | reset_unknowns | 0 |
-| failures | 0 in 44 cases |
-| Lock after the enable in the search cases | 336 ns at 1.0 GHz, 416 ns at 0.75 GHz |
-| Lock after reset in the pclk cases | 345 to 385 ns at 1.0 GHz, 435 to 500 ns at 0.75 GHz |
-| Lock cleared after the control is held at a rail | 19 to 20 logic cycles |
-| pd_en low after a 2 µs reference stop, pclk 100 MHz | 637 to 659 ns |
+| failures | 0 in 46 cases |
+| Lock after the enable in the search cases | 356 ns at 1.0 GHz, 445 ns at 0.75 GHz |
+| Lock after reset in the pclk cases | 330 to 385 ns at 1.0 GHz, 415 to 460 ns at 0.75 GHz |
+| Lock cleared after the control is held at a rail | 19 logic cycles |
+| pd_en low after a 2 µs reference stop, pclk 100 MHz | 596 to 659 ns |
 | Control moved by the pump before pd_en fell | 117 to 171 mV |
-| Relock after the reference returns | 487 to 629 ns |
+| Relock after the reference returns | 437 to 619 ns |
+| BAND reads through the searches | 192, 28 of them in the search, none of a value the sequencer never held |
+
+Against the RTL before the handshakes (commit 04f6391), lock after an enable comes 20 ns later at 1.0 GHz
+and 29 ns later at 0.75 GHz, and lock after reset comes up to 40 ns sooner, because the enable needs no
+transfer after reset. The stop and relock times move by up to 60 ns with the phase of the reference toggle
+at the stop.
 
 ## Layout flow
 
@@ -241,19 +266,30 @@ LVS target). No LVS of the logic's layout is run.
 
 ### Crossings
 
-Every crossing ends at the first stage of a synchroniser, and the SDC names that stage. A crossing into a
-two-flop synchroniser is held to 5000 ps of data path by `set_max_delay -ignore_clock_latency`, one
-period of pclk, and has no hold check. An asynchronous input from the analog part is held to 2000 ps. The
-SDC stops with an error where a synchroniser's name matches no cell or pin, so a renamed stage cannot
-drop its constraint unseen.
+Every crossing ends at the first stage of a synchroniser or at the flops that take a handshake's held bus,
+and the SDC names that stage. A crossing into a two-flop synchroniser is held to 5000 ps of data path by
+`set_max_delay -ignore_clock_latency`, one period of pclk, and has no hold check. An asynchronous input
+from the analog part is held to 2000 ps. The SDC stops with an error where a name matches no cell or pin,
+so a renamed stage cannot drop its constraint unseen.
+
+A handshake's source holds its bus from the request until the acknowledge returns, and the destination
+takes the bus on its third edge after the request changes, two of its periods at the soonest. That hold
+is 10000 ps into pclk at 200 MHz and 16000 ps into clk_logic at 125 MHz. The held bus is bounded to
+5000 ps of data path, under both, with no hold check, because it does not change again until the
+acknowledge has returned.
 
 | Crossing | From | To, first stage | Constraint |
 |---|---|---|---|
 | Detector word, early, outside, up_long | Analog part | `flag_synchroniser.first*/D` | Maximum delay 2000 ps, no hold check |
 | Reset | rst_n | All flops of `pclk_reset`, `toggle_reset` and `logic_reset` | False path, asserted at once and released by the synchroniser |
-| Enable and start band | pclk | `control_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Request of the control handshake | pclk | `control_crossing.request_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Acknowledge of the control handshake | clk_logic | `control_crossing.acknowledge_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Enable and start band, held by the control handshake | pclk | `control_crossing.destination_data*/D` | Maximum delay 5000 ps against a hold of 16000 ps, no hold check |
+| Request of the status handshake | clk_logic | `status_crossing.request_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Acknowledge of the status handshake | pclk | `status_crossing.acknowledge_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Band, mode and state, held by the status handshake | clk_logic | `status_crossing.destination_data*/D` | Maximum delay 5000 ps against a hold of 10000 ps, no hold check |
 | Logic toggle of the reference-loss watch | clk_logic | `registers.toggle_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
-| Lock, failure, loss toggle, band, mode and state | clk_logic | `registers.status_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
+| Lock, failure and loss toggle, each read alone | clk_logic | `registers.status_synchroniser.first*/D` | Maximum delay 5000 ps, no hold check |
 | Hold of the reference-loss watch into the logic reset | pclk | All flops of `logic_reset` | False path, asserted at once and released by the synchroniser |
 | Hold of the reference-loss watch clearing pd_en | pclk | Port pd_en, with no synchroniser | Maximum delay 2000 ps less pd_en's output delay of 1600 ps, no hold check |
 
@@ -264,22 +300,24 @@ D pins of the flag synchroniser as unconstrained endpoints, because their ports 
 
 ### Results
 
-From `signoff sim signoff/dll.toml flow --corner tt` on commit 1786e24, with the ORFS and OpenSTA of this
-machine. The same command on commit ad0bef2 gave the same figures in 223.9 CPU s. A run of `benches/flow.py` by hand just before commit e0ecfc5, with the same flow files and SDC,
-gave the same figures.
+From `signoff sim signoff/dll.toml flow --corner tt` on commit 1d073ed, with the ORFS and OpenSTA of this
+machine, the first run with the two handshakes. Before them, the same command on commit 1786e24 gave slacks
+of 53.53 and 14.04 ps in 227.9 CPU s, and on commit ad0bef2 the same figures in 223.9 CPU s.
 
 | Figure | Limit | Result |
 |---|---|---|
-| Routing violations after detailed routing | 0 | 0 (204, 13, 6 and 0 over the router's four passes) |
-| Worst slack at the slow corner, 5 % derate | 0 ps | 53.53 ps (early checks), late checks 189.26 ps |
-| Worst slack at the fast corner, 5 % derate | 0 ps | 14.04 ps (early checks), late checks 303.07 ps |
+| Routing violations after detailed routing | 0 | 0 (187, 6 and 0 over the router's three passes) |
+| Worst slack at the slow corner, 5 % derate | 0 ps | 54.74 ps (early checks), late checks 138.27 ps |
+| Worst slack at the fast corner, 5 % derate | 0 ps | 14.86 ps (early checks), late checks 282.38 ps |
 | Derate | 5 % | 5 % |
-| Cells, without fill | | 978 on a die of 361.5 µm², 48.6 % of the core |
-| CPU time | 10 minutes | 227.9 s |
+| Cells, from the flow's final metrics | | 1056 on a die of 394.5 µm², 48.3 % of the core |
+| CPU time | 10 minutes | 221.5 s |
 
 The worst late path at the slow corner is the hold of the reference-loss watch clearing pd_en. The
-smallest slack at the fast corner is a removal check, from the release of the logic reset synchroniser to
-the asynchronous reset of a sequencer flop. `doc/plots/routed_logic.png` shows the routed layout of the
+smallest slack at the fast corner is a hold check within pclk, from the status handshake's request
+synchroniser to its acknowledge flop, with a removal check of the register block next at 16.77 ps. OpenSTA by hand on the same routed netlist at the slow
+corner gave the held buses a worst slack of 4786.69 ps into `status_crossing` and 4770.16 ps into
+`control_crossing` against their 5000 ps bound. `doc/plots/routed_logic.png` shows the routed layout of the
 run by hand, drawn by `$PYTHON_EXE scripts/routed_logic_plot.py` with KLayout from its DEF.
 
 ### Planted layout fault
@@ -295,4 +333,5 @@ slack_slow fails, in 238.5 CPU s. The same check on a copy of commit ad0bef2 gav
 
 `tests/faults/logic_search_early.patch` makes each search step decide one logic cycle early, so each
 decision reads the word of the previous trial code. Applied with `patch -p1` to a copy of the tree, the
-bench prints `failures = 20`, with 18 of the 44 cases failing.
+bench prints `failures = 20`, with 18 of the 44 cases failing. The same check on a copy of commit 1d073ed,
+with the two crossing cases, gave `failures = 20` with 18 of the 46 cases failing.
