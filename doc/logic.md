@@ -327,7 +327,9 @@ in ps, a slip that a designer used to other kits could make. The flow then build
 the bench's timing reads the same SDC. On a copy of commit 1e23af9 with the patch applied, the flow bench
 by hand gave `violations = 0`, `slack_slow_ps = -574.81` and `slack_fast_ps = -325.29`, so the row
 slack_slow fails, in 238.5 CPU s. The same check on a copy of commit ad0bef2 gave the same figures in
-222.6 CPU s. signoff runs it as the fault `fault_layout`.
+222.6 CPU s. On a copy of commit 1d073ed, with the handshakes, the patch still applies (`git apply --check`) and
+the flow bench by hand gave `violations = 0`, `slack_slow_ps = -573.14` and `slack_fast_ps = -329.4` in
+238.5 CPU s. signoff runs it as the fault `fault_layout`.
 
 ## Planted fault of the logic bench
 

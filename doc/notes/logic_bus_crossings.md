@@ -60,3 +60,4 @@ last value until the reference returns. The logic grew from 123 to 135 flop bits
 | The logic bench on a copy with `tests/faults/logic_search_early.patch` | 1d073ed | failures 20, 18 of the 46 cases failing |
 | `signoff sim signoff/dll.toml flow --corner tt` | 1d073ed | violations 0, slack_slow_ps 54.74, slack_fast_ps 14.86, 221.5 CPU s |
 | OpenSTA by hand on that run's routed netlist, slow corner, the held buses | 1d073ed | worst slack 4786.69 ps into `status_crossing` and 4770.16 ps into `control_crossing` against 5000 ps |
+| `benches/flow.py` by hand on a copy with `tests/faults/flow_pclk_period_in_ns.patch` | 1d073ed | violations 0, slack_slow_ps -573.14, slack_fast_ps -329.4, 238.5 CPU s, so the fault is still caught |
