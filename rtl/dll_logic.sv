@@ -40,7 +40,7 @@ module dll_logic (
     .clock(pclk), .reset_in_n(rst_n), .reset_n(pclk_reset_n)
   );
 
-  // The toggle and both bus crossings run outside the hold, so the watch sees the reference return.
+  // The toggle runs outside the hold, so the watch sees the reference return.
   dll_reset_synchroniser toggle_reset (
     .clock(clk_logic), .reset_in_n(rst_n), .reset_n(toggle_reset_n)
   );
