@@ -130,7 +130,9 @@ Logic
 ~~~~~
 
 The logic is the module ``dll_logic`` of ``rtl/dll_logic.sv``. Every asynchronous input passes a two-flop
-synchroniser on clk_logic, and the status passes one on pclk.
+synchroniser on clk_logic. The lock, failure and loss-of-lock bits pass one on pclk. The band, mode and state
+reach pclk, and enable with the start band reaches clk_logic, through a toggle handshake that moves the whole
+bus at once (design note on the buses between clk_logic and pclk).
 
 .. list-table::
    :header-rows: 1
@@ -259,10 +261,16 @@ read 0, and an access to any other address answers with pslverr.
      - Bits 3:0 band in use. Bit 4 mode, the mask mode in use. Bits 10:8 state of the sequencer (0 idle,
        1 mid preset, 2 search, 3 fast preset, 4 run, 5 failed)
 
-You change the start band by writing CONTROL with enable low, then writing it again with enable high. Wait four
-pclk cycles after rst_n rises before the first access, because the register block leaves reset on the second
-pclk edge. BAND and the lock and failure bits pass a synchroniser, so they lag the sequencer by two pclk
-cycles.
+You change the start band by writing CONTROL with enable low, then writing it again with enable high, or with
+enable high and the new band in one write after a stop. A CONTROL write reaches the sequencer one pclk cycle and
+two to four logic cycles after the write. One transfer takes at most 5 pclk cycles and 4 logic cycles, about
+243 ns with a 25 MHz pclk at 0.75 GHz. A write during a transfer waits, and only the newest value is sent, so
+after you write enable low, wait that long before the next write, or the sequencer may never see the stop.
+Wait four pclk cycles after rst_n rises before the first access, because the register block leaves reset on
+the second pclk edge. The lock and failure bits lag the sequencer by two pclk cycles. BAND follows it one logic
+cycle and two to four pclk cycles late, always shows a band, mode and state that the sequencer held, and skips
+states shorter than a transfer. While the reference is lost, BAND keeps its last value until the reference
+returns, and STATUS bit 3 flags the loss.
 
 Operating conditions
 --------------------
@@ -377,7 +385,8 @@ eight reference periods, 8.0 ns at 1.0 GHz and 10.7 ns at 0.75 GHz. You follow t
 STATUS.
 
 1. Reset. While rst_n is low the sequencer is idle (state 0), pd_en is low and preset_mid is high. The reset
-   and enable synchronisers release the sequencer 3 to 5 logic cycles after rst_n rises.
+   synchroniser releases the sequencer 2 to 3 logic cycles after rst_n rises. The enable of the reset value
+   needs no transfer.
 2. Mid preset (state 1). The line holds CONTROL.start_band and the control is pulled to mid-window for
    3 logic cycles.
 3. Band search (state 2). A binary search tries codes 8, then 4 or 12, and so on down to bit 0. Each step sets
@@ -397,10 +406,10 @@ STATUS.
      - Logic cycles
      - At 1.0 GHz
      - At 0.75 GHz
-   * - Reset and enable synchronisers
-     - 3 to 5
-     - 24 to 40 ns
-     - 32 to 53 ns
+   * - Reset synchroniser
+     - 2 to 3
+     - 16 to 24 ns
+     - 21 to 32 ns
    * - Mid preset
      - 3
      - 24 ns
