@@ -604,7 +604,8 @@ Each plot's own caption line names its generator and run as well.
 .. figure:: plots/routed_logic.png
    :width: 100%
 
-   The logic after detailed routing in the OpenROAD flow on ASAP7, from the flow run that its caption names.
+   The logic after detailed routing in the OpenROAD flow on ASAP7, from ``make flow`` by hand on commit b3fb92f
+   (``scripts/routed_logic_plot.py``).
 
 Budgets and runs outside the rows
 ---------------------------------

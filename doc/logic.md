@@ -317,8 +317,9 @@ The worst late path at the slow corner is the hold of the reference-loss watch c
 smallest slack at the fast corner is a hold check within pclk, from the status handshake's request
 synchroniser to its acknowledge flop, with a removal check of the register block next at 16.77 ps. OpenSTA by hand on the same routed netlist at the slow
 corner gave the held buses a worst slack of 4786.69 ps into `status_crossing` and 4770.16 ps into
-`control_crossing` against their 5000 ps bound. `doc/plots/routed_logic.png` shows the routed layout of the
-run by hand, drawn by `$PYTHON_EXE scripts/routed_logic_plot.py` with KLayout from its DEF.
+`control_crossing` against their 5000 ps bound. `doc/plots/routed_logic.png` shows the routed layout of
+`make flow` by hand on commit b3fb92f, whose logic and flow files are those of 1d073ed, with the same figures
+in 213.9 CPU s. `$PYTHON_EXE scripts/routed_logic_plot.py` drew it with KLayout from that run's DEF.
 
 ### Planted layout fault
 
