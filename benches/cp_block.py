@@ -14,6 +14,9 @@ from model import measure  # noqa: E402
 
 REFERENCES_GHZ = (1.0, 0.75)
 SWEEP_STEP = 0.005
+# The leakage sweep with the pump off steps finer. At ss, -40 C and 0.735 V a 5 mV step finds no
+# solution at vctrl 0.27 V (note on the pump leakage sweep at ss_cold_high_supply).
+LEAKAGE_STEP = 0.001
 CAPACITANCE_FREQUENCY = 100e6
 WINDOW_MARGIN = 0.2
 # The lock point lies inside this share of the control window, centred
@@ -102,7 +105,7 @@ def leakage_deck(settings):
         lines.append(drive(f"{port}_off", level, vdd).rstrip())
     lines.append("Vsense_off vc vctrl_off 0")
     lines.append(pump("off", "vctrl_off", "up_off", "upb_off", "dn_off", "dnb_off").rstrip())
-    lines += [".control", f"dc Vcontrol {low:.4f} {high:.4f} {SWEEP_STEP}", "wrdata leakage.txt i(Vsense_off)",
+    lines += [".control", f"dc Vcontrol {low:.4f} {high:.4f} {LEAKAGE_STEP}", "wrdata leakage.txt i(Vsense_off)",
               "echo run_complete_marker", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -5,7 +5,8 @@ Runs the delay line with its bias and every real tap load, the combiner, and the
 Prints, for each reference end, the eight tap spacings and their pk-pk, the combiner's delay from each
 input, and the output period spread on both edges of the divided clock.
 
-Run by hand with `--corner tt`, `ss`, `ff` or `all`. Under signoff the corner comes from its
+Run by hand with `--corner tt`, `ss`, `ff`, a crossing of the corner table in `benches/spice.py`, or
+`all` for tt, ss and ff. Under signoff the corner comes from its
 environment and `--corner` is ignored. `--end` picks one reference end, `--band` fixes the band,
 `--first` sets the control of the first search run, and `--band` with `--vctrl` skips the search and
 runs once at that point. A failed simulation or measurement ends the bench with exit code 1.
@@ -43,7 +44,8 @@ TAIL_CYCLES = 1.4          # lets the last measured edge reach the output
 
 # Control search
 WINDOW_MARGIN = 0.2
-# Mid-window delay of band 0 in ns and the share one band step adds, for a first band guess only
+# Mid-window delay of band 0 in ns and the share one band step adds, for a first band guess only.
+# A crossing takes the figure of its process.
 BAND_ZERO = {"tt": 0.686, "ss": 0.97, "ff": 0.51}
 BAND_STEP = 0.10
 GAIN_GUESS = 1.7           # Kdl/D in 1/V at mid-window (line bench)
@@ -211,7 +213,7 @@ def search(settings, end, band=None, vctrl=None, first=None):
     if vctrl is not None:
         return band, vctrl, simulate(settings, end, band, vctrl, 0)
     if band is None:
-        ratio = period * 1e9 / BAND_ZERO[settings["name"]]
+        ratio = period * 1e9 / BAND_ZERO.get(settings["name"], BAND_ZERO[settings["process"]])
         band = int(np.clip(np.rint((ratio - 1) / BAND_STEP), 0, 15))
     points = []
     vctrl = first if first is not None else 0.5 * (low + high)
@@ -276,7 +278,7 @@ def run_end(settings, end, band, vctrl, first):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "all"])
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS) + ["all"])
     parser.add_argument("--end", choices=sorted(ENDS), help="one reference end only")
     parser.add_argument("--band", type=int, help="band code, skips the band guess")
     parser.add_argument("--vctrl", type=float, help="held control in volts, skips the search (needs --band)")
