@@ -139,7 +139,7 @@ def window_deck(settings):
 
 def measure_window(settings, cost):
     vdd = settings["vdd"]
-    folder = spice.work_folder("rail_window")
+    folder = spice.work_folder("rail_window", settings["name"])
     log, cost["window"] = run_deck(window_deck(settings), folder, "window")
     sweep = measure.read_wrdata(folder / "sweep.txt", ["v(outside)", "i(vctrl)", "i(vdd)"])
     control = sweep["time"]
@@ -348,7 +348,7 @@ def charge_map(settings, end, share, levels, cost):
     tag = f"{end['name']}_{round(share * 100)}"
     body = held_body(settings, end, share) + f"Vhold vctrl 0 {pwl_levels(levels, period)}\n"
     stop = ps(FIRST_EDGE + (MAP_LEAD + len(levels) * MAP_CYCLES) * period + period / 4)
-    folder = spice.work_folder(f"rail_map_{tag}")
+    folder = spice.work_folder(f"rail_map_{tag}", settings["name"])
     cost[f"map_{tag}"], label = run_held(settings, body, stop, ["v(tap0)", "v(outside)", "i(vhold)"], "",
                                          folder, "map")
     waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(outside)", "i(vhold)"], stop=stop)
@@ -389,7 +389,7 @@ def release(settings, end, share, start, cost):
     tag = f"{end['name']}_{round(share * 100)}"
     body = held_body(settings, end, share)
     stop = ps(FIRST_EDGE + RELEASE_CYCLES * period + period / 4)
-    folder = spice.work_folder(f"rail_release_{tag}")
+    folder = spice.work_folder(f"rail_release_{tag}", settings["name"])
     initial = f".ic v(vctrl)={start:.5f}\n"
     cost[f"release_{tag}"], _ = run_held(settings, body, stop, ["v(tap0)", "v(vctrl)", "v(outside)"], initial,
                                          folder, "release")
@@ -445,7 +445,7 @@ def full_case(settings, window, lock, end, share, cost):
     body = held_body(settings, end, share)
     launches_needed = LOGIC_DIVIDE * FULL_LIMIT + 1
     stop = ps(FIRST_EDGE + (launches_needed - 1) * period + period / 4)
-    folder = spice.work_folder(f"rail_full_{tag}")
+    folder = spice.work_folder(f"rail_full_{tag}", settings["name"])
     initial = f".ic v(vctrl)={lock:.5f}\n"
     probes = ["v(tap0)", "v(vctrl)", "v(outside)"]
     cost[f"full_{tag}"], label = run_held(settings, body, stop, probes, initial, folder, "full")

@@ -156,10 +156,18 @@ def level_lines(levels):
     return "".join(f".include {ROOT / 'circuits' / (level + '.sp')}\n" for level in levels)
 
 
-def work_folder(name):
-    """Run folder of one simulation, inside signoff's folder when it runs the bench."""
-    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
-    folder = base / name
+def work_folder(name, corner_name=None):
+    """Run folder of one simulation, inside signoff's folder when it runs the bench.
+
+    By hand a bench whose folder names do not carry the corner gives corner_name, and its folders go
+    under build/runs/CORNER, so that benches of two corners may run side by side.
+    """
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"]) / name
+    elif corner_name:
+        folder = ROOT / "build" / "runs" / corner_name / name
+    else:
+        folder = ROOT / "build" / "runs" / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     return folder
