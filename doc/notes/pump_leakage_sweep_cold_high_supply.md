@@ -21,6 +21,18 @@ Copies of the leakage deck were run by hand at ss_cold_high_supply, with one cha
 
 ## Fix
 
-Not made, because only the pump bench's null deck is in the scope of the crossing runs. The proposed fix is a leakage sweep of 1 mV steps, in the pump bench. It has not been run at tt, ss or ff, so its effect on the CI figures there is not known, and it costs about 40 CPU seconds more at this crossing.
+The pump bench now sweeps the leakage deck in steps of 1 mV (`LEAKAGE_STEP` in `benches/cp_block.py`). The static sweep keeps its 5 mV step. `tests/test_cp_block.py` checks the step and the ends of both sweeps.
 
-The pump's figures at this crossing come from a hand run of the bench with only that change (a script around the bench that swaps the sweep step, run folder `build/runs/cp_block_ss_cold_high_supply_hand`, 150 CPU seconds). The crossings note lists them and marks them as a hand run.
+Earlier, before the fix, the pump's figures at this crossing came from a hand run of the bench with only that change (run folder `build/runs/cp_block_ss_cold_high_supply_hand`, 150 CPU seconds).
+
+## Figures after
+
+The bench itself now runs to its end at this crossing. The runs below were made by hand with the schematic netlists, beside other benches on the 8 cores.
+
+| Run | Commit | Leakage (nA) | Largest null in the middle share (ps) | CPU seconds printed |
+|---|---|---|---|---|
+| `build/venv/bin/python benches/cp_block.py --corner ss_cold_high_supply` | 6918246 | 0.039 | 0.48 | 87.0 |
+| `build/venv/bin/python benches/cp_block.py --corner tt`, 5 mV leakage sweep | be7dd61 | 0.045 | 0.40 | 87.4 |
+| `build/venv/bin/python benches/cp_block.py --corner tt`, 1 mV leakage sweep | 55679d3 | 0.045 | 0.40 | 84.6 |
+
+At tt every figure that the bench prints is the same to the last digit with either step, except its CPU time. The finer sweep costs no CPU time that the load of the machine does not hide. At ss_cold_high_supply the figures equal those of the earlier hand run. The pump bench is not a CI bench, so no CI figure moves.
