@@ -81,6 +81,10 @@ TEN_OFFSET_SHARE = 0.03
 QUIET = 1.5e-9            # reference held low at the start of a ten-cycle run while the bias settles
 FILL_CYCLES = 8           # launches that fill the line before pd_en rises in a ten-cycle run
 FILL_MOVEMENT = 0.2e-12   # largest movement of the line delay over the two cycles before pd_en rises
+# A ten-cycle run whose line still moved more than FILL_MOVEMENT runs once more with this many more fill
+# launches. At ff_high_passives the bias settles more slowly, and eight launches left 0.201 ps at 0.75 GHz
+# (crossings note, third round).
+FILL_EXTRA = 2
 SHORT_LINE_BUDGET = 0.02  # largest error of the short line against the whole top's line delay
 HOLD_OHMS = 10            # control hold of the ten-cycle runs
 RELEASE = 200e-12         # smooth release of the control hold once pd_en rises
@@ -1123,14 +1127,14 @@ def settling_cycles(gain, amplitude, first):
 
 # Two-run form: ten cycles on transistors
 
-def fill_enable_time(period):
-    """Rise of pd_en in a ten-cycle run, a quarter period after launch FILL_CYCLES - 1 leaves tap 0.
+def fill_enable_time(period, fill=FILL_CYCLES):
+    """Rise of pd_en in a ten-cycle run, a quarter period after launch fill - 1 leaves tap 0.
 
-    The reference starts after the quiet time, and launches 0 to FILL_CYCLES - 2 cross the whole line
+    The reference starts after the quiet time, and launches 0 to fill - 2 cross the whole line
     before pd_en rises. The time lies between the edges that the PFD pairs, and the PFD, which retimes
     pd_en on tap 4, is released by the next tap 4 edge.
     """
-    return grid(QUIET + period / 4 + (FILL_CYCLES - 1) * period + period / 8 + period / 4)
+    return grid(QUIET + period / 4 + (fill - 1) * period + period / 8 + period / 4)
 
 
 def launch_delays(tap_edges, begin, finish):
@@ -1342,7 +1346,7 @@ def spacing_and_combiner(taps, merged, begin, finish, label):
     return spacings, np.array(combiner)
 
 
-def ten_cycle_run(settings, end, sweep, cost):
+def ten_cycle_run(settings, end, sweep, cost, fill=FILL_CYCLES):
     """Whole top on transistors, the control held for a line off one period until pd_en rises.
 
     The whole top's operating point does not converge at every corner, so the run starts from uic with
@@ -1359,15 +1363,16 @@ def ten_cycle_run(settings, end, sweep, cost):
     start = at_delay(sweep, target, end["name"])
     # A short line puts tap 8 ahead of tap 0, which is the short mask mode.
     mode = 0 if sign < 0 else 1
-    enable_at = fill_enable_time(period)
+    enable_at = fill_enable_time(period, fill)
     stop = enable_at + (TEN_CYCLES + 1) * period
     body = sources(settings, end, [(0, sweep["band"])], mode, enable_at, hold=(start["vctrl"], enable_at),
                    quiet=QUIET)
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
     label = f"{end['name']} {side}"
-    folder = spice.work_folder(f"loop_ten_{end['name']}_{side}", settings["name"])
+    more = "" if fill == FILL_CYCLES else f"_fill{fill}"
+    folder = spice.work_folder(f"loop_ten_{end['name']}_{side}{more}", settings["name"])
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
-        f"{target / period:.2f} of a period, {FILL_CYCLES} fill launches, mode {mode}")
+        f"{target / period:.2f} of a period, {fill} fill launches, mode {mode}")
     # The ten-cycle runs are the bench's longest, so they ask for a processor slot with the chain's priority,
     # as long runs that leave the last slots to the others. The header already sets chgtol=1e-16 at the fast
     # process.
@@ -1378,7 +1383,7 @@ def ten_cycle_run(settings, end, sweep, cost):
         retry, charge = TEN_RETRY, TEN_CHARGE
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
                        step=step, retry=retry, charge=charge, long_run=True)
-    cost[f"ten_{end['name']}_{side}"] = seconds
+    cost[f"ten_{end['name']}_{side}{more}"] = seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
     taps = [measure.edge_times(time_axis, waves[f"v(xtop.tap{k})"], half) for k in range(9)]
@@ -1443,7 +1448,8 @@ def ten_cycle_run(settings, end, sweep, cost):
             "start_offset": start_offset, "fill_delays": delays, "fill_spacings": fill_spacings,
             "fill_combiner": fill_combiner, "at_lock": at_lock, "spacings": spacings, "combiner": combiner,
             "spread_rise": measure.peak_to_peak(periods["rise"]), "spread_fall": measure.peak_to_peak(periods["fall"]),
-            "power": supply_power(settings, waves, tail_start), "start": start, "rail_flags": sum(flags)}
+            "power": supply_power(settings, waves, tail_start), "start": start, "rail_flags": sum(flags),
+            "fill": fill}
 
 
 # Model comparison
@@ -1569,6 +1575,13 @@ def loop_stage(settings, ends=None, full=False):
                 raise failed[0].exception()
             settle, run = settle.result(), ten.result()
 
+        # Ten-cycle run again with a longer fill where the line had not settled before enable
+        if not run["movement_ok"]:
+            log(f"{end['name']}: the line still moved {run['movement'] * 1e12:.3f} ps over the two cycles before "
+                f"enable with {run['fill']} fill launches, so the ten-cycle run is repeated with "
+                f"{run['fill'] + FILL_EXTRA}")
+            run = ten_cycle_run(settings, end, sweep, cost, fill=run["fill"] + FILL_EXTRA)
+
         # Settling run again on the whole top's line where the short line is off by more than its budget
         if not run["short_ok"]:
             scale = run["whole"] / run["target"]
@@ -1618,7 +1631,8 @@ def loop_stage(settings, ends=None, full=False):
             f"{run['start']['vctrl']:.4f} V")
         # The model's own run from the same start offset, with the same fill, pairings and decay
         try:
-            model_run = model_ten_cycles(params, end["freq"], end["duty"], sweep["band"], run["start_offset"])
+            model_run = model_ten_cycles(params, end["freq"], end["duty"], sweep["band"], run["start_offset"],
+                                         fill=run["fill"])
         except measure.MeasurementError as error:
             log(f"{name}: no model run from the ten-cycle run's start offset ({error})")
             model_run = {"errors": np.full(TEN_CYCLES, np.nan), "vctrl": float("nan"), "spe": float("nan"),
@@ -1724,6 +1738,7 @@ def report_two_runs(ends, cost, devices, settling_devices):
         print(f"ten_cycles_ok_{tag} = {int(item['ten_ok'])}")
         log(f"{tag}: the ten-cycle run started {run['side']}")
         print(f"fill_movement_{tag}_ps = {run['movement'] * 1e12:.3f}")
+        print(f"fill_launches_{tag} = {run['fill']}")
         print(f"short_line_error_{tag}_pct = {run['short_error'] * 100:.3f}")
         print(f"short_line_scaled_{tag} = {int(not run['short_ok'])}")
         print(f"start_offset_{tag}_ps = {run['start_offset'] * 1e12:.3f}")

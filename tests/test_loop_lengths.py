@@ -288,6 +288,20 @@ def test_settling_enable_after_the_pump_settles(end):
     assert launch < enable_at < launch + period / 2
 
 
+@pytest.mark.parametrize("end", dll.ENDS, ids=[end["name"] for end in dll.ENDS])
+def test_longer_fill_moves_enable_by_whole_periods(end):
+    period = dll.period_of(end)
+    longer = dll.FILL_CYCLES + dll.FILL_EXTRA
+    first, second = dll.fill_enable_time(period), dll.fill_enable_time(period, longer)
+    print(f"{end['name']}: pd_en at {first * 1e9:.3f} ns with {dll.FILL_CYCLES} launches, "
+          f"{second * 1e9:.3f} ns with {longer}")
+    assert dll.FILL_EXTRA >= 1
+    assert second - first == pytest.approx(dll.FILL_EXTRA * period, abs=1.01e-12)
+    # Still between the tap 0 edge of launch fill - 1 and the next one
+    launch = dll.QUIET + period / 4 + (longer - 1) * period
+    assert launch < second < launch + period / 2
+
+
 def test_run_with_checks_keeps_the_deck_save(tmp_path):
     print("the deck's .save holds in a run with halts, so a vector it leaves out cannot be written")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
