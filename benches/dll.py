@@ -529,7 +529,7 @@ def line_delays(settings, end, segments, behavioural, tag):
     # A 50 % reference here: at the slow corner a slow band swallows the 400 ps pulse of a 40 % duty
     # reference at 1.0 GHz, and the delay of a band does not depend on the duty.
     body = sources(settings, {**end, "duty": 0.5}, bands, 0, None, vctrl_drive=levels)
-    folder = spice.work_folder(f"line_{end['name']}_{tag}", settings["name"])
+    folder = spice.work_folder(f"line_{end['name']}_{tag}", settings.get("name"))
     probes = [f"xtop.tap{k}" for k in range(9)] + ["xtop.vbn"]
     cpu = simulate(f"line delay {tag}", settings, body, stop, behavioural, probes, "", folder, "line")
     waves = read_waves(folder, probes, stop)
@@ -624,7 +624,7 @@ def run_loop(settings, end, behavioural, band, vctrl_start, mode, cycles, tag):
     stop = enable_at + cycles * period
     body = sources(settings, end, [(0, band)], mode, enable_at)
     initial = f".ic v(vctrl)={vctrl_start:.5f}\n"
-    folder = spice.work_folder(f"{tag}_{end['name']}", settings["name"])
+    folder = spice.work_folder(f"{tag}_{end['name']}", settings.get("name"))
     cpu = simulate(f"{tag} at {end['name']}", settings, body, stop, behavioural, PROBES, initial, folder, "loop",
                    long_run=True)
     waves = read_waves(folder, PROBES, stop)
@@ -740,7 +740,7 @@ def line_run(settings, period, segments, circuits, parameters, folder_name, titl
     levels = [(LINE_LEAD + index * hold if index else 0, level) for index, (_, level) in enumerate(segments)]
     stop = LINE_LEAD + hold * len(segments)
     body = parameters + sources(settings, end, bands, 0, None, vctrl_drive=levels)
-    folder = spice.work_folder(folder_name, settings["name"])
+    folder = spice.work_folder(folder_name, settings.get("name"))
     cpu = simulate(title, settings, body, stop, circuits, LINE_PROBES, "", folder, "line", step=step, retry=retry,
                    priority=priority)
     waves = read_waves(folder, LINE_PROBES, stop)
@@ -942,7 +942,7 @@ def settling_run(settings, end, sweep, fit, behavioural, cycles, cost, full=Fals
     stop = enable_at + cycles * period + period / 2
     body = smooth_parameters(fit) + sources(settings, end, [(0, sweep["band"])], mode, enable_at, quiet=QUIET)
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
-    folder = spice.work_folder(f"loop_settling_{end['name']}", settings["name"])
+    folder = spice.work_folder(f"loop_settling_{end['name']}", settings.get("name"))
     counts = settling_checks(planned)
     ends = [enable_at + count * period + period / 2 for count in counts]
     halts = [reference_corner_after(period, moment, QUIET) for moment in ends]
@@ -1370,7 +1370,7 @@ def ten_cycle_run(settings, end, sweep, cost, fill=FILL_CYCLES):
     initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
     label = f"{end['name']} {side}"
     more = "" if fill == FILL_CYCLES else f"_fill{fill}"
-    folder = spice.work_folder(f"loop_ten_{end['name']}_{side}{more}", settings["name"])
+    folder = spice.work_folder(f"loop_ten_{end['name']}_{side}{more}", settings.get("name"))
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{target / period:.2f} of a period, {fill} fill launches, mode {mode}")
     # The ten-cycle runs are the bench's longest, so they ask for a processor slot with the chain's priority,

@@ -76,8 +76,13 @@ HELD_RETRY = 1e-12
 # charge, so the replica amplifier and icp have settled by the second.
 MAP_CYCLES = 2
 # Cycles before the first level's slot. With none, the lock level read 0.03 fC at tt where every other
-# level read 2 to 3 fC, because the PFD's first pairs after the retimed enable fell in its slot.
-MAP_LEAD = 3
+# level read 2 to 3 fC, because the PFD's first pairs after the retimed enable fell in its slot. With three,
+# the lock level of the 1.1 line at 1.0 GHz read -0.40 fC at ss_cold, where the pump's replica amplifier
+# comes up from uic in about 6.6 ns and its up source is weak until then (note on the rail detector map at
+# ss_cold). Seven put the first measured cycle after 8 ns at both ends.
+MAP_LEAD = 7
+# Time from the uic start by which the pump's replica amplifier has settled at every corner and crossing
+PUMP_SETTLED = 6.6e-9
 # Map levels past the threshold, as shares of the way from the threshold to the rail
 MAP_SHARES = (0.25, 0.5, 0.75, 0.95)
 # Ramp of each map step
@@ -139,7 +144,7 @@ def window_deck(settings):
 
 def measure_window(settings, cost):
     vdd = settings["vdd"]
-    folder = spice.work_folder("rail_window", settings["name"])
+    folder = spice.work_folder("rail_window", settings.get("name"))
     log, cost["window"] = run_deck(window_deck(settings), folder, "window")
     sweep = measure.read_wrdata(folder / "sweep.txt", ["v(outside)", "i(vctrl)", "i(vdd)"])
     control = sweep["time"]
@@ -348,7 +353,7 @@ def charge_map(settings, end, share, levels, cost):
     tag = f"{end['name']}_{round(share * 100)}"
     body = held_body(settings, end, share) + f"Vhold vctrl 0 {pwl_levels(levels, period)}\n"
     stop = ps(FIRST_EDGE + (MAP_LEAD + len(levels) * MAP_CYCLES) * period + period / 4)
-    folder = spice.work_folder(f"rail_map_{tag}", settings["name"])
+    folder = spice.work_folder(f"rail_map_{tag}", settings.get("name"))
     cost[f"map_{tag}"], label = run_held(settings, body, stop, ["v(tap0)", "v(outside)", "i(vhold)"], "",
                                          folder, "map")
     waves = measure.read_wrdata(folder / "waves.txt", ["v(tap0)", "v(outside)", "i(vhold)"], stop=stop)
@@ -389,7 +394,7 @@ def release(settings, end, share, start, cost):
     tag = f"{end['name']}_{round(share * 100)}"
     body = held_body(settings, end, share)
     stop = ps(FIRST_EDGE + RELEASE_CYCLES * period + period / 4)
-    folder = spice.work_folder(f"rail_release_{tag}", settings["name"])
+    folder = spice.work_folder(f"rail_release_{tag}", settings.get("name"))
     initial = f".ic v(vctrl)={start:.5f}\n"
     cost[f"release_{tag}"], _ = run_held(settings, body, stop, ["v(tap0)", "v(vctrl)", "v(outside)"], initial,
                                          folder, "release")
@@ -445,7 +450,7 @@ def full_case(settings, window, lock, end, share, cost):
     body = held_body(settings, end, share)
     launches_needed = LOGIC_DIVIDE * FULL_LIMIT + 1
     stop = ps(FIRST_EDGE + (launches_needed - 1) * period + period / 4)
-    folder = spice.work_folder(f"rail_full_{tag}", settings["name"])
+    folder = spice.work_folder(f"rail_full_{tag}", settings.get("name"))
     initial = f".ic v(vctrl)={lock:.5f}\n"
     probes = ["v(tap0)", "v(vctrl)", "v(outside)"]
     cost[f"full_{tag}"], label = run_held(settings, body, stop, probes, initial, folder, "full")

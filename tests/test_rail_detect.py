@@ -174,7 +174,7 @@ def fake_full_run(rise, fall, vdd=0.7, step=5 * PS):
 
 def full_run(monkeypatch, tmp_path, rise, fall):
     monkeypatch.setattr(rail_detect, "run_held", fake_full_run(rise, fall))
-    monkeypatch.setattr(rail_detect.spice, "work_folder", lambda name: tmp_path)
+    monkeypatch.setattr(rail_detect.spice, "work_folder", lambda name, corner_name=None: tmp_path)
     cost = {}
     result = rail_detect.full_case({"vdd": 0.7}, {}, 0.35, rail_detect.ENDS[0], 1.1, cost)
     assert cost == {"full_1000mhz_110": 12.5}
@@ -217,7 +217,7 @@ def test_full_case_truncated_run_fails(monkeypatch, tmp_path):
     def short(settings, body, stop, probes, initial, folder, name):
         return base(settings, body, stop / 2, probes, initial, folder, name)
     monkeypatch.setattr(rail_detect, "run_held", short)
-    monkeypatch.setattr(rail_detect.spice, "work_folder", lambda name: tmp_path)
+    monkeypatch.setattr(rail_detect.spice, "work_folder", lambda name, corner_name=None: tmp_path)
     with pytest.raises(rail_detect.measure.MeasurementError):
         rail_detect.full_case({"vdd": 0.7}, {}, 0.35, rail_detect.ENDS[0], 1.1, {})
 
@@ -229,3 +229,11 @@ def test_full_refused_under_signoff(monkeypatch):
     with pytest.raises(SystemExit) as stopped:
         rail_detect.main()
     assert "by hand only" in str(stopped.value.code)
+
+
+@pytest.mark.parametrize("end", rail_detect.ENDS, ids=[end["name"] for end in rail_detect.ENDS])
+def test_first_map_level_is_measured_after_the_pump_settles(end):
+    period = 1.0 / end["freq"]
+    first = rail_detect.FIRST_EDGE + (rail_detect.MAP_LEAD + rail_detect.MAP_CYCLES - 1) * period
+    print(f"{end['name']}: the lock level's measured cycle starts at {first * 1e9:.2f} ns")
+    assert first > rail_detect.PUMP_SETTLED + period / 2
