@@ -403,8 +403,9 @@ whether that bench exists yet. T stands for one reference period.
      - Loop bench at ss_cold by hand, with a note, and the loop bench at every corner.
      - met at ss_cold on 0888441 (settling G 0.0693 and 0.0987 against steady decays of 0.0638 and 0.1166) and at
        every end of tt, ss, ff and ss_wire in the CI run at 73381fa, at most 19.7 % apart at ff and 0.75 GHz;
-       the other crossings are not run yet, so settling_gain_ff_750 stays on the pending list (note on the
-       settling gain at ss_cold)
+       at the five crossings on the circuits of be7dd61 it is met except at ff_high_passives and 0.75 GHz,
+       20.1 % under the steady decay, so settling_gain_ff_750 stays on the pending list (crossings note, third
+       round)
 
 The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 

@@ -76,14 +76,17 @@ a stage fall minus rise delay of up to 6.58 ps at tt in band 15, over the plan's
 by hand gave a supply sensitivity of -0.440 at tt, over the plan's 0.4. These plan budgets are in
 `signoff/pending`.
 
-The block benches ran once by hand at the crossings of the specification's ranges (slow devices cold, at
-low and at high supply, fast devices hot at low supply, and passives against transistors) on the stage
-before the scale. The loop bench ran by hand at ss_cold and ff_hot_low_supply on the scaled stage with its
-raised fixed loads (commit 27a8449), where it locked at both ends with static phase errors of 0.49 and
-0.59 ps and a line that moved 0.021 to 0.080 ps over the two cycles before pd_en rose. At ss_cold on
-commit 0888441, with the settling run's pd_en after the ten-cycle runs' fill, it locked again, with a
-settling G of 0.0693 and 0.0987 against steady transistor decays of 0.0638 and 0.1166 (note on the settling
-gain at ss_cold). The design note on crossings gives every run, and `signoff/pending` lists what is open.
+The loop bench and the shortest block benches ran once by hand at the five crossings of the specification's
+ranges (slow devices cold, at low and at high supply, fast devices hot at low supply, and passives against
+transistors) on the final design, the circuits of commit be7dd61, with the schematic netlists. The loop
+locked at both ends at every crossing, with static phase errors of 0.10 to 0.58 ps, bandwidths of 11.8 to
+17.6 MHz and model errors of 2.2 to 12.6 %, and every block bench met its rows there. At ff_high_passives
+this needed a ten-cycle run with a longer fill, because eight launches left the line moving 0.201 ps (note
+on the ten-cycle fill at ff_high_passives), and at ss_cold a rail detector map that starts after the pump's
+start-up (note on the rail detector map at ss_cold). The interpolator's INL misses the stretch row at three
+crossings, the fall minus rise delay misses the plan's 5 ps at ss_cold, and the settling G at 0.75 GHz lies
+20.1 % under the transistors' steady decay at ff_high_passives. The design note on crossings gives every
+run, and `signoff/pending` lists what is open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
 the final top at commit 73381fa, with the interpolator at code 72, the pulse generator whose width is set by
