@@ -29,7 +29,7 @@ build/venv/bin/python benches/rail_detect.py --corner ss_cold
 build/venv/bin/python benches/spacing.py --corner ss_cold --end 750mhz --band 4 --first 0.3419
 ```
 
-The combiner, detector and tap spacing benches also accept `all`, which still runs only tt, ss and ff. Each bench writes its run folders under `build/runs/`. The loop and rail detector benches put theirs under `build/runs/CORNER/` when run by hand, so that benches of two corners can run side by side. Before commit 55679d3 their folder names carried no corner, and loop benches of two crossings started together overwrote each other's runs. The loop bench's run at a crossing takes 15 to 29 CPU minutes, and each block bench 1 to 10.
+The combiner, detector and tap spacing benches also accept `all`, which still runs only tt, ss and ff. Each bench writes its run folders under `build/runs/`. The loop and rail detector benches put theirs under `build/runs/CORNER/` when run by hand, so that benches of two corners can run side by side. Before commit 55679d3 their folder names carried no corner, and loop benches of two crossings started together overwrote each other's runs. The loop bench's run at a crossing takes 15 to 42 CPU minutes, and each block bench 1 to 10.
 
 ## Budgets
 
@@ -194,7 +194,7 @@ Each run is `build/venv/bin/python benches/cp_block.py --corner NAME`. The middl
 | Slowest preset settling to 5 mV (ns) |  | 16.4 | 16.0 | 8.7 | 9.6 | 15.1 |
 | CPU seconds printed |  | 86 | 87 | 83 | 89 | 82 |
 
-The bench now runs to its end at ss_cold_high_supply by itself, with its leakage sweep in 1 mV steps (note on the pump leakage sweep at ss_cold_high_supply), and gives the figures of the earlier hand run. Every figure at every crossing equals that of the second round. The largest null in the middle share is 1.12 ps, at ss_low_passives, inside the pump's 1.5 ps share, and the lowest predicted bandwidth 10.8 MHz, at the low edge of the middle share at ss_cold.
+The bench now runs to its end at ss_cold_high_supply by itself, with its leakage sweep in 1 mV steps (note on the pump leakage sweep at ss_cold_high_supply), and gives the figures of the earlier hand run. Every figure at every crossing but the CPU time equals that of the second round. The largest null in the middle share is 1.12 ps, at ss_low_passives, inside the pump's 1.5 ps share, and the lowest predicted bandwidth 10.8 MHz, at the low edge of the middle share at ss_cold.
 
 ### Combiner and false-lock detector
 
@@ -250,9 +250,9 @@ Each run is `build/venv/bin/python benches/pi.py --corner NAME` or `build/venv/b
 | Leakage from vctrl, 0 V to vdd (pA) | 50 | 2.34 | 2.43 | 7.55 | 6.90 | 2.75 |
 | CPU seconds printed |  | 126 | 125 | 129 | 126 | 155 |
 
-The interpolator is monotonic at every crossing. Its INL misses the stretch row's 3 ps at ss_cold (6.70 ps), ss_cold_high_supply (4.41 ps) and ff_high_passives (3.52 ps), with the worst code 0, the first code of the sweep, at all three. The stretch row gates nothing, and it is open at ss already (row pi_inl_stretch of `signoff/pending`). Why code 0 is the worst at the cold crossings was not traced.
+The interpolator is monotonic at every crossing. Its INL misses the stretch row's 3 ps at ss_cold (6.70 ps), ss_cold_high_supply (4.41 ps) and ff_high_passives (3.52 ps), with the worst code 0 at all three. The stretch row gates nothing, and it is open at ss already (row pi_inl_stretch of `signoff/pending`). Why code 0 is the worst at the cold crossings was not traced.
 
-The rail detector bench's first run at ss_cold flagged three of the four held lines, where the row rail_held_flagged asks for four. The lock level of its map deck for the 1.1 line at 1.0 GHz was measured while the pump's replica amplifier still came up from `uic` (note on the rail detector map at ss_cold). The bench's map now starts four cycles later, and the table gives the runs after the fix, on commit 907a34f, at every crossing. The runs before the fix (commit 95ea58a) gave every printed figure of these runs at the other four crossings, and at ss_cold every figure but the held lines and the CPU time. Every rail detector row is met at every crossing, and the ten-cycle runs of the loop bench saw the detector high in no reference cycle.
+The rail detector bench's first run at ss_cold flagged three of the four held lines, where the row rail_held_flagged asks for four. The lock level of its map deck for the 1.1 line at 1.0 GHz was measured while the pump's replica amplifier still came up from `uic` (note on the rail detector map at ss_cold). The bench's map now starts four cycles later, and the table gives the runs after the fix, on commit 907a34f, at every crossing. The runs before the fix (commit 95ea58a) gave every printed figure of these runs but the CPU time at the other four crossings, and at ss_cold every figure but the held lines and the CPU time. Every rail detector row is met at every crossing, and the ten-cycle runs of the loop bench saw the detector high in no reference cycle.
 
 ### Failures met in this round
 
@@ -283,11 +283,11 @@ Two earlier rounds ran the block benches on older trees, the first before the fo
 |---|---|---|
 | Settling G at 0.75 GHz at ff_high_passives | 20.1 % under the transistors' steady decay (0.1281 against 0.1604) and 12.1 % under the model run, over the plan's 20 % | the smooth line's bias loads and the delay of the correction through the bias (note on the settling gain at ss_cold, section Left open) |
 | Slow settling of the line at ff_high_passives | eight fill launches left 0.201 ps of movement, the bench now repeats such a run with ten | trace which bias node settles slowly with 15 % larger passives at ff and -40 °C |
-| Output period spread at lock with the pump's kick | below 2 ps at the null at ss_cold and ss_cold_high_supply, ff_high_passives (0.86, 0.81 and 0.65 ps at 0.75 GHz), from the tap spacing bench with vctrl held by an ideal source | a ten-cycle run started within a few ps of lock at 0.75 GHz, where the loop bench's tail still stands 11 to 22 ps off |
+| Output period spread at lock with the pump's kick | below 2 ps at the null at ss_cold, ss_cold_high_supply and ff_high_passives (0.86, 0.81 and 0.65 ps at 0.75 GHz), from the tap spacing bench with vctrl held by an ideal source | a ten-cycle run started within a few ps of lock at 0.75 GHz, where the loop bench's tail still stands 11 to 22 ps off |
 | PFD enable decks at ss_cold_high_supply | each of the six stopped on its 3 ps step and ran again at 1 ps, in the second round and this one | not traced, the retry costs up to twice the CPU time of a deck |
 | Interpolator INL at the cold crossings | 6.70 ps at ss_cold and 4.41 ps at ss_cold_high_supply, worst at code 0 | check whether code 0 carries a start-up of the bench's first deck |
 | Fall minus rise delay of a stage at ss_cold | 5.24 ps in band 15, over the plan's 5 ps | as for tt, ss and ff (band plan note) |
-| Operating point of the pump bench's decks | found by gmin stepping in the second round, the logs of this round were not read for it | none while the decks converge |
+| Operating point of the pump bench's decks | found by gmin stepping at every crossing and at tt, with singular matrix warnings in the ngspice logs, and at ss_cold_high_supply one point of the leakage sweep by ngspice's fallback transient operating point | none while the decks converge, watch the logs after a change of the pump or bias |
 | Loop runs of the earlier rounds | the loop bench's run folders carried no corner until commit 55679d3, and whether two earlier loop runs by hand overlapped was not checked | none, this round replaces their figures |
 
 This round closed the items of the earlier rounds on the pump bench at ss_cold_high_supply (the bench runs to its end), the spread at lock at ss_cold (0.86 ps at the null), the lock point at ff_hot_low_supply (place 0.418 at 0.75 GHz in the line bench, inside the middle 60 % by 0.22) and the line bench's time step at ff_high_passives (no transient of the short form stopped there).

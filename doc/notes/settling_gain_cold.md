@@ -209,8 +209,9 @@ been run with the later enable.
 ## Left open
 
 - The smooth line's loads on vbn and vbp, see the fix.
-- The loop bench at ss_cold with the asymptote and the bias shares, and at the other crossings with the
-  later enable.
+- The loop bench ran at ss_cold with the asymptote and the bias shares, and at the other crossings with the
+  later enable, in the third round of the crossings note. The settling G lies within 11.1 % of the steady
+  decay at 1.0 GHz everywhere, and 8.5 to 20.1 % under it at 0.75 GHz, over 20 % only at ff_high_passives.
 - The whole transistor loop (`benches/dll.py whole`) raises pd_en after five cycles from uic, at 5.25 ns
   at 1.0 GHz. It runs at typical, where the pump's replica had settled by 3.6 ns in the short deck above.
   Its start at other corners was not checked.
