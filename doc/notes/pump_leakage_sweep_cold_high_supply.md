@@ -32,7 +32,7 @@ The bench itself now runs to its end at this crossing. The runs below were made 
 | Run | Commit | Leakage (nA) | Largest null in the middle share (ps) | CPU seconds printed |
 |---|---|---|---|---|
 | `build/venv/bin/python benches/cp_block.py --corner ss_cold_high_supply` | 6918246 | 0.039 | 0.48 | 87.0 |
-| `build/venv/bin/python benches/cp_block.py --corner tt`, 5 mV leakage sweep | be7dd61 | 0.045 | 0.40 | 87.4 |
+| A copy of the bench of be7dd61 at `--corner tt`, 5 mV leakage sweep | tree of 6918246 | 0.045 | 0.40 | 87.4 |
 | `build/venv/bin/python benches/cp_block.py --corner tt`, 1 mV leakage sweep | 55679d3 | 0.045 | 0.40 | 84.6 |
 
 At tt every figure that the bench prints is the same to the last digit with either step, except its CPU time. The finer sweep costs no CPU time that the load of the machine does not hide. At ss_cold_high_supply the figures equal those of the earlier hand run. The pump bench is not a CI bench, so no CI figure moves.
