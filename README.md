@@ -76,8 +76,13 @@ of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row
 The plan's budgets that are not met yet (the loop bandwidth at ss under 10 MHz, the random jitter estimate over
 2 ps at ss, the stage's fall minus rise delay, the supply sensitivity, the combiner's sigma and the benches' CPU
 shares) are listed with their best figures in `signoff/pending` and in the datasheet's section Budgets and runs
-outside the rows. The block benches and the loop bench run by hand at the crossings of the specification's
-ranges, and the design note on crossings gives every round with the tree it ran on.
+outside the rows.
+
+The loop bench and the shortest block benches ran once by hand at the five crossings of the specification's
+ranges on the circuits of commit be7dd61, with the schematic netlists. The loop locked at both ends at every
+crossing, with static phase errors of 0.10 to 0.58 ps, bandwidths of 11.8 to 17.6 MHz and model errors of 2.2
+to 12.6 %, and every block bench met its rows there. The datasheet's section Crossings and the design note on
+crossings give every run and what stays open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
 the final top at commit 73381fa, with the interpolator at code 72, the pulse generator whose width is set by
