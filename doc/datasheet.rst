@@ -627,8 +627,8 @@ is from the CI run with the cores halved at commit 73381fa unless the table name
      - two-run form, CI run
    * - Settling G against the transistors' steady decay, at every corner and crossing
      - within 20 %
-     - 19.7 % under at ff and 0.75 GHz, met at tt, ss, ff and ss_wire, the crossings open
-     - two-run form, CI run
+     - 19.7 % under at ff and 0.75 GHz in the CI run, 20.1 % under at ff_high_passives and 0.75 GHz
+     - two-run form, CI run and the crossings by hand
    * - Random jitter at every corner
      - 2 ps rms
      - 1.93, 2.08 and 1.73 ps at tt, ss and ff and 2.06 ps at ss_wire, of which the bias 1.87, 2.02, 1.67 and
@@ -660,12 +660,53 @@ is from the CI run with the cores halved at commit 73381fa unless the table name
      - CI run
    * - Wall time of CI on 8 cores
      - 30 minutes (the specification's aim)
-     - 39 minutes 53 seconds
-     - CI run at 3a0be5a on 8 cores. The run of this tree on 8 cores is not measured
+     - 35 minutes 58 seconds
+     - CI run at be7dd61 on 8 cores
 
-The specification also asks that each block's shortest bench, and here the loop bench, run once outside CI at
-the crossings of its ranges (slow devices cold, at low and at high supply, fast devices hot at low supply, and
-passives against transistors). The design note on crossings gives each crossing, how to run a bench there and
-every round of runs with the tree it ran on. The crossing cases that are open are listed in
-``signoff/pending``. No crossing figure is quoted here, because the rounds in the note ran on earlier trees
-than the one of the rows above.
+Crossings
+---------
+
+The specification asks that each block's shortest bench run once outside CI at the crossings of its ranges,
+and the loop bench ran there too. The crossings pair slow devices with cold at both supply ends, fast devices
+with heat at low supply, and passives against transistors. Every figure below is from the schematic, run by
+hand with ``build/venv/bin/python benches/NAME.py --corner CROSSING`` on the circuits of commit be7dd61, with
+the bench changes of commits 6918246 to 907a34f. The design note on crossings gives every run with its commit,
+command and CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices, supply, temperature, passives
+     - Loop bench, both ends
+     - Block benches
+   * - ss_cold
+     - ss, 0.665 V, -40 °C, 1.15
+     - locked, static phase error 0.42 ps, bandwidth 11.8 MHz, model 11.6 %
+     - every row met. Fall minus rise 5.24 ps misses the plan's 5 ps. INL 6.70 ps misses the stretch row
+   * - ss_cold_high_supply
+     - ss, 0.735 V, -40 °C, 1.15
+     - locked, 0.10 ps, 12.9 MHz, 9.7 %
+     - every row met. INL 4.41 ps misses the stretch row
+   * - ff_hot_low_supply
+     - ff, 0.665 V, 100 °C, 0.85
+     - locked, 0.58 ps, 17.6 MHz, 3.8 %
+     - every row met
+   * - ss_low_passives
+     - ss, 0.665 V, 100 °C, 0.85
+     - locked, 0.54 ps, 12.0 MHz, 2.2 %
+     - every row met
+   * - ff_high_passives
+     - ff, 0.735 V, -40 °C, 1.15
+     - locked, 0.35 ps, 15.3 MHz, 12.6 %. Settling G at 0.75 GHz 20.1 % under the transistors' steady decay,
+       over the plan's 20 %
+     - every row met. INL 3.52 ps misses the stretch row
+
+The block benches are the line (short form), PFD, pump, combiner, detector, interpolator and rail detector
+benches. Power at 1.0 GHz lies between 1.67 and 3.05 mW, and the rail detector never flagged a reference cycle
+of the loop bench's runs. The output period spread at lock at 0.75 GHz is 0.86, 0.81 and 0.65 ps at ss_cold,
+ss_cold_high_supply and ff_high_passives from the tap spacing bench at the phase detector's null, under the
+plan's 2 ps. Three faults were met and fixed in this round. The pump bench's leakage sweep now steps 1 mV and
+runs to its end at ss_cold_high_supply. A ten-cycle run whose line still moves over 0.2 ps before enable
+runs once more with two more fill launches. The rail detector bench's map measures its first level after the
+pump's start-up.
