@@ -85,11 +85,13 @@ to 12.6 %, and every block bench met its rows there. The datasheet's section Cro
 crossings give every run and what stays open.
 
 The whole transistor loop at typical (`make sim`, which runs `benches/dll.py whole --plot`) ran by hand on
-the final top at commit 73381fa, with the interpolator at code 72, the pulse generator whose width is set by
-gate loads and the rail detector on vctrl (1405 transistors), as `taskset -c 4-7 make sim` on the four cores
-that the CI run above left free. It locked at both reference ends. It took 3735 CPU seconds (62 minutes) and
-39 minutes of wall time. `doc/plots/lock_transient.png` comes from that run. Its static phase error is the
-asymptote of the decay, as in the loop bench, with the mean of the last 20 errors beside it.
+the final top at commit 82985b6, whose circuits and whole-loop code are those of the CI run, with the
+interpolator at code 72, the pulse generator whose width is set by gate loads and the rail detector on vctrl
+(1405 transistors). It ran beside the crossings' runs and then on the four cores that the CI run left free.
+It locked at both reference ends. It took 4691 CPU seconds (78 minutes) and 48 minutes of wall time.
+`doc/plots/lock_transient.png` comes from that run, and it came out byte-identical to that of the run at
+73381fa. Its static phase error is the asymptote of the decay, as in the loop bench, with the mean of the last
+20 errors beside it.
 
 | End | Band | Start | Cycles | Static phase error, asymptote and last 20 errors | G | Movement over the last 20 cycles |
 |---|---|---|---|---|---|---|
@@ -98,9 +100,8 @@ asymptote of the decay, as in the loop bench, with the mean of the last 20 error
 
 Its supply power at 4.0 GHz out was 2.44 mW, and the output period spread at lock was 0.33 ps at 1.0 GHz
 and 0.69 ps at 0.75 GHz. The first 55 cycles at 1.0 GHz moved 0.85 ps over their last 20, so the run was
-repeated with 74 cycles, the length that the first run's decay asked for. The run before it, at commit
-22697f3, gave the same G, movements, power and spreads, and 0.01 and -0.22 ps as the mean of the last 20
-errors.
+repeated with 74 cycles, the length that the first run's decay asked for. The run at commit 73381fa gave the
+same figures, and the run at 22697f3 the same G, movements, power, spreads and means of the last 20 errors.
 
 The datasheet's section Plots names the source and run of each plot under `doc/plots/`.
 
