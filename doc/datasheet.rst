@@ -439,9 +439,10 @@ STATUS.
      - 128 ns
      - 171 ns
 
-In the logic bench of the CI run at 73381fa (``benches/logic.py`` on Icarus around the phase-domain model with
-its nominal tt parameters) lock came 336 ns after pd_en at 1.0 GHz and 416 ns at 0.75 GHz in the search cases,
-and 345 to 385 ns after reset at 1.0 GHz and 435 to 500 ns at 0.75 GHz with pclk from 200 down to 25 MHz. The
+In the logic bench of the CI run at bb372ca (``benches/logic.py`` on Icarus around the phase-domain model with
+its nominal tt parameters, 46 cases) lock came 356 ns after pd_en at 1.0 GHz and 445 ns at 0.75 GHz in the
+search cases, and 330 to 385 ns after reset at 1.0 GHz and 415 to 460 ns at 0.75 GHz with pclk from 200 down to
+25 MHz. The
 model bench of the same run, which runs the logic's sequence in the phase-domain model from reset release,
 gives the row lock_time of 538.7 ns at tt and ff and 549.3 ns at ss and ss_wire in the worst of its cases, and
 773 to 784 ns with one failed start, within the specification's 1 µs.
@@ -456,7 +457,7 @@ or 15 still pointing outward and the starts in that band fail, the logic sets ST
 clears pd_en, holds the mid preset and stays in state 5 until you write CONTROL.enable low. The word alone
 reads one period for any line from about 0.67 to 1.14 periods and rejects every line from 1.15 to 8.5 periods,
 so a start that pulls the line to two periods reads wrong and is restarted. In the logic bench of the CI run a
-line that no band can reach set the failure flag 545 ns after reset at 1.0 GHz and 720 to 989 ns at 0.75 GHz.
+line that no band can reach set the failure flag 525 ns after reset at 1.0 GHz and 700 to 969 ns at 0.75 GHz.
 
 Loss of lock
 ~~~~~~~~~~~~
@@ -465,7 +466,7 @@ After lock, a wrong word for two logic cycles clears STATUS.lock, sets STATUS.lo
 from the fast preset. The control outside its window or long pump pulses for 16 logic cycles clear lock, set
 lock_lost and rerun the band search. The word cannot see a loop that has run its control to a rail, so the
 window detector serves for that case. In the logic bench of the CI run a control held at a rail with the line
-at 1.1 and 0.85 periods cleared lock 19 to 20 logic cycles after the hold.
+at 1.1 and 0.85 periods cleared lock 19 logic cycles after the hold.
 
 Reference loss
 ~~~~~~~~~~~~~~
@@ -476,15 +477,15 @@ as lost. pd_en and STATUS.lock clear at once with no clock, STATUS.reference_los
 and the sequencer is held in reset. The hold is released after the watch has seen two toggle changes, and the
 whole start sequence then runs again. A stop shorter than 64 pclk cycles is not seen, and the PFD then holds
 its last state, so the pump runs until the reference returns (design note on the reference watch). In the
-logic bench of the CI run, with pclk at 100 MHz, a 2 µs stop cleared pd_en 637 to 659 ns after the stop, the
-pump moved the control by 117 to 171 mV before that, and the loop locked again 487 to 629 ns after the
+logic bench of the CI run, with pclk at 100 MHz, a 2 µs stop cleared pd_en 596 to 659 ns after the stop, the
+pump moved the control by 117 to 171 mV before that, and the loop locked again 437 to 619 ns after the
 reference returned.
 
 Specification rows
 ------------------
 
 The table below gives every row of the specification's limits and every own row of the sign-off
-configurations, from the CI run with the cores halved at commit 73381fa (``taskset -c 0-3 bash .ci/run`` on a
+configurations, from the CI run with the cores halved at commit bb372ca (``taskset -c 0-3 bash .ci/run`` on a
 clean clone with an empty HOME, which ran ``signoff run`` of ``signoff/dll.toml`` and ``signoff/dll_wire.toml``).
 The first table gives each row once, at its worst corner, and the second gives every corner. The source names
 the run form that made each figure.
@@ -500,8 +501,7 @@ the run form that made each figure.
 - The doubled-wire rerun is the corner ss_wire, the slow corner with the wire loads of the line and combiner
   doubled (see below).
 
-A stretch row is printed and gates nothing. The flow rows have no bench at that commit and are shown as not
-measured. You regenerate the table with ``make datasheet`` after ``make check``, or against another run
+A stretch row is printed and gates nothing. You regenerate the table with ``make datasheet`` after ``make check``, or against another run
 folder with ``make datasheet DATASHEET_RUNS=FOLDER DATASHEET_COMMIT=COMMIT DATASHEET_RUN="TEXT"``, and name rows
 whose bench is not built with ``DATASHEET_UNMEASURED``. The script reads the limits, each run's
 ``spec/values.csv`` and the map of each row's source in ``doc/row_sources.toml``, and it stops with a message
@@ -570,12 +570,13 @@ Each plot's own caption line names its generator and run as well.
    :width: 100%
 
    Tuning curves of every band against the control voltage at tt, ss and ff, from the schematic short line
-   of the line bench in the CI run at 73381fa.
+   of the line bench in the CI run at bb372ca.
 
 .. figure:: plots/lock_transient.png
    :width: 100%
 
-   Lock transient of the whole transistor loop, from the schematic at tt in ``make sim`` on commit 73381fa.
+   Lock transient of the whole transistor loop, from the schematic at tt in ``make sim`` on commit 82985b6, whose
+   circuits are those of bb372ca (byte-identical to the plot of the run on commit 73381fa).
 
 .. figure:: plots/phase_noise.png
    :width: 100%
@@ -587,7 +588,7 @@ Each plot's own caption line names its generator and run as well.
    :width: 100%
 
    Output period deterministic jitter of the 16 mismatch samples at 4.0 and 3.0 GHz, from the schematic at
-   tt in the dj bench of the CI run at 73381fa.
+   tt in the dj bench of the CI run at bb372ca.
 
 .. figure:: plots/pi_sweep.png
    :width: 100%
@@ -599,7 +600,7 @@ Each plot's own caption line names its generator and run as well.
    :width: 100%
 
    Margin move of each row from ss to ss_wire, from the doubled-wire rerun and the slow corner of the CI run
-   at 73381fa, as ``make margins`` computes it.
+   at bb372ca, as ``make margins`` computes it.
 
 .. figure:: plots/routed_logic.png
    :width: 100%
@@ -611,8 +612,11 @@ Budgets and runs outside the rows
 ---------------------------------
 
 The plan sets budgets inside the specification's limits and shares of the sign-off run's CPU time, which no
-row bounds. Those not yet met stay in ``signoff/pending`` with their best figures, which the table below repeats. Every figure
-is from the CI run with the cores halved at commit 73381fa unless the table names another run.
+row bounds. Those not yet met stay in ``signoff/pending`` with their best figures and the attempts made, and
+the table below repeats the figures. Every figure of a circuit is from the CI run with the cores halved at
+commit bb372ca, which gave the same figures as the run at 73381fa, unless the table names another run. The CPU
+figures name their run, because the run at bb372ca was made on a machine on which the same benches took 1.5 to
+2.1 times the CPU minutes of the machine of the run at 73381fa.
 
 .. list-table::
    :header-rows: 1
@@ -648,20 +652,26 @@ is from the CI run with the cores halved at commit 73381fa unless the table name
      - schematic, match bench, CI run
    * - CPU minutes of the dj, ends and loop benches
      - 45, 25 and 17 a corner
-     - 85.3, 28.6, and 20.3, 18.2, 27.0 and 19.0 at tt, ss, ff and ss_wire
-     - CI run
+     - 85.3, 28.6, and 20.3, 18.2, 27.0 and 19.0 at tt, ss, ff and ss_wire (146.6, 45.2, and 34.5, 34.3, 47.1 and
+       31.5 at bb372ca)
+     - CI run at 73381fa
    * - CPU minutes a corner of the pfd, pi and model benches
      - 4, 3 and 4
-     - pfd 4.3, 4.3 and 5.2 at tt, ss and ff, pi 3.1 at ss_wire, model 4.6 at ff and 4.3 at ss_wire
-     - CI run
+     - pfd 4.3, 4.3 and 5.2 at tt, ss and ff, pi 3.1 at ss_wire, model 4.6 at ff and 4.3 at ss_wire (pfd 6.7 to
+       8.4, pi 4.1 to 5.1 and model 6.5 to 7.8 at bb372ca)
+     - CI run at 73381fa
    * - CPU minutes of the planted faults
      - about 15
-     - at most 24.9
-     - CI run
+     - at most 24.9 for three faults (at most 52.5 for four at bb372ca)
+     - CI run at 73381fa
    * - Wall time of CI on 8 cores
      - 30 minutes (the specification's aim)
      - 35 minutes 58 seconds
      - CI run at be7dd61 on 8 cores
+   * - Wall time of CI with the cores halved
+     - under 100 minutes (design note on cost)
+     - 73 minutes 26 seconds at 73381fa, and 128 minutes 58 seconds at bb372ca on the slower machine
+     - CI runs with ``taskset -c 0-3``
 
 Crossings
 ---------

@@ -343,8 +343,11 @@ whether that bench exists yet. T stands for one reference period.
        44 seconds, 39 minutes 53 seconds and 42 minutes 38 seconds on 8 cores, the best at 3a0be5a; the 8 cores
        were busy to minute 35 in the last, so only less CPU shortens it; the dj bench fell from 130.1 to 97.8,
        98.5 and 85.3 CPU minutes and its worst samples read 7.25 and 8.18 ps before and after (dj note); the CI
-       run at 73381fa with the cores halved printed 256.5 CPU minutes and took 73 minutes 26 seconds on 4 cores,
-       and this tree has not run on 8 cores here; ci_cpu_aim on the pending list
+       run at 73381fa with the cores halved printed 256.5 CPU minutes and took 73 minutes 26 seconds on 4 cores;
+       the landing's run at be7dd61 took 35 minutes 58 seconds on 8 cores, the best so far; the CI run at bb372ca
+       with the cores halved, on a machine where the same benches took 1.5 to 2.1 times the CPU minutes, printed
+       445.3 CPU minutes and took 128 minutes 58 seconds on 4 cores (cost note, CI on a slower machine);
+       ci_cpu_aim on the pending list
    * - 39
      - At 0.87 GHz and 45 % duty the ten-cycle errors fell by a steady 0.902 to 0.909 a cycle, 5 % from the model,
        while the fit of one series, which also frees a first share and a tail, read G 0.0856 and 19.3 % against the
@@ -354,8 +357,8 @@ whether that bench exists yet. T stands for one reference period.
        steady decay of both runs from the same pairings. The fit's shapes are printed beside it.
      - Loop bench model_agreement at every corner, and the loop bench by hand at 0.87 GHz with 45 % duty
        (two-run note).
-     - met: model_agreement reads 5.36, 3.48 and 5.53 % at tt, ss and ff and 4.82 % at ss_wire in the CI run at
-       73381fa, with the bias shares in the model (9.41, 6.45, 16.61 and 7.77 % at 273b7bb, set each time by the
+     - met: model_agreement reads 5.36, 3.48 and 5.53 % at tt, ss and ff and 4.82 % at ss_wire in the CI runs at
+       73381fa and bb372ca, with the bias shares in the model (9.41, 6.45, 16.61 and 7.77 % at 273b7bb, set each time by the
        0.75 GHz end), and 4.07 % by hand at 0.87 GHz with 45 % duty before the shares (two-run note)
    * - 40
      - On a machine that ran the same work 1.6 times slower, the line and pi benches at ss_wire ran their first
@@ -367,9 +370,13 @@ whether that bench exists yet. T stands for one reference period.
        runs. Every wait over 5 s is logged, and .ci/run prints the longest wait of each bench.
      - taskset -c 0-3 bash .ci/run on a clean clone, green in under 100 minutes, with its bench table in the cost
        note, and the landing's run on 8 cores.
-     - met with the cores halved: the CI run at 73381fa was green in 73 minutes 26 seconds on 4 cores, and no
-       short bench waited more than 3.1 minutes for one run against its 30 or 60 minutes (cost note, CI with the
-       cores halved); the run on 8 cores is the landing's own
+     - partly met: no short bench starves. The CI run at 73381fa was green in 73 minutes 26 seconds on 4 cores,
+       and no short bench waited more than 3.1 minutes for one run against its 30 or 60 minutes (cost note, CI
+       with the cores halved). The CI run at bb372ca, run the same way on a machine where the same benches took
+       1.5 to 2.1 times the CPU minutes, was green in 128 minutes 58 seconds, over the 100 minutes, with no short
+       bench waiting more than 4.3 minutes and every bench within 58 % of its time-out; that run is bound by its
+       CPU time, which stays on the pending list as the benches' shares and ci_cpu_aim (cost note, CI on a slower
+       machine)
    * - 41
      - A settling run that ends at the first halt where it has settled still holds part of its decay in its last
        20 errors, so the static phase error read 1.066 ps at ss against 0.719 to 0.727 ps from full-length runs.
@@ -378,7 +385,7 @@ whether that bench exists yet. T stands for one reference period.
        the window mean printed beside it, and an end whose fit fails does not lock.
      - Loop bench at every corner, and both forms on one full-length settling run at ss.
      - met: on full runs of 160 cycles at ss the asymptote at the halt lay within 0.027 ps of the window mean at
-       the end, where the window mean at the halt lay 0.36 to 0.56 ps off; the CI run at 73381fa reads 0.11, 0.53
+       the end, where the window mean at the halt lay 0.36 to 0.56 ps off; the CI runs at 73381fa and bb372ca read 0.11, 0.53
        and 0.14 ps at tt, ss and ff and 0.51 ps at ss_wire, with window means of 0.30, 1.05, 0.29 and 1.04 ps
        (two-run note)
    * - 42
@@ -392,7 +399,7 @@ whether that bench exists yet. T stands for one reference period.
      - model_agreement at every corner before and after, with the model's bandwidth, lock time and random jitter.
      - met: the shares read 0.69, 0.94, 0.99 and 1.01 on the first four launches at every corner, and
        model_agreement fell from 9.41, 6.45, 16.61 and 7.77 % to 5.36, 3.48, 5.53 and 4.82 % at tt, ss, ff and
-       ss_wire in the CI run at 73381fa; the model's bandwidth rose to 16.8, 9.0 and 30.7 MHz, its lock time
+       ss_wire in the CI runs at 73381fa and bb372ca; the model's bandwidth rose to 16.8, 9.0 and 30.7 MHz, its lock time
        stayed at 539, 549 and 539 ns and its random jitter moved by at most 0.01 ps (two-run note, model guide)
    * - 43
      - At ss devices, -40 °C, 0.665 V and passives at 1.15, the settling run's G read 0.0975 at 1.0 GHz in band 0
@@ -403,7 +410,7 @@ whether that bench exists yet. T stands for one reference period.
        a fast decay. pd_en now rises after the quiet time and eight fill launches of the ten-cycle runs.
      - Loop bench at ss_cold by hand, with a note, and the loop bench at every corner.
      - met at ss_cold on 0888441 (settling G 0.0693 and 0.0987 against steady decays of 0.0638 and 0.1166) and at
-       every end of tt, ss, ff and ss_wire in the CI run at 73381fa, at most 19.7 % apart at ff and 0.75 GHz;
+       every end of tt, ss, ff and ss_wire in the CI runs at 73381fa and bb372ca, at most 19.7 % apart at ff and 0.75 GHz;
        at the five crossings on the circuits of be7dd61 it is met except at ff_high_passives and 0.75 GHz,
        20.1 % under the steady decay, so settling_gain_ff_750 stays on the pending list (crossings note, third
        round)
@@ -420,7 +427,8 @@ whether that bench exists yet. T stands for one reference period.
      - Logic bench cases status_read_in_search and enable_with_start_band with the bus skew modelled, both
        failing on 04f6391. Flow bench for the new crossings' bounds.
      - met: failures 0 in 46 cases on 1d073ed, flow bench violations 0 and slack 54.74 and 14.86 ps at the
-       slow and fast corners (design note on the buses between clk_logic and pclk)
+       slow and fast corners (design note on the buses between clk_logic and pclk), the same in the CI run at
+       bb372ca
 
 The cost per step is in the design notes. The datasheet holds the doubled-wire margins so far.
 

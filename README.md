@@ -25,16 +25,17 @@ of the specification with its worst corner and source, the plots, and the plan's
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout) or
-from the phase-domain model, as the source column says. The CI run is one `.ci/run` on a clean clone
-with an empty HOME at commit 73381fa, run as `taskset -c 0-3 bash .ci/run`, so its eight processor slots shared
-four of the machine's eight cores (`signoff run` of `signoff/dll.toml` at tt, ss and ff and of
-`signoff/dll_wire.toml` at ss_wire, side by side, verdicts SIGNOFF OPEN with 32 of 36 items, the four rows of the
-flow open, and all three faults caught, and SIGNOFF PASS with 13 of 13, 73 minutes 26 seconds of wall time on four
-cores and 256.5 CPU minutes printed by the benches). Figures that this run did not change are the same as in the
-CI run at 273b7bb on eight cores. Rows that are not met or not built yet are listed in
-`signoff/pending`. The delay stage is five times as wide as in the runs before commit 351f708, for
-matching, and the top holds the phase interpolator at code 72.
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout), from
+the phase-domain model, from the RTL or from the routed logic, as the source column says. The CI run is one
+`.ci/run` on a clean clone with an empty HOME at commit bb372ca, run as `taskset -c 0-3 bash .ci/run`, so its
+eight processor slots shared four of the machine's eight cores. It ran `signoff run` of `signoff/dll.toml` at
+tt, ss and ff and of `signoff/dll_wire.toml` at ss_wire, side by side. Both verdicts were SIGNOFF PASS, with 36
+of 36 items and all four planted faults caught in the first and 13 of 13 items in the second. It took 128
+minutes 58 seconds of wall time on four cores, with 445.3 CPU minutes printed by the benches, which is over the
+100 minutes asked of a run with the cores halved (see the design note on cost, section CI on a slower machine).
+Every figure of the rows came out the same as in the CI run at 73381fa, whose circuits are those of bb372ca.
+Rows that are not met or not built yet are listed in `signoff/pending`. The delay stage is five times as wide as
+in the runs before commit 351f708, for matching, and the top holds the phase interpolator at code 72.
 
 | Figure | Limit | tt | ss | ff | Source, run |
 |---|---|---|---|---|---|
@@ -59,7 +60,9 @@ matching, and the top holds the phase interpolator at code 72.
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
-| Logic bench failures, reset unknowns, latches | 0 | 0 of 44 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
+| Logic bench failures, reset unknowns, latches | 0 | 0 of 46 cases, 0, 0 | | | logic bench on Icarus and Yosys, CI run |
+| Routing violations of the logic after detailed routing | 0 | 0 | | | flow bench (stock OpenROAD flow, ASAP7), CI run |
+| Worst setup or hold slack of the logic at the slow and fast corners, 5 % derate | 0 ps | 54.74 and 14.86 ps | | | flow bench, routed logic, CI run |
 | Spread of the tap spacings at lock, 1.0 and 0.75 GHz | 2 ps (plan) | 0.28 and 1.09 ps | 0.22 and 1.12 ps | 0.31 and 0.60 ps | ten-cycle transistor runs, CI run |
 | Output period spread at lock from the spacings and combiner delays | 2 ps (plan) | 0.50 and 1.55 ps | 0.46 and 1.77 ps | 0.43 and 0.74 ps | ten-cycle transistor runs, CI run |
 | Transistors in the loop top, in the settling run | | 1405, 361 | | | loop bench, CI run |
@@ -180,19 +183,22 @@ SciPy, matplotlib, pytest and cocotb.
 
 `make check` is the test command, and `.ci/run` calls it, then `make margins`, and prints the CPU minutes of
 each bench by configuration, when each started and ended, its longest wait for a processor slot, and the wall
-time. On 8 cores the CI run at commit 273b7bb took 42 minutes 38 seconds, with 295.7 CPU minutes printed by the
-benches and 317.0 for `make check` with all it ran, within CI's limit of 120 minutes and over the specification's
-aim of 30 (see the design note on cost). With the cores halved (`taskset -c 0-3 bash .ci/run`, as on a machine twice
-as slow) the CI run at commit 73381fa took 73 minutes 26 seconds, with 256.5 CPU minutes printed by the benches and
-281.4 for `make check`, and no short bench waited more than 3.1 minutes for a processor slot. The dj bench took
-85.3 CPU minutes, the ends bench 28.6 and the loop bench 20.3, 18.2, 27.0 and 19.0 at tt, ss, ff and ss_wire,
-each over its share in the plan. A run of this tree on all eight cores has not been measured here. Every ngspice run of the benches
+time. The landing's CI run at commit be7dd61 took 35 minutes 58 seconds on the 8 cores of the machine of that
+time, the best so far, over the specification's aim of 30 minutes and within CI's limit of 120. With the cores
+halved (`taskset -c 0-3 bash .ci/run`, as on a machine twice as slow) the CI run at commit 73381fa took 73
+minutes 26 seconds on that machine. The CI run at bb372ca ran the same way on the present machine, which took
+1.5 to 2.1 times the CPU time for the benches whose runs did not change, and it took 128 minutes 58 seconds, with 445.3 CPU minutes
+printed by the benches and 497.8 for `make check`, against 256.5 and 281.4 at 73381fa. That is over the 100
+minutes asked of a run with the cores halved. No short bench waited more than 4.3 minutes for a processor slot,
+and every bench ended within 58 % of its time-out (the loop bench at ss_wire, 63.6 of 110 minutes). The dj bench took 146.6 CPU minutes, the ends bench 45.2 and the loop bench
+34.5, 34.3, 47.1 and 31.5 at tt, ss, ff and ss_wire, each over its share in the plan. A run of this tree on all
+eight cores of the present machine has not been measured here. Every ngspice run of the benches
 holds one of as many processor slots as the machine has cores, so the benches of the three corners share
 the machine without crowding it. The short benches take free slots first, and the longest single runs never
 hold the last two (design note on cost). Set `SPICE_SLOT_FOLDER` to one folder when benches of several work
 trees share a machine. Only a last line of SIGNOFF PASS from `signoff` means the design is signed off. SIGNOFF OPEN
-means that every failing item is on the pending list, and the items of `signoff/pending` are the parts and
-figures that are not met or not built yet.
+means that every failing item is on the pending list, and the items of `signoff/pending` are the plan's budgets
+and the figures that are not met yet.
 
 ## Ports and registers
 

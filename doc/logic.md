@@ -321,6 +321,10 @@ corner gave the held buses a worst slack of 4786.69 ps into `status_crossing` an
 `make flow` by hand on commit b3fb92f, whose logic and flow files are those of 1d073ed, with the same figures
 in 213.9 CPU s. `$PYTHON_EXE scripts/routed_logic_plot.py` drew it with KLayout from that run's DEF.
 
+In the CI run with the cores halved at commit bb372ca (`taskset -c 0-3 bash .ci/run` on a clean clone), the
+flow bench gave the same violations and slacks in 385.1 CPU s, within its 10 CPU minutes, on a machine where
+the other benches took 1.5 to 2.1 times their CPU time of earlier runs.
+
 ### Planted layout fault
 
 `tests/faults/flow_pclk_period_in_ns.patch` writes the pclk period in ns, 5.0, in an SDC whose times are
@@ -330,7 +334,8 @@ by hand gave `violations = 0`, `slack_slow_ps = -574.81` and `slack_fast_ps = -3
 slack_slow fails, in 238.5 CPU s. The same check on a copy of commit ad0bef2 gave the same figures in
 222.6 CPU s. On a copy of commit 1d073ed, with the handshakes, the patch still applies (`git apply --check`) and
 the flow bench by hand gave `violations = 0`, `slack_slow_ps = -573.14` and `slack_fast_ps = -329.4` in
-238.5 CPU s. signoff runs it as the fault `fault_layout`.
+238.5 CPU s. signoff runs it as the fault `fault_layout`, and in the CI run at bb372ca it failed slack_slow
+with -573.14 ps, so the fault was caught.
 
 ## Planted fault of the logic bench
 

@@ -1030,3 +1030,85 @@ stays missed. It stays on the pending list with the best of the three attempts, 
 While the CI run held cores 0 to 3, `taskset -c 4-7 make sim` ran the whole transistor loop at tt on the
 other 4 cores, at the same commit 73381fa, from 23:50:40 to 00:29:41 UTC. It took 39 minutes of wall time
 and 3735.3 CPU seconds, and locked at both ends, with spe_ps 0.179 and power 2.4397 mW from the schematic.
+
+## CI on a slower machine
+
+The CI run of commit bb372ca ran as `taskset -c 0-3 bash .ci/run`, with CI=true and HOME an empty folder, on a
+clean clone, from 05:14:12 to 07:23:11 UTC. The machine of this run is not the machine of the run at 73381fa
+above. It has 8 cores (AMD EPYC at 1996 MHz, one thread a core), and the same benches took 1.5 to 2.1 times as
+many CPU minutes on it. The circuits of bb372ca are those of 73381fa, and every figure of every row came out
+the same.
+
+| Step | Result | Wall time |
+|---|---|---|
+| pytest | 737 passed | |
+| `signoff/dll.toml`, spec checks | SIGNOFF PASS, 36 of 36 items, the four flow rows measured | 6804 s |
+| `signoff/dll.toml`, planted faults | 4 of 4 caught | 851 s |
+| `signoff/dll_wire.toml` | SIGNOFF PASS, 13 of 13 | 3814 s |
+| The whole run | green | 128 minutes 58 seconds |
+
+The whole run took 128 minutes 58 seconds on 4 cores, over the 100 minutes that the section Slots that
+never starve a short bench asks of such a run.
+
+### Benches
+
+The columns are those of the section CI with the cores halved. At 73381fa is the same bench's CPU minutes in
+that run, and the ratio is this run's over it.
+
+| Configuration | Bench | Corner | CPU minutes | At 73381fa | Ratio | Started | Ended | Longest wait | Until |
+|---|---|---|---|---|---|---|---|---|---|
+| dll | dj | tt | 146.6 | 85.3 | 1.72 | 55.9 | 113.4 | 9.9 | 28.7 |
+| dll | ends | tt | 45.2 | 28.6 | 1.58 | 3.7 | 37.7 | 2.5 | 2.5 |
+| dll | flow | tt | 6.4 | - | - | 57.0 | 63.8 | 0.1 | 0.1 |
+| dll | line | ff | 2.1 | 1.2 | 1.75 | 0.0 | 3.7 | 1.3 | 1.3 |
+| dll | line | ss | 1.6 | 1.0 | 1.6 | 0.0 | 2.1 | - | - |
+| dll | line | tt | 1.6 | 0.9 | 1.78 | 0.0 | 3.6 | 1.2 | 1.2 |
+| dll | logic | tt | 0.5 | 0.2 | 2.5 | 56.0 | 57.0 | - | - |
+| dll | loop | ff | 47.1 | 27.0 | 1.74 | 3.6 | 56.0 | 17.3 | 23.7 |
+| dll | loop | ss | 34.3 | 18.2 | 1.88 | 2.1 | 47.7 | 25.0 | 32.5 |
+| dll | loop | tt | 34.5 | 20.3 | 1.7 | 0.0 | 59.1 | 28.1 | 37.1 |
+| dll | match | tt | 11.2 | 5.4 | 2.07 | 71.2 | 84.7 | 2.7 | 7.2 |
+| dll | model | ff | 7.8 | 4.6 | 1.7 | 51.8 | 59.5 | 1.4 | 1.4 |
+| dll | model | ss | 6.5 | 3.4 | 1.91 | 47.7 | 55.9 | 2.7 | 6.3 |
+| dll | model | tt | 7.0 | 3.9 | 1.79 | 37.7 | 51.8 | 4.3 | 4.3 |
+| dll | pfd | ff | 8.4 | 5.2 | 1.62 | 66.6 | 73.3 | - | - |
+| dll | pfd | ss | 6.9 | 4.3 | 1.6 | 63.8 | 71.2 | 0.4 | 1.8 |
+| dll | pfd | tt | 6.7 | 4.3 | 1.56 | 63.0 | 71.2 | 1.6 | 2.8 |
+| dll | pi | ff | 4.4 | 3.0 | 1.47 | 62.8 | 66.6 | 2.1 | 3.2 |
+| dll | pi | ss | 4.1 | 2.7 | 1.52 | 59.5 | 62.8 | 1.0 | 2.5 |
+| dll | pi | tt | 4.2 | 2.8 | 1.5 | 59.1 | 63.0 | 2.4 | 3.2 |
+| dll | rail_detect | ff | 5.0 | 2.3 | 2.17 | 74.8 | 84.6 | 2.7 | 4.0 |
+| dll | rail_detect | ss | 4.6 | 2.5 | 1.84 | 73.3 | 78.8 | 0.3 | 1.3 |
+| dll | rail_detect | tt | 3.9 | 2.2 | 1.77 | 71.3 | 74.8 | - | - |
+| dll_wire | line | ss_wire | 1.6 | 1.0 | 1.6 | 0.0 | 2.5 | 0.2 | 1.3 |
+| dll_wire | loop | ss_wire | 31.5 | 19.0 | 1.66 | 0.0 | 63.6 | 36.9 | 45.1 |
+| dll_wire | model | ss_wire | 6.5 | 4.3 | 1.51 | 0.0 | 7.7 | 2.3 | 3.6 |
+| dll_wire | pi | ss_wire | 5.1 | 3.1 | 1.65 | 0.0 | 4.4 | 1.7 | 3.2 |
+| all | | | 445.3 | 256.5 | 1.74 | | | | |
+
+### What the run shows
+
+The benches whose runs did not change since 73381fa (line, ends, dj, pfd, match and pi) took 1.47 to 2.07
+times their CPU minutes there. The loop bench ran the same runs at every corner, with no ten-cycle run
+repeated for its fill, and took 1.66 to 1.88 times. The rail detector bench's map decks now wait seven reference
+cycles in place of three before the first level (note on the rail detector map at ss_cold, 13 % more CPU at
+tt by hand) and took 1.77 to 2.17 times. The flow bench is new, with 6.4
+CPU minutes. So the machine, and not the tree, set the rise.
+
+The run stayed bound by its CPU time. `make check` with everything it ran took 497.8 CPU minutes, and
+497.8 over 4 cores is 124.5 minutes with every core busy from start to end, against the 128 minutes 58
+seconds of the run. The 52.5 CPU minutes more than the benches printed hold the four planted faults (851 s
+of wall time), the tests, and signoff's and the benches' own Python.
+
+No short bench waited more than 4.3 minutes for one run, the model bench at tt. The longest waits were
+again those of the ten-cycle runs, 36.9 minutes at ss_wire and 28.1 at tt, and of the dj bench's filler
+samples, 9.9 minutes. Every bench ended within 58 % of its time-out, the loop bench at ss_wire the nearest
+with 63.6 of its 110 minutes. The dj bench started at minute 55.9, when the loop benches' places freed up,
+and ended the spec checks at minute 113.4.
+
+To finish a run with the cores halved within 100 minutes on this machine, `make check` must fit in about
+400 CPU minutes, 20 % under this run. The plan's shares, about 225 CPU minutes on the earlier machine with the
+flow's 10, come to about 390 CPU minutes here at the ratio of 1.74, so the benches at their shares would meet
+it with little to spare. The dj, ends, loop, pfd, pi, model and fault shares stay on the pending list with
+this run's figures. The run on all 8 cores of this machine has not been made here. As an estimate only,
+497.8 CPU minutes over 8 cores is about 62 minutes with the slots full from start to end.
