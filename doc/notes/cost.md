@@ -1095,6 +1095,12 @@ cycles in place of three before the first level (note on the rail detector map a
 tt by hand) and took 1.77 to 2.17 times. The flow bench is new, with 6.4
 CPU minutes. So the machine, and not the tree, set the rise.
 
+After the run, with the machine otherwise idle, `signoff sim signoff/dll.toml line --corner tt` on a clone at
+bb372ca took 72.0 CPU seconds, and 77.3 under `taskset -c 0-3`, against 97.9 in the CI run. One deck of that
+bench (the short line at 200 mV) took 26.1 CPU seconds alone on one core, 25.3 to 26.9 four at once on four
+cores and 27.0 to 28.4 eight at once on four cores. Two runs to a core therefore cost about 6 % and do not
+explain the rest, which came with the whole run's load and was not traced further.
+
 The run stayed bound by its CPU time. `make check` with everything it ran took 497.8 CPU minutes, and
 497.8 over 4 cores is 124.5 minutes with every core busy from start to end, against the 128 minutes 58
 seconds of the run. The 52.5 CPU minutes more than the benches printed hold the four planted faults (851 s
