@@ -5,7 +5,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from wire_margins import MarginError, figure_at, limit_text, margin, number, read_limits, read_values
+from wire_margins import MarginError, aligned, figure_at, limit_text, margin, number, read_limits, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = "scripts/spec_table.py"
@@ -201,9 +201,7 @@ def rst(entries, corners, configurations, commit, run, unmeasured):
 def plain(entries):
     heads, cells = worst_cells(entries)
     keep = [0, 2, 4, 5, 6, 7, 9]
-    table = [[line[index] for index in keep] for line in [heads] + cells]
-    widths = [max(len(line[index]) for line in table) for index in range(len(keep))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in table)
+    return aligned([[line[index] for index in keep] for line in [heads] + cells])
 
 
 def main(argv=None):

@@ -165,11 +165,15 @@ def rst(entries, corners, sources, commit, run, netlists):
     return "\n".join(lines) + "\n"
 
 
+def aligned(table):
+    """Rows of text cells as columns padded to their widest cell."""
+    widths = [max(len(line[index]) for line in table) for index in range(len(table[0]))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in table)
+
+
 def plain(entries, corners):
     heads, cells = table_cells(entries, corners)
-    widths = [max(len(line[index]) for line in [heads] + cells) for index in range(len(heads))]
-    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
-                     for line in [heads] + cells)
+    return aligned([heads] + cells)
 
 
 def main(argv=None):
