@@ -78,13 +78,26 @@ TEN_CYCLES = 10           # reference cycles after enable in each transistor run
 # planned 2 % short to 7 ps at ss, where G and e_s of one series could no longer be told apart. The
 # ten-cycle runs therefore plan 3 % off one period, on the side of each end's settling start.
 TEN_OFFSET_SHARE = 0.03
-QUIET = 1.5e-9            # reference held low at the start of a ten-cycle run while the bias settles
-FILL_CYCLES = 8           # launches that fill the line before pd_en rises in a ten-cycle run
+QUIET = 1.5e-9            # reference held low at the start of a settling run while the bias and pump settle
+FILL_CYCLES = 8           # launches before pd_en rises in a settling run
 FILL_MOVEMENT = 0.2e-12   # largest movement of the line delay over the two cycles before pd_en rises
 # A ten-cycle run whose line still moved more than FILL_MOVEMENT runs once more with this many more fill
-# launches. At ff_high_passives the bias settles more slowly, and eight launches left 0.201 ps at 0.75 GHz
-# (crossings note, third round).
+# launches and the same release of the bias hold. At ff_high_passives the bias settled more slowly from
+# the former start, and eight launches left 0.201 ps at 0.75 GHz (crossings note, third round).
 FILL_EXTRA = 2
+# Start of the ten-cycle runs. The bias and pump start at their own operating point at the start control,
+# and the bias nodes are held there through HOLD_OHMS until a raised cosine releases them, ending at launch
+# release_end, in periods, after a span of release_span periods. At 1.0 GHz a release of 200 ps at launch
+# 1.5 left the line at tt within 0.01 ps of its settled delay from launch 2 on, where a release over the
+# first one and a half periods left it 0.6 ps off. At 0.75 GHz the release of 200 ps left it 2.4 ps off at
+# launch 2, and one over the first two and a half periods 0.04 ps at launch 3. Seven launches then left
+# at most 0.08 ps of movement in decks cut at pd_en at the corners and crossings (note on the start of the
+# ten-cycle runs, section Held bias start).
+TEN_QUIET = 0.3e-9        # reference held low at the start of a ten-cycle run
+TEN_STARTS = {
+    "1000mhz": {"fill": 7, "release_end": 1.5, "release_span": 0.2},
+    "750mhz": {"fill": 7, "release_end": 2.5, "release_span": 2.5},
+}
 SHORT_LINE_BUDGET = 0.02  # largest error of the short line against the whole top's line delay
 HOLD_OHMS = 10            # control hold of the ten-cycle runs
 RELEASE = 200e-12         # smooth release of the control hold once pd_en rises
@@ -304,12 +317,12 @@ def stepped(points):
     return "pwl(" + " ".join(text) + ")"
 
 
-def release_text(release_at):
-    """PWL text of a gain that falls from 1 to 0 along a raised cosine from release_at."""
+def release_text(release_at, length=RELEASE):
+    """PWL text of a gain that falls from 1 to 0 along a raised cosine from release_at over length."""
     points = []
     for index in range(RELEASE_POINTS):
         share = index / (RELEASE_POINTS - 1)
-        points.append(f"{grid(release_at + share * RELEASE):.4e} {0.5 * (1 + math.cos(math.pi * share)):.6f}")
+        points.append(f"{grid(release_at + share * length):.4e} {0.5 * (1 + math.cos(math.pi * share)):.6f}")
     return "pwl(0 1 " + " ".join(points) + ")"
 
 
@@ -911,7 +924,7 @@ def sample_word(waves, moment, half):
 
 
 def enable_time(period):
-    """Rise of pd_en in a settling run, after the quiet time and fill of a ten-cycle run.
+    """Rise of pd_en in a settling run, after QUIET and FILL_CYCLES launches.
 
     The pump's replica amplifier comes up from uic more slowly than the bias. At ss_cold its output was
     still 150 mV off when pd_en rose after the third launch, and the weak up source pulled the control
@@ -1127,14 +1140,93 @@ def settling_cycles(gain, amplitude, first):
 
 # Two-run form: ten cycles on transistors
 
-def fill_enable_time(period, fill=FILL_CYCLES):
-    """Rise of pd_en in a ten-cycle run, a quarter period after launch fill - 1 leaves tap 0.
+def fill_enable_time(period, fill=FILL_CYCLES, quiet=QUIET):
+    """Rise of pd_en, a quarter period after launch fill - 1 leaves tap 0.
 
     The reference starts after the quiet time, and launches 0 to fill - 2 cross the whole line
     before pd_en rises. The time lies between the edges that the PFD pairs, and the PFD, which retimes
     pd_en on tap 4, is released by the next tap 4 edge.
     """
-    return grid(QUIET + period / 4 + (fill - 1) * period + period / 8 + period / 4)
+    return grid(quiet + period / 4 + (fill - 1) * period + period / 8 + period / 4)
+
+
+def launch_time(period, launch, quiet):
+    """Start of the reference rise of one launch, counted from launch 0 after the quiet time."""
+    return quiet + period / 4 + launch * period
+
+
+def bias_release(end):
+    """Start and length of the bias hold's release in a ten-cycle run."""
+    period = period_of(end)
+    start = TEN_STARTS[end["name"]]
+    return (grid(launch_time(period, start["release_end"] - start["release_span"], TEN_QUIET)),
+            start["release_span"] * period)
+
+
+def own_nodes(text, cell):
+    """Nodes of one subcircuit that are not its ports, from its devices and resistors and capacitors."""
+    ports, nodes, inside = [], [], False
+    for line in logical_lines(text):
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            ports, nodes, inside = [word.lower() for word in words[2:] if "=" not in word], [], True
+        elif inside and head.startswith(".ends"):
+            inside = False
+        elif inside and head[0] in "nrc":
+            count = 4 if head[0] == "n" else 2
+            nodes += [word.lower() for word in words[1:1 + count] if word.lower() not in nodes]
+    if not ports:
+        raise measure.MeasurementError(f"the netlist holds no subcircuit {cell}")
+    return [node for node in nodes if node not in ports and node != "0"]
+
+
+def bias_and_pump_point(settings, vctrl, folder):
+    """Voltages of the bias's and pump's nodes at a held control, from those two blocks alone.
+
+    The pump's switches are off, as with pd_en low. Returns the voltages under the top's node names.
+    """
+    text = spice_netlist_text(["bias", "cp"])
+    bias_own = [f"xbias.{node}" for node in own_nodes(text, "bias")]
+    pump_own = [f"xcp.{node}" for node in own_nodes(text, "cp")]
+    names = ["vbn", "vbp", "icp"] + bias_own + pump_own
+    body = (f"* bias and pump at {vctrl:.5f} V\n{spice.header_lines(settings)}{spice.netlist_lines(['bias', 'cp'])}"
+            f"vsupply vdd 0 {{vdd}}\nvline vdd_line 0 {{vdd}}\nvctrl vctrl 0 {vctrl:.6f}\n"
+            "xbias vctrl vbn vbp icp vdd_line 0 bias\nxcp 0 vdd 0 vdd vctrl icp 0 0 vdd 0 cp\n")
+    vectors = [f"v({name})" for name in names]
+    deck_text = (body + f".save {' '.join(vectors)}\n.control\nop\n" + "".join(f"print {vector}\n" for vector in vectors)
+                 + f"echo {spice.DONE_MARK}\n.endc\n.end\n")
+    output, seconds = spice.run_timed(deck_text, folder, "point")
+    values = {}
+    for name in names:
+        found = [line.split("=")[1] for line in output.splitlines()
+                 if line.replace(" ", "").lower().startswith(f"v({name})=")]
+        if len(found) != 1:
+            raise measure.MeasurementError(f"bias and pump point at {vctrl:.5f} V: no value of {name}")
+        values[f"xtop.{name}"] = float(found[0])
+    held = ["xtop.vbn", "xtop.vbp", "xtop.icp"] + [f"xtop.{name}" for name in bias_own]
+    return values, held, seconds
+
+
+def spice_netlist_text(cells):
+    """Text of the leaf cells, from signoff's netlist or the project's circuits."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return Path(netlist).read_text()
+    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
+
+
+def bias_hold_text(values, held, end):
+    """The bias nodes held through HOLD_OHMS at their point until the release, then left to the line."""
+    release_at, length = bias_release(end)
+    lines = [f"vbiasgain biasgain 0 {release_text(release_at, length)}"]
+    for index, node in enumerate(held):
+        lines.append(f"vbiashold{index} biashold{index} 0 {values[node]:.6f}")
+        lines.append(f"bbiashold{index} biashold{index} {node} "
+                     f"i={{v(biashold{index},{node})*v(biasgain)/{HOLD_OHMS}}}")
+    return "\n".join(lines) + "\n"
 
 
 def launch_delays(tap_edges, begin, finish):
@@ -1346,14 +1438,17 @@ def spacing_and_combiner(taps, merged, begin, finish, label):
     return spacings, np.array(combiner)
 
 
-def ten_cycle_run(settings, end, sweep, cost, fill=FILL_CYCLES):
+def ten_cycle_run(settings, end, sweep, cost, fill=None):
     """Whole top on transistors, the control held for a line off one period until pd_en rises.
 
     The whole top's operating point does not converge at every corner, so the run starts from uic with
     the supplies up, the control held through HOLD_OHMS at the short line's control for the end's start,
-    pd_en low and the reference low for QUIET while the bias settles. The line fills for FILL_CYCLES
-    launches, and the hold is released along a raised cosine as pd_en rises.
+    and pd_en low. The bias and pump start at their own operating point at that control, and the bias
+    nodes are held there until their release (TEN_STARTS). The reference starts after TEN_QUIET, the line
+    fills for the end's fill launches, and the control's hold is released along a raised cosine as pd_en
+    rises.
     """
+    fill = TEN_STARTS[end["name"]]["fill"] if fill is None else fill
     period = period_of(end)
     vdd = settings["vdd"]
     half = vdd / 2
@@ -1363,16 +1458,28 @@ def ten_cycle_run(settings, end, sweep, cost, fill=FILL_CYCLES):
     start = at_delay(sweep, target, end["name"])
     # A short line puts tap 8 ahead of tap 0, which is the short mask mode.
     mode = 0 if sign < 0 else 1
-    enable_at = fill_enable_time(period, fill)
+    enable_at = fill_enable_time(period, fill, TEN_QUIET)
     stop = enable_at + (TEN_CYCLES + 1) * period
-    body = sources(settings, end, [(0, sweep["band"])], mode, enable_at, hold=(start["vctrl"], enable_at),
-                   quiet=QUIET)
-    initial = f".ic v(vctrl)={start['vctrl']:.5f} v(xtop.vbn)={start['vbn']:.5f} v(xtop.vbp)={start['vbp']:.5f}\n"
     label = f"{end['name']} {side}"
-    more = "" if fill == FILL_CYCLES else f"_fill{fill}"
+    more = "" if fill == TEN_STARTS[end["name"]]["fill"] else f"_fill{fill}"
     folder = spice.work_folder(f"loop_ten_{end['name']}_{side}{more}", settings.get("name"))
     log(f"{label}: ten-cycle transistor run, control held at {start['vctrl']:.4f} V where the short line spans "
         f"{target / period:.2f} of a period, {fill} fill launches, mode {mode}")
+
+    # Bias and pump at their point, rails preset
+    # Under uic a node left out of .ic starts at 0 V when ngspice sets each capacitor's first voltage, the
+    # supplies too, so a capacitor to vdd would start a whole supply off.
+    point, held, point_seconds = bias_and_pump_point(settings, start["vctrl"], folder)
+    release_at, length = bias_release(end)
+    if not release_at + length < enable_at:
+        raise measure.MeasurementError(f"{label}: the bias hold ends at {(release_at + length) * 1e9:.3f} ns, "
+                                       f"after pd_en rises at {enable_at * 1e9:.3f} ns")
+    log(f"{label}: bias held at {point['xtop.vbn']:.5f} V (vbn) and {point['xtop.vbp']:.5f} V (vbp), released "
+        f"from {release_at * 1e9:.3f} to {(release_at + length) * 1e9:.3f} ns, pd_en at {enable_at * 1e9:.3f} ns")
+    body = sources(settings, end, [(0, sweep["band"])], mode, enable_at, hold=(start["vctrl"], enable_at),
+                   quiet=TEN_QUIET) + bias_hold_text(point, held, end)
+    initial = (f".ic v(vctrl)={start['vctrl']:.5f} " + " ".join(f"v({node})={value:.6f}" for node, value in point.items())
+               + f"\n.ic v(vdd)={vdd} v(vdd_line)={vdd}\n")
     # The ten-cycle runs are the bench's longest, so they ask for a processor slot with the chain's priority,
     # as long runs that leave the last slots to the others. The header already sets chgtol=1e-16 at the fast
     # process.
@@ -1383,7 +1490,7 @@ def ten_cycle_run(settings, end, sweep, cost, fill=FILL_CYCLES):
         retry, charge = TEN_RETRY, TEN_CHARGE
     seconds = simulate(f"ten cycles at {label}", settings, body, stop, [], TEN_PROBES, initial, folder, "ten",
                        step=step, retry=retry, charge=charge, long_run=True)
-    cost[f"ten_{end['name']}_{side}{more}"] = seconds
+    cost[f"ten_{end['name']}_{side}{more}"] = seconds + point_seconds
     waves = read_waves(folder, TEN_PROBES, stop)
     time_axis = waves["time"]
     taps = [measure.edge_times(time_axis, waves[f"v(xtop.tap{k})"], half) for k in range(9)]

@@ -279,7 +279,7 @@ def test_reference_corner_after_the_quiet_time():
 def test_settling_enable_after_the_pump_settles(end):
     period = dll.period_of(end)
     enable_at = dll.enable_time(period)
-    print(f"{end['name']}: pd_en of the settling run at {enable_at * 1e9:.3f} ns, as in the ten-cycle run")
+    print(f"{end['name']}: pd_en of the settling run at {enable_at * 1e9:.3f} ns after {dll.FILL_CYCLES} launches")
     assert enable_at == dll.fill_enable_time(period)
     # The pump's replica amplifier settled within 6.6 ns of the uic start at ss_cold.
     assert enable_at > 6.6e-9 + period
@@ -291,15 +291,67 @@ def test_settling_enable_after_the_pump_settles(end):
 @pytest.mark.parametrize("end", dll.ENDS, ids=[end["name"] for end in dll.ENDS])
 def test_longer_fill_moves_enable_by_whole_periods(end):
     period = dll.period_of(end)
-    longer = dll.FILL_CYCLES + dll.FILL_EXTRA
-    first, second = dll.fill_enable_time(period), dll.fill_enable_time(period, longer)
-    print(f"{end['name']}: pd_en at {first * 1e9:.3f} ns with {dll.FILL_CYCLES} launches, "
-          f"{second * 1e9:.3f} ns with {longer}")
+    fill = dll.TEN_STARTS[end["name"]]["fill"]
+    longer = fill + dll.FILL_EXTRA
+    first = dll.fill_enable_time(period, fill, dll.TEN_QUIET)
+    second = dll.fill_enable_time(period, longer, dll.TEN_QUIET)
+    print(f"{end['name']}: pd_en at {first * 1e9:.3f} ns with {fill} launches, {second * 1e9:.3f} ns with {longer}")
     assert dll.FILL_EXTRA >= 1
     assert second - first == pytest.approx(dll.FILL_EXTRA * period, abs=1.01e-12)
     # Still between the tap 0 edge of launch fill - 1 and the next one
-    launch = dll.QUIET + period / 4 + (longer - 1) * period
+    launch = dll.TEN_QUIET + period / 4 + (longer - 1) * period
     assert launch < second < launch + period / 2
+
+
+@pytest.mark.parametrize("end", dll.ENDS, ids=[end["name"] for end in dll.ENDS])
+def test_bias_release_ends_before_the_judged_launches(end):
+    period = dll.period_of(end)
+    fill = dll.TEN_STARTS[end["name"]]["fill"]
+    start, length = dll.bias_release(end)
+    finish = start + length
+    print(f"{end['name']}: bias hold released from {start * 1e9:.3f} to {finish * 1e9:.3f} ns, {fill} fill launches")
+    # Launches fill - 4 to fill - 2 give the fill movement, and the first of them starts at least half a
+    # period after the release.
+    judged = dll.launch_time(period, fill - 4, dll.TEN_QUIET)
+    assert start >= dll.TEN_QUIET
+    assert finish <= judged - period / 2 + 1.01e-12
+    for launches in (fill, fill + dll.FILL_EXTRA):
+        assert finish < dll.fill_enable_time(period, launches, dll.TEN_QUIET)
+
+
+def test_bias_release_spans_the_first_launches_at_750mhz():
+    print("at 0.75 GHz the release runs from launch 0 to launch 2.5, at 1.0 GHz over 200 ps")
+    slow = next(end for end in dll.ENDS if end["name"] == "750mhz")
+    fast = next(end for end in dll.ENDS if end["name"] == "1000mhz")
+    start, length = dll.bias_release(slow)
+    assert start == pytest.approx(dll.launch_time(dll.period_of(slow), 0, dll.TEN_QUIET), abs=1.01e-12)
+    assert length == pytest.approx(2.5 * dll.period_of(slow))
+    assert dll.bias_release(fast)[1] == pytest.approx(dll.RELEASE)
+
+
+def test_bias_and_pump_nodes_come_from_their_netlists():
+    print("the bias's own nodes and the pump's own nodes, without their ports")
+    text = (dll.ROOT / "circuits" / "bias.sp").read_text() + (dll.ROOT / "circuits" / "cp.sp").read_text()
+    bias = dll.own_nodes(text, "bias")
+    pump = dll.own_nodes(text, "cp")
+    assert set(bias) == {"n1", "deg", "n3", "snd", "spd"}
+    assert "vbp" in pump and "rep" in pump and "vctrl" not in pump and "icp" not in pump and "vdd" not in pump
+    with pytest.raises(dll.measure.MeasurementError):
+        dll.own_nodes(text, "no_such_cell")
+
+
+def test_bias_hold_releases_every_held_node():
+    print("each held node has its own source through HOLD_OHMS, all on one release gain")
+    end = next(end for end in dll.ENDS if end["name"] == "750mhz")
+    values = {"xtop.vbn": 0.41, "xtop.vbp": 0.32, "xtop.xbias.n1": 0.46}
+    text = dll.bias_hold_text(values, list(values), end)
+    lines = text.splitlines()
+    assert lines[0].startswith("vbiasgain biasgain 0 pwl(0 1 ")
+    assert "vbiashold2 biashold2 0 0.460000" in lines
+    assert f"bbiashold0 biashold0 xtop.vbn i={{v(biashold0,xtop.vbn)*v(biasgain)/{dll.HOLD_OHMS}}}" in lines
+    assert len(lines) == 1 + 2 * len(values)
+    words = lines[0].split("pwl(")[1][:-1].split()[2:]
+    assert float(words[-1]) == 0 and float(words[-2]) == pytest.approx(sum(dll.bias_release(end)), abs=1.01e-12)
 
 
 def test_run_with_checks_keeps_the_deck_save(tmp_path):

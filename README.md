@@ -118,8 +118,8 @@ loop bench (`benches/dll.py loop`) runs the specification's two-run form at ever
 |---|---|---|
 | Model | The model bench's line, pump and bias share measurements at the corner, the line being the short line of stage 1 with its real tap loads | The model's G at the lock point, its bias shares, and the line's delay, tap 1 rise time and bias at the quarter, middle and three quarters of the window, or at three points nearer the window end where the runs' starts need them |
 | Line fit | Short line of the model step, and the smooth behavioural line in the settling top | Band nearest one period at mid-window, the control where the short line spans one period, and a smooth behavioural line fitted to it (fit error within 2 %) |
-| Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, pd_en raised after the quiet time and eight fill launches of the ten-cycle run, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, G from the settling, and the static phase error that the decay settles to, with the mean of the last 20 errors beside it |
-| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, eight launches to fill the line, then pd_en raised and the hold released, with `chgtol=1e-16` at a 2 ps step at tt and 3 ps at ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, the steady decay of the transistor loop, G and the static phase error of its fit, tap spacings, combiner delays and power |
+| Settling run | Smooth behavioural line and dividers, PFD, pump, bias and detector on transistors, started 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, pd_en raised after 1.5 ns of quiet and eight fill launches, at a 3 ps step at tt and ss and 2 ps at ff | Lock of the settling, G from the settling, and the static phase error that the decay settles to, with the mean of the last 20 errors beside it |
+| Ten-cycle run, one an end | Whole top on transistors, the control held where the short line spans 0.97 of a period at 1.0 GHz and 1.03 at 0.75 GHz, the bias and pump started at their own operating point and the bias held until launch 1.5 at 1.0 GHz and 2.5 at 0.75 GHz, seven launches to fill the line, then pd_en raised and the control's hold released, with `chgtol=1e-16` at a 2 ps step at tt and 3 ps at ss and 1.25 ps at ff, a stopped run trying smaller steps | Movement of the line over the two cycles before pd_en rises, the short line's error against the whole top, four output cycles and the one-period word in every cycle, a correction of the right sign, the steady decay of the transistor loop, G and the static phase error of its fit, tap spacings, combiner delays and power |
 
 The loop counts as locked at a corner when both reference ends pass both runs. The settling run must end
 with the phase error moving by less than 0.5 ps over its last 20 reference cycles. Its length comes from

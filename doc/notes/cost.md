@@ -823,6 +823,10 @@ bench within its share, above). The benches that ran to the CI run's end had 295
 37 minutes on 8 full cores, before the faults. The aim of 30 minutes therefore stays on the pending list
 with the best of the attempts, 35 minutes 58 seconds at be7dd61.
 
+The ten-cycle runs have since moved to a held bias start with 0.3 ns of quiet and seven fill launches,
+which cut their time points by about 10 % (note on the start of the ten-cycle runs, section Held bias
+start).
+
 ## Decks that keep only the vectors they read
 
 After the third attempt every deck of the benches that CI runs got a `.save` line of the vectors that its

@@ -11,7 +11,7 @@ each takes a processor slot of `benches/spice.py`.
 
 Each start begins from `uic` with `.ic v(vctrl)` at the rail, because the top has no operating point. The
 pump is off until the logic raises pd_en, so the control stays at its rail while the line fills. The
-reference starts after 1.5 ns of quiet, as in the loop bench's ten-cycle runs.
+reference starts after 1.5 ns of quiet, as in the loop bench's settling runs.
 
 You run the bench at typical with `signoff sim signoff/dll.toml ends --corner tt`, or by hand with
 `build/venv/bin/python benches/ends.py`. At any other corner it prints that the row is set at typical and

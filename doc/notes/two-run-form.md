@@ -38,7 +38,7 @@ settling run against G of the ten-cycle run is the check of the whole settling l
 
 The settling run starts 1 % of a period short at 1.0 GHz and 2 % long at 0.75 GHz, so that both ends
 start their decay from about 16 ps after the first pairing (cost note, third round). Its reference stays
-low for 1.5 ns and eight launches fill the line before pd_en rises, as in the ten-cycle runs, because the
+low for 1.5 ns and eight launches fill the line before pd_en rises, because the
 pump's replica amplifier settles from the uic start more slowly than the bias. Enabled after the third
 launch, the unsettled pump raised the settling G at ss_cold from 0.069 to 0.0975 (note on the settling
 gain at ss_cold). Its length comes from
@@ -62,8 +62,9 @@ top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, and a start
 only 7 ps short at ss, from which G and the static phase error of one series could not be told apart
 (G 0.039 against 0.052 of the model). The planned 3 % keeps the measured start near 2 % or more on
 either side. The
-reference stays low for 1.5 ns, then eight launches fill the line, and pd_en rises a quarter period after
-launch 7 leaves tap 0. The PFD retimes the enable on tap 4. The line must move by less than 0.2 ps over
+bias and pump start at their own operating point, the bias is held there until launch 1.5 at 1.0 GHz and
+2.5 at 0.75 GHz, the reference stays low for 0.3 ns, then seven launches fill the line, and pd_en rises a
+quarter period after launch 6 leaves tap 0. The PFD retimes the enable on tap 4. The line must move by less than 0.2 ps over
 the two cycles before pd_en rises (see the note on the start of the ten-cycle runs). The phase error
 before pd_en rises is the measured start offset e_0, which differs from the planned 3 % by the short
 line's error. G and the static phase error of the transistor loop come from one fit to the ten pairings
