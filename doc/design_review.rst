@@ -326,7 +326,7 @@ whether that bench exists yet. T stands for one reference period.
        and raises pd_en after a fixed count of fill cycles. The line delay's movement over the two cycles before pd_en
        rises must stay below 0.2 ps.
      - Loop bench at every corner prints the movement, and the loop bench ran by hand at the crossings.
-     - the top has no operating point, so each ten-cycle run starts from uic with the control held and eight fill launches and fails above 0.2 ps; locked by hand at ss_cold and ff_hot_low_supply
+     - the top has no operating point, so each ten-cycle run starts from uic with the control held, the bias held at its operating point until launch 1.5 or 2.5 and seven fill launches, and fails above 0.2 ps (eight launches and no bias hold before the note's section Held bias start); locked by hand at ss_cold and ff_hot_low_supply
        on the raised fixed loads (commit 27a8449), with 0.021 to 0.080 ps of movement before pd_en rises
    * - 33
      - The tree that took 327.1 CPU minutes and 48 minutes 54 seconds on the developers' 8 cores took 714 CPU
@@ -407,7 +407,7 @@ whether that bench exists yet. T stands for one reference period.
      - medium
      - The settling run started from uic and raised pd_en after three launches, before the pump's replica
        amplifier had settled, so the up current was weak over the first pairings and the fit took that step for
-       a fast decay. pd_en now rises after the quiet time and eight fill launches of the ten-cycle runs.
+       a fast decay. pd_en now rises after 1.5 ns of quiet and eight fill launches.
      - Loop bench at ss_cold by hand, with a note, and the loop bench at every corner.
      - met at ss_cold on 0888441 (settling G 0.0693 and 0.0987 against steady decays of 0.0638 and 0.1166) and at
        every end of tt, ss, ff and ss_wire in the CI runs at 73381fa and bb372ca, at most 19.7 % apart at ff and 0.75 GHz;

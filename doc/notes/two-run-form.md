@@ -61,11 +61,10 @@ reference end. The run holds the control where the short line spans 0.97 or 1.03
 top's line ran 0.5 to 1.3 % longer than the short line at tt and ss, and a start planned 2 % short began
 only 7 ps short at ss, from which G and the static phase error of one series could not be told apart
 (G 0.039 against 0.052 of the model). The planned 3 % keeps the measured start near 2 % or more on
-either side. The
-bias and pump start at their own operating point, the bias is held there until launch 1.5 at 1.0 GHz and
-2.5 at 0.75 GHz, the reference stays low for 0.3 ns, then seven launches fill the line, and pd_en rises a
-quarter period after launch 6 leaves tap 0. The PFD retimes the enable on tap 4. The line must move by less than 0.2 ps over
-the two cycles before pd_en rises (see the note on the start of the ten-cycle runs). The phase error
+either side. The bias and pump start at their own operating point, the bias is held there until launch
+1.5 at 1.0 GHz and 2.5 at 0.75 GHz, the reference stays low for 0.3 ns, then seven launches fill the line,
+and pd_en rises a quarter period after launch 6 leaves tap 0. The PFD retimes the enable on tap 4. The
+line must move by less than 0.2 ps over the two cycles before pd_en rises (see the note on the start of the ten-cycle runs). The phase error
 before pd_en rises is the measured start offset e_0, which differs from the planned 3 % by the short
 line's error. G and the static phase error of the transistor loop come from one fit to the ten pairings
 after enable, anchored at e_0, in which each correction reaches the next launch in part and the later
