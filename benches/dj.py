@@ -110,6 +110,19 @@ NOMINAL_RUNS = 3
 SAMPLE_RUNS = 2
 WINDOW_MARGIN = 0.2
 
+# Continued runs
+# A sample's first run goes through ngspice's pipe and halts at its stop, where the bench measures it. Where the
+# loop left the sample outside the null tolerance, the same run goes on in place of a held run from time zero:
+# the deck's Itrim ramps the control over TRIM_RAMP to where the measured gap and the line gain put the null,
+# and the run measures the end's cycles again from CONTINUE_LAUNCHES launches after the launch in which it
+# halted, the first whose control check, a period before it, starts after the ramp (see LOOP_HELD).
+TRIM_RAMP = 100e-12
+CONTINUE_LAUNCHES = 2
+LOOP_CAP = 1e-12           # Cloop of the deck, which Itrim charges
+TRIM_SOURCE = "itrim"
+FIRST_WAVES = "waves.txt"
+CONTINUED_WAVES = "continued.txt"
+
 # Supply run
 SUPPLY_PEAK = 5e-3
 SUPPLY_FREQUENCY = 100e6
@@ -286,6 +299,104 @@ def deck_text():
     return text
 
 
+def pipe_deck_text():
+    """The bench's deck for a run through ngspice's pipe: benches/dj.sp with no analysis in its control block.
+
+    The bench sends the analysis, the halts and the writes itself (continued_run).
+    """
+    text = deck_text()
+    if not re.search(rf"^{TRIM_SOURCE} 0 vloop dc 0$", text, flags=re.MULTILINE | re.IGNORECASE):
+        raise measure.MeasurementError(f"{DECK.name}: no {TRIM_SOURCE} source of zero into vloop for a continued run")
+    control = text.index("\n.control\n")
+    return text[:control] + "\n.control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n"
+
+
+def continued_run(folder, deck, analysis, halt, onward, name="dj", probes=None):
+    """One transient through ngspice's pipe that halts at halt and goes on only where onward asks.
+
+    At the halt ngspice writes PROBES to FIRST_WAVES, and onward(path) reads them and gives None to end the run
+    there, or the current for TRIM_SOURCE. Otherwise the current flows from the halt for TRIM_RAMP, the source
+    returns to zero and the run goes on to the stop of analysis, the tran command, writing CONTINUED_WAVES.
+    The halt adds no time point before it where it is the stop of the uninterrupted run, so the waves up to
+    the halt are those of that run. probes None writes PROBES. Returns the CPU seconds and whether the run
+    went on.
+    """
+    folder = Path(folder)
+    (folder / f"{name}_pipe.sp").write_text(deck)
+    log_path = folder / f"{name}.log"
+    done_marks = [folder / f"part{index}.done" for index in range(3)]
+    for old in [folder / FIRST_WAVES, folder / CONTINUED_WAVES, *done_marks]:
+        old.unlink(missing_ok=True)
+    saves = " ".join(PROBES if probes is None else probes)
+    with spice.processor_slot(spice.current_priority(), f"{folder.name}/{name}"), open(log_path, "w") as handle:
+        process = spice.start_ngspice(["-p", f"{name}_pipe.sp"], folder, handle, name, pipe=True)
+        usage = None
+
+        def send(*lines):
+            process.stdin.write("".join(line + "\n" for line in lines))
+            process.stdin.flush()
+
+        def finish():
+            nonlocal usage
+            if usage is None:
+                try:
+                    send("quit")
+                    process.stdin.close()
+                except (BrokenPipeError, OSError):
+                    pass
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+                with spice.RUNNING_LOCK:
+                    spice.RUNNING.discard(process)
+            return usage.ru_utime + usage.ru_stime
+
+        def wait(index):
+            nonlocal usage
+            while not done_marks[index].exists():
+                found, status, usage_now = os.wait4(process.pid, os.WNOHANG)
+                if found:
+                    usage = usage_now
+                    process.returncode = os.waitstatus_to_exitcode(status)
+                    with spice.RUNNING_LOCK:
+                        spice.RUNNING.discard(process)
+                    cpu = usage.ru_utime + usage.ru_stime
+                    raise spice.SimulationError(f"{name}: ngspice ended before part {index} with exit code "
+                                                f"{process.returncode}, see {log_path}", cpu)
+                time.sleep(0.2)
+            reason = spice._first_failure(log_path.read_text(errors="replace"))
+            if reason:
+                raise spice.SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", finish())
+
+        went_on = False
+        try:
+            send(f"stop when time > {halt:.9e}", analysis, f"wrdata {FIRST_WAVES} {saves}",
+                 f"shell touch {done_marks[0].name}")
+            wait(0)
+            current = onward(folder / FIRST_WAVES)
+            if current is not None:
+                went_on = True
+                times = measure.read_wrdata(folder / FIRST_WAVES, ["time"])["time"]
+                # delete all drops the halt, so the run stops only at the end of the ramp and at its own stop.
+                send("delete all", f"alter @{TRIM_SOURCE}[dc] = {current:.9e}",
+                     f"stop when time > {float(times[-1]) + TRIM_RAMP:.9e}", "resume",
+                     f"shell touch {done_marks[1].name}")
+                wait(1)
+                send("delete all", f"alter @{TRIM_SOURCE}[dc] = 0", "resume", f"wrdata {CONTINUED_WAVES} {saves}",
+                     f"shell touch {done_marks[2].name}")
+                wait(2)
+            send(f"echo {spice.DONE_MARK}")
+            cpu = finish()
+        except BaseException:
+            if usage is None:
+                process.kill()
+                finish()
+            raise
+    for mark in done_marks:
+        mark.unlink(missing_ok=True)
+    spice.check_log(name, log_path, process.returncode, cpu)
+    return cpu, went_on
+
+
 def deck_nodes(text):
     """Every node of a deck, inside its subcircuits too, as ngspice names them.
 
@@ -407,10 +518,13 @@ class Bench:
         following = {node: (above[node] - value) / HOLD_STEP for node, value in bias.items()}
         return hold_text(end, bias, following, title)
 
-    def simulate(self, point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None):
+    def simulate(self, point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None, onward=None):
         """One run from a start control and its measurement. loop None holds the control at vstart.
 
-        cycles None measures the end's own cycles, or those given on the command line.
+        cycles None measures the end's own cycles, or those given on the command line. onward, where given,
+        takes the run's result and gives None where the run is done, or the control where the same run is to
+        go on (continued_run). The result of a run that went on is that of its continued part, with
+        "continued" true and the first part's result under "halted".
         """
         end = point["end"]
         fill = end["fill"] if fill is None else fill
@@ -424,18 +538,70 @@ class Bench:
                            "hold.inc": self.hold(end, vstart, title)})
         log(f"{title}: start {vstart:.5f} V, {'loop on' if loop else 'control held'}, {cycles} measured cycles "
             f"from launch {fill}")
-        _, cpu = spice.run_timed(deck_text(), folder, "dj")
-        waves = measure.read_wrdata(folder / "waves.txt", PROBES, stop=stop)
-        result = analyse(waves, end, start, cycles, self.settings["vdd"])
-        result.update({"vstart": vstart, "cpu": cpu, "moved": result["control"] - vstart})
+        if onward is None:
+            _, cpu = spice.run_timed(deck_text(), folder, "dj")
+            waves = measure.read_wrdata(folder / FIRST_WAVES, PROBES, stop=stop)
+            result = analyse(waves, end, start, cycles, self.settings["vdd"])
+        else:
+            result, cpu = self.simulate_onward(end, folder, title, start, stop, cycles, fill, onward)
+        result.update({"vstart": vstart, "cpu": cpu, "moved": result.get("halted", result)["control"] - vstart})
         # The first step alone, where a second step follows it
         result["moved_first"] = result.get("stepped", result["control"]) - vstart
         if "second" in result:
             log(f"{title}: control {result['stepped']:.5f} V after the first step, launch {end['second']} "
                 f"{result['second'] * 1e12:+.3f} ps")
         log(f"{title}: first launch {result['first'] * 1e12:+.3f} ps, control {result['control']:.5f} V, closing "
-            f"error {result['closing'] * 1e12:+.3f} ps, {cpu:.0f} CPU seconds")
+            f"error {result['closing'] * 1e12:+.3f} ps, {cpu:.0f} CPU seconds"
+            + (f", continued from {result['halted']['control']:.5f} V and {result['halted']['closing'] * 1e12:+.3f} ps"
+               if result.get("continued") else ""))
         return result
+
+    def simulate_onward(self, end, folder, title, start, stop, cycles, fill, onward):
+        """One run through ngspice's pipe, halted at its stop and continued where onward asks (continued_run).
+
+        The continued part measures the same cycles from CONTINUE_LAUNCHES launches after the launch of the
+        halt. The deck in the run folder stays benches/dj.sp with the run's parameters, so ngspice -b dj.sp
+        there runs the first part again.
+        """
+        period = end["period"]
+        vdd = self.settings["vdd"]
+        fill_on = fill + cycles + CONTINUE_LAUNCHES
+        start_on = LAUNCH + fill_on * period - period / 16
+        stop_on = start_on + (cycles + TAIL_CYCLES) * period
+        (folder / "dj.sp").write_text(deck_text())
+        step = period / OUTPUT_CYCLES / STEPS_PER_OUTPUT_CYCLE
+        parts = {}
+
+        def decide(path):
+            waves = measure.read_wrdata(path, PROBES, stop=stop)
+            parts["halted"] = analyse(waves, end, start, cycles, vdd)
+            target = onward(parts["halted"])
+            if target is None:
+                return None
+            if not math.isfinite(target):
+                raise measure.MeasurementError(f"{title}: control {target} to go on to is not a number")
+            parts["target"] = target
+            log(f"{title}: closing error {parts['halted']['closing'] * 1e12:+.3f} ps, control "
+                f"{parts['halted']['control']:.5f} V, the run goes on at {target:.5f} V and measures from "
+                f"launch {fill_on}")
+            return LOOP_CAP * (target - float(waves["v(vloop)"][-1])) / TRIM_RAMP
+
+        # The halt is the stop of the uninterrupted run as run.param gives it, so the first part takes its points.
+        cpu, went_on = continued_run(folder, pipe_deck_text(), f"tran 1p {stop_on:.6e} 0 {step:.4e} uic",
+                                     float(f"{stop:.6e}"), decide)
+        if not went_on:
+            return parts["halted"], cpu
+        waves = measure.read_wrdata(folder / CONTINUED_WAVES, PROBES, stop=stop_on)
+        result = analyse(waves, end, start_on, cycles, vdd)
+        if abs(result["control"] - parts["target"]) > LOOP_HELD:
+            raise measure.MeasurementError(f"{title}: control {result['control']:.6f} V after the ramp, asked "
+                                           f"{parts['target']:.6f} V")
+        # The loop's readings come from the first part, which the continued one repeats
+        for key in ("second", "stepped"):
+            if key in parts["halted"]:
+                result[key] = parts["halted"][key]
+        result.update({"continued": True, "halted": parts["halted"], "fill": fill_on})
+        return result, cpu
 
     @staticmethod
     def loop(end, slope, share, offset, second_offset):
@@ -509,11 +675,15 @@ class Bench:
                          nominal.get("second_offset"))
         tag = f"sample{index:02d}"
         vstart = nominal["control"]
+
+        def null(result):
+            return jitter.null_step([(result["control"], result["closing"], nominal["slope"])], NULL_TOLERANCE,
+                                    low, high)
+
         for run in range(SAMPLE_RUNS):
             result = self.simulate(point, vstart, f"{tag}_run{run}", None, parameters=parameters,
-                                   loop=loop if run == 0 else None)
-            following = jitter.null_step([(result["control"], result["closing"], nominal["slope"])], NULL_TOLERANCE,
-                                         low, high)
+                                   loop=loop if run == 0 else None, onward=null if run == 0 else None)
+            following = null(result)
             if following is None:
                 result.update({"seed": seed, "index": index, "runs": run + 1})
                 return result
@@ -620,8 +790,9 @@ def report_spreads(title, result):
 def report_sample(point, result):
     tag = point["end"]["output"]
     name = f"{tag}_s{result['index']:02d}"
+    continued = f"continued from launch {result['fill']}, " if result.get("continued") else ""
     spice.say(f"sample {result['index']:2d} seed {result['seed']} {point['end']['name']}: {result['runs']} runs, "
-          f"vctrl {result['control']:.5f} V, null error {result['closing'] * 1e12:+.3f} ps, pp rise "
+          f"{continued}vctrl {result['control']:.5f} V, null error {result['closing'] * 1e12:+.3f} ps, pp rise "
           f"{result['rise_pp'] * 1e12:.3f} ps fall {result['fall_pp'] * 1e12:.3f} ps, closing period against the mean "
           f"rise {result['rise_closing'] * 1e12:+.3f} ps fall {result['fall_closing'] * 1e12:+.3f} ps")
     figure(f"seed_{name}", result["seed"])
@@ -631,6 +802,7 @@ def report_sample(point, result):
     figure(f"closing_rise_{name}_ps", result["rise_closing"] * 1e12)
     figure(f"closing_fall_{name}_ps", result["fall_closing"] * 1e12)
     figure(f"runs_{name}", result["runs"])
+    figure(f"continued_{name}", int(bool(result.get("continued"))))
     report_spreads(f"sample {result['index']:2d} {point['end']['name']}", result)
 
 

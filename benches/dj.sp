@@ -49,6 +49,9 @@ Cloop vloop 0 1p ic={vstart}
 Bloop 0 vloop i={1p*loop_rate*v(loopgate)*(above(v(tap6))*(above(v(tap0))-above(v(tap8)))+loop_target/(loop_off-loop_on))
 + +1p*loop2_rate*v(loopgate2)*(above(v(tap6))*(above(v(tap0))-above(v(tap8)))+loop2_target/(loop2_off-loop2_on))}
 Ectrl vctrl 0 vloop 0 1
+* Trim of the control: a current into vloop, zero but where the bench continues a sample's run through
+* ngspice's pipe and ramps the control to its null (the bench's note, Continued runs)
+Itrim 0 vloop dc 0
 
 * Line and bias
 Xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 vbn vbp band0 band1 band2 band3 vdd_line vdd 0 dl_line_drawn

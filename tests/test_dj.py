@@ -167,17 +167,23 @@ Cload out 0 1f
 # Runs of a sample
 
 def fake_bench(closings):
-    """A bench whose runs return the given closing errors in turn, recording each run's start and loop."""
+    """A bench whose runs and continued parts return the given closing errors in turn, recording each run."""
     bench = dj.Bench.__new__(dj.Bench)
     bench.settings = spice.CORNERS["tt"]
     bench.cycles = None
     bench.devices = [{"path": "dl_line.x1.nsn", "fins": 4, "cell": "dl_stage", "parameter": "dv_dl_line_x1_nsn"}]
     calls = []
+    closings = list(closings)
 
-    def simulate(point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None):
-        closing = closings[len(calls)]
-        calls.append({"vstart": vstart, "loop": loop, "label": label})
-        return {"closing": closing, "control": vstart - 0.001 if loop else vstart}
+    def simulate(point, vstart, label, cycles, fill=None, parameters=None, loop=None, supply=None, onward=None):
+        result = {"closing": closings.pop(0), "control": vstart - 0.001 if loop else vstart}
+        calls.append({"vstart": vstart, "loop": loop, "label": label, "onward": onward is not None, "target": None})
+        if onward is not None:
+            target = onward(result)
+            if target is not None:
+                calls[-1]["target"] = target
+                return {"closing": closings.pop(0), "control": target, "continued": True, "halted": result}
+        return result
 
     bench.simulate = simulate
     return bench, calls
@@ -192,21 +198,121 @@ def test_sample_met_by_the_loop_takes_one_run():
     result = bench.sample(POINT, NOMINAL, 0, 1601)
     assert result["runs"] == 1 and len(calls) == 1
     assert calls[0]["loop"]["target"] == pytest.approx(-0.4e-12)
+    assert calls[0]["onward"] and calls[0]["target"] is None
+    assert not result.get("continued")
 
 
-def test_sample_missed_by_the_loop_runs_again_held_at_the_corrected_control():
-    print("loop leaves +1.0 ps at 0.327 V with 2 ps/mV: the held run starts at 0.3265 V")
+def test_sample_missed_by_the_loop_goes_on_in_the_same_run_at_the_corrected_control():
+    print("loop leaves +1.0 ps at 0.327 V with 2 ps/mV: the same run goes on at 0.3265 V")
     bench, calls = fake_bench([1.0e-12, 0.1e-12])
     result = bench.sample(POINT, NOMINAL, 0, 1601)
-    assert result["runs"] == 2
-    assert calls[1]["loop"] is None
-    assert calls[1]["vstart"] == pytest.approx(0.327 - 0.0005)
+    assert result["runs"] == 1 and len(calls) == 1
+    assert result["continued"]
+    assert calls[0]["target"] == pytest.approx(0.327 - 0.0005)
+    assert result["closing"] == pytest.approx(0.1e-12)
+
+
+def test_sample_missed_after_going_on_runs_again_held_from_the_continued_part():
+    print("the continued part at 0.3265 V leaves -0.6 ps: the held run starts at 0.3268 V")
+    bench, calls = fake_bench([1.0e-12, -0.6e-12, 0.05e-12])
+    result = bench.sample(POINT, NOMINAL, 0, 1601)
+    assert result["runs"] == 2 and len(calls) == 2
+    assert calls[1]["loop"] is None and not calls[1]["onward"]
+    assert calls[1]["vstart"] == pytest.approx(0.3265 + 0.0003)
 
 
 def test_sample_missed_twice_fails():
-    bench, _ = fake_bench([1.0e-12, -0.8e-12])
+    bench, _ = fake_bench([1.0e-12, 0.8e-12, -0.8e-12])
     with pytest.raises(MeasurementError, match="after 2 runs"):
         bench.sample(POINT, NOMINAL, 0, 1601)
+
+
+def test_continued_part_checks_its_control_only_after_the_ramp():
+    print("the first measured launch of a continued part lies a whole period after the end of the ramp")
+    for end in dj.ENDS.values():
+        period = end["period"]
+        _, start, stop = dj.run_parameters(spice.CORNERS["tt"], end, 4, 0.33, end["cycles"], end["fill"])
+        first = end["fill"] + end["cycles"] + dj.CONTINUE_LAUNCHES
+        # The control check starts a period before tap 0 of the first measured launch, after its reference edge
+        assert dj.LAUNCH + first * period - period > stop + dj.TRIM_RAMP
+        assert first == {"1000mhz": 6, "750mhz": 9}[end["name"]]
+
+
+def test_pipe_deck_has_no_analysis_and_a_zero_trim():
+    deck = dj.pipe_deck_text()
+    control = deck[deck.index(".control"):]
+    assert "tran" not in control and "wrdata" not in control and control.rstrip().endswith(".end")
+    assert re.search(r"^Itrim 0 vloop dc 0$", deck, flags=re.MULTILINE)
+    assert deck[:deck.index(".control")] == dj.deck_text()[:dj.deck_text().index(".control")]
+
+
+def test_pipe_deck_without_the_trim_fails(monkeypatch, tmp_path):
+    plain = tmp_path / "plain.sp"
+    plain.write_text(dj.deck_text().replace("Itrim 0 vloop dc 0", "* no trim"))
+    monkeypatch.setattr(dj, "DECK", plain)
+    with pytest.raises(MeasurementError, match="itrim"):
+        dj.pipe_deck_text()
+
+
+TRIM_DECK = """* pulse, rc and a loop node with its trim, for continued runs
+v1 a 0 pulse(0 1 1n 20p 20p 480p 1n)
+r1 a b 1k
+c1 b 0 100f
+cloop vloop 0 1p
+itrim 0 vloop dc 0
+rloop vloop 0 1g
+.save v(a) v(b) v(vloop)
+"""
+TRIM_VECTORS = ["v(a)", "v(b)", "v(vloop)"]
+
+
+def trim_run(folder, halt, stop, current):
+    """The trim deck through continued_run, halted at halt and going on with current where it is not None."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    deck = TRIM_DECK + ".control\nset noaskquit\nset wr_singlescale\nset wr_vecnames\n.endc\n.end\n"
+    seen = []
+
+    def onward(path):
+        seen.append(dj.measure.read_wrdata(path, TRIM_VECTORS))
+        return current
+
+    seconds, went_on = dj.continued_run(folder, deck, f"tran 1p {stop:.6e} 0 5p uic", halt, onward, name="trim",
+                                        probes=TRIM_VECTORS)
+    return seconds, went_on, seen
+
+
+def test_continued_run_halted_at_the_stop_keeps_the_points_of_one_run(tmp_path):
+    print("a run halted at 6.5 ns of a 12 ns tran, not going on, takes every point of a 6.5 ns run")
+    whole = tmp_path / "whole"
+    whole.mkdir()
+    (whole / ".spiceinit").write_text("set num_threads=1\n")
+    spice.run_timed(TRIM_DECK + ".control\ntran 1p 6.5n 0 5p uic\nset wr_singlescale\nset wr_vecnames\nwrdata "
+                    "waves.txt " + " ".join(TRIM_VECTORS) + "\necho run_complete_marker\n.endc\n.end\n", whole, "trim")
+    reference = dj.measure.read_wrdata(whole / "waves.txt", TRIM_VECTORS)
+    seconds, went_on, seen = trim_run(tmp_path / "halted", 6.5e-9, 12e-9, None)
+    assert not went_on and seconds >= 0 and len(seen) == 1
+    waves = dj.measure.read_wrdata(tmp_path / "halted" / dj.FIRST_WAVES, TRIM_VECTORS)
+    count = len(reference["time"])
+    assert count > 1000 and len(waves["time"]) in (count, count + 1)
+    for name in ["time"] + TRIM_VECTORS:
+        assert np.array_equal(waves[name][:count], reference[name])
+    assert not (tmp_path / "halted" / dj.CONTINUED_WAVES).exists()
+
+
+def test_continued_run_ramps_the_control_by_the_asked_step_and_holds_it(tmp_path):
+    print("1 uA into 1 pF for 100 ps from the 6.5 ns halt moves the loop node by 0.1 mV, then the run goes on to 12 ns")
+    seconds, went_on, seen = trim_run(tmp_path / "on", 6.5e-9, 12e-9, 1e-6)
+    assert went_on
+    first = seen[0]
+    waves = dj.measure.read_wrdata(tmp_path / "on" / dj.CONTINUED_WAVES, TRIM_VECTORS)
+    count = len(first["time"])
+    assert np.array_equal(waves["time"][:count - 1], first["time"][:count - 1])
+    assert waves["time"][-1] == pytest.approx(12e-9)
+    before = first["v(vloop)"][-1]
+    after = waves["v(vloop)"][(waves["time"] > 6.8e-9) & (waves["time"] < 12e-9)]
+    assert after - before == pytest.approx(np.full(len(after), 1e-4), abs=2e-6)
+    assert np.ptp(after) < 1e-6
 
 
 # Second step of the loop

@@ -14,7 +14,7 @@ along with the line, the merge, the divider and the output buffer.
 |---|---|---|
 | Lock points | the match bench's search on the short line, all bands at the mid preset at a 1 ps step, then secant steps | the band the search keeps and a first control at each end |
 | Nominal null | runs with nominal devices and the bench's null loop on, the first from the lock point, the next from near the null, until the closing error is within 0.5 ps | the null control, the line gain, the loop's share, the offsets of the launches that the loop reads, the nominal spacing and period spread |
-| Samples | for each seed and end one run from the nominal null with the loop on, and a second run with the control held where the first run puts the null, only where the first misses | the null error, the period pk-pk on each edge and the closing period of each sample |
+| Samples | for each seed and end one run from the nominal null with the loop on, through ngspice's pipe. Where it misses, the same run goes on with the control ramped to where its gap puts the null and measures again two launches later (see Continued runs). A second run with the control held follows only where that misses too | the null error, the period pk-pk on each edge and the closing period of each sample |
 | Supply run | one run with the control held at the nominal null at 1.0 GHz, ten measured reference cycles | the period pk-pk on each edge with the sine |
 
 At ss and ff the bench reads the drawn devices from the netlist, prints that its rows are set at typical,
@@ -38,7 +38,9 @@ for runs by hand, and the bench refuses them under signoff.
 The deck is `benches/dj.sp`, a plain ngspice deck. The bench copies it unchanged into each run folder
 (`build/runs/dj/END/RUN/dj.sp` by hand, or the same under signoff's run folder) beside the files it
 includes, which the bench writes for that run. You can open any run folder and run it again with
-`ngspice -b dj.sp`.
+`ngspice -b dj.sp`. A sample's first run goes through ngspice's pipe from `dj_pipe.sp`, the same deck with no analysis
+in its control block, and there `ngspice -b dj.sp` runs it to the halt where the bench measured it. The
+waves of its continued part, where it went on, are in `continued.txt`.
 
 | File | What it holds |
 |---|---|
@@ -129,6 +131,7 @@ release, on the gap of launch 2 (see Second step at 0.75 GHz).
 | `loopgate` | a gate that opens 0.6 of a period after the first reference edge and closes at 1.4 periods, with 100 ps ramps, so it takes the rising edges of tap 8 of launch 0 and tap 0 of launch 1 alone |
 | Target | `loop_target / (loop_off - loop_on)` under the gate, which adds loop_target seconds of gap |
 | `loopgate2` | the same gate two periods later, from 2.6 to 3.4 periods, with its own rate and target, loop2_rate and loop2_target. Its rate is zero at 1.0 GHz and in every held run |
+| `Itrim` | a current into vloop, zero but where the bench continues a run (see Continued runs) |
 
 The product integrates, over the gate, the time from the rising edge of tap 0 to that of tap 8, which is
 the closing error of launch 0 with its sign changed. Tap 6 is high across every rising edge of taps 0 and
@@ -153,6 +156,7 @@ hand the loop met the null for seeds 1601 and 1603 at 1.0 GHz and for 1603 at 0.
 -0.99 and -0.98 ps for 1602 at 1.0 GHz and for 1601 and 1602 at 0.75 GHz. A sample that the loop leaves
 outside 0.5 ps runs a second time with the control held where its first run's gap and the line gain put
 the null, which is the former bench's measured run, and those three came to +0.04, -0.01 and -0.01 ps.
+The bench now continues the first run in place of that second run (see Continued runs).
 
 ### Second step at 0.75 GHz
 
@@ -179,6 +183,46 @@ The nominal runs take the offset of launch 2 as its gap less the settled gap at 
 two steps, from the same numbers as the first launch's offset. At 1.0 GHz the loop keeps one step. There
 launch 2 would need the run to measure from launch 5 in place of 3, 40 % more time a run, against 5 held
 runs of 16 in the run on commit 321dfed.
+
+### Continued runs
+
+A sample's first run goes through ngspice's pipe (`ngspice -p`), as the loop bench's settling runs do. It
+halts at its stop, where ngspice writes the waves and the bench measures them. Where the sample lies within
+0.5 ps of its null the run ends there. The halt is the stop of the batch run, so the run takes the same
+time points and gives the same figures. Where the sample misses, the same run goes on in place of a new
+run from time zero.
+
+| Step | Where, in periods from the first reference edge | What it does |
+|---|---|---|
+| Halt | 0.46 after the reference edge of launch fill + cycles, the stop of the batch run | the measurement of the first part, and the control where its closing error and the nominal line gain put the null, as for the held run |
+| Ramp | 100 ps from the halt | `Itrim` carries 1 pF times the step over 100 ps into vloop, and then returns to zero, so the control ramps to its null and stays there |
+| Measured cycles | from launch fill + cycles + 2, launch 6 at 1.0 GHz and 9 at 0.75 GHz | the end's own cycles. The control check starts a period before the first measured launch, 0.44 of a period after the ramp |
+| Stop | 0.46 after the reference edge of the launch after the measured ones | as in a batch run |
+
+A continued run at 1.0 GHz spans 7.76 ns in place of 4.76 ns, 3 ns more against the 4.76 ns of a held run.
+A continued part that still misses is followed by a held run from time zero, at the control that its own
+gap puts at the null.
+
+The table compares the continued part with the held run for the 5 samples that missed at 1.0 GHz in the
+reference CI run at bb372ca, in ps. The continued runs are that CI run's own run folders of the first runs,
+run again through the pipe by a script by hand on this machine (work tree of branch cost-dj before its
+commit, schematic, tt) with the control ramped to the held run's start control, and measured from
+launches 6, 7 and 8. Each took 262 to 279 CPU seconds for 9.76 ns. Up to its halt each gave every time
+point and value of the CI run's first run.
+
+| Seed | First run | Held run, null error | Held run, rise, fall pk-pk | Continued, launch 6, null error | Rise, fall pk-pk | Worse edge against the held run | Worse edge, launches 7 and 8 |
+|---|---|---|---|---|---|---|---|
+| 1602 | +0.681 | +0.037 | 1.919, 5.620 | +0.074 | 1.900, 5.648 | +0.028 | 5.640, 5.642 |
+| 1604 | -0.538 | -0.015 | 4.894, 4.565 | -0.001 | 4.900, 4.559 | +0.006 | 4.901, 4.893 |
+| 1609 | -0.935 | -0.031 | 2.331, 6.633 | -0.022 | 2.354, 6.640 | +0.008 | 6.636, 6.625 |
+| 1610 | -0.578 | -0.010 | 2.355, 5.631 | -0.011 | 2.385, 5.666 | +0.035 | 5.663, 5.672 |
+| 1616 | -0.505 | -0.007 | 7.170, 2.989 | -0.008 | 7.163, 3.002 | -0.007 | 7.162, 7.162 |
+
+The control landed within 0.5 µV of the held run's control in each (about 0.001 ps of line), and moved
+by less than 0.1 µV over the measured launches. The worse edge of launch 6 lies within 0.015 ps of
+launches 7 and 8, so the line has settled from the ramp by launch 6. Against the held runs the continued runs read 0.04 ps or less
+apart, the difference between a line that settled from a step after the release and one held from the
+start at the same control.
 
 ## Measured cycles
 
@@ -249,7 +293,8 @@ a waveform that ends early and a failed ngspice run each stop the bench with exi
 | `sigma_vt_1fin_mv` | threshold sigma of one fin (row dj_sigma) |
 | `supply_pp_ps`, `supply_cycles` | period pk-pk with the sine, the larger of the two edges, and the reference cycles measured (row supply_jitter) |
 | `pp_rise_4g_s03_ps` and the like | each sample's pk-pk on each edge, its null error, closing periods and seed |
-| `runs_4g_s03` and the like | runs of each sample, 1 where the loop met the null and 2 where the held run followed |
+| `runs_4g_s03` and the like | ngspice runs of each sample, 1 where the loop met the null or the continued run did, and 2 where a held run followed |
+| `continued_4g_s03` and the like | 1 where the sample's first run went on with the control ramped to its null (see Continued runs), 0 where it did not |
 | `pp_rise_nominal_4g_ps` and the like | the nominal null's figures, the spread that finding 21 asks for beside the samples |
 | `line_gain_4g_ps_per_mv`, `loop_share_4g`, `first_launch_offset_4g_ps`, `nominal_runs_4g` and the same for 3g | the numbers that set every sample's loop, and the nominal runs. The line gain is printed only where the first nominal run stepped 2 mV or more |
 | `second_launch_offset_3g_ps` | the offset of launch 2 that sets the second step at 0.75 GHz |
