@@ -532,7 +532,7 @@ A run at 1.0 GHz spans 0.3 ns and 4.46 periods, three launches of fill, one meas
 0.52 of a period (0.6 before commit 98cdcde). A run at 0.75 GHz spans 0.3 ns and 7.46 periods, five
 launches of fill and two measured cycles. The fill is set by the start of the bias (see Start of the runs) and at 0.75 GHz by the second
 step, and the held second runs at 1.0 GHz by the spread of the first launch's offset from sample to
-sample (see Null loop). What is left is below.
+sample (see Null loop), which the fifth round on the cost turns into continued runs. What is left is below.
 
 | Way to a lower cost | What it takes |
 |---|---|
@@ -726,3 +726,124 @@ changes take about 4.8 ns of 312 ns of simulated time off the bench, about 1.5 %
 spread that the shared machine adds. A loop run at 1.0 GHz took 108 CPU seconds here against 97 on
 e9c67e3 for a run 1.7 % shorter. The 42 runs took 214770 time points. The share of 45 CPU minutes is not
 met.
+
+## Fifth round on the cost, continued runs
+
+The bench of commit 6bba09d continues a sample's first run through ngspice's pipe where the loop left the
+sample outside the 0.5 ps null tolerance, in place of a held second run from time zero (see Continued
+runs). The deck gains `Itrim`, a current source into vloop that stays at zero in every batch run. The time
+step, the 200 steps an output cycle, the null tolerance, the control check (LOOP_HELD), the measured
+cycles, the 16 seeds, every load of the deck and the Sparse 1.3 solver stay as they were.
+
+The nominal runs, the supply run, every first run up to its halt and any held run that remains take the
+same time points and give the same figures as before. Only a sample that goes on moves, by the difference
+between its held run and its continued part.
+
+### Check by hand
+
+The run `SPICE_SLOT_FOLDER=/work/slots build/venv/bin/python benches/dj.py --samples 3 --workers 6` on the
+work tree just before commit 6bba09d, with the same bench code, took 2299 CPU seconds in 886 s of wall time
+(schematic, tt). Its lock points, nominal nulls, supply run (3.7721 ps), samples 0 and 2 at both ends and
+sample 1 at 0.75 GHz gave every printed figure of the CI run at bb372ca. Seed 1602 at 1.0 GHz went on from
++0.681 ps at 0.32746 V to 0.32714 V and read +0.073 ps, with 1.900 and 5.648 ps on the rising and falling
+edges, against +0.037 ps, 1.919 and 5.620 ps in the held run of the CI run. Its one run took 236 CPU
+seconds against 162 and 165 for the two runs of the CI run.
+
+### Fewer launches at 0.75 GHz, not kept
+
+The table gives the gap of launches 3 to 6 in the 16 first runs at 0.75 GHz of the CI run at bb372ca, read
+from its run folders with the bench's own measurement functions, in ps.
+
+| Launch | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|
+| Range over the 16 samples | -0.430 to +0.886 | -0.125 to +0.346 | -0.133 to +0.281 | -0.123 to +0.279 |
+| Launch less the mean of launches 5 and 6 | -0.30 to +0.72 | +0.003 to +0.100 | | |
+
+Launch 4 lies within 0.1 ps of the two measured launches, so a run measured over launches 4 and 5 would
+give nearly the same figures a period sooner, 13 % of a run at 0.75 GHz. It cannot pass the control
+check. The second step reads the gap that ends on tap 0 of launch 3, and the control check of a run
+measured from launch 4 starts a period before tap 0 of launch 4, on that same edge, so the second step
+always lies inside it. Without the second step the first launch's offset spreads over 3.86 to 6.64 ps
+from sample to sample in the same runs, and most samples would go on for four more launches. Neither
+form was run.
+
+At 1.0 GHz the bench could decide on launch 2, a launch sooner, and measure a continued part from launch
+5. Launch 2 less launch 3 spread over +0.16 to +0.35 ps in the same CI run's first runs, larger where the
+first step was larger, so launch 2 with the nominal run's +0.31 ps would have put seed 1603 (+0.463 ps) outside the tolerance and seed
+1616 (-0.505 ps) inside it. The bench therefore decides on the measured closing error, as the held runs
+did.
+
+### Results
+
+The run is a schematic figure at typical from `SPICE_SLOT_FOLDER=/work/slots signoff sim signoff/dll.toml dj
+--corner tt` on commit 6bba09d, beside other work on the shared processor slots (load average 8 while
+it ran), in 1768 s of wall time. The CI run is the run at bb372ca with the cores halved, read from its
+log.
+
+| Figure | Limit | CI run at bb372ca | Run on 6bba09d |
+|---|---|---|---|
+| `pp_4g_ps`, worst of 16 at 4.0 GHz | 12 ps | 7.249 ps (seed 1613) | 7.249 ps (seed 1613) |
+| `pp_3g_ps`, worst of 16 at 3.0 GHz | 16 ps | 8.176 ps (seed 1616) | 8.176 ps (seed 1616) |
+| Median of the 16 at 4.0 and 3.0 GHz | | 5.594 and 6.729 ps | 5.609 and 6.729 ps |
+| `supply_pp_ps`, 10 cycles, 40 periods an edge | 10 ps | 3.772 ps | 3.772 ps |
+| ngspice runs of the nominal nulls, samples and supply | | 42 (4 nominal, 32 loop runs, 5 held runs, 1 supply) | 37 (4 nominal, 32 loop runs of which 5 continued, 1 supply) |
+| `cpu_seconds` | | 8794 (146.6 CPU minutes) in 3446 s | 7270 (121.2 CPU minutes) in 1768 s |
+
+The lock points, the nominal nulls with their line gains and launch offsets, the supply run, all 16
+samples at 0.75 GHz and the 11 samples at 1.0 GHz that met the null in their first run gave every
+printed figure of the CI run. The 5 samples that missed at 1.0 GHz went on in their first run, as in the
+check of Continued runs, and each moved by 0.036 ps or less. Seed 1602 at +0.028 ps is the ninth of the
+16 at 4.0 GHz, so the median moved by half of that. The worst of 16 at both ends did not move.
+
+At 1.0 GHz (4.0 GHz out)
+
+| Sample | Seed | Runs, CI | Null error, CI | Rise, fall pk-pk, CI | Worse edge, CI | Runs | Continued | Null error | Rise, fall pk-pk | Worse edge | Change |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1601 | 1 | -0.10 | 5.88, 0.34 | 5.88 | 1 | no | -0.10 | 5.88, 0.34 | 5.88 | 0.000 |
+| 1 | 1602 | 2 | +0.04 | 1.92, 5.62 | 5.62 | 1 | yes | +0.07 | 1.90, 5.65 | 5.65 | +0.028 |
+| 2 | 1603 | 1 | +0.46 | 4.69, 6.54 | 6.54 | 1 | no | +0.46 | 4.69, 6.54 | 6.54 | 0.000 |
+| 3 | 1604 | 2 | -0.01 | 4.89, 4.57 | 4.89 | 1 | yes | -0.00 | 4.90, 4.56 | 4.90 | +0.006 |
+| 4 | 1605 | 1 | +0.02 | 2.61, 3.94 | 3.94 | 1 | no | +0.02 | 2.61, 3.94 | 3.94 | 0.000 |
+| 5 | 1606 | 1 | -0.42 | 3.91, 2.07 | 3.91 | 1 | no | -0.42 | 3.91, 2.07 | 3.91 | 0.000 |
+| 6 | 1607 | 1 | +0.08 | 4.11, 3.63 | 4.11 | 1 | no | +0.08 | 4.11, 3.63 | 4.11 | 0.000 |
+| 7 | 1608 | 1 | -0.04 | 1.41, 1.63 | 1.63 | 1 | no | -0.04 | 1.41, 1.63 | 1.63 | 0.000 |
+| 8 | 1609 | 2 | -0.03 | 2.33, 6.63 | 6.63 | 1 | yes | -0.02 | 2.35, 6.64 | 6.64 | +0.008 |
+| 9 | 1610 | 2 | -0.01 | 2.35, 5.63 | 5.63 | 1 | yes | -0.01 | 2.38, 5.67 | 5.67 | +0.036 |
+| 10 | 1611 | 1 | +0.15 | 0.51, 4.74 | 4.74 | 1 | no | +0.15 | 0.51, 4.74 | 4.74 | 0.000 |
+| 11 | 1612 | 1 | +0.38 | 3.82, 5.57 | 5.57 | 1 | no | +0.38 | 3.82, 5.57 | 5.57 | 0.000 |
+| 12 | 1613 | 1 | +0.40 | 2.41, 7.25 | 7.25 | 1 | no | +0.40 | 2.41, 7.25 | 7.25 | 0.000 |
+| 13 | 1614 | 1 | +0.09 | 5.09, 4.43 | 5.09 | 1 | no | +0.09 | 5.09, 4.43 | 5.09 | 0.000 |
+| 14 | 1615 | 1 | +0.02 | 6.17, 4.45 | 6.17 | 1 | no | +0.02 | 6.17, 4.45 | 6.17 | 0.000 |
+| 15 | 1616 | 2 | -0.01 | 7.17, 2.99 | 7.17 | 1 | yes | -0.01 | 7.16, 3.00 | 7.16 | -0.007 |
+
+Each continued sample landed where its held run had, within 0.7 µV of control (about 0.002 ps of line),
+and its control moved by less than 0.1 µV over its measured launches. Its change follows its closing
+period. Seed 1602 read +0.07 ps against +0.04 ps, and its falling pk-pk,
+whose closing period is the longest period (+3.03 ps against the mean), rose by about as much. Seed 1610
+read the same null error, and its falling pk-pk rose by 0.035 ps, the difference between a line settled
+from the ramp after the release and one held from the start, which the table of Continued runs also
+shows for that seed.
+
+### Cost
+
+The CPU seconds are those that each run's log line gives. This run's machine ran the unchanged runs
+faster than the CI run did, the 11 first runs at 1.0 GHz that met the null in 1484 against 1757 CPU
+seconds and the 0.75 GHz runs in 3889 against 4578, both 0.85 of the CI run.
+
+| Runs | Runs, CI at bb372ca | CPU seconds, CI | Runs on 6bba09d | CPU seconds on 6bba09d |
+|---|---|---|---|---|
+| Lock points of the short line | | 154 | | 142 |
+| Nominal nulls at 1.0 and 0.75 GHz | 2 and 2 | 262 and 435 | 2 and 2 | 238 and 401 |
+| First runs at 1.0 GHz that met the null | 11 | 1757 | 11 | 1484 |
+| Samples that missed at 1.0 GHz | 5 first runs and 5 held runs | 759 and 806 | 5 continued runs | 1110 |
+| Samples at 0.75 GHz | 16 | 4143 | 16 | 3488 |
+| Supply run | 1 | 478 | 1 | 408 |
+| Whole bench | 42 | 8794 in 3446 s | 37 | 7270 in 1768 s |
+
+The 5 samples that missed took 1110 CPU seconds against 1565 in the CI run. At the 0.85 of this run's
+machine the CI run's 1565 would read about 1330, so the change itself saves about 220 CPU seconds here,
+about 3 % of the bench, an estimate. A continued run spans 7.76 ns against 9.52 ns for a first run and a
+held run, and took 6360 time points against 7836 for the two runs. The whole bench read 121.2 CPU
+minutes here against 146.6 in the CI run, most of it the faster machine. The share of 45 CPU minutes
+(about 77 here) is not met. The 0.75 GHz runs, 48 % of the bench here, keep their five launches of fill
+(see Fewer launches at 0.75 GHz, not kept).
