@@ -670,7 +670,8 @@ figures name their run, because the run at bb372ca was made on a machine on whic
      - CI run at be7dd61 on 8 cores
    * - Wall time of CI with the cores halved
      - under 100 minutes (design note on cost)
-     - 73 minutes 26 seconds at 73381fa, and 128 minutes 58 seconds at bb372ca on the slower machine
+     - 73 minutes 26 seconds at 73381fa, 128 minutes 58 seconds at bb372ca and 116 minutes 3 seconds at 151529c on the
+       slower machine
      - CI runs with ``taskset -c 0-3``
 
 Crossings

@@ -34,6 +34,10 @@ of 36 items and all four planted faults caught in the first and 13 of 13 items i
 minutes 58 seconds of wall time on four cores, with 445.3 CPU minutes printed by the benches, which is over the
 100 minutes asked of a run with the cores halved (see the design note on cost, section CI on a slower machine).
 Every figure of the rows came out the same as in the CI run at 73381fa, whose circuits are those of bb372ca.
+The CI run at commit 151529c, run the same way on the same machine after the held bias start of the
+ten-cycle runs and the continued runs of the dj bench, was green with both verdicts SIGNOFF PASS in 116 minutes
+3 seconds, with 402.5 CPU minutes printed by the benches, still over the 100 minutes (design note on cost,
+section CI after the held bias start and the continued dj runs).
 Rows that are not met or not built yet are listed in `signoff/pending`. The delay stage is five times as wide as
 in the runs before commit 351f708, for matching, and the top holds the phase interpolator at code 72.
 

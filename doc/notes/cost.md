@@ -1122,3 +1122,47 @@ flow's 10, come to about 390 CPU minutes here at the ratio of 1.74, so the bench
 it with little to spare. The dj, ends, loop, pfd, pi, model and fault shares stay on the pending list with
 this run's figures. The run on all 8 cores of this machine has not been made here. As an estimate only,
 497.8 CPU minutes over 8 cores is about 62 minutes with the slots full from start to end.
+
+## CI after the held bias start and the continued dj runs
+
+Two cuts followed the run at bb372ca. The ten-cycle runs of the loop bench start with the bias held at its
+operating point, 0.3 ns of quiet and seven fill launches (note on the start of the ten-cycle runs, section
+Held bias start), and the dj bench continues a sample's first run where it missed the null, in place of a
+held run from time zero (dj note, fifth round on the cost). The CI run of commit 151529c, which holds both,
+ran as `taskset -c 0-3 bash .ci/run` with CI=true and HOME an empty folder, on a clean clone, on the
+machine of the run at bb372ca, from 11:02:58 to 12:59:01 UTC.
+
+| Step | Result | Wall time |
+|---|---|---|
+| pytest | 748 passed | |
+| `signoff/dll.toml`, spec checks | SIGNOFF PASS, 36 of 36 items | 6119 s |
+| `signoff/dll.toml`, planted faults | 4 of 4 caught | 778 s |
+| `signoff/dll_wire.toml` | SIGNOFF PASS, 13 of 13 | 2587 s |
+| The whole run | green | 116 minutes 3 seconds |
+
+The benches printed 402.5 CPU minutes against 445.3 at bb372ca, and `make check` took 450.0 against 497.8.
+The run is still over the 100 minutes asked of a run with the cores halved.
+
+| Bench | CPU minutes at 151529c | At bb372ca | Ratio |
+|---|---|---|---|
+| dj, tt | 127.8 | 146.6 | 0.87 |
+| loop, tt, ss, ff | 28.6, 26.7, 39.0 | 34.5, 34.3, 47.1 | 0.83, 0.78, 0.83 |
+| loop, ss_wire | 27.1 | 31.5 | 0.86 |
+| ends, tt | 40.0 | 45.2 | 0.88 |
+| line, tt, ss, ff, ss_wire | 1.3, 1.4, 1.7, 1.4 | 1.6, 1.6, 2.1, 1.6 | 0.81 to 0.87 |
+| match, tt | 10.3 | 11.2 | 0.92 |
+| model, tt, ss, ff, ss_wire | 6.7, 6.5, 8.9, 5.1 | 7.0, 6.5, 7.8, 6.5 | 0.78 to 1.14 |
+| pfd, tt, ss, ff | 9.0, 9.1, 11.4 | 6.7, 6.9, 8.4 | 1.32 to 1.36 |
+| pi, tt, ss, ff, ss_wire | 5.0, 5.4, 5.5, 3.9 | 4.2, 4.1, 4.4, 5.1 | 0.76 to 1.32 |
+| rail_detect, tt, ss, ff | 4.4, 4.1, 4.1 | 3.9, 4.6, 5.0 | 0.82 to 1.13 |
+| flow, logic | 7.5, 0.6 | 6.4, 0.5 | 1.17, 1.20 |
+
+The ends, line and match benches, whose runs did not change, took 0.81 to 0.92 of their CPU minutes at
+bb372ca, so most of the drop came with the machine and not with the cuts. The two ten-cycle runs took 988,
+703, 1473 and 703 CPU s at tt, ss, ff and ss_wire against 1182, 924, 1854 and 882, and their fill moved
+by 0.013 and 0.041, 0.009 and 0.042, 0.043 and 0.048, and 0.008 and 0.043 ps at 1.0 and 0.75 GHz, each
+far under the 0.2 ps limit. The dj bench gave the worst of 16 of the run at bb372ca, 7.249 and 8.176 ps.
+By the time points of each change, the held bias start saves about 10 % of the ten-cycle runs and the
+continued runs about 3 % of the dj bench, about 12 CPU minutes of this run together, an estimate. The
+rest of the gap to about 380 CPU minutes is the dj bench's 0.75 GHz runs, 48 % of that bench, and the
+loop, fault and dj shares, which stay on the pending list.
