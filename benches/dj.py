@@ -329,71 +329,32 @@ def continued_run(folder, deck, analysis, halt, onward, name="dj", probes=None):
         old.unlink(missing_ok=True)
     saves = " ".join(PROBES if probes is None else probes)
     with spice.processor_slot(spice.current_priority(), f"{folder.name}/{name}"), open(log_path, "w") as handle:
-        process = spice.start_ngspice(["-p", f"{name}_pipe.sp"], folder, handle, name, pipe=True)
-        usage = None
-
-        def send(*lines):
-            process.stdin.write("".join(line + "\n" for line in lines))
-            process.stdin.flush()
-
-        def finish():
-            nonlocal usage
-            if usage is None:
-                try:
-                    send("quit")
-                    process.stdin.close()
-                except (BrokenPipeError, OSError):
-                    pass
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-                with spice.RUNNING_LOCK:
-                    spice.RUNNING.discard(process)
-            return usage.ru_utime + usage.ru_stime
-
-        def wait(index):
-            nonlocal usage
-            while not done_marks[index].exists():
-                found, status, usage_now = os.wait4(process.pid, os.WNOHANG)
-                if found:
-                    usage = usage_now
-                    process.returncode = os.waitstatus_to_exitcode(status)
-                    with spice.RUNNING_LOCK:
-                        spice.RUNNING.discard(process)
-                    cpu = usage.ru_utime + usage.ru_stime
-                    raise spice.SimulationError(f"{name}: ngspice ended before part {index} with exit code "
-                                                f"{process.returncode}, see {log_path}", cpu)
-                time.sleep(0.2)
-            reason = spice._first_failure(log_path.read_text(errors="replace"))
-            if reason:
-                raise spice.SimulationError(f"{name}: ngspice reported '{reason}', see {log_path}", finish())
-
+        run = spice.PipeRun(folder, f"{name}_pipe.sp", handle, name, log_path)
         went_on = False
         try:
-            send(f"stop when time > {halt:.9e}", analysis, f"wrdata {FIRST_WAVES} {saves}",
-                 f"shell touch {done_marks[0].name}")
-            wait(0)
+            run.send(f"stop when time > {halt:.9e}", analysis, f"wrdata {FIRST_WAVES} {saves}",
+                     f"shell touch {done_marks[0].name}")
+            run.wait_for(done_marks[0], "part 0")
             current = onward(folder / FIRST_WAVES)
             if current is not None:
                 went_on = True
                 times = measure.read_wrdata(folder / FIRST_WAVES, ["time"])["time"]
                 # delete all drops the halt, so the run stops only at the end of the ramp and at its own stop.
-                send("delete all", f"alter @{TRIM_SOURCE}[dc] = {current:.9e}",
-                     f"stop when time > {float(times[-1]) + TRIM_RAMP:.9e}", "resume",
-                     f"shell touch {done_marks[1].name}")
-                wait(1)
-                send("delete all", f"alter @{TRIM_SOURCE}[dc] = 0", "resume", f"wrdata {CONTINUED_WAVES} {saves}",
-                     f"shell touch {done_marks[2].name}")
-                wait(2)
-            send(f"echo {spice.DONE_MARK}")
-            cpu = finish()
+                run.send("delete all", f"alter @{TRIM_SOURCE}[dc] = {current:.9e}",
+                         f"stop when time > {float(times[-1]) + TRIM_RAMP:.9e}", "resume",
+                         f"shell touch {done_marks[1].name}")
+                run.wait_for(done_marks[1], "part 1")
+                run.send("delete all", f"alter @{TRIM_SOURCE}[dc] = 0", "resume", f"wrdata {CONTINUED_WAVES} {saves}",
+                         f"shell touch {done_marks[2].name}")
+                run.wait_for(done_marks[2], "part 2")
+            run.send(f"echo {spice.DONE_MARK}")
+            cpu = run.finish()
         except BaseException:
-            if usage is None:
-                process.kill()
-                finish()
+            run.stop()
             raise
     for mark in done_marks:
         mark.unlink(missing_ok=True)
-    spice.check_log(name, log_path, process.returncode, cpu)
+    spice.check_log(name, log_path, run.returncode, cpu)
     return cpu, went_on
 
 

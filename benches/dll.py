@@ -418,70 +418,32 @@ def run_with_checks(text, folder, name, analysis, halts, check, vectors, level=N
     if level is None:
         level = spice.current_priority()
     with spice.processor_slot(level, f"{folder.name}/{name}", long_run), open(log_path, "w") as handle:
-        process = spice.start_ngspice(["-p", f"{name}.sp"], folder, handle, name, pipe=True)
-        usage = None
-
-        def send(*lines):
-            process.stdin.write("".join(line + "\n" for line in lines))
-            process.stdin.flush()
-
-        def finish():
-            nonlocal usage
-            if usage is None:
-                try:
-                    send("quit")
-                    process.stdin.close()
-                except (BrokenPipeError, OSError):
-                    pass
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-                with spice.RUNNING_LOCK:
-                    spice.RUNNING.discard(process)
-            return usage.ru_utime + usage.ru_stime
-
-        def fail(message):
-            cpu = finish()
-            raise spice.SimulationError(f"{name}: {message}, see {log_path}", cpu)
-
+        run = spice.PipeRun(folder, f"{name}.sp", handle, name, log_path)
         ended = None
         try:
             for index, halt in enumerate(list(halts) + [None]):
                 # A delete before the first tran would drop the deck's .save too, and ngspice would keep every vector.
                 if index > 0:
-                    send("delete all")
+                    run.send("delete all")
                 if halt is not None:
-                    send(f"stop when time > {halt:.9e}")
-                send(analysis if index == 0 else "resume")
+                    run.send(f"stop when time > {halt:.9e}")
+                run.send(analysis if index == 0 else "resume")
                 target = "check.txt" if halt is not None else waves
                 done = folder / f"halt{index}.done"
-                send(f"wrdata {target} {saves}", f"shell touch {done.name}")
-                # Wait for the halt, or for ngspice to end on its own
-                while not done.exists():
-                    pid, status, usage_now = os.wait4(process.pid, os.WNOHANG)
-                    if pid:
-                        usage = usage_now
-                        process.returncode = os.waitstatus_to_exitcode(status)
-                        with spice.RUNNING_LOCK:
-                            spice.RUNNING.discard(process)
-                        fail(f"ngspice ended before halt {index} with exit code {process.returncode}")
-                    time.sleep(0.2)
-                reason = spice._first_failure(log_path.read_text(errors="replace"))
-                if reason:
-                    fail(f"ngspice reported '{reason}'")
+                run.send(f"wrdata {target} {saves}", f"shell touch {done.name}")
+                run.wait_for(done, f"halt {index}")
                 if halt is None:
                     break
                 if check(halt):
                     ended = halt
                     (folder / "check.txt").replace(folder / waves)
                     break
-            send(f"echo {spice.DONE_MARK}")
-            cpu = finish()
+            run.send(f"echo {spice.DONE_MARK}")
+            cpu = run.finish()
         except BaseException:
-            if usage is None:
-                process.kill()
-                finish()
+            run.stop()
             raise
-    spice.check_log(name, log_path, process.returncode, cpu)
+    spice.check_log(name, log_path, run.returncode, cpu)
     return cpu, ended
 
 

@@ -360,6 +360,64 @@ def start_ngspice(arguments, folder, handle, name, pipe=False):
     return process
 
 
+class PipeRun:
+    """An ngspice run that the bench drives through its pipe, with the child's own CPU time at its end."""
+
+    def __init__(self, folder, deck_name, handle, name, log_path):
+        self.process = start_ngspice(["-p", deck_name], folder, handle, name, pipe=True)
+        self.name = name
+        self.log_path = Path(log_path)
+        self.usage = None
+
+    def send(self, *lines):
+        self.process.stdin.write("".join(line + "\n" for line in lines))
+        self.process.stdin.flush()
+
+    def _ended(self, status, usage):
+        self.usage = usage
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        with RUNNING_LOCK:
+            RUNNING.discard(self.process)
+
+    def cpu(self):
+        return self.usage.ru_utime + self.usage.ru_stime
+
+    def finish(self):
+        """Ends the run where it is still going, and gives its CPU seconds."""
+        if self.usage is None:
+            try:
+                self.send("quit")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self._ended(status, usage)
+        return self.cpu()
+
+    def stop(self):
+        """Kills a run that is still going, after a failure of the bench."""
+        if self.usage is None:
+            self.process.kill()
+            self.finish()
+
+    def wait_for(self, mark, part):
+        """Waits until mark exists, failing where ngspice ends first or reports an error on the way."""
+        while not Path(mark).exists():
+            found, status, usage = os.wait4(self.process.pid, os.WNOHANG)
+            if found:
+                self._ended(status, usage)
+                raise SimulationError(f"{self.name}: ngspice ended before {part} with exit code "
+                                      f"{self.process.returncode}, see {self.log_path}", self.cpu())
+            time.sleep(0.2)
+        reason = _first_failure(self.log_path.read_text(errors="replace"))
+        if reason:
+            raise SimulationError(f"{self.name}: ngspice reported '{reason}', see {self.log_path}", self.finish())
+
+    @property
+    def returncode(self):
+        return self.process.returncode
+
+
 def check_log(name, log_path, returncode, cpu):
     """The log text of an ended run, or a SimulationError where it failed, reported an error or ended early."""
     log = Path(log_path).read_text(errors="replace")
