@@ -1150,7 +1150,7 @@ def bias_and_pump_point(settings, vctrl, folder):
 
     The pump's switches are off, as with pd_en low. Returns the voltages under the top's node names.
     """
-    text = spice_netlist_text(["bias", "cp"])
+    text = spice.netlist_text(["bias", "cp"])
     bias_own = [f"xbias.{node}" for node in own_nodes(text, "bias")]
     pump_own = [f"xcp.{node}" for node in own_nodes(text, "cp")]
     names = ["vbn", "vbp", "icp"] + bias_own + pump_own
@@ -1170,14 +1170,6 @@ def bias_and_pump_point(settings, vctrl, folder):
         values[f"xtop.{name}"] = float(found[0])
     held = ["xtop.vbn", "xtop.vbp", "xtop.icp"] + [f"xtop.{name}" for name in bias_own]
     return values, held, seconds
-
-
-def spice_netlist_text(cells):
-    """Text of the leaf cells, from signoff's netlist or the project's circuits."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return Path(netlist).read_text()
-    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
 
 
 def bias_hold_text(values, held, end):

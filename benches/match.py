@@ -145,12 +145,7 @@ def share(change, fins, shift=SHIFT):
 
 # Netlist copies
 
-def netlist_text(cells):
-    """Text of the leaf cells, from signoff's netlist or the project's circuits."""
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if netlist:
-        return Path(netlist).read_text()
-    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
+netlist_text = spice.netlist_text
 
 
 def subcircuit(text, cell):

@@ -360,6 +360,14 @@ def start_ngspice(arguments, folder, handle, name, pipe=False):
     return process
 
 
+def netlist_text(cells):
+    """Text of the leaf cells, from signoff's netlist or the project's circuits."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        return Path(netlist).read_text()
+    return "\n".join((ROOT / "circuits" / f"{cell}.sp").read_text() for cell in cells)
+
+
 class PipeRun:
     """An ngspice run that the bench drives through its pipe, with the child's own CPU time at its end."""
 
