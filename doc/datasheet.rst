@@ -220,8 +220,9 @@ Interpolator code
 
 The interpolator's code is 16 sel + weight, from 0 to 127. Mux A takes tap sel and mux B tap sel+1 (mod 8), and
 weight/16 of the drive goes to mux B, so each step moves the rising edge of clk_retime about T/128 later and
-code (k, 15) is followed by (k+1, 0) with no jump. The delay of code n from the rising edge of tap 0 is
-L + n·T/128, where L is the delay of code 0. The benches hold the code at 72 (sel 4, weight 8), so the power
+code (k, 15) is followed by (k+1, 0) with no jump. L is the offset of the line of slope T/128 fitted to the
+delays of all 128 codes by least squares, and the delay of each code n from the rising edge of tap 0, code 0
+included, lies within the INL of L + n·T/128. The benches hold the code at 72 (sel 4, weight 8), so the power
 row counts the interpolator running. The README's section on the phase interpolator gives its design and
 the pi bench's figures.
 
@@ -500,6 +501,7 @@ the run form that made each figure.
 - The RTL is the logic on Icarus and Yosys, and the routed logic is the OpenROAD flow.
 - The doubled-wire rerun is the corner ss_wire, the slow corner with the wire loads of the line and combiner
   doubled (see below).
+- The pi bench runs the interpolator at 1.0 GHz alone, so its INL figures in the tables below hold at 1.0 GHz.
 
 A stretch row is printed and gates nothing. You regenerate the table with ``make datasheet`` after ``make check``, or against another run
 folder with ``make datasheet DATASHEET_RUNS=FOLDER DATASHEET_COMMIT=COMMIT DATASHEET_RUN="TEXT"``, and name rows
@@ -694,11 +696,11 @@ command and CPU time.
    * - ss_cold
      - ss, 0.665 V, -40 °C, 1.15
      - locked, static phase error 0.42 ps, bandwidth 11.8 MHz, model 11.6 %
-     - every row met. Fall minus rise 5.24 ps misses the plan's 5 ps. INL 6.70 ps misses the stretch row
+     - every row met. Fall minus rise 5.24 ps misses the plan's 5 ps. INL 6.70 ps at 1.0 GHz misses the stretch row
    * - ss_cold_high_supply
      - ss, 0.735 V, -40 °C, 1.15
      - locked, 0.10 ps, 12.9 MHz, 9.7 %
-     - every row met. INL 4.41 ps misses the stretch row
+     - every row met. INL 4.41 ps at 1.0 GHz misses the stretch row
    * - ff_hot_low_supply
      - ff, 0.665 V, 100 °C, 0.85
      - locked, 0.58 ps, 17.6 MHz, 3.8 %
@@ -711,7 +713,7 @@ command and CPU time.
      - ff, 0.735 V, -40 °C, 1.15
      - locked, 0.35 ps, 15.3 MHz, 12.6 %. Settling G at 0.75 GHz 20.1 % under the transistors' steady decay,
        over the plan's 20 %
-     - every row met. INL 3.52 ps misses the stretch row
+     - every row met. INL 3.52 ps at 1.0 GHz misses the stretch row
 
 The block benches are the line (short form), PFD, pump, combiner, detector, interpolator and rail detector
 benches. Power at 1.0 GHz lies between 1.67 and 3.05 mW, and the rail detector never flagged a reference cycle

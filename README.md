@@ -60,7 +60,7 @@ in the runs before commit 351f708, for matching, and the top holds the phase int
 | Lock from reset release, band search included | 1 µs | 539 ns | 549 ns | 539 ns | model with the logic's sequence, CI run (773 to 784 ns with one failed start) |
 | Largest model bandwidth over every lock point | 50 MHz | 16.8 MHz | 9.0 MHz | 30.7 MHz | model with the bias shares, the larger of G and its decay gain, CI run |
 | Interpolator monotonic over all 128 codes | 1 | 1 | 1 | 1 | pi bench, CI run |
-| Interpolator INL, stretch row | 3 ps | 2.95 ps | 4.26 ps | 2.25 ps | pi bench, CI run |
+| Interpolator INL at 1.0 GHz, stretch row | 3 ps | 2.95 ps | 4.26 ps | 2.25 ps | pi bench, CI run (at 0.753 GHz 9.07 ps at ff, by hand) |
 | Excursion after the retimed enable | 10 ps | 0.63 ps | 0.73 ps | 0.34 ps | PFD bench, CI run |
 | False edges of the PFD at enable and of its masks | 0 | 0 | 0 | 0 | PFD bench, CI run |
 | Up or down left high after pd_en falls with no tap edge | 0 | 0 | 0 | 0 | PFD bench, CI run |
@@ -76,7 +76,7 @@ in the runs before commit 351f708, for matching, and the top holds the phase int
 | Reference cycles of the ten-cycle runs with the rail detector high, own row | 0 | 0 | 0 | 0 | loop bench, CI run |
 
 The slow corner also runs with the wire loads of the delay line and the combiner doubled (corner ss_wire
-of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.51 ps (1.04 ps as the mean of the last 20 errors), a bandwidth of 8.3 MHz and a model error of 4.82 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.26 ps, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
+of `signoff/dll_wire.toml`), in place of a drawn layout. In the CI run every row of that corner is met there: the loop locks with a static phase error of 0.51 ps (1.04 ps as the mean of the last 20 errors), a bandwidth of 8.3 MHz and a model error of 4.82 %, the range is 1.32 to 4.87 GHz with 79.1 % overlap, and the interpolator is monotonic (INL 4.26 ps at 1.0 GHz, as at ss). The first run there lost output cycles, because the pulse generator's width was set by its wires, and the pulse generator now sets it with gate loads (design notes on the wire corner and the combiner). The datasheet
 (`doc/datasheet.rst`) gives the margin of every row of that corner at ss and at ss_wire, in a table that
 `make margins` writes from the two runs.
 
@@ -224,9 +224,10 @@ transistors, and the top holds it at code 72 (sel 4, weight 8), so the power row
 The datasheet gives the cell's ports in the top. In the cell, clk_retime drives 1 fF of wire and the top's 4 fF
 load, which stands for the clock inputs of a link's retiming flops.
 
-The expected delay of each code from the rising edge of tap 0 is L + code × T/128, where L is the delay
-of code 0 (307, 430 and 217 ps at tt, ss and ff at 1.0 GHz in the pi bench). At 1.0 GHz T/128 is
-7.81 ps.
+The expected delay of each code from the rising edge of tap 0 is L + code × T/128, where L is the offset
+of the line of slope T/128 fitted to all 128 codes by least squares. Each code, code 0 included, lies within
+the INL of that line. Code 0 itself lies 307, 430 and 217 ps after tap 0 at tt, ss and ff at 1.0 GHz in the
+pi bench. At 1.0 GHz T/128 is 7.81 ps.
 
 | Code | sel | weight | Mux A, mux B | Expected delay after tap 0 |
 |---|---|---|---|---|
@@ -250,7 +251,7 @@ distance from the line of slope T/128 whose offset is fitted by least squares. T
 | Figure | Limit | tt | ss | ff | ss_wire |
 |---|---|---|---|---|---|
 | monotonic | 1 | 1 | 1 | 1 | 1 |
-| inl_ps (stretch) | 3 ps | 2.95 ps | 4.27 ps | 2.25 ps | 4.27 ps |
+| inl_ps at 1.0 GHz (stretch) | 3 ps | 2.95 ps | 4.27 ps | 2.25 ps | 4.27 ps |
 | Smallest, largest and mean step | | 6.11, 10.48, 7.79 ps | 6.03, 11.77, 7.78 ps | 6.16, 9.00, 7.80 ps | 6.03, 11.77, 7.78 ps |
 | Tap edge from 20 to 80 % | | 79.9 ps | 77.5 ps | 80.0 ps | 78.1 ps |
 | CPU time | about 6 minutes | 258 s | 231 s | 262 s | 266 s |
